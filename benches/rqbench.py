@@ -1,0 +1,145 @@
+"""Shared pieces of the project's command benches: the sign-off environment, deck parts and runs.
+
+A bench reads $SIGNOFF_HEADER (models of the corner) and $SIGNOFF_NETLIST (the cells), works in
+$SIGNOFF_DIR, runs one ngspice process at a time with one thread, and fails on any error.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CORE = ROOT / "spice" / "rq_core.spice"
+BLOCKS = ["rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_pfd_f", "rq_pfd_c", "rq_lockctl",
+          "rq_cp_f", "rq_cp_c", "rq_lf", "rq_dcd", "rq_div8", "rq_retime"]
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measure failed: the bench exits non-zero."""
+
+
+def fail(msg):
+    print(f"FAILED: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Env:
+    """The corner and files handed over by signoff (or by tools/loop_dev.py while designing)."""
+
+    def __init__(self, environ=None):
+        e = os.environ if environ is None else environ
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                               "SIGNOFF_TEMP", "SIGNOFF_CORNER") if not e.get(k)]
+        if missing:
+            raise BenchError("environment lacks " + ", ".join(missing))
+        self.header = pathlib.Path(e["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(e["SIGNOFF_NETLIST"])
+        self.dir = pathlib.Path(e["SIGNOFF_DIR"])
+        self.vdd = float(e["SIGNOFF_VDD"])
+        self.temp = float(e["SIGNOFF_TEMP"])
+        self.corner = e["SIGNOFF_CORNER"]
+        self.seed = e.get("SIGNOFF_SEED", "")
+        for p in (self.header, self.netlist):
+            if not p.is_file():
+                raise BenchError(f"missing file {p}")
+        self.dir.mkdir(parents=True, exist_ok=True)
+
+
+# Devices that may stand inside a block: kit devices through X lines, and estimated wire loads,
+# which are plain capacitors named Cw_*.  Anything else (B, E, F, G, H sources, XSPICE A devices,
+# switches, lines, V or I sources, plain R or L) would be an ideal element inside the IP.
+_KIT = re.compile(r"^sky130_fd_pr__(nfet|pfet|cap_mim|res_high_po|res_xhigh_po)")
+
+
+def check_transistor_cells(text, blocks=BLOCKS):
+    """Raise unless each block is a subcircuit of kit devices and rq_ cells, with wire estimates."""
+    subckts = {}
+    name = None
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        low = line.lower()
+        if low.startswith(".subckt"):
+            name = low.split()[1]
+            subckts[name] = []
+            continue
+        if low.startswith(".ends"):
+            name = None
+            continue
+        if name is not None and not line.startswith("+"):
+            subckts[name].append(line)
+    bad = []
+    for b in blocks:
+        if b not in subckts:
+            bad.append(f"{b}: no subcircuit")
+            continue
+        devices = 0
+        for line in subckts[b]:
+            first = line[0].lower()
+            if first == "x":
+                model = [w for w in line.split() if "=" not in w][-1].lower()
+                if _KIT.match(model):
+                    devices += 1
+                elif not model.startswith("rq_"):
+                    bad.append(f"{b}: {line.split()[0]} is a {model}")
+            elif first == "c" and line.lower().startswith("cw_"):
+                pass
+            elif line.startswith("."):
+                if not line.lower().startswith((".param",)):
+                    bad.append(f"{b}: {line.split()[0]} inside the block")
+            else:
+                bad.append(f"{b}: {line.split()[0]} is not a kit device")
+        if devices == 0 and not any(l.lower().startswith("x") for l in subckts[b]):
+            bad.append(f"{b}: no kit device")
+    if bad:
+        raise BenchError("not all transistors: " + "; ".join(bad))
+
+
+def clock_source(name, node, f, duty, vdd, edge=80e-12, delay=0.2e-9, r=100.0):
+    """A clock with linear edges of `edge` (0-100 %) through a source impedance of r ohms."""
+    T = 1.0 / f
+    pw = duty * T - edge  # the mid-level crossings are duty * T apart
+    return (f"V{name} {name}_src 0 PULSE(0 {vdd} {delay:.6g} {edge:.6g} {edge:.6g} {pw:.6g} {T:.6g})\n"
+            f"R{name} {name}_src {node} {r}\n")
+
+
+def lane_load(node, vdd_node="vdd_lane"):
+    """One receive lane's load on an output: four 5 fF sampler gates and 60 fF of wire."""
+    return (f"Xsmp_{node} {vdd_node} 0 {node} rq_sampler_load\n"
+            f"Cw_lane_{node} {node} 0 60f ; est. lane wire, 60 fF\n")
+
+
+def run_ngspice(deck, log, timeout=1800, check_measures=True):
+    """Run one ngspice process in batch mode; raise on a non-zero exit or an error line.
+
+    With check_measures False, a failed `meas` is left to the caller (a sweep that expects some
+    points to have no edge), but every other error still fails the run."""
+    try:
+        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise BenchError(f"ngspice timed out after {timeout} s on {deck.name}") from e
+    log.write_text(p.stdout + p.stderr)
+    text = p.stdout + p.stderr
+    fatal = (r"fatal|simulation interrupted|timestep too small|doAnalyses|no such vector|"
+             r"could not find|unknown (subckt|model|device)|singular matrix|aborted")
+    measure = r"^\s*error|measure .* failed|meas .* failed"
+    errs = [l for l in text.splitlines()
+            if re.search(fatal, l, re.I) or (check_measures and re.search(measure, l, re.I))]
+    if p.returncode != 0 or errs:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {p.returncode}): "
+                         + " | ".join(errs[:5]))
+    return text
+
+
+def read_meas(text, names):
+    """Values of ngspice `meas`/`print` lines `name = value`; every name must be there."""
+    out = {}
+    for n in names:
+        m = re.findall(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not m:
+            raise BenchError(f"measure {n} missing")
+        out[n] = float(m[-1])
+    return out

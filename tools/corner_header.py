@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Write the model header of one corner for design-time decks (sizing sweeps, block runs).
+
+The corners are read from signoff/redquad.limits.toml, so these decks see the same process,
+supply, temperature and passives as the sign-off runs. Sign-off benches do not use this file:
+they include $SIGNOFF_HEADER.
+
+    python3 tools/corner_header.py tt > /tmp/tt.spice
+"""
+import pathlib
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT = "$PDK_ROOT/sky130A/libs.tech/combined"
+RESCAP = {"typ": "typical", "high": "high", "low": "low"}
+
+
+def corners():
+    data = tomllib.loads((ROOT / "signoff/redquad.limits.toml").read_text())
+    return {c["name"]: c for c in data["corner"]}
+
+
+def header(name, kit=None):
+    import os
+    c = corners()[name]
+    kit = kit or KIT.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    res = RESCAP[c.get("res", "typ")]
+    cap = RESCAP[c.get("cap", "typ")]
+    lines = [f"* {name}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for part in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
+                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {kit}/continuous/{part}.spice")
+    p = c["process"]
+    lines += [f".include {kit}/corners/{p}.spice",
+              f".include {kit}/corners/{p}/specialized_cells.spice",
+              f".include {kit}/rescap/res_{res}__cap_{cap}.spice",
+              f".include {kit}/rescap/res_{res}__cap_{cap}__lin.spice",
+              f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in corners():
+        sys.exit(f"usage: corner_header.py {{{'|'.join(corners())}}}")
+    sys.stdout.write(header(sys.argv[1]))
