@@ -103,3 +103,62 @@ def test_read_meas_fails_on_a_missing_measure():
     assert rb.read_meas("tp = 1.5e-10\n", ["tp"]) == {"tp": 1.5e-10}
     with pytest.raises(rb.BenchError):
         rb.read_meas("tp = 1.5e-10\n", ["tp", "tf"])
+
+
+def pulse_train(t, rises, width, vdd, tr=20e-12):
+    """Pulses with linear edges tr wide, centred on each rise and at rise + width."""
+    k = np.clip(np.searchsorted(rises, t + tr) - 1, 0, len(rises) - 1)
+    r = rises[k]
+    up = np.clip((t - r) / tr + 0.5, 0, 1)
+    down = np.clip((r + width - t) / tr + 0.5, 0, 1)
+    return vdd * np.minimum(up, down)
+
+
+def synthetic_run(e_of_k, n=200, vdd=1.8, dt=5e-12, lock_at=None, duty90=0.5, i_supply=-1e-3):
+    """Waveforms of a loop whose clk360 edge k lands e_of_k(k) after clk0 edge k+1."""
+    t = np.arange(0, (n + 2) * T, dt)
+    r0 = np.arange(n + 3) * T + T / 3
+    clk0 = pulse_train(t, r0, T / 2, vdd)
+    e = np.array([e_of_k(k) for k in range(n)])
+    clk360 = pulse_train(t, r0[1:n + 1] + e, T / 2, vdd)
+    clk90 = pulse_train(t, r0 + T / 4, duty90 * T, vdd)
+    locked = np.zeros_like(t) if lock_at is None else np.where(t > lock_at, vdd, 0.0)
+    return {"time": t, "v(clk0)": clk0, "v(xcore.clk360)": clk360, "v(clk90)": clk90,
+            "v(locked)": locked, "v(lol)": np.zeros_like(t), "i(vdd)": np.full_like(t, i_supply),
+            "v(xcore.upc)": np.zeros_like(t), "v(xcore.dnc)": np.zeros_like(t)}
+
+
+def test_figures_of_a_settling_run():
+    # -T/4 start decaying by 0.8 a cycle to +3 ps, locked at cycle 100, 48 % duty on clk90
+    e0, ef = -T / 4, 3e-12
+    w = synthetic_run(lambda k: ef + (e0 - ef) * 0.8 ** k, lock_at=100 * T, duty90=0.48)
+    f = loop.figures(w, 1.8, 0.5 * T)
+    assert f["locked"] == 1
+    assert f["static_error_ps"] == pytest.approx(3.0, abs=0.1)
+    assert f["static_error_signed_ps"] > 0
+    assert f["initial_error_ps"] == pytest.approx(e0 * 1e12, abs=0.5)
+    k = int(np.ceil(np.log(10e-12 / abs(e0 - ef)) / np.log(0.8)))
+    assert abs(f["settle_cycles"] - k) <= 1
+    assert f["overshoot_pct"] == pytest.approx(0.0, abs=0.1)
+    assert f["dj_pp_ps"] < 0.1                       # duty error is no jitter (R10)
+    assert f["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert f["coarse_pulses_in_lock"] == 0
+
+
+def test_figures_sign_follows_a_long_line():
+    w = synthetic_run(lambda k: -7e-12 + (T / 8) * 0.7 ** k, lock_at=80 * T)
+    f = loop.figures(w, 1.8, 0.5 * T)
+    assert f["static_error_signed_ps"] == pytest.approx(-7.0, abs=0.1)
+    assert f["static_error_ps"] == pytest.approx(7.0, abs=0.1)
+
+
+def test_figures_not_locked_without_the_logic_lock():
+    w = synthetic_run(lambda k: -T / 4 * 0.5 ** k, lock_at=None)
+    assert loop.figures(w, 1.8, 0.5 * T)["locked"] == 0
+
+
+def test_figures_not_locked_when_lock_drops():
+    w = synthetic_run(lambda k: -T / 4 * 0.5 ** k, lock_at=50 * T)
+    t = w["time"]
+    w["v(locked)"] = np.where((t > 50 * T) & (t < 120 * T), 1.8, 0.0)
+    assert loop.figures(w, 1.8, 0.5 * T)["locked"] == 0
