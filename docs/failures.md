@@ -1,0 +1,20 @@
+# Design failures
+
+Each failure met while building redquad-dll, with its cause and fix. Newest last.
+
+## Loop bench and behavioural loop (tools/loop_dev.py, benches/loop.py)
+
+1. **Line delays jumped by whole periods in the line run.** Cause: the delay was measured from the
+   sixth clk0 edge to the sixth clk360 edge; where the line swallowed its first edges (a slow stage
+   at low vctl), the count paired edges one or more periods apart. Fix: the line starts from its DC
+   state, the third and fourth edge pairs are both measured, and a point where they disagree by over
+   5 % is dropped as having lost an edge.
+2. **A failed measure inside the sweep's control loop would echo the previous point's delay.**
+   Cause: ngspice keeps a vector's old value when `meas` fails. Fix: each delay vector is set to 0
+   before its `meas`, and a zero is read as no point.
+3. **The behavioural loop never settled: the phase error jumped by 300 ps at a time.** Cause: the
+   first behavioural stage was one slewing node a stage; at a stage delay near T/4 its node needed
+   T/2 for a full swing, so pulses were cut short and the delay depended on history, with a slope
+   far above the real line's. Fix: two slewing halves a stage, as the two inverters of a real stage;
+   the behavioural loop then locked at tt (settle 56 cycles, static error 1.2 ps; behavioural blocks,
+   design-time run, not a figure of the IP).
