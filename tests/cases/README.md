@@ -26,3 +26,7 @@ raise WaveError:
 | inf.txt | `-inf` in row 8 |
 | time_backwards.txt | row 9 repeats row 8's time |
 | too_short.txt | 9 rows |
+
+## cosim_smoke.cir
+A small ngspice deck that runs the logic's d_cosim wrapper (Icarus) with uneven configuration
+codes, so that a reversed bit order fails; tests/test_rtl.py runs it.
