@@ -160,7 +160,8 @@ def loop_deck(env, band, v_start, vvp):
 def compile_rtl(out):
     vvp = out / "rq_ctl_cosim.vvp"
     src = [str(rb.ROOT / "rtl" / f) for f in ("rq_ctl.sv", "rq_ctl_cosim.sv")]
-    p = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + src, capture_output=True, text=True)
+    p = subprocess.run(["iverilog", "-g2012", "-s", "rq_ctl_cosim", "-o", str(vvp)] + src,
+                       capture_output=True, text=True)
     if p.returncode != 0:
         raise rb.BenchError("iverilog failed: " + p.stderr.strip())
     return vvp
