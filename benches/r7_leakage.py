@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Design review R7: total leakage into vctl with the pumps idle (schematic, design time).
+
+At one corner (the finding is at ss_hot, 125 C), with the fine pump idle (up = dn = 0), the
+coarse pump off (en = 0, upc = dnc = 0) and preset low, vctl is held by a voltage source at
+the bottom of the control window, at mid-window and at v_hi (the top, read from rq_bias in
+the same run). Every block on vctl is there: rq_lf (preset pfet, loop cap), rq_cp_f (its
+switches, its dummy-node and error amplifiers' inputs), rq_cp_c (switches), all fed from
+rq_bias. The current through the holding source is the leakage. It is printed as a share of
+I_F at band 3 (the smallest fine current, so the worst share), read from the fine pump's
+sink device in the same run.
+
+    python3 benches/r7_leakage.py CORNER [--run-dir DIR]
+
+Prints `leak_pct_of_if = X` (worst of the three points), `leak_na = Y` (its magnitude) and
+`leak_limit_pct = 0.18`; exits non-zero when ngspice fails, a value is missing, or the
+share is over the limit.
+"""
+import argparse
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMIT_PCT = 0.18          # design review R7: 0.18 % of I_F
+V_WIN_LO = 0.40           # bottom of the control window (pump_char: 0.35..0.42 V over corners)
+BAND = 3
+
+
+def header(corner):
+    out = subprocess.run([sys.executable, str(ROOT / "tools/corner_header.py"), corner],
+                         check=True, capture_output=True, text=True)
+    return out.stdout
+
+
+def vdd_of(hdr):
+    for line in hdr.splitlines():
+        if line.startswith(".param vdd="):
+            return float(line.split("=", 1)[1])
+    raise SystemExit("r7_leakage: no vdd in the corner header")
+
+
+def deck(corner):
+    hdr = header(corner)
+    vdd = vdd_of(hdr)
+    b0, b1 = (vdd if BAND & 1 else 0), (vdd if BAND & 2 else 0)
+    return f"""* r7_leakage {corner}
+{hdr}
+.include {ROOT}/spice/rq_bias.spice
+.include {ROOT}/spice/rq_cp_f.spice
+.include {ROOT}/spice/rq_cp_c.spice
+.include {ROOT}/spice/rq_lf.spice
+Vdd vdd 0 {vdd}
+Vhigh hi 0 {vdd}
+Vlow lo 0 0
+Vb0 band0 0 {b0}
+Vb1 band1 0 {b1}
+Vctl vctl 0 {V_WIN_LO}
+Xb vdd 0 ibf ibc ibl ibd vhi rq_bias
+XDL ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDD ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fine pump idle: up = dn = 0, upb = dnb = 1
+Xf vdd 0 lo hi lo hi vctl band0 band1 ibf rq_cp_f
+* coarse pump off: upc = dnc = 0, en = 0
+Xc vdd 0 lo lo vctl band0 band1 ibc lo rq_cp_c
+* loop filter, preset low
+Xl vdd 0 vctl lo vhi rq_lf
+.control
+set num_threads=1
+op
+let vh = v(vhi)
+let ifine = @m.xf.xmns.msky130_fd_pr__nfet_01v8[id]
+let ilo = i(Vctl)
+let vm = ({V_WIN_LO} + vh) / 2
+set vmid_s = "$&vm"
+set vhi_s = "$&vh"
+print ilo ifine vh
+alter Vctl dc = $vmid_s
+op
+let imid = i(Vctl)
+let vmid = v(vctl)
+print vmid imid
+alter Vctl dc = $vhi_s
+op
+let ihi = i(Vctl)
+let vtop = v(vctl)
+print vtop ihi
+echo "r7 done"
+.endc
+.end
+"""
+
+
+def run(corner, rundir):
+    rundir.mkdir(parents=True, exist_ok=True)
+    sp = rundir / f"r7_{corner}.sp"
+    sp.write_text(deck(corner))
+    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, cwd=rundir)
+    log = p.stdout + p.stderr
+    (rundir / f"r7_{corner}.log").write_text(log)
+    if p.returncode != 0 or re.search(r"\berror\b|singular|failed", log, re.I) or "r7 done" not in log:
+        raise SystemExit(f"r7_leakage: ngspice failed at {corner} (see {sp}.log)")
+    return log
+
+
+def parse(log):
+    """Values printed by the deck: name = number."""
+    vals = {}
+    for name in ("ilo", "ifine", "vh", "vmid", "imid", "vtop", "ihi"):
+        m = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if len(m) != 1:
+            raise ValueError(f"r7_leakage: {name} missing or repeated in the ngspice output")
+        v = float(m[0])
+        if not math.isfinite(v):
+            raise ValueError(f"r7_leakage: {name} is not finite")
+        vals[name] = v
+    return vals
+
+
+def figures(vals):
+    """Worst leakage over the three points, as nA and as a share of I_F."""
+    i_f = abs(vals["ifine"])
+    if not 10e-6 < i_f < 1e-3:
+        raise ValueError(f"r7_leakage: I_F = {i_f:.3g} A is not a pump current")
+    leaks = [abs(vals["ilo"]), abs(vals["imid"]), abs(vals["ihi"])]
+    worst = max(leaks)
+    return worst * 1e9, 100 * worst / i_f, i_f, leaks
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("corner")
+    ap.add_argument("--run-dir", default=None)
+    a = ap.parse_args(argv)
+    rundir = pathlib.Path(a.run_dir or f"/tmp/r7_leakage_{a.corner}")
+    vals = parse(run(a.corner, rundir))
+    leak_na, pct, i_f, leaks = figures(vals)
+    print(f"r7 corner {a.corner} (schematic): band {BAND}, I_F {i_f*1e6:.1f} uA, v_hi {vals['vh']:.3f} V")
+    for v, i in zip((V_WIN_LO, vals["vmid"], vals["vtop"]), (vals["ilo"], vals["imid"], vals["ihi"])):
+        print(f"r7 point vctl {v:.3f} V: {i*1e9:+.3f} nA into vctl")
+    print(f"leak_na = {leak_na:.4g}")
+    print(f"leak_pct_of_if = {pct:.4g}")
+    print(f"leak_limit_pct = {LIMIT_PCT}")
+    return 0 if pct <= LIMIT_PCT else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+* rq_cp_f: fine charge pump, current steering, dummy node held at vctl by a
+* unity-gain OTA (replica bias, no charge sharing when the switches flip).
+* Ports: vdd vss up upb dn dnb vctl band0 band1 ib
+*
+* I_F(b) = I_F0 / (1 + k b), b = 2 band1 + band0, k = 0.35: the band bits add diode
+* units (k and 2k of the base diode) to the input mirror, so the gain of the mirror is
+* 1/(1 + k b) at every corner.
+*   I_F0 = 10 uA x (MNS width / MNB width) = 10 uA x 48/4 = 120 uA at band 0,
+*   89 uA at band 1, 71 uA at band 2, 59 uA at band 3 (tt, nominal).
+* RETUNE: I_F scales with the multiplier m of XMNS and XMPS together (and XMNP, XMPD
+* keep the up path at I_F/6): change m of XMNS (24) and XMPS (24) by the same factor.
+* k: widths of XMB0 (= k x 4 um) and XMB1 (= 2k x 4 um).
+* Up/down matching over the window (replica bias): a 1/24 replica of the up source, its
+* switch, the down switch and the down sink meets at node rr; an error amplifier (symmetric
+* OTA) adds or takes current at the pfet diode pd until rr = vctl, so the up source gives
+* the sink's current at the actual vctl (channel-length modulation cancels). The up path
+* is a 1:6 nfet mirror into the pfet diode, then a 1:6 pfet mirror (L = 1 um throughout).
+* No lvt device anywhere on vctl (R7): vctl sees only switch drains and an nfet gate.
+.subckt rq_cp_f vdd vss up upb dn dnb vctl band0 band1 ib
+
+* ---- input mirror with band scaling ----
+* base diode: 2 x (W=2 L=1), takes the 10 uA from rq_bias at Vgs about 0.6 V.
+XMNB  ib  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band0 adds k x 4 um = 1.4 um of diode; band1 adds 2k x 4 um = 2.8 um. The series
+* switch (W = 2, L = 0.15) drops a few mV only, so the unit stays a diode in effect.
+XSB0  xb0 band0 ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0  xb0 ib  vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XSB1  xb1 band1 ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1  xb1 ib  vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Cw_ib ib vss 10f ; est. wire (gate line to the sinks)
+
+* ---- down (sink) current source: 24 units = 12x the base diode ----
+XMNS  nsk ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- up path: 4 nfet units (I_F/6) into the pfet diode, source = 6x the diode ----
+XMNP  pd  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD  pd  pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* source pfet, 24 units of W=4 L=1 at 5 uA each (band 0): Vsd,sat about 0.2 V.
+XMPS  psr pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cw_pd pd vss 5f ; est. wire
+
+* ---- replica branch, 1/24 of the main one (5 uA at band 0) ----
+XRPS  rps pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* up switch replica, always on: W/L = 2.8 = (10/0.15)/24
+XRSU  rr  vss rps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* down switch replica, always on: W/L = 0.72 = (2.6/0.15)/24
+XRSD  rr  vdd rns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.58 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRNS  rns ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.5 pF on rr (15.7 um square): the dominant pole of the replica loop (unity gain
+* about 35 Mrad/s against the pd pole near 300 Mrad/s).
+XCR   rr  vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* ---- error amplifier: symmetric OTA, rr (+) against vctl (-), current into pd ----
+* nfet pair W=4 L=0.5 in weak inversion, tail one base unit (5 uA at band 0); pfet diode
+* loads keep the pair's drains near vdd - 0.6 V so the input range reaches 1.4 V.
+* Net current into pd = I(XEA) - I(XEB), at most +-5 uA against 20 uA in XMPD: enough to
+* trim the up current by +-25 %.
+XET   et  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEA   ea  rr   et vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEB   eb  vctl et vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEPA  ea  ea  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEPB  eb  eb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEPO  pd  ea  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEPC  en1 eb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEND  en1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENO  pd  en1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- steering switches ----
+* up: psr -> vctl while up is high (gate upb), psr -> dmy while up is low (gate up).
+* W = 10, L = 0.15: drop about 30 mV at 120 uA.
+XSU   vctl upb psr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSUD  dmy  up  psr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* down: vctl -> nsk while dn is high, dmy -> nsk while dn is low. W = 2.6, L = 0.15:
+* sized against the up switches so that their switching charges cancel on vctl (lock-like
+* 150 ps up and dn pulses at 600 MHz, tt, band 1, vctl 0.9 V: drift 0.01 mV a cycle, against
+* -0.3 mV with W = 4 and +0.23 mV with W = 2).
+XSD   vctl dn  nsk vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSDD  dmy  dnb nsk vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+
+* ---- dummy-node amplifier: 5-transistor OTA in unity gain, dmy follows vctl ----
+* nfet pair W=4 L=0.5 in weak inversion (input range down to about 0.5 V), pfet mirror
+* L = 0.5, tail 2 base units of the input mirror (5 uA at band 0). Its output sources or
+* sinks the up/down difference while only one of the two switches is on.
+XOT   ot  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOA   oa  vctl ot vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOB   dmy dmy  ot vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOPA  oa  oa  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOPB  dmy oa  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reservoir on the dummy node, 0.3 pF (12 um square): limits its excursion while one
+* switch alone is on (100 uA x 50 ps / 0.3 pF = 17 mV).
+XCD   dmy vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+.ends rq_cp_f
