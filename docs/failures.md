@@ -18,3 +18,16 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
    far above the real line's. Fix: two slewing halves a stage, as the two inverters of a real stage;
    the behavioural loop then locked at tt (settle 56 cycles, static error 1.2 ps; behavioural blocks,
    design-time run, not a figure of the IP).
+
+## Bias, pumps and loop filter (spice/rq_bias, rq_cp_f, rq_cp_c, rq_lf)
+
+4. **The preset pfet was too weak.** Cause: a W 8 / L 1 pfet with its n-well at vdd lost most of its
+   drive to body effect, sourcing only 4.7 uA. Fix: n-well tied to v_hi, W 40 / L 0.5.
+5. **The coarse/fine current ratio read 2 instead of 4.** Cause: two sources on one `dc` line made a
+   nested sweep. Fix: both pumps on the same vctl source.
+6. **v_hi did not start.** Cause: a 0.5 pF capacitor on the replica's target node, which the replica
+   charges with only 0.12 uA. Fix: capacitor removed.
+7. **Values vanished between analyses.** Cause: vectors made with `let` are lost after the next `op`.
+   Fix: they pass through `set` with `$&`.
+8. **Up/down mismatch of 5 % over 0.55 to 1.35 V with long channels alone.** Fix: a replica branch
+   and an error amplifier that trims the pfet bias until the replica node equals vctl (0.34 % at tt).
