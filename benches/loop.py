@@ -143,7 +143,8 @@ def loop_deck(env, band, v_start, vvp):
     d += [f"aadc [{ins}] [{dins}] a2d",
           f".model a2d adc_bridge in_low={v / 2} in_high={v / 2} rise_delay=1e-12 fall_delay=1e-12",
           f"actl [{dins}] [{douts}] null ctl",
-          f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+          # ngspice lower-cases the deck's strings: the path is relative to the run folder
+          f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12',
           f"adac [{douts}] [{outs}] d2a",
           f".model d2a dac_bridge out_low=0 out_high={v} t_rise=100p t_fall=100p",
           f".ic v(xcore.vctl)={v_start:.4f}",

@@ -124,7 +124,8 @@ def run_ngspice(deck, log, timeout=1800, check_measures=True):
     log.write_text(p.stdout + p.stderr)
     text = p.stdout + p.stderr
     fatal = (r"fatal|simulation interrupted|timestep too small|doAnalyses|no such vector|"
-             r"could not find|unknown (subckt|model|device)|singular matrix|aborted")
+             r"could not find|unknown (subckt|model|device)|singular matrix|aborted|"
+             r"mismatched XSPICE/co-simulator|cannot open|can't open")
     measure = r"^\s*error|measure .* failed|meas .* failed"
     errs = [l for l in text.splitlines()
             if re.search(fatal, l, re.I) or (check_measures and re.search(measure, l, re.I))]

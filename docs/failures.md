@@ -31,3 +31,10 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
    Fix: they pass through `set` with `$&`.
 8. **Up/down mismatch of 5 % over 0.55 to 1.35 V with long channels alone.** Fix: a replica branch
    and an error amplifier that trims the pfet bias until the replica node equals vctl (0.34 % at tt).
+
+## Co-simulation
+
+9. **The logic never left its idle state in some runs, with a warning that d_cosim found 0 ports.**
+   Cause: ngspice lower-cases the strings of a deck, so a vvp path with a capital letter named a
+   file that does not exist, and d_cosim ran an empty co-simulator. Fix: the bench compiles the
+   logic into its run folder and names it by a relative path; the bench now fails on that warning.

@@ -1,0 +1,56 @@
+# redquad-dll
+
+redquad-dll is quadrature clock IP for the receive macro of a SKY130 forwarded-clock serial link.
+One instance takes the 400 to 700 MHz lane clock and drives 0, 90, 180 and 270 degree clocks to four
+receive lanes, which sample on both edges of every phase, at 1.8 V +-5 % from -40 to 125 C. It is a
+fast-lock delay-locked loop with a dual charge pump: a precharged PFD drives a fine pump, and a
+sequential PFD drives a four-times-larger coarse pump through a lock control circuit that passes only
+the part of an UP or DOWN pulse outlasting its threshold delay, so the coarse pump falls silent near
+lock. A duty-cycle correction loop sits beside it. The analog blocks are hand-written SPICE on the
+SKY130 kit; the control logic is synthesisable SystemVerilog, co-simulated in ngspice with d_cosim.
+
+## Block diagram
+
+```
+clk_in -> INBUF --t0--> S1 --t90--> S2 --t180--> S3 --t270--> S4 --t360--> dummy stage
+          duty adj,   |         |            |            |            |    band[1:0]: MIM loads
+          S0 replica  TAPBUF x5 (matched; four 5 fF samplers + 60 fF wire each)
+          ^ vduty     clk0      clk90        clk180       clk270       clk360
+  DCD <---+---- clk0..clk270
+  clk0, clk360 -> PFD_F (precharged) -> CP_F (replica-biased) -----------------+
+  clk0, clk360 -> PFD_C (fast flops) -> LOCKCTL(thr) -> CP_C (4 x CP_F) -------+--> vctl = C_LOOP
+  INBUF.pre -> DIV8 (TSPC) -> clk_ctl -> LOGIC (SystemVerilog) <- RETIME (late, harm, cact_up/dn)
+  LOGIC -> band, thr, coarse_en, preset, pfd_req, dcc_en, clr.   BIAS (beta multiplier) -> all
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+On a fresh machine of this kind (Debian with the EDA tools, as CI has it), from the repository root:
+
+```
+make setup loop     # set up, then the main job: the whole loop on transistors at the typical corner
+make setup test     # set up, then the tests: pytest, then `signoff run` on each configuration
+```
+
+`make setup` installs what the project uses (`.ci/setup`); `.ci/run` is the same as the second
+command. The project needs the machine's `signoff` command, its sign-off tool (`signoff help`): it
+judges every row of the specification from the project's benches. The last line of `signoff run`
+is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands on
+`signoff/pending`, the list of what is not met or not built yet, which CI prints.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `spice/` | one leaf block a file (hand-written subcircuits, sizes reasoned beside the devices); `rq_core.spice` joins them |
+| `rtl/` | the control logic and its d_cosim wrapper |
+| `benches/` | command benches for signoff (`loop.py`) and design-review runs (`r1_*`, `r3r6_*`, `r7_*`) |
+| `meas/` | measurements (waveform reader, edges, loop figures), with tests under `tests/` |
+| `signoff/` | `redquad.toml` (kind models), the locked limits, `pending` |
+| `sim/behav/` | behavioural stand-ins on which the loop was first closed (design-time only) |
+| `tools/` | design-time scripts: corner headers, gm/ID and delay tables, line curves, mixed loop runs |
+| `docs/` | design conventions, design-review answers, failures, attempts |
