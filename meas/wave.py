@@ -31,8 +31,9 @@ def load(path, names):
     """Read the wrdata file `path` and return {'time': array, name: array for name in names}.
 
     Names are matched without regard to case (ngspice's own rule) and keep the caller's spelling
-    as keys. Every column of the file must be finite, time strictly increasing, and there must be
-    at least MIN_ROWS rows. Raises WaveError otherwise.
+    as keys. Every column of the file must be finite, time must never decrease, and there must be
+    at least MIN_ROWS rows. Raises WaveError otherwise. ngspice writes a time point twice at some
+    breakpoints (XSPICE events); of such a pair the later row is kept.
     """
     path = Path(path)
     names = [names] if isinstance(names, str) else list(names)
@@ -79,13 +80,16 @@ def load(path, names):
         raise WaveError(f"{path}:{body[r][0]}: {rows[0][1][c]} is {data[r, c]}")
     t = data[:, 0]
     step = np.diff(t)
-    if (step <= 0).any():
-        r = int(np.argmax(step <= 0)) + 1
-        raise WaveError(f"{path}:{body[r][0]}: time {t[r]!r} does not increase")
+    if (step < 0).any():
+        r = int(np.argmax(step < 0)) + 1
+        raise WaveError(f"{path}:{body[r][0]}: time {t[r]!r} goes back")
+    keep = np.append(step > 0, True)          # of a repeated time point, the later row
+    if keep.sum() < MIN_ROWS:
+        raise WaveError(f"{path}: only {int(keep.sum())} distinct time points")
 
-    out = {"time": t.copy()}
+    out = {"time": t[keep].copy()}
     for n in names:
-        out[n] = data[:, column[n.lower()]].copy()
+        out[n] = data[keep, column[n.lower()]].copy()
     return out
 
 

@@ -69,7 +69,7 @@ def test_binary_file_raises(tmp_path):
     ("not_number.txt", r":7: '3.6000000.0e-02' is not a number"),
     ("nan.txt", r":8: v\(out\) is nan"),
     ("inf.txt", r":9: i\(vdd\) is -inf"),
-    ("time_backwards.txt", r":10: time .* does not increase"),
+    ("time_backwards.txt", r":10: time .* goes back"),
     ("too_short.txt", "9 rows of data, fewer than 10"),
 ])
 def test_garbled_files_raise(name, message):
@@ -82,3 +82,11 @@ def test_blank_lines_only_is_empty(tmp_path):
     f.write_text("\n   \n\n")
     with pytest.raises(WaveError, match="empty file"):
         load(f, ["v(in)"])
+
+
+def test_a_repeated_time_point_keeps_the_later_row():
+    # ngspice writes a time point twice at XSPICE breakpoints; the second row is the one after
+    w = load(CASES / "time_repeated.txt", ["v(in)"])
+    assert (np.diff(w["time"]) > 0).all()
+    k = int(np.argmin(np.abs(w["time"] - w["time"][4])))
+    assert w["v(in)"][k] == pytest.approx(0.999)

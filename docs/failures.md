@@ -38,3 +38,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
    Cause: ngspice lower-cases the strings of a deck, so a vvp path with a capital letter named a
    file that does not exist, and d_cosim ran an empty co-simulator. Fix: the bench compiles the
    logic into its run folder and names it by a relative path; the bench now fails on that warning.
+10. **A loop run failed in the waveform reader: "time does not increase".** Cause: ngspice writes a
+    time point twice at some XSPICE breakpoints, and the reader refused any repeated time. Fix: a
+    repeated time point keeps its later row; time that goes back is still refused
+    (tests/cases/time_repeated.txt, time_backwards.txt).

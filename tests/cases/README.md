@@ -24,9 +24,13 @@ raise WaveError:
 | not_number.txt | `3.6000000.0e-02` in row 6 |
 | nan.txt | `nan` in row 7 |
 | inf.txt | `-inf` in row 8 |
-| time_backwards.txt | row 9 repeats row 8's time |
+| time_backwards.txt | row 9's time is earlier than row 8's |
 | too_short.txt | 9 rows |
 
 ## cosim_smoke.cir
 A small ngspice deck that runs the logic's d_cosim wrapper (Icarus) with uneven configuration
 codes, so that a reversed bit order fails; tests/test_rtl.py runs it.
+
+## time_repeated.txt
+wrdata_sample.txt with its fifth time point written twice, the second time with v(in) = 0.999, as
+ngspice writes a time point twice at an XSPICE breakpoint: the reader keeps the later row.
