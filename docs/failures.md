@@ -42,3 +42,9 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     time point twice at some XSPICE breakpoints, and the reader refused any repeated time. Fix: a
     repeated time point keeps its later row; time that goes back is still refused
     (tests/cases/time_repeated.txt, time_backwards.txt).
+11. **With the transistor fine pump behind the behavioural PFD, the loop wandered 270 ps past lock
+    and never locked.** Cause: the behavioural PFD (XSPICE flops with a gated reset) left UP and DN
+    high together for about 1 ns every other cycle; against ideal behavioural pumps that cancelled,
+    but the transistor pump's up and down currents differ by up to 20 % while vctl moves fast, so the
+    long overlap pumped a large error. Fix: the PFDs were swapped to transistors before the pumps
+    were judged; the behavioural PFD is a stand-in only.
