@@ -48,3 +48,23 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     but the transistor pump's up and down currents differ by up to 20 % while vctl moves fast, so the
     long overlap pumped a large error. Fix: the PFDs were swapped to transistors before the pumps
     were judged; the behavioural PFD is a stand-in only.
+
+## Delay line, input buffer and tap buffers (spice/rq_line, rq_inbuf, rq_tapbuf)
+
+12. **No model for pfet_01v8_lvt at L = 0.15 um.** The kit's lvt pfet starts at 0.35 um; the
+    tables sweep it from there.
+13. **An svt starving pfet pinned vctlp below 0.3 V and flattened the top of the window.** Cause:
+    |Vt| near 1.05 V at L = 0.85 um. Fix: lvt starving pfets (on vctlp, not on vctl, so R7 holds).
+14. **The line lost edges at low vctl.** Cause: the starving nfet is off below about 0.6 V, so a
+    band's delay range grew to about 50x. Fix: a small always-on nfet beside each starving nfet
+    (also mirrored in the replica), which also keeps the line passing edges when vctl collapses.
+15. **The vctlp replica pole sat at 23 MHz, below the loop bandwidth, with a 1/8 replica.** Fix:
+    a 1/2 replica (pole 65 to 170 MHz over the window).
+16. **Tap buffers first sized 0.84/2/3/8 um gave 131 ps edges on 80 fF.** Fix: 2.5/5/6.5/20 um
+    (74 to 76 ps at tt).
+17. **The line-curve script paired edges by count and broke when the first pulse was swallowed.**
+    Fix: edges paired stage by stage, with a guard against ambiguity near 0 and T.
+18. **The duty adjuster's bypass at L = 0.8 um left ff_cold at -8.0 % range; at L = 1.2 um band 1
+    lost edges at ss_hot.** Fix: L = 1.0 um.
+19. **After the tap buffers grew, 1250 ps (90 degrees short at 600 MHz) fell outside band 1's
+    window.** Fix: the fixed MIM load reduced to 1.9 x 1.9 um.
