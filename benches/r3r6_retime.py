@@ -20,6 +20,9 @@ and must also hold after the fourth and fifth; `*_stable` says it did):
   --thresholds adds, by bisection: late_low_ps (late rises for D > T - late_low_ps), late_high_ps
   (late falls for D > 2 (T - late_high_ps)), late_2t_margin_ps (at D = 2T, how much earlier clk180
   alone may come before late reads 1), harm_sample_ps (harm samplers' effective delay after clk0).
+Expected, from the contract (design.md, R3, R6), at every duty: late 0 at 0.9 T, 1 at T and 1.1 T
+(T - delta < D < 2 (T - delta)), 0 at 2 T; (harm0, harm1) = (0, 1) at T and not (0, 1) at 2 T.
+tests/test_r3r6_retime.py holds these and checks a tt run; this script only measures and prints.
 The corner header comes from tools/corner_header.py (or --header). Exits non-zero on any failed
 simulation or measure (missing value, logic level between 20 % and 80 % of vdd).
 """
@@ -149,7 +152,8 @@ def build_deck(hdr, vdd, T, D, duty, tstop, ctrl, stop=None, meas=(), skew=None)
 def run_deck(deck, workdir, name):
     fn = pathlib.Path(workdir) / f"{name}.cir"
     fn.write_text(deck)
-    r = subprocess.run(["ngspice", "-b", str(fn)], capture_output=True, text=True, timeout=600)
+    r = subprocess.run(["ngspice", "-b", str(fn)], capture_output=True, text=True, timeout=600,
+                       cwd=workdir)   # ngspice drops model-check files (bsim4v5.out) in its cwd
     log = r.stdout + r.stderr
     (pathlib.Path(workdir) / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines() if re.search(r"(?i)timestep too small|simulation interrupted|"
@@ -310,10 +314,10 @@ def thresholds(hdr, vdd, T, workdir):
                              skew={"clk180": -s})["late"]
 
     def harm_at(x):
-        # D = T; clk90 falls x after clk0's rising edge (duty of all taps set for it): harm0 reads 1
-        # while the sample comes before that fall.
-        duty = 0.75 + x / T
-        return case_main_raw(hdr, vdd, T, T, duty, workdir, f"thr_{next(n)}", ("harm0",))["harm0"]
+        # D = T, 50 %, clk90 alone moved T/4 + x later so that it falls x after clk0's rising edge:
+        # harm0 reads 1 while the sample comes before that fall.
+        return case_main_raw(hdr, vdd, T, T, 0.5, workdir, f"thr_{next(n)}", ("harm0",),
+                             skew={"clk90": T / 4 + x})["harm0"]
     with cf.ThreadPoolExecutor(4) as ex:
         j_low = ex.submit(bisect, late_at, T - 250e-12, T, 0)
         j_high = ex.submit(bisect, late_at, 2 * T - 300e-12, 2 * T - 10e-12, 1)
@@ -354,7 +358,7 @@ def main(argv=None):
             if a.thresholds:
                 res.update(thresholds(hdr, vdd, T, wd))
     except (BenchError, subprocess.TimeoutExpired) as e:
-        print(f"FAILED: {e}", file=sys.stderr)
+        print("FAILED: " + str(e).replace("=", ":"), file=sys.stderr)   # no figure from a failure
         return 1
     print(f"corner {a.corner}, vdd {vdd} V, f {a.freq / 1e6:g} MHz")
     for k, v in res.items():

@@ -42,8 +42,9 @@ Xpc_d1 vdd vss clk90 clk180 vss nc_x1 nc_y1 rq_pfd_c
 Xpc_d2 vdd vss clk270 vss vss nc_x2 nc_y2 rq_pfd_c
 Xsmp_d vdd vss clk360 rq_sampler_load
 Cw_clk360 clk360 vss 60f ; est. wire: the lane wire that clk0..clk270 carry, matched
-Xdcd_d vdd vss clk360 clk360 clk360 clk360 vss nc_vd ib_dmy rq_dcd
-Xib_dmy ib_dmy ib_dmy vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a DCD input is one 0.42/0.15 nfet and one 0.84/0.15 pfet gate (rq_dcd): the same on clk360
+XDd_n nc_dd clk360 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDd_p nc_dd clk360 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends rq_core
 
 * rq_sampler_load: four lane-sampler gates of about 5 fF each, as the lanes present them:

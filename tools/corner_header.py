@@ -30,10 +30,13 @@ def header(name, kit=None):
     lines = [f"* {name}",
              ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for part in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
+    p = c["process"]
+    # the corner's own FET, resistor and capacitor parameters, as the kit's `.lib ss` does
+    lv = {"typ": "nom", "high": "high", "low": "low"}
+    for part in (f"parameters_fet_{p}", f"parameters_res_{lv[c.get('res', 'typ')]}",
+                 f"parameters_cap_{lv[c.get('cap', 'typ')]}", "models_global",
                  "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
         lines.append(f".include {kit}/continuous/{part}.spice")
-    p = c["process"]
     lines += [f".include {kit}/corners/{p}.spice",
               f".include {kit}/corners/{p}/specialized_cells.spice",
               f".include {kit}/rescap/res_{res}__cap_{cap}.spice",
