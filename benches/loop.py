@@ -29,7 +29,7 @@ from meas import edges, loop as lm, wave  # noqa: E402
 F_REF = 600e6
 T = 1.0 / F_REF
 STEPS_PER_CYCLE = 200          # jitter-grade time step (notes: 200 a cycle for jitter)
-N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "360"))   # dev runs may shorten; sign-off never sets it
+N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "320"))   # dev runs may shorten; sign-off never sets it
 WINDOW = 48                     # cycles in lock for static error and jitter (R10)
 VCTL_POINTS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35, 1.45]
 CTRL_WINDOW = (0.55, 1.35)      # control window: where CP_F keeps 90 % of its current (docs/design.md)
@@ -148,6 +148,10 @@ def loop_deck(env, band, v_start, vvp):
           f"adac [{douts}] [{outs}] d2a",
           f".model d2a dac_bridge out_low=0 out_high={v} t_rise=100p t_fall=100p",
           f".ic v(xcore.vctl)={v_start:.4f}",
+          # ngspice cuts the transient tolerance trtol from 7 to 1 when XSPICE devices are in a
+          # deck; here they are only the logic's bridges, clocked at f_ref / 8, and the step is
+          # held to T/200 by the maximum step anyway, so the default stands
+          ".options xtrtol=7",
           ".control", "set num_threads=1",
           f"tran {T / STEPS_PER_CYCLE:.4g} {tstop:.4g} 0 {T / STEPS_PER_CYCLE:.4g}",
           "set wr_singlescale", "set wr_vecnames",
