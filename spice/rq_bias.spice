@@ -30,10 +30,12 @@ Cw_pg pg vss 5f ; est. wire (gate line to the four mirrors)
 Cw_nb nb vss 5f ; est. wire
 
 * ---- start-up ----
-* MSU1: weak always-on pull-up (L = 20 um, about 0.1 uA) holds x high while nb = 0;
-* MSU2 then pulls pg low, the pfets conduct and the core starts. Once nb is up,
-* MSU3 (10x stronger) pulls x to vss and MSU2 turns off.
-XMSU1 x  vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* MSU1a/b: weak always-on pull-up (two L = 10 um in series, about 0.1 uA) holds x high while
+* nb = 0; MSU2 then pulls pg low, the pfets conduct and the core starts. Once nb is up,
+* MSU3 (10x stronger) pulls x to vss and MSU2 turns off. Two L = 10 um devices, not one of
+* L = 20 um: the kit's ss pfet model bin for L = 20 um fails its own parameter check (Pclm < 0).
+XMSU1a xs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU1b x  vss xs  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU3 x  nb  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSU2 pg x   vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

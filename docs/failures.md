@@ -68,3 +68,11 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     lost edges at ss_hot.** Fix: L = 1.0 um.
 19. **After the tap buffers grew, 1250 ps (90 degrees short at 600 MHz) fell outside band 1's
     window.** Fix: the fixed MIM load reduced to 1.9 x 1.9 um.
+
+## Corners
+
+20. **The bias block stopped ngspice at ss_hot once the benches loaded the kit's ss FET
+    parameters.** Cause: the kit's ss pfet model bin for L = 20 um fails its own parameter check
+    (Pclm < 0), and the start-up pull-up was one pfet of L = 20 um. Fix: two pfets of L = 10 um in
+    series. (With signoff's header, which loads typical FET parameters at every corner, the fault
+    did not show; see signoff/pending, signoff_corner_models.)
