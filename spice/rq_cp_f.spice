@@ -77,14 +77,18 @@ XSD   vctl dn  nsk vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd
 XSDD  dmy  dnb nsk vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * ---- dummy-node amplifier: 5-transistor OTA in unity gain, dmy follows vctl ----
-* nfet pair W=4 L=0.5 in weak inversion (input range down to about 0.5 V), pfet mirror
-* L = 0.5, tail 2 base units of the input mirror (5 uA at band 0). Its output sources or
-* sinks the up/down difference while only one of the two switches is on.
-XOT   ot  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOA   oa  vctl ot vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOB   dmy dmy  ot vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOPA  oa  oa  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOPB  dmy oa  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* While DN alone is on, the up source runs into dmy with nothing to take it, and while UP alone
+* is on, the sink draws on dmy: the OTA must carry up to the whole pump current for |error| of
+* every cycle (13 uA average at 250 ps of error and 87 uA, band 1). Tail 16 base units (80 uA at
+* band 0, scaled by band with I_F), so dmy holds vctl through acquisition; a 1-unit tail
+* (5 uA) let dmy run 0.5 V above vctl and the charge it stored on each switch flip pushed vctl
+* the wrong way (docs/failures.md). nfet pair 4 x (4/0.5) and pfet mirror 8 x (2/0.5) carry
+* 40 uA a side with about 0.25 V of overdrive, input range down to about 0.5 V.
+XOT   ot  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOA   oa  vctl ot vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOB   dmy dmy  ot vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOPA  oa  oa  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOPB  dmy oa  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reservoir on the dummy node, 0.3 pF (12 um square): limits its excursion while one
 * switch alone is on (100 uA x 50 ps / 0.3 pF = 17 mV).
 XCD   dmy vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12

@@ -76,3 +76,17 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     (Pclm < 0), and the start-up pull-up was one pfet of L = 20 um. Fix: two pfets of L = 10 um in
     series. (With signoff's header, which loads typical FET parameters at every corner, the fault
     did not show; see signoff/pending, signoff_corner_models.)
+
+## Whole loop on transistors
+
+21. **The PFD's `up` output missed short pulses while `upb` had them.** Cause: the PFD's output
+    inverters (0.42/0.84 um) drove the fine pump's 10 um switch gates, so a 100 ps pulse never
+    crossed mid-supply on one side; the pump saw UP on one switch and not the other. Fix: output
+    drivers four times larger, their first stages twice.
+22. **From 90 degrees short the loop ran 280 ps past lock, stalled there for 100 cycles and rang
+    with a 100-cycle period.** Cause: the fine pump's dummy-node amplifier had a 5 uA tail; while
+    DN alone was on, the up source ran into the dummy node with nothing to take it, the dummy node
+    rose 0.5 V above vctl, and at each switch flip the charge stored on the up source's drain went
+    into vctl the wrong way (found by ammeters in series with each block on vctl: the fine pump
+    sourced 6 to 8 fC a cycle while the PFD said DN). Fix: a 16-unit tail (80 uA at band 0) and a
+    stronger mirror, so the dummy node holds vctl through acquisition.
