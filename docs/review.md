@@ -20,10 +20,15 @@ no test stands for it yet; the row's part is then on signoff/pending.
 
 ## Second review
 
-| case | held for the plan? | answer | test or run | result |
-|---|---|---|---|---|
-| S1 a pause in the lane clock stops the DLL for good | see below | see below | see below | see below |
-| S2 harmonic samplers can read lock at 2T | see below | see below | see below | see below |
-| S3 band search can refuse 700 MHz where the range row passes | see below | see below | see below | see below |
-| S4 STATUS stays locked with the fine loop out of range | see below | see below | see below | see below |
-| S5 no transistor run exercises the coarse pump's UP | see below | see below | see below | see below |
+Each case held for the plan as it was written (S0 on vctl and DIV8 on clk0; samplers clocked at
+clk0's edge; `late` with a fixed delta; a lock rule blind below the acquisition threshold; benches
+that start short only). Answers: fixed, not built yet (with the rule placed where the part will be
+built), or still open (listed).
+
+| case | answer | what stands for it | result |
+|---|---|---|---|
+| S1 a pause in the lane clock stops the DLL for good | partly fixed, re-acquisition not built yet | DIV8 is clocked from INBUF's `pre`, ahead of S0, so the logic keeps its clock; every starving nfet in the line and S0 has an always-on nfet beside it, so a collapsed vctl still passes edges; `pfd_en` resets at once when `pfd_req` drops (no clk0 edge needed); the catchers set on a held `dnc` level. The logic's LOST state holds; re-acquisition (preset and band search) is listed under `band_search` in signoff/pending | retime run: `pfd_en` falls 189 to 212 ps after `pfd_req` with clk0 stopped, a held `dnc` sets `cact_dn` (`make r3r6`, tt, schematic). The pause run itself (whole loop, 20 ns gap) was not run |
+| S2 harmonic samplers read lock at 2T | fixed | clk90 and clk270 are sampled by clk0 delayed by about 130 ps (rq_retime) | `make r3r6` at tt, ss_hot and ff_cold, 45/50/55 % duty: (0, 1) at T, (0, 0) at 2T (schematic) |
+| S3 band search refuses 700 MHz where the range row passes | not built yet | the rule is in signoff/pending under band_high: the tune bench reports f_high as the highest frequency at which the transistor `late` circuit reads 0 in band 0 with vctl at the generated v_hi | the tune bench and the band search are not built |
+| S4 STATUS stays locked with the fine loop out of range | fixed (detection); re-acquisition not built yet | in LOCKED the logic turns the coarse pump off (unless coarse_in_lock) and sets the threshold to code 0 (about 20 ps) with the catchers running, so a lasting error above about 20 ps is activity and 4 active windows set lol | tests/rtl/tb_rq_ctl.sv (pytest tests/test_rtl.py): lock then coarse_en and thr change; 4 windows of activity set lol |
+| S5 no transistor run exercises the coarse pump's UP | not built yet | the rule is in signoff/pending under model_agreement: the agree bench starts 45 degrees long, with the PFDs released after clk360's edge | the agree bench is not built |
