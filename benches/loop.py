@@ -33,7 +33,8 @@ N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "320"))   # dev runs may shorten
 WINDOW = 48                     # cycles in lock for static error and jitter (R10)
 VCTL_POINTS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35, 1.45]
 CTRL_WINDOW = (0.55, 1.35)      # control window: where CP_F keeps 90 % of its current (docs/design.md)
-THR_CODE = 3                    # default threshold code during acquisition (Td about 80 ps, R9)
+THR_CODE = 0                    # default threshold code during acquisition: the lowest, Td 68 to
+                                # 71 ps at tt through PFD_C and LOCKCTL (R9 asks for <= 80 ps)
 
 # The logic's wrapper ports (rtl/rq_ctl_cosim.sv), in concatenation order (first = MSB).
 LOGIC_IN = ["rstb", "late", "harm0", "harm1", "cact_up", "cact_dn", "en", "auto_band", "warm",

@@ -75,6 +75,11 @@ XSUD  dmy  up  psr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 * -0.3 mV with W = 4 and +0.23 mV with W = 2).
 XSD   vctl dn  nsk vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XSDD  dmy  dnb nsk vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* dummy gates: up and upb each drive a 10 um pfet gate (about 13 fF), dn and dnb a 2.6 um nfet
+* gate (about 3.3 fF); unequal loads gave the PFD's outputs unequal widths (about 29 ps at zero
+* error), a static error. 7.4 um more of nfet gate on dn and dnb makes the four loads equal.
+XLDN  vss dn  vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=0.15 ad=2.146 as=2.146 pd=15.38 ps=15.38
+XLDNB vss dnb vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=0.15 ad=2.146 as=2.146 pd=15.38 ps=15.38
 
 * ---- dummy-node amplifier: 5-transistor OTA in unity gain, dmy follows vctl ----
 * While DN alone is on, the up source runs into dmy with nothing to take it, and while UP alone

@@ -28,14 +28,14 @@ XMuna1 ua rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMupb ub ua vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; precharges ub once disarmed (reset loop, 3rd device): sets the pulse's fall
 XMunb1 ub ref um vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; evaluates ub on ref rising; clock on the top device keeps the um charge share small
 XMunb2 um ua vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; evaluates only while armed
-XMutgn ut vdd ub vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always-on TG, up path: matches the upb path's extra inverter
-XMutgp ut vss ub vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; always-on TG, pfet half
-XMuop up ut vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; up driver: CP_F switch gate (pfet W = 10 um, ~10.5 fF)
-XMuon up ut vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; up driver: CP_F switch gate (pfet W = 10 um, ~10.5 fF)
-XMuxp ux ub vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; upb path stage 1 of 2, small: light load on ub
-XMuxn ux ub vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; upb path stage 1 of 2, small: light load on ub
-XMuobp upb ux vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; upb driver: CP_F switch gate (pfet W = 10 um, ~10.5 fF)
-XMuobn upb ux vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; upb driver: CP_F switch gate (pfet W = 10 um, ~10.5 fF)
+XMutgn ut vdd ub vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; always-on TG, up path: matches the upb path's extra inverter (2x, to drive the 4x output stage)
+XMutgp ut vss ub vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; always-on TG, pfet half (2x, to drive the 4x output stage)
+XMuop up ut vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 ; up driver: CP_F switch gate (pfet W = 10 um, ~10.5 fF)
+XMuon up ut vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; up driver: CP_F switch gate (pfet W = 10 um, ~10.5 fF)
+XMuxp ux ub vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; upb path stage 1 of 2, small: light load on ub (2x, to drive the 4x output stage)
+XMuxn ux ub vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; upb path stage 1 of 2, small: light load on ub (2x, to drive the 4x output stage)
+XMuobp upb ux vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 ; upb driver: CP_F switch gate (pfet W = 10 um, ~10.5 fF)
+XMuobn upb ux vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; upb driver: CP_F switch gate (pfet W = 10 um, ~10.5 fF)
 * ---- dn half, clocked by fb: da arms, db is the precharged node, dn = not db ----
 XMdpa2 ds2 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; arm stack 1/2: open during reset (and while en is low), so no fight with the rst pull-down; min W, arming has half a period
 XMdpa3 da fb ds2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; arm stack 2/2: re-arms only while fb is low, so a fb still high after reset cannot set again
@@ -43,14 +43,14 @@ XMdna1 da rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMdpb db da vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; precharges db once disarmed (reset loop, 3rd device): sets the pulse's fall
 XMdnb1 db fb dm vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; evaluates db on fb rising; clock on the top device keeps the dm charge share small
 XMdnb2 dm da vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; evaluates only while armed
-XMdtgn dt vdd db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always-on TG, dn path: matches the dnb path's extra inverter
-XMdtgp dt vss db vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; always-on TG, pfet half
-XMdop dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; dn driver: CP_F switch gate (nfet W = 2.6 um, ~3.3 fF)
-XMdon dn dt vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; dn driver: CP_F switch gate (nfet W = 2.6 um, ~3.3 fF)
-XMdxp dx db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; dnb path stage 1 of 2, small: light load on db
-XMdxn dx db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dnb path stage 1 of 2, small: light load on db
-XMdobp dnb dx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; dnb driver: CP_F switch gate (nfet W = 2.6 um, ~3.3 fF)
-XMdobn dnb dx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; dnb driver: CP_F switch gate (nfet W = 2.6 um, ~3.3 fF)
+XMdtgn dt vdd db vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; always-on TG, dn path: matches the dnb path's extra inverter (2x, to drive the 4x output stage)
+XMdtgp dt vss db vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; always-on TG, pfet half (2x, to drive the 4x output stage)
+XMdop dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 ; dn driver: CP_F switch gate (nfet W = 2.6 um, ~3.3 fF)
+XMdon dn dt vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; dn driver: CP_F switch gate (nfet W = 2.6 um, ~3.3 fF)
+XMdxp dx db vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; dnb path stage 1 of 2, small: light load on db (2x, to drive the 4x output stage)
+XMdxn dx db vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; dnb path stage 1 of 2, small: light load on db (2x, to drive the 4x output stage)
+XMdobp dnb dx vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 ; dnb driver: CP_F switch gate (nfet W = 2.6 um, ~3.3 fF)
+XMdobn dnb dx vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; dnb driver: CP_F switch gate (nfet W = 2.6 um, ~3.3 fF)
 * ---- reset: rst = not(en and (ub or db)), high once both halves have evaluated; pull-up split in two
 * series branches of swapped order so ub and db see the same load (no built-in offset) ----
 XMrp1 rs1 ub vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; NOR pull-up, branch 1 top
