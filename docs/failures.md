@@ -90,3 +90,15 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     into vctl the wrong way (found by ammeters in series with each block on vctl: the fine pump
     sourced 6 to 8 fC a cycle while the PFD said DN). Fix: a 16-unit tail (80 uA at band 0) and a
     stronger mirror, so the dummy node holds vctl through acquisition.
+23. **About 29 ps of static error from the pump's inputs.** Cause: up and upb each drive a 10 um
+    pfet switch gate (about 13 fF), dn and dnb a 2.6 um nfet gate (about 3.3 fF), so the PFD's
+    outputs crossed mid-supply at different times on the two sides. Fix: 7.4 um of dummy nfet gate
+    on dn and dnb in the pump.
+
+## PFDs and lock control (spice/rq_pfd_f, rq_pfd_c, rq_lockctl)
+
+24. **Td codes of 20/40/60/80 ps were not reached.** Cause: a pulse narrower than about 50 to 70 ps
+    does not reach mid-supply after PFD_C, four gates and the coarse pump's switch load with 80 ps
+    clock edges. Result: Td 68 to 92 ps at tt, 87 to 112 ps at ss_hot, 52 to 72 ps at ff_cold
+    (`make r1`, schematic); the loop acquires at code 0. Open: R9's Td of at most 80 ps holds at tt
+    and ff_cold only.
