@@ -27,6 +27,19 @@ clk_in -> INBUF --t0--> S1 --t90--> S2 --t180--> S3 --t270--> S4 --t360--> dummy
 
 RESULTS_TABLE
 
+Design-review runs (schematic, design-time headers from `tools/corner_header.py`; commands in
+`docs/review.md`):
+
+| run | figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| `make r1` (PFD_C + LOCKCTL) | coarse pulses at zero error, every code | 0 | 0 | 0 |
+| `make r1` | Td, code 0 to 3 (up), ps | 68 / 78 / 84 / 89 | 87 / 99 / 105 / 109 | 52 / 60 / 65 / 70 |
+| `make r3r6` (retime) | `late` at 0.9T, T, 1.1T, 2T (45, 50, 55 % duty) | 0, 1, 1, 0 | 0, 1, 1, 0 | 0, 1, 1, 0 |
+| `make r3r6` | harmonic samplers at T; at 2T | (0, 1); (0, 0) | (0, 1); (0, 0) | (0, 1); (0, 0) |
+| `make r7` (pumps, loop filter) | vctl leakage at 125 C, share of I_F | | 0.0058 % (limit 0.18 %) | |
+
+RUNS_NOTE
+
 ## Commands
 
 On a fresh machine of this kind (Debian with the EDA tools, as CI has it), from the repository root:
