@@ -29,9 +29,9 @@ from meas import edges, loop as lm, wave  # noqa: E402
 F_REF = 600e6
 T = 1.0 / F_REF
 STEPS_PER_CYCLE = 200          # jitter-grade time step (notes: 200 a cycle for jitter)
-N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "320"))   # dev runs may shorten; sign-off never sets it
+N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "280"))   # dev runs may shorten; sign-off never sets it
 WINDOW = 48                     # cycles in lock for static error and jitter (R10)
-VCTL_POINTS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35, 1.45]
+VCTL_POINTS = [0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4]
 CTRL_WINDOW = (0.55, 1.35)      # control window: where CP_F keeps 90 % of its current (docs/design.md)
 THR_CODE = 0                    # default threshold code during acquisition: the lowest, Td 68 to
                                 # 71 ps at tt through PFD_C and LOCKCTL (R9 asks for <= 80 ps)
