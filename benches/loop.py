@@ -48,7 +48,7 @@ def line_deck(env, band_pts):
     """INBUF, line and five tap buffers with lane loads, vctl from a source, bands stepped."""
     v = env.vdd
     d = [f"* loop bench: line delay against vctl, {env.corner}",
-         f".include {env.model_header}", f".include {env.netlist}", f".include {rb.CORE}",
+         f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
          f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
          rb.clock_source("clk", "clk_in", F_REF, 0.5, v).strip(),
          "Vvctl vctl 0 0.9", f"Vvduty vduty 0 {v / 2}", "Vb0 band0 0 0", "Vb1 band1 0 0",
@@ -126,7 +126,7 @@ def loop_deck(env, band, v_start, vvp):
            "thr_cfg1": THR_CODE >> 1 & 1, "thr_cfg0": THR_CODE & 1}
     tstop = N_CYCLES * T
     d = [f"* loop bench: whole loop on transistors, {env.corner}, band {band}",
-         f".include {env.model_header}", f".include {env.netlist}", f".include {rb.CORE}",
+         f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
          f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
          rb.clock_source("clk", "clk_in", F_REF, 0.5, v).strip(),
          # power-on reset of the divider and the logic

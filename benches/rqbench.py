@@ -44,45 +44,6 @@ class Env:
             if not p.is_file():
                 raise BenchError(f"missing file {p}")
         self.dir.mkdir(parents=True, exist_ok=True)
-        self.process = e.get("SIGNOFF_PROCESS", "tt")
-        self.res = e.get("SIGNOFF_RES", "typ")
-        self.cap = e.get("SIGNOFF_CAP", "typ")
-        self.model_header = self.dir / "header_corner.spice"
-        self.model_header.write_text(corner_models(self.header.read_text(), self.process,
-                                                   self.res, self.cap))
-
-
-# The header that signoff hands over loads the kit's typical FET, resistor and capacitor
-# parameters (continuous/parameters_*_tt|nom.spice) at every corner; the kit's own `.lib ss`
-# and `.lib ff` load parameters_fet_ss and parameters_fet_ff. Until signoff mends that
-# (signoff/pending, key signoff_corner_models), the benches load the corner's own parameter
-# files in their place; the rest of the header (mismatch switches, seed, temperature, supply,
-# the discrete and res/cap corner files) is kept as signoff wrote it.
-_LEVEL = {"typ": "nom", "nom": "nom", "high": "high", "low": "low"}
-
-
-def corner_models(text, process, res="typ", cap="typ"):
-    """signoff's header with the FET, resistor and capacitor parameters of the corner."""
-    if process not in ("tt", "ss", "ff", "sf", "fs"):
-        raise BenchError(f"unknown process corner {process!r}")
-    for kind, level in (("res", res), ("cap", cap)):
-        if level not in _LEVEL:
-            raise BenchError(f"unknown {kind} corner {level!r}")
-    swaps = {"parameters_fet_tt.spice": f"parameters_fet_{process}.spice",
-             "parameters_res_nom.spice": f"parameters_res_{_LEVEL[res]}.spice",
-             "parameters_cap_nom.spice": f"parameters_cap_{_LEVEL[cap]}.spice"}
-    out = []
-    found = set()
-    for line in text.splitlines():
-        for a, b in swaps.items():
-            if line.strip().lower().startswith(".include") and line.rstrip().endswith(a):
-                line = line[: len(line.rstrip()) - len(a)] + b
-                found.add(a)
-        out.append(line)
-    missing = set(swaps) - found
-    if missing:
-        raise BenchError("the model header lacks " + ", ".join(sorted(missing)))
-    return "\n".join(out) + "\n"
 
 
 # Devices that may stand inside a block: kit devices through X lines, and estimated wire loads,

@@ -163,32 +163,3 @@ def test_figures_not_locked_when_lock_drops():
     w["v(locked)"] = np.where((t > 50 * T) & (t < 120 * T), 1.8, 0.0)
     assert loop.figures(w, 1.8, 0.5 * T)["locked"] == 0
 
-
-HEADER = """* ss_hot
-.param MC_MM_SWITCH=0
-.include /kit/continuous/parameters_fet_tt.spice
-.include /kit/continuous/parameters_res_nom.spice
-.include /kit/continuous/parameters_cap_nom.spice
-.include /kit/continuous/models_fet.spice
-.include /kit/corners/ss.spice
-.temp 125
-"""
-
-
-def test_corner_models_load_the_corners_own_parameters():
-    out = rb.corner_models(HEADER, "ss", "high", "high")
-    assert "continuous/parameters_fet_ss.spice" in out
-    assert "continuous/parameters_res_high.spice" in out
-    assert "continuous/parameters_cap_high.spice" in out
-    assert "parameters_fet_tt" not in out
-    assert ".temp 125" in out and "corners/ss.spice" in out
-    out = rb.corner_models(HEADER, "ff", "low", "low")
-    assert "parameters_fet_ff.spice" in out and "parameters_res_low.spice" in out
-    assert rb.corner_models(HEADER, "tt") .count("parameters_fet_tt.spice") == 1
-
-
-def test_corner_models_refuse_unknown_or_missing():
-    with pytest.raises(rb.BenchError):
-        rb.corner_models(HEADER, "nokit")
-    with pytest.raises(rb.BenchError):
-        rb.corner_models(HEADER.replace("parameters_fet_tt", "parameters_x"), "ss")

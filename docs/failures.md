@@ -71,11 +71,11 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 
 ## Corners
 
-20. **The bias block stopped ngspice at ss_hot once the benches loaded the kit's ss FET
-    parameters.** Cause: the kit's ss pfet model bin for L = 20 um fails its own parameter check
-    (Pclm < 0), and the start-up pull-up was one pfet of L = 20 um. Fix: two pfets of L = 10 um in
-    series. (With signoff's header, which loads typical FET parameters at every corner, the fault
-    did not show; see signoff/pending, signoff_corner_models.)
+20. **The bias block stopped ngspice at ss_hot.** Cause: the kit's ss pfet model bin for
+    L = 20 um fails its own parameter check (Pclm < 0), and the start-up pull-up was one pfet of
+    L = 20 um. Fix: two pfets of L = 10 um in series. The fault was hidden at first because the
+    design-time header script (tools/corner_header.py) loaded the typical FET parameters at every
+    corner; it now loads each corner's own parameter files, as signoff's header does.
 
 ## Whole loop on transistors
 
