@@ -119,16 +119,16 @@ def choose_band(pts):
     return best[1:]
 
 
-def loop_deck(env, band, v_start, vvp):
+def loop_deck(env, band, v_start, vvp, clock=None, cycles=None):
     v = env.vdd
     cfg = {"en": 1, "auto_band": 0, "warm": 1, "coarse_in_lock": 0, "dcc_en_cfg": 1,
            "band_cfg1": band >> 1 & 1, "band_cfg0": band & 1,
            "thr_cfg1": THR_CODE >> 1 & 1, "thr_cfg0": THR_CODE & 1}
-    tstop = N_CYCLES * T
+    tstop = (cycles or N_CYCLES) * T
     d = [f"* loop bench: whole loop on transistors, {env.corner}, band {band}",
          f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
          f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
-         rb.clock_source("clk", "clk_in", F_REF, 0.5, v).strip(),
+         (clock or rb.clock_source("clk", "clk_in", F_REF, 0.5, v)).strip(),
          # power-on reset of the divider and the logic
          f"Vrst rstb 0 PWL(0 0 20n 0 20.2n {v})"]
     for k, val in cfg.items():

@@ -105,6 +105,20 @@ def clock_source(name, node, f, duty, vdd, edge=80e-12, delay=0.2e-9, r=100.0):
             f"R{name} {name}_src {node} {r}\n")
 
 
+def clock_pwl(name, node, f, duty, vdd, t_stop, gap=None, edge=80e-12, delay=0.2e-9, r=100.0):
+    """The same clock as clock_source written out as PWL, with an optional pause (t0, t1):
+    no edge starts inside it, and the clock stays low there."""
+    T = 1.0 / f
+    pts, t = [(0.0, 0.0)], delay
+    while t + T <= t_stop:
+        if not (gap and gap[0] - T < t < gap[1]):
+            hi = t + duty * T - edge  # mid-level crossings duty * T apart
+            pts += [(t, 0.0), (t + edge, vdd), (hi, vdd), (hi + edge, 0.0)]
+        t += T
+    body = " ".join(f"{a:.6g} {b:.4g}" for a, b in pts)
+    return f"V{name} {name}_src 0 PWL({body})\nR{name} {name}_src {node} {r}\n"
+
+
 def lane_load(node, vdd_node="vdd_lane"):
     """One receive lane's load on an output: four 5 fF sampler gates and 60 fF of wire."""
     return (f"Xsmp_{node} {vdd_node} 0 {node} rq_sampler_load\n"

@@ -163,3 +163,26 @@ def test_figures_not_locked_when_lock_drops():
     w["v(locked)"] = np.where((t > 50 * T) & (t < 120 * T), 1.8, 0.0)
     assert loop.figures(w, 1.8, 0.5 * T)["locked"] == 0
 
+
+
+def test_clock_pwl_has_the_period_duty_and_pause():
+    f, vdd = 600e6, 1.8
+    text = rb.clock_pwl("clk", "clk_in", f, 0.5, vdd, 40 / f, gap=(10 / f, 20 / f))
+    body = text.split("PWL(")[1].split(")")[0].split()
+    pts = np.array(body, dtype=float).reshape(-1, 2)
+    t, v = pts[:, 0], pts[:, 1]
+    assert (np.diff(t) >= 0).all()
+    rises = edges_of(t, v, vdd / 2, True)
+    falls = edges_of(t, v, vdd / 2, False)
+    assert np.allclose(np.diff(rises)[:5], 1 / f)
+    assert np.allclose((falls - rises[: len(falls)])[:5], 0.5 / f)
+    # no edge inside the pause, and the clock comes back after it
+    assert not ((rises > 10 / f) & (rises < 20 / f)).any()
+    assert (rises > 20 / f).sum() >= 15
+    assert "Rclk clk_src clk_in 100" in text
+
+
+def edges_of(t, v, level, rising):
+    from meas import edges
+    tt = np.linspace(t[0], t[-1], 200001)
+    return edges.crossings(tt, np.interp(tt, t, v), level, rising=rising)
