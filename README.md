@@ -25,7 +25,29 @@ clk_in -> INBUF --t0--> S1 --t90--> S2 --t180--> S3 --t270--> S4 --t360--> dummy
 
 ## Results
 
-RESULTS_TABLE
+Whole loop on transistors (every analog block a transistor netlist on the kit, with estimated
+wire loads; the logic is the RTL through d_cosim), 600 MHz, started 90 degrees short at the band
+the line run picks. Figures from the loop bench (`signoff sim signoff/redquad.toml loop --corner C`)
+at commit 8a4d4c5; all are schematic. The CI run of `signoff run` is the judge; its verdict is
+SIGNOFF OPEN (every failure stands on `signoff/pending`).
+
+| row (limit) | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|
+| lock_tt, lock (1) | 1 | no run: the line does not reach 600 MHz | 1 | lock_tt met; lock pending (ss_hot) |
+| settle (<= 60 cycles) | 29 | no run | 85 | pending |
+| overshoot (<= 20 %) | 2.3 | no run | 3.4 | pending (ss_hot) |
+| static_error (<= 25 ps) | 1.1 | no run | 3.1 | pending (ss_hot) |
+| jitter_dj, 90 degree tap (<= 8 ps p-p; noiseless run, deterministic only) | 0.42 | no run | 0.13 | pending (ss_hot) |
+| power (<= 7 mW, tt) | 4.38 | | (5.10) | met |
+| coarse pulses after lock (R1, 0) | 0 | no run | 0 | |
+| band chosen, lock time | band 1, 355 ns | | band 2, 328 ns | |
+
+Rows not built yet (tune and line benches, model, agree, logic bench, flow, noise, layout, faults)
+stand on `signoff/pending` with their reasons. At ss_hot the line's band 0 is 2.78 ns from t0 to
+t360 at vctl 1.4 V (about 360 MHz), so the whole range misses 600 MHz there: the line is sized at
+tt so far, and range over corners is the next work.
+
+![lock transient](docs/lock_tt.png)
 
 Design-review runs (schematic, design-time headers from `tools/corner_header.py`; commands in
 `docs/review.md`):
@@ -38,7 +60,10 @@ Design-review runs (schematic, design-time headers from `tools/corner_header.py`
 | `make r3r6` | harmonic samplers at T; at 2T | (0, 1); (0, 0) | (0, 1); (0, 0) | (0, 1); (0, 0) |
 | `make r7` (pumps, loop filter) | vctl leakage at 125 C, share of I_F | | 0.0058 % (limit 0.18 %) | |
 
-RUNS_NOTE
+The whole-loop run takes about 15 minutes at a corner on one core (a line run of 28 short
+transients, then 280 reference cycles at 200 time steps a cycle); `signoff run` runs the corners one
+after another, so CI takes about an hour. A pause of the lane clock (second review, S1) was run with
+`python3 tools/pause_dev.py`: see `docs/review.md`.
 
 ## Commands
 
