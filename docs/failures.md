@@ -102,3 +102,12 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     clock edges. Result: Td 68 to 92 ps at tt, 87 to 112 ps at ss_hot, 52 to 72 ps at ff_cold
     (`make r1`, schematic); the loop acquires at code 0. Open: R9's Td of at most 80 ps holds at tt
     and ff_cold only.
+25. **At ss_hot the loop bench finds no band for 600 MHz.** Cause: the line was sized with the
+    design-time header that loaded typical FET parameters at every corner (see 20); with the real
+    ss parameters, 125 C and 1.71 V, band 0 is 2.78 ns from t0 to t360 at vctl 1.4 V (about
+    360 MHz). Fix: not made yet; the loop rows stand on signoff/pending with this reason, and the
+    line's range over corners (R2, the tune bench) is the next work.
+26. **The first whole-loop sign-off run timed out at 20 minutes.** Cause: 320 cycles at 200 steps
+    a cycle and an 11-point line run, on a machine with five other simulations. Fix: 280 cycles
+    (lock at about 213 cycles, then the 48-cycle window), a 7-point line run, and the bench's limit
+    raised to 30 minutes; a run takes about 15 minutes on a quiet core.
