@@ -23,17 +23,8 @@ NOMINAL_WINDOW = (0.55, 1.35)      # the contract's "about 0.55..1.35 V"
 STEP = 0.01
 
 
-def header(corner):
-    out = subprocess.run([sys.executable, str(ROOT / "tools/corner_header.py"), corner],
-                         check=True, capture_output=True, text=True)
-    return out.stdout
-
-
-def vdd_of(hdr):
-    for line in hdr.splitlines():
-        if line.startswith(".param vdd="):
-            return float(line.split("=", 1)[1])
-    raise SystemExit("pump_char: no vdd in the corner header")
+sys.path.insert(0, str(ROOT))
+from tools.corner_header import header, vdd_of  # noqa: E402
 
 
 def deck(corner, band, wrfile):

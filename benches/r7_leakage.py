@@ -29,17 +29,8 @@ V_WIN_LO = 0.40           # bottom of the control window (pump_char: 0.35..0.42 
 BAND = 3
 
 
-def header(corner):
-    out = subprocess.run([sys.executable, str(ROOT / "tools/corner_header.py"), corner],
-                         check=True, capture_output=True, text=True)
-    return out.stdout
-
-
-def vdd_of(hdr):
-    for line in hdr.splitlines():
-        if line.startswith(".param vdd="):
-            return float(line.split("=", 1)[1])
-    raise SystemExit("r7_leakage: no vdd in the corner header")
+sys.path.insert(0, str(ROOT))
+from tools.corner_header import header, vdd_of  # noqa: E402
 
 
 def deck(corner):

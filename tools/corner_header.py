@@ -45,6 +45,14 @@ def header(name, kit=None):
     return "\n".join(lines) + "\n"
 
 
+def vdd_of(text):
+    """The supply of a header written by header() (its `.param vdd=` line)."""
+    for line in text.splitlines():
+        if line.startswith(".param vdd="):
+            return float(line.split("=", 1)[1])
+    raise ValueError("no .param vdd= line in the corner header")
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in corners():
         sys.exit(f"usage: corner_header.py {{{'|'.join(corners())}}}")
