@@ -27,9 +27,10 @@ clk_in -> INBUF --t0--> S1 --t90--> S2 --t180--> S3 --t270--> S4 --t360--> dummy
 
 Whole loop on transistors (every analog block a transistor netlist on the kit, with estimated
 wire loads; the logic is the RTL through d_cosim), 600 MHz, started 90 degrees short at the band
-the line run picks. Figures from the loop bench (`signoff sim signoff/redquad.toml loop --corner C`)
-at commit 8a4d4c5; all are schematic. The CI run of `signoff run` is the judge; its verdict is
-SIGNOFF OPEN (every failure stands on `signoff/pending`).
+the line run picks. Figures from the loop bench as `signoff run signoff/redquad.toml` ran it in CI's
+way (`CI=true bash .ci/run` in a fresh clone at commit 44166f7; the bench's command logs); all are
+schematic. That run ended SIGNOFF OPEN: lock_tt and power met, every other row open on
+`signoff/pending`; 101 pytest tests passed.
 
 | row (limit) | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|

@@ -12,7 +12,9 @@ one `.subckt` in `spice/NAME.spice`, with exactly the ports below in this order.
 - Control window: the vctl range where CP_F keeps 90 % of its current. `v_hi` (from rq_bias) is its
   top end, the shortest delay; `preset` pulls vctl to v_hi.
 - Band code b = 2 band1 + band0. Band 0 has the least switched load (fastest); band 3 the most.
-- Threshold code t = 2 thr1 + thr0: Td of LOCKCTL about 20, 40, 60, 80 ps for t = 0..3.
+- Threshold code t = 2 thr1 + thr0: Td through PFD_C and LOCKCTL rises with t. Planned 20, 40, 60,
+  80 ps; built 68, 78, 84, 89 ps at tt (87 to 109 at ss_hot, 52 to 70 at ff_cold; `make r1`,
+  schematic). The loop acquires at code 0, and the logic sets code 0 in lock.
 - PFD sense: ref = clk0, fb = clk360. `up` while ref leads fb (delay longer than T): UP charges vctl
   upward, which shortens the delay. `dn` while fb leads (delay shorter than T): vctl falls.
 - `vduty` (DCD to INBUF): a higher vduty makes a longer high time at INBUF's output. The DCD lowers

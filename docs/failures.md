@@ -30,7 +30,8 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 7. **Values vanished between analyses.** Cause: vectors made with `let` are lost after the next `op`.
    Fix: they pass through `set` with `$&`.
 8. **Up/down mismatch of 5 % over 0.55 to 1.35 V with long channels alone.** Fix: a replica branch
-   and an error amplifier that trims the pfet bias until the replica node equals vctl (0.34 % at tt).
+   and an error amplifier that trims the pfet bias until the replica node equals vctl (0.34 % at tt;
+   benches/pump_char.py, schematic).
 
 ## Co-simulation
 
@@ -61,7 +62,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 15. **The vctlp replica pole sat at 23 MHz, below the loop bandwidth, with a 1/8 replica.** Fix:
     a 1/2 replica (pole 65 to 170 MHz over the window).
 16. **Tap buffers first sized 0.84/2/3/8 um gave 131 ps edges on 80 fF.** Fix: 2.5/5/6.5/20 um
-    (74 to 76 ps at tt).
+    (74 to 76 ps at tt; tools/line_curve.py, schematic).
 17. **The line-curve script paired edges by count and broke when the first pulse was swallowed.**
     Fix: edges paired stage by stage, with a guard against ambiguity near 0 and T.
 18. **The duty adjuster's bypass at L = 0.8 um left ff_cold at -8.0 % range; at L = 1.2 um band 1
@@ -105,7 +106,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 25. **At ss_hot the loop bench finds no band for 600 MHz.** Cause: the line was sized with the
     design-time header that loaded typical FET parameters at every corner (see 20); with the real
     ss parameters, 125 C and 1.71 V, band 0 is 2.78 ns from t0 to t360 at vctl 1.4 V (about
-    360 MHz). Fix: not made yet; the loop rows stand on signoff/pending with this reason, and the
+    360 MHz; the loop bench's line run at ss_hot, schematic). Fix: not made yet; the loop rows stand on signoff/pending with this reason, and the
     line's range over corners (R2, the tune bench) is the next work.
 26. **The first whole-loop sign-off run timed out at 20 minutes.** Cause: 320 cycles at 200 steps
     a cycle and an 11-point line run, on a machine with five other simulations. Fix: 280 cycles
