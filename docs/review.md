@@ -8,14 +8,14 @@ no test stands for it yet; the row's part is then on signoff/pending.
 | finding | fix in the design | test or run | result |
 |---|---|---|---|
 | R1 coarse pump fires every cycle in lock | PFD_C hands LOCKCTL only UP.!DN and DN.!UP; hand-sized fast flops | `make r1` (benches/r1_coarse_quiet.py; tests/test_r1_coarse_quiet.py at tt): no UPC/DNC pulse at zero error; loop bench prints `coarse_pulses_in_lock` | `make r1`, schematic: no coarse pulse at zero error for any code at tt, ss_hot and ff_cold, right sign at +-100 ps; loop bench (`signoff sim ... loop`, schematic): no coarse pulse after lock at tt and ff_cold (`coarse_pulses_in_lock = 0`); in lock the logic also turns the coarse pump off |
-| R2 range misses the extreme corners | line sized for about 4.2x at tt, four bands | tune bench at every corner and temperature | not built yet |
+| R2 range misses the extreme corners | line sized for about 4.2x at tt, four bands (233 to 1378 MHz at tt, tools/line_curve.py, schematic) | tune bench at every corner and temperature | tune bench not built yet; the loop bench's line run at ss_hot finds band 0 at about 360 MHz at most (schematic): the finding stands at ss_hot, open on signoff/pending |
 | R3 `late` depends on input duty | latch set by clk180, cleared by clk360 + 40 ps, sampled at clk0 | `make r3r6` (benches/r3r6_retime.py; tests/test_r3r6_retime.py at tt) at 45, 50, 55 % duty, delay 0.9T, T, 1.1T, 2T | `make r3r6`, schematic, tt, ss_hot and ff_cold, each duty: `late` 0, 1, 1, 0 at 0.9T, T, 1.1T, 2T (T - delta < D < 2(T - delta), as the plan defines it) |
 | R4 clk0 not made like the other taps | INBUF ends in S0, a replica stage; t360 drives a dummy stage | line bench, spacing with mismatch off | not built yet |
 | R5 line bench hid the loop's static error | line bench locks the line through PFD_F, CP_F and C_LOOP | line bench | not built yet |
 | R6 harmonic lock after a faster clock | harmonic samplers (clk90, clk270 at clk0 + 120 ps) in the lock rule | `make r3r6` at delay T and 2T; logic case of a 400 to 700 MHz jump | `make r3r6`, schematic, tt, ss_hot and ff_cold, each duty: (0, 1) at T, (0, 0) at 2T; logic case not built yet |
 | R7 leakage allocation 7x too loose | long preset pfet, no lvt on vctl | `make r7` (benches/r7_leakage.py) at ss_hot: leakage as a share of I_F | `make r7`, schematic, ss_hot: 3.3 nA, 0.0058 % of I_F at band 3 (limit 0.18 %) |
 | R8 duty mismatch under-allocated | starving devices L 0.85 um, WL about 8 um2 | line bench, duty_mismatch row | not built yet |
-| R9 settling misses 60 cycles at low fine gain | pump currents scaled by band; Td codes 20 to 80 ps | model's fine_bw_mhz and settling; loop bench's settle_cycles | loop bench, schematic: 29 cycles at tt, 85 at ff_cold (over 60: open, signoff/pending), no run at ss_hot; model not built yet |
+| R9 settling misses 60 cycles at low fine gain | pump currents scaled by band; Td codes planned 20 to 80 ps, built 68 to 89 ps at tt (`make r1`) | model's fine_bw_mhz and settling; loop bench's settle_cycles | loop bench, schematic: 29 cycles at tt, 85 at ff_cold (over 60: open, signoff/pending), no run at ss_hot; model not built yet |
 | R10 DJ pooled rising and falling edges | each edge type against its own fit | tests/test_meas_loop.py: a 48 % duty clock without jitter gives 0 ps; tests/test_bench_loop.py on the loop figures | passes (pytest) |
 
 ## Second review
