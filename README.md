@@ -28,9 +28,10 @@ clk_in -> INBUF --t0--> S1 --t90--> S2 --t180--> S3 --t270--> S4 --t360--> dummy
 Whole loop on transistors (every analog block a transistor netlist on the kit, with estimated
 wire loads; the logic is the RTL through d_cosim), 600 MHz, started 90 degrees short at the band
 the line run picks. Figures from the loop bench as `signoff run signoff/redquad.toml` ran it in CI's
-way (`CI=true bash .ci/run` in a fresh clone at commit 44166f7; the bench's command logs); all are
+way (`CI=true bash .ci/run` in fresh clones at commits 44166f7 and add367e, the same figures in both;
+the bench's command logs); all are
 schematic. That run ended SIGNOFF OPEN: lock_tt and power met, every other row open on
-`signoff/pending`; 101 pytest tests passed.
+`signoff/pending`; 101 and 102 pytest tests passed.
 
 | row (limit) | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|
@@ -64,8 +65,8 @@ Design-review runs (schematic, design-time headers from `tools/corner_header.py`
 | `make r7` (pumps, loop filter) | vctl leakage at 125 C, share of I_F | | 0.0058 % (limit 0.18 %) | |
 
 The whole-loop run takes about 15 minutes at a corner on one core (a line run of 28 short
-transients, then 280 reference cycles at 200 time steps a cycle); `signoff run` runs the corners one
-after another, so CI takes about an hour. A pause of the lane clock (second review, S1) was run with
+transients, then 280 reference cycles at 200 time steps a cycle); `signoff run` ran the three
+corners side by side, and the whole of `.ci/run` took about 17 minutes (at add367e). A pause of the lane clock (second review, S1) was run with
 `python3 tools/pause_dev.py`: see `docs/review.md`.
 
 ## Commands
