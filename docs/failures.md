@@ -22,7 +22,8 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 ## Bias, pumps and loop filter (spice/rq_bias, rq_cp_f, rq_cp_c, rq_lf)
 
 4. **The preset pfet was too weak.** Cause: a W 8 / L 1 pfet with its n-well at vdd lost most of its
-   drive to body effect, sourcing only 4.7 uA. Fix: n-well tied to v_hi, W 40 / L 0.5.
+   drive to body effect, sourcing only 4.7 uA (a design-time deck at tt, schematic, not kept in the project). Fix: n-well
+   tied to v_hi, W 40 / L 0.5.
 5. **The coarse/fine current ratio read 2 instead of 4.** Cause: two sources on one `dc` line made a
    nested sweep. Fix: both pumps on the same vctl source.
 6. **v_hi did not start.** Cause: a 0.5 pF capacitor on the replica's target node, which the replica
@@ -44,7 +45,8 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     repeated time point keeps its later row; time that goes back is still refused
     (tests/cases/time_repeated.txt, time_backwards.txt).
 11. **With the transistor fine pump behind the behavioural PFD, the loop wandered 270 ps past lock
-    and never locked.** Cause: the behavioural PFD (XSPICE flops with a gated reset) left UP and DN
+    and never locked** (tools/loop_dev.py, tt, transistor pumps with behavioural PFDs; a design-time
+    run, not a figure of the IP). Cause: the behavioural PFD (XSPICE flops with a gated reset) left UP and DN
     high together for about 1 ns every other cycle; against ideal behavioural pumps that cancelled,
     but the transistor pump's up and down currents differ by up to 20 % while vctl moves fast, so the
     long overlap pumped a large error. Fix: the PFDs were swapped to transistors before the pumps
@@ -60,7 +62,8 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     band's delay range grew to about 50x. Fix: a small always-on nfet beside each starving nfet
     (also mirrored in the replica), which also keeps the line passing edges when vctl collapses.
 15. **The vctlp replica pole sat at 23 MHz, below the loop bandwidth, with a 1/8 replica.** Fix:
-    a 1/2 replica (pole 65 to 170 MHz over the window).
+    a 1/2 replica (pole 65 to 170 MHz over the window; design-time AC runs at tt, schematic,
+    not kept in the project).
 16. **Tap buffers first sized 0.84/2/3/8 um gave 131 ps edges on 80 fF.** Fix: 2.5/5/6.5/20 um
     (74 to 76 ps at tt; tools/line_curve.py, schematic).
 17. **The line-curve script paired edges by count and broke when the first pulse was swallowed.**
@@ -88,12 +91,14 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     with a 100-cycle period.** Cause: the fine pump's dummy-node amplifier had a 5 uA tail; while
     DN alone was on, the up source ran into the dummy node with nothing to take it, the dummy node
     rose 0.5 V above vctl, and at each switch flip the charge stored on the up source's drain went
-    into vctl the wrong way (found by ammeters in series with each block on vctl: the fine pump
-    sourced 6 to 8 fC a cycle while the PFD said DN). Fix: a 16-unit tail (80 uA at band 0) and a
+    into vctl the wrong way (found by ammeters in series with each block on vctl in a design-time copy of the whole
+    loop at tt, schematic, not kept in the project: the fine pump sourced 6 to 8 fC a cycle while
+    the PFD said DN). Fix: a 16-unit tail (80 uA at band 0) and a
     stronger mirror, so the dummy node holds vctl through acquisition.
 23. **About 29 ps of static error from the pump's inputs.** Cause: up and upb each drive a 10 um
     pfet switch gate (about 13 fF), dn and dnb a 2.6 um nfet gate (about 3.3 fF), so the PFD's
-    outputs crossed mid-supply at different times on the two sides. Fix: 7.4 um of dummy nfet gate
+    outputs crossed mid-supply at different times on the two sides (PFD_F sweeps at tt,
+    schematic, design-time decks not kept in the project). Fix: 7.4 um of dummy nfet gate
     on dn and dnb in the pump.
 
 ## PFDs and lock control (spice/rq_pfd_f, rq_pfd_c, rq_lockctl)
