@@ -32,7 +32,7 @@ STEPS_PER_CYCLE = 200          # jitter-grade time step (notes: 200 a cycle for 
 N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "280"))   # dev runs may shorten; sign-off never sets it
 WINDOW = 48                     # cycles in lock for static error and jitter (R10)
 VCTL_POINTS = [0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4]
-CTRL_WINDOW = (0.55, 1.35)      # control window: where CP_F keeps 90 % of its current (docs/design.md)
+CTRL_WINDOW = (0.55, 1.35)      # control window: where CP_F keeps 90 % of its current (doc/design.md)
 THR_CODE = 0                    # default threshold code during acquisition: the lowest, Td 68 to
                                 # 71 ps at tt through PFD_C and LOCKCTL (R9 asks for <= 80 ps)
 

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // rq_ctl: start-up, lock detection and loss-of-lock control of redquad-dll.
-// Design: architecture.md, "Start-up"; ports: docs/design.md. It is synthesisable, clocked by
+// Design: architecture.md, "Start-up"; ports: doc/design.md. It is synthesisable, clocked by
 // clk_ctl = f_ref / 8 (rq_div8), and runs in the whole-loop transistor bench through
 // rq_ctl_cosim.sv (d_cosim, Icarus).
 //

@@ -87,7 +87,7 @@ XLDNB vss dnb vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=0.15 ad=2.146 as=2.146 pd=
 * every cycle (13 uA average at 250 ps of error and 87 uA, band 1). Tail 16 base units (80 uA at
 * band 0, scaled by band with I_F), so dmy holds vctl through acquisition; a 1-unit tail
 * (5 uA) let dmy run 0.5 V above vctl and the charge it stored on each switch flip pushed vctl
-* the wrong way (docs/failures.md). nfet pair 4 x (4/0.5) and pfet mirror 8 x (2/0.5) carry
+* the wrong way (doc/failures.md). nfet pair 4 x (4/0.5) and pfet mirror 8 x (2/0.5) carry
 * 40 uA a side with about 0.25 V of overdrive, input range down to about 0.5 V.
 XOT   ot  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOA   oa  vctl ot vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,5 +1,5 @@
 * rq_dcd: duty-cycle detector of the duty loop (redquad-dll, first cut)
-* Ports (docs/design.md): vdd vss c0 c90 c180 c270 dcc_en vduty ib
+* Ports (doc/design.md): vdd vss c0 c90 c180 c270 dcc_en vduty ib
 * Four equal pumps, one per tap output, into one cap_mim_m3_1 integrator on vduty. Each pump sinks
 * its current while its clock is high and sources it while the clock is low, so vduty FALLS while the
 * four taps' mean duty is above 50 % (design.md: a higher vduty lengthens the high time at INBUF).

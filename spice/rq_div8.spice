@@ -1,5 +1,5 @@
 * rq_div8: clk_ctl = clk / 8, three TSPC divide-by-two stages (redquad-dll, first cut)
-* Ports (docs/design.md): vdd vss clk rstb clk_ctl
+* Ports (doc/design.md): vdd vss clk rstb clk_ctl
 * clk is rq_inbuf's `pre`; rstb low holds the divider in reset with clk_ctl low.
 * Each stage is a positive-edge 9T TSPC flop (Yuan-Svensson) whose inverting output q feeds its own
 * data input, plus two reset devices: a pull-down on the precharged node y and a series pfet that

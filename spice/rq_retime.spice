@@ -1,5 +1,5 @@
 * rq_retime: retiming of the line's taps into the logic (redquad-dll, first cut)
-* Ports (docs/design.md): vdd vss clk0 clk90 clk180 clk270 clk360 upc dnc clr pfd_req pfd_en late
+* Ports (doc/design.md): vdd vss clk0 clk90 clk180 clk270 clk360 upc dnc clr pfd_req pfd_en late
 *   harm0 harm1 cact_up cact_dn
 * - late (R3): NAND latch set by a pulse from clk180's rising edge, cleared by a pulse from clk360's
 *   rising edge delayed by two inverters (delta), sampled by a static flop at clk0's rising edge.

@@ -1,6 +1,6 @@
 """rq_retime design-review bench (benches/r3r6_retime.py): its own code, then one run at tt.
 
-The run's expectations come from the contract (docs/design.md, design-review R3 and R6), not from the
+The run's expectations come from the contract (doc/design.md, design-review R3 and R6), not from the
 bench: `late` reads 1 exactly when T - delta < D < 2 (T - delta) with delta about 40 ps, so 0 at
 0.9 T, 1 at T and 1.1 T, 0 at 2 T; the harmonic samplers read (0, 1) at D = T and anything but (0, 1)
 at D = 2 T; at every duty of 45, 50 and 55 %.

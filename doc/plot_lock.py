@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot the lock transient of a loop bench run: phase error per cycle and vctl (small PNG).
 
-    python3 docs/plot_lock.py RUN_FOLDER OUT.png "caption (bench, corner, commit)"
+    python3 doc/plot_lock.py RUN_FOLDER OUT.png "caption (bench, corner, commit)"
 
 RUN_FOLDER is a loop bench's run folder (it holds loop.txt); the plot is from the schematic.
 """

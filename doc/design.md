@@ -77,6 +77,6 @@ deck's `a` line is in concatenation order, first item the most significant bit.
 - A failed ngspice `meas` keeps its old value: check every measure; a script exits non-zero when a
   simulation or a measure fails. A check that can't run fails.
 - Commit no waveform, GDS or extraction output; commits are made for the whole project at once, not
-  block by block. Each design failure met goes into docs/failures.md (cause, fix).
+  block by block. Each design failure met goes into doc/failures.md (cause, fix).
 - Reasons for each size sit beside the device. Figures in docs name the deck and corner that made
   them and say schematic, model or extracted.
