@@ -1,30 +1,8 @@
 #!/usr/bin/env python3
-"""Delay of the line (t0 -> t360) against vctl, per band, at one corner and frequency.
-
-A design-time script (schematic, model): a 100 ohm source with 80 ps edges at --freq drives
-rq_inbuf (vduty at vdd/2 unless --vduty, `pre` loaded with the divider's 10 fF), whose `out` (t0)
-drives rq_line; each of t0, t90, t180, t270, t360 goes into an rq_tapbuf loaded with 80 fF. For
-each band, one ngspice process steps vctl (DC) over the list in its .control block (alter, one
-transient a step) and writes the tap-buffer outputs; the delays are read here from vdd/2 crossings of the
-rising edges at the tap-buffer outputs, so no stale `meas` value can slip through.
-
-    python3 tools/line_curve.py --corner tt --freq 600e6 --bands 0,1,2,3 --vctl 0.5:1.4:0.1
-    python3 tools/line_curve.py --corner tt --freq 400e6 --bands 1 --vctl 1.0 --vduty 0.3:1.5:0.2
-
-Printed per point: delay t0->t360 (ps), the four stage delays, the duty of t0 and t360 at the
-tap-buffer outputs, and the power of inbuf, line and the five tap buffers; then, per band, Kdl =
-d(delay)/d(vctl) and the vctl that gives each --targets delay (default T and 0.75 T of the
-first --freq: 1667 and 1250 ps at 600 MHz).
-A point where the line loses or adds edges (pulse swallowing at long delays) is printed as `lost`;
-so is one whose stage delay lies within 5 % of 0 or T (edges paired stage by stage, so the line
-must be shorter than 4 T).
-Exit status: 1 if ngspice fails or its output is missing or garbled, 2 if --strict and a point is
-lost; 0 otherwise.
-
-Reused by the tune bench: `measure(...)` returns the points as dictionaries.
-`python3 tools/line_curve.py --self-test` checks the edge analysis on synthetic waveforms with
-known answers (no ngspice).
-"""
+#------------------------------------------------------------------------------
+# line_curve.py  line delay against vctl, band by band
+#------------------------------------------------------------------------------
+"""Line delay against vctl, band by band (schematic, design time)."""
 import argparse
 import pathlib
 import re
@@ -35,12 +13,18 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import corner_header  # noqa: E402
+sys.path.insert(0, str(ROOT))
+import numpy as np  # noqa: E402
+from meas import wave  # noqa: E402
+from meas.edges import crossings  # noqa: E402
+from meas.linedelay import LineDelayError, line_delay  # noqa: E402
 
 TAPS = ["t0", "t90", "t180", "t270", "t360"]
 EDGE = 80e-12          # 0-100 % edge of the source (the architecture's "80 ps edges")
 RSRC = 100.0           # source impedance, ohm
 C_TAP = "80f"          # four 5 fF sampler gates + 60 fF wire at each tap-buffer output
 C_PRE = "10f"          # the TSPC divide-by-8's clock input on `pre`
+SUPPLIES = ("ib", "ln", "tb")
 
 
 class CurveError(Exception):
@@ -107,107 +91,51 @@ echo LINE_CURVE_DONE {len(values)}
 """
 
 
-def read_wrdata(path):
-    lines = path.read_text().split("\n")
-    if not lines[0].strip():
-        raise CurveError(f"{path.name}: empty")
-    head = lines[0].split()
-    cols = {h: i for i, h in enumerate(head)}
-    data = [[] for _ in head]
-    for ln in lines[1:]:
-        f = ln.split()
-        if not f:
-            continue
-        if len(f) != len(head):
-            raise CurveError(f"{path.name}: garbled row")
-        for i, x in enumerate(f):
-            data[i].append(float(x))
-    if len(data[0]) < 100:
-        raise CurveError(f"{path.name}: too few rows")
-    return cols, data
-
-
-def crossings(t, v, level, rising=True):
-    out = []
-    for i in range(1, len(t)):
-        a, b = v[i - 1], v[i]
-        if rising and a < level <= b or (not rising) and a > level >= b:
-            out.append(t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a))
-    return out
-
-
 def analyse(path, T, vdd, settle):
-    cols, d = read_wrdata(path)
-
-    def col(name):
-        for k, i in cols.items():
-            if k.lower() == name.lower():
-                return d[i]
-        raise CurveError(f"{path.name}: no column {name}")
-
-    t = col("time")
+    names = [f"v(c_{tp})" for tp in TAPS] + ["v(pre)"] + [f"i(vdd_{s})" for s in SUPPLIES]
+    try:
+        w = wave.load(path, names)
+    except wave.WaveError as e:
+        raise CurveError(str(e)) from e
+    t = w["time"]
     h = vdd / 2
-    rise = {tp: crossings(t, col(f"v(c_{tp})"), h, True) for tp in TAPS}
-    fall = {tp: crossings(t, col(f"v(c_{tp})"), h, False) for tp in TAPS}
-    res = {"lost": False}
-    for tp in TAPS:
-        p = [b - a for a, b in zip(rise[tp], rise[tp][1:]) if a > settle]
-        if len(p) < 3 or max(abs(x - T) for x in p) > 0.02 * T:
-            res["lost"] = True
-            res["why"] = f"{tp} lost or added edges" if p else f"{tp} has too few edges"
-            return res
-    # each stage is paired edge to edge: a rising edge of tap b belongs to the last rising edge
-    # of tap a before it, which holds while a stage is shorter than a period (line < 4 T). Within
-    # 5 % of 0 or T the pairing is ambiguous and the point is refused.
-    stages = []
-    for ta, tb in zip(TAPS, TAPS[1:]):
-        ra = rise[ta]
-        dd = []
-        for x in [y for y in rise[tb] if y > settle + T][-3:]:
-            prev = [y for y in ra if y < x]
-            if not prev:
-                raise CurveError(f"{path.name}: no {ta} edge before {tb}")
-            dd.append(x - prev[-1])
-        # the last three edges agree within 2 ps (time step T/100, crossings interpolated)
-        if len(dd) < 2 or max(dd) - min(dd) > 2e-12:
-            res["lost"] = True
-            res["why"] = f"{ta}->{tb} delay unsettled"
-            return res
-        st = sum(dd) / len(dd)
+    try:
+        ld = line_delay(t, [w[f"v(c_{tp})"] for tp in TAPS], h, settle)
+    except LineDelayError as e:
+        raise CurveError(f"{path.name}: {e}") from e
+    res = {"lost": False, "counts": ld.counts}
+    if not ld.complete:
+        res["lost"] = True
+        res["why"] = "edges lost or added: settled cycles through the taps " + \
+            "/".join(str(c) for c in ld.counts)
+        return res
+
+    # pairing to the latest edge before is ambiguous within 5 % of 0 or T
+    for k, st in enumerate(ld.stages):
         if st < 0.05 * T or st > 0.95 * T:
             res["lost"] = True
-            res["why"] = f"{ta}->{tb} delay {st * 1e12:.0f} ps ambiguous against T"
+            res["why"] = f"{TAPS[k]}->{TAPS[k + 1]} delay {st * 1e12:.0f} ps ambiguous against T"
             return res
-        stages.append(st)
-    delays = {"t360": sum(stages)}
-    res["delay"] = delays["t360"]
-    res["stages"] = stages
-    for tp in ("t0", "t360"):
-        rr = [x for x in rise[tp] if x > settle]
-        ff = [x for x in fall[tp] if x > rr[0]]
-        if len(rr) < 2 or not ff:
-            raise CurveError(f"{path.name}: no duty edges on {tp}")
-        res[f"duty_{tp}"] = (ff[0] - rr[0]) / T
-    pre = crossings(t, col("v(pre)"), h, True)
-    pref = crossings(t, col("v(pre)"), h, False)
-    pr = [x for x in pre if x > settle]
-    pf = [x for x in pref if pr and x > pr[0]]
-    if not pr or not pf:
-        raise CurveError(f"{path.name}: no edges on pre")
-    res["duty_pre"] = (pf[0] - pr[0]) / T
+    res["delay"] = ld.total
+    res["stages"] = list(ld.stages)
+
+    # duty at t0, t360 and pre
+    for name, col in (("t0", "v(c_t0)"), ("t360", "v(c_t360)"), ("pre", "v(pre)")):
+        rr = crossings(t, w[col], h, rising=True)
+        ff = crossings(t, w[col], h, rising=False)
+        rr = rr[rr > settle]
+        if rr.size < 2 or not np.any(ff > rr[0]):
+            raise CurveError(f"{path.name}: no duty edges on {name}")
+        res[f"duty_{name}"] = (ff[ff > rr[0]][0] - rr[0]) / T
+
     # power over the last whole cycles after settling
     t1 = t[-1]
-    ncyc = int((t1 - settle) / T)
-    t0 = t1 - ncyc * T
-    for sup in ("ib", "ln", "tb"):
-        i = col(f"i(vdd_{sup})")
-        acc = 0.0
-        for k in range(1, len(t)):
-            if t[k] <= t0:
-                continue
-            a = max(t[k - 1], t0)
-            acc += (i[k] + i[k - 1]) / 2 * (t[k] - a)
-        res[f"p_{sup}"] = -acc / (t1 - t0) * vdd
+    t0 = t1 - int((t1 - settle) / T) * T
+    keep = t >= t0
+    for sup in SUPPLIES:
+        i = np.interp(np.concatenate([[t0], t[keep]]), t, w[f"i(vdd_{sup})"])
+        x = np.concatenate([[t0], t[keep]])
+        res[f"p_{sup}"] = -np.trapezoid(i, x) / (t1 - t0) * vdd
     return res
 
 
