@@ -201,7 +201,7 @@ def figures(wav, v, t_first):
     t_win = r0[-WINDOW - 1]
     r90 = edges.crossings(t, wav["v(clk90)"], half, rising=True)
     f90 = edges.crossings(t, wav["v(clk90)"], half, rising=False)
-    out["dj_pp_ps"] = lm.dj_pp(r90[r90 >= t_win], f90[f90 >= t_win]) * 1e12
+    out["dj_pp_ps"] = lm.dj_pp(r90[r90 >= t_win], f90[f90 >= t_win], T) * 1e12
     # power in lock over a whole number of cycles
     out["power_mw"] = lm.power(t, np.full_like(t, v), wav["i(vdd)"], r0[-WINDOW - 1], r0[-1]) * 1e3
     # R1: coarse pulses in lock (zero in lock), counted on LOCKCTL's outputs

@@ -1,9 +1,6 @@
-"""The whole-loop figures of the limits (loop.*), from edge times and supply waveforms.
-
-Units are SI throughout: seconds, volts, amperes, watts, coulombs. T = 1 / f_ref.
-The error series e (one value per reference cycle, first value = first cycle after release) comes
-from phase_error; settle_cycles, overshoot_pct and static_error judge it.
-"""
+# ------------------------------------------------------------------------------
+# loop.py  whole-loop figures from edge times and supply current
+# ------------------------------------------------------------------------------
 import numpy as np
 
 FINAL_WINDOW = 48
@@ -77,30 +74,30 @@ def static_error(e, final_window=FINAL_WINDOW):
     return _final(e, final_window)[1]
 
 
-def tie(edges, T=None):
-    """Time interval error (s) of same-type edges against a straight line over edge index.
-
-    With T=None the line's slope and offset are fitted (least squares); with T given, the slope
-    is T and only the offset is fitted.
-    """
+def tie(edges, T):
+    """Time interval error (s) of consecutive same-type edges against the reference period T,
+    with only their mean offset removed. A drift is jitter here, never fitted away."""
     edges = np.asarray(edges, dtype=float)
     if edges.size < 3:
         raise ValueError("a time interval error needs at least three edges")
-    k = np.arange(edges.size) - (edges.size - 1) / 2
-    d = edges - edges.mean()
-    slope = np.dot(k, d) / np.dot(k, k) if T is None else T
-    return d - slope * k
+    if not T > 0:
+        raise ValueError("the reference period must be positive")
+    gaps = np.diff(edges)
+    if np.any(gaps < 0.5 * T) or np.any(gaps > 1.5 * T):
+        raise ValueError("edges are not one a reference period: an edge is missing or extra")
+    err = edges - edges[0] - T * np.arange(edges.size)
+    return err - err.mean()
 
 
-def tie_pp(edges, T=None):
+def tie_pp(edges, T):
     """Peak-to-peak (s) of tie(edges, T)."""
     return float(np.ptp(tie(edges, T)))
 
 
-def dj_pp(rises, falls):
-    """Deterministic jitter (s, p-p): rising and falling edges each against their own fit, the
-    larger of the two (design review R10: duty error is not jitter)."""
-    return max(tie_pp(rises), tie_pp(falls))
+def dj_pp(rises, falls, T):
+    """Deterministic jitter (s, p-p): the larger of the rising and the falling edges' TIE, each
+    with its own offset, so that a duty error is not counted as jitter."""
+    return max(tie_pp(rises, T), tie_pp(falls, T))
 
 
 def _integral(t, y, x):

@@ -1,4 +1,6 @@
-"""meas.loop: the whole-loop figures, each on a signal with a known answer."""
+# ------------------------------------------------------------------------------
+# test_meas_loop.py  whole-loop figures on signals with known answers
+# ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -127,40 +129,62 @@ def test_overshoot_needs_a_step():
 # ---- tie, tie_pp, dj_pp ----
 
 def sine_tie_edges(pp, n=47, cycle=12, start=T_START, phase=0.0):
-    """n edges of period T with a sinusoidal TIE of the given p-p, symmetric about the middle edge,
-    so that the straight-line fit takes none of it (p-p exact: the middle edge is a crest)."""
+    """n edges of period T with a sinusoidal TIE of the given p-p, a crest on the middle edge."""
     m = np.arange(n) - (n - 1) // 2
     return start + np.arange(n) * T + pp / 2 * np.cos(2 * np.pi * m / cycle + phase)
 
 
 def test_tie_pp_of_sinusoidal_tie():
-    assert tie_pp(sine_tie_edges(6 * PS)) == pytest.approx(6 * PS, abs=1e-3 * PS)
-    t = tie(sine_tie_edges(6 * PS))
+    assert tie_pp(sine_tie_edges(6 * PS), T) == pytest.approx(6 * PS, abs=1e-3 * PS)
+    t = tie(sine_tie_edges(6 * PS), T)
     assert abs(t.mean()) < 1e-20 and t.argmax() == 23
 
 
-def test_tie_pp_with_given_period_sees_frequency_error():
+def test_tie_of_a_linear_drift_is_the_drift():
+    # clk90 drifting 10 ps over the 48-cycle window: no slope is fitted away
+    k = np.arange(48)
+    rises = T_START + k * T + 10 * PS * k / 47
+    falls = rises + 0.5 * T
+    assert dj_pp(rises, falls, T) == pytest.approx(10 * PS, abs=1e-3 * PS)
+    assert dj_pp(falls, rises - 20 * PS * k / 47, T) == pytest.approx(10 * PS, abs=1e-3 * PS)
+    t = tie(rises, T)
+    assert t[0] == pytest.approx(-5 * PS, abs=1e-3 * PS)     # early first, late last
+    assert t[-1] == pytest.approx(5 * PS, abs=1e-3 * PS)
+
+
+def test_tie_sees_a_frequency_error():
     edges = T_START + np.arange(48) * T * (1 + 1e-4)
-    assert tie_pp(edges) == pytest.approx(0, abs=1e-3 * PS)
-    assert tie_pp(edges, T=T) == pytest.approx(47 * T * 1e-4, rel=1e-6)  # 7.83 ps
+    assert tie_pp(edges, T) == pytest.approx(47 * T * 1e-4, rel=1e-6)  # 7.83 ps
+
+
+def test_tie_refuses_missing_edges_and_short_trains():
+    edges = T_START + np.arange(48) * T
+    with pytest.raises(ValueError, match="missing"):
+        tie(np.delete(edges, 20), T)
+    with pytest.raises(ValueError, match="missing"):
+        tie(np.sort(np.append(edges, edges[10] + T / 3)), T)
+    with pytest.raises(ValueError, match="three"):
+        tie(edges[:2], T)
+    with pytest.raises(ValueError):
+        tie(edges, 0.0)
 
 
 def test_dj_of_48_percent_duty_clock_is_zero():
     rises = T_START + np.arange(48) * T
     falls = rises + 0.48 * T
-    assert dj_pp(rises, falls) == pytest.approx(0, abs=0.01 * PS)
+    assert dj_pp(rises, falls, T) == pytest.approx(0, abs=0.01 * PS)
     # pooling both edge types would count the 2 % duty error (33 ps) as jitter (R10)
-    assert tie_pp(np.sort(np.concatenate((rises, falls))), T=T / 2) > 30 * PS
+    assert tie_pp(np.sort(np.concatenate((rises, falls))), T / 2) > 30 * PS
 
 
 def test_dj_picks_the_worse_edge_type_in_both_orders():
     rises = sine_tie_edges(6 * PS)
-    falls = sine_tie_edges(3 * PS, start=T_START + 0.5 * T, phase=0.0)
-    assert dj_pp(rises, falls) == pytest.approx(6 * PS, abs=1e-3 * PS)
-    assert dj_pp(falls, rises) == pytest.approx(6 * PS, abs=1e-3 * PS)
+    falls = sine_tie_edges(3 * PS, start=T_START + 0.5 * T)
+    assert dj_pp(rises, falls, T) == pytest.approx(6 * PS, abs=1e-3 * PS)
+    assert dj_pp(falls, rises, T) == pytest.approx(6 * PS, abs=1e-3 * PS)
     falls = sine_tie_edges(7 * PS, start=T_START + 0.48 * T)
-    assert dj_pp(rises, falls) == pytest.approx(7 * PS, abs=1e-3 * PS)
-    assert dj_pp(falls, rises) == pytest.approx(7 * PS, abs=1e-3 * PS)
+    assert dj_pp(rises, falls, T) == pytest.approx(7 * PS, abs=1e-3 * PS)
+    assert dj_pp(falls, rises, T) == pytest.approx(7 * PS, abs=1e-3 * PS)
 
 
 # ---- power ----
