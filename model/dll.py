@@ -1,0 +1,318 @@
+#------------------------------------------------------------------------------
+# dll.py  sampled z-domain model of the loop
+#------------------------------------------------------------------------------
+"""One update per reference cycle:
+
+    e[k+1] = e[k] - G(b, vctl) * (q_F(e[k]) + q_C(e[k])) + offsets
+    q_F(e) = I_F(b) * dz(e)                         fine pump, PFD dead zone dz
+    q_C(e) = I_C(b) * gate(|e| - Td(thr)) * sign(e)  coarse pump through the lock control
+    gate(x) = max(x, 0)
+
+G is the delay change per unit of pump charge with the line on vctl, G = -Kdl(b, vctl) / C(vctl),
+where C counts the loop capacitor, the line's gates and the pumps. The state is carried as vctl,
+so that G follows the measured curve point by point; the p-side half of every stage follows vctlp,
+which lags vctl through the replica's pole, as a second state. Units are SI. A positive error is
+a line longer than one period, which makes UP charge, raises vctl and shortens the line.
+"""
+import json
+import math
+from dataclasses import asdict, dataclass, fields
+
+import numpy as np
+
+BANDS = 4
+CODES = 4
+
+
+class FitError(ValueError):
+    """A fit file that is missing, garbled or out of range."""
+
+
+@dataclass
+class Fit:
+    corner: str
+    source: str                # the run that made the fit
+    vdd: float
+    vctl_points: list          # V, increasing
+    line_delay: list           # s, [band][point], t0 -> t360 with the line on a held vctl
+    c_vctl: list               # F, [point], whole capacitance on vctl (line, pumps, C_LOOP)
+    v_lo: float                # control window, V
+    v_hi: float
+    v_g: float                 # preset and search voltage, V
+    i_f: list                  # A, [band], fine pump
+    i_c: list                  # A, [band], coarse pump
+    mismatch_f: list           # [band], (I_up - I_dn) / mean, fine pump
+    mismatch_c: list           # [band], the same for the coarse pump
+    td: list                   # s, [code], least error that moves coarse charge (linear law)
+    dead_zone: float           # s, fine PFD and pump
+    q_offset: float            # C, net fine charge a cycle at zero error (UP positive)
+    tau_p: float               # s, vctl -> vctlp pole
+    p_share: float             # share of the line's delay set by the p-side devices
+    i_leak: float              # A, net current into vctl with both pumps idle
+    tau_preset: float          # s, preset's pull of vctl toward v_g
+    late_delta: float          # s, `late` reads 1 for T - delta < delay < 2 (T - delta)
+    inwin_delta: float         # s, `inwin` reads 1 for |t360 - t0| < delta_w
+    harm_delay: float          # s, harmonic samplers' delay after clk0
+
+    def __post_init__(self):
+        self._check()
+
+    # ---- file ----
+    @classmethod
+    def from_json(cls, path):
+        try:
+            with open(path) as fh:
+                data = json.load(fh)
+        except (OSError, ValueError) as exc:
+            raise FitError(f"{path}: cannot read a fit: {exc}") from exc
+        if not isinstance(data, dict):
+            raise FitError(f"{path}: not a JSON object")
+        names = {f.name for f in fields(cls)}
+        missing = sorted(names - set(data))
+        extra = sorted(set(data) - names)
+        if missing or extra:
+            raise FitError(f"{path}: missing {missing}, unknown {extra}")
+        try:
+            return cls(**data)
+        except (TypeError, ValueError) as exc:
+            raise FitError(f"{path}: {exc}") from exc
+
+    def to_json(self, path):
+        with open(path, "w") as fh:
+            json.dump(asdict(self), fh, indent=1)
+            fh.write("\n")
+
+    @classmethod
+    def nominal(cls):
+        """Hand-typed tt schematic figures, for tests only: the line curve of rq_line.spice's
+        notes (band 1 measured, the other bands scaled from their quoted ranges), C_LOOP with the
+        line's 0.79 pF of gate, the pumps' nominal currents and the Td codes of `make r1`."""
+        ps = 1e-12
+        band1 = [2222, 2150, 1990, 1760, 1540, 1390, 1300, 1250, 1210]
+        table = [[1482, 1427, 1313, 1155, 1006, 903, 840, 803, 773], band1,
+                 [3226, 3100, 2850, 2503, 2174, 1949, 1810, 1728, 1660],
+                 [4184, 4011, 3678, 3222, 2792, 2496, 2311, 2201, 2109]]
+        return cls(corner="tt", source="nominal: hand-typed tt schematic figures", vdd=1.8,
+                   vctl_points=[0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35],
+                   line_delay=[[d * ps for d in row] for row in table],
+                   c_vctl=[2.31e-12] * 9, v_lo=0.55, v_hi=1.35, v_g=1.05,
+                   i_f=[120e-6, 89e-6, 71e-6, 59e-6], i_c=[480e-6, 356e-6, 282e-6, 234e-6],
+                   mismatch_f=[0.01] * 4, mismatch_c=[0.02] * 4,
+                   td=[68 * ps, 78 * ps, 84 * ps, 89 * ps], dead_zone=2 * ps, q_offset=0.0,
+                   tau_p=2.0e-9, p_share=0.5, i_leak=0.0, tau_preset=11e-9,
+                   late_delta=40 * ps, inwin_delta=22 * ps, harm_delay=120 * ps)
+
+    def _check(self):
+        def real(name, lo=-math.inf, hi=math.inf):
+            x = getattr(self, name)
+            if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+                raise FitError(f"{name} is not a finite number: {x!r}")
+            if not lo <= x <= hi:
+                raise FitError(f"{name} = {x!r} lies outside {lo} .. {hi}")
+
+        def row(name, n, lo=-math.inf, hi=math.inf, values=None):
+            x = getattr(self, name) if values is None else values
+            if not isinstance(x, list) or len(x) != n:
+                raise FitError(f"{name} must be a list of {n} numbers")
+            for v in x:
+                if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                    raise FitError(f"{name} holds {v!r}, not a finite number")
+                if not lo <= v <= hi:
+                    raise FitError(f"{name} holds {v!r}, outside {lo} .. {hi}")
+
+        if not isinstance(self.corner, str) or not isinstance(self.source, str):
+            raise FitError("corner and source must be text")
+        real("vdd", 1.0, 2.5)
+        n = len(self.vctl_points) if isinstance(self.vctl_points, list) else 0
+        if n < 3:
+            raise FitError("vctl_points needs at least three points")
+        row("vctl_points", n, 0.0, self.vdd)
+        if any(b <= a for a, b in zip(self.vctl_points, self.vctl_points[1:])):
+            raise FitError("vctl_points must increase")
+        if not isinstance(self.line_delay, list) or len(self.line_delay) != BANDS:
+            raise FitError(f"line_delay must hold {BANDS} bands")
+        for b, r in enumerate(self.line_delay):
+            row(f"line_delay[{b}]", n, 1e-12, 1e-7, values=r)
+        row("c_vctl", n, 1e-14, 1e-10)
+        real("v_lo", 0.0, self.vdd)
+        real("v_hi", 0.0, self.vdd)
+        real("v_g", 0.0, self.vdd)
+        if not self.v_lo < self.v_g <= self.v_hi:
+            raise FitError(f"v_g = {self.v_g} must lie in the window {self.v_lo} .. {self.v_hi}")
+        row("i_f", BANDS, 1e-7, 1e-2)
+        row("i_c", BANDS, 1e-7, 1e-2)
+        row("mismatch_f", BANDS, -0.5, 0.5)
+        row("mismatch_c", BANDS, -0.5, 0.5)
+        row("td", CODES, 0.0, 1e-9)
+        real("dead_zone", 0.0, 1e-9)
+        real("q_offset", -1e-12, 1e-12)
+        real("tau_p", 1e-12, 1e-6)
+        real("p_share", 0.0, 1.0)
+        real("i_leak", -1e-4, 1e-4)
+        real("tau_preset", 1e-12, 1e-5)
+        real("late_delta", 0.0, 1e-9)
+        real("inwin_delta", 0.0, 1e-9)
+        real("harm_delay", 0.0, 1e-9)
+
+    # ---- the line and the gain ----
+    def delay(self, band, vctl):
+        """Line delay t0 -> t360 (s) at a held vctl, linear between points and past the ends."""
+        x, y = np.asarray(self.vctl_points), np.asarray(self.line_delay[band])
+        i = int(np.clip(np.searchsorted(x, vctl) - 1, 0, x.size - 2))
+        return float(y[i] + (y[i + 1] - y[i]) * (vctl - x[i]) / (x[i + 1] - x[i]))
+
+    def kdl(self, band, vctl):
+        """d(delay)/d(vctl) (s/V), the segments' slopes interpolated at their midpoints."""
+        x, y = np.asarray(self.vctl_points), np.asarray(self.line_delay[band])
+        mid = (x[1:] + x[:-1]) / 2
+        return float(np.interp(vctl, mid, np.diff(y) / np.diff(x)))
+
+    def c(self, vctl):
+        return float(np.interp(vctl, self.vctl_points, self.c_vctl))
+
+    def gain(self, band, vctl):
+        """G (s/C): the line's delay change per unit of UP charge on vctl."""
+        return -self.kdl(band, vctl) / self.c(vctl)
+
+    def beta_f(self, band, vctl):
+        return self.gain(band, vctl) * self.i_f[band]
+
+    def beta_c(self, band, vctl):
+        return self.gain(band, vctl) * self.i_c[band]
+
+    def vctl_for(self, band, delay):
+        """The vctl (V) at which the line's delay is `delay`, or None outside the table."""
+        x, y = np.asarray(self.vctl_points), np.asarray(self.line_delay[band])
+        for i in range(x.size - 1):
+            a, b = y[i], y[i + 1]
+            if min(a, b) <= delay <= max(a, b) and a != b:
+                return float(x[i] + (delay - a) * (x[i + 1] - x[i]) / (b - a))
+        return None
+
+
+class Loop:
+    """The loop around one fitted corner, stepped one reference cycle at a time.
+
+    The PFDs pair each clk360 edge with a clk0 edge when they are released. Released by the
+    retime flop `release_s` after clk0's edge (the default), they see first whichever edge
+    comes next, so a delay a little below T is seen as feedback leading and one more than
+    release_s above T as well; `release_after_fb` releases them just after clk360's edge, as
+    the agree bench does, so that clk0 comes first. The pairing holds while the error stays
+    within one period. `offset_s` is a lasting phase offset that the loop cancels, so the
+    line settles offset_s long of T.
+    """
+
+    def __init__(self, fit, f_ref, vctl=None):
+        self.fit = fit
+        self.set_fref(f_ref)
+        self.vctl = fit.v_g if vctl is None else float(vctl)
+        self.vp = self.vctl
+        self.offset_s = 0.0
+        self.release_after_fb = False
+        self.release_s = 100e-12
+        self.pairing = None
+
+    def set_fref(self, f):
+        if not f > 0:
+            raise ValueError(f"reference frequency must be positive, not {f!r}")
+        self.f_ref = float(f)
+        self.T = 1.0 / self.f_ref
+
+    # ---- line ----
+    def delay_s(self, band):
+        f = self.fit
+        return (1 - f.p_share) * f.delay(band, self.vctl) + f.p_share * f.delay(band, self.vp)
+
+    def _clamp(self):
+        self.vctl = min(max(self.vctl, 0.0), self.fit.vdd)
+
+    def _follow(self, seconds):
+        self.vp = self.vctl + (self.vp - self.vctl) * math.exp(-seconds / self.fit.tau_p)
+
+    # ---- pumps ----
+    def _fine_charge(self, e, band):
+        f = self.fit
+        width = max(abs(e) - f.dead_zone, 0.0)
+        side = 1 if e > 0 else -1
+        current = f.i_f[band] * (1 + side * f.mismatch_f[band] / 2)
+        return side * current * width + f.q_offset
+
+    def _coarse(self, e, band, thr):
+        f = self.fit
+        width = max(abs(e) - f.td[thr], 0.0)
+        side = 1 if e > 0 else -1
+        current = f.i_c[band] * (1 + side * f.mismatch_c[band] / 2)
+        return side * current * width, width > 0
+
+    # ---- one reference cycle ----
+    def cycle(self, preset, pfd_en, coarse_en, band, thr):
+        """Advance one reference cycle; return the cycle's error, delay and vctl (at its
+        edges, before the pumps act) and whether the lock control passed an UP or DN pulse
+        to the coarse pump (as the cact catchers see it, coarse_en or not)."""
+        if band not in range(BANDS) or thr not in range(CODES):
+            raise ValueError(f"band {band!r} or threshold code {thr!r} out of range")
+        f, T = self.fit, self.T
+        delay = self.delay_s(band)
+        out = {"err_s": delay - T, "delay_s": delay, "vctl": self.vctl,
+               "upc": False, "dnc": False}
+
+        if preset:
+            self.pairing = None
+            self.vctl = f.v_g + (self.vctl - f.v_g) * math.exp(-T / f.tau_preset)
+        elif not pfd_en:
+            self.pairing = None
+            self.vctl += f.i_leak * T / f.c(self.vctl)
+        else:
+            if self.pairing is None:
+                fb_first = not self.release_after_fb and delay % T > self.release_s
+                self.pairing = math.floor(delay / T) + (1 if fb_first else 0)
+            e = delay - self.pairing * T - self.offset_s
+            while e > T:
+                self.pairing += 1
+                e -= T
+            while e < -T:
+                self.pairing -= 1
+                e += T
+            q = self._fine_charge(e, band) + f.i_leak * T
+            q_c, passed = self._coarse(e, band, thr)
+            out["upc"], out["dnc"] = passed and e > 0, passed and e < 0
+            if coarse_en:
+                q += q_c
+            self.vctl += q / f.c(self.vctl)
+        self._clamp()
+        self._follow(T)
+        return out
+
+    def pause(self, seconds):
+        """No clock for `seconds`: vctl drifts on the idle pumps' leakage."""
+        if seconds < 0:
+            raise ValueError("a pause cannot be negative")
+        self.vctl += self.fit.i_leak * seconds / self.fit.c(self.vctl)
+        self._clamp()
+        self._follow(seconds)
+
+    # ---- retime readings ----
+    def retime(self, band):
+        """late, harm0, harm1 and inwin as rq_retime reads them at the present delay, for a
+        50 % duty at every tap."""
+        f, T = self.fit, self.T
+        d = self.delay_s(band)
+        late = T - f.late_delta < d < 2 * (T - f.late_delta)
+
+        def high(tap_delay, at):
+            return ((at - tap_delay) % T) < T / 2
+
+        harm0 = high(d / 4, f.harm_delay)
+        harm1 = high(3 * d / 4, f.harm_delay)
+        wrapped = (d + T / 2) % T - T / 2
+        inwin = abs(wrapped) < f.inwin_delta
+        return {"late": int(late), "harm0": int(harm0), "harm1": int(harm1), "inwin": int(inwin)}
+
+
+def step_response(fit, f_ref, band, vctl0, cycles, thr=0, coarse_en=True,
+                  release_after_fb=False):
+    """Errors (s) of the loop released at vctl0 with both pumps on, one a cycle."""
+    loop = Loop(fit, f_ref, vctl=vctl0)
+    loop.release_after_fb = release_after_fb
+    return np.array([loop.cycle(False, True, coarse_en, band, thr)["err_s"]
+                     for _ in range(cycles)])

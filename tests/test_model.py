@@ -1,0 +1,219 @@
+#------------------------------------------------------------------------------
+# test_model.py  the z-domain loop against hand-computed answers
+#------------------------------------------------------------------------------
+import dataclasses
+import json
+import math
+
+import pytest
+
+from model import Fit, FitError, Loop, step_response
+
+PS = 1e-12
+F_REF = 600e6
+T = 1 / F_REF
+
+
+def straight_fit(**changes):
+    """A line of constant slope, -2 ns/V around T, on 2 pF: G = 1000 s/C, beta_F 0.1,
+    beta_C 0.4, with no mismatch, dead zone, offset, lag or leakage."""
+    points = [0.5, 0.7, 0.9, 1.1, 1.3]
+    line = [T + (0.9 - v) * 2e-9 for v in points]
+    fit = dataclasses.replace(
+        Fit.nominal(), vctl_points=points, line_delay=[line] * 4, c_vctl=[2e-12] * 5,
+        v_lo=0.5, v_hi=1.3, v_g=1.1, i_f=[100e-6] * 4, i_c=[400e-6] * 4,
+        mismatch_f=[0.0] * 4, mismatch_c=[0.0] * 4, td=[60 * PS, 70 * PS, 80 * PS, 90 * PS],
+        dead_zone=0.0, q_offset=0.0, p_share=0.0, i_leak=0.0)
+    return dataclasses.replace(fit, **changes)
+
+
+def loop_at(fit, error):
+    loop = Loop(fit, F_REF, vctl=0.9 - error / 2e-9)
+    loop.release_after_fb = error > 0
+    return loop
+
+
+# ---- the equation ----
+def test_one_cycle_matches_the_equation():
+    # e1 = e0 - G (I_F e0 + I_C (e0 - Td)) = 100 - 0.1 * 100 - 0.4 * (100 - 60) = 74 ps
+    loop = loop_at(straight_fit(), 100 * PS)
+    first = loop.cycle(False, True, True, 1, 0)
+    assert first["err_s"] == pytest.approx(100 * PS, abs=1e-15)
+    assert loop.cycle(False, True, True, 1, 0)["err_s"] == pytest.approx(74 * PS, abs=1e-15)
+
+
+def test_fine_loop_alone_is_first_order():
+    errors = step_response(straight_fit(), F_REF, 1, 0.9 - 50 * PS / 2e-9, 6, coarse_en=False)
+    assert errors / errors[0] == pytest.approx([0.9 ** k for k in range(6)], rel=1e-9)
+
+
+def test_gain_is_delay_slope_over_capacitance():
+    fit = straight_fit()
+    assert fit.gain(2, 0.8) == pytest.approx(1000.0)
+    assert fit.beta_f(2, 0.8) == pytest.approx(0.1)
+    assert fit.beta_c(2, 0.8) == pytest.approx(0.4)
+
+
+def test_vctlp_lag_delays_half_the_correction():
+    # with p_share 0.5 and a very slow pole, only the n side moves in the first cycle
+    fit = straight_fit(p_share=0.5, tau_p=1e-6)
+    loop = loop_at(fit, 100 * PS)
+    loop.cycle(False, True, False, 1, 0)
+    assert loop.cycle(False, True, False, 1, 0)["err_s"] == pytest.approx(95 * PS, abs=0.05 * PS)
+
+
+# ---- signs ----
+def test_long_line_makes_up_charge_and_shortens():
+    loop = loop_at(straight_fit(), 150 * PS)
+    v0 = loop.vctl
+    out = loop.cycle(False, True, True, 1, 0)
+    assert out["upc"] and not out["dnc"]
+    assert loop.vctl > v0
+    assert loop.delay_s(1) < T + 150 * PS
+
+
+def test_short_line_makes_dn_charge_and_lengthens():
+    loop = loop_at(straight_fit(), -150 * PS)
+    v0 = loop.vctl
+    out = loop.cycle(False, True, True, 1, 0)
+    assert out["dnc"] and not out["upc"]
+    assert loop.vctl < v0
+    assert loop.delay_s(1) > T - 150 * PS
+
+
+def test_mismatch_sets_the_up_and_down_currents():
+    up = loop_at(straight_fit(mismatch_f=[0.2] * 4), 50 * PS)
+    up.cycle(False, True, False, 1, 0)
+    dn = loop_at(straight_fit(mismatch_f=[0.2] * 4), -50 * PS)
+    dn.cycle(False, True, False, 1, 0)
+    # UP at 1.1 I_F, DN at 0.9 I_F
+    assert up.delay_s(1) - T == pytest.approx(50 * PS * (1 - 0.11), abs=1e-15)
+    assert dn.delay_s(1) - T == pytest.approx(-50 * PS * (1 - 0.09), abs=1e-15)
+
+
+def test_lasting_offset_is_held():
+    loop = Loop(straight_fit(), F_REF, vctl=0.9)
+    loop.offset_s = 40 * PS
+    for _ in range(200):
+        out = loop.cycle(False, True, False, 1, 0)
+    assert out["err_s"] == pytest.approx(40 * PS, abs=0.01 * PS)
+
+
+# ---- coarse gating ----
+@pytest.mark.parametrize("thr", [0, 3])
+def test_coarse_gate_off_below_td(thr):
+    fit = straight_fit()
+    below = loop_at(fit, fit.td[thr] - 1 * PS)
+    out = below.cycle(False, True, True, 1, thr)
+    assert not out["upc"] and not out["dnc"]
+    # fine charge alone: 10 % of the error
+    assert below.delay_s(1) - T == pytest.approx(0.9 * (fit.td[thr] - 1 * PS), abs=1e-15)
+    above = loop_at(fit, -(fit.td[thr] + 10 * PS))
+    assert above.cycle(False, True, True, 1, thr)["dnc"]
+
+
+def test_coarse_enable_steers_charge_only():
+    fit = straight_fit()
+    loop = loop_at(fit, 100 * PS)
+    out = loop.cycle(False, True, False, 1, 0)
+    assert out["upc"]
+    assert loop.delay_s(1) - T == pytest.approx(90 * PS, abs=1e-15)
+
+
+def test_preset_pulls_vctl_to_the_guard_voltage():
+    fit = straight_fit()
+    loop = Loop(fit, F_REF, vctl=0.6)
+    for _ in range(400):
+        loop.cycle(True, False, False, 1, 0)
+    assert loop.vctl == pytest.approx(fit.v_g, abs=1e-6)
+
+
+def test_pfds_released_on_clk0_see_a_long_line_as_short():
+    # 45 degrees long, released by the retime flop on clk0: paired with the next clk0 edge
+    fit = straight_fit()
+    on_clk0 = loop_at(fit, T / 8)
+    on_clk0.release_after_fb = False
+    assert on_clk0.cycle(False, True, True, 1, 0)["dnc"]
+    after_fb = loop_at(fit, T / 8)
+    after_fb.release_after_fb = True
+    assert after_fb.cycle(False, True, True, 1, 0)["upc"]
+
+
+def test_pause_droops_by_leakage():
+    fit = straight_fit(i_leak=-1e-9)
+    loop = Loop(fit, F_REF, vctl=0.9)
+    loop.pause(20e-9)
+    assert loop.vctl == pytest.approx(0.9 - 1e-9 * 20e-9 / 2e-12)
+
+
+def test_new_reference_frequency():
+    loop = Loop(straight_fit(), F_REF, vctl=0.9)
+    loop.set_fref(400e6)
+    assert loop.cycle(False, False, False, 1, 0)["err_s"] == pytest.approx(T - 2.5e-9)
+
+
+# ---- retime ----
+def test_retime_at_one_period():
+    loop = Loop(straight_fit(), F_REF, vctl=0.9)
+    assert loop.retime(1) == {"late": 1, "harm0": 0, "harm1": 1, "inwin": 1}
+
+
+def test_retime_at_two_periods():
+    fit = straight_fit(line_delay=[[2 * T] * 5] * 4)
+    assert Loop(fit, F_REF, vctl=0.9).retime(0)[("harm0")] == 0
+    assert Loop(fit, F_REF, vctl=0.9).retime(0)["harm1"] == 0
+
+
+def test_late_and_window_thresholds():
+    fit = straight_fit()
+    short = Loop(fit, F_REF, vctl=0.9 + 45 * PS / 2e-9)         # 45 ps short
+    assert short.retime(1)["late"] == 0 and short.retime(1)["inwin"] == 0
+    near = Loop(fit, F_REF, vctl=0.9 + 15 * PS / 2e-9)           # 15 ps short
+    assert near.retime(1)["late"] == 1 and near.retime(1)["inwin"] == 1
+    long = Loop(fit, F_REF, vctl=0.9 - 30 * PS / 2e-9)           # 30 ps long
+    assert long.retime(1)["inwin"] == 0
+
+
+# ---- fit files ----
+def test_fit_json_round_trip(tmp_path):
+    fit = Fit.nominal()
+    fit.to_json(tmp_path / "fit.json")
+    back = Fit.from_json(tmp_path / "fit.json")
+    assert back == fit
+    assert back.delay(1, 0.887) == pytest.approx(1679e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda d: d.pop("td"),
+    lambda d: d.update(td=[68e-12, 78e-12, 84e-12]),
+    lambda d: d.update(i_f=[1e-4, float("nan"), 1e-4, 1e-4]),
+    lambda d: d.update(vctl_points=list(reversed(d["vctl_points"]))),
+    lambda d: d.update(v_g=2.0),
+    lambda d: d.update(line_delay=d["line_delay"][:3]),
+    lambda d: d.update(extra=1),
+    lambda d: d.update(tau_p="2n"),
+])
+def test_garbled_fit_fails(tmp_path, garble):
+    data = dataclasses.asdict(Fit.nominal())
+    garble(data)
+    (tmp_path / "fit.json").write_text(json.dumps(data))
+    with pytest.raises(FitError):
+        Fit.from_json(tmp_path / "fit.json")
+
+
+@pytest.mark.parametrize("text", ["", "{", "[1, 2]", "null"])
+def test_unreadable_fit_fails(tmp_path, text):
+    (tmp_path / "fit.json").write_text(text)
+    with pytest.raises(FitError):
+        Fit.from_json(tmp_path / "fit.json")
+
+
+def test_missing_fit_file_fails(tmp_path):
+    with pytest.raises(FitError):
+        Fit.from_json(tmp_path / "none.json")
+
+
+def test_fit_json_writes_numbers_only(tmp_path):
+    Fit.nominal().to_json(tmp_path / "fit.json")
+    data = json.loads((tmp_path / "fit.json").read_text())
+    assert all(math.isfinite(x) for x in data["td"])
