@@ -1,141 +1,75 @@
+//------------------------------------------------------------------------------
+// rq_ctl.sv  sequencer, band search, lock control and host registers
+//------------------------------------------------------------------------------
 `timescale 1ns/1ps
-// rq_ctl: start-up, lock detection and loss-of-lock control of redquad-dll.
-// Design: architecture.md, "Start-up"; ports: doc/design.md. It is synthesisable, clocked by
-// clk_ctl = f_ref / 8 (rq_div8), and runs in the whole-loop transistor bench through
-// rq_ctl_cosim.sv (d_cosim, Icarus).
-//
-// Reset: rstb is asynchronous and active low. It asserts at once and releases through a
-// two-flop synchroniser (rst_n). Every register is reset, so no output is X or Z after reset.
-//
-// Inputs:
-//   late, harm0, harm1, cact_up, cact_dn come from rq_retime, asynchronous to clk_ctl. Each
-//   passes a two-flop synchroniser (*_s), so a value seen by the logic was sampled two clk_ctl
-//   edges earlier.
-//   en, auto_band, warm, coarse_in_lock, dcc_en_cfg, band_cfg, thr_cfg are configuration (the
-//   fields of CTRL, BAND and THR). A later step adds the host port, which writes them in the clk_ctl
-//   domain, so they are not synchronised here. In this step they must stay static, or change only
-//   while en = 0. The logic reads band_cfg only up to BAND and warm only when leaving IDLE.
-//   thr_cfg and coarse_in_lock act at every edge. So a host band change takes effect through
-//   en = 0, then en = 1 with warm = 1 (a hot start).
-//
-// Latency: with warm = 1, pfd_req rises on the 4th rising clk_ctl edge after rstb rises (2
-// reset-synchroniser edges, IDLE -> BAND, BAND -> ACQUIRE). With warm = 0, preset rises on the
-// 3rd edge and pfd_req on the 12th. rq_div8 holds clk_ctl during reset, so the logic gets no
-// clock edge before rstb rises.
-//
-// States (the status code is `state`):
-//   0 IDLE     en = 0, or reset just released. All loop controls off, clr held high.
-//   1 PRESET   preset = 1 for PRESET_CYC = 8 cycles; pfd_req = 0, coarse_en = 0. Skipped if warm.
-//   2 BAND     one cycle. band_q <= band_cfg. preset stays as it was: 1 in a cold start, 0 if warm.
-//   3 SEARCH   slot for the band search; NOT BUILT (auto_band = 1 is handled like auto_band = 0).
-//   4 ACQUIRE  preset = 0, pfd_req = 1, coarse_en = 1, thr = thr_cfg.
-//   5 LOCKED   pfd_req = 1, coarse_en = coarse_in_lock, thr = 0 (about 20 ps). The catchers keep
-//              running, so a lasting error above 20 ps shows up as activity.
-//   6 LOST     after loss of lock: holds pfd_req = 1, coarse_en = 1, thr = thr_cfg. It stays here
-//              until en = 0 or reset (re-acquisition is NOT BUILT).
-//   Transitions: en = 0 -> IDLE from any state. IDLE -> PRESET (warm = 0) or BAND (warm = 1);
-//   PRESET -> BAND after 8 cycles; BAND -> ACQUIRE (-> SEARCH once it is built);
-//   ACQUIRE -> LOCKED; LOCKED -> LOST.
-//   A cold start with auto_band = 0 holds preset high for 9 cycles (8 PRESET + 1 BAND). preset
-//   falls on the same clk_ctl edge where pfd_req and coarse_en rise.
-//
-// Outputs: every output is a flop output, except two:
-//   dcc_en = en & dcc_en_cfg, so the duty loop also runs during reset ("reset with the duty loop
-//   on");
-//   band = band_cfg while the band is not yet fixed (reset, IDLE, PRESET, BAND), and band_q from
-//   ACQUIRE on. In this step band_q = band_cfg.
-//   The other outputs come from flops loaded from the next state, so they change on the same edge
-//   as `state`.
-//
-// clr policy (coarse activity windows). The catchers in rq_retime set on a level, stay set, and
-// are held at 0 while clr is high:
-//   - With en = 1, clr toggles every clk_ctl cycle: it is high for one cycle (clear), then low for
-//     one cycle (the window). One window = two clk_ctl cycles. With en = 0, clr stays high.
-//   - At the edge that ends a window (the edge where clr rises again), synchroniser stage 1 samples
-//     the catchers. clr reaches the catcher only after clk-to-q plus the analog delay, so that
-//     sample holds the whole window. At that same edge, win_v1 records "clr was low and pfd_req was
-//     high in the cycle that just ended". win_v2 follows it one edge later, next to the
-//     synchroniser's stage 2. So win_v2 marks the stage-2 value as a window sample of a running
-//     loop, taken two edges earlier. Every window is used exactly once, and no window is
-//     mis-assigned by the synchroniser's latency. A window before pfd_req rose (loop off) is never
-//     counted as quiet.
-//   - Blind time: the catcher is held clear during half of each two-cycle window (one clk_ctl
-//     cycle = 8 reference cycles). An error that lasts one clk_ctl cycle or more (one coarse pulse
-//     per reference cycle) always reaches an open window. A burst shorter than one cycle can be
-//     missed.
-//   - Quiet time is counted in clk_ctl cycles. Each quiet window adds 2 and an active window sets
-//     it to 0. After 8 quiet windows in a row (16 cycles), the quiet condition holds.
-//
-// Lock: in ACQUIRE, LOCKED is entered when quiet >= QUIET_CYC (16) and the synchronised harmonic
-// samplers read (harm0, harm1) = (0, 1). The earliest lock comes 17 to 18 cycles after pfd_req
-// rises.
-// Loss of lock: in LOCKED, activity in LOL_WIN (4) consecutive windows, or one synchronised
-// reading of the harmonic samplers other than (0, 1), sets lol (sticky), clears locked and enters
-// LOST.
-// cal_fail: ACQUIRE that does not lock within ACQ_MAX (64) clk_ctl cycles, counted from the edge
-// where pfd_req rises, sets cal_fail (sticky). Acquisition goes on: a later lock still enters
-// LOCKED, and cal_fail stays as the record.
-// lol and cal_fail clear only on reset in this step (the host's clear comes later).
-//
-// NOT BUILT in this step (TODO):
-//   - band search (auto_band = 1): state SEARCH (code 3) is reserved. BAND goes to ACQUIRE for
-//     either value of auto_band. `late` is synchronised but not used yet.
-//   - pinned acquisition (one direction active for 16 cycles) -> one band step, re-preset,
-//     re-release.
-//   - re-acquisition after loss of lock with the whole band search from preset (R6). LOST only
-//     holds pfd_req.
-//   - after cal_fail, a retry after a hold-off.
-//   - a duty-settle wait before PRESET: the DCD runs from reset, but no state waits for it.
-//   - the host port and the CTRL/BAND/THR/STATUS registers (configuration is static inputs),
-//     including the clearing of the sticky lol and cal_fail.
+
 module rq_ctl (
-    input  logic       clk_ctl,
-    input  logic       rstb,
-    // analog side, asynchronous to clk_ctl
-    input  logic       late,
-    input  logic       harm0,
-    input  logic       harm1,
-    input  logic       cact_up,
-    input  logic       cact_dn,
-    // configuration (CTRL, BAND, THR fields), clk_ctl domain, static in this step
-    input  logic       en,
-    input  logic       auto_band,
-    input  logic       warm,
-    input  logic       coarse_in_lock,
-    input  logic       dcc_en_cfg,
-    input  logic [1:0] band_cfg,
-    input  logic [1:0] thr_cfg,
-    // to the analog side
-    output logic       preset,
-    output logic       pfd_req,
-    output logic       coarse_en,
-    output logic [1:0] band,
-    output logic [1:0] thr,
-    output logic       dcc_en,
-    output logic       clr,
+    input  logic        clk_ctl,
+    input  logic        rstb,
+
+    // rq_retime, asynchronous to clk_ctl
+    input  logic        late,
+    input  logic        harm0,
+    input  logic        harm1,
+    input  logic        inwin,
+    input  logic        cact_up,
+    input  logic        cact_dn,
+
+    // power-on values of CTRL, BAND and THR (tie-offs)
+    input  logic [4:0]  strap_ctrl,
+    input  logic [1:0]  strap_band,
+    input  logic [1:0]  strap_thr,
+
+    // host port
+    input  logic [1:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+
+    // loop controls
+    output logic        preset,
+    output logic        pfd_req,
+    output logic        coarse_en,
+    output logic [1:0]  band,
+    output logic [1:0]  thr,
+    output logic        dcc_en,
+    output logic        clr,
+
     // status
-    output logic       locked,
-    output logic       lol,
-    output logic       cal_fail,
-    output logic [3:0] state
+    output logic        locked,
+    output logic        lol,
+    output logic        cal_fail,
+    output logic [3:0]  state
 );
 
-    localparam int PRESET_CYC = 8;   // preset length, clk_ctl cycles
-    localparam int QUIET_CYC  = 16;  // quiet catchers needed for lock, clk_ctl cycles
-    localparam int LOL_WIN    = 4;   // consecutive active windows that lose lock
-    localparam int ACQ_MAX    = 64;  // acquisition time-out, clk_ctl cycles
+    //--------------------------------------------------------------------------
+    // Constants
+    //--------------------------------------------------------------------------
+    localparam int DUTY_CYC   = 8;    // duty-settle wait
+    localparam int PRESET_CYC = 8;    // vctl to v_g
+    localparam int WAIT_CYC   = 4;    // line settles after a band switch
+    localparam int VOTE_CYC   = 4;    // reads of late per band
+    localparam int QUIET_CYC  = 16;   // coarse silence needed for lock
+    localparam int PIN_WIN    = 8;    // one-sided windows that step the band (16 cycles)
+    localparam int LOL_WIN    = 4;    // bad windows that lose lock
+    localparam int ACQ_MAX    = 64;   // acquisition time-out
+    localparam int HOLD_CYC   = 32;   // hold-off before a retry
+
+    localparam logic [1:0] A_CTRL = 2'd0, A_BAND = 2'd1, A_THR = 2'd2, A_STATUS = 2'd3;
 
     typedef enum logic [3:0] {
         S_IDLE    = 4'd0,
-        S_PRESET  = 4'd1,
-        S_BAND    = 4'd2,
-        S_SEARCH  = 4'd3,  // reserved: band search, not built
+        S_SETTLE  = 4'd1,
+        S_PRESET  = 4'd2,
+        S_SEARCH  = 4'd3,
         S_ACQUIRE = 4'd4,
         S_LOCKED  = 4'd5,
-        S_LOST    = 4'd6
+        S_HOLDOFF = 4'd6
     } state_t;
 
-    // ---------------------------------------------------------------- reset synchroniser
+    //--------------------------------------------------------------------------
+    // Reset synchroniser
+    //--------------------------------------------------------------------------
     logic [1:0] rst_sync;
     logic       rst_n;
 
@@ -145,158 +79,337 @@ module rq_ctl (
     end
     assign rst_n = rst_sync[1];
 
-    // ---------------------------------------------------------------- input synchronisers
-    // order: {late, harm1, harm0, cact_dn, cact_up}
-    logic [4:0] a_meta, a_sync;
+    //--------------------------------------------------------------------------
+    // Input synchronisers
+    //--------------------------------------------------------------------------
+    logic [5:0] a_meta, a_sync;
 
     always_ff @(posedge clk_ctl or negedge rst_n) begin
         if (!rst_n) begin
             a_meta <= '0;
             a_sync <= '0;
         end else begin
-            a_meta <= {late, harm1, harm0, cact_dn, cact_up};
+            a_meta <= {late, inwin, harm1, harm0, cact_dn, cact_up};
             a_sync <= a_meta;
         end
     end
 
-    logic late_s, harm1_s, harm0_s, cact_dn_s, cact_up_s;
-    assign {late_s, harm1_s, harm0_s, cact_dn_s, cact_up_s} = a_sync;
+    logic late_s, inwin_s, harm1_s, harm0_s, cact_dn_s, cact_up_s;
+    assign {late_s, inwin_s, harm1_s, harm0_s, cact_dn_s, cact_up_s} = a_sync;
 
-    // Used by the band search (not built); named unused_* so that lint accepts it.
-    logic unused_search;
-    assign unused_search = late_s ^ auto_band;
+    //--------------------------------------------------------------------------
+    // Host registers
+    //--------------------------------------------------------------------------
+    logic       booted_q;
+    logic [4:0] ctrl_q;
+    logic [1:0] band_reg_q, thr_reg_q;
+    logic       lol_q, cal_fail_q;
+    logic       lol_set, cal_fail_set;
 
-    // ---------------------------------------------------------------- registers
-    state_t     state_q, state_d;
-    logic [2:0] pre_cnt;     // cycles spent in PRESET
-    logic [5:0] acq_cnt;     // cycles spent in ACQUIRE, saturates at ACQ_MAX - 1
-    logic [4:0] quiet_cnt;   // quiet time in clk_ctl cycles, saturates at QUIET_CYC
-    logic [2:0] act_run;     // consecutive active windows while LOCKED
-    logic       win_v1, win_v2;   // "the sample in a_meta / a_sync closes a window of a running loop"
-    logic [1:0] band_q;
-    logic       band_fix_q;  // band chosen: drive band_q, not band_cfg
-    logic       preset_q, pfd_req_q, coarse_en_q, clr_q, locked_q, lol_q, cal_fail_q;
-    logic [1:0] thr_q;
+    logic en_c, auto_c, dcc_c, cil_c, warm_c;
+    assign {warm_c, cil_c, dcc_c, auto_c, en_c} = ctrl_q;
 
-    // ---------------------------------------------------------------- window evaluation
-    logic       harm_ok, act_s, win_act, win_quiet;
-    logic [4:0] quiet_nxt;
-    logic [2:0] act_run_nxt;
-    logic       lock_now, lose_now, timeout;
+    logic wr_ctrl, wr_band, wr_thr, wr_status;
+    assign wr_ctrl   = reg_we && reg_addr == A_CTRL;
+    assign wr_band   = reg_we && reg_addr == A_BAND;
+    assign wr_thr    = reg_we && reg_addr == A_THR;
+    assign wr_status = reg_we && reg_addr == A_STATUS;
 
-    assign harm_ok   = !harm0_s && harm1_s;
-    assign act_s     = cact_up_s || cact_dn_s;
-    assign win_act   = win_v2 && act_s;
-    assign win_quiet = win_v2 && !act_s;
-
-    always_comb begin
-        quiet_nxt = quiet_cnt;
-        if (win_act)
-            quiet_nxt = '0;
-        else if (win_quiet)
-            quiet_nxt = (quiet_cnt >= 5'(QUIET_CYC - 2)) ? 5'(QUIET_CYC) : quiet_cnt + 5'd2;
-    end
-
-    always_comb begin
-        act_run_nxt = act_run;
-        if (win_act)
-            act_run_nxt = (act_run >= 3'(LOL_WIN)) ? 3'(LOL_WIN) : act_run + 3'd1;
-        else if (win_quiet)
-            act_run_nxt = '0;
-    end
-
-    assign lock_now = (state_q == S_ACQUIRE) && (quiet_nxt >= 5'(QUIET_CYC)) && harm_ok;
-    assign lose_now = (state_q == S_LOCKED) && ((act_run_nxt >= 3'(LOL_WIN)) || !harm_ok);
-    assign timeout  = (state_q == S_ACQUIRE) && !lock_now && (acq_cnt == 6'(ACQ_MAX - 1));
-
-    // ---------------------------------------------------------------- next state
-    always_comb begin
-        state_d = state_q;
-        if (!en) begin
-            state_d = S_IDLE;
+    // The registers reset to constants, then take the straps on the first edge.
+    always_ff @(posedge clk_ctl or negedge rst_n) begin
+        if (!rst_n) begin
+            booted_q   <= 1'b0;
+            ctrl_q     <= 5'b00100;
+            band_reg_q <= 2'd0;
+            thr_reg_q  <= 2'd0;
+            lol_q      <= 1'b0;
+            cal_fail_q <= 1'b0;
         end else begin
-            case (state_q)
-                S_IDLE:    if (warm) state_d = S_BAND;
-                           else      state_d = S_PRESET;
-                S_PRESET:  if (pre_cnt == 3'(PRESET_CYC - 1)) state_d = S_BAND;
-                // TODO (band search, not built): if (auto_band) state_d = S_SEARCH;
-                S_BAND:    state_d = S_ACQUIRE;
-                S_SEARCH:  state_d = S_ACQUIRE;   // placeholder, unreachable in this step
-                S_ACQUIRE: if (lock_now) state_d = S_LOCKED;
-                S_LOCKED:  if (lose_now) state_d = S_LOST;
-                S_LOST:    state_d = S_LOST;      // re-acquisition not built
-                default:   state_d = S_IDLE;
-            endcase
+            booted_q <= 1'b1;
+            if (!booted_q) begin
+                ctrl_q     <= strap_ctrl;
+                band_reg_q <= strap_band;
+                thr_reg_q  <= strap_thr;
+            end else begin
+                if (wr_ctrl) ctrl_q     <= reg_wdata[4:0];
+                if (wr_band) band_reg_q <= reg_wdata[1:0];
+                if (wr_thr)  thr_reg_q  <= reg_wdata[1:0];
+            end
+
+            // write 1 to clear; a new event wins
+            if (lol_set)                     lol_q <= 1'b1;
+            else if (wr_status && reg_wdata[1]) lol_q <= 1'b0;
+            if (cal_fail_set)                cal_fail_q <= 1'b1;
+            else if (wr_status && reg_wdata[2]) cal_fail_q <= 1'b0;
         end
     end
 
-    // ---------------------------------------------------------------- sequential
+    logic unused_wdata;
+    assign unused_wdata = ^reg_wdata[15:5];
+
+    //--------------------------------------------------------------------------
+    // State registers
+    //--------------------------------------------------------------------------
+    state_t     state_q, state_d;
+    logic [6:0] cnt_q, cnt_d;
+    logic [1:0] band_q, band_d;
+    logic [2:0] votes_q, votes_d;
+    logic       pick_q, pick_d;
+    logic       step_used_q, step_used_d;
+    logic       restep_q, restep_d;
+
+    logic       clr_q, win_v1, win_v2;
+    logic [4:0] quiet_q;
+    logic [2:0] bad_q;
+    logic [3:0] pin_q;
+    logic       pin_up_q;
+    logic       preset_q, pfd_req_q, coarse_en_q, locked_q;
+    logic [1:0] thr_q;
+
+    //--------------------------------------------------------------------------
+    // Window evaluation
+    //--------------------------------------------------------------------------
+    // One window is two cycles of clr (one clear, one open). win_v2 marks the
+    // synchronised sample that closes a window of a running loop.
+    logic       harm_ok, act_s, one_sided, win_act, win_quiet, win_bad;
+    logic [4:0] quiet_nxt;
+    logic [2:0] bad_nxt;
+    logic [3:0] pin_nxt;
+    logic       lock_now, lose_now, pinned, step_ok, timeout;
+
+    assign harm_ok   = !harm0_s && harm1_s;
+    assign act_s     = cact_up_s || cact_dn_s;
+    assign one_sided = cact_up_s ^ cact_dn_s;
+    assign win_act   = win_v2 && act_s;
+    assign win_quiet = win_v2 && !act_s;
+    assign win_bad   = win_v2 && (act_s || !inwin_s);
+
+    always_comb begin
+        quiet_nxt = quiet_q;
+        if (win_act)
+            quiet_nxt = '0;
+        else if (win_quiet)
+            quiet_nxt = (quiet_q >= 5'(QUIET_CYC - 2)) ? 5'(QUIET_CYC) : quiet_q + 5'd2;
+
+        bad_nxt = bad_q;
+        if (win_bad)
+            bad_nxt = (bad_q >= 3'(LOL_WIN)) ? 3'(LOL_WIN) : bad_q + 3'd1;
+        else if (win_v2)
+            bad_nxt = '0;
+
+        pin_nxt = pin_q;
+        if (win_v2) begin
+            if (!one_sided)
+                pin_nxt = '0;
+            else if (pin_q == '0 || pin_up_q != cact_up_s)
+                pin_nxt = 4'd1;
+            else if (pin_q < 4'(PIN_WIN))
+                pin_nxt = pin_q + 4'd1;
+        end
+    end
+
+    assign lock_now = (quiet_nxt >= 5'(QUIET_CYC)) && harm_ok && inwin_s;
+    assign lose_now = (bad_nxt >= 3'(LOL_WIN)) || !harm_ok;
+    assign pinned   = pin_nxt >= 4'(PIN_WIN);
+    // pinned up: the line is slow at the top of the window, so a faster band
+    assign step_ok  = auto_c && !step_used_q &&
+                      (cact_up_s ? band_q != 2'd0 : band_q != 2'd3);
+    assign timeout  = cnt_q == 7'(ACQ_MAX - 1);
+
+    //--------------------------------------------------------------------------
+    // Next state
+    //--------------------------------------------------------------------------
+    logic [2:0] votes_all;
+    assign votes_all = votes_q + {2'b00, late_s};
+
+    always_comb begin
+        state_d      = state_q;
+        cnt_d        = (cnt_q == '1) ? cnt_q : cnt_q + 7'd1;
+        band_d       = band_q;
+        votes_d      = votes_q;
+        pick_d       = pick_q;
+        step_used_d  = step_used_q;
+        restep_d     = restep_q;
+        lol_set      = 1'b0;
+        cal_fail_set = 1'b0;
+
+        if (!booted_q) begin
+            band_d  = strap_band;
+        end else if (!en_c) begin
+            state_d = S_IDLE;
+            band_d  = band_reg_q;
+        end else begin
+            case (state_q)
+                S_IDLE: begin
+                    band_d = band_reg_q;
+                    if (warm_c) state_d = S_ACQUIRE;
+                    else        state_d = S_SETTLE;
+                end
+
+                S_SETTLE:
+                    if (cnt_q == 7'(DUTY_CYC - 1)) begin
+                        state_d  = S_PRESET;
+                        band_d   = auto_c ? 2'd0 : band_reg_q;
+                        restep_d = 1'b0;
+                    end
+
+                S_PRESET:
+                    if (cnt_q == 7'(PRESET_CYC - 1)) begin
+                        if (auto_c && !restep_q) begin
+                            state_d = S_SEARCH;
+                            band_d  = 2'd0;
+                            votes_d = '0;
+                            pick_d  = 1'b0;
+                        end else begin
+                            state_d = S_ACQUIRE;
+                        end
+                    end
+
+                // per band: wait, then a majority of 4 reads of late
+                S_SEARCH:
+                    if (pick_q) begin
+                        if (cnt_q == 7'(WAIT_CYC - 1)) state_d = S_ACQUIRE;
+                    end else if (cnt_q >= 7'(WAIT_CYC)) begin
+                        votes_d = votes_all;
+                        if (cnt_q == 7'(WAIT_CYC + VOTE_CYC - 1)) begin
+                            cnt_d   = '0;
+                            votes_d = '0;
+                            if (votes_all >= 3'd3) begin
+                                if (band_q == 2'd0) begin
+                                    state_d      = S_HOLDOFF;
+                                    cal_fail_set = 1'b1;
+                                end else begin
+                                    band_d = band_q - 2'd1;
+                                    pick_d = 1'b1;
+                                end
+                            end else if (band_q == 2'd3) begin
+                                state_d = S_ACQUIRE;
+                            end else begin
+                                band_d = band_q + 2'd1;
+                            end
+                        end
+                    end
+
+                S_ACQUIRE:
+                    if (lock_now) begin
+                        state_d = S_LOCKED;
+                    end else if (pinned && step_ok) begin
+                        state_d     = S_PRESET;
+                        band_d      = cact_up_s ? band_q - 2'd1 : band_q + 2'd1;
+                        step_used_d = 1'b1;
+                        restep_d    = 1'b1;
+                    end else if (timeout) begin
+                        state_d      = S_HOLDOFF;
+                        cal_fail_set = 1'b1;
+                    end
+
+                // every re-acquisition runs the whole search from preset
+                S_LOCKED:
+                    if (lose_now) begin
+                        state_d  = S_PRESET;
+                        band_d   = auto_c ? 2'd0 : band_reg_q;
+                        restep_d = 1'b0;
+                        lol_set  = 1'b1;
+                    end
+
+                S_HOLDOFF:
+                    if (cnt_q == 7'(HOLD_CYC - 1)) begin
+                        state_d  = S_PRESET;
+                        band_d   = auto_c ? 2'd0 : band_reg_q;
+                        restep_d = 1'b0;
+                    end
+
+                default: state_d = S_IDLE;
+            endcase
+        end
+
+        if (state_d != state_q) cnt_d = '0;
+        if (state_d == S_IDLE || state_d == S_SETTLE || state_d == S_HOLDOFF) begin
+            step_used_d = 1'b0;
+        end
+        if (state_q == S_LOCKED && state_d == S_PRESET) step_used_d = 1'b0;
+    end
+
+    //--------------------------------------------------------------------------
+    // Sequential
+    //--------------------------------------------------------------------------
     always_ff @(posedge clk_ctl or negedge rst_n) begin
         if (!rst_n) begin
             state_q     <= S_IDLE;
-            pre_cnt     <= '0;
-            acq_cnt     <= '0;
-            quiet_cnt   <= '0;
-            act_run     <= '0;
+            cnt_q       <= '0;
+            band_q      <= 2'd0;
+            votes_q     <= '0;
+            pick_q      <= 1'b0;
+            step_used_q <= 1'b0;
+            restep_q    <= 1'b0;
+            clr_q       <= 1'b1;
             win_v1      <= 1'b0;
             win_v2      <= 1'b0;
-            band_q      <= 2'b00;
-            band_fix_q  <= 1'b0;
+            quiet_q     <= '0;
+            bad_q       <= '0;
+            pin_q       <= '0;
+            pin_up_q    <= 1'b0;
             preset_q    <= 1'b0;
             pfd_req_q   <= 1'b0;
             coarse_en_q <= 1'b0;
-            thr_q       <= 2'b00;
-            clr_q       <= 1'b1;
+            thr_q       <= 2'd0;
             locked_q    <= 1'b0;
-            lol_q       <= 1'b0;
-            cal_fail_q  <= 1'b0;
         end else begin
-            state_q <= state_d;
+            state_q     <= state_d;
+            cnt_q       <= cnt_d;
+            band_q      <= band_d;
+            votes_q     <= votes_d;
+            pick_q      <= pick_d;
+            step_used_q <= step_used_d;
+            restep_q    <= restep_d;
 
-            pre_cnt <= (state_q == S_PRESET && state_d == S_PRESET) ? pre_cnt + 3'd1 : '0;
-
-            if (state_d != S_ACQUIRE || state_q != S_ACQUIRE)
-                acq_cnt <= '0;
-            else if (acq_cnt != 6'(ACQ_MAX - 1))
-                acq_cnt <= acq_cnt + 6'd1;
-
-            quiet_cnt <= (state_q == S_ACQUIRE && state_d == S_ACQUIRE) ? quiet_nxt : '0;
-            act_run   <= (state_q == S_LOCKED  && state_d == S_LOCKED)  ? act_run_nxt : '0;
-
-            // window bookkeeping, aligned with the input synchroniser
+            // catcher windows, aligned with the input synchroniser
             clr_q  <= (state_d == S_IDLE) ? 1'b1 : !clr_q;
             win_v1 <= !clr_q && pfd_req_q;
             win_v2 <= win_v1;
 
-            // band: follows band_cfg until fixed (the band search will drive band_q)
-            if (state_d == S_IDLE || state_d == S_PRESET || state_d == S_BAND)
-                band_q <= band_cfg;
-            band_fix_q <= !(state_d == S_IDLE || state_d == S_PRESET || state_d == S_BAND);
+            quiet_q <= (state_q == S_ACQUIRE && state_d == S_ACQUIRE) ? quiet_nxt : '0;
+            bad_q   <= (state_q == S_LOCKED  && state_d == S_LOCKED)  ? bad_nxt   : '0;
+            if (state_q == S_ACQUIRE && state_d == S_ACQUIRE) begin
+                pin_q <= pin_nxt;
+                if (win_v2 && one_sided) pin_up_q <= cact_up_s;
+            end else begin
+                pin_q <= '0;
+            end
 
-            // registered outputs, decoded from the next state
-            preset_q    <= (state_d == S_PRESET) ||
-                           (preset_q && (state_d == S_BAND || state_d == S_SEARCH));
-            pfd_req_q   <= (state_d == S_ACQUIRE) || (state_d == S_LOCKED) || (state_d == S_LOST);
-            coarse_en_q <= (state_d == S_ACQUIRE) || (state_d == S_LOST) ||
-                           (state_d == S_LOCKED && coarse_in_lock);
-            thr_q       <= (state_d == S_LOCKED) ? 2'b00 : thr_cfg;
-            locked_q    <= (state_d == S_LOCKED);
-            if (lose_now && state_d == S_LOST)   lol_q      <= 1'b1;
-            if (timeout && state_d == S_ACQUIRE) cal_fail_q <= 1'b1;
+            // outputs decoded from the next state
+            preset_q    <= state_d == S_PRESET || state_d == S_SEARCH || state_d == S_HOLDOFF;
+            pfd_req_q   <= state_d == S_ACQUIRE || state_d == S_LOCKED;
+            coarse_en_q <= state_d == S_ACQUIRE || (state_d == S_LOCKED && cil_c);
+            thr_q       <= (state_d == S_LOCKED && !cil_c) ? 2'd0 : thr_reg_q;
+            locked_q    <= state_d == S_LOCKED;
         end
     end
 
-    // ---------------------------------------------------------------- outputs
+    //--------------------------------------------------------------------------
+    // Outputs
+    //--------------------------------------------------------------------------
+    // Until the straps are loaded, band and dcc_en follow the straps, so the
+    // line and the duty loop run in their power-on setting during reset.
     assign preset    = preset_q;
     assign pfd_req   = pfd_req_q;
     assign coarse_en = coarse_en_q;
-    assign band      = band_fix_q ? band_q : band_cfg;
+    assign band      = booted_q ? band_q : strap_band;
     assign thr       = thr_q;
-    assign dcc_en    = en && dcc_en_cfg;
+    assign dcc_en    = booted_q ? dcc_c : strap_ctrl[2];
     assign clr       = clr_q;
     assign locked    = locked_q;
     assign lol       = lol_q;
     assign cal_fail  = cal_fail_q;
     assign state     = state_q;
+
+    always_comb begin
+        case (reg_addr)
+            A_CTRL:   reg_rdata = {11'd0, ctrl_q};
+            A_BAND:   reg_rdata = {14'd0, band_reg_q};
+            A_THR:    reg_rdata = {14'd0, thr_reg_q};
+            default:  reg_rdata = {4'd0, state_q, 2'd0, band, 1'b0, cal_fail_q, lol_q, locked_q};
+        endcase
+    end
 
 endmodule

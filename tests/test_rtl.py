@@ -1,17 +1,6 @@
-"""Tests of the control logic rtl/rq_ctl.sv and its d_cosim wrapper rtl/rq_ctl_cosim.sv.
-
-- test_tb_rq_ctl: compiles tests/rtl/tb_rq_ctl.sv with `iverilog -g2012` and runs it. The test
-  fails on any compiler message, on a non-zero exit, on a FAIL or X/Z line, or when the final
-  "N passed, N failed" line is missing or shows a failure.
-- test_cosim_wrapper_builds: the wrapper compiles without any message (the same command as
-  `make rtl`).
-- test_rq_ctl_lint: `verilator --lint-only -Wall` on rq_ctl is silent.
-- test_cosim_smoke: runs tests/cases/cosim_smoke.cir in ngspice with d_cosim (ivlng) in a run
-  folder under pytest's tmp_path. Every deck check must pass, and the event-node VCD must hold
-  no x or z.
-The tools must be installed: a check that can't run fails and is never skipped.
-Every run happens under tmp_path, outside the repository.
-"""
+#------------------------------------------------------------------------------
+# test_rtl.py  rq_ctl testbench, lint, synthesis and d_cosim smoke run
+#------------------------------------------------------------------------------
 import pathlib
 import re
 import shutil
@@ -63,6 +52,14 @@ def test_rq_ctl_lint(tmp_path):
     assert r.returncode == 0, f"verilator lint failed:\n{r.stdout}{r.stderr}"
     warn = [l for l in (r.stdout + r.stderr).splitlines() if l.startswith("%")]
     assert not warn, "verilator:\n" + "\n".join(warn)
+
+
+def test_rq_ctl_synth(tmp_path):
+    r = _run(["yosys", "-p", f"read_slang {CORE}; synth -top rq_ctl; stat"], tmp_path, 120)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, f"yosys failed:\n{out}"
+    cells = re.search(r"^\s+(\d+) cells$", out, re.M)
+    assert cells and int(cells.group(1)) > 100, f"no cell count:\n{out}"
 
 
 def _vcd_unknowns(text):

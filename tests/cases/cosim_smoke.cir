@@ -1,25 +1,18 @@
 * cosim_smoke: rq_ctl_cosim under ngspice d_cosim (simulation="ivlng", Icarus)
-* It shows that the wrapper loads and runs, and that d_cosim maps a deck's port list in
-* concatenation order (first item = most significant bit) for both din and dout.
-* Run it in a run folder that holds build/rtl/rq_ctl_cosim.vvp ("make rtl" builds it in the
-* repository; tests/test_rtl.py builds a copy in its own folder):
-*     ngspice -b cosim_smoke.cir
-* It prints "cosim_smoke checks = N", "cosim_smoke failed = N" and writes the event nodes to
-* cosim_smoke.vcd, which tests/test_rtl.py searches for x and z.
-* The stimulus uses asymmetric codes: band_cfg = 2 (band_cfg1 = 1, band_cfg0 = 0),
-* thr_cfg = 1 (thr_cfg1 = 0, thr_cfg0 = 1), harmonics (0, 1), state LOCKED = 5 (0101). cact_up
-* is held high until 250 ns, so the lock time also shows where cact_up sits. Any bit in the wrong
-* place changes the words below or the lock time.
-* Result (ngspice 45, Icarus 13): the three words match, the lock comes at 466.5 ns, clr toggles
-* every cycle, and the VCD holds no x or z. The outputs are 0 until the wrapper's power-on reset
-* ends at 0.5 ns; from then on they hold reset values.
-* clk_ctl = 75 MHz (ref 600 MHz / 8), warm start, en = 1, coarse_in_lock = 0, dcc_en_cfg = 1.
+*------------------------------------------------------------------------------
+* cosim_smoke.cir  bit order of the d_cosim wrapper, checked by codes
+*------------------------------------------------------------------------------
+* Run from a folder that holds build/rtl/rq_ctl_cosim.vvp. Asymmetric codes
+* (band 2, thr 1, state 5) and the times at which cact_up and inwin let go
+* place every bit: a bit out of place changes a word or the lock time.
 
+* warm start at 600 MHz / 8, en, dcc_en
 vclk  clk_ctl        0 pulse(0 1.8 0 100p 100p 6.567n 13.334n)
 vrstb rstb           0 pwl(0 0 45n 0 45.1n 1.8)
 vlate late           0 0
 vh0   harm0          0 0
 vh1   harm1          0 1.8
+viw   inwin          0 pwl(0 0 500n 0 500.1n 1.8)
 vcu   cact_up        0 pwl(0 1.8 250n 1.8 250.1n 0)
 vcd   cact_dn        0 0
 ven   en             0 1.8
@@ -32,15 +25,15 @@ vb0   band_cfg0      0 0
 vt1   thr_cfg1       0 0
 vt0   thr_cfg0       0 1.8
 
-* din[15:0], first listed = din[15]
-aadc [rstb late harm0 harm1 cact_up cact_dn en auto_band warm coarse_in_lock dcc_en_cfg
+* din[16:0], first listed = din[16]
+aadc [rstb late harm0 harm1 inwin cact_up cact_dn en auto_band warm coarse_in_lock dcc_en_cfg
 +     band_cfg1 band_cfg0 thr_cfg1 thr_cfg0 clk_ctl]
-+    [d_rstb d_late d_harm0 d_harm1 d_cact_up d_cact_dn d_en d_auto_band d_warm d_cil d_dcc_cfg
++    [d_rstb d_late d_harm0 d_harm1 d_inwin d_cact_up d_cact_dn d_en d_auto_band d_warm d_cil d_dcc_cfg
 +     d_bc1 d_bc0 d_tc1 d_tc0 d_clk] a2d
 .model a2d adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
 
 * dout[15:0], first listed = dout[15]
-actl [d_rstb d_late d_harm0 d_harm1 d_cact_up d_cact_dn d_en d_auto_band d_warm d_cil d_dcc_cfg
+actl [d_rstb d_late d_harm0 d_harm1 d_inwin d_cact_up d_cact_dn d_en d_auto_band d_warm d_cil d_dcc_cfg
 +     d_bc1 d_bc0 d_tc1 d_tc0 d_clk]
 +    [d_preset d_pfd_req d_coarse_en d_band1 d_band0 d_thr1 d_thr0 d_dcc_en d_clr d_locked d_lol
 +     d_cal_fail d_st3 d_st2 d_st1 d_st0] null ctl
@@ -102,14 +95,11 @@ if got ne exp
 else
   echo "ok   locked: word $&got"
 end
-* lock 15 to 21 clk_ctl cycles after cact_up fell at 250 ns. The source here is a level, not a
-* sticky catcher, so the window that holds 250 ns may already read quiet (lock at 466.7 ns, the
-* edge 18 cycles after the last window read active). Without cact_up in place, the lock would
-* come near 320 ns.
+* lock waits for inwin (500 ns), 2 to 3 cycles of synchroniser later
 let nchk = nchk + 1
-if (t_lock lt 4.5e-7) or (t_lock gt 5.3e-7)
+if (t_lock lt 5.2e-7) or (t_lock gt 5.6e-7)
   let nfail = nfail + 1
-  echo "FAIL lock time $&t_lock s, expected 450 to 530 ns"
+  echo "FAIL lock time $&t_lock s, expected 520 to 560 ns"
 else
   echo "ok   lock time $&t_lock s"
 end
