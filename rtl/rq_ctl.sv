@@ -161,7 +161,7 @@ module rq_ctl (
     logic       clr_q, win_v1, win_v2;
     logic [4:0] quiet_q;
     logic [2:0] bad_q;
-    logic [3:0] pin_q;
+    logic [3:0] pin_q, stall_q;
     logic       pin_up_q;
     logic       preset_q, pfd_req_q, coarse_en_q, locked_q;
     logic [1:0] thr_q;
@@ -174,8 +174,8 @@ module rq_ctl (
     logic       harm_ok, act_s, one_sided, win_act, win_quiet, win_bad;
     logic [4:0] quiet_nxt;
     logic [2:0] bad_nxt;
-    logic [3:0] pin_nxt;
-    logic       lock_now, lose_now, pinned, step_ok, timeout;
+    logic [3:0] pin_nxt, stall_nxt;
+    logic       lock_now, lose_now, pinned, stalled, step_up, step_ok, timeout;
 
     assign harm_ok   = !harm0_s && harm1_s;
     assign act_s     = cact_up_s || cact_dn_s;
@@ -206,14 +206,25 @@ module rq_ctl (
             else if (pin_q < 4'(PIN_WIN))
                 pin_nxt = pin_q + 4'd1;
         end
+
+        // quiet, out of window and short: the fine pump alone is held at the
+        // window's bottom, below the coarse threshold
+        stall_nxt = stall_q;
+        if (win_v2) begin
+            if (act_s || inwin_s || late_s)
+                stall_nxt = '0;
+            else if (stall_q < 4'(PIN_WIN))
+                stall_nxt = stall_q + 4'd1;
+        end
     end
 
     assign lock_now = (quiet_nxt >= 5'(QUIET_CYC)) && harm_ok && inwin_s;
     assign lose_now = (bad_nxt >= 3'(LOL_WIN)) || !harm_ok;
     assign pinned   = pin_nxt >= 4'(PIN_WIN);
+    assign stalled  = stall_nxt >= 4'(PIN_WIN);
     // pinned up: the line is slow at the top of the window, so a faster band
-    assign step_ok  = auto_c && !step_used_q &&
-                      (cact_up_s ? band_q != 2'd0 : band_q != 2'd3);
+    assign step_up  = stalled || !cact_up_s;
+    assign step_ok  = auto_c && !step_used_q && (step_up ? band_q != 2'd3 : band_q != 2'd0);
     assign timeout  = cnt_q == 7'(ACQ_MAX - 1);
 
     //--------------------------------------------------------------------------
@@ -293,9 +304,9 @@ module rq_ctl (
                 S_ACQUIRE:
                     if (lock_now) begin
                         state_d = S_LOCKED;
-                    end else if (pinned && step_ok) begin
+                    end else if ((pinned || stalled) && step_ok) begin
                         state_d     = S_PRESET;
-                        band_d      = cact_up_s ? band_q - 2'd1 : band_q + 2'd1;
+                        band_d      = step_up ? band_q + 2'd1 : band_q - 2'd1;
                         step_used_d = 1'b1;
                         restep_d    = 1'b1;
                     end else if (timeout) begin
@@ -348,6 +359,7 @@ module rq_ctl (
             quiet_q     <= '0;
             bad_q       <= '0;
             pin_q       <= '0;
+            stall_q     <= '0;
             pin_up_q    <= 1'b0;
             preset_q    <= 1'b0;
             pfd_req_q   <= 1'b0;
@@ -371,10 +383,12 @@ module rq_ctl (
             quiet_q <= (state_q == S_ACQUIRE && state_d == S_ACQUIRE) ? quiet_nxt : '0;
             bad_q   <= (state_q == S_LOCKED  && state_d == S_LOCKED)  ? bad_nxt   : '0;
             if (state_q == S_ACQUIRE && state_d == S_ACQUIRE) begin
-                pin_q <= pin_nxt;
+                pin_q   <= pin_nxt;
+                stall_q <= stall_nxt;
                 if (win_v2 && one_sided) pin_up_q <= cact_up_s;
             end else begin
-                pin_q <= '0;
+                pin_q   <= '0;
+                stall_q <= '0;
             end
 
             // outputs decoded from the next state

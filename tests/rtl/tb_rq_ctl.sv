@@ -327,6 +327,15 @@ module tb_rq_ctl;
         @(posedge preset); #0.3;
         check(band === 2'd1, "pinned up: band 2 to 1");
         err_up = 1'b0;
+        start(5'b00111, 2'd0, 2'd1);
+        late_from = 3'd3;
+        @(negedge preset); #0.3;
+        inwin = 1'b0;
+        c0 = cyc;
+        @(posedge preset); #0.3;
+        check(band === 2'd3 && cyc - c0 >= 16 && cyc - c0 <= 22,
+              $sformatf("stalled short and quiet: band 2 to 3 after %0d cycles (16..22)", cyc - c0));
+        inwin = 1'b1;
         start(5'b00101, 2'd2, 2'd1);
         @(negedge preset); #0.3;
         c0 = c_pre_r;
