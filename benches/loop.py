@@ -25,6 +25,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import rqbench as rb  # noqa: E402
 from meas import edges, loop as lm, wave  # noqa: E402
+from meas.linedelay import LineDelay, LineDelayError, line_delay  # noqa: E402
 
 F_REF = 600e6
 T = 1.0 / F_REF
@@ -32,19 +33,27 @@ STEPS_PER_CYCLE = 200          # jitter-grade time step (notes: 200 a cycle for 
 N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "280"))   # dev runs may shorten; sign-off never sets it
 WINDOW = 48                     # cycles in lock for static error and jitter (R10)
 VCTL_POINTS = [0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4]
+CLOCKS = ["clk0", "clk90", "clk180", "clk270", "clk360"]
+LINE_CYCLES = 12                # each line point: start-up, then settled cycles from LINE_SETTLE
+LINE_SETTLE = 5
 CTRL_WINDOW = (0.55, 1.35)      # control window: where CP_F keeps 90 % of its current (doc/design.md)
+STEP_CYCLES = 4                 # cycles each side of coarse_en's fall for the phase step
+LAW_CYCLES = 5                  # vctl's first fall after release, against the pump law
+LAW_SWING = 0.2                 # the law run ramps vctl this far down from the start point
+# Td of code 0 through PFD_C and LOCKCTL (make r1, schematic); the law takes it as stated
+TD_CODE0 = {"tt": 68e-12, "ss_hot": 87e-12, "ff_cold": 52e-12}
 THR_CODE = 0                    # default threshold code during acquisition: the lowest, Td 68 to
                                 # 71 ps at tt through PFD_C and LOCKCTL (R9 asks for <= 80 ps)
 
 # The logic's wrapper ports (rtl/rq_ctl_cosim.sv), in concatenation order (first = MSB).
-LOGIC_IN = ["rstb", "late", "harm0", "harm1", "cact_up", "cact_dn", "en", "auto_band", "warm",
-            "coarse_in_lock", "dcc_en_cfg", "band_cfg1", "band_cfg0", "thr_cfg1", "thr_cfg0",
-            "clk_ctl"]
+LOGIC_IN = ["rstb", "late", "harm0", "harm1", "inwin", "cact_up", "cact_dn", "en", "auto_band",
+            "warm", "coarse_in_lock", "dcc_en_cfg", "band_cfg1", "band_cfg0", "thr_cfg1",
+            "thr_cfg0", "clk_ctl"]
 LOGIC_OUT = ["preset", "pfd_req", "coarse_en", "band1", "band0", "thr1", "thr0", "dcc_en", "clr",
              "locked", "lol", "cal_fail", "st3", "st2", "st1", "st0"]
 
 
-def line_deck(env, band_pts):
+def line_deck(env):
     """INBUF, line and five tap buffers with lane loads, vctl from a source, bands stepped."""
     v = env.vdd
     d = [f"* loop bench: line delay against vctl, {env.corner}",
@@ -59,35 +68,62 @@ def line_deck(env, band_pts):
                                 ("t270", "clk270"), ("t360", "clk360")]):
         d.append(f"Xtb{i} vdd 0 {t} {c} rq_tapbuf")
         d.append(rb.lane_load(c).strip())
-    d += [".control", "set num_threads=1"]
+    d += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for b in range(4):
         d.append(f"alter vb0 dc={v if b & 1 else 0}")
         d.append(f"alter vb1 dc={v if b & 2 else 0}")
-        for x in VCTL_POINTS:
-            # The line starts settled, so the k-th edge out of t360 is the k-th edge into it,
-            # whatever the delay; the third and fourth edges must agree, or edges were lost.
+        for i, x in enumerate(VCTL_POINTS):
             d += [f"alter vvctl dc={x}",
-                  f"tran {T / 50:.4g} {10 * T:.4g} 0 {T / 50:.4g}",
-                  "let dl3 = 0", "let dl4 = 0",
-                  f"meas tran dl3 trig v(clk0) val={v / 2} rise=3 targ v(clk360) val={v / 2} rise=3",
-                  f"meas tran dl4 trig v(clk0) val={v / 2} rise=4 targ v(clk360) val={v / 2} rise=4",
-                  f'echo "point {b} {x} $&dl3 $&dl4"']
+                  f"tran {T / 50:.4g} {LINE_CYCLES * T:.4g} 0 {T / 50:.4g}",
+                  f"wrdata {line_file(b, i)} " + " ".join(f"v({c})" for c in CLOCKS),
+                  "destroy all"]
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
-def parse_points(text):
+def line_file(band, i):
+    return f"line_b{band}_v{i}.txt"
+
+
+def line_points(folder, vdd):
+    """{(band, vctl): LineDelay} of every point of the line run, stage by stage over the
+    settled cycles."""
     pts = {}
-    for line in text.splitlines():
-        w = line.split()
-        if len(w) == 5 and w[0] == "point":
+    for b in range(4):
+        for i, x in enumerate(VCTL_POINTS):
+            w = wave.load(pathlib.Path(folder) / line_file(b, i), [f"v({c})" for c in CLOCKS])
+            r0 = edges.crossings(w["time"], w["v(clk0)"], vdd / 2, rising=True)
+            if np.sum(r0 >= LINE_SETTLE * T) < 2:
+                # S0 on vctl passes no edge either: a point with nothing through it
+                pts[(b, x)] = LineDelay((np.nan,) * 4, np.nan, (0,) * 5, False)
+                continue
             try:
-                d3, d4 = float(w[3]), float(w[4])
-            except ValueError:
-                continue  # a failed measure echoes nothing usable: the point is left out
-            if d3 > 0 and abs(d3 - d4) < 0.05 * d3:
-                pts[(int(w[1]), float(w[2]))] = d3
+                pts[(b, x)] = line_delay(w["time"], [w[f"v({c})"] for c in CLOCKS], vdd / 2,
+                                         LINE_SETTLE * T)
+            except LineDelayError as exc:
+                raise rb.BenchError(f"line run, band {b}, vctl {x} V: {exc}") from exc
     return pts
+
+
+def line_run(env):
+    """The line run and the band it chooses, with each band's curve printed."""
+    deck = env.dir / "line.cir"
+    deck.write_text(line_deck(env))
+    rb.run_ngspice(deck, env.dir / "line.log")
+    pts = line_points(env.dir, env.vdd)
+    for b in range(4):
+        row = " ".join(f"{pts[(b, x)].total * 1e12:6.0f}" if pts[(b, x)].complete
+                       else "  lost" for x in VCTL_POINTS)
+        print(f"line delay band {b}, ps stage by stage at vctl "
+              f"{VCTL_POINTS[0]} to {VCTL_POINTS[-1]} V: {row}")
+    band, v_lock, v_start = choose_band(delays(pts))
+    print(f"line run: band {band}, vctl lock {v_lock:.3f} V, start {v_start:.3f} V")
+    return band, v_lock, v_start
+
+
+def delays(pts):
+    """{(band, vctl): delay} of the points where every tap passed every settled edge."""
+    return {k: p.total for k, p in pts.items() if p.complete}
 
 
 def vctl_for(curve, target):
@@ -121,7 +157,8 @@ def choose_band(pts):
 
 def loop_deck(env, band, v_start, vvp, clock=None, cycles=None):
     v = env.vdd
-    cfg = {"en": 1, "auto_band": 0, "warm": 1, "coarse_in_lock": 0, "dcc_en_cfg": 1,
+    # inwin is held high until rq_core brings out rq_retime's lock-window samplers
+    cfg = {"inwin": 1, "en": 1, "auto_band": 0, "warm": 1, "coarse_in_lock": 0, "dcc_en_cfg": 1,
            "band_cfg1": band >> 1 & 1, "band_cfg0": band & 1,
            "thr_cfg1": THR_CODE >> 1 & 1, "thr_cfg0": THR_CODE & 1}
     tstop = (cycles or N_CYCLES) * T
@@ -163,6 +200,87 @@ def loop_deck(env, band, v_start, vvp, clock=None, cycles=None):
     return "\n".join(d) + "\n"
 
 
+def law_deck(env, band, v_start):
+    """The blocks on vctl with vctl from a source: pump currents by operating points, then the
+    whole capacitance on vctl from a ramp while the line runs."""
+    v = env.vdd
+    b0, b1 = (v if band & 1 else 0), (v if band & 2 else 0)
+    t_hold, t_ramp, t_end = 8 * T, 20 * T, 22 * T
+    vr = v_start - LAW_SWING
+    d = [f"* loop bench: pump currents and capacitance on vctl, {env.corner}, band {band}",
+         f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
+         f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
+         rb.clock_source("clk", "clk_in", F_REF, 0.5, v).strip(),
+         f"Vvctl vctl 0 PWL(0 {v_start:.4f} {t_hold:.4g} {v_start:.4f} {t_ramp:.4g} {vr:.4f}"
+         f" {t_end:.4g} {vr:.4f})",
+         f"Vvduty vduty 0 {v / 2}", f"Vb0 band0 0 {b0}", f"Vb1 band1 0 {b1}",
+         "Xbias vdd 0 ib_cpf ib_cpc ib_lck ib_dcd v_hi rq_bias",
+         "Vlck ib_lck 0 0.6", "Vdcd ib_dcd 0 0.6",
+         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
+         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line",
+         "Xlf vdd 0 vctl preset v_hi rq_lf", "Vpreset preset 0 0",
+         "Xcf vdd 0 up upb dn dnb vctl band0 band1 ib_cpf rq_cp_f",
+         "Vup up 0 0", f"Vupb upb 0 {v}", "Vdn dn 0 0", f"Vdnb dnb 0 {v}",
+         "Xcc vdd 0 upc dnc vctl band0 band1 ib_cpc en rq_cp_c",
+         "Vupc upc 0 0", "Vdnc dnc 0 0", "Ven en 0 0"]
+    for i, (t, c) in enumerate([("t0", "clk0"), ("t90", "clk90"), ("t180", "clk180"),
+                                ("t270", "clk270"), ("t360", "clk360")]):
+        d.append(f"Xtb{i} vdd 0 {t} {c} rq_tapbuf")
+        d.append(rb.lane_load(c).strip())
+    d += [".control", "set num_threads=1"]
+    # fine pump alone, then the coarse pump enabled, each against its own idle point
+    steps = [("idle_f", []), ("up_f", [("vup", v), ("vupb", 0)]),
+             ("dn_f", [("vup", 0), ("vupb", v), ("vdn", v), ("vdnb", 0)]),
+             ("idle_c", [("vdn", 0), ("vdnb", v), ("ven", v)]), ("up_c", [("vupc", v)]),
+             ("dn_c", [("vupc", 0), ("vdnc", v)])]
+    for name, alters in steps:
+        d += [f"alter {src} dc={val}" for src, val in alters]
+        d += ["op", "let i_op = i(vvctl)", f'echo "law {name} $&i_op"']
+    d += ["alter vdnc dc=0", "alter ven dc=0",
+          f"tran {T / 100:.4g} {t_end:.4g} 0 {T / 100:.4g}",
+          f"meas tran i_hold avg i(vvctl) from={3 * T:.4g} to={t_hold:.4g}",
+          f"meas tran i_ramp avg i(vvctl) from={t_hold + 2 * T:.4g} to={t_ramp - 2 * T:.4g}",
+          ".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def law_figures(text):
+    """I_F, I_C (A) and the whole capacitance on vctl (F) from the law run's output."""
+    op = {}
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) == 3 and w[0] == "law":
+            op[w[1]] = float(w[2])
+    missing = [k for k in ("idle_f", "up_f", "dn_f", "idle_c", "up_c", "dn_c") if k not in op]
+    if missing:
+        raise rb.BenchError("law run: no operating point for " + ", ".join(missing))
+    i_f = (abs(op["up_f"] - op["idle_f"]) + abs(op["dn_f"] - op["idle_f"])) / 2
+    i_c = (abs(op["up_c"] - op["idle_c"]) + abs(op["dn_c"] - op["idle_c"])) / 2
+    m = rb.read_meas(text, ["i_hold", "i_ramp"])
+    slope = LAW_SWING / (12 * T)
+    c_total = abs(m["i_ramp"] - m["i_hold"]) / slope
+    return i_f, i_c, c_total
+
+
+def law_fall(e, i_f, i_c, td, c_total, cycles=LAW_CYCLES):
+    """vctl's fall (V) over the first cycles by the pump law, from the run's own errors:
+    per cycle dV = (I_F |e| + I_C max(|e| - Td, 0)) / C_total."""
+    e = np.abs(np.asarray(e[:cycles], dtype=float))
+    if e.size < cycles:
+        raise ValueError(f"{e.size} error samples, the law needs {cycles}")
+    return float(np.sum(i_f * e + i_c * np.maximum(e - td, 0.0)) / c_total)
+
+
+def coarse_off_step(e, r360, t_off, cycles=STEP_CYCLES):
+    """Mean phase error (s) over the cycles after t_off minus the cycles before; the cycle in
+    flight across t_off is left out."""
+    k = int(np.searchsorted(r360, t_off))
+    before, after = e[k - cycles:k], e[k + 1:k + 1 + cycles]
+    if k < cycles or after.size < cycles:
+        raise ValueError("too few cycles around coarse_en's fall")
+    return float(after.mean() - before.mean())
+
+
 def compile_rtl(out):
     vvp = out / "rq_ctl_cosim.vvp"
     src = [str(rb.ROOT / "rtl" / f) for f in ("rq_ctl.sv", "rq_ctl_cosim.sv")]
@@ -173,13 +291,16 @@ def compile_rtl(out):
     return vvp
 
 
-def figures(wav, v, t_first):
-    """The limits' figures from the loop's waveforms."""
+def figures(wav, v, t_first, law=None):
+    """The limits' figures from the loop's waveforms, with the F3 and F7 diagnostics where the
+    waveforms hold coarse_en and vctl; law is (I_F, I_C, Td, C_total) for vctl's first fall."""
     t = wav["time"]
     half = v / 2
     r0 = edges.crossings(t, wav["v(clk0)"], half, rising=True)
     r360 = edges.crossings(t, wav["v(xcore.clk360)"], half, rising=True)
     r360 = r360[r360 > t_first]
+    if len(r360) and r360[0] < r0[0]:
+        raise rb.BenchError("clk360 edge before the first clk0 edge after release")
     e = lm.phase_error(r0, r360, T)
     if len(e) < WINDOW + 10:
         raise rb.BenchError(f"only {len(e)} phase samples after the PFDs were released")
@@ -213,6 +334,19 @@ def figures(wav, v, t_first):
     else:
         n_up = n_dn = -1
     out["coarse_pulses_in_lock"] = n_up + n_dn if n_up >= 0 else -1
+
+    # coarse pump off at lock, and vctl's first fall against the law
+    if "v(coarse_en)" in wav:
+        off = edges.crossings(t, wav["v(coarse_en)"], half, rising=False)
+        off = off[off > t_first]
+        if len(off):
+            out["coarse_off_step_ps"] = coarse_off_step(e, r360[:len(e)], off[0]) * 1e12
+    if "v(xcore.vctl)" in wav:
+        vctl = wav["v(xcore.vctl)"]
+        fall = np.interp(t_first, t, vctl) - np.interp(t_first + LAW_CYCLES * T, t, vctl)
+        out["vctl_fall_5_mv"] = fall * 1e3
+        if law is not None:
+            out["vctl_fall_5_law_mv"] = law_fall(e, *law) * 1e3
     return out
 
 
@@ -224,29 +358,35 @@ def main():
             print("note: behavioural blocks allowed (design-time run, not a sign-off)")
         else:
             rb.check_transistor_cells(text)
-        # 1. line run
-        deck = env.dir / "line.cir"
-        deck.write_text(line_deck(env, None))
-        out = rb.run_ngspice(deck, env.dir / "line.log", check_measures=False)
-        pts = parse_points(out)
-        band, v_lock, v_start = choose_band(pts)
-        print(f"line run: band {band}, vctl lock {v_lock:.3f} V, start {v_start:.3f} V")
-        for b in range(4):
-            row = " ".join(f"{pts.get((b, x), float('nan')) * 1e12:6.0f}" for x in VCTL_POINTS)
-            print(f"line delay band {b} (ps at vctl {VCTL_POINTS[0]}..{VCTL_POINTS[-1]}): {row}")
-        # 2. loop run
+        band, v_lock, v_start = line_run(env)
+
+        # pump currents and capacitance on vctl for the law
+        deck = env.dir / "law.cir"
+        deck.write_text(law_deck(env, band, v_start))
+        i_f, i_c, c_total = law_figures(rb.run_ngspice(deck, env.dir / "law.log"))
+        td = TD_CODE0.get(env.corner)
+        law = None if td is None else (i_f, i_c, td, c_total)
+
         vvp = compile_rtl(env.dir)
         deck = env.dir / "loop.cir"
         deck.write_text(loop_deck(env, band, v_start, vvp))
         rb.run_ngspice(deck, env.dir / "loop.log", timeout=3600)
         wav = wave.load(env.dir / "loop.txt",
                         ["v(clk0)", "v(xcore.clk360)", "v(clk90)", "v(xcore.vctl)", "i(vdd)",
-                         "v(locked)", "v(lol)", "v(xcore.pfd_en)", "v(xcore.upc)", "v(xcore.dnc)"])
+                         "v(locked)", "v(lol)", "v(xcore.pfd_en)", "v(xcore.upc)", "v(xcore.dnc)",
+                         "v(coarse_en)"])
         t = wav["time"]
         pfd = edges.crossings(t, wav["v(xcore.pfd_en)"], env.vdd / 2, rising=True)
         if len(pfd) == 0:
             raise rb.BenchError("the PFDs were never released")
-        figs = figures(wav, env.vdd, pfd[0])
+        figs = figures(wav, env.vdd, pfd[0], law)
+        figs["law_i_f_ua"] = i_f * 1e6
+        figs["law_i_c_ua"] = i_c * 1e6
+        figs["law_c_total_pf"] = c_total * 1e12
+        if td is None:
+            print(f"law run: no stated Td for corner {env.corner}, so no law figure")
+        else:
+            figs["law_td_ps"] = td * 1e12
         figs["band"] = band
         figs["vctl_start_v"] = v_start
         figs["vctl_final_v"] = float(wav["v(xcore.vctl)"][-1])

@@ -1,4 +1,6 @@
-"""The loop bench's own measurement and checking code (benches/loop.py, benches/rqbench.py)."""
+# ------------------------------------------------------------------------------
+# test_bench_loop.py  the loop bench's own measurement and checks
+# ------------------------------------------------------------------------------
 import numpy as np
 import pytest
 
@@ -41,13 +43,63 @@ def test_choose_band_refuses_a_start_outside_the_window():
         loop.choose_band(pts)
 
 
-def test_parse_points_drops_failed_and_inconsistent_measures():
-    text = "\n".join(["point 0 0.95 1.5e-09 1.5e-09",      # good
-                      "point 0 1.05 1.2e-09 1.6e-09",      # third and fourth edge disagree: lost edge
-                      "point 0 1.15 0 0",                  # failed measure left at its preset 0
-                      "point 1 0.95 garbled 1e-9",
-                      "other text"])
-    assert loop.parse_points(text) == {(0, 0.95): 1.5e-09}
+def write_taps(path, delays_s, drop_first_at=None, drop_settled_at=None, n=12, dt=10e-12):
+    """A wrdata file of the five lane clocks for a line with the given stage delays; a tap may
+    swallow the first pulse (start-up) or one settled pulse."""
+    t = np.arange(0, n * T, dt)
+    rises = np.arange(n) * T + 0.2e-9
+    cols, at = [], 0.0
+    for k, name in enumerate(loop.CLOCKS):
+        at += delays_s[k - 1] if k else 0.0
+        r = rises + at
+        if k >= (drop_first_at or 99):
+            r = r[1:]
+        if k >= (drop_settled_at or 99):
+            r = np.delete(r, 7)
+        cols.append(pulse_train(t, r, T / 2, 1.8))
+    body = "\n".join(" ".join(f"{x:.9e}" for x in row) for row in zip(t, *cols))
+    head = "time " + " ".join(f"v({c})" for c in loop.CLOCKS)
+    path.write_text(head + "\n" + body + "\n")
+
+
+def test_line_points_measure_stage_by_stage_through_a_swallowed_pulse(tmp_path):
+    # 1180 ps in four stages; S4 swallows the first pulse, so the k-th edges of clk0 and clk360
+    # are a period apart: the stage-by-stage delay is still 1180 ps, not 1180 ps + T
+    stages = [280e-12, 300e-12, 290e-12, 310e-12]
+    for b in range(4):
+        for i, _ in enumerate(loop.VCTL_POINTS):
+            write_taps(tmp_path / loop.line_file(b, i), [s * (1 + 0.1 * b) for s in stages],
+                       drop_first_at=4 if b == 0 else None)
+    pts = loop.line_points(tmp_path, 1.8)
+    p = pts[(0, loop.VCTL_POINTS[0])]
+    assert p.complete
+    assert p.total == pytest.approx(1180e-12, abs=1e-12)
+    assert pts[(2, loop.VCTL_POINTS[0])].total == pytest.approx(1.2 * 1180e-12, abs=1e-12)
+
+
+def test_line_points_leave_out_a_point_that_loses_a_settled_edge(tmp_path):
+    stages = [280e-12, 300e-12, 290e-12, 310e-12]
+    for b in range(4):
+        for i, _ in enumerate(loop.VCTL_POINTS):
+            write_taps(tmp_path / loop.line_file(b, i), stages,
+                       drop_settled_at=3 if (b, i) == (1, 2) else None)
+    pts = loop.line_points(tmp_path, 1.8)
+    assert not pts[(1, loop.VCTL_POINTS[2])].complete
+    d = loop.delays(pts)
+    assert (1, loop.VCTL_POINTS[2]) not in d and len(d) == 4 * len(loop.VCTL_POINTS) - 1
+
+
+def test_line_points_fail_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ValueError):
+        loop.line_points(tmp_path, 1.8)
+    stages = [280e-12] * 4
+    for b in range(4):
+        for i, _ in enumerate(loop.VCTL_POINTS):
+            write_taps(tmp_path / loop.line_file(b, i), stages)
+    f = tmp_path / loop.line_file(3, 6)
+    f.write_text(f.read_text().replace("v(clk270)", "v(clkx)"))
+    with pytest.raises(ValueError):
+        loop.line_points(tmp_path, 1.8)
 
 
 GOOD = """* cells
@@ -186,3 +238,61 @@ def edges_of(t, v, level, rising):
     from meas import edges
     tt = np.linspace(t[0], t[-1], 200001)
     return edges.crossings(tt, np.interp(tt, t, v), level, rising=rising)
+
+
+def test_law_fall_of_the_pump_law():
+    # 417 ps short for five cycles, I_F 100 uA, I_C 400 uA, Td 68 ps, 2.3 pF:
+    # (100 uA x 417 ps + 400 uA x 349 ps) / 2.3 pF = 78.8 mV a cycle
+    e = np.full(8, -417e-12)
+    got = loop.law_fall(e, 100e-6, 400e-6, 68e-12, 2.3e-12)
+    assert got == pytest.approx(5 * (41.7e-15 + 139.6e-15) / 2.3e-12, rel=1e-9)
+    assert loop.law_fall(-e, 100e-6, 400e-6, 68e-12, 2.3e-12) == pytest.approx(got, rel=1e-12)
+    # below Td only the fine pump counts; the two currents are not interchangeable
+    assert loop.law_fall(np.full(5, 50e-12), 100e-6, 400e-6, 68e-12, 1e-12) == \
+        pytest.approx(5 * 100e-6 * 50e-12 / 1e-12, rel=1e-9)
+    assert loop.law_fall(e, 400e-6, 100e-6, 68e-12, 2.3e-12) == \
+        pytest.approx(5 * (166.8e-15 + 34.9e-15) / 2.3e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.law_fall(e[:4], 100e-6, 400e-6, 68e-12, 2.3e-12)
+
+
+def test_coarse_off_step_sign_and_size():
+    r360 = 1e-6 + np.arange(40) * T
+    e = np.full(40, 2e-12)
+    e[21:] = -1e-12                        # the cycle after coarse_en falls and on
+    t_off = r360[20] - 0.3 * T             # edge 20 is in flight across the fall
+    assert loop.coarse_off_step(e, r360, t_off) == pytest.approx(-3e-12, abs=1e-18)
+    assert loop.coarse_off_step(-e, r360, t_off) == pytest.approx(3e-12, abs=1e-18)
+    e[20] = 50e-12                         # the cycle in flight is not counted
+    assert loop.coarse_off_step(e, r360, t_off) == pytest.approx(-3e-12, abs=1e-18)
+    with pytest.raises(ValueError):
+        loop.coarse_off_step(e, r360, r360[2])
+    with pytest.raises(ValueError):
+        loop.coarse_off_step(e, r360, r360[-2])
+
+
+def test_law_figures_from_the_law_run_text():
+    slope = loop.LAW_SWING / (12 * T)
+    text = "\n".join(["law idle_f 1e-9", "law up_f 1.21e-4", "law dn_f -1.19e-4",
+                      "law idle_c 2e-9", "law up_c 4.82e-4", "law dn_c -4.78e-4",
+                      "i_hold = 1.0e-6", f"i_ramp = {1.0e-6 - 2.3e-12 * slope:.9e}"])
+    i_f, i_c, c = loop.law_figures(text)
+    assert i_f == pytest.approx(120e-6, rel=1e-6)
+    assert i_c == pytest.approx(480e-6, rel=1e-6)
+    assert c == pytest.approx(2.3e-12, rel=1e-6)
+    with pytest.raises(rb.BenchError):
+        loop.law_figures(text.replace("law dn_c -4.78e-4", "law dn_c"))
+    with pytest.raises(rb.BenchError):
+        loop.law_figures(text.replace("i_ramp", "i_rmp"))
+
+
+def test_figures_print_the_coarse_step_and_the_first_fall():
+    w = synthetic_run(lambda k: -T / 4 * 0.8 ** k, lock_at=100 * T)
+    t = w["time"]
+    t_rel = 0.5 * T
+    w["v(coarse_en)"] = np.where((t > t_rel) & (t < 100 * T), 1.8, 0.0)
+    w["v(xcore.vctl)"] = 1.25 - 0.02 * np.clip((t - t_rel) / T, 0, 50)   # 20 mV a cycle
+    f = loop.figures(w, 1.8, t_rel, law=(100e-6, 400e-6, 68e-12, 2.3e-12))
+    assert f["vctl_fall_5_mv"] == pytest.approx(100.0, abs=0.5)
+    assert f["coarse_off_step_ps"] == pytest.approx(0.0, abs=0.05)
+    assert f["vctl_fall_5_law_mv"] > 0
