@@ -1,10 +1,7 @@
-# mk/rtl.mk: the control logic (rtl/rq_ctl.sv) and its d_cosim wrapper. The top Makefile
-# includes this file.
-#   make rtl        build/rtl/rq_ctl_cosim.vvp, for decks: sim_args=["build/rtl/rq_ctl_cosim.vvp"]
-#   make rtl-test   pytest tests/test_rtl.py (Icarus bench, wrapper build, ngspice smoke deck)
-#   make rtl-lint   verilator --lint-only -Wall on rq_ctl
-#   make rtl-synth  yosys read_slang + synth -top rq_ctl, with a cell count
-# The rules below must not take the default goal from the including Makefile.
+#------------------------------------------------------------------------------
+# rtl.mk  control logic: wrapper build, tests, lint, synthesis, bench
+#------------------------------------------------------------------------------
+# keep the including Makefile's default goal
 RTL_SAVED_GOAL := $(.DEFAULT_GOAL)
 
 RTL_CORE   := rtl/rq_ctl.sv
@@ -15,16 +12,18 @@ VERILATOR  ?= verilator
 YOSYS      ?= yosys
 PYTHON     ?= python3
 
-.PHONY: rtl rtl-test rtl-lint rtl-synth
+.PHONY: rtl rtl-test rtl-lint rtl-synth logic
 
+# d_cosim wrapper
 rtl: $(RTL_VVP)
 
 $(RTL_VVP): $(RTL_CORE) $(RTL_COSIM)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s rq_ctl_cosim -o $@ $(RTL_CORE) $(RTL_COSIM)
 
+# short tests
 rtl-test:
-	$(PYTHON) -m pytest -q tests/test_rtl.py
+	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_logic_bench.py
 
 rtl-lint:
 	$(VERILATOR) --lint-only -Wall $(RTL_CORE)
@@ -34,5 +33,9 @@ rtl-synth:
 	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/rq_ctl_synth.log \
 	    -p "read_slang $(RTL_CORE); synth -top rq_ctl; tee -o build/rtl/rq_ctl_stat.txt stat"
 	@grep -E "cells$$" build/rtl/rq_ctl_stat.txt
+
+# cocotb bench around the model and the reset test
+logic:
+	signoff sim signoff/redquad.toml logic
 
 .DEFAULT_GOAL := $(RTL_SAVED_GOAL)

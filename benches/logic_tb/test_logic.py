@@ -207,8 +207,9 @@ async def clock_change(b, case, fit):
     await b.run(16)
     b.loop.pause(1e-6)
     b.loop.set_fref(700e6)
+    start = b.cycles
     lost = await b.run_until(lambda o: o["lol"], 100)
-    b.record(case, "lol after the clock returns at 700 MHz", lost, f"{b.cycles} cycles")
+    b.record(case, "lol after the clock returns at 700 MHz", lost, f"{b.cycles - start} cycles")
     relocked = await b.run_until(lambda o: o["locked"], 400)
     want = hn.expected_band(fit, 700e6)
     b.record(case, "relocks", relocked, f"state {b.last['state']}")
@@ -231,9 +232,10 @@ async def harmonic(b, case, fit):
     b.loop.pause(1e-6)
     b.loop.set_fref(800e6)
     b.loop.pairing = 2
+    start = b.cycles
     lost = await b.run_until(lambda o: o["lol"], 20)
     b.record(case, "lol from the harmonic samplers at 2T", lost and not b.last["locked"],
-             f"{b.cycles} cycles")
+             f"{b.cycles - start} cycles")
     relocked = await b.run_until(lambda o: o["locked"], 400)
     b.record(case, "relocks at delay T in the search's band", relocked and
              abs(b.error_s()) < fit.inwin_delta and
@@ -248,9 +250,10 @@ async def pinned(b, case, scale):
     await b.reset(fit, f_ref, ctrl_word())
     await b.run_until(lambda o: o["state"] == S_ACQUIRE, 200)
     b.record(case, "search picks band 1", b.last["band"] == 1, f"band {b.last['band']}")
+    start = b.cycles
     stepped = await b.run_until(lambda o: o["state"] == S_PRESET, 40)
     b.record(case, "steps up to band 2 with a re-preset", stepped and b.last["band"] == 2,
-             f"band {b.last['band']} after {b.cycles} cycles")
+             f"band {b.last['band']} {b.cycles - start} cycles after release")
     done = await b.run_until(lambda o: o["locked"], 200)
     b.record(case, "locks in band 2", done and b.last["band"] == 2,
              f"band {b.last['band']}, error {b.error_s() * 1e12:.1f} ps")

@@ -117,3 +117,19 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     a cycle and an 11-point line run, on a machine with five other simulations. Fix: 280 cycles
     (lock at about 213 cycles, then the 48-cycle window), a 7-point line run, and the bench's limit
     raised to 30 minutes; a run takes about 15 minutes on a quiet core.
+
+## Control logic (rtl/rq_ctl.sv)
+
+27. **The band output fell to 0 for one cycle after reset.** Cause: the band register of the
+    sequencer reset to 0 and took the BAND register one edge after the straps were loaded, so the
+    line saw band 0 between the strap's band during reset and the strap's band in idle. Fix: the
+    sequencer's band takes the strap on the edge that loads the straps. Test: the band trace of
+    the search case in tests/rtl/tb_rq_ctl.sv.
+28. **An acquisition held at the window's bottom by the fine pump alone never left its band.**
+    Cause: with band 1 of the nominal fit scaled to 0.85, at 515 MHz the line stops 53 ps short of
+    the period, below every Td, so the coarse catchers stay quiet and the pinned rule (one direction
+    active for 16 cycles) never fires. The acquisition timed out, and every retry chose the same
+    band (logic bench, model). Fix: a stalled rule, 8 windows in a row quiet, out of window and not
+    late, steps one band up. The same stall at the window's top, too long by less than Td, reads
+    like a line 22 to 40 ps short to `late` and `inwin`, so it is left to the time-out, cal_fail
+    and retry. Test: the logic bench's cases of a pinned and a stalled acquisition.

@@ -1,0 +1,172 @@
+# redquad-dll: control logic
+
+## 1. Design
+
+The control logic (`rtl/rq_ctl.sv`) starts the loop, picks the delay line's band, declares lock and
+watches it. It runs on clk_ctl, the lane clock divided by eight in rq_div8, and is synthesisable
+SystemVerilog. The analog side reaches it through rq_retime, whose six outputs each pass a two-flop
+synchroniser. The host sets it up through four registers on a synchronous port, and tie-off straps
+give those registers their power-on values, so the IP starts on its own after reset.
+
+A cold start waits for the duty loop, pulls vctl to the guard voltage v_g (the shortest delay that
+start-up uses, against harmonic lock), and searches the bands upward from band 0 with vctl held
+there. In each band it waits for the line, then reads `late` four times, and it takes the first
+band that a majority (three or four reads) finds late as the first one too slow. The band below it
+is chosen, band 3 when none is late. The loop is then released: `preset` falls, `pfd_req` and
+`coarse_en` rise, and rq_retime releases the PFDs on clk0, so the PFDs see clk360's edge first.
+Lock is declared when the coarse catchers have been quiet for 16 cycles, the harmonic samplers read
+(harm0, harm1) = (0, 1) and the lock-window samplers read in-window. In lock the coarse pump is off
+and the threshold is code 0, unless CTRL.coarse_in_lock is set.
+
+## 2. Ports
+
+The module's ports are listed in the table below. Every output is a flop output except `band` and
+`dcc_en`, which follow the straps until the straps are loaded, and `reg_rdata`, which is a
+multiplexer of flops.
+
+| port | dir | width | function |
+|---|---|---|---|
+| clk_ctl | in | 1 | f_ref / 8 from rq_div8 |
+| rstb | in | 1 | asynchronous reset, active low, released through a two-flop synchroniser |
+| late, harm0, harm1, inwin | in | 1 each | rq_retime samplers, asynchronous |
+| cact_up, cact_dn | in | 1 each | rq_retime coarse-activity catchers, asynchronous |
+| strap_ctrl | in | 5 | power-on value of CTRL |
+| strap_band, strap_thr | in | 2 each | power-on values of BAND and THR |
+| reg_addr | in | 2 | register address |
+| reg_wdata | in | 16 | write data |
+| reg_we | in | 1 | write enable, sampled on clk_ctl's rising edge |
+| reg_rdata | out | 16 | read data of the addressed register, in the same cycle |
+| preset | out | 1 | rq_lf: pulls vctl to v_g |
+| pfd_req | out | 1 | rq_retime: releases the PFDs on the next clk0 edge |
+| coarse_en | out | 1 | rq_cp_c: steers the coarse current onto vctl |
+| band | out | 2 | line, INBUF and pump band code |
+| thr | out | 2 | rq_lockctl threshold code |
+| dcc_en | out | 1 | rq_dcd: duty loop on |
+| clr | out | 1 | rq_retime: holds the catchers clear |
+| locked, lol, cal_fail | out | 1 each | status, as in STATUS |
+| state | out | 4 | state code (section 4) |
+
+## 3. Registers
+
+The registers are listed in the table below. All are in the clk_ctl domain. They reset to the
+values in the table and take the straps on the first clk_ctl edge after reset.
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 en | RW | 0 | 0 holds the logic idle with the loop off |
+| | | 1 auto_band | RW | 0 | 1: band search; 0: the BAND register's band |
+| | | 2 dcc_en | RW | 1 | duty loop on |
+| | | 3 coarse_in_lock | RW | 0 | coarse pump and THR kept in lock |
+| | | 4 warm | RW | 0 | leaving idle, acquire at once in BAND, with no wait, preset or search |
+| 1 | BAND | 1:0 | RW | 0 | band used when auto_band = 0 or warm = 1 |
+| 2 | THR | 1:0 | RW | 0 | threshold code during acquisition |
+| 3 | STATUS | 0 locked | R | 0 | |
+| | | 1 lol | R, W1C | 0 | sticky loss of lock |
+| | | 2 cal_fail | R, W1C | 0 | sticky calibration failure |
+| | | 5:4 band | R | 0 | band in use |
+| | | 11:8 state | R | 0 | state code |
+
+A new lol or cal_fail event wins over a clear in the same cycle. CTRL.en, dcc_en, coarse_in_lock
+and THR act on the next edge. BAND and auto_band are read when an acquisition starts, so a write
+while locked leaves the lock alone and takes effect at the next start. The straps for the
+specification's start-up are CTRL = 00111b (en, auto_band, dcc_en), BAND = 0 and THR = 0.
+
+## 4. States
+
+The states are listed in the table below, with the outputs that each holds.
+
+| code | state | preset | pfd_req | coarse_en | leaves |
+|---|---|---|---|---|---|
+| 0 | IDLE | 0 | 0 | 0 | to ACQUIRE when warm, else to SETTLE |
+| 1 | SETTLE | 0 | 0 | 0 | after 8 cycles, to PRESET |
+| 2 | PRESET | 1 | 0 | 0 | after 8 cycles, to SEARCH with auto_band, else to ACQUIRE |
+| 3 | SEARCH | 1 | 0 | 0 | to ACQUIRE with a band chosen; to HOLDOFF with cal_fail if band 0 is late |
+| 4 | ACQUIRE | 0 | 1 | 1 | to LOCKED; to PRESET one band over when pinned; to HOLDOFF with cal_fail after 64 cycles |
+| 5 | LOCKED | 0 | 1 | coarse_in_lock | to PRESET with lol on loss of lock |
+| 6 | HOLDOFF | 1 | 0 | 0 | after 32 cycles, to PRESET |
+
+CTRL.en = 0 sends every state to IDLE on the next edge. Every re-acquisition after a loss of lock
+or a calibration failure runs the whole search from preset. The search spends 8 cycles in each band
+(4 for the line to settle, then 4 reads of `late`), and 4 more after choosing a band below the
+late one, so that the line settles in it before release.
+
+The catchers are read in windows of two cycles. `clr` is high for one cycle and low for the next,
+and the synchronised catchers are sampled at the edge that ends each open cycle, so every window is
+counted once. Only windows in which `pfd_req` was high count. The rules use the windows as follows.
+
+| rule | condition |
+|---|---|
+| lock | 8 quiet windows in a row (16 cycles), harmonics (0, 1) and in-window |
+| loss of lock | 4 windows in a row with activity or out of window, or one harmonic reading other than (0, 1) |
+| pinned | 8 windows in a row with activity in one direction only; UP steps one band down, DN one band up |
+| stalled | 8 windows in a row quiet, out of window and not late; steps one band up |
+| time-out | 64 cycles in ACQUIRE without lock |
+
+A band step is taken only with auto_band, once an attempt, and never past band 0 or 3. It
+re-presets for 8 cycles and releases in the new band without a search. The stalled rule covers an
+acquisition held at the window's bottom by the fine pump alone, with an error below every Td, which
+the coarse catchers cannot see.
+
+## 5. Co-simulation wrapper
+
+`rtl/rq_ctl_cosim.sv` serves ngspice's d_cosim (Icarus through ivlng) with one input vector and one
+output vector. The first item of a deck's port list is the most significant bit. The straps come
+in as static inputs and the host port is held idle, so a deck sets the registers by tie-offs. The
+bit order is given below.
+
+| vector | bits, most significant first |
+|---|---|
+| din[16:0] | rstb late harm0 harm1 inwin cact_up cact_dn en auto_band warm coarse_in_lock dcc_en_cfg band_cfg1 band_cfg0 thr_cfg1 thr_cfg0 clk_ctl |
+| dout[15:0] | preset pfd_req coarse_en band1 band0 thr1 thr0 dcc_en clr locked lol cal_fail st3 st2 st1 st0 |
+
+ivlng starts every input at 0, and an always block that starts with its reset already low sees no
+edge, so the wrapper gives the core one reset pulse of its own in the first 0.5 ns and holds its
+outputs at 0 meanwhile. The loop bench uses the warm start: straps en, warm and dcc_en, with the band
+it picks and code 0, so `pfd_req` rises on the fourth clk_ctl edge after reset with vctl set by .ic.
+
+## 6. Verification
+
+The bench `logic` (`signoff sim signoff/redquad.toml logic`, `benches/logic.py`) runs the logic in
+cocotb on Icarus, with its loops closed around the model (`model/dll.py`). Each clk_ctl cycle it
+reads the outputs, runs the model for 8 reference cycles, catches coarse activity per direction
+(sticky, cleared by `clr`), reads late, harm0, harm1 and inwin from the model, drives the inputs
+and clocks the logic. The fits are the nominal tt fit (`Fit.nominal()`), every fitted corner
+committed as `tests/cases/fit_*.json`, and three test lines made from the nominal fit in
+`benches/logic_tb/harness.py`. The cases are listed below.
+
+| case | fit | expected |
+|---|---|---|
+| cold start at 400, 550 and 700 MHz | nominal and each committed corner | lock within 4 us in the band the search rule gives, in window, vctl inside the control window, held 64 cycles |
+| cold start at 550 MHz | test line of about 385 to 740 MHz | lock |
+| 350 and 800 MHz | the same test line | cal_fail, a retry from preset after the hold-off, no lock |
+| clock stops 1 us at 400 MHz, returns at 700 MHz | nominal | lol, relock at delay T in the band for 700 MHz |
+| clock returns at 800 MHz with the PFDs paired at 2T | nominal | lol from the harmonic samplers, relock at T |
+| pinned acquisition, short band by more than Td | nominal, band 1 at 0.75 | one band up with a re-preset, lock |
+| stalled acquisition, short band by less than Td | nominal, band 1 at 0.85 | one band up with a re-preset, lock |
+| lasting 40 ps error in lock | nominal | lol |
+| register writes while running | nominal | read-back, lock kept through THR, BAND and coarse_in_lock writes, en off and on, lol cleared |
+| every threshold code | nominal | THR on `thr` in acquisition, code 0 in lock, lock |
+
+Every case also fails on an unknown output, on `preset` with `pfd_req`, on `coarse_en` without
+`pfd_req`, and on `locked` held more than 3 cycles (the synchronisers' latency) at a delay away
+from T. The reset test (`benches/logic_tb/tb_reset.sv`) holds reset with the analog inputs unknown
+and no clock, releases it, runs 400 cycles with a fixed pseudo-random pattern on the analog inputs
+and the address, resets again mid-cycle and runs 200 more, counting unknown output bits of rq_ctl and of the
+wrapper (which starts, as under ivlng, with every input at 0).
+
+The results are given below (model: logic RTL against the fitted model; commit df55cdb).
+
+| figure | result | run |
+|---|---|---|
+| logic.failures | 0 of 119 checks | `signoff sim signoff/redquad.toml logic` |
+| logic.reset_unknowns | 0 in 1211 samples | the same run |
+| cold start, 400 MHz, nominal fit | 1.500 us (model) | the same run |
+| cold start, 550 MHz, nominal fit | 0.975 us (model) | the same run |
+| cold start, 700 MHz, nominal fit | 0.674 us (model) | the same run |
+
+`python3 benches/logic_tb/run.py cold_start --fit FIT.json --fref 400e6 --work DIR` runs the cold
+start alone against a given fit and prints `cold_start_us`, for the model bench. pytest keeps short
+cases of the same logic in `tests/rtl/tb_rq_ctl.sv` (Icarus), `tests/test_rtl.py` (that testbench,
+Verilator lint, Yosys synthesis, the d_cosim smoke deck) and `tests/test_logic_bench.py` (the
+harness, the runner and the reset test, which must find the planted unreset register of
+`tests/cases/unreset_thr.patch`).
