@@ -27,8 +27,7 @@ def ctrl_word(en=1, auto_band=1, dcc_en=1, coarse_in_lock=0, warm=0):
 # Bench
 #------------------------------------------------------------------------------
 class Bench:
-    """One clk_ctl cycle: read the outputs, run the model 8 reference cycles, catch coarse
-    activity, read the retime bits from the model, drive the inputs, clock."""
+    """The logic's loops closed around the model, stepped one clk_ctl cycle at a time."""
 
     def __init__(self, dut, record):
         self.dut = dut
