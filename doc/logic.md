@@ -154,7 +154,8 @@ and no clock, releases it, runs 400 cycles with a fixed pseudo-random pattern on
 and the address, resets again mid-cycle and runs 200 more, counting unknown output bits of rq_ctl and of the
 wrapper (which starts, as under ivlng, with every input at 0).
 
-The results are given below (model: logic RTL against the fitted model; commit c10b359).
+The results below come from the logic RTL against the model (figures marked model), at commit
+c10b359.
 
 | figure | result | run |
 |---|---|---|
