@@ -56,8 +56,8 @@ def intervals(rises, T, t_start):
         if name not in rises:
             raise MeasureError(f"{name}: missing")
         e = _edges(rises[name], name)
-        check_period(e, T, name)
         late[name] = e[e > t_start]
+        check_period(late[name], T, name)
         if late[name].size < MIN_CYCLES:
             raise MeasureError(f"{name}: {late[name].size} edges after {t_start:.6g} s, "
                                f"fewer than {MIN_CYCLES}")

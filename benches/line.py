@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# line.py  line bench: tap spacing and duty in lock
+# ------------------------------------------------------------------------------
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from benches import rqbench as rb  # noqa: E402
+from benches.loop import CTRL_WINDOW  # noqa: E402
+from meas import edges, loop as lm, spacing as sp, wave  # noqa: E402
+from meas.linedelay import line_delay  # noqa: E402
+
+CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_pfd_f", "rq_cp_f", "rq_lf", "rq_dcd"]
+DUTIES = (0.45, 0.55)
+STEPS = 50                      # time steps a cycle
+SWEEP_VCTL = (0.55, 0.95, 1.35)
+SWEEP_CYCLES = 6
+SWEEP_SETTLE = 3                # cycles before the sweep's stage delays are read
+T_DCC = 2e-9                    # dcc_en rises: the duty loop leaves its reset state
+EN_CYCLES = 3                   # the fine PFD is released in the third cycle's high time
+WINDOW = 16                     # settled cycles that the figures are read over
+DUTY_TOL = 0.1e-2               # duty within 0.1 % of its final value counts as settled
+PHASE_TOL = 1e-12               # and the loop's error within 1 ps of its final value
+DCD_BUDGET = 400                # cycles the duty loop may take to settle
+CYCLES = 48                     # of each lock transient: release, settling, window
+WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
+
+
+# ------------------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------------------
+def netlist(env, fin, band, duty):
+    """The blocks of the bench, with each tap loaded as in rq_core."""
+    v = env.vdd
+    d = [f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
+         f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
+         rb.clock_source("clk", "clk_in", fin, duty, v).strip(),
+         f"Vb0 band0 0 {v if band & 1 else 0}", f"Vb1 band1 0 {v if band & 2 else 0}",
+         "Vpreset preset 0 0",
+
+         # bias, input buffer, line, tap buffers
+         "Xbias vdd 0 ib_cpf ib_cpc ib_lck ib_dcd v_hi rq_bias",
+         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
+         "Cdiv pre 0 10f ; rq_div8's clock input",
+         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line"]
+    for k, (tap, out) in enumerate(zip(("t0", "t90", "t180", "t270", "t360"), sp.TAPS)):
+        d.append(f"Xtb{k} vdd 0 {tap} {out} rq_tapbuf")
+        d.append(rb.lane_load(out).strip())
+
+    # fine loop, with rq_core's PFD dummies on clk90 to clk270
+    d += ["Xpf vdd 0 clk0 clk360 pfd_en up upb dn dnb rq_pfd_f",
+          "Xcf vdd 0 up upb dn dnb vctl band0 band1 ib_cpf rq_cp_f",
+          "Xlf vdd 0 vctl preset v_hi rq_lf",
+          "Xpf_d1 vdd 0 clk90 clk180 0 nc_u1 nc_ub1 nc_d1 nc_db1 rq_pfd_f",
+          "Xpf_d2 vdd 0 clk270 0 0 nc_u2 nc_ub2 nc_d2 nc_db2 rq_pfd_f",
+
+          # duty loop, with rq_core's DCD input dummy on clk360
+          "Xdcd vdd 0 clk0 clk90 clk180 clk270 dcc_en vduty ib_dcd rq_dcd",
+          "XDd_n nc_dd clk360 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
+          "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+          "XDd_p nc_dd clk360 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 "
+          "ad=0.2436 as=0.2436 pd=2.26 ps=2.26"]
+    return d
+
+
+def lock_deck(env, fin, band, v_start, cycles):
+    """Two transients in one process, a 45 % and a 55 % input, each from the reset state."""
+    v, T = env.vdd, 1.0 / fin
+    t_en = 0.2e-9 + (EN_CYCLES + 0.25) * T
+    d = [f"* line bench: lock, {env.corner}, {fin / 1e6:g} MHz, band {band}"]
+    d += netlist(env, fin, band, DUTIES[0])
+    d += [f"Vpfd pfd_en 0 PWL(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {v})",
+          f"Vdcc dcc_en 0 PWL(0 0 {T_DCC:.6g} 0 {T_DCC + 0.1e-9:.6g} {v})",
+          f".ic v(vctl)={v_start:.4f}",
+          ".options method=trap",
+          ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          "save " + " ".join(WAVES)]
+    for k, duty in enumerate(DUTIES):
+        pw = duty * T - 80e-12
+        d += [f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {pw:.6g} {T:.6g} ]",
+              f"tran {T / STEPS:.4g} {cycles * T:.6g} 0 {T / STEPS:.4g}",
+              f"wrdata lock_{k}.txt " + " ".join(WAVES),
+              f"echo line_bench_done {k}", "destroy all"]
+    d += [".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def sweep_deck(env, fin):
+    """The line's delay against vctl in every band: input buffer, line and loaded tap buffers,
+    vctl and vduty from sources."""
+    v, T = env.vdd, 1.0 / fin
+    d = [f"* line bench: line delay against vctl, {env.corner}, {fin / 1e6:g} MHz",
+         f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
+         f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
+         rb.clock_source("clk", "clk_in", fin, 0.5, v).strip(),
+         "Vb0 band0 0 0", "Vb1 band1 0 0", "Vvctl vctl 0 0.9", f"Vvduty vduty 0 {v / 2}",
+         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
+         "Cdiv pre 0 10f ; rq_div8's clock input",
+         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line"]
+    for k, (tap, out) in enumerate(zip(("t0", "t90", "t180", "t270", "t360"), sp.TAPS)):
+        d.append(f"Xtb{k} vdd 0 {tap} {out} rq_tapbuf")
+        d.append(rb.lane_load(out).strip())
+    d += [".options method=trap",
+          ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          "save " + " ".join(WAVES[:5])]
+    for b in range(4):
+        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}"]
+        for i, x in enumerate(SWEEP_VCTL):
+            d += [f"alter vvctl dc={x}",
+                  f"tran {T / STEPS:.4g} {SWEEP_CYCLES * T:.6g} 0 {T / STEPS:.4g}",
+                  f"wrdata sweep_{b}_{i}.txt " + " ".join(WAVES[:5]),
+                  "destroy all"]
+    d += [".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# band and start point
+# ------------------------------------------------------------------------------
+def sweep_delays(folder, fin, vdd):
+    """{(band, vctl): delay} of every sweep point where every tap passed every edge."""
+    T = 1.0 / fin
+    pts = {}
+    for b in range(4):
+        for i, x in enumerate(SWEEP_VCTL):
+            w = wave.load(folder / f"sweep_{b}_{i}.txt", WAVES[:5])
+            try:
+                ld = line_delay(w["time"], [w[n] for n in WAVES[:5]], vdd / 2,
+                                0.2e-9 + SWEEP_SETTLE * T)
+            except ValueError:
+                continue
+            if ld.complete and ld.counts[0] >= 2 and all(0.05 * T < s < 0.95 * T
+                                                          for s in ld.stages):
+                pts[(b, x)] = ld.total
+    return pts
+
+
+def vctl_for(curve, target):
+    """vctl at which the delay crosses target, by interpolation of log delay."""
+    xs = sorted(curve)
+    for a, b in zip(xs, xs[1:]):
+        da, db = np.log(curve[a]), np.log(curve[b])
+        t = np.log(target)
+        if (da - t) * (db - t) <= 0 and da != db:
+            return a + (t - da) * (b - a) / (db - da)
+    return None
+
+
+def choose_band(pts, T, window=CTRL_WINDOW):
+    """The band whose lock point lies nearest the middle of the control window."""
+    lo, hi = window
+    best = None
+    for b in range(4):
+        curve = {x: d for (bb, x), d in pts.items() if bb == b}
+        if len(curve) < 2:
+            continue
+        v_lock = vctl_for(curve, T)
+        if v_lock is None or not lo <= v_lock <= hi:
+            continue
+        score = abs(v_lock - (lo + hi) / 2)
+        if best is None or score < best[0]:
+            best = (score, b, v_lock)
+    if best is None:
+        raise rb.BenchError("no band reaches one period of delay inside the control window")
+    return best[1], best[2]
+
+
+# ------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------
+def analyse(w, fin, vdd, t_first):
+    """Spacing, duty and settling of one transient; t_first is when the loops start."""
+    T = 1.0 / fin
+    t = w["time"]
+    rises = {n: edges.crossings(t, w[f"v({n})"], vdd / 2, rising=True) for n in sp.TAPS}
+    falls = {n: edges.crossings(t, w[f"v({n})"], vdd / 2, rising=False) for n in sp.TAPS}
+    n_cycles = len(rises["clk0"])
+
+    # duty loop settling, cycle by cycle on every lane tap
+    duty, settle = {}, 0
+    for n in sp.TAPS:
+        series, starts = sp.duty_series(rises[n], falls[n], n)
+        series, starts = series[starts > t_first], starts[starts > t_first]
+        try:
+            k = lm.settle_cycles(series, tol=DUTY_TOL, final_window=WINDOW)
+        except ValueError as e:
+            raise rb.BenchError(f"duty of {n} not settled: {e}")
+        settle = max(settle, k)
+        duty[n] = float(np.mean(series[-WINDOW:]))
+
+    # fine loop settling: clk360 against clk0 plus one period
+    err = lm.phase_error(rises["clk0"], rises["clk360"][rises["clk360"] > t_first], T)
+    try:
+        lock_k = lm.settle_cycles(err, tol=PHASE_TOL, final_window=WINDOW)
+    except ValueError as e:
+        raise rb.BenchError(f"fine loop not settled: {e}")
+
+    t_win = rises["clk0"][-WINDOW - 1] - T / 8
+    ivals = sp.intervals(rises, T, t_win)
+    return {"duty": duty, "duty_settle": settle, "lock_settle": lock_k,
+            "static_error": float(np.mean(err[-WINDOW:])),
+            "spacing": sp.spacing_errors_deg(ivals, T), "cycles": n_cycles,
+            "vctl": float(w["v(vctl)"][-1]), "vduty": float(w["v(vduty)"][-1])}
+
+
+def report(results, fin, band, v_start):
+    """The figures (name = number) and the diagnostics (no equals sign) of both inputs."""
+    spacing = sp.worst_abs(v for r in results for v in r["spacing"].values())
+    duty = sp.duty_error_pct(r["duty"][n] for r in results for n in sp.TAPS[:4])
+    lines = [f"spacing_error_deg = {spacing:.4f}", f"duty_error_pct = {duty:.4f}"]
+    for duty_in, r in zip(DUTIES, results):
+        tag = f"in {duty_in * 100:.0f} %"
+        lines.append(f"{tag} static_error_ps {r['static_error'] * 1e12:+.3f}")
+        lines.append(f"{tag} spacing_deg " + " ".join(f"{k} {v:+.3f}"
+                                                     for k, v in r["spacing"].items()))
+        lines.append(f"{tag} duty_pct " + " ".join(f"{n} {r['duty'][n] * 100:.3f}"
+                                                  for n in sp.TAPS))
+        lines.append(f"{tag} settle_cycles duty {r['duty_settle']} fine_loop {r['lock_settle']} "
+                     f"of {r['cycles']}")
+        lines.append(f"{tag} vctl_v {r['vctl']:.4f} vduty_v {r['vduty']:.4f}")
+    lines.append(f"band {band} vctl_start_v {v_start:.4f} fin_mhz {fin / 1e6:g}")
+    return lines
+
+
+def main():
+    try:
+        env = rb.Env()
+        rb.check_transistor_cells(env.netlist.read_text(), CELLS)
+        fin = float(os.environ.get("SIGNOFF_FIN", ""))
+        T = 1.0 / fin
+        cycles = int(os.environ.get("RQ_LINE_CYCLES", "0")) or None
+
+        deck = env.dir / "sweep.cir"
+        deck.write_text(sweep_deck(env, fin))
+        rb.run_ngspice(deck, env.dir / "sweep.log", check_measures=False)
+        pts = sweep_delays(env.dir, fin, env.vdd)
+        for b in range(4):
+            row = " ".join(f"{pts[(b, x)] * 1e12:.0f}" if (b, x) in pts else "lost"
+                           for x in SWEEP_VCTL)
+            print(f"sweep band {b} delay_ps at vctl {SWEEP_VCTL}: {row}")
+        band, v_start = choose_band(pts, T)
+
+        n = cycles or CYCLES
+        deck = env.dir / "lock.cir"
+        deck.write_text(lock_deck(env, fin, band, v_start, n))
+        out = rb.run_ngspice(deck, env.dir / "lock.log")
+        if out.count("line_bench_done") != len(DUTIES):
+            raise rb.BenchError("ngspice did not finish both transients")
+        t_first = 0.2e-9 + (EN_CYCLES + 1) * T
+        results = []
+        for k in range(len(DUTIES)):
+            w = wave.load(env.dir / f"lock_{k}.txt", WAVES)
+            results.append(analyse(w, fin, env.vdd, t_first))
+        for r in results:
+            if r["duty_settle"] > DCD_BUDGET:
+                raise rb.BenchError(f"duty loop took {r['duty_settle']} cycles, "
+                                    f"over its budget of {DCD_BUDGET}")
+        for line in report(results, fin, band, v_start):
+            print(line)
+    except (rb.BenchError, ValueError) as e:
+        rb.fail(str(e))
+
+
+if __name__ == "__main__":
+    main()

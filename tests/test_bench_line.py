@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------------------
+# test_bench_line.py  the line bench's own parsing and choices
+# ------------------------------------------------------------------------------
+import re
+import types
+
+import numpy as np
+import pytest
+
+from benches import line, rqbench as rb
+
+FIN = 700e6
+T = 1 / FIN
+VDD = 1.8
+
+
+# ---- band and start point ----
+def test_vctl_for_interpolates_log_delay():
+    c = {0.55: 2000e-12, 0.95: 1000e-12, 1.35: 800e-12}
+    assert line.vctl_for(c, 1000e-12) == pytest.approx(0.95)
+    v = line.vctl_for(c, np.sqrt(2000e-12 * 1000e-12))      # geometric mean: half way
+    assert v == pytest.approx(0.75)
+    assert line.vctl_for(c, 3000e-12) is None
+    assert line.vctl_for(c, 500e-12) is None
+
+
+def test_choose_band_takes_the_lock_nearest_mid_window():
+    pts = {(0, 0.55): 1.2 * T, (0, 0.95): 0.8 * T, (0, 1.35): 0.6 * T,     # lock near 0.75 V
+           (1, 0.55): 1.6 * T, (1, 0.95): 1.05 * T, (1, 1.35): 0.9 * T}    # lock near 1.07 V
+    band, v = line.choose_band(pts, T, window=(0.55, 1.35))
+    assert band == 1 and 0.95 < v < 1.35
+    # the other order of preference
+    pts[(0, 0.95)] = 1.0 * T
+    band, v = line.choose_band(pts, T, window=(0.55, 1.35))
+    assert band == 0 and v == pytest.approx(0.95)
+
+
+def test_choose_band_refuses_a_lock_outside_the_window():
+    pts = {(2, 0.55): 3 * T, (2, 0.95): 2 * T, (2, 1.35): 1.5 * T}
+    with pytest.raises(rb.BenchError):
+        line.choose_band(pts, T, window=(0.55, 1.35))
+    with pytest.raises(rb.BenchError):
+        line.choose_band({}, T)
+
+
+def test_sweep_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ValueError):
+        line.sweep_delays(tmp_path, FIN, VDD)
+    (tmp_path / "sweep_0_0.txt").write_text(" time v(clk0)\n 0 0\n 1e-12 garbled\n")
+    with pytest.raises(ValueError):
+        line.sweep_delays(tmp_path, FIN, VDD)
+
+
+# ---- figures from waveforms ----
+def clock(t, rises, duty):
+    """0 / 1.8 V clock with 60 ps linear edges whose mid-points lie at rises and rises + duty T."""
+    v = np.zeros_like(t)
+    for r in rises:
+        up = np.clip((t - r) / 60e-12 + 0.5, 0, 1)
+        down = np.clip((t - r - duty * T) / 60e-12 + 0.5, 0, 1)
+        v += VDD * (up - down)
+    return v
+
+
+def waves(phases_deg, duties, n=60):
+    t = np.arange(0, n * T, T / 200)
+    w = {"time": t, "v(vctl)": np.full_like(t, 1.0), "v(vduty)": np.full_like(t, 0.9)}
+    for name, deg, d in zip(("clk0", "clk90", "clk180", "clk270", "clk360"), phases_deg, duties):
+        w[f"v({name})"] = clock(t, 0.3e-9 + deg / 360 * T + np.arange(n - 2) * T, d)
+    return w
+
+
+def test_analyse_reads_spacing_duty_and_static_error():
+    w = waves([0, 90, 185, 270, 361], [0.5, 0.49, 0.5, 0.52, 0.5])
+    r = line.analyse(w, FIN, VDD, t_first=2 * T)
+    assert r["spacing"]["clk90-clk180"] == pytest.approx(5.0, abs=0.01)
+    assert r["spacing"]["clk270-clk0"] == pytest.approx(0.0, abs=0.01)
+    assert r["static_error"] == pytest.approx(T / 360, rel=0.01)
+    assert r["duty"]["clk90"] == pytest.approx(0.49, abs=1e-4)
+    assert r["duty"]["clk270"] == pytest.approx(0.52, abs=1e-4)
+
+
+def test_analyse_refuses_a_duty_still_moving():
+    w = waves([0, 90, 180, 270, 360], [0.5] * 5)
+    t = w["time"]
+    w["v(clk90)"] = np.zeros_like(t)
+    for k in range(58):                         # duty creeping by 0.05 % a cycle
+        r = 0.3e-9 + 0.25 * T + k * T
+        up = np.clip((t - r) / 60e-12 + 0.5, 0, 1)
+        down = np.clip((t - r - (0.45 + 0.0005 * k) * T) / 60e-12 + 0.5, 0, 1)
+        w["v(clk90)"] += VDD * (up - down)
+    with pytest.raises(rb.BenchError, match="not settled"):
+        line.analyse(w, FIN, VDD, t_first=2 * T)
+
+
+def test_report_prints_two_figures_from_the_worst_of_both_inputs():
+    a = {"spacing": {"clk0-clk90": 0.5, "clk270-clk0": -1.5}, "static_error": 1e-12,
+         "duty": {"clk0": 0.49, "clk90": 0.5, "clk180": 0.5, "clk270": 0.5, "clk360": 0.5},
+         "duty_settle": 9, "lock_settle": 11, "cycles": 48, "vctl": 1.0, "vduty": 0.9}
+    b = dict(a, spacing={"clk0-clk90": -0.7}, duty=dict(a["duty"], clk180=0.515))
+    for order in ([a, b], [b, a]):
+        lines = line.report(order, FIN, 1, 1.02)
+        figures = [s for s in lines if "=" in s]
+        assert figures == ["spacing_error_deg = 1.5000", "duty_error_pct = 1.5000"]
+    # clk360 drives no lane: its duty is printed, not judged
+    c = dict(a, duty=dict(a["duty"], clk360=0.4))
+    assert "duty_error_pct = 1.0000" in line.report([c], FIN, 1, 1.02)
+
+
+# ---- decks ----
+def test_lock_deck_runs_both_inputs_and_keeps_mismatch(tmp_path):
+    env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
+                                netlist=tmp_path / "c.spice")
+    deck = line.lock_deck(env, FIN, 1, 1.0, 48)
+    assert deck.count("\ntran ") == 2
+    pws = [float(m) for m in re.findall(r"alter @vclk\[pulse\] = \[ 0 1.8 0.2n 80p 80p (\S+)",
+                                        deck)]
+    assert pws == pytest.approx([0.45 * T - 80e-12, 0.55 * T - 80e-12])
+    assert ".ic v(vctl)=1.0000" in deck
+    assert "mc_mm_switch" not in deck.lower() and ".lib" not in deck.lower()
