@@ -46,7 +46,7 @@ class Fit:
     td: list                   # s, [code], least error that moves coarse charge (linear law)
     dead_zone: float           # s, fine PFD and pump
     q_offset: float            # C, net fine charge a cycle at zero error (UP positive)
-    tau_p: float               # s, vctl -> vctlp pole
+    tau_p: list                # s, [point], vctl -> vctlp pole
     p_share: float             # share of the line's delay set by the p-side devices
     i_leak: float              # A, net current into vctl with both pumps idle
     tau_preset: float          # s, preset's pull of vctl toward v_g
@@ -99,7 +99,7 @@ class Fit:
                    i_f=[120e-6, 89e-6, 71e-6, 59e-6], i_c=[480e-6, 356e-6, 282e-6, 234e-6],
                    mismatch_f=[0.01] * 4, mismatch_c=[0.02] * 4,
                    td=[68 * ps, 78 * ps, 84 * ps, 89 * ps], dead_zone=2 * ps, q_offset=0.0,
-                   tau_p=2.0e-9, p_share=0.5, i_leak=0.0, tau_preset=11e-9,
+                   tau_p=[2.0e-9] * 9, p_share=0.5, i_leak=0.0, tau_preset=11e-9,
                    late_delta=40 * ps, inwin_delta=22 * ps, harm_delay=120 * ps)
 
     def _check(self):
@@ -146,7 +146,7 @@ class Fit:
         row("td", CODES, 0.0, 1e-9)
         real("dead_zone", 0.0, 1e-9)
         real("q_offset", -1e-12, 1e-12)
-        real("tau_p", 1e-12, 1e-6)
+        row("tau_p", n, 1e-12, 1e-6)
         real("p_share", 0.0, 1.0)
         real("i_leak", -1e-4, 1e-4)
         real("tau_preset", 1e-12, 1e-5)
@@ -227,7 +227,8 @@ class Loop:
         self.vctl = min(max(self.vctl, 0.0), self.fit.vdd)
 
     def _follow(self, seconds):
-        self.vp = self.vctl + (self.vp - self.vctl) * math.exp(-seconds / self.fit.tau_p)
+        tau = float(np.interp(self.vctl, self.fit.vctl_points, self.fit.tau_p))
+        self.vp = self.vctl + (self.vp - self.vctl) * math.exp(-seconds / tau)
 
     # ---- pumps ----
     def _fine_charge(self, e, band):

@@ -21,7 +21,7 @@ def straight_fit(**changes):
     line = [T + (0.9 - v) * 2e-9 for v in points]
     fit = dataclasses.replace(
         Fit.nominal(), vctl_points=points, line_delay=[line] * 4, c_vctl=[2e-12] * 5,
-        v_lo=0.5, v_hi=1.3, v_g=1.1, i_f=[100e-6] * 4, i_c=[400e-6] * 4,
+        tau_p=[2e-9] * 5, v_lo=0.5, v_hi=1.3, v_g=1.1, i_f=[100e-6] * 4, i_c=[400e-6] * 4,
         mismatch_f=[0.0] * 4, mismatch_c=[0.0] * 4, td=[60 * PS, 70 * PS, 80 * PS, 90 * PS],
         dead_zone=0.0, q_offset=0.0, p_share=0.0, i_leak=0.0)
     return dataclasses.replace(fit, **changes)
@@ -56,7 +56,7 @@ def test_gain_is_delay_slope_over_capacitance():
 
 def test_vctlp_lag_delays_half_the_correction():
     # with p_share 0.5 and a very slow pole, only the n side moves in the first cycle
-    fit = straight_fit(p_share=0.5, tau_p=1e-6)
+    fit = straight_fit(p_share=0.5, tau_p=[1e-6] * 5)
     loop = loop_at(fit, 100 * PS)
     loop.cycle(False, True, False, 1, 0)
     assert loop.cycle(False, True, False, 1, 0)["err_s"] == pytest.approx(95 * PS, abs=0.05 * PS)
