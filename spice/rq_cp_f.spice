@@ -31,38 +31,40 @@ Cw_ib ib vss 10f ; est. wire (gate line to the sinks)
 
 * ---- down (sink) current source: 24 units = 12x the base diode ----
 XMNS  nsk ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- up path: 4 nfet units (I_F/6) into the pfet diode, source = 6x the diode ----
+* ---- up path: fixed part on pd, trimmed part on pt ----
 XMNP  pd  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD  pd  pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* source pfet, 24 units of W=4 L=1 at 5 uA each (band 0): Vsd,sat about 0.2 V.
-XMPS  psr pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPS  psr pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_pd pd vss 5f ; est. wire
+XMNT  pt  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTD  pt  pt  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT  psr pt  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- replica branch, 1/24 of the main one (5 uA at band 0) ----
-XRPS  rps pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* up switch replica, always on: W/L = 2.8 = (10/0.15)/24
-XRSU  rr  vss rps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* down switch replica, always on: W/L = 0.72 = (2.6/0.15)/24
-XRSD  rr  vdd rns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.58 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRNS  rns ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.5 pF on rr (15.7 um square): the dominant pole of the replica loop (unity gain
-* about 35 Mrad/s against the pd pole near 300 Mrad/s).
-XCR   rr  vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* ---- replica branch, 1/4 of the main one (30 uA at band 0) ----
+XRPS  rps pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPT  rps pt  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSU  rr  vss rps vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XRSD  rr  vdd rns vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XRNS  rns ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCR   rr  vctl sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
-* ---- error amplifier: symmetric OTA, rr (+) against vctl (-), current into pd ----
-* nfet pair W=4 L=0.5 in weak inversion, tail one base unit (5 uA at band 0); pfet diode
-* loads keep the pair's drains near vdd - 0.6 V so the input range reaches 1.4 V.
-* Net current into pd = I(XEA) - I(XEB), at most +-5 uA against 20 uA in XMPD: enough to
-* trim the up current by +-25 %.
-XET   et  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEA   ea  rr   et vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XEB   eb  vctl et vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XEPA  ea  ea  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEPB  eb  eb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEPO  pd  ea  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEPC  en1 eb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEND  en1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XENO  pd  en1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- error amplifier, complementary input, rr (+) against vctl (-), current into pd ----
+XET   et  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEA   ea  rr   et vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEB   eb  vctl et vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEPA  ea  ea  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEPB  eb  eb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEPO  pt  ea  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEPC  en1 eb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEND  en1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENO  pt  en1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPTN  pb  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPTD  pb  pb  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFT   ft  pb  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFA   en1 rr   ft vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFB   fb  vctl ft vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFBD  fb  fb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFBM  ea  fb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- steering switches ----
 * up: psr -> vctl while up is high (gate upb), psr -> dmy while up is low (gate up).
