@@ -16,17 +16,20 @@ from meas.linedelay import line_delay  # noqa: E402
 
 CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_pfd_f", "rq_cp_f", "rq_lf", "rq_dcd"]
 DUTIES = (0.45, 0.55)
-STEPS = 50                      # time steps a cycle
-SWEEP_VCTL = (0.55, 0.95, 1.35)
-SWEEP_CYCLES = 6
-SWEEP_SETTLE = 3                # cycles before the sweep's stage delays are read
-T_DCC = 2e-9                    # dcc_en rises: the duty loop leaves its reset state
-EN_CYCLES = 3                   # the fine PFD is released in the third cycle's high time
+STEPS = 100                     # time steps a cycle at least,
+STEP_MAX = 15e-12               # and no step over 15 ps: at 50 a cycle, ff_cold's fast edges
+                                # gave edge times a few ps off from cycle to cycle
+SWEEP_VCTL = (1.35, 1.2, 1.05, 0.95, 0.85, 0.75, 0.65, 0.55)
+SWEEP_CYCLES = 5                # at each vctl step; the line keeps running from step to step
+SWEEP_SETTLE = 3                # cycles before a step's stage delays are read
+SWEEP_STEPS = 25                # time steps a cycle: the sweep only sets the start point
+T_DCC = 0.3e-9                  # dcc_en rises: the duty loop leaves its reset state
+EN_CYCLES = 4                   # the fine PFD is released a quarter period after this clk0 edge
 WINDOW = 16                     # settled cycles that the figures are read over
 DUTY_TOL = 0.1e-2               # duty within 0.1 % of its final value counts as settled
 PHASE_TOL = 1e-12               # and the loop's error within 1 ps of its final value
 DCD_BUDGET = 400                # cycles the duty loop may take to settle
-CYCLES = 48                     # of each lock transient: release, settling, window
+CYCLES = 64                     # of each lock transient: release, settling, window
 WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
 
 
@@ -51,15 +54,20 @@ def netlist(env, fin, band, duty):
         d.append(f"Xtb{k} vdd 0 {tap} {out} rq_tapbuf")
         d.append(rb.lane_load(out).strip())
 
-    # fine loop, with rq_core's PFD dummies on clk90 to clk270
+    # fine loop
     d += ["Xpf vdd 0 clk0 clk360 pfd_en up upb dn dnb rq_pfd_f",
           "Xcf vdd 0 up upb dn dnb vctl band0 band1 ib_cpf rq_cp_f",
-          "Xlf vdd 0 vctl preset v_hi rq_lf",
-          "Xpf_d1 vdd 0 clk90 clk180 0 nc_u1 nc_ub1 nc_d1 nc_db1 rq_pfd_f",
-          "Xpf_d2 vdd 0 clk270 0 0 nc_u2 nc_ub2 nc_d2 nc_db2 rq_pfd_f",
+          "Xlf vdd 0 vctl preset v_hi rq_lf"]
 
-          # duty loop, with rq_core's DCD input dummy on clk360
-          "Xdcd vdd 0 clk0 clk90 clk180 clk270 dcc_en vduty ib_dcd rq_dcd",
+    # rq_core gives clk90 to clk270 a PFD_F input each; here only the two gates that it is
+    for tap in sp.TAPS[1:4]:
+        d += [f"XPd_p_{tap} vdd {tap} vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 "
+              "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+              f"XPd_n_{tap} 0 {tap} 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 "
+              "ad=0.1827 as=0.1827 pd=1.84 ps=1.84"]
+
+    # duty loop, with rq_core's DCD input dummy on clk360
+    d += ["Xdcd vdd 0 clk0 clk90 clk180 clk270 dcc_en vduty ib_dcd rq_dcd",
           "XDd_n nc_dd clk360 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
           "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
           "XDd_p nc_dd clk360 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 "
@@ -67,10 +75,18 @@ def netlist(env, fin, band, duty):
     return d
 
 
-def lock_deck(env, fin, band, v_start, cycles):
+def release_time(fin, clk0_phase):
+    """A quarter period after a clk0 rising edge, while clk0 and clk360 are both high, so
+    each half of the PFD arms on its own clock's fall and the next edges are paired."""
+    T = 1.0 / fin
+    return 0.2e-9 + clk0_phase + (EN_CYCLES + 0.25) * T
+
+
+def lock_deck(env, fin, band, v_start, clk0_phase, cycles):
     """Two transients in one process, a 45 % and a 55 % input, each from the reset state."""
     v, T = env.vdd, 1.0 / fin
-    t_en = 0.2e-9 + (EN_CYCLES + 0.25) * T
+    t_en = release_time(fin, clk0_phase)
+    step = min(T / STEPS, STEP_MAX)
     d = [f"* line bench: lock, {env.corner}, {fin / 1e6:g} MHz, band {band}"]
     d += netlist(env, fin, band, DUTIES[0])
     d += [f"Vpfd pfd_en 0 PWL(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {v})",
@@ -82,7 +98,7 @@ def lock_deck(env, fin, band, v_start, cycles):
     for k, duty in enumerate(DUTIES):
         pw = duty * T - 80e-12
         d += [f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {pw:.6g} {T:.6g} ]",
-              f"tran {T / STEPS:.4g} {cycles * T:.6g} 0 {T / STEPS:.4g}",
+              f"tran {step:.4g} {cycles * T:.6g} 0 {step:.4g}",
               f"wrdata lock_{k}.txt " + " ".join(WAVES),
               f"echo line_bench_done {k}", "destroy all"]
     d += [".endc", ".end"]
@@ -104,16 +120,21 @@ def sweep_deck(env, fin):
     for k, (tap, out) in enumerate(zip(("t0", "t90", "t180", "t270", "t360"), sp.TAPS)):
         d.append(f"Xtb{k} vdd 0 {tap} {out} rq_tapbuf")
         d.append(rb.lane_load(out).strip())
+    # vctl steps down, so the line is running when its slow end is reached
+    seg = SWEEP_CYCLES * T
+    pwl = [(0.0, SWEEP_VCTL[0])]
+    for k, x in enumerate(SWEEP_VCTL[1:], 1):
+        pwl += [(k * seg, SWEEP_VCTL[k - 1]), (k * seg + 50e-12, x)]
+    d[d.index("Vvctl vctl 0 0.9")] = ("Vvctl vctl 0 PWL(" +
+                                      " ".join(f"{t:.6g} {x}" for t, x in pwl) + ")")
     d += [".options method=trap",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "save " + " ".join(WAVES[:5])]
     for b in range(4):
-        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}"]
-        for i, x in enumerate(SWEEP_VCTL):
-            d += [f"alter vvctl dc={x}",
-                  f"tran {T / STEPS:.4g} {SWEEP_CYCLES * T:.6g} 0 {T / STEPS:.4g}",
-                  f"wrdata sweep_{b}_{i}.txt " + " ".join(WAVES[:5]),
-                  "destroy all"]
+        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}",
+              f"tran {T / SWEEP_STEPS:.4g} {len(SWEEP_VCTL) * seg:.6g} 0 {T / SWEEP_STEPS:.4g}",
+              f"wrdata sweep_{b}.txt " + " ".join(WAVES[:5]),
+              "destroy all"]
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
 
@@ -122,21 +143,28 @@ def sweep_deck(env, fin):
 # band and start point
 # ------------------------------------------------------------------------------
 def sweep_delays(folder, fin, vdd):
-    """{(band, vctl): delay} of every sweep point where every tap passed every edge."""
+    """{(band, vctl): delay} of every sweep step in which every tap passed every edge, and
+    {(band, vctl): phase} of clk0's rising edges after the input's, within one period."""
     T = 1.0 / fin
-    pts = {}
+    seg = SWEEP_CYCLES * T
+    pts, phases = {}, {}
     for b in range(4):
-        for i, x in enumerate(SWEEP_VCTL):
-            w = wave.load(folder / f"sweep_{b}_{i}.txt", WAVES[:5])
+        w = wave.load(folder / f"sweep_{b}.txt", WAVES[:5])
+        t = w["time"]
+        for k, x in enumerate(SWEEP_VCTL):
+            inside = (t >= k * seg) & (t <= (k + 1) * seg)
             try:
-                ld = line_delay(w["time"], [w[n] for n in WAVES[:5]], vdd / 2,
-                                0.2e-9 + SWEEP_SETTLE * T)
+                ld = line_delay(t[inside], [w[n][inside] for n in WAVES[:5]], vdd / 2,
+                                k * seg + SWEEP_SETTLE * T)
             except ValueError:
                 continue
-            if ld.complete and ld.counts[0] >= 2 and all(0.05 * T < s < 0.95 * T
+            if ld.complete and ld.counts[0] >= 1 and all(0.05 * T < s < 0.95 * T
                                                           for s in ld.stages):
                 pts[(b, x)] = ld.total
-    return pts
+                r0 = edges.crossings(t[inside], w["v(clk0)"][inside], vdd / 2)
+                r0 = r0[r0 > k * seg + SWEEP_SETTLE * T]
+                phases[(b, x)] = float(np.median((r0 - 0.2e-9) % T))
+    return pts, phases
 
 
 def vctl_for(curve, target):
@@ -172,23 +200,26 @@ def choose_band(pts, T, window=CTRL_WINDOW):
 # ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
-def analyse(w, fin, vdd, t_first):
-    """Spacing, duty and settling of one transient; t_first is when the loops start."""
+def analyse(w, fin, vdd, t_first, t_dcc=T_DCC):
+    """Spacing, duty and settling of one transient; the duty loop starts at t_dcc, the fine
+    loop's first paired edges come at t_first."""
     T = 1.0 / fin
     t = w["time"]
     rises = {n: edges.crossings(t, w[f"v({n})"], vdd / 2, rising=True) for n in sp.TAPS}
     falls = {n: edges.crossings(t, w[f"v({n})"], vdd / 2, rising=False) for n in sp.TAPS}
     n_cycles = len(rises["clk0"])
 
-    # duty loop settling, cycle by cycle on every lane tap
+    # duty loop settling, cycle by cycle on every tap
     duty, settle = {}, 0
     for n in sp.TAPS:
         series, starts = sp.duty_series(rises[n], falls[n], n)
-        series, starts = series[starts > t_first], starts[starts > t_first]
+        series, starts = series[starts > t_dcc], starts[starts > t_dcc]
         try:
             k = lm.settle_cycles(series, tol=DUTY_TOL, final_window=WINDOW)
-        except ValueError as e:
-            raise rb.BenchError(f"duty of {n} not settled: {e}")
+        except ValueError:
+            raise rb.BenchError(f"duty of {n} not settled within {DUTY_TOL * 100:g} % of its "
+                                f"final {series[-WINDOW:].mean() * 100:.3f} % before the last "
+                                f"{WINDOW} cycles")
         settle = max(settle, k)
         duty[n] = float(np.mean(series[-WINDOW:]))
 
@@ -196,8 +227,9 @@ def analyse(w, fin, vdd, t_first):
     err = lm.phase_error(rises["clk0"], rises["clk360"][rises["clk360"] > t_first], T)
     try:
         lock_k = lm.settle_cycles(err, tol=PHASE_TOL, final_window=WINDOW)
-    except ValueError as e:
-        raise rb.BenchError(f"fine loop not settled: {e}")
+    except ValueError:
+        raise rb.BenchError(f"fine loop not settled within {PHASE_TOL * 1e12:g} ps of its final "
+                            f"{err[-WINDOW:].mean() * 1e12:.2f} ps before the last {WINDOW} cycles")
 
     t_win = rises["clk0"][-WINDOW - 1] - T / 8
     ivals = sp.intervals(rises, T, t_win)
@@ -237,20 +269,22 @@ def main():
         deck = env.dir / "sweep.cir"
         deck.write_text(sweep_deck(env, fin))
         rb.run_ngspice(deck, env.dir / "sweep.log", check_measures=False)
-        pts = sweep_delays(env.dir, fin, env.vdd)
+        pts, phases = sweep_delays(env.dir, fin, env.vdd)
         for b in range(4):
             row = " ".join(f"{pts[(b, x)] * 1e12:.0f}" if (b, x) in pts else "lost"
                            for x in SWEEP_VCTL)
             print(f"sweep band {b} delay_ps at vctl {SWEEP_VCTL}: {row}")
         band, v_start = choose_band(pts, T)
+        near = min((x for (b, x) in phases if b == band), key=lambda x: abs(x - v_start))
+        clk0_phase = phases[(band, near)]
 
         n = cycles or CYCLES
         deck = env.dir / "lock.cir"
-        deck.write_text(lock_deck(env, fin, band, v_start, n))
+        deck.write_text(lock_deck(env, fin, band, v_start, clk0_phase, n))
         out = rb.run_ngspice(deck, env.dir / "lock.log")
         if out.count("line_bench_done") != len(DUTIES):
             raise rb.BenchError("ngspice did not finish both transients")
-        t_first = 0.2e-9 + (EN_CYCLES + 1) * T
+        t_first = release_time(fin, clk0_phase) + T
         results = []
         for k in range(len(DUTIES)):
             w = wave.load(env.dir / f"lock_{k}.txt", WAVES)

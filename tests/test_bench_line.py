@@ -46,7 +46,7 @@ def test_choose_band_refuses_a_lock_outside_the_window():
 def test_sweep_fails_on_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(ValueError):
         line.sweep_delays(tmp_path, FIN, VDD)
-    (tmp_path / "sweep_0_0.txt").write_text(" time v(clk0)\n 0 0\n 1e-12 garbled\n")
+    (tmp_path / "sweep_0.txt").write_text(" time v(clk0)\n 0 0\n 1e-12 garbled\n")
     with pytest.raises(ValueError):
         line.sweep_delays(tmp_path, FIN, VDD)
 
@@ -111,7 +111,7 @@ def test_report_prints_two_figures_from_the_worst_of_both_inputs():
 def test_lock_deck_runs_both_inputs_and_keeps_mismatch(tmp_path):
     env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
                                 netlist=tmp_path / "c.spice")
-    deck = line.lock_deck(env, FIN, 1, 1.0, 48)
+    deck = line.lock_deck(env, FIN, 1, 1.0, 0.3e-9, 48)
     assert deck.count("\ntran ") == 2
     pws = [float(m) for m in re.findall(r"alter @vclk\[pulse\] = \[ 0 1.8 0.2n 80p 80p (\S+)",
                                         deck)]
