@@ -155,12 +155,13 @@ def choose_band(pts):
     return best[1:]
 
 
-def loop_deck(env, band, v_start, vvp, clock=None, cycles=None):
+def loop_deck(env, band, v_start, vvp, clock=None, cycles=None, overrides=None):
     v = env.vdd
     # inwin is held high until rq_core brings out rq_retime's lock-window samplers
     cfg = {"inwin": 1, "en": 1, "auto_band": 0, "warm": 1, "coarse_in_lock": 0, "dcc_en_cfg": 1,
            "band_cfg1": band >> 1 & 1, "band_cfg0": band & 1,
            "thr_cfg1": THR_CODE >> 1 & 1, "thr_cfg0": THR_CODE & 1}
+    cfg.update(overrides or {})
     tstop = (cycles or N_CYCLES) * T
     d = [f"* loop bench: whole loop on transistors, {env.corner}, band {band}",
          f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
@@ -195,7 +196,8 @@ def loop_deck(env, band, v_start, vvp, clock=None, cycles=None):
           "set wr_singlescale", "set wr_vecnames",
           "wrdata loop.txt v(clk0) v(xcore.clk360) v(clk90) v(xcore.vctl) i(vdd) v(locked) v(lol)"
           " v(xcore.pfd_en) v(xcore.upc) v(xcore.dnc) v(cal_fail) v(preset) v(pfd_req)"
-          " v(coarse_en) v(st3) v(st2) v(st1) v(st0) v(clk_ctl) v(cact_up) v(cact_dn) v(clr)",
+          " v(coarse_en) v(st3) v(st2) v(st1) v(st0) v(clk_ctl) v(cact_up) v(cact_dn) v(clr)"
+          " v(band1) v(band0)",
           ".endc", ".end"]
     return "\n".join(d) + "\n"
 
@@ -291,9 +293,10 @@ def compile_rtl(out):
     return vvp
 
 
-def figures(wav, v, t_first, law=None):
+def figures(wav, v, t_first, law=None, T=T):
     """The limits' figures from the loop's waveforms, with the F3 and F7 diagnostics where the
-    waveforms hold coarse_en and vctl; law is (I_F, I_C, Td, C_total) for vctl's first fall."""
+    waveforms hold coarse_en and vctl; law is (I_F, I_C, Td, C_total) for vctl's first fall.
+    T is the reference period (600 MHz in the bench)."""
     t = wav["time"]
     half = v / 2
     r0 = edges.crossings(t, wav["v(clk0)"], half, rising=True)
