@@ -243,7 +243,8 @@ def report(results, fin, band, v_start):
     """The figures (name = number) and the diagnostics (no equals sign) of both inputs."""
     spacing = sp.worst_abs(v for r in results for v in r["spacing"].values())
     duty = sp.duty_error_pct(r["duty"][n] for r in results for n in sp.TAPS[:4])
-    lines = [f"spacing_error_deg = {spacing:.4f}", f"duty_error_pct = {duty:.4f}"]
+    lines = [f"spacing_error_deg = {spacing:.4f}", f"duty_error_pct = {duty:.4f}",
+             f"worst spacing_error_ps {spacing / 360 / fin * 1e12:.3f}"]
     for duty_in, r in zip(DUTIES, results):
         tag = f"in {duty_in * 100:.0f} %"
         lines.append(f"{tag} static_error_ps {r['static_error'] * 1e12:+.3f}")
