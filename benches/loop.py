@@ -157,8 +157,7 @@ def choose_band(pts):
 
 def loop_deck(env, band, v_start, vvp, clock=None, cycles=None, overrides=None):
     v = env.vdd
-    # inwin is held high until rq_core brings out rq_retime's lock-window samplers
-    cfg = {"inwin": 1, "en": 1, "auto_band": 0, "warm": 1, "coarse_in_lock": 0, "dcc_en_cfg": 1,
+    cfg = {"en": 1, "auto_band": 0, "warm": 1, "coarse_in_lock": 0, "dcc_en_cfg": 1,
            "band_cfg1": band >> 1 & 1, "band_cfg0": band & 1,
            "thr_cfg1": THR_CODE >> 1 & 1, "thr_cfg0": THR_CODE & 1}
     cfg.update(overrides or {})
@@ -172,7 +171,7 @@ def loop_deck(env, band, v_start, vvp, clock=None, cycles=None, overrides=None):
     for k, val in cfg.items():
         d.append(f"Vcfg_{k} {k} 0 {v * val}")
     d.append("Xcore vdd 0 clk_in rstb preset pfd_req coarse_en band0 band1 thr0 thr1 dcc_en clr"
-             " clk0 clk90 clk180 clk270 clk_ctl late harm0 harm1 cact_up cact_dn rq_core")
+             " clk0 clk90 clk180 clk270 clk_ctl late harm0 harm1 cact_up cact_dn inwin rq_core")
     for c in ("clk0", "clk90", "clk180", "clk270"):
         d.append(rb.lane_load(c).strip())
     ins = " ".join(LOGIC_IN)

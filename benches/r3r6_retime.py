@@ -1,31 +1,7 @@
 #!/usr/bin/env python3
-"""Design-review bench for rq_retime (R3 `late`, R6 harmonic samplers, pfd_en, coarse-activity catchers).
-
-    python3 benches/r3r6_retime.py CORNER [--header FILE] [--freq HZ] [--thresholds] [--keep DIR]
-
-Builds one ngspice deck per case around spice/rq_retime.spice. The five clock inputs are driven by
-sources through 100 ohm with 80 ps linear edges, each node loaded with 80 fF as in use; clk90, clk180,
-clk270 and clk360 are clk0 delayed by D/4, D/2, 3D/4 and D (D = the line delay). The sources are
-periodic from t = 0 (steady state, as a running line), clk0's first rising edge at T0. Every output
-carries 10 fF (the logic's bridge, or the two PFD en inputs for pfd_en).
-
-Cases and printed figures (each digital reading is the flop output after the third clk0 rising edge,
-and must also hold after the fourth and fifth; `*_stable` says it did):
-  late_D{0p9,1p0,1p1,2p0}_d{45,50,55}, harm0_..., harm1_..., *_stable
-  pfd_en_release_after_clk0_ps_{hi,lo}  pfd_req rises while clk0 is high (lo: low); pfd_en rises
-                                        this long after the next clk0 rising edge
-  pfd_en_fall_ps_{hi,lo}                clocks stopped with clk0 high (lo: low), then pfd_req falls
-  cact_* readings                       20 ps pulses and held levels on upc/dnc against clr
-  power_uw                              supply power of the block, D = T, 50 %
-  --thresholds adds, by bisection: late_low_ps (late rises for D > T - late_low_ps), late_high_ps
-  (late falls for D > 2 (T - late_high_ps)), late_2t_margin_ps (at D = 2T, how much earlier clk180
-  alone may come before late reads 1), harm_sample_ps (harm samplers' effective delay after clk0).
-Expected, from the contract (design.md, R3, R6), at every duty: late 0 at 0.9 T, 1 at T and 1.1 T
-(T - delta < D < 2 (T - delta)), 0 at 2 T; (harm0, harm1) = (0, 1) at T and not (0, 1) at 2 T.
-tests/test_r3r6_retime.py holds these and checks a tt run; this script only measures and prints.
-The corner header comes from tools/corner_header.py (or --header). Exits non-zero on any failed
-simulation or measure (missing value, logic level between 20 % and 80 % of vdd).
-"""
+# ------------------------------------------------------------------------------
+# r3r6_retime.py  rq_retime samplers, pfd_en and catchers at one corner
+# ------------------------------------------------------------------------------
 import argparse
 import concurrent.futures as cf
 import itertools
@@ -45,8 +21,9 @@ C_OUT = 10e-15   # each output: the logic's bridge (pfd_en: two PFD en inputs)
 T0 = 0.5e-9      # clk0's first rising edge (50 % point)
 DELAYS = (0.9, 1.0, 1.1, 2.0)
 DUTIES = (45, 50, 55)
+WINDOW_PS = (40, -40)
 TAPS = ("clk0", "clk90", "clk180", "clk270", "clk360")
-OUTS = ("late", "harm0", "harm1", "pfd_en", "cact_up", "cact_dn")
+OUTS = ("late", "harm0", "harm1", "inwin", "pfd_en", "cact_up", "cact_dn")
 
 
 class BenchError(Exception):
@@ -140,7 +117,7 @@ def build_deck(hdr, vdd, T, D, duty, tstop, ctrl, stop=None, meas=(), skew=None)
     for name in ("upc", "dnc", "clr", "pfd_req"):
         lines.append(f"v{name} s_{name} 0 pwl({pwl_text(ctrl[name])})")
         lines.append(f"r{name} s_{name} {name} {RS}")
-    lines.append("xdut vdd 0 " + " ".join(TAPS) + " upc dnc clr pfd_req pfd_en late harm0 harm1 cact_up cact_dn rq_retime")
+    lines.append("xdut vdd 0 " + " ".join(TAPS) + " upc dnc clr pfd_req pfd_en late harm0 harm1 inwin cact_up cact_dn rq_retime")
     for o in OUTS:
         lines.append(f"cl_{o} {o} 0 {C_OUT}")
     lines += [".control", "set num_threads=1", f"tran 2p {tstop:.6e} 0 5p"]
@@ -191,19 +168,20 @@ def edge(k, T):
 
 
 def case_main(hdr, vdd, T, dr, duty, workdir, power=False):
+    """late, harm0, harm1, inwin and pfd_en after clk0's edges 3, 4 and 5, line delay dr T."""
     name = f"D{dr:.1f}".replace(".", "p") + f"_d{duty}"
     tstop = edge(5, T) + 0.8 * T
     meas = []
     for k in (3, 4, 5):
         t = edge(k, T) + 0.6 * T
-        for o in ("late", "harm0", "harm1", "pfd_en"):
+        for o in ("late", "harm0", "harm1", "inwin", "pfd_en"):
             meas.append(f"meas tran {o}_s{k} find v({o}) at={t:.6e}")
     if power:
         meas.append(f"meas tran iavg avg i(vret) from={edge(3, T):.6e} to={edge(5, T):.6e}")
     deck = build_deck(hdr, vdd, T, dr * T, duty / 100, tstop, idle_ctrl(vdd), meas=meas)
     vals = run_deck(deck, workdir, name)
     out = {}
-    for o in ("late", "harm0", "harm1", "pfd_en"):
+    for o in ("late", "harm0", "harm1", "inwin", "pfd_en"):
         reads = [logic(need(vals, f"{o}_s{k}", name), vdd, f"{name} {o} after clk0 edge {k}") for k in (3, 4, 5)]
         if o == "pfd_en":
             out[f"pfd_en_{name}"] = reads[0]
@@ -276,6 +254,38 @@ def case_cact(hdr, vdd, T, workdir):
     return out
 
 
+def window_case(hdr, vdd, T, offset, workdir, name, edges=(3, 4, 5)):
+    """inwin after each listed clk0 rising edge, clk360 moved `offset` against clk0 (D = T).
+
+    Returns the first reading and whether inwin held that level over the whole span of the
+    readings, so that a glitch between two samples is caught."""
+    tstop = edge(max(edges), T) + 0.8 * T
+    t_first = edge(min(edges), T) + 0.6 * T
+    t_last = edge(max(edges), T) + 0.6 * T
+    meas = [f"meas tran inwin_s{k} find v(inwin) at={edge(k, T) + 0.6 * T:.6e}" for k in edges]
+    meas += [f"meas tran inwin_min min v(inwin) from={t_first:.6e} to={t_last:.6e}",
+             f"meas tran inwin_max max v(inwin) from={t_first:.6e} to={t_last:.6e}"]
+    deck = build_deck(hdr, vdd, T, T, 0.5, tstop, idle_ctrl(vdd), meas=meas, skew={"clk360": offset})
+    vals = run_deck(deck, workdir, name)
+    reads = [logic(need(vals, f"inwin_s{k}", name), vdd, f"{name} inwin after clk0 edge {k}")
+             for k in edges]
+    lo, hi = need(vals, "inwin_min", name), need(vals, "inwin_max", name)
+    clean = int(len(set(reads)) == 1 and (lo > 0.8 * vdd if reads[0] else hi < 0.2 * vdd))
+    return reads[0], clean
+
+
+def offset_tag(offset_ps):
+    if offset_ps == 0:
+        return "0"
+    return ("p" if offset_ps > 0 else "m") + f"{abs(offset_ps):g}".replace(".", "p")
+
+
+def case_window(hdr, vdd, T, offset_ps, workdir):
+    name = f"inwin_{offset_tag(offset_ps)}"
+    read, clean = window_case(hdr, vdd, T, offset_ps * 1e-12, workdir, name)
+    return {name: read, f"{name}_clean": clean}
+
+
 def read_late(hdr, vdd, T, D, workdir, tag):
     r = case_main_raw(hdr, vdd, T, D, 0.5, workdir, tag, ("late",))
     return r["late"]
@@ -329,14 +339,18 @@ def thresholds(hdr, vdd, T, workdir):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="rq_retime samplers, pfd_en and catchers")
     ap.add_argument("corner")
     ap.add_argument("--header", help="model header file instead of tools/corner_header.py CORNER")
+    ap.add_argument("--block", help="rq_retime netlist instead of spice/rq_retime.spice")
     ap.add_argument("--freq", type=float, default=600e6)
     ap.add_argument("--thresholds", action="store_true")
     ap.add_argument("--keep", help="directory for decks and logs (default: a temporary one)")
     ap.add_argument("-j", type=int, default=min(8, os.cpu_count() or 1))
     a = ap.parse_args(argv)
+    global BLOCK
+    if a.block:
+        BLOCK = pathlib.Path(a.block).resolve()
     try:
         hdr = header_text(a.corner, a.header)
         vdd = vdd_of(hdr)
@@ -352,6 +366,8 @@ def main(argv=None):
                 for w in ("hi", "lo"):
                     jobs.append(ex.submit(case_pfd, hdr, vdd, T, w, wd))
                 jobs.append(ex.submit(case_cact, hdr, vdd, T, wd))
+                for e in WINDOW_PS:
+                    jobs.append(ex.submit(case_window, hdr, vdd, T, e, wd))
                 res = {}
                 for j in jobs:
                     res.update(j.result())

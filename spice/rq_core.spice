@@ -8,7 +8,7 @@
 * Ports: supplies; clk_in; the logic's controls (rstb ... clr); the four lane clocks; the logic's
 * inputs (clk_ctl ... cact_dn).
 .subckt rq_core vdd vss clk_in rstb preset pfd_req coarse_en band0 band1 thr0 thr1 dcc_en clr
-+ clk0 clk90 clk180 clk270 clk_ctl late harm0 harm1 cact_up cact_dn
++ clk0 clk90 clk180 clk270 clk_ctl late harm0 harm1 cact_up cact_dn inwin
 Xbias vdd vss ib_cpf ib_cpc ib_lck ib_dcd v_hi rq_bias
 Xinb  vdd vss clk_in vduty vctl band0 band1 pre t0 rq_inbuf
 Xline vdd vss t0 vctl band0 band1 t90 t180 t270 t360 rq_line
@@ -31,7 +31,7 @@ Xdcd vdd vss clk0 clk90 clk180 clk270 dcc_en vduty ib_dcd rq_dcd
 * logic clock from INBUF ahead of S0, so it runs whatever vctl does
 Xdiv vdd vss pre rstb clk_ctl rq_div8
 Xrt  vdd vss clk0 clk90 clk180 clk270 clk360 upc dnc clr pfd_req pfd_en late harm0 harm1
-+ cact_up cact_dn rq_retime
++ inwin cact_up cact_dn rq_retime
 * Matching dummies: every tap output sees the same load. clk0 and clk360 each drive one PFD_F and
 * one PFD_C input; clk90, clk180 and clk270 get the same from two disabled PFD pairs. clk360 gets
 * a lane's load (four sampler gates and 60 fF of wire) and a DCD input's dummy, as the lanes and the

@@ -1,10 +1,6 @@
-"""rq_retime design-review bench (benches/r3r6_retime.py): its own code, then one run at tt.
-
-The run's expectations come from the contract (doc/design.md, design-review R3 and R6), not from the
-bench: `late` reads 1 exactly when T - delta < D < 2 (T - delta) with delta about 40 ps, so 0 at
-0.9 T, 1 at T and 1.1 T, 0 at 2 T; the harmonic samplers read (0, 1) at D = T and anything but (0, 1)
-at D = 2 T; at every duty of 45, 50 and 55 %.
-"""
+# ------------------------------------------------------------------------------
+# test_r3r6_retime.py  rq_retime bench code, then one run at tt
+# ------------------------------------------------------------------------------
 import pathlib
 import re
 import subprocess
@@ -74,6 +70,10 @@ def test_bisect_finds_a_step_either_way(edge):
         rt.bisect(rising, 0.9, 1.0, 0)          # both ends on the same side
 
 
+def test_offset_tags_keep_sign_and_size():
+    assert [rt.offset_tag(e) for e in (0, 15, -15, 40, -40, 2.5)] == ["0", "p15", "m15", "p40", "m40", "p2p5"]
+
+
 def test_missing_or_failed_measure_fails(tmp_path):
     with pytest.raises(rt.BenchError):
         rt.need({"a": 1.0}, "b", "case")
@@ -82,7 +82,10 @@ def test_missing_or_failed_measure_fails(tmp_path):
         rt.run_deck(deck, tmp_path, "garbled")
 
 
-# ---- one run at tt: every expected value ------------------------------------------------------
+# ---- one run at tt ----------------------------------------------------------------------------
+# late reads 1 exactly when T - delta < D < 2 (T - delta), delta about 40 ps; the harmonic samplers
+# read (0, 1) at D = T and anything else at 2 T; inwin reads 1 where clk360 is within about 22 ps
+# of clk0, so also at 2 T, where the harmonic samplers catch the lock.
 
 @pytest.fixture(scope="module")
 def tt_run():
@@ -95,6 +98,7 @@ def tt_run():
 
 
 LATE = {0.9: 0, 1.0: 1, 1.1: 1, 2.0: 0}
+INWIN = {0.9: 0, 1.0: 1, 1.1: 0, 2.0: 1}
 
 
 @pytest.mark.parametrize("dr", sorted(LATE))
@@ -102,7 +106,8 @@ LATE = {0.9: 0, 1.0: 1, 1.1: 1, 2.0: 0}
 def test_late_and_harm(tt_run, dr, duty):
     case = f"D{dr:.1f}".replace(".", "p") + f"_d{duty}"
     assert tt_run[f"late_{case}"] == LATE[dr]
-    for o in ("late", "harm0", "harm1"):
+    assert tt_run[f"inwin_{case}"] == INWIN[dr]
+    for o in ("late", "harm0", "harm1", "inwin"):
         assert tt_run[f"{o}_{case}_stable"] == 1, f"{o} changed between clk0 edges 3, 4 and 5"
     harm = (tt_run[f"harm0_{case}"], tt_run[f"harm1_{case}"])
     if dr == 1.0:
@@ -110,6 +115,12 @@ def test_late_and_harm(tt_run, dr, duty):
     if dr == 2.0:
         assert harm != (0, 1)
     assert tt_run[f"pfd_en_{case}"] == 1
+
+
+@pytest.mark.parametrize("offset", ["p40", "m40"])
+def test_inwin_out_of_window(tt_run, offset):
+    assert tt_run[f"inwin_{offset}"] == 0
+    assert tt_run[f"inwin_{offset}_clean"] == 1, "inwin left its level between clk0 edges 3 and 5"
 
 
 @pytest.mark.parametrize("which", ["hi", "lo"])

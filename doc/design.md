@@ -38,7 +38,7 @@ one `.subckt` in `spice/NAME.spice`, with exactly the ports below in this order.
 | rq_lf | vdd vss vctl preset v_hi |
 | rq_dcd | vdd vss c0 c90 c180 c270 dcc_en vduty ib |
 | rq_div8 | vdd vss clk rstb clk_ctl |
-| rq_retime | vdd vss clk0 clk90 clk180 clk270 clk360 upc dnc clr pfd_req pfd_en late harm0 harm1 cact_up cact_dn |
+| rq_retime | vdd vss clk0 clk90 clk180 clk270 clk360 upc dnc clr pfd_req pfd_en late harm0 harm1 inwin cact_up cact_dn |
 
 - rq_inbuf: `pre` is the buffered lane clock ahead of S0; it clocks rq_div8, so the logic keeps its
   clock when vctl has collapsed and S0 passes no edge. `out` is t0, the output of S0, a replica of
@@ -49,6 +49,11 @@ one `.subckt` in `spice/NAME.spice`, with exactly the ports below in this order.
     about 40 ps, sampled at clk0's rising edge (R3).
   - `harm0`, `harm1`: clk90 and clk270 sampled by clk0's rising edge delayed by about 120 ps. Lock at
     delay T reads (0, 1); at 2T both read 0 (R6).
+  - `inwin`: 1 when clk360's rising edge lies within delta_w of clk0's. Two NAND arbiters compare
+    clk360 with clk0 delayed by delta_w, and clk0 with clk360 delayed by delta_w, and inwin is 1
+    when both see the undelayed edge first. delta_w is the difference of two matched branches, one
+    with a res_high_po in series. A flop on a later clk0 edge holds the result for the whole cycle,
+    for the logic's synchroniser. At 2T it reads 1 as well, and the harmonic samplers catch that.
   - `pfd_en`: a flop clocked by clk0's rising edge with D = pfd_req, reset at once while pfd_req is
     low, so dropping pfd_req stops the PFDs even with no clk0 edge.
   - `cact_up`, `cact_dn`: set while upc (dnc) is high, so a pump held on counts as activity; held
