@@ -32,10 +32,11 @@ T = 1.0 / F_REF
 STEPS_PER_CYCLE = 200          # jitter-grade time step (notes: 200 a cycle for jitter)
 N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "280"))   # dev runs may shorten; sign-off never sets it
 WINDOW = 48                     # cycles in lock for static error and jitter (R10)
-VCTL_POINTS = [0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4]
+VCTL_POINTS = [1.4, 1.25, 1.1, 0.95, 0.8, 0.65, 0.5]   # stepped down in one transient a band
 CLOCKS = ["clk0", "clk90", "clk180", "clk270", "clk360"]
-LINE_CYCLES = 12                # each line point: start-up, then settled cycles from LINE_SETTLE
-LINE_SETTLE = 5
+LINE_LEAD = 2                   # cycles of start-up before the first step
+LINE_CYCLES = 6                 # cycles at each vctl step,
+LINE_SETTLE = 3                 # the first of them not read
 CTRL_WINDOW = (0.55, 1.35)      # control window: where CP_F keeps 90 % of its current (doc/design.md)
 STEP_CYCLES = 4                 # cycles each side of coarse_en's fall for the phase step
 LAW_CYCLES = 5                  # vctl's first fall after release, against the pump law
@@ -54,13 +55,19 @@ LOGIC_OUT = ["preset", "pfd_req", "coarse_en", "band1", "band0", "thr1", "thr0",
 
 
 def line_deck(env):
-    """INBUF, line and five tap buffers with lane loads, vctl from a source, bands stepped."""
+    """INBUF, line and five tap buffers with lane loads; per band one transient with vctl
+    stepping down the points, so the line keeps running from step to step."""
     v = env.vdd
+    pwl = [(0.0, VCTL_POINTS[0])]
+    for k, x in enumerate(VCTL_POINTS[1:], 1):
+        at = step_start(k)
+        pwl += [(at - 50e-12, VCTL_POINTS[k - 1]), (at, x)]
     d = [f"* loop bench: line delay against vctl, {env.corner}",
          f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
          f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
          rb.clock_source("clk", "clk_in", F_REF, 0.5, v).strip(),
-         "Vvctl vctl 0 0.9", f"Vvduty vduty 0 {v / 2}", "Vb0 band0 0 0", "Vb1 band1 0 0",
+         "Vvctl vctl 0 PWL(" + " ".join(f"{t:.6g} {x}" for t, x in pwl) + ")",
+         f"Vvduty vduty 0 {v / 2}", "Vb0 band0 0 0", "Vb1 band1 0 0",
          "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
          "Xdiv_ld vdd 0 pre vdd clk_ctl rq_div8",
          "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line"]
@@ -70,38 +77,45 @@ def line_deck(env):
         d.append(rb.lane_load(c).strip())
     d += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for b in range(4):
-        d.append(f"alter vb0 dc={v if b & 1 else 0}")
-        d.append(f"alter vb1 dc={v if b & 2 else 0}")
-        for i, x in enumerate(VCTL_POINTS):
-            d += [f"alter vvctl dc={x}",
-                  f"tran {T / 50:.4g} {LINE_CYCLES * T:.4g} 0 {T / 50:.4g}",
-                  f"wrdata {line_file(b, i)} " + " ".join(f"v({c})" for c in CLOCKS),
-                  "destroy all"]
+        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}",
+              f"tran {T / 50:.4g} {step_start(len(VCTL_POINTS)):.4g} 0 {T / 50:.4g}",
+              f"wrdata {line_file(b)} " + " ".join(f"v({c})" for c in CLOCKS),
+              "destroy all"]
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
-def line_file(band, i):
-    return f"line_b{band}_v{i}.txt"
+def step_start(k):
+    return (LINE_LEAD + k * LINE_CYCLES) * T
+
+
+def line_file(band):
+    return f"line_b{band}.txt"
 
 
 def line_points(folder, vdd):
-    """{(band, vctl): LineDelay} of every point of the line run, stage by stage over the
-    settled cycles."""
+    """{(band, vctl): LineDelay} of every step of the line run, stage by stage over the step's
+    settled cycles. A step where a stage reads within 5 % of 0 or T, or t0 itself passes no
+    edge, counts as lost."""
     pts = {}
     for b in range(4):
-        for i, x in enumerate(VCTL_POINTS):
-            w = wave.load(pathlib.Path(folder) / line_file(b, i), [f"v({c})" for c in CLOCKS])
-            r0 = edges.crossings(w["time"], w["v(clk0)"], vdd / 2, rising=True)
-            if np.sum(r0 >= LINE_SETTLE * T) < 2:
-                # S0 on vctl passes no edge either: a point with nothing through it
-                pts[(b, x)] = LineDelay((np.nan,) * 4, np.nan, (0,) * 5, False)
+        w = wave.load(pathlib.Path(folder) / line_file(b), [f"v({c})" for c in CLOCKS])
+        t = w["time"]
+        for k, x in enumerate(VCTL_POINTS):
+            inside = (t >= step_start(k)) & (t <= step_start(k + 1))
+            t_settle = step_start(k) + LINE_SETTLE * T
+            lost = LineDelay((np.nan,) * 4, np.nan, (0,) * 5, False)
+            r0 = edges.crossings(t[inside], w["v(clk0)"][inside], vdd / 2, rising=True)
+            if np.sum(r0 >= t_settle) < 2:
+                pts[(b, x)] = lost
                 continue
             try:
-                pts[(b, x)] = line_delay(w["time"], [w[f"v({c})"] for c in CLOCKS], vdd / 2,
-                                         LINE_SETTLE * T)
+                p = line_delay(t[inside], [w[f"v({c})"][inside] for c in CLOCKS], vdd / 2,
+                               t_settle)
             except LineDelayError as exc:
                 raise rb.BenchError(f"line run, band {b}, vctl {x} V: {exc}") from exc
+            # a stage read near 0 or near T may be one a period longer: not a point
+            pts[(b, x)] = p if all(0.05 * T < d < 0.95 * T for d in p.stages) else lost
     return pts
 
 
@@ -113,9 +127,9 @@ def line_run(env):
     pts = line_points(env.dir, env.vdd)
     for b in range(4):
         row = " ".join(f"{pts[(b, x)].total * 1e12:6.0f}" if pts[(b, x)].complete
-                       else "  lost" for x in VCTL_POINTS)
+                       else "  lost" for x in sorted(VCTL_POINTS))
         print(f"line delay band {b}, ps stage by stage at vctl "
-              f"{VCTL_POINTS[0]} to {VCTL_POINTS[-1]} V: {row}")
+              f"{min(VCTL_POINTS)} to {max(VCTL_POINTS)} V: {row}")
     band, v_lock, v_start = choose_band(delays(pts))
     print(f"line run: band {band}, vctl lock {v_lock:.3f} V, start {v_start:.3f} V")
     return band, v_lock, v_start
@@ -310,7 +324,9 @@ def figures(wav, v, t_first, law=None, T=T):
     locked_v = wav["v(locked)"]
     lock_rise = edges.crossings(t, locked_v, half, rising=True)
     lol = wav["v(lol)"][-1] > half
-    held = len(lock_rise) == 1 and locked_v[-1] > half and not lol
+    # held: declared once, never lost, and in lock through the whole measured window
+    held = (len(lock_rise) == 1 and locked_v[-1] > half and not lol
+            and lock_rise[0] <= r0[-WINDOW - 1])
     try:
         settle = lm.settle_cycles(e, tol=10e-12, final_window=WINDOW)
     except ValueError:
@@ -333,6 +349,7 @@ def figures(wav, v, t_first, law=None, T=T):
         n_up = len(edges.crossings(t[t > tl], wav["v(xcore.upc)"][t > tl], half, rising=True))
         n_dn = len(edges.crossings(t[t > tl], wav["v(xcore.dnc)"][t > tl], half, rising=True))
         out["lock_time_ns"] = tl * 1e9
+        out["cycles_in_lock"] = int(np.sum(r0 > tl))
     else:
         n_up = n_dn = -1
     out["coarse_pulses_in_lock"] = n_up + n_dn if n_up >= 0 else -1

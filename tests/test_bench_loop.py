@@ -43,46 +43,48 @@ def test_choose_band_refuses_a_start_outside_the_window():
         loop.choose_band(pts)
 
 
-def write_taps(path, delays_s, drop_first_at=None, drop_settled_at=None, n=12, dt=10e-12):
-    """A wrdata file of the five lane clocks for a line with the given stage delays; a tap may
-    swallow the first pulse (start-up) or one settled pulse."""
-    t = np.arange(0, n * T, dt)
-    rises = np.arange(n) * T + 0.2e-9
+def write_band(path, delays_s, drop_first_at=None, drop_in_step=None, dt=10e-12):
+    """A wrdata file of the five lane clocks over one band's vctl steps, for a line with the given
+    stage delays; a tap may swallow the first pulse (start-up), or one settled pulse of a step
+    (drop_in_step = (step, tap))."""
+    n_steps = len(loop.VCTL_POINTS)
+    t = np.arange(0, loop.step_start(n_steps), dt)
+    rises = np.arange(int(loop.step_start(n_steps) / T)) * T + 0.2e-9
     cols, at = [], 0.0
-    for k, name in enumerate(loop.CLOCKS):
+    for k, _ in enumerate(loop.CLOCKS):
         at += delays_s[k - 1] if k else 0.0
         r = rises + at
-        if k >= (drop_first_at or 99):
+        if drop_first_at is not None and k >= drop_first_at:
             r = r[1:]
-        if k >= (drop_settled_at or 99):
-            r = np.delete(r, 7)
+        if drop_in_step is not None and k >= drop_in_step[1]:
+            i = np.flatnonzero(r > loop.step_start(drop_in_step[0]) + 4.2 * T)[0]
+            r = np.delete(r, i)
         cols.append(pulse_train(t, r, T / 2, 1.8))
     body = "\n".join(" ".join(f"{x:.9e}" for x in row) for row in zip(t, *cols))
     head = "time " + " ".join(f"v({c})" for c in loop.CLOCKS)
     path.write_text(head + "\n" + body + "\n")
 
 
+STAGES = [280e-12, 300e-12, 290e-12, 310e-12]
+
+
 def test_line_points_measure_stage_by_stage_through_a_swallowed_pulse(tmp_path):
     # 1180 ps in four stages; S4 swallows the first pulse, so the k-th edges of clk0 and clk360
     # are a period apart: the stage-by-stage delay is still 1180 ps, not 1180 ps + T
-    stages = [280e-12, 300e-12, 290e-12, 310e-12]
     for b in range(4):
-        for i, _ in enumerate(loop.VCTL_POINTS):
-            write_taps(tmp_path / loop.line_file(b, i), [s * (1 + 0.1 * b) for s in stages],
-                       drop_first_at=4 if b == 0 else None)
+        write_band(tmp_path / loop.line_file(b), [s * (1 + 0.1 * b) for s in STAGES],
+                   drop_first_at=4 if b == 0 else None)
     pts = loop.line_points(tmp_path, 1.8)
-    p = pts[(0, loop.VCTL_POINTS[0])]
-    assert p.complete
-    assert p.total == pytest.approx(1180e-12, abs=1e-12)
-    assert pts[(2, loop.VCTL_POINTS[0])].total == pytest.approx(1.2 * 1180e-12, abs=1e-12)
+    for x in loop.VCTL_POINTS:
+        assert pts[(0, x)].complete
+        assert pts[(0, x)].total == pytest.approx(1180e-12, abs=1e-12)
+    assert pts[(2, loop.VCTL_POINTS[3])].total == pytest.approx(1.2 * 1180e-12, abs=1e-12)
 
 
-def test_line_points_leave_out_a_point_that_loses_a_settled_edge(tmp_path):
-    stages = [280e-12, 300e-12, 290e-12, 310e-12]
+def test_line_points_leave_out_a_step_that_loses_a_settled_edge(tmp_path):
     for b in range(4):
-        for i, _ in enumerate(loop.VCTL_POINTS):
-            write_taps(tmp_path / loop.line_file(b, i), stages,
-                       drop_settled_at=3 if (b, i) == (1, 2) else None)
+        write_band(tmp_path / loop.line_file(b), STAGES,
+                   drop_in_step=(2, 3) if b == 1 else None)
     pts = loop.line_points(tmp_path, 1.8)
     assert not pts[(1, loop.VCTL_POINTS[2])].complete
     d = loop.delays(pts)
@@ -92,11 +94,9 @@ def test_line_points_leave_out_a_point_that_loses_a_settled_edge(tmp_path):
 def test_line_points_fail_on_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(ValueError):
         loop.line_points(tmp_path, 1.8)
-    stages = [280e-12] * 4
     for b in range(4):
-        for i, _ in enumerate(loop.VCTL_POINTS):
-            write_taps(tmp_path / loop.line_file(b, i), stages)
-    f = tmp_path / loop.line_file(3, 6)
+        write_band(tmp_path / loop.line_file(b), STAGES)
+    f = tmp_path / loop.line_file(3)
     f.write_text(f.read_text().replace("v(clk270)", "v(clkx)"))
     with pytest.raises(ValueError):
         loop.line_points(tmp_path, 1.8)
@@ -209,6 +209,14 @@ def test_figures_not_locked_without_the_logic_lock():
     assert loop.figures(w, 1.8, 0.5 * T)["locked"] == 0
 
 
+def test_figures_not_locked_when_lock_comes_inside_the_window():
+    w = synthetic_run(lambda k: -T / 4 * 0.5 ** k, lock_at=170 * T)
+    f = loop.figures(w, 1.8, 0.5 * T)
+    assert f["locked"] == 0 and f["cycles_in_lock"] < loop.WINDOW
+    w = synthetic_run(lambda k: -T / 4 * 0.5 ** k, lock_at=140 * T)
+    assert loop.figures(w, 1.8, 0.5 * T)["locked"] == 1
+
+
 def test_figures_not_locked_when_lock_drops():
     w = synthetic_run(lambda k: -T / 4 * 0.5 ** k, lock_at=50 * T)
     t = w["time"]
@@ -296,3 +304,13 @@ def test_figures_print_the_coarse_step_and_the_first_fall():
     assert f["vctl_fall_5_mv"] == pytest.approx(100.0, abs=0.5)
     assert f["coarse_off_step_ps"] == pytest.approx(0.0, abs=0.05)
     assert f["vctl_fall_5_law_mv"] > 0
+
+
+def test_line_points_count_a_stage_near_a_period_as_lost(tmp_path):
+    # a stage of 1.02 T reads as 0.02 T from the settled cycles: ambiguous, so no point
+    for b in range(4):
+        write_band(tmp_path / loop.line_file(b),
+                   [280e-12, 1.02 * T, 290e-12, 310e-12] if b == 2 else STAGES)
+    pts = loop.line_points(tmp_path, 1.8)
+    assert not any(pts[(2, x)].complete for x in loop.VCTL_POINTS)
+    assert all(pts[(1, x)].complete for x in loop.VCTL_POINTS)
