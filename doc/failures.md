@@ -133,3 +133,17 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     late, steps one band up. The same stall at the window's top, too long by less than Td, reads
     like a line 22 to 40 ps short to `late` and `inwin`, so it is left to the time-out, cal_fail
     and retry. Test: the logic bench's cases of a pinned and a stalled acquisition.
+
+## Retime block (spice/rq_retime)
+
+29. **The lock-window samplers read in-window at +40 and -40 ps.** Cause: the first sample clock
+    came from three plain inverters after the branch point, while the arbiters' inputs pass a
+    MIM-loaded stage first, so the flop closed 10 ps after the arbiters' result arrived (tt,
+    +40 ps, design-time copy of the block, schematic). Fix: the sample clock passes a copy of the
+    fast branch, with the same MIM load, and two L = 0.5 um inverters, so that it follows the
+    arbiters at every corner with about 100 ps to spare. Test: `make retime-window`; the r3r6 run
+    at tt reads inwin 0 at +-40 ps.
+30. **The window samplers brought the block to 0.52 mW, over its 0.15 mW share.** Cause: the four
+    MIM-loaded branches, the sample clock and two arbiters switch every cycle (524 uW against
+    251 uW before, `make r3r6` at tt, schematic). Fix: none made. The whole IP stays within its
+    7 mW, and the budget table's share was already exceeded before the change.
