@@ -68,12 +68,9 @@ def line_deck(env):
          rb.clock_source("clk", "clk_in", F_REF, 0.5, v).strip(),
          "Vvctl vctl 0 PWL(" + " ".join(f"{t:.6g} {x}" for t, x in pwl) + ")",
          f"Vvduty vduty 0 {v / 2}", "Vb0 band0 0 0", "Vb1 band1 0 0",
-         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
-         "Xdiv_ld vdd 0 pre vdd clk_ctl rq_div8",
-         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line"]
-    for i, (t, c) in enumerate([("t0", "clk0"), ("t90", "clk90"), ("t180", "clk180"),
-                                ("t270", "clk270"), ("t360", "clk360")]):
-        d.append(f"Xtb{i} vdd 0 {t} {c} rq_tapbuf")
+         "Xdiv_ld vdd 0 pre vdd clk_ctl rq_div8"]
+    d += core_instances(["Xinb", "Xline", "Xtb0", "Xtb1", "Xtb2", "Xtb3", "Xtb4"])
+    for c in CLOCKS:
         d.append(rb.lane_load(c).strip())
     d += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for b in range(4):
@@ -229,18 +226,13 @@ def law_deck(env, band, v_start):
          f"Vvctl vctl 0 PWL(0 {v_start:.4f} {t_hold:.4g} {v_start:.4f} {t_ramp:.4g} {vr:.4f}"
          f" {t_end:.4g} {vr:.4f})",
          f"Vvduty vduty 0 {v / 2}", f"Vb0 band0 0 {b0}", f"Vb1 band1 0 {b1}",
-         "Xbias vdd 0 ib_cpf ib_cpc ib_lck ib_dcd v_hi rq_bias",
-         "Vlck ib_lck 0 0.6", "Vdcd ib_dcd 0 0.6",
-         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
-         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line",
-         "Xlf vdd 0 vctl preset v_hi rq_lf", "Vpreset preset 0 0",
-         "Xcf vdd 0 up upb dn dnb vctl band0 band1 ib_cpf rq_cp_f",
+         "Vlck ib_lck 0 0.6", "Vdcd ib_dcd 0 0.6", "Vpreset preset 0 0",
          "Vup up 0 0", f"Vupb upb 0 {v}", "Vdn dn 0 0", f"Vdnb dnb 0 {v}",
-         "Xcc vdd 0 upc dnc vctl band0 band1 ib_cpc en rq_cp_c",
-         "Vupc upc 0 0", "Vdnc dnc 0 0", "Ven en 0 0"]
-    for i, (t, c) in enumerate([("t0", "clk0"), ("t90", "clk90"), ("t180", "clk180"),
-                                ("t270", "clk270"), ("t360", "clk360")]):
-        d.append(f"Xtb{i} vdd 0 {t} {c} rq_tapbuf")
+         "Vupc upc 0 0", "Vdnc dnc 0 0", "Ven coarse_en 0 0"]
+    # the blocks on vctl exactly as rq_core joins them
+    d += core_instances(["Xbias", "Xinb", "Xline", "Xtb0", "Xtb1", "Xtb2", "Xtb3", "Xtb4",
+                         "Xcf", "Xcc", "Xlf"])
+    for c in CLOCKS:
         d.append(rb.lane_load(c).strip())
     d += [".control", "set num_threads=1"]
     # fine pump alone, then the coarse pump enabled, each against its own idle point
@@ -257,6 +249,28 @@ def law_deck(env, band, v_start):
           f"meas tran i_ramp avg i(vvctl) from={t_hold + 2 * T:.4g} to={t_ramp - 2 * T:.4g}",
           ".endc", ".end"]
     return "\n".join(d) + "\n"
+
+
+def core_instances(names, core=None):
+    """The named instance lines of rq_core, with vss as the deck's ground."""
+    text = pathlib.Path(core or rb.CORE).read_text()
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        low = line.strip().lower()
+        if low.startswith(".subckt rq_core"):
+            inside = True
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif inside and low and not low.startswith("*"):
+            lines.append(line.strip())
+    found = {l.split()[0]: l for l in lines}
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise rb.BenchError("rq_core has no instance " + ", ".join(missing))
+    return [" ".join("0" if w == "vss" else w for w in found[n].split()) for n in names]
 
 
 def law_figures(text):

@@ -314,3 +314,16 @@ def test_line_points_count_a_stage_near_a_period_as_lost(tmp_path):
     pts = loop.line_points(tmp_path, 1.8)
     assert not any(pts[(2, x)].complete for x in loop.VCTL_POINTS)
     assert all(pts[(1, x)].complete for x in loop.VCTL_POINTS)
+
+
+def test_core_instances_follow_rq_core(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text("* core\n.subckt rq_core vdd vss a b\nXone vdd vss a n1 rq_x ; note\n"
+                    "* Xtwo commented out\nXtwo vdd vss n1\n+ b rq_y\n.ends rq_core\n"
+                    "Xone vdd vss q q rq_z\n")
+    assert loop.core_instances(["Xtwo", "Xone"], core) == ["Xtwo vdd 0 n1 b rq_y",
+                                                           "Xone vdd 0 a n1 rq_x"]
+    with pytest.raises(rb.BenchError):
+        loop.core_instances(["Xthree"], core)
+    lines = loop.core_instances(["Xinb", "Xline", "Xcf", "Xcc", "Xlf", "Xbias"])
+    assert all(" 0 " in l and " vss " not in l for l in lines)

@@ -1,0 +1,61 @@
+# redquad-dll: whole-loop runs
+
+## 1. The loop bench
+
+The loop bench (`benches/loop.py`, bench `loop` of `signoff/redquad.toml`) runs the whole IP on
+transistors with the logic co-simulated through d_cosim, at 600 MHz, from a control voltage 90
+degrees short of lock. It makes three ngspice runs at each corner, one after the other.
+
+1. The line run measures the delay of INBUF's S0, the line and the tap buffers against vctl in
+   every band. vctl steps down from 1.4 V to 0.5 V in 0.15 V steps in one transient a band, six
+   cycles a step, and the delay is read stage by stage over the last three cycles of each step,
+   each tap's edge against the latest edge of the tap before it. A step counts only where every
+   tap passed every settled edge. The bench takes the band whose lock point lies nearest the
+   middle of the control window (0.55 to 1.35 V) with the point 90 degrees short also inside it.
+2. The law run holds vctl with a source and measures the fine and coarse pump currents (I_F, I_C)
+   by operating points, and the whole capacitance on vctl (C_total) from a 0.2 V ramp while the
+   line runs, in the chosen band.
+3. The loop run starts with vctl set by `.ic` to the point 90 degrees short, the logic in warm
+   start with the band forced, and runs for a fixed count of reference cycles at 200 time steps a
+   cycle.
+
+The bench prints the figures of the limits and the diagnostics in the table below.
+
+| figure | meaning |
+|---|---|
+| `locked` | 1 when the logic declared lock once, never lost it, and held it through the last 48 cycles |
+| `settle_cycles` | cycles from release until the error stays within 10 ps of its final value |
+| `overshoot_pct` | largest excursion past the final value, in % of the initial error |
+| `static_error_ps` | mean error of the last 48 cycles, clk360 against clk0 |
+| `dj_pp_ps` | TIE of clk90 over the last 48 cycles against the reference period, each edge type with its own offset removed, the worse of the two |
+| `power_mw` | supply power over the last 48 cycles |
+| `coarse_off_step_ps` | mean error over four cycles after coarse_en falls at lock, minus four cycles before |
+| `vctl_fall_5_mv` | vctl's fall over the first five cycles after the PFDs are released |
+| `vctl_fall_5_law_mv` | the same by the pump law from the run's own errors, dV = (I_F abs(e) + I_C max(abs(e) - Td, 0)) / C_total a cycle |
+| `law_i_f_ua`, `law_i_c_ua`, `law_c_total_pf` | the law run's figures |
+| `law_td_ps` | Td of threshold code 0, as stated in the bench: 68 ps at tt, 87 ps at ss_hot and 52 ps at ff_cold through PFD_C and LOCKCTL (`make r1`, schematic) |
+
+Every figure of the bench is from the schematic: transistor netlists with estimated wire loads.
+
+## 2. Runs
+
+The runs are listed in the order they were made. Each names its bench or command, its corner and
+its commit.
+
+### 2.1 Baseline on the first loop
+
+`signoff sim signoff/redquad.toml loop --corner tt,ss_hot,ff_cold` on commit 4d0a46e (schematic).
+No figure came out of it.
+
+| corner | result |
+|---|---|
+| tt | not finished within the bench's 30-minute limit (the machine ran about nine processes on eight cores) |
+| ss_hot | failed in the line run with no band: the old line run paired the third edge of clk0 with the third edge of clk360 and read 2.8 to 4.8 ns where the line had swallowed a start-up pulse (review F1) |
+| ff_cold | not finished within the bench's 30-minute limit |
+
+The same line run at tt read band 1 as 8889, 3554 and 1541 ps at 0.65, 0.8 and 0.95 V, where the
+stage-by-stage line run on the same netlist reads 2222, 1884 and 1542 ps, so the old readings below
+0.9 V were a period long. At ss_hot the stage-by-stage line run on that netlist reads band 0 as
+1663, 1368, 1228, 1155 and 1112 ps from 0.8 to 1.4 V and loses edges at 0.65 V and below. The lock
+point (1667 ps) then lies just under 0.8 V, on the edge of the region where edges are lost, so the
+bench still finds no band there; the line's resize is to move it up the window.
