@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------------
+# crossings.mk  shortest block runs at the corner crossings
+# ------------------------------------------------------------------------------
+PYTHON ?= python3
+CROSS_CORNERS ?= ss_cold ff_hot tt_rc_low tt_rc_high
+CROSS_BENCHES ?= startup r3r6 window r1 pump line
+CROSS_OUT     ?= build/crossings
+CROSS_RUN     ?= /tmp/rq_crossings
+CROSS_LINE_FREQS ?= 600e6,600e6,400e6,300e6
+CROSS_LINE_VCTL  ?= 0.5:1.4:0.05
+
+cross_startup = $(PYTHON) benches/startup_check.py $(1)
+cross_r3r6    = $(PYTHON) benches/r3r6_retime.py $(1) -j 1
+cross_window  = $(PYTHON) benches/retime_window.py $(1)
+cross_r1      = $(PYTHON) benches/r1_coarse_quiet.py $(1)
+cross_pump    = $(PYTHON) benches/pump_char.py $(1) --run-dir $(CROSS_RUN)/pump_$(1)
+cross_line    = $(PYTHON) tools/line_curve.py --corner $(1) --bands 0,1,2,3 \
+                --freq $(CROSS_LINE_FREQS) --vctl $(CROSS_LINE_VCTL) --run $(CROSS_RUN)/line_$(1)
+
+CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),cross-$(b)-$(c)))
+
+.PHONY: crossings $(CROSS_RUNS)
+
+# every run goes on after a failure; the summary fails if any run did
+crossings: $(CROSS_RUNS)
+	@fail=0; for r in $(CROSS_RUNS); do \
+	  rc=$$(cat $(CROSS_OUT)/$$r.rc); echo "$$r exit $$rc"; [ "$$rc" = 0 ] || fail=1; done; \
+	  exit $$fail
+
+cross_bench  = $(word 1,$(subst -, ,$*))
+cross_corner = $(patsubst $(cross_bench)-%,%,$*)
+
+$(CROSS_RUNS): cross-%:
+	@mkdir -p $(CROSS_OUT)
+	@rc=0; $(call cross_$(cross_bench),$(cross_corner)) > $(CROSS_OUT)/$@.txt 2>&1 || rc=$$?; \
+	  echo $$rc > $(CROSS_OUT)/$@.rc; echo "== $@ (exit $$rc)"; cat $(CROSS_OUT)/$@.txt
