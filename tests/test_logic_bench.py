@@ -2,6 +2,7 @@
 # test_logic_bench.py  the logic bench's harness, runner and reset test
 #------------------------------------------------------------------------------
 import dataclasses
+import importlib.util
 import os
 import pathlib
 import re
@@ -18,6 +19,14 @@ import harness as hn  # noqa: E402
 from model import Fit  # noqa: E402
 
 PS = 1e-12
+
+
+def _logic_module():
+    spec = importlib.util.spec_from_file_location("rq_logic_bench",
+                                                  ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # ---- the search rule ----
@@ -131,8 +140,7 @@ def test_logic_bench_without_environment_fails(tmp_path):
 
 
 def test_reset_test_counts_and_fails_when_missing(tmp_path, monkeypatch):
-    sys.path.insert(0, str(ROOT / "benches"))
-    import logic
+    logic = _logic_module()
     assert logic.reset_test(tmp_path) == 0
     monkeypatch.setattr(logic, "RESET_TB", tmp_path / "none.sv")
     with pytest.raises(logic.rb.BenchError):
@@ -140,8 +148,7 @@ def test_reset_test_counts_and_fails_when_missing(tmp_path, monkeypatch):
 
 
 def test_reset_test_finds_a_register_without_reset(tmp_path, monkeypatch):
-    sys.path.insert(0, str(ROOT / "benches"))
-    import logic
+    logic = _logic_module()
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
     for f in logic.RTL:
@@ -152,3 +159,20 @@ def test_reset_test_finds_a_register_without_reset(tmp_path, monkeypatch):
     assert r.returncode == 0, r.stdout + r.stderr
     monkeypatch.setattr(logic, "RTL", [copy / "rtl" / f.name for f in logic.RTL])
     assert logic.reset_test(tmp_path) > 0
+
+
+def test_bench_finds_lol_that_ignores_harmonics(tmp_path, monkeypatch):
+    import run
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    for f in run.SOURCES:
+        (copy / "rtl" / f.name).write_text(f.read_text())
+    patch = ROOT / "tests" / "cases" / "lol_ignores_harmonics.patch"
+    r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True,
+                       text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    monkeypatch.setattr(run, "SOURCES", [copy / "rtl" / f.name for f in run.SOURCES])
+    out = run.run("suite", tmp_path / "work")
+    misses = {(c[0], c[1]) for c in out["checks"] if not c[2]}
+    assert ("clock returns at 800 MHz, PFDs paired at 2T",
+            "lol from the harmonic samplers at 2T") in misses

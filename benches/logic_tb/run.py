@@ -28,14 +28,15 @@ def run(mode, work, fit=None, f_ref=None):
     result = work / "logic_results.json"
     if result.exists():
         result.unlink()
-    env = {"RQ_MODE": mode, "RQ_RESULT": str(result),
-           "PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT)]),
-           "PYTHONDONTWRITEBYTECODE": "1"}
+    env = {"RQ_MODE": mode, "RQ_RESULT": str(result), "PYTHONDONTWRITEBYTECODE": "1"}
     if fit is not None:
         env["RQ_FIT"] = str(pathlib.Path(fit).resolve())
         env["RQ_FREF"] = repr(float(f_ref))
     log = work / "cocotb.log"
     runner = get_runner("icarus")
+    # the runner hands sys.path to the simulator's Python as PYTHONPATH
+    saved_path = list(sys.path)
+    sys.path[:0] = [str(HERE), str(ROOT)]
     sys.stdout.flush()
     sys.stderr.flush()
     with open(log, "w") as fh:
@@ -52,6 +53,7 @@ def run(mode, work, fit=None, f_ref=None):
         except (SystemExit, Exception) as exc:  # the runner exits on a build failure
             raise RunError(f"cocotb run failed ({exc}); see {log}") from exc
         finally:
+            sys.path[:] = saved_path
             sys.stdout.flush()
             sys.stderr.flush()
             os.dup2(saved[0], 1)
