@@ -169,5 +169,7 @@ c10b359.
 start alone against a given fit and prints `cold_start_us`, for the model bench. pytest keeps short
 cases of the same logic in `tests/rtl/tb_rq_ctl.sv` (Icarus), `tests/test_rtl.py` (that testbench,
 Verilator lint, Yosys synthesis, the d_cosim smoke deck) and `tests/test_logic_bench.py` (the
-harness, the runner and the reset test, which must find the planted unreset register of
-`tests/cases/unreset_thr.patch`).
+harness, the runner and two planted slips applied to a copy: the unreset register of
+`tests/cases/unreset_thr.patch`, which the reset test must count, and the loss of lock blind to
+the harmonic samplers of `tests/cases/lol_ignores_harmonics.patch`, which the bench's 2T case must
+miss).
