@@ -136,10 +136,10 @@ module rq_ctl (
                 if (wr_thr)  thr_reg_q  <= reg_wdata[1:0];
             end
 
-            // write 1 to clear; a new event wins
-            if (lol_set)                     lol_q <= 1'b1;
-            else if (wr_status && reg_wdata[1]) lol_q <= 1'b0;
-            if (cal_fail_set)                cal_fail_q <= 1'b1;
+            // write 1 to clear, a new event first
+            if (lol_set)                        lol_q      <= 1'b1;
+            else if (wr_status && reg_wdata[1]) lol_q      <= 1'b0;
+            if (cal_fail_set)                   cal_fail_q <= 1'b1;
             else if (wr_status && reg_wdata[2]) cal_fail_q <= 1'b0;
         end
     end
