@@ -155,7 +155,7 @@ and the address, resets again mid-cycle and runs 200 more, counting unknown outp
 wrapper (which starts, as under ivlng, with every input at 0).
 
 The results below come from the logic RTL against the model (figures marked model), at commit
-c10b359.
+19b8478.
 
 | figure | result | run |
 |---|---|---|
