@@ -24,6 +24,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches import pumpdeck  # noqa: E402
 from meas import wave  # noqa: E402
 from tools.corner_header import header, vdd_of  # noqa: E402
 
@@ -110,10 +111,7 @@ def deck(corner, band, wrfile):
     saves = []
     for k, (name, v0, v1) in enumerate(RAMPS):
         lines += [f"* ramp {name}: {v0} V to {v1} V",
-                  f"Xb{k} vdd 0 ibf{k} ibc{k} ibl{k} ibd{k} vhi{k} rq_bias",
-                  f"XDC{k} ibc{k} ibc{k} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                  f"XDL{k} ibl{k} ibl{k} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                  f"XDD{k} ibd{k} ibd{k} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  pumpdeck.bias(k, {"vdd": "vdd", "vss": "0", "ibp_cpf": f"ibf{k}"}),
                   f"Xp{k} vdd 0 ck ck vdd up{k} upb{k} dn{k} dnb{k} rq_pfd_f",
                   f"Xf{k} vdd 0 up{k} upb{k} dn{k} dnb{k} vctl{k} band0 band1 ibf{k} rq_cp_f",
                   f"Vctl{k} vctl{k} 0 PWL(0 {v0} {t1:.6g} {v0} {t2:.6g} {v1})"]

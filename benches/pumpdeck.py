@@ -1,0 +1,36 @@
+#------------------------------------------------------------------------------
+# pumpdeck.py  shared deck parts of the pump benches
+#------------------------------------------------------------------------------
+"""Deck parts that the pump benches share: the bias block wired by port name."""
+import pathlib
+import re
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def ports(cell, root=ROOT):
+    """The port names of a project subcircuit, from its .subckt line (with + continuations)."""
+    text = (root / "spice" / f"{cell}.spice").read_text()
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {cell} in spice/{cell}.spice")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def bias(tag, nets, root=ROOT):
+    """An rq_bias instance: ports named in `nets` go to those nodes; the other current outputs
+    (ibp_*) each into a diode as their blocks present, and any other port to its own node."""
+    line, loads = [], []
+    for p in ports("rq_bias", root):
+        if p in nets:
+            line.append(nets[p])
+        elif p in ("vdd", "vss"):
+            raise ValueError(f"rq_bias port {p} must be given")
+        elif p.startswith("ibp_"):
+            node = f"{p}_{tag}"
+            line.append(node)
+            loads.append(f"XD{p}_{tag} {node} {node} 0 0 {DIODE}")
+        else:
+            line.append(f"{p}_{tag}")
+    return "\n".join([f"Xb{tag} {' '.join(line)} rq_bias"] + loads)
