@@ -178,7 +178,7 @@ def loop_deck(env, band, v_start, vvp, clock=None, cycles=None, overrides=None):
          f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
          (clock or rb.clock_source("clk", "clk_in", F_REF, 0.5, v)).strip(),
          # power-on reset of the divider and the logic
-         f"Vrst rstb 0 PWL(0 0 20n 0 20.2n {v})"]
+         f"Vrst rstb 0 PWL(0 0 5n 0 5.2n {v})"]
     for k, val in cfg.items():
         d.append(f"Vcfg_{k} {k} 0 {v * val}")
     d.append("Xcore vdd 0 clk_in rstb preset pfd_req coarse_en band0 band1 thr0 thr1 dcc_en clr"
@@ -201,6 +201,8 @@ def loop_deck(env, band, v_start, vvp, clock=None, cycles=None, overrides=None):
           # deck; here they are only the logic's bridges, clocked at f_ref / 8, and the step is
           # held to T/200 by the maximum step anyway, so the default stands
           ".options xtrtol=7",
+          # KLU ran a 30-cycle stretch of this deck about 10 % faster than the default solver
+          ".options klu",
           ".control", "set num_threads=1",
           f"tran {T / STEPS_PER_CYCLE:.4g} {tstop:.4g} 0 {T / STEPS_PER_CYCLE:.4g}",
           "set wr_singlescale", "set wr_vecnames",
