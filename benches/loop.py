@@ -1,20 +1,7 @@
 #!/usr/bin/env python3
-"""Command bench `loop`: the whole redquad-dll on transistors, logic co-simulated through d_cosim.
-
-At the corner that signoff hands over:
- 1. a short line run (INBUF, line and tap buffers, vctl held by a source) measures the line delay
-    against vctl in each band at 600 MHz and picks the band whose lock point lies nearest the middle
-    of the control window with the point 90 degrees short also inside it;
- 2. the whole loop starts there: band set by the logic's band field, vctl set by .ic to the point
-    90 degrees short (delay = 0.75 T), the logic in warm start (no preset), clk_in from a 100 ohm
-    source with 80 ps edges, each lane clock loaded by four sampler gates and 60 fF of wire;
- 3. it runs for a fixed count of reference cycles (settling, the lock detector's 16 quiet clk_ctl
-    cycles, and a window of 48 cycles in lock) and prints the figures of the limits:
-    locked, settle_cycles, overshoot_pct, static_error_ps, dj_pp_ps, power_mw, and diagnostics.
-
-Every figure here is from the schematic (transistor netlists with estimated wire loads).
-Exits non-zero when a simulation or a measure fails.
-"""
+# ------------------------------------------------------------------------------
+# loop.py  whole loop on transistors, logic co-simulated
+# ------------------------------------------------------------------------------
 import os
 import pathlib
 import subprocess

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Plot the lock transient of a loop bench run: phase error per cycle and vctl (small PNG).
-
-    python3 doc/plot_lock.py RUN_FOLDER OUT.png "caption (bench, corner, commit)"
-
-RUN_FOLDER is a loop bench's run folder (it holds loop.txt); the plot is from the schematic.
-"""
+# ------------------------------------------------------------------------------
+# plot_lock.py  lock transient of a loop run, small PNG
+# ------------------------------------------------------------------------------
 import pathlib
 import sys
 
@@ -19,7 +16,7 @@ from meas import edges, loop as lm, wave  # noqa: E402
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit("usage: plot_lock.py RUN_FOLDER OUT.png CAPTION")
+        sys.exit("usage: plot_lock.py RUN_FOLDER OUT.png 'caption: bench, corner, commit'")
     run, out, caption = pathlib.Path(sys.argv[1]), sys.argv[2], sys.argv[3]
     w = wave.load(run / "loop.txt", ["v(clk0)", "v(xcore.clk360)", "v(xcore.vctl)",
                                      "v(xcore.pfd_en)", "v(locked)"])
