@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# pump_gain.py  line delay per unit of charge on vctl, and beta
+#------------------------------------------------------------------------------
+"""G, the line's delay change per unit of charge put on vctl, with everything that hangs on vctl.
+
+vctl floats on C_LOOP with the line, S0 and both pumps (idle) attached, the taps buffered and
+loaded as in the core, the input clocked at 400 MHz (100 ohm, 80 ps edges). From a start near
+the window top, a bench current source takes a known charge off vctl in equal steps; between
+steps the line delay is read stage by stage over settled cycles. G of a step is the change of
+delay over the charge moved, and beta = G x I for each pump, with I the pump's own sink current
+in the same run.
+
+    python3 benches/pump_gain.py CORNER [--bands 0,1,2,3] [--run-dir DIR]
+
+Design-time bench, schematic. Exits non-zero when ngspice fails, a waveform is garbled, or a
+tap drops or adds an edge.
+"""
+import argparse
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches import pumpdeck  # noqa: E402
+from meas import wave  # noqa: E402
+from meas.linedelay import line_delay  # noqa: E402
+from tools.corner_header import header, vdd_of  # noqa: E402
+
+F_CLK = 400e6
+T = 1.0 / F_CLK
+V_START = 1.30
+Q_STEP = 200e-15            # taken off vctl at each step
+I_STEP = 100e-6
+T_EDGE = 0.1e-9
+N_STEPS = 11
+T_FIRST = 8 * T             # line start-up before the first reading
+CYCLES_SETTLE = 3
+CYCLES_READ = 3
+BETA_F = (0.10, 0.22)
+BETA_SUM_MAX = 1.1
+
+TAPS = ["t0", "t90", "t180", "t270", "t360"]
+NFET = "msky130_fd_pr__nfet_01v8"
+
+
+# ---- measurement --------------------------------------------------------------
+
+def step_gains(delays, vctl, charge):
+    """Per step between plateaus: mid vctl, Kdl (s/V), C (F) and G (s/C), G for a charge taken
+    off vctl (so G > 0 where taking charge lengthens the line)."""
+    d = np.asarray(delays, dtype=float)
+    v = np.asarray(vctl, dtype=float)
+    if d.shape != v.shape or d.size < 2 or charge <= 0:
+        raise ValueError("need two plateaus or more, of delay and vctl each, and a charge > 0")
+    if not (np.all(np.isfinite(d)) and np.all(np.isfinite(v))):
+        raise ValueError("delays and vctl must be finite")
+    dv = np.diff(v)
+    if np.any(dv >= 0):
+        raise ValueError("vctl must fall at every step")
+    dd = np.diff(d)
+    return (v[1:] + v[:-1]) / 2, dd / dv, charge / -dv, dd / charge
+
+
+# ---- deck ---------------------------------------------------------------------
+
+def plateau_times():
+    """Start of each plateau's reading window, and the start of each charge step."""
+    span = (CYCLES_SETTLE + CYCLES_READ) * T
+    steps = [T_FIRST + CYCLES_READ * T + k * span for k in range(N_STEPS)]
+    reads = [T_FIRST] + [s + CYCLES_SETTLE * T for s in steps]
+    return reads, steps
+
+
+def deck(corner, band, wrfile):
+    hdr = header(corner)
+    vdd = vdd_of(hdr)
+    reads, steps = plateau_times()
+    t_stop = reads[-1] + CYCLES_READ * T + 0.2e-9
+    width = Q_STEP / I_STEP - T_EDGE
+    pwl = ["0 0"]
+    for s in steps:
+        pwl.append(f"{s:.6g} 0 {s + T_EDGE:.6g} {I_STEP:.4g} {s + T_EDGE + width:.6g} {I_STEP:.4g} "
+                   f"{s + 2 * T_EDGE + width:.6g} 0")
+    half = T / 2 - 80e-12
+    lines = [f"* pump_gain {corner} band {band}", hdr]
+    for cell in ("rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_cp_f", "rq_cp_c", "rq_lf",
+                 "rq_core"):
+        lines.append(f".include {ROOT}/spice/{cell}.spice")
+    lines += [f"Vdd vdd 0 {vdd}", f"Vlane vdd_lane 0 {vdd}",
+              f"Vb0 band0 0 {vdd if band & 1 else 0}", f"Vb1 band1 0 {vdd if band & 2 else 0}",
+              f"Vhi hi 0 {vdd}", "Vlo lo 0 0", f"Vduty vduty 0 {vdd / 2}",
+              f"Vclk ck_src 0 PULSE(0 {vdd} 0.2n 80p 80p {half:.6g} {T:.6g})",
+              "Rclk ck_src clk_in 100",
+              pumpdeck.bias("0", {"vdd": "vdd", "vss": "0", "ibp_cpf": "ibf", "ibp_cpc": "ibc"}),
+              "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
+              "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line",
+              "Xf vdd 0 lo hi lo hi vctl band0 band1 ibf rq_cp_f",
+              "Xc vdd 0 lo lo vctl band0 band1 ibc lo rq_cp_c",
+              "Xl vdd 0 vctl lo v_hi_0 rq_lf",
+              f"Iinj vctl 0 PWL({' '.join(pwl)})"]
+    for k, tap in enumerate(TAPS):
+        lines += [f"Xtb{k} vdd 0 {tap} c{k} rq_tapbuf", f"Xsmp{k} vdd_lane 0 c{k} rq_sampler_load",
+                  f"Cw_lane{k} c{k} 0 60f"]
+    lines.append(f".ic v(vctl)={V_START}")
+    saves = [f"v({x})" for x in TAPS] + ["v(vctl)", f"@m.xf.xmns.{NFET}[id]",
+                                          f"@m.xc.xmns.{NFET}[id]", "v(v_g_0)"]
+    names = " ".join(saves)
+    lines += [".control", "set num_threads=1", f"save {names}",
+              f"tran 5p {t_stop:.6g}",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {wrfile} {names}", "echo pump_gain done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", saves, vdd
+
+
+def run(corner, band, rundir):
+    rundir.mkdir(parents=True, exist_ok=True)
+    wr = rundir / f"gain_{corner}_b{band}.txt"
+    if wr.exists():
+        wr.unlink()
+    text, saves, vdd = deck(corner, band, wr)
+    sp = rundir / f"gain_{corner}_b{band}.sp"
+    sp.write_text(text)
+    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, cwd=rundir)
+    log = p.stdout + p.stderr
+    (rundir / f"gain_{corner}_b{band}.log").write_text(log)
+    if p.returncode != 0 or "pump_gain done" not in log or not wr.exists():
+        raise SystemExit(f"pump_gain: ngspice failed at {corner} band {band} (see {sp}.log)")
+    return wave.load(wr, saves), saves, vdd
+
+
+def plateaus(w, saves, vdd):
+    t = w["time"]
+    reads, _ = plateau_times()
+    delays, vctl, i_f, i_c = [], [], [], []
+    for a in reads:
+        b = a + CYCLES_READ * T
+        keep = (t >= a - T) & (t <= b)
+        ld = line_delay(t[keep], [w[f"v({x})"][keep] for x in TAPS], vdd / 2, a)
+        if not ld.complete:
+            raise SystemExit(f"pump_gain: a tap lost or added an edge in the plateau at {a:.4g} s")
+        win = (t >= a) & (t <= b)
+        delays.append(ld.total)
+        vctl.append(float(np.mean(w["v(vctl)"][win])))
+        i_f.append(float(np.mean(np.abs(w[saves[6]][win]))))
+        i_c.append(float(np.mean(np.abs(w[saves[7]][win]))))
+    v_g = float(np.mean(w["v(v_g_0)"][t > reads[0]]))
+    return np.array(delays), np.array(vctl), np.array(i_f), np.array(i_c), v_g
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("corner")
+    ap.add_argument("--bands", default="0,1,2,3")
+    ap.add_argument("--run-dir", default=None)
+    a = ap.parse_args(argv)
+    rundir = pathlib.Path(a.run_dir or f"/tmp/pump_gain_{a.corner}")
+    print(f"pump_gain corner {a.corner} (schematic): line, S0, both pumps idle and C_LOOP on vctl; "
+          f"{Q_STEP * 1e15:.0f} fC taken off vctl a step")
+    print("band  vctl_V  delay_ps  Kdl_ps_per_V  C_pF  G_ps_per_fC  I_F_uA  beta_F  I_C_uA  beta_C")
+    for band in [int(b) for b in a.bands.split(",")]:
+        w, saves, vdd = run(a.corner, band, rundir)
+        delays, vctl, i_f, i_c, v_g = plateaus(w, saves, vdd)
+        print(f"band {band} v_g {v_g:.3f} V")
+        mid, kdl, cap, g = step_gains(delays, vctl, Q_STEP)
+        for k in range(mid.size):
+            f_mean = (i_f[k] + i_f[k + 1]) / 2
+            c_mean = (i_c[k] + i_c[k + 1]) / 2
+            print(f"{band:4d}  {mid[k]:6.3f}  {(delays[k] + delays[k + 1]) / 2 * 1e12:8.0f}  "
+                  f"{kdl[k] * 1e12:12.0f}  {cap[k] * 1e12:4.2f}  {g[k] * 1e-3:11.3f}  "
+                  f"{f_mean * 1e6:6.1f}  {g[k] * f_mean:6.3f}  {c_mean * 1e6:6.1f}  {g[k] * c_mean:6.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
