@@ -1,20 +1,9 @@
-* rq_bias: constant-gm (beta-multiplier) reference on res_high_po, start-up leg,
-* four 10 uA pfet mirror outputs and the v_hi driver (top of the control window).
-* Ports: vdd vss ibp_cpf ibp_cpc ibp_lck ibp_dcd v_hi
-*
-* Core: M1 (diode, 4 units) and M2 (16 units, K = 4) with R in M2's source:
-*   I = 2 / (kn' (W/L)_1 R^2) (1 - 1/sqrt K)^2, about 5 uA a branch at tt.
-* Each ibp_* output is 2 pfet units of the core diode (5 uA -> 10 uA), L = 2 um for
-* output resistance; Vsd,sat is about 0.3 V, so any port voltage up to vdd - 0.4 V keeps
-* it saturated (the diode loads sit at 0.76..0.79 V).
-* v_hi: a replica of the fine pump's up branch (source pfet at the pump's current
-* density, its switch, L = 1 um) is loaded with 90 % of its saturation current, so
-* its drain settles where the pump's up current has fallen to 90 %; a current-mirror
-* OTA (pfet output, 16x mirror) buffers it onto a 2 pF hold cap. The output pfet
-* sources up to about 160 uA while v_hi is pulled down, so 2 pF of loop capacitance is
-* preset from 0 V to within 1 % of v_hi in 47..56 ns over the corners (schematic), while
-* the static current of the buffer is 30 uA.
-.subckt rq_bias vdd vss ibp_cpf ibp_cpc ibp_lck ibp_dcd v_hi
+*------------------------------------------------------------------------------
+* rq_bias.spice  beta-multiplier bias, window top and guard voltage
+*------------------------------------------------------------------------------
+* Junction areas from W and a 0.29 um diffusion extension: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+
+.subckt rq_bias vdd vss ibp_cpf ibp_cpc ibp_lck ibp_dcd v_hi v_g
 
 * ---- beta multiplier ----
 * nfet unit W=1 L=2 (1.25 uA a unit at 5 uA/4): long L for mirror accuracy at ibp.
@@ -49,29 +38,34 @@ XMO4 ibp_dcd pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8
 * MRN1 (1 nfet unit, 1.25 uA) feeds the replica diode MRPD; MRPS is its copy, at the
 * fine pump's source density (pump: 5 uA in each W=4 L=1 unit at band 0 -> here
 * 1.25 uA in W=1 L=1); MRSW is the up switch scaled to the same drop (pump W/L = 67
-* at 120 uA -> W/L = 0.7 at 1.25 uA). MRN2 (W = 0.9 of a unit) loads vt with 90 %.
+* at 120 uA -> W/L = 0.7 at 1.25 uA). MRN2 (W = 0.9 of a unit) loads v_hi with 90 %.
 XMRN1 rpd nb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRPD rpd rpd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRPS rps rpd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRSW vt  vss rps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRN2 vt  nb  vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=2 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
-* (no cap on vt: the replica charges it with only 10 % of its current, 0.12 uA)
+XMRSW v_hi vss rps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRN2 v_hi nb  vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=2 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* no cap on v_hi: the replica charges it with only 10 % of its current, 0.12 uA
 
-* ---- v_hi buffer: current-mirror OTA with a pfet output ----
-* Tail 8 units = 10 uA. Only the output node is high impedance (MPA is a diode),
-* so the hold cap CH is the dominant pole. Static: I(MPO) = I(MNO) = 20 uA, so
-* I(MA) = 20/16 = 1.25 uA and I(MB) = 8.75 uA; MB is 7x MA so both sit at the same
-* current density (no systematic offset).
+* ---- v_g: the line's half-gain point, from replicas of its n side ----
+* v_g is where a starving nfet carries 2.66 times the current of a bypass nfet (W and L as in
+* rq_line_stg, both scaled by 0.42/1.7): there each band's Kdl is about half its peak at every
+* corner. Resize with rq_line_stg's MNs and MNb.
+XMGB  gb   vdd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; MNb replica, 0.42/1.7 of it
+XMGP  gb   gb   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGQ  vgr  gb   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGS  vgr  vgr  vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.85 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; MNs replica at 1/2.66 of its share: sets v_g
+Cw_vgr vgr vss 2f ; est. wire
+
+* ---- v_g buffer: current-mirror OTA with a pfet output ----
+* Tail 8 units = 10 uA. Only the output node is high impedance (MPA is a diode), so the hold
+* cap CH is the dominant pole. Static I(MPO) = I(MNO) = 20 uA, so I(MA) = 1.25 uA and
+* I(MB) = 8.75 uA: MB is 7x MA, both at one current density (no systematic offset).
 XMT  tl  nb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA  da  vt   tl vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB  vdd v_hi tl vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA  da  vgr  tl vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB  vdd v_g  tl vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPA da  da  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output pfet, 16 units of MPA: sources up to 16 x 10 = 160 uA while v_hi is low.
-XMPO v_hi da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* static sink, 16 units = 20 uA (also the most that v_hi sinks when pulled high); it sets
-* the buffer's gm (16 x gm of MA at 20/16 uA), so the preset's small-signal time constant.
-XMNO v_hi nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold cap, 2 pF (31.5 um square): the dominant pole, and the first charge for preset.
-XCH  v_hi vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-Cw_vhi v_hi vss 20f ; est. wire (v_hi to rq_lf)
+XMPO v_g da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sources up to about 160 uA while v_g is pulled down (preset)
+XMNO v_g nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static sink, 20 uA: sets the buffer's gm
+XCH  v_g vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF: dominant pole, first charge for preset
+Cw_vg v_g vss 20f ; est. wire (v_g to rq_lf)
 .ends rq_bias

@@ -9,7 +9,7 @@
 * inputs (clk_ctl ... cact_dn).
 .subckt rq_core vdd vss clk_in rstb preset pfd_req coarse_en band0 band1 thr0 thr1 dcc_en clr
 + clk0 clk90 clk180 clk270 clk_ctl late harm0 harm1 cact_up cact_dn inwin
-Xbias vdd vss ib_cpf ib_cpc ib_lck ib_dcd v_hi rq_bias
+Xbias vdd vss ib_cpf ib_cpc ib_lck ib_dcd v_hi v_g rq_bias
 Xinb  vdd vss clk_in vduty vctl band0 band1 pre t0 rq_inbuf
 Xline vdd vss t0 vctl band0 band1 t90 t180 t270 t360 rq_line
 * five equal tap buffers (R4: t0 comes from S0, a replica line stage)
@@ -25,7 +25,7 @@ Xcf  vdd vss up upb dn dnb vctl band0 band1 ib_cpf rq_cp_f
 Xpc  vdd vss clk0 clk360 pfd_en upx dnx rq_pfd_c
 Xlc  vdd vss upx dnx thr0 thr1 upc dnc ib_lck rq_lockctl
 Xcc  vdd vss upc dnc vctl band0 band1 ib_cpc coarse_en rq_cp_c
-Xlf  vdd vss vctl preset v_hi rq_lf
+Xlf  vdd vss vctl preset v_g rq_lf ; preset to the guard voltage
 * duty loop on the four lane clocks
 Xdcd vdd vss clk0 clk90 clk180 clk270 dcc_en vduty ib_dcd rq_dcd
 * logic clock from INBUF ahead of S0, so it runs whatever vctl does
