@@ -1,0 +1,411 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# tune.py  command bench: the line's tuning range at one corner
+#------------------------------------------------------------------------------
+"""Command bench `tune`: lock frequencies of every band over the control window (schematic)."""
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from benches import rqbench as rb  # noqa: E402
+from meas import edges, wave  # noqa: E402
+from meas.linedelay import LineDelayError, line_delay  # noqa: E402
+
+CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_div8", "rq_retime"]
+TAPS = ["t0", "t90", "t180", "t270", "t360"]
+CLOCKS = ["clk0", "clk90", "clk180", "clk270", "clk360"]
+BANDS = 4
+V_LO = 0.55                    # bottom of the control window (CP_F at 90 % of its current)
+STEPS = 50                     # time steps a cycle
+EDGE = 80e-12                  # source edges, 0 to 100 %
+START = 0.2e-9                 # first clock edge
+
+SETTLE_TIME = 8e-9             # after a step of vctl or band: vctlp and the bank's nodes
+
+# first pass: V_LO and v_g in every band on a slow clock, below the band's slowest lock
+# frequency at every corner, so that no edge is lost; it sets the clock of the second
+F_FIRST = [400e6, 280e6, 200e6, 150e6]
+FIRST_MEASURE, FIRST_STEP = 2, 100e-12
+
+# second pass: each point near its own lock frequency (the delay shortens as the clock rises)
+LOCK_MEASURE, LOCK_STEP = 3, 40e-12
+LOCK_TOLERANCE = 0.15          # a point's clock may miss 1/delay by this share
+
+# late scan: band 0 at v_g, the clock rising slowly through late's threshold
+SCAN_FROM, SCAN_TO = 0.92, 1.25  # shares of the lock frequency at v_g
+SCAN_CYCLES = 50
+LATE_LOW, LATE_HIGH = 0.2, 0.8   # late half a cycle after clk0, as a share of vdd
+
+
+class TuneError(rb.BenchError):
+    pass
+
+
+# ---- schedule ----------------------------------------------------------------
+
+class Segment:
+    """A stretch of the run with one band, one vctl and one clock: cycles periods from start."""
+
+    def __init__(self, band, vctl, periods, settle):
+        self.band, self.vctl, self.periods, self.settle = band, vctl, list(periods), settle
+        self.start = 0.0
+
+    @property
+    def end(self):
+        return self.start + sum(self.periods)
+
+    @property
+    def t_settle(self):
+        return self.start + sum(self.periods[:self.settle])
+
+
+def settled_segment(band, vctl, T, measure):
+    """Enough periods of T to settle after a step, then `measure` more."""
+    settle = max(2, math.ceil(SETTLE_TIME / T))
+    return Segment(band, vctl, [T] * (settle + measure), settle)
+
+
+def schedule(xs, period, measure):
+    """Every band at every vctl of xs, vctl stepped once a sweep of the bands: the band code
+    moves down at xs[0], then up at xs[1]."""
+    out = []
+    for i, x in enumerate(xs):
+        bands = range(BANDS) if i % 2 else reversed(range(BANDS))
+        out += [settled_segment(b, x, period(b, x), measure) for b in bands]
+    return out
+
+
+def lay_out(segments):
+    t = START
+    for s in segments:
+        s.start = t
+        t = s.end
+    return t
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def clock_pwl(segments, vdd):
+    pts = [(0.0, 0.0)]
+    for s in segments:
+        t = s.start
+        for T in s.periods:
+            pts += [(t, 0.0), (t + EDGE, vdd), (t + T / 2, vdd), (t + T / 2 + EDGE, 0.0)]
+            t += T
+    return pwl(pts)
+
+
+def level_pwl(segments, value, ramp=50e-12):
+    pts = [(0.0, value(segments[0]))]
+    for a, b in zip(segments, segments[1:]):
+        pts += [(b.start, value(a)), (b.start + ramp, value(b))]
+    pts.append((segments[-1].end, value(segments[-1])))
+    return pwl(pts)
+
+
+# ---- deck --------------------------------------------------------------------
+
+def subckt_ports(text, name):
+    """Port names of .subckt NAME in a netlist, continuation lines joined."""
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [w.lower() for w in words[2:] if "=" not in w]
+    raise TuneError(f"netlist has no .subckt {name}")
+
+
+def instance(name, cell, ports, nodes):
+    missing = [p for p in ports if p not in nodes]
+    if missing:
+        raise TuneError(f"{cell}: no node for port {', '.join(missing)}")
+    return f"{name} " + " ".join(nodes[p] for p in ports) + f" {cell}"
+
+
+def line_part(env, segments):
+    """Sources, INBUF, divider, line and tap buffers with their lane loads."""
+    v = env.vdd
+    d = [f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
+         f"Vclk clk_src 0 {clock_pwl(segments, v)}", "Rclk clk_src clk_in 100",
+         f"Vvctl vctl 0 {level_pwl(segments, lambda s: s.vctl)}",
+         f"Vb0 band0 0 {level_pwl(segments, lambda s: v if s.band & 1 else 0.0)}",
+         f"Vb1 band1 0 {level_pwl(segments, lambda s: v if s.band & 2 else 0.0)}",
+         f"Vvduty vduty 0 {v / 2}",
+         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
+         "Xdiv vdd 0 pre vdd clk_ctl rq_div8",
+         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line"]
+    for i, (t, c) in enumerate(zip(TAPS, CLOCKS)):
+        d.append(f"Xtb{i} vdd 0 {t} {c} rq_tapbuf")
+        d.append(rb.lane_load(c).strip())
+    return d
+
+
+def bias_deck(env, text):
+    """rq_bias alone, its outputs into diode inputs like those of the blocks they feed."""
+    bias = subckt_ports(text, "rq_bias")
+    if "v_g" not in bias:
+        raise TuneError("rq_bias has no v_g port")
+    d = [f"* tune bench, bias point, {env.corner}",
+         f".include {env.header}", f".include {env.netlist}", f"Vdd vdd 0 {env.vdd}",
+         instance("Xbias", "rq_bias", bias,
+                  {"vdd": "vdd", "vss": "0", "ibp_cpf": "ib1", "ibp_cpc": "ib2",
+                   "ibp_lck": "ib3", "ibp_dcd": "ib4", "v_hi": "v_hi", "v_g": "v_g"})]
+    for k in range(1, 5):
+        d.append(f"XMib{k} ib{k} ib{k} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 "
+                 "ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    d += [".control", "set num_threads=1", "op", "let vhi = v(v_hi)", "let vg = v(v_g)",
+          "echo TUNE_OP $&vhi $&vg", ".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def line_deck(env, text, segments, name, step, late=False):
+    """One transient over the segments; with late, rq_retime reads the taps."""
+    t_end = lay_out(segments)
+    d = [f"* tune bench, {name}, {env.corner}",
+         f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}"]
+    d += line_part(env, segments)
+    vectors = [f"v({c})" for c in CLOCKS]
+    if late:
+        retime = subckt_ports(text, "rq_retime")
+        nodes = {p: p for p in retime}
+        nodes.update({"vdd": "vdd", "vss": "0", "upc": "0", "dnc": "0", "clr": "0",
+                      "pfd_req": "0"})
+        d.append(instance("Xrt", "rq_retime", retime, nodes))
+        vectors.append("v(late)")
+    d += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+          "set wr_vecnames", f"tran {step:.4g} {t_end:.6g} 0 {step:.4g}",
+          f"wrdata {name}.txt " + " ".join(vectors), "echo TUNE_DONE", ".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+# ---- reading -----------------------------------------------------------------
+
+def parse_op(log):
+    """(v_hi, v_g) from the bias run's TUNE_OP line."""
+    m = re.findall(r"^TUNE_OP\s+(\S+)\s+(\S+)\s*$", log, re.M)
+    if len(m) != 1:
+        raise TuneError("bias run: no single TUNE_OP line")
+    try:
+        v_hi, v_g = float(m[0][0]), float(m[0][1])
+    except ValueError as e:
+        raise TuneError(f"bias run: unreadable operating point {m[0]}") from e
+    if not V_LO < v_g < v_hi:
+        raise TuneError(f"v_g {v_g:.3f} V is not inside the window {V_LO} to {v_hi:.3f} V")
+    return v_hi, v_g
+
+
+def segment_delay(w, seg, vdd):
+    """LineDelay over one segment of a run's waveforms."""
+    keep = (w["time"] >= seg.start) & (w["time"] <= seg.end)
+    try:
+        return line_delay(w["time"][keep], [w[f"v({c})"][keep] for c in CLOCKS], vdd / 2,
+                          seg.t_settle)
+    except LineDelayError as e:
+        raise TuneError(f"band {seg.band}, vctl {seg.vctl:.3f} V: {e}") from e
+
+
+def load(path, extra=()):
+    try:
+        return wave.load(path, [f"v({c})" for c in CLOCKS] + list(extra))
+    except wave.WaveError as e:
+        raise TuneError(str(e)) from e
+
+
+def interpolate_delay(curve, x):
+    """Delay at vctl x from {vctl: delay}, log-linear between the neighbours around x."""
+    xs = sorted(curve)
+    for a, b in zip(xs, xs[1:]):
+        if a <= x <= b:
+            la, lb = math.log(curve[a]), math.log(curve[b])
+            return math.exp(la + (lb - la) * (x - a) / (b - a))
+    raise TuneError(f"vctl {x:.3f} V lies outside the first pass's points {xs}")
+
+
+def passing(w, seg, vdd):
+    """Cycles of a segment, from its settling on, through which every tap passed every edge."""
+    n = 0
+    for k in range(seg.settle + 1, len(seg.periods)):
+        part = Segment(seg.band, seg.vctl, seg.periods[:k + 1], seg.settle)
+        part.start = seg.start
+        if not segment_delay(w, part, vdd).complete:
+            break
+        n = k + 1 - seg.settle
+    return n
+
+
+def late_readings(w, seg, vdd):
+    """(clock, late's reading) for each settled cycle: late half a period after clk0's rising
+    edge, against the clock of two periods before, which that edge's decision used at most."""
+    t = w["time"]
+    r = edges.crossings(t, w["v(clk0)"], vdd / 2, rising=True)
+    starts = np.cumsum([seg.start] + seg.periods[:-1])
+    out = []
+    for k in range(seg.settle, len(seg.periods)):
+        T = seg.periods[k]
+        e = r[(r >= starts[k]) & (r < starts[k] + T)]
+        if e.size != 1:
+            raise TuneError(f"late scan: cycle {k} has {e.size} rising edges of clk0")
+        v = float(np.interp(e[0] + T / 2, t, w["v(late)"])) / vdd
+        out.append((1.0 / seg.periods[k - 2],
+                    "0" if v < LATE_LOW else "1" if v > LATE_HIGH else "mixed"))
+    return out
+
+
+# ---- figures -----------------------------------------------------------------
+
+def f_high(readings, passed):
+    """Highest clock of a scan rising in frequency at which late still reads 0 and the line
+    still passes every edge: the cycle before late's first 1 or the line's first loss, whichever
+    comes first. readings = [(f, state)]; passed = the count of leading cycles with no loss."""
+    if not readings:
+        raise TuneError("late scan: no readings")
+    fs = [f for f, _ in readings]
+    if any(b < a for a, b in zip(fs, fs[1:])):
+        raise TuneError("late scan: the clock does not rise")
+    if not 0 <= passed <= len(readings):
+        raise TuneError("late scan: edge count out of range")
+    states = [s for _, s in readings[:passed]]
+    if not states or states[0] != "0":
+        raise TuneError("late scan: late does not read 0 at the scan's lowest clock")
+    first = next((i for i, s in enumerate(states) if s != "0"), None)
+    if first is None:
+        if passed == len(readings):
+            raise TuneError("late scan: late reads 0 to the scan's top, nothing bracketed")
+        return fs[passed - 1]
+    if any(s != "1" for s in states[first:]):
+        raise TuneError("late scan: late does not settle at 1 above its threshold")
+    return fs[first - 1]
+
+
+def band_range(curve):
+    """(lowest, highest) lock frequency of a band, curve = {vctl: lock frequency or None}."""
+    fs = [f for f in curve.values() if f is not None]
+    if not fs:
+        raise TuneError("a band has no point where every tap passes every edge")
+    return min(fs), max(fs)
+
+
+def f_low(curves):
+    """Lowest lock frequency of the slowest band."""
+    return band_range(curves[BANDS - 1])[0]
+
+
+def search_top(delay_at_vg, delta):
+    """Highest clock at which the band search still takes a band whose delay at v_g is given:
+    late reads 0 while the period exceeds that delay by late's own threshold delta. A negative
+    delta (late reading 0 past the lock frequency at v_g) is taken as zero, so that a band
+    counts only up to the clock it can lock at v_g."""
+    return 1.0 / (delay_at_vg + max(delta, 0.0))
+
+
+def overlap_pct(curves, tops):
+    """Least overlap of adjacent bands in percent: band b+1's search top over band b's lowest
+    lock frequency, less one. curves {band: {vctl: f}}, tops {band: f}."""
+    worst = None
+    for b in range(BANDS - 1):
+        o = 100.0 * (tops[b + 1] / band_range(curves[b])[0] - 1.0)
+        worst = o if worst is None else min(worst, o)
+    return worst
+
+
+# ---- run ---------------------------------------------------------------------
+
+def simulate(env, deck_text, name, extra=()):
+    deck = env.dir / f"{name}.cir"
+    deck.write_text(deck_text)
+    log = rb.run_ngspice(deck, env.dir / f"{name}.log")
+    if "TUNE_DONE" not in log:
+        raise TuneError(f"{name} did not finish")
+    return load(env.dir / f"{name}.txt", extra)
+
+
+def run(env):
+    text = env.netlist.read_text()
+    rb.check_transistor_cells(text, CELLS)
+    note = f"tune {env.corner} {env.temp:g} C (schematic):"
+
+    # bias point
+    deck = env.dir / "bias.cir"
+    deck.write_text(bias_deck(env, text))
+    v_hi, v_g = parse_op(rb.run_ngspice(deck, env.dir / "bias.log"))
+    print(f"{note} v_hi {v_hi:.3f} V, v_g {v_g:.3f} V")
+    xs = [V_LO, v_g]
+
+    # first pass, slow clocks
+    first = schedule(xs, lambda b, x: 1.0 / F_FIRST[b], FIRST_MEASURE)
+    w = simulate(env, line_deck(env, text, first, "first", FIRST_STEP), "first")
+    slow = {}
+    for s in first:
+        r = segment_delay(w, s, env.vdd)
+        if not r.complete:
+            raise TuneError(f"first pass: band {s.band} at vctl {s.vctl:.3f} V loses edges on "
+                            f"a {F_FIRST[s.band] / 1e6:.0f} MHz clock, counts "
+                            + "/".join(map(str, r.counts)))
+        slow[(s.band, s.vctl)] = r.total
+
+    # second pass, each point near its lock frequency
+    second = schedule(xs, lambda b, x: slow[(b, x)], LOCK_MEASURE)
+    w = simulate(env, line_deck(env, text, second, "second", LOCK_STEP), "second")
+    curves = {b: {} for b in range(BANDS)}
+    for s in second:
+        r = segment_delay(w, s, env.vdd)
+        T = s.periods[0]
+        if not r.complete:
+            print(f"{note} band {s.band} vctl {s.vctl:.3f} V at {1e-6 / T:.1f} MHz lost edges, "
+                  "counts " + "/".join(map(str, r.counts)))
+            curves[s.band][s.vctl] = None
+            continue
+        if abs(T / r.total - 1) > LOCK_TOLERANCE:
+            raise TuneError(f"band {s.band}, vctl {s.vctl:.3f} V: run at {1e-6 / T:.1f} MHz, "
+                            f"lock frequency {1e-6 / r.total:.1f} MHz")
+        curves[s.band][s.vctl] = 1.0 / r.total
+    for b in range(BANDS):
+        row = ", ".join(f"{x:.3f} V {curves[b][x] / 1e6:.1f}" if curves[b][x] else
+                        f"{x:.3f} V lost" for x in xs)
+        print(f"{note} band {b} lock MHz: {row}")
+    missing = [b for b in range(BANDS) if curves[b][v_g] is None]
+    if missing:
+        raise TuneError(f"band {missing[0]} loses edges at v_g near its own lock frequency")
+
+    # late scan, band 0 at v_g
+    f0 = curves[0][v_g]
+    settle = math.ceil(SETTLE_TIME * f0 * SCAN_FROM)
+    scan = [1.0 / (f0 * SCAN_FROM)] * settle + [
+        1.0 / (f0 * (SCAN_FROM + (SCAN_TO - SCAN_FROM) * k / (SCAN_CYCLES - 1)))
+        for k in range(SCAN_CYCLES)]
+    late_seg = Segment(0, v_g, scan, settle)
+    deck = line_deck(env, text, [late_seg], "scan", min(scan) / STEPS, late=True)
+    w = simulate(env, deck, "scan", ["v(late)"])
+    readings = late_readings(w, late_seg, env.vdd)
+    passed = passing(w, late_seg, env.vdd)
+    if passed < len(readings):
+        print(f"{note} late scan: the line loses edges from {readings[passed][0] / 1e6:.1f} MHz")
+    print(f"{note} late scan, band 0 at v_g: " + ", ".join(
+        f"{s} from {f / 1e6:.1f} MHz" for i, (f, s) in enumerate(readings)
+        if i == 0 or s != readings[i - 1][1]))
+    fh = f_high(readings, passed)
+
+    delta = 1.0 / fh - 1.0 / f0
+    tops = {b: search_top(1.0 / curves[b][v_g], delta) for b in range(BANDS)}
+    print(f"{note} search tops MHz (late's threshold {delta * 1e12:.1f} ps): "
+          + " ".join(f"{tops[b] / 1e6:.1f}" for b in range(BANDS)))
+    return {"f_low_mhz": f_low(curves) / 1e6, "f_high_mhz": fh / 1e6,
+            "overlap_pct": overlap_pct(curves, tops), "v_g_v": v_g, "v_hi_v": v_hi}
+
+
+def main():
+    try:
+        figs = run(rb.Env())
+    except rb.BenchError as e:
+        rb.fail(str(e))
+    for k, v in figs.items():
+        print(f"{k} = {v:.4g}")
+
+
+if __name__ == "__main__":
+    main()

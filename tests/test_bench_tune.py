@@ -1,0 +1,158 @@
+#------------------------------------------------------------------------------
+# test_bench_tune.py  the tune bench's reading and choice of its figures
+#------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from benches import tune
+
+MHZ = 1e6
+
+
+def rising(fs):
+    return [f * MHZ for f in fs]
+
+
+def test_f_high_is_the_cycle_before_lates_first_one():
+    fs = rising([700, 705, 710, 715, 720, 725])
+    r = list(zip(fs, ["0", "0", "0", "1", "1", "1"]))
+    assert tune.f_high(r, len(r)) == pytest.approx(710 * MHZ)
+    r = list(zip(fs, ["0", "1", "1", "1", "1", "1"]))
+    assert tune.f_high(r, len(r)) == pytest.approx(700 * MHZ)
+
+
+def test_f_high_stops_where_the_line_loses_edges():
+    fs = rising([700, 705, 710, 715, 720, 725])
+    r = list(zip(fs, ["0", "0", "0", "0", "1", "1"]))
+    assert tune.f_high(r, 2) == pytest.approx(705 * MHZ)
+    assert tune.f_high(r, 6) == pytest.approx(715 * MHZ)
+
+
+def test_f_high_refuses_what_it_cannot_bracket():
+    fs = rising([700, 705, 710])
+    with pytest.raises(tune.TuneError):
+        tune.f_high(list(zip(fs, ["0", "0", "0"])), 3)
+    with pytest.raises(tune.TuneError):
+        tune.f_high(list(zip(fs, ["1", "1", "1"])), 3)
+    with pytest.raises(tune.TuneError):
+        tune.f_high(list(zip(fs, ["0", "1", "0"])), 3)
+    with pytest.raises(tune.TuneError):
+        tune.f_high(list(zip(fs, ["0", "mixed", "1"])), 3)
+    with pytest.raises(tune.TuneError):
+        tune.f_high(list(zip(fs[::-1], ["0", "0", "1"])), 3)
+    with pytest.raises(tune.TuneError):
+        tune.f_high([], 0)
+    with pytest.raises(tune.TuneError):
+        tune.f_high(list(zip(fs, ["0", "0", "1"])), 0)
+
+
+def curves_of(ranges):
+    """{band: {vctl: f}} from (lowest, highest) in MHz a band."""
+    return {b: {0.55: lo * MHZ, 0.9: hi * MHZ} for b, (lo, hi) in enumerate(ranges)}
+
+
+def test_f_low_is_band_threes_lowest_point():
+    c = curves_of([(650, 1300), (390, 750), (230, 450), (190, 360)])
+    assert tune.f_low(c) == pytest.approx(190 * MHZ)
+    c[3] = {0.55: None, 0.7: 260 * MHZ, 0.9: 360 * MHZ}
+    assert tune.f_low(c) == pytest.approx(260 * MHZ)
+    c[3] = {0.55: None, 0.9: None}
+    with pytest.raises(tune.TuneError):
+        tune.f_low(c)
+
+
+def test_overlap_takes_the_worst_pair_in_either_place():
+    tops = lambda c: {b: max(v for v in c[b].values()) for b in c}  # noqa: E731
+    c = curves_of([(700, 1300), (390, 735), (230, 450), (190, 360)])
+    assert tune.overlap_pct(c, tops(c)) == pytest.approx(5.0)
+    c = curves_of([(650, 1300), (390, 750), (230, 450), (190, 242)])
+    assert tune.overlap_pct(c, tops(c)) == pytest.approx(100 * (242 / 230 - 1))
+    c = curves_of([(650, 1300), (390, 750), (460, 900), (190, 414)])
+    assert tune.overlap_pct(c, tops(c)) == pytest.approx(-10.0)
+
+
+def test_search_top_adds_lates_threshold_and_never_subtracts_it():
+    d = 1 / (700 * MHZ)
+    assert tune.search_top(d, 40e-12) == pytest.approx(1 / (d + 40e-12))
+    assert tune.search_top(d, 0.0) == pytest.approx(700 * MHZ)
+    assert tune.search_top(d, -40e-12) == pytest.approx(700 * MHZ)
+
+
+def test_parse_op_reads_one_line_and_refuses_the_rest():
+    assert tune.parse_op("x\nTUNE_OP 1.43 0.91\n") == (1.43, 0.91)
+    for log in ["", "TUNE_OP 1.43\n", "TUNE_OP 1.43 abc\n", "TUNE_OP 1.43 0.91\nTUNE_OP 1.4 0.9\n",
+                "TUNE_OP 1.43 1.50\n", "TUNE_OP 1.43 0.40\n", "TUNE_OP nan 0.91\n"]:
+        with pytest.raises(tune.TuneError):
+            tune.parse_op(log)
+
+
+def test_interpolate_delay_is_log_linear_inside_and_refuses_outside():
+    c = {0.55: 2e-9, 0.95: 1e-9}
+    assert tune.interpolate_delay(c, 0.75) == pytest.approx(math.sqrt(2) * 1e-9)
+    assert tune.interpolate_delay(c, 0.95) == pytest.approx(1e-9)
+    with pytest.raises(tune.TuneError):
+        tune.interpolate_delay(c, 1.0)
+
+
+def test_schedule_settles_by_time_and_steps_vctl_once():
+    seg = tune.settled_segment(0, 0.9, 1e-9, 3)
+    assert seg.settle == 8 and len(seg.periods) == 11
+    seg = tune.settled_segment(3, 0.55, 7e-9, 2)
+    assert seg.settle == 2
+    s = tune.schedule([0.55, 0.9], lambda b, x: 2e-9, 2)
+    assert [(x.band, x.vctl) for x in s] == [(3, 0.55), (2, 0.55), (1, 0.55), (0, 0.55),
+                                            (0, 0.9), (1, 0.9), (2, 0.9), (3, 0.9)]
+    end = tune.lay_out(s)
+    assert s[0].start == tune.START and s[1].start == pytest.approx(s[0].end)
+    assert end == pytest.approx(tune.START + sum(sum(x.periods) for x in s))
+
+
+def test_clock_pwl_puts_each_edge_at_its_period():
+    s = [tune.Segment(0, 0.9, [1e-9, 1e-9], 0), tune.Segment(0, 0.9, [2e-9], 0)]
+    tune.lay_out(s)
+    body = tune.clock_pwl(s, 1.8)
+    nums = [float(x) for x in body[4:-1].split()]
+    pts = list(zip(nums[::2], nums[1::2]))
+    rises = [t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v == 0.0 and v2 == 1.8]
+    assert rises == pytest.approx([tune.START, tune.START + 1e-9, tune.START + 2e-9])
+
+
+def write_scan(path, periods, late_at, vdd=1.8, dt=5e-12):
+    """clk0 rising at the start of each period, late high from the given cycle on."""
+    starts = tune.START + np.concatenate([[0], np.cumsum(periods[:-1])])
+    t = np.arange(0, starts[-1] + periods[-1], dt)
+    clk = np.zeros_like(t)
+    late = np.zeros_like(t)
+    for k, (a, T) in enumerate(zip(starts, periods)):
+        clk += vdd * ((t >= a + 0.1e-9) & (t < a + 0.1e-9 + T / 2))
+        if k >= late_at:
+            late += vdd * ((t >= a + 0.2e-9) & (t < a + 0.2e-9 + T))
+    late = np.clip(late, 0, vdd)
+    cols = ["time"] + [f"v({c})" for c in tune.CLOCKS] + ["v(late)"]
+    rows = [" ".join(cols)] + [" ".join(f"{x:.9e}" for x in [a, c, c, c, c, c, b])
+                               for a, c, b in zip(t, clk, late)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_late_readings_follow_the_cycle_that_decided(tmp_path):
+    periods = [1e-9] * 3 + [1e-9 / (1 + 0.01 * k) for k in range(8)]
+    seg = tune.Segment(0, 0.9, periods, 3)
+    tune.lay_out([seg])
+    write_scan(tmp_path / "scan.txt", periods, late_at=7)
+    w = tune.load(tmp_path / "scan.txt", ["v(late)"])
+    r = tune.late_readings(w, seg, 1.8)
+    assert [s for _, s in r] == ["0"] * 4 + ["1"] * 4
+    assert r[0][0] == pytest.approx(1 / periods[1])
+    assert r[5][0] == pytest.approx(1 / periods[6])
+
+
+def test_garbled_scan_fails(tmp_path):
+    p = tmp_path / "scan.txt"
+    p.write_text("time v(clk0)\n0 0\n1e-9 nan\n")
+    with pytest.raises(tune.TuneError):
+        tune.load(p, ["v(late)"])
+    p.write_text("")
+    with pytest.raises(tune.TuneError):
+        tune.load(p)
