@@ -10,7 +10,9 @@ one `.subckt` in `spice/NAME.spice`, with exactly the ports below in this order.
   every line stage (and of S0 in INBUF); the starving pfets get `vctlp` from a replica inside the
   block that needs it. No lvt device touches vctl (R7).
 - Control window: the vctl range where CP_F keeps 90 % of its current. `v_hi` (from rq_bias) is its
-  top end, the shortest delay; `preset` pulls vctl to v_hi.
+  top end, the shortest delay, a replica node with no drive, for benches to read. `v_g` (from
+  rq_bias) is the guard voltage below it, where each band's Kdl is at least about half its peak; it
+  is buffered onto 2 pF, and `preset` pulls vctl to v_g.
 - Band code b = 2 band1 + band0. Band 0 has the least switched load (fastest); band 3 the most.
 - Threshold code t = 2 thr1 + thr0: Td through PFD_C and LOCKCTL rises with t. Planned 20, 40, 60,
   80 ps; built 68, 78, 84, 89 ps at tt (87 to 109 at ss_hot, 52 to 70 at ff_cold; `make r1`,
@@ -26,7 +28,7 @@ one `.subckt` in `spice/NAME.spice`, with exactly the ports below in this order.
 
 | block | ports |
 |---|---|
-| rq_bias | vdd vss ibp_cpf ibp_cpc ibp_lck ibp_dcd v_hi |
+| rq_bias | vdd vss ibp_cpf ibp_cpc ibp_lck ibp_dcd v_hi v_g |
 | rq_inbuf | vdd vss in vduty vctl band0 band1 pre out |
 | rq_line | vdd vss in vctl band0 band1 t90 t180 t270 t360 |
 | rq_tapbuf | vdd vss in out |
