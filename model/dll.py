@@ -8,6 +8,10 @@
     q_C(e) = I_C(b) * gate(|e| - Td(thr)) * sign(e)  coarse pump through the lock control
     gate(x) = max(x, 0)
 
+These are the ideal laws. A fitted corner holds the charge that the PFDs, the lock control and
+the pumps deliver a cycle against the error, measured in one band, and the model then takes
+q_F and q_C from those curves, scaled to the band by the pumps' currents.
+
 G is the delay change per unit of pump charge with the line on vctl, G = -Kdl(b, vctl) / C(vctl),
 where C counts the loop capacitor, the line's gates and the pumps. The state is carried as vctl,
 so that G follows the measured curve point by point; the p-side half of every stage follows vctlp,
@@ -53,6 +57,8 @@ class Fit:
     late_delta: float          # s, `late` reads 1 for T - delta < delay < 2 (T - delta)
     inwin_delta: float         # s, `inwin` reads 1 for |t360 - t0| < delta_w
     harm_delay: float          # s, harmonic samplers' delay after clk0
+    fine_charge: dict = None   # measured q_F: {"band", "err": [s], "charge": [C]}
+    coarse_charge: dict = None # measured q_C: {"band", "err": [s], "charge": [code][C]}
 
     def __post_init__(self):
         self._check()
@@ -141,8 +147,8 @@ class Fit:
             raise FitError(f"v_g = {self.v_g} must lie in the window {self.v_lo} .. {self.v_hi}")
         row("i_f", BANDS, 1e-7, 1e-2)
         row("i_c", BANDS, 1e-7, 1e-2)
-        row("mismatch_f", BANDS, -0.5, 0.5)
-        row("mismatch_c", BANDS, -0.5, 0.5)
+        row("mismatch_f", BANDS, -1.9, 1.9)
+        row("mismatch_c", BANDS, -1.9, 1.9)
         row("td", CODES, 0.0, 1e-9)
         real("dead_zone", 0.0, 1e-9)
         real("q_offset", -1e-12, 1e-12)
@@ -153,6 +159,29 @@ class Fit:
         real("late_delta", 0.0, 1e-9)
         real("inwin_delta", 0.0, 1e-9)
         real("harm_delay", 0.0, 1e-9)
+        self._check_law("fine_charge", 1)
+        self._check_law("coarse_charge", CODES)
+
+    def _check_law(self, name, rows):
+        law = getattr(self, name)
+        if law is None:
+            return
+        if not isinstance(law, dict) or set(law) != {"band", "err", "charge"}:
+            raise FitError(f"{name} must hold band, err and charge")
+        if law["band"] not in range(BANDS):
+            raise FitError(f"{name}: band {law['band']!r} out of range")
+        err = law["err"]
+        charge = [law["charge"]] if rows == 1 else law["charge"]
+        if not isinstance(err, list) or len(err) < 3 or not isinstance(charge, list) \
+                or len(charge) != rows:
+            raise FitError(f"{name}: err needs three points or more, charge {rows} rows")
+        for x in [err] + charge:
+            if not isinstance(x, list) or len(x) != len(err) or not all(
+                    isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+                    for v in x):
+                raise FitError(f"{name}: rows must be finite numbers, one per error")
+        if any(b <= a for a, b in zip(err, err[1:])):
+            raise FitError(f"{name}: errors must increase")
 
     # ---- the line and the gain ----
     def delay(self, band, vctl):
@@ -231,8 +260,18 @@ class Loop:
         self.vp = self.vctl + (self.vp - self.vctl) * math.exp(-seconds / tau)
 
     # ---- pumps ----
+    @staticmethod
+    def _law(err, charge, e):
+        """Charge at error e, linear between points and along the end segments beyond them."""
+        i = int(np.clip(np.searchsorted(err, e) - 1, 0, len(err) - 2))
+        return charge[i] + (charge[i + 1] - charge[i]) * (e - err[i]) / (err[i + 1] - err[i])
+
     def _fine_charge(self, e, band):
         f = self.fit
+        if f.fine_charge is not None:
+            law = f.fine_charge
+            scale = f.i_f[band] / f.i_f[law["band"]]
+            return scale * self._law(law["err"], law["charge"], e)
         width = max(abs(e) - f.dead_zone, 0.0)
         side = 1 if e > 0 else -1
         current = f.i_f[band] * (1 + side * f.mismatch_f[band] / 2)
@@ -240,6 +279,10 @@ class Loop:
 
     def _coarse(self, e, band, thr):
         f = self.fit
+        if f.coarse_charge is not None:
+            law = f.coarse_charge
+            q = f.i_c[band] / f.i_c[law["band"]] * self._law(law["err"], law["charge"][thr], e)
+            return q, abs(e) > f.td[thr]
         width = max(abs(e) - f.td[thr], 0.0)
         side = 1 if e > 0 else -1
         current = f.i_c[band] * (1 + side * f.mismatch_c[band] / 2)

@@ -47,3 +47,45 @@ def fine_bandwidth(fit, freqs):
     if worst is None:
         raise ValueError("no band holds lock inside the control window at any frequency")
     return worst
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from model.dll import Fit, FitError
+
+    ap = argparse.ArgumentParser(description="band search from 400 to 700 MHz on a fitted corner")
+    ap.add_argument("fit")
+    ap.add_argument("--step", type=float, default=2e6)
+    args = ap.parse_args(argv)
+    try:
+        fit = Fit.from_json(args.fit)
+    except FitError as exc:
+        sys.exit(f"FAILED: {exc}")
+    print(f"fit: {fit.corner}, {fit.source}")
+    print(f"window {fit.v_lo:.3f} .. {fit.v_hi:.3f} V, search at v_g {fit.v_g:.3f} V")
+    print(f"{'f_MHz':>6} {'band':>4} {'v_lock':>7} {'beta_F':>7}  verdict")
+    misses = 0
+    betas = []
+    for f in frequencies(step=args.step):
+        r = band_search(fit, f)
+        v = "  none " if r["v_lock"] is None else f"{r['v_lock']:7.3f}"
+        band = "  -" if r["band"] is None else f"{r['band']:4d}"
+        faults = []
+        if r["band"] is None:
+            faults.append("cal_fail")
+        elif not r["in_window"]:
+            faults.append("lock outside the window")
+        if not 0.1 <= r["beta_f"] <= 0.22:
+            faults.append("beta_F outside 0.1 .. 0.22")
+        else:
+            betas.append(r["beta_f"])
+        misses += bool(faults)
+        print(f"{f / 1e6:6.0f} {band} {v} {r['beta_f']:7.3f}  {', '.join(faults) or 'ok'}")
+    print(f"points outside 0.1 <= beta_F <= 0.22 or the window: {misses}")
+    sys.exit(1 if misses else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -99,6 +99,28 @@ def test_lasting_offset_is_held():
     assert out["err_s"] == pytest.approx(40 * PS, abs=0.01 * PS)
 
 
+def test_measured_laws_replace_the_ideal_ones():
+    # a fine law of 2 I_F and a coarse law of I_C beyond 60 ps, measured in band 0; band 2
+    # runs at half the current
+    errors = [-300e-12, -60e-12, 0.0, 60e-12, 300e-12]
+    fine = {"band": 0, "err": errors, "charge": [2 * 100e-6 * x for x in errors]}
+    coarse = {"band": 0, "err": errors,
+              "charge": [[400e-6 * math.copysign(max(abs(x) - 60e-12, 0), x) for x in errors]] * 4}
+    fit = straight_fit(fine_charge=fine, coarse_charge=coarse, i_f=[100e-6, 100e-6, 50e-6, 50e-6],
+                       i_c=[400e-6, 400e-6, 200e-6, 200e-6])
+    loop = loop_at(fit, 100 * PS)
+    loop.cycle(False, True, True, 2, 0)
+    # e1 = 100 - 0.1 * 100 - 0.2 * 40 = 82 ps
+    assert loop.delay_s(2) - T == pytest.approx(82 * PS, abs=1e-15)
+
+
+def test_garbled_law_fails():
+    with pytest.raises(FitError):
+        straight_fit(fine_charge={"band": 0, "err": [0.0, 1e-12], "charge": [0.0, 1e-16]})
+    with pytest.raises(FitError):
+        straight_fit(fine_charge={"band": 0, "err": [1e-12, 0.0, 2e-12], "charge": [0, 0, 0]})
+
+
 # ---- coarse gating ----
 @pytest.mark.parametrize("thr", [0, 3])
 def test_coarse_gate_off_below_td(thr):

@@ -1,0 +1,800 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# model.py  loop model fitted at the corner, benches model and agree
+#------------------------------------------------------------------------------
+import argparse
+import json
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches import rqbench as rb  # noqa: E402
+from meas import edges, loop as lm, wave  # noqa: E402
+from meas.linedelay import LineDelayError, line_delay  # noqa: E402
+from model import Fit, step_response  # noqa: E402
+from model.sweep import band_search, fine_bandwidth, frequencies  # noqa: E402
+
+# ---- conditions ----
+VCTL_POINTS = [round(0.4 + 0.1 * i, 2) for i in range(12)]
+LINE_FREQ = (400e6, 250e6, 200e6, 150e6)
+F_CLOCK = (150e6, 1.2e9)           # clock range of the second line pass
+P_PROBE = (1, 0.9, 20e-6)           # band, vctl, current pulled out of vctlp
+F_LOOP = 600e6
+C_GUESS = 2.5e-12                    # F, sets the charge steps to walk the window
+INJECT_WIDTH = 2e-9
+PLATEAU = 8                          # cycles a step of the capacitance run
+PUMP_BAND = 1
+CHAIN_WARM = 6
+CHAIN_FINE_PS = [0, 0, 0, 0, 5, -5, 10, -10, 20, -20, 40, -40]
+CHAIN_COARSE_PS = [60, 80, 100, 120, 150, 200, 300]
+CHAIN_STEP = 10e-12
+MOVES = 5e-12                        # coarse charge of at least I_C x 5 ps moves
+STEP_CYCLES = 50
+STEP_WARM = 24
+STEP_SAMPLES = 100
+COLD_START_FREF = 400e6
+
+# rq_core's inputs, set by every deck that holds the whole core
+CORE_INPUTS = {"clk_in", "rstb", "preset", "pfd_req", "coarse_en", "band0", "band1", "thr0",
+               "thr1", "dcc_en", "clr"}
+CORE_OUTPUTS = {"clk0", "clk90", "clk180", "clk270", "clk_ctl", "late", "harm0", "harm1",
+                "inwin", "cact_up", "cact_dn"}
+
+
+# ---------------------------------------------------------------- netlists
+
+def logical_lines(text):
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def subckt_ports(text, cell):
+    for line in logical_lines(text):
+        w = line.split()
+        if w[0].lower() == ".subckt" and w[1].lower() == cell:
+            return [p.lower() for p in w[2:] if "=" not in p]
+    raise rb.BenchError(f"no subcircuit {cell}")
+
+
+def core_instances(core_text):
+    """(name, nodes, cell) of every instance of a project cell inside rq_core."""
+    inside, out = False, []
+    for line in logical_lines(core_text):
+        w = line.split()
+        key = w[0].lower()
+        if key == ".subckt":
+            inside = w[1].lower() == "rq_core"
+        elif key.startswith(".ends"):
+            inside = False
+        elif inside and key.startswith("x"):
+            words = [x for x in w if "=" not in x]
+            if words[-1].lower().startswith("rq_"):
+                out.append((w[0], [n.lower() for n in words[1:-1]], words[-1].lower()))
+    return out
+
+
+def pick(instances, netlist, cells, rename=None, keep=None):
+    """Instance lines of rq_core's blocks of the given cells at top level, vss on ground; keep
+    (nodes -> bool) leaves out the instances it refuses, such as matching dummies."""
+    lines = []
+    for name, nodes, cell in instances:
+        if cell not in cells or (keep is not None and not keep(nodes)):
+            continue
+        n_ports = len(subckt_ports(netlist, cell))
+        if len(nodes) != n_ports:
+            raise rb.BenchError(f"{name} has {len(nodes)} nodes, {cell} has {n_ports} ports")
+        mapped = [(rename or {}).get((name.lower(), n), n) for n in nodes]
+        mapped = ["0" if n == "vss" else n for n in mapped]
+        lines.append(f"{name} {' '.join(mapped)} {cell}")
+    found = {c for _, _, c in instances}
+    if not set(cells) <= found:
+        raise rb.BenchError(f"rq_core holds no {sorted(set(cells) - found)}")
+    return lines
+
+
+def core_line(core_text, levels, cell="rq_core"):
+    """rq_core (or its copy) with every port on a net of its own name; inputs checked."""
+    ports = subckt_ports(core_text, cell)
+    unknown = [p for p in ports if p not in CORE_INPUTS | CORE_OUTPUTS | {"vdd", "vss", "pfd_en"}]
+    if unknown:
+        raise rb.BenchError(f"rq_core has ports the bench does not know: {unknown}")
+    undriven = [p for p in ports if (p in CORE_INPUTS or p == "pfd_en") and p not in levels]
+    if undriven:
+        raise rb.BenchError(f"no source for rq_core's inputs {undriven}")
+    return "Xcore " + " ".join("0" if p == "vss" else p for p in ports) + f" {cell}"
+
+
+def sources(env, levels):
+    """DC sources for the core's control inputs (levels in volts or 'clock')."""
+    return [f"Vin_{n} {n} 0 {v}" for n, v in levels.items() if not isinstance(v, str)]
+
+
+def lanes():
+    return [rb.lane_load(c).strip() for c in ("clk0", "clk90", "clk180", "clk270")]
+
+
+def core_levels(env, band, **extra):
+    v = env.vdd
+    levels = {"clk_in": "clock", "rstb": v, "preset": 0, "pfd_req": 0, "coarse_en": v,
+              "band0": v if band & 1 else 0, "band1": v if band & 2 else 0,
+              "thr0": 0, "thr1": 0, "dcc_en": 0, "clr": v}
+    levels.update(extra)
+    return levels
+
+
+def head(env, title, core=None):
+    return [f"* {title}, {env.corner}", f".include {env.header}", f".include {env.netlist}",
+            f".include {core or rb.CORE}", f"Vdd vdd 0 {env.vdd}", f"Vlane vdd_lane 0 {env.vdd}"]
+
+
+# ---------------------------------------------------------------- line curve
+
+def line_deck(env, instances, netlist, freq, tag, cycles, probe=False, ac=False):
+    """INBUF, line, tap buffers and the divider's input, vctl held by a source, each band and
+    vctl point clocked at freq[(band, point)]; with probe, a current pulled out of vctlp at
+    P_PROBE, and with ac, the vctl -> vctlp response at every point."""
+    v = env.vdd
+    d = head(env, "model: line curve")
+    d += pick(instances, netlist, {"rq_inbuf", "rq_line", "rq_tapbuf", "rq_div8"})
+    d += [rb.lane_load(c).strip() for c in ("clk0", "clk90", "clk180", "clk270", "clk360")]
+    d += ["Vb0 band0 0 0", "Vb1 band1 0 0", f"Vduty vduty 0 {v / 2}", f"Vrst rstb 0 {v}",
+          rb.clock_source("clk", "clk_in", LINE_FREQ[0], 0.5, v).strip(),
+          "Vhold vctl 0 0.9 ac 1", "Iprobe xline.vctlp 0 0",
+          ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    taps = "v(clk0) v(clk90) v(clk180) v(clk270) v(clk360) v(xline.vctlp)"
+    for b in range(4):
+        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}"]
+        runs = [(i, x, 0.0) for i, x in enumerate(VCTL_POINTS)]
+        if probe and b == P_PROBE[0]:
+            runs.append((len(VCTL_POINTS), P_PROBE[1], P_PROBE[2]))
+        for i, x, ip in runs:
+            point = VCTL_POINTS.index(x) if i == len(VCTL_POINTS) else i
+            T = 1 / freq[(b, point)]
+            d += [f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {T / 2 - 80e-12:.6g} {T:.6g} ]",
+                  f"alter vhold dc={x}", f"alter iprobe dc={ip}",
+                  f"tran {T / 50:.4g} {cycles * T:.4g} 0 {T / 50:.4g} uic",
+                  f"wrdata {tag}_{b}_{i}.txt {taps}"]
+    if ac:
+        d += ["alter iprobe dc=0", "alter vb0 dc=0", "alter vb1 dc=0"]
+        for i, x in enumerate(VCTL_POINTS):
+            d += [f"alter vhold dc={x}", "ac dec 20 1meg 10g",
+                  f"wrdata ac_{i}.txt vm(xline.vctlp)"]
+    d += [".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def read_line(env, name, f, settle):
+    T = 1 / f
+    names = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(xline.vctlp)"]
+    w = wave.load(env.dir / name, names)
+    try:
+        ld = line_delay(w["time"], [w[n] for n in names[:5]], env.vdd / 2, settle * T)
+    except LineDelayError:
+        ld = None
+    t = w["time"]
+    vp = float(np.mean(w["v(xline.vctlp)"][t > settle * T]))
+    return ld, vp
+
+
+def pole(path):
+    """vctl -> vctlp time constant (s), or None where vctlp does not follow vctl (the n-side
+    starving device off, the bypass carrying the stage)."""
+    w = np.loadtxt(path, skiprows=1)
+    if w.ndim != 2 or w.shape[0] < 10 or not np.all(np.isfinite(w)) or w[0, 1] <= 0:
+        raise rb.BenchError(f"{path.name}: no usable ac response")
+    f, m = w[:, 0], w[:, 1]
+    if m[0] < 0.05:
+        return None
+    below = np.flatnonzero(m < m[0] / math.sqrt(2))
+    if below.size == 0:
+        raise rb.BenchError(f"{path.name}: vctlp shows no pole below 10 GHz")
+    k = below[0]
+    f3 = float(np.exp(np.interp(m[0] / math.sqrt(2), [m[k], m[k - 1]],
+                                [np.log(f[k]), np.log(f[k - 1])])))
+    return 1 / (2 * math.pi * f3)
+
+
+def line_pass(env, instances, netlist, freq, tag, cycles, settle, probe=False, ac=False):
+    deck = env.dir / f"{tag}.cir"
+    deck.write_text(line_deck(env, instances, netlist, freq, tag, cycles, probe, ac))
+    rb.run_ngspice(deck, env.dir / f"{tag}.log", timeout=1800)
+    table, vp_at = {}, {}
+    for b in range(4):
+        for i, x in enumerate(VCTL_POINTS):
+            ld, vp = read_line(env, f"{tag}_{b}_{i}.txt", freq[(b, i)], settle)
+            vp_at[(b, i)] = vp
+            ok = ld is not None and ld.complete and np.isfinite(ld.total)
+            table[(b, i)] = ld.total if ok else None
+    return table, vp_at
+
+
+def line_curve(env, instances, netlist):
+    """The delay at each band and point, clocked at the frequency at which it is one period
+    (the line's delay depends on its clock: band 1 at tt runs about 80 ps, 4 %, shorter at
+    600 MHz than at 250 MHz); a first pass at a low clock finds those frequencies."""
+    first, _ = line_pass(env, instances, netlist,
+                         {(b, i): LINE_FREQ[b] for b in range(4) for i in range(len(VCTL_POINTS))},
+                         "coarse", 4, 2)
+    freq = {k: (min(max(1 / d, F_CLOCK[0]), F_CLOCK[1]) if d else LINE_FREQ[k[0]])
+            for k, d in first.items()}
+    second, vp_at = line_pass(env, instances, netlist, freq, "lock", 7, 3, probe=True, ac=True)
+    table, lost = [], []
+    for b in range(4):
+        row = []
+        for i, x in enumerate(VCTL_POINTS):
+            d = second[(b, i)] if second[(b, i)] is not None else first[(b, i)]
+            if d is None:
+                lost.append((b, x))
+            row.append(math.nan if d is None else d)
+        table.append(row)
+    # where the line lost edges the delay is held at the nearest point that passed them all
+    for b, row in enumerate(table):
+        good = [i for i, v in enumerate(row) if np.isfinite(v)]
+        if len(good) < 3:
+            raise rb.BenchError(f"band {b}: the line passes every edge at {len(good)} points")
+        for i, v in enumerate(row):
+            if not np.isfinite(v):
+                row[i] = row[min(good, key=lambda g: abs(g - i))]
+    # the p side's share: delay moved by vctlp alone against the slope through vctl
+    b, x, _ = P_PROBE
+    i = VCTL_POINTS.index(x)
+    ld, vp = read_line(env, f"lock_{b}_{len(VCTL_POINTS)}.txt", freq[(b, i)], 3)
+    if ld is None or not ld.complete:
+        raise rb.BenchError("the vctlp probe run lost edges")
+    d_vp = (ld.total - table[b][i]) / (vp - vp_at[(b, i)])
+    slope = (table[b][i + 1] - table[b][i - 1]) / (VCTL_POINTS[i + 1] - VCTL_POINTS[i - 1])
+    vp_slope = (vp_at[(b, i + 1)] - vp_at[(b, i - 1)]) / (VCTL_POINTS[i + 1] - VCTL_POINTS[i - 1])
+    p_share = d_vp * vp_slope / slope
+    if not 0 <= p_share <= 1:
+        raise rb.BenchError(f"p-side share {p_share:.3g} outside 0 .. 1")
+    tau = [pole(env.dir / f"ac_{i}.txt") for i in range(len(VCTL_POINTS))]
+    known = [i for i, x in enumerate(tau) if x is not None]
+    if not known:
+        raise rb.BenchError("vctlp follows vctl at no point")
+    tau = [x if x is not None else tau[min(known, key=lambda j: abs(j - i))]
+           for i, x in enumerate(tau)]
+    return table, lost, p_share, tau
+
+
+# ---------------------------------------------------------------- capacitance on vctl
+
+ON_VCTL = {"rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_cp_f", "rq_cp_c", "rq_lf"}
+
+
+def cap_deck(env, instances, netlist, band, v_start, steps, charge):
+    """Every block on vctl with the PFDs' outputs held idle; charge steps into vctl."""
+    v = env.vdd
+    T = 1 / F_LOOP
+    t0 = 6 * T
+    i_amp = charge / INJECT_WIDTH
+    pwl = ["0 0"]
+    for k in range(steps):
+        ts = t0 + (k + 1) * PLATEAU * T
+        pwl += [f"{ts:.6g} 0", f"{ts + 50e-12:.6g} {i_amp:.6g}",
+                f"{ts + INJECT_WIDTH:.6g} {i_amp:.6g}", f"{ts + INJECT_WIDTH + 50e-12:.6g} 0"]
+    tstop = t0 + (steps + 1) * PLATEAU * T
+    d = head(env, "model: charge on vctl")
+    d += pick(instances, netlist, ON_VCTL)
+    d += [rb.lane_load(c).strip() for c in ("clk0", "clk90", "clk180", "clk270", "clk360")]
+    d += [f"Vb0 band0 0 {v if band & 1 else 0}", f"Vb1 band1 0 {v if band & 2 else 0}",
+          f"Vduty vduty 0 {v / 2}", "Vup up 0 0", f"Vupb upb 0 {v}", "Vdn dn 0 0",
+          f"Vdnb dnb 0 {v}", "Vupc upc 0 0", "Vdnc dnc 0 0", f"Ven coarse_en 0 {v}",
+          "Vpre preset 0 0", rb.clock_source("clk", "clk_in", F_LOOP, 0.5, v).strip(),
+          f"Iinj 0 vctl PWL({' '.join(pwl)})",
+          f".ic v(vctl)={v_start}",
+          ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"tran {T / 50:.4g} {tstop:.4g} 0 {T / 50:.4g}",
+          "wrdata cap.txt v(vctl) v(clk0) v(clk90) v(clk180) v(clk270) v(clk360)",
+          ".endc", ".end"]
+    return "\n".join(d) + "\n", t0
+
+
+def capacitance(env, instances, netlist, v_lo, v_hi, band):
+    """C(vctl) from charge steps walked up the window, and G measured directly as the delay
+    change a step makes."""
+    T = 1 / F_LOOP
+    steps = 6
+    v_start = max(v_lo - 0.05, 0.3)
+    charge = C_GUESS * (v_hi + 0.05 - v_start) / steps
+    deck = env.dir / "cap.cir"
+    text, t0 = cap_deck(env, instances, netlist, band, v_start, steps, charge)
+    deck.write_text(text)
+    rb.run_ngspice(deck, env.dir / "cap.log", timeout=1800)
+    names = ["v(vctl)", "v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)"]
+    w = wave.load(env.dir / "cap.txt", names)
+    t, v = w["time"], w["v(vctl)"]
+    fits, delays = [], []
+    for k in range(steps + 1):
+        a = t0 + k * PLATEAU * T + (INJECT_WIDTH if k else 0) + 2 * T
+        z = t0 + (k + 1) * PLATEAU * T - 0.2 * T
+        sel = (t >= a) & (t <= z)
+        if sel.sum() < 10:
+            raise rb.BenchError("capacitance run: plateau too short")
+        fits.append(np.polyfit(t[sel], v[sel], 1))
+        try:
+            ld = line_delay(t[sel], [w[n][sel] for n in names[1:]], env.vdd / 2, a + T)
+            delays.append(ld.total if ld.complete else math.nan)
+        except LineDelayError:
+            delays.append(math.nan)
+    points, caps, gains = [], [], []
+    for k in range(steps):
+        tm = t0 + (k + 1) * PLATEAU * T + INJECT_WIDTH / 2
+        dv = np.polyval(fits[k + 1], tm) - np.polyval(fits[k], tm)
+        if dv <= 0:
+            raise rb.BenchError("capacitance run: vctl did not rise with the injected charge")
+        points.append(float(np.polyval(fits[k], tm) + dv / 2))
+        caps.append(float(charge / dv))
+        gains.append(-(delays[k + 1] - delays[k]) / charge)
+    return points, caps, gains
+
+
+# ---------------------------------------------------------------- pumps
+
+def pump_deck(env, instances, netlist):
+    v = env.vdd
+    rename = {("xcc", "vctl"): "vctl_c"}
+    d = head(env, "model: pump currents", core=None)[:3] + [f"Vdd vdd 0 {v}"]
+    d += pick(instances, netlist, {"rq_bias", "rq_cp_f", "rq_cp_c", "rq_lf"}, rename)
+    d += ["Vpre preset 0 0", f"Vup up 0 {v}", "Vupb upb 0 0", f"Vdn dn 0 0", f"Vdnb dnb 0 {v}",
+          f"Vupc upc 0 {v}", "Vdnc dnc 0 0", f"Ven coarse_en 0 {v}",
+          "Vb0 band0 0 0", "Vb1 band1 0 0", "Vf vctl 0 0.9", "Vc vctl_c 0 0.9"]
+    d += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    n = 0
+    for b in range(4):
+        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}"]
+        for side, (up, dn) in (("up", (v, 0)), ("dn", (0, v))):
+            d += [f"alter vup dc={up}", f"alter vupb dc={v - up}", f"alter vdn dc={dn}",
+                  f"alter vdnb dc={v - dn}", f"alter vupc dc={up}", f"alter vdnc dc={dn}",
+                  "dc vf 0.2 1.7 0.02",
+                  f"wrdata pump_{b}_{side}.txt i(vf)"]
+            n += 1
+        d += [f"alter vf dc=0.9", f"alter vup dc={v}", f"alter vdn dc=0", f"alter vupc dc={v}",
+              f"alter vdnc dc=0", "dc vc 0.2 1.7 0.02", f"wrdata pumpc_{b}_up.txt i(vc)",
+              f"alter vup dc=0", f"alter vdn dc={v}", f"alter vupc dc=0", f"alter vdnc dc={v}",
+              "dc vc 0.2 1.7 0.02", f"wrdata pumpc_{b}_dn.txt i(vc)"]
+    d += ["alter vf dc=0.9", "alter vc dc=0.9", "alter vup dc=0", f"alter vupb dc={v}",
+          "alter vdn dc=0", f"alter vdnb dc={v}", "alter vupc dc=0", "alter vdnc dc=0",
+          "alter vb0 dc=0", "alter vb1 dc=0",
+          "op", "print v(v_hi)", "print i(vf)", "print i(vc)"]
+    if "v_g" in subckt_ports(netlist, "rq_bias"):
+        d += ["print v(v_g)"]
+    d += [".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def read_sweep(path, name):
+    w = np.loadtxt(path, skiprows=1)
+    if w.ndim != 2 or w.shape[0] < 20 or not np.all(np.isfinite(w)):
+        raise rb.BenchError(f"{path.name}: garbled sweep")
+    return w[:, 0], np.abs(w[:, 1])
+
+
+def pumps(env, instances, netlist):
+    deck = env.dir / "pump.cir"
+    deck.write_text(pump_deck(env, instances, netlist))
+    out = rb.run_ngspice(deck, env.dir / "pump.log")
+    v_hi = rb.read_meas(out, ["v(v_hi)"])["v(v_hi)"]
+    has_g = "v_g" in subckt_ports(netlist, "rq_bias")
+    v_g = rb.read_meas(out, ["v(v_g)"])["v(v_g)"] if has_g else v_hi
+    fine, coarse = {}, {}
+    for b in range(4):
+        for side in ("up", "dn"):
+            fine[(b, side)] = read_sweep(env.dir / f"pump_{b}_{side}.txt", "i(vf)")
+            coarse[(b, side)] = read_sweep(env.dir / f"pumpc_{b}_{side}.txt", "i(vc)")
+    # control window: both fine currents within 90 % of their value mid-window and within 2 %
+    # of each other, up to v_hi from rq_bias
+    x, up = fine[(PUMP_BAND, "up")]
+    _, dn = fine[(PUMP_BAND, "dn")]
+    mid = (0.55 + v_hi) / 2
+    for _ in range(6):
+        ref_up, ref_dn = np.interp(mid, x, up), np.interp(mid, x, dn)
+        mismatch = np.abs(up - dn) / ((up + dn) / 2)
+        ok = (up >= 0.9 * ref_up) & (dn >= 0.9 * ref_dn) & (mismatch <= 0.02) & (x <= v_hi)
+        run = _run_around(ok, np.searchsorted(x, mid))
+        if run is None:
+            raise rb.BenchError("no control window: the fine pump keeps 90 % nowhere")
+        v_lo = float(x[run[0]])
+        new_mid = (v_lo + v_hi) / 2
+        if abs(new_mid - mid) < 1e-3:
+            break
+        mid = new_mid
+    i_f, i_c, mm_f, mm_c = [], [], [], []
+    for b in range(4):
+        uf, df = (float(np.interp(mid, *fine[(b, s)])) for s in ("up", "dn"))
+        uc, dc = (float(np.interp(mid, *coarse[(b, s)])) for s in ("up", "dn"))
+        i_f.append((uf + df) / 2)
+        i_c.append((uc + dc) / 2)
+        mm_f.append((uf - df) / ((uf + df) / 2))
+        mm_c.append((uc - dc) / ((uc + dc) / 2))
+    idle = rb.read_meas(out, ["i(vf)", "i(vc)"])
+    return {"v_lo": v_lo, "v_hi": v_hi, "v_g": v_g, "v_g_from_bias": has_g,
+            "i_leak": idle["i(vf)"] + idle["i(vc)"],
+            "i_f": i_f, "i_c": i_c, "mismatch_f": mm_f, "mismatch_c": mm_c}
+
+
+def _run_around(ok, i):
+    i = int(np.clip(i, 0, ok.size - 1))
+    if not ok[i]:
+        return None
+    a = i
+    while a > 0 and ok[a - 1]:
+        a -= 1
+    z = i
+    while z < ok.size - 1 and ok[z + 1]:
+        z += 1
+    return a, z
+
+
+# ---------------------------------------------------------------- PFDs, lock control, pumps
+
+def chain_errors():
+    errs = [0.0] * CHAIN_WARM + list(CHAIN_FINE_PS)
+    codes = [0] * len(errs)
+    for code in range(4):
+        for e in CHAIN_COARSE_PS:
+            errs += [e, -e]
+            codes += [code, code]
+    return [e * 1e-12 for e in errs], codes
+
+
+def chain_deck(env, instances, netlist, vctl):
+    """PFD_F, CP_F, PFD_C, LOCKCTL and CP_C from tap buffers driven by set edges; each pump
+    into its own held vctl."""
+    v = env.vdd
+    T = 1 / F_LOOP
+    errs, codes = chain_errors()
+    t_first = 1e-9
+    ref = [t_first + k * T for k in range(len(errs))]
+    fb = [r + e for r, e in zip(ref, errs)]
+
+    def clock(rises):
+        pts = [(0.0, 0.0)]
+        for t in rises:
+            pts += [(t, 0.0), (t + 80e-12, v), (t + T / 2, v), (t + T / 2 + 80e-12, 0.0)]
+        return " ".join(f"{a:.6e} {b:.4f}" for a, b in pts)
+
+    def code_pwl(bit):
+        pts, last = [], None
+        for k, c in enumerate(codes):
+            level = v * (c >> bit & 1)
+            if level != last:
+                t = ref[k] - T / 2
+                pts += [(max(t - 1e-12, 0), last if last is not None else level), (max(t, 0), level)]
+                last = level
+        return " ".join(f"{a:.6e} {b:.4f}" for a, b in pts)
+
+    rename = {("xcc", "vctl"): "vctl_c", ("xtb0", "t0"): "t0", ("xtb4", "t360"): "t360"}
+    d = head(env, "model: PFDs, lock control and pumps")
+    d += pick(instances, netlist, {"rq_bias", "rq_cp_f", "rq_lockctl", "rq_cp_c"}, rename)
+    d += pick(instances, netlist, {"rq_pfd_f", "rq_pfd_c"}, keep=lambda n: "clk0" in n)
+    d += pick(instances, netlist, {"rq_tapbuf"}, keep=lambda n: "t0" in n or "t360" in n)
+    d += [f"Vref t0_src 0 PWL({clock(ref)})", "Rref t0_src t0 100",
+          f"Vfb t360_src 0 PWL({clock(fb)})", "Rfb t360_src t360 100",
+          rb.lane_load("clk0").strip(), rb.lane_load("clk360").strip(),
+          f"Vpfd pfd_en 0 {v}", f"Ven coarse_en 0 {v}",
+          f"Vb0 band0 0 {v if PUMP_BAND & 1 else 0}", f"Vb1 band1 0 {v if PUMP_BAND & 2 else 0}",
+          f"Vt0 thr0 0 PWL({code_pwl(0)})", f"Vt1 thr1 0 PWL({code_pwl(1)})",
+          f"Vf vctl 0 {vctl:.4f}", f"Vc vctl_c 0 {vctl:.4f}",
+          ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"tran 1p {ref[-1] + T:.6e} 0 {CHAIN_STEP:.3g}",
+          "wrdata chain.txt v(clk0) v(clk360) i(vf) i(vc) v(upc) v(dnc)",
+          ".endc", ".end"]
+    return "\n".join(d) + "\n", ref, errs, codes
+
+
+def chain(env, instances, netlist, vctl, i_f, i_c):
+    T = 1 / F_LOOP
+    deck = env.dir / "chain.cir"
+    text, ref, errs, codes = chain_deck(env, instances, netlist, vctl)
+    deck.write_text(text)
+    rb.run_ngspice(deck, env.dir / "chain.log", timeout=1800)
+    w = wave.load(env.dir / "chain.txt", ["v(clk0)", "v(clk360)", "i(vf)", "i(vc)"])
+    t = w["time"]
+    r0 = edges.crossings(t, w["v(clk0)"], env.vdd / 2, rising=True)
+    r360 = edges.crossings(t, w["v(clk360)"], env.vdd / 2, rising=True)
+    if len(r0) != len(ref) or len(r360) != len(ref):
+        raise rb.BenchError(f"chain run: {len(r0)} and {len(r360)} edges for {len(ref)} cycles")
+    e = r360 - r0
+    # charge into each held vctl a cycle (into the circuit: minus the source's current)
+    bounds = np.concatenate((r0 - T / 3, [r0[-1] + 2 * T / 3]))
+    bounds[-1] = min(bounds[-1], t[-1])
+    q_f = -np.diff(np.interp(bounds, t, _cumulative(t, w["i(vf)"])))
+    q_c = -np.diff(np.interp(bounds, t, _cumulative(t, w["i(vc)"])))
+    if np.median(q_f[CHAIN_WARM + 8:CHAIN_WARM + 14:2]) < 0:
+        # the source's current sense: UP (e > 0) must put charge into vctl
+        q_f, q_c = -q_f, -q_c
+    fine = range(CHAIN_WARM, CHAIN_WARM + len(CHAIN_FINE_PS))
+    zero = [k for k in fine if errs[k] == 0]
+    q_off = float(np.mean(q_f[zero]))
+    dz = []
+    for sign in (1, -1):
+        ks = [k for k in fine if sign * errs[k] >= 10e-12]
+        x = np.abs(e[ks])
+        y = np.abs(q_f[ks] - q_off)
+        slope, icpt = np.polyfit(x, y, 1)
+        dz.append(-icpt / slope)
+    dead_zone = max(0.0, float(np.mean(dz)))
+    # measured charge laws: fine over every error run, coarse per code
+    values = sorted({round(x * 1e12) for x in errs})
+    fine_q = [float(np.mean([q_f[k] for k in range(len(errs)) if round(errs[k] * 1e12) == x]))
+              for x in values]
+    fine_e = [float(np.mean([e[k] for k in range(len(errs)) if round(errs[k] * 1e12) == x]))
+              for x in values]
+    coarse_values = sorted({x for x in values if abs(x) >= min(CHAIN_COARSE_PS)} | {0})
+    coarse_q, td, least, slopes = [], [], [], {1: [], -1: []}
+    first = CHAIN_WARM + len(CHAIN_FINE_PS)
+    for code in range(4):
+        ks = {round(errs[k] * 1e12): k for k in range(first, len(errs)) if codes[k] == code}
+        coarse_q.append([float(q_c[ks[x]]) if x else 0.0 for x in coarse_values])
+        per_side = []
+        for sign in (1, -1):
+            side = sorted((k for x, k in ks.items() if sign * x > 0), key=lambda k: abs(errs[k]))
+            if any(-sign * q_c[k] > i_c * MOVES for k in side):
+                raise rb.BenchError(f"code {code}: coarse charge of the wrong sign")
+            moved = [k for k in side if sign * q_c[k] > i_c * MOVES]
+            if len(moved) < 2:
+                raise rb.BenchError(f"code {code}: the coarse pump moved on {len(moved)} errors")
+            j = side.index(moved[0])
+            # the least error that moves coarse charge, between the last run that did not and
+            # the first that did
+            if j:
+                a, z = side[j - 1], side[j]
+                qa, qz = sign * q_c[a], sign * q_c[z]
+                per_side.append(float(abs(e[a]) + (i_c * MOVES - qa) * (abs(e[z]) - abs(e[a]))
+                                      / (qz - qa)))
+            else:
+                per_side.append(float(abs(e[side[0]])))
+            slope, _ = np.polyfit(np.abs(e[moved]), np.abs(q_c[moved]), 1)
+            slopes[sign].append(slope)
+        least += per_side
+        td.append(float(np.mean(per_side)))
+    c_up, c_dn = float(np.mean(slopes[1])), float(np.mean(slopes[-1]))
+    with open(env.dir / "chain_charge.txt", "w") as fh:
+        fh.write("cycle code error_ps q_fine_fC q_coarse_fC\n")
+        for k in range(len(errs)):
+            fh.write(f"{k} {codes[k]} {e[k] * 1e12:.2f} {q_f[k] * 1e15:.3f} {q_c[k] * 1e15:.3f}\n")
+    return {"q_offset": q_off, "dead_zone": dead_zone, "td": td, "td_sides": least,
+            "i_c_up": c_up, "i_c_dn": c_dn,
+            "fine_charge": {"band": PUMP_BAND, "err": fine_e, "charge": fine_q},
+            "coarse_charge": {"band": PUMP_BAND, "err": [x * 1e-12 for x in coarse_values],
+                              "charge": coarse_q}}
+
+
+def _cumulative(t, i):
+    return np.concatenate(([0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)))
+
+
+# ---------------------------------------------------------------- fit
+
+def make_fit(env, source):
+    netlist = env.netlist.read_text()
+    core_text = rb.CORE.read_text()
+    instances = core_instances(core_text)
+    pump = pumps(env, instances, netlist)
+    print(f"pumps: window {pump['v_lo']:.3f} .. {pump['v_hi']:.3f} V, v_g {pump['v_g']:.3f} V"
+          + ("" if pump["v_g_from_bias"] else " (rq_bias has no v_g: preset pulls to v_hi)"))
+    table, lost, p_share, tau = line_curve(env, instances, netlist)
+    points, caps, gains = capacitance(env, instances, netlist, pump["v_lo"], pump["v_hi"],
+                                      PUMP_BAND)
+    c_vctl = list(np.interp(VCTL_POINTS, points, caps))
+    mid = (pump["v_lo"] + pump["v_hi"]) / 2
+    ch = chain(env, instances, netlist, mid, pump["i_f"][PUMP_BAND], pump["i_c"][PUMP_BAND])
+    print(f"coarse pump through the chain, charge over error: UP {ch['i_c_up'] * 1e6:.0f} uA, "
+          f"DN {ch['i_c_dn'] * 1e6:.0f} uA against {pump['i_c'][PUMP_BAND] * 1e6:.0f} uA at DC")
+    fit = Fit(corner=env.corner, source=source, vdd=env.vdd, vctl_points=list(VCTL_POINTS),
+              line_delay=table, c_vctl=c_vctl, v_lo=pump["v_lo"], v_hi=pump["v_hi"],
+              v_g=pump["v_g"], i_f=pump["i_f"], i_c=pump["i_c"],
+              mismatch_f=pump["mismatch_f"], mismatch_c=pump["mismatch_c"], td=ch["td"],
+              dead_zone=ch["dead_zone"], q_offset=ch["q_offset"], tau_p=tau, p_share=p_share,
+              i_leak=pump["i_leak"], tau_preset=11e-9, late_delta=45e-12, inwin_delta=22e-12,
+              harm_delay=130e-12, fine_charge=ch["fine_charge"],
+              coarse_charge=ch["coarse_charge"])
+    for b, x in lost:
+        print(f"line lost edges: band {b} at vctl {x:.2f} V (held at the nearest point)")
+    print("capacitance on vctl (pF at V): "
+          + ", ".join(f"{c * 1e12:.3f} at {p:.2f}" for p, c in zip(points, caps)))
+    print(f"gain G in band {PUMP_BAND}, measured by the charge steps against the fit (ps/fC at V): "
+          + ", ".join(f"{g * 1e-3:.3f}/{fit.gain(PUMP_BAND, p) * 1e-3:.3f} at {p:.2f}"
+                      for p, g in zip(points, gains)))
+    print("Td, least error that moves coarse charge (ps, up and dn for codes 0 to 3): "
+          + " ".join(f"{x * 1e12:.0f}" for x in ch["td_sides"]))
+    return fit
+
+
+def describe(fit):
+    for b in range(4):
+        row = " ".join(f"{d * 1e12:6.0f}" for d in fit.line_delay[b])
+        print(f"line delay band {b} (ps at vctl {VCTL_POINTS[0]} .. {VCTL_POINTS[-1]}): {row}")
+    print("vctlp pole (MHz): " + " ".join(f"{1 / (2 * math.pi * t) / 1e6:.0f}" for t in fit.tau_p))
+    figures = {"i_f_band0_ua": fit.i_f[0] * 1e6, "i_f_band3_ua": fit.i_f[3] * 1e6,
+               "i_c_band0_ua": fit.i_c[0] * 1e6, "mismatch_f_pct": max(map(abs, fit.mismatch_f)) * 100,
+               "td_code0_ps": fit.td[0] * 1e12, "td_code3_ps": fit.td[3] * 1e12,
+               "dead_zone_ps": fit.dead_zone * 1e12, "c_vctl_pf": np.mean(fit.c_vctl) * 1e12,
+               "p_share": fit.p_share, "i_leak_na": fit.i_leak * 1e9,
+               "v_lo": fit.v_lo, "v_hi": fit.v_hi, "v_g": fit.v_g}
+    for k, v in figures.items():
+        print(f"fit {k} {v:.4g}")
+
+
+# ---------------------------------------------------------------- model runs
+
+def fine_bw(fit):
+    bw, b, f, v = fine_bandwidth(fit, frequencies())
+    print(f"fine bandwidth worst: band {b} at {f / 1e6:.0f} MHz, vctl {v:.3f} V, "
+          f"beta_F {fit.beta_f(b, v):.3f}")
+    return bw / 1e6
+
+
+def cold_start(env, fit_path):
+    run = ROOT / "benches" / "logic_tb" / "run.py"
+    if not run.is_file():
+        raise rb.BenchError("the logic's cocotb bench (benches/logic_tb/run.py) is not there")
+    work = env.dir / "cold_start"
+    work.mkdir(exist_ok=True)
+    p = subprocess.run([sys.executable, str(run), "cold_start", "--fit", str(fit_path),
+                        "--fref", f"{COLD_START_FREF:.6g}", "--work", str(work)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=1200)
+    (env.dir / "cold_start.log").write_text(p.stdout + p.stderr)
+    m = re.findall(r"^\s*cold_start_us\s*=\s*([-+0-9.eE]+)\s*$", p.stdout, re.M)
+    if p.returncode != 0 or len(m) != 1:
+        raise rb.BenchError(f"cold start run failed (exit {p.returncode}): "
+                            + (p.stdout + p.stderr).strip()[-300:])
+    return float(m[0])
+
+
+# ---------------------------------------------------------------- agree: 45 degree step
+
+def agree_core(core_text, netlist):
+    """rq_core with pfd_en taken from the retime flop and made a port, so that the bench can
+    release the PFDs after clk360's edge."""
+    rt_ports = subckt_ports(netlist, "rq_retime")
+    k = rt_ports.index("pfd_en")
+    out, inside = [], False
+    for line in logical_lines(core_text):
+        w = line.split()
+        if w[0].lower() == ".subckt" and w[1].lower() == "rq_core":
+            inside = True
+            out.append(" ".join([".subckt", "rq_core_agree"] + w[2:] + ["pfd_en"]))
+            continue
+        if w[0].lower().startswith(".ends") and inside:
+            out.append(".ends rq_core_agree")
+            inside = False
+            continue
+        if inside and w[-1].lower() == "rq_retime":
+            w[1 + k] = "pfd_en_rt"
+            line = " ".join(w)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def agree_deck(env, core_path, core_text, band, v_start):
+    v = env.vdd
+    T = 1 / F_LOOP
+    t_req = STEP_WARM * T
+    tstop = (STEP_WARM + STEP_CYCLES + 2) * T
+    levels = core_levels(env, band, pfd_en="ext")
+    d = head(env, f"agree: 45 degree step, band {band}", core=core_path)
+    d += sources(env, levels)
+    d += [rb.clock_source("clk", "clk_in", F_LOOP, 0.5, v).strip(),
+          core_line(core_text, levels, cell="rq_core_agree"), *lanes(),
+          f"Vreq req 0 PWL(0 0 {t_req:.6g} 0 {t_req + 50e-12:.6g} {v})",
+          f"aadc [xcore.clk360 req] [d_clk d_req] a2d",
+          f".model a2d adc_bridge in_low={v / 2} in_high={v / 2} rise_delay=1e-12 fall_delay=1e-12",
+          "aff d_req d_clk null null d_q d_qb dff",
+          ".model dff d_dff clk_delay=20e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 "
+          "rise_delay=1e-12 fall_delay=1e-12",
+          "adac [d_q] [pfd_en] d2a",
+          f".model d2a dac_bridge out_low=0 out_high={v} t_rise=60p t_fall=60p",
+          f".ic v(xcore.vctl)={v_start:.4f}",
+          ".options xtrtol=7",
+          ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"tran {T / STEP_SAMPLES:.4g} {tstop:.4g} 0 {T / STEP_SAMPLES:.4g}",
+          "wrdata agree.txt v(clk0) v(xcore.clk360) v(xcore.vctl) v(pfd_en) v(xcore.upc) "
+          "v(xcore.dnc)",
+          ".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def agree_band(fit):
+    T = 1 / F_LOOP
+    found = band_search(fit, F_LOOP)
+    order = ([found["band"]] if found["band"] is not None else []) + [0, 1, 2, 3]
+    for b in order:
+        v_lock, v_start = fit.vctl_for(b, T), fit.vctl_for(b, 1.125 * T)
+        if v_lock is not None and v_start is not None and \
+                fit.v_lo <= v_start <= v_lock <= fit.v_hi:
+            return b, v_lock, v_start
+    raise rb.BenchError("no band holds both the lock point and the 45 degree start in the window")
+
+
+def agree(env, fit):
+    T = 1 / F_LOOP
+    netlist = env.netlist.read_text()
+    core_text = rb.CORE.read_text()
+    band, v_lock, v_start = agree_band(fit)
+    print(f"agree: band {band}, lock {v_lock:.3f} V, start {v_start:.3f} V (45 degrees long)")
+    core_path = env.dir / "core_agree.spice"
+    core_path.write_text(agree_core(core_text, netlist))
+    deck = env.dir / "agree.cir"
+    deck.write_text(agree_deck(env, core_path, core_path.read_text(), band, v_start))
+    rb.run_ngspice(deck, env.dir / "agree.log", timeout=3600)
+    w = wave.load(env.dir / "agree.txt", ["v(clk0)", "v(xcore.clk360)", "v(xcore.vctl)",
+                                          "v(pfd_en)", "v(xcore.upc)", "v(xcore.dnc)"])
+    t = w["time"]
+    half = env.vdd / 2
+    rel = edges.crossings(t, w["v(pfd_en)"], half, rising=True)
+    if len(rel) != 1:
+        raise rb.BenchError(f"pfd_en rose {len(rel)} times")
+    r0 = edges.crossings(t, w["v(clk0)"], half, rising=True)
+    r360 = edges.crossings(t, w["v(xcore.clk360)"], half, rising=True)
+    r360 = r360[r360 > rel[0]]
+    e_tr = lm.phase_error(r0, r360, T)[:STEP_CYCLES]
+    if len(e_tr) < STEP_CYCLES - 2:
+        raise rb.BenchError(f"only {len(e_tr)} cycles after the release")
+    up = edges.crossings(t, w["v(xcore.upc)"], half, rising=True)
+    dn = edges.crossings(t, w["v(xcore.dnc)"], half, rising=True)
+    up, dn = up[up > rel[0]], dn[dn > rel[0]]
+    if len(up) == 0 or (len(dn) and dn[0] < up[0]):
+        raise rb.BenchError("the coarse pump did not start with UP from 45 degrees long")
+    v_rel = float(np.interp(rel[0], t, w["v(xcore.vctl)"]))
+    v_model = fit.vctl_for(band, T + e_tr[0])
+    if v_model is None:
+        raise rb.BenchError("the transistor start lies outside the fitted curve")
+    e_m = step_response(fit, F_LOOP, band, v_model, len(e_tr), thr=0, release_after_fb=True)
+    gap = np.abs(e_tr - e_m)
+    mismatch = float(gap.max() / abs(e_tr[0]) * 100)
+    print(f"agree: vctl at release {v_rel:.4f} V (model start {v_model:.4f} V), "
+          f"{len(up)} coarse UP and {len(dn)} DN pulses")
+    print("agree: transistor error (ps): " + " ".join(f"{x * 1e12:.1f}" for x in e_tr))
+    print("agree: model error (ps):      " + " ".join(f"{x * 1e12:.1f}" for x in e_m))
+    record = {"generated_by": "python3 benches/model.py --agree", "corner": env.corner,
+              "f_ref": F_LOOP, "band": band, "thr": 0, "vctl_release": v_rel,
+              "err_transistor_s": [float(x) for x in e_tr], "err_model_s": [float(x) for x in e_m]}
+    (env.dir / "step.json").write_text(json.dumps(record, indent=1) + "\n")
+    return mismatch
+
+
+# ---------------------------------------------------------------- main
+
+def revision():
+    p = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                       text=True)
+    return p.stdout.strip() if p.returncode == 0 else "unknown"
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--agree", action="store_true")
+    args = ap.parse_args()
+    try:
+        env = rb.Env()
+        rb.check_transistor_cells(env.netlist.read_text())
+        fit = make_fit(env, f"benches/model.py at {env.corner}, commit {revision()} (schematic)")
+        fit_path = env.dir / "fit.json"
+        fit.to_json(fit_path)
+        describe(fit)
+        if args.agree:
+            print(f"step_mismatch_pct = {agree(env, fit):.4g}")
+            return
+        print(f"fine_bw_mhz = {fine_bw(fit):.4g}")
+        print(f"cold_start_us = {cold_start(env, fit_path):.4g}")
+    except (rb.BenchError, ValueError, OSError) as e:
+        rb.fail(str(e))
+
+
+if __name__ == "__main__":
+    main()
