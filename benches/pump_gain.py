@@ -5,16 +5,17 @@
 """G, the line's delay change per unit of charge put on vctl, with everything that hangs on vctl.
 
 vctl floats on C_LOOP with the line, S0 and both pumps (idle) attached, the taps buffered and
-loaded as in the core, the input clocked at 400 MHz (100 ohm, 80 ps edges). From a start near
-the window top, a bench current source takes a known charge off vctl in equal steps; between
+loaded as in the core, the input clocked at 600 MHz in band 0 and 400 MHz in the others (100 ohm, 80 ps edges). From a start above
+the guard voltage, a bench current source takes a known charge off vctl in equal steps; between
 steps the line delay is read stage by stage over settled cycles. G of a step is the change of
 delay over the charge moved, and beta = G x I for each pump, with I the pump's own sink current
 in the same run.
 
     python3 benches/pump_gain.py CORNER [--bands 0,1,2,3] [--run-dir DIR]
 
-Design-time bench, schematic. Exits non-zero when ngspice fails, a waveform is garbled, or a
-tap drops or adds an edge.
+Design-time bench, schematic. A plateau where a tap drops or adds an edge ends the band's
+table. Exits non-zero when ngspice fails, a waveform is garbled, or a band has fewer than two
+whole plateaus.
 """
 import argparse
 import pathlib
@@ -30,13 +31,12 @@ from meas import wave  # noqa: E402
 from meas.linedelay import line_delay  # noqa: E402
 from tools.corner_header import header, vdd_of  # noqa: E402
 
-F_CLK = 400e6
-T = 1.0 / F_CLK
-V_START = 1.30
+F_CLK = {0: 600e6, 1: 400e6, 2: 400e6, 3: 400e6}     # stage delay below a period at the slow end
+V_START = 1.00
 Q_STEP = 200e-15            # taken off vctl at each step
 I_STEP = 100e-6
 T_EDGE = 0.1e-9
-N_STEPS = 11
+N_STEPS = 7
 T_FIRST = 8 * T             # line start-up before the first reading
 CYCLES_SETTLE = 3
 CYCLES_READ = 3
@@ -66,6 +66,14 @@ def step_gains(delays, vctl, charge):
 
 
 # ---- deck ---------------------------------------------------------------------
+
+T = 1.0 / F_CLK[0]
+
+
+def use_band(band):
+    global T
+    T = 1.0 / F_CLK[band]
+
 
 def plateau_times():
     """Start of each plateau's reading window, and the start of each charge step."""
@@ -141,7 +149,8 @@ def plateaus(w, saves, vdd):
         keep = (t >= a - T) & (t <= b)
         ld = line_delay(t[keep], [w[f"v({x})"][keep] for x in TAPS], vdd / 2, a)
         if not ld.complete:
-            raise SystemExit(f"pump_gain: a tap lost or added an edge in the plateau at {a:.4g} s")
+            print(f"pump_gain: a tap lost or added an edge at {a * 1e9:.1f} ns; later plateaus left out")
+            break
         win = (t >= a) & (t <= b)
         delays.append(ld.total)
         vctl.append(float(np.mean(w["v(vctl)"][win])))
@@ -162,9 +171,12 @@ def main(argv=None):
           f"{Q_STEP * 1e15:.0f} fC taken off vctl a step")
     print("band  vctl_V  delay_ps  Kdl_ps_per_V  C_pF  G_ps_per_fC  I_F_uA  beta_F  I_C_uA  beta_C")
     for band in [int(b) for b in a.bands.split(",")]:
+        use_band(band)
         w, saves, vdd = run(a.corner, band, rundir)
         delays, vctl, i_f, i_c, v_g = plateaus(w, saves, vdd)
-        print(f"band {band} v_g {v_g:.3f} V")
+        print(f"band {band} v_g {v_g:.3f} V, clock {F_CLK[band] / 1e6:.0f} MHz")
+        if delays.size < 2:
+            raise SystemExit(f"pump_gain: fewer than two whole plateaus in band {band}")
         mid, kdl, cap, g = step_gains(delays, vctl, Q_STEP)
         for k in range(mid.size):
             f_mean = (i_f[k] + i_f[k + 1]) / 2

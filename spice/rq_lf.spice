@@ -6,7 +6,7 @@
 .subckt rq_lf vdd vss vctl preset v_hi
 
 * ---- loop capacitor ----
-XCL  vctl vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 ; 1.5 pF
+XCL  vctl vss sky130_fd_pr__cap_mim_m3_1 w=22.24 l=22.24 ; 1.0 pF: the line adds 1.45 pF of gate
 Cw_vctl vctl vss 20f ; est. wire
 
 * ---- preset switch ----
