@@ -37,7 +37,7 @@ Q_STEP = 200e-15            # taken off vctl at each step
 I_STEP = 100e-6
 T_EDGE = 0.1e-9
 N_STEPS = 7
-T_FIRST = 8 * T             # line start-up before the first reading
+CYCLES_FIRST = 8            # line start-up before the first reading
 CYCLES_SETTLE = 3
 CYCLES_READ = 3
 BETA_F = (0.10, 0.22)
@@ -78,8 +78,8 @@ def use_band(band):
 def plateau_times():
     """Start of each plateau's reading window, and the start of each charge step."""
     span = (CYCLES_SETTLE + CYCLES_READ) * T
-    steps = [T_FIRST + CYCLES_READ * T + k * span for k in range(N_STEPS)]
-    reads = [T_FIRST] + [s + CYCLES_SETTLE * T for s in steps]
+    steps = [CYCLES_FIRST * T + CYCLES_READ * T + k * span for k in range(N_STEPS)]
+    reads = [CYCLES_FIRST * T] + [s + CYCLES_SETTLE * T for s in steps]
     return reads, steps
 
 
