@@ -1,17 +1,32 @@
-# Pumps, loop filter and bias: design-time benches (schematic, one ngspice process at a time).
-#   make r7                 R7 leakage into vctl at ss_hot (override with R7_CORNER=...)
-#   make pump-char          pump currents, window, mismatch and coarse/fine ratio at tt
-#   make pump-char PUMP_CORNER=ss_hot
-# Run folders sit under $(PUMP_RUN_DIR), outside the repository.
+#------------------------------------------------------------------------------
+# pump.mk  design-time runs of the pumps and the loop filter
+#------------------------------------------------------------------------------
+# One ngspice process at a time; run folders outside the repository. Results: doc/pump_runs.md.
 
-R7_CORNER    ?= ss_hot
+PUMP_CORNERS ?= tt ss_hot ff_cold
 PUMP_CORNER  ?= tt
+R7_CORNER    ?= ss_hot
 PUMP_RUN_DIR ?= /tmp/redquad_pump
 
-.PHONY: r7 pump-char
+.PHONY: r7 pump-char pump-ramp cpc-enable pump-gain
 
 r7:
 	python3 benches/r7_leakage.py $(R7_CORNER) --run-dir $(PUMP_RUN_DIR)/r7_$(R7_CORNER)
 
 pump-char:
 	python3 benches/pump_char.py $(PUMP_CORNER) --run-dir $(PUMP_RUN_DIR)/char_$(PUMP_CORNER)
+
+# replica tracking after a 0.5 V ramp in 15 ns (review F2)
+pump-ramp:
+	@set -e; for c in $(PUMP_CORNERS); do \
+	  python3 benches/pump_ramp.py $$c --run-dir $(PUMP_RUN_DIR)/ramp_$$c; done
+
+# coarse pump from en's first cycle, and en's own charge (review F3, F7)
+cpc-enable:
+	@set -e; for c in $(PUMP_CORNERS); do \
+	  python3 benches/cpc_enable.py $$c --run-dir $(PUMP_RUN_DIR)/cpc_$$c; done
+
+# line delay per unit of charge on vctl, and beta of each pump (review F9)
+pump-gain:
+	@set -e; for c in $(PUMP_CORNERS); do \
+	  python3 benches/pump_gain.py $$c --run-dir $(PUMP_RUN_DIR)/gain_$$c; done
