@@ -19,7 +19,9 @@ T = 1.0 / F_REF
 STEPS_PER_CYCLE = 200          # jitter-grade time step (notes: 200 a cycle for jitter)
 N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "280"))   # dev runs may shorten; sign-off never sets it
 WINDOW = 48                     # cycles in lock for static error and jitter (R10)
-VCTL_POINTS = [1.4, 1.25, 1.1, 0.95, 0.8, 0.65, 0.5]   # stepped down in one transient a band
+# stepped down in one transient a band; finer at the bottom, where the delay is steep and the
+# slow end starts losing edges at ss_hot
+VCTL_POINTS = [1.4, 1.25, 1.1, 1.0, 0.9, 0.8, 0.75, 0.7, 0.65, 0.55]
 CLOCKS = ["clk0", "clk90", "clk180", "clk270", "clk360"]
 LINE_LEAD = 2                   # cycles of start-up before the first step
 LINE_CYCLES = 6                 # cycles at each vctl step,
