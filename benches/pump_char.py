@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# pump_char.py  pump currents, control window and mismatch
+#------------------------------------------------------------------------------
 """Pump characterisation at one corner (schematic, design time).
 
 For each band code, DC sweep of vctl with the switches held on (fine pump: up = dn = 1;
 coarse pump: upc = dnc = 1, en = 1), both pumps fed from rq_bias as in the core. Reads the
-current of each source device (I_up) and sink device (I_dn) and prints, per band:
+current of the source devices (I_up, both parts of the fine pump's) and the sink device (I_dn) and prints, per band:
 I_F at mid-window, the control window (the vctl range where both fine currents stay
 within 90 % of their value at mid-window), the worst up/down mismatch over that window and
 over the nominal window of the contract, and the coarse/fine current ratio.
@@ -24,6 +27,7 @@ STEP = 0.01
 
 
 sys.path.insert(0, str(ROOT))
+from benches import pumpdeck  # noqa: E402
 from tools.corner_header import header, vdd_of  # noqa: E402
 
 
@@ -43,20 +47,19 @@ Vb1 band1 0 {lvl(b1)}
 Von on 0 {vdd}
 Voff off 0 0
 Vctl vctl 0 0.9
-Xb vdd 0 ibf ibc ibl ibd vhi rq_bias
-* the other two bias outputs into their blocks' diode loads
-XDL ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDD ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{pumpdeck.bias("0", {"vdd": "vdd", "vss": "0", "ibp_cpf": "ibf", "ibp_cpc": "ibc", "v_hi": "vhi"})}
 * fine pump: up = dn = 1 (upb = dnb = 0)
 Xf vdd 0 on off on off vctl band0 band1 ibf rq_cp_f
 * coarse pump on the same vctl, upc = dnc = en = 1 (currents read per device)
 Xc vdd 0 on on vctl band0 band1 ibc on rq_cp_c
 .control
 set num_threads=1
-save @m.xf.xmps.msky130_fd_pr__pfet_01v8[id] @m.xf.xmns.msky130_fd_pr__nfet_01v8[id]
+save @m.xf.xmps.msky130_fd_pr__pfet_01v8[id] @m.xf.xmpt.msky130_fd_pr__pfet_01v8[id]
++ @m.xf.xmns.msky130_fd_pr__nfet_01v8[id]
 + @m.xc.xmps.msky130_fd_pr__pfet_01v8[id] @m.xc.xmns.msky130_fd_pr__nfet_01v8[id]
 dc Vctl 0 {vdd:.3f} {STEP}
-wrdata {wrfile} @m.xf.xmps.msky130_fd_pr__pfet_01v8[id] @m.xf.xmns.msky130_fd_pr__nfet_01v8[id] @m.xc.xmps.msky130_fd_pr__pfet_01v8[id] @m.xc.xmns.msky130_fd_pr__nfet_01v8[id]
+let iupf = @m.xf.xmps.msky130_fd_pr__pfet_01v8[id] + @m.xf.xmpt.msky130_fd_pr__pfet_01v8[id]
+wrdata {wrfile} iupf @m.xf.xmns.msky130_fd_pr__nfet_01v8[id] @m.xc.xmps.msky130_fd_pr__pfet_01v8[id] @m.xc.xmns.msky130_fd_pr__nfet_01v8[id]
 op
 print v(vhi)
 .endc

@@ -65,6 +65,40 @@ def step_gains(delays, vctl, charge):
     return (v[1:] + v[:-1]) / 2, dd / dv, charge / -dv, dd / charge
 
 
+def lock_points(curves, v_g, freqs, delta=40e-12):
+    """For each reference frequency: the band the search picks at v_g, the lock vctl in it, and
+    G there. curves[b] = (vctl, delay, vctl_mid, G) of band b, vctl falling. The search takes
+    the band below the first one whose delay at v_g exceeds T - delta (band 3 when none does);
+    band 0 late gives no band. A lock point outside a band's measured range gives None."""
+    def at(x, xs, ys):
+        xs, ys = np.asarray(xs)[::-1], np.asarray(ys)[::-1]
+        if not xs[0] <= x <= xs[-1]:
+            return None
+        return float(np.interp(x, xs, ys))
+
+    out = []
+    for f in freqs:
+        period = 1.0 / f
+        band = None
+        for b in sorted(curves):
+            d = at(v_g, curves[b][0], curves[b][1])
+            if d is None:
+                raise ValueError(f"band {b} was not measured at v_g")
+            if d > period - delta:
+                break
+            band = b
+        if band is None:
+            out.append((f, None, None, None))
+            continue
+        v, d = np.asarray(curves[band][0]), np.asarray(curves[band][1])
+        if not d.min() <= period <= d.max():
+            out.append((f, band, None, None))
+            continue
+        v_lock = float(np.interp(period, d, v))
+        out.append((f, band, v_lock, at(v_lock, curves[band][2], curves[band][3])))
+    return out
+
+
 # ---- deck ---------------------------------------------------------------------
 
 T = 1.0 / F_CLK[0]
@@ -170,6 +204,7 @@ def main(argv=None):
     print(f"pump_gain corner {a.corner} (schematic): line, S0, both pumps idle and C_LOOP on vctl; "
           f"{Q_STEP * 1e15:.0f} fC taken off vctl a step")
     print("band  vctl_V  delay_ps  Kdl_ps_per_V  C_pF  G_ps_per_fC  I_F_uA  beta_F  I_C_uA  beta_C")
+    curves, pumps, v_gs = {}, {}, []
     for band in [int(b) for b in a.bands.split(",")]:
         use_band(band)
         w, saves, vdd = run(a.corner, band, rundir)
@@ -184,6 +219,40 @@ def main(argv=None):
             print(f"{band:4d}  {mid[k]:6.3f}  {(delays[k] + delays[k + 1]) / 2 * 1e12:8.0f}  "
                   f"{kdl[k] * 1e12:12.0f}  {cap[k] * 1e12:4.2f}  {g[k] * 1e-3:11.3f}  "
                   f"{f_mean * 1e6:6.1f}  {g[k] * f_mean:6.3f}  {c_mean * 1e6:6.1f}  {g[k] * c_mean:6.3f}")
+        curves[band] = (vctl, delays, mid, g)
+        pumps[band] = (float(np.mean(i_f)), float(np.mean(i_c)))
+        v_gs.append(v_g)
+    if sorted(curves) != [0, 1, 2, 3]:
+        return 0
+    freqs = np.arange(400e6, 700e6 + 1, 2e6)
+    pts = lock_points(curves, float(np.mean(v_gs)), freqs)
+    print("lock points 400 to 700 MHz in 2 MHz steps, band picked at v_g:")
+    print("band  f_MHz        lock_vctl_V  G_ps_per_fC  beta_F       beta_C")
+    beta_f, beta_sum, lost = [], [], []
+    for band in range(4):
+        mine = [p for p in pts if p[1] == band and p[3] is not None]
+        if not mine:
+            continue
+        f = [p[0] / 1e6 for p in mine]
+        v = [p[2] for p in mine]
+        g = [p[3] for p in mine]
+        bf = [x * pumps[band][0] for x in g]
+        bc = [x * pumps[band][1] for x in g]
+        beta_f += bf
+        beta_sum += [x + y for x, y in zip(bf, bc)]
+        print(f"{band:4d}  {min(f):4.0f}..{max(f):4.0f}  {min(v):5.3f}..{max(v):5.3f}  "
+              f"{min(g) * 1e-3:5.3f}..{max(g) * 1e-3:5.3f}  {min(bf):5.3f}..{max(bf):5.3f}  "
+              f"{min(bc):5.3f}..{max(bc):5.3f}")
+    for p in pts:
+        if p[3] is None:
+            lost.append(p[0] / 1e6)
+    if lost:
+        print(f"no band or lock point outside the measured range at {len(lost)} frequencies, "
+              f"{min(lost):.0f} to {max(lost):.0f} MHz")
+    print(f"beta_f_min = {min(beta_f):.4f}")
+    print(f"beta_f_max = {max(beta_f):.4f}")
+    print(f"beta_sum_max = {max(beta_sum):.4f}")
+    print(f"unplaced_freqs = {len(lost)}")
     return 0
 
 

@@ -140,3 +140,17 @@ def test_bias_wired_by_port_name(tmp_path):
     assert "XDibp_a_7 ibp_a_7 ibp_a_7 0 0" in text
     with pytest.raises(ValueError):
         pumpdeck.bias("7", {"vdd": "vdd"}, root=tmp_path)
+
+
+def test_lock_points_band_choice_and_gain():
+    # two bands, delay falling with vctl; v_g 1.0 V: band 0 reads 1.0 ns there, band 1 1.6 ns
+    vctl = [1.2, 1.0, 0.8, 0.6]
+    curves = {0: (vctl, [0.8e-9, 1.0e-9, 1.4e-9, 2.0e-9], [1.1, 0.9, 0.7], [1e3, 2e3, 3e3]),
+              1: (vctl, [1.3e-9, 1.6e-9, 2.2e-9, 3.0e-9], [1.1, 0.9, 0.7], [4e3, 5e3, 6e3])}
+    pts = gain.lock_points(curves, 1.0, [1 / 1.2e-9, 1 / 2.0e-9, 1 / 0.9e-9], delta=40e-12)
+    f, band, v, g = pts[0]
+    assert band == 0 and v == pytest.approx(0.9) and g == pytest.approx(2e3)
+    f, band, v, g = pts[1]
+    assert band == 1 and v == pytest.approx(1.0 - 0.2 * 0.4 / 0.6)
+    assert g == pytest.approx(5e3 + (0.9 - v) / 0.2 * 1e3)
+    assert pts[2][1] is None                     # band 0 already late: no band
