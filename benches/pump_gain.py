@@ -14,8 +14,8 @@ in the same run.
     python3 benches/pump_gain.py CORNER [--bands 0,1,2,3] [--run-dir DIR]
 
 Design-time bench, schematic. A plateau where a tap drops or adds an edge ends the band's
-table. Exits non-zero when ngspice fails, a waveform is garbled, or a band has fewer than two
-whole plateaus.
+table, and a band with fewer than two whole plateaus counts as slower than every period.
+Exits non-zero when ngspice fails or a waveform is garbled.
 """
 import argparse
 import pathlib
@@ -69,10 +69,11 @@ def lock_points(curves, v_g, freqs, delta=40e-12):
     """For each reference frequency: the band the search picks at v_g, the lock vctl in it, and
     G there. curves[b] = (vctl, delay, vctl_mid, G) of band b, vctl falling. The search takes
     the band below the first one whose delay at v_g exceeds T - delta (band 3 when none does);
-    band 0 late gives no band. A lock point outside a band's measured range gives None."""
+    band 0 late gives no band. A band not measured down to v_g lost its edges above it, so it
+    counts as late. A lock point outside a band's measured range gives None."""
     def at(x, xs, ys):
         xs, ys = np.asarray(xs)[::-1], np.asarray(ys)[::-1]
-        if not xs[0] <= x <= xs[-1]:
+        if xs.size < 2 or not xs[0] <= x <= xs[-1]:
             return None
         return float(np.interp(x, xs, ys))
 
@@ -82,9 +83,7 @@ def lock_points(curves, v_g, freqs, delta=40e-12):
         band = None
         for b in sorted(curves):
             d = at(v_g, curves[b][0], curves[b][1])
-            if d is None:
-                raise ValueError(f"band {b} was not measured at v_g")
-            if d > period - delta:
+            if d is None or d > period - delta:
                 break
             band = b
         if band is None:
@@ -211,7 +210,9 @@ def main(argv=None):
         delays, vctl, i_f, i_c, v_g = plateaus(w, saves, vdd)
         print(f"band {band} v_g {v_g:.3f} V, clock {F_CLK[band] / 1e6:.0f} MHz")
         if delays.size < 2:
-            raise SystemExit(f"pump_gain: fewer than two whole plateaus in band {band}")
+            print(f"band {band}: fewer than two whole plateaus, counted as late at v_g")
+            curves[band] = (vctl, delays, np.array([]), np.array([]))
+            continue
         mid, kdl, cap, g = step_gains(delays, vctl, Q_STEP)
         for k in range(mid.size):
             f_mean = (i_f[k] + i_f[k + 1]) / 2
