@@ -5,11 +5,12 @@
 """G, the line's delay change per unit of charge put on vctl, with everything that hangs on vctl.
 
 vctl floats on C_LOOP with the line, S0 and both pumps (idle) attached, the taps buffered and
-loaded as in the core, the input clocked at 600 MHz in band 0 and 400 MHz in the others (100 ohm, 80 ps edges). From a start above
-the guard voltage, a bench current source takes a known charge off vctl in equal steps; between
-steps the line delay is read stage by stage over settled cycles. G of a step is the change of
-delay over the charge moved, and beta = G x I for each pump, with I the pump's own sink current
-in the same run.
+loaded as in the core, the input clocked at 480 MHz in band 0 and 400 MHz in the others (100 ohm,
+80 ps edges). From a start above the guard voltage, a bench current source takes a known charge
+off vctl in equal steps; between steps the line delay is read stage by stage over settled cycles.
+G of a step is the change of delay over the charge moved, and beta = G x I for each pump, with I
+the pump's own sink current in the same run. The search is then played from 400 to 700 MHz on
+these curves, and beta is read at each lock point.
 
     python3 benches/pump_gain.py CORNER [--bands 0,1,2,3] [--run-dir DIR]
 
@@ -31,7 +32,7 @@ from meas import wave  # noqa: E402
 from meas.linedelay import line_delay  # noqa: E402
 from tools.corner_header import header, vdd_of  # noqa: E402
 
-F_CLK = {0: 600e6, 1: 400e6, 2: 400e6, 3: 400e6}     # stage delay below a period at the slow end
+F_CLK = {0: 480e6, 1: 400e6, 2: 400e6, 3: 400e6}     # a stage passes every edge down to the lock points
 V_START = 1.00
 Q_STEP = 200e-15            # taken off vctl at each step
 I_STEP = 100e-6

@@ -147,3 +147,94 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     MIM-loaded branches, the sample clock and two arbiters switch every cycle (524 uW against
     251 uW before, `make r3r6` at tt, schematic). Fix: none made. The whole IP stays within its
     7 mW, and the budget table's share was already exceeded before the change.
+
+## Whole-loop bench (benches/loop.py)
+
+31. **The line run read delays a period long below about 0.9 V.** Cause: it paired the third
+    edge of clk0 with the third edge of clk360, and the line swallows its first pulse where a
+    stage is slow, so band 1 at tt read 8889, 3554 and 1541 ps at 0.65, 0.8 and 0.95 V against
+    2222, 1884 and 1542 ps stage by stage (loop bench's line run at tt, commit 4d0a46e,
+    schematic). At ss_hot it found no band, and the loop rows there stood pending as a line that
+    did not reach 600 MHz. Fix: the line run reads each stage against the tap before it over
+    settled cycles and keeps only steps where every tap passed every edge (meas/linedelay.py).
+    Test: tests/test_bench_loop.py, a line that swallows its first pulse.
+32. **The deterministic jitter fitted a drift away.** Cause: each edge type's TIE was taken
+    against its own fitted line, so a slope of 10 ps over the window read 0 ps. Fix: TIE against
+    the reference period with only each edge type's offset removed. Test:
+    tests/test_meas_loop.py, a 10 ps drift and a 48 % duty clock.
+33. **No loop run finished within the bench's 30-minute limit** (`signoff sim` at tt and
+    ff_cold, commit 4d0a46e, with about nine simulations on eight cores). Cause: 280 cycles at 200
+    steps a cycle after a 28-point line run; the step is set by the maximum step, not by the
+    truncation error (213 points a cycle against 200). Fix: the line run became one vctl staircase
+    a band (about half the time), the reset was shortened, and the cycle count follows the logic's
+    lock detector (see doc/loop_runs.md).
+
+## Line range, guard voltage and tune bench (spice/rq_line, rq_inbuf, rq_bias; benches/tune.py)
+
+34. **With the drawn row's wiring estimated, band 0 at the window top reached about 705 MHz at
+    ss_hot.** Cause: 8 fF of wire on each stage node on top of the 8.4 fF fixed MIM load
+    (tools/line_curve.py at ss_hot, design-time copies of the line, schematic). Fix: the fixed
+    MIM was removed, since the wiring takes its place, and the starving devices grew to 14/0.85 and
+    24/0.85 with 3/6 switches (doc/line_range.md).
+35. **The guard voltage at half the gain peak cost most of the fast end.** Cause: a weaker bypass
+    (1.2/1) made the gain peak taller and moved it down, so the half-gain point fell to about
+    0.85 V at ss_hot and band 0 reached only about 740 MHz there (the same design-time sweeps).
+    Fix: a 1.7/1 bypass moves the whole range up, and band1 units of 69 fF keep band 3 at 0.55 V
+    below 400 MHz at ff_cold.
+36. **The guard voltage could not be passed by the preset pfet.** Cause: v_g (0.89 to 0.96 V)
+    leaves the pfet's gate only about 0.9 V of drive, and at tt a 1.3 pF load rose by 0.17 V in
+    150 ns (a design-time deck of rq_bias and rq_lf, schematic). Fix: rq_lf's preset switch is
+    an nfet (commit 327128c).
+37. **The first tune bench took over 4 minutes at tt.** Cause: a transient a point, each with
+    the operating point of about 400 devices, and one maximum step, set by the fastest clock,
+    for every point. Fix: one transient a pass, with band code, vctl and clock stepped in
+    segments, rq_bias in a run of its own, and a step for each pass.
+38. **Points measured on a slow clock read up to 25 % slow against their own lock frequency.**
+    Causes: segments settled for one cycle, while vctlp and the floating bottom plates of the band
+    units need about 8 ns after a step; and the rising-edge delay shortens as the clock rises,
+    most at the fast end, where INBUF's duty is off 50 % with vduty held at mid-supply (55 % at
+    1.2 GHz at tt; the low pulse narrows stage by stage until t360 drops it at 1.37 GHz). Fix:
+    8 ns of settling after every step, lock passes repeated until the clock is within 5 % of
+    1/delay, and vduty one step toward 50 % from the first pass, as the duty loop would set it.
+39. **At ss, -40 C INBUF passes no edge above about 800 MHz with vduty at mid-supply, and none at
+    400 MHz with vduty above about 1.0 V** (tools/line_curve.py with the ss_hot header at -40 C,
+    schematic). Cause: the duty adjuster's p side (lvt starving pfet, 1/0.5 svt bypass) is too
+    weak there. A 3/0.5 bypass cured it at ss, -40 C but left ff, -40 C with -6.6 %/+5.2 % of
+    duty range at 400 MHz and lost edges at ss, 125 C with vduty low. Fix: not made; the tune
+    bench reruns a band's top on a slower clock where the chain loses edges, and its figure there
+    is a floor.
+
+## Pumps and loop filter, second pass (spice/rq_cp_f, rq_cp_c, rq_lf; benches/pump_*.py, cpc_enable.py)
+
+40. **The fine pump's replica node trailed vctl by 460 mV after a 0.5 V ramp in 15 ns.** The up
+    source stayed 25 % weak for over 20 cycles (`pump_ramp.py` at tt, band 1, on the pump of
+    commit 8ed93a8, schematic). Cause: rr sat on 0.5 pF to vss and could move only by the
+    replica's own current, which the amplifier could trim by 25 % of 5 uA, so rr slewed at about
+    2.5 mV/ns against vctl's 33 mV/ns. Fix: rr hangs on vctl through 0.2 pF and follows a ramp
+    without the replica's current; the replica is a quarter of the pump; the source is split into
+    a fixed 5/6 on pd and a trimmed 1/6 on pt, a node of L = 0.5 devices whose pole lies far above
+    the replica loop's; and the amplifier has nfet and pfet input pairs, so it trims below the
+    window too. Test: `make pump-ramp` (doc/pump_runs.md).
+41. **A faster replica loop rang when the amplifier trimmed the whole source.** Cause: with the
+    trim on pd, the gate line of all 24 source units (about 0.8 pF), pd's pole near 200 Mrad/s
+    sat below the loop's crossing once the amplifier's gain was doubled; larger input pairs also
+    loaded rr and cut the share of a ramp that the coupling capacitor carries. Fix: the trimmed
+    part on its own small node pt (failure 40), and input pairs of 2 um.
+42. **The coarse pump had no bias when en rose.** Cause: en low cut its gate lines from the bias
+    and pulled them to the rails; 10 uA then had to charge about 5.6 pF. Fix: rq_cp_c stays
+    biased, and en only steers: with upc and dnc low, every switch gate is independent of en, so
+    en's edges move no switch. Its dummy node is held at vctl by a follower. Result: 101 % of
+    I_C x width from the first pulse, and 0.05 fC from each en edge (`cpc_enable.py` at tt,
+    commit 41f095b, schematic).
+43. **The coarse pump's pulses fell to 66 % of I_C x width at vctl 0.55 V, ss_hot.** Cause: the
+    dummy-node follower had an nfet input pair, which starves below about 0.7 V there; the dummy
+    node then rose, and the sink's drain carried that charge onto vctl at each pulse. Fix: an
+    nfet and a pfet follower in parallel (91 % in band 0, 82 % in band 3 at the twelfth pulse,
+    same run after the fix, schematic). Band 3 at the window bottom at ss_hot is still short.
+44. **The preset switch leaked 9.6 uA into vctl at 1.42 V, ss_hot.** Cause: the core now presets
+    to the guard voltage (about 0.9 V), and the preset pfet's n-well sat on that port, so its
+    drain junction was forward biased whenever vctl ran above it (`make r7`, schematic). Fix:
+    an nfet preset switch (0.26 nA, failure 36 gives the drive side).
+45. **The gain bench took 5 minutes a band.** Cause: 11 steps at 400 MHz with four-cycle
+    readings. Fix: 7 steps from 1.0 V with three-cycle readings; 480 MHz in band 0, 400 MHz
+    above it, where the slow end of a band still passes every edge at its lock points.
