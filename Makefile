@@ -1,26 +1,30 @@
-# redquad-dll: build, design-time runs and the test suite.
-#   make setup   installs what the project uses (apt and pip), on a fresh machine
-#   make loop    the main job: the whole loop on transistors at the typical corner (signoff sim)
-#   make test    the test suite: pytest, then `signoff run` on every configuration in signoff/
+# ------------------------------------------------------------------------------
+# Makefile  setup, design-time runs and the test suite
+# ------------------------------------------------------------------------------
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: setup loop test pytest signoff clean
+
+# tools and Python packages
 setup:
 	bash .ci/setup
 
+# whole loop on transistors, tt
 loop:
 	signoff sim signoff/redquad.toml loop --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/
 signoff:
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
+# pytest, then sign-off
 test: pytest signoff
 
 clean:

@@ -1,4 +1,6 @@
-# Lets the tests import the project's packages (meas, benches, tools) from the repository root.
+# ------------------------------------------------------------------------------
+# conftest.py  repository root on the tests' import path
+# ------------------------------------------------------------------------------
 import pathlib
 import sys
 

@@ -1,8 +1,6 @@
-"""Shared pieces of the project's command benches: the sign-off environment, deck parts and runs.
-
-A bench reads $SIGNOFF_HEADER (models of the corner) and $SIGNOFF_NETLIST (the cells), works in
-$SIGNOFF_DIR, runs one ngspice process at a time with one thread, and fails on any error.
-"""
+# ------------------------------------------------------------------------------
+# rqbench.py  shared environment, deck parts and runs of the benches
+# ------------------------------------------------------------------------------
 import os
 import pathlib
 import re
@@ -25,7 +23,7 @@ def fail(msg):
 
 
 class Env:
-    """The corner and files handed over by signoff (or by tools/loop_dev.py while designing)."""
+    """The corner and files from signoff, or from tools/loop_dev.py at design time."""
 
     def __init__(self, environ=None):
         e = os.environ if environ is None else environ
@@ -46,9 +44,7 @@ class Env:
         self.dir.mkdir(parents=True, exist_ok=True)
 
 
-# Devices that may stand inside a block: kit devices through X lines, and estimated wire loads,
-# which are plain capacitors named Cw_*.  Anything else (B, E, F, G, H sources, XSPICE A devices,
-# switches, lines, V or I sources, plain R or L) would be an ideal element inside the IP.
+# Only kit devices and Cw_* wire estimates may stand inside a block. Any other element is ideal.
 _KIT = re.compile(r"^sky130_fd_pr__(nfet|pfet|cap_mim|res_high_po|res_xhigh_po)")
 
 
@@ -98,16 +94,15 @@ def check_transistor_cells(text, blocks=BLOCKS):
 
 
 def clock_source(name, node, f, duty, vdd, edge=80e-12, delay=0.2e-9, r=100.0):
-    """A clock with linear edges of `edge` (0-100 %) through a source impedance of r ohms."""
+    """Return a PULSE clock with linear edges of `edge` (0-100 %) behind r ohms."""
     T = 1.0 / f
-    pw = duty * T - edge  # the mid-level crossings are duty * T apart
+    pw = duty * T - edge  # mid-level crossings duty * T apart
     return (f"V{name} {name}_src 0 PULSE(0 {vdd} {delay:.6g} {edge:.6g} {edge:.6g} {pw:.6g} {T:.6g})\n"
             f"R{name} {name}_src {node} {r}\n")
 
 
 def clock_pwl(name, node, f, duty, vdd, t_stop, gap=None, edge=80e-12, delay=0.2e-9, r=100.0):
-    """The same clock as clock_source written out as PWL, with an optional pause (t0, t1):
-    no edge starts inside it, and the clock stays low there."""
+    """Return clock_source's clock as PWL, held low through an optional pause (t0, t1)."""
     T = 1.0 / f
     pts, t = [(0.0, 0.0)], delay
     while t + T <= t_stop:
@@ -120,16 +115,16 @@ def clock_pwl(name, node, f, duty, vdd, t_stop, gap=None, edge=80e-12, delay=0.2
 
 
 def lane_load(node, vdd_node="vdd_lane"):
-    """One receive lane's load on an output: four 5 fF sampler gates and 60 fF of wire."""
+    """Return one lane's load on node: four 5 fF sampler gates and 60 fF of wire."""
     return (f"Xsmp_{node} {vdd_node} 0 {node} rq_sampler_load\n"
             f"Cw_lane_{node} {node} 0 60f ; est. lane wire, 60 fF\n")
 
 
 def run_ngspice(deck, log, timeout=1800, check_measures=True):
-    """Run one ngspice process in batch mode; raise on a non-zero exit or an error line.
+    """Run one ngspice in batch mode and return its output; raise BenchError on any error.
 
-    With check_measures False, a failed `meas` is left to the caller (a sweep that expects some
-    points to have no edge), but every other error still fails the run."""
+    With check_measures False a failed `meas` is left to the caller, for sweeps where some points
+    have no edge."""
     try:
         p = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
                            text=True, timeout=timeout)
@@ -150,7 +145,7 @@ def run_ngspice(deck, log, timeout=1800, check_measures=True):
 
 
 def read_meas(text, names):
-    """Values of ngspice `meas`/`print` lines `name = value`; every name must be there."""
+    """Return the last `name = value` of each name; raise BenchError if one is missing."""
     out = {}
     for n in names:
         m = re.findall(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", text, re.M)

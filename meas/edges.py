@@ -1,15 +1,15 @@
-"""Threshold crossings of sampled waveforms, and the period of a train of edges."""
+# ------------------------------------------------------------------------------
+# edges.py  threshold crossings and periods of edge trains
+# ------------------------------------------------------------------------------
 import numpy as np
 
 
 def crossings(t, v, level, rising=True, hyst=0.1):
-    """Times (s) at which v crosses level in the given direction, by linear interpolation.
+    """Return the times (s) at which v crosses level in the given direction, interpolated.
 
-    Hysteresis against glitches: a rising crossing counts only after v has been below
-    level - hyst, and only once v has then gone above level + hyst (a falling one likewise,
-    mirrored). Of several crossings of level on the way, the last one is taken. An edge whose
-    start precedes the data (v never beyond the far threshold before it) is not counted.
-    hyst is in the units of v (volts for a clock; 0.1 V suits 1.8 V swings).
+    A rising edge counts only once v has gone from below level - hyst to above level + hyst, and
+    its time is the last crossing of level on the way (falling edges likewise). An edge that
+    starts before the data is not counted. Raises ValueError on mismatched arrays or hyst < 0.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -19,21 +19,19 @@ def crossings(t, v, level, rising=True, hyst=0.1):
         raise ValueError("hyst must not be negative")
     if not rising:
         v, level = -v, -level
-    # Schmitt state at each sample: +1 above level + hyst, -1 below level - hyst,
-    # samples in the band between keep the last state (0 before any).
+    # Schmitt state, held inside the band
     code = np.where(v > level + hyst, 1, np.where(v < level - hyst, -1, 0))
     last = np.maximum.accumulate(np.where(code != 0, np.arange(v.size), -1))
     state = np.where(last >= 0, code[np.maximum(last, 0)], 0)
     confirmed = np.flatnonzero((state[1:] == 1) & (state[:-1] == -1)) + 1
-    # Upward crossings of level between samples i and i + 1; for each confirmed edge the last
-    # one before it (there is one after the last low sample, since v went from below to above).
+    # last crossing of level before each confirmed edge
     up = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
     i = up[np.searchsorted(up, confirmed) - 1]
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
 def period(times):
-    """Period (s) of a train of same-type edges: least-squares slope of time over edge index."""
+    """Return the period (s) of same-type edges, the least-squares slope of time over index."""
     times = np.asarray(times, dtype=float)
     if times.size < 2:
         raise ValueError("a period needs at least two edges")

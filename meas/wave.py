@@ -1,21 +1,6 @@
-"""Read waveforms that ngspice wrote with `wrdata`.
-
-The benches write with
-
-    set wr_singlescale
-    set wr_vecnames
-    wrdata FILE v(clk0) v(clk360) i(vdd)
-
-which gives (ngspice-45) one header line of the names as they were typed, the shared time scale
-first, then one row of numbers per time point, fields separated by blanks:
-
-     time            v(clk0)         v(clk360)       i(vdd)
-     0.00000000e+00  0.00000000e+00  0.00000000e+00  0.00000000e+00
-     1.00000000e-13  1.80000000e-02  1.79820180e-05 -1.79820180e-05
-
-Without wr_singlescale every vector gets its own time column; without wr_vecnames there is no
-header. Both are refused, as is anything else a measurement should not be made on.
-"""
+# ------------------------------------------------------------------------------
+# wave.py  reader of ngspice wrdata files
+# ------------------------------------------------------------------------------
 from pathlib import Path
 
 import numpy as np
@@ -28,12 +13,11 @@ class WaveError(ValueError):
 
 
 def load(path, names):
-    """Read the wrdata file `path` and return {'time': array, name: array for name in names}.
+    """Return {'time': array, name: array for name in names} from the wrdata file `path`.
 
-    Names are matched without regard to case (ngspice's own rule) and keep the caller's spelling
-    as keys. Every column of the file must be finite, time must never decrease, and there must be
-    at least MIN_ROWS rows. Raises WaveError otherwise. ngspice writes a time point twice at some
-    breakpoints (XSPICE events); of such a pair the later row is kept.
+    The file must be written with wr_singlescale and wr_vecnames. Names match without regard to
+    case and keep the caller's spelling. Raises WaveError unless every value is finite, time never
+    decreases and there are at least MIN_ROWS rows.
     """
     path = Path(path)
     names = [names] if isinstance(names, str) else list(names)
@@ -83,7 +67,8 @@ def load(path, names):
     if (step < 0).any():
         r = int(np.argmax(step < 0)) + 1
         raise WaveError(f"{path}:{body[r][0]}: time {t[r]!r} goes back")
-    keep = np.append(step > 0, True)          # of a repeated time point, the later row
+    # ngspice repeats a time point at XSPICE breakpoints: keep the later row
+    keep = np.append(step > 0, True)
     if keep.sum() < MIN_ROWS:
         raise WaveError(f"{path}: only {int(keep.sum())} distinct time points")
 

@@ -1,41 +1,34 @@
-* rq_div8: clk_ctl = clk / 8, three TSPC divide-by-two stages (redquad-dll, first cut)
-* Ports (doc/design.md): vdd vss clk rstb clk_ctl
-* clk is rq_inbuf's `pre`; rstb low holds the divider in reset with clk_ctl low.
-* Each stage is a positive-edge 9T TSPC flop (Yuan-Svensson) whose inverting output q feeds its own
-* data input, plus two reset devices: a pull-down on the precharged node y and a series pfet that
-* blocks y's precharge during reset, so every q is held at 1 and every following clock at 0.
-* Dynamic nodes: the slowest stage (clk/4, 100 MHz at 400 MHz in) floats q for at most 5 ns.
-* Sizes: minimum-length devices; nfet stacks 0.84 um. Schematic, scratch runs (clk from 100 ohm, edges
-* min(80 ps, T/4), 10 fF on clk_ctl): divides by 8 up to 4.6 GHz at ss_hot with ss device models
-* (5.8 GHz with tools/corner_header.py's ss_hot, which keeps tt device parameters), and at 100 MHz at
-* ss_hot (dynamic nodes hold); 45 uW at 600 MHz, tt.
+*------------------------------------------------------------------------------
+* rq_div8.spice  TSPC divide-by-eight, clk_ctl for the logic
+*------------------------------------------------------------------------------
 
 .subckt rq_div8 vdd vss clk rstb clk_ctl
 
 * ---- input buffer and reset ----
-* clk input: one inverter sharpens pre's edge (TSPC needs fast clock edges) and is the only load on pre.
-XMIN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input inverter, n
-XMIP clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; input inverter, p (2x for equal edges)
-* rst = !rstb, drives six reset gates
-XMRN rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset inverter, n
-XMRP rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; reset inverter, p
+* One inverter sharpens pre's edge for the TSPC stages and is the only load on pre.
+XMIN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input inverter
+XMIP clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 2x: equal edges
+XMRN rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rst, six reset gates
+XMRP rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ---- stage 1: clocked by clkb (toggles on clk falling edges) ----
-XM1P1 a1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stage-1 latch: x1 = !q1 while ck low
-XM1P2 x1 clkb a1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clock pfet of the input latch
-XM1N1 x1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; data nfet of the input latch
-XM1P3 y1 clkb r1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge of y1 while ck low
-XM1P5 r1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pfet: no precharge during reset
-XM1N2 y1 x1 b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; evaluate: y1 falls if x1 high at ck rise
-XM1N3 b1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; evaluate foot
-XM1N6 y1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset: y1 low, so q1 high
-XM1P4 q1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; output stage pull-up
-XM1N4 q1 clkb b1o vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; output stage clocked nfet
-XM1N5 b1o y1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; output stage data nfet
-XM1BN ck2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; buffer: ck2 = !q1 isolates dynamic q1
-XM1BP ck2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; buffer p
+* ---- stage 1, toggles on clk falling ----
+* Each stage is a 9T TSPC flop with q fed back to its data input. In reset y is pulled low and its
+* precharge blocked, so every q is held at 1.
+XM1P1 a1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input latch, x1 = !q1 while ck low
+XM1P2 x1 clkb a1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1N1 x1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1P3 y1 clkb r1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge y1 while ck low
+XM1P5 r1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; no precharge in reset
+XM1N2 y1 x1 b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; evaluate on ck rise
+XM1N3 b1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1N6 y1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset: y1 low, q1 high
+XM1P4 q1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; output stage
+XM1N4 q1 clkb b1o vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1N5 b1o y1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1BN ck2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ck2 = !q1, isolates dynamic q1
+XM1BP ck2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ---- stage 2: clocked by ck2 ----
+* ---- stage 2, clocked by ck2 ----
 XM2P1 a2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as stage 1
 XM2P2 x2 ck2 a2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM2N1 x2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -50,7 +43,8 @@ XM2N5 b2o y2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XM2BN ck3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2BP ck3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ---- stage 3: clocked by ck3 ----
+* ---- stage 3, clocked by ck3 ----
+* At 400 MHz in, q3 floats for up to 5 ns between edges.
 XM3P1 a3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as stage 1
 XM3P2 x3 ck3 a3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM3N1 x3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,9 +57,9 @@ XM3P4 q3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XM3N4 q3 ck3 b3o vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM3N5 b3o y3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ---- output: clk_ctl = !q3 (low in reset), drives the logic's bridge (about 10 fF) ----
-XMON clk_ctl q3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; output inverter, n
-XMOP clk_ctl q3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; output inverter, p
+* ---- output, clk_ctl = !q3 ----
+XMON clk_ctl q3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low in reset; ~10 fF to the logic
+XMOP clk_ctl q3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_clk_ctl clk_ctl vss 5f ; est. wire to the logic's bridge
 Cw_rst rst vss 2f ; est. wire, reset to three stages
 

@@ -1,4 +1,6 @@
-"""meas.edges: crossings with hysteresis, and the period of an edge train."""
+# ------------------------------------------------------------------------------
+# test_meas_edges.py  crossings with hysteresis and edge-train periods
+# ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -14,8 +16,8 @@ RAMP = 80e-12
 
 
 def clock(rises, falls, t_end, step=7e-12, extra=()):
-    """A 0 / 1.8 V clock of linear 80 ps ramps whose mid-points (0.9 V) fall at the given times,
-    sampled on a uniform grid plus the ramps' corners, plus extra (time, volts) corner points."""
+    """Return (t, v) of a 0 / 1.8 V clock of 80 ps ramps centred on the given times, with extra
+    (time, volts) corners."""
     pts = [(0.0, 0.0)]
     for t, v0, v1 in sorted([(r, 0, VDD) for r in rises] + [(f, VDD, 0) for f in falls]):
         pts += [(t - RAMP / 2, v0), (t + RAMP / 2, v1)]
@@ -43,8 +45,7 @@ def test_rising_and_falling_times_exact():
 def test_level_off_middle_moves_crossing_along_the_ramp():
     rises = 0.5e-9 + np.arange(5) * T
     t, v = clock(rises, rises + T / 2, 6 * T)
-    # 1.35 V is three quarters up an 80 ps ramp: 20 ps after the mid-point when rising,
-    # 20 ps before it when falling
+    # 1.35 V is three quarters up an 80 ps ramp, 20 ps from the mid-point
     np.testing.assert_allclose(crossings(t, v, 1.35), rises + 20e-12, rtol=0, atol=1e-18)
     np.testing.assert_allclose(crossings(t, v, 1.35, rising=False), rises + T / 2 - 20e-12,
                                rtol=0, atol=1e-18)
@@ -76,7 +77,7 @@ def test_ringing_edge_counts_once_at_its_last_crossing():
 
 
 def test_edge_before_data_is_not_counted():
-    # starts high: the first rising edge needs the signal low first
+    # starts high, so the first rising edge needs a low first
     rises = 0.5e-9 + np.arange(1, 5) * T
     t, v = clock(rises, rises - T / 2, 5 * T)
     v[t < rises[0] - T / 2 - RAMP] = VDD

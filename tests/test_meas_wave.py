@@ -1,4 +1,6 @@
-"""meas.wave: reading ngspice wrdata files (tests/cases/README.md describes the inputs)."""
+# ------------------------------------------------------------------------------
+# test_meas_wave.py  wrdata reader on real and damaged files
+# ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -25,8 +27,7 @@ def test_sample_columns_and_values():
 
 
 def test_sample_columns_not_swapped():
-    # the source current is the resistor's: i(vdd) = -(v(in) - v(out)) / 1k,
-    # to the file's 9 digits (1e-8 V)
+    # i(vdd) = -(v(in) - v(out)) / 1k to the file's 9 digits
     w = load(SAMPLE, ["i(vdd)", "v(out)", "v(in)"])
     np.testing.assert_allclose(w["i(vdd)"], -(w["v(in)"] - w["v(out)"]) / 1e3, rtol=0, atol=2e-11)
     assert w["v(in)"].max() == 1.8 and w["v(out)"].max() < 1.8
@@ -85,7 +86,7 @@ def test_blank_lines_only_is_empty(tmp_path):
 
 
 def test_a_repeated_time_point_keeps_the_later_row():
-    # ngspice writes a time point twice at XSPICE breakpoints; the second row is the one after
+    # as ngspice writes at XSPICE breakpoints
     w = load(CASES / "time_repeated.txt", ["v(in)"])
     assert (np.diff(w["time"]) > 0).all()
     k = int(np.argmin(np.abs(w["time"] - w["time"][4])))

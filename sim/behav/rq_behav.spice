@@ -1,13 +1,12 @@
-* Behavioural stand-ins of the thirteen leaf blocks, same names and ports as spice/*.spice.
-* Design-time only: the loop was first closed on these, then each block was swapped for its
-* transistor netlist (tools/loop_dev.py). No sign-off run uses this file; the loop bench refuses
-* any block that is not kit devices unless RQ_DEV_BEHAV=1 is set by tools/loop_dev.py.
-* B sources, XSPICE gates and ideal sources stand for the circuits here.
+*------------------------------------------------------------------------------
+* rq_behav.spice  behavioural stand-ins for design-time loop runs
+*------------------------------------------------------------------------------
+* B sources, XSPICE gates and ideal sources stand in for the circuits here, so no sign-off run may
+* use this file. The loop bench refuses these cells unless RQ_DEV_BEHAV=1 is set.
 
 .param bh_is=566u bh_cn=100f bh_if=62u
 
-* one non-inverting starved stage of two halves (as the two inverters of a real stage): each a node
-* slewed by a current that follows vctl and is shared by the band's load, then a sharp comparator
+* ---- starved stage, two slewed halves ----
 .subckt bh_half vdd vss in out vctl band0 band1
 Bg n vss I=-tanh(10*(v(in)-v(n)))*bh_is*pwr(max(v(vctl)-0.35,0.02),1.3)/(1+0.35*(v(band0)/vdd+2*v(band1)/vdd))
 Cn n vss {bh_cn/2}
@@ -77,7 +76,7 @@ ada [dux ddx] [upx dnx] bhd
 .model bhd dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 .ends rq_pfd_c
 
-* lock control: passes the part of a pulse that outlasts Td (60 ps here, whatever the code)
+* ---- lock control, Td fixed at 60 ps ----
 .subckt rq_lockctl vdd vss upx dnx thr0 thr1 upc dnc ib
 Rib ib vss 60k
 aad [upx dnx] [du dd] bha

@@ -1,18 +1,19 @@
-# Input files for tests/test_meas_wave.py
+# Test inputs
 
-`wrdata_sample.txt` is real ngspice output (ngspice-45, `ngspice -b`), made here with
+## 1. wrdata sample
 
-    cd tests/cases && ngspice -b wrdata_sample.cir
+`wrdata_sample.txt` is real ngspice-45 output, made in this folder by `ngspice -b wrdata_sample.cir`.
+The deck drives a 1 k / 100 fF low-pass from `Vdd`, a 0 to 1.8 V pulse at 1 GHz, runs `tran 50p 2n`
+and writes v(in), v(out) and i(vdd) with `wrdata` after `set wr_singlescale` and `set wr_vecnames`.
 
-from `wrdata_sample.cir`: a 1 k / 100 fF low-pass driven by a 0 to 1.8 V, 1 GHz pulse from `Vdd`,
-`tran 50p 2n`, written by `wrdata wrdata_sample.txt v(in) v(out) i(vdd)` after
-`set wr_singlescale` and `set wr_vecnames`. 91 rows. Format: a header line of the names as typed
-(` time            v(in)           v(out)          i(vdd)         `), then one row per time point,
-each field `%.8e` (`numdgt` default), blank-separated with a leading and a trailing blank;
+The file has a header line of the names as typed, then 91 rows, one per time point. Each field is
+written as `%.8e` (the `numdgt` default) with blanks between the fields and at both ends of a line.
 i(vdd) is negative while the source delivers current.
 
-The other files are the sample's first rows, damaged on purpose; each must make `meas.wave.load`
-raise WaveError:
+## 2. Damaged copies
+
+The other text files are the sample's first rows, damaged so that `meas.wave.load` must raise
+WaveError. Their damage is listed in the table below.
 
 | file | damage |
 |---|---|
@@ -27,10 +28,21 @@ raise WaveError:
 | time_backwards.txt | row 9's time is earlier than row 8's |
 | too_short.txt | 9 rows |
 
-## cosim_smoke.cir
-A small ngspice deck that runs the logic's d_cosim wrapper (Icarus) with uneven configuration
-codes, so that a reversed bit order fails; tests/test_rtl.py runs it.
+`time_repeated.txt` is the sample with its fifth time point written twice, the second time with
+v(in) = 0.999. ngspice writes a time point twice at an XSPICE breakpoint, and the reader must keep
+the later row.
 
-## time_repeated.txt
-wrdata_sample.txt with its fifth time point written twice, the second time with v(in) = 0.999, as
-ngspice writes a time point twice at an XSPICE breakpoint: the reader keeps the later row.
+## 3. Co-simulation smoke deck
+
+`cosim_smoke.cir` runs the logic's d_cosim wrapper (Icarus) in ngspice with uneven configuration
+codes, so that a reversed bit order fails. tests/test_rtl.py runs it.
+
+## 4. Planted logic slips
+
+Each patch below is a deliberate test bug, applied by tests/test_logic_bench.py to a copy of the
+logic and never to the project. The table gives the slip and the check that must catch it.
+
+| file | slip | caught by |
+|---|---|---|
+| unreset_thr.patch | thr_q loses its reset value | the reset test, which must count an unknown output |
+| lol_ignores_harmonics.patch | loss of lock no longer reads the harmonic samplers | the bench's 2T case |
