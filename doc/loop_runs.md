@@ -7,8 +7,9 @@ transistors with the logic co-simulated through d_cosim, at 600 MHz, from a cont
 degrees short of lock. It makes three ngspice runs at each corner, one after the other.
 
 1. The line run measures the delay of INBUF's S0, the line and the tap buffers against vctl in
-   every band. vctl steps down from 1.4 V to 0.5 V in 0.15 V steps in one transient a band, six
-   cycles a step, and the delay is read stage by stage over the last three cycles of each step,
+   every band. vctl steps down from 1.4 V to 0.55 V in one transient a band (1.4, 1.25, 1.1, 1.0,
+   0.9, 0.8, 0.75, 0.7, 0.65 and 0.55 V), six cycles a step, and the delay is read stage by stage
+   over the last three cycles of each step,
    each tap's edge against the latest edge of the tap before it. A step counts only where every
    tap passed every settled edge. The bench takes the band whose lock point lies nearest the
    middle of the control window (0.55 to 1.35 V) with the point 90 degrees short also inside it.
@@ -59,3 +60,48 @@ stage-by-stage line run on the same netlist reads 2222, 1884 and 1542 ps, so the
 1663, 1368, 1228, 1155 and 1112 ps from 0.8 to 1.4 V and loses edges at 0.65 V and below. The lock
 point (1667 ps) then lies just under 0.8 V, on the edge of the region where edges are lost, so the
 bench still finds no band there; the line's resize is to move it up the window.
+
+### 2.2 New logic and fine pump, first line
+
+`python3 tools/loop_dev.py --all-transistors` at tt, ss_hot and ff_cold on commit 794ef91: the full
+logic (inwin held high, since rq_core did not yet bring it out), the fine pump with its faster
+replica, the first coarse pump and the first line; the design-time corner header, 280 cycles.
+Schematic. The tt run gave the figures in the table below.
+
+| figure | tt |
+|---|---|
+| locked | 1 (lock at cycle 205 of 280) |
+| settle_cycles | 29 |
+| overshoot_pct | 0.67 |
+| static_error_ps | 1.46 (signed -1.46) |
+| dj_pp_ps | 0.60 |
+| power_mw | 4.45 |
+| coarse_off_step_ps | 0.04 |
+| vctl_fall_5_mv | 90.8, against 306 by the law (I_F 87.4 uA, I_C 345 uA, C_total 2.48 pF, Td 68 ps) |
+
+The PFDs were released at cycle 38, the last coarse pulse came at cycle 62, and lock followed 143
+cycles later, the lock detector's 16 clk_ctl cycles of quiet and its synchronisers. vctl fell at a
+third of the law's rate over the first five cycles: the coarse pump of this commit starts
+unbiased (review F7). At ss_hot the line run found no band (section 2.3).
+
+### 2.3 The resized line at ss_hot
+
+The line run alone at ss_hot on commit 330c73e (the resized line, with the guard voltage), design
+header, schematic, with vctl steps of 0.15 V and then of 0.05 V at the slow end, gave the delays
+below (ps, every settled edge passed; lost where some tap passed none).
+
+| vctl (V) | 1.4 | 1.2 | 1.0 | 0.9 | 0.85 | 0.8 | 0.75 | 0.7 | 0.65 | 0.6 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| band 0 | 827 | 876 | 993 | 1121 | 1226 | 1362 | 1537 | 1749 | lost | lost |
+| band 1 | 1357 | 1448 | 1662 | 1912 | lost | lost | lost | lost | lost | lost |
+
+At 600 MHz (1667 ps) band 0 locks at 0.72 V, 70 mV above the step where clk270 and clk360 stop
+(0.65 V), and starts 90 degrees short at 0.84 V. Band 1 locks at 1.0 V, near the middle of the
+window, but cannot start 90 degrees short inside it: its shortest delay, 1357 ps at 1.4 V, is
+longer than 0.75 T (1250 ps). With 0.15 V steps the bench saw no complete step between the lock
+point and the lossy region and found no band, so the line run now steps 50 mV apart below 0.8 V.
+
+Note for the line: at ss_hot, 600 MHz sits at the slow end of band 0, 70 mV from the region
+that loses edges (review F5), and band 1 is too slow at the top of the window for the 90 degree
+start. A line whose band 0 reaches 1667 ps nearer the middle of the window, or whose band 1
+reaches 1250 ps inside it, would give the loop rows at ss_hot margin.
