@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import rqbench as rb  # noqa: E402
 from meas import edges, wave  # noqa: E402
-from meas.linedelay import LineDelayError, line_delay  # noqa: E402
+from meas.linedelay import LineDelay, LineDelayError, line_delay  # noqa: E402
 
 CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_div8", "rq_retime"]
 TAPS = ["t0", "t90", "t180", "t270", "t360"]
@@ -26,17 +26,24 @@ START = 0.2e-9                 # first clock edge
 
 SETTLE_TIME = 8e-9             # after a step of vctl or band: vctlp and the bank's nodes
 
-# first pass: V_LO and v_g in every band on a slow clock, below the band's slowest lock
-# frequency at every corner, so that no edge is lost; it sets the clock of the second
-F_FIRST = [400e6, 280e6, 200e6, 150e6]
+# first pass: V_LO and v_g in every band on a clock below the point's slowest lock frequency
+# over the corners, so that no edge is lost; it sets the clock of the lock passes
+F_FIRST = {"lo": [400e6, 280e6, 200e6, 150e6], "g": [650e6, 450e6, 330e6, 250e6]}
+
+# vduty: where the duty loop would hold it, one step from clk0's duty on the first pass
+DUTY_GAIN = 0.43               # duty at INBUF's output per volt of vduty (rq_inbuf, tt)
 FIRST_MEASURE, FIRST_STEP = 2, 100e-12
 
-# second pass: each point near its own lock frequency (the delay shortens as the clock rises)
+# lock passes: each point on a clock at the delay last found, until the two agree (the delay
+# shortens as the clock rises)
 LOCK_MEASURE, LOCK_STEP = 3, 40e-12
-LOCK_TOLERANCE = 0.15          # a point's clock may miss 1/delay by this share
+LOCK_TOLERANCE = 0.05          # a point's clock may miss 1/delay by this share
+LOCK_PASSES = 4
+F_CEILING = 1.2e9              # a point that locks above this is run here: its figure is a floor
+BACK_OFF = 0.85                # a v_g point that loses edges is rerun on a clock this much slower
 
 # late scan: band 0 at v_g, the clock rising slowly through late's threshold
-SCAN_FROM, SCAN_TO = 0.92, 1.25  # shares of the lock frequency at v_g
+SCAN_FROM, SCAN_TO = 0.92, 1.25  # shares of the lock frequency at v_g, at most F_CEILING
 SCAN_CYCLES = 50
 LATE_LOW, LATE_HIGH = 0.2, 0.8   # late half a cycle after clk0, as a share of vdd
 
@@ -127,7 +134,7 @@ def instance(name, cell, ports, nodes):
     return f"{name} " + " ".join(nodes[p] for p in ports) + f" {cell}"
 
 
-def line_part(env, segments):
+def line_part(env, segments, vduty):
     """Sources, INBUF, divider, line and tap buffers with their lane loads."""
     v = env.vdd
     d = [f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
@@ -135,7 +142,7 @@ def line_part(env, segments):
          f"Vvctl vctl 0 {level_pwl(segments, lambda s: s.vctl)}",
          f"Vb0 band0 0 {level_pwl(segments, lambda s: v if s.band & 1 else 0.0)}",
          f"Vb1 band1 0 {level_pwl(segments, lambda s: v if s.band & 2 else 0.0)}",
-         f"Vvduty vduty 0 {v / 2}",
+         f"Vvduty vduty 0 {vduty:.4f}",
          "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
          "Xdiv vdd 0 pre vdd clk_ctl rq_div8",
          "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line"]
@@ -163,12 +170,12 @@ def bias_deck(env, text):
     return "\n".join(d) + "\n"
 
 
-def line_deck(env, text, segments, name, step, late=False):
+def line_deck(env, text, segments, name, step, vduty, late=False):
     """One transient over the segments; with late, rq_retime reads the taps."""
     t_end = lay_out(segments)
     d = [f"* tune bench, {name}, {env.corner}",
          f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}"]
-    d += line_part(env, segments)
+    d += line_part(env, segments, vduty)
     vectors = [f"v({c})" for c in CLOCKS]
     if late:
         retime = subckt_ports(text, "rq_retime")
@@ -200,13 +207,18 @@ def parse_op(log):
 
 
 def segment_delay(w, seg, vdd):
-    """LineDelay over one segment of a run's waveforms."""
+    """LineDelay over one segment of a run's waveforms. The waveforms were read whole and
+    finite, so a segment that clk0 does not cross twice after settling is one that passed no
+    clock, and counts as lost."""
     keep = (w["time"] >= seg.start) & (w["time"] <= seg.end)
     try:
         return line_delay(w["time"][keep], [w[f"v({c})"][keep] for c in CLOCKS], vdd / 2,
                           seg.t_settle)
-    except LineDelayError as e:
-        raise TuneError(f"band {seg.band}, vctl {seg.vctl:.3f} V: {e}") from e
+    except LineDelayError:
+        r0 = edges.crossings(w["time"][keep], w["v(clk0)"][keep], vdd / 2, rising=True)
+        if np.sum(r0 >= seg.t_settle) >= 2:
+            raise
+        return LineDelay((math.nan,) * 4, math.nan, (0,) * 5, False)
 
 
 def load(path, extra=()):
@@ -238,14 +250,37 @@ def passing(w, seg, vdd):
     return n
 
 
-def late_readings(w, seg, vdd):
-    """(clock, late's reading) for each settled cycle: late half a period after clk0's rising
-    edge, against the clock of two periods before, which that edge's decision used at most."""
+def clk0_duty(w, segments, vdd):
+    """Mean duty of clk0 over the settled cycles of the segments."""
+    t = w["time"]
+    duty = []
+    for s in segments:
+        r = edges.crossings(t, w["v(clk0)"], vdd / 2, rising=True)
+        f = edges.crossings(t, w["v(clk0)"], vdd / 2, rising=False)
+        r = r[(r >= s.t_settle) & (r < s.end)]
+        for a in r:
+            nxt = f[f > a]
+            if nxt.size and nxt[0] < s.end:
+                duty.append((nxt[0] - a) / s.periods[0])
+    if not duty:
+        raise TuneError("first pass: no duty cycle of clk0 to read")
+    return float(np.mean(duty))
+
+
+def duty_step(duty, vdd):
+    """vduty that would move INBUF's duty to 50 %, one step at DUTY_GAIN, inside the rails."""
+    return min(max(vdd / 2 - (duty - 0.5) / DUTY_GAIN, 0.0), vdd)
+
+
+def late_readings(w, seg, vdd, count):
+    """(clock, late's reading) for the first `count` settled cycles: late half a period after
+    clk0's rising edge, against the clock of two periods before, which that edge's decision used
+    at most."""
     t = w["time"]
     r = edges.crossings(t, w["v(clk0)"], vdd / 2, rising=True)
     starts = np.cumsum([seg.start] + seg.periods[:-1])
     out = []
-    for k in range(seg.settle, len(seg.periods)):
+    for k in range(seg.settle, seg.settle + count):
         T = seg.periods[k]
         e = r[(r >= starts[k]) & (r < starts[k] + T)]
         if e.size != 1:
@@ -258,25 +293,24 @@ def late_readings(w, seg, vdd):
 
 # ---- figures -----------------------------------------------------------------
 
-def f_high(readings, passed):
-    """Highest clock of a scan rising in frequency at which late still reads 0 and the line
-    still passes every edge: the cycle before late's first 1 or the line's first loss, whichever
-    comes first. readings = [(f, state)]; passed = the count of leading cycles with no loss."""
+def f_high(readings, lost=False, ceiling=False):
+    """Highest clock of a scan rising in frequency at which late still reads 0: the cycle before
+    late's first 1. readings = [(f, state)] of the cycles through which the line passed every
+    edge. Where late still reads 0 at the last of them, the line lost edges next (lost) or the
+    scan reached the ceiling (ceiling), and that clock is a floor of f_high."""
     if not readings:
         raise TuneError("late scan: no readings")
     fs = [f for f, _ in readings]
     if any(b < a for a, b in zip(fs, fs[1:])):
         raise TuneError("late scan: the clock does not rise")
-    if not 0 <= passed <= len(readings):
-        raise TuneError("late scan: edge count out of range")
-    states = [s for _, s in readings[:passed]]
-    if not states or states[0] != "0":
+    states = [s for _, s in readings]
+    if states[0] != "0":
         raise TuneError("late scan: late does not read 0 at the scan's lowest clock")
     first = next((i for i, s in enumerate(states) if s != "0"), None)
     if first is None:
-        if passed == len(readings):
-            raise TuneError("late scan: late reads 0 to the scan's top, nothing bracketed")
-        return fs[passed - 1]
+        if lost or ceiling:
+            return fs[-1]
+        raise TuneError("late scan: late reads 0 to the scan's top, nothing bracketed")
     if any(s != "1" for s in states[first:]):
         raise TuneError("late scan: late does not settle at 1 above its threshold")
     return fs[first - 1]
@@ -337,36 +371,61 @@ def run(env):
     xs = [V_LO, v_g]
 
     # first pass, slow clocks
-    first = schedule(xs, lambda b, x: 1.0 / F_FIRST[b], FIRST_MEASURE)
-    w = simulate(env, line_deck(env, text, first, "first", FIRST_STEP), "first")
+    first_clock = lambda b, x: 1.0 / F_FIRST["lo" if x == V_LO else "g"][b]  # noqa: E731
+    first = schedule(xs, first_clock, FIRST_MEASURE)
+    w = simulate(env, line_deck(env, text, first, "first", FIRST_STEP, env.vdd / 2), "first")
+    vduty = duty_step(clk0_duty(w, first, env.vdd), env.vdd)
+    print(f"{note} vduty {vduty:.3f} V for the lock passes")
     slow = {}
     for s in first:
         r = segment_delay(w, s, env.vdd)
         if not r.complete:
             raise TuneError(f"first pass: band {s.band} at vctl {s.vctl:.3f} V loses edges on "
-                            f"a {F_FIRST[s.band] / 1e6:.0f} MHz clock, counts "
+                            f"a {1e-6 / s.periods[0]:.0f} MHz clock, counts "
                             + "/".join(map(str, r.counts)))
         slow[(s.band, s.vctl)] = r.total
 
-    # second pass, each point near its lock frequency
-    second = schedule(xs, lambda b, x: slow[(b, x)], LOCK_MEASURE)
-    w = simulate(env, line_deck(env, text, second, "second", LOCK_STEP), "second")
+    # lock passes
+    clock = dict(slow)
+    todo = [(s.band, s.vctl) for s in first]
     curves = {b: {} for b in range(BANDS)}
-    for s in second:
-        r = segment_delay(w, s, env.vdd)
-        T = s.periods[0]
-        if not r.complete:
-            print(f"{note} band {s.band} vctl {s.vctl:.3f} V at {1e-6 / T:.1f} MHz lost edges, "
-                  "counts " + "/".join(map(str, r.counts)))
-            curves[s.band][s.vctl] = None
-            continue
-        if abs(T / r.total - 1) > LOCK_TOLERANCE:
-            raise TuneError(f"band {s.band}, vctl {s.vctl:.3f} V: run at {1e-6 / T:.1f} MHz, "
-                            f"lock frequency {1e-6 / r.total:.1f} MHz")
-        curves[s.band][s.vctl] = 1.0 / r.total
+    floors, limited = set(), set()
+    for n in range(LOCK_PASSES):
+        segs = [settled_segment(b, x, max(clock[(b, x)], 1 / F_CEILING), LOCK_MEASURE)
+                for b, x in todo]
+        w = simulate(env, line_deck(env, text, segs, f"lock{n}", LOCK_STEP, vduty), f"lock{n}")
+        todo = []
+        for s in segs:
+            r = segment_delay(w, s, env.vdd)
+            T = s.periods[0]
+            if not r.complete:
+                print(f"{note} band {s.band} vctl {s.vctl:.3f} V at {1e-6 / T:.1f} MHz lost "
+                      "edges, counts " + "/".join(map(str, r.counts)))
+                curves[s.band][s.vctl] = None
+                if s.vctl == v_g and n + 1 < LOCK_PASSES:
+                    # the top of a band: find the clock up to which it still works
+                    clock[(s.band, s.vctl)] = T / BACK_OFF
+                    limited.add((s.band, s.vctl))
+                    todo.append((s.band, s.vctl))
+            elif ((T == 1 / F_CEILING or (s.band, s.vctl) in limited)
+                  and r.total <= T * (1 + LOCK_TOLERANCE)):
+                curves[s.band][s.vctl] = min(1.0 / T, 1.0 / r.total)
+                floors.add((s.band, s.vctl))
+            elif abs(T / r.total - 1) > LOCK_TOLERANCE:
+                clock[(s.band, s.vctl)] = r.total
+                todo.append((s.band, s.vctl))
+            else:
+                curves[s.band][s.vctl] = 1.0 / r.total
+        if not todo:
+            break
+    if todo:
+        b, x = todo[0]
+        raise TuneError(f"band {b}, vctl {x:.3f} V: no clock within {100 * LOCK_TOLERANCE:.0f} % "
+                        f"of its lock frequency after {LOCK_PASSES} passes")
     for b in range(BANDS):
-        row = ", ".join(f"{x:.3f} V {curves[b][x] / 1e6:.1f}" if curves[b][x] else
-                        f"{x:.3f} V lost" for x in xs)
+        row = ", ".join(f"{x:.3f} V lost" if not curves[b][x] else
+                        f"{x:.3f} V at least {curves[b][x] / 1e6:.1f}" if (b, x) in floors else
+                        f"{x:.3f} V {curves[b][x] / 1e6:.1f}" for x in xs)
         print(f"{note} band {b} lock MHz: {row}")
     missing = [b for b in range(BANDS) if curves[b][v_g] is None]
     if missing:
@@ -374,21 +433,25 @@ def run(env):
 
     # late scan, band 0 at v_g
     f0 = curves[0][v_g]
-    settle = math.ceil(SETTLE_TIME * f0 * SCAN_FROM)
-    scan = [1.0 / (f0 * SCAN_FROM)] * settle + [
-        1.0 / (f0 * (SCAN_FROM + (SCAN_TO - SCAN_FROM) * k / (SCAN_CYCLES - 1)))
-        for k in range(SCAN_CYCLES)]
+    lo, hi = f0 * SCAN_FROM, min(f0 * SCAN_TO, F_CEILING)
+    settle = math.ceil(SETTLE_TIME * lo)
+    scan = [1.0 / lo] * settle + [1.0 / (lo + (hi - lo) * k / (SCAN_CYCLES - 1))
+                                  for k in range(SCAN_CYCLES)]
     late_seg = Segment(0, v_g, scan, settle)
-    deck = line_deck(env, text, [late_seg], "scan", min(scan) / STEPS, late=True)
+    deck = line_deck(env, text, [late_seg], "scan", min(scan) / STEPS, vduty, late=True)
     w = simulate(env, deck, "scan", ["v(late)"])
-    readings = late_readings(w, late_seg, env.vdd)
     passed = passing(w, late_seg, env.vdd)
-    if passed < len(readings):
-        print(f"{note} late scan: the line loses edges from {readings[passed][0] / 1e6:.1f} MHz")
+    lost = passed < SCAN_CYCLES
+    readings = late_readings(w, late_seg, env.vdd, passed)
+    if lost:
+        print(f"{note} late scan: the chain loses edges above "
+              f"{1e-6 / late_seg.periods[late_seg.settle + passed - 1]:.1f} MHz")
     print(f"{note} late scan, band 0 at v_g: " + ", ".join(
         f"{s} from {f / 1e6:.1f} MHz" for i, (f, s) in enumerate(readings)
         if i == 0 or s != readings[i - 1][1]))
-    fh = f_high(readings, passed)
+    fh = f_high(readings, lost=lost, ceiling=hi == F_CEILING)
+    if all(s == "0" for _, s in readings):
+        print(f"{note} late reads 0 wherever the line passes every edge: f_high is a floor")
 
     delta = 1.0 / fh - 1.0 / f0
     tops = {b: search_top(1.0 / curves[b][v_g], delta) for b in range(BANDS)}

@@ -17,35 +17,27 @@ def rising(fs):
 
 def test_f_high_is_the_cycle_before_lates_first_one():
     fs = rising([700, 705, 710, 715, 720, 725])
-    r = list(zip(fs, ["0", "0", "0", "1", "1", "1"]))
-    assert tune.f_high(r, len(r)) == pytest.approx(710 * MHZ)
-    r = list(zip(fs, ["0", "1", "1", "1", "1", "1"]))
-    assert tune.f_high(r, len(r)) == pytest.approx(700 * MHZ)
+    assert tune.f_high(list(zip(fs, ["0", "0", "0", "1", "1", "1"]))) == pytest.approx(710 * MHZ)
+    assert tune.f_high(list(zip(fs, ["0", "1", "1", "1", "1", "1"]))) == pytest.approx(700 * MHZ)
 
 
-def test_f_high_stops_where_the_line_loses_edges():
-    fs = rising([700, 705, 710, 715, 720, 725])
-    r = list(zip(fs, ["0", "0", "0", "0", "1", "1"]))
-    assert tune.f_high(r, 2) == pytest.approx(705 * MHZ)
-    assert tune.f_high(r, 6) == pytest.approx(715 * MHZ)
+def test_f_high_where_the_line_stops_or_the_ceiling_is_a_floor():
+    fs = rising([1100, 1150, 1200])
+    r = list(zip(fs, ["0", "0", "0"]))
+    assert tune.f_high(r, lost=True) == pytest.approx(1200 * MHZ)
+    assert tune.f_high(r, ceiling=True) == pytest.approx(1200 * MHZ)
+    assert tune.f_high(list(zip(fs, ["0", "0", "1"])), lost=True) == pytest.approx(1150 * MHZ)
 
 
 def test_f_high_refuses_what_it_cannot_bracket():
     fs = rising([700, 705, 710])
+    for states in (["0", "0", "0"], ["1", "1", "1"], ["0", "1", "0"], ["0", "mixed", "1"]):
+        with pytest.raises(tune.TuneError):
+            tune.f_high(list(zip(fs, states)))
     with pytest.raises(tune.TuneError):
-        tune.f_high(list(zip(fs, ["0", "0", "0"])), 3)
+        tune.f_high(list(zip(fs[::-1], ["0", "0", "1"])))
     with pytest.raises(tune.TuneError):
-        tune.f_high(list(zip(fs, ["1", "1", "1"])), 3)
-    with pytest.raises(tune.TuneError):
-        tune.f_high(list(zip(fs, ["0", "1", "0"])), 3)
-    with pytest.raises(tune.TuneError):
-        tune.f_high(list(zip(fs, ["0", "mixed", "1"])), 3)
-    with pytest.raises(tune.TuneError):
-        tune.f_high(list(zip(fs[::-1], ["0", "0", "1"])), 3)
-    with pytest.raises(tune.TuneError):
-        tune.f_high([], 0)
-    with pytest.raises(tune.TuneError):
-        tune.f_high(list(zip(fs, ["0", "0", "1"])), 0)
+        tune.f_high([], lost=True)
 
 
 def curves_of(ranges):
@@ -142,8 +134,9 @@ def test_late_readings_follow_the_cycle_that_decided(tmp_path):
     tune.lay_out([seg])
     write_scan(tmp_path / "scan.txt", periods, late_at=7)
     w = tune.load(tmp_path / "scan.txt", ["v(late)"])
-    r = tune.late_readings(w, seg, 1.8)
+    r = tune.late_readings(w, seg, 1.8, 8)
     assert [s for _, s in r] == ["0"] * 4 + ["1"] * 4
+    assert len(tune.late_readings(w, seg, 1.8, 5)) == 5
     assert r[0][0] == pytest.approx(1 / periods[1])
     assert r[5][0] == pytest.approx(1 / periods[6])
 

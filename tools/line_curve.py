@@ -102,7 +102,8 @@ def analyse(path, T, vdd, settle):
     try:
         ld = line_delay(t, [w[f"v(c_{tp})"] for tp in TAPS], h, settle)
     except LineDelayError as e:
-        raise CurveError(f"{path.name}: {e}") from e
+        # the file was read whole and finite: no clock came through
+        return {"lost": True, "why": str(e), "counts": (0,) * 5}
     res = {"lost": False, "counts": ld.counts}
     if not ld.complete:
         res["lost"] = True
