@@ -8,13 +8,13 @@
 * ---- input mirror, band scaled ----
 XMNB  ib  ib    vss vss sky130_fd_pr__nfet_01v8 w=2   l=1    m=2 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; 10 uA from rq_bias
 XSB0  xb0 band0 ib  vss sky130_fd_pr__nfet_01v8 w=2   l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58 ; drops a few mV
-XMB0  xb0 ib    vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1        ad=0.406 as=0.406 pd=3.38 ps=3.38 ; k = 0.35 of the base diode
+XMB0  xb0 ib    vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=1       ad=0.139 as=0.139 pd=1.54 ps=1.54 ; 0.12 of the base diode: band 1 at 1/1.12
 XSB1  xb1 band1 ib  vss sky130_fd_pr__nfet_01v8 w=2   l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMB1  xb1 ib    vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1    m=2 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; 2k
+XMB1  xb1 ib    vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1        ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 0.30: band 2 at 1/1.30, band 3 at 1/1.42 (beta_F)
 Cw_ib ib vss 10f ; est. wire
 
 * ---- sink ----
-XMNS  nsk ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; I_F = 12 x 10 uA / (1 + k b)
+XMNS  nsk ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; I_F 120 uA at band 0
 
 * ---- source: fixed part on pd, trimmed part on pt ----
 XMNP  pd  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1   m=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
