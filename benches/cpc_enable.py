@@ -41,9 +41,9 @@ EDGE_WINDOW = (-0.3e-9, 3e-9)
 MIN_SHARE = 0.90
 MAX_STEP_PS = 1.0
 
-# Delay change per unit of charge on vctl (ps/fC), line on vctl at the lock points, per band:
-# the F9 run recorded in doc/pump_runs.md (schematic). Worst (largest) over the window and corners.
-G_PS_PER_FC = {0: 1.0, 1: 1.0, 2: 1.0, 3: 1.0}
+# Delay change per unit of charge on vctl at the lock points from 400 to 700 MHz, the largest over
+# bands and corners (`make pump-gain`, doc/pump_runs.md, schematic).
+G_PS_PER_FC = {0: 2.2, 1: 2.2, 2: 2.2, 3: 2.2}
 
 NFET = "msky130_fd_pr__nfet_01v8"
 
