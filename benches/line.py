@@ -46,7 +46,7 @@ def netlist(env, fin, band, duty):
          "Vpreset preset 0 0",
 
          # bias, input buffer, line, tap buffers
-         "Xbias vdd 0 ib_cpf ib_cpc ib_lck ib_dcd v_hi rq_bias",
+         "Xbias vdd 0 ib_cpf ib_cpc ib_lck ib_dcd v_hi v_g rq_bias",
          "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
          "Cdiv pre 0 10f ; rq_div8's clock input",
          "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line"]
@@ -57,7 +57,7 @@ def netlist(env, fin, band, duty):
     # fine loop
     d += ["Xpf vdd 0 clk0 clk360 pfd_en up upb dn dnb rq_pfd_f",
           "Xcf vdd 0 up upb dn dnb vctl band0 band1 ib_cpf rq_cp_f",
-          "Xlf vdd 0 vctl preset v_hi rq_lf"]
+          "Xlf vdd 0 vctl preset v_g rq_lf"]
 
     # rq_core gives clk90 to clk270 a PFD_F input each; here only the two gates that it is
     for tap in sp.TAPS[1:4]:
