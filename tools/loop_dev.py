@@ -17,7 +17,7 @@ from meas import edges, wave  # noqa: E402
 from tools.corner_header import corners, header  # noqa: E402
 
 # a cold start with the band search: duty settle, preset, search, acquisition, lock and window
-AUTO_RUN_NS = 1100.0
+AUTO_RUN_NS = 1250.0
 AUTO_START_V = 1.2
 
 

@@ -66,23 +66,27 @@ bench still finds no band there; the line's resize is to move it up the window.
 `python3 tools/loop_dev.py --all-transistors` at tt, ss_hot and ff_cold on commit 794ef91: the full
 logic (inwin held high, since rq_core did not yet bring it out), the fine pump with its faster
 replica, the first coarse pump and the first line; the design-time corner header, 280 cycles.
-Schematic. The tt run gave the figures in the table below.
+Schematic. The tt and ff_cold runs gave the figures in the table below.
 
-| figure | tt |
-|---|---|
-| locked | 1 (lock at cycle 205 of 280) |
-| settle_cycles | 29 |
-| overshoot_pct | 0.67 |
-| static_error_ps | 1.46 (signed -1.46) |
-| dj_pp_ps | 0.60 |
-| power_mw | 4.45 |
-| coarse_off_step_ps | 0.04 |
-| vctl_fall_5_mv | 90.8, against 306 by the law (I_F 87.4 uA, I_C 345 uA, C_total 2.48 pF, Td 68 ps) |
+| figure | tt | ff_cold |
+|---|---|---|
+| band | 1 | 2 |
+| locked | 1 (lock at cycle 205 of 280) | 1 (lock at cycle 205) |
+| settle_cycles | 29 | 29 |
+| overshoot_pct | 0.67 | 0.26 |
+| static_error_ps | 1.46 (signed -1.46) | 2.08 (signed +2.08) |
+| dj_pp_ps | 0.60 | 0.79 |
+| power_mw | 4.45 | 5.17 |
+| coarse_off_step_ps | 0.04 | 0.05 |
+| vctl_fall_5_mv | 90.8 | 56.5 |
+| vctl_fall_5_law_mv | 306 | 278 |
+| law run: I_F, I_C, C_total | 87.4 uA, 345 uA, 2.48 pF | 70.6 uA, 278 uA, 2.34 pF |
 
-The PFDs were released at cycle 38, the last coarse pulse came at cycle 62, and lock followed 143
-cycles later, the lock detector's 16 clk_ctl cycles of quiet and its synchronisers. vctl fell at a
-third of the law's rate over the first five cycles: the coarse pump of this commit starts
-unbiased (review F7). At ss_hot the line run found no band (section 2.3).
+At tt the PFDs were released at cycle 38, the last coarse pulse came at cycle 62, and lock
+followed 143 cycles later, the lock detector's 16 clk_ctl cycles of quiet and its synchronisers.
+vctl fell at a third (tt) and a fifth (ff_cold) of the law's rate over the first five cycles: the
+coarse pump of this commit starts unbiased (review F7). The ff_cold settle of 85 cycles on the
+first loop is 29 here, with the faster replica of the fine pump (review F2). At ss_hot the line run found no band (section 2.3).
 
 ### 2.3 The resized line at ss_hot
 
