@@ -143,10 +143,10 @@ def head(env, title, core=None):
 
 # ---------------------------------------------------------------- line curve
 
-def line_deck(env, instances, netlist, freq, tag, cycles, probe=False, ac=False):
-    """INBUF, line, tap buffers and the divider's input, vctl held by a source, each band and
-    vctl point clocked at freq[(band, point)]; with probe, a current pulled out of vctlp at
-    P_PROBE, and with ac, the vctl -> vctlp response at every point."""
+def line_deck(env, instances, netlist, runs, cycles, steps, ac=False):
+    """INBUF, line, tap buffers and the divider's input, vctl held by a source; each run
+    (name, band, vctl, current pulled out of vctlp, clock) a short transient, and with ac the
+    vctl -> vctlp response at every point."""
     v = env.vdd
     d = head(env, "model: line curve")
     d += pick(instances, netlist, {"rq_inbuf", "rq_line", "rq_tapbuf", "rq_div8"})
@@ -156,18 +156,13 @@ def line_deck(env, instances, netlist, freq, tag, cycles, probe=False, ac=False)
           "Vhold vctl 0 0.9 ac 1", "Iprobe xline.vctlp 0 0",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     taps = "v(clk0) v(clk90) v(clk180) v(clk270) v(clk360) v(xline.vctlp)"
-    for b in range(4):
-        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}"]
-        runs = [(i, x, 0.0) for i, x in enumerate(VCTL_POINTS)]
-        if probe and b == P_PROBE[0]:
-            runs.append((len(VCTL_POINTS), P_PROBE[1], P_PROBE[2]))
-        for i, x, ip in runs:
-            point = VCTL_POINTS.index(x) if i == len(VCTL_POINTS) else i
-            T = 1 / freq[(b, point)]
-            d += [f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {T / 2 - 80e-12:.6g} {T:.6g} ]",
-                  f"alter vhold dc={x}", f"alter iprobe dc={ip}",
-                  f"tran {T / 50:.4g} {cycles * T:.4g} 0 {T / 50:.4g} uic",
-                  f"wrdata {tag}_{b}_{i}.txt {taps}"]
+    for name, b, x, ip, f in runs:
+        T = 1 / f
+        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}",
+              f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {T / 2 - 80e-12:.6g} {T:.6g} ]",
+              f"alter vhold dc={x}", f"alter iprobe dc={ip}",
+              f"tran {T / steps:.4g} {cycles * T:.4g} 0 {T / steps:.4g}",
+              f"wrdata {name} {taps}"]
     if ac:
         d += ["alter iprobe dc=0", "alter vb0 dc=0", "alter vb1 dc=0"]
         for i, x in enumerate(VCTL_POINTS):
@@ -208,35 +203,51 @@ def pole(path):
     return 1 / (2 * math.pi * f3)
 
 
-def line_pass(env, instances, netlist, freq, tag, cycles, settle, probe=False, ac=False):
+def line_pass(env, tag, instances, netlist, runs, cycles, steps, settle, ac=False):
     deck = env.dir / f"{tag}.cir"
-    deck.write_text(line_deck(env, instances, netlist, freq, tag, cycles, probe, ac))
+    deck.write_text(line_deck(env, instances, netlist, runs, cycles, steps, ac))
     rb.run_ngspice(deck, env.dir / f"{tag}.log", timeout=1800)
-    table, vp_at = {}, {}
-    for b in range(4):
-        for i, x in enumerate(VCTL_POINTS):
-            ld, vp = read_line(env, f"{tag}_{b}_{i}.txt", freq[(b, i)], settle)
-            vp_at[(b, i)] = vp
-            ok = ld is not None and ld.complete and np.isfinite(ld.total)
-            table[(b, i)] = ld.total if ok else None
-    return table, vp_at
+    out = {}
+    for name, b, x, ip, f in runs:
+        ld, vp = read_line(env, name, f, settle)
+        ok = ld is not None and ld.complete and np.isfinite(ld.total)
+        out[name] = (ld.total if ok else None, vp)
+    return out
 
 
 def line_curve(env, instances, netlist):
     """The delay at each band and point, clocked at the frequency at which it is one period
     (the line's delay depends on its clock: band 1 at tt runs about 80 ps, 4 %, shorter at
-    600 MHz than at 250 MHz); a first pass at a low clock finds those frequencies."""
-    first, _ = line_pass(env, instances, netlist,
-                         {(b, i): LINE_FREQ[b] for b in range(4) for i in range(len(VCTL_POINTS))},
-                         "coarse", 4, 2)
-    freq = {k: (min(max(1 / d, F_CLOCK[0]), F_CLOCK[1]) if d else LINE_FREQ[k[0]])
-            for k, d in first.items()}
-    second, vp_at = line_pass(env, instances, netlist, freq, "lock", 7, 3, probe=True, ac=True)
+    600 MHz than at 250 MHz); a first pass at a low clock, on every other point, finds those
+    frequencies."""
+    n = len(VCTL_POINTS)
+    sparse = sorted(set(range(0, n, 2)) | {n - 1})
+    runs = [(f"coarse_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, LINE_FREQ[b])
+            for b in range(4) for i in sparse]
+    first = line_pass(env, "coarse", instances, netlist, runs, 5, 30, 3)
+    freq = {}
+    for b in range(4):
+        known = [(VCTL_POINTS[i], first[f"coarse_{b}_{i}.txt"][0]) for i in sparse]
+        known = [(x, d) for x, d in known if d is not None]
+        if len(known) < 2:
+            raise rb.BenchError(f"band {b}: the line passes every edge at {len(known)} points")
+        xs, ds = zip(*known)
+        for i, x in enumerate(VCTL_POINTS):
+            d = float(np.exp(np.interp(x, xs, np.log(ds))))
+            freq[(b, i)] = min(max(1 / d, F_CLOCK[0]), F_CLOCK[1])
+    runs = [(f"lock_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, freq[(b, i)])
+            for b in range(4) for i in range(n)]
+    # the p side's share: three runs at one clock, vctl on either side and vctlp pulled alone
+    pb, px, pi = P_PROBE
+    pk = VCTL_POINTS.index(px)
+    runs += [(f"probe_{k}.txt", pb, xk, ik, freq[(pb, pk)])
+             for k, (xk, ik) in enumerate([(px - 0.05, 0.0), (px + 0.05, 0.0), (px, pi)])]
+    second = line_pass(env, "lock", instances, netlist, runs, 8, 50, 5, ac=True)
     table, lost = [], []
     for b in range(4):
         row = []
         for i, x in enumerate(VCTL_POINTS):
-            d = second[(b, i)] if second[(b, i)] is not None else first[(b, i)]
+            d = second[f"lock_{b}_{i}.txt"][0]
             if d is None:
                 lost.append((b, x))
             row.append(math.nan if d is None else d)
@@ -249,16 +260,12 @@ def line_curve(env, instances, netlist):
         for i, v in enumerate(row):
             if not np.isfinite(v):
                 row[i] = row[min(good, key=lambda g: abs(g - i))]
-    # the p side's share: delay moved by vctlp alone against the slope through vctl
-    b, x, _ = P_PROBE
-    i = VCTL_POINTS.index(x)
-    ld, vp = read_line(env, f"lock_{b}_{len(VCTL_POINTS)}.txt", freq[(b, i)], 3)
-    if ld is None or not ld.complete:
-        raise rb.BenchError("the vctlp probe run lost edges")
-    d_vp = (ld.total - table[b][i]) / (vp - vp_at[(b, i)])
-    slope = (table[b][i + 1] - table[b][i - 1]) / (VCTL_POINTS[i + 1] - VCTL_POINTS[i - 1])
-    vp_slope = (vp_at[(b, i + 1)] - vp_at[(b, i - 1)]) / (VCTL_POINTS[i + 1] - VCTL_POINTS[i - 1])
-    p_share = d_vp * vp_slope / slope
+    (d_lo, vp_lo), (d_hi, vp_hi) = second["probe_0.txt"], second["probe_1.txt"]
+    d_p, vp_p = second["probe_2.txt"]
+    d_0, vp_0 = second[f"lock_{pb}_{pk}.txt"]
+    if None in (d_lo, d_hi, d_p, d_0):
+        raise rb.BenchError("the vctlp probe runs lost edges")
+    p_share = (d_p - d_0) / (vp_p - vp_0) * (vp_hi - vp_lo) / (d_hi - d_lo)
     if not 0 <= p_share <= 1:
         raise rb.BenchError(f"p-side share {p_share:.3g} outside 0 .. 1")
     tau = [pole(env.dir / f"ac_{i}.txt") for i in range(len(VCTL_POINTS))]
@@ -359,13 +366,13 @@ def pump_deck(env, instances, netlist):
         for side, (up, dn) in (("up", (v, 0)), ("dn", (0, v))):
             d += [f"alter vup dc={up}", f"alter vupb dc={v - up}", f"alter vdn dc={dn}",
                   f"alter vdnb dc={v - dn}", f"alter vupc dc={up}", f"alter vdnc dc={dn}",
-                  "dc vf 0.2 1.7 0.02",
+                  "dc vf 0.2 1.7 0.05",
                   f"wrdata pump_{b}_{side}.txt i(vf)"]
             n += 1
         d += [f"alter vf dc=0.9", f"alter vup dc={v}", f"alter vdn dc=0", f"alter vupc dc={v}",
-              f"alter vdnc dc=0", "dc vc 0.2 1.7 0.02", f"wrdata pumpc_{b}_up.txt i(vc)",
+              f"alter vdnc dc=0", "dc vc 0.2 1.7 0.05", f"wrdata pumpc_{b}_up.txt i(vc)",
               f"alter vup dc=0", f"alter vdn dc={v}", f"alter vupc dc=0", f"alter vdnc dc={v}",
-              "dc vc 0.2 1.7 0.02", f"wrdata pumpc_{b}_dn.txt i(vc)"]
+              "dc vc 0.2 1.7 0.05", f"wrdata pumpc_{b}_dn.txt i(vc)"]
     d += ["alter vf dc=0.9", "alter vc dc=0.9", "alter vup dc=0", f"alter vupb dc={v}",
           "alter vdn dc=0", f"alter vdnb dc={v}", "alter vupc dc=0", "alter vdnc dc=0",
           "alter vb0 dc=0", "alter vb1 dc=0",
