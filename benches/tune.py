@@ -43,8 +43,8 @@ F_CEILING = 1.2e9              # a point that locks above this is run here: its 
 BACK_OFF = 0.85                # a v_g point that loses edges is rerun on a clock this much slower
 
 # late scan: band 0 at v_g, the clock rising slowly through late's threshold
-SCAN_FROM, SCAN_TO = 0.92, 1.25  # shares of the lock frequency at v_g, at most F_CEILING
-SCAN_CYCLES = 50
+SCAN_FROM, SCAN_TO = 0.88, 1.25  # shares of the lock frequency at v_g, at most F_CEILING
+SCAN_CYCLES, SCAN_SETTLE = 50, 12e-9  # the latch needs a few decisions before it reads right
 LATE_LOW, LATE_HIGH = 0.2, 0.8   # late half a cycle after clk0, as a share of vdd
 
 
@@ -434,7 +434,7 @@ def run(env):
     # late scan, band 0 at v_g
     f0 = curves[0][v_g]
     lo, hi = f0 * SCAN_FROM, min(f0 * SCAN_TO, F_CEILING)
-    settle = math.ceil(SETTLE_TIME * lo)
+    settle = math.ceil(SCAN_SETTLE * lo)
     scan = [1.0 / lo] * settle + [1.0 / (lo + (hi - lo) * k / (SCAN_CYCLES - 1))
                                   for k in range(SCAN_CYCLES)]
     late_seg = Segment(0, v_g, scan, settle)
