@@ -30,8 +30,6 @@ SETTLE_TIME = 8e-9             # after a step of vctl or band: vctlp and the ban
 # over the corners, so that no edge is lost; it sets the clock of the lock passes
 F_FIRST = {"lo": [400e6, 280e6, 200e6, 150e6], "g": [650e6, 450e6, 330e6, 250e6]}
 
-# vduty: where the duty loop would hold it, one step from clk0's duty on the first pass
-DUTY_GAIN = 0.43               # duty at INBUF's output per volt of vduty (rq_inbuf, tt)
 FIRST_MEASURE, FIRST_STEP = 2, 100e-12
 
 # lock passes: each point on a clock at the delay last found, until the two agree (the delay
@@ -267,11 +265,6 @@ def clk0_duty(w, segments, vdd):
     return float(np.mean(duty))
 
 
-def duty_step(duty, vdd):
-    """vduty that would move INBUF's duty to 50 %, one step at DUTY_GAIN, inside the rails."""
-    return min(max(vdd / 2 - (duty - 0.5) / DUTY_GAIN, 0.0), vdd)
-
-
 def late_readings(w, seg, vdd, count):
     """(clock, late's reading) for the first `count` settled cycles: late half a period after
     clk0's rising edge, against the clock of two periods before, which that edge's decision used
@@ -373,9 +366,10 @@ def run(env):
     # first pass, slow clocks
     first_clock = lambda b, x: 1.0 / F_FIRST["lo" if x == V_LO else "g"][b]  # noqa: E731
     first = schedule(xs, first_clock, FIRST_MEASURE)
-    w = simulate(env, line_deck(env, text, first, "first", FIRST_STEP, env.vdd / 2), "first")
-    vduty = duty_step(clk0_duty(w, first, env.vdd), env.vdd)
-    print(f"{note} vduty {vduty:.3f} V for the lock passes")
+    # vduty at mid-supply, where the duty loop holds it in reset
+    vduty = env.vdd / 2
+    w = simulate(env, line_deck(env, text, first, "first", FIRST_STEP, vduty), "first")
+    print(f"{note} clk0 duty {100 * clk0_duty(w, first, env.vdd):.1f} % on the first pass")
     slow = {}
     for s in first:
         r = segment_delay(w, s, env.vdd)
