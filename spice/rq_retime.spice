@@ -179,7 +179,7 @@ XMCUe   cku clrb vss vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.1
 XMCUc   nbu clrb vdd vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMCUk1n qu nbu vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCUk1p qu nbu vdd vdd      sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; strong p: a partial discharge flips qu
-XMCUk2n nbu qu vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCUk2n nbu qu cku vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper cut while clr high: clear dominates
 XMCUk2p nbu qu vdd vdd      sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak long keeper: the set wins at once
 XMCUo1n qux qu vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCUo1p qux qu vdd vdd      sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -190,7 +190,7 @@ XMCDe   ckd clrb vss vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.1
 XMCDc   nbd clrb vdd vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMCDk1n qd nbd vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCDk1p qd nbd vdd vdd      sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMCDk2n nbd qd vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCDk2n nbd qd ckd vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCDk2p nbd qd vdd vdd      sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCDo1n qdx qd vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCDo1p qdx qd vdd vdd      sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -199,54 +199,78 @@ XMCDo2p cact_dn qdx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0
 Cw_clrb clrb vss            2f                                                                        ; est. wire
 
 *---- lock window, clk0 branches ----------------------------------------------
-XMW0n   w0 c0b vss vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; w0 = clk0
-XMW0p   w0 c0b vdd vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWF0an wf0 w0 vss vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWF0ap wf0 w0 vdd vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCWF0   wf0 vss         sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                           ; same load as the slow branch
-XMWF0bn a0f wf0 vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWF0bp a0f wf0 vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWS0an ws0 w0 vss vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWS0ap ws0 w0 vdd vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRWS0   ws0 wr0 vss     sky130_fd_pr__res_high_po  w=0.35 l=3.6                                      ; 3.6 um: delta_w about 23 ps at tt
-XCWS0   wr0 vss         sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                           ; R C grows at ss, the driver saturates to offset it
-XMWS0bn a0s wr0 vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWS0bp a0s wr0 vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMW0n   w0 c0b vss vss      sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; w0 = clk0
+XMW0p   w0 c0b vdd vdd      sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWF0an wf0 w0 vss vss      sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWF0ap wf0 w0 vdd vdd      sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWF0bn a0f wf0 vss vss     sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWF0bp a0f wf0 vdd vdd     sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWS0an ws0 w0 vss vss      sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWS0ap ws0 w0 vdd vdd      sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWS0bn a0s wr0 vss vss     sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWS0bp a0s wr0 vdd vdd     sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWF0cn nc_wf0c wf0 vss vss sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gate loads: same on both branches
+XMWF0cp nc_wf0c wf0 vdd vdd sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMWF0dn nc_wf0d wf0 vss vss sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWF0dp nc_wf0d wf0 vdd vdd sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRWS0   ws0 wr0 vss         sky130_fd_pr__res_high_po w=0.35 l=3.8                                      ; 3.8 um: delta_w about 23 ps at tt
+XMWS0cn nc_ws0c wr0 vss vss sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gate loads, not MIM: R alone moves with the passives
+XMWS0cp nc_ws0c wr0 vdd vdd sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMWS0dn nc_ws0d wr0 vss vss sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWS0dp nc_ws0d wr0 vdd vdd sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Cw_wf0  wf0 vss             1f                                                                          ; est. wire
+Cw_wr0  wr0 vss             1f                                                                          ; est. wire
 
 *---- lock window, clk360 branches --------------------------------------------
-XMW4n   w4 c36b vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; w4 = clk360
-XMW4p   w4 c36b vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWF4an wf4 w4 vss vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWF4ap wf4 w4 vdd vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCWF4   wf4 vss         sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMWF4bn a4f wf4 vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWF4bp a4f wf4 vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWS4an ws4 w4 vss vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWS4ap ws4 w4 vdd vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRWS4   ws4 wr4 vss     sky130_fd_pr__res_high_po  w=0.35 l=3.6
-XCWS4   wr4 vss         sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMWS4bn a4s wr4 vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWS4bp a4s wr4 vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMW4n   w4 c36b vss vss     sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; w4 = clk360
+XMW4p   w4 c36b vdd vdd     sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWF4an wf4 w4 vss vss      sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWF4ap wf4 w4 vdd vdd      sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWF4bn a4f wf4 vss vss     sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWF4bp a4f wf4 vdd vdd     sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWS4an ws4 w4 vss vss      sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWS4ap ws4 w4 vdd vdd      sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWS4bn a4s wr4 vss vss     sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWS4bp a4s wr4 vdd vdd     sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWF4cn nc_wf4c wf4 vss vss sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWF4cp nc_wf4c wf4 vdd vdd sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMWF4dn nc_wf4d wf4 vss vss sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWF4dp nc_wf4d wf4 vdd vdd sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRWS4   ws4 wr4 vss         sky130_fd_pr__res_high_po w=0.35 l=3.8
+XMWS4cn nc_ws4c wr4 vss vss sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWS4cp nc_ws4c wr4 vdd vdd sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMWS4dn nc_ws4d wr4 vss vss sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWS4dp nc_ws4d wr4 vdd vdd sky130_fd_pr__pfet_01v8   w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Cw_wf4  wf4 vss             1f                                                                          ; est. wire
+Cw_wr4  wr4 vss             1f                                                                          ; est. wire
 
 *---- lock window, sample clock -----------------------------------------------
-XMWK1n  wk1 w0 vss vss   sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWK1p  wk1 w0 vdd vdd   sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCWK1   wk1 vss          sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                           ; as the fast branch: the sample follows the data
-XMWK2n  wk2 wk1 vss vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWK2p  wk2 wk1 vdd vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWK3n  wk3 wk2 vss vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L 0.5: arbiter settles before ckw
-XMWK3p  wk3 wk2 vdd vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWK4n  wk4 wk3 vss vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWK4p  wk4 wk3 vdd vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWK5n  ckwb wk4 vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWK5p  ckwb wk4 vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWK6n  ckw ckwb vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWK6p  ckw ckwb vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWKDn  nc_wk w4 vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy: w4 loaded as w0
-XMWKDp  nc_wk w4 vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCWKD   nc_wk vss        sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Cw_ckw  ckw vss          2f                                                                           ; est. wire
-Cw_ckwb ckwb vss         2f                                                                           ; est. wire
+XMWK1n   wk1 w0 vss vss        sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWK1p   wk1 w0 vdd vdd        sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWK2n   wk2 wk1 vss vss       sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWK2p   wk2 wk1 vdd vdd       sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWK3n   wk3 wk2 vss vss       sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L 0.5: arbiter settles before ckw
+XMWK3p   wk3 wk2 vdd vdd       sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWK4n   wk4 wk3 vss vss       sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWK4p   wk4 wk3 vdd vdd       sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWK5n   ckwb wk4 vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWK5p   ckwb wk4 vdd vdd      sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWK6n   ckw ckwb vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWK6p   ckw ckwb vdd vdd      sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWKDn   wkd w4 vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy: w4 loaded as w0
+XMWKDp   wkd w4 vdd vdd      sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWK1cn  nc_wk1c wk1 vss vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the fast branch: the sample follows the data
+XMWK1cp  nc_wk1c wk1 vdd vdd   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMWK1dn  nc_wk1d wk1 vss vss   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWK1dp  nc_wk1d wk1 vdd vdd   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMWKDcn  nc_wkdc wkd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWKDcp  nc_wkdc wkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMWKDdn  nc_wkdd wkd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWKDdp  nc_wkdd wkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Cw_wk1   wk1 vss               1f                                                                        ; est. wire
+Cw_wkd   wkd vss               1f                                                                        ; est. wire
+Cw_ckw   ckw vss               2f                                                                        ; est. wire
+Cw_ckwb  ckwb vss              2f                                                                        ; est. wire
 
 *---- lock window, arbiters ---------------------------------------------------
 XMAA1na qa1 a4f qa1_x vss     sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clk360 fast against clk0 slow
