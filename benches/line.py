@@ -23,7 +23,7 @@ SWEEP_VCTL = (1.35, 1.2, 1.05, 0.95, 0.85, 0.75, 0.65, 0.55)
 SWEEP_CYCLES = 5                # at each vctl step; the line keeps running from step to step
 SWEEP_SETTLE = 3                # cycles before a step's stage delays are read
 SWEEP_STEPS = 25                # time steps a cycle: the sweep only sets the start point
-T_DCC = 0.3e-9                  # dcc_en rises: the duty loop leaves its reset state
+DCC_CYCLES = 4                  # reset cycles with the clock running before dcc_en rises
 EN_CYCLES = 4                   # the fine PFD is released a quarter period after this clk0 edge
 WINDOW = 16                     # settled cycles that the figures are read over
 DUTY_TOL = 0.1e-2               # duty within 0.1 % of its final value counts as settled
@@ -82,15 +82,21 @@ def release_time(fin, clk0_phase):
     return 0.2e-9 + clk0_phase + (EN_CYCLES + 0.25) * T
 
 
+def dcc_time(fin):
+    """dcc_en rises after a few cycles of reset, in which the hold has set vduty."""
+    return 0.2e-9 + DCC_CYCLES / fin
+
+
 def lock_deck(env, fin, band, v_start, clk0_phase, cycles):
     """Two transients in one process, a 45 % and a 55 % input, each from the reset state."""
     v, T = env.vdd, 1.0 / fin
     t_en = release_time(fin, clk0_phase)
+    t_dcc = dcc_time(fin)
     step = min(T / STEPS, STEP_MAX)
     d = [f"* line bench: lock, {env.corner}, {fin / 1e6:g} MHz, band {band}"]
     d += netlist(env, fin, band, DUTIES[0])
     d += [f"Vpfd pfd_en 0 PWL(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {v})",
-          f"Vdcc dcc_en 0 PWL(0 0 {T_DCC:.6g} 0 {T_DCC + 0.1e-9:.6g} {v})",
+          f"Vdcc dcc_en 0 PWL(0 0 {t_dcc:.6g} 0 {t_dcc + 0.1e-9:.6g} {v})",
           f".ic v(vctl)={v_start:.4f}",
           ".options method=trap",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -200,7 +206,7 @@ def choose_band(pts, T, window=CTRL_WINDOW):
 # ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
-def analyse(w, fin, vdd, t_first, t_dcc=T_DCC):
+def analyse(w, fin, vdd, t_first, t_dcc=0.0):
     """Spacing, duty and settling of one transient; the duty loop starts at t_dcc, the fine
     loop's first paired edges come at t_first."""
     T = 1.0 / fin
@@ -289,7 +295,7 @@ def main():
         results = []
         for k in range(len(DUTIES)):
             w = wave.load(env.dir / f"lock_{k}.txt", WAVES)
-            results.append(analyse(w, fin, env.vdd, t_first))
+            results.append(analyse(w, fin, env.vdd, t_first, dcc_time(fin)))
         for r in results:
             if r["duty_settle"] > DCD_BUDGET:
                 raise rb.BenchError(f"duty loop took {r['duty_settle']} cycles, "

@@ -37,18 +37,6 @@ XCBP pg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF bypass
 XCBCN vcnb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF bypass
 XCBCP vcpb vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF bypass
 
-* ---- cascode gates: bias while enabled, off while disabled ----
-* Only the cascode gates are switched, so the sources restart balanced when dcc_en rises;
-* gating the bias legs as well let vduty drop 0.35 V in the first 5 ns.
-XMECNn vcnb en vcn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMECNp vcnb enb vcn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNOF vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMECPn vcpb en vcp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMECPp vcpb enb vcp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPOF vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cw_vcn vcn vss 3f ; est. wire
-Cw_vcp vcp vss 3f ; est. wire
-
 * ---- pump 0 (c0) ----
 XMKn0 kb0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the tap sees one inverter, as it saw one switch pair
 XMKp0 kb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -57,13 +45,13 @@ XMAp0 ka0 kb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMIN0 xn0 ib vss vss sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 75 um2, 15 uA down source
 XMSN0 yn0 ka0 xn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN0 zn0 kb0 xn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCN0 vduty vcn yn0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGN0 vdd vcn zn0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dump cascode, a copy of the output's
+XMCN0 vduty vcnb yn0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGN0 vdd vcnb zn0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dump cascode, a copy of the output's
 XMIP0 xp0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=43.8 l=2.1 ad=12.702 as=12.702 pd=88.18 ps=88.18 ; 92 um2, 15 uA up source; W trims the offset to 0 at tt
 XMSP0 yp0 ka0 xp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMDP0 zp0 kb0 xp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMCP0 vduty vcp yp0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGP0 vss vcp zp0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; dump cascode
+XMCP0 vduty vcpb yp0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGP0 vss vcpb zp0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; dump cascode
 
 * ---- pump 1 (c90) ----
 XMKn1 kb1 c90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -73,13 +61,13 @@ XMAp1 ka1 kb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMIN1 xn1 ib vss vss sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMSN1 yn1 ka1 xn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN1 zn1 kb1 xn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCN1 vduty vcn yn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGN1 vdd vcn zn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN1 vduty vcnb yn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGN1 vdd vcnb zn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIP1 xp1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=43.8 l=2.1 ad=12.702 as=12.702 pd=88.18 ps=88.18
 XMSP1 yp1 ka1 xp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMDP1 zp1 kb1 xp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMCP1 vduty vcp yp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGP1 vss vcp zp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCP1 vduty vcpb yp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGP1 vss vcpb zp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- pump 2 (c180) ----
 XMKn2 kb2 c180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,13 +77,13 @@ XMAp2 ka2 kb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMIN2 xn2 ib vss vss sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMSN2 yn2 ka2 xn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN2 zn2 kb2 xn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCN2 vduty vcn yn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGN2 vdd vcn zn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN2 vduty vcnb yn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGN2 vdd vcnb zn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIP2 xp2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=43.8 l=2.1 ad=12.702 as=12.702 pd=88.18 ps=88.18
 XMSP2 yp2 ka2 xp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMDP2 zp2 kb2 xp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMCP2 vduty vcp yp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGP2 vss vcp zp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCP2 vduty vcpb yp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGP2 vss vcpb zp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- pump 3 (c270) ----
 XMKn3 kb3 c270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,24 +93,27 @@ XMAp3 ka3 kb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMIN3 xn3 ib vss vss sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMSN3 yn3 ka3 xn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN3 zn3 kb3 xn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCN3 vduty vcn yn3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGN3 vdd vcn zn3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN3 vduty vcnb yn3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGN3 vdd vcnb zn3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIP3 xp3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=43.8 l=2.1 ad=12.702 as=12.702 pd=88.18 ps=88.18
 XMSP3 yp3 ka3 xp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMDP3 zp3 kb3 xp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMCP3 vduty vcp yp3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGP3 vss vcp zp3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCP3 vduty vcpb yp3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGP3 vss vcpb zp3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- integrator ----
 XCI vduty vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
 Cw_vduty vduty vss 10f ; est. wire to INBUF
 
 * ---- mid-supply hold while disabled ----
-XMPRH rt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1 rt mid vss sky130_fd_pr__res_high_po w=0.35 l=160 ; 150 kohm
-XR2 mid rb vss sky130_fd_pr__res_high_po w=0.35 l=160 ; 150 kohm, 6 uA while disabled
-XMNRH rb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMHMn mid enb vduty vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHMp mid en vduty vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pumps keep running while disabled, into this 2.5 kohm hold, so no bias node moves when
+* dcc_en rises; cutting their cascodes instead left the large sources' gates to settle for 100
+* cycles after enable.
+XMPRH rt en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 180 uA with about 50 mV
+XR1 rt mid vss sky130_fd_pr__res_high_po w=0.35 l=5.3 ; 5 kohm
+XR2 mid rb vss sky130_fd_pr__res_high_po w=0.35 l=5.3 ; 5 kohm, 180 uA while disabled
+XMNRH rb enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHMn mid enb vduty vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHMp mid en vduty vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends rq_dcd
