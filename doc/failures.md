@@ -238,3 +238,20 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 45. **The gain bench took 5 minutes a band.** Cause: 11 steps at 400 MHz with four-cycle
     readings. Fix: 7 steps from 1.0 V with three-cycle readings; 480 MHz in band 0, 400 MHz
     above it, where the slow end of a band still passes every edge at its lock points.
+
+## Retime block, crossings (spice/rq_retime)
+
+46. **The window's delta_w spread from 16.6 to 29.8 ps over the corner crossings.** Cause: each
+    branch was loaded by a MIM, whose capacitance follows the passives' corner as the resistor
+    does, so R C moved by about 40 % each way, while the branch drivers make up only for the
+    transistors' spread (benches/retime_window.py at ss_cold, ff_hot and tt_rc_low, netlist of
+    commit e6bbec6, schematic). Fix: each branch is loaded by the gates of two 0.84/1.68 um
+    inverters instead, so only the resistor follows the passives: 18.3 to 27.7 ps over all seven
+    corners, 20.2 to 23.9 ps at the three sign-off corners (commit 7e66667). It is still above
+    25 ps at three crossings, which stand on signoff/pending.
+47. **The coarse-activity catchers did not clear at ss, -40 C.** Cause: the keeper nfet that holds
+    a caught node low fought the clear pfet, and the node settled below the output inverter's high
+    trip point, so cact_up stayed set after clr and cact_dn read 1 while clr was high
+    (benches/r3r6_retime.py at ss_cold, commit c465af2, schematic). Fix: the keeper nfet returns
+    through the set path's enable, which clr turns off, so the clear meets no fight. The catchers'
+    case then read as expected at all seven corners (commit 7e66667).
