@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 PYTHON ?= python3
 CROSS_CORNERS ?= ss_cold ff_hot tt_rc_low tt_rc_high
-CROSS_BENCHES ?= startup r3r6 window r1 pump line
+CROSS_BENCHES ?= startup r3r6 window r1 pump r7 line duty
 CROSS_OUT     ?= build/crossings
 CROSS_RUN     ?= /tmp/rq_crossings
 CROSS_LINE_FREQS ?= 600e6,600e6,400e6,300e6
@@ -14,8 +14,11 @@ cross_r3r6    = $(PYTHON) benches/r3r6_retime.py $(1) -j 1
 cross_window  = $(PYTHON) benches/retime_window.py $(1)
 cross_r1      = $(PYTHON) benches/r1_coarse_quiet.py $(1)
 cross_pump    = $(PYTHON) benches/pump_char.py $(1) --run-dir $(CROSS_RUN)/pump_$(1)
+cross_r7      = $(PYTHON) benches/r7_leakage.py $(1) --run-dir $(CROSS_RUN)/r7_$(1)
 cross_line    = $(PYTHON) tools/line_curve.py --corner $(1) --bands 0,1,2,3 \
                 --freq $(CROSS_LINE_FREQS) --vctl $(CROSS_LINE_VCTL) --run $(CROSS_RUN)/line_$(1)
+cross_duty    = $(PYTHON) tools/line_curve.py --corner $(1) --bands 1 --freq 400e6 --vctl 0.9 \
+                --vduty 0:1.8:0.15 --run $(CROSS_RUN)/duty_$(1)
 
 CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),cross-$(b)-$(c)))
 
