@@ -26,6 +26,10 @@ START = 0.2e-9                 # first clock edge
 
 SETTLE_TIME = 8e-9             # after a step of vctl or band: vctlp and the bank's nodes
 
+# vduty: where the duty loop would hold it, clk0 at 50 % on a 400 MHz clock (band 1, 0.9 V)
+DUTY_F, DUTY_CYCLES, DUTY_SETTLE = 400e6, 12, 6
+DUTY_STEPS = [-0.3, -0.2, -0.1, 0.0, 0.1, 0.2]   # volts about mid-supply
+
 # first pass: V_LO and v_g in every band on a clock below the point's slowest lock frequency
 # over the corners, so that no edge is lost; it sets the clock of the lock passes
 F_FIRST = {"lo": [400e6, 280e6, 200e6, 150e6], "g": [650e6, 450e6, 330e6, 250e6]}
@@ -168,6 +172,50 @@ def bias_deck(env, text):
     return "\n".join(d) + "\n"
 
 
+def duty_deck(env):
+    """INBUF, line and clk0's tap buffer at DUTY_F, vduty stepped about mid-supply."""
+    v = env.vdd
+    T = 1.0 / DUTY_F
+    d = [f"* tune bench, vduty, {env.corner}",
+         f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
+         f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
+         rb.clock_source("clk", "clk_in", DUTY_F, 0.5, v).strip(),
+         "Vvctl vctl 0 0.9", f"Vvduty vduty 0 {v / 2}", f"Vb0 band0 0 {v}", "Vb1 band1 0 0",
+         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
+         "Xdiv vdd 0 pre vdd clk_ctl rq_div8",
+         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line",
+         "Xtb0 vdd 0 t0 clk0 rq_tapbuf", rb.lane_load("clk0").strip(),
+         ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+         "set wr_vecnames"]
+    for k, dv in enumerate(DUTY_STEPS):
+        d += [f"alter vvduty dc = {v / 2 + dv:.4f}",
+              f"tran {T / STEPS:.4g} {DUTY_CYCLES * T:.6g} 0 {T / STEPS:.4g}",
+              f"wrdata duty_{k}.txt v(clk0)", "destroy all"]
+    d += ["echo TUNE_DONE", ".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def duty_of(w, f, settle, vdd):
+    """Mean duty of clk0 over the settled cycles of a run, or None where it passed no clock."""
+    t, v = w["time"], w["v(clk0)"]
+    r = edges.crossings(t, v, vdd / 2, rising=True)
+    fall = edges.crossings(t, v, vdd / 2, rising=False)
+    r = r[r >= settle / f]
+    duty = [(fall[fall > a][0] - a) * f for a in r if np.any(fall > a)]
+    return float(np.mean(duty)) if len(duty) >= 2 else None
+
+
+def vduty_at_half(points):
+    """vduty where clk0's duty crosses 50 %, from [(vduty, duty or None)] rising in vduty."""
+    ok = [(x, d) for x, d in points if d is not None]
+    for (x0, d0), (x1, d1) in zip(ok, ok[1:]):
+        if d0 <= 0.5 <= d1 and d1 > d0:
+            return x0 + (0.5 - d0) * (x1 - x0) / (d1 - d0)
+    raise TuneError("the duty adjuster does not bring clk0 to 50 % over vduty "
+                    + ", ".join(f"{x:.2f} V {'lost' if d is None else f'{100 * d:.1f} %'}"
+                                for x, d in points))
+
+
 def line_deck(env, text, segments, name, step, vduty, late=False):
     """One transient over the segments; with late, rq_retime reads the taps."""
     t_end = lay_out(segments)
@@ -219,9 +267,9 @@ def segment_delay(w, seg, vdd):
         return LineDelay((math.nan,) * 4, math.nan, (0,) * 5, False)
 
 
-def load(path, extra=()):
+def load(path, extra=(), clocks=CLOCKS):
     try:
-        return wave.load(path, [f"v({c})" for c in CLOCKS] + list(extra))
+        return wave.load(path, [f"v({c})" for c in clocks] + list(extra))
     except wave.WaveError as e:
         raise TuneError(str(e)) from e
 
@@ -363,11 +411,21 @@ def run(env):
     print(f"{note} v_hi {v_hi:.3f} V, v_g {v_g:.3f} V")
     xs = [V_LO, v_g]
 
+    # vduty
+    deck = env.dir / "duty.cir"
+    deck.write_text(duty_deck(env))
+    if "TUNE_DONE" not in rb.run_ngspice(deck, env.dir / "duty.log"):
+        raise TuneError("vduty run did not finish")
+    points = []
+    for k, dv in enumerate(DUTY_STEPS):
+        w = load(env.dir / f"duty_{k}.txt", clocks=["clk0"])
+        points.append((env.vdd / 2 + dv, duty_of(w, DUTY_F, DUTY_SETTLE, env.vdd)))
+    vduty = vduty_at_half(points)
+    print(f"{note} vduty {vduty:.3f} V brings clk0 to 50 % at {DUTY_F / 1e6:.0f} MHz")
+
     # first pass, slow clocks
     first_clock = lambda b, x: 1.0 / F_FIRST["lo" if x == V_LO else "g"][b]  # noqa: E731
     first = schedule(xs, first_clock, FIRST_MEASURE)
-    # vduty at mid-supply, where the duty loop holds it in reset
-    vduty = env.vdd / 2
     w = simulate(env, line_deck(env, text, first, "first", FIRST_STEP, vduty), "first")
     print(f"{note} clk0 duty {100 * clk0_duty(w, first, env.vdd):.1f} % on the first pass")
     slow = {}

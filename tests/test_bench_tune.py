@@ -149,3 +149,12 @@ def test_garbled_scan_fails(tmp_path):
     p.write_text("")
     with pytest.raises(tune.TuneError):
         tune.load(p)
+
+
+def test_vduty_at_half_interpolates_and_skips_lost_points():
+    pts = [(0.6, None), (0.7, 0.40), (0.8, 0.48), (0.9, 0.56), (1.0, None)]
+    assert tune.vduty_at_half(pts) == pytest.approx(0.825)
+    with pytest.raises(tune.TuneError):
+        tune.vduty_at_half([(0.7, 0.52), (0.8, 0.56)])
+    with pytest.raises(tune.TuneError):
+        tune.vduty_at_half([(0.7, None), (0.8, None)])
