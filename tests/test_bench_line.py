@@ -118,3 +118,10 @@ def test_lock_deck_runs_both_inputs_and_keeps_mismatch(tmp_path):
     assert pws == pytest.approx([0.45 * T - 80e-12, 0.55 * T - 80e-12])
     assert ".ic v(vctl)=1.0000" in deck
     assert "mc_mm_switch" not in deck.lower() and ".lib" not in deck.lower()
+
+
+def test_reset_then_release_order():
+    # dcc_en after four cycles of reset; PFD_F a quarter period after clk0's fifth edge
+    assert line.dcc_time(FIN) == pytest.approx(0.2e-9 + 4 * T)
+    assert line.release_time(FIN, 0.3e-9) == pytest.approx(0.2e-9 + 0.3e-9 + 4.25 * T)
+    assert line.dcc_time(FIN) < line.release_time(FIN, 0.0)
