@@ -642,7 +642,8 @@ def describe(fit):
 def fine_bw(fit):
     bw, b, f, v = fine_bandwidth(fit, frequencies())
     print(f"fine bandwidth worst: band {b} at {f / 1e6:.0f} MHz, vctl {v:.3f} V, "
-          f"beta_F {fit.beta_f(b, v):.3f}")
+          f"beta_F {fit.beta_f(b, v):.3f} (fine pump near lock {fit.i_f_lock(b) * 1e6:.0f} uA, "
+          f"{fit.i_f[b] * 1e6:.0f} uA at DC)")
     return bw / 1e6
 
 
@@ -707,6 +708,11 @@ def agree_deck(env, core_path, core_text, band, v_start):
           "adac [d_q] [pfd_en] d2a",
           f".model d2a dac_bridge out_low=0 out_high={v} t_rise=60p t_fall=60p",
           f".ic v(xcore.vctl)={v_start:.4f}",
+          # vctl held at the start by a bench switch until a cycle before the release
+          f"Vstart vstart 0 {v_start:.4f}",
+          f"Vhold hold 0 PWL(0 {v} {t_req - T:.6g} {v} {t_req - T + 50e-12:.6g} 0)",
+          "Shold vstart xcore.vctl hold 0 swhold",
+          f".model swhold sw vt={v / 2} vh=0.1 ron=100 roff=1e12",
           ".options xtrtol=7",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           f"tran {T / STEP_SAMPLES:.4g} {tstop:.4g} 0 {T / STEP_SAMPLES:.4g}",

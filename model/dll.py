@@ -15,7 +15,8 @@ q_F and q_C from those curves, scaled to the band by the pumps' currents.
 G is the delay change per unit of pump charge with the line on vctl, G = -Kdl(b, vctl) / C(vctl),
 where C counts the loop capacitor, the line's gates and the pumps. The state is carried as vctl,
 so that G follows the measured curve point by point; the p-side half of every stage follows vctlp,
-which lags vctl through the replica's pole, as a second state. Units are SI. A positive error is
+which lags vctl through the replica's pole, as a second state. clk0 leaves S0, a line stage on
+vctl, so a change of vctl moves the reference edge a cycle before the edge it is paired with. Units are SI. A positive error is
 a line longer than one period, which makes UP charge, raises vctl and shortens the line.
 """
 import json
@@ -57,6 +58,7 @@ class Fit:
     late_delta: float          # s, `late` reads 1 for T - delta < delay < 2 (T - delta)
     inwin_delta: float         # s, `inwin` reads 1 for |t360 - t0| < delta_w
     harm_delay: float          # s, harmonic samplers' delay after clk0
+    ref_share: float = 0.25    # clk0's own delay on vctl (S0) as a share of the line's
     fine_charge: dict = None   # measured q_F: {"band", "err": [s], "charge": [C]}
     coarse_charge: dict = None # measured q_C: {"band", "err": [s], "charge": [code][C]}
 
@@ -159,6 +161,7 @@ class Fit:
         real("late_delta", 0.0, 1e-9)
         real("inwin_delta", 0.0, 1e-9)
         real("harm_delay", 0.0, 1e-9)
+        real("ref_share", 0.0, 1.0)
         self._check_law("fine_charge", 1)
         self._check_law("coarse_charge", CODES)
 
@@ -203,8 +206,18 @@ class Fit:
         """G (s/C): the line's delay change per unit of UP charge on vctl."""
         return -self.kdl(band, vctl) / self.c(vctl)
 
+    def i_f_lock(self, band):
+        """The fine pump's charge per unit of error near lock (A): I_F for the ideal law, the
+        measured law's slope over +-10 ps otherwise."""
+        law = self.fine_charge
+        if law is None:
+            return self.i_f[band]
+        step = 10e-12
+        q = np.interp([-step, step], law["err"], law["charge"])
+        return float((q[1] - q[0]) / (2 * step)) * self.i_f[band] / self.i_f[law["band"]]
+
     def beta_f(self, band, vctl):
-        return self.gain(band, vctl) * self.i_f[band]
+        return self.gain(band, vctl) * self.i_f_lock(band)
 
     def beta_c(self, band, vctl):
         return self.gain(band, vctl) * self.i_c[band]
@@ -240,6 +253,7 @@ class Loop:
         self.release_after_fb = False
         self.release_s = 100e-12
         self.pairing = None
+        self._ref_before = None
 
     def set_fref(self, f):
         if not f > 0:
@@ -297,7 +311,11 @@ class Loop:
             raise ValueError(f"band {band!r} or threshold code {thr!r} out of range")
         f, T = self.fit, self.T
         delay = self.delay_s(band)
-        out = {"err_s": delay - T, "delay_s": delay, "vctl": self.vctl,
+        # clk0 passes S0 on vctl too: the edge it pairs with left through S0 a cycle earlier
+        ref = f.ref_share * delay
+        shift = 0.0 if self._ref_before is None else self._ref_before - ref
+        self._ref_before = ref
+        out = {"err_s": delay - T + shift, "delay_s": delay, "vctl": self.vctl,
                "upc": False, "dnc": False}
 
         if preset:
@@ -334,6 +352,7 @@ class Loop:
         self.vctl += self.fit.i_leak * seconds / self.fit.c(self.vctl)
         self._clamp()
         self._follow(seconds)
+        self._ref_before = None
 
     # ---- retime readings ----
     def retime(self, band):

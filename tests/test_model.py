@@ -23,7 +23,7 @@ def straight_fit(**changes):
         Fit.nominal(), vctl_points=points, line_delay=[line] * 4, c_vctl=[2e-12] * 5,
         tau_p=[2e-9] * 5, v_lo=0.5, v_hi=1.3, v_g=1.1, i_f=[100e-6] * 4, i_c=[400e-6] * 4,
         mismatch_f=[0.0] * 4, mismatch_c=[0.0] * 4, td=[60 * PS, 70 * PS, 80 * PS, 90 * PS],
-        dead_zone=0.0, q_offset=0.0, p_share=0.0, i_leak=0.0)
+        dead_zone=0.0, q_offset=0.0, p_share=0.0, i_leak=0.0, ref_share=0.0)
     return dataclasses.replace(fit, **changes)
 
 
@@ -60,6 +60,13 @@ def test_vctlp_lag_delays_half_the_correction():
     loop = loop_at(fit, 100 * PS)
     loop.cycle(False, True, False, 1, 0)
     assert loop.cycle(False, True, False, 1, 0)["err_s"] == pytest.approx(95 * PS, abs=0.05 * PS)
+
+
+def test_reference_stage_shows_a_change_one_cycle_late():
+    # S0 a quarter of the line: the first correction of 26 ps reads 6.5 ps smaller
+    loop = loop_at(straight_fit(ref_share=0.25), 100 * PS)
+    loop.cycle(False, True, True, 1, 0)
+    assert loop.cycle(False, True, True, 1, 0)["err_s"] == pytest.approx(80.5 * PS, abs=1e-15)
 
 
 # ---- signs ----
@@ -112,6 +119,16 @@ def test_measured_laws_replace_the_ideal_ones():
     loop.cycle(False, True, True, 2, 0)
     # e1 = 100 - 0.1 * 100 - 0.2 * 40 = 82 ps
     assert loop.delay_s(2) - T == pytest.approx(82 * PS, abs=1e-15)
+
+
+def test_fine_gain_near_lock_follows_the_measured_law():
+    errors = [-100e-12, -10e-12, 0.0, 10e-12, 100e-12]
+    # 3 fC at +-10 ps: 300 uA near lock, 100 uA in the ideal law
+    fine = {"band": 1, "err": errors, "charge": [-12e-15, -3e-15, 0.0, 3e-15, 12e-15]}
+    fit = straight_fit(fine_charge=fine)
+    assert fit.i_f_lock(1) == pytest.approx(300e-6)
+    assert fit.beta_f(1, 0.9) == pytest.approx(0.3)
+    assert straight_fit().beta_f(1, 0.9) == pytest.approx(0.1)
 
 
 def test_garbled_law_fails():
