@@ -109,3 +109,34 @@ Note for the line: at ss_hot, 600 MHz sits at the slow end of band 0, 70 mV from
 that loses edges (review F5), and band 1 is too slow at the top of the window for the 90 degree
 start. A line whose band 0 reaches 1667 ps nearer the middle of the window, or whose band 1
 reaches 1250 ps inside it, would give the loop rows at ss_hot margin.
+
+### 2.4 ss_hot on the resized line
+
+`python3 tools/loop_dev.py --corner ss_hot --all-transistors` on commit f55a64e (the resized line,
+the coarse pump kept biased, the pumps' first band scaling), design header, 280 cycles, schematic.
+The bench took band 0, lock at 0.72 V and start at 0.85 V.
+
+| figure | ss_hot |
+|---|---|
+| locked | 1 (lock at cycle 180, 100 cycles in lock) |
+| settle_cycles | 31 |
+| overshoot_pct | 42.6 |
+| static_error_ps | 0.22 |
+| dj_pp_ps | 0.16 |
+| power_mw | 5.31 |
+| coarse_off_step_ps | -0.05 |
+| vctl_fall_5_mv | 199, against 216 by the law (I_F 119 uA, I_C 476 uA, C_total 2.43 pF, Td 87 ps) |
+
+The error rings with a period of about eight cycles: -456, -384, -109, +74, +195, +175, -13,
+-180, -142, -37, +71, +134 ps and so on, decaying by about 0.7 each half period, the coarse pump
+firing on both sides until cycle 13. vctl falls from 0.855 V to 0.645 V in three cycles, below
+the step where the line stops passing edges at this corner, before coming back to 0.70 V. The
+lock point sits where band 0 is steepest (about -4.2 ns/V between 0.70 and 0.75 V), so the fine
+gain there is about 0.21 and the coarse gain about 0.83, and with the line's vctlp lag the
+loop rings. The coarse pump now follows the law over the first five cycles (199 against 216 mV),
+where the first coarse pump gave a third of it (review F7).
+
+Note for the line and the pumps: at ss_hot, 600 MHz locks at the steep foot of band 0, and the
+coarse-to-fine overshoot is twice the limit. Moving 600 MHz up band 0's curve (the line), or
+scaling the pump currents on the gain at the lock point rather than on the band (the pumps),
+would remove it.
