@@ -9,14 +9,14 @@
 .subckt rq_line_stg vdd vss vctl vctlp band0 band1 in out
 * inverter 1: in -> mid
 XMns1 sn1 vctl vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.85 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 11.9 um2: duty mismatch; svt: vctl leakage; W sets each band's top
-XMnb1 sn1 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; bypass: sets the slow end, so the Kdl peak and v_g
+XMnb1 sn1 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; bypass: sets the slow end, so the Kdl peak and v_g
 XMnw1 mid in sn1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; switch wide enough that MNs, not it, limits at v_g
 XMpw1 mid in sp1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMps1 sp1 vctlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.85 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt: svt |Vt| near 1.05 V at this L
-XC100 mid cb10 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; band0 unit, about 27 fF: bands 0 and 1 overlap
+XC100 mid cb10 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 ; band0 unit, about 21 fF: band steps near 1.6, so bands overlap at ss, -40 C
 XMsw10 cb10 band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC110 mid cb11 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 ; band1 pair, about 69 fF: band 3 at 0.55 V below 400 MHz at ff_cold
-XC111 mid cb11 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+XC110 mid cb11 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; band1 pair, about 53 fF: band 3 at 0.55 V below 400 MHz at ff_cold
+XC111 mid cb11 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XMsw11 cb11 band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_mid mid vss 8f ; est. wire: inner run and a strap matched to the tap strap
 Cw_cb10 cb10 vss 0.5f ; est. wire: MIM bottom plate
@@ -24,14 +24,14 @@ Cw_cb11 cb11 vss 1f ; est. wire: MIM bottom plates
 
 * inverter 2: mid -> out
 XMns2 sn2 vctl vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.85 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMnb2 sn2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XMnb2 sn2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMnw2 out mid sn2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMpw2 out mid sp2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMps2 sp2 vctlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.85 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XC200 out cb20 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+XC200 out cb20 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 XMsw20 cb20 band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC210 out cb21 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-XC211 out cb21 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+XC210 out cb21 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+XC211 out cb21 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XMsw21 cb21 band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_out out vss 8f ; est. wire: stage to stage, tap strap, MIM stack
 Cw_cb20 cb20 vss 0.5f ; est. wire: MIM bottom plate
@@ -45,7 +45,7 @@ XMdlp dly mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.5
 .subckt rq_line vdd vss in vctl band0 band1 t90 t180 t270 t360
 * vctlp replica
 XMnr vctlp vctl vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.85 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; half of MNs: vctlp pole 65..170 MHz over the window
-XMnrb vctlp vdd vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 ; half of MNb
+XMnrb vctlp vdd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; half of MNb
 XMpr vctlp vctlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.85 ad=3.48 as=3.48 pd=25.58 ps=25.58 ; half of MPs
 
 * stages

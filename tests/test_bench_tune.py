@@ -158,3 +158,15 @@ def test_vduty_at_half_interpolates_and_skips_lost_points():
         tune.vduty_at_half([(0.7, 0.52), (0.8, 0.56)])
     with pytest.raises(tune.TuneError):
         tune.vduty_at_half([(0.7, None), (0.8, None)])
+
+
+def test_duty_of_reads_clk0_and_gives_none_without_a_clock(tmp_path):
+    T, dt = 2.5e-9, 5e-12
+    t = np.arange(0, 12 * T, dt)
+    clk = 1.8 * (((t - 0.3e-9) % T) < 0.48 * T) * (t > 0.3e-9)
+    p = tmp_path / "duty.txt"
+    p.write_text("time v(clk0)\n" + "\n".join(f"{a:.9e} {b:.4f}" for a, b in zip(t, clk)) + "\n")
+    w = tune.load(p, clocks=["clk0"])
+    assert tune.duty_of(w, 1 / T, 6, 1.8) == pytest.approx(0.48, abs=0.003)
+    p.write_text("time v(clk0)\n" + "\n".join(f"{a:.9e} 0" for a in t) + "\n")
+    assert tune.duty_of(tune.load(p, clocks=["clk0"]), 1 / T, 6, 1.8) is None
