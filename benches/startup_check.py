@@ -63,7 +63,9 @@ def bias_deck(hdr, vdd, ramp, ports):
         d.append(f"meas tran i_{p} avg i(vm_{p}) from={t_end - 0.2e-6:.4g} to={t_end:.4g}")
     for p in voltages:
         d.append(f"meas tran {p}_end avg v({p}) from={t_end - 0.2e-6:.4g} to={t_end:.4g}")
-    d += [f"meas tran t_start when i(vm_{currents[0]})=9e-6 rise=1", ".endc", ".end"]
+    # start-up time: the first output within 90 % of its settled current
+    d += [f"let i_90 = 0.9 * i_{currents[0]}",
+          f"meas tran t_start when i(vm_{currents[0]})=$&i_90 rise=1", ".endc", ".end"]
     return "\n".join(d) + "\n"
 
 

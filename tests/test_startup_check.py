@@ -38,6 +38,8 @@ def test_bias_deck_loads_every_output():
     assert "Xbias vdd 0 m_cpf m_cpc m_lck v_hi v_g rq_bias" in deck
     assert deck.count("ib_cpf ib_cpf 0 0") == 1 and "Vm_lck m_lck ib_lck 0" in deck
     assert "PWL(0 0 1e-08 1.8)" in deck
+    # start-up is timed to 90 % of the first output's own settled current, not to a fixed level
+    assert "let i_90 = 0.9 * i_cpf" in deck and "when i(vm_cpf)=$&i_90 rise=1" in deck
 
 
 @pytest.mark.parametrize("f", [400e6, 700e6])
