@@ -63,7 +63,7 @@ four bands, the least share of any pulse and the largest edge.
 |---|---|---|---|---|---|
 | tt | 104.5 | 101.2 | -0.087 / -0.19 | -0.020 / -0.05 | met |
 | ss_hot | 94.6 | 93.6 | -0.100 / -0.22 | -0.025 / -0.05 | met |
-| ff_cold | FF_FIRST | FF_LEAST | FF_FALL | FF_RISE | FF_RESULT |
+| ff_cold | 107.6 | 103.3 | -0.098 / -0.22 | -0.020 / -0.04 | met |
 
 At the bottom of the window the coarse pump falls short. At vctl 0.55 V, ss_hot, band 0 gave
 97.5 % on the first pulse and 91 % by the twelfth, band 3 95.6 % and 82 % (`cpc_enable.py
