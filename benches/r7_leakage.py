@@ -1,33 +1,33 @@
 #!/usr/bin/env python3
-"""Design review R7: total leakage into vctl with the pumps idle (schematic, design time).
+#------------------------------------------------------------------------------
+# r7_leakage.py  leakage into vctl at the window's whole span
+#------------------------------------------------------------------------------
+"""Total leakage into vctl with the pumps idle, as a share of the fine pump's current.
 
-At one corner (the finding is at ss_hot, 125 C), with the fine pump idle (up = dn = 0), the
-coarse pump off (en = 0, upc = dnc = 0) and preset low, vctl is held by a voltage source at
-the bottom of the control window, at mid-window and at v_hi (the top, read from rq_bias in
-the same run). Every block on vctl is there: rq_lf (preset pfet, loop cap), rq_cp_f (its
-switches, its dummy-node and error amplifiers' inputs), rq_cp_c (switches), all fed from
-rq_bias. The current through the holding source is the leakage. It is printed as a share of
-I_F at band 3 (the smallest fine current, so the worst share), read from the fine pump's
-sink device in the same run.
+With the fine pump idle (up = dn = 0), the coarse pump idle and disabled (upc = dnc = en = 0)
+and preset low, vctl is held by a source and swept from the bottom of the window to v_hi. Every
+block on vctl is there, fed from rq_bias: rq_lf with its preset port on the guard voltage as in
+the core, rq_cp_f and rq_cp_c. The current through the source is the leakage, held against I_F
+in band 3, the smallest fine current, read from the fine pump's sink in the same run.
 
     python3 benches/r7_leakage.py CORNER [--run-dir DIR]
 
-Prints `leak_pct_of_if = X` (worst of the three points), `leak_na = Y` (its magnitude) and
-`leak_limit_pct = 0.18`; exits non-zero when ngspice fails, a value is missing, or the
+Design-time bench, schematic. Prints `leak_pct_of_if` and `leak_na` at the worst point, and
+`leak_limit_pct`; exits non-zero when ngspice fails, a value is missing or garbled, or the
 share is over the limit.
 """
 import argparse
 import math
 import pathlib
 import re
-
-import numpy as np
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIMIT_PCT = 0.18          # design review R7: 0.18 % of I_F
-V_WIN_LO = 0.40           # bottom of the control window (pump_char: 0.35..0.42 V over corners)
+LIMIT_PCT = 0.18          # of I_F
+V_WIN_LO = 0.40           # below the nominal window; pump_char reads 0.22 V at tt
 BAND = 3
 
 

@@ -194,15 +194,17 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     units need about 8 ns after a step; and the rising-edge delay shortens as the clock rises,
     most at the fast end, where INBUF's duty is off 50 % with vduty held at mid-supply (55 % at
     1.2 GHz at tt; the low pulse narrows stage by stage until t360 drops it at 1.37 GHz). Fix:
-    8 ns of settling after every step, lock passes repeated until the clock is within 5 % of
-    1/delay, and vduty one step toward 50 % from the first pass, as the duty loop would set it.
+    8 ns of settling after every step, and lock passes repeated until the clock is within 5 % of
+    1/delay. A one-step correction of vduty toward 50 % was tried and dropped: at ss, -40 C the
+    adjuster's gain is about six times that at tt, and the step took clk0 to about 30 % duty.
 39. **At ss, -40 C INBUF passes no edge above about 800 MHz with vduty at mid-supply, and none at
     400 MHz with vduty above about 1.0 V** (tools/line_curve.py with the ss_hot header at -40 C,
     schematic). Cause: the duty adjuster's p side (lvt starving pfet, 1/0.5 svt bypass) is too
     weak there. A 3/0.5 bypass cured it at ss, -40 C but left ff, -40 C with -6.6 %/+5.2 % of
-    duty range at 400 MHz and lost edges at ss, 125 C with vduty low. Fix: not made; the tune
-    bench reruns a band's top on a slower clock where the chain loses edges, and its figure there
-    is a floor.
+    duty range at 400 MHz and lost edges at ss, 125 C with vduty low. Fix: not made. Two
+    adjusters of half the range each, in series with an inverter between them so that both act
+    on the same edge, would keep the range and halve each ramp. The tune bench reruns a band's
+    top on a slower clock where the chain loses edges, and its figure there is a floor.
 
 ## Pumps and loop filter, second pass (spice/rq_cp_f, rq_cp_c, rq_lf; benches/pump_*.py, cpc_enable.py)
 
@@ -229,8 +231,9 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 43. **The coarse pump's pulses fell to 66 % of I_C x width at vctl 0.55 V, ss_hot.** Cause: the
     dummy-node follower had an nfet input pair, which starves below about 0.7 V there; the dummy
     node then rose, and the sink's drain carried that charge onto vctl at each pulse. Fix: an
-    nfet and a pfet follower in parallel (91 % in band 0, 82 % in band 3 at the twelfth pulse,
-    same run after the fix, schematic). Band 3 at the window bottom at ss_hot is still short.
+    nfet and a pfet follower in parallel: 91 % in band 0 and 82 % in band 3 by the twelfth pulse
+    (`cpc_enable.py ss_hot --vctl 0.55`, commit 41f095b, schematic). Band 3 at the window bottom
+    at ss_hot is still short.
 44. **The preset switch leaked 9.6 uA into vctl at 1.42 V, ss_hot.** Cause: the core now presets
     to the guard voltage (about 0.9 V), and the preset pfet's n-well sat on that port, so its
     drain junction was forward biased whenever vctl ran above it (`make r7`, schematic). Fix:
