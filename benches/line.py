@@ -29,7 +29,7 @@ WINDOW = 16                     # settled cycles that the figures are read over
 DUTY_TOL = 0.1e-2               # duty within 0.1 % of its final value counts as settled
 PHASE_TOL = 1e-12               # and the loop's error within 1 ps of its final value
 DCD_BUDGET = 400                # cycles the duty loop may take to settle
-CYCLES = 64                     # of each lock transient: release, settling, window
+CYCLES = 72                     # of each lock transient: release, settling, window
 WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
 
 
