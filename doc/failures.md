@@ -258,3 +258,42 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     (benches/r3r6_retime.py at ss_cold, commit c465af2, schematic). Fix: the keeper nfet returns
     through the set path's enable, which clr turns off, so the clear meets no fight. The catchers'
     case then read as expected at all seven corners (commit 7e66667).
+
+## Line bench and duty loop (benches/line.py, spice/rq_dcd, tools/dcd_offset.py)
+
+48. **The band sweep found no lock point at ss_hot.** Cause: each vctl point started the line from
+    its DC state; at ss_hot, 700 MHz, the first pulses narrowed and were swallowed below about
+    0.8 V, and six cycles left no settled cycle, so band 0 had no point on the long side of one
+    period. Fix: one transient a band with vctl stepped down from the top of the window, so the
+    line is running when its slow end is reached (line bench at ss_hot, schematic).
+49. **The fine PFD, released at a fixed time, paired clk0 with the wrong clk360 edge.** Cause: at
+    ss_hot clk0 comes about 0.6 T after the input's edge, so a release 3.25 periods in fell between
+    clk360's edge and clk0's; PFD_F saw clk0 first and gave an UP pulse of nearly a period, vctl
+    rose 130 mV, and the loop took 30 cycles to return (line bench at ss_hot, schematic). Fix:
+    release a quarter period after a clk0 edge, with clk0's phase taken from the sweep.
+50. **At 50 steps a cycle, ff_cold's edges moved by 3 to 5 ps from cycle to cycle.** Cause: tap
+    edges of about 40 ps against a 28.6 ps step at 700 MHz; the integration error showed as a
+    phase ripple and a 0.2 % duty ripple, and the spacing read 0.69 degrees against 0.23 at 100
+    steps a cycle (line bench at ff_cold, schematic). trtol = 1 gave the same answer as 100 steps,
+    at the same cost. Fix: at least 100 steps a cycle and no step over 15 ps.
+51. **The duty detector's offset under mismatch was about 1.2 % duty, one sigma.** Cause: its
+    mirror references (n 2/1 and 3/1, p 8.6/0.42) and pump sources were small, in moderate
+    inversion; with the mismatch of those seven devices switched off, the spread fell to about
+    0.2 % (a design-time copy of tools/dcd_offset.py, tt, seeds 1 to 11, schematic; the line bench
+    at tt, seed 1, read a mean tap duty of 50.9 %). Nine times the area on sources and references
+    moved the offset to -3.7 % and left the spread at 1 %: a larger source dumped more charge
+    from its drain each time its switch stopped and restarted it. Fix: every source is steered to
+    vduty or to a dump cascode and never stops; sources and references are 50 to 92 um2 at a
+    shared length, with the up sources' width trimming the offset at tt.
+52. **The steered detector then took about 100 cycles to settle after dcc_en rose.** Cause: dcc_en
+    low cut the cascodes, so the large sources sat in triode; at enable their channel charge
+    moved onto the bias gates, about 4 pF each, which recover over tens of nanoseconds (line bench
+    at tt, schematic). Fix: the pumps keep running while disabled, into a 2.5 kohm mid-supply
+    hold, and only the hold is switched.
+53. **Design-time decks run outside signoff gave other results under mismatch.** Cause: signoff
+    runs ngspice with its own .spiceinit (SPICE_USERINIT_DIR), which sets ngbehavior=hsa; a deck
+    run without it read the same seed differently: at tt, seed 2 (line bench, commit 794ef91),
+    the fine loop drifted to 80 ps under signoff, with the up source of that fine pump at about
+    half the sink's current, but locked at +12 ps without hsa. Fix: tools/dcd_offset.py writes
+    the same settings into its run folder. The same seed settles at +11 ps with the fine pump of
+    commit 24a2a19 (line bench, commit dcbdd1d).
