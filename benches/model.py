@@ -23,7 +23,7 @@ from model.sweep import band_search, fine_bandwidth, frequencies  # noqa: E402
 # ---- conditions ----
 VCTL_POINTS = [round(0.4 + 0.1 * i, 2) for i in range(12)]
 LINE_FREQ = (400e6, 250e6, 200e6, 150e6)
-F_CLOCK = (150e6, 1.2e9)           # clock range of the second line pass
+F_CLOCK = (150e6, 750e6)           # clock range of the second line pass
 P_PROBE = (1, 0.9, 20e-6)           # band, vctl, current pulled out of vctlp
 F_LOOP = 600e6
 C_GUESS = 2.5e-12                    # F, sets the charge steps to walk the window
@@ -233,6 +233,9 @@ def line_curve(env, instances, netlist):
             raise rb.BenchError(f"band {b}: the line passes every edge at {len(known)} points")
         xs, ds = zip(*known)
         for i, x in enumerate(VCTL_POINTS):
+            if not xs[0] <= x <= xs[-1]:
+                freq[(b, i)] = LINE_FREQ[b]
+                continue
             d = float(np.exp(np.interp(x, xs, np.log(ds))))
             freq[(b, i)] = min(max(1 / d, F_CLOCK[0]), F_CLOCK[1])
     runs = [(f"lock_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, freq[(b, i)])
@@ -248,6 +251,8 @@ def line_curve(env, instances, netlist):
         row = []
         for i, x in enumerate(VCTL_POINTS):
             d = second[f"lock_{b}_{i}.txt"][0]
+            if d is None and f"coarse_{b}_{i}.txt" in first:
+                d = first[f"coarse_{b}_{i}.txt"][0]
             if d is None:
                 lost.append((b, x))
             row.append(math.nan if d is None else d)
@@ -774,7 +779,8 @@ def agree(env, fit):
           f"{len(up)} coarse UP and {len(dn)} DN pulses")
     print("agree: transistor error (ps): " + " ".join(f"{x * 1e12:.1f}" for x in e_tr))
     print("agree: model error (ps):      " + " ".join(f"{x * 1e12:.1f}" for x in e_m))
-    record = {"generated_by": "python3 benches/model.py --agree", "corner": env.corner,
+    record = {"generated_by": "python3 benches/model.py --agree", "commit": revision(),
+              "corner": env.corner,
               "f_ref": F_LOOP, "band": band, "thr": 0, "vctl_release": v_rel,
               "err_transistor_s": [float(x) for x in e_tr], "err_model_s": [float(x) for x in e_m]}
     (env.dir / "step.json").write_text(json.dumps(record, indent=1) + "\n")
