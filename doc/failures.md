@@ -179,8 +179,8 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 35. **The guard voltage at half the gain peak cost most of the fast end.** Cause: a weaker bypass
     (1.2/1) made the gain peak taller and moved it down, so the half-gain point fell to about
     0.85 V at ss_hot and band 0 reached only about 740 MHz there (the same design-time sweeps).
-    Fix: a 1.7/1 bypass moves the whole range up, and band1 units of 69 fF keep band 3 at 0.55 V
-    below 400 MHz at ff_cold.
+    Fix: a stronger bypass moves the whole range up (1.7/1 at first, 1.5/1 after note 54), and
+    the band units keep band 3 at 0.55 V below 400 MHz at ff_cold.
 36. **The guard voltage could not be passed by the preset pfet.** Cause: v_g (0.89 to 0.96 V)
     leaves the pfet's gate only about 0.9 V of drive, and at tt a 1.3 pF load rose by 0.17 V in
     150 ns (a design-time deck of rq_bias and rq_lf, schematic). Fix: rq_lf's preset switch is
@@ -258,7 +258,6 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     (benches/r3r6_retime.py at ss_cold, commit c465af2, schematic). Fix: the keeper nfet returns
     through the set path's enable, which clr turns off, so the clear meets no fight. The catchers'
     case then read as expected at all seven corners (commit 7e66667).
-
 ## Line bench and duty loop (benches/line.py, spice/rq_dcd, tools/dcd_offset.py)
 
 48. **The band sweep found no lock point at ss_hot.** Cause: each vctl point started the line from
@@ -297,3 +296,15 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     half the sink's current, but locked at +12 ps without hsa. Fix: tools/dcd_offset.py writes
     the same settings into its run folder. The same seed settles at +11 ps with the fine pump of
     commit 24a2a19 (line bench, commit dcbdd1d).
+
+## Line range, second pass (spice/rq_line, rq_bias; benches/tune.py)
+
+54. **Adjacent bands did not overlap at ss, -40 C** (bands 0 and 1: -1.4 %, bands 1 and 2:
+    0.6 %; tune bench at ss_hot, -40 C, commit f0c5fca, schematic). Cause: binary band units
+    (27 and 69 fF) gave steps of 1.77, 1.71 and 1.25 between bands, against a band's own range
+    of 1.72 between 0.55 V and v_g there, and late's threshold (68 ps) lowers each band's search
+    top by a further 4 %. Fix: units of 21 and 53 fF (steps of about 1.6, 1.6 and 1.25) and a
+    1.5/1 bypass, which widens each band's range (7.3 % at ss, -40 C; f_low 346 MHz at ff,
+    -40 C; tune bench, commit b7db7b3). Open: v_g at ss, -40 C is 0.89 V where the gain falls
+    to half its peak near 0.96 V, so the guard voltage gives away range there; its temperature
+    slope is about a third of the half-gain point's.
