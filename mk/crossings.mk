@@ -6,8 +6,8 @@ CROSS_CORNERS ?= ss_cold ff_hot tt_rc_low tt_rc_high
 CROSS_BENCHES ?= startup r3r6 window r1 pump r7 line duty
 CROSS_OUT     ?= build/crossings
 CROSS_RUN     ?= /tmp/rq_crossings
-CROSS_LINE_FREQS ?= 600e6,600e6,400e6,300e6
-CROSS_LINE_VCTL  ?= 0.5:1.4:0.05
+CROSS_LINE_FREQS ?= $(LINE_FREQS)
+CROSS_LINE_VCTL  ?= $(LINE_VCTL)
 
 cross_startup = $(PYTHON) benches/startup_check.py $(1)
 cross_r3r6    = $(PYTHON) benches/r3r6_retime.py $(1) -j 1
