@@ -8,16 +8,16 @@
 * ---- input mirror, band scaled as in rq_cp_f ----
 XMNB  ib  ib    vss vss sky130_fd_pr__nfet_01v8 w=2   l=1    m=2 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; 10 uA from rq_bias
 XSB0  xb0 band0 ib  vss sky130_fd_pr__nfet_01v8 w=2   l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMB0  xb0 ib    vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=1       ad=0.139 as=0.139 pd=1.54 ps=1.54 ; 0.12 of the base diode: band 1 at 1/1.12
+XMB0  xb0 ib    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2       ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.05 of the base diode: band 1 at 1/1.05
 XSB1  xb1 band1 ib  vss sky130_fd_pr__nfet_01v8 w=2   l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMB1  xb1 ib    vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1        ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 0.30: band 2 at 1/1.30, band 3 at 1/1.42 (beta_F)
+XMB1  xb1 ib    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1       ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.10: band 2 at 1/1.10, band 3 at 1/1.16 (beta_F)
 Cw_ib ib vss 20f ; est. wire
 
 * ---- sink and source, 4x rq_cp_f's ----
-XMNS  nsk ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=92 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 3.83 I_F: beta_F + beta_C <= 1.1
-XMNP  pd  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD  pd  pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPS  psr pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=92 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNS  nsk ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=72 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 I_F
+XMNP  pd  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD  pd  pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPS  psr pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1:6 from the diode
 Cw_pd pd vss 20f ; est. wire
 
 * ---- steering logic ----
@@ -54,10 +54,10 @@ XGE1  gdd  bd   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XGE2  gdd  bd   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- steering switches ----
-XSU   vctl gu  psr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9  as=2.9  pd=20.58 ps=20.58
-XSUD  dmy  gud psr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 ad=2.9  as=2.9  pd=20.58 ps=20.58
-XSD   vctl gd  nsk vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 m=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XSDD  dmy  gdd nsk vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 m=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XSU   vctl gu  psr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=3 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XSUD  dmy  gud psr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=3 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XSD   vctl gd  nsk vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 m=3 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XSDD  dmy  gdd nsk vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 m=3 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ---- dummy-node follower, complementary ----
 XOT   ot  ib   vss vss sky130_fd_pr__nfet_01v8 w=2 l=1   m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 80 uA: nfet half, vctl above about 0.7 V

@@ -8,24 +8,24 @@
 * ---- input mirror, band scaled ----
 XMNB  ib  ib    vss vss sky130_fd_pr__nfet_01v8 w=2   l=1    m=2 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; 10 uA from rq_bias
 XSB0  xb0 band0 ib  vss sky130_fd_pr__nfet_01v8 w=2   l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58 ; drops a few mV
-XMB0  xb0 ib    vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=1       ad=0.139 as=0.139 pd=1.54 ps=1.54 ; 0.12 of the base diode: band 1 at 1/1.12
+XMB0  xb0 ib    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2       ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.05 of the base diode: band 1 at 1/1.05
 XSB1  xb1 band1 ib  vss sky130_fd_pr__nfet_01v8 w=2   l=0.15     ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMB1  xb1 ib    vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1        ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 0.30: band 2 at 1/1.30, band 3 at 1/1.42 (beta_F)
+XMB1  xb1 ib    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1       ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.10: band 2 at 1/1.10, band 3 at 1/1.16 (beta_F)
 Cw_ib ib vss 10f ; est. wire
 
 * ---- sink ----
-XMNS  nsk ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; I_F 120 uA at band 0
+XMNS  nsk ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; I_F 90 uA at band 0: beta_F on 2.4 pF
 
 * ---- source: fixed part on pd, trimmed part on pt ----
 XMNP  pd  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1   m=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD  pd  pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   m=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPS  psr pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5/6 of I_F
+XMPS  psr pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5/6 of I_F
 Cw_pd pd vss 5f ; est. wire
 XMNT  pt  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1        ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTD  pt  pt  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5      ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L 0.5: pt pole far above the replica loop
-XMPT  psr pt  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4  ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1/6 of I_F, the trimmed share
+XMPT  psr pt  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=3  ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1/6 of I_F, the trimmed share
 
-* ---- replica, 1/4 of the pump ----
+* ---- replica, 1/3 of the pump ----
 * rr hangs on vctl through XCR, so it follows a vctl ramp without the replica's current; the
 * amplifier only trims the rest. On 0.5 pF to vss, rr lagged vctl by 460 mV after a 0.5 V ramp.
 XRPS  rps pd   vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=1    m=5 ad=1.16  as=1.16  pd=8.58 ps=8.58
@@ -56,12 +56,12 @@ XFBD  fb  fb   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=
 XFBM  ea  fb   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- steering switches ----
-XSU   vctl upb psr vdd sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 ; 30 mV at 120 uA
-XSUD  dmy  up  psr vdd sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58
-XSD   vctl dn  nsk vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78  ps=5.78  ; switching charge cancels XSU's at 0.9 V
-XSDD  dmy  dnb nsk vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78  ps=5.78
-XLDN  vss  dn  vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=0.15 ad=2.146 as=2.146 pd=15.38 ps=15.38 ; dn load equals up's 13 fF
-XLDNB vss  dnb vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=0.15 ad=2.146 as=2.146 pd=15.38 ps=15.38
+XSU   vctl upb psr vdd sky130_fd_pr__pfet_01v8 w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; 30 mV at 90 uA
+XSUD  dmy  up  psr vdd sky130_fd_pr__pfet_01v8 w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XSD   vctl dn  nsk vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48  ps=4.48  ; switching charge cancels XSU's at 0.9 V
+XSDD  dmy  dnb nsk vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48  ps=4.48
+XLDN  vss  dn  vss vss sky130_fd_pr__nfet_01v8 w=5.55 l=0.15 ad=1.61 as=1.61 pd=11.68 ps=11.68 ; dn load equals up's 7.5 um of gate
+XLDNB vss  dnb vss vss sky130_fd_pr__nfet_01v8 w=5.55 l=0.15 ad=1.61 as=1.61 pd=11.68 ps=11.68
 
 * ---- dummy-node follower ----
 XOT   ot  ib   vss vss sky130_fd_pr__nfet_01v8 w=2 l=1   m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 80 uA: carries the pump current for |error|
