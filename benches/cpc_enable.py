@@ -43,7 +43,7 @@ MAX_STEP_PS = 1.0
 
 # Delay change per unit of charge on vctl at the lock points from 400 to 700 MHz, the largest over
 # bands and corners (`make pump-gain`, doc/pump_runs.md, schematic).
-G_PS_PER_FC = {0: 2.2, 1: 2.2, 2: 2.2, 3: 2.2}
+G_PS_PER_FC = {0: 2.5, 1: 2.5, 2: 2.5, 3: 2.5}
 
 NFET = "msky130_fd_pr__nfet_01v8"
 
