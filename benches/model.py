@@ -526,6 +526,13 @@ def chain(env, instances, netlist, vctl, i_f, i_c):
     bounds[-1] = min(bounds[-1], t[-1])
     q_f = -np.diff(np.interp(bounds, t, _cumulative(t, w["i(vf)"])))
     q_c = -np.diff(np.interp(bounds, t, _cumulative(t, w["i(vc)"])))
+    # mean time of each cycle's charge after clk0's edge
+    when = {}
+    for name in ("i(vf)", "i(vc)"):
+        qt = -np.diff(np.interp(bounds, t, _cumulative(t, w[name] * t)))
+        q = -np.diff(np.interp(bounds, t, _cumulative(t, w[name])))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            when[name] = np.where(np.abs(q) > 1e-17, qt / q - r0, 0.0)
     if np.median(q_f[CHAIN_WARM + 8:CHAIN_WARM + 14:2]) < 0:
         # the source's current sense: UP (e > 0) must put charge into vctl
         q_f, q_c = -q_f, -q_c
@@ -546,12 +553,16 @@ def chain(env, instances, netlist, vctl, i_f, i_c):
               for x in values]
     fine_e = [float(np.mean([e[k] for k in range(len(errs)) if round(errs[k] * 1e12) == x]))
               for x in values]
+    fine_t = [float(np.mean([when["i(vf)"][k] for k in range(len(errs))
+                             if round(errs[k] * 1e12) == x])) for x in values]
     coarse_values = sorted({x for x in values if abs(x) >= min(CHAIN_COARSE_PS)} | {0})
-    coarse_q, td, least, slopes = [], [], [], {1: [], -1: []}
+    coarse_q, coarse_t, td, least, slopes = [], [], [], [], {1: [], -1: []}
     first = CHAIN_WARM + len(CHAIN_FINE_PS)
     for code in range(4):
         ks = {round(errs[k] * 1e12): k for k in range(first, len(errs)) if codes[k] == code}
         coarse_q.append([float(q_c[ks[x]]) if x else 0.0 for x in coarse_values])
+        coarse_t.append([float(when["i(vc)"][ks[x]]) if x and abs(q_c[ks[x]]) > i_c * MOVES
+                         else 0.0 for x in coarse_values])
         per_side = []
         for sign in (1, -1):
             side = sorted((k for x, k in ks.items() if sign * x > 0), key=lambda k: abs(errs[k]))
@@ -581,9 +592,9 @@ def chain(env, instances, netlist, vctl, i_f, i_c):
             fh.write(f"{k} {codes[k]} {e[k] * 1e12:.2f} {q_f[k] * 1e15:.3f} {q_c[k] * 1e15:.3f}\n")
     return {"q_offset": q_off, "dead_zone": dead_zone, "td": td, "td_sides": least,
             "i_c_up": c_up, "i_c_dn": c_dn,
-            "fine_charge": {"band": PUMP_BAND, "err": fine_e, "charge": fine_q},
+            "fine_charge": {"band": PUMP_BAND, "err": fine_e, "charge": fine_q, "time": fine_t},
             "coarse_charge": {"band": PUMP_BAND, "err": [x * 1e-12 for x in coarse_values],
-                              "charge": coarse_q}}
+                              "charge": coarse_q, "time": coarse_t}}
 
 
 def _cumulative(t, i):

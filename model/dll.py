@@ -169,8 +169,9 @@ class Fit:
         law = getattr(self, name)
         if law is None:
             return
-        if not isinstance(law, dict) or set(law) != {"band", "err", "charge"}:
-            raise FitError(f"{name} must hold band, err and charge")
+        if not isinstance(law, dict) or not {"band", "err", "charge"} <= set(law) \
+                or not set(law) <= {"band", "err", "charge", "time"}:
+            raise FitError(f"{name} must hold band, err, charge and optionally time")
         if law["band"] not in range(BANDS):
             raise FitError(f"{name}: band {law['band']!r} out of range")
         err = law["err"]
@@ -178,7 +179,12 @@ class Fit:
         if not isinstance(err, list) or len(err) < 3 or not isinstance(charge, list) \
                 or len(charge) != rows:
             raise FitError(f"{name}: err needs three points or more, charge {rows} rows")
-        for x in [err] + charge:
+        times = []
+        if "time" in law:
+            times = [law["time"]] if rows == 1 else law["time"]
+            if not isinstance(times, list) or len(times) != rows:
+                raise FitError(f"{name}: time needs {rows} rows")
+        for x in [err] + charge + times:
             if not isinstance(x, list) or len(x) != len(err) or not all(
                     isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
                     for v in x):
@@ -254,6 +260,7 @@ class Loop:
         self.release_s = 100e-12
         self.pairing = None
         self._ref_before = None
+        self._unseen = 0.0
 
     def set_fref(self, f):
         if not f > 0:
@@ -279,6 +286,13 @@ class Loop:
         """Charge at error e, linear between points and along the end segments beyond them."""
         i = int(np.clip(np.searchsorted(err, e) - 1, 0, len(err) - 2))
         return charge[i] + (charge[i + 1] - charge[i]) * (e - err[i]) / (err[i + 1] - err[i])
+
+    def _when(self, law, row, e):
+        """Mean time of the charge after clk0's edge (s), 0 where the law has none."""
+        if law is None or "time" not in law:
+            return 0.0
+        times = law["time"] if row is None else law["time"][row]
+        return float(np.interp(e, law["err"], times))
 
     def _fine_charge(self, e, band):
         f = self.fit
@@ -310,7 +324,9 @@ class Loop:
         if band not in range(BANDS) or thr not in range(CODES):
             raise ValueError(f"band {band!r} or threshold code {thr!r} out of range")
         f, T = self.fit, self.T
-        delay = self.delay_s(band)
+        # the clk360 edge of this cycle was in the line while the last charge arrived
+        delay = self.delay_s(band) - self._unseen
+        self._unseen = 0.0
         # clk0 passes S0 on vctl too: the edge it pairs with left through S0 a cycle earlier
         ref = f.ref_share * delay
         shift = 0.0 if self._ref_before is None else self._ref_before - ref
@@ -335,14 +351,25 @@ class Loop:
             while e < -T:
                 self.pairing -= 1
                 e += T
-            q = self._fine_charge(e, band) + f.i_leak * T
+            q_f = self._fine_charge(e, band)
             q_c, passed = self._coarse(e, band, thr)
             out["upc"], out["dnc"] = passed and e > 0, passed and e < 0
-            if coarse_en:
-                q += q_c
+            if not coarse_en:
+                q_c = 0.0
+            q = q_f + q_c + f.i_leak * T
+            # share of the change the next clk360 edge misses: the part of its flight spent
+            # before the charge arrived
+            late = 0.0
+            if q_f + q_c:
+                when = (q_f * self._when(f.fine_charge, None, e)
+                        + q_c * self._when(f.coarse_charge, thr, e)) / (q_f + q_c)
+                late = min(max(when / delay, 0.0), 1.0)
+            before = self.delay_s(band)
             self.vctl += q / f.c(self.vctl)
         self._clamp()
         self._follow(T)
+        if pfd_en and not preset:
+            self._unseen = late * (self.delay_s(band) - before)
         return out
 
     def pause(self, seconds):
