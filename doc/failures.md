@@ -308,3 +308,40 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     -40 C; tune bench, commit b7db7b3). Open: v_g at ss, -40 C is 0.89 V where the gain falls
     to half its peak near 0.96 V, so the guard voltage gives away range there; its temperature
     slope is about a third of the half-gain point's.
+
+## Loop model (model/, benches/model.py)
+
+55. **The model started a 45 degree step at 80 ps, not 208 ps.** Cause: the line curve was
+    measured at a low clock (250 MHz in band 1) so that every edge passed, and the line runs
+    shorter at its lock clock: band 1 at tt, vctl 0.835 V, read 1807 ps at 250 MHz and 1726 ps at
+    600 MHz, and the whole loop read 1747 ps there (design-time line decks and the agree run at
+    tt, schematic). The .ic for a 1.125 T start was 21 mV off. Fix: a first pass at a low clock
+    finds each point's delay, and a second pass clocks every point at the frequency at which its
+    delay is one period.
+56. **The model settled several times slower than the transistors on a 45 degree step (50 %
+    apart).** Cause: the ideal law I_F e does not describe the fine pump through PFD_F: it
+    delivered 2.4 fC at 5 ps and 31 fC at 200 ps against 0.4 and 17 fC for 87 uA, about five
+    times its DC current near lock, and the coarse pump's DN side twice its UP side (chain run of
+    the model bench at tt, schematic, the pumps of the work tree at 00:00 UTC). Fix: the fit
+    carries the charge that the PFDs, the lock control and the pumps deliver a cycle against the
+    error, and the model takes q_F and q_C from it; beta_F near lock uses that law's slope.
+57. **The transistor loop corrected a step a cycle later than the model.** Cause: clk0 leaves
+    S0, a line stage on vctl, so a rise of vctl moves the reference edge one cycle before the
+    clk360 edge it is paired with, which makes the first correction look about a quarter smaller.
+    Fix: the model carries clk0's own delay (a quarter of the line's) from one cycle to the next.
+    Open: the transistors still show most of each correction a cycle late.
+60. **The charge that the pumps move a cycle reaches vctl late.** Cause: the coarse pump's charge
+    arrives 380 to 660 ps after clk0's edge, and the fine pump's 250 to 490 ps after it (chain run
+    of the model bench at tt, schematic), when the next clk360 edge is one or two stages into the
+    line, so that edge sees only part of the change. Fix: the fit carries each law's mean charge
+    time, and the model holds the share of each change that the next edge misses over to the
+    cycle after. The model's gap to the recorded tt step fell from 51 to 35 % of the step
+    (tests/test_model_step.py, model only); model_agreement stays pending
+    (doc/attempts/model_agreement.md).
+58. **The line sweep on the whole core took 14 s a transient**, against 1.7 s for INBUF, the line,
+    the tap buffers and the divider alone (subcircuit expansion 21 s against 1.5 s, design-time
+    decks at tt). Fix: each run holds only the blocks that it measures, taken from rq_core's own
+    instance lines so that its wiring follows the core.
+59. **The p side's share read 1.14.** Cause: it divided a delay change at one clock by the
+    slope between neighbouring points, each clocked at its own lock frequency. Fix: three runs at
+    one clock, vctl 50 mV either side and vctlp pulled alone.
