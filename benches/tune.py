@@ -27,8 +27,8 @@ START = 0.2e-9                 # first clock edge
 SETTLE_TIME = 8e-9             # after a step of vctl or band: vctlp and the bank's nodes
 
 # vduty: where the duty loop would hold it, clk0 at 50 % on a 400 MHz clock (band 1, 0.9 V)
-DUTY_F, DUTY_CYCLES, DUTY_SETTLE = 400e6, 12, 6
-DUTY_STEPS = [-0.3, -0.2, -0.1, 0.0, 0.1, 0.2]   # volts about mid-supply
+DUTY_F, DUTY_CYCLES, DUTY_SETTLE = 400e6, 8, 4
+DUTY_STEPS = [-0.2, -0.1, 0.0, 0.1]   # volts about mid-supply: 50 % lies at -0.06 to +0.04
 
 # first pass: V_LO and v_g in every band on a clock below the point's slowest lock frequency
 # over the corners, so that no edge is lost; it sets the clock of the lock passes
@@ -46,7 +46,7 @@ BACK_OFF = 0.85                # a v_g point that loses edges is rerun on a cloc
 
 # late scan: band 0 at v_g, the clock rising slowly through late's threshold
 SCAN_FROM, SCAN_TO = 0.88, 1.25  # shares of the lock frequency at v_g, at most F_CEILING
-SCAN_CYCLES, SCAN_SETTLE = 50, 12e-9  # the latch needs a few decisions before it reads right
+SCAN_CYCLES, SCAN_SETTLE = 40, 12e-9  # the latch needs a few decisions before it reads right
 LATE_LOW, LATE_HIGH = 0.2, 0.8   # late half a cycle after clk0, as a share of vdd
 
 
