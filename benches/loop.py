@@ -28,7 +28,8 @@ CLOCKS = ["clk0", "clk90", "clk180", "clk270", "clk360"]
 LINE_LEAD = 2                   # cycles of start-up before the first step
 LINE_CYCLES = 6                 # cycles at each vctl step,
 LINE_SETTLE = 3                 # the first of them not read
-CTRL_WINDOW = (0.55, 1.35)      # control window: where CP_F keeps 90 % of its current (doc/design.md)
+CTRL_WINDOW = (0.55, 1.35)      # control window: where CP_F keeps 90 % of its current (doc/design.md);
+                                # the loop bench takes its top from rq_bias's v_hi at the corner
 STEP_CYCLES = 4                 # cycles each side of coarse_en's fall for the phase step
 LAW_CYCLES = 5                  # vctl's first fall after release, against the pump law
 LAW_SWING = 0.2                 # the law run ramps vctl this far down from the start point
@@ -107,8 +108,32 @@ def line_points(folder, vdd):
     return pts
 
 
+def bias_deck(env):
+    """rq_bias alone at the corner, for the top of the control window (v_hi)."""
+    return "\n".join([f"* loop bench: control window top, {env.corner}",
+                      f".include {env.header}", f".include {env.netlist}",
+                      f"Vdd vdd 0 {env.vdd}", *core_instances(["Xbias"]),
+                      "Vcpf ib_cpf 0 0.6", "Vcpc ib_cpc 0 0.6", "Vlck ib_lck 0 0.6",
+                      "Vdcd ib_dcd 0 0.6", ".control", "set num_threads=1", "op",
+                      "let top = v(v_hi)", 'echo "bias v_hi $&top"', ".endc", ".end"]) + "\n"
+
+
+def window_top(text):
+    """v_hi (V) from the bias run's output."""
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) == 3 and w[:2] == ["bias", "v_hi"]:
+            return float(w[2])
+    raise rb.BenchError("bias run: no v_hi")
+
+
 def line_run(env):
     """The line run and the band it chooses, with each band's curve printed."""
+    deck = env.dir / "bias.cir"
+    deck.write_text(bias_deck(env))
+    v_hi = window_top(rb.run_ngspice(deck, env.dir / "bias.log"))
+    window = (CTRL_WINDOW[0], v_hi)
+    print(f"control window {window[0]:.3f} to {window[1]:.3f} V (v_hi from rq_bias)")
     deck = env.dir / "line.cir"
     deck.write_text(line_deck(env))
     rb.run_ngspice(deck, env.dir / "line.log")
@@ -118,7 +143,7 @@ def line_run(env):
                        else "  lost" for x in sorted(VCTL_POINTS))
         print(f"line delay band {b}, ps stage by stage at vctl "
               f"{min(VCTL_POINTS)} to {max(VCTL_POINTS)} V: {row}")
-    band, v_lock, v_start = choose_band(delays(pts))
+    band, v_lock, v_start = choose_band(delays(pts), window)
     print(f"line run: band {band}, vctl lock {v_lock:.3f} V, start {v_start:.3f} V")
     return band, v_lock, v_start
 
@@ -138,9 +163,9 @@ def vctl_for(curve, target):
     return None
 
 
-def choose_band(pts):
+def choose_band(pts, window=CTRL_WINDOW):
     """The band whose lock vctl is nearest mid-window with the 0.75 T start also in the window."""
-    lo, hi = CTRL_WINDOW
+    lo, hi = window
     best = None
     for b in range(4):
         curve = {x: d for (bb, x), d in pts.items() if bb == b and 0.2 * T < d < 3 * T}

@@ -327,3 +327,21 @@ def test_core_instances_follow_rq_core(tmp_path):
         loop.core_instances(["Xthree"], core)
     lines = loop.core_instances(["Xinb", "Xline", "Xcf", "Xcc", "Xlf", "Xbias"])
     assert all(" 0 " in l and " vss " not in l for l in lines)
+
+
+def test_window_top_from_the_bias_run():
+    assert loop.window_top("noise\nbias v_hi 1.426475e+00\n") == pytest.approx(1.426475)
+    with pytest.raises(rb.BenchError):
+        loop.window_top("bias v_g 0.86\n")
+    deck = loop.bias_deck(type("E", (), {"corner": "tt", "header": "h", "netlist": "n",
+                                         "vdd": 1.8})())
+    assert "rq_bias" in deck and "v(v_hi)" in deck
+
+
+def test_choose_band_takes_the_window_it_is_given():
+    # lock at 1.0 V, 90 degrees short at 1.39 V: outside a window to 1.35 V, inside one to 1.43 V
+    pts = curve(lambda x: T * (1 + 0.25 / 0.39 * (1.0 - x)), band=1)
+    with pytest.raises(rb.BenchError):
+        loop.choose_band(pts, (0.55, 1.35))
+    band, v_lock, v_start = loop.choose_band(pts, (0.55, 1.43))
+    assert band == 1 and v_start == pytest.approx(1.39, abs=1e-6)
