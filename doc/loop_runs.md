@@ -140,3 +140,15 @@ Note for the line and the pumps: at ss_hot, 600 MHz locks at the steep foot of b
 coarse-to-fine overshoot is twice the limit. Moving 600 MHz up band 0's curve (the line), or
 scaling the pump currents on the gain at the lock point rather than on the band (the pumps),
 would remove it.
+
+### 2.5 The control window's top at the corner
+
+`signoff sim signoff/redquad.toml loop --corner ss_hot` on commit a9ea7b6 (the pumps rescaled on
+the resized line) failed in the line run: band 0 passed no edge at 0.7 V and below and read
+1614 ps at 0.75 V, so its lock point (1667 ps) lay in the lossy region, and band 1, which locks at
+0.94 V, reaches 1250 ps (90 degrees short) only at 1.38 V, above the bench's fixed window top of
+1.35 V. The window's top is rq_bias's v_hi, which an operating point of rq_bias alone puts at
+1.476 V at tt, 1.426 V at ss_hot and 1.446 V at ff_cold (commit a9ea7b6, design header,
+schematic). The bench now takes the window as 0.55 V to v_hi at the corner, from an operating
+point of rq_bias before the line run. On the same line run it takes band 1 at ss_hot (lock
+0.944 V, start 1.382 V) and keeps band 1 at tt (lock 0.805 V, start 0.941 V).
