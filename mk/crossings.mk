@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 PYTHON ?= python3
 CROSS_CORNERS ?= ss_cold ff_hot tt_rc_low tt_rc_high
-CROSS_BENCHES ?= startup r3r6 window r1 pump r7 line duty
+CROSS_BENCHES ?= startup r3r6 window r1 pump r7 line duty tune
 CROSS_OUT     ?= build/crossings
 CROSS_RUN     ?= /tmp/rq_crossings
 CROSS_LINE_FREQS ?= $(LINE_FREQS)
@@ -17,6 +17,15 @@ cross_pump    = $(PYTHON) benches/pump_char.py $(1) --run-dir $(CROSS_RUN)/pump_
 cross_r7      = $(PYTHON) benches/r7_leakage.py $(1) --run-dir $(CROSS_RUN)/r7_$(1)
 cross_line    = $(PYTHON) tools/line_curve.py --corner $(1) --bands 0,1,2,3 \
                 --freq $(CROSS_LINE_FREQS) --vctl $(CROSS_LINE_VCTL) --run $(CROSS_RUN)/line_$(1)
+TUNE_CELLS    ?= rq_bias rq_inbuf rq_line rq_tapbuf rq_div8 rq_retime
+
+# the tune command bench, handed a crossing's header and its cells as signoff hands a corner's
+cross_tune    = d=$(CROSS_RUN)/tune_$(1); mkdir -p $$d && \
+                $(PYTHON) tools/corner_header.py $(1) > $$d/header.spice && \
+                cat $(foreach c,$(TUNE_CELLS),spice/$(c).spice) > $$d/cells.spice && \
+                SIGNOFF_HEADER=$$d/header.spice SIGNOFF_NETLIST=$$d/cells.spice SIGNOFF_DIR=$$d \
+                SIGNOFF_CORNER=$(1) SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $$d/header.spice) \
+                SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' $$d/header.spice) $(PYTHON) benches/tune.py
 cross_duty    = $(PYTHON) tools/line_curve.py --corner $(1) --bands 1 --freq 400e6 --vctl 0.9 \
                 --vduty 0:1.8:0.15 --run $(CROSS_RUN)/duty_$(1)
 
