@@ -73,7 +73,7 @@ preset keeps its drive; v_hi stays as the pump replica's node.
 ## 4. Results
 
 Figures are from the schematic with the estimated wire loads. The tune bench ran on
-commit b7db7b3 (`signoff sim signoff/redquad.toml tune --corner tt,ss_hot,ff_cold -j 2`, which
+commit fe00a0d (`signoff sim signoff/redquad.toml tune --corner tt,ss_hot,ff_cold -j 2`, which
 runs each corner at -40, 27 and 125 C).
 
 The table gives the three figures at each corner and temperature of the rows. The figure marked
@@ -81,20 +81,20 @@ The table gives the three figures at each corner and temperature of the rows. Th
 
 | corner | temp (C) | v_g (V) | f_low (MHz) | f_high (MHz) | overlap (%) |
 |---|---|---|---|---|---|
-| tt | -40 | 0.912 | 236.2 | 1176 | 15.7 |
-| tt | 27 | 0.902 | 205.6 | 1150 | 23.5 |
-| tt | 125 | 0.889 | 175.7 | at least 1194 | 38.4 |
-| ss_hot | -40 | 0.890 | 158.1 | 813.3 | 7.3 |
-| ss_hot | 27 | 0.877 | 140.6 | 817.3 | 14.6 |
-| ss_hot | 125 | 0.860 | 125.0 | 842.5 | 22.5 |
-| ff_cold | -40 | 0.933 | 345.8 | at least 1194 | 24.7 |
-| ff_cold | 27 | 0.926 | 293.7 | at least 1194 | 35.4 |
-| ff_cold | 125 | 0.917 | 241.9 | at least 1194 | 47.0 |
+| tt | -40 | 0.912 | 236.2 | 1174 | 15.6 |
+| tt | 27 | 0.902 | 205.6 | 1147 | 23.3 |
+| tt | 125 | 0.889 | 175.7 | at least 1193 | 38.3 |
+| ss_hot | -40 | 0.890 | 158.1 | 806.8 | 6.7 |
+| ss_hot | 27 | 0.877 | 140.6 | 818.9 | 14.6 |
+| ss_hot | 125 | 0.860 | 125.0 | 841.1 | 22.4 |
+| ff_cold | -40 | 0.933 | 345.8 | at least 1193 | 24.8 |
+| ff_cold | 27 | 0.926 | 293.8 | at least 1193 | 35.3 |
+| ff_cold | 125 | 0.917 | 241.9 | at least 1193 | 46.9 |
 
 The band ranges at tt, 27 C (lock frequency at 0.55 V and at v_g, same run) are 584 to 1216 MHz
 for band 0, 386 to 761 MHz for band 1, 250 to 487 MHz for band 2 and 206 to 399 MHz for band 3.
 At ss_hot, 125 C they are 409 to 889, 249 to 517, 155 to 318 and 125 to 256 MHz. Late's
-threshold, read from band 0's scan, is 47 ps at tt and 62 ps at ss_hot, 125 C.
+threshold, read from band 0's scan, is 50 ps at tt and 64 ps at ss_hot, 125 C.
 
 The gain at v_g was checked against its peak with `python3 tools/line_curve.py` in band 0
 (schematic, commit b7db7b3, a 500 MHz clock at tt and 400 MHz at ss_hot). At tt the peak is
@@ -107,11 +107,11 @@ At 600 MHz, tt, the line locks in band 1 at vctl 0.806 V with Kdl about -4.0 ns/
 1.42 mW with the dummy stage and the vctlp replica; INBUF draws 0.44 mW (the same tool, band 1,
 600 MHz, commit b7db7b3).
 
-A tune run took 2.3 to 5.2 minutes on one core while the machine ran about 12 processes on 8
-cores.
+A tune run took 1.7 to 7 minutes on one core while the machine ran 12 to 17 processes on 8
+cores; about half of it is the late scan and the vduty run.
 
-The margin at the fast end is f_high at ss_hot over 700 MHz: 842.5 / 700 = 1.20 at the corner's
-own 125 C, and 813.3 / 700 = 1.16 at -40 C, the least over the three temperatures. The wiring is
+The margin at the fast end is f_high at ss_hot over 700 MHz: 841.1 / 700 = 1.20 at the corner's
+own 125 C, and 806.8 / 700 = 1.15 at -40 C, the least over the three temperatures. The wiring is
 already in these figures, so the margin is left for the rest of the extraction loss only.
 
 ## 5. How the tune bench measures
