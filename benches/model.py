@@ -457,6 +457,9 @@ def chain_errors():
     errs = [0.0] * CHAIN_WARM + list(CHAIN_FINE_PS)
     codes = [0] * len(errs)
     for code in range(4):
+        # two cycles at zero error after each change of code, which kicks the pumps
+        errs += [0, 0]
+        codes += [code, code]
         for e in CHAIN_COARSE_PS:
             errs += [e, -e]
             codes += [code, code]
@@ -549,17 +552,17 @@ def chain(env, instances, netlist, vctl, i_f, i_c):
     dead_zone = max(0.0, float(np.mean(dz)))
     # measured charge laws: fine over every error run, coarse per code
     values = sorted({round(x * 1e12) for x in errs})
-    fine_q = [float(np.mean([q_f[k] for k in range(len(errs)) if round(errs[k] * 1e12) == x]))
-              for x in values]
-    fine_e = [float(np.mean([e[k] for k in range(len(errs)) if round(errs[k] * 1e12) == x]))
-              for x in values]
-    fine_t = [float(np.mean([when["i(vf)"][k] for k in range(len(errs))
-                             if round(errs[k] * 1e12) == x])) for x in values]
+    runs = [[k for k in range(CHAIN_WARM, len(errs)) if round(errs[k] * 1e12) == x]
+            for x in values]
+    fine_q = [float(np.median(q_f[ks])) for ks in runs]
+    fine_e = [float(np.median(e[ks])) for ks in runs]
+    fine_t = [float(np.median(when["i(vf)"][ks])) for ks in runs]
     coarse_values = sorted({x for x in values if abs(x) >= min(CHAIN_COARSE_PS)} | {0})
     coarse_q, coarse_t, td, least, slopes = [], [], [], [], {1: [], -1: []}
     first = CHAIN_WARM + len(CHAIN_FINE_PS)
     for code in range(4):
-        ks = {round(errs[k] * 1e12): k for k in range(first, len(errs)) if codes[k] == code}
+        ks = {round(errs[k] * 1e12): k for k in range(first, len(errs))
+              if codes[k] == code and errs[k]}
         coarse_q.append([float(q_c[ks[x]]) if x else 0.0 for x in coarse_values])
         coarse_t.append([float(when["i(vc)"][ks[x]]) if x and abs(q_c[ks[x]]) > i_c * MOVES
                          else 0.0 for x in coarse_values])
