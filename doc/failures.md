@@ -345,3 +345,10 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 59. **The p side's share read 1.14.** Cause: it divided a delay change at one clock by the
     slope between neighbouring points, each clocked at its own lock frequency. Fix: three runs at
     one clock, vctl 50 mV either side and vctlp pulled alone.
+61. **At ss_hot the fitted fine law pushed vctl up on a short line, and cold start failed.**
+    Cause: the chain run's first and last error of each threshold code (+60 and -300 ps) fell
+    next to the change of code, which kicked the fine pump by about 60 fC, the wrong sign at
+    -300 ps; the law's end segment then gave UP charge below -300 ps, and the cocotb cold start
+    ran vctl to the supply (model bench at ss_hot, commit 556b7e2, schematic). Fix: two cycles at
+    zero error after every change of code, and each error's charge taken as the median of its
+    runs.
