@@ -232,8 +232,8 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     dummy-node follower had an nfet input pair, which starves below about 0.7 V there; the dummy
     node then rose, and the sink's drain carried that charge onto vctl at each pulse. Fix: an
     nfet and a pfet follower in parallel: 91 % in band 0 and 82 % in band 3 by the twelfth pulse
-    (`cpc_enable.py ss_hot --vctl 0.55`, commit 41f095b, schematic). Band 3 at the window bottom
-    at ss_hot is still short.
+    (`cpc_enable.py ss_hot --vctl 0.55`, commit 41f095b, schematic), and 92.6 % at the least
+    with the currents of commit 808e4f4.
 44. **The preset switch leaked 9.6 uA into vctl at 1.42 V, ss_hot.** Cause: the core now presets
     to the guard voltage (about 0.9 V), and the preset pfet's n-well sat on that port, so its
     drain junction was forward biased whenever vctl ran above it (`make r7`, schematic). Fix:

@@ -1,19 +1,18 @@
 # redquad-dll: pump and loop filter runs
 
 The fine pump (rq_cp_f) steers a sink of I_F and a source trimmed to match it, between vctl and a
-dummy node that a follower holds at vctl. A quarter-size replica of both paths meets at node rr,
-which hangs on vctl through 0.2 pF, and an error amplifier with nfet and pfet input pairs trims
-a sixth of the source until rr equals vctl. The coarse pump (rq_cp_c) has the same mirrors at
-3.83 times the current, stays biased at all times, and lets `en` only steer its current: while
-`en` is low both currents run into its own dummy node, held at vctl by an nfet and a pfet
-follower. The loop filter (rq_lf) is a 1.0 pF MIM capacitor and an nfet preset switch to the
-guard voltage.
+dummy node that a follower holds at vctl. A replica of both paths, a third of the pump's size,
+meets at node rr, which hangs on vctl through 0.2 pF, and an error amplifier with nfet and pfet
+input pairs trims a sixth of the source until rr equals vctl. The coarse pump (rq_cp_c) has the
+same mirrors at four times the current, stays biased at all times, and lets `en` only steer its
+current: while `en` is low both currents run into its own dummy node, held at vctl by an nfet
+and a pfet follower. The loop filter (rq_lf) is a 1.0 pF MIM capacitor and an nfet preset switch
+to the guard voltage.
 
 Every figure below is from the schematic (transistor netlists with estimated wire loads), made by
-the design-time make targets of `mk/pump.mk`, each a run of one corner at a time. The pump
-circuits are those of commit 24a2a19 and the line that of commit e586640. The runs were made in
-the working tree at commits a1c98fd to b7db7b3, whose later commits touched no circuit that these
-benches hold.
+the design-time make targets of `mk/pump.mk`, one corner at a time. The pump circuits are those
+of commit 808e4f4 and the line that of commit b7db7b3. Each run was made in an export of commit
+808e4f4 or a9ea7b6, which differ only in the enable bench's gain constant.
 
 ## 1. Pump currents
 
@@ -23,10 +22,10 @@ within 90 % of their mid-window value and up and down agree within 2 %.
 
 | band | I_F (uA) | I_C (uA) | I_C / I_F | window (V) | mismatch 0.55 to 1.35 V (%) |
 |---|---|---|---|---|---|
-| 0 | 115.6 | 440.1 | 3.81 | 0.23 to 1.52 | 0.47 |
-| 1 | 104.0 | 395.9 | 3.81 | 0.22 to 1.53 | 0.45 |
-| 2 | 90.7 | 345.1 | 3.81 | 0.22 to 1.55 | 0.44 |
-| 3 | 83.4 | 317.3 | 3.81 | 0.22 to 1.55 | 0.43 |
+| 0 | 86.7 | 344.4 | 3.97 | 0.23 to 1.52 | 0.41 |
+| 1 | 81.3 | 322.9 | 3.97 | 0.23 to 1.53 | 0.40 |
+| 2 | 78.4 | 311.5 | 3.97 | 0.22 to 1.53 | 0.40 |
+| 3 | 73.9 | 293.6 | 3.97 | 0.22 to 1.54 | 0.39 |
 
 ## 2. Fine pump matching after a fast vctl move (review F2)
 
@@ -40,14 +39,13 @@ the latest cycle after which a ramp stays within 1 %.
 
 | corner | top_down (%) | low_down (%) | low_up (%) | latest recovery (cycles) | result |
 |---|---|---|---|---|---|
-| tt | 0.38 | 0.55 | 0.70 | 8 | met |
-| ss_hot | 0.47 | 0.62 | 0.92 | 10 | met |
-| ff_cold | 0.26 | 0.45 | 0.55 | 7 | met |
+| tt | 0.36 | 0.46 | 0.56 | 7 | met |
+| ss_hot | 0.43 | 0.54 | 0.69 | 8 | met |
+| ff_cold | 0.25 | 0.41 | 0.42 | 5 | met |
 
 At rest the mismatch is -0.2 to -0.6 %. The landed pump (commit 8ed93a8) left rr 460 mV behind
-vctl after the top ramp and the up source 25 % weak for over 20 cycles (tt, band 1). The replica
-loop now settles within a few cycles; the slowest case is the return from 0.5 V at ss_hot,
-where the follower of the dummy node is weakest.
+vctl after the top ramp and the up source 25 % weak for over 20 cycles (tt, band 1). The slowest
+case now is the return from 0.5 V at ss_hot, where the follower of the dummy node is weakest.
 
 ## 3. Coarse pump enable (review F3, F7)
 
@@ -55,20 +53,21 @@ where the follower of the dummy node is weakest.
 cycle fires twelve 200 ps DN pulses at 600 MHz into CP_C. A pulse's charge is held against I_C
 (the sink's mean current over the same cycle) times the pulse's width at half supply. After the
 train `en` falls and rises again with no pulse, and the charge that each edge moves onto vctl is
-given as phase through G = 2.2 ps/fC, the largest gain of section 4. The budgets are 90 % of
-I_C x width from the first pulse and 1 ps for each edge of `en`. The table below gives, over the
-four bands, the least share of any pulse and the largest edge.
+given as phase through G = 2.5 ps/fC, the largest gain at a lock point in section 4. The budgets
+are 90 % of I_C x width from the first pulse and 1 ps for each edge of `en`. The table below
+gives, over the four bands, the least share of a first pulse and of any pulse, and the largest
+charge of each edge.
 
 | corner | first pulse (%) | least pulse (%) | en falls (fC / ps) | en rises (fC / ps) | result |
 |---|---|---|---|---|---|
-| tt | 104.5 | 101.2 | -0.087 / -0.19 | -0.020 / -0.05 | met |
-| ss_hot | 94.6 | 93.6 | -0.100 / -0.22 | -0.025 / -0.05 | met |
-| ff_cold | 107.6 | 103.3 | -0.098 / -0.22 | -0.020 / -0.04 | met |
+| tt | 104.1 | 102.8 | -0.054 / -0.13 | -0.010 / -0.02 | met |
+| ss_hot | 95.7 | 95.7 | -0.062 / -0.15 | -0.014 / -0.03 | met |
+| ff_cold | 107.3 | 105.1 | -0.059 / -0.15 | -0.008 / -0.02 | met |
 
-At the bottom of the window the coarse pump falls short. At vctl 0.55 V, ss_hot, band 0 gave
-97.5 % on the first pulse and 91 % by the twelfth, band 3 95.6 % and 82 % (`cpc_enable.py
-ss_hot --vctl 0.55`, commit 41f095b, before the band scaling of section 4). This is listed on
-signoff/pending as cp_c_window_bottom.
+At the bottom of the window, vctl 0.55 V at ss_hot, the pulses are smaller but within the
+budget: 98.0 to 98.3 % on the first pulse and 92.6 % at the least, band 3 by the twelfth pulse
+(`cpc_enable.py ss_hot --vctl 0.55`). With the follower of an nfet pair alone it was 66 %
+(doc/failures.md).
 
 ## 4. Loop gain on the whole capacitance (review F9)
 
@@ -79,35 +78,32 @@ steps, and the line delay is read stage by stage between steps (meas/linedelay.p
 change of delay over the charge moved, C_total the charge over the change of vctl. The search
 is then played from 400 to 700 MHz in 2 MHz steps on these curves, the band picked at the guard
 voltage v_g, and beta = G x I is read at each lock point with the pump currents of the same run.
-The table below gives, by corner, the whole capacitance near v_g, the largest G measured in each band,
-and the range of beta over the lock points.
+The table below gives, by corner, the whole capacitance near v_g, the largest G measured in each
+band, and the range of beta over the lock points.
 
 | corner | v_g (V) | C_total (pF) | largest G, bands 0 / 1 / 2 / 3 (ps/fC) | bands used | beta_F | beta_F + beta_C |
 |---|---|---|---|---|---|---|
-| tt | 0.926 | 2.45 | 1.10 / 1.76 / 2.64 / 2.36 | 1, 2 | 0.119 to 0.190 | at most 0.92 |
-| ss_hot | 0.886 | 2.56 | 1.59 / 2.20 / 1.48 / - | 0, 1 | 0.147 to 0.234 | at most 1.14 |
-| ff_cold | 0.955 | 2.35 | 0.76 / 1.18 / 1.83 / 2.14 | 1, 2, 3 | 0.087 to 0.172 | at most 0.83 |
+| tt | 0.902 | 2.44 | 1.31 / 1.91 / 3.03 / 3.35 | 1, 2 | 0.107 to 0.194 | at most 0.97 |
+| ss_hot | 0.860 | 2.56 | 1.94 / 2.26 / 2.31 / 1.71 | 0, 1 | 0.124 to 0.189 | at most 0.95 |
+| ff_cold | 0.932 | 2.35 | 0.91 / 1.29 / 1.87 / 2.18 | 2, 3 | 0.106 to 0.153 | at most 0.76 |
 
-At ss_hot band 2 loses edges below about 0.9 V at 400 MHz and band 3 below about 0.95 V, so
-only their first points stand; neither is picked there. From 400 to 420 MHz at ss_hot the lock point
-in band 1 lies below the range where that band passes every edge at 400 MHz, and no beta was
-read there. The line's gate adds about 1.45 pF to C_LOOP, so C_LOOP went from 1.5 to 1.0 pF, and
-the band scaling of the pump currents went from 1/(1 + 0.35 b) to 1, 1/1.12, 1/1.30 and 1/1.42,
-with I_C at 3.83 I_F.
+Over the lock points read, beta_F stays within 0.1 to 0.22 and the sum within 1.1 at every
+corner. G at a lock point is at most 2.5 ps/fC (tt, band 2, 400 MHz). From 400 to 444 MHz at
+ss_hot no beta was read: the lock point in band 1 lies below about 0.81 V, where band 1 loses
+edges in this bench at 400 MHz. The same holds at ss_hot for the slow ends of bands 2 and 3,
+which are never picked there, and their largest G is that of their first points. This gap is
+listed on signoff/pending as loop_gain_beta_range.
 
-The budget of 0.1 to 0.22 for beta_F, and 1.1 for the sum, is missed in band 1 at both extreme
-corners. At ff_cold, 668 to 700 MHz lock in band 1 at 0.70 to 0.74 V, below the peak of its
-curve (G 0.87 to 1.00 ps/fC, beta_F 0.087 to 0.099). At ss_hot, 422 to 482 MHz lock in band 1
-near its peak (G up to 2.18 ps/fC, beta_F up to 0.234, sum 1.14). Band 1's G spans 2.5 times
-over the corners, more than the 2.2 times that one band-scaled current can hold. This is listed
-on signoff/pending as loop_gain_beta_range, with its attempts in
-doc/attempts/loop_gain_beta_range.md. The line's band units are being resized, which moves the
-bands' lock points, and these runs must be repeated on the new line.
+The line's gate adds about 1.45 pF to C_LOOP, so C_LOOP went from 1.5 to 1.0 pF. On the line of
+commit e586640 the currents were first scaled to 1, 1/1.12, 1/1.30 and 1/1.42 of 120 uA; when
+the line's band units shrank (commit b7db7b3), G rose by up to 1.3 times and band 1's range
+narrowed, and the currents became those of section 1: 90 uA at band 0, then 1/1.05, 1/1.10 and
+1/1.16, with I_C = 4 I_F. The attempts are in doc/attempts/loop_gain_beta_range.md.
 
 ## 5. Leakage into vctl (review R7)
 
 `make r7` (benches/r7_leakage.py) holds vctl with a source and sweeps it from 0.40 V to v_hi at
 ss_hot (125 C), with the fine pump idle, the coarse pump idle and disabled, and rq_lf with preset
-low and its preset port on the guard voltage, as in the core. The worst leakage is 0.26 nA at
-1.42 V, 0.0003 % of I_F in band 3 (82.0 uA), against the 0.18 % limit: met. With the earlier
+low and its preset port on the guard voltage, as in the core. The worst leakage is 0.30 nA at
+1.42 V, 0.0004 % of I_F in band 3 (73.9 uA), against the 0.18 % limit: met. With the earlier
 pfet preset switch, whose n-well sat on the guard voltage, it was 9.6 uA at the same point.

@@ -3,7 +3,7 @@
 The budget is beta_F from 0.1 to 0.22 and beta_F + beta_C at most 1.1 at every lock point from
 400 to 700 MHz, in the band that the search picks at the guard voltage, at every corner. G, the
 line's delay change per unit of charge on vctl, is measured with the line, S0, both pumps and
-C_LOOP on vctl (`make pump-gain`, schematic, line of commit e586640).
+C_LOOP on vctl (`make pump-gain`, schematic).
 
 ## Attempt 1: the landed currents on the landed capacitor
 
@@ -28,6 +28,14 @@ current set near the geometric middle of its G range over the corners. beta_F: 0
 tt, 0.147 to 0.234 at ss_hot (sum up to 1.14), 0.087 to 0.172 at ff_cold. Best figure: beta_F
 0.087 to 0.234, sum 1.14. Failed in band 1 only: its G runs from 0.87 ps/fC (ff_cold, 668 to
 700 MHz, lock at 0.70 to 0.74 V, below the curve's peak) to 2.18 ps/fC (ss_hot, 422 to 482 MHz),
-2.5 times, while one current can hold 2.2 times. A current set by band alone cannot meet it; the
-lock points must move, which the guard voltage and the line's band steps decide. The line's
-band units are being resized, and the runs are to be repeated on that line.
+2.5 times, while one current can hold 2.2 times. A current set by band alone cannot meet it on
+that line; the lock points must move, which the guard voltage and the line's band steps decide.
+
+## Attempt 4: the line of commit b7db7b3, currents rescaled
+
+The line's band units shrank to about 21 and 53 fF and its bypass to 1.5/1, so the search picks
+other bands and G rose by up to 1.3 times. Pumps of commit 808e4f4: 90 uA at band 0, then 1/1.05,
+1/1.10 and 1/1.16, I_C = 4 I_F. beta_F: 0.107 to 0.194 at tt, 0.124 to 0.189 at ss_hot, 0.106 to
+0.153 at ff_cold; the sum at most 0.97. Met at every lock point read. Still open: from 400 to
+444 MHz at ss_hot the lock point in band 1 lies below about 0.81 V, where band 1 loses edges in
+the gain bench at 400 MHz, so no beta was read there.
