@@ -85,7 +85,7 @@ band, and the range of beta over the lock points.
 |---|---|---|---|---|---|---|
 | tt | 0.902 | 2.44 | 1.31 / 1.91 / 3.03 / 3.35 | 1, 2 | 0.107 to 0.194 | at most 0.97 |
 | ss_hot | 0.860 | 2.56 | 1.94 / 2.26 / 2.31 / 1.71 | 0, 1 | 0.124 to 0.189 | at most 0.95 |
-| ff_cold | 0.932 | 2.35 | 0.91 / 1.29 / 1.87 / 2.18 | 2, 3 | 0.106 to 0.153 | at most 0.76 |
+| ff_cold | 0.932 | 2.33 | 0.91 / 1.30 / 1.87 / 2.19 | 2, 3 | 0.106 to 0.153 | at most 0.76 |
 
 Over the lock points read, beta_F stays within 0.1 to 0.22 and the sum within 1.1 at every
 corner. G at a lock point is at most 2.5 ps/fC (tt, band 2, 400 MHz). From 400 to 444 MHz at
