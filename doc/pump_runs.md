@@ -11,8 +11,9 @@ to the guard voltage.
 
 Every figure below is from the schematic (transistor netlists with estimated wire loads), made by
 the design-time make targets of `mk/pump.mk`, one corner at a time. The pump circuits are those
-of commit 808e4f4 and the line that of commit b7db7b3. Each run was made in an export of commit
-808e4f4 or a9ea7b6, which differ only in the enable bench's gain constant.
+of commit 808e4f4 and the line that of commit b7db7b3. The pump-char run was made in the working
+tree at commit 808e4f4, every other run in an export of commit 808e4f4 or a9ea7b6, which differ
+only in the enable bench's gain constant.
 
 ## 1. Pump currents
 
