@@ -152,3 +152,40 @@ the resized line) failed in the line run: band 0 passed no edge at 0.7 V and bel
 schematic). The bench now takes the window as 0.55 V to v_hi at the corner, from an operating
 point of rq_bias before the line run. On the same line run it takes band 1 at ss_hot (lock
 0.944 V, start 1.382 V) and keeps band 1 at tt (lock 0.805 V, start 0.941 V).
+
+## 3. Runs outside CI
+
+### 3.1 Pause of the lane clock
+
+`make pause CORNER=tt` (`tools/pause_dev.py --corner tt --pause-at 200 --cycles 560`) on commit
+c2ebecf, design header, schematic: the whole loop on transistors starts at the lock point of
+band 1 (0.827 V), the logic in warm start; the clock stops from 333.3 to 353.3 ns and then runs
+again. What happened is listed below.
+
+| event | tt |
+|---|---|
+| lock declared | 273.4 ns |
+| vctl when the clock stopped | 0.807 V |
+| vctl lowest in the pause, and when the clock returned | 0.012 V, 0.051 V |
+| clk_ctl edges in the pause | 0 (the divider stops with the clock) |
+| locked falls, lol rises, preset rises | 388.4 ns, 21 cycles after the return |
+| PFDs released again after the search | 496.5 ns |
+| locked again | 748.4 ns, 237 cycles after the return |
+| clk0 and clk360 edges after the return | 341 and 328 |
+| at the end | locked, lol held (sticky), vctl 0.808 V, error 0.6 ps |
+
+The fine pump's DN, left on when the clock stopped, took vctl to the ground in the pause. The line
+at tt still passed edges there, the logic saw four bad windows, raised lol and re-ran the whole
+search from preset, and the loop locked again at its old point. `make pause CORNER=ss_hot` was
+not run: with the machine loaded (about eleven processes on eight cores) a loop run took about
+45 minutes, and the three cores of this work went to the loop rows' runs. At ss_hot the line
+loses edges below about 0.7 V in band 0 (section 2.5), so a pause that takes vctl to the ground
+there must be run before the corner counts as closed.
+
+### 3.2 590 MHz with the logic's band search
+
+`make loop590` (`tools/loop_dev.py --corner tt --all-transistors --freq 590e6 --auto-band`) was
+started on commit 83d3d86, with the guard voltage and the band search in place, and stopped after
+52 minutes, about half way through its 1250 ns, so that the loop rows' final runs could finish
+in time. It gave no figure. The run needs about 740 cycles of whole loop (duty settle, preset,
+search, acquisition, lock and window) and is still to be made.
