@@ -352,3 +352,15 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     ran vctl to the supply (model bench at ss_hot, commit 556b7e2, schematic). Fix: two cycles at
     zero error after every change of code, and each error's charge taken as the median of its
     runs.
+
+## Whole-loop bench (benches/loop.py), continued
+
+62. **At ss_hot the loop bench found no band on the rescaled pumps and line.** Cause: the bench
+    held the control window's top at 1.35 V, while rq_bias's v_hi is 1.426 V at ss_hot; band 0's
+    lock point had moved into the region where the line loses edges, and band 1's 90 degree start
+    lay at 1.38 V (`signoff sim` at ss_hot, commit a9ea7b6, schematic). Fix: the window's top is
+    v_hi from an operating point of rq_bias at the corner; the bench then takes band 1 there,
+    locking at 0.94 V.
+63. **With 0.15 V steps the line run saw no complete step between band 0's lock point and the
+    edges it loses at ss_hot.** Cause: the lock point lay at 0.72 V, between a lossy step at
+    0.65 V and a good one at 0.8 V. Fix: steps 50 mV apart below 0.8 V.
