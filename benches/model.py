@@ -457,12 +457,12 @@ def chain_errors():
     errs = [0.0] * CHAIN_WARM + list(CHAIN_FINE_PS)
     codes = [0] * len(errs)
     for code in range(4):
-        # two cycles at zero error after each change of code, which kicks the pumps
-        errs += [0, 0]
-        codes += [code, code]
-        for e in CHAIN_COARSE_PS:
-            errs += [e, -e]
-            codes += [code, code]
+        # two cycles at zero error after each change of code and of sign: a code change kicks
+        # the pumps, and at ss_hot PFD_F misses a feedback edge 300 ps early right after one
+        # 300 ps late
+        for sign in (1, -1):
+            errs += [0, 0] + [sign * e for e in CHAIN_COARSE_PS]
+            codes += [code] * (2 + len(CHAIN_COARSE_PS))
     return [e * 1e-12 for e in errs], codes
 
 
