@@ -349,9 +349,12 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     Cause: the chain run's first and last error of each threshold code (+60 and -300 ps) fell
     next to the change of code, which kicked the fine pump by about 60 fC, the wrong sign at
     -300 ps; the law's end segment then gave UP charge below -300 ps, and the cocotb cold start
-    ran vctl to the supply (model bench at ss_hot, commit 556b7e2, schematic). Fix: two cycles at
-    zero error after every change of code, and each error's charge taken as the median of its
-    runs.
+    ran vctl to the supply (model bench at ss_hot, commit 556b7e2, schematic). With two cycles at
+    zero error after every change of code the +60 ps point came right, and the -300 ps point did
+    not: at ss_hot PFD_F misses a feedback edge 300 ps early that follows one 300 ps late, and
+    reads UP for the cycle (model bench at ss_hot, commit 2204386). Fix: the errors run in blocks
+    of one sign, each after two cycles at zero error, and each error's charge is the median of
+    its runs. Such a flip of sign from one cycle to the next does not arise in the loop.
 
 ## Whole-loop bench (benches/loop.py), continued
 
