@@ -153,6 +153,41 @@ schematic). The bench now takes the window as 0.55 V to v_hi at the corner, from
 point of rq_bias before the line run. On the same line run it takes band 1 at ss_hot (lock
 0.944 V, start 1.382 V) and keeps band 1 at tt (lock 0.805 V, start 0.941 V).
 
+### 2.6 tt on the rescaled pumps
+
+`signoff sim signoff/redquad.toml loop --corner tt` on commit a9ea7b6 (pumps rescaled on the
+resized line: I_F 90 uA at band 0, I_C = 4 I_F), signoff's corner header, 264 cycles, schematic.
+The bench took band 1, lock at 0.805 V and start at 0.941 V. The window's top was still fixed at
+1.35 V in this commit; on the same line run the v_hi window keeps band 1 and both points
+(section 2.5). The lock transient is plotted in `doc/lock_tt.png` (`doc/plot_lock.py`, from this
+run).
+
+| figure | tt | limit |
+|---|---|---|
+| locked | 1 (lock at 300 ns, 84 cycles in lock) | 1 |
+| settle_cycles | 9 | 60 |
+| overshoot_pct | 25.5 | 20 |
+| static_error_ps | 0.68 (signed +0.68) | 25 |
+| dj_pp_ps | 0.15 | 8 |
+| power_mw | 5.94 | 7 |
+| coarse_pulses_in_lock | 0 | |
+| coarse_off_step_ps | 0.001 | 1 (review F3) |
+| vctl_fall_5_mv | 177, against 152 by the law (I_F 81.4 uA, I_C 323 uA, C_total 2.40 pF, Td 68 ps) | |
+
+The error runs -450, -386, -191, -9, +90, +116, +97, +53, +25 ps and is inside 10 ps from cycle
+9. The coarse pump fires DN in cycles 0, 1 and 2 and UP in cycles 5, 6 and 7. vctl passes its
+lock value (0.805 V) during cycle 2 and bottoms at 0.772 V, while the line's delay follows vctl
+only through the vctlp replica's lag, so the third DN pulse (at -191 ps, about 40 fC) lands when
+vctl has already gone far enough. The coarse pump now delivers its charge from the first cycle
+(177 mV over five cycles, 1.16 times the law's figure; 91 mV, a third of the law, on the first
+coarse pump), which took settle from 29 cycles to 9 and brought the overshoot over the limit.
+The phase step at coarse_en's fall is 0.001 ps (review F3 budget 1 ps).
+
+Note for the pumps and the line: the no-overshoot condition of the reference holds only without
+the vctlp lag. A coarse current that leaves the last coarse pulse short of the lock point (a
+lower I_C / I_F ratio in band 1, or I_C scaled on the gain at the lock point), or a faster vctlp
+replica, is needed at tt; at ss_hot the same overshoot was 42.6 % (section 2.4).
+
 ## 3. Runs outside CI
 
 ### 3.1 Pause of the lane clock

@@ -15,3 +15,15 @@ from 0.855 V to 0.645 V in three cycles while the line's delay lagged it through
 error rang with a period of about eight cycles (-456, -109, +195, -180, +135 ps), the coarse pump
 firing on both sides until cycle 13. A higher threshold code was weighed and not tried: Td rises
 by about 25 ps from code 0 to code 3 at ss_hot, which takes 5 mV a cycle off a 190 mV first fall.
+
+## Attempt 2: the rescaled pumps at tt
+
+Commit a9ea7b6 (`signoff sim signoff/redquad.toml loop --corner tt`, 264 cycles): pumps rescaled
+on the resized line (I_F 81 uA and I_C 323 uA in band 1 at the start point), the coarse pump
+biased from the first cycle. The bench took band 1, lock at 0.805 V, start at 0.941 V. Figure:
+25.5 % at tt (settle 9 cycles). Failed: the coarse pump fired DN three times, and vctl passed its
+lock value during the second cycle while the line's delay lagged it through vctlp, so the third
+pulse (at -191 ps, about 40 fC) drove the error to +116 ps. With the first coarse pump, which
+started unbiased and gave a third of the law's charge, the same loop overshot 0.67 % (commit
+794ef91). The bench has no part in this: the fix lies in the coarse current at the lock point or
+in the vctlp lag.
