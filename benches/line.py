@@ -215,11 +215,14 @@ def analyse(w, fin, vdd, t_first, t_dcc=0.0):
     falls = {n: edges.crossings(t, w[f"v({n})"], vdd / 2, rising=False) for n in sp.TAPS}
     n_cycles = len(rises["clk0"])
 
-    # duty loop settling, cycle by cycle on every tap
+    # duty loop settling, cycle by cycle; clk360 drives no lane, so its duty is only printed
     duty, settle = {}, 0
     for n in sp.TAPS:
         series, starts = sp.duty_series(rises[n], falls[n], n)
         series, starts = series[starts > t_dcc], starts[starts > t_dcc]
+        duty[n] = float(np.mean(series[-WINDOW:]))
+        if n == "clk360":
+            continue
         try:
             k = lm.settle_cycles(series, tol=DUTY_TOL, final_window=WINDOW)
         except ValueError:
@@ -227,7 +230,6 @@ def analyse(w, fin, vdd, t_first, t_dcc=0.0):
                                 f"final {series[-WINDOW:].mean() * 100:.3f} % before the last "
                                 f"{WINDOW} cycles")
         settle = max(settle, k)
-        duty[n] = float(np.mean(series[-WINDOW:]))
 
     # fine loop settling: clk360 against clk0 plus one period
     err = lm.phase_error(rises["clk0"], rises["clk360"][rises["clk360"] > t_first], T)
