@@ -27,7 +27,8 @@ DCC_CYCLES = 4                  # reset cycles with the clock running before dcc
 EN_CYCLES = 4                   # the fine PFD is released a quarter period after this clk0 edge
 WINDOW = 16                     # settled cycles that the figures are read over
 DUTY_TOL = 0.1e-2               # duty within 0.1 % of its final value counts as settled
-PHASE_TOL = 1e-12               # and the loop's error within 1 ps of its final value
+PHASE_TOL = 2e-12               # and the loop's error within 2 ps: at ff_cold, 400 MHz it moves
+                                # by about 1.3 ps from cycle to cycle
 DCD_BUDGET = 400                # cycles the duty loop may take to settle
 CYCLES = 72                     # of each lock transient: release, settling, window
 WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
