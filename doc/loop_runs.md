@@ -188,6 +188,29 @@ the vctlp lag. A coarse current that leaves the last coarse pulse short of the l
 lower I_C / I_F ratio in band 1, or I_C scaled on the gain at the lock point), or a faster vctlp
 replica, is needed at tt; at ss_hot the same overshoot was 42.6 % (section 2.4).
 
+### 2.7 ss_hot with the window's top at v_hi
+
+`signoff sim signoff/redquad.toml loop --corner ss_hot` on commit 7543fc6 (the v_hi window, the
+same blocks as section 2.6), signoff's corner header, 264 cycles, schematic. The bench took band
+1, lock at 0.944 V and start at 1.382 V.
+
+| figure | ss_hot | limit |
+|---|---|---|
+| locked | 1 (lock at 300 ns, 84 cycles in lock) | 1 |
+| settle_cycles | 15 | 60 |
+| overshoot_pct | 5.6 | 20 |
+| static_error_ps | 3.57 (signed -3.57) | 25 |
+| dj_pp_ps | 0.15 | 8 |
+| power_mw | 5.69 | |
+| coarse_pulses_in_lock | 0 | |
+| coarse_off_step_ps | 0.012 | 1 (review F3) |
+| vctl_fall_5_mv | 346, against 261 by the law (I_F 84.8 uA, I_C 333 uA, C_total 2.55 pF, Td 87 ps) | |
+
+In band 1 the lock point sits near the middle of the window, where the line's gain is moderate,
+and the overshoot that band 0 gave at this corner (42.6 %, section 2.4) is gone. ff_cold was not
+rerun on the rescaled pumps: its last run (section 2.2, commit 794ef91) is the only ff_cold
+figure of this record.
+
 ## 3. Runs outside CI
 
 ### 3.1 Pause of the lane clock

@@ -27,3 +27,6 @@ pulse (at -191 ps, about 40 fC) drove the error to +116 ps. With the first coars
 started unbiased and gave a third of the law's charge, the same loop overshot 0.67 % (commit
 794ef91). The bench has no part in this: the fix lies in the coarse current at the lock point or
 in the vctlp lag.
+
+ss_hot meets the limit on commit 7543fc6 (5.6 %), where the bench takes the control window's top
+from rq_bias's v_hi and locks in band 1 at 0.94 V; tt is the corner that misses there.
