@@ -12,7 +12,8 @@ degrees short of lock. It makes three ngspice runs at each corner, one after the
    over the last three cycles of each step,
    each tap's edge against the latest edge of the tap before it. A step counts only where every
    tap passed every settled edge. The bench takes the band whose lock point lies nearest the
-   middle of the control window (0.55 to 1.35 V) with the point 90 degrees short also inside it.
+   middle of the control window with the point 90 degrees short also inside it. The window runs
+   from 0.55 V to rq_bias's v_hi, read from an operating point of rq_bias at the corner.
 2. The law run holds vctl with a source and measures the fine and coarse pump currents (I_F, I_C)
    by operating points, and the whole capacitance on vctl (C_total) from a 0.2 V ramp while the
    line runs, in the chosen band.
