@@ -17,12 +17,13 @@ X1 vdd vss in m vctl band0 band1 bh_half
 X2 vdd vss m out vctl band0 band1 bh_half
 .ends bh_stage
 
-.subckt rq_bias vdd vss ibp_cpf ibp_cpc ibp_lck ibp_dcd v_hi
+.subckt rq_bias vdd vss ibp_cpf ibp_cpc ibp_lck ibp_dcd v_hi v_g
 I1 vdd ibp_cpf 10u
 I2 vdd ibp_cpc 10u
 I3 vdd ibp_lck 10u
 I4 vdd ibp_dcd 10u
 Vhi v_hi vss 1.3
+Vg  v_g  vss 0.9
 .ends rq_bias
 
 .subckt rq_inbuf vdd vss in vduty vctl band0 band1 pre out
@@ -120,7 +121,8 @@ ada [dq] [clk_ctl] bhd
 .model bhd dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .ends rq_div8
 
-.subckt rq_retime vdd vss clk0 clk90 clk180 clk270 clk360 upc dnc clr pfd_req pfd_en late harm0 harm1 cact_up cact_dn
+.subckt rq_retime vdd vss clk0 clk90 clk180 clk270 clk360 upc dnc clr pfd_req pfd_en late harm0 harm1
++ inwin cact_up cact_dn
 aad [clk0 clk90 clk270 upc dnc clr pfd_req] [d0 d90 d270 du dd dclr dreq] bha
 apu one bhpu
 adl d0 d0d bhdl
@@ -130,7 +132,8 @@ ape dreq d0 NULL ~dreq qen nen bhff
 acu one du NULL dclr qcu ncu bhff
 acd one dd NULL dclr qcd ncd bhff
 apd zero bhpd
-ada [qh0 qh1 qen qcu qcd zero] [harm0 harm1 pfd_en cact_up cact_dn late] bhd
+* stand-in reads in-window at all times
+ada [qh0 qh1 qen qcu qcd zero one] [harm0 harm1 pfd_en cact_up cact_dn late inwin] bhd
 .model bha adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model bhpu d_pullup
 .model bhpd d_pulldown
