@@ -46,3 +46,11 @@ logic and never to the project. The table gives the slip and the check that must
 |---|---|---|
 | unreset_thr.patch | thr_q loses its reset value | the reset test, which must count an unknown output |
 | lol_ignores_harmonics.patch | loss of lock no longer reads the harmonic samplers | the bench's 2T case |
+
+## Model fits and the recorded step
+
+`fit_tt.json`, `fit_ss_hot.json` and `fit_ff_cold.json` are fits written by the model's bench
+(`signoff sim signoff/redquad.toml agree --corner tt`, and `... model --corner ss_hot,ff_cold`);
+each names its run and commit in its `source` field. `step_tt.json` is the transistor error,
+cycle by cycle, of the same tt agree run, with the command and commit in `generated_by`.
+tests/test_model_step.py and the logic's bench read them.
