@@ -1,0 +1,190 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst  design-review findings and their tests
+   ----------------------------------------------------------------------------
+
+redquad-dll design review
+=========================
+
+1. Findings
+-----------
+
+Each finding of the design reviews is listed below with its failing case, its severity, the fix
+(or the reason for none) and the test or run that would fail if the fault came back. R1 to R10 are
+the findings on the plan, S1 to S5 the cases of the second reading of the plan, and F1 to F10 the
+findings on the first loop on transistors. Severity is high where a binding row or lock itself
+fails, medium where a budget is exceeded with the row still met, and low for records.
+
+The table below lists every finding. A run named as ``make X`` is a design-time target whose
+result is recorded in the document named beside it; a bench named as ``signoff sim ... B`` is
+a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic unless marked model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 30 31
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and its last result
+   * - R1
+     - Coarse pump fires every cycle in lock: PFD_C raises UP and DN together for its whole
+       reset path, longer than every Td.
+     - high
+     - PFD_C hands LOCKCTL only UP.!DN and DN.!UP; hand-sized fast flops; Td measured through
+       PFD_C, LOCKCTL and CP_C together.
+     - ``make r1`` (tests/test_r1_coarse_quiet.py at tt): no UPC or DNC pulse at zero error at
+       every code at tt, ss_hot, ff_cold and the four crossings (redquad-dll: corner crossings).
+       Loop bench prints ``coarse_pulses_in_lock``.
+   * - R2
+     - Tuning range misses 700 MHz at ss_hot and 400 MHz at ff hot.
+     - high
+     - Line sized for about 4.2x at tt, four bands, fast end sized with the drawn line's
+       estimated wiring (redquad-dll: delay line range).
+     - Bench ``tune`` at every corner and at -40, 27 and 125 C: f_low 125 to 346 MHz, f_high
+       807 MHz or more, overlap 6.7 % or more (bench ``tune`` in CI's way, commit 910c46a).
+   * - R3
+     - ``late`` depends on input duty, so the search can pick a band that never reaches T.
+     - high
+     - Latch set by clk180 and cleared by clk360 delayed 40 ps, sampled at clk0.
+     - ``make r3r6`` (tests/test_r3r6_retime.py at tt) at 45, 50 and 55 % duty: ``late`` 0, 1,
+       1, 0 at 0.9T, T, 1.1T and 2T at every corner; logic bench, pinned-acquisition case.
+   * - R4
+     - clk0 is not made like the other taps; S4 has no next stage.
+     - high
+     - INBUF ends in S0, a replica line stage; t360 drives a dummy stage; every tap sees the
+       same load.
+     - Bench ``line`` with mismatch off: worst spacing 1.2 ps at tt and 1.4 ps at ff_cold at
+       700 MHz, within 2 ps; 5.9 ps at ss_hot, mostly the fine loop's static error
+       (redquad-dll: tap spacing and duty cycle).
+   * - R5
+     - The line bench hid the loop's static error from the spacing row.
+     - medium
+     - The line bench locks the line through PFD_F, CP_F and C_LOOP on transistors.
+     - Bench ``line`` prints the static error beside the spacing; over 20 mismatch samples the
+       fine loop's static error spreads -29 to +25 ps and takes spacing to 6.47 degrees (open,
+       signoff/pending).
+   * - R6
+     - Harmonic lock after the clock stops and returns faster.
+     - high
+     - Every re-acquisition runs the whole search from preset; lock also needs the harmonic
+       samplers to read (0, 1).
+     - ``make r3r6``: (0, 1) at T and (0, 0) at 2T at every corner. Bench ``logic``: a clock
+       that stops and returns at 700 MHz from 400 MHz relocks in the right band, and a 2T
+       pairing is refused (model).
+   * - R7
+     - Leakage allocation 7x too loose.
+     - medium
+     - nfet preset switch to the guard voltage; no lvt device on vctl.
+     - ``make r7`` at ss_hot: 0.30 nA at worst from 0.40 V to v_hi, 0.0004 % of I_F against
+       0.18 % (redquad-dll: pump and loop filter runs).
+   * - R8
+     - Duty mismatch under-allocated.
+     - medium
+     - Starving devices L 0.85 um; duty detector references and sources of 50 to 92 um2.
+     - Bench ``line``, duty_mismatch row: worst 1.48 % over 20 samples at tt, 700 MHz.
+   * - R9
+     - Settling misses 60 cycles at the lowest fine gain.
+     - high
+     - Pump currents scaled by band on the whole capacitance; beta_F 0.1 to 0.22.
+     - ``make pump-gain``: beta_F 0.106 to 0.194 at the lock points read (ss_hot 400 to 444 MHz
+       not read, signoff/pending). Bench ``loop`` (CI's way, commit 910c46a): settle 9, 15 and 11 cycles at tt, ss_hot and ff_cold.
+   * - R10
+     - DJ pooled rising and falling edges.
+     - medium
+     - Each edge type against the reference period with its own offset removed.
+     - tests/test_meas_loop.py: a 48 % duty clock without jitter gives 0 ps.
+   * - S1
+     - A pause in the lane clock stops the DLL for good.
+     - high
+     - DIV8 runs from INBUF ahead of S0; always-on bypass beside every starving nfet;
+       ``pfd_en`` resets at once; four bad windows raise lol and re-run the search from preset.
+     - ``make pause CORNER=tt``: vctl fell to 0.01 V, lol rose 21 cycles after the clock
+       returned, the search re-ran and the loop locked again at its old point, 237 cycles after
+       the return (redquad-dll: whole-loop runs). ``make pause CORNER=ss_hot`` not yet run.
+   * - S2
+     - Harmonic samplers read lock at 2T.
+     - high
+     - clk90 and clk270 sampled by clk0 delayed about 130 ps.
+     - ``make r3r6`` at every corner and duty: (0, 1) at T, (0, 0) at 2T.
+   * - S3
+     - Band search refuses 700 MHz where the range row passes.
+     - high
+     - f_high is the highest frequency at which the transistor ``late`` circuit still reads 0
+       in band 0 with vctl at the generated guard voltage.
+     - Bench ``tune``, f_high as above.
+   * - S4
+     - STATUS stays locked with the fine loop out of range.
+     - high
+     - Lock-window samplers (see F4); coarse activity or out-of-window in 4 windows loses lock.
+     - Bench ``logic``: a lasting 40 ps error in lock raises lol (model); tests/rtl/tb_rq_ctl.sv.
+   * - S5
+     - No transistor run exercises the coarse pump's UP.
+     - high
+     - The agree bench starts 45 degrees long with the PFDs released after clk360's edge.
+     - Bench ``agree`` (CI's way, commit 910c46a): the coarse pump fires UP first on transistors; step mismatch 40.0 % at tt and 30.4 % at ff_cold (open, signoff/pending), 12.5 % at ss_hot.
+   * - F1
+     - Line delay read a period off where the line swallows a start-up pulse.
+     - high
+     - Delay measured stage by stage over settled cycles, edges counted on every tap
+       (meas/linedelay.py), in every bench.
+     - tests/test_meas_linedelay.py (dropped first pulse, known delay);
+       tests/test_bench_loop.py; bench ``loop`` at ss_hot picks band 1 by its own line run and locks (settle 15 cycles, static error 3.57 ps, commit 910c46a).
+   * - F2
+     - Fine pump's replica lags vctl after acquisition.
+     - high
+     - Replica node tied to vctl through 0.2 pF, a trimmed sixth of the source on a fast node,
+       error amplifier with nfet and pfet input pairs.
+     - ``make pump-ramp``: worst mismatch from the tenth cycle after a 0.5 V, 15 ns ramp
+       0.56 % (tt), 0.69 % (ss_hot), 0.42 % (ff_cold), within 1 %; bench ``loop`` settle at
+       ff_cold 11 cycles (85 on the first loop; commit 910c46a).
+   * - F3
+     - Turning the coarse pump off at lock kicks vctl.
+     - medium
+     - CP_C always biased; ``en`` only steers its current onto a dummy node held at vctl.
+     - ``make cpc-enable``: largest ``en`` edge 0.13 to 0.15 ps; bench ``loop``
+       ``coarse_off_step_ps`` 0.001, 0.012 and 0.002 ps at tt, ss_hot and ff_cold (commit 910c46a).
+   * - F4
+     - Loss of lock is blind below the lowest threshold code.
+     - high
+     - Lock-window samplers ``inwin`` in rq_retime, delta_w 20 to 24 ps at the three corners;
+       lock needs in-window, 4 windows out of it lose lock.
+     - ``make retime-window``: inwin 1, 1, 1, 0, 0 at 0, +15, -15, +40 and -40 ps at every
+       corner and crossing (redquad-dll: retime block runs); delta_w above 25 ps at three
+       crossings (open, signoff/pending). Bench ``logic``: a lasting 40 ps error raises lol.
+   * - F5
+     - At ss_hot the line's slow end passes no edge.
+     - high
+     - The tune bench counts a point only where every tap passes every settled edge; pause run
+       at ss_hot as well.
+     - Bench ``tune``; ``make pause CORNER=tt`` run, ``CORNER=ss_hot`` not yet run.
+   * - F6
+     - Records not where the specification puts them; files open with summaries.
+     - low
+     - This table; documents under doc/; files restyled.
+     - None; reviews read it.
+   * - F7
+     - The coarse pump has no bias when acquisition starts.
+     - high
+     - As F3.
+     - ``make cpc-enable``: first pulse 104 % (tt), 96 % (ss_hot), 107 % (ff_cold) of I_C times
+       the width; bench ``loop`` prints ``vctl_fall_5_mv`` beside the law's figure: 177, 346 and 199 mV against 152, 261 and 158 mV at tt, ss_hot and ff_cold (commit 910c46a).
+   * - F8
+     - The band search locks where the line's gain is least.
+     - high
+     - Preset, search and release at a guard voltage v_g below v_hi, from rq_bias, where each
+       band's gain is at least half its peak.
+     - ``make band-sweep`` (model, redquad-dll: loop model, section 3.4): every lock point from 400 to 700 MHz inside the control window and no cal_fail at the three corners, but beta_F near lock is 0.35 to 1.13, outside 0.1 to 0.22 at every point, because the fine pump delivers three to five times its DC current per unit of error near lock (open under fine_bandwidth). ``make loop590`` was started and stopped unfinished; no figure yet.
+   * - F9
+     - Loop gain and model leave out the line's gate capacitance and the vctlp lag.
+     - high
+     - C_LOOP 1.0 pF beside about 1.45 pF of line gate; pump currents scaled on the whole
+       capacitance; model gain measured as delay change per unit charge, vctlp a second state.
+     - tests/test_model_step.py (recorded transistor step within 5 %: a listed miss, the model is 35 % off the recorded tt step); bench
+       ``agree``.
+   * - F10
+     - The DJ measurement fits away a drift.
+     - high
+     - TIE against the reference period, only each edge type's offset removed.
+     - tests/test_meas_loop.py: a 10 ps linear drift gives 10 ps; a 48 % duty clock gives 0 ps.

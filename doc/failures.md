@@ -330,6 +330,13 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     clk360 edge it is paired with, which makes the first correction look about a quarter smaller.
     Fix: the model carries clk0's own delay (a quarter of the line's) from one cycle to the next.
     Open: the transistors still show most of each correction a cycle late.
+58. **The line sweep on the whole core took 14 s a transient**, against 1.7 s for INBUF, the line,
+    the tap buffers and the divider alone (subcircuit expansion 21 s against 1.5 s, design-time
+    decks at tt). Fix: each run holds only the blocks that it measures, taken from rq_core's own
+    instance lines so that its wiring follows the core.
+59. **The p side's share read 1.14.** Cause: it divided a delay change at one clock by the
+    slope between neighbouring points, each clocked at its own lock frequency. Fix: three runs at
+    one clock, vctl 50 mV either side and vctlp pulled alone.
 60. **The charge that the pumps move a cycle reaches vctl late.** Cause: the coarse pump's charge
     arrives 380 to 660 ps after clk0's edge, and the fine pump's 250 to 490 ps after it (chain run
     of the model bench at tt, schematic), when the next clk360 edge is one or two stages into the
@@ -338,13 +345,6 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     cycle after. The model's gap to the recorded tt step fell from 51 to 35 % of the step
     (tests/test_model_step.py, model only); model_agreement stays pending
     (doc/attempts/model_agreement.md).
-58. **The line sweep on the whole core took 14 s a transient**, against 1.7 s for INBUF, the line,
-    the tap buffers and the divider alone (subcircuit expansion 21 s against 1.5 s, design-time
-    decks at tt). Fix: each run holds only the blocks that it measures, taken from rq_core's own
-    instance lines so that its wiring follows the core.
-59. **The p side's share read 1.14.** Cause: it divided a delay change at one clock by the
-    slope between neighbouring points, each clocked at its own lock frequency. Fix: three runs at
-    one clock, vctl 50 mV either side and vctlp pulled alone.
 61. **At ss_hot the fitted fine law pushed vctl up on a short line, and cold start failed.**
     Cause: the chain run's first and last error of each threshold code (+60 and -300 ps) fell
     next to the change of code, which kicked the fine pump by about 60 fC, the wrong sign at

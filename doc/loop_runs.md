@@ -212,6 +212,26 @@ and the overshoot that band 0 gave at this corner (42.6 %, section 2.4) is gone.
 rerun on the rescaled pumps: its last run (section 2.2, commit 794ef91) is the only ff_cold
 figure of this record.
 
+### 2.8 The three corners in CI's way
+
+`signoff run signoff/redquad.toml` in CI's way (`CI=true bash .ci/run` in a fresh clone) at commit
+910c46a ran the loop bench at the three corners on the final pumps, line and logic. Schematic.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band | 1 | 1 | 3 |
+| locked | 1 | 1 | 1 |
+| settle_cycles | 9 | 15 | 11 |
+| overshoot_pct | 25.5 | 5.6 | 11.5 |
+| static_error_ps | 0.68 | 3.57 | 0.35 |
+| dj_pp_ps | 0.15 | 0.15 | 0.17 |
+| power_mw | 5.94 | 5.69 | 7.46 |
+| coarse_pulses_in_lock | 0 | 0 | 0 |
+| coarse_off_step_ps | 0.001 | 0.012 | 0.002 |
+| vctl_fall_5_mv, by the law | 177, 152 | 346, 261 | 199, 158 |
+
+Every loop row is met at the three corners except overshoot at tt. Power is a row at tt alone.
+
 ## 3. Runs outside CI
 
 ### 3.1 Pause of the lane clock

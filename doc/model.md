@@ -129,6 +129,10 @@ correction a cycle late, and the second coarse pulse that the late correction le
 overshoot; the model does not yet reproduce that lag. The step test of review F9 (5 %) is a listed
 miss in the test suite.
 
+The agree bench in CI's way (`CI=true bash .ci/run` in a fresh clone, commit 910c46a, schematic
+against model) gave 40.0 % at tt, 12.5 % at ss_hot and 30.4 % at ff_cold, where the earlier runs
+at ss_hot and ff_cold had run over the bench's limit on a loaded machine.
+
 ### 3.4 Band search over frequency
 
 `make band-sweep CORNER=...` runs the logic's band search on a corner's fit from 400 to 700 MHz in
