@@ -30,7 +30,10 @@ Every row of the specification is listed below with its figure at each corner. T
 from one `signoff run signoff/redquad.toml` made in CI's way (`CI=true bash .ci/run` in a fresh
 clone at commit 910c46a, with ../shared beside it). Schematic means transistor netlists with
 estimated wire loads (the delay line's wiring from a first placement of the drawn row), and model
-means the z-domain model fitted in the same run to block simulations at that corner. The line is
+means the z-domain model fitted in the same run to block simulations at that corner. That run ended
+SIGNOFF FAIL on four pending rows alone (lock, settle, static_error and jitter_dj), under which
+nothing failed any more once ff_cold met them; those rows were then removed from `signoff/pending`,
+with no change to the design or the benches, so every other row below is met or pending as shown. The line is
 not drawn yet, so no figure is extracted. A row marked pending stands on `signoff/pending` with
 its reason.
 
