@@ -33,7 +33,8 @@ estimated wire loads (the delay line's wiring from a first placement of the draw
 means the z-domain model fitted in the same run to block simulations at that corner. That run ended
 SIGNOFF FAIL on four pending rows alone (lock, settle, static_error and jitter_dj), under which
 nothing failed any more once ff_cold met them; those rows were then removed from `signoff/pending`,
-with no change to the design or the benches, so every other row below is met or pending as shown. The line is
+with no change to the design or the benches. The same run at that commit (d920ffb, in a fresh
+clone) gave the same figures and ended SIGNOFF OPEN, with 240 pytest tests passed and one listed miss. The line is
 not drawn yet, so no figure is extracted. A row marked pending stands on `signoff/pending` with
 its reason.
 
