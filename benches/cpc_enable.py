@@ -135,7 +135,7 @@ def run(corner, band, vctl, rundir):
     log = p.stdout + p.stderr
     (rundir / f"cpc_{corner}_b{band}.log").write_text(log)
     if p.returncode != 0 or "cpc_enable done" not in log or not wr.exists():
-        raise SystemExit(f"cpc_enable: ngspice failed at {corner} band {band} (see {sp}.log)")
+        raise SystemExit(f"cpc_enable: ngspice failed at {corner} band {band} (see {sp.with_suffix('.log')})")
     return wave.load(wr, saves), saves, vdd
 
 

@@ -79,7 +79,7 @@ def run(corner, band, rundir):
     log = p.stdout + p.stderr
     (rundir / f"pump_{corner}_b{band}.log").write_text(log)
     if p.returncode != 0 or "rror" in log or not wr.exists():
-        raise SystemExit(f"pump_char: ngspice failed at {corner} band {band} (see {sp}.log)")
+        raise SystemExit(f"pump_char: ngspice failed at {corner} band {band} (see {sp.with_suffix('.log')})")
     return vdd, parse(wr.read_text())
 
 

@@ -170,7 +170,7 @@ def run(corner, band, rundir):
     log = p.stdout + p.stderr
     (rundir / f"gain_{corner}_b{band}.log").write_text(log)
     if p.returncode != 0 or "pump_gain done" not in log or not wr.exists():
-        raise SystemExit(f"pump_gain: ngspice failed at {corner} band {band} (see {sp}.log)")
+        raise SystemExit(f"pump_gain: ngspice failed at {corner} band {band} (see {sp.with_suffix('.log')})")
     return wave.load(wr, saves), saves, vdd
 
 

@@ -89,7 +89,7 @@ def run(corner, rundir):
     log = p.stdout + p.stderr
     (rundir / f"r7_{corner}.log").write_text(log)
     if p.returncode != 0 or re.search(r"\berror\b|singular|failed", log, re.I) or "r7 done" not in log:
-        raise SystemExit(f"r7_leakage: ngspice failed at {corner} (see {sp}.log)")
+        raise SystemExit(f"r7_leakage: ngspice failed at {corner} (see {sp.with_suffix('.log')})")
     return log, wr
 
 
