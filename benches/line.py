@@ -14,7 +14,7 @@ from benches.loop import CTRL_WINDOW  # noqa: E402
 from meas import edges, loop as lm, spacing as sp, wave  # noqa: E402
 from meas.linedelay import line_delay  # noqa: E402
 
-CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_pfd_f", "rq_cp_f", "rq_lf", "rq_dcd"]
+CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_pfd_f", "rq_cp_f", "rq_lf", "rq_dcd"]
 DUTIES = (0.45, 0.55)
 STEPS = 100                     # time steps a cycle at least,
 STEP_MAX = 15e-12               # and no step over 15 ps: at 50 a cycle, ff_cold's fast edges
@@ -46,13 +46,12 @@ def netlist(env, fin, band, duty):
          f"Vb0 band0 0 {v if band & 1 else 0}", f"Vb1 band1 0 {v if band & 2 else 0}",
          "Vpreset preset 0 0",
 
-         # bias, input buffer, line, tap buffers
+         # bias, input buffer, line with its tap buffers
          "Xbias vdd 0 ib_cpf ib_cpc ib_lck ib_dcd v_hi v_g rq_bias",
-         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
+         "Xinb vdd 0 clk_in vduty pre rq_inbuf",
          "Cdiv pre 0 10f ; rq_div8's clock input",
-         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line"]
-    for k, (tap, out) in enumerate(zip(("t0", "t90", "t180", "t270", "t360"), sp.TAPS)):
-        d.append(f"Xtb{k} vdd 0 {tap} {out} rq_tapbuf")
+         "Xline vdd 0 pre vctl band0 band1 " + " ".join(sp.TAPS) + " rq_line"]
+    for out in sp.TAPS:
         d.append(rb.lane_load(out).strip())
 
     # fine loop
@@ -121,11 +120,10 @@ def sweep_deck(env, fin):
          f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
          rb.clock_source("clk", "clk_in", fin, 0.5, v).strip(),
          "Vb0 band0 0 0", "Vb1 band1 0 0", "Vvctl vctl 0 0.9", f"Vvduty vduty 0 {v / 2}",
-         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
+         "Xinb vdd 0 clk_in vduty pre rq_inbuf",
          "Cdiv pre 0 10f ; rq_div8's clock input",
-         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line"]
-    for k, (tap, out) in enumerate(zip(("t0", "t90", "t180", "t270", "t360"), sp.TAPS)):
-        d.append(f"Xtb{k} vdd 0 {tap} {out} rq_tapbuf")
+         "Xline vdd 0 pre vctl band0 band1 " + " ".join(sp.TAPS) + " rq_line"]
+    for out in sp.TAPS:
         d.append(rb.lane_load(out).strip())
     # vctl steps down, so the line is running when its slow end is reached
     seg = SWEEP_CYCLES * T

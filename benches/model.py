@@ -149,7 +149,7 @@ def line_deck(env, instances, netlist, runs, cycles, steps, ac=False):
     vctl -> vctlp response at every point."""
     v = env.vdd
     d = head(env, "model: line curve")
-    d += pick(instances, netlist, {"rq_inbuf", "rq_line", "rq_tapbuf", "rq_div8"})
+    d += pick(instances, netlist, {"rq_inbuf", "rq_line", "rq_div8"})
     d += [rb.lane_load(c).strip() for c in ("clk0", "clk90", "clk180", "clk270", "clk360")]
     d += ["Vb0 band0 0 0", "Vb1 band1 0 0", f"Vduty vduty 0 {v / 2}", f"Vrst rstb 0 {v}",
           rb.clock_source("clk", "clk_in", LINE_FREQ[0], 0.5, v).strip(),
@@ -284,7 +284,7 @@ def line_curve(env, instances, netlist):
 
 # ---------------------------------------------------------------- capacitance on vctl
 
-ON_VCTL = {"rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_cp_f", "rq_cp_c", "rq_lf"}
+ON_VCTL = {"rq_bias", "rq_inbuf", "rq_line", "rq_cp_f", "rq_cp_c", "rq_lf"}
 
 
 def cap_deck(env, instances, netlist, band, v_start, steps, charge):
@@ -492,11 +492,11 @@ def chain_deck(env, instances, netlist, vctl):
                 last = level
         return " ".join(f"{a:.6e} {b:.4f}" for a, b in pts)
 
-    rename = {("xcc", "vctl"): "vctl_c", ("xtb0", "t0"): "t0", ("xtb4", "t360"): "t360"}
+    rename = {("xcc", "vctl"): "vctl_c"}
     d = head(env, "model: PFDs, lock control and pumps")
     d += pick(instances, netlist, {"rq_bias", "rq_cp_f", "rq_lockctl", "rq_cp_c"}, rename)
     d += pick(instances, netlist, {"rq_pfd_f", "rq_pfd_c"}, keep=lambda n: "clk0" in n)
-    d += pick(instances, netlist, {"rq_tapbuf"}, keep=lambda n: "t0" in n or "t360" in n)
+    d += ["Xtb0 vdd 0 t0 clk0 rq_line_tap", "Xtb4 vdd 0 t360 clk360 rq_line_tap"]
     d += [f"Vref t0_src 0 PWL({clock(ref)})", "Rref t0_src t0 100",
           f"Vfb t360_src 0 PWL({clock(fb)})", "Rfb t360_src t360 100",
           rb.lane_load("clk0").strip(), rb.lane_load("clk360").strip(),

@@ -44,7 +44,7 @@ CYCLES_READ = 3
 BETA_F = (0.10, 0.22)
 BETA_SUM_MAX = 1.1
 
-TAPS = ["t0", "t90", "t180", "t270", "t360"]
+TAPS = ["c0", "c1", "c2", "c3", "c4"]   # the line's tap buffer outputs
 NFET = "msky130_fd_pr__nfet_01v8"
 
 
@@ -129,7 +129,7 @@ def deck(corner, band, wrfile):
                    f"{s + 2 * T_EDGE + width:.6g} 0")
     half = T / 2 - 80e-12
     lines = [f"* pump_gain {corner} band {band}", hdr]
-    for cell in ("rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_cp_f", "rq_cp_c", "rq_lf",
+    for cell in ("rq_bias", "rq_inbuf", "rq_line", "rq_cp_f", "rq_cp_c", "rq_lf",
                  "rq_core"):
         lines.append(f".include {ROOT}/spice/{cell}.spice")
     lines += [f"Vdd vdd 0 {vdd}", f"Vlane vdd_lane 0 {vdd}",
@@ -138,15 +138,14 @@ def deck(corner, band, wrfile):
               f"Vclk ck_src 0 PULSE(0 {vdd} 0.2n 80p 80p {half:.6g} {T:.6g})",
               "Rclk ck_src clk_in 100",
               pumpdeck.bias("0", {"vdd": "vdd", "vss": "0", "ibp_cpf": "ibf", "ibp_cpc": "ibc"}),
-              "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
-              "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line",
+              "Xinb vdd 0 clk_in vduty pre rq_inbuf",
+              "Xline vdd 0 pre vctl band0 band1 " + " ".join(TAPS) + " rq_line",
               "Xf vdd 0 lo hi lo hi vctl band0 band1 ibf rq_cp_f",
               "Xc vdd 0 lo lo vctl band0 band1 ibc lo rq_cp_c",
               "Xl vdd 0 vctl lo v_hi_0 rq_lf",
               f"Iinj vctl 0 PWL({' '.join(pwl)})"]
     for k, tap in enumerate(TAPS):
-        lines += [f"Xtb{k} vdd 0 {tap} c{k} rq_tapbuf", f"Xsmp{k} vdd_lane 0 c{k} rq_sampler_load",
-                  f"Cw_lane{k} c{k} 0 60f"]
+        lines += [f"Xsmp{k} vdd_lane 0 {tap} rq_sampler_load", f"Cw_lane{k} {tap} 0 60f"]
     lines.append(f".ic v(vctl)={V_START}")
     saves = [f"v({x})" for x in TAPS] + ["v(vctl)", f"@m.xf.xmns.{NFET}[id]",
                                           f"@m.xc.xmns.{NFET}[id]", "v(v_g_0)"]

@@ -9,7 +9,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORE = ROOT / "spice" / "rq_core.spice"
-BLOCKS = ["rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_pfd_f", "rq_pfd_c", "rq_lockctl",
+BLOCKS = ["rq_bias", "rq_inbuf", "rq_line", "rq_pfd_f", "rq_pfd_c", "rq_lockctl",
           "rq_cp_f", "rq_cp_c", "rq_lf", "rq_dcd", "rq_div8", "rq_retime"]
 
 

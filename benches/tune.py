@@ -15,8 +15,7 @@ from benches import rqbench as rb  # noqa: E402
 from meas import edges, wave  # noqa: E402
 from meas.linedelay import LineDelay, LineDelayError, line_delay  # noqa: E402
 
-CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_tapbuf", "rq_div8", "rq_retime"]
-TAPS = ["t0", "t90", "t180", "t270", "t360"]
+CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_div8", "rq_retime"]
 CLOCKS = ["clk0", "clk90", "clk180", "clk270", "clk360"]
 BANDS = 4
 V_LO = 0.55                    # bottom of the control window (CP_F at 90 % of its current)
@@ -137,7 +136,7 @@ def instance(name, cell, ports, nodes):
 
 
 def line_part(env, segments, vduty):
-    """Sources, INBUF, divider, line and tap buffers with their lane loads."""
+    """Sources, INBUF, divider and line with its lane loads."""
     v = env.vdd
     d = [f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
          f"Vclk clk_src 0 {clock_pwl(segments, v)}", "Rclk clk_src clk_in 100",
@@ -145,11 +144,10 @@ def line_part(env, segments, vduty):
          f"Vb0 band0 0 {level_pwl(segments, lambda s: v if s.band & 1 else 0.0)}",
          f"Vb1 band1 0 {level_pwl(segments, lambda s: v if s.band & 2 else 0.0)}",
          f"Vvduty vduty 0 {vduty:.4f}",
-         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
+         "Xinb vdd 0 clk_in vduty pre rq_inbuf",
          "Xdiv vdd 0 pre vdd clk_ctl rq_div8",
-         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line"]
-    for i, (t, c) in enumerate(zip(TAPS, CLOCKS)):
-        d.append(f"Xtb{i} vdd 0 {t} {c} rq_tapbuf")
+         "Xline vdd 0 pre vctl band0 band1 " + " ".join(CLOCKS) + " rq_line"]
+    for c in CLOCKS:
         d.append(rb.lane_load(c).strip())
     return d
 
@@ -173,7 +171,7 @@ def bias_deck(env, text):
 
 
 def duty_deck(env):
-    """INBUF, line and clk0's tap buffer at DUTY_F, vduty stepped about mid-supply."""
+    """INBUF and line with its lane loads at DUTY_F, vduty stepped about mid-supply."""
     v = env.vdd
     T = 1.0 / DUTY_F
     d = [f"* tune bench, vduty, {env.corner}",
@@ -181,10 +179,10 @@ def duty_deck(env):
          f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
          rb.clock_source("clk", "clk_in", DUTY_F, 0.5, v).strip(),
          "Vvctl vctl 0 0.9", f"Vvduty vduty 0 {v / 2}", f"Vb0 band0 0 {v}", "Vb1 band1 0 0",
-         "Xinb vdd 0 clk_in vduty vctl band0 band1 pre t0 rq_inbuf",
+         "Xinb vdd 0 clk_in vduty pre rq_inbuf",
          "Xdiv vdd 0 pre vdd clk_ctl rq_div8",
-         "Xline vdd 0 t0 vctl band0 band1 t90 t180 t270 t360 rq_line",
-         "Xtb0 vdd 0 t0 clk0 rq_tapbuf", rb.lane_load("clk0").strip(),
+         "Xline vdd 0 pre vctl band0 band1 " + " ".join(CLOCKS) + " rq_line",
+         *[rb.lane_load(c).strip() for c in CLOCKS],
          ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
          "set wr_vecnames"]
     for k, dv in enumerate(DUTY_STEPS):

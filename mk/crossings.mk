@@ -17,7 +17,7 @@ cross_pump    = $(PYTHON) benches/pump_char.py $(1) --run-dir $(CROSS_RUN)/pump_
 cross_r7      = $(PYTHON) benches/r7_leakage.py $(1) --run-dir $(CROSS_RUN)/r7_$(1)
 cross_line    = $(PYTHON) tools/line_curve.py --corner $(1) --bands 0,1,2,3 \
                 --freq $(CROSS_LINE_FREQS) --vctl $(CROSS_LINE_VCTL) --run $(CROSS_RUN)/line_$(1)
-TUNE_CELLS    ?= rq_bias rq_inbuf rq_line rq_tapbuf rq_div8 rq_retime
+TUNE_CELLS    ?= rq_bias rq_inbuf rq_line rq_div8 rq_retime
 
 # the tune command bench, handed a crossing's header and its cells as signoff hands a corner's
 cross_tune    = d=$(CROSS_RUN)/tune_$(1); mkdir -p $$d && \

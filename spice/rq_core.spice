@@ -1,7 +1,7 @@
-* rq_core: the redquad-dll analog core, joining the thirteen leaf blocks (not a listed cell).
+* rq_core: the redquad-dll analog core, joining the twelve leaf blocks (not a listed cell).
 * Benches .include this file; the leaf blocks come from $SIGNOFF_NETLIST.
 *
-* clk_in -> INBUF (duty adjuster, S0) -t0-> LINE -t90,t180,t270,t360-> five matched tap buffers.
+* clk_in -> INBUF (duty adjuster) -pre-> LINE (S0 to S4, five matched tap buffers) -> clk0..clk360.
 * clk0/clk360 -> PFD_F -> CP_F and PFD_C -> LOCKCTL -> CP_C, both into C_LOOP on vctl.
 * pre (INBUF ahead of S0) -> DIV8 -> clk_ctl for the logic; RETIME reads the taps for the logic.
 *
@@ -10,14 +10,8 @@
 .subckt rq_core vdd vss clk_in rstb preset pfd_req coarse_en band0 band1 thr0 thr1 dcc_en clr
 + clk0 clk90 clk180 clk270 clk_ctl late harm0 harm1 cact_up cact_dn inwin
 Xbias vdd vss ib_cpf ib_cpc ib_lck ib_dcd v_hi v_g rq_bias
-Xinb  vdd vss clk_in vduty vctl band0 band1 pre t0 rq_inbuf
-Xline vdd vss t0 vctl band0 band1 t90 t180 t270 t360 rq_line
-* five equal tap buffers (R4: t0 comes from S0, a replica line stage)
-Xtb0 vdd vss t0   clk0   rq_tapbuf
-Xtb1 vdd vss t90  clk90  rq_tapbuf
-Xtb2 vdd vss t180 clk180 rq_tapbuf
-Xtb3 vdd vss t270 clk270 rq_tapbuf
-Xtb4 vdd vss t360 clk360 rq_tapbuf
+Xinb  vdd vss clk_in vduty pre rq_inbuf
+Xline vdd vss pre vctl band0 band1 clk0 clk90 clk180 clk270 clk360 rq_line
 * fine loop
 Xpf  vdd vss clk0 clk360 pfd_en up upb dn dnb rq_pfd_f
 Xcf  vdd vss up upb dn dnb vctl band0 band1 ib_cpf rq_cp_f

@@ -1,8 +1,6 @@
 *------------------------------------------------------------------------------
 * rq_line.spice  banded current-starved delay line
 *------------------------------------------------------------------------------
-* S0, the stage that makes t0, sits in rq_inbuf as rq_inbuf_stg, a copy of rq_line_stg line for
-* line (tools/line_curve.py refuses to run if the two bodies differ).
 * Junction areas from W and a 0.29 um diffusion extension: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 * Cw_ loads are the drawn row's wiring, estimated (doc/line_range.md).
 
@@ -38,26 +36,45 @@ Cw_cb20 cb20 vss 0.5f ; est. wire: MIM bottom plate
 Cw_cb21 cb21 vss 1f ; est. wire: MIM bottom plates
 
 * dummy tap-buffer input on mid
-XMdln dly mid vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; = rq_tapbuf input: equal loads on mid and out keep the duty
+XMdln dly mid vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; = rq_line_tap input: equal loads on mid and out keep the duty
 XMdlp dly mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends rq_line_stg
 
-.subckt rq_line vdd vss in vctl band0 band1 t90 t180 t270 t360
-* vctlp replica
-XMnr vctlp vctl vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.85 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; half of MNs: vctlp pole 65..170 MHz over the window
-XMnrb vctlp vdd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; half of MNb
-XMpr vctlp vctlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.85 ad=3.48 as=3.48 pd=25.58 ps=25.58 ; half of MPs
+.subckt rq_line_tap vdd vss in out
+* first inverter: skewed strong-n, its fall turns on the large output pfet
+XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; gate about 12 fF with Miller: the tap's only load besides the next stage
+XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* stages
-XS1 vdd vss vctl vctlp band0 band1 in t90 rq_line_stg
+* second inverter: 80 fF of lane load
+XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; 72..74 ps fall at the taps, tt
+XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 74..76 ps rise at the taps, tt
+.ends rq_line_tap
+
+.subckt rq_line vdd vss pre vctl band0 band1 clk0 clk90 clk180 clk270 clk360
+* vctlp replica
+XMnr vctlp vctl vss vss sky130_fd_pr__nfet_01v8 w=9.8 l=0.85 ad=2.842 as=2.842 pd=20.18 ps=20.18 ; 0.7 of MNs: 14 MPs gates (7 stages) against 10 before, so the vctlp pole stays at 65..170 MHz
+XMnrb vctlp vdd vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 ; 0.7 of MNb
+XMpr vctlp vctlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.85 ad=4.872 as=4.872 pd=34.18 ps=34.18 ; 0.7 of MPs
+
+* stages, a dummy at each end
+XSL vdd vss vctl vctlp band0 band1 vss dml rq_line_stg ; dummy: input held low, S0 keeps the neighbours of every stage
+XS0 vdd vss vctl vctlp band0 band1 pre t0 rq_line_stg
+XS1 vdd vss vctl vctlp band0 band1 t0 t90 rq_line_stg
 XS2 vdd vss vctl vctlp band0 band1 t90 t180 rq_line_stg
 XS3 vdd vss vctl vctlp band0 band1 t180 t270 rq_line_stg
 XS4 vdd vss vctl vctlp band0 band1 t270 t360 rq_line_stg
-XSD vdd vss vctl vctlp band0 band1 t360 dmy rq_line_stg ; dummy: t360 sees the load of every tap
+XSR vdd vss vctl vctlp band0 band1 t360 dmr rq_line_stg ; dummy: t360 sees the load of every tap
 
-* spines along the row
-Cw_vctl vctl vss 30f ; est. wire
-Cw_vctlp vctlp vss 30f ; est. wire
-Cw_band0 band0 vss 30f ; est. wire
-Cw_band1 band1 vss 30f ; est. wire
+* tap buffers
+XT0 vdd vss t0 clk0 rq_line_tap
+XT1 vdd vss t90 clk90 rq_line_tap
+XT2 vdd vss t180 clk180 rq_line_tap
+XT3 vdd vss t270 clk270 rq_line_tap
+XT4 vdd vss t360 clk360 rq_line_tap
+
+* straps along the row
+Cw_vctl vctl vss 42f ; est. wire: 7 stages
+Cw_vctlp vctlp vss 42f ; est. wire
+Cw_band0 band0 vss 42f ; est. wire
+Cw_band1 band1 vss 42f ; est. wire
 .ends rq_line

@@ -107,16 +107,16 @@ GOOD = """* cells
 XM1 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Cw_out out vss 5f ; est. wire
-Xsub vdd vss in out rq_tapbuf
+Xsub vdd vss in out rq_line_tap
 .ends rq_line
-.subckt rq_tapbuf vdd vss in out
+.subckt rq_line_tap vdd vss in out
 XM1 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-.ends rq_tapbuf
+.ends rq_line_tap
 """
 
 
 def test_transistor_check_passes_kit_devices_and_wire_estimates():
-    rb.check_transistor_cells(GOOD, blocks=["rq_line", "rq_tapbuf"])
+    rb.check_transistor_cells(GOOD, blocks=["rq_line", "rq_line_tap"])
 
 
 @pytest.mark.parametrize("bad", ["Bx out vss V=v(in)", "E1 out vss in vss 10", "S1 out vss in vss sw",
@@ -125,12 +125,12 @@ def test_transistor_check_passes_kit_devices_and_wire_estimates():
 def test_transistor_check_refuses_ideal_elements(bad):
     text = GOOD.replace("Cw_out out vss 5f ; est. wire", bad)
     with pytest.raises(rb.BenchError):
-        rb.check_transistor_cells(text, blocks=["rq_line", "rq_tapbuf"])
+        rb.check_transistor_cells(text, blocks=["rq_line", "rq_line_tap"])
 
 
 def test_transistor_check_refuses_a_missing_block():
     with pytest.raises(rb.BenchError):
-        rb.check_transistor_cells(GOOD, blocks=["rq_line", "rq_tapbuf", "rq_lf"])
+        rb.check_transistor_cells(GOOD, blocks=["rq_line", "rq_line_tap", "rq_lf"])
 
 
 def test_clock_source_has_the_duty_at_mid_level():

@@ -24,7 +24,7 @@ EDGE = 80e-12          # 0-100 % edge of the source (the architecture's "80 ps e
 RSRC = 100.0           # source impedance, ohm
 C_TAP = "80f"          # four 5 fF sampler gates + 60 fF wire at each tap-buffer output
 C_PRE = "10f"          # the TSPC divide-by-8's clock input on `pre`
-SUPPLIES = ("ib", "ln", "tb")
+SUPPLIES = ("ib", "ln")
 
 
 class CurveError(Exception):
@@ -52,8 +52,9 @@ def deck(corner, freq, band, sweep_name, values, vctl, vduty, ncyc, settle, spic
     if hi <= 0:
         raise CurveError("frequency too high for 80 ps edges")
     src = f"Vsrc src 0 pulse(0 {vdd} {T / 4:.6e} {EDGE:.3e} {EDGE:.3e} {hi:.6e} {T:.6e})"
-    taps = "\n".join(f"Xtb_{t} vdd_tb 0 {t} c_{t} rq_tapbuf\nCl_{t} c_{t} 0 {C_TAP}" for t in TAPS)
-    vecs = " ".join(f"v(c_{t})" for t in TAPS) + " v(pre) i(Vdd_ib) i(Vdd_ln) i(Vdd_tb)"
+    taps = "\n".join(f"Cl_{t} c_{t} 0 {C_TAP}" for t in TAPS)
+    outs = " ".join(f"c_{t}" for t in TAPS)
+    vecs = " ".join(f"v(c_{t})" for t in TAPS) + " v(pre) i(Vdd_ib) i(Vdd_ln)"
     steps = "\n".join(
         f"alter {{src}} dc = {v:.4f}\n"
         f"tran {T / 200:.4e} {tstop:.6e} 0 {T / 100:.4e}\n"
@@ -65,19 +66,17 @@ def deck(corner, freq, band, sweep_name, values, vctl, vduty, ncyc, settle, spic
 {hdr}
 .include {spice_dir}/rq_inbuf.spice
 .include {spice_dir}/rq_line.spice
-.include {spice_dir}/rq_tapbuf.spice
 Vdd_ib vdd_ib 0 {vdd}
 Vdd_ln vdd_ln 0 {vdd}
-Vdd_tb vdd_tb 0 {vdd}
 Vctl vctl 0 {vctl}
 Vduty vduty 0 {vduty}
 Vb0 b0 0 {b0}
 Vb1 b1 0 {b1}
 {src}
 Rsrc src pad {RSRC}
-Xib vdd_ib 0 pad vduty vctl b0 b1 pre t0 rq_inbuf
+Xib vdd_ib 0 pad vduty pre rq_inbuf
 Cpre pre 0 {C_PRE}
-Xln vdd_ln 0 t0 vctl b0 b1 t90 t180 t270 t360 rq_line
+Xln vdd_ln 0 pre vctl b0 b1 {outs} rq_line
 {taps}
 .options method=trap
 .control
@@ -140,25 +139,6 @@ def analyse(path, T, vdd, settle):
     return res
 
 
-def subckt_body(text, name):
-    """Device lines of .subckt NAME (comments and blank lines dropped)."""
-    m = re.search(rf"^\.subckt\s+{name}\b.*?$(.*?)^\.ends\b", text, re.M | re.S | re.I)
-    if not m:
-        raise CurveError(f"no .subckt {name}")
-    return [ln.split(";")[0].strip() for ln in m.group(1).split("\n")
-            if ln.strip() and not ln.strip().startswith("*")]
-
-
-def check_s0(spice_dir):
-    """S0 in rq_inbuf must be an exact copy of rq_line's stage (R4)."""
-    d = pathlib.Path(spice_dir)
-    a = subckt_body((d / "rq_line.spice").read_text(), "rq_line_stg")
-    b = subckt_body((d / "rq_inbuf.spice").read_text(), "rq_inbuf_stg")
-    if a != b:
-        diff = [f"{x!r} / {y!r}" for x, y in zip(a, b) if x != y][:2]
-        raise CurveError("rq_inbuf_stg differs from rq_line_stg: " + "; ".join(diff or ["length"]))
-
-
 def measure(corner, freq, band, sweep_name, values, vctl=1.0, vduty=None, run=None, ncyc=10,
             settle=None, spice_dir=None, header=None):
     """One ngspice run: `sweep_name` (vctl or vduty) stepped over `values`; list of result dicts."""
@@ -169,7 +149,6 @@ def measure(corner, freq, band, sweep_name, values, vctl=1.0, vduty=None, run=No
     if settle is None:
         settle = 8e-9 + 2 * T
     spice_dir = spice_dir or str(ROOT / "spice")
-    check_s0(spice_dir)
     run = pathlib.Path(run or f"/tmp/line_curve/{corner}_b{band}")
     if run.exists():
         shutil.rmtree(run)
@@ -223,8 +202,7 @@ def _synthetic(path, T, vdd, stage, duty=0.5, ncyc=12, drop=None, garble=False):
     dt = T / 200
     n = int(ncyc * T / dt)
     edge = T / 20
-    head = ["time"] + [f"v(c_{tp})" for tp in TAPS] + ["v(pre)", "i(Vdd_ib)", "i(Vdd_ln)",
-                                                        "i(Vdd_tb)"]
+    head = ["time"] + [f"v(c_{tp})" for tp in TAPS] + ["v(pre)", "i(Vdd_ib)", "i(Vdd_ln)"]
 
     def wave(t, shift, k_drop=None):
         x = t - T / 4 - shift
@@ -246,8 +224,7 @@ def _synthetic(path, T, vdd, stage, duty=0.5, ncyc=12, drop=None, garble=False):
     for i in range(n):
         t = i * dt
         v = [wave(t, j * stage, drop if j == 4 else None) for j in range(5)]
-        rows.append(" ".join(f"{x:.9e}" for x in [t] + v + [wave(t, -stage), -1e-3, -2e-3,
-                                                               -3e-3]))
+        rows.append(" ".join(f"{x:.9e}" for x in [t] + v + [wave(t, -stage), -1e-3, -2e-3]))
     if garble:
         rows[len(rows) // 2] = "1.0 2.0"
     path.write_text("\n".join(rows) + "\n")
@@ -271,8 +248,8 @@ def self_test(folder):
     check("stage 300 ps -> delay 1200 ps", not r["lost"] and abs(r["delay"] - 1200e-12) < 1e-12)
     check("stages in order", all(abs(x - 300e-12) < 1e-12 for x in r.get("stages", [0])))
     check("duty 50 %", abs(r.get("duty_t0", 0) - 0.5) < 1e-3)
-    check("power 1/2/3 mA -> 1.8/3.6/5.4 mW", abs(r["p_ib"] - 1.8e-3) < 1e-6
-          and abs(r["p_ln"] - 3.6e-3) < 1e-6 and abs(r["p_tb"] - 5.4e-3) < 1e-6)
+    check("power 1/2 mA -> 1.8/3.6 mW", abs(r["p_ib"] - 1.8e-3) < 1e-6
+          and abs(r["p_ln"] - 3.6e-3) < 1e-6)
     _synthetic(p, T, vdd, 500e-12, duty=0.48)
     r = analyse(p, T, vdd, settle)
     check("stage 500 ps, duty 48 % -> 2000 ps, 48 %", not r["lost"]
@@ -350,7 +327,7 @@ def main():
             print(f"band {band}, {freq / 1e6:.1f} MHz")
             print(f"{'vctl':>5s} {'delay ps':>9s} {'f=1/d MHz':>9s} {'Kdl ps/V':>9s} "
                   f"{'stages ps (S1..S4)':>27s} {'duty t0/t360 %':>15s} "
-                  f"{'P ib/ln/tb mW':>17s}")
+                  f"{'P ib/ln mW':>11s}")
             for p in pts:
                 if p["lost"]:
                     lost += 1
@@ -360,7 +337,7 @@ def main():
                 kd = kdl.get(p["vctl"], float("nan")) * 1e12
                 print(f"{p['vctl']:5.2f} {p['delay'] * 1e12:9.1f} {1e-6 / p['delay']:9.1f} "
                       f"{kd:9.0f} {st:>27s} {100 * p['duty_t0']:7.2f}/{100 * p['duty_t360']:6.2f} "
-                      f"{p['p_ib'] * 1e3:5.3f}/{p['p_ln'] * 1e3:5.3f}/{p['p_tb'] * 1e3:5.3f}")
+                      f"{p['p_ib'] * 1e3:5.3f}/{p['p_ln'] * 1e3:5.3f}")
             for tg in targets:
                 if tg in hits:
                     v, k = hits[tg]

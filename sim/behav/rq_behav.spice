@@ -26,21 +26,22 @@ Vhi v_hi vss 1.3
 Vg  v_g  vss 0.9
 .ends rq_bias
 
-.subckt rq_inbuf vdd vss in vduty vctl band0 band1 pre out
+.subckt rq_inbuf vdd vss in vduty pre
 Bpre pre vss V=vdd/2*(1+tanh(20*(v(in)-vdd/2)))
-X0 vdd vss pre out vctl band0 band1 bh_stage
 .ends rq_inbuf
 
-.subckt rq_line vdd vss in vctl band0 band1 t90 t180 t270 t360
-X1 vdd vss in t90 vctl band0 band1 bh_stage
+.subckt rq_line vdd vss pre vctl band0 band1 clk0 clk90 clk180 clk270 clk360
+X0 vdd vss pre t0 vctl band0 band1 bh_stage
+X1 vdd vss t0 t90 vctl band0 band1 bh_stage
 X2 vdd vss t90 t180 vctl band0 band1 bh_stage
 X3 vdd vss t180 t270 vctl band0 band1 bh_stage
 X4 vdd vss t270 t360 vctl band0 band1 bh_stage
+Bb0 clk0 vss V=vdd/2*(1+tanh(20*(v(t0)-vdd/2)))
+Bb1 clk90 vss V=vdd/2*(1+tanh(20*(v(t90)-vdd/2)))
+Bb2 clk180 vss V=vdd/2*(1+tanh(20*(v(t180)-vdd/2)))
+Bb3 clk270 vss V=vdd/2*(1+tanh(20*(v(t270)-vdd/2)))
+Bb4 clk360 vss V=vdd/2*(1+tanh(20*(v(t360)-vdd/2)))
 .ends rq_line
-
-.subckt rq_tapbuf vdd vss in out
-Bb out vss V=vdd/2*(1+tanh(20*(v(in)-vdd/2)))
-.ends rq_tapbuf
 
 .subckt rq_pfd_f vdd vss ref fb en up upb dn dnb
 aad [ref fb en] [dref dfb den] bha

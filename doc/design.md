@@ -7,7 +7,7 @@ one `.subckt` in `spice/NAME.spice`, with exactly the ports below in this order.
 - Supplies `vdd`, `vss`. Digital controls are full-swing CMOS, active high; a block makes its own
   complements.
 - `vctl`: the loop's control voltage. vctl high = short line delay. It gates the starving nfets of
-  every line stage (and of S0 in INBUF); the starving pfets get `vctlp` from a replica inside the
+  every line stage; the starving pfets get `vctlp` from a replica inside the
   block that needs it. No lvt device touches vctl (R7).
 - Control window: the vctl range where CP_F keeps 90 % of its current. `v_hi` (from rq_bias) is its
   top end, the shortest delay, a replica node with no drive, for benches to read. `v_g` (from
@@ -29,9 +29,8 @@ one `.subckt` in `spice/NAME.spice`, with exactly the ports below in this order.
 | block | ports |
 |---|---|
 | rq_bias | vdd vss ibp_cpf ibp_cpc ibp_lck ibp_dcd v_hi v_g |
-| rq_inbuf | vdd vss in vduty vctl band0 band1 pre out |
-| rq_line | vdd vss in vctl band0 band1 t90 t180 t270 t360 |
-| rq_tapbuf | vdd vss in out |
+| rq_inbuf | vdd vss in vduty pre |
+| rq_line | vdd vss pre vctl band0 band1 clk0 clk90 clk180 clk270 clk360 |
 | rq_pfd_f | vdd vss ref fb en up upb dn dnb |
 | rq_pfd_c | vdd vss ref fb en upx dnx |
 | rq_lockctl | vdd vss upx dnx thr0 thr1 upc dnc ib |
@@ -43,9 +42,11 @@ one `.subckt` in `spice/NAME.spice`, with exactly the ports below in this order.
 | rq_retime | vdd vss clk0 clk90 clk180 clk270 clk360 upc dnc clr pfd_req pfd_en late harm0 harm1 inwin cact_up cact_dn |
 
 - rq_inbuf: `pre` is the buffered lane clock ahead of S0; it clocks rq_div8, so the logic keeps its
-  clock when vctl has collapsed and S0 passes no edge. `out` is t0, the output of S0, a replica of
-  one line stage on vctl and the band code.
-- rq_line holds the dummy stage that t360 drives (R4), so t360 sees the load of every other tap.
+  clock when vctl has collapsed and S0 passes no edge.
+- rq_line holds the five stages S0 to S4, the five tap buffers that drive clk0 to clk360, and a
+  dummy stage at each end of the row (R4). The right dummy is driven by t360, so t360 sees the load
+  of every other tap. The left dummy's input is held at vss, so S0 has the same neighbours as the
+  others.
 - rq_retime:
   - `late`: a latch set by clk180's rising edge and cleared by clk360's rising edge delayed by
     about 40 ps, sampled at clk0's rising edge (R3).
