@@ -19,7 +19,6 @@ budget is missed (a pulse below 90 % of I_C x width, an edge over 1 ps).
 """
 import argparse
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -129,13 +128,8 @@ def run(corner, band, vctl, rundir):
     if wr.exists():
         wr.unlink()
     text, saves, vdd = deck(corner, band, vctl, wr)
-    sp = rundir / f"cpc_{corner}_b{band}.sp"
-    sp.write_text(text)
-    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, cwd=rundir)
-    log = p.stdout + p.stderr
-    (rundir / f"cpc_{corner}_b{band}.log").write_text(log)
-    if p.returncode != 0 or "cpc_enable done" not in log or not wr.exists():
-        raise SystemExit(f"cpc_enable: ngspice failed at {corner} band {band} (see {sp.with_suffix('.log')})")
+    pumpdeck.run_deck("cpc_enable", f"cpc_{corner}_b{band}", text, rundir, wr, marker="cpc_enable done",
+                      where=f" at {corner} band {band}")
     return wave.load(wr, saves), saves, vdd
 
 

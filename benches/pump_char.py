@@ -18,7 +18,6 @@ cannot be computed.
 """
 import argparse
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -73,13 +72,8 @@ def run(corner, band, rundir):
     if wr.exists():
         wr.unlink()
     vdd, text = deck(corner, band, wr)
-    sp = rundir / f"pump_{corner}_b{band}.sp"
-    sp.write_text(text)
-    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, cwd=rundir)
-    log = p.stdout + p.stderr
-    (rundir / f"pump_{corner}_b{band}.log").write_text(log)
-    if p.returncode != 0 or "rror" in log or not wr.exists():
-        raise SystemExit(f"pump_char: ngspice failed at {corner} band {band} (see {sp.with_suffix('.log')})")
+    pumpdeck.run_deck("pump_char", f"pump_{corner}_b{band}", text, rundir, wr,
+                      where=f" at {corner} band {band}")
     return vdd, parse(wr.read_text())
 
 

@@ -20,7 +20,6 @@ Exits non-zero when ngspice fails or a waveform is garbled.
 """
 import argparse
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -163,13 +162,8 @@ def run(corner, band, rundir):
     if wr.exists():
         wr.unlink()
     text, saves, vdd = deck(corner, band, wr)
-    sp = rundir / f"gain_{corner}_b{band}.sp"
-    sp.write_text(text)
-    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, cwd=rundir)
-    log = p.stdout + p.stderr
-    (rundir / f"gain_{corner}_b{band}.log").write_text(log)
-    if p.returncode != 0 or "pump_gain done" not in log or not wr.exists():
-        raise SystemExit(f"pump_gain: ngspice failed at {corner} band {band} (see {sp.with_suffix('.log')})")
+    pumpdeck.run_deck("pump_gain", f"gain_{corner}_b{band}", text, rundir, wr, marker="pump_gain done",
+                      where=f" at {corner} band {band}")
     return wave.load(wr, saves), saves, vdd
 
 

@@ -17,7 +17,6 @@ ramp misses its budget.
 """
 import argparse
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -131,13 +130,8 @@ def run(corner, band, rundir):
     if wr.exists():
         wr.unlink()
     text, saves = deck(corner, band, wr)
-    sp = rundir / f"ramp_{corner}_b{band}.sp"
-    sp.write_text(text)
-    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, cwd=rundir)
-    log = p.stdout + p.stderr
-    (rundir / f"ramp_{corner}_b{band}.log").write_text(log)
-    if p.returncode != 0 or "pump_ramp done" not in log or not wr.exists():
-        raise SystemExit(f"pump_ramp: ngspice failed at {corner} band {band} (see {sp.with_suffix('.log')})")
+    pumpdeck.run_deck("pump_ramp", f"ramp_{corner}_b{band}", text, rundir, wr, marker="pump_ramp done",
+                      where=f" at {corner} band {band}")
     return wave.load(wr, saves), saves
 
 

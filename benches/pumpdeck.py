@@ -1,9 +1,10 @@
 #------------------------------------------------------------------------------
 # pumpdeck.py  shared deck parts of the pump benches
 #------------------------------------------------------------------------------
-"""Deck parts that the pump benches share: the bias block wired by port name."""
+"""Deck parts that the pump benches share: the bias block wired by port name, and one ngspice run."""
 import pathlib
 import re
+import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -34,3 +35,19 @@ def bias(tag, nets, root=ROOT):
         else:
             line.append(f"{p}_{tag}")
     return "\n".join([f"Xb{tag} {' '.join(line)} rq_bias"] + loads)
+
+
+def run_deck(bench, stem, text, rundir, wrfile, marker=None, where=""):
+    """Write STEM.sp in rundir, run ngspice on it and keep STEM.log. Fails (SystemExit) on a
+    non-zero exit, an error line, a missing end marker or a missing data file."""
+    sp = rundir / f"{stem}.sp"
+    log_path = rundir / f"{stem}.log"
+    sp.write_text(text)
+    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, cwd=rundir)
+    log = p.stdout + p.stderr
+    log_path.write_text(log)
+    bad = p.returncode != 0 or not wrfile.exists()
+    bad = bad or (marker not in log if marker else "rror" in log)
+    if bad:
+        raise SystemExit(f"{bench}: ngspice failed{where} (see {log_path})")
+    return log

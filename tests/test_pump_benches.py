@@ -154,3 +154,14 @@ def test_lock_points_band_choice_and_gain():
     assert band == 1 and v == pytest.approx(1.0 - 0.2 * 0.4 / 0.6)
     assert g == pytest.approx(5e3 + (0.9 - v) / 0.2 * 1e3)
     assert pts[2][1] is None                     # band 0 already late: no band
+
+
+def test_run_deck_fails_without_data_or_marker(tmp_path):
+    deck = "* empty deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho run end\n.endc\n.end\n"
+    wr = tmp_path / "never.txt"
+    with pytest.raises(SystemExit, match="see .*t1.log"):
+        pumpdeck.run_deck("pump_test", "t1", deck, tmp_path, wr, marker="run end")
+    wr.write_text("x\n")
+    with pytest.raises(SystemExit):
+        pumpdeck.run_deck("pump_test", "t2", deck, tmp_path, wr, marker="other marker")
+    assert "run end" in pumpdeck.run_deck("pump_test", "t3", deck, tmp_path, wr, marker="run end")
