@@ -19,7 +19,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/
-signoff:
+signoff: layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done

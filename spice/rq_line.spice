@@ -71,6 +71,8 @@ XT1 vdd vss t90 clk90 rq_line_tap
 XT2 vdd vss t180 clk180 rq_line_tap
 XT3 vdd vss t270 clk270 rq_line_tap
 XT4 vdd vss t360 clk360 rq_line_tap
+XTL vdd vss vss dtl rq_line_tap ; dummy in each dummy stage, input held low
+XTR vdd vss vss dtr rq_line_tap
 
 * straps along the row
 Cw_vctl vctl vss 42f ; est. wire: 7 stages
