@@ -22,12 +22,15 @@ cycles each), per code the same, the least errors td_up_codeN_ps and td_dn_codeN
 widths at the listed errors, wrong_sign_pulses (pulses of the wrong sign in every judged cycle),
 and the supply power of each block over the zero-error cycles of code 0.
 
-    python3 benches/r1_coarse_quiet.py tt|ss_hot|ff_cold
+    python3 benches/r1_coarse_quiet.py tt|ss_hot|ff_cold [-j N]
 
-The header comes from `python3 tools/corner_header.py CORNER`. One ngspice process runs at a time.
+The header comes from `python3 tools/corner_header.py CORNER`. With -j N the codes run as N
+ngspice processes side by side (default one at a time).
 The run exits non-zero on any failed simulation or measure (ngspice error, a waveform that does
 not reach the stop time, a measure that did not resolve, or a sweep with no pulse at all).
 """
+import argparse
+import concurrent.futures as cf
 import math
 import os
 import pathlib
@@ -48,7 +51,8 @@ SWEEP_STEP_PS = 5
 SWEEP_MAX_PS = 180
 CODES = (0, 1, 2, 3)
 T0 = 0.5e-9            # first ref rising edge starts here
-TMAX_STEP = 2e-12      # transient step limit: pulses near Td are a few tens of ps wide
+TMAX_STEP = 5e-12      # transient step limit: pulses near Td are 40 ps wide or more; 5 ps
+                       # gave the same least errors as 2 ps and widths within 1 ps at tt
 
 
 class MeasureError(RuntimeError):
@@ -224,10 +228,42 @@ def simulate(header, vdd, code, errors_ps, tmpdir, tag):
     return meas, up_c, dn_c
 
 
+def run_code(header, vdd, code, errs, tmp):
+    """One code: the counted zero-error cycles, wrong-sign pulses, Td each way to 1 ps and the
+    widths at the listed errors."""
+    zero = slice(WARM, WARM + ZERO_CYCLES)
+    meas, up_c, dn_c = simulate(header, vdd, code, errs, tmp, f"c{code}")
+    wrong = 0
+    for k in range(WARM, len(errs)):
+        if errs[k] > 0:
+            wrong += len(dn_c[k])
+        elif errs[k] < 0:
+            wrong += len(up_c[k])
+    td = {}
+    for sign, name in ((1, "up"), (-1, "dn")):
+        coarse = least_error(errs, up_c, dn_c, sign)
+        if coarse is None:
+            raise MeasureError(f"code {code}: no {name} pulse up to {SWEEP_MAX_PS} ps")
+        # refinement: the 4 errors below the coarse hit, 1 ps apart
+        fine_errs = [0] * WARM + [sign * (coarse - d) for d in range(4, 0, -1)]
+        _, fu, fd = simulate(header, vdd, code, fine_errs, tmp, f"c{code}{name}")
+        hit = least_error(fine_errs, fu, fd, sign)
+        td[name] = hit if hit is not None else coarse
+    listed = {}
+    for k, e in enumerate(errs[WARM + ZERO_CYCLES: WARM + ZERO_CYCLES + len(LISTED_PS)]):
+        idx = WARM + ZERO_CYCLES + k
+        cyc = up_c[idx] if e > 0 else dn_c[idx]
+        listed[e] = max(cyc) * 1e12 if cyc else 0.0
+    return dict(zu=sum(len(c) for c in up_c[zero]), zd=sum(len(c) for c in dn_c[zero]),
+                wrong=wrong, td=td, listed=listed, meas=meas)
+
+
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: r1_coarse_quiet.py tt|ss_hot|ff_cold")
-    corner = argv[1]
+    ap = argparse.ArgumentParser(description="coarse path at zero error, Td per code")
+    ap.add_argument("corner")
+    ap.add_argument("-j", type=int, default=1, help="codes run side by side")
+    a = ap.parse_args(argv[1:])
+    corner = a.corner
     hdr = subprocess.run([sys.executable, str(ROOT / "tools/corner_header.py"), corner],
                          capture_output=True, text=True)
     if hdr.returncode != 0:
@@ -235,41 +271,15 @@ def main(argv):
     header = hdr.stdout
     vdd = vdd_of(header)
     errs = schedule()
-    res = {}
     print(f"r1 run: corner {corner}, vdd {vdd} V, {F_REF / 1e6:.0f} MHz, clocks through {R_SRC:.0f} ohm "
           f"with {EDGE * 1e12:.0f} ps edges; one ngspice run per code, then a 1 ps refinement")
-    zero = slice(WARM, WARM + ZERO_CYCLES)
-    judged = range(WARM, len(errs))
-    tot_up = tot_dn = wrong = 0
     with tempfile.TemporaryDirectory(prefix="r1_") as tmp:
-        for code in CODES:
-            meas, up_c, dn_c = simulate(header, vdd, code, errs, tmp, f"c{code}")
-            zu = sum(len(c) for c in up_c[zero])
-            zd = sum(len(c) for c in dn_c[zero])
-            tot_up += zu
-            tot_dn += zd
-            for k in judged:
-                e = errs[k]
-                if e > 0:
-                    wrong += len(dn_c[k])
-                elif e < 0:
-                    wrong += len(up_c[k])
-            td = {}
-            for sign, name in ((1, "up"), (-1, "dn")):
-                coarse = least_error(errs, up_c, dn_c, sign)
-                if coarse is None:
-                    raise MeasureError(f"code {code}: no {name} pulse up to {SWEEP_MAX_PS} ps")
-                # refinement: the 4 errors below the coarse hit, 1 ps apart
-                fine_errs = [0] * WARM + [sign * (coarse - d) for d in range(4, 0, -1)]
-                _, fu, fd = simulate(header, vdd, code, fine_errs, tmp, f"c{code}{name}")
-                hit = least_error(fine_errs, fu, fd, sign)
-                td[name] = hit if hit is not None else coarse
-            listed = {}
-            for k, e in enumerate(errs[WARM + ZERO_CYCLES: WARM + ZERO_CYCLES + len(LISTED_PS)]):
-                idx = WARM + ZERO_CYCLES + k
-                cyc = up_c[idx] if e > 0 else dn_c[idx]
-                listed[e] = max(cyc) * 1e12 if cyc else 0.0
-            res[code] = dict(zu=zu, zd=zd, td=td, listed=listed, meas=meas)
+        with cf.ThreadPoolExecutor(max(1, a.j)) as ex:
+            jobs = {code: ex.submit(run_code, header, vdd, code, errs, tmp) for code in CODES}
+            res = {code: job.result() for code, job in jobs.items()}
+    tot_up = sum(r["zu"] for r in res.values())
+    tot_dn = sum(r["zd"] for r in res.values())
+    wrong = sum(r["wrong"] for r in res.values())
     print(f"upc_pulses_at_zero = {tot_up}")
     print(f"dnc_pulses_at_zero = {tot_dn}")
     print(f"wrong_sign_pulses = {wrong}")

@@ -1,9 +1,9 @@
 """R1 (design review): the coarse path is quiet at zero error.
 
 The pulse analysis of benches/r1_coarse_quiet.py is checked on waveforms with known answers, and on
-missing or garbled input; then the bench itself runs at tt (transistors, about 6 minutes) and must
-show no coarse pulse at zero error, a pulse of the right sign at +-100 ps for every code, and Td
-rising with the code in both directions.
+missing or garbled input; then the bench itself runs at tt (transistors, its four codes side by
+side, about a minute on four cores) and must show no coarse pulse at zero error, a pulse of the
+right sign at +-100 ps for every code, and Td rising with the code in both directions.
 """
 import importlib.util
 import pathlib
@@ -99,7 +99,7 @@ def test_read_wave_good(tmp_path):
 
 
 def test_bench_at_tt():
-    p = subprocess.run([sys.executable, str(BENCH), "tt"], capture_output=True, text=True,
+    p = subprocess.run([sys.executable, str(BENCH), "tt", "-j", "4"], capture_output=True, text=True,
                        cwd=ROOT, timeout=1800)
     assert p.returncode == 0, p.stderr[-2000:]
     fig = {m.group(1): float(m.group(2))
