@@ -236,30 +236,29 @@ Every loop row is met at the three corners except overshoot at tt. Power is a ro
 
 ### 3.1 Pause of the lane clock
 
-`make pause CORNER=tt` (`tools/pause_dev.py --corner tt --pause-at 200 --cycles 560`) on commit
-c2ebecf, design header, schematic: the whole loop on transistors starts at the lock point of
-band 1 (0.827 V), the logic in warm start; the clock stops from 333.3 to 353.3 ns and then runs
-again. What happened is listed below.
+`make pause CORNER=tt` (`tools/pause_dev.py --corner tt --pause-at 200 --cycles 560`, commit
+c2ebecf) and `make pause CORNER=ss_hot` (520 cycles, commit bb14b8b), design header, schematic: the
+whole loop on transistors starts at the lock point of band 1 (0.827 V at tt, 0.944 V at ss_hot),
+the logic in warm start; the clock stops from 333.3 to 353.3 ns and then runs again. What happened
+is listed below.
 
-| event | tt |
-|---|---|
-| lock declared | 273.4 ns |
-| vctl when the clock stopped | 0.807 V |
-| vctl lowest in the pause, and when the clock returned | 0.012 V, 0.051 V |
-| clk_ctl edges in the pause | 0 (the divider stops with the clock) |
-| locked falls, lol rises, preset rises | 388.4 ns, 21 cycles after the return |
-| PFDs released again after the search | 496.5 ns |
-| locked again | 748.4 ns, 237 cycles after the return |
-| clk0 and clk360 edges after the return | 341 and 328 |
-| at the end | locked, lol held (sticky), vctl 0.808 V, error 0.6 ps |
+| event | tt | ss_hot |
+|---|---|---|
+| lock declared | 273.4 ns | 273.6 ns |
+| vctl when the clock stopped | 0.807 V | 0.919 V |
+| vctl lowest in the pause, and when the clock returned | 0.012 V, 0.051 V | 0.113 V, 0.220 V |
+| clk_ctl edges in the pause | 0 (the divider stops with the clock) | 0 |
+| locked falls, lol rises, preset rises | 388.4 ns, 21 cycles after the return | 388.6 ns, 21 cycles after |
+| PFDs released again after the search | 496.5 ns | 496.9 ns |
+| locked again | 748.4 ns, 237 cycles after the return | 748.6 ns, 237 cycles after |
+| clk0 and clk360 edges after the return | 341 and 328 | 279 and 265 |
+| at the end | locked, lol held (sticky), vctl 0.808 V, error 0.6 ps | locked, lol held, vctl 0.917 V, error -3.5 ps |
 
-The fine pump's DN, left on when the clock stopped, took vctl to the ground in the pause. The line
-at tt still passed edges there, the logic saw four bad windows, raised lol and re-ran the whole
-search from preset, and the loop locked again at its old point. `make pause CORNER=ss_hot` was
-not run: with the machine loaded (about eleven processes on eight cores) a loop run took about
-45 minutes, and the three cores of this work went to the loop rows' runs. At ss_hot the line
-loses edges below about 0.7 V in band 0 (section 2.5), so a pause that takes vctl to the ground
-there must be run before the corner counts as closed.
+The fine pump's DN, left on when the clock stopped, took vctl towards the ground in the pause. At
+tt the line still passed edges there. At ss_hot, where band 1 loses edges at 0.8 V and below (the loop bench's line run), the
+line passed fewer edges after the return (279 on clk0 against 341 at tt), but the divider runs from
+INBUF ahead of the line, so the logic kept its clock, saw four bad windows, raised lol and re-ran
+the whole search from preset. At both corners the loop locked again at its old point.
 
 ### 3.2 590 MHz with the logic's band search
 
