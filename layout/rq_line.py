@@ -32,8 +32,8 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
-PIN = {MET2: (69, 16), MET3: (70, 16)}
-TEXT = {MET2: (69, 5), MET3: (70, 5)}
+PIN = {MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+TEXT = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # ---- device rules used (um) ---------------------------------------------------
 SD = 0.29           # source/drain width: licon 0.17 and 0.06 to the gate
@@ -52,13 +52,13 @@ TAP_H = 0.6
 # ---- floorplan (um) -------------------------------------------------------------
 W_INV, W_TAP, W_REP = 10.5, 4.3, 7.8
 W_STAGE = 2 * W_INV + W_TAP
-H_MIM = 10.3
-Y_PTAP = 10.7
-# slot: finger width of the row (the largest device drawn in it); ptap1 keeps every n-diffusion
-# within 15 um of a substrate tap
-SLOTS = [("msw1", 2.0), ("msw0", 2.0), ("mdln", 2.5), ("mnb", 1.5), ("ptap1", TAP_H),
-         ("mns", 3.5), ("mnw", 3.0),
-         ("mpw", 3.0), ("mdlp", 2.5), ("mps", 3.0)]
+H_BANK = 10.3
+# slot: finger width of the row (the largest device drawn in it). The bank sits right above the
+# pfets, so that each inverter's output reaches its MIM units over the shortest trunk, and the
+# band switches above the bank.
+SLOTS = [("mnb", 1.5), ("mns", 3.5), ("ptap", TAP_H), ("mdln", 2.5), ("mnw", 3.0),
+         ("mpw", 3.0), ("mdlp", 2.5), ("mps", 3.0), ("ntap", TAP_H)]
+TOP_SLOTS = [("msw0", 2.0), ("msw1", 2.0), ("ptop", TAP_H)]
 
 
 def snap(v):
@@ -66,28 +66,36 @@ def snap(v):
 
 
 def slot_rows():
-    """Bottom of each row's diffusion, and the tap strips."""
-    y = Y_PTAP + TAP_H + ROW_GAP
+    """Bottom of each row's diffusion or tap strip, and the bank's origin."""
     rows = {}
+    y = 0.8
     for name, wf in SLOTS:
         rows[name] = (snap(y), wf)
         y += wf + ROW_GAP
-    return rows, snap(y)
+    bank = snap(rows["ntap"][0] + TAP_H + 2.6)
+    y = bank + H_BANK + 0.4
+    for name, wf in TOP_SLOTS:
+        rows[name] = (snap(y), wf)
+        y += wf + ROW_GAP
+    return rows, bank
 
 
-ROWS, Y_NTAP = slot_rows()
-Y_TOP = snap(Y_NTAP + TAP_H + 0.7)
+ROWS, Y_BANK = slot_rows()
+Y_NTAP = ROWS["ntap"][0]
+Y_TOP = snap(ROWS["ptop"][0] + TAP_H + 0.6)
 Y_NWELL = snap(ROWS["mpw"][0] - 0.3)
 
-# met3 straps along the row, and the signal tracks between the n and p rows
-BUSES = {"vss": ROWS["msw1"][0] + 0.6, "band1": ROWS["msw1"][0] + 1.4,
-         "band0": ROWS["msw0"][0] + 1.0, "vctl": ROWS["mns"][0] + 1.7,
+# met3 straps along the row
+BUSES = {"vss": ROWS["mdln"][0] + 0.6, "band0": ROWS["msw0"][0] + 1.0,
+         "band1": ROWS["msw1"][0] + 1.0, "vctl": ROWS["mns"][0] + 1.7,
          "vctlp": ROWS["mps"][0] + 1.3, "vdd": ROWS["mps"][0] + 2.1}
-TRACK = {t: ROWS["mpw"][0] - 0.1 + 0.7 * k for k, t in enumerate("abcd")}
+# met4 tracks: a and b (stage to stage) run far apart, since they carry neighbouring taps
+TRACK = {"a": ROWS["mpw"][0] - 0.1, "c": ROWS["mpw"][0] + 0.9, "d": ROWS["mpw"][0] + 0.9,
+         "b": ROWS["mpw"][0] + 2.0}
 
 # trunk x in each column kind (left-hand drawing), by role
 TRUNKS = {
-    "inv": {"in": 1.0, "cb0": 2.0, "vdd": 3.0, "vctlp": 3.5, "sp": 4.0, "sn": 4.5, "vctl": 5.0,
+    "inv": {"in": 5.3, "cb0": 2.0, "vdd": 3.0, "vctlp": 3.5, "sp": 4.0, "sn": 4.5, "vctl": 5.0,
             "cb1": 5.8, "vss": 6.5, "band0": 7.0, "band1": 7.5, "dly": 8.5, "mid": 9.5},
     "tap": {"vss": 0.6, "in": 1.2, "mid": 1.8, "out": 2.4, "vdd": 3.6},
     "rep": {"vdd": 1.0, "vctlp": 2.0, "vctl": 3.0, "vss": 4.0},
@@ -194,10 +202,12 @@ class Column:
     def mim(self, cb0, cb1, top):
         # Every plate stays 1.34 um from another plate's capm (Magic's capm.11), across the
         # column edge as well.
-        self.rect(MET3, 0.7, 0.4, 8.9, 4.3)                             # band1 plate
-        self.rect(MET3, 5.3, 4.3, 6.3, 5.4)                             # its tab to the switch
-        self.rect(MET3, 0.7, 5.4, 4.2, 10.1)                            # band0 plate
-        caps = [(1.0, 0.7, 4.3, 4.0), (5.3, 0.7, 8.6, 4.0), (1.0, 5.7, 3.9, 8.6)]
+        b = Y_BANK
+        self.rect(MET3, 0.7, b + 0.4, 8.9, b + 4.3)                     # band1 plate
+        self.rect(MET3, 5.3, b + 4.3, 6.3, b + 5.4)                     # its tab to the switch
+        self.rect(MET3, 0.7, b + 5.4, 4.2, b + 10.1)                    # band0 plate
+        caps = [(1.0, b + 0.7, 4.3, b + 4.0), (5.3, b + 0.7, 8.6, b + 4.0),
+                (1.0, b + 5.7, 3.9, b + 8.6)]
         for c in caps:
             self.rect(CAPM, *c)
             n = int((c[2] - c[0] - 0.6) / 0.5) + 1
@@ -206,16 +216,16 @@ class Column:
                 for j in range(n):
                     u, y = s0 + i * 0.5, c[1] + (s0 - c[0]) + j * 0.5
                     self.rect(VIA3, u - 0.1, y - 0.1, u + 0.1, y + 0.1)
-        self.rect(MET4, 1.0, 0.7, 8.6, 4.0)
-        self.rect(MET4, 1.0, 5.7, 3.9, 8.6)
-        self.rect(MET4, 1.8, 4.0, 3.1, 5.7)
-        self.rect(MET4, 3.5, 6.5, 10.0, 6.9)
+        self.rect(MET4, 1.0, b + 0.7, 8.6, b + 4.0)
+        self.rect(MET4, 1.0, b + 5.7, 3.9, b + 8.6)
+        self.rect(MET4, 1.8, b + 4.0, 3.1, b + 5.7)
+        self.rect(MET4, 8.2, b - 1.15, 10.0, b + 1.5)
 
-        # top plates down to the mid trunk through a met3 island
-        self.rect(MET3, 9.0, 6.4, 10.0, 7.6)
-        self.rect(VIA3, 9.4, 6.6, 9.6, 6.8)
-        self.vias2 += [(top, 7.3), (cb0, 9.7), (cb1, 5.0)]
-        self.ends += [(top, 7.3), (cb0, 9.7), (cb1, 5.0)]
+        # top plates down to the mid trunk through a met3 island under the bank
+        self.rect(MET3, 9.0, b - 1.7, 10.0, b - 0.7)
+        self.rect(VIA3, 9.4, b - 1.05, 9.6, b - 0.85)
+        self.vias2 += [(top, b - 1.45), (cb0, b + 9.7), (cb1, b + 5.0)]
+        self.ends += [(top, b - 1.45), (cb0, b + 9.7), (cb1, b + 5.0)]
 
     # ---- trunks: met2 from each net's lowest to highest connection ----
     def route(self, tracks):
@@ -236,12 +246,20 @@ class Column:
             roles = by_net.get(net)
             if not roles:
                 raise ValueError(f"{self.kind} column at {self.x0}: no trunk for {net}")
-            if net in GLOBAL:
-                ys = ys + [BUSES[net]]
-                self.vias2.append((net, BUSES[net]))
-            # a role tied to another net (a dummy's input) rides on that net's trunk
-            u = TRUNKS[self.kind][roles[0]]
-            self.rect(MET2, u - TRUNK / 2, min(ys) - 0.2, u + TRUNK / 2, max(ys) + 0.2)
+
+            # No met2 may pass under the bank, so an inverter's vss trunk is split there and its
+            # upper part reaches the others through the top tap strip.
+            groups = [ys]
+            if self.kind == "inv":
+                groups = [g for g in ([y for y in ys if y < Y_BANK], [y for y in ys if y >= Y_BANK])
+                          if g]
+            for group in groups:
+                if net in GLOBAL and (len(groups) == 1 or (BUSES[net] < Y_BANK) == (group[0] < Y_BANK)):
+                    group = group + [BUSES[net]]
+                    self.vias2.append((net, BUSES[net]))
+                # a role tied to another net (a dummy's input) rides on that net's trunk
+                u = TRUNKS[self.kind][roles[0]]
+                self.rect(MET2, u - TRUNK / 2, min(group) - 0.2, u + TRUNK / 2, max(group) + 0.2)
         for net, u0, u1, y in self.pins:
             u = TRUNKS[self.kind][by_net[net][0]]
             self.rect(MET1, min(u0, u - 0.25), y - STRAP / 2, max(u1, u + 0.25), y + STRAP / 2)
@@ -307,10 +325,10 @@ def build():
         inv2.update({"in": f"{name}_m", "mid": out})
         tap = {"in": "vss" if dummy else out, "mid": f"{name}_tm",
                "out": f"{name}_tout" if dummy else CLOCK[out]}
-        order = [("inv", W_INV, inv1, True), ("tap", W_TAP, tap, None), ("inv", W_INV, inv2, False)]
+        order = [("inv", W_INV, inv1, True), ("inv", W_INV, inv2, False), ("tap", W_TAP, tap, None)]
         if mirror:
             order.reverse()
-        stage = {}
+        stage = {"x0": x}
         for kind, width, nets, loaded in order:
             col = Column(lay, kind, x, width, mirror, nets)
             if kind == "inv":
@@ -328,32 +346,37 @@ def build():
     cols.append(rep)
     width = x + W_REP
 
-    # met3 signal tracks: inv1 -> inv2 (c), inv2 -> tap (d), stage to stage (a, b)
+    # met4 signal tracks: inv1 -> inv2 (c), inv2 -> tap (d), stage to stage (a, b). Each stage
+    # to stage wire runs over the whole of both its stages, so that every stage, drawn as is or
+    # mirrored, has its input and its output wire over its full width.
     seg = []
     for k, st in enumerate(stages):
-        seg.append(("c", st["inv1"], "mid", st["inv2"], "in"))
+        seg.append(("c", st["inv1"], "mid", st["inv2"], "in", None))
         if not st["dummy"]:
-            seg.append(("d", st["inv2"], "mid", st["tap"], "in"))
+            seg.append(("d", st["inv2"], "mid", st["tap"], "in", None))
         if 1 <= k <= 5:
             track = "a" if k % 2 == 1 else "b"
-            seg.append((track, st["inv2"], "mid", stages[k + 1]["inv1"], "in"))
+            span = (st["x0"] + 0.2, stages[k + 1]["x0"] + W_STAGE - 0.2)
+            seg.append((track, st["inv2"], "mid", stages[k + 1]["inv1"], "in", span))
+    s0 = stages[1]["inv1"]
+    seg.append(("b", None, None, s0, "in", (0.0, stages[1]["x0"] + W_STAGE - 0.2)))
     need = {id(c): {} for c in cols}
-    for track, ca, ra, cb, rb in seg:
+    for track, ca, ra, cb, rb, span in seg:
         y = TRACK[track]
-        xa, xb = ca.trunk_x(ra), cb.trunk_x(rb)
-        lay.rect(MET3, min(xa, xb) - 0.2, y - BUS / 2, max(xa, xb) + 0.2, y + BUS / 2)
-        for c, r in ((ca, ra), (cb, rb)):
+        ends = [(c, r) for c, r in ((ca, ra), (cb, rb)) if c is not None]
+        xs = [c.trunk_x(r) for c, r in ends]
+        x0, x1 = span or (min(xs) - 0.2, max(xs) + 0.2)
+        lay.rect(MET4, x0, y - BUS / 2, x1, y + BUS / 2)
+        for c, r in ends:
+            x = c.trunk_x(r)
+            lay.rect(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+            lay.cut(VIA3, x, y, 0.2)
             need[id(c)].setdefault(r, []).append(y)
             c.vias2.append((c.net(r), y))
-    s0 = stages[1]["inv1"]
-    xp = s0.trunk_x("in")
-    lay.rect(MET3, 0, TRACK["b"] - BUS / 2, xp + 0.2, TRACK["b"] + BUS / 2)
-    need[id(s0)].setdefault("in", []).append(TRACK["b"])
-    s0.vias2.append(("pre", TRACK["b"]))
-    lay.label(MET3, "pre", 0.3, TRACK["b"])
+    lay.label(MET4, "pre", 0.3, TRACK["b"])
 
     # tap strips reach every column's supply trunks
-    strips = [(Y_PTAP, PSDM, "vss"), (ROWS["ptap1"][0], PSDM, "vss"), (Y_NTAP, NSDM, "vdd")]
+    strips = [(ROWS["ptap"][0], PSDM, "vss"), (Y_NTAP, NSDM, "vdd"), (ROWS["ptop"][0], PSDM, "vss")]
     for c in cols:
         for y, _, net in strips:
             c.ends.append((net, y + TAP_H / 2))
@@ -371,8 +394,8 @@ def build():
             lay.label(MET2, tap.net("out"), tap.trunk_x("out"), 0.4, w=TRUNK)
 
     # wells, implants and tap strips
-    lay.rect(NWELL, 0, Y_NWELL, width, Y_TOP - 0.4)
-    for low, high in (("msw1", "mnb"), ("mns", "mnw")):
+    lay.rect(NWELL, 0, Y_NWELL, width, Y_NTAP + TAP_H + 0.3)
+    for low, high in (("mnb", "mns"), ("mdln", "mnw"), ("msw0", "msw1")):
         lay.rect(NSDM, 0, ROWS[low][0] - 0.125, width, ROWS[high][0] + ROWS[high][1] + 0.125)
     lay.rect(PSDM, 0, ROWS["mpw"][0] - 0.125, width, ROWS["mps"][0] + ROWS["mps"][1] + 0.125)
     for y, implant, net in strips:
