@@ -431,7 +431,7 @@ def write_png(lay, width, path):
     from matplotlib.patches import Rectangle
     style = [(NWELL, "#d8d8a0", 1.0), (DIFF, "#4caf50", 1.0), (POLY, "#e53935", 1.0),
              (LI, "#8e24aa", 0.35), (MET1, "#1e88e5", 0.35), (MET2, "#fb8c00", 0.5),
-             (MET3, "#00897b", 0.3), (CAPM, "#5d4037", 0.6)]
+             (MET3, "#00897b", 0.3), (MET4, "#c2185b", 0.35), (CAPM, "#5d4037", 0.6)]
     fig, ax = plt.subplots(figsize=(12, 3.4), dpi=100)
     for layer, color, alpha in style:
         for lyr, x0, y0, x1, y1 in lay.rects:

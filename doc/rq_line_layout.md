@@ -1,0 +1,106 @@
+# Delay line: drawn block
+
+## 1. Design
+
+rq_line is drawn as one row of seven identical stage slices and the vctlp replica. The slices are
+the left dummy, S0 to S4 and the right dummy, and every other slice is mirrored, so that each stage
+meets a mirror image of itself at both of its edges. S0 is drawn as is, so the dummies and S1 and
+S3 are mirrored. Each slice holds three columns: inverter 1, inverter 2 and the tap buffer. The
+dummy slices hold the same devices, with the left dummy's input and both dummy tap buffers' inputs
+at vss, as `spice/rq_line.spice` has them. The script `layout/rq_line.py` draws the block with
+gdstk from the kit's layer rules and writes `build/gds/rq_line.gds` (`make layout`). It also
+generates the plot `doc/rq_line_layout.png` (`make layout-plot`).
+
+![rq_line layout](rq_line_layout.png)
+
+The rows of every column are the following, from the bottom of the block.
+
+| rows | content |
+|---|---|
+| n rows | bypass nfet (MNb), starving nfet (MNs), substrate tap strip, tap-buffer load (MDln), switching nfet (MNw, lvt) |
+| p rows, in the n-well | switching pfet (MPw), tap-buffer load (MDlp), starving pfet (MPs, lvt), n-well tap strip |
+| bank | each inverter's MIM units: the band0 unit (2.9 um) and the two band1 units (3.3 um) on their met3 plates |
+| switch rows | band0 and band1 switches, substrate tap strip |
+
+The tap buffer's devices sit in the same rows as the inverter devices of equal type. The replica
+(MPr, MNr and MNrb) sits at the right end of the row in the rows of MPs, MNs and MNb. Wide devices
+are drawn as fingers of equal width (MPs eight of 3 um, MNs four of 3.5 um), which LVS merges.
+
+## 2. Wiring
+
+Each device row has met1 straps for source, drain and gate. Every net of a column has one met2
+trunk that lands on its straps, and no met2 passes under a capm. vdd, vss, vctl, vctlp, band0 and
+band1 run along the whole row on met3, and every stage reaches them through the same trunks, so
+each stage's connection to a strap has the same length. An inverter's output reaches its MIM top
+plates on met4 through a met3 island under the bank.
+
+The signal wires are on met4. The following lengths are the same for every stage.
+
+| wire | from | to | length |
+|---|---|---|---|
+| tap (t0 to t360) | inverter 2 of stage k | inverter 1 of stage k + 1 | two slices (50.2 um), over both stages |
+| inner node | inverter 1 | inverter 2 | 6.7 um |
+| tap buffer input | inverter 2 | tap buffer | 2.6 um |
+| clock output | tap buffer | lower edge of the block | 24.6 um (met2) |
+
+The tap wires alternate between two tracks 2.1 um apart. Each one spans the whole of both the
+stage that drives it and the stage it drives, so every stage, drawn as is or mirrored, has its
+input and its output wire over its full width. Wires that ended at their trunks would cross the
+inner node of a mirrored stage and not that of the others, so odd and even stages would load
+differently.
+
+## 3. Ports
+
+Every port is labelled on metal in the top cell, in the order of the schematic.
+
+| port | layer | place |
+|---|---|---|
+| vdd, vss, vctl, band0, band1 | met3 | left end of their straps |
+| pre | met4 | left edge, on the track that runs to S0 |
+| clk0, clk90, clk180, clk270, clk360 | met2 | lower edge, at each tap buffer's output trunk |
+
+## 4. Sign-off of the drawn block
+
+The drawn checks were run as `signoff run signoff/rq_line.toml --only drc,lvs,pex` on the layout
+of commit 07fe23b. KLayout's and Magic's DRC, LVS and the extraction pass. LVS reads
+`build/lvs/rq_line.spice`, which `make layout` writes from `spice/rq_line.spice` without its `Cw_`
+wire estimates, because those stand in for the wiring that the drawn block has. The figures of
+that run are the following.
+
+| figure | value |
+|---|---|
+| rq_line.area_um2 | 9027.7 um2 (184.9 x 49.5 um) |
+| rq_line.wiring_fF | 988.1 fF |
+
+The extraction is capacitance only. Per net, it gives 18.4 to 18.5 fF on t0 to t270 and 18.1 fF on
+t360, 13.8 fF on every inner node, 137 fF on vctlp, 76 fF on vctl and 32 fF on each band line
+(`signoff extract` at the same commit). The schematic estimates are 8 fF on each inner node and
+each output.
+
+## 5. Extracted speed
+
+The line's delay from clk0 to clk360 was measured at tt, 27 C with the deck of
+`tools/line_curve.py` (INBUF driving the line through 100 ohm with 80 ps edges, 80 fF on each
+clock output), once with `spice/rq_line.spice` and once with `build/extracted/rq_line.spice`, both
+of commit 07fe23b. The results are the following.
+
+| band | clock | vctl | schematic | extracted | extracted speed / schematic |
+|---|---|---|---|---|---|
+| 0 | 500 MHz | 0.9 V | 904.9 ps | 1108.5 ps | 0.816 |
+| 0 | 500 MHz | 1.4 V | 606.0 ps | 733.4 ps | 0.826 |
+| 1 | 400 MHz | 0.9 V | 1353.4 ps | 1592.3 ps | 0.850 |
+| 1 | 400 MHz | 1.4 V | 870.5 ps | 1013.9 ps | 0.859 |
+| 2 | 300 MHz | 0.9 V | 2084.5 ps | 2394.3 ps | 0.871 |
+| 2 | 300 MHz | 1.4 V | 1301.7 ps | 1481.2 ps | 0.879 |
+| 3 | 250 MHz | 0.9 V | 2542.4 ps | 2871.0 ps | 0.886 |
+| 3 | 250 MHz | 1.4 V | 1572.9 ps | 1764.1 ps | 0.892 |
+
+The extracted stages S1 to S4 agree within 1.2 % of each other in every band (band 0 at 0.9 V: 275.5
+to 278.8 ps). Band 0, with the least switched load, loses the most, so the schematic with its
+estimates must reach about 1.23 times the fast end that the extracted line is to keep.
+
+## 6. Open items
+
+Every row of `signoff/redquad.toml` still simulates the schematic line with its estimated wire
+loads. The extracted line in those rows, and the two rows of the line alone on the extracted line,
+are listed on `signoff/pending`.
