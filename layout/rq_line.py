@@ -53,9 +53,9 @@ TAP_H = 0.6
 W_INV, W_TAP, W_REP = 10.5, 4.3, 7.8
 W_STAGE = 2 * W_INV + W_TAP
 H_BANK = 10.3
-# slot: finger width of the row (the largest device drawn in it). The bank sits right above the
-# pfets, so that each inverter's output reaches its MIM units over the shortest trunk, and the
-# band switches above the bank.
+# slot: finger width of the row (the largest device drawn in it). The bank sits next to the
+# pfets, so that each inverter's output reaches its MIM units over a short trunk, and the band
+# switches past the bank.
 SLOTS = [("mnb", 1.5), ("mns", 3.5), ("ptap", TAP_H), ("mdln", 2.5), ("mnw", 3.0),
          ("mpw", 3.0), ("mdlp", 2.5), ("mps", 3.0), ("ntap", TAP_H)]
 TOP_SLOTS = [("msw0", 2.0), ("msw1", 2.0), ("ptop", TAP_H)]
@@ -221,7 +221,7 @@ class Column:
         self.rect(MET4, 1.8, b + 4.0, 3.1, b + 5.7)
         self.rect(MET4, 8.2, b - 1.15, 10.0, b + 1.5)
 
-        # top plates down to the mid trunk through a met3 island under the bank
+        # top plates to the mid trunk through a met3 island between the bank and the n-well tap
         self.rect(MET3, 9.0, b - 1.7, 10.0, b - 0.7)
         self.rect(VIA3, 9.4, b - 1.05, 9.6, b - 0.85)
         self.vias2 += [(top, b - 1.45), (cb0, b + 9.7), (cb1, b + 5.0)]
@@ -247,8 +247,8 @@ class Column:
             if not roles:
                 raise ValueError(f"{self.kind} column at {self.x0}: no trunk for {net}")
 
-            # No met2 may pass under the bank, so an inverter's vss trunk is split there and its
-            # upper part reaches the others through the top tap strip.
+            # No met2 may pass under a capm, so an inverter's vss trunk is split at the bank and
+            # its switch part reaches the others through the switches' tap strip.
             groups = [ys]
             if self.kind == "inv":
                 groups = [g for g in ([y for y in ys if y < Y_BANK], [y for y in ys if y >= Y_BANK])
@@ -410,6 +410,12 @@ def build():
         for k in range(n):
             lay.cut(MCON, 0.4 + CUT / 2 + k * MCON_PITCH, yc, CUT)
         lay.rect(MET1, 0.3, yc - 0.165, width - 0.3, yc + 0.165)
+
+    # Rows are placed from the n rows up; the block is then turned over, so that the band
+    # switches sit under the bank and the clock outputs leave at the top edge.
+    lay.rects = [(layer, x0, snap(Y_TOP - y1), x1, snap(Y_TOP - y0))
+                 for layer, x0, y0, x1, y1 in lay.rects]
+    lay.labels = [(layer, text, x, snap(Y_TOP - y)) for layer, text, x, y in lay.labels]
     return lay, width
 
 

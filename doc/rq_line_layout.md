@@ -17,10 +17,14 @@ The rows of every column are the following, from the bottom of the block.
 
 | rows | content |
 |---|---|
-| n rows | bypass nfet (MNb), starving nfet (MNs), substrate tap strip, tap-buffer load (MDln), switching nfet (MNw, lvt) |
-| p rows, in the n-well | switching pfet (MPw), tap-buffer load (MDlp), starving pfet (MPs, lvt), n-well tap strip |
+| switch rows | substrate tap strip, band1 and band0 switches |
 | bank | each inverter's MIM units: the band0 unit (2.9 um) and the two band1 units (3.3 um) on their met3 plates |
-| switch rows | band0 and band1 switches, substrate tap strip |
+| p rows, in the n-well | n-well tap strip, starving pfet (MPs, lvt), tap-buffer load (MDlp), switching pfet (MPw) |
+| n rows | switching nfet (MNw, lvt), tap-buffer load (MDln), substrate tap strip, starving nfet (MNs), bypass nfet (MNb) |
+
+The switches sit under the bank and not beneath it, because the kit's KLayout deck allows no edge
+of diffusion, poly, li or met1 under a capm (capm.10). The bank sits next to the p rows, so that
+each inverter's output reaches its MIM units over a short trunk.
 
 The tap buffer's devices sit in the same rows as the inverter devices of equal type. The replica
 (MPr, MNr and MNrb) sits at the right end of the row in the rows of MPs, MNs and MNb. Wide devices
@@ -32,7 +36,7 @@ Each device row has met1 straps for source, drain and gate. Every net of a colum
 trunk that lands on its straps, and no met2 passes under a capm. vdd, vss, vctl, vctlp, band0 and
 band1 run along the whole row on met3, and every stage reaches them through the same trunks, so
 each stage's connection to a strap has the same length. An inverter's output reaches its MIM top
-plates on met4 through a met3 island under the bank.
+plates on met4 through a met3 island between the bank and the n-well tap.
 
 The signal wires are on met4. The following lengths are the same for every stage.
 
@@ -41,7 +45,7 @@ The signal wires are on met4. The following lengths are the same for every stage
 | tap (t0 to t360) | inverter 2 of stage k | inverter 1 of stage k + 1 | two slices (50.2 um), over both stages |
 | inner node | inverter 1 | inverter 2 | 6.7 um |
 | tap buffer input | inverter 2 | tap buffer | 2.6 um |
-| clock output | tap buffer | lower edge of the block | 24.6 um (met2) |
+| clock output | tap buffer | upper edge of the block | 24.6 um (met2) |
 
 The tap wires alternate between two tracks 2.1 um apart. Each one spans the whole of both the
 stage that drives it and the stage it drives, so every stage, drawn as is or mirrored, has its
@@ -57,7 +61,7 @@ Every port is labelled on metal in the top cell, in the order of the schematic.
 |---|---|---|
 | vdd, vss, vctl, band0, band1 | met3 | left end of their straps |
 | pre | met4 | left edge, on the track that runs to S0 |
-| clk0, clk90, clk180, clk270, clk360 | met2 | lower edge, at each tap buffer's output trunk |
+| clk0, clk90, clk180, clk270, clk360 | met2 | upper edge, at each tap buffer's output trunk |
 
 ## 4. Sign-off of the drawn block
 
