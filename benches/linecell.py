@@ -20,7 +20,7 @@ CLOCKS = ["clk0", "clk90", "clk180", "clk270", "clk360"]
 WAVES = ["v(pre)"] + [f"v({c})" for c in CLOCKS]
 V_LO = 0.55                    # bottom of the control window (CP_F at 90 % of its current)
 STEPS = 50                     # time steps a cycle
-SETTLE, MEASURE = 6, 14        # cycles of each transient
+SETTLE, MEASURE = 5, 9         # cycles of each transient
 
 # first clock of each point: below its lock frequency, and slow enough that every stage passes
 # its pulses, at every corner and temperature

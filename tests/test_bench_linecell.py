@@ -45,7 +45,7 @@ def test_every_edge_gives_the_line_delay_stage_by_stage():
     r = lc.every_edge(waves(1e-9, 250e-12, [100e-12, 120e-12, 140e-12, 160e-12]), VDD, T_SETTLE)
     np.testing.assert_allclose(r.stages, [100e-12, 120e-12, 140e-12, 160e-12], atol=0.5e-12)
     assert r.total == pytest.approx(520e-12, abs=1e-12)
-    assert r.counts[0] >= 10
+    assert r.counts[0] >= lc.MEASURE - 1
 
 
 def test_a_line_longer_than_a_period_is_measured_whole():
