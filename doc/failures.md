@@ -367,3 +367,24 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 63. **With 0.15 V steps the line run saw no complete step between band 0's lock point and the
     edges it loses at ss_hot.** Cause: the lock point lay at 0.72 V, between a lossy step at
     0.65 V and a good one at 0.8 V. Fix: steps 50 mV apart below 0.8 V.
+
+## Drawn delay line (layout/rq_line.py)
+
+64. **Magic refused metal3 within 1.34 um of a capm.** Cause: the first drawing put the band0
+    plate 1.2 um from a band1 unit and the output's met3 island 0.7 um from one, and Magic's
+    capm.11 holds every metal3 that does not enclose a capm 1.34 um away from it, across column
+    edges as well. Fix: plates and island keep 1.4 um from other capm, and each capm keeps 1.0 um
+    from its column's edge.
+65. **N-diffusion lay more than 15 um from a substrate tap (LU.2).** Cause: a single tap strip
+    below the n rows. Fix: a second strip between the starving nfets and the tap-buffer loads.
+66. **LVS refused the schematic's wire estimates.** Cause: `spice/rq_line.spice` carries the `Cw_`
+    capacitors, which no layout can match. Fix: LVS reads the schematic without them
+    (`build/lvs/rq_line.spice`, written by `make layout`), while the benches of
+    `signoff/redquad.toml` keep them until the extracted line replaces the schematic there.
+67. **Mirrored stages were slower than the others.** Cause: with stage-to-stage wires that ended
+    at their trunks, a mirrored stage's input and output wires both crossed its inner node's
+    trunk and those of a stage drawn as is did not, and the two met3 tracks, 0.3 um apart, coupled
+    neighbouring taps by 3.7 fF. The extracted stage delays alternated by 1 to 3 % (line_curve
+    deck, tt, band 0 at 0.9 V, on a drawing between commits 96bb530 and 07fe23b that was not
+    kept). Fix: every stage-to-stage wire runs on met4 over the whole of both its stages, on
+    tracks 2.1 um apart, and the stages agree within 1.2 % (commit 07fe23b, extracted).
