@@ -402,13 +402,15 @@ def build():
         lay.rect(TAP, 0.3, y, width - 0.3, y + TAP_H)
         lay.rect(implant, 0.175, y - 0.125, width - 0.175, y + TAP_H + 0.125)
         yc = y + TAP_H / 2
-        n = int((width - 0.8 - CUT) / CUT_PITCH) + 1
-        for k in range(n):
-            lay.cut(LICON, 0.4 + CUT / 2 + k * CUT_PITCH, yc, CUT)
+
+        # contacts centred in each slice, so that mirrored slices match
+        for x0, w in [(st["x0"], W_STAGE) for st in stages] + [(rep.x0, W_REP)]:
+            for cut, pitch in ((LICON, CUT_PITCH), (MCON, MCON_PITCH)):
+                n = int((w - 0.8 - CUT) / pitch) + 1
+                first = x0 + (w - (n - 1) * pitch) / 2
+                for k in range(n):
+                    lay.cut(cut, first + k * pitch, yc, CUT)
         lay.rect(LI, 0.32, yc - 0.165, width - 0.32, yc + 0.165)
-        n = int((width - 0.8 - CUT) / MCON_PITCH) + 1
-        for k in range(n):
-            lay.cut(MCON, 0.4 + CUT / 2 + k * MCON_PITCH, yc, CUT)
         lay.rect(MET1, 0.3, yc - 0.165, width - 0.3, yc + 0.165)
 
     # Rows are placed from the n rows up; the block is then turned over, so that the band
