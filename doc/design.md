@@ -46,7 +46,8 @@ one `.subckt` in `spice/NAME.spice`, with exactly the ports below in this order.
 - rq_line holds the five stages S0 to S4, the five tap buffers that drive clk0 to clk360, and a
   dummy stage at each end of the row (R4). The right dummy is driven by t360, so t360 sees the load
   of every other tap. The left dummy's input is held at vss, so S0 has the same neighbours as the
-  others.
+  others. Each dummy stage also holds a tap buffer with its input at vss, as the drawn block has
+  it (doc/rq_line_layout.md).
 - rq_retime:
   - `late`: a latch set by clk180's rising edge and cleared by clk360's rising edge delayed by
     about 40 ps, sampled at clk0's rising edge (R3).

@@ -66,7 +66,8 @@ Every port is labelled on metal in the top cell, in the order of the schematic.
 ## 4. Sign-off of the drawn block
 
 The drawn checks were run as `signoff run signoff/rq_line.toml --only drc,lvs,pex` on the layout
-of commit 289178d (and of 07fe23b, the same block not yet turned over, with the same figures).
+of commit 8d5732b (and of 07fe23b and 289178d, the same block before it was turned over and
+before its tap-strip contacts were centred in each slice, with the same figures).
 KLayout's and Magic's DRC, LVS and the extraction pass. LVS reads
 `build/lvs/rq_line.spice`, which `make layout` writes from `spice/rq_line.spice` without its `Cw_`
 wire estimates, because those stand in for the wiring that the drawn block has. The figures of
