@@ -104,7 +104,7 @@ GLOBAL = {"vdd", "vss", "vctl", "vctlp", "band0", "band1"}
 
 
 class Layout:
-    """Rectangles by layer, with pins (met1 straps) that trunks land on."""
+    """Rectangles by layer, and the port labels."""
 
     def __init__(self):
         self.rects = []
@@ -113,8 +113,9 @@ class Layout:
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
-        if x1 > x0 and y1 > y0:
-            self.rects.append((layer, x0, y0, x1, y1))
+        if not (x1 > x0 and y1 > y0):
+            raise ValueError(f"empty rectangle on {layer} at ({x0}, {y0})")
+        self.rects.append((layer, x0, y0, x1, y1))
 
     def cut(self, layer, xc, yc, size):
         self.rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
