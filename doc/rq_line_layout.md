@@ -103,7 +103,9 @@ of commit 07fe23b. The results are the following.
 
 The extracted stages S1 to S4 agree within 1.2 % of each other in every band (band 0 at 0.9 V: 275.5
 to 278.8 ps). Band 0, with the least switched load, loses the most, so the schematic with its
-estimates must reach about 1.23 times the fast end that the extracted line is to keep.
+estimates must reach about 1.23 times the fast end that the extracted line is to keep. The same
+deck at ss_hot (125 C, 1.71 V) in band 0 gives 1149.8 ps against 1419.0 ps at 0.9 V (0.810) and
+824.8 ps against 992.5 ps at 1.4 V (0.831), with the extraction of commit 6cc4452.
 
 ## 6. Open items
 
