@@ -22,8 +22,8 @@ The rows of every column are the following, from the bottom of the block.
 | p rows, in the n-well | n-well tap strip, starving pfet (MPs, lvt), tap-buffer load (MDlp), switching pfet (MPw) |
 | n rows | switching nfet (MNw, lvt), tap-buffer load (MDln), substrate tap strip, starving nfet (MNs), bypass nfet (MNb) |
 
-The switches sit under the bank and not beneath it, because the kit's KLayout deck allows no edge
-of diffusion, poly, li or met1 under a capm (capm.10). The bank sits next to the p rows, so that
+The switches sit below the bank in the floorplan rather than under its plates, because the kit's
+KLayout deck allows no edge of diffusion, poly, li or met1 under a capm (capm.10). The bank sits next to the p rows, so that
 each inverter's output reaches its MIM units over a short trunk.
 
 The tap buffer's devices sit in the same rows as the inverter devices of equal type. The replica
