@@ -24,16 +24,17 @@ a row below with straps of equal length. Metal 1 of 0.3 um width has 25.8 aF/um2
 0.09 fF/um, and neighbours at 0.5 um add about 0.03 fF/um. The estimate takes 0.15 fF/um, which
 leaves some room for vias and crossings.
 
-The estimated loads are the following. They are the `Cw_` capacitors in `spice/rq_line.spice`, and
-in S0's copy of the stage in `spice/rq_inbuf.spice`.
+The estimated loads are the following. They are the `Cw_` capacitors in `spice/rq_line.spice`,
+which now holds S0 as one of its stages. The spines were raised to 42 fF when the row grew to seven
+stages. The drawn block's extracted wiring is in `doc/rq_line_layout.md`.
 
 | net | route | length | load |
 |---|---|---|---|
 | stage output (tap) | stage to stage 28 um, MIM column 8 um, strap to its tap buffer 20 um | 56 um | 8 fF |
 | stage inner node (mid) | routed to the same length, with a dummy strap to its dummy tap-buffer input | 56 um | 8 fF |
 | band-unit bottom plate | metal 3 plate under each unit, fringe | | 0.5 fF a unit |
-| vctl, vctlp | spine along the row and to the replica and pumps | 250 um | 30 fF each |
-| band0, band1 | spine along the row | 250 um | 30 fF each |
+| vctl, vctlp | spine along the row and to the replica and pumps | 250 um | 42 fF each |
+| band0, band1 | spine along the row | 250 um | 42 fF each |
 
 The 8 fF on each stage node replaces the 8.4 fF fixed MIM load of the earlier line, which had no
 wiring estimate. The rest of the extraction loss (diffusion and contact resistance, gate-to-wire
@@ -59,8 +60,9 @@ cannot all be equal. The largest step is least (about 1.6) when the steps from b
 1 to 2 are equal, and the step from 2 to 3 is then about 1.25. The range of one band between
 0.55 V and v_g is about 1.7 at ss, -40 C and about 2 at tt, so the overlap is least at ss, -40 C.
 
-The vctlp replicas in rq_line (one half of an inverter) and in rq_inbuf (one tenth) follow MNs, MNb
-and MPs. The gate load on vctl rises with MNs by about half, so the loop capacitance that the pumps
+The vctlp replica in rq_line follows MNs, MNb and MPs. It was one half of an inverter, with a
+one-tenth copy for S0 in rq_inbuf; since S0 moved into rq_line, one replica at 0.7 of an inverter
+drives the starving pfets of all seven stages. The gate load on vctl rises with MNs by about half, so the loop capacitance that the pumps
 see rises with it.
 
 The guard voltage is made in rq_bias from replicas of the line's n side: a copy of the bypass nfet
