@@ -262,8 +262,25 @@ the whole search from preset. At both corners the loop locked again at its old p
 
 ### 3.2 590 MHz with the logic's band search
 
-`make loop590` (`tools/loop_dev.py --corner tt --all-transistors --freq 590e6 --auto-band`) was
-started on commit 83d3d86, with the guard voltage and the band search in place, and stopped after
-52 minutes, about half way through its 1250 ns, so that the loop rows' final runs could finish
-in time. It gave no figure. The run needs about 740 cycles of whole loop (duty settle, preset,
-search, acquisition, lock and window) and is still to be made.
+`make loop590` (`tools/loop_dev.py --corner tt --all-transistors --freq 590e6 --auto-band`) ran on
+commit bb14b8b, design header, schematic: the whole loop on transistors from power-on reset, with
+the logic's own duty settle, preset to the guard voltage, band search and acquisition. The search
+picked band 1 at 590 MHz, where the review's first loop had locked in band 2 near its top. The
+figures are the following.
+
+| figure | tt, 590 MHz |
+|---|---|
+| band chosen by the search | 1 |
+| PFD releases | 1, at 645.6 ns |
+| vctl at release, in lock | 0.885 V, 0.800 V |
+| locked | 1, at 901.8 ns |
+| settle_cycles | 9 |
+| overshoot_pct | 20.5 |
+| static_error_ps | 0.77 |
+| dj_pp_ps | 0.24 |
+| power_mw | 5.88 |
+| coarse pulses in lock, cal_fail | 0, 0 |
+
+The lock point lies in the lower half of band 1's window, on the steep part of its curve, as the
+guard voltage intends. The overshoot, 20.5 %, is the same mechanism as the 600 MHz row's at tt.
+
