@@ -47,7 +47,7 @@ LOGIC_OUT = ["preset", "pfd_req", "coarse_en", "band1", "band0", "thr1", "thr0",
 
 
 def line_deck(env):
-    """INBUF, line and five tap buffers with lane loads; per band one transient with vctl
+    """INBUF and the line with its tap buffers and lane loads; per band one transient with vctl
     stepping down the points, so the line keeps running from step to step."""
     v = env.vdd
     pwl = [(0.0, VCTL_POINTS[0])]
@@ -61,7 +61,7 @@ def line_deck(env):
          "Vvctl vctl 0 PWL(" + " ".join(f"{t:.6g} {x}" for t, x in pwl) + ")",
          f"Vvduty vduty 0 {v / 2}", "Vb0 band0 0 0", "Vb1 band1 0 0",
          "Xdiv_ld vdd 0 pre vdd clk_ctl rq_div8"]
-    d += core_instances(["Xinb", "Xline", "Xtb0", "Xtb1", "Xtb2", "Xtb3", "Xtb4"])
+    d += core_instances(["Xinb", "Xline"])
     for c in CLOCKS:
         d.append(rb.lane_load(c).strip())
     d += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -248,8 +248,7 @@ def law_deck(env, band, v_start):
          "Vup up 0 0", f"Vupb upb 0 {v}", "Vdn dn 0 0", f"Vdnb dnb 0 {v}",
          "Vupc upc 0 0", "Vdnc dnc 0 0", "Ven coarse_en 0 0"]
     # the blocks on vctl exactly as rq_core joins them
-    d += core_instances(["Xbias", "Xinb", "Xline", "Xtb0", "Xtb1", "Xtb2", "Xtb3", "Xtb4",
-                         "Xcf", "Xcc", "Xlf"])
+    d += core_instances(["Xbias", "Xinb", "Xline", "Xcf", "Xcc", "Xlf"])
     for c in CLOCKS:
         d.append(rb.lane_load(c).strip())
     d += [".control", "set num_threads=1"]
