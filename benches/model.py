@@ -35,7 +35,8 @@ CHAIN_FINE_PS = [0, 0, 0, 0, 5, -5, 10, -10, 20, -20, 40, -40]
 CHAIN_COARSE_PS = [60, 80, 100, 120, 150, 200, 300]
 CHAIN_STEP = 10e-12
 MOVES = 5e-12                        # coarse charge of at least I_C x 5 ps moves
-STEP_CYCLES = 50
+STEP_CYCLES = 30                     # the step settles within 15 cycles; the largest gap falls
+                                     # in the first 10 at every corner
 STEP_WARM = 24
 STEP_SAMPLES = 100
 COLD_START_FREF = 400e6
