@@ -112,3 +112,48 @@ deck at ss_hot (125 C, 1.71 V) in band 0 gives 1149.8 ps against 1419.0 ps at 0.
 Every row of `signoff/redquad.toml` still simulates the schematic line with its estimated wire
 loads. The extracted line in those rows, and the two rows of the line alone on the extracted line,
 are listed on `signoff/pending`.
+
+## 7. Lock frequency of the line alone
+
+The command bench `linecell` (`benches/linecell.py`, in `signoff/rq_line.toml`) holds rq_line
+alone. A 50 % clock with 80 ps edges drives `pre` through 100 ohm, and each clock output carries a
+lane's load (four sampler gates and 60 fF of wire). vctl and the band code come from sources. The
+control window runs from 0.55 V to v_hi, which the bench takes from an operating point of
+`spice/rq_bias.spice` at the run's corner and temperature. `f_high_mhz` is measured in band 0 at
+v_hi and `f_low_mhz` in band 3 at 0.55 V.
+
+For each point the clock is moved until the line's delay from clk0 to clk360, measured stage by
+stage over nine settled cycles, lies within 0.5 % of the period, and the figure is the inverse of
+that delay. Every run checks that each settled edge of `pre`, rising and falling, reaches every
+clock output and that no edge is added. A lost or added edge fails the bench, which then prints no
+figure. A run holds 14 cycles at 50 time steps a cycle.
+
+The extracted figures below come from `signoff sim signoff/rq_line.toml linecell --corner
+tt,ss_hot,ff_cold` at commit 9fb351f (layout of commit 8d5732b). The schematic figures come from
+the same bench at commit 7cd1072 on `spice/rq_line.spice` with its `Cw_` wire estimates.
+
+| corner | temp | v_hi | f_high extracted | f_high schematic | f_low extracted | f_low schematic |
+|---|---|---|---|---|---|---|
+| tt | -40 C | 1.386 V | 1490 MHz | 1860 MHz | 215.2 MHz | 237.1 MHz |
+| tt | 27 C | 1.476 V | 1448 MHz | 1793 MHz | 187.2 MHz | 206.2 MHz |
+| tt | 125 C | 1.505 V | 1366 MHz | 1695 MHz | 159.2 MHz | 175.9 MHz |
+| ss_hot | -40 C | 1.239 V | 1061 MHz | 1326 MHz | 146.1 MHz | 159.7 MHz |
+| ss_hot | 27 C | 1.357 V | 1073 MHz | 1325 MHz | 130.2 MHz | 141.9 MHz |
+| ss_hot | 125 C | 1.423 V | 1054 MHz | 1296 MHz | 114.8 MHz | 125.7 MHz |
+| ff_cold | -40 C | 1.524 V | 2004 MHz | 2570 MHz | 309.1 MHz | 345.7 MHz |
+| ff_cold | 27 C | 1.584 V | 1894 MHz | 2413 MHz | 262.8 MHz | 293.8 MHz |
+| ff_cold | 125 C | 1.577 V | 1718 MHz | 2217 MHz | 215.3 MHz | 240.7 MHz |
+
+Both rows are met on the extracted line at every corner and temperature. The worst f_high is
+1054 MHz (ss_hot, 125 C) against at least 700 MHz, and the worst f_low is 309.1 MHz (ff_cold,
+-40 C) against at most 400 MHz. The extracted line runs at 0.77 to 0.81 of the schematic's
+f_high and at 0.89 to 0.92 of its f_low. At the top of band 0 the stage delays fall along the line,
+by up to 2.6 % (extracted) and 4 % (schematic). At the bottom of band 3 they agree within 1.6 %.
+
+With `--schematic`, which reads the LVS netlist without wire estimates, band 0 at v_hi runs above
+3.2 GHz at ff_cold, where the last taps lose their edges, and at tt, -40 C the delay near 2.7 GHz falls
+almost as fast as the period, so no lock is found within five runs. The bench fails in both cases
+(bench at commit 7cd1072).
+
+The nine extracted runs took 8.4 minutes on one worker with two ngspice processes, 14 CPU minutes
+in all.
