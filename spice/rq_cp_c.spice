@@ -13,11 +13,11 @@ XSB1  xb1 band1 ib  vss sky130_fd_pr__nfet_01v8 w=2   l=0.15     ad=0.58  as=0.5
 XMB1  xb1 ib    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1       ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.10: band 2 at 1/1.10, band 3 at 1/1.16 (beta_F)
 Cw_ib ib vss 20f ; est. wire
 
-* ---- sink and source, 4x rq_cp_f's ----
-XMNS  nsk ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=72 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 I_F
+* ---- sink and source, 2.4x rq_cp_f's ----
+XMNS  nsk ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=43 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.4 I_F: beta_F + beta_C under 1 / (1 + vctlp lag)
 XMNP  pd  ib  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD  pd  pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPS  psr pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1:6 from the diode
+XMPS  psr pd  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=43 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 43:12 from the diode
 Cw_pd pd vss 20f ; est. wire
 
 * ---- steering logic ----
@@ -72,5 +72,5 @@ XQA   qa  vctl qt  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=6  ad=2.32 as=2.32 pd
 XQB   dmy dmy  qt  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=6  ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQNA  qa  qa   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQNB  dmy qa   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCD   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF: 200 mV for a 200 ps pulse at band 0
+XCD   dmy vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF: 80 mV for a 200 ps pulse at band 0
 .ends rq_cp_c
