@@ -156,4 +156,5 @@ almost as fast as the period, so no lock is found within five runs. The bench fa
 (bench at commit 7cd1072).
 
 The nine extracted runs took 8.4 minutes on one worker with two ngspice processes, 14 CPU minutes
-in all.
+in all. `signoff run signoff/rq_line.toml` at commit dddec0f ended SIGNOFF PASS (DRC, LVS, pex and
+both rows with the same figures) in 5.4 minutes on two workers, 16 CPU minutes in all.
