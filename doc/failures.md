@@ -388,3 +388,21 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     deck, tt, band 0 at 0.9 V, on a drawing between commits 96bb530 and 07fe23b that was not
     kept). Fix: every stage-to-stage wire runs on met4 over the whole of both its stages, on
     tracks 2.1 um apart, and the stages agree within 1.2 % (commit 07fe23b, extracted).
+
+## Coarse loop overshoot (spice/rq_cp_c, rq_lockctl)
+
+68. **The lock control passes the whole coarse pulse at code 0.** At code 0 the unstarved
+    switch makes the delayed copy rise with the direct one, so a pulse that passes PFD_C and the
+    gates passes whole: |e| + 4 to 7 ps wide at 100 ps of error and |e| + 14 to 17 ps at
+    300 ps, none below 70 ps (PFD_C and LOCKCTL alone at tt, design-time deck, schematic). The
+    coarse pump then moves I_C |e| where the law has I_C (|e| - Td), which is why vctl's first
+    fall in the loop bench reads 1.16 times the law at tt (commit 910c46a). Starving the
+    delayed copy at code 0 as well takes 20 to 40 ps off each pulse but raises the cut-off to
+    95 ps, because the late copy leaves a narrow pulse that the NAND gates swallow. Not changed:
+    the coarse current carries the fix (note 69), and the law stays a diagnostic.
+69. **The loop overshot 25.5 % at tt with the coarse pump at 4 I_F.** Cause: the error follows
+    vctl about 1.2 cycles late (the vctlp replica's pole and the line), and a loop whose
+    correction lands L cycles late overshoots once its gain a cycle passes about 1 / (1 + L);
+    at tt's lock point in band 1 the pumps gave about 0.66 against 0.45. Fix: CP_C at 2.4 I_F
+    (sink and source 43 units in place of 72): 11.6 % at tt, 0.75 % at ss_hot and 1.77 % at
+    ff_cold (loop bench, schematic, doc/loop_runs.md section 2.9).

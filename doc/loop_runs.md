@@ -232,6 +232,37 @@ figure of this record.
 
 Every loop row is met at the three corners except overshoot at tt. Power is a row at tt alone.
 
+### 2.9 The coarse pump at 2.4 I_F
+
+`signoff sim signoff/redquad.toml loop --corner tt,ss_hot` and then `--corner ff_cold`, full
+length (264 cycles), on commit 602d0f8 with the coarse pump of commit 7a7d011 (CP_C's sink and
+source at 2.4 I_F in place of 4 I_F), signoff's corner header, schematic. The bench took the same
+bands and start points as in section 2.8.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| band | 1 | 1 | 3 | |
+| locked | 1 | 1 | 1 | 1 |
+| settle_cycles | 11 | 16 | 7 | 60 |
+| overshoot_pct | 11.56 | 0.75 | 1.77 | 20 |
+| static_error_ps | 0.68 | 3.57 | 0.35 | 25 |
+| dj_pp_ps | 0.15 | 0.15 | 0.17 | 8 |
+| power_mw | 5.71 | 5.46 | 7.24 | 7 at tt |
+| coarse_pulses_in_lock | 0 | 0 | 0 | |
+| coarse_off_step_ps | 0.001 | 0.013 | 0.002 | 1 (review F3) |
+| vctl_fall_5_mv, by the law | 162, 127 | 249, 191 | 170, 139 | |
+| law run: I_C | 193.5 uA | 200.1 uA | 170.4 uA | |
+
+At tt the error runs -450, -408, -282, -147, -36, +31, +53, +51, +39 ps. The coarse pump fires
+DN in cycles 0 to 3 and not after, and the peak past lock is 53 ps where it was 116 ps. Power at
+tt fell by 0.23 mW, the coarse pump's idle current. vctl still falls faster than the law over the
+first five cycles (1.28 times at tt), because at code 0 LOCKCTL passes about the whole pulse
+(doc/attempts/overshoot.md, attempt 3).
+
+`benches/cpc_enable.py` on the same netlist at tt, ss_hot and ff_cold, schematic (review F7, F3):
+the least share of I_C x width over the four bands is 104.7, 96.4 and 109.0 % from the first
+pulse, and each edge of `en` moves at most 0.05, 0.07 and 0.04 ps.
+
 ## 3. Runs outside CI
 
 ### 3.1 Pause of the lane clock

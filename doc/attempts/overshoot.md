@@ -30,3 +30,43 @@ in the vctlp lag.
 
 ss_hot meets the limit on commit 7543fc6 (5.6 %), where the bench takes the control window's top
 from rq_bias's v_hi and locks in band 1 at 0.94 V; tt is the corner that misses there.
+
+## Attempt 3: the coarse current under the gain bound of the lagging loop
+
+Two things in the CI-way run at tt (commit 910c46a, schematic) lie outside the pump law. First,
+LOCKCTL at code 0 passes nearly the whole pulse: CP_C's dnc pulses were 460, 399 and 203 ps wide
+at errors of -450, -386 and -191 ps. A design-time deck of PFD_C and LOCKCTL alone at tt
+(schematic, each output on a 16 um nfet gate as in CP_C) gives widths of |e| + 4 to 7 ps at
+100 ps and |e| + 14 to 17 ps at 300 ps, and no pulse below 70 ps. At code 0 the delayed copy
+rises with the direct one, so the code's Td is a cut-off rather than a subtraction, and the
+coarse pump moves I_C |e| where the law has I_C (|e| - Td). Second, the error follows vctl late: a fit of each CI run's errors to vctl
+through one pole and a delay gives 1.4 ns and 0.6 ns at tt, 1.2 ns and 0.6 ns at ff_cold, about
+1.2 cycles in all. A first-order loop whose correction lands L cycles late overshoots once its
+gain a cycle passes about 1 / (1 + L), here 0.45. With I_C at 4 I_F the gain at tt's lock point
+was about 0.66 (I_F + I_C = 404 uA, Kdl about 3.9 ns/V, C_total 2.40 pF).
+
+A sampled model of the loop with that pole and delay and the measured pulse widths (a
+design-time script, not kept in the project) gave 23 % for
+the loop as it stood, 21 % for a LOCKCTL that takes 20 to 40 ps off every pulse at code 0, and
+11 % with I_C at 0.6 of its value. Both changes were run as design-time loops at tt (the loop
+bench's loop deck alone, 66 cycles, band 1 from 0.941 V, signoff's corner header, schematic, on
+commit 602d0f8; the final value taken over the last 8 cycles):
+
+| change | overshoot | settle |
+|---|---|---|
+| LOCKCTL without the code-0 switch, starvers A and C at 0.6/0.5 and B at 0.42/1.5 (Td 95 ps at code 0) | 19.6 % | 10 cycles |
+| CP_C's sink and source at 43 units in place of 72 (I_C = 2.4 I_F) | 11.6 % | 11 cycles |
+
+The lock control change was dropped: a delayed copy that rises late leaves a narrow pulse that
+the NAND gates swallow, so the cut-off rose to 95 ps for 20 to 40 ps taken off each pulse. The
+coarse current was taken. The loop gain at tt's lock point is now about 0.45 (I_C 193.5 uA).
+
+The loop bench (`signoff sim signoff/redquad.toml loop`, full length) on commit 602d0f8 with the
+coarse pump of commit 7a7d011 gave the figures in the table below (schematic). The limit is met at
+the three corners, and every other loop row still holds (doc/loop_runs.md, section 2.9).
+
+| corner | overshoot | settle | CI-way figure before (commit 910c46a) |
+|---|---|---|---|
+| tt | 11.56 % | 11 cycles | 25.5 % |
+| ss_hot | 0.75 % | 16 cycles | 5.6 % |
+| ff_cold | 1.77 % | 7 cycles | 11.5 % |
