@@ -41,8 +41,9 @@ at errors of -450, -386 and -191 ps. A design-time deck of PFD_C and LOCKCTL alo
 rises with the direct one, so the code's Td is a cut-off rather than a subtraction, and the
 coarse pump moves I_C |e| where the law has I_C (|e| - Td). Second, the error follows vctl
 late: a fit of each CI run's errors to vctl through one pole and a delay gives 1.4 ns and 0.6 ns
-at tt, 1.2 ns and 0.6 ns at ff_cold, about 1.2 cycles in all. A first-order loop whose correction lands L cycles late overshoots once its
-gain a cycle passes about 1 / (1 + L), here 0.45. With I_C at 4 I_F the gain at tt's lock point
+at tt, 1.2 ns and 0.6 ns at ff_cold, about 1.2 cycles in all. A first-order loop whose
+correction lands L cycles late overshoots once its gain a cycle passes about 1 / (1 + L), here
+0.45. With I_C at 4 I_F the gain at tt's lock point
 was about 0.66 (I_F + I_C = 404 uA, Kdl about 3.9 ns/V, C_total 2.40 pF).
 
 A sampled model of the loop with that pole and delay and the measured pulse widths (a
