@@ -17,9 +17,10 @@ from meas.linedelay import LineDelay, LineDelayError, line_delay  # noqa: E402
 F_REF = 600e6
 T = 1.0 / F_REF
 STEPS_PER_CYCLE = 200          # jitter-grade time step (notes: 200 a cycle for jitter)
-# release near cycle 29, coarse quiet about 25 cycles later, the lock detector's 16 clk_ctl
-# cycles of quiet (lock near cycle 196 at tt), then the 48-cycle window in lock
-N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "264"))   # dev runs may shorten; sign-off never sets it
+# release near cycle 28, coarse quiet by cycle 37, the lock detector's 16 clk_ctl cycles of
+# quiet (lock at cycle 180 at all three corners), the 48-cycle window in lock, then a margin of
+# 11 cycles, so a lock one clk_ctl cycle late still passes and a later one fails
+N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "240"))   # dev runs may shorten; sign-off never sets it
 WINDOW = 48                     # cycles in lock for static error and jitter (R10)
 # stepped down in one transient a band; finer at the bottom, where the delay is steep and the
 # slow end starts losing edges at ss_hot
