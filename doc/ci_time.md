@@ -1,0 +1,206 @@
+# redquad-dll: CI run time
+
+## 1. Budget
+
+`.ci/run` runs pytest and then `signoff run` on every configuration. It must end within 120
+minutes on a machine that may have only two cores, so the whole of CI is held under about 180
+core-minutes. The time comes out of shorter runs and fewer wasted cycles. No row, corner,
+temperature, frequency or mismatch sample is left out, and every figure keeps its definition.
+
+## 2. Time by bench
+
+The table below gives the runs of the CI run at commit d920ffb (`.ci/run` in a fresh clone,
+eight runs at once on eight cores, 51 minutes and 243 core-minutes of user time in all). Each run
+is timed from its folder's command.log.cmd to its command.log.
+
+| bench | runs | minutes a run | minutes in all |
+|---|---|---|---|
+| loop | 3 | 27.8 to 30.9 | 87 |
+| line | 26 | 2.4 to 5.9 | 90 |
+| agree | 3 | 11.4 to 17.1 | 40 |
+| model | 3 | 7.1 to 12.8 | 28 |
+| tune | 9 | 1.8 to 2.9 | 19 |
+| logic | 1 | 0.1 | 0.1 |
+| pytest | one process | | 8.3 |
+
+## 3. Changes
+
+A transient is deterministic, so the first N cycles of a longer run are exactly those of a run of
+N cycles. Each shortened run was therefore checked twice: by cutting the waveforms of the CI run
+(or of a longer run at the same commit) at the new length and reading them with the bench's own
+code, and by running the changed bench. The changes are listed in the table below.
+
+| bench | change | work cut | why the figures hold |
+|---|---|---|---|
+| loop | 240 reference cycles, not 264 | 9 % of the loop transient | lock is declared at cycle 180 at all three corners; the 48-cycle window and 11 cycles of margin follow, so a lock one clk_ctl cycle late still passes |
+| line | lock transients of 60 cycles from 700 MHz (23 of the 26 runs), 72 below | 17 % of those transients | at 700 MHz both loops settle within 35 cycles at every corner and sample; ff_cold at 400 MHz needs 48 cycles and the 16-cycle window |
+| agree | the step compared over 30 cycles after release, not 50 | 26 % of the transistor step run (56 cycles, not 76) | the step settles within 15 cycles, and the largest gap falls within the first 10 at every corner |
+| R1 run in pytest | 5 ps time step, not 2 ps; the four codes side by side | 2.4 times fewer steps | the same Td at every code and direction |
+
+## 4. Figures before and after
+
+### 4.1 Loop
+
+The loop figures at 264 cycles (CI run, commit d920ffb, schematic) and the same waveforms cut at
+240 cycles are given in the table below.
+
+| corner | cycles | settle_cycles | overshoot_pct | static_error_ps | dj_pp_ps | power_mw | cycles_in_lock |
+|---|---|---|---|---|---|---|---|
+| tt | 264 | 9 | 25.52 | 0.681 | 0.152 | 5.941 | 84 |
+| tt | 240 | 9 | 25.52 | 0.681 | 0.150 | 5.941 | 60 |
+| ss_hot | 264 | 15 | 5.611 | 3.573 | 0.150 | 5.692 | 84 |
+| ss_hot | 240 | 15 | 5.611 | 3.574 | 0.154 | 5.692 | 60 |
+| ff_cold | 264 | 11 | 11.54 | 0.350 | 0.171 | 7.460 | 84 |
+| ff_cold | 240 | 11 | 11.54 | 0.350 | 0.171 | 7.460 | 60 |
+
+The loop bench of commit 77b6beb (240 cycles) was run at tt and ss_hot on the blocks of commit
+29382fb, where rq_line holds S0 and the tap buffers and the coarse pump is still at 4 I_F
+(schematic). Its figures are given beside the CI run's in the table below. It was not run at
+ff_cold.
+
+| corner | run | settle_cycles | overshoot_pct | static_error_ps | dj_pp_ps | power_mw | lock at cycle |
+|---|---|---|---|---|---|---|---|
+| tt | CI, 264 cycles | 9 | 25.52 | 0.681 | 0.152 | 5.941 | 180 |
+| tt | 240 cycles | 11 | 20.02 | 0.751 | 0.152 | 5.994 | 180 |
+| ss_hot | CI, 264 cycles | 15 | 5.611 | 3.573 | 0.150 | 5.692 | 180 |
+| ss_hot | 240 cycles | 11 | 2.220 | 3.586 | 0.155 | 5.754 | 180 |
+
+The moves in settle_cycles, overshoot_pct and power_mw come with the new line (S0 on the line's
+own vctlp, a dummy stage at each end, and 2.60 pF on vctl at tt against 2.40 pF), since the CI
+run cut at 240 cycles keeps those figures.
+
+On commit c5384c3, with the coarse pump at 2.4 I_F, the bench ran at tt with 264 cycles
+(`RQ_LOOP_CYCLES=264`) and with 240 at the same time. Cut at 240 cycles, the 264-cycle run gives
+exactly the 240-cycle run's figures: settle_cycles 11, overshoot_pct 7.83, static_error_ps
+0.751, dj_pp_ps 0.152, power_mw 5.760 and lock at cycle 180. Over 264 cycles only dj_pp_ps
+differs, at 0.154.
+
+### 4.2 Line
+
+Cut at 60 cycles, the CI run's waveforms (commit d920ffb, schematic) give the figures in the table
+below. The 400 MHz runs keep 72 cycles and their figures.
+
+| run at 700 MHz | spacing_error_deg, 72 / 60 | duty_error_pct, 72 / 60 |
+|---|---|---|
+| tt | 0.2764 / 0.2764 | 0.4635 / 0.4593 |
+| ss_hot | 0.8942 / 0.8818 | 0.5225 / 0.5460 |
+| ff_cold | 0.3543 / 0.3521 | 0.3232 / 0.3106 |
+| tt, worst of 20 samples | 6.6286 / 6.6270 | 1.4759 / 1.4705 |
+
+Over the 20 samples no spacing moves by more than 0.12 % and no duty by more than 1.2 %. The duty
+at ss_hot and ff_cold moves by 4.5 % and 3.9 % (0.024 and 0.013 points of duty), because the
+duty loop still creeps inside the 0.1 % band that the bench counts as settled, and the mean of
+the last 16 cycles is read 12 cycles earlier.
+
+On commit ec5385c, where rq_line holds S0 and the tap buffers, the line bench ran at 700 MHz
+at tt and ss_hot with 60 cycles and, for reference, with 72 (`RQ_LINE_CYCLES=72`). Cut at 60
+cycles, the 72-cycle waveforms give exactly the 60-cycle run's figures. Both are given in the
+table below, with the settling counts of the 60-cycle run (cycles after dcc_en and after the
+PFD's release, the worse input); the bench fails where a count comes within 16 cycles of the
+end.
+
+| corner | spacing_error_deg, 72 / 60 | duty_error_pct, 72 / 60 | settling, duty / fine loop (cycles) |
+|---|---|---|---|
+| tt | 0.2211 / 0.2202 | 0.5036 / 0.4975 | 20 / 20 |
+| ss_hot | 0.9997 / 0.9900 | 0.5066 / 0.5286 | 28 / 31 |
+
+The departure from the CI run's 0.2764 and 0.8942 degrees comes with the new line, at either
+length.
+
+### 4.3 Agreement
+
+In the CI run (commit d920ffb, schematic) the largest gap between the transistor and model
+steps falls at cycle 4 at tt, 9 at ss_hot and 4 at ff_cold, so over 30 cycles step_mismatch_pct
+stays 40.03, 12.51 and 30.35 %. After cycle 30 no gap exceeds 4.2 % of the step at any corner.
+The agree bench of commit 8471058 (30 cycles) at tt, on the blocks of commit 29382fb (rq_line
+holding S0 and the tap buffers, the coarse pump at 4 I_F), gives 34.92 %, with its largest gap
+again at cycle 4. The move from 40.03 to 34.92 % is the new line's, since the length of the
+comparison cannot move a gap that falls in its first 10 cycles.
+
+### 4.4 R1 run
+
+The coarse-path run at tt (`python3 benches/r1_coarse_quiet.py tt`, schematic) gives the same
+least errors at both time steps, in the table below: at 2 ps on commit 602d0f8, at 5 ps on
+commit 269d341. It passes no coarse pulse at zero error and none of the wrong sign at either
+step, and the widths at +-100 ps agree within 0.2 ps.
+
+| code | Td up (ps) | Td down (ps) | width at +100 / -100 ps (ps), 2 ps step | same, 5 ps step |
+|---|---|---|---|---|
+| 0 | 68 | 71 | 104.1 / 101.2 | 104.1 / 101.3 |
+| 1 | 78 | 80 | 84.2 / 81.0 | 84.3 / 81.2 |
+| 2 | 84 | 87 | 72.7 / 69.2 | 72.8 / 69.3 |
+| 3 | 89 | 92 | 62.6 / 57.5 | 62.5 / 57.4 |
+
+## 5. Run times
+
+The runs below were made one corner at a time with `signoff sim ... -j 1` (and the R1 run by
+its script) on the eight-core machine while it ran other work, at a load average of 4 to 8. Two
+runs started together under the same load give the cleanest comparison, and they are marked as
+a pair. Minutes are wall and user time from `time`.
+
+| run | commit | length | wall (min) | user (min) |
+|---|---|---|---|---|
+| loop, tt | 602d0f8 | 264 cycles | 32.0 | 29.3 |
+| loop, tt | 77b6beb, blocks of 29382fb | 240 cycles | 30.4 | 29.4 |
+| loop, ss_hot | 77b6beb, blocks of 29382fb | 240 cycles | 26.6 | 26.4 |
+| loop, tt, pair | c5384c3 | 264 cycles | 29.1 (loop transient 26.8) | 28.9 |
+| loop, tt, pair | c5384c3 | 240 cycles | 26.6 (loop transient 24.4) | 26.3 |
+| line, tt, 700 MHz | 602d0f8 | 72 cycles | 3.8 | 3.8 |
+| line, tt, 700 MHz, pair | ec5385c | 72 cycles | 3.3 | 3.3 |
+| line, tt, 700 MHz, pair | ec5385c | 60 cycles | 2.9 | 2.9 |
+| model, tt | 602d0f8 | | 9.5 (fit 9.4) | 9.2 |
+| agree, tt | 8471058, blocks of 29382fb | 30 cycles | 13.3 (fit 8.3, step run 5.0) | 13.2 |
+| R1 run, tt | 602d0f8 | 2 ps | 8.8 | 8.6 |
+| R1 run, tt, one code at a time | 269d341 | 5 ps | 3.7 | 3.6 |
+| pytest, all but the R1 and retime runs | c5384c3 | | 0.3 | 0.3 |
+
+The netlist changed between commits 602d0f8 and e4c9caa: rq_line now holds S0, the five tap
+buffers and a dummy stage and tap buffer at each end, so a run at the later commits does more
+work per time step than the earlier run of the same length. At commit 602d0f8 the R1 test alone took
+10.6 minutes in pytest on the shared machine (8.2 user). It now needs about 3.6 core-minutes,
+and with its four codes side by side about a minute of wall time on four free cores (an
+estimate; pytest was not run on a free machine).
+
+Scaled from the CI run by the share of each run that the changes cut (the loop transient, the
+line's lock transients at 700 MHz, the agree bench's step run), the benches take about the
+times in the table below.
+
+| bench | CI run, d920ffb (minutes in all) | after (estimate) |
+|---|---|---|
+| loop | 87 | 80 |
+| line | 90 | 81 |
+| agree | 40 | 36 |
+| model | 28 | 28 |
+| tune | 19 | 19 |
+| pytest (wall) | 8.3 | about 3, of about 7 core-minutes |
+
+The time limits of the [[bench]] entries in `signoff/redquad.toml` follow: loop 40 minutes,
+line 20, agree 35, model 30, tune 10 and logic 5, each above its slowest run in the CI run with
+eight runs at once.
+
+## 6. What remains over the budget
+
+Scaled from the CI run by the work that each change cuts, CI falls by about 25 core-minutes
+(loop 7, line 10, agree 4, pytest 5), from 243 to about 220. That is still over the 180 that a
+two-core machine allows, and the rest is set by the runs below.
+
+- The loop run spends 144 of its 240 cycles waiting for the lock detector (16 clk_ctl cycles
+  without coarse activity), all at the 200 steps a cycle that the jitter figure needs in its
+  window. ngspice cannot change the step limit within one transient, and a transient with the
+  co-simulated logic cannot be resumed from a saved state. A shorter run needs a shorter lock
+  count in the logic or a coarser step ahead of the window, and either changes the design or a
+  figure.
+- The model and agree benches fit the model in full (9.4 minutes at tt on a shared machine: the
+  line's lock pass 38 %, the chain 23 %, the line's first pass 21 %, the pumps 12 %, the
+  capacitance run 7 %). One transient a band with vctl stepped would save only an operating
+  point a point (0.3 s against 2.5 s of transient). The lock pass's five settling cycles are
+  needed at the slow end of band 0, where a read after three cycles differs by up to 180 ps.
+  The agree bench needs every band, since its band search reads them all at v_g.
+- The line bench runs its 45 % and 55 % inputs each from the reset state. Stopping its band
+  sweep at the first band whose lock point lies in the window would change the band (at tt,
+  700 MHz band 0 holds the lock point, and the bench takes band 1, nearest mid-window). A stop
+  that keeps the bench's choice leaves out at most one band of four at 700 MHz, about 11 s of
+  a 3.5-minute run, and needs an ngspice process a band.
+- The tune bench is unchanged. The retime run in pytest (17 short decks, 3.2 user-minutes one
+  at a time on the shared machine) is unchanged; it runs its decks on every core, about half a
+  minute on eight free cores (an estimate).
