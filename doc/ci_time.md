@@ -152,14 +152,16 @@ a pair. Minutes are wall and user time from `time`.
 | agree, tt | 8471058, blocks of 29382fb | 30 cycles | 13.3 (fit 8.3, step run 5.0) | 13.2 |
 | R1 run, tt | 602d0f8 | 2 ps | 8.8 | 8.6 |
 | R1 run, tt, one code at a time | 269d341 | 5 ps | 3.7 | 3.6 |
+| R1 run, tt, two codes at a time (`-j 2`) | 269d341 | 5 ps | 2.1 | 4.1 |
 | pytest, all but the R1 and retime runs | c5384c3 | | 0.3 | 0.3 |
 
 The netlist changed between commits 602d0f8 and e4c9caa: rq_line now holds S0, the five tap
 buffers and a dummy stage and tap buffer at each end, so a run at the later commits does more
 work per time step than the earlier run of the same length. At commit 602d0f8 the R1 test alone took
-10.6 minutes in pytest on the shared machine (8.2 user). It now needs about 3.6 core-minutes,
-and with its four codes side by side about a minute of wall time on four free cores (an
-estimate; pytest was not run on a free machine).
+10.6 minutes in pytest on the shared machine (8.2 user). It now needs about 3.6 core-minutes.
+Two codes at a time gave the same figures in 2.1 minutes, and pytest runs all four side by side
+(`-j 4`), about a minute on four free cores (an estimate; pytest was not run on a free
+machine).
 
 Scaled from the CI run by the share of each run that the changes cut (the loop transient, the
 line's lock transients at 700 MHz, the agree bench's step run), the benches take about the
