@@ -32,10 +32,10 @@ code, and by running the changed bench. The changes are listed in the table belo
 
 | bench | change | work cut | why the figures hold |
 |---|---|---|---|
-| loop | 240 reference cycles, not 264 | 9 % of the loop transient | lock is declared at cycle 180 at all three corners; the 48-cycle window and 11 cycles of margin follow, so a lock one clk_ctl cycle late still passes |
-| line | lock transients of 60 cycles from 700 MHz (23 of the 26 runs), 72 below | 17 % of those transients | at 700 MHz both loops settle within 35 cycles at every corner and sample; ff_cold at 400 MHz needs 48 cycles and the 16-cycle window |
+| loop | 240 reference cycles, not 264 | 9 % of the loop transient | lock is declared at cycle 180 at all three corners, and the 48-cycle window and 11 cycles of margin follow it (a lock one clk_ctl cycle late still passes) |
+| line | lock transients of 60 cycles from 700 MHz (23 of the 26 runs), 72 below | 17 % of those transients | at 700 MHz both loops settle within 35 cycles at every corner and sample, while ff_cold at 400 MHz needs 48 cycles and the 16-cycle window |
 | agree | the step compared over 30 cycles after release, not 50 | 26 % of the transistor step run (56 cycles, not 76) | the step settles within 15 cycles, and the largest gap falls within the first 10 at every corner |
-| R1 run in pytest | 5 ps time step, not 2 ps; the four codes side by side | 2.4 times fewer steps | the same Td at every code and direction |
+| R1 run in pytest | 5 ps time step, not 2 ps, and the four codes side by side | 2.4 times fewer steps | the same Td at every code and direction |
 
 ## 4. Figures before and after
 
@@ -96,7 +96,7 @@ On commit ec5385c, where rq_line holds S0 and the tap buffers, the line bench ra
 at tt and ss_hot with 60 cycles and, for reference, with 72 (`RQ_LINE_CYCLES=72`). Cut at 60
 cycles, the 72-cycle waveforms give exactly the 60-cycle run's figures. Both are given in the
 table below, with the settling counts of the 60-cycle run (cycles after dcc_en and after the
-PFD's release, the worse input); the bench fails where a count comes within 16 cycles of the
+PFD's release, the worse input). The bench fails where a count comes within 16 cycles of the
 end.
 
 | corner | spacing_error_deg, 72 / 60 | duty_error_pct, 72 / 60 | settling, duty / fine loop (cycles) |
@@ -155,13 +155,14 @@ a pair. Minutes are wall and user time from `time`.
 | R1 run, tt, two codes at a time (`-j 2`) | 269d341 | 5 ps | 2.1 | 4.1 |
 | pytest, all but the R1 and retime runs | c5384c3 | | 0.3 | 0.3 |
 
-The netlist changed between commits 602d0f8 and e4c9caa: rq_line now holds S0, the five tap
-buffers and a dummy stage and tap buffer at each end, so a run at the later commits does more
-work per time step than the earlier run of the same length. At commit 602d0f8 the R1 test alone took
-10.6 minutes in pytest on the shared machine (8.2 user). It now needs about 3.6 core-minutes.
-Two codes at a time gave the same figures in 2.1 minutes, and pytest runs all four side by side
-(`-j 4`), about a minute on four free cores (an estimate; pytest was not run on a free
-machine).
+The netlist changed between commits 602d0f8 and e4c9caa. rq_line now holds S0, the five tap
+buffers and a dummy stage and tap buffer at each end, so the runs at the later commits simulate
+more devices than those at 602d0f8, and only the pairs compare lengths alone.
+
+At commit 602d0f8 the R1 test alone took 10.6 minutes in pytest on the shared machine (8.2
+user). It now needs about 3.6 core-minutes. Two codes at a time gave the same figures in 2.1
+minutes, and pytest runs all four side by side (`-j 4`), about a minute on four free cores (an
+estimate, since pytest was not run on a free machine).
 
 Scaled from the CI run by the share of each run that the changes cut (the loop transient, the
 line's lock transients at 700 MHz, the agree bench's step run), the benches take about the
@@ -204,5 +205,5 @@ two-core machine allows, and the rest is set by the runs below.
   that keeps the bench's choice leaves out at most one band of four at 700 MHz, about 11 s of
   a 3.5-minute run, and needs an ngspice process a band.
 - The tune bench is unchanged. The retime run in pytest (17 short decks, 3.2 user-minutes one
-  at a time on the shared machine) is unchanged; it runs its decks on every core, about half a
+  at a time on the shared machine) is unchanged. It runs its decks on every core, about half a
   minute on eight free cores (an estimate).
