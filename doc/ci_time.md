@@ -21,7 +21,7 @@ is timed from its folder's command.log.cmd to its command.log.
 | model | 3 | 7.1 to 12.8 | 28 |
 | tune | 9 | 1.8 to 2.9 | 19 |
 | logic | 1 | 0.1 | 0.1 |
-| pytest | one process | | 8.3 |
+| pytest | 1 | | 8.3 (wall) |
 
 ## 3. Changes
 
