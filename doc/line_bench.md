@@ -27,7 +27,8 @@ A run at one corner, frequency and mismatch sample takes two ngspice processes.
    sample. PFD_F is released a quarter period after a clk0 edge, while clk0 and clk360 are both
    high, so that each half of the PFD arms on its own clock.
 
-Each transient runs 72 cycles with a step of at most 15 ps and at most a hundredth of a period.
+Each transient runs 60 cycles at 700 MHz and 72 below (where the fine loop at ff_cold drifts
+longest), with a step of at most 15 ps and at most a hundredth of a period.
 The figures are read over the last 16 cycles. The run fails unless every lane tap's duty has stayed
 within 0.1 % of its final value, and the fine loop's error within 2 ps of its final value,
 before those 16 cycles, and unless the duty loop settled within its budget of 400 cycles.

@@ -6,7 +6,7 @@ The loop bench (`benches/loop.py`, bench `loop` of `signoff/redquad.toml`) runs 
 transistors with the logic co-simulated through d_cosim, at 600 MHz, from a control voltage 90
 degrees short of lock. It makes three ngspice runs at each corner, one after the other.
 
-1. The line run measures the delay of INBUF's S0, the line and the tap buffers against vctl in
+1. The line run measures the delay of INBUF and the line (S0 to S4 and the tap buffers) against vctl in
    every band. vctl steps down from 1.4 V to 0.55 V in one transient a band (1.4, 1.25, 1.1, 1.0,
    0.9, 0.8, 0.75, 0.7, 0.65 and 0.55 V), six cycles a step, and the delay is read stage by stage
    over the last three cycles of each step,
