@@ -2,7 +2,7 @@
 #------------------------------------------------------------------------------
 # tune.py  command bench: the line's tuning range at one corner
 #------------------------------------------------------------------------------
-"""Command bench `tune`: lock frequencies of every band over the control window (schematic)."""
+"""Command bench `tune`: lock frequencies of every band over the control window."""
 import math
 import pathlib
 import re
@@ -400,7 +400,7 @@ def simulate(env, deck_text, name, extra=()):
 def run(env):
     text = env.netlist.read_text()
     rb.check_transistor_cells(text, CELLS)
-    note = f"tune {env.corner} {env.temp:g} C (schematic):"
+    note = f"tune {env.corner} {env.temp:g} C (line {rb.views(text).get('rq_line', 'missing')}):"
 
     # bias point
     deck = env.dir / "bias.cir"

@@ -2,7 +2,6 @@
 * rq_line.spice  banded current-starved delay line
 *------------------------------------------------------------------------------
 * Junction areas from W and a 0.29 um diffusion extension: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
-* Cw_ loads are the drawn row's wiring, estimated (doc/line_range.md).
 
 .subckt rq_line_stg vdd vss vctl vctlp band0 band1 in out
 * inverter 1: in -> mid
@@ -16,9 +15,6 @@ XMsw10 cb10 band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XC110 mid cb11 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; band1 pair, about 53 fF: band 3 at 0.55 V below 400 MHz at ff_cold
 XC111 mid cb11 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XMsw11 cb11 band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cw_mid mid vss 8f ; est. wire: inner run and a strap matched to the tap strap
-Cw_cb10 cb10 vss 0.5f ; est. wire: MIM bottom plate
-Cw_cb11 cb11 vss 1f ; est. wire: MIM bottom plates
 
 * inverter 2: mid -> out
 XMns2 sn2 vctl vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.85 ad=4.06 as=4.06 pd=28.58 ps=28.58
@@ -31,9 +27,6 @@ XMsw20 cb20 band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XC210 out cb21 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XC211 out cb21 sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XMsw21 cb21 band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cw_out out vss 8f ; est. wire: stage to stage, tap strap, MIM stack
-Cw_cb20 cb20 vss 0.5f ; est. wire: MIM bottom plate
-Cw_cb21 cb21 vss 1f ; est. wire: MIM bottom plates
 
 * dummy tap-buffer input on mid
 XMdln dly mid vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; = rq_line_tap input: equal loads on mid and out keep the duty
@@ -73,10 +66,4 @@ XT3 vdd vss t270 clk270 rq_line_tap
 XT4 vdd vss t360 clk360 rq_line_tap
 XTL vdd vss vss dtl rq_line_tap ; dummy in each dummy stage, input held low
 XTR vdd vss vss dtr rq_line_tap
-
-* straps along the row
-Cw_vctl vctl vss 42f ; est. wire: 7 stages
-Cw_vctlp vctlp vss 42f ; est. wire
-Cw_band0 band0 vss 42f ; est. wire
-Cw_band1 band1 vss 42f ; est. wire
 .ends rq_line
