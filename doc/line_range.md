@@ -72,13 +72,14 @@ The guard voltage is made in rq_bias from replicas of the line's n side: a copy 
 bypass nfet of the line's proportions. The ratio was set from the half-gain points of band 0 over
 the corners (section 4). On the extracted line the starving devices were widened to 17.6/0.85 and
 30.4/0.85 with the bypass kept at 1.5/1, so the ratio is now 3.35 and v_g lies past the half-gain
-point (`doc/rq_line_layout.md`, section 6). The existing v_hi buffer now drives v_g, with its 2 pF hold capacitor, so
+point (Delay line: drawn block, section 6). The existing v_hi buffer now drives v_g, with its 2 pF hold capacitor, so
 preset keeps its drive; v_hi stays as the pump replica's node.
 
 ## 4. Results
 
 Figures are from the schematic with the estimated wire loads, at the sizes of section 3 before
-the widening for the extracted line, whose figures are in `doc/rq_line_layout.md`. The tune bench ran on
+the widening for the extracted line, whose figures are in Delay line: drawn block, section 6. The
+tune bench ran on
 commit fe00a0d (`signoff sim signoff/redquad.toml tune --corner tt,ss_hot,ff_cold -j 2`, which
 runs each corner at -40, 27 and 125 C).
 
