@@ -150,7 +150,12 @@ There the bands run from 426.9 to 781.5, 282.1 to 516.9, 182.0 to 332.3 and 150.
 (0.55 V to v_g), and late's threshold is 72.5 ps. At tt, 27 C they run from 516.7 to 1117.9,
 351.8 to 741.6, 231.6 to 484.9 and 193.2 to 402.7 MHz (the same run).
 
-The earlier runs of the same bench on the extracted line are the following. Runs that were
+The line alone meets both rows of its own configuration on the same commit at the nine points
+(`signoff sim signoff/rq_line.toml linecell --corner ss_hot,ff_cold,tt`, extracted). The least
+line_alone_high is 1161 MHz at ss_hot, 125 C, and the greatest line_alone_low is 317.4 MHz at
+ff_cold, -40 C.
+
+The earlier runs of the tune bench on the extracted line are the following. Runs that were
 stopped once a row had missed give no figure.
 
 | commit | sizes | corner, temp | f_low (MHz) | f_high (MHz) | overlap (%) |
