@@ -263,6 +263,27 @@ first five cycles (1.28 times at tt), because at code 0 LOCKCTL passes about the
 the least share of I_C x width over the four bands is 104.7, 96.4 and 109.0 % from the first
 pulse, and each edge of `en` moves at most 0.05, 0.07 and 0.04 ps.
 
+### 2.10 The coarse pump at 2.4 I_F with S0 and the tap buffers in rq_line
+
+`signoff sim signoff/redquad.toml loop --corner tt,ss_hot` and then `--corner ff_cold`, full
+length (264 cycles), on commit 6502199 (S0 and the tap buffers in rq_line, the coarse pump of
+section 2.9), signoff's corner header, schematic. The bench took the same bands as in section
+2.9. C_total is about 0.2 pF larger than there.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| band, lock and start vctl (V) | 1, 0.803, 0.940 | 1, 0.942, 1.380 | 3, 0.903, 1.076 | |
+| locked | 1 | 1 | 1 | 1 |
+| settle_cycles | 11 | 18 | 7 | 60 |
+| overshoot_pct | 7.83 | 0.40 | 2.12 | 20 |
+| static_error_ps | 0.75 | 3.58 | 0.19 | 25 |
+| dj_pp_ps | 0.15 | 0.15 | 0.17 | 8 |
+| power_mw | 5.76 | 5.52 | 7.33 | 7 at tt |
+| coarse_pulses_in_lock | 0 | 0 | 0 | |
+| coarse_off_step_ps | 0.001 | 0.011 | 0.002 | 1 (review F3) |
+| lock_time_ns | 300.1 | 300.3 | 299.9 | |
+| law run: I_C, C_total | 193.5 uA, 2.60 pF | 200.1 uA, 2.75 pF | 170.4 uA, 2.60 pF | |
+
 ## 3. Runs outside CI
 
 ### 3.1 Pause of the lane clock
