@@ -272,7 +272,7 @@ section 2.9), signoff's corner header, schematic. The bench took the same bands 
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| band, lock and start vctl (V) | 1, 0.803, 0.940 | 1, 0.942, 1.380 | 3, 0.903, 1.076 | |
+| band, lock and start vctl (V) | 1, 0.803, 0.940 | 1, 0.942, 1.380 | 3, 0.903, 1.075 | |
 | locked | 1 | 1 | 1 | 1 |
 | settle_cycles | 11 | 18 | 7 | 60 |
 | overshoot_pct | 7.83 | 0.40 | 2.12 | 20 |
