@@ -4,7 +4,7 @@ redquad-dll is quadrature clock IP for the receive macro of a SKY130 forwarded-c
 One instance takes the 400 to 700 MHz lane clock and drives 0, 90, 180 and 270 degree clocks to four
 receive lanes, which sample on both edges of every phase, at 1.8 V +-5 % from -40 to 125 C. It is a
 fast-lock delay-locked loop with a dual charge pump. A precharged PFD drives a fine pump, and a
-sequential PFD drives a four-times-larger coarse pump through a lock control circuit that passes
+sequential PFD drives a larger coarse pump (2.4 times the fine current) through a lock control circuit that passes
 only the part of an UP or DOWN pulse outlasting its threshold delay, so the coarse pump falls silent
 near lock. A duty-cycle correction loop sits beside it. The analog blocks are hand-written SPICE on
 the SKY130 kit. The control logic is synthesisable SystemVerilog, co-simulated in ngspice with
@@ -45,7 +45,7 @@ its reason.
 | band_overlap (at -40 / 27 / 125 C) | >= 5 % | 15.6 / 23.3 / 38.3 | 6.7 / 14.6 / 22.4 | 24.8 / 35.3 / 46.9 | schematic, tune | met |
 | lock_tt, lock | 1 | 1 | 1 | 1 | schematic, loop | met |
 | settle | <= 60 cycles | 9 | 15 | 11 | schematic, loop | met |
-| overshoot | <= 20 % | 25.5 | 5.6 | 11.5 | schematic, loop | pending (tt) |
+| overshoot | <= 20 % | 7.83 | 0.40 | 2.12 | schematic, loop (`signoff sim`, commit 6502199, coarse pump at 2.4 I_F) | met |
 | static_error | <= 25 ps | 0.68 | 3.57 | 0.35 | schematic, loop | met |
 | jitter_dj, 90 degree tap (noiseless run, deterministic only) | <= 8 ps p-p | 0.15 | 0.15 | 0.17 | schematic, loop | met |
 | power (tt only) | <= 7 mW | 5.94 | (5.69) | (7.46) | schematic, loop | met |
@@ -67,8 +67,8 @@ f_high figures of 1193 MHz are floors: the `late` circuit still reads 0 at the t
 typical corner alone; at ff_cold the coarse pump, now biased at all times, brings the IP to
 7.46 mW. The spacing under mismatch misses because the fine loop's static error spreads from
 -29 to +25 ps over the 20 samples (PFD_F and CP_F set it), and the interval from clk270 to the
-next clk0 carries three quarters of it. The overshoot at tt comes from a third coarse DN pulse
-fired while the line's p side still lags vctl. The fine bandwidth misses because the fine pump
+next clk0 carries three quarters of it. The overshoot row is met since the coarse pump was cut to 2.4 times the fine
+current (doc/attempts/overshoot.md); its figures come from `signoff sim` runs, not from a CI run. The fine bandwidth misses because the fine pump
 delivers three to five times its DC current per picosecond of error near lock. Each is recorded
 with its attempts under `doc/attempts/` and its runs in `doc/`.
 
