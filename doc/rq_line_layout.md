@@ -168,6 +168,17 @@ stopped once a row had missed give no figure.
 On commit 486e0cf the bench refused its late scan at tt, -40 and 125 C and at ss_hot, 27 C (Design
 failures, note 70).
 
+The line bench ran at tt without mismatch (`signoff sim signoff/redquad.toml line --corner tt
+--samples 0`, on the design of commit b98087c, extracted). The figures against the schematic with
+estimated wiring (README, commit 910c46a) are the following.
+
+| figure | fin | extracted | schematic |
+|---|---|---|---|
+| spacing_error_deg | 700 MHz | 0.445 | 0.28 |
+| spacing_error_deg | 400 MHz | 0.395 | |
+| duty_error_pct | 700 MHz | 0.548 | 0.46 |
+| duty_error_pct | 400 MHz | 0.165 | 0.21 |
+
 ## 7. Open items
 
 The line, loop, model and agree rows were not yet run on the extracted line at every corner, and
