@@ -416,3 +416,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     --samples 0`, design of commit b98087c, extracted). Band 0 there passes edges only above
     about 0.8 V (1295 ps at 0.85 V, lost at 0.75 V), so the lock point at 700 MHz lies close to
     the steep foot of the band, where the fine loop's gain is highest. Cause and fix are open.
+72. **The model bench stopped on the extracted line.** Cause: its pump chain drives the PFDs
+    through `rq_line_tap`, which the flat extraction does not hold (model bench at tt, design of
+    commit b98087c). Fix: the chain takes that subcircuit from `spice/rq_line.spice` where the
+    netlist has none. The bench was not run again before this record was written.
