@@ -181,5 +181,7 @@ estimated wiring (README, commit 910c46a) are the following.
 
 ## 7. Open items
 
-The line, loop, model and agree rows were not yet run on the extracted line at every corner, and
-neither were the line bench's mismatch samples. They are listed on `signoff/pending`.
+At ss_hot, 700 MHz the line bench's fine loop did not settle on the extracted line, so that run
+gave no figure (Design failures, note 71). The loop, model and agree benches at every corner, the
+line bench at ff_cold and its 20 mismatch samples have not been run on the extracted line yet.
+These are listed on `signoff/pending`.
