@@ -179,6 +179,12 @@ estimated wiring (README, commit 910c46a) are the following.
 | duty_error_pct | 700 MHz | 0.548 | 0.46 |
 | duty_error_pct | 400 MHz | 0.165 | 0.21 |
 
+The loop bench ran at tt (`signoff sim signoff/redquad.toml loop --corner tt`, design of commit
+b98087c, extracted). It locks in band 1 at 0.819 V (start 0.957 V). Settle is 12 cycles (9 on the
+schematic), overshoot 19.73 % (25.5), static error 0.51 ps (0.68), deterministic jitter 0.16 ps
+p-p (0.15) and power 6.37 mW (5.94). At ss_hot, 400 MHz the line bench gives spacing 0.467 deg and
+duty 0.362 % (same design, extracted).
+
 ## 7. Open items
 
 At ss_hot, 700 MHz the line bench's fine loop did not settle on the extracted line, so that run
