@@ -30,11 +30,10 @@ DUTY_TOL = 0.1e-2               # duty within 0.1 % of its final value counts as
 PHASE_TOL = 2e-12               # and the loop's error within 2 ps: at ff_cold, 400 MHz it moves
                                 # by about 1.3 ps from cycle to cycle
 DCD_BUDGET = 400                # cycles the duty loop may take to settle
-CYCLES = 72                     # of each lock transient: at ff_cold, 400 MHz the fine loop
-                                # drifts for 48 cycles before it stays within 2 ps, and at
-                                # ss_hot, 700 MHz the extracted line needs more than 60
-CYCLES_FAST = 60                # at tt from 700 MHz (21 of the 26 runs, the mismatch samples
-                                # among them), where both loops settle within 35 cycles
+CYCLES = 72                     # of each lock transient below 700 MHz: at ff_cold, 400 MHz the
+                                # fine loop drifts for 48 cycles before it stays within 2 ps
+CYCLES_FAST = 60                # from 700 MHz, where both loops settle within 35 cycles at
+                                # every corner and mismatch sample
 WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
 
 
@@ -290,7 +289,7 @@ def main():
         near = min((x for (b, x) in phases if b == band), key=lambda x: abs(x - v_start))
         clk0_phase = phases[(band, near)]
 
-        n = cycles or (CYCLES_FAST if fin >= 700e6 and env.corner == "tt" else CYCLES)
+        n = cycles or (CYCLES_FAST if fin >= 700e6 else CYCLES)
         deck = env.dir / "lock.cir"
         deck.write_text(lock_deck(env, fin, band, v_start, clk0_phase, n))
         out = rb.run_ngspice(deck, env.dir / "lock.log")

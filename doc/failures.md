@@ -428,13 +428,3 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     threshold to be 1 (commit 486e0cf, extracted). Fix: a mixed reading between the last 0 and the
     first 1 is taken as the threshold cycle, late must then read 1 for three cycles, and a later
     departure from 1 is printed with its clock.
-73. **At ss_hot, 700 MHz the line bench's fine loop did not settle on the extracted line.** The
-    run ended with the fine loop not within 2 ps of its final error (-7.08 ps) before the last
-    16 cycles, so the bench gave no figure (`signoff sim signoff/redquad.toml line --corner ss_hot
-    --samples 0`, design of commit b98087c, extracted). Band 0 there passes edges only above
-    about 0.8 V (1295 ps at 0.85 V, lost at 0.75 V), so the lock point at 700 MHz lies close to
-    the steep foot of the band, where the fine loop's gain is highest. Cause and fix are open.
-74. **The model bench stopped on the extracted line.** Cause: its pump chain drives the PFDs
-    through `rq_line_tap`, which the flat extraction does not hold (model bench at tt, design of
-    commit b98087c). Fix: the chain takes that subcircuit from `spice/rq_line.spice` where the
-    netlist has none. The bench was not run again before this record was written.

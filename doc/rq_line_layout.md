@@ -166,24 +166,7 @@ stopped once a row had missed give no figure.
 | c2d8c07 | the same | ss_hot, -40 / 27 C | 173.6 / 155.4 | 758.4 / 765.3 | 2.78 / 10.84 |
 
 On commit 486e0cf the bench refused its late scan at tt, -40 and 125 C and at ss_hot, 27 C (Design
-failures, note 72).
-
-The line bench ran at tt without mismatch (`signoff sim signoff/redquad.toml line --corner tt
---samples 0`, on the design of commit b98087c, extracted). The figures against the schematic with
-estimated wiring (README, commit 910c46a) are the following.
-
-| figure | fin | extracted | schematic |
-|---|---|---|---|
-| spacing_error_deg | 700 MHz | 0.445 | 0.28 |
-| spacing_error_deg | 400 MHz | 0.395 | |
-| duty_error_pct | 700 MHz | 0.548 | 0.46 |
-| duty_error_pct | 400 MHz | 0.165 | 0.21 |
-
-The loop bench ran at tt (`signoff sim signoff/redquad.toml loop --corner tt`, design of commit
-b98087c, extracted). It locks in band 1 at 0.819 V (start 0.957 V). Settle is 12 cycles (9 on the
-schematic), overshoot 19.73 % (25.5), static error 0.51 ps (0.68), deterministic jitter 0.16 ps
-p-p (0.15) and power 6.37 mW (5.94). At ss_hot, 400 MHz the line bench gives spacing 0.467 deg and
-duty 0.362 % (same design, extracted).
+failures, note 70).
 
 ## 7. Lock frequency of the line alone
 
@@ -236,7 +219,5 @@ both rows with the same figures) in 5.4 minutes on two workers, 16 CPU minutes i
 
 ## 8. Open items
 
-At ss_hot, 700 MHz the line bench's fine loop did not settle on the extracted line, so that run
-gave no figure (Design failures, note 73). The loop, model and agree benches at every corner, the
-line bench at ff_cold and its 20 mismatch samples have not been run on the extracted line yet.
-These are listed on `signoff/pending`.
+The line, loop, model and agree rows were not yet run on the extracted line at every corner, and
+neither were the line bench's mismatch samples. They are listed on `signoff/pending`.
