@@ -816,10 +816,8 @@ def main():
     args = ap.parse_args()
     try:
         env = rb.Env()
-        text = env.netlist.read_text()
-        rb.check_transistor_cells(text)
-        view = rb.views(text).get("rq_line", "missing")
-        fit = make_fit(env, f"benches/model.py at {env.corner}, commit {revision()} (line {view})")
+        rb.check_transistor_cells(env.netlist.read_text())
+        fit = make_fit(env, f"benches/model.py at {env.corner}, commit {revision()} (schematic)")
         fit_path = env.dir / "fit.json"
         fit.to_json(fit_path)
         describe(fit)

@@ -406,25 +406,3 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     at tt's lock point in band 1 the pumps gave about 0.66 against 0.45. Fix: CP_C at 2.4 I_F
     (sink and source 43 units in place of 72): 11.6 % at tt, 0.75 % at ss_hot and 1.77 % at
     ff_cold (loop bench, schematic, doc/loop_runs.md section 2.9).
-
-## Extracted line in the loop
-
-70. **On the extracted line band_high missed at ss_hot.** Cause: the drawn wiring is 18.5 fF on
-    each tap and 13.9 fF on each inner node against the 8 fF that the schematic estimated, and a
-    further 4.6 to 5.2 fF sits on every starving source node, which the estimate left out. Band 0's
-    lock frequency at v_g fell to 0.77 of the schematic's, and f_high at ss_hot, -40 C was 657.8 MHz
-    (tune bench, commit 486e0cf, extracted). Fix: the starving devices 1.26 times wider, with the
-    bypass at its old size (see note 71).
-71. **Widening every starving device and the bypass by 1.2 cost the bands their overlap at ss_hot.**
-    Cause: the slow end at 0.55 V, where the bypass carries most of the current, gained the full
-    1.2, while the top at v_g gained only 1.16, held back by the switches and the source nodes'
-    wiring. Each band's range at ss, -40 C shrank from 1.67 to 1.63, and band 1's slow end rose
-    above band 2's search top by less than late's threshold, so band_overlap read 2.78 %
-    (commit c2d8c07, extracted). Fix: the bypass stays 1.5/1 under wider starving devices, so v_g
-    lies past the half-gain point and each band's range grows.
-72. **The tune bench refused its late scan on the extracted line at tt.** Cause: at -40 C one cycle
-    landed on late's threshold and read mixed, and at 125 C late left 1 again 1.155 times above
-    f_high, close to where the chain lost edges, and the bench required every reading past the
-    threshold to be 1 (commit 486e0cf, extracted). Fix: a mixed reading between the last 0 and the
-    first 1 is taken as the threshold cycle, late must then read 1 for three cycles, and a later
-    departure from 1 is printed with its clock.
