@@ -13,13 +13,13 @@ d_cosim, and a z-domain Python model fitted per corner carries cold start and th
 ## 1. Block diagram
 
 ```
-clk_in -> INBUF --t0--> S1 --t90--> S2 --t180--> S3 --t270--> S4 --t360--> dummy stage
-          duty adj,   |         |            |            |            |    band[1:0]: MIM loads
-          S0 replica  TAPBUF x5 (matched; four 5 fF samplers + 60 fF wire each)
-          ^ vduty     clk0      clk90        clk180       clk270       clk360
+clk_in -> INBUF --pre--> LINE: dummy, S0 --t0--> S1 --t90--> S2 --t180--> S3 --t270--> S4 --t360--> dummy
+          duty adj                 |          |           |            |            |     band[1:0]: MIM loads
+          ^ vduty                TAPBUF x5 (in the line; four 5 fF samplers + 60 fF wire each)
+                                 clk0       clk90       clk180       clk270       clk360
   DCD <---+---- clk0..clk270
-  clk0, clk360 -> PFD_F (precharged) -> CP_F (replica-biased) -----------------+
-  clk0, clk360 -> PFD_C (fast flops) -> LOCKCTL(thr) -> CP_C (4 x CP_F) -------+--> vctl = C_LOOP
+  clk0, clk360 -> PFD_F (precharged) -> CP_F (replica-biased) -------------------+
+  clk0, clk360 -> PFD_C (fast flops) -> LOCKCTL(thr) -> CP_C (2.4 x CP_F) -------+--> vctl = C_LOOP
   INBUF.pre -> DIV8 (TSPC) -> clk_ctl -> LOGIC (SystemVerilog) <- RETIME (late, harm, inwin, cact)
   LOGIC -> band, thr, coarse_en, preset (to v_g), pfd_req, dcc_en, clr.  BIAS (v_hi, v_g) -> all
 ```
@@ -112,12 +112,13 @@ The repository's folders are listed below.
 | path | what |
 |---|---|
 | `spice/` | one leaf block a file (hand-written subcircuits, sizes reasoned beside the devices); `rq_core.spice` joins them |
+| `layout/` | `rq_line.py`, the gdstk script that draws the delay line (GDS under `build/`, never committed) |
 | `rtl/` | the control logic and its d_cosim wrapper |
 | `model/` | the z-domain loop model and its band sweep |
-| `benches/` | command benches for signoff (`tune`, `line`, `loop`, `model`, `logic`) and design-time runs |
+| `benches/` | command benches for signoff (`tune`, `line`, `loop`, `model`, `agree`, `logic`, `linecell`) and design-time runs |
 | `meas/` | measurements (waveform reader, edges, line delay, spacing and duty, loop figures), with tests under `tests/` |
-| `signoff/` | `redquad.toml` (kind models), the locked limits, `pending` |
+| `signoff/` | `redquad.toml` (kind models) and `rq_line.toml` (the drawn line, kind analog), the locked limits, `pending` |
 | `sim/behav/` | behavioural stand-ins on which the loop was first closed (design-time only) |
-| `tools/` | design-time scripts: corner headers, gm/ID and delay tables, line curves, mixed loop runs |
+| `tools/` | design-time scripts: corner headers, gm/ID and delay tables, line curves, mixed loop runs, the area estimate |
 | `mk/` | make targets of the design-time runs |
 | `doc/` | design conventions, block documents and run records, design review, failures, attempts |

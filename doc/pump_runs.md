@@ -4,14 +4,16 @@ The fine pump (rq_cp_f) steers a sink of I_F and a source trimmed to match it, b
 dummy node that a follower holds at vctl. A replica of both paths, a third of the pump's size,
 meets at node rr, which hangs on vctl through 0.2 pF, and an error amplifier with nfet and pfet
 input pairs trims a sixth of the source until rr equals vctl. The coarse pump (rq_cp_c) has the
-same mirrors at four times the current, stays biased at all times, and lets `en` only steer its
+same mirrors at 2.4 times the current, stays biased at all times, and lets `en` only steer its
 current: while `en` is low both currents run into its own dummy node, held at vctl by an nfet
 and a pfet follower. The loop filter (rq_lf) is a 1.0 pF MIM capacitor and an nfet preset switch
 to the guard voltage.
 
 Every figure below is from the schematic (transistor netlists with estimated wire loads), made by
 the design-time make targets of `mk/pump.mk`, one corner at a time. The pump circuits are those
-of commit 808e4f4 and the line that of commit b7db7b3. The pump-char run was made in the working
+of commit 808e4f4 and the line that of commit b7db7b3, when the coarse pump ran at four times the
+fine current. It was cut to 2.4 times at commit 7a7d011 (Design failures, note 69), and the runs
+of this document were not made again after that. The pump-char run was made in the working
 tree at commit 808e4f4, every other run in an export of commit 808e4f4 or a9ea7b6, which differ
 only in the enable bench's gain constant.
 
@@ -99,7 +101,7 @@ The line's gate adds about 1.45 pF to C_LOOP, so C_LOOP went from 1.5 to 1.0 pF.
 commit e586640 the currents were first scaled to 1, 1/1.12, 1/1.30 and 1/1.42 of 120 uA; when
 the line's band units shrank (commit b7db7b3), G rose by up to 1.3 times and band 1's range
 narrowed, and the currents became those of section 1: 90 uA at band 0, then 1/1.05, 1/1.10 and
-1/1.16, with I_C = 4 I_F. The attempts are in doc/attempts/loop_gain_beta_range.md.
+1/1.16, with I_C = 4 I_F at the time (2.4 I_F since commit 7a7d011). The attempts are in doc/attempts/loop_gain_beta_range.md.
 
 ## 5. Leakage into vctl (review R7)
 
