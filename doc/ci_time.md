@@ -207,3 +207,31 @@ two-core machine allows, and the rest is set by the runs below.
 - The tune bench is unchanged. The retime run in pytest (17 short decks, 3.2 user-minutes one
   at a time on the shared machine) is unchanged. It runs its decks on every core, about half a
   minute on eight free cores (an estimate).
+
+## 7. The extracted line in CI
+
+The merge of the extracted line into every row (commit da9a878) was run through `.ci/run` in a
+fresh clone. pytest passed (273 tests, one listed miss), but `signoff run signoff/redquad.toml`
+ended SIGNOFF FAIL on time-outs alone: the three loop runs passed their 40 minutes, as did two of
+the nine tune runs (10 minutes), the line run at ff_cold, 400 MHz (20 minutes) and the model and
+agree runs at ss_hot and ff_cold. The runs that ended took three to four times their schematic
+time (eight runs at once): tune 7 to 9 minutes against 1.8 to 2.9, line 10 to 16 against 2.4 to
+5.9, agree at tt 30 against 11 to 17 and model at tt 24 against 7 to 13. The extraction of the
+drawn line is flat, with 431 devices (every finger of a starving device apart) and 700 wiring
+capacitors, where the schematic line holds 185 devices when flattened, so each time step costs
+about three times as much. The merge was therefore reverted (commits 65b56d9 and 21ffe9f), and
+the extracted line stays on branch `extract` until the runs fit the budget. Multi-finger devices
+drawn and extracted as one device each would bring the device count back near the schematic's.
+
+The figures that did come out of that run on the extracted line are given below. signoff's table
+marks them schematic, because every other block of those benches is a schematic.
+
+| row | figure | where |
+|---|---|---|
+| spacing | 0.445 / 0.808 / 0.476 deg | tt / ss_hot / ff_cold, 700 MHz |
+| spacing_mismatch | 4.83 deg, worst of 20 (0.87 to 4.83) | tt, 700 MHz, sample 15 |
+| duty_mismatch | 1.61 %, worst of 20 | tt, 700 MHz, sample 11 |
+| band_low, band_high, band_overlap | as in the drawn line's datasheet, section 6, on the seven runs that ended | tune |
+
+The worst spacing under mismatch (4.83 deg) meets its limit of 5 deg on the extracted line, where
+the schematic line gave 6.63 deg.
