@@ -32,8 +32,8 @@ PHASE_TOL = 2e-12               # and the loop's error within 2 ps: at ff_cold, 
 DCD_BUDGET = 400                # cycles the duty loop may take to settle
 CYCLES = 72                     # of each lock transient below 700 MHz: at ff_cold, 400 MHz the
                                 # fine loop drifts for 48 cycles before it stays within 2 ps
-CYCLES_FAST = 60                # from 700 MHz, where both loops settle within 35 cycles at
-                                # every corner and mismatch sample
+CYCLES_FAST = 120               # from 700 MHz: with the fine pump at I_F per ps near lock the
+                                # 55 % input starts about 230 ps off and falls about 8 % a cycle
 WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
 
 
@@ -64,10 +64,10 @@ def netlist(env, fin, band, duty):
 
     # rq_core gives clk90 to clk270 a PFD_F input each; here only the two gates that it is
     for tap in sp.TAPS[1:4]:
-        d += [f"XPd_p_{tap} vdd {tap} vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 "
-              "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-              f"XPd_n_{tap} 0 {tap} 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 "
-              "ad=0.1827 as=0.1827 pd=1.84 ps=1.84"]
+        d += [f"XPd_p_{tap} vdd {tap} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 "
+              "ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+              f"XPd_n_{tap} 0 {tap} 0 0 sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 "
+              "ad=0.5481 as=0.5481 pd=4.36 ps=4.36"]
 
     # duty loop, with rq_core's DCD input dummy on clk360
     d += ["Xdcd vdd 0 clk0 clk90 clk180 clk270 dcc_en vduty ib_dcd rq_dcd",

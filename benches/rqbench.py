@@ -48,6 +48,43 @@ class Env:
 _KIT = re.compile(r"^sky130_fd_pr__(nfet|pfet|cap_mim|res_high_po|res_xhigh_po)")
 
 
+def kit_multiplier_faults(text):
+    """Kit devices whose m and mult differ. The kit scales mismatch by 1/sqrt(l w mult) with mult
+    at 1 unless given, while ngspice's m multiplies one draw, so m alone keeps one finger's
+    mismatch."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    bad = []
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        if not any(_KIT.match(w.lower()) for w in words if "=" not in w):
+            continue
+        params = {}
+        for w in words:
+            if "=" in w:
+                key, _, value = w.partition("=")
+                if not value:
+                    raise BenchError(f"{words[0]}: parameter {key} has no value")
+                params[key.lower()] = value
+        m, mult = params.get("m", "1"), params.get("mult", "1")
+        try:
+            same = float(m) == float(mult)
+        except ValueError:
+            raise BenchError(f"{words[0]}: m={m} mult={mult} is not a number") from None
+        if not same:
+            bad.append(f"{words[0]}: m={m} mult={mult}")
+    return bad
+
+
 def check_transistor_cells(text, blocks=BLOCKS):
     """Raise unless each block is a subcircuit of kit devices and rq_ cells, with wire estimates."""
     subckts = {}

@@ -55,7 +55,7 @@ def bias_deck(hdr, vdd, ramp, ports):
     for p in currents:
         # each output into a block's bias diode (rq_cp_f's: 2 x 2/1 um), through an ammeter
         d += [f"Vm_{p} m_{p} ib_{p} 0",
-              f"XMd_{p} ib_{p} ib_{p} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+              f"XMd_{p} ib_{p} ib_{p} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
     for p in voltages:
         d.append(f"Cw_{p}_load {p} 0 20f ; est. wire to rq_lf")
     d += [".control", "set num_threads=1", f"tran 1n {t_end:.4g} 0 1n"]

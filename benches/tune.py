@@ -163,7 +163,7 @@ def bias_deck(env, text):
                   {"vdd": "vdd", "vss": "0", "ibp_cpf": "ib1", "ibp_cpc": "ib2",
                    "ibp_lck": "ib3", "ibp_dcd": "ib4", "v_hi": "v_hi", "v_g": "v_g"})]
     for k in range(1, 5):
-        d.append(f"XMib{k} ib{k} ib{k} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 "
+        d.append(f"XMib{k} ib{k} ib{k} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 mult=2 m=2 "
                  "ad=0.58 as=0.58 pd=4.58 ps=4.58")
     d += [".control", "set num_threads=1", "op", "let vhi = v(v_hi)", "let vg = v(v_g)",
           "echo TUNE_OP $&vhi $&vg", ".endc", ".end"]

@@ -188,3 +188,42 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - high
      - TIE against the reference period, only each edge type's offset removed.
      - tests/test_meas_loop.py: a 10 ps linear drift gives 10 ps; a 48 % duty clock gives 0 ps.
+   * - G2
+     - The fine pump delivers three to four times I_F per ps of error near lock, so beta_F near
+       lock is 0.35 to 1.13 and fine bandwidth misses at ss_hot and tt.
+     - high
+     - PFD_F's drivers are skewed so that each CP_F switch pair hands over with both on, and its
+       reset is delayed so pulses in lock last about 350 ps (Design failures, note 71). The
+       hand-over charges of the two pairs no longer cancel, so dn's pull-down is narrowed to
+       balance them near the lock points (commit d4e95c2). The charge at zero error over the
+       whole window is open.
+     - ``make fine-charge`` (redquad-dll: pump and loop filter runs, sections 7 and 8): slope
+       near lock 1.02, 1.02 and 1.01 I_F at tt, ss_hot and ff_cold, met; charge at zero error
+       -1.25 to +0.62, -1.55 to -0.20 and -1.28 to +1.06 fC against 0.25 fC (open,
+       signoff/pending). Bench ``model``: fine_bw_mhz 13.9, 18.3 and 13.4, beta_F 0.11 to 0.26
+       (commit 5d06096, model). Bench ``loop``: static error 4.16, 2.67 and 10.96 ps, settle 15,
+       45 and 10 cycles (design of commit d4e95c2, schematic).
+   * - G3
+     - CP_F's dummy-node follower has an nfet input pair alone, so dmy leaves vctl below about
+       0.75 V.
+     - high
+     - A pfet half as in CP_C and both tails at 110 uA, above the largest I_F (Design failures,
+       note 70).
+     - ``make cpf-follower`` (same document, section 6): dmy within 4 mV of vctl at 0.4, 0.6, 0.8
+       and 1.2 V in bands 0 and 3 at tt, ss_hot and ff_cold (commit 9ab802f), 24.7 mV before.
+   * - G4
+     - The vctlp replica's pole is 30 to 44 MHz at the bottom of the window, so part of every
+       correction lands cycles late.
+     - medium
+     - Not fixed. A follower loop met the pole but slowed the line, and the loop bench at ss_hot
+       found no band on it, so it was backed out (Design failures, note 74).
+     - ``tools/vctlp_pole.py``; the model bench prints the pole. Open on signoff/pending with
+       three attempts (doc/attempts/vctlp_pole.md).
+   * - G9
+     - Every kit device with m= draws the mismatch of one finger.
+     - medium
+     - ``mult=N m=N`` on every kit device with a multiplier.
+     - tests/test_netlist_mult.py over the schematics and the benches' decks. Duty detector
+       offset over seeds 1 to 10 at tt: -0.73 to +0.43 %, sigma 0.42 % (``tools/dcd_offset.py``,
+       commit 0cf46ff), against sigma 0.39 % before. The line bench's mismatch rows run in CI.
+

@@ -6,9 +6,10 @@
 PUMP_CORNERS ?= tt ss_hot ff_cold
 PUMP_CORNER  ?= tt
 R7_CORNER    ?= ss_hot
+CPF_FOLLOWER_CORNERS ?= ss_hot ff_cold tt
 PUMP_RUN_DIR ?= /tmp/redquad_pump
 
-.PHONY: r7 pump-char pump-ramp cpc-enable pump-gain
+.PHONY: r7 pump-char pump-ramp cpc-enable pump-gain cpf-follower fine-charge
 
 r7:
 	python3 benches/r7_leakage.py $(R7_CORNER) --run-dir $(PUMP_RUN_DIR)/r7_$(R7_CORNER)
@@ -30,3 +31,18 @@ cpc-enable:
 pump-gain:
 	@set -e; for c in $(PUMP_CORNERS); do \
 	  python3 benches/pump_gain.py $$c --run-dir $(PUMP_RUN_DIR)/gain_$$c; done
+
+# fine pump dummy node against vctl at zero error (review G3); every corner runs before a failure
+cpf-follower:
+	@fail=0; for c in $(CPF_FOLLOWER_CORNERS); do \
+	  python3 benches/cpf_follower.py $$c --run-dir $(PUMP_RUN_DIR)/cpf_$$c || fail=1; done; \
+	  exit $$fail
+# fine pump charge against error and at zero error over vctl, band 1 as the model;
+# one process a corner, in parallel
+FINE_BAND ?= 1
+fine-charge:
+	@mkdir -p $(PUMP_RUN_DIR); pids=""; for c in $(PUMP_CORNERS); do \
+	  python3 benches/fine_charge.py $$c --band $(FINE_BAND) --run-dir $(PUMP_RUN_DIR)/fine_$$c \
+	    > $(PUMP_RUN_DIR)/fine_$$c.out 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(PUMP_CORNERS); do cat $(PUMP_RUN_DIR)/fine_$$c.out; done; exit $$status

@@ -26,59 +26,63 @@ clk_in -> INBUF --pre--> LINE: dummy, S0 --t0--> S1 --t90--> S2 --t180--> S3 --t
 
 ## 2. Results
 
-Every row of the specification is listed below with its figure at each corner. The figures come
-from one `signoff run signoff/redquad.toml` made in CI's way (`CI=true bash .ci/run` in a fresh
-clone at commit 910c46a, with ../shared beside it). Schematic means transistor netlists with
-estimated wire loads (the delay line's wiring from a first placement of the drawn row), and model
-means the z-domain model fitted in the same run to block simulations at that corner. That run ended
-SIGNOFF FAIL on four pending rows alone (lock, settle, static_error and jitter_dj), under which
-nothing failed any more once ff_cold met them; those rows were then removed from `signoff/pending`,
-with no change to the design or the benches. The same run at that commit (d920ffb, in a fresh
-clone) gave the same figures and ended SIGNOFF OPEN, with 240 pytest tests passed and one listed miss. The line is
-not drawn yet, so no figure is extracted. A row marked pending stands on `signoff/pending` with
-its reason.
+Every row of the specification is listed below with its figure at each corner. Unless a cell says
+otherwise, the figures come from one `signoff run signoff/redquad.toml` made in CI's way
+(`CI=true bash .ci/run` in a fresh clone at commit c2fe5d6, with ../shared beside it). That run
+ended SIGNOFF FAIL, because 15 of the line bench's 26 transients were too short for the repaired
+fine pump to settle (doc/ci_time.md, section 8). The line rows marked "120 cycles" come from
+`signoff sim signoff/redquad.toml line` runs of commit 7cb3cd2, whose 700 MHz transients are
+twice as long; the same bench at 400 MHz and at ff_cold, 700 MHz is the CI run's. No CI run of
+the final commit was made before it landed. Schematic means transistor netlists with estimated
+wire loads, and model means the z-domain model fitted in the same run to block simulations at
+that corner. The delay line is drawn and signs off alone (`signoff/rq_line.toml`: DRC, LVS and
+extraction, area 9027.7 um2, commit dddec0f), but these rows still simulate its schematic. A row
+marked pending stands on `signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench | status |
 |---|---|---|---|---|---|---|
-| band_low (f_low at -40 / 27 / 125 C) | <= 400 MHz | 236 / 206 / 176 | 158 / 141 / 125 | 346 / 294 / 242 | schematic, tune | met |
-| band_high (f_high at -40 / 27 / 125 C) | >= 700 MHz | 1174 / 1147 / 1193 | 807 / 819 / 841 | 1193 / 1193 / 1193 | schematic, tune | met |
-| band_overlap (at -40 / 27 / 125 C) | >= 5 % | 15.6 / 23.3 / 38.3 | 6.7 / 14.6 / 22.4 | 24.8 / 35.3 / 46.9 | schematic, tune | met |
+| band_low (f_low at -40 / 27 / 125 C) | <= 400 MHz | 237 / 206 / 176 | 160 / 142 / 126 | 346 / 294 / 241 | schematic, tune | met |
+| band_high (f_high at -40 / 27 / 125 C) | >= 700 MHz | 1159 / 1155 / 1182 | 816 / 816 / 838 | 1193 / 1193 / 1193 | schematic, tune | met |
+| band_overlap (at -40 / 27 / 125 C) | >= 5 % | 14.1 / 23.2 / 35.8 | 6.7 / 13.8 / 21.0 | 24.8 / 35.4 / 47.1 | schematic, tune | met |
 | lock_tt, lock | 1 | 1 | 1 | 1 | schematic, loop | met |
-| settle | <= 60 cycles | 9 | 15 | 11 | schematic, loop | met |
-| overshoot | <= 20 % | 7.83 | 0.40 | 2.12 | schematic, loop (`signoff sim`, commit 6502199, coarse pump at 2.4 I_F) | met |
-| static_error | <= 25 ps | 0.68 | 3.57 | 0.35 | schematic, loop | met |
+| settle | <= 60 cycles | 15 | 45 | 10 | schematic, loop | met |
+| overshoot | <= 20 % | 4.32 | 0.01 | 0.01 | schematic, loop | met |
+| static_error | <= 25 ps | 4.16 | 2.67 | 10.96 | schematic, loop | met |
 | jitter_dj, 90 degree tap (noiseless run, deterministic only) | <= 8 ps p-p | 0.15 | 0.15 | 0.17 | schematic, loop | met |
-| power (tt only) | <= 7 mW | 5.94 | (5.69) | (7.46) | schematic, loop | met |
-| spacing, 700 MHz | <= 5 deg | 0.28 | 0.89 | 0.35 | schematic, line | met |
-| spacing_mismatch, worst of 20 samples at tt | <= 5 deg | 6.63 | | | schematic, line | pending |
-| duty, 400 / 700 MHz | <= 2 % | 0.21 / 0.46 | 0.58 / 0.52 | 0.18 / 0.32 | schematic, line | met |
-| duty_mismatch, worst of 20 samples at tt | <= 2 % | 1.48 | | | schematic, line | met |
+| power (tt only) | <= 7 mW | 5.99 | (5.72) | (7.51) | schematic, loop | met |
+| spacing, 700 MHz | <= 5 deg | 1.64 (120 cycles) | 0.79 (120 cycles) | 2.59 | schematic, line | met |
+| spacing_mismatch, worst of 20 samples at tt | <= 5 deg | 6.97 (sample 2) | | | schematic, line (120 cycles, commit 7cb3cd2) | pending |
+| duty, 400 / 700 MHz | <= 2 % | 0.16 / 0.51 (120 cycles) | 0.54 / 0.48 (120 cycles) | 0.18 / 0.38 | schematic, line | met |
+| duty_mismatch, worst of 20 samples at tt | <= 2 % | 2.45 (sample 13) | | | schematic, line (120 cycles, commit 7cb3cd2) | missed (Design failures, note 76) |
 | cold_start, 400 MHz | <= 4 us | 1.50 | 1.34 | 1.42 | model (RTL in cocotb), model | met |
-| fine_bandwidth, worst band | <= 40 MHz | 53.8 | 78.7 | 42.0 | model, model | pending |
-| model_agreement, 45 degree step | <= 20 % | 40.0 | 12.5 | 30.4 | schematic against model, agree | pending (tt, ff_cold) |
+| fine_bandwidth, worst band | <= 40 MHz | 11.35 | 14.6 | 11.13 | model, model | met |
+| model_agreement, 45 degree step | <= 20 % | 12.45 | 6.71 | 14.03 | schematic against model, agree | met |
 | logic_bench, failures | 0 | 0 | | | model (RTL in cocotb), logic | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus, logic | met |
 | flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | not built | | | OpenROAD flow | pending |
 | rj_estimate (stretch, an estimate) | <= 3 ps rms | not built | | | noise | stretch |
-| spacing_stretch (stretch) | <= 3 deg | 6.63 | | | schematic, line | stretch, missed |
+| spacing_stretch (stretch) | <= 3 deg | 6.97 | | | schematic, line | stretch, missed |
 
-f_high figures of 1193 MHz are floors: the `late` circuit still reads 0 at the tune bench's
-1.2 GHz ceiling. Power at ss_hot and ff_cold is shown in parentheses because the row holds at the
-typical corner alone; at ff_cold the coarse pump, now biased at all times, brings the IP to
-7.46 mW. The spacing under mismatch misses because the fine loop's static error spreads from
--29 to +25 ps over the 20 samples (PFD_F and CP_F set it), and the interval from clk270 to the
-next clk0 carries three quarters of it. The overshoot row is met since the coarse pump was cut to 2.4 times the fine
-current (doc/attempts/overshoot.md); its figures come from `signoff sim` runs, not from a CI run. The fine bandwidth misses because the fine pump
-delivers three to five times its DC current per picosecond of error near lock. Each is recorded
-with its attempts under `doc/attempts/` and its runs in `doc/`.
+Power at ss_hot and ff_cold is shown in parentheses because the row holds at the typical corner
+alone. The spacing under mismatch misses because the fine loop's static error still spreads
+over tens of picoseconds across the 20 samples, set mostly by PFD_F's evaluate stacks, and the
+interval from clk270 to the next clk0 carries three quarters of it (doc/line_bench.md, section 7;
+doc/attempts/spacing_mismatch.md). The fine pump now delivers about I_F per picosecond of error
+near lock (`make fine-charge`), which met fine_bandwidth and model_agreement, but its charge at
+zero error still reaches about 1.5 fC over the window, which sets the static error. The vctlp
+replica's pole (30 to 44 MHz at the bottom of the window) stays open on signoff/pending. Each
+is recorded with its attempts under `doc/attempts/` and its runs in `doc/`.
 
 ![lock transient](doc/lock_tt.png)
 
-`doc/lock_tt.png` is generated by `doc/plot_lock.py` from the loop bench's run folder at tt.
+`doc/lock_tt.png` is generated by `doc/plot_lock.py` from the loop bench's run folder at tt of the CI run at commit c2fe5d6 (schematic).
 
 Design-time runs outside CI are recorded with their commits in `doc/`: the pump ramp, coarse-pump
-enable, loop gain and leakage runs (`make pump-ramp`, `make cpc-enable`, `make pump-gain`,
-`make r7`; pump and loop filter runs), the lock-window and retime runs (`make retime-window`,
+enable, dummy-node, loop gain and leakage runs (`make pump-ramp`, `make cpc-enable`,
+`make cpf-follower`, `make fine-charge`, `make pump-gain`, `make r7`; pump and loop filter runs), the
+fine loop's static error under mismatch one block at a time (`make mismatch-blocks`, `make
+mismatch-pfd`; tap spacing and duty cycle), the vctlp replica's pole (`tools/vctlp_pole.py`; delay line
+range), the lock-window and retime runs (`make retime-window`,
 `make r3r6`; retime block runs), the coarse path at zero error (`make r1`), the pause of the lane
 clock (`make pause`; whole-loop runs), the model's band sweep (`make band-sweep`; loop model) and
 the corner crossings (`make crossings`; corner crossings). The design-review findings and the test

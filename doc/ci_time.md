@@ -235,3 +235,20 @@ marks them schematic, because every other block of those benches is a schematic.
 
 The worst spacing under mismatch (4.83 deg) meets its limit of 5 deg on the extracted line, where
 the schematic line gave 6.63 deg.
+
+## 8. The line bench after the fine pump's repair
+
+Once the fine pump delivered about I_F per ps of error near lock (Design failures, note 71), the
+line bench's fine loop, which runs without the coarse pump, settled too slowly for its 60-cycle
+transients at 700 MHz. In the CI run of commit c2fe5d6 (`CI=true bash .ci/run` in a fresh clone,
+eight cores), 15 of the 26 line runs ended on "fine loop not settled within 2 ps", among them
+tt and ss_hot at 700 MHz and 13 of the 20 mismatch samples, so spacing, duty, spacing_mismatch
+and duty_mismatch gave no figure and `signoff run` ended SIGNOFF FAIL. The 55 % input starts
+about 230 ps off at tt and its error falls by about 8 % a cycle, and under mismatch a slow drift
+of the lock point follows (sample 2 moved from -18 to -32 ps over cycles 10 to 50). pytest took
+1.3 minutes and redquad's spec check 45 minutes in that run.
+
+The lock transients from 700 MHz now run 120 cycles (`CYCLES_FAST` in benches/line.py), and 72
+below, as before. That roughly doubles 23 of the line bench's 26 transients, about 70 more
+core-minutes, so the whole of CI is expected near 60 minutes on eight cores. This is an estimate:
+the CI run on this change was not made before the commit.

@@ -406,3 +406,81 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     at tt's lock point in band 1 the pumps gave about 0.66 against 0.45. Fix: CP_C at 2.4 I_F
     (sink and source 43 units in place of 72): 11.6 % at tt, 0.75 % at ss_hot and 1.77 % at
     ff_cold (loop bench, schematic, doc/loop_runs.md section 2.9).
+
+## Fine pump dummy node (spice/rq_cp_f)
+
+70. **The fine pump's dummy node left vctl by up to 25 mV.** Cause: the follower that holds the
+    dummy node had an nfet input pair alone, on an 80 uA tail below I_F in band 0. Below about
+    0.6 V the pair is cut off and the node drifts on the pump's own mismatch. At 1.2 V the pfet
+    mirror's short channel and high vsg left the buffer an offset near -10 mV. Every pulse moves
+    about 75 fF times that offset onto vctl. At ss_hot, dmy - vctl read +19.8 mV at 0.4 V and
+    -11.7 mV at 1.2 V in band 0, +24.7 mV at 0.4 V in band 3 (`make cpf-follower`, commit
+    92bd1a0, schematic). Fix: a pfet half as in CP_C, both tails at 22 units (110 uA, 22/18 of
+    I_F in every band), lvt mirror loads so the nfet pair stays saturated at 1.2 V and the pfet
+    half's diode sits near the low end of dmy, and the pfet half's output mirror 5 % wider
+    against its lower drain voltage there. The worst offset is now -2.7 mV at ss_hot, +3.9 mV
+    at ff_cold and +2.8 mV at tt (same bench, commit 9ab802f, schematic).
+
+## Fine pump gain near lock (spice/rq_cp_f, rq_pfd_f)
+
+71. **The fine pump delivered 3 to 4 times I_F per ps of error near lock.** The fine-charge
+    bench gave a slope of 3.78, 4.38 and 3.10 I_F within 20 ps of lock at tt, ss_hot and
+    ff_cold (commit 72e7497, schematic, band 1, vctl 0.9 V). Cause: the switch pairs handed over
+    with both off. With the deck's nodes probed (tt, vctl held at 0.9 V, zero error), upb fell
+    37 ps after up rose and rose 18 ps before up fell, so XSU and XSUD were both off at each
+    end of the pulse and psr rose from 1.12 to 1.33 V. The nfet pair overlapped by only 12 ps
+    at the start and not at all at the end, and nsk moved 0.60 to 0.75 V. Each jump was
+    released into vctl over about 60 ps, while XSU was on for only 81 ps, so the part that
+    landed grew with the pulse width. At +20 and +100 ps the pulses widened by the error and
+    delivered 5.7 and 19.4 fC against 1.6 and 8.1 fC for I_F alone. Fix: PFD_F's drivers are
+    skewed so that each pair hands over with both on, and its reset is delayed by two slow
+    inverters, so pulses in lock last about 350 ps at tt and the remaining hand-over charge
+    settles within the pulse. The slope is then 1.09 to 1.13 I_F at the three corners (commit
+    5d06096). The hand-over charges of the two pairs no longer cancel, so the charge at zero error
+    is up to 0.9 fC at tt and 2.9 fC at ss_hot, and the loop's static error rose to about 10 ps.
+
+## vctlp replica (spice/rq_line.spice)
+
+72. **vctlp followed vctl through a 30 to 180 MHz pole.** Cause: the diode-connected MPr drove
+    the gates of all 14 MPs, about 2 pF, through its own 1/gm, and its current is least at the
+    bottom of the window (30 MHz at ss_hot, 44 MHz at tt, `tools/vctlp_pole.py`, commit 0cf46ff). A
+    five-times replica reached about 150 MHz at ss_hot for 3.3 mA at tt, and a unity-gain OTA
+    with 0.54 mA of tail current about 106 MHz (design-time decks), both over the power left. Fix: MF, an lvt source follower
+    whose gate is MPr's drain, drives vctlp, and MC keeps MNr's drain near vctlp. The loop
+    around MPr lowers vctlp's source impedance by its gain, for about 150 uA more at tt.
+73. **The first follower loop left the overlap at ss_hot, -40 C at 4.1 %.** Cause: MPr's drain
+    sits a vgs of MF above vctlp, so MPr needs more gate drive than a diode for the same current,
+    and vctlp fell 50 to 90 mV at the bottom of the window. Each band's slow end ran faster than
+    its top (tune bench at ss_hot, commit 5428ac1, schematic). A PMOS level shifter that held
+    MPr's drain at vctlp kept vctlp within 20 mV of the diode's up to 1.2 V, but the loop rang: at
+    tt its response peaked at 3.5 to 15 times its DC gain between 0.6 and 1.0 V. Fix: MPr at 1.05 of MPs in place of 0.7, which brings the overlap back to 5.7 % (commit
+    2f542cf).
+74. **The follower loop left the loop bench at ss_hot without a band.** Cause: the follower
+    loop (notes 72 and 73) made the line 3 to 6.5 % slower above the bottom of each band, and at
+    ss_hot band 0 lost edges up to 0.74 V while band 1 no longer reached the 90 degree start of
+    1250 ps at 600 MHz (1289 ps at 1.4 V). The loop bench stopped on "no band holds both the lock
+    point and the 90 degree start in the window" (`signoff sim signoff/redquad.toml loop
+    --corner ss_hot`, commit 55138c4, schematic). Only tt had been run on the follower. Fix: the
+    diode replica is back. A faster replica must keep the diode's law at every corner, and the
+    loop bench must run at ss_hot before it lands.
+
+## Fine loop static error under mismatch (spice/rq_pfd_f.spice)
+
+75. **Wider evaluate stacks left the static error's sigma at 11.4 ps on the repaired PFD_F.**
+    On the PFD_F of commit 0cf46ff, stacks at 1.89/0.15 and arm pfets at 0.84/0.15 cut the
+    sigma of the fine loop's static error with PFD_F's mismatch alone from 13.8 to 4.7 ps. With
+    the same sizes on the PFD_F of commit 5d06096 it read 11.4 ps (tt, 700 MHz, seeds 1 to 10,
+    `tools/mismatch_blocks.py --groups pfd`, schematic). Cause: the repair of note 71 lowered the
+    fine pump's gain near lock from about 3.8 to 1.0 I_F, so a given charge error from mismatch
+    moves the lock point about 3.5 times as far. With XMdon narrowed to 1.26 um, which brings the
+    offset from -21.8 to -5.8 ps, it read 7.05 ps. Fix, in part: both are in the design, and
+    spacing_mismatch stays pending on its attempts (Attempts, spacing_mismatch).
+76. **duty_mismatch missed on one sample after the fine pump's repair.** The line bench at tt,
+    700 MHz with 120-cycle transients read a worst duty error of 2.45 % (sample 13, clk270 at
+    47.55 % with the 45 % input, 47.69 % with 55 %) against 2 %, the other 19 samples within
+    1.53 % (`signoff sim signoff/redquad.toml line --corner tt --samples 20`, commit 7cb3cd2,
+    schematic). At commit 910c46a the worst was 1.48 %. In the CI-way run of commit c2fe5d6 this
+    sample gave no figure, since its 60-cycle transient had not settled. The duty loop settled
+    within 20 to 27 cycles, so the error is a settled one. Cause not found yet: the changes since
+    910c46a that reach the taps are the wider PFD_F input stand-ins on clk90 to clk270, mult on
+    the bias mirrors that feed the duty detector, and the lower fine gain near lock. Not fixed.

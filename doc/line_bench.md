@@ -124,7 +124,8 @@ f1f4989, schematic). Without mismatch it is within the budget of 0.5 % at every 
 mismatch the worst of the ten seeds is 0.73 %, over that budget, though the duty_mismatch row is
 met; the first detector spread about 1.2 % (one sigma, design failure 51). In the line bench the
 detector settles within 40 cycles of dcc_en rising at every corner and sample, against its budget of
-400.
+400. With mult written beside every m (commit 0cf46ff) the bias mirrors draw the mismatch of all
+their fingers, and the same ten seeds give the last row of the table.
 
 | case | offset (% duty) |
 |---|---|
@@ -132,6 +133,7 @@ detector settles within 40 cycles of dcc_en rising at every corner and sample, a
 | ss_hot, no mismatch | +0.34 |
 | ff_cold, no mismatch | -0.25 |
 | tt, seeds 1 to 10 | -0.73 to +0.42 (mean -0.06, sigma 0.39) |
+| tt, seeds 1 to 10, mult beside m (commit 0cf46ff) | -0.73 to +0.43 (mean -0.07, sigma 0.42) |
 
 ## 6. Run time
 
@@ -142,3 +144,139 @@ transients. On this machine, with all eight cores busy (load average about 12), 
 and 700 MHz), the whole of CI's allowance. The runs made while the machine was less busy took 126 to
 230 s (the ss_hot and ff_cold runs at 700 MHz in section 4), so a quiet core should need about half
 of it; that is not measured.
+
+## 7. Static error under mismatch, block by block
+
+The fine loop's static error under mismatch is set by PFD_F, and inside PFD_F by the two
+evaluate stacks. The runs in this section draw the kit's mismatch in one group of devices at a
+time, with every other device nominal, and read the static error of the line bench's lock
+transient (`tools/mismatch_blocks.py`, `make mismatch-blocks` and `make mismatch-pfd`). The
+groups of the first table were run as `make mismatch-blocks`, PFD_F's parts as `make mismatch-pfd`,
+and the trials below with `--groups pfd --cell rq_pfd_f=FILE`, all with seeds 1 to 10 and two
+ngspice runs at once.
+
+Mismatch is confined by name. The header loads tt with MC_MM_SWITCH at 1 and a seed, as signoff
+does for a mismatch sample. The run folder holds copies of the kit's device subcircuits under
+names ending in `__nom`, in which MC_MM_SWITCH is replaced by 0, and every kit device outside the
+group under test is pointed at its copy. The copies keep their AGAUSS calls, so each device draws
+the same number for a given seed in every group, and the groups split up the draws of group all
+(no device nominal). The seed numbers are the tool's own, and were not checked against the line
+bench's samples of the same number.
+
+A run is the line bench's lock transient at the 45 % input only: 60 cycles at 700 MHz, band and
+start voltage from the bench's own sweep with every device nominal, and the static error read over
+the last 16 cycles once the loop has settled within 2 ps. Each took 45 to 65 s on one core. The
+groups are listed in the table below.
+
+| group | devices with mismatch |
+|---|---|
+| all | every kit device in the deck |
+| pfd | rq_pfd_f |
+| pump | rq_cp_f |
+| taps | rq_line_tap (the five tap buffers and the two dummies) |
+| stages | rq_line_stg and the vctlp replica in rq_line |
+| duty | rq_inbuf and rq_dcd |
+| bias | rq_bias and rq_lf |
+| loads | the lane loads and the bench's PFD and DCD input stand-ins |
+| pfd_arm | XMupa2, XMupa3, XMuna1 and the dn half's copies |
+| pfd_eval | XMupb, XMunb1, XMunb2 and the dn half's copies |
+| pfd_stack | XMunb1, XMunb2, XMdnb1, XMdnb2 (within pfd_eval) |
+| pfd_out | the transmission gates and the four drivers of each half |
+| pfd_reset | XMrp1 to XMrp4, XMrpe, XMrn1, XMrn2, XMrne |
+
+The table below gives the static error over seeds 1 to 10 at tt, 700 MHz (blocks of commit
+0cf46ff, schematic). Sigma is taken with n - 1. Without mismatch the static error is +0.26 ps (the
+loads group, whose devices barely move it).
+
+| group | sigma (ps) | min (ps) | max (ps) | worst spacing (deg) |
+|---|---|---|---|---|
+| all | 13.19 | -17.15 | +24.19 | 5.49 |
+| pfd | 13.83 | -20.08 | +25.18 | 4.68 |
+| pump | 1.08 | -1.26 | +2.12 | 0.34 |
+| taps | 0.17 | -0.06 | +0.44 | 2.27 |
+| stages | 0.18 | -0.05 | +0.41 | 1.43 |
+| duty | 0.20 | -0.04 | +0.41 | 0.23 |
+| bias | 0.17 | +0.16 | +0.70 | 0.20 |
+| loads | 0.01 | +0.24 | +0.26 | 0.20 |
+| pfd_arm | 2.83 | -4.32 | +5.43 | 0.94 |
+| pfd_eval | 12.09 | -16.50 | +19.57 | 3.64 |
+| pfd_out | 3.68 | -3.06 | +8.01 | 1.43 |
+| pfd_reset | 0.81 | -1.10 | +1.65 | 0.31 |
+| pfd_stack | 12.11 | -16.38 | +19.95 | 3.71 |
+
+PFD_F alone gives the spread of group all, seed by seed within 3 ps, and its parts add in squares
+to 13.0 ps against its 13.8 ps. CP_F adds about 1 ps. The tap buffers and the stages move the
+static error by under 0.5 ps, because the loop holds the buffered clk360 against the buffered clk0,
+but on their own they set the inner intervals' spacing to 2.27 and 1.43 degrees at worst.
+
+Most of PFD_F's share comes from the evaluate stacks, two 0.63/0.15 nfets in series that discharge
+ub (or db) when the clock rises. For short, narrow nfets the kit multiplies its mismatch
+coefficient of 3.36 mV um by a size factor, about 3.1 at 0.63/0.15 and 4.2 at 0.42/0.15, so these
+are among the worst-matched devices in the IP. The kit's sigma of threshold voltage for PFD_F's
+devices is given in the table below (pfets 5.86 mV um over the square root of the area).
+
+| devices | W/L (um) | sigma Vt (mV) |
+|---|---|---|
+| XMrn1, XMrn2 (nfet) | 0.42/0.15 | 55.4 |
+| XMunb1, XMunb2, XMdnb1, XMdnb2 (nfet) | 0.63/0.15 | 33.4 |
+| XMuna1, XMdna1, XMrne, XMutgn, XMdtgn, XMuxn, XMdxn (nfet) | 0.84/0.15 | 24.3 |
+| XMupa2, XMupa3, XMdpa2, XMdpa3, XMrpe (pfet) | 0.42/0.15 | 23.3 |
+| XMutgp, XMdtgp (pfet) | 1.26/0.15 | 13.5 |
+| XMupb, XMdpb (pfet) | 2.1/0.15 | 10.4 |
+| stack at 1.89/0.15 (nfet) | 1.89/0.15 | 11.7 |
+| arm at 0.84/0.15 (pfet) | 0.84/0.15 | 16.5 |
+
+Two trial netlists of PFD_F, kept in the run folder only, were run over the same seeds (group pfd,
+`--cell rq_pfd_f=FILE`), and each once more with the loads group alone (seeds 1 and 2) for its
+offset without mismatch. Trial A widened the four stack devices to 1.89/0.15 and the four arm
+pfets to 0.84/0.15, so that the heavier ua and da arm in the same time. Trial B also doubled the
+width of the transmission gates and of the ux and dx inverters. Every other device was as at
+commit 0cf46ff. The table below gives the results, with the spread taken about each netlist's own
+offset.
+
+| netlist | offset (ps) | sigma (ps) | spread about the offset (ps) |
+|---|---|---|---|
+| commit 0cf46ff | +0.26 | 13.83 | -20.3 to +24.9 |
+| trial A | -20.1 | 4.74 | -3.0 to +12.1 |
+| trial B | -34.5 | 4.34 | -4.1 to +9.1 |
+
+The spread falls to a third with the stacks widened, and little more with the output stage. The
+detector's balance moves with either, since it rests on the up and dn pulses' edges into CP_F's
+unequal switch gates, so it must be set again for any resized detector.
+
+To hold the static error within 10 ps over 20 samples with margin, its sigma must come to about
+4 ps, since the worst of 20 normal draws lies near two sigma. At 700 MHz each picosecond of static
+error adds 0.19 degrees to the interval from clk270 to the next clk0, so 4 ps of sigma leaves that
+interval about 1.7 degrees at worst. The sizes in the table below are proposed for PFD_F and the
+line bench's stand-ins, as trial A. Trial A's 4.74 ps is still above 4 ps. A further step, not run,
+is the stacks at 2.52/0.15 (sigma Vt 9.4 mV).
+
+| devices | now (um) | proposed (um) | reason |
+|---|---|---|---|
+| XMunb1, XMunb2, XMdnb1, XMdnb2 | 0.63/0.15 | 1.89/0.15 | sigma Vt 33 to 12 mV, and a faster ub fall: static error sigma 13.8 to 4.7 ps |
+| XMupa2, XMupa3, XMdpa2, XMdpa3 | 0.42/0.15 | 0.84/0.15 | arm the added 2.5 fF on ua and da in the same time |
+| XPd_n, XPd_p stand-ins in the line bench | 0.63/0.15, 0.42/0.15 | 1.89/0.15, 0.84/0.15 | clk90 to clk270 keep the load of a PFD_F input |
+
+The cost is small. Each PFD_F input gains about 2 fF of gate (stack and arm) on clk0 and clk360,
+and rq_core's dummy detectors put the same on clk90 to clk270, against about 95 fF on every tap.
+The added gate area is about 1 um2. The inner intervals are set by the tap buffers and the stages
+(2.27 and 1.43 degrees at worst, above), so a worst spacing near 3 degrees also needs the tap
+buffers' first inverter matched better. That has not been run.
+
+Trial A's sizes were then run on the repaired PFD_F of commit 55138c4 (skewed switch drivers and
+delayed reset, Design failures, note 71), over the same seeds with one ngspice run at a time
+(`tools/mismatch_blocks.py --corner tt --freq 700e6 --seeds 1-10 --jobs 1 --groups pfd`, cells
+of commit 55138c4 with the four stack nfets and four arm pfets resized, schematic). The results
+are given in the table below.
+
+| netlist | mean (ps) | sigma (ps) | min (ps) | max (ps) | worst spacing (deg) |
+|---|---|---|---|---|---|
+| trial A on commit 55138c4 | -21.8 | 11.43 | -41.85 | +1.48 | 7.85 |
+| trial A and XMdon at 1.26 um | -5.8 | 7.05 | -17.91 | +5.14 | 3.50 |
+
+The sigma is 11.4 ps where trial A gave 4.7 ps on the PFD_F of commit 0cf46ff. The repair lowered
+the fine pump's gain near lock from about 3.8 to 1.0 I_F, so a given charge error from mismatch
+moves the static error about 3.5 times as far (Design failures, note 74). With the detector
+balanced again by a narrower XMdon (Pump runs, section 8) the sigma falls to 7.05 ps, since the
+lock point moves back near zero error. The second netlist is the design of commit d4e95c2, whose
+line bench runs in CI.

@@ -141,3 +141,113 @@ positive (the threshold is read from band 0's scan). No clock runs above 1.2 GHz
 locks above it, or a band's top that loses edges on its own clock and is rerun slower, gives a
 floor, and so does a scan in which `late` still reads 0 where the chain stops passing edges or at
 1.2 GHz. Every such floor is printed as one.
+
+## 6. vctlp replica
+
+vctlp sets the current of the starving pfets (MPs) of all seven stages, about 2 pF of gate. A
+diode-connected replica pfet drove that load through its own 1/gm, so vctlp followed vctl through
+a pole of 30 to 220 MHz, least at the bottom of the window where the replica current is least.
+The replica now closes a loop around MPr. MNr and MNrb pull the replica current out of MPr's drain
+x, MF (an lvt source follower with its gate on x) drives vctlp, and MC drops x by about MF's vgs
+so that MNr's drain sits near vctlp, as in the diode replica. vctlp is then driven through 1/gm of
+MF divided by the loop gain. MS sinks MF's bias current, mirrored from a reference of about 7 uA
+that a long pfet with its gate at vss sets. The devices are the following.
+
+| device | size (W/L, um) | role |
+|---|---|---|
+| MNr, MNrb | 9.8/0.85, 1.05/1 | 0.7 of MNs and MNb, as before |
+| MPr (lvt) | 25.2/0.85 | 1.05 of MPs (0.7 before) |
+| MC (lvt) | 40/0.15 | diode from x to MNr's drain |
+| MF (lvt) | 40/0.15 | follower from x to vctlp |
+| MS, MD | 20/0.5, 1/0.5 | follower bias, 20:1 mirror |
+| MB | 1/4 | bias reference |
+
+MPr's drain sits a vgs of MF above vctlp, where a diode's drain would sit at vctlp, so MPr needs
+more gate drive for the same current. With MPr at 0.7 of MPs, vctlp fell 50 to 90 mV at the bottom
+of the window and the band overlap at ss_hot, -40 C fell to 4.06 % (Design failures, note 73). MPr
+was widened until that overlap returned above 5 %. The tune bench at ss_hot, -40 C alone gave
+4.57 % with MPr at 19.6 um, 5.26 % at 22.4 um, 5.69 % at 25.2 um and 6.18 % at 28 um, while f_high fell
+from 801 to 746 MHz (schematic, `signoff sim ... tune --corner ss_hot --at temp=-40` on commit
+5428ac1 with MPr changed). 25.2 um keeps both margins. MC and MF set only drain voltages in the
+replica, so their mismatch reaches vctlp through the output conductance of MPr and MNr alone, and
+the wider MPr matches better than before. The replica's mismatch was not simulated. Above the
+bottom of the window vctlp now sits higher than before (at tt, 0.766 V against 0.704 V at vctl
+0.9 V, and 0.486 V against 0.353 V at 1.4 V), so the p side carries less of the delay slope.
+
+The pole, from `tools/vctlp_pole.py` (the line held at DC with `pre` low and band 0, an ac
+analysis from vctl to vctlp at 0.3 to 1.4 V in steps of 0.1 V), is given in the following table.
+A point counts where vctlp follows vctl with a DC gain of at least 0.05, the rule of the model
+bench. Before is commit 0cf46ff and after is commit 2f542cf, both schematic.
+
+| corner | window counted (V) | pole before (MHz) | pole after (MHz) | peaking after |
+|---|---|---|---|---|
+| tt | 0.6 to 1.4 | 44 to 171 | 516 to 864 | 1.08 or less |
+| ss_hot | before 0.5, after 0.6, to 1.4 | 30 to 123 | 312 to 474 | 1.00 |
+| ff_cold | before 0.6, after 0.7, to 1.4 | 63 to 222 | 887 to 1397 | 1.30 or less |
+
+Peaking is the largest gain over the DC gain. At ff_cold the loop peaks by up to 1.30 at 630
+to 800 MHz, and at 0.6 V, where the DC gain is 0.04, by 1.96.
+
+The line with the follower draws about 155 uA more at tt than with the diode replica (279 against
+123 uA at vctl 0.5 V, 410 against 255 uA at 0.9 V, the line held at DC). The loop bench at tt
+(`signoff sim signoff/redquad.toml loop --corner tt -j 2`, commit ae0d918, schematic) gives
+6.057 mW for the IP.
+
+The tune bench (`signoff sim signoff/redquad.toml tune --corner C -j 1`, commit 2f542cf,
+schematic) gives the following figures, with those of section 4 in parentheses.
+
+| corner | temp (C) | f_low (MHz) | f_high (MHz) | overlap (%) |
+|---|---|---|---|---|
+| tt | -40 | 221.2 (236.2) | 1111 (1174) | 13.11 (15.6) |
+| tt | 27 | 200.7 (205.6) | 1145 (1147) | 20.17 (23.3) |
+| tt | 125 | 186.9 (175.7) | at least 1193 | 26.69 (38.3) |
+| ss_hot | -40 | 148.1 (158.1) | 763.2 (806.8) | 5.687 (6.7) |
+| ss_hot | 27 | 137.4 (140.6) | 785.5 (818.9) | 11.56 (14.6) |
+| ss_hot | 125 | 133.7 (125.0) | 822.9 (841.1) | 13.22 (22.4) |
+| ff_cold | -40 | 321.1 (345.8) | at least 1193 | 25.29 (24.8) |
+| ff_cold | 27 | 283.1 (293.8) | at least 1193 | 32.98 (35.3) |
+| ff_cold | 125 | 252.1 (241.9) | at least 1193 | 39.99 (46.9) |
+
+Every row is met at every corner and temperature. The least overlap is 5.687 % at ss_hot, -40 C,
+and the least f_high 763.2 MHz at the same point, 1.09 times 700 MHz, against 1.15 before.
+
+The line's delay at tt, 27 C before and after is given in the following table
+(`tools/line_curve.py --corner tt --bands 0,3 --freq 900e6,300e6 --vctl 0.5:1.4:0.1`, schematic,
+commit 0cf46ff before and commit 2f542cf after). The line's supply includes the replica.
+
+| band, clock | vctl (V) | delay before (ps) | delay after (ps) | Kdl before / after (ps/V) | line supply before / after (mW) |
+|---|---|---|---|---|---|
+| 0, 900 MHz | 0.8 | 1066.7 | 1065.3 | -1809 / -1610 | 3.843 / 4.100 |
+| 0, 900 MHz | 0.9 | 876.2 | 904.4 | -1567 / -1423 | 3.990 / 4.258 |
+| 0, 900 MHz | 1.0 | 753.3 | 780.7 | -951 / -977 | 4.154 / 4.424 |
+| 0, 900 MHz | 1.4 | 603.9 | 621.0 | -169 / -181 | 4.733 / 5.026 |
+| 3, 300 MHz | 0.5 | 4667.7 | 4652.8 | -1224 / -1069 | 2.124 / 2.420 |
+| 3, 300 MHz | 0.8 | 3248.3 | 3402.4 | -7683 / -7336 | 2.300 / 2.581 |
+| 3, 300 MHz | 0.9 | 2537.4 | 2691.6 | -5768 / -5856 | 2.402 / 2.686 |
+| 3, 300 MHz | 1.4 | 1574.0 | 1648.5 | -515 / -621 | 3.095 / 3.394 |
+
+The slow end of each band is kept within 0.3 %, and above it the line is 3 to 6.5 % slower. In
+band 0 at 0.7 V (about 1.24 ns) the after run lost edges at the 900 MHz clock, as both runs did at
+0.5 and 0.6 V. The model bench (`signoff sim signoff/redquad.toml model --corner tt -j 2`, commit
+2f542cf, schematic) prints the pole at its points 0.4 to 1.5 V as 739 739 739 645 696 764 826
+864 802 623 516 460 MHz (0.4 and 0.5 V, where vctlp does not follow, take the figure of 0.6 V), a p-side share of 0.227 and a fine bandwidth of 47.62 MHz.
+
+The same loop bench run locks in band 1 at vctl 0.821 V and gives the following rows, all met.
+ss_hot and ff_cold were not run.
+
+| row | figure at tt |
+|---|---|
+| lock | 1 |
+| settle | 6 cycles |
+| overshoot | 1.01 % |
+| static_error | 0.48 ps |
+| jitter_dj | 0.146 ps p-p |
+| power | 6.057 mW |
+
+The follower loop was then backed out. On the same replica with the repaired PFD_F and dummy-node
+follower merged in (commit 55138c4, schematic), the loop bench at ss_hot found no band that holds
+both the lock point and the 90 degree start in the window. Band 0 lost edges up to 0.74 V and read
+1610 ps at 0.83 V, so its lock point at 1667 ps fell between a lost point and a measured one, and
+band 1 reached only 1289 ps at 1.4 V against the 1250 ps start (Design failures, note 74). The
+line again has the diode replica, with its 30 to 44 MHz pole at the bottom of the
+window, and the pole stays open on signoff/pending.

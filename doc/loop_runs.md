@@ -284,6 +284,79 @@ section 2.9), signoff's corner header, schematic. The bench took the same bands 
 | lock_time_ns | 300.1 | 300.3 | 299.9 | |
 | law run: I_C, C_total | 193.5 uA, 2.60 pF | 200.1 uA, 2.75 pF | 170.4 uA, 2.60 pF | |
 
+### 2.11 PFD_F with the switch hand-over repaired
+
+`signoff sim signoff/redquad.toml loop --corner tt`, then `--corner ss_hot` and `--corner
+ff_cold`, each in its own run folder, full length (264 cycles), on commit 5d06096 (PFD_F's skewed
+drivers and delayed reset, Design failures, note 71), signoff's corner header, schematic. The
+bench took the same bands as in section 2.10.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| band, lock and start vctl (V) | 1, 0.806, 0.940 | 1, 0.919, 1.380 | 3, 0.908, 1.076 | |
+| locked | 1 | 1 | 1 | 1 |
+| settle_cycles | 16 | 37 | 8 | 60 |
+| overshoot_pct | 7.10 | 0.01 | 0.72 | 20 |
+| static_error_ps (signed) | 10.31 (-10.31) | 9.52 (+9.52) | 16.03 (-16.03) | 25 |
+| dj_pp_ps | 0.15 | 0.15 | 0.17 | 8 |
+| power_mw | 5.83 | 5.58 | 7.42 | 7 at tt |
+| coarse_pulses_in_lock | 0 | 0 | 0 | |
+| coarse_off_step_ps | 0.002 | 0.006 | 0.001 | 1 (review F3) |
+
+Every row is met (power is judged at tt only; ff_cold reads 7.42 mW, 7.33 mW in section 2.10),
+but the static error grew from 0.75, 3.58 and 0.19 ps. With the gain near lock now close to I_F, the fine
+pump's charge at zero error sets it: the fine-charge bench reads +0.88 fC at 0.8 V and tt and
+about -0.9 fC at 0.92 V and ss_hot, which at 91 and 95 uA per ps predicts -9.7 and +9.4 ps. At
+ff_cold it reads +1.31 fC at 0.9 V in band 1, about -15 ps, where the loop locked in band 3,
+which the bench did not run. The settling at ss_hot took 37 cycles, where it took 18, because the
+fine correction per cycle fell to a quarter.
+
+### 2.12 PFD_F with wider evaluate stacks and a slower dn fall
+
+`signoff sim signoff/redquad.toml loop --corner tt`, then `--corner ss_hot` and `--corner
+ff_cold`, each in its own run folder, full length (264 cycles), on commit 0a48b0a (the diode
+replica, the dummy-node follower of note 70 and the PFD_F of note 71) with PFD_F's stacks at
+1.89/0.15, its arm pfets at 0.84/0.15 and XMdon at 1.26 um (Pump runs, section 8), signoff's
+corner header, schematic. That is the design of commit d4e95c2. The same runs of commit 73205e9,
+whose design is 0a48b0a's without these sizes, are given in section 2.13.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| band, lock and start vctl (V) | 1, 0.805, 0.940 | 1, 0.922, 1.380 | 3, 0.906, 1.076 | |
+| locked | 1 | 1 | 1 | 1 |
+| settle_cycles | 15 | 45 | 10 | 60 |
+| overshoot_pct | 4.32 | 0.01 | 0.01 | 20 |
+| static_error_ps (signed) | 4.16 (-4.16) | 2.67 (+2.67) | 10.96 (-10.96) | 25 |
+| dj_pp_ps | 0.15 | 0.15 | 0.17 | 8 |
+| power_mw | 5.99 | 5.72 | 7.51 | 7 at tt |
+| coarse_pulses_in_lock | 0 | 0 | 0 | |
+| coarse_off_step_ps | 0.001 | 0.005 | 0.001 | 1 (review F3) |
+
+Every row is met (power is judged at tt only). The static error fell from 10.31, 9.52 and 16.03 ps
+(section 2.11) at tt, ss_hot and ff_cold. The settling took 45 cycles against 37 at ss_hot and 10
+against 8 at ff_cold, most likely because the fine pump's gain near lock fell from 1.13 to 1.02 I_F at ss_hot
+and from 1.09 to 1.01 I_F at ff_cold. Both stay well inside 60 cycles, and the static error and
+its spread under mismatch (Tap spacing and duty cycle, section 7) gain more, so the sizes went
+into the design (commit d4e95c2).
+
+### 2.13 The merged blocks before the stack sizes
+
+`signoff sim signoff/redquad.toml loop --corner C -j 1` at tt, ss_hot and ff_cold, full length,
+on commit 73205e9 (the PFD_F of note 71, the dummy-node follower of note 70, the diode replica,
+mult beside m), signoff's corner header, schematic. The table below gives the figures beside
+section 2.12's.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| settle_cycles | 16 | 41 | 9 | 60 |
+| overshoot_pct | 5.91 | 0.01 | 0.005 | 20 |
+| static_error_ps (signed) | 11.30 (-11.30) | 8.52 (+8.52) | 18.23 (-18.23) | 25 |
+| dj_pp_ps | 0.15 | 0.15 | 0.17 | 8 |
+| power_mw | 5.96 | 5.69 | 7.49 | 7 at tt |
+
+Every row is met. The model bench at ss_hot on the same commit gives fine_bw_mhz 16 and
+cold_start_us 1.34 (model).
+
 ## 3. Runs outside CI
 
 ### 3.1 Pause of the lane clock

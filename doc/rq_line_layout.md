@@ -158,3 +158,25 @@ almost as fast as the period, so no lock is found within five runs. The bench fa
 The nine extracted runs took 8.4 minutes on one worker with two ngspice processes, 14 CPU minutes
 in all. `signoff run signoff/rq_line.toml` at commit dddec0f ended SIGNOFF PASS (DRC, LVS, pex and
 both rows with the same figures) in 5.4 minutes on two workers, 16 CPU minutes in all.
+
+## 8. Sign-off with the vctlp follower (backed out)
+
+A trial replica with a follower loop (Delay line: tuning range and guard voltage, section 6) added five
+devices to the replica column and widened the block to 188.6 um. `signoff run
+signoff/rq_line.toml -j 2` on commit 2f542cf ended SIGNOFF PASS in about 6 minutes. DRC (KLayout
+and Magic) found no violation, LVS matched 190 devices and 11 ports, and the extraction found
+1029 fF of wiring. The figures of that run are the following, with the earlier ones of sections 4
+and 7 in parentheses.
+
+| figure | value |
+|---|---|
+| rq_line.area_um2 | 9208.4 um2 (9027.7 um2, commit 8d5732b) |
+| line_alone_high, worst | 1023 MHz at ss_hot, -40 C (1054 MHz at ss_hot, 125 C) |
+| line_alone_low, worst | 293.5 MHz at ff_cold, -40 C (309.1 MHz) |
+
+Both rows are on the extracted line. f_high falls by about 3 % at ss_hot, since vctlp now sits
+higher near the top of the window, and f_low falls by about 5 % at ff_cold, -40 C.
+
+The follower was backed out of the line at commit 55138c4's successor, because the loop bench at
+ss_hot then found no band that holds both the lock point and the 90 degree start in the window
+(Design failures, note 74). The drawn block is again that of sections 1 to 7.

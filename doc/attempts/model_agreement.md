@@ -25,3 +25,14 @@ share of each correction held over to the following cycle comes to 35 % on attem
 explained yet.
 
 Best figure: 51.2 % (bench, tt); 35 % for the model of commit c82fd91 against the same recording.
+
+## Met on the repaired fine pump
+
+With PFD_F's switch pairs handing over with both on and its reset delayed (Design failures, note
+71), and the stack sizes and dn trim of commit d4e95c2, the fine pump delivers about I_F per ps
+near lock, and the agree bench in CI's way (`CI=true bash .ci/run` in a fresh clone at commit
+c2fe5d6, schematic against model) gives 12.45 % at tt, 6.71 % at ss_hot and 14.03 % at ff_cold,
+within 20 % at every corner. At tt the transistors read 186, 159, 87, 29, 10 and 2 ps over the
+first six cycles and the model 186, 136, 71, 39, 27 and 21 ps, so the model now settles the
+slower of the two. The row left signoff/pending. The model itself was not changed, and the aim
+of 10 % is not reached at tt or ff_cold.

@@ -1,0 +1,41 @@
+# spacing_mismatch
+
+The limit is 5 degrees: the worst deviation of any interval between adjacent phases from 90
+degrees over the line bench's 20 mismatch samples at tt, 700 MHz (schematic). Before any attempt
+the line bench in CI's way read 6.63 degrees (sample 5, commit 910c46a). The fine loop's static
+error spreads from -29 to +25 ps over the samples, and the interval from clk270 to the next clk0
+takes about three quarters of it. PFD_F's evaluate stacks set that spread (Tap spacing and duty
+cycle, section 7).
+
+The attempts below were judged first by the static error of the line bench's lock transient with
+mismatch in PFD_F alone (`tools/mismatch_blocks.py --groups pfd`, seeds 1 to 10, tt, 700 MHz,
+schematic), which is cheaper than the line bench and tracks group all within 3 ps.
+
+## Attempt 1: wider evaluate stacks on the first PFD_F
+
+Trial A: the four stack nfets (XMunb1, XMunb2, XMdnb1, XMdnb2) at 1.89/0.15 in place of
+0.63/0.15, and the four arm pfets (XMupa2, XMupa3, XMdpa2, XMdpa3) at 0.84/0.15 in place of
+0.42/0.15, on the PFD_F of commit 0cf46ff. Figure: sigma 4.74 ps against 13.83 ps, with the
+offset without mismatch moved from +0.26 to -20.1 ps. Not carried into the design, because the
+detector's balance had to be set again and PFD_F was being repaired for the fine pump's gain near
+lock (Design failures, note 71).
+
+## Attempt 2: wider evaluate stacks on the repaired PFD_F
+
+Trial A's sizes on the PFD_F of commit 5d06096 (skewed switch drivers, delayed reset), all else
+as at commit 55138c4. Figure: sigma 11.43 ps, static error -41.9 to +1.5 ps (mean -21.8 ps),
+worst spacing 7.85 degrees (seed 7). Failed: the repair lowered the fine pump's gain near lock
+from about 3.8 I_F to about 1.0 I_F, so the same charge error from mismatch now moves the static
+error about 3.5 times as far, and the wider stacks no longer bring its sigma near 4 ps (Design
+failures, note 74).
+
+## Attempt 3: wider evaluate stacks with the detector balanced again
+
+Attempt 2's sizes with XMdon, the dn driver's pull-down, narrowed from 2.52 to 1.26 um, so that
+the fine pump's charge at zero error comes near zero at 0.8 to 0.9 V (Pump runs, section 8). The
+loop bench reads a static error of -4.16, +2.67 and -10.96 ps at tt, ss_hot and ff_cold (Loop runs, section
+2.12). Figure: sigma 7.05 ps with PFD_F's mismatch alone, static error -17.9 to +5.1 ps (mean -5.8 ps),
+worst spacing 3.50 degrees (seed 3), by the same tool and seeds. Committed (d4e95c2), since the
+settling (45 cycles against 41 at ss_hot, 10 against 9 at ff_cold on commit 73205e9) stays well
+inside 60 cycles. The sigma is still above the 4 ps that the limit needs with margin, and the line
+bench's 20 samples on these sizes come from CI's run.
