@@ -17,23 +17,30 @@ from meas.linedelay import line_delay  # noqa: E402
 CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_pfd_f", "rq_cp_f", "rq_lf", "rq_dcd"]
 DUTIES = (0.45, 0.55)
 STEPS = 100                     # time steps a cycle at least,
-STEP_MAX = 15e-12               # and no step over 15 ps: at 50 a cycle, ff_cold's fast edges
-                                # gave edge times a few ps off from cycle to cycle
+STEP_MAX = 10e-12               # and no step over 10 ps: at 50 a cycle, ff_cold's fast edges
+                                # gave edge times a few ps off from cycle to cycle, and at 15 ps
+                                # the 55 % input at ff_cold, 400 MHz still read the fine loop's
+                                # error jumping by up to 3.5 ps a cycle with vctl steady within
+                                # 0.1 mV; at 10 ps it reads within 0.4 ps of a 5 ps run
 SWEEP_VCTL = (1.35, 1.2, 1.05, 0.95, 0.85, 0.75, 0.65, 0.55)
 SWEEP_CYCLES = 5                # at each vctl step; the line keeps running from step to step
 SWEEP_SETTLE = 3                # cycles before a step's stage delays are read
 SWEEP_STEPS = 25                # time steps a cycle: the sweep only sets the start point
 DCC_CYCLES = 4                  # reset cycles with the clock running before dcc_en rises
-EN_CYCLES = 4                   # the fine PFD is released a quarter period after this clk0 edge
+EN_CYCLES = 8                   # the fine PFD is released a quarter period after this clk0 edge:
+                                # the line's edges from the operating point settle within six
 WINDOW = 16                     # settled cycles that the figures are read over
 DUTY_TOL = 0.1e-2               # duty within 0.1 % of its final value counts as settled
 PHASE_TOL = 2e-12               # and the loop's error within 2 ps: at ff_cold, 400 MHz it moves
                                 # by about 1.3 ps from cycle to cycle
 DCD_BUDGET = 400                # cycles the duty loop may take to settle
-CYCLES = 72                     # of each lock transient below 700 MHz: at ff_cold, 400 MHz the
-                                # fine loop drifts for 48 cycles before it stays within 2 ps
-CYCLES_FAST = 120               # from 700 MHz: with the fine pump at I_F per ps near lock the
-                                # 55 % input starts about 230 ps off and falls about 8 % a cycle
+CYCLES = 72                     # of the first lock transient below 700 MHz: at ff_cold, 400 MHz
+                                # the fine loop drifts for 48 cycles before it stays within 2 ps
+CYCLES_FAST = 96                # from 700 MHz: the fine loop's error falls about 7 % a cycle near
+                                # lock, and a sample's lock point lies up to 36 ps from the start
+CYCLES_NEXT = 72                # of the second, which starts from the first one's final vctl: as
+                                # the duty loop corrects the input, the line's delay moves (22 ps
+                                # at ff_cold, 400 MHz) and the fine loop settles again by cycle 22
 WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
 
 
@@ -90,8 +97,10 @@ def dcc_time(fin):
     return 0.2e-9 + DCC_CYCLES / fin
 
 
-def lock_deck(env, fin, band, v_start, clk0_phase, cycles):
-    """Two transients in one process, a 45 % and a 55 % input, each from the reset state."""
+def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NEXT):
+    """Two transients in one process, a 45 % and a 55 % input, each with the duty loop from its
+    reset state. vctl is held until the fine PFD is released: at v_start in the first, and at
+    the first one's final vctl in the second, since both lock to the same point."""
     v, T = env.vdd, 1.0 / fin
     t_en = release_time(fin, clk0_phase)
     t_dcc = dcc_time(fin)
@@ -100,16 +109,22 @@ def lock_deck(env, fin, band, v_start, clk0_phase, cycles):
     d += netlist(env, fin, band, DUTIES[0])
     d += [f"Vpfd pfd_en 0 PWL(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {v})",
           f"Vdcc dcc_en 0 PWL(0 0 {t_dcc:.6g} 0 {t_dcc + 0.1e-9:.6g} {v})",
-          f".ic v(vctl)={v_start:.4f}",
+          f"Vhold vhold 0 {v_start:.4f}",
+          f"Vhc hold_c 0 PWL(0 {v} {t_en:.6g} {v} {t_en + 10e-12:.6g} 0)",
+          "Shold vctl vhold hold_c 0 sw_hold ; ideal hold of vctl until release",
+          f".model sw_hold sw vt={v / 2} vh=0.1 ron=10 roff=1e14",
           ".options method=trap",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "save " + " ".join(WAVES)]
     for k, duty in enumerate(DUTIES):
         pw = duty * T - 80e-12
+        n = cycles if k == 0 else cycles_next
         d += [f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {pw:.6g} {T:.6g} ]",
-              f"tran {step:.4g} {cycles * T:.6g} 0 {step:.4g}",
+              f"tran {step:.4g} {n * T:.6g} 0 {step:.4g}",
               f"wrdata lock_{k}.txt " + " ".join(WAVES),
-              f"echo line_bench_done {k}", "destroy all"]
+              f"echo line_bench_done {k}",
+              "let vctl_end = v(vctl)[length(v(vctl)) - 1]", 'set vctl_end = "$&vctl_end"',
+              "destroy all", "alter vhold dc = $vctl_end"]
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
 

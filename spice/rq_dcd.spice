@@ -12,18 +12,18 @@ XME1p enb dcc_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XME2n en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; en = dcc_en, buffered
 XME2p en enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ---- references: 10 uA in, 15 uA per source ----
+* ---- references: 10 uA in, 60 uA into the p reference, 15 uA per source ----
 * Each reference is stacked like a pump (source, always-on switch, cascode), so it mirrors at
 * the pumps' drain voltages. Sources and references share their length, so the ratios are W.
 XMNB xb ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 50 um2: mirror mismatch set the offset; gate on top of its stack
-XMNBS yb vdd xb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy down switch
+XMNBS yb vdd xb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; dummy down switch
 XMNBC ib vcnb yb vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 ; cascode, 10 of 15 uA
-XMNR xr ib vss vss sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 75 um2: 15 uA into the p reference
-XMNRS yr vdd xr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dummy down switch
-XMNRC pg vcnb yr vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
-XMPD xpd pg vdd vdd sky130_fd_pr__pfet_01v8 w=43 l=2.1 ad=12.47 as=12.47 pd=86.58 ps=86.58 ; 90 um2: p reference
-XMPDS ypd vss xpd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; dummy up switch
-XMPDC pg vcpb ypd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode; gate of XMPD at the bottom of its stack
+XMNR xr ib vss vss sky130_fd_pr__nfet_01v8 w=15 l=5 mult=4 m=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 300 um2, 60 uA into the p reference: with XMPD it set most of the offset under mismatch
+XMNRS yr vdd xr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; dummy down switch, one per unit
+XMNRC pg vcnb yr vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
+XMPD xpd pg vdd vdd sky130_fd_pr__pfet_01v8 w=43 l=2.1 mult=4 m=4 ad=12.47 as=12.47 pd=86.58 ps=86.58 ; 360 um2, 15 uA a unit as in each source: p reference
+XMPDS ypd vss xpd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 mult=4 m=4 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 ; dummy up switch, one per unit
+XMPDC pg vcpb ypd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode; gate of XMPD at the bottom of its stack
 
 * ---- cascode bias ----
 XMPCB vcnb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 8 uA; no loop through pg, so no zero-current state
@@ -43,13 +43,13 @@ XMKp0 kb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMAn0 ka0 kb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ka = tap, with sharp edges for the output switches
 XMAp0 ka0 kb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN0 xn0 ib vss vss sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 75 um2, 15 uA down source
-XMSN0 yn0 ka0 xn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN0 zn0 kb0 xn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0 yn0 ka0 xn0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 0.25 um2: xn0 moves by the pair's Vt difference at each swap, and that charge lands on vduty
+XMDN0 zn0 kb0 xn0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMCN0 vduty vcnb yn0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGN0 vdd vcnb zn0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dump cascode, a copy of the output's
-XMIP0 xp0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=43.8 l=2.1 ad=12.702 as=12.702 pd=88.18 ps=88.18 ; 92 um2, 15 uA up source; W trims the offset to 0 at tt
-XMSP0 yp0 ka0 xp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMDP0 zp0 kb0 xp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIP0 xp0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=44.35 l=2.1 ad=12.862 as=12.862 pd=89.28 ps=89.28 ; 93 um2, 15 uA up source; W trims the taps' mean duty in the line bench to 50 % at tt
+XMSP0 yp0 ka0 xp0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XMDP0 zp0 kb0 xp0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
 XMCP0 vduty vcpb yp0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGP0 vss vcpb zp0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; dump cascode
 
@@ -59,13 +59,13 @@ XMKp1 kb1 c90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMAn1 ka1 kb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMAp1 ka1 kb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN1 xn1 ib vss vss sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMSN1 yn1 ka1 xn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN1 zn1 kb1 xn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1 yn1 ka1 xn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMDN1 zn1 kb1 xn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMCN1 vduty vcnb yn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGN1 vdd vcnb zn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIP1 xp1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=43.8 l=2.1 ad=12.702 as=12.702 pd=88.18 ps=88.18
-XMSP1 yp1 ka1 xp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMDP1 zp1 kb1 xp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIP1 xp1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=44.35 l=2.1 ad=12.862 as=12.862 pd=89.28 ps=89.28
+XMSP1 yp1 ka1 xp1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XMDP1 zp1 kb1 xp1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
 XMCP1 vduty vcpb yp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGP1 vss vcpb zp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -75,13 +75,13 @@ XMKp2 kb2 c180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMAn2 ka2 kb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMAp2 ka2 kb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN2 xn2 ib vss vss sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMSN2 yn2 ka2 xn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN2 zn2 kb2 xn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2 yn2 ka2 xn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMDN2 zn2 kb2 xn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMCN2 vduty vcnb yn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGN2 vdd vcnb zn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIP2 xp2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=43.8 l=2.1 ad=12.702 as=12.702 pd=88.18 ps=88.18
-XMSP2 yp2 ka2 xp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMDP2 zp2 kb2 xp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIP2 xp2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=44.35 l=2.1 ad=12.862 as=12.862 pd=89.28 ps=89.28
+XMSP2 yp2 ka2 xp2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XMDP2 zp2 kb2 xp2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
 XMCP2 vduty vcpb yp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGP2 vss vcpb zp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -91,13 +91,13 @@ XMKp3 kb3 c270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMAn3 ka3 kb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMAp3 ka3 kb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN3 xn3 ib vss vss sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMSN3 yn3 ka3 xn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN3 zn3 kb3 xn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN3 yn3 ka3 xn3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMDN3 zn3 kb3 xn3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMCN3 vduty vcnb yn3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGN3 vdd vcnb zn3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIP3 xp3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=43.8 l=2.1 ad=12.702 as=12.702 pd=88.18 ps=88.18
-XMSP3 yp3 ka3 xp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMDP3 zp3 kb3 xp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIP3 xp3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=44.35 l=2.1 ad=12.862 as=12.862 pd=89.28 ps=89.28
+XMSP3 yp3 ka3 xp3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XMDP3 zp3 kb3 xp3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
 XMCP3 vduty vcpb yp3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGP3 vss vcpb zp3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

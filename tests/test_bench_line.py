@@ -116,12 +116,20 @@ def test_lock_deck_runs_both_inputs_and_keeps_mismatch(tmp_path):
     pws = [float(m) for m in re.findall(r"alter @vclk\[pulse\] = \[ 0 1.8 0.2n 80p 80p (\S+)",
                                         deck)]
     assert pws == pytest.approx([0.45 * T - 80e-12, 0.55 * T - 80e-12])
-    assert ".ic v(vctl)=1.0000" in deck
+    # vctl held at the start point until release, then at the first transient's final vctl
+    assert "Vhold vhold 0 1.0000" in deck and ".ic" not in deck
+    t_en = line.release_time(FIN, 0.3e-9)
+    assert re.search(rf"Vhc hold_c 0 PWL\(0 1.8 {t_en:.6g} 1.8 ", deck)
+    first, second = deck.split("\ntran ")[1:3]
+    assert float(first.split()[1]) == pytest.approx(48 * T, rel=1e-5)
+    assert float(second.split()[1]) == pytest.approx(line.CYCLES_NEXT * T, rel=1e-5)
+    assert first.index("set vctl_end") < first.index("destroy all") < first.index(
+        "alter vhold dc = $vctl_end")
     assert "mc_mm_switch" not in deck.lower() and ".lib" not in deck.lower()
 
 
 def test_reset_then_release_order():
-    # dcc_en after four cycles of reset; PFD_F a quarter period after clk0's fifth edge
+    # dcc_en after four cycles of reset; PFD_F a quarter period after clk0's ninth edge
     assert line.dcc_time(FIN) == pytest.approx(0.2e-9 + 4 * T)
-    assert line.release_time(FIN, 0.3e-9) == pytest.approx(0.2e-9 + 0.3e-9 + 4.25 * T)
+    assert line.release_time(FIN, 0.3e-9) == pytest.approx(0.2e-9 + 0.3e-9 + 8.25 * T)
     assert line.dcc_time(FIN) < line.release_time(FIN, 0.0)

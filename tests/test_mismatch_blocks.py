@@ -79,14 +79,15 @@ def test_nominal_copy_fails_without_the_switch_or_the_device():
 
 
 # ---- static error ----
-def waves(offsets_ps, n=40, dt=2e-12):
-    """Square clocks at 700 MHz, clk0..clk360 at 0, 90, 180, 270, 360 degrees plus offsets."""
+def waves(offsets_ps, n=40, dt=2e-12, duties=(0.5,) * 5):
+    """Square clocks at 700 MHz, clk0..clk360 at 0, 90, 180, 270, 360 degrees plus offsets,
+    each with its duty."""
     t = np.arange(0, n * T, dt)
     w = {"time": t}
     for k, name in enumerate(sp.TAPS):
         shift = 1e-9 + k * T / 4 + offsets_ps[k] * 1e-12
         phase = ((t - shift) % T) / T
-        w[f"v({name})"] = np.where((t >= shift) & (phase < 0.5), VDD, 0.0)
+        w[f"v({name})"] = np.where((t >= shift) & (phase < duties[k]), VDD, 0.0)
     return w
 
 
@@ -105,6 +106,23 @@ def test_static_error_fails_without_clk360_edges():
 
 
 # ---- statistics and seeds ----
+@pytest.mark.parametrize("duties", [(0.5, 0.49, 0.5, 0.475, 0.5), (0.5, 0.51, 0.5, 0.525, 0.5)])
+def test_tap_duties_known_answer_each_tap(duties):
+    d = mb.tap_duties(waves([0] * 5, duties=duties), VDD)
+    assert list(d) == list(sp.TAPS[:4])
+    for k, n in enumerate(sp.TAPS[:4]):
+        assert d[n] == pytest.approx(duties[k], abs=0.002)
+
+
+def test_tap_duties_fail_on_a_stopped_tap_or_too_few_cycles():
+    w = waves([0] * 5)
+    w["v(clk270)"] = np.zeros_like(w["time"])
+    with pytest.raises(ValueError):
+        mb.tap_duties(w, VDD)
+    with pytest.raises(ValueError):
+        mb.tap_duties(waves([0] * 5, n=10), VDD)
+
+
 def test_summary_known_answer_in_either_order():
     assert mb.summary([-4.0, 2.0, 8.0]) == pytest.approx((6.0, -4.0, 8.0))
     assert mb.summary([8.0, -4.0, 2.0]) == pytest.approx((6.0, -4.0, 8.0))

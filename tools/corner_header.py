@@ -22,6 +22,14 @@ CROSSINGS = [
 ]
 
 
+# the .spiceinit that signoff gives each run: HSPICE-compatible parameter handling, which the
+# kit's models need, and which sets the order of the mismatch draws
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+
+
 def locked_corners():
     data = tomllib.loads((ROOT / "signoff/redquad.limits.toml").read_text())
     return {c["name"]: c for c in data["corner"]}

@@ -15,10 +15,7 @@ import corner_header  # noqa: E402
 EDGE = 75e-12             # a tap buffer's edge on 80 fF
 SLOPE = 4 * 2 * 15e-6     # output current per unit of duty: four pumps of 15 uA each way
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-"""
+SPICEINIT = corner_header.SPICEINIT
 
 
 def deck(corner, seed, freq, spice_dir):

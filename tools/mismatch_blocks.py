@@ -25,7 +25,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import line, rqbench as rb  # noqa: E402
 from meas import edges, loop as lm, spacing as sp, wave  # noqa: E402
-from tools.corner_header import corners, header  # noqa: E402
+from tools.corner_header import SPICEINIT, corners, header  # noqa: E402
 
 NOMINAL_SUFFIX = "__nom"
 KIT_MODELS = ("continuous/models_fet.spice", "continuous/models_capacitors.spice",
@@ -55,7 +55,30 @@ PFD_PARTS = {
 PFD_STACK = ["XMunb1", "XMunb2", "XMdnb1", "XMdnb2"]
 for _part, _names in list(PFD_PARTS.items()) + [("pfd_stack", PFD_STACK)]:
     GROUPS[_part] = [f"rq_pfd_f:{n}" for n in _names]
-KNOWN = ORDER + list(PFD_PARTS) + ["pfd_stack"]
+
+# the line's stages, its replica and the duty loop by function, for the duty figures
+_PUMPS = range(4)
+PARTS = {
+    "stg_starve": ("rq_line_stg", ["XMns1", "XMns2", "XMps1", "XMps2", "XMnb1", "XMnb2"]),
+    "stg_switch": ("rq_line_stg", ["XMnw1", "XMnw2", "XMpw1", "XMpw2"]),
+    "stg_band":   ("rq_line_stg", ["XC100", "XC110", "XC111", "XC200", "XC210", "XC211",
+                                   "XMsw10", "XMsw11", "XMsw20", "XMsw21"]),
+    "stg_dummy":  ("rq_line_stg", ["XMdln", "XMdlp"]),
+    "replica":    ("rq_line", ["XMnr", "XMnrb", "XMpr"]),
+    "dcd_ref":    ("rq_dcd", ["XMNB", "XMNBS", "XMNBC", "XMNR", "XMNRS", "XMNRC", "XMPD", "XMPDS",
+                              "XMPDC", "XMPCB", "XMNCB", "XMNCP", "XMPCP"]),
+    "dcd_src":    ("rq_dcd", [f"XM{d}{k}" for k in _PUMPS for d in ("IN", "IP", "CN", "CP",
+                                                                       "GN", "GP")]),
+    "dcd_sw":     ("rq_dcd", [f"XM{d}{k}" for k in _PUMPS for d in ("Kn", "Kp", "An", "Ap", "SN",
+                                                                       "DN", "SP", "DP")]),
+    "dcd_inv":    ("rq_dcd", [f"XM{d}{k}" for k in _PUMPS for d in ("Kn", "Kp", "An", "Ap")]),
+    "dcd_steer":  ("rq_dcd", [f"XM{d}{k}" for k in _PUMPS for d in ("SN", "DN", "SP", "DP")]),
+}
+for _part, (_cell, _names) in PARTS.items():
+    GROUPS[_part] = [f"{_cell}:{n}" for n in _names]
+GROUPS["inbuf"] = ["rq_inbuf"]
+GROUPS["dcd"] = ["rq_dcd"]
+KNOWN = ORDER + list(PFD_PARTS) + ["pfd_stack"] + list(PARTS) + ["inbuf", "dcd"]
 
 DUTY_IN = line.DUTIES[0]
 CYCLES = line.CYCLES_FAST
@@ -230,6 +253,20 @@ def static_error(w, fin, vdd, t_first):
     return float(np.mean(err[-line.WINDOW:])), sp.worst_abs(spacing.values())
 
 
+def tap_duties(w, vdd):
+    """Mean duty (fraction) of each lane tap over the last line.WINDOW cycles."""
+    t = w["time"]
+    out = {}
+    for n in sp.TAPS[:4]:
+        v = w[f"v({n})"]
+        series, _ = sp.duty_series(edges.crossings(t, v, vdd / 2, rising=True),
+                                   edges.crossings(t, v, vdd / 2, rising=False), n)
+        if series.size < line.WINDOW:
+            raise ValueError(f"{n}: {series.size} cycles, fewer than {line.WINDOW}")
+        out[n] = float(np.mean(series[-line.WINDOW:]))
+    return out
+
+
 def summary(values):
     """(sigma, min, max) of a list of static errors; sigma with n - 1."""
     v = np.asarray(list(values), dtype=float)
@@ -263,6 +300,7 @@ def parse_seeds(text):
 def env_in(folder, corner, header_path, netlist_path):
     c = corners()[corner]
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     return types.SimpleNamespace(header=header_path, netlist=netlist_path, dir=folder,
                                  vdd=float(c["vdd"]), temp=float(c["temp"]), corner=corner)
 
@@ -309,8 +347,9 @@ def one_run(run, corner, fin, group, seed, cells, nominal, start, cycles):
     w = wave.load(folder / "lock_0.txt", line.WAVES)
     t_first = line.release_time(fin, clk0_phase) + 1.0 / fin
     err, spacing = static_error(w, fin, env.vdd, t_first)
+    duty = tap_duties(w, env.vdd)
     (folder / "lock_0.txt").unlink()
-    return group, seed, err, spacing
+    return group, seed, err, spacing, duty
 
 
 def main():
@@ -366,13 +405,14 @@ def main():
         failed = 0
         for f in concurrent.futures.as_completed(futures):
             try:
-                g, s, err, spacing = f.result()
+                g, s, err, spacing, duty = f.result()
             except (rb.BenchError, ValueError) as e:
                 print(f"FAILED: {e}", flush=True)
                 failed += 1
                 continue
             results[(g, s)] = (err, spacing)
-            print(f"{g} seed {s} static_error_ps {err * 1e12:+.3f} spacing_deg {spacing:.3f}",
+            print(f"{g} seed {s} static_error_ps {err * 1e12:+.3f} spacing_deg {spacing:.3f} "
+                  "duty_pct " + " ".join(f"{n} {d * 100:.3f}" for n, d in duty.items()),
                   flush=True)
 
     print(f"{'group':8s} {'n':>3s} {'sigma_ps':>9s} {'min_ps':>8s} {'max_ps':>8s} "
