@@ -225,5 +225,9 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - ``mult=N m=N`` on every kit device with a multiplier.
      - tests/test_netlist_mult.py over the schematics and the benches' decks. Duty detector
        offset over seeds 1 to 10 at tt: -0.73 to +0.43 %, sigma 0.42 % (``tools/dcd_offset.py``,
-       commit 0cf46ff), against sigma 0.39 % before. The line bench's mismatch rows run in CI.
+       commit 0cf46ff), against sigma 0.39 % before. With mult the detector's references and
+       steering switches took sample 13's clk270 to 2.45 % from 50 %, over the 2 % limit, so the
+       p reference is four units and the switches longer (Design failures, note 76): offset
+       -0.33 to +0.51 %, sigma 0.28 % over the same seeds, and duty_mismatch 1.48 % at worst
+       over 20 samples (``line`` at tt, commit 90f4635, schematic).
 

@@ -248,7 +248,15 @@ about 230 ps off at tt and its error falls by about 8 % a cycle, and under misma
 of the lock point follows (sample 2 moved from -18 to -32 ps over cycles 10 to 50). pytest took
 1.3 minutes and redquad's spec check 45 minutes in that run.
 
-The lock transients from 700 MHz now run 120 cycles (`CYCLES_FAST` in benches/line.py), and 72
-below, as before. That roughly doubles 23 of the line bench's 26 transients, about 70 more
-core-minutes, so the whole of CI is expected near 60 minutes on eight cores. This is an estimate:
-the CI run on this change was not made before the commit.
+At commit 7cb3cd2 the lock transients from 700 MHz ran 120 cycles (`CYCLES_FAST` in
+benches/line.py), and 72 below. A 20-sample run at tt took about 30 minutes on seven cores.
+
+From commit 90f4635 each input's transient is cut by what the loop does not need to redo
+(doc/line_bench.md, section 2). vctl is held by an ideal switch until PFD_F's release, nine
+cycles in, so the line's edges have settled before the first comparison. The first transient
+runs 96 cycles from 700 MHz and 72 below. The second starts from the first one's final vctl, since
+both inputs lock to the same point, and runs 72 cycles. That is 168 cycles from 700 MHz where there
+were 240. Below 700 MHz the step is now 10 ps where it was 15 (three runs in CI), since at 15 ps
+ff_cold at 400 MHz read the fine loop's error jumping by up to 3.5 ps a cycle. The 20-sample run at
+tt with the run at 400 MHz took 18 minutes on seven cores (`signoff sim signoff/redquad.toml line
+--corner tt --samples 20 -j 7`, commit 90f4635), against about 30.

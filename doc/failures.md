@@ -481,6 +481,13 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     1.53 % (`signoff sim signoff/redquad.toml line --corner tt --samples 20`, commit 7cb3cd2,
     schematic). At commit 910c46a the worst was 1.48 %. In the CI-way run of commit c2fe5d6 this
     sample gave no figure, since its 60-cycle transient had not settled. The duty loop settled
-    within 20 to 27 cycles, so the error is a settled one. Cause not found yet: the changes since
-    910c46a that reach the taps are the wider PFD_F input stand-ins on clk90 to clk270, mult on
-    the bias mirrors that feed the duty detector, and the lower fine gain near lock. Not fixed.
+    within 20 to 27 cycles, so the error is a settled one. Cause: with mismatch in one part at a
+    time on sample 13's draws (`make mismatch-duty`, 45 % input, blocks of commit 53d1021,
+    schematic), the duty detector's references moved the taps' mean duty by -0.58 %, its steering
+    switches by -0.29 % (node xn moves by the pair's threshold difference at each swap, and that
+    charge lands on vduty), the stages' inverter switches clk270 by -0.61 % and their starving
+    devices by -0.28 %, on top of the detector's own offset of -0.31 % without mismatch. Fix: the p
+    reference and the mirror that feeds it at four units each (60 uA, 300 and 360 um2), the
+    steering switches and the references' dummy switches at 0.84/0.3 (n) and 1.68/0.3 (p), and
+    the up sources trimmed to 44.35 um so that the taps' mean duty is 50 % at tt. Section 8 of
+    the line bench's notes gives the figures.

@@ -24,13 +24,26 @@ A run at one corner, frequency and mismatch sample takes two ngspice processes.
    0.55 V in one transient a band, stage by stage (`meas/linedelay.py`). The band whose lock
    point lies nearest the middle of the control window is taken, and vctl starts there.
 2. One transient for each input duty, in one process, so that both see the same mismatch
-   sample. PFD_F is released a quarter period after a clk0 edge, while clk0 and clk360 are both
-   high, so that each half of the PFD arms on its own clock.
+   sample, each with the duty loop from its reset state. vctl is held by an ideal switch until
+   PFD_F is released, a quarter period after the ninth clk0 edge, while clk0 and clk360 are both
+   high, so that each half of the PFD arms on its own clock. By then the line's edges from the
+   operating point have settled (they do within six cycles). The first transient holds vctl at
+   the start point of step 1, the second at the first one's final vctl, since both inputs lock
+   to the same point; with the 55 % input released from the start point as well, its first
+   comparisons kicked vctl by about 34 mV and the fine loop took some 60 cycles to come back.
 
-Each transient runs 60 cycles at 700 MHz and 72 below (where the fine loop at ff_cold drifts
-longest), with a step of at most 15 ps and at most a hundredth of a period.
-The figures are read over the last 16 cycles. The run fails unless every lane tap's duty has stayed
-within 0.1 % of its final value, and the fine loop's error within 2 ps of its final value,
+The first transient runs 96 cycles from 700 MHz and 72 below (where the fine loop at ff_cold
+drifts longest), the second 72. The second still needs them: until the duty loop has corrected
+the input, the line's delay depends on the input duty (at ff_cold, 400 MHz the 55 % input starts
+about 22 ps off the first transient's lock point, overshoots by 3 ps at cycle 13, and stays
+within 2 ps of its final value from about cycle 22). Each
+runs with a step of at most 10 ps and at most a hundredth of a period, so 14.3 ps at 700 MHz. At
+15 ps, the 55 % input at ff_cold, 400 MHz read the fine loop's error jumping by up to 3.5 ps from
+cycle to cycle while vctl stayed within 0.1 mV, and the run failed its settling check; at 10 ps
+that transient reads within 0.4 ps of the same transient at 5 ps, and smoothly (lock deck of
+`signoff sim signoff/redquad.toml line --corner ff_cold --at fin=400e6` run alone with each
+step, schematic). The figures are read over the last 16 cycles. The run fails unless every lane
+tap's duty has stayed within 0.1 % of its final value, and the fine loop's error within 2 ps of its final value,
 before those 16 cycles, and unless the duty loop settled within its budget of 400 cycles.
 
 ## 3. Figures
@@ -110,30 +123,65 @@ intervals alone are within 2.8 degrees. The table below lists the samples.
 | 19 | 1.21 | 0.91 | -7.3 / -7.2 |
 | 20 | 3.01 | 1.15 | -13.3 / -13.3 |
 
+The same mismatch run on the present design (`signoff sim signoff/redquad.toml line --corner tt
+--samples 20`, commit 90f4635, 96 and 72-cycle transients, schematic) gives the table below. The
+worst duty error is 1.48 % (sample 13), within the limit, after the duty detector's change of
+Design failures, note 76. The worst spacing error is 6.93 degrees (sample 2), over the limit, and
+the stretch row's 3 degrees is missed in 7 of 20 samples. The fine loop's static error spreads from
+-33.5 to +13.2 ps, against -7.2 / -8.0 ps without mismatch (spacing 1.57 degrees, duty 0.19 %);
+the offset without mismatch is the fine pump's charge at zero error (pending row
+fine_charge_zero_error). The runs without mismatch at 400 MHz read 0.73 degrees and 0.57 % at
+tt, 0.45 degrees and 0.77 % at ss_hot, and 0.18 degrees and 0.58 % at ff_cold, and ff_cold at
+700 MHz 2.37 degrees and 0.52 % (static error -13.3 / -12.8 ps) (`--samples 0`, same commit).
+
+| sample | spacing_error_deg | duty_error_pct | static error (ps) |
+|---|---|---|---|
+| 1 | 1.49 | 0.76 | -5.4 / -5.0 |
+| 2 | 6.93 | 0.32 | -32.3 / -33.5 |
+| 3 | 3.33 | 1.06 | -15.3 / -16.5 |
+| 4 | 4.15 | 0.49 | -17.8 / -18.3 |
+| 5 | 2.97 | 0.58 | -12.5 / -12.9 |
+| 6 | 4.68 | 0.41 | -17.4 / -17.8 |
+| 7 | 2.03 | 0.49 | -8.2 / -8.6 |
+| 8 | 1.74 | 0.27 | -3.9 / -3.7 |
+| 9 | 4.25 | 1.09 | -27.4 / -28.4 |
+| 10 | 2.40 | 1.21 | -13.5 / -14.1 |
+| 11 | 0.84 | 0.84 | -5.6 / -6.3 |
+| 12 | 2.55 | 0.70 | +11.0 / +10.0 |
+| 13 | 2.47 | 1.48 | -9.0 / -9.8 |
+| 14 | 2.61 | 0.59 | -13.0 / -13.1 |
+| 15 | 3.09 | 0.51 | -11.2 / -11.7 |
+| 16 | 1.92 | 0.86 | -11.5 / -12.1 |
+| 17 | 4.08 | 0.39 | -17.5 / -18.7 |
+| 18 | 1.87 | 0.39 | +13.2 / +12.6 |
+| 19 | 1.14 | 0.52 | -6.5 / -6.5 |
+| 20 | 1.34 | 0.52 | +1.9 / +1.4 |
+
 ## 5. Duty detector
 
 The duty detector (`spice/rq_dcd.spice`) has four pumps, one per lane clock, on a 1 pF
 integrator. Each pump's current sources are steered to vduty or to a dump cascode and never
-stop, so no charge from a source's drain reaches vduty. The mirror references and the sources
-are 50 to 92 um2 at a common length, since their mismatch set the offset.
+stop, so no charge from a source's drain reaches vduty. The sources are 75 and 93 um2 at a common
+length. The p reference and the n mirror that feeds it are four units each, 300 and 360 um2 at
+60 uA, since with the sources they set the offset under mismatch. The steering switches are
+0.84/0.3 (n) and 1.68/0.3 (p): at each swap the node between a source and its switch pair moves
+by the pair's threshold difference, and that charge lands on vduty.
 
 The offset is the duty at which the detector's output current is zero, with four ideal 50 % clocks
-at 700 MHz and vduty held at mid-supply. The table below gives it at the three corners and over ten
-mismatch seeds at tt (`python3 tools/dcd_offset.py --corner C --seeds S` on the blocks of commit
-f1f4989, schematic). Without mismatch it is within the budget of 0.5 % at every corner. Under
-mismatch the worst of the ten seeds is 0.73 %, over that budget, though the duty_mismatch row is
-met; the first detector spread about 1.2 % (one sigma, design failure 51). In the line bench the
-detector settles within 40 cycles of dcc_en rising at every corner and sample, against its budget of
-400. With mult written beside every m (commit 0cf46ff) the bias mirrors draw the mismatch of all
-their fingers, and the same ten seeds give the last row of the table.
+at 700 MHz and vduty held at mid-supply (`python3 tools/dcd_offset.py --corner C --seeds S`,
+schematic). The table below gives it, in % duty, for the detector of commit f1f4989, with mult written beside
+every m (commit 0cf46ff), and for the present one (commit 90f4635). The present detector is
+within the budget of 0.5 % at every corner without mismatch; under mismatch the worst of ten seeds
+is 0.51 %. Its up sources are trimmed so that the taps' mean duty in the line bench is 50 % at tt,
+so its offset with ideal clocks is not zero. In the line bench the detector settles within 40
+cycles of dcc_en rising at every corner and sample, against its budget of 400.
 
-| case | offset (% duty) |
-|---|---|
-| tt, no mismatch | -0.18 |
-| ss_hot, no mismatch | +0.34 |
-| ff_cold, no mismatch | -0.25 |
-| tt, seeds 1 to 10 | -0.73 to +0.42 (mean -0.06, sigma 0.39) |
-| tt, seeds 1 to 10, mult beside m (commit 0cf46ff) | -0.73 to +0.43 (mean -0.07, sigma 0.42) |
+| case | commit f1f4989 | commit 0cf46ff | commit 90f4635 |
+|---|---|---|---|
+| tt, no mismatch | -0.18 | | -0.03 |
+| ss_hot, no mismatch | +0.34 | | +0.26 |
+| ff_cold, no mismatch | -0.25 | | +0.08 |
+| tt, seeds 1 to 10 | -0.73 to +0.42 (mean -0.06, sigma 0.39) | -0.73 to +0.43 (mean -0.07, sigma 0.42) | -0.33 to +0.51 (mean +0.05, sigma 0.28) |
 
 ## 6. Run time
 
@@ -160,8 +208,9 @@ does for a mismatch sample. The run folder holds copies of the kit's device subc
 names ending in `__nom`, in which MC_MM_SWITCH is replaced by 0, and every kit device outside the
 group under test is pointed at its copy. The copies keep their AGAUSS calls, so each device draws
 the same number for a given seed in every group, and the groups split up the draws of group all
-(no device nominal). The seed numbers are the tool's own, and were not checked against the line
-bench's samples of the same number.
+(no device nominal). The runs of this section were made without signoff's `.spiceinit`
+(`ngbehavior=hsa`), so their seed numbers are the tool's own and do not match the line bench's
+samples; section 8 gives the tool with it.
 
 A run is the line bench's lock transient at the 45 % input only: 60 cycles at 700 MHz, band and
 start voltage from the bench's own sweep with every device nominal, and the static error read over
@@ -280,3 +329,60 @@ moves the static error about 3.5 times as far (Design failures, note 74). With t
 balanced again by a narrower XMdon (Pump runs, section 8) the sigma falls to 7.05 ps, since the
 lock point moves back near zero error. The second netlist is the design of commit d4e95c2, whose
 line bench runs in CI.
+
+## 8. Duty under mismatch, block by block
+
+`tools/mismatch_blocks.py` writes signoff's `.spiceinit` (`ngbehavior=hsa`) into every run
+folder, so its seed k draws what the line bench's sample k draws: with every device drawn (group
+all), seed 13 gives clk270 at 48.520 %, as sample 13 of the line bench does. `make mismatch-duty`
+runs sample 13's draws in one part at a time, at tt, 700 MHz, the 45 % input. The parts are listed
+in the table below.
+
+| group | devices with mismatch |
+|---|---|
+| stg_starve | each stage's starving devices and their bypasses (XMns, XMps, XMnb) |
+| stg_switch | each stage's inverter switches (XMnw, XMpw) |
+| stg_band | each stage's MIM units and band switches |
+| stg_dummy | each stage's dummy load devices |
+| replica | the vctlp replica in rq_line |
+| inbuf | rq_inbuf |
+| dcd_ref | rq_dcd's references and cascode bias |
+| dcd_src | rq_dcd's sources and their cascodes |
+| dcd_sw | rq_dcd's clock inverters and steering switches |
+| dcd_inv | rq_dcd's clock inverters (within dcd_sw) |
+| dcd_steer | rq_dcd's steering switches (within dcd_sw) |
+
+The table below gives each tap's duty in % for the detector before the change of Design failures,
+note 76 (blocks of commit 53d1021) and after it (commit 90f4635), schematic. "none" is the
+line bench's run without mismatch. A group's effect is its change from "none".
+
+| group | clk0 | clk90 | clk180 | clk270 | mean change | clk270 change |
+|---|---|---|---|---|---|---|
+| none, commit 53d1021 | 49.84 | 49.77 | 49.64 | 49.49 | | |
+| dcd_ref, commit 53d1021 | | | | | -0.58 | |
+| dcd_sw, commit 53d1021 | | | | | -0.29 | |
+| dcd_inv, commit 53d1021 | | | | | -0.07 | |
+| stg_switch, commit 53d1021 | | | | | | -0.61 |
+| stg_starve, commit 53d1021 | | | | | | -0.28 |
+| all, commit 53d1021 | | | | 47.55 | | -1.94 |
+| none | 50.04 | 50.00 | 49.91 | 49.81 | | |
+| all | 50.29 | 50.42 | 49.46 | 48.52 | -0.26 | -1.29 |
+| stg_starve | 50.16 | 50.15 | 49.91 | 49.54 | +0.00 | -0.26 |
+| stg_switch | 50.44 | 50.32 | 49.81 | 49.20 | +0.00 | -0.61 |
+| stg_band | 50.04 | 50.00 | 49.91 | 49.81 | +0.00 | +0.00 |
+| stg_dummy | 50.03 | 50.00 | 49.91 | 49.82 | +0.00 | +0.01 |
+| replica | 50.04 | 50.00 | 49.91 | 49.81 | +0.00 | +0.00 |
+| inbuf | 50.03 | 50.01 | 49.91 | 49.80 | +0.00 | -0.00 |
+| dcd_ref | 49.82 | 49.75 | 49.62 | 49.46 | -0.28 | -0.34 |
+| dcd_src | 50.10 | 50.08 | 49.99 | 49.90 | +0.08 | +0.10 |
+| dcd_sw | 49.99 | 49.95 | 49.84 | 49.73 | -0.06 | -0.08 |
+| dcd_inv | 49.97 | 49.93 | 49.82 | 49.70 | -0.08 | -0.10 |
+| dcd_steer | 50.05 | 50.02 | 49.93 | 49.83 | +0.02 | +0.03 |
+
+Before the change, the detector's offset without mismatch (-0.31 % of mean duty), its
+references and its steering switches moved every tap together by about 1.2 %, and the stages'
+inverter switches and starving devices took clk270 a further 0.9 % down. The detector's share is
+now about a third of that (0.40 %), and the stages' share is unchanged: it is clk270's alone, since the
+detector corrects the taps' mean and the stages set each tap's departure from it. Sample 13's
+worst tap is 1.48 % from 50 % (the mismatch run of section 4's last paragraph).
+

@@ -27,7 +27,7 @@ as at commit 55138c4. Figure: sigma 11.43 ps, static error -41.9 to +1.5 ps (mea
 worst spacing 7.85 degrees (seed 7). Failed: the repair lowered the fine pump's gain near lock
 from about 3.8 I_F to about 1.0 I_F, so the same charge error from mismatch now moves the static
 error about 3.5 times as far, and the wider stacks no longer bring its sigma near 4 ps (Design
-failures, note 74).
+failures, note 75).
 
 ## Attempt 3: wider evaluate stacks with the detector balanced again
 
@@ -39,3 +39,11 @@ worst spacing 3.50 degrees (seed 3), by the same tool and seeds. Committed (d4e9
 settling (45 cycles against 41 at ss_hot, 10 against 9 at ff_cold on commit 73205e9) stays well
 inside 60 cycles. The sigma is still above the 4 ps that the limit needs with margin, and the line
 bench's 20 samples on these sizes come from CI's run.
+
+## Best figure
+
+6.93 degrees at tt, 700 MHz, sample 2 of 20, the other samples within 4.68 degrees, on attempt
+3's PFD_F with the duty detector of Design failures, note 76 (`signoff sim signoff/redquad.toml
+line --corner tt --samples 20`, commit 90f4635, schematic). The fine loop's static error spreads
+from -33.5 to +13.2 ps over the 20 samples; sample 2's is -32 ps.
+
