@@ -28,16 +28,13 @@ clk_in -> INBUF --pre--> LINE: dummy, S0 --t0--> S1 --t90--> S2 --t180--> S3 --t
 
 Every row of the specification is listed below with its figure at each corner. Unless a cell says
 otherwise, the figures come from one `signoff run signoff/redquad.toml` made in CI's way
-(`CI=true bash .ci/run` in a fresh clone at commit c2fe5d6, with ../shared beside it). That run
-ended SIGNOFF FAIL, because 15 of the line bench's 26 transients were too short for the repaired
-fine pump to settle (doc/ci_time.md, section 8). The line rows marked "120 cycles" come from
-`signoff sim signoff/redquad.toml line` runs of commit 7cb3cd2, whose 700 MHz transients are
-twice as long; the same bench at 400 MHz and at ff_cold, 700 MHz is the CI run's. No CI run of
-the final commit was made before it landed. Schematic means transistor netlists with estimated
-wire loads, and model means the z-domain model fitted in the same run to block simulations at
-that corner. The delay line is drawn and signs off alone (`signoff/rq_line.toml`: DRC, LVS and
-extraction, area 9027.7 um2, commit dddec0f), but these rows still simulate its schematic. A row
-marked pending stands on `signoff/pending` with its reason.
+(`CI=true bash .ci/run` in a fresh clone at commit 2458e00, with ../shared beside it, eight cores,
+31 minutes). That run ended SIGNOFF OPEN: every failure stands on `signoff/pending`. Schematic
+means transistor netlists with estimated wire loads, and model means the z-domain model fitted in
+the same run to block simulations at that corner. The delay line is drawn and signs off alone
+(`signoff/rq_line.toml`: DRC, LVS and extraction, area 9027.7 um2, SIGNOFF PASS in the same CI
+run), but these rows still simulate its schematic. A row marked pending stands on
+`signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench | status |
 |---|---|---|---|---|---|---|
@@ -46,22 +43,22 @@ marked pending stands on `signoff/pending` with its reason.
 | band_overlap (at -40 / 27 / 125 C) | >= 5 % | 14.1 / 23.2 / 35.8 | 6.7 / 13.8 / 21.0 | 24.8 / 35.4 / 47.1 | schematic, tune | met |
 | lock_tt, lock | 1 | 1 | 1 | 1 | schematic, loop | met |
 | settle | <= 60 cycles | 15 | 45 | 10 | schematic, loop | met |
-| overshoot | <= 20 % | 4.32 | 0.01 | 0.01 | schematic, loop | met |
-| static_error | <= 25 ps | 4.16 | 2.67 | 10.96 | schematic, loop | met |
+| overshoot | <= 20 % | 4.19 | 0.01 | 0.005 | schematic, loop | met |
+| static_error | <= 25 ps | 4.20 | 2.65 | 10.69 | schematic, loop | met |
 | jitter_dj, 90 degree tap (noiseless run, deterministic only) | <= 8 ps p-p | 0.15 | 0.15 | 0.17 | schematic, loop | met |
-| power (tt only) | <= 7 mW | 5.99 | (5.72) | (7.51) | schematic, loop | met |
-| spacing, 700 MHz | <= 5 deg | 1.64 (120 cycles) | 0.79 (120 cycles) | 2.59 | schematic, line | met |
-| spacing_mismatch, worst of 20 samples at tt | <= 5 deg | 6.97 (sample 2) | | | schematic, line (120 cycles, commit 7cb3cd2) | pending |
-| duty, 400 / 700 MHz | <= 2 % | 0.16 / 0.51 (120 cycles) | 0.54 / 0.48 (120 cycles) | 0.18 / 0.38 | schematic, line | met |
-| duty_mismatch, worst of 20 samples at tt | <= 2 % | 2.45 (sample 13) | | | schematic, line (120 cycles, commit 7cb3cd2) | missed (Design failures, note 76) |
+| power (tt only) | <= 7 mW | 6.11 | (5.83) | (7.63) | schematic, loop | met |
+| spacing, 700 MHz | <= 5 deg | 1.51 | 1.06 | 2.37 | schematic, line | met |
+| spacing_mismatch, worst of 20 samples at tt | <= 5 deg | 6.94 (sample 2) | | | schematic, line | pending |
+| duty, 400 / 700 MHz | <= 2 % | 0.57 / 0.19 | 0.77 / 0.53 | 0.58 / 0.52 | schematic, line | met |
+| duty_mismatch, worst of 20 samples at tt | <= 2 % | 1.48 (sample 13) | | | schematic, line | met |
 | cold_start, 400 MHz | <= 4 us | 1.50 | 1.34 | 1.42 | model (RTL in cocotb), model | met |
 | fine_bandwidth, worst band | <= 40 MHz | 11.35 | 14.6 | 11.13 | model, model | met |
-| model_agreement, 45 degree step | <= 20 % | 12.45 | 6.71 | 14.03 | schematic against model, agree | met |
+| model_agreement, 45 degree step | <= 20 % | 12.44 | 6.19 | 13.49 | schematic against model, agree | met |
 | logic_bench, failures | 0 | 0 | | | model (RTL in cocotb), logic | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus, logic | met |
 | flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | not built | | | OpenROAD flow | pending |
 | rj_estimate (stretch, an estimate) | <= 3 ps rms | not built | | | noise | stretch |
-| spacing_stretch (stretch) | <= 3 deg | 6.97 | | | schematic, line | stretch, missed |
+| spacing_stretch (stretch) | <= 3 deg | 6.94 | | | schematic, line | stretch, missed |
 
 Power at ss_hot and ff_cold is shown in parentheses because the row holds at the typical corner
 alone. The spacing under mismatch misses because the fine loop's static error still spreads
@@ -75,7 +72,7 @@ is recorded with its attempts under `doc/attempts/` and its runs in `doc/`.
 
 ![lock transient](doc/lock_tt.png)
 
-`doc/lock_tt.png` is generated by `doc/plot_lock.py` from the loop bench's run folder at tt of the CI run at commit c2fe5d6 (schematic).
+`doc/lock_tt.png` is generated by `doc/plot_lock.py` from the loop bench's run folder at tt of the CI run at commit 2458e00 (schematic).
 
 Design-time runs outside CI are recorded with their commits in `doc/`: the pump ramp, coarse-pump
 enable, dummy-node, loop gain and leakage runs (`make pump-ramp`, `make cpc-enable`,
@@ -104,10 +101,11 @@ every row of the specification from the project's benches. The last line of `sig
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on
 `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
-The whole of `.ci/run` took 49 minutes at commit 910c46a on eight cores (pytest 6.6 minutes,
-`signoff run` 43 minutes), 247 core-minutes in all. That is over the 180 core-minutes that a
-two-core machine allows in two hours, mostly in the model and agree benches' line sweeps (about
-half of each fit) and the line bench's 26 runs; the whole-loop runs take about 13 minutes a corner.
+The whole of `.ci/run` took 31 minutes at commit 2458e00 on eight cores (pytest 1.0 minute,
+redquad's `signoff run` 29 minutes, rq_line's 1.5 minutes), 184 core-minutes in all. That is just
+over the 180 core-minutes that a two-core machine allows in two hours. The whole-loop runs take
+about 15 minutes a corner and the line bench's 26 runs about 16 minutes, side by side on the eight cores
+(doc/ci_time.md, section 8).
 
 ## 4. Layout of the repository
 

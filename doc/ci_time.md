@@ -260,3 +260,12 @@ were 240. Below 700 MHz the step is now 10 ps where it was 15 (three runs in CI)
 ff_cold at 400 MHz read the fine loop's error jumping by up to 3.5 ps a cycle. The 20-sample run at
 tt with the run at 400 MHz took 18 minutes on seven cores (`signoff sim signoff/redquad.toml line
 --corner tt --samples 20 -j 7`, commit 90f4635), against about 30.
+
+The CI run of commit 2458e00 (`CI=true bash .ci/run` in a fresh clone with an empty HOME, eight
+cores) took 31 minutes 25 seconds: setup and pytest (321 passed, one listed miss) about a minute
+and a half, redquad's spec check 1724 s, and rq_line's sign-off about 100 s (its spec check 89 s).
+User time was 182 minutes and system time 1.4, 184 core-minutes in all. The tune bench took about
+a minute, the three loop runs about 15 minutes each side by side, the line bench's 26 runs about
+16 minutes beside them, and the model and agree benches the last 12 minutes. `signoff run` ended
+SIGNOFF OPEN, with spacing_mismatch (6.94 deg, sample 2) and the three flow rows open, each on
+signoff/pending; duty_mismatch was 1.48 % (sample 13) and every other row met.

@@ -47,3 +47,7 @@ bench's 20 samples on these sizes come from CI's run.
 line --corner tt --samples 20`, commit 90f4635, schematic). The fine loop's static error spreads
 from -33.5 to +13.2 ps over the 20 samples; sample 2's is -32 ps.
 
+
+The CI run of commit 2458e00, on the same sources, gave 6.94 degrees at sample 2, the other
+samples within 4.74 degrees, and sample 2's static error -32.8 and -33.5 ps for the 45 and 55 %
+inputs (`signoff run signoff/redquad.toml`, schematic).
