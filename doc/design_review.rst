@@ -202,7 +202,10 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
        -1.25 to +0.62, -1.55 to -0.20 and -1.28 to +1.06 fC against 0.25 fC (open,
        signoff/pending). Bench ``model``: fine_bw_mhz 13.9, 18.3 and 13.4, beta_F 0.11 to 0.26
        (commit 5d06096, model). Bench ``loop``: static error 4.16, 2.67 and 10.96 ps, settle 15,
-       45 and 10 cycles (design of commit d4e95c2, schematic).
+       45 and 10 cycles (design of commit d4e95c2, schematic). CI run of commit 2458e00: loop
+       static error 4.20, 2.65 and 10.69 ps, settle 15, 45 and 10 cycles (schematic);
+       fine_bandwidth 11.35, 14.6 and 11.13 MHz (model); model_agreement 12.44, 6.19 and
+       13.49 % (schematic against model).
    * - G3
      - CP_F's dummy-node follower has an nfet input pair alone, so dmy leaves vctl below about
        0.75 V.
