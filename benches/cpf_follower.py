@@ -27,7 +27,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import pumpdeck  # noqa: E402
-from meas import wave  # noqa: E402
+from meas import integral, wave  # noqa: E402
 from tools.corner_header import header, vdd_of  # noqa: E402
 
 F_REF = 600e6
@@ -85,19 +85,8 @@ def worst_of(values):
 
 
 def mean_current(t, i, t0, t1):
-    """Mean of i over [t0, t1] (trapezoids, the ends interpolated)."""
-    t = np.asarray(t, dtype=float)
-    i = np.asarray(i, dtype=float)
-    if t.ndim != 1 or t.shape != i.shape or t.size < 2:
-        raise ValueError("time and current must be 1-D arrays of one length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(i))) or np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase and both must be finite")
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise ValueError("the window runs outside the data")
-    inside = (t > t0) & (t < t1)
-    tt = np.concatenate([[t0], t[inside], [t1]])
-    ii = np.interp(tt, t, i)
-    return float(np.sum(np.diff(tt) * (ii[1:] + ii[:-1]) / 2)) / (t1 - t0)
+    """Mean of i over [t0, t1]."""
+    return float(integral.window_integrals(t, i, [t0, t1])[0]) / (t1 - t0)
 
 
 def worst_point(points):

@@ -27,7 +27,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import pumpdeck  # noqa: E402
-from meas import edges, wave  # noqa: E402
+from meas import edges, integral, wave  # noqa: E402
 from tools.corner_header import header, vdd_of  # noqa: E402
 
 # ---- conditions ----
@@ -49,33 +49,13 @@ Q_ZERO = 0.25e-15
 
 # ---- measurement ---------------------------------------------------------------
 
-def _checked(t, y):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
-        raise ValueError("time and signal must be 1-D arrays of one length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise ValueError("time and signal must be finite")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase")
-    return t, y
-
-
 def cycle_charge(t, i, edges_at, period):
     """Charge of current i over each window [edge - period/3, edge + 2 period/3)."""
-    t, i = _checked(t, i)
     edges_at = np.asarray(edges_at, dtype=float)
     if edges_at.size < 1 or period <= 0:
         raise ValueError("no edges, or a period that is not positive")
     bounds = np.concatenate((edges_at - period / 3, [edges_at[-1] + 2 * period / 3]))
-    if bounds[0] < t[0] or bounds[-1] > t[-1]:
-        raise ValueError("the windows run outside the data")
-    if np.any(np.diff(bounds) <= 0):
-        raise ValueError("edges must increase")
-    grid = np.union1d(t[(t > bounds[0]) & (t < bounds[-1])], bounds)
-    vals = np.interp(grid, t, i)
-    area = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (vals[1:] + vals[:-1]) / 2)])
-    return np.diff(np.interp(bounds, grid, area))
+    return integral.window_integrals(t, i, bounds)
 
 
 def slope(err, q, span=SLOPE_SPAN):

@@ -24,7 +24,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import pumpdeck  # noqa: E402
-from meas import wave  # noqa: E402
+from meas import integral, wave  # noqa: E402
 from tools.corner_header import header, vdd_of  # noqa: E402
 
 F_REF = 600e6
@@ -47,24 +47,9 @@ NFET = "msky130_fd_pr__nfet_01v8"
 
 def cycle_mean(t, y, t_start, period, n):
     """Mean of y over each of n cycles [t_start + k period, t_start + (k+1) period)."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
-        raise ValueError("time and signal must be 1-D arrays of one length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise ValueError("time and signal must be finite")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase")
     if period <= 0 or n < 1:
         raise ValueError("period and cycle count must be positive")
-    bounds = t_start + period * np.arange(n + 1)
-    if bounds[0] < t[0] or bounds[-1] > t[-1]:
-        raise ValueError("the cycles run outside the data")
-    grid = np.union1d(t[(t > bounds[0]) & (t < bounds[-1])], bounds)
-    vals = np.interp(grid, t, y)
-    area = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (vals[1:] + vals[:-1]) / 2)])
-    at = np.interp(bounds, grid, area)
-    return np.diff(at) / period
+    return integral.window_integrals(t, y, t_start + period * np.arange(n + 1)) / period
 
 
 def mismatch_pct(i_up, i_dn):

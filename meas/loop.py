@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 import numpy as np
 
+from meas.integral import cumulative
+
 FINAL_WINDOW = 48
 
 
@@ -100,13 +102,6 @@ def dj_pp(rises, falls, T):
     return max(tie_pp(rises, T), tie_pp(falls, T))
 
 
-def _integral(t, y, x):
-    """Integral of the piecewise-linear y(t) from t[0] to each x (trapezoids, exact for it)."""
-    cum = np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
-    j = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
-    return cum[j] + (x - t[j]) * (y[j] + np.interp(x, t, y)) / 2
-
-
 def _check_window(t, t_start, t_stop):
     if not t[0] <= t_start < t_stop <= t[-1]:
         raise ValueError(f"window {t_start:.6g} to {t_stop:.6g} s is empty or outside the data "
@@ -119,7 +114,7 @@ def power(t, v, i, t_start, t_stop):
     t = np.asarray(t, dtype=float)
     p = -np.broadcast_to(np.asarray(v, dtype=float), t.shape) * np.asarray(i, dtype=float)
     _check_window(t, t_start, t_stop)
-    q = _integral(t, p, np.array([t_start, t_stop]))
+    q = cumulative(t, p, np.array([t_start, t_stop]))
     return float((q[1] - q[0]) / (t_stop - t_start))
 
 
@@ -134,4 +129,4 @@ def coarse_charge(t, i_coarse, T, t_start, t_stop=None):
     if n < 1:
         raise ValueError("the window holds no whole reference cycle")
     bounds = np.minimum(t_start + np.arange(n + 1) * T, t_stop)
-    return np.diff(_integral(t, i_coarse, bounds))
+    return np.diff(cumulative(t, i_coarse, bounds))
