@@ -47,6 +47,25 @@ WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)"
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
+def pfd_input_gates(text):
+    """Model and sizes of the pfet and the nfet that PFD_F's ref input drives."""
+    cell = rb.subckt_lines(text).get("rq_pfd_f")
+    if cell is None:
+        raise rb.BenchError("no rq_pfd_f in the netlist")
+    gates = {}
+    for line in cell:
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[2] != "ref":
+            continue
+        kind = "p" if "pfet" in words[5] else "n" if "nfet" in words[5] else None
+        if kind is None or kind in gates:
+            raise rb.BenchError(f"rq_pfd_f: ref drives {words[0]}, not one pfet and one nfet")
+        gates[kind] = " ".join(words[5:])
+    if set(gates) != {"p", "n"}:
+        raise rb.BenchError("rq_pfd_f: ref does not drive one pfet and one nfet")
+    return gates
+
+
 def netlist(env, fin, band, duty):
     """The blocks of the bench, with each tap loaded as in rq_core."""
     v = env.vdd
@@ -70,11 +89,9 @@ def netlist(env, fin, band, duty):
           "Xlf vdd 0 vctl preset v_g rq_lf"]
 
     # rq_core gives clk90 to clk270 a PFD_F input each; here only the two gates that it is
+    gates = pfd_input_gates(env.netlist.read_text())
     for tap in sp.TAPS[1:4]:
-        d += [f"XPd_p_{tap} vdd {tap} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 "
-              "ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-              f"XPd_n_{tap} 0 {tap} 0 0 sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 "
-              "ad=0.5481 as=0.5481 pd=4.36 ps=4.36"]
+        d += [f"XPd_p_{tap} vdd {tap} vdd vdd {gates['p']}", f"XPd_n_{tap} 0 {tap} 0 0 {gates['n']}"]
 
     # duty loop, with rq_core's DCD input dummy on clk360
     d += ["Xdcd vdd 0 clk0 clk90 clk180 clk270 dcc_en vduty ib_dcd rq_dcd",

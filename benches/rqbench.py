@@ -48,10 +48,8 @@ class Env:
 _KIT = re.compile(r"^sky130_fd_pr__(nfet|pfet|cap_mim|res_high_po|res_xhigh_po)")
 
 
-def kit_multiplier_faults(text):
-    """Kit devices whose m and mult differ. The kit scales mismatch by 1/sqrt(l w mult) with mult
-    at 1 unless given, while ngspice's m multiplies one draw, so m alone keeps one finger's
-    mismatch."""
+def logical_lines(text):
+    """Netlist lines without comments, each with its + continuations joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].strip()
@@ -61,8 +59,31 @@ def kit_multiplier_faults(text):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
+    return lines
+
+
+def subckt_lines(text):
+    """{subcircuit name: its logical lines}, names in lower case."""
+    subckts = {}
+    name = None
+    for line in logical_lines(text):
+        low = line.lower()
+        if low.startswith(".subckt"):
+            name = low.split()[1]
+            subckts[name] = []
+        elif low.startswith(".ends"):
+            name = None
+        elif name is not None:
+            subckts[name].append(line)
+    return subckts
+
+
+def kit_multiplier_faults(text):
+    """Kit devices whose m and mult differ. The kit scales mismatch by 1/sqrt(l w mult) with mult
+    at 1 unless given, while ngspice's m multiplies one draw, so m alone keeps one finger's
+    mismatch."""
     bad = []
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         if not words[0].lower().startswith("x"):
             continue
@@ -87,22 +108,7 @@ def kit_multiplier_faults(text):
 
 def check_transistor_cells(text, blocks=BLOCKS):
     """Raise unless each block is a subcircuit of kit devices and rq_ cells, with wire estimates."""
-    subckts = {}
-    name = None
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        low = line.lower()
-        if low.startswith(".subckt"):
-            name = low.split()[1]
-            subckts[name] = []
-            continue
-        if low.startswith(".ends"):
-            name = None
-            continue
-        if name is not None and not line.startswith("+"):
-            subckts[name].append(line)
+    subckts = subckt_lines(text)
     bad = []
     for b in blocks:
         if b not in subckts:

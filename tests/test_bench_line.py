@@ -111,6 +111,7 @@ def test_report_prints_two_figures_from_the_worst_of_both_inputs():
 def test_lock_deck_runs_both_inputs_and_keeps_mismatch(tmp_path):
     env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
                                 netlist=tmp_path / "c.spice")
+    env.netlist.write_text((rb.ROOT / "spice" / "rq_pfd_f.spice").read_text())
     deck = line.lock_deck(env, FIN, 1, 1.0, 0.3e-9, 48)
     assert deck.count("\ntran ") == 2
     pws = [float(m) for m in re.findall(r"alter @vclk\[pulse\] = \[ 0 1.8 0.2n 80p 80p (\S+)",
@@ -133,3 +134,37 @@ def test_reset_then_release_order():
     assert line.dcc_time(FIN) == pytest.approx(0.2e-9 + 4 * T)
     assert line.release_time(FIN, 0.3e-9) == pytest.approx(0.2e-9 + 0.3e-9 + 8.25 * T)
     assert line.dcc_time(FIN) < line.release_time(FIN, 0.0)
+
+
+# ---- PFD_F input stand-ins ----
+PFD = """.subckt rq_pfd_f vdd vss ref fb en up upb dn dnb
+XMa ua ref us2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; arms
+XMb ub ref um vss sky130_fd_pr__nfet_01v8
++ w=1.89 l=0.15
+XMc db fb dm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+.ends rq_pfd_f
+.subckt other vdd ref
+XMz o ref vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15
+.ends other
+"""
+
+
+def test_pfd_input_gates_follow_the_cell():
+    g = line.pfd_input_gates(PFD)
+    assert g == {"p": "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+                 "n": "sky130_fd_pr__nfet_01v8 w=1.89 l=0.15"}
+
+
+def test_pfd_input_gates_match_rq_pfd_f():
+    text = (rb.ROOT / "spice" / "rq_pfd_f.spice").read_text()
+    g = line.pfd_input_gates(text)
+    assert g["p"].startswith("sky130_fd_pr__pfet_01v8 ") and g["n"].startswith("sky130_fd_pr__nfet_01v8 ")
+
+
+def test_pfd_input_gates_refuse_a_missing_or_odd_cell():
+    with pytest.raises(rb.BenchError):
+        line.pfd_input_gates(PFD.replace("rq_pfd_f", "rq_pfd_x"))
+    with pytest.raises(rb.BenchError):
+        line.pfd_input_gates(PFD.replace("ua ref us2", "ua fb us2"))
+    with pytest.raises(rb.BenchError):
+        line.pfd_input_gates(PFD.replace("db fb dm", "db ref dm"))

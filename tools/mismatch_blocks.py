@@ -182,17 +182,10 @@ def confine(text, keep):
 
 def split_instances(text):
     """The subcircuit names and every instance as "subcircuit:instance", lower case."""
-    names, instances, where = set(), set(), None
-    for _, _, logical in _joined(text):
-        low = logical.split(";")[0].strip().lower()
-        if low.startswith(".subckt"):
-            where = low.split()[1]
-            names.add(where)
-        elif low.startswith(".ends"):
-            where = None
-        elif where and low.startswith("x"):
-            instances.add(f"{where}:{low.split()[0]}")
-    return names, instances
+    cells = rb.subckt_lines(text)
+    instances = {f"{name}:{line.split()[0].lower()}" for name, lines in cells.items()
+                 for line in lines if line.lower().startswith("x")}
+    return set(cells), instances
 
 
 # ------------------------------------------------------------------------------
