@@ -27,7 +27,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import pumpdeck  # noqa: E402
 from meas import edges, integral, wave  # noqa: E402
-from tools.corner_header import header, vdd_of  # noqa: E402
 
 F_REF = 600e6
 T = 1.0 / F_REF
@@ -82,26 +81,19 @@ def timing():
 
 
 def deck(corner, band, vctl, wrfile):
-    hdr = header(corner)
-    vdd = vdd_of(hdr)
+    lines, vdd = pumpdeck.head("cpc_enable", corner, band, ("rq_bias", "rq_cp_c"))
     first, starts, t_fall, t_rise, t_stop = timing()
     pw = WIDTH - EDGE
-    lines = [f"* cpc_enable {corner} band {band}", hdr,
-             f".include {ROOT}/spice/rq_bias.spice",
-             f".include {ROOT}/spice/rq_cp_c.spice",
-             f"Vdd vdd 0 {vdd}",
-             f"Vb0 band0 0 {vdd if band & 1 else 0}",
-             f"Vb1 band1 0 {vdd if band & 2 else 0}",
-             pumpdeck.bias("0", {"vdd": "vdd", "vss": "0", "ibp_cpc": "ibc"}),
-             f"Vdn dn_src 0 PULSE(0 {vdd} {first - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} {pw:.6g} "
-             f"{T:.6g} {N_PULSES})",
-             "Rdn dn_src dnc 100",
-             "Vup upc 0 0",
-             f"Ven en_src 0 PWL(0 0 {T_EN_RISE:.6g} 0 {T_EN_RISE + EDGE:.6g} {vdd} "
-             f"{t_fall:.6g} {vdd} {t_fall + EDGE:.6g} 0 {t_rise:.6g} 0 {t_rise + EDGE:.6g} {vdd})",
-             "Ren en_src en 100",
-             f"Vctl vctl 0 {vctl}",
-             "Xc vdd 0 upc dnc vctl band0 band1 ibc en rq_cp_c"]
+    lines += [pumpdeck.bias("0", {"vdd": "vdd", "vss": "0", "ibp_cpc": "ibc"}),
+              f"Vdn dn_src 0 PULSE(0 {vdd} {first - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} {pw:.6g} "
+              f"{T:.6g} {N_PULSES})",
+              "Rdn dn_src dnc 100",
+              "Vup upc 0 0",
+              f"Ven en_src 0 PWL(0 0 {T_EN_RISE:.6g} 0 {T_EN_RISE + EDGE:.6g} {vdd} "
+              f"{t_fall:.6g} {vdd} {t_fall + EDGE:.6g} 0 {t_rise:.6g} 0 {t_rise + EDGE:.6g} {vdd})",
+              "Ren en_src en 100",
+              f"Vctl vctl 0 {vctl}",
+              "Xc vdd 0 upc dnc vctl band0 band1 ibc en rq_cp_c"]
     saves = ["i(vctl)", f"@m.xc.xmns.{NFET}[id]", "v(dnc)", "v(xc.dmy)"]
     names = " ".join(saves)
     lines += [".control", "set num_threads=1", f"save {names}",

@@ -28,7 +28,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import pumpdeck  # noqa: E402
 from meas import integral, wave  # noqa: E402
-from tools.corner_header import header, vdd_of  # noqa: E402
 
 F_REF = 600e6
 T = 1.0 / F_REF
@@ -113,18 +112,9 @@ def clock_edges():
 
 
 def deck(corner, band, points, wrfile):
-    hdr = header(corner)
-    vdd = vdd_of(hdr)
+    lines, vdd = pumpdeck.head("cpf_follower", corner, band, ("rq_bias", "rq_pfd_f", "rq_cp_f"))
+    lines += pumpdeck.clock(vdd, T, CLOCK_DELAY)
     t_stop = window()[1] + 0.1e-9
-    lines = [f"* cpf_follower {corner} band {band}", hdr,
-             f".include {ROOT}/spice/rq_bias.spice",
-             f".include {ROOT}/spice/rq_pfd_f.spice",
-             f".include {ROOT}/spice/rq_cp_f.spice",
-             f"Vdd vdd 0 {vdd}",
-             f"Vb0 band0 0 {vdd if band & 1 else 0}",
-             f"Vb1 band1 0 {vdd if band & 2 else 0}",
-             f"Vclk ck_src 0 PULSE(0 {vdd} {CLOCK_DELAY} 80p 80p {T / 2 - 80e-12:.6g} {T:.6g})",
-             "Rclk ck_src ck 100"]
     saves = []
     for k, v in enumerate(points):
         lines += [f"* vctl {v} V",

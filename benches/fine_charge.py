@@ -101,18 +101,13 @@ def _clock(rises, v):
 
 
 def _head(corner, band, title):
-    hdr = header(corner)
-    v = vdd_of(hdr)
-    lines = [f"* fine_charge {title} {corner} band {band}", hdr]
-    lines += [f".include {ROOT}/spice/{c}.spice" for c in ("rq_bias", "rq_pfd_f", "rq_cp_f", "rq_line")]
+    lines, v = pumpdeck.head(f"fine_charge {title}", corner, band,
+                             ("rq_bias", "rq_pfd_f", "rq_cp_f", "rq_line"))
     lines += [".subckt fc_load vdd vss in",
               *[f"XN{k} o{k} in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
                 f"XP{k} o{k} in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
                 for k in range(4)],
-              ".ends fc_load",
-              f"Vdd vdd 0 {v}",
-              f"Vb0 band0 0 {v if band & 1 else 0}",
-              f"Vb1 band1 0 {v if band & 2 else 0}"]
+              ".ends fc_load"]
 
     # pump under test, from tap buffers
     lines += [pumpdeck.bias("t", {"vdd": "vdd", "vss": "0", "ibp_cpf": "ibt"}),

@@ -25,7 +25,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import pumpdeck  # noqa: E402
 from meas import integral, wave  # noqa: E402
-from tools.corner_header import header, vdd_of  # noqa: E402
 
 F_REF = 600e6
 T = 1.0 / F_REF
@@ -78,20 +77,11 @@ def recovery_cycle(mm, first, limit):
 # ---- deck ---------------------------------------------------------------------
 
 def deck(corner, band, wrfile):
-    hdr = header(corner)
-    vdd = vdd_of(hdr)
+    lines, vdd = pumpdeck.head("pump_ramp", corner, band, ("rq_bias", "rq_pfd_f", "rq_cp_f"))
+    lines += pumpdeck.clock(vdd, T, CLOCK_DELAY)
     t1 = T_HOLD
     t2 = T_HOLD + T_RAMP
     t_stop = CLOCK_DELAY + T * (np.ceil((t2 - CLOCK_DELAY) / T) + CYCLES_AFTER) + 0.1e-9
-    lines = [f"* pump_ramp {corner} band {band}", hdr,
-             f".include {ROOT}/spice/rq_bias.spice",
-             f".include {ROOT}/spice/rq_pfd_f.spice",
-             f".include {ROOT}/spice/rq_cp_f.spice",
-             f"Vdd vdd 0 {vdd}",
-             f"Vb0 band0 0 {vdd if band & 1 else 0}",
-             f"Vb1 band1 0 {vdd if band & 2 else 0}",
-             f"Vclk ck_src 0 PULSE(0 {vdd} {CLOCK_DELAY} 80p 80p {T / 2 - 80e-12:.6g} {T:.6g})",
-             "Rclk ck_src ck 100"]
     saves = []
     for k, (name, v0, v1) in enumerate(RAMPS):
         lines += [f"* ramp {name}: {v0} V to {v1} V",

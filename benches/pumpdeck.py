@@ -6,6 +6,8 @@ import pathlib
 import re
 import subprocess
 
+from tools.corner_header import header, vdd_of
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
@@ -17,6 +19,24 @@ def ports(cell, root=ROOT):
     if not m:
         raise ValueError(f"no .subckt {cell} in spice/{cell}.spice")
     return m.group(1).replace("\n+", " ").split()
+
+
+def head(title, corner, band, cells, root=ROOT):
+    """Title, corner header, the cells' includes, the supply and the band code; and vdd."""
+    hdr = header(corner)
+    vdd = vdd_of(hdr)
+    lines = [f"* {title} {corner} band {band}", hdr]
+    lines += [f".include {root}/spice/{c}.spice" for c in cells]
+    lines += [f"Vdd vdd 0 {vdd}",
+              f"Vb0 band0 0 {vdd if band & 1 else 0}",
+              f"Vb1 band1 0 {vdd if band & 2 else 0}"]
+    return lines, vdd
+
+
+def clock(vdd, period, delay, node="ck"):
+    """A 50 % clock with 80 ps edges behind 100 ohm."""
+    return [f"Vclk {node}_src 0 PULSE(0 {vdd} {delay} 80p 80p {period / 2 - 80e-12:.6g} {period:.6g})",
+            f"Rclk {node}_src {node} 100"]
 
 
 def bias(tag, nets, root=ROOT):
