@@ -88,8 +88,10 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - Settling misses 60 cycles at the lowest fine gain.
      - high
      - Pump currents scaled by band on the whole capacitance; beta_F 0.1 to 0.22.
-     - ``make pump-gain``: beta_F 0.106 to 0.194 at the lock points read (ss_hot 400 to 444 MHz
-       not read, signoff/pending). Bench ``loop`` (CI's way, commit 910c46a): settle 9, 15 and 11 cycles at tt, ss_hot and ff_cold.
+     - ``make pump-gain`` (commit 39d07ea, schematic): beta_F 0.090 to 0.198 at every lock point
+       from 400 to 700 MHz, and at 600 MHz 0.121, 0.134 and 0.096 at tt, ss_hot and ff_cold, so
+       ff_cold is just under 0.1 (signoff/pending). Bench ``loop`` (CI run of commit 2458e00,
+       schematic): settle 15, 45 and 10 cycles at tt, ss_hot and ff_cold.
    * - R10
      - DJ pooled rising and falling edges.
      - medium

@@ -82,9 +82,11 @@ mismatch-pfd`; tap spacing and duty cycle), the vctlp replica's pole (`tools/vct
 range), the lock-window and retime runs (`make retime-window`,
 `make r3r6`; retime block runs), the coarse path at zero error (`make r1`), the pause of the lane
 clock (`make pause`; whole-loop runs), the model's band sweep (`make band-sweep`; loop model) and
-the corner crossings (`make crossings`; corner crossings). The design-review findings and the test
-or run that answers each are in `doc/design_review.rst`, and each design failure met is in
-`doc/failures.md`.
+the corner crossings (`make crossings`; corner crossings). A figure there was made on the
+netlists of the commit that it names and was not rerun on later netlists unless its record says
+so. doc/commits.md lists the named commits that the history no longer holds. The design-review
+findings and the test or run that answers each are in `doc/design_review.rst`, and each design
+failure met is in `doc/failures.md`.
 
 ## 3. Commands
 

@@ -35,7 +35,9 @@ entries 46 and 47). With MIM loads on its branches, delta_w reached 29.8 ps at f
 catchers did not clear at ss_cold, and their keepers are now cut while clr is high. delta_w still
 exceeds the 25 ps static-error limit at three crossings, by up to 2.7 ps, so a lasting error of 26
 to 28 ps would still read in window there. That stands on the pending list as
-`crossing_rq_retime_window`.
+`crossing_rq_retime_window`. Rerun on commit 39d07ea with eight bisection steps (`benches/retime_window.py
+CORNER`, schematic, rq_retime unchanged since commit 7e66667), delta_w is 24.73 and 25.66 ps at ss_cold,
+24.96 and 26.84 ps at ff_hot and 26.60 and 28.01 ps at tt_rc_high, for clk360 late and early.
 
 ## 3. Pumps and leakage
 

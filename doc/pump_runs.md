@@ -81,7 +81,7 @@ steps, and the line delay is read stage by stage between steps (meas/linedelay.p
 change of delay over the charge moved, C_total the charge over the change of vctl. The search
 is then played from 400 to 700 MHz in 2 MHz steps on these curves, the band picked at the guard
 voltage v_g, and beta = G x I is read at each lock point with the pump currents of the same run.
-The table below gives, by corner, the whole capacitance near v_g, the largest G measured in each
+The table below gives, by corner (pumps of commit 808e4f4, line of commit b7db7b3, schematic), the whole capacitance near v_g, the largest G measured in each
 band, and the range of beta over the lock points.
 
 | corner | v_g (V) | C_total (pF) | largest G, bands 0 / 1 / 2 / 3 (ps/fC) | bands used | beta_F | beta_F + beta_C |
@@ -94,8 +94,23 @@ Over the lock points read, beta_F stays within 0.1 to 0.22 and the sum within 1.
 corner. G at a lock point is at most 2.5 ps/fC (tt, band 2, 400 MHz). From 400 to 444 MHz at
 ss_hot no beta was read: the lock point in band 1 lies below about 0.81 V, where band 1 loses
 edges in this bench at 400 MHz. The same holds at ss_hot for the slow ends of bands 2 and 3,
-which are never picked there, and their largest G is that of their first points. This gap is
+which are never picked there, and their largest G is that of their first points. That gap was
 listed on signoff/pending as loop_gain_beta_range.
+
+The run was repeated on commit 39d07ea (`make pump-gain`, schematic), with the repaired fine
+pump, I_C = 2.4 I_F and the loop's budget of beta_F from 0.07 to 0.27. Every frequency from 400
+to 700 MHz now finds a band and a lock point at every corner, ss_hot from 400 to 444 MHz
+included. The table below gives the bands used and the range of beta over the lock points, with
+beta_F at 600 MHz read from the same curves.
+
+| corner | bands used | beta_F | beta_F at 600 MHz | beta_F + beta_C |
+|---|---|---|---|---|
+| tt | 1, 2 | 0.094 to 0.166 | 0.121 (band 1) | at most 0.56 |
+| ss_hot | 0, 1 | 0.111 to 0.198 | 0.134 (band 0) | at most 0.68 |
+| ff_cold | 2, 3 | 0.090 to 0.128 | 0.096 (band 3) | at most 0.43 |
+
+Every lock point lies within 0.07 to 0.27. At ff_cold, beta_F at 600 MHz is below the 0.1 that
+rq_cp_f's band scaling was set for, which stays on signoff/pending as loop_gain_beta_range.
 
 The line's gate adds about 1.45 pF to C_LOOP, so C_LOOP went from 1.5 to 1.0 pF. On the line of
 commit e586640 the currents were first scaled to 1, 1/1.12, 1/1.30 and 1/1.42 of 120 uA; when
@@ -239,7 +254,9 @@ the error sweep's warm cycles). After adds XMdon at 1.26 um, which is the design
 | ss_hot | 1.13 | 1.02 | 1.02 | -2.85 to -0.39 | +0.06 to +1.14 | -1.55 to -0.20 |
 | ff_cold | 1.09 | 1.01 | 1.01 | -0.03 to +1.38 | -0.24 to +1.61 (0.4 to 0.9 V) | -1.28 to +1.06 |
 
-The charge at zero error over vctl after the trim is given in the table below (fC).
+The charge at zero error over vctl after the trim is given in the table below (fC). `make
+fine-charge` on commit 39d07ea (schematic), whose PFD_F and CP_F are those of commit d4e95c2, gave
+the same figures to 0.01 fC and the same slopes.
 
 | corner | 0.4 V | 0.5 V | 0.6 V | 0.7 V | 0.8 V | 0.9 V | 1.0 V | 1.1 V | 1.2 V |
 |---|---|---|---|---|---|---|---|---|---|

@@ -36,6 +36,11 @@ its level over clk0's edges 3 to 5 in every case.
 | tt_rc_low | 1 | 1 | 1 | 0 | 0 | 18.3 ps | 19.2 ps |
 | tt_rc_high | 1 | 1 | 1 | 0 | 0 | 26.7 ps | 27.7 ps |
 
+With eight bisection steps on commit 39d07ea (rq_retime unchanged, schematic) delta_w is 22.62
+and 23.79 ps at tt and at ss_hot, 20.04 and 20.98 ps at ff_cold, 24.73 and 25.66 ps at ss_cold,
+24.96 and 26.84 ps at ff_hot and 26.60 and 28.01 ps at tt_rc_high (late, early). tt_rc_low was not
+rerun.
+
 At the three corners delta_w is 20 to 24 ps. At the crossings it spreads from 18 to 28 ps, mostly
 with the resistor's corner, and exceeds the 25 ps static-error limit at ss_cold and ff_hot on the
 early side and at tt_rc_high on both sides. There a lasting error of 26 to 28 ps would still read

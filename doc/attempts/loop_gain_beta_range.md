@@ -39,3 +39,11 @@ other bands and G rose by up to 1.3 times. Pumps of commit 808e4f4: 90 uA at ban
 0.153 at ff_cold; the sum at most 0.97. Met at every lock point read. Still open: from 400 to
 444 MHz at ss_hot the lock point in band 1 lies below about 0.81 V, where band 1 loses edges in
 the gain bench at 400 MHz, so no beta was read there.
+
+## Today's figures
+
+On commit 39d07ea, with the repaired fine pump and I_C = 2.4 I_F, `make pump-gain` places every
+frequency from 400 to 700 MHz at every corner. beta_F runs from 0.090 to 0.198 over the lock
+points and the sum stays at most 0.68, within the loop's 0.07 to 0.27. At 600 MHz beta_F is
+0.121, 0.134 and 0.096 at tt, ss_hot and ff_cold, so ff_cold misses the 0.1 at 600 MHz of
+rq_cp_f's band scaling by 0.004 (schematic). No new attempt was made on the currents.
