@@ -215,7 +215,8 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - A pfet half as in CP_C and both tails at 110 uA, above the largest I_F (Design failures,
        note 70).
      - ``make cpf-follower`` (same document, section 6): dmy within 4 mV of vctl at 0.4, 0.6, 0.8
-       and 1.2 V in bands 0 and 3 at tt, ss_hot and ff_cold (commit 9ab802f), 24.7 mV before.
+       and 1.2 V in bands 0 and 3 at tt, ss_hot and ff_cold (commit 9ab802f), 24.7 mV before;
+       within 3.4 mV on commit 3c7b290 (schematic).
    * - G4
      - The vctlp replica's pole is 30 to 44 MHz at the bottom of the window, so part of every
        correction lands cycles late.

@@ -46,6 +46,11 @@ the latest cycle after which a ramp stays within 1 %.
 | ss_hot | 0.43 | 0.54 | 0.69 | 8 | met |
 | ff_cold | 0.25 | 0.41 | 0.42 | 5 | met |
 
+The table above was made on commit 795b518 (schematic). On commit
+3c7b290 (`make pump-ramp`, schematic) the worst mismatch from the tenth cycle on is 0.28, 0.36 and
+0.55 % at tt, 0.36, 0.48 and 0.69 % at ss_hot and 0.21, 0.16 and 0.39 % at ff_cold (top_down,
+low_down, low_up), with the latest recovery 6, 8 and 5 cycles, all met.
+
 At rest the mismatch is -0.2 to -0.6 %. The landed pump (commit 8ed93a8) left rr 460 mV behind
 vctl after the top ramp and the up source 25 % weak for over 20 cycles (tt, band 1). The slowest
 case now is the return from 0.5 V at ss_hot, where the follower of the dummy node is weakest.
@@ -66,6 +71,11 @@ charge of each edge.
 | tt | 104.1 | 102.8 | -0.054 / -0.13 | -0.010 / -0.02 | met |
 | ss_hot | 95.7 | 95.7 | -0.062 / -0.15 | -0.014 / -0.03 | met |
 | ff_cold | 107.3 | 105.1 | -0.059 / -0.15 | -0.008 / -0.02 | met |
+
+The table above was made on commit 795b518 (schematic). On commit 3c7b290 (`make
+cpc-enable`, schematic) the first pulse delivers at least 105.2, 96.4 and 109.6 % of I_C x width at
+tt, ss_hot and ff_cold, no pulse less than 104.7, 96.4 and 109.0 %, and no edge of `en` moves more
+than 0.028 fC (0.07 ps), all met.
 
 At the bottom of the window, vctl 0.55 V at ss_hot, the pulses are smaller but within the
 budget: 98.0 to 98.3 % on the first pulse and 92.6 % at the least, band 3 by the twelfth pulse
@@ -154,6 +164,18 @@ The follower now has a pfet half as in CP_C, each half on a tail of 110 uA (22/1
 every band), with lvt mirror loads. The pfet half's output mirror is drawn 5 % wider than its
 diode, against the lower drain voltage it sees at the low end of the window. The hand-over dip
 now reaches 3.5 to 10.8 mV.
+
+On commit 3c7b290, with PFD_F's skewed drivers and delayed reset (Design failures, notes 71 and
+75), the same bench (`make cpf-follower`, schematic) gives the worst offsets below (mV), all met.
+
+| corner | band | 0.4 V | 0.6 V | 0.8 V | 1.2 V |
+|---|---|---|---|---|---|
+| ss_hot | 0 | +0.58 | +0.30 | +0.12 | -1.75 |
+| ss_hot | 3 | +0.67 | +0.56 | +0.12 | -1.36 |
+| ff_cold | 0 | +0.93 | -0.32 | +3.38 | +0.61 |
+| ff_cold | 3 | +1.03 | -0.04 | +3.36 | +0.82 |
+| tt | 0 | +0.44 | +0.10 | +1.86 | -0.90 |
+| tt | 3 | +0.50 | +0.36 | +1.84 | -0.65 |
 
 The ends of the window lie outside the points held to 5 mV. The table below gives the same
 bench there in band 0 (`benches/cpf_follower.py CORNER --bands 0 --vctl 0.3,1.35,1.5`), before
