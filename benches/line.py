@@ -47,22 +47,22 @@ WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)"
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
-def pfd_input_gates(text):
-    """Model and sizes of the pfet and the nfet that PFD_F's ref input drives."""
-    cell = rb.subckt_lines(text).get("rq_pfd_f")
-    if cell is None:
-        raise rb.BenchError("no rq_pfd_f in the netlist")
+def input_gates(text, cell, port):
+    """Model and sizes of the one pfet and the one nfet that a cell's input port drives."""
+    lines = rb.subckt_lines(text).get(cell)
+    if lines is None:
+        raise rb.BenchError(f"no {cell} in the netlist")
     gates = {}
-    for line in cell:
+    for line in lines:
         words = line.split()
-        if len(words) < 6 or not words[0].lower().startswith("x") or words[2] != "ref":
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[2] != port:
             continue
         kind = "p" if "pfet" in words[5] else "n" if "nfet" in words[5] else None
         if kind is None or kind in gates:
-            raise rb.BenchError(f"rq_pfd_f: ref drives {words[0]}, not one pfet and one nfet")
+            raise rb.BenchError(f"{cell}: {port} drives {words[0]}, not one pfet and one nfet")
         gates[kind] = " ".join(words[5:])
     if set(gates) != {"p", "n"}:
-        raise rb.BenchError("rq_pfd_f: ref does not drive one pfet and one nfet")
+        raise rb.BenchError(f"{cell}: {port} does not drive one pfet and one nfet")
     return gates
 
 
@@ -89,16 +89,15 @@ def netlist(env, fin, band, duty):
           "Xlf vdd 0 vctl preset v_g rq_lf"]
 
     # rq_core gives clk90 to clk270 a PFD_F input each; here only the two gates that it is
-    gates = pfd_input_gates(env.netlist.read_text())
+    cells = env.netlist.read_text()
+    pfd = input_gates(cells, "rq_pfd_f", "ref")
     for tap in sp.TAPS[1:4]:
-        d += [f"XPd_p_{tap} vdd {tap} vdd vdd {gates['p']}", f"XPd_n_{tap} 0 {tap} 0 0 {gates['n']}"]
+        d += [f"XPd_p_{tap} vdd {tap} vdd vdd {pfd['p']}", f"XPd_n_{tap} 0 {tap} 0 0 {pfd['n']}"]
 
     # duty loop, with rq_core's DCD input dummy on clk360
+    dcd = input_gates(cells, "rq_dcd", "c0")
     d += ["Xdcd vdd 0 clk0 clk90 clk180 clk270 dcc_en vduty ib_dcd rq_dcd",
-          "XDd_n nc_dd clk360 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
-          "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-          "XDd_p nc_dd clk360 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 "
-          "ad=0.2436 as=0.2436 pd=2.26 ps=2.26"]
+          f"XDd_n nc_dd clk360 0 0 {dcd['n']}", f"XDd_p nc_dd clk360 vdd vdd {dcd['p']}"]
     return d
 
 

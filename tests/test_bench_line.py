@@ -111,7 +111,8 @@ def test_report_prints_two_figures_from_the_worst_of_both_inputs():
 def test_lock_deck_runs_both_inputs_and_keeps_mismatch(tmp_path):
     env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
                                 netlist=tmp_path / "c.spice")
-    env.netlist.write_text((rb.ROOT / "spice" / "rq_pfd_f.spice").read_text())
+    env.netlist.write_text("".join((rb.ROOT / "spice" / f"{c}.spice").read_text()
+                                   for c in ("rq_pfd_f", "rq_dcd")))
     deck = line.lock_deck(env, FIN, 1, 1.0, 0.3e-9, 48)
     assert deck.count("\ntran ") == 2
     pws = [float(m) for m in re.findall(r"alter @vclk\[pulse\] = \[ 0 1.8 0.2n 80p 80p (\S+)",
@@ -136,7 +137,7 @@ def test_reset_then_release_order():
     assert line.dcc_time(FIN) < line.release_time(FIN, 0.0)
 
 
-# ---- PFD_F input stand-ins ----
+# ---- input stand-ins ----
 PFD = """.subckt rq_pfd_f vdd vss ref fb en up upb dn dnb
 XMa ua ref us2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; arms
 XMb ub ref um vss sky130_fd_pr__nfet_01v8
@@ -149,22 +150,24 @@ XMz o ref vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15
 """
 
 
-def test_pfd_input_gates_follow_the_cell():
-    g = line.pfd_input_gates(PFD)
+def test_input_gates_follow_the_cell():
+    g = line.input_gates(PFD, "rq_pfd_f", "ref")
     assert g == {"p": "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
                  "n": "sky130_fd_pr__nfet_01v8 w=1.89 l=0.15"}
 
 
-def test_pfd_input_gates_match_rq_pfd_f():
+def test_input_gates_match_rq_pfd_f_and_rq_dcd():
     text = (rb.ROOT / "spice" / "rq_pfd_f.spice").read_text()
-    g = line.pfd_input_gates(text)
+    g = line.input_gates(text, "rq_pfd_f", "ref")
     assert g["p"].startswith("sky130_fd_pr__pfet_01v8 ") and g["n"].startswith("sky130_fd_pr__nfet_01v8 ")
+    g = line.input_gates((rb.ROOT / "spice" / "rq_dcd.spice").read_text(), "rq_dcd", "c0")
+    assert g["p"].startswith("sky130_fd_pr__pfet_01v8 w=0.84 ") and g["n"].startswith("sky130_fd_pr__nfet_01v8 w=0.42 ")
 
 
-def test_pfd_input_gates_refuse_a_missing_or_odd_cell():
+def test_input_gates_refuse_a_missing_or_odd_cell():
     with pytest.raises(rb.BenchError):
-        line.pfd_input_gates(PFD.replace("rq_pfd_f", "rq_pfd_x"))
+        line.input_gates(PFD, "rq_pfd_x", "ref")
     with pytest.raises(rb.BenchError):
-        line.pfd_input_gates(PFD.replace("ua ref us2", "ua fb us2"))
+        line.input_gates(PFD.replace("ua ref us2", "ua fb us2"), "rq_pfd_f", "ref")
     with pytest.raises(rb.BenchError):
-        line.pfd_input_gates(PFD.replace("db fb dm", "db ref dm"))
+        line.input_gates(PFD.replace("db fb dm", "db ref dm"), "rq_pfd_f", "ref")

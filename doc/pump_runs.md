@@ -48,7 +48,7 @@ the latest cycle after which a ramp stays within 1 %.
 
 The table above was made on commit 795b518 (schematic). On commit
 3c7b290 (`make pump-ramp`, schematic) the worst mismatch from the tenth cycle on is 0.28, 0.36 and
-0.55 % at tt, 0.36, 0.48 and 0.69 % at ss_hot and 0.21, 0.16 and 0.39 % at ff_cold (top_down,
+0.55 % at tt, 0.36, 0.48 and 0.69 % at ss_hot and 0.21, 0.21 and 0.42 % at ff_cold (top_down,
 low_down, low_up), with the latest recovery 6, 8 and 5 cycles, all met.
 
 At rest the mismatch is -0.2 to -0.6 %. The landed pump (commit 8ed93a8) left rr 460 mV behind
