@@ -269,3 +269,7 @@ a minute, the three loop runs about 15 minutes each side by side, the line bench
 16 minutes beside them, and the model and agree benches the last 12 minutes. `signoff run` ended
 SIGNOFF OPEN, with spacing_mismatch (6.94 deg, sample 2) and the three flow rows open, each on
 signoff/pending; duty_mismatch was 1.48 % (sample 13) and every other row met.
+
+The CI runs of commits e579f4b and 58b956b, made the same way, gave every figure of that run to the
+last digit. They took 32 minutes 1 second and 31 minutes 24 seconds (183.7 minutes of user time
+in the second). Both ended SIGNOFF OPEN for redquad and SIGNOFF PASS for rq_line.
