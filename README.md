@@ -27,15 +27,14 @@ clk_in -> INBUF --pre--> LINE: dummy, S0 --t0--> S1 --t90--> S2 --t180--> S3 --t
 ## 2. Results
 
 Every row of the specification is listed below with its figure at each corner. Unless a cell says
-otherwise, the figures come from one `signoff run signoff/redquad.toml` made in CI's way
-(`CI=true bash .ci/run` in a fresh clone at commit 2458e00, with ../shared beside it, eight cores,
-31 minutes). That run ended SIGNOFF OPEN: every failure stands on `signoff/pending`. The CI run of
+otherwise, the figures come from one `signoff run signoff/redquad.toml` made in CI's way (`CI=true
+bash .ci/run` in a fresh clone at commit 2458e00, with ../shared beside it, eight cores, 31
+minutes). That run ended SIGNOFF OPEN: every failure stands on `signoff/pending`. The CI run of
 commit 58b956b, whose benches share more code but write the same decks, gave every figure to the
-last digit. Schematic
-means transistor netlists with estimated wire loads, and model means the z-domain model fitted in
-the same run to block simulations at that corner. The delay line is drawn and signs off alone
-(`signoff/rq_line.toml`: DRC, LVS and extraction, area 9027.7 um2, SIGNOFF PASS in the same CI
-run), but these rows still simulate its schematic. A row marked pending stands on
+last digit. Schematic means transistor netlists with estimated wire loads, and model means the
+z-domain model fitted in the same run to block simulations at that corner. The delay line is drawn
+and signs off alone (`signoff/rq_line.toml`: DRC, LVS and extraction, area 9027.7 um2, SIGNOFF PASS
+in the same CI run), but these rows still simulate its schematic. A row marked pending stands on
 `signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench | status |
