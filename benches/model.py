@@ -816,8 +816,10 @@ def main():
     args = ap.parse_args()
     try:
         env = rb.Env()
-        rb.check_transistor_cells(env.netlist.read_text())
-        fit = make_fit(env, f"benches/model.py at {env.corner}, commit {revision()} (schematic)")
+        text = env.netlist.read_text()
+        rb.check_transistor_cells(text)
+        view = rb.views(text).get("rq_line", "missing")
+        fit = make_fit(env, f"benches/model.py at {env.corner}, commit {revision()} (line {view})")
         fit_path = env.dir / "fit.json"
         fit.to_json(fit_path)
         describe(fit)

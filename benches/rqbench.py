@@ -45,7 +45,29 @@ class Env:
 
 
 # Only kit devices and Cw_* wire estimates may stand inside a block. Any other element is ideal.
+# A drawn block comes flat from signoff's extraction, marked so in a comment, and its wiring
+# capacitors are named Cw0, Cw1 and on.
 _KIT = re.compile(r"^sky130_fd_pr__(nfet|pfet|cap_mim|res_high_po|res_xhigh_po)")
+_EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by magic\s*$", re.I)
+_WIRE = re.compile(r"^cw\d+$", re.I)
+
+
+def views(text):
+    """Return {block: 'extracted' or 'schematic'} for every subcircuit of the netlist text."""
+    out, marked = {}, None
+    for raw in text.splitlines():
+        line = raw.strip()
+        m = _EXTRACTED.match(line)
+        if m:
+            marked = m.group(1).lower()
+            continue
+        if line.lower().startswith(".subckt"):
+            name = line.split()[1].lower()
+            out[name] = "extracted" if name == marked else "schematic"
+            marked = None
+        elif line and not line.startswith("*"):
+            marked = None
+    return out
 
 
 def logical_lines(text):
@@ -107,23 +129,28 @@ def kit_multiplier_faults(text):
 
 
 def check_transistor_cells(text, blocks=BLOCKS):
-    """Raise unless each block is a subcircuit of kit devices and rq_ cells, with wire estimates."""
+    """Raise unless each block is a subcircuit of kit devices and rq_ cells, with wire estimates,
+    or a flat extraction of kit devices and its wiring."""
     subckts = subckt_lines(text)
+    view = views(text)
     bad = []
     for b in blocks:
         if b not in subckts:
             bad.append(f"{b}: no subcircuit")
             continue
         devices = 0
+        extracted = view.get(b) == "extracted"
         for line in subckts[b]:
             first = line[0].lower()
             if first == "x":
                 model = [w for w in line.split() if "=" not in w][-1].lower()
                 if _KIT.match(model):
                     devices += 1
-                elif not model.startswith("rq_"):
+                elif extracted or not model.startswith("rq_"):
                     bad.append(f"{b}: {line.split()[0]} is a {model}")
             elif first == "c" and line.lower().startswith("cw_"):
+                pass
+            elif first == "c" and extracted and _WIRE.match(line.split()[0]):
                 pass
             elif line.startswith("."):
                 if not line.lower().startswith((".param",)):

@@ -2,7 +2,7 @@
 #------------------------------------------------------------------------------
 # tune.py  command bench: the line's tuning range at one corner
 #------------------------------------------------------------------------------
-"""Command bench `tune`: lock frequencies of every band over the control window (schematic)."""
+"""Command bench `tune`: lock frequencies of every band over the control window."""
 import math
 import pathlib
 import re
@@ -47,6 +47,7 @@ BACK_OFF = 0.85                # a v_g point that loses edges is rerun on a cloc
 SCAN_FROM, SCAN_TO = 0.88, 1.25  # shares of the lock frequency at v_g, at most F_CEILING
 SCAN_CYCLES, SCAN_SETTLE = 40, 12e-9  # the latch needs a few decisions before it reads right
 LATE_LOW, LATE_HIGH = 0.2, 0.8   # late half a cycle after clk0, as a share of vdd
+LATE_SETTLED = 3                 # readings of 1 that bracket late's threshold
 
 
 class TuneError(rb.BenchError):
@@ -350,7 +351,11 @@ def f_high(readings, lost=False, ceiling=False):
         if lost or ceiling:
             return fs[-1]
         raise TuneError("late scan: late reads 0 to the scan's top, nothing bracketed")
-    if any(s != "1" for s in states[first:]):
+
+    # A cycle that lands on late's threshold reads mixed. Past the threshold late must hold 1 for
+    # LATE_SETTLED cycles or to the scan's end, and readings beyond those are not judged.
+    one = next((i for i in range(first, len(states)) if states[i] != "mixed"), None)
+    if one is None or any(s != "1" for s in states[one:one + LATE_SETTLED]):
         raise TuneError("late scan: late does not settle at 1 above its threshold")
     return fs[first - 1]
 
@@ -400,7 +405,7 @@ def simulate(env, deck_text, name, extra=()):
 def run(env):
     text = env.netlist.read_text()
     rb.check_transistor_cells(text, CELLS)
-    note = f"tune {env.corner} {env.temp:g} C (schematic):"
+    note = f"tune {env.corner} {env.temp:g} C (line {rb.views(text).get('rq_line', 'missing')}):"
 
     # bias point
     deck = env.dir / "bias.cir"
@@ -500,6 +505,11 @@ def run(env):
         f"{s} from {f / 1e6:.1f} MHz" for i, (f, s) in enumerate(readings)
         if i == 0 or s != readings[i - 1][1]))
     fh = f_high(readings, lost=lost, ceiling=hi == F_CEILING)
+    one = next((k for k, (_, s) in enumerate(readings) if s == "1"), len(readings))
+    again = next((f for f, s in readings[one + LATE_SETTLED:] if s != "1"), None)
+    if again is not None:
+        print(f"{note} late leaves 1 again from {again / 1e6:.1f} MHz, "
+              f"{again / fh:.3f} times f_high")
     if all(s == "0" for _, s in readings):
         print(f"{note} late reads 0 wherever the line passes every edge: f_high is a floor")
 

@@ -56,8 +56,8 @@ H_BANK = 10.3
 # slot: finger width of the row (the largest device drawn in it). The bank sits next to the
 # pfets, so that each inverter's output reaches its MIM units over a short trunk, and the band
 # switches past the bank.
-SLOTS = [("mnb", 1.5), ("mns", 3.5), ("ptap", TAP_H), ("mdln", 2.5), ("mnw", 3.0),
-         ("mpw", 3.0), ("mdlp", 2.5), ("mps", 3.0), ("ntap", TAP_H)]
+SLOTS = [("mnb", 1.5), ("mns", 4.4), ("ptap", TAP_H), ("mdln", 2.5), ("mnw", 3.0),
+         ("mpw", 3.0), ("mdlp", 2.5), ("mps", 3.8), ("ntap", TAP_H)]
 TOP_SLOTS = [("msw0", 2.0), ("msw1", 2.0), ("ptop", TAP_H)]
 
 
@@ -280,10 +280,10 @@ def inverter(col, loaded):
     col.mos("msw1", "n", 2.0, 0.15, 2, n("vss"), n("band1"), n("cb1"))
     col.mos("msw0", "n", 2.0, 0.15, 1, n("vss"), n("band0"), n("cb0"))
     col.mos("mnb", "n", 1.5, 1.0, 1, n("vss"), n("vdd"), n("sn"))
-    col.mos("mns", "n", 3.5, 0.85, 4, n("vss"), n("vctl"), n("sn"))
+    col.mos("mns", "n", 4.4, 0.85, 4, n("vss"), n("vctl"), n("sn"))
     col.mos("mnw", "n", 3.0, 0.15, 1, n("sn"), n("in"), n("mid"), lvt=True)
     col.mos("mpw", "p", 3.0, 0.15, 2, n("sp"), n("in"), n("mid"))
-    col.mos("mps", "p", 3.0, 0.85, 8, n("vdd"), n("vctlp"), n("sp"), lvt=True)
+    col.mos("mps", "p", 3.8, 0.85, 8, n("vdd"), n("vctlp"), n("sp"), lvt=True)
     if loaded:
         # the load of a tap buffer's input, so that mid and out see the same
         col.mos("mdln", "n", 2.5, 0.15, 1, n("vss"), n("mid"), n("dly"))
@@ -301,8 +301,8 @@ def tap_buffer(col):
 
 
 def replica(col):
-    col.mos("mps", "p", 2.8, 0.85, 6, "vdd", "vctlp", "vctlp", lvt=True)
-    col.mos("mns", "n", 2.45, 0.85, 4, "vss", "vctl", "vctlp")
+    col.mos("mps", "p", 3.55, 0.85, 6, "vdd", "vctlp", "vctlp", lvt=True)
+    col.mos("mns", "n", 3.08, 0.85, 4, "vss", "vctl", "vctlp")
     col.mos("mnb", "n", 1.05, 1.0, 1, "vss", "vdd", "vctlp")
 
 

@@ -1,18 +1,12 @@
 # ------------------------------------------------------------------------------
-# layout.mk  drawn delay line, its plot and its LVS netlist
+# layout.mk  drawn delay line and its plot
 # ------------------------------------------------------------------------------
 .PHONY: layout layout-plot
 
-layout: build/gds/rq_line.gds build/lvs/rq_line.spice
+layout: build/gds/rq_line.gds
 
 build/gds/rq_line.gds: layout/rq_line.py
 	$(PYTHON) layout/rq_line.py --gds $@
-
-# The Cw_ wire estimates stand in for wiring that the drawn line has, so LVS reads the
-# schematic without them.
-build/lvs/rq_line.spice: spice/rq_line.spice
-	@mkdir -p $(dir $@)
-	grep -v '^Cw_' $< > $@
 
 # committed plot of the drawn block
 layout-plot: layout/rq_line.py

@@ -47,13 +47,13 @@ XMRN2 v_hi nb  vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=2 mult=1 m=1 ad=0.261 as=
 * no cap on v_hi: the replica charges it with only 10 % of its current, 0.12 uA
 
 * ---- v_g: the line's half-gain point, from replicas of its n side ----
-* v_g is where a starving nfet carries 2.66 times the current of a bypass nfet (W and L as in
-* rq_line_stg, both scaled by 0.42/1.5): there each band's Kdl is about half its peak at every
-* corner. Resize with rq_line_stg's MNs and MNb.
+* v_g is where a starving nfet carries 3.35 times the current of a bypass nfet (W and L as in
+* rq_line_stg, both scaled by 0.42/1.5). The ratio puts v_g a little past each band's half-gain
+* point, which the drawn line's band overlap needs. Resize with rq_line_stg's MNs and MNb.
 XMGB  gb   vdd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; MNb replica, 0.42/1.5 of it
 XMGP  gb   gb   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGQ  vgr  gb   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGS  vgr  vgr  vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.85 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 ; MNs replica at 1/2.66 of its share: sets v_g
+XMGS  vgr  vgr  vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.85 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 ; MNs replica at 1/3.35 of its share: sets v_g
 Cw_vgr vgr vss 2f ; est. wire
 
 * ---- v_g buffer: current-mirror OTA with a pfet output ----

@@ -128,6 +128,44 @@ def test_transistor_check_refuses_ideal_elements(bad):
         rb.check_transistor_cells(text, blocks=["rq_line", "rq_line_tap"])
 
 
+FLAT = """* The cells of bench tune
+* rq_line, extracted by Magic
+.subckt rq_line vdd vss in out
+X0 out in vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X1 out cb sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+Cw0 out vss 1.2e-15
+Cw1 in out 4.17e-18
+.ends
+.subckt rq_line_tap vdd vss in out
+XM1 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends rq_line_tap
+"""
+
+
+def test_views_tell_the_extraction_from_the_schematic():
+    assert rb.views(FLAT) == {"rq_line": "extracted", "rq_line_tap": "schematic"}
+    assert rb.views(GOOD) == {"rq_line": "schematic", "rq_line_tap": "schematic"}
+    assert rb.views(FLAT.replace("* rq_line, extracted", "* rq_other, extracted"))["rq_line"] == "schematic"
+
+
+def test_transistor_check_passes_an_extraction_and_its_wiring():
+    rb.check_transistor_cells(FLAT, blocks=["rq_line", "rq_line_tap"])
+
+
+@pytest.mark.parametrize("bad", ["C1 out vss 5f", "R0 out vss 12", "X2 in out rq_line_tap",
+                                 "Bx out vss V=v(in)"])
+def test_transistor_check_refuses_ideal_elements_in_an_extraction(bad):
+    with pytest.raises(rb.BenchError):
+        rb.check_transistor_cells(FLAT.replace("Cw1 in out 4.17e-18", bad),
+                                  blocks=["rq_line", "rq_line_tap"])
+
+
+def test_transistor_check_refuses_extraction_wiring_in_a_schematic():
+    text = FLAT.replace("* rq_line, extracted by Magic\n", "")
+    with pytest.raises(rb.BenchError):
+        rb.check_transistor_cells(text, blocks=["rq_line", "rq_line_tap"])
+
+
 def test_transistor_check_refuses_a_missing_block():
     with pytest.raises(rb.BenchError):
         rb.check_transistor_cells(GOOD, blocks=["rq_line", "rq_line_tap", "rq_lf"])

@@ -29,13 +29,26 @@ def test_f_high_where_the_line_stops_or_the_ceiling_is_a_floor():
     assert tune.f_high(list(zip(fs, ["0", "0", "1"])), lost=True) == pytest.approx(1150 * MHZ)
 
 
+def test_f_high_takes_a_cycle_on_the_threshold_and_leaves_what_lies_past_it():
+    fs = rising([700, 705, 710, 715, 720, 725, 730])
+    assert tune.f_high(list(zip(fs, ["0", "0", "mixed", "1", "1", "1", "1"]))) == \
+        pytest.approx(705 * MHZ)
+    assert tune.f_high(list(zip(fs, ["0", "0", "0", "1", "1", "1", "0"]))) == \
+        pytest.approx(710 * MHZ)
+    assert tune.f_high(list(zip(fs[:5], ["0", "mixed", "mixed", "1", "1"]))) == \
+        pytest.approx(700 * MHZ)
+
+
 def test_f_high_refuses_what_it_cannot_bracket():
     fs = rising([700, 705, 710])
-    for states in (["0", "0", "0"], ["1", "1", "1"], ["0", "1", "0"], ["0", "mixed", "1"]):
+    for states in (["0", "0", "0"], ["1", "1", "1"], ["0", "1", "0"], ["0", "mixed", "0"],
+                   ["0", "mixed", "mixed"]):
         with pytest.raises(tune.TuneError):
             tune.f_high(list(zip(fs, states)))
     with pytest.raises(tune.TuneError):
         tune.f_high(list(zip(fs[::-1], ["0", "0", "1"])))
+    with pytest.raises(tune.TuneError):
+        tune.f_high(list(zip(rising([700, 705, 710, 715, 720]), ["0", "1", "1", "0", "1"])))
     with pytest.raises(tune.TuneError):
         tune.f_high([], lost=True)
 

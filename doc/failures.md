@@ -491,3 +491,42 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     steering switches and the references' dummy switches at 0.84/0.3 (n) and 1.68/0.3 (p), and
     the up sources trimmed to 44.35 um so that the taps' mean duty is 50 % at tt. Section 8 of
     the line bench's notes gives the figures.
+
+## Extracted line in the loop
+
+77. **On the extracted line band_high missed at ss_hot.** Cause: the drawn wiring is 18.5 fF on
+    each tap and 13.9 fF on each inner node against the 8 fF that the schematic estimated, and a
+    further 4.6 to 5.2 fF sits on every starving source node, which the estimate left out. Band 0's
+    lock frequency at v_g fell to 0.77 of the schematic's, and f_high at ss_hot, -40 C was 657.8 MHz
+    (tune bench, commit 486e0cf, extracted). Fix: the starving devices 1.26 times wider, with the
+    bypass at its old size (see note 78).
+78. **Widening every starving device and the bypass by 1.2 cost the bands their overlap at ss_hot.**
+    Cause: the slow end at 0.55 V, where the bypass carries most of the current, gained the full
+    1.2, while the top at v_g gained only 1.16, held back by the switches and the source nodes'
+    wiring. Each band's range at ss, -40 C shrank from 1.67 to 1.63, and band 1's slow end rose
+    above band 2's search top by less than late's threshold, so band_overlap read 2.78 %
+    (commit c2d8c07, extracted). Fix: the bypass stays 1.5/1 under wider starving devices, so v_g
+    lies past the half-gain point and each band's range grows.
+79. **The tune bench refused its late scan on the extracted line at tt.** Cause: at -40 C one cycle
+    landed on late's threshold and read mixed, and at 125 C late left 1 again 1.155 times above
+    f_high, close to where the chain lost edges, and the bench required every reading past the
+    threshold to be 1 (commit 486e0cf, extracted). Fix: a mixed reading between the last 0 and the
+    first 1 is taken as the threshold cycle, late must then read 1 for three cycles, and a later
+    departure from 1 is printed with its clock.
+80. **At ss_hot, 700 MHz the line bench's fine loop did not settle on the extracted line.** The
+    run ended with the fine loop not within 2 ps of its final error (-7.08 ps) before the last
+    16 cycles, so the bench gave no figure (`signoff sim signoff/redquad.toml line --corner ss_hot
+    --samples 0`, design of commit b98087c, extracted). Band 0 there passes edges only above
+    about 0.8 V (1295 ps at 0.85 V, lost at 0.75 V), so the lock point at 700 MHz lies close to
+    the steep foot of the band, where the fine loop's gain is highest. Fix: the line bench's lock
+    transients run 72 cycles away from tt.
+81. **The model bench stopped on the extracted line.** Cause: its pump chain drives the PFDs
+    through `rq_line_tap`, which the flat extraction does not hold (model bench at tt, design of
+    commit b98087c). Fix: the chain takes that subcircuit from `spice/rq_line.spice` where the
+    netlist has none.
+82. **Every run on the extracted line took about three times as long as on the schematic.**
+    Cause: Magic extracts every finger as a device of its own, so rq_line's netlist held 389
+    transistors where 143 distinct devices stand, and the merge of the extracted line into every
+    row was backed out on its CI time (doc/ci_time.md). Fix: `layout/merge_fingers.py` merges
+    parallel fingers into one kit device with `mult=N m=N`, and rq_line's `extracted` key names
+    its netlist.

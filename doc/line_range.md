@@ -24,9 +24,10 @@ a row below with straps of equal length. Metal 1 of 0.3 um width has 25.8 aF/um2
 0.09 fF/um, and neighbours at 0.5 um add about 0.03 fF/um. The estimate takes 0.15 fF/um, which
 leaves some room for vias and crossings.
 
-The estimated loads are the following. They are the `Cw_` capacitors in `spice/rq_line.spice`,
-which now holds S0 as one of its stages. The spines were raised to 42 fF when the row grew to seven
-stages. The drawn block's extracted wiring is in `doc/rq_line_layout.md`.
+The estimated loads are the following. They were the `Cw_` capacitors in `spice/rq_line.spice`,
+which now holds S0 as one of its stages, until every bench simulated the drawn block's extraction.
+The spines were raised to 42 fF when the row grew to seven stages. The drawn block's extracted
+wiring is in `doc/rq_line_layout.md`.
 
 | net | route | length | load |
 |---|---|---|---|
@@ -69,12 +70,16 @@ The guard voltage is made in rq_bias from replicas of the line's n side: a copy 
 (0.42/1, gate at vdd) feeds a pfet mirror into a diode-connected copy of the starving nfet
 (1.47/0.85), so v_g is the voltage at which a starving nfet carries 2.66 times the current of a
 bypass nfet of the line's proportions. The ratio was set from the half-gain points of band 0 over
-the corners (section 4). The existing v_hi buffer now drives v_g, with its 2 pF hold capacitor, so
+the corners (section 4). On the extracted line the starving devices were widened to 17.6/0.85 and
+30.4/0.85 with the bypass kept at 1.5/1, so the ratio is now 3.35 and v_g lies past the half-gain
+point (Delay line: drawn block, section 6). The existing v_hi buffer now drives v_g, with its 2 pF hold capacitor, so
 preset keeps its drive; v_hi stays as the pump replica's node.
 
 ## 4. Results
 
-Figures are from the schematic with the estimated wire loads. The tune bench ran on
+Figures are from the schematic with the estimated wire loads, at the sizes of section 3 before
+the widening for the extracted line, whose figures are in Delay line: drawn block, section 6. The
+tune bench ran on
 commit fe00a0d (`signoff sim signoff/redquad.toml tune --corner tt,ss_hot,ff_cold -j 2`, which
 runs each corner at -40, 27 and 125 C).
 

@@ -28,7 +28,7 @@ each inverter's output reaches its MIM units over a short trunk.
 
 The tap buffer's devices sit in the same rows as the inverter devices of equal type. The replica
 (MPr, MNr and MNrb) sits at the right end of the row in the rows of MPs, MNs and MNb. Wide devices
-are drawn as fingers of equal width (MPs eight of 3 um, MNs four of 3.5 um), which LVS merges.
+are drawn as fingers of equal width (MPs eight of 3.8 um, MNs four of 4.4 um), which LVS merges.
 
 ## 2. Wiring
 
@@ -66,29 +66,28 @@ Every port is labelled on metal in the top cell, in the order of the schematic.
 ## 4. Sign-off of the drawn block
 
 The drawn checks were run as `signoff run signoff/rq_line.toml --only drc,lvs,pex` on the layout
-of commit 8d5732b (and of 07fe23b and 289178d, the same block before it was turned over and
-before its tap-strip contacts were centred in each slice, with the same figures).
-KLayout's and Magic's DRC, LVS and the extraction pass. LVS reads
-`build/lvs/rq_line.spice`, which `make layout` writes from `spice/rq_line.spice` without its `Cw_`
-wire estimates, because those stand in for the wiring that the drawn block has. The figures of
-that run are the following.
+of commit b98087c, with the starving devices widened for the extracted wiring (section 6).
+KLayout's and Magic's DRC, LVS and the extraction pass. LVS reads `spice/rq_line.spice` itself,
+which carries no wire estimates, since every bench simulates the extraction. The figures of that
+run are the following.
 
 | figure | value |
 |---|---|
-| rq_line.area_um2 | 9027.7 um2 (184.9 x 49.5 um) |
-| rq_line.wiring_fF | 988.1 fF |
+| rq_line.area_um2 | 9342.1 um2 (184.9 x 51.2 um) |
+| rq_line.wiring_fF | 1025.6 fF |
 
-The extraction is capacitance only. Per net, it gives 18.4 to 18.5 fF on t0 to t270 and 18.1 fF on
-t360, 13.8 fF on every inner node, 137 fF on vctlp, 76 fF on vctl and 32 fF on each band line
-(`signoff extract` at the same commit). The schematic estimates are 8 fF on each inner node and
-each output.
+The extraction is capacitance only. Per net, it gives 18.5 to 18.6 fF on t0 to t270 and 18.2 fF on
+t360, 13.9 fF on every inner node, 4.9 to 5.4 fF on each starving source node, 148 fF on vctlp,
+81 fF on vctl, and 32 and 33 fF on the band lines (`signoff extract` at the same commit). The
+schematic's former estimates were 8 fF on each inner node and each output. The block of commit
+8d5732b, before the widening, passed the same checks at 9027.7 um2 (184.9 x 49.5 um) and 988.1 fF.
 
 ## 5. Extracted speed
 
-The line's delay from clk0 to clk360 was measured at tt, 27 C with the deck of
-`tools/line_curve.py` (INBUF driving the line through 100 ohm with 80 ps edges, 80 fF on each
-clock output), once with `spice/rq_line.spice` and once with `build/extracted/rq_line.spice`, both
-of commit 07fe23b. The results are the following.
+The line's delay from clk0 to clk360, before the widening of section 6, was measured at tt, 27 C
+with the deck of `tools/line_curve.py` (INBUF driving the line through 100 ohm with 80 ps edges,
+80 fF on each clock output), once with `spice/rq_line.spice` and its former wire estimates and once
+with `build/extracted/rq_line.spice`, both of commit 07fe23b. The results are the following.
 
 | band | clock | vctl | schematic | extracted | extracted speed / schematic |
 |---|---|---|---|---|---|
@@ -107,13 +106,72 @@ estimates must reach about 1.23 times the fast end that the extracted line is to
 deck at ss_hot (125 C, 1.71 V) in band 0 gives 1149.8 ps against 1419.0 ps at 0.9 V (0.810) and
 824.8 ps against 992.5 ps at 1.4 V (0.831), with the extraction of commit 6cc4452.
 
-## 6. Open items
+## 6. The extracted line in the loop
 
-Every row of `signoff/redquad.toml` still simulates the schematic line with its estimated wire
-loads. The extracted line in those rows, and the two rows of the line alone on the extracted line,
-are listed on `signoff/pending`.
+Every bench of `signoff/redquad.toml` simulates the extraction of the drawn block, capacitance
+only, through rq_line's layout key there (`make layout` builds the GDS first). The schematic
+`spice/rq_line.spice` carries no wire estimates, and LVS reads it directly. Every figure in this
+section is from the extracted line, with the other blocks as schematics.
+
+At its first sizes the extracted line missed band_high at ss_hot. Band 0's lock frequency at v_g
+was 0.77 of the schematic's with estimated wiring, more than the extraction loss of section 5,
+because the tap and inner-node wiring exceeds the estimate and the starving source nodes carry
+4.6 to 5.2 fF each. The starving devices were then widened in `spice/rq_line.spice` and
+`layout/rq_line.py` together, while the bypass kept its size. v_g, which rq_bias makes from fixed
+replicas, so lies past each band's half-gain point, where the bands reach further above their
+slow ends. The devices of one starved inverter and of the vctlp replica are the following.
+
+| device | before | now |
+|---|---|---|
+| starving nfet MNs | 14/0.85 (four fingers of 3.5 um) | 17.6/0.85 (four of 4.4 um) |
+| starving pfet MPs (lvt) | 24/0.85 (eight of 3 um) | 30.4/0.85 (eight of 3.8 um) |
+| bypass MNb | 1.5/1 | 1.5/1 |
+| replica MNr, MNrb, MPr | 9.8/0.85, 1.05/1, 16.8/0.85 | 12.32/0.85, 1.05/1, 21.3/0.85 |
+
+The tune bench ran at three corners, each at -40, 27 and 125 C (`signoff sim
+signoff/redquad.toml tune --corner ss_hot,ff_cold,tt -j 3`, commit b98087c, extracted). Every
+row is met. The figures are the following, f_high of 1193 MHz being a floor at the scan's ceiling.
+
+| corner | temp (C) | v_g (V) | f_low (MHz) | f_high (MHz) | overlap (%) |
+|---|---|---|---|---|---|
+| tt | -40 | 0.912 | 221.1 | 1062 | 24.14 |
+| tt | 27 | 0.902 | 193.2 | 1061 | 34.73 |
+| tt | 125 | 0.889 | 165.9 | 1047 | 48.93 |
+| ss_hot | -40 | 0.890 | 150.1 | 739.6 | 15.03 |
+| ss_hot | 27 | 0.877 | 134.3 | 754.0 | 24.81 |
+| ss_hot | 125 | 0.860 | 120.0 | 775.8 | 35.74 |
+| ff_cold | -40 | 0.933 | 317.2 | at least 1193 | 36.21 |
+| ff_cold | 27 | 0.926 | 270.6 | at least 1193 | 48.82 |
+| ff_cold | 125 | 0.917 | 223.7 | at least 1193 | 64.81 |
+
+The least margins are 5.7 % on band_high at ss_hot, -40 C (739.6 MHz against 700), 20.7 % on
+band_low at ff_cold, -40 C (317.2 MHz against 400) and 10 points on band_overlap at ss_hot, -40 C.
+There the bands run from 426.9 to 781.5, 282.1 to 516.9, 182.0 to 332.3 and 150.1 to 273.7 MHz
+(0.55 V to v_g), and late's threshold is 72.5 ps. At tt, 27 C they run from 516.7 to 1117.9,
+351.8 to 741.6, 231.6 to 484.9 and 193.2 to 402.7 MHz (the same run).
+
+The line alone meets both rows of its own configuration on the same commit at the nine points
+(`signoff sim signoff/rq_line.toml linecell --corner ss_hot,ff_cold,tt`, extracted). The least
+line_alone_high is 1161 MHz at ss_hot, 125 C, and the greatest line_alone_low is 317.4 MHz at
+ff_cold, -40 C.
+
+The earlier runs of the tune bench on the extracted line are the following. Runs that were
+stopped once a row had missed give no figure.
+
+| commit | sizes | corner, temp | f_low (MHz) | f_high (MHz) | overlap (%) |
+|---|---|---|---|---|---|
+| 486e0cf | first sizes | tt, 27 C | 187.5 | 908.8 | 23.57 |
+| 486e0cf | first sizes | ss_hot, -40 C | 146.2 | 657.8 | 5.89 |
+| c2d8c07 | MNs, MPs, MNb and replica 1.2 times wider | tt, -40 / 27 / 125 C | 254.3 / 222.7 / 190.7 | 1077 / 1066 / 1057 | 10.73 / 18.90 / 31.22 |
+| c2d8c07 | the same | ss_hot, -40 / 27 C | 173.6 / 155.4 | 758.4 / 765.3 | 2.78 / 10.84 |
+
+On commit 486e0cf the bench refused its late scan at tt, -40 and 125 C and at ss_hot, 27 C (Design
+failures, note 70).
 
 ## 7. Lock frequency of the line alone
+
+The figures of this section were taken on the block before the widening of section 6; the
+widened block's least figures are given there.
 
 The command bench `linecell` (`benches/linecell.py`, in `signoff/rq_line.toml`) holds rq_line
 alone. A 50 % clock with 80 ps edges drives `pre` through 100 ohm, and each clock output carries a
