@@ -467,6 +467,18 @@ def chain_errors():
     return [e * 1e-12 for e in errs], codes
 
 
+def tap_buffer(netlist):
+    """rq_line_tap's subcircuit from spice/rq_line.spice where the netlist has none: the extracted
+    line is flat, and the chain drives the PFDs through one schematic tap buffer."""
+    if re.search(r"^\.subckt\s+rq_line_tap\b", netlist, re.M | re.I):
+        return []
+    m = re.search(r"^\.subckt\s+rq_line_tap\b.*?^\.ends\b[^\n]*", (ROOT / "spice" / "rq_line.spice").read_text(),
+                  re.M | re.S | re.I)
+    if not m:
+        raise rb.BenchError("spice/rq_line.spice has no rq_line_tap")
+    return m.group(0).splitlines()
+
+
 def chain_deck(env, instances, netlist, vctl):
     """PFD_F, CP_F, PFD_C, LOCKCTL and CP_C from tap buffers driven by set edges; each pump
     into its own held vctl."""
@@ -497,6 +509,7 @@ def chain_deck(env, instances, netlist, vctl):
     d = head(env, "model: PFDs, lock control and pumps")
     d += pick(instances, netlist, {"rq_bias", "rq_cp_f", "rq_lockctl", "rq_cp_c"}, rename)
     d += pick(instances, netlist, {"rq_pfd_f", "rq_pfd_c"}, keep=lambda n: "clk0" in n)
+    d += tap_buffer(netlist)
     d += ["Xtb0 vdd 0 t0 clk0 rq_line_tap", "Xtb4 vdd 0 t360 clk360 rq_line_tap"]
     d += [f"Vref t0_src 0 PWL({clock(ref)})", "Rref t0_src t0 100",
           f"Vfb t360_src 0 PWL({clock(fb)})", "Rfb t360_src t360 100",

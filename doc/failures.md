@@ -518,8 +518,9 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     16 cycles, so the bench gave no figure (`signoff sim signoff/redquad.toml line --corner ss_hot
     --samples 0`, design of commit b98087c, extracted). Band 0 there passes edges only above
     about 0.8 V (1295 ps at 0.85 V, lost at 0.75 V), so the lock point at 700 MHz lies close to
-    the steep foot of the band, where the fine loop's gain is highest. Fix: the line bench's lock
-    transients run 72 cycles away from tt.
+    the steep foot of the band, where the fine loop's gain is highest. Cause and fix were open when
+    the extracted line left the loop. The line bench's transients at 700 MHz have since grown to
+    96 cycles, and its runs on the extracted line are in Delay line: drawn block, section 9.
 81. **The model bench stopped on the extracted line.** Cause: its pump chain drives the PFDs
     through `rq_line_tap`, which the flat extraction does not hold (model bench at tt, design of
     commit b98087c). Fix: the chain takes that subcircuit from `spice/rq_line.spice` where the
