@@ -48,7 +48,7 @@ class Env:
 # A drawn block comes flat from signoff's extraction, marked so in a comment, and its wiring
 # capacitors are named Cw0, Cw1 and on.
 _KIT = re.compile(r"^sky130_fd_pr__(nfet|pfet|cap_mim|res_high_po|res_xhigh_po)")
-_EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by magic\s*$", re.I)
+_EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by (?:magic|the project)\s*$", re.I)
 _WIRE = re.compile(r"^cw\d+$", re.I)
 
 

@@ -146,6 +146,9 @@ def test_views_tell_the_extraction_from_the_schematic():
     assert rb.views(FLAT) == {"rq_line": "extracted", "rq_line_tap": "schematic"}
     assert rb.views(GOOD) == {"rq_line": "schematic", "rq_line_tap": "schematic"}
     assert rb.views(FLAT.replace("* rq_line, extracted", "* rq_other, extracted"))["rq_line"] == "schematic"
+    project = FLAT.replace("extracted by Magic", "extracted by the project")
+    assert rb.views(project)["rq_line"] == "extracted"
+    assert rb.views(FLAT.replace("extracted by Magic", "extracted by hand"))["rq_line"] == "schematic"
 
 
 def test_transistor_check_passes_an_extraction_and_its_wiring():
