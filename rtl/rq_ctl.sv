@@ -51,7 +51,7 @@ module rq_ctl (
     localparam int VOTE_CYC   = 4;    // reads of late per band
     localparam int QUIET_CYC  = 16;   // coarse silence needed for lock
     localparam int PIN_WIN    = 8;    // one-sided windows that step the band (16 cycles)
-    localparam int LOL_WIN    = 4;    // bad windows that lose lock
+    localparam int LOL_WIN    = 4;    // out-of-window windows that lose lock
     localparam int ACQ_MAX    = 64;   // acquisition time-out
     localparam int HOLD_CYC   = 32;   // hold-off before a retry
 
@@ -171,10 +171,11 @@ module rq_ctl (
     //--------------------------------------------------------------------------
     // One window is two cycles of clr (one clear, one open). win_v2 marks the
     // synchronised sample that closes a window of a running loop.
-    logic       harm_ok, act_s, one_sided, win_act, win_quiet, win_bad;
+    logic       harm_ok, act_s, one_sided, win_act, win_quiet, win_out;
     logic [4:0] quiet_nxt;
     logic [2:0] bad_nxt;
     logic [3:0] pin_nxt, stall_nxt;
+    logic       pin_up_nxt;
     logic       lock_now, lose_now, pinned, stalled, step_up, step_ok, timeout;
 
     assign harm_ok   = !harm0_s && harm1_s;
@@ -182,7 +183,7 @@ module rq_ctl (
     assign one_sided = cact_up_s ^ cact_dn_s;
     assign win_act   = win_v2 && act_s;
     assign win_quiet = win_v2 && !act_s;
-    assign win_bad   = win_v2 && (act_s || !inwin_s);
+    assign win_out   = win_v2 && !inwin_s;
 
     always_comb begin
         quiet_nxt = quiet_q;
@@ -192,12 +193,13 @@ module rq_ctl (
             quiet_nxt = (quiet_q >= 5'(QUIET_CYC - 2)) ? 5'(QUIET_CYC) : quiet_q + 5'd2;
 
         bad_nxt = bad_q;
-        if (win_bad)
+        if (win_out)
             bad_nxt = (bad_q >= 3'(LOL_WIN)) ? 3'(LOL_WIN) : bad_q + 3'd1;
         else if (win_v2)
             bad_nxt = '0;
 
-        pin_nxt = pin_q;
+        pin_nxt    = pin_q;
+        pin_up_nxt = pin_up_q;
         if (win_v2) begin
             if (!one_sided)
                 pin_nxt = '0;
@@ -205,6 +207,8 @@ module rq_ctl (
                 pin_nxt = 4'd1;
             else if (pin_q < 4'(PIN_WIN))
                 pin_nxt = pin_q + 4'd1;
+            if (one_sided)
+                pin_up_nxt = cact_up_s;
         end
 
         // quiet, out of window and short: the fine pump alone is held at the
@@ -218,12 +222,18 @@ module rq_ctl (
         end
     end
 
+    // A coarse pulse needs an error above Td, at least 52 ps at code 0, while lock holds
+    // the error within inwin's 22 ps, so one window with coarse activity loses lock.
     assign lock_now = (quiet_nxt >= 5'(QUIET_CYC)) && harm_ok && inwin_s;
-    assign lose_now = (bad_nxt >= 3'(LOL_WIN)) || !harm_ok;
-    assign pinned   = pin_nxt >= 4'(PIN_WIN);
-    assign stalled  = stall_nxt >= 4'(PIN_WIN);
+    assign lose_now = win_act || (bad_nxt >= 3'(LOL_WIN)) || !harm_ok;
+
+    // A band step is decided at a window only, in the direction that the run of one-sided
+    // windows held. A saturated pin must not read the catchers between windows, where an
+    // UP pin at band 0 would otherwise turn into a step up to a slower band.
+    assign pinned   = win_v2 && pin_nxt >= 4'(PIN_WIN);
+    assign stalled  = win_v2 && stall_nxt >= 4'(PIN_WIN);
     // pinned up: the line is slow at the top of the window, so a faster band
-    assign step_up  = stalled || !cact_up_s;
+    assign step_up  = stalled || !pin_up_nxt;
     assign step_ok  = auto_c && !step_used_q && (step_up ? band_q != 2'd3 : band_q != 2'd0);
     assign timeout  = cnt_q == 7'(ACQ_MAX - 1);
 
@@ -385,7 +395,7 @@ module rq_ctl (
             if (state_q == S_ACQUIRE && state_d == S_ACQUIRE) begin
                 pin_q   <= pin_nxt;
                 stall_q <= stall_nxt;
-                if (win_v2 && one_sided) pin_up_q <= cact_up_s;
+                pin_up_q <= pin_up_nxt;
             end else begin
                 pin_q   <= '0;
                 stall_q <= '0;

@@ -345,6 +345,15 @@ module tb_rq_ctl;
               "pinned, auto_band 0: the band stays, no re-preset");
         err_dn = 1'b0;
 
+        // pinned up at band 0 has no faster band: no step, time-out
+        start(5'b10111, 2'd0, 2'd1);
+        err_up = 1'b1;
+        @(posedge cal_fail); #0.3;
+        check(n_btrace == 0 && c_pre_r == c_cf && c_cf - c_pfd == 64,
+              $sformatf("pinned up at band 0: no step, cal_fail %0d cycles after pfd_req (64), bands:%s",
+                        c_cf - c_pfd, btrace_str()));
+        err_up = 1'b0;
+
         // acquisition time-out: cal_fail, hold-off, whole retry
         $display("case timeout");
         start(5'b10101, 2'd2, 2'd3);
@@ -370,28 +379,34 @@ module tb_rq_ctl;
         check(coarse_en === 1'b0 && thr === 2'd0 && locked === 1'b1,
               "coarse_in_lock cleared while locked: pump off, code 0");
 
-        // loss of lock by activity: 3 bad windows keep lock, 4 lose it
+        // loss of lock by activity: one active window loses it
         $display("case loss_activity");
         start(5'b10101, 2'd2, 2'd1);
         wait_lock(40);
         tick(4);
         @(negedge clr);
-        #0.3 err_up = 1'b1;
-        #(5.5 * TCTL - 0.3) err_up = 1'b0;
-        tick(10);
-        check(locked === 1'b1 && lol === 1'b0, "loss: 3 active windows keep lock");
         c0 = cyc;
-        err_up = 1'b1;
-        tick(12);
-        check(lol === 1'b1 && locked === 1'b0 && (state === S_PRESET || state === S_SETTLE),
-              "loss: continuous activity sets lol and re-presets");
-        check(c_lol - c0 >= 7 && c_lol - c0 <= 11,
-              $sformatf("loss: lol %0d cycles after activity began (7..11)", c_lol - c0));
-        err_up = 1'b0;
+        #0.3 err_dn = 1'b1;
+        #(0.5 * TCTL) err_dn = 1'b0;
+        tick(6);
+        check(lol === 1'b1 && locked === 1'b0 && state === S_PRESET,
+              "loss: one window with DN activity sets lol and re-presets");
+        check(c_lol - c0 >= 2 && c_lol - c0 <= 4,
+              $sformatf("loss: lol %0d cycles after the active window opened (2..4)", c_lol - c0));
         wait_lock(40);
         check(locked === 1'b1 && lol === 1'b1, "loss: relocks; lol sticky");
         host_write(2'd3, 16'h0002);
         check(lol === 1'b0, "STATUS write 1 clears lol");
+        tick(4);
+        clear_records();
+        @(negedge clr);
+        c0 = cyc;
+        #0.3 err_up = 1'b1;
+        #(0.5 * TCTL) err_up = 1'b0;
+        tick(6);
+        check(lol === 1'b1 && locked === 1'b0 && c_lol - c0 >= 2 && c_lol - c0 <= 4,
+              $sformatf("loss: one window with UP activity sets lol after %0d cycles (2..4)",
+                        c_lol - c0));
 
         // loss of lock by out-of-window
         $display("case loss_inwin");
