@@ -7,7 +7,7 @@ import pathlib
 
 import numpy as np
 
-from model import Fit
+from model import Fit, Loop
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 REF_PER_CTL = 8
@@ -90,6 +90,14 @@ def short_band_fit(scale):
     fit = dataclasses.replace(base, line_delay=line,
                               source=f"nominal with band 1 scaled by {scale}")
     return window_limited(fit)
+
+
+def above_band0(fit):
+    """An input above band 0's range: at the window's top band 0 is long of the period by the
+    mean of Td at code 0 and the PFDs' release delay. A loop released there pairs each clk360
+    edge with the next clk0 edge, and the coarse pump pushes UP with no faster band left."""
+    excess = (fit.td[0] + Loop(fit, 1e9).release_s) / 2
+    return 1.0 / (fit.delay(0, fit.v_hi) - excess)
 
 
 def corner_fits():

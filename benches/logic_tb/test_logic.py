@@ -146,6 +146,16 @@ class Bench:
     def time_us(self):
         return self.cycles * hn.REF_PER_CTL * self.loop.T * 1e6
 
+    def lock_point(self):
+        """Locked at delay T in window with the model's vctl inside the fit's control window;
+        the condition and a detail for the record."""
+        fit, o = self.fit, self.last
+        in_window = abs(self.error_s()) < fit.inwin_delta
+        vctl_ok = fit.v_lo <= self.loop.vctl <= fit.v_hi
+        detail = (f"band {o['band']}, error {self.error_s() * 1e12:.1f} ps, vctl "
+                  f"{self.loop.vctl:.3f} V in {fit.v_lo:.3f} .. {fit.v_hi:.3f} V")
+        return bool(o["locked"]) and in_window and vctl_ok, detail
+
     def check_clean(self, case):
         self.record(case, "no unknown output", self.unknown == 0, f"{self.unknown} unknown reads")
         self.record(case, "preset never with pfd_req, coarse_en only with pfd_req",
@@ -199,33 +209,43 @@ async def cal_fail_case(b, case, fit, f_ref):
     b.check_clean(case)
 
 
-async def clock_change(b, case, fit):
-    await b.reset(fit, 400e6, ctrl_word())
+async def clock_change(b, case, fit, f_from, f_to):
+    """Lock at f_from, stop the clock for 1 us, return at f_to; cycles to lol and the relock
+    time (us, from the clock's return) or None."""
+    mhz_from, mhz_to = f"{f_from / 1e6:.0f} MHz", f"{f_to / 1e6:.0f} MHz"
+    await b.reset(fit, f_from, ctrl_word())
     await b.run_until(lambda o: o["locked"], 400)
-    b.record(case, "locks at 400 MHz", bool(b.last["locked"]), "")
     await b.run(16)
+    ok, detail = b.lock_point()
+    b.record(case, f"locks at {mhz_from}", ok, detail)
     b.loop.pause(1e-6)
-    b.loop.set_fref(700e6)
-    start = b.cycles
+    b.loop.set_fref(f_to)
+    start, start_us = b.cycles, b.time_us()
     lost = await b.run_until(lambda o: o["lol"], 100)
-    b.record(case, "lol after the clock returns at 700 MHz", lost, f"{b.cycles - start} cycles")
+    to_lol = b.cycles - start
+    b.record(case, f"lol after the clock returns at {mhz_to}", lost,
+             f"{to_lol} cycles, state {b.last['state']}")
     relocked = await b.run_until(lambda o: o["locked"], 400)
-    want = hn.expected_band(fit, 700e6)
-    b.record(case, "relocks", relocked, f"state {b.last['state']}")
+    relock_us = b.time_us() - start_us
+    want = hn.expected_band(fit, f_to)
+    b.record(case, "relocks", relocked, f"state {b.last['state']}, {relock_us:.3f} us")
     b.record(case, "relock in the search's band", b.last["band"] == want,
              f"band {b.last['band']}, rule {want}")
-    b.record(case, "relock at delay T, not 2T", abs(b.error_s()) < fit.inwin_delta,
-             f"error {b.error_s() * 1e12:.1f} ps")
+    ok, detail = b.lock_point()
+    b.record(case, "relock at delay T, not 2T, vctl in the control window", relocked and ok,
+             detail)
     await b.run(32)
     b.record(case, "holds lock", bool(b.last["locked"]), "")
     b.check_clean(case)
+    return (to_lol if lost else None), (relock_us if relocked else None)
 
 
 async def harmonic(b, case, fit):
     await b.reset(fit, 400e6, ctrl_word())
     await b.run_until(lambda o: o["locked"], 400)
     await b.run(16)
-    b.record(case, "locks at 400 MHz", bool(b.last["locked"]), f"band {b.last['band']}")
+    ok, detail = b.lock_point()
+    b.record(case, "locks at 400 MHz", ok, detail)
     # the clock returns at twice the rate and the PFDs pair each clk360 edge with the clk0
     # edge two periods on: the coarse pump is silent and the line is in window at 2T
     b.loop.pause(1e-6)
@@ -236,10 +256,9 @@ async def harmonic(b, case, fit):
     b.record(case, "lol from the harmonic samplers at 2T", lost and not b.last["locked"],
              f"{b.cycles - start} cycles")
     relocked = await b.run_until(lambda o: o["locked"], 400)
-    b.record(case, "relocks at delay T in the search's band", relocked and
-             abs(b.error_s()) < fit.inwin_delta and
-             b.last["band"] == hn.expected_band(fit, 800e6),
-             f"band {b.last['band']}, error {b.error_s() * 1e12:.1f} ps")
+    ok, detail = b.lock_point()
+    b.record(case, "relocks at delay T in the search's band, vctl in the control window",
+             relocked and ok and b.last["band"] == hn.expected_band(fit, 800e6), detail)
     b.check_clean(case)
 
 
@@ -254,9 +273,45 @@ async def pinned(b, case, scale):
     b.record(case, "steps up to band 2 with a re-preset", stepped and b.last["band"] == 2,
              f"band {b.last['band']} {b.cycles - start} cycles after release")
     done = await b.run_until(lambda o: o["locked"], 200)
-    b.record(case, "locks in band 2", done and b.last["band"] == 2,
-             f"band {b.last['band']}, error {b.error_s() * 1e12:.1f} ps")
+    ok, detail = b.lock_point()
+    b.record(case, "locks in band 2, vctl in the control window",
+             done and ok and b.last["band"] == 2, detail)
     b.record(case, "no cal_fail", not b.last["cal_fail"], "")
+    b.check_clean(case)
+
+
+async def pinned_band0(b, case):
+    """A warm start in band 0 with band steps allowed, the line at the window's top and the
+    input above band 0's range: pinned UP with no faster band, so the attempt must time out
+    in band 0 and never step to a slower one."""
+    fit = hn.window_limited(Fit.nominal())
+    f_ref = hn.above_band0(fit)
+    await b.reset(fit, f_ref, ctrl_word(warm=1), band=0, vctl=fit.v_hi)
+    bands, states, up_seen, release = set(), [], False, None
+    for _ in range(120):
+        o = await b.step()
+        if o["state"] == S_ACQUIRE:
+            bands.add(o["band"])
+            up_seen |= bool(b.dut.cact_up.value)
+            if release is None:
+                release = b.cycles
+        if not states or states[-1] != o["state"]:
+            states.append(o["state"])
+        if o["cal_fail"]:
+            break
+    release = b.cycles if release is None else release
+    b.record(case, "coarse UP while pinned", up_seen, "")
+    b.record(case, "no band step from band 0", bands == {0} and S_PRESET not in states,
+             f"bands {sorted(bands)}, states {states}")
+    b.record(case, "cal_fail at the time-out", bool(b.last["cal_fail"]) and
+             b.last["state"] == S_HOLDOFF and abs(b.cycles - release - 64) <= 1,
+             f"{b.cycles - release} cycles after release, state {b.last['state']}")
+    retried = await b.run_until(lambda o: o["state"] == S_PRESET, 100)
+    b.record(case, "retries from preset after a hold-off", retried, f"state {b.last['state']}")
+    locked = b.harmonic_locks > 0 or bool(b.last["locked"])
+    for _ in range(100):
+        locked |= bool((await b.step())["locked"])
+    b.record(case, "never locks", not locked, "")
     b.check_clean(case)
 
 
@@ -264,7 +319,8 @@ async def lasting_error(b, case, fit):
     await b.reset(fit, 550e6, ctrl_word())
     await b.run_until(lambda o: o["locked"], 400)
     await b.run(16)
-    b.record(case, "locked before the error", bool(b.last["locked"]), "")
+    ok, detail = b.lock_point()
+    b.record(case, "locked before the error", ok, detail)
     b.loop.offset_s = 40e-12
     start = b.cycles
     lost = await b.run_until(lambda o: o["lol"], 60)
@@ -281,6 +337,8 @@ async def registers(b, case, fit):
     b.record(case, "BAND reads its strap", await b.read_reg(A_BAND) == 2, "")
     b.record(case, "THR reads its strap", await b.read_reg(A_THR) == 1, "")
     await b.run_until(lambda o: o["locked"], 400)
+    ok, detail = b.lock_point()
+    b.record(case, "locks", ok, detail)
     status = await b.read_reg(A_STATUS)
     b.record(case, "STATUS: locked, band in use, state", status == (S_LOCKED << 8 |
              b.last["band"] << 4 | 1), f"{status:#06x}")
@@ -312,13 +370,15 @@ async def registers(b, case, fit):
              not o["preset"] and not o["locked"] and o["dcc_en"] == 1, f"state {o['state']}")
     await b.write_reg(A_CTRL, ctrl_word())
     done = await b.run_until(lambda o: o["locked"], 400)
-    b.record(case, "en on: cold start relocks", done and
-             b.last["band"] == hn.expected_band(fit, 550e6), f"band {b.last['band']}")
+    ok, detail = b.lock_point()
+    b.record(case, "en on: cold start relocks", done and ok and
+             b.last["band"] == hn.expected_band(fit, 550e6), detail)
     b.loop.offset_s = 40e-12
     await b.run_until(lambda o: o["lol"], 60)
     b.loop.offset_s = 0.0
     await b.run_until(lambda o: o["locked"], 400)
-    b.record(case, "lol sticky after relock", bool(b.last["lol"]) and bool(b.last["locked"]), "")
+    ok, detail = b.lock_point()
+    b.record(case, "lol sticky after relock", bool(b.last["lol"]) and ok, detail)
     await b.write_reg(A_STATUS, 0b010)
     b.record(case, "STATUS write clears lol", not b.last["lol"] and bool(b.last["locked"]), "")
     b.check_clean(case)
@@ -335,8 +395,8 @@ async def thresholds(b, case, fit):
             if o["locked"]:
                 break
         b.record(case, f"code {code}: THR drives thr in acquisition", seen == {code}, f"{seen}")
-        b.record(case, f"code {code}: locks", bool(b.last["locked"]) and
-                 abs(b.error_s()) < fit.inwin_delta, f"{b.time_us():.3f} us")
+        ok, detail = b.lock_point()
+        b.record(case, f"code {code}: locks", ok, f"{b.time_us():.3f} us, {detail}")
         b.record(case, f"code {code}: code 0 in lock", b.last["thr"] == 0, "")
     b.check_clean(case)
 
@@ -368,11 +428,21 @@ async def logic_bench(dut):
         await cold_start(b, "cold_start test line 550 MHz", narrow, 550e6)
         for f_ref in (350e6, 800e6):
             await cal_fail_case(b, f"cal_fail test line {f_ref / 1e6:.0f} MHz", narrow, f_ref)
+        for label, fit in hn.corner_fits():
+            for f_from, f_to in ((400e6, 700e6), (700e6, 400e6)):
+                name = f"{label} {f_from / 1e6:.0f} to {f_to / 1e6:.0f}"
+                to_lol, relock_us = await clock_change(
+                    b, f"clock stops at {f_from / 1e6:.0f} MHz, returns at "
+                    f"{f_to / 1e6:.0f} MHz, {label}", fit, f_from, f_to)
+                if to_lol is not None:
+                    out["figures"][f"clock_change_lol_cycles {name}"] = to_lol
+                if relock_us is not None:
+                    out["figures"][f"clock_change_relock_us {name}"] = relock_us
         nominal = Fit.nominal()
-        await clock_change(b, "clock stops, returns at 700 MHz", nominal)
         await harmonic(b, "clock returns at 800 MHz, PFDs paired at 2T", nominal)
         await pinned(b, "pinned acquisition, coarse pump held", 0.75)
         await pinned(b, "pinned acquisition, fine pump held below Td", 0.85)
+        await pinned_band0(b, "pinned acquisition at band 0, input above its range")
         await lasting_error(b, "lasting 40 ps error in lock", nominal)
         await registers(b, "register writes while running", nominal)
         await thresholds(b, "threshold codes", nominal)
