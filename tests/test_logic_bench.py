@@ -88,6 +88,25 @@ def test_short_band_falls_short_by_more_and_less_than_td():
         assert fit.delay(2, fit.v_g) > period
 
 
+def test_above_band0_is_past_td_and_within_the_release():
+    fit = hn.window_limited(Fit.nominal())
+    f_ref = hn.above_band0(fit)
+    excess = fit.delay(0, fit.v_hi) - 1 / f_ref
+    # 773 ps at the window's top, Td 68 ps at code 0, release 100 ps after clk0
+    assert excess == pytest.approx(84 * PS, abs=0.01 * PS)
+    assert fit.td[0] < excess < 100 * PS
+    assert hn.expected_band(fit, f_ref) is None
+
+
+def test_above_band0_loop_pushes_up():
+    from model import Loop
+    fit = hn.window_limited(Fit.nominal())
+    loop = Loop(fit, hn.above_band0(fit), vctl=fit.v_hi)
+    pulses = [loop.cycle(False, True, True, 0, 0) for _ in range(40)]
+    assert all(p["upc"] and not p["dnc"] for p in pulses)
+    assert loop.delay_s(0) == pytest.approx(fit.delay(0, fit.v_hi))
+
+
 # ---- runner ----
 def _run(args, cwd, env=None, timeout=120):
     return subprocess.run([sys.executable] + args, cwd=cwd, capture_output=True, text=True,
@@ -161,18 +180,36 @@ def test_reset_test_finds_a_register_without_reset(tmp_path, monkeypatch):
     assert logic.reset_test(tmp_path) > 0
 
 
-def test_bench_finds_lol_that_ignores_harmonics(tmp_path, monkeypatch):
+def _suite_misses(tmp_path, monkeypatch, patch_name):
+    """The bench's misses on a copy of the logic with a planted slip."""
     import run
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
     for f in run.SOURCES:
         (copy / "rtl" / f.name).write_text(f.read_text())
-    patch = ROOT / "tests" / "cases" / "lol_ignores_harmonics.patch"
+    patch = ROOT / "tests" / "cases" / patch_name
     r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True,
                        text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     monkeypatch.setattr(run, "SOURCES", [copy / "rtl" / f.name for f in run.SOURCES])
     out = run.run("suite", tmp_path / "work")
-    misses = {(c[0], c[1]) for c in out["checks"] if not c[2]}
+    return {(c[0], c[1]) for c in out["checks"] if not c[2]}
+
+
+def test_bench_finds_lol_that_ignores_harmonics(tmp_path, monkeypatch):
+    misses = _suite_misses(tmp_path, monkeypatch, "lol_ignores_harmonics.patch")
     assert ("clock returns at 800 MHz, PFDs paired at 2T",
             "lol from the harmonic samplers at 2T") in misses
+
+
+def test_bench_finds_lol_that_waits_four_windows(tmp_path, monkeypatch):
+    misses = _suite_misses(tmp_path, monkeypatch, "lol_waits_four_windows.patch")
+    for corner in ("fit_tt", "fit_ss_hot", "fit_ff_cold"):
+        assert (f"clock stops at 400 MHz, returns at 700 MHz, {corner}",
+                "lol after the clock returns at 700 MHz") in misses
+
+
+def test_bench_finds_a_step_between_windows(tmp_path, monkeypatch):
+    misses = _suite_misses(tmp_path, monkeypatch, "step_reads_catchers.patch")
+    assert ("pinned acquisition at band 0, input above its range",
+            "no band step from band 0") in misses

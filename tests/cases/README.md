@@ -46,6 +46,8 @@ logic and never to the project. The table gives the slip and the check that must
 |---|---|---|
 | unreset_thr.patch | thr_q loses its reset value | the reset test, which must count an unknown output |
 | lol_ignores_harmonics.patch | loss of lock no longer reads the harmonic samplers | the bench's 2T case |
+| lol_waits_four_windows.patch | coarse activity in lock loses lock only after four bad windows | the bench's clock-change cases on the fitted corners |
+| step_reads_catchers.patch | a band step reads the catchers between windows | the bench's pinned case at band 0 |
 
 ## Model fits and the recorded step
 
