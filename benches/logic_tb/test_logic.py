@@ -287,9 +287,10 @@ async def pinned_band0(b, case):
     fit = hn.window_limited(Fit.nominal())
     f_ref = hn.above_band0(fit)
     await b.reset(fit, f_ref, ctrl_word(warm=1), band=0, vctl=fit.v_hi)
-    bands, states, up_seen, release = set(), [], False, None
+    bands, states, up_seen, release, locked = set(), [], False, None, False
     for _ in range(120):
         o = await b.step()
+        locked |= bool(o["locked"])
         if o["state"] == S_ACQUIRE:
             bands.add(o["band"])
             up_seen |= bool(b.dut.cact_up.value)
@@ -308,7 +309,6 @@ async def pinned_band0(b, case):
              f"{b.cycles - release} cycles after release, state {b.last['state']}")
     retried = await b.run_until(lambda o: o["state"] == S_PRESET, 100)
     b.record(case, "retries from preset after a hold-off", retried, f"state {b.last['state']}")
-    locked = b.harmonic_locks > 0 or bool(b.last["locked"])
     for _ in range(100):
         locked |= bool((await b.step())["locked"])
     b.record(case, "never locks", not locked, "")
