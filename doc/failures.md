@@ -491,3 +491,26 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     steering switches and the references' dummy switches at 0.84/0.3 (n) and 1.68/0.3 (p), and
     the up sources trimmed to 44.35 um so that the taps' mean duty is 50 % at tt. Section 8 of
     the line bench's notes gives the figures.
+
+## Control logic, loss of lock and band step (rtl/rq_ctl.sv)
+
+77. **A clock that stopped and returned at another frequency kept lock in the old band.** With
+    each fitted corner in place of the nominal fit, a lock at 400 MHz, 1 us without a clock and
+    its return at 700 MHz never raised lol within 100 cycles at fit_tt, fit_ss_hot and
+    fit_ff_cold, and the loop stayed locked at delay T in its 400 MHz band (band 2 at 1.159 V at
+    fit_tt). From 700 to 400 MHz the same held at fit_ss_hot (band 0 at 0.561 V). These runs were
+    the logic bench of commit 67cf356 on the RTL of commit 5d23c8c (model). Cause: loss of lock
+    needed four bad windows in a row, while the fitted fine pump brings the error below Td within
+    one window or two, so coarse activity showed in too few windows. The case had run on the
+    nominal fit alone, whose fine pump is weaker near lock. Fix: one window with coarse activity in
+    lock loses lock, since a coarse pulse needs an error above Td (at least 52 ps at code 0) and
+    lock holds it within 22 ps. Test: the bench's clock-change cases both ways on every fit, the
+    planted `lol_waits_four_windows.patch`, and the loss_activity case of tests/rtl/tb_rq_ctl.sv.
+78. **A pinned acquisition at band 0 stepped to the slower band.** A warm start in band 0 with
+    auto_band, vctl at v_hi and a 1451 MHz input, above band 0's range, stepped to band 1 with a
+    re-preset once the pin had counted its 8 windows (same run). Cause: the pin stayed true between
+    windows once saturated, and the step's direction was read from the catchers of the present
+    cycle. In the cleared cycle of a window they read 0, which took the UP pin for a DN one. Fix:
+    a step is decided only at the window that completes the run, in the direction that the run
+    held. Test: the bench's pinned case at band 0, the planted `step_reads_catchers.patch`, and
+    the pinned-up case at band 0 in tests/rtl/tb_rq_ctl.sv.

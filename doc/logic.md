@@ -97,15 +97,27 @@ counted once. Only windows in which `pfd_req` was high count. The rules use the 
 | rule | condition |
 |---|---|
 | lock | 8 quiet windows in a row (16 cycles), harmonics (0, 1) and in-window |
-| loss of lock | 4 windows in a row with activity or out of window, or one harmonic reading other than (0, 1) |
+| loss of lock | one window with activity, 4 windows in a row out of window, or one harmonic reading other than (0, 1) |
 | pinned | 8 windows in a row with activity in one direction only; UP steps one band down, DN one band up |
 | stalled | 8 windows in a row quiet, out of window and not late; steps one band up |
 | time-out | 64 cycles in ACQUIRE without lock |
 
-A band step is taken only with auto_band, once an attempt, and never past band 0 or 3. It
-re-presets for 8 cycles and releases in the new band without a search. The stalled rule covers an
-acquisition held at the window's bottom by the fine pump alone, with an error below every Td, which
-the coarse catchers cannot see.
+A single window with coarse activity loses lock because a coarse pulse needs an error above Td,
+while lock holds the error within the in-window limit of 22 ps. Td at code 0 is at least 52 ps,
+the least of every corner and crossing in the coarse-path runs (ff_cold, `make r1`, schematic). The
+catchers see the lock control's pulses whether or not `coarse_en` is set, so the rule also holds
+with coarse_in_lock, where the threshold stays at THR. After a clock that stops and returns at
+another frequency, the fine pump alone can pull the line back to one period within a window or
+two, so a rule that waits for several active windows can miss it. With fit_tt, a lock in band 2
+at 400 MHz that sees 700 MHz falls from 1071 to 131 ps of error in 11 reference cycles, less than
+one window of 16 (model, `model.Loop` with the coarse pump off, commit 6878a51).
+
+A band step is taken only with auto_band, once an attempt, and never past band 0 or 3. It is
+decided at the window that completes the run of 8, in the direction that the run held, and never
+between windows. An UP pin at band 0 (an input above band 0's range) therefore takes no step and
+runs to the time-out, as does a DN pin at band 3. A step re-presets for 8 cycles and releases in
+the new band without a search. The stalled rule covers an acquisition held at the window's bottom
+by the fine pump alone, with an error below every Td, which the coarse catchers cannot see.
 
 ## 5. Co-simulation wrapper
 
@@ -139,13 +151,21 @@ committed as `tests/cases/fit_*.json`, and three test lines made from the nomina
 | cold start at 400, 550 and 700 MHz | nominal and each committed corner | lock within 4 us in the band the search rule gives, in window, vctl inside the control window, held 64 cycles |
 | cold start at 550 MHz | test line of about 385 to 740 MHz | lock |
 | 350 and 800 MHz | the same test line | cal_fail, a retry from preset after the hold-off, no lock |
-| clock stops 1 us at 400 MHz, returns at 700 MHz | nominal | lol, relock at delay T in the band for 700 MHz |
+| clock stops 1 us at 400 MHz, returns at 700 MHz, and from 700 to 400 MHz | nominal and each committed corner | lol within 100 cycles, relock in the search's band for the new frequency, held 32 cycles |
 | clock returns at 800 MHz with the PFDs paired at 2T | nominal | lol from the harmonic samplers, relock at T |
 | pinned acquisition, short band by more than Td | nominal, band 1 at 0.75 | one band up with a re-preset, lock |
 | stalled acquisition, short band by less than Td | nominal, band 1 at 0.85 | one band up with a re-preset, lock |
+| pinned acquisition at band 0, input above its range | nominal held flat beyond the window, 1451 MHz | no band step, cal_fail at the time-out, a retry from preset, no lock |
 | lasting 40 ps error in lock | nominal | lol |
 | register writes while running | nominal | read-back, lock kept through THR, BAND and coarse_in_lock writes, en off and on, lol cleared |
 | every threshold code | nominal | THR on `thr` in acquisition, code 0 in lock, lock |
+
+Every lock and relock check requires the lock at delay T, in window (an error below inwin_delta),
+with the model's vctl inside the fit's control window [v_lo, v_hi]. The pinned case at band 0
+starts warm in band 0 with auto_band set and vctl at v_hi, at the input where band 0's shortest
+delay (773 ps) is long of the period by 84 ps, the mean of Td at code 0 (68 ps) and the PFDs'
+release delay (100 ps), so that the PFDs pair it with the next clk0 edge and the coarse pump
+pushes UP in every window.
 
 Every case also fails on an unknown output, on `preset` with `pfd_req`, on `coarse_en` without
 `pfd_req`, and on `locked` held more than 3 cycles (the synchronisers' latency) at a delay away
@@ -154,22 +174,52 @@ and no clock, releases it, runs 400 cycles with a fixed pseudo-random pattern on
 and the address, resets again mid-cycle and runs 200 more, counting unknown output bits of rq_ctl and of the
 wrapper (which starts, as under ivlng, with every input at 0).
 
-The results below come from the logic RTL against the model (figures marked model), at commit
-19b8478.
+The results below come from the logic RTL against the model (figures marked model), in the run
+`signoff sim signoff/redquad.toml logic` at commit a73df5b.
 
-| figure | result | run |
+| figure | result |
+|---|---|
+| logic.failures | 0 of 281 checks |
+| logic.reset_unknowns | 0 in 1211 samples |
+| cold start, 400 MHz, nominal fit | 1.500 us (model) |
+| cold start, 550 MHz, nominal fit | 0.975 us (model) |
+| cold start, 700 MHz, nominal fit | 0.674 us (model) |
+| cold start, 400, 550 and 700 MHz, fit_tt | 1.500, 0.975 and 0.766 us (model) |
+| cold start, 400, 550 and 700 MHz, fit_ss_hot | 1.340, 0.858 and 0.674 us (model) |
+| cold start, 400, 550 and 700 MHz, fit_ff_cold | 1.420, 1.033 and 0.857 us (model) |
+
+The clock-change cases of the same run are given below. The cycles to lol count clk_ctl cycles
+from the clock's return, the synchronisers included, and the relock time runs from the clock's
+return to `locked`. Every relock lies inside the fit's control window.
+
+| fit | 400 to 700 MHz: lol, relock, band, vctl | 700 to 400 MHz: lol, relock, band, vctl |
 |---|---|---|
-| logic.failures | 0 of 119 checks | `signoff sim signoff/redquad.toml logic` |
-| logic.reset_unknowns | 0 in 1211 samples | the same run |
-| cold start, 400 MHz, nominal fit | 1.500 us (model) | the same run |
-| cold start, 550 MHz, nominal fit | 0.975 us (model) | the same run |
-| cold start, 700 MHz, nominal fit | 0.674 us (model) | the same run |
+| nominal | 4 cycles, 0.571 us, band 0, 0.650 V | 3 cycles, 1.320 us, band 2, 0.852 V |
+| fit_tt | 4 cycles, 0.663 us, band 1, 0.871 V | 3 cycles, 1.320 us, band 2, 0.827 V |
+| fit_ss_hot | 4 cycles, 0.571 us, band 0, 0.802 V | 4 cycles, 1.160 us, band 1, 0.773 V |
+| fit_ff_cold | 4 cycles, 0.754 us, band 2, 0.893 V | 4 cycles, 1.240 us, band 3, 0.732 V |
+
+With the four-window rule of commit 5d23c8c the same cases kept lock in the old band from 400 to
+700 MHz at fit_tt, fit_ss_hot and fit_ff_cold, and from 700 to 400 MHz at fit_ss_hot, at delay T
+inside the window (band 2 at 1.159 V, band 1 at 1.079 V, band 3 at 0.979 V and band 0 at 0.561 V).
+The pinned case at band 0 stepped to band 1 there, once the pin had saturated (the bench of commit
+67cf356 on the RTL of commit 5d23c8c, 10 misses of 281 checks).
+
+The transistor loop bench (`signoff sim signoff/redquad.toml loop --corner tt`, schematic, RTL of
+commit fe11ddc, run from commit 6878a51) checks the new loss-of-lock rule with the logic
+co-simulated. The loop locked at 300 ns in band 1 and held lock for the 60 cycles measured, with
+settling in 15 cycles, 4.19 % overshoot, 4.20 ps static error, 0.154 ps DJ and 6.11 mW. lol stayed
+low through the whole run, the catchers (cact_up, cact_dn) stayed low in lock and the bench
+counted no coarse pulse in lock.
 
 `python3 benches/logic_tb/run.py cold_start --fit FIT.json --fref 400e6 --work DIR` runs the cold
 start alone against a given fit and prints `cold_start_us`, for the model bench. pytest keeps short
 cases of the same logic in `tests/rtl/tb_rq_ctl.sv` (Icarus), `tests/test_rtl.py` (that testbench,
 Verilator lint, Yosys synthesis, the d_cosim smoke deck) and `tests/test_logic_bench.py` (the
-harness, the runner and two planted slips applied to a copy: the unreset register of
-`tests/cases/unreset_thr.patch`, which the reset test must count, and the loss of lock blind to
-the harmonic samplers of `tests/cases/lol_ignores_harmonics.patch`, which the bench's 2T case must
+harness, the runner and four planted slips applied to a copy: the unreset register of
+`tests/cases/unreset_thr.patch`, which the reset test must count, the loss of lock blind to the
+harmonic samplers of `tests/cases/lol_ignores_harmonics.patch`, which the bench's 2T case must
+miss, the four-window loss of lock of `tests/cases/lol_waits_four_windows.patch`, which the
+clock-change cases from 400 to 700 MHz on the three fitted corners must miss, and the band step
+between windows of `tests/cases/step_reads_catchers.patch`, which the pinned case at band 0 must
 miss).
