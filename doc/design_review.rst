@@ -101,7 +101,8 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - A pause in the lane clock stops the DLL for good.
      - high
      - DIV8 runs from INBUF ahead of S0; always-on bypass beside every starving nfet;
-       ``pfd_en`` resets at once; four bad windows raise lol and re-run the search from preset.
+       ``pfd_en`` resets at once; one window with coarse activity in lock, or four windows out
+       of the lock window, raise lol and re-run the search from preset (see G6).
      - ``make pause CORNER=tt``: vctl fell to 0.01 V, lol rose 21 cycles after the clock
        returned, the search re-ran and the loop locked again at its old point, 237 cycles after
        the return (redquad-dll: whole-loop runs). ``make pause CORNER=ss_hot`` not yet run.
@@ -119,7 +120,8 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
    * - S4
      - STATUS stays locked with the fine loop out of range.
      - high
-     - Lock-window samplers (see F4); coarse activity or out-of-window in 4 windows loses lock.
+     - Lock-window samplers (see F4); one window with coarse activity, or four windows out of
+       the lock window, lose lock (see G6).
      - Bench ``logic``: a lasting 40 ps error in lock raises lol (model); tests/rtl/tb_rq_ctl.sv.
    * - S5
      - No transistor run exercises the coarse pump's UP.

@@ -220,8 +220,9 @@ time (eight runs at once): tune 7 to 9 minutes against 1.8 to 2.9, line 10 to 16
 drawn line is flat, with 431 devices (every finger of a starving device apart) and 700 wiring
 capacitors, where the schematic line holds 185 devices when flattened, so each time step costs
 about three times as much. The merge was therefore reverted (commits 65b56d9 and 21ffe9f), and
-the extracted line stays on branch `extract` until the runs fit the budget. Multi-finger devices
-drawn and extracted as one device each would bring the device count back near the schematic's.
+the extracted line left the rows until the runs fit the budget. Its commits are 486e0cf to
+117fcaa, merged at da9a878, and they stay in the history. Multi-finger devices extracted as one
+device each would bring the device count back near the schematic's (section 9).
 
 The figures that did come out of that run on the extracted line are given below. signoff's table
 marks them schematic, because every other block of those benches is a schematic.

@@ -325,7 +325,7 @@ are given in the table below.
 
 The sigma is 11.4 ps where trial A gave 4.7 ps on the PFD_F of commit 0cf46ff. The repair lowered
 the fine pump's gain near lock from about 3.8 to 1.0 I_F, so a given charge error from mismatch
-moves the static error about 3.5 times as far (Design failures, note 74). With the detector
+moves the static error about 3.5 times as far (Design failures, note 75). With the detector
 balanced again by a narrower XMdon (Pump runs, section 8) the sigma falls to 7.05 ps, since the
 lock point moves back near zero error. The second netlist is the design of commit d4e95c2, whose
 line bench runs in CI.

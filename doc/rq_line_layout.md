@@ -166,7 +166,7 @@ stopped once a row had missed give no figure.
 | c2d8c07 | the same | ss_hot, -40 / 27 C | 173.6 / 155.4 | 758.4 / 765.3 | 2.78 / 10.84 |
 
 On commit 486e0cf the bench refused its late scan at tt, -40 and 125 C and at ss_hot, 27 C (Design
-failures, note 70).
+failures, note 79).
 
 ## 7. Lock frequency of the line alone
 
