@@ -108,6 +108,9 @@ def use_band(band):
     T = 1.0 / F_CLK[band]
 
 
+LINE = ROOT / "spice" / "rq_line.spice"
+
+
 def plateau_times():
     """Start of each plateau's reading window, and the start of each charge step."""
     span = (CYCLES_SETTLE + CYCLES_READ) * T
@@ -130,7 +133,7 @@ def deck(corner, band, wrfile):
     lines = [f"* pump_gain {corner} band {band}", hdr]
     for cell in ("rq_bias", "rq_inbuf", "rq_line", "rq_cp_f", "rq_cp_c", "rq_lf",
                  "rq_core"):
-        lines.append(f".include {ROOT}/spice/{cell}.spice")
+        lines.append(f".include {LINE if cell == 'rq_line' else ROOT / 'spice' / (cell + '.spice')}")
     lines += [f"Vdd vdd 0 {vdd}", f"Vlane vdd_lane 0 {vdd}",
               f"Vb0 band0 0 {vdd if band & 1 else 0}", f"Vb1 band1 0 {vdd if band & 2 else 0}",
               f"Vhi hi 0 {vdd}", "Vlo lo 0 0", f"Vduty vduty 0 {vdd / 2}",
@@ -192,9 +195,15 @@ def main(argv=None):
     ap.add_argument("corner")
     ap.add_argument("--bands", default="0,1,2,3")
     ap.add_argument("--run-dir", default=None)
+    ap.add_argument("--line", type=pathlib.Path, help="rq_line netlist in place of the schematic, "
+                    "such as the merged extraction build/merged/rq_line.spice")
     a = ap.parse_args(argv)
+    global LINE
+    view = "schematic"
+    if a.line:
+        LINE, view = a.line.resolve(), "line from " + str(a.line)
     rundir = pathlib.Path(a.run_dir or f"/tmp/pump_gain_{a.corner}")
-    print(f"pump_gain corner {a.corner} (schematic): line, S0, both pumps idle and C_LOOP on vctl; "
+    print(f"pump_gain corner {a.corner} ({view}): line, S0, both pumps idle and C_LOOP on vctl; "
           f"{Q_STEP * 1e15:.0f} fC taken off vctl a step")
     print("band  vctl_V  delay_ps  Kdl_ps_per_V  C_pF  G_ps_per_fC  I_F_uA  beta_F  I_C_uA  beta_C")
     curves, pumps, v_gs = {}, {}, []

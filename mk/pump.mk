@@ -27,10 +27,10 @@ cpc-enable:
 	@set -e; for c in $(PUMP_CORNERS); do \
 	  python3 benches/cpc_enable.py $$c --run-dir $(PUMP_RUN_DIR)/cpc_$$c; done
 
-# line delay per unit of charge on vctl, and beta of each pump (review F9)
-pump-gain:
+# line delay per unit of charge on vctl and beta of each pump, on the drawn line (review F9)
+pump-gain: build/merged/rq_line.spice
 	@set -e; for c in $(PUMP_CORNERS); do \
-	  python3 benches/pump_gain.py $$c --run-dir $(PUMP_RUN_DIR)/gain_$$c; done
+	  python3 benches/pump_gain.py $$c --line $< --run-dir $(PUMP_RUN_DIR)/gain_$$c; done
 
 # fine pump dummy node against vctl at zero error (review G3); every corner runs before a failure
 cpf-follower:

@@ -73,6 +73,14 @@ PARTS = {
                                                                        "DN", "SP", "DP")]),
     "dcd_inv":    ("rq_dcd", [f"XM{d}{k}" for k in _PUMPS for d in ("Kn", "Kp", "An", "Ap")]),
     "dcd_steer":  ("rq_dcd", [f"XM{d}{k}" for k in _PUMPS for d in ("SN", "DN", "SP", "DP")]),
+    "cpf_input":  ("rq_cp_f", ["XMNB", "XSB0", "XMB0", "XSB1", "XMB1"]),
+    "cpf_main":   ("rq_cp_f", ["XMNS", "XMNP", "XMPD", "XMPS", "XMNT", "XMTD", "XMPT"]),
+    "cpf_replica": ("rq_cp_f", ["XRPS", "XRPT", "XRSU", "XRSD", "XRNS", "XCR"]),
+    "cpf_amp":    ("rq_cp_f", ["XET", "XEA", "XEB", "XEPA", "XEPB", "XEPO", "XEPC", "XEND",
+                               "XENO", "XPTN", "XPTD", "XFT", "XFA", "XFB", "XFBD", "XFBM"]),
+    "cpf_switch": ("rq_cp_f", ["XSU", "XSUD", "XSD", "XSDD", "XLDN", "XLDNB"]),
+    "cpf_follow": ("rq_cp_f", ["XOT", "XOA", "XOB", "XOPA", "XOPB", "XQBN", "XQBP", "XQT", "XQA",
+                               "XQB", "XQNA", "XQNB", "XCD"]),
 }
 for _part, (_cell, _names) in PARTS.items():
     GROUPS[_part] = [f"{_cell}:{n}" for n in _names]

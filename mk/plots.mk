@@ -1,0 +1,12 @@
+# ------------------------------------------------------------------------------
+# plots.mk  committed plots from run folders
+# ------------------------------------------------------------------------------
+.PHONY: lock-plot
+
+LOOP_RUN ?= build/signoff/redquad/spec/loop/tt
+COMMIT   ?= $(shell git rev-parse --short HEAD)
+
+# lock transient of the loop bench at tt, from the run folder of a signoff run
+lock-plot:
+	$(PYTHON) doc/plot_lock.py $(LOOP_RUN) doc/lock_tt.png \
+	  "loop bench, tt, commit $(COMMIT), line extracted"

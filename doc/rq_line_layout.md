@@ -238,3 +238,56 @@ higher near the top of the window, and f_low falls by about 5 % at ff_cold, -40 
 The follower was backed out of the line at commit 55138c4's successor, because the loop bench at
 ss_hot then found no band that holds both the lock point and the 90 degree start in the window
 (Design failures, note 74). The drawn block is again that of sections 1 to 7.
+
+## 9. The merged extraction in every row
+
+Magic extracts every finger of a device as a device of its own, so its netlist of the drawn line
+holds 431 devices (389 transistors and 42 MIM units) and 700 wiring capacitors. `make layout`
+writes that netlist with `signoff extract` to `build/magic/rq_line.spice` and then merges it with
+`layout/merge_fingers.py` into `build/merged/rq_line.spice`. Fingers merge where model, W, L and
+nets agree, a transistor's drain and source in either order. Each merged device is one kit device
+with `mult=N m=N`, its junction areas and perimeters averaged over the fingers so that their sums
+hold, and every wiring capacitor is kept. The merged netlist holds 171 devices (143 transistors and
+28 MIM groups). rq_line's `extracted` key names it in `signoff/rq_line.toml` and
+`signoff/redquad.toml`, so every bench of both configurations simulates it. signoff takes it after
+its own LVS match and its check that it holds at least half of Magic's capacitance.
+
+`make linecell-merge` (`tools/linecell_merge.py`) runs linecell at tt and at its three
+temperatures on both netlists side by side and fails where f_high or f_low differ by more than
+0.5 %. Its results on commit 150e18d are given in the table below (extracted).
+
+| figure | temp (C) | Magic's netlist (MHz) | merged (MHz) | difference |
+|---|---|---|---|---|
+| f_high | -40 | 1615.0 | 1615.0 | 0.00 % |
+| f_high | 27 | 1572.0 | 1572.0 | 0.00 % |
+| f_high | 125 | 1495.0 | 1495.0 | 0.00 % |
+| f_low | -40 | 220.8 | 220.8 | 0.00 % |
+| f_low | 27 | 192.7 | 192.9 | +0.10 % |
+| f_low | 125 | 165.6 | 165.5 | -0.06 % |
+
+The three linecell runs took 145.2 s of CPU on Magic's netlist and 64.0 s on the merged one.
+`signoff run signoff/rq_line.toml -j 2` on the same design ended SIGNOFF PASS in 69 s: DRC
+(KLayout and Magic) found no violation, LVS matched 185 devices and 11 ports, the extraction held
+1026 fF of wiring, the area is 9342.1 um2, the least line_alone_high is 1161 MHz (ss_hot, 125 C)
+and the greatest line_alone_low is 317.3 MHz (ff_cold, -40 C).
+
+The tune bench ran on the merged netlist at three corners and three temperatures each
+(`signoff sim signoff/redquad.toml tune --corner tt,ss_hot,ff_cold -j 3`, design of commit
+150e18d, extracted line with the other blocks as schematics). Every row is met, and the figures
+are within 0.5 MHz of section 6's. The least margins are band_high 740.1 MHz at ss_hot, -40 C,
+band_low 317.2 MHz at ff_cold, -40 C, and band_overlap 15.06 % at ss_hot, -40 C. The nine runs
+took 5.3 minutes on three workers.
+
+The loop bench ran on the same netlists at the three corners (`signoff sim signoff/redquad.toml
+loop --corner tt,ss_hot,ff_cold -j 3`, design of commit 150e18d with the logic of commit 5d23c8c,
+extracted line). Each run took about 16 minutes, beside other runs on the eight cores, as on the
+schematic. The figures are the following.
+
+| corner | band | lock at (V) | settle (cycles) | overshoot (%) | static error (ps) | DJ (ps) | power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.819 | 16 | 3.95 | 4.92 | 0.161 | 6.47 |
+| ss_hot | 0 | 0.746 | 23 | 6.59 | 3.97 | 0.153 | 5.69 |
+| ff_cold | 3 | 0.914 | 13 | 0.005 | 11.29 | 0.173 | 8.12 |
+
+Every loop row is met. Power is a row at tt alone, and the figures at ss_hot and ff_cold are given
+for reference.

@@ -51,3 +51,20 @@ from -33.5 to +13.2 ps over the 20 samples; sample 2's is -32 ps.
 The CI run of commit 2458e00, on the same sources, gave 6.94 degrees at sample 2, the other
 samples within 4.74 degrees, and sample 2's static error -32.8 and -33.5 ps for the 45 and 55 %
 inputs (`signoff run signoff/redquad.toml`, schematic).
+
+## On the extracted line
+
+With the merged extraction of the drawn line in every row, the 20 samples draw other numbers for
+every device, since the netlist's devices and their order changed. The line bench gave 12.23
+degrees at sample 12, 6.30 at sample 16 and 5.83 at sample 1, the other 17 samples within 3.22
+degrees (`signoff sim signoff/redquad.toml line --corner tt,ss_hot,ff_cold -j 3`, its tt samples,
+design of commit 150e18d, extracted line). The fine loop's static error spreads from -59.9 to
++22.4 ps, sigma about 17 ps. Sample 12 was rerun one block at a time (`tools/mismatch_blocks.py
+--seeds 12 --cell rq_line=build/merged/rq_line.spice`), which reproduces it exactly (-59.9 ps,
+12.23 degrees). With no mismatch the error is -8.1 ps. CP_F alone gives -46.6 ps, PFD_F alone
+-20.1 ps and the line's devices -8.2 ps. Within CP_F the steering switches add -14.3 ps, the main
+mirrors -10.6 ps and the replica -11.4 ps, while the input mirror, the error amplifier and the
+dummy-node follower add nothing measurable. No one group sets it, and the groups' shares add up
+to within 2.2 ps of CP_F's whole figure. Any current mismatch between the up and down halves acts
+over the both-on pulse of about 350 ps in lock (Design failures, note 71). Only seed 12 was run by
+block, and no new attempt was made on the sizes.
