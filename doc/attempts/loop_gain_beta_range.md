@@ -47,3 +47,13 @@ frequency from 400 to 700 MHz at every corner. beta_F runs from 0.090 to 0.198 o
 points and the sum stays at most 0.68, within the loop's 0.07 to 0.27. At 600 MHz beta_F is
 0.121, 0.134 and 0.096 at tt, ss_hot and ff_cold, so ff_cold misses the 0.1 at 600 MHz of
 rq_cp_f's band scaling by 0.004 (schematic). No new attempt was made on the currents.
+
+## On the drawn line
+
+`make pump-gain` now runs on the merged extraction of the drawn line (`benches/pump_gain.py
+--line build/merged/rq_line.spice`), as every row simulates it. On the design of commit 150e18d
+beta_F runs from 0.083 to 0.158 at tt, 0.095 to 0.166 at ss_hot and 0.079 to 0.135 at ff_cold
+over the lock points it places, and the sum stays at most 0.57 (extracted). The least values lie
+at the fast end of bands 1 (tt) and 2 (ff_cold). At ss_hot the bench places no lock point from
+400 to 546 MHz, because its plateaus in bands 1 to 3 lose edges below about 0.79 V at its 400 MHz
+clock. No new attempt was made on the currents.
