@@ -11,8 +11,9 @@ redquad-dll design review
 
 Each finding of the design reviews is listed below with its failing case, its severity, the fix
 (or the reason for none) and the test or run that would fail if the fault came back. R1 to R10 are
-the findings on the plan, S1 to S5 the cases of the second reading of the plan, and F1 to F10 the
-findings on the first loop on transistors. Severity is high where a binding row or lock itself
+the findings on the plan, S1 to S5 the cases of the second reading of the plan, F1 to F10 the
+findings on the first loop on transistors, and G1 to G9 those on the logic, the model and the
+drawn line. Severity is high where a binding row or lock itself
 fails, medium where a budget is exceeded with the row still met, and low for records.
 
 The table below lists every finding. A run named as ``make X`` is a design-time target whose
@@ -192,6 +193,20 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - high
      - TIE against the reference period, only each edge type's offset removed.
      - tests/test_meas_loop.py: a 10 ps linear drift gives 10 ps; a 48 % duty clock gives 0 ps.
+   * - G1
+     - Magic extracts every finger apart (431 devices where 171 distinct ones stand), so every
+       run on the extracted line took about three times as long and it left the rows.
+     - medium
+     - ``layout/merge_fingers.py`` merges parallel fingers into one kit device with
+       ``mult=N m=N``, junction sums kept and every wiring capacitor kept, and rq_line's
+       ``extracted`` key names that netlist in both configurations (``make layout``). The
+       starving devices are 1.26 times wider again for the drawn wiring (Design failures,
+       notes 77 and 78).
+     - tests/test_merge_fingers.py (known fingers, either terminal order, garbled lines).
+       ``make linecell-merge`` (Delay line: drawn block, section 9): f_high and f_low at tt
+       within 0.10 % of Magic's netlist, 64.0 against 145.2 s of CPU (commit 150e18d,
+       extracted). Benches ``tune``, ``line`` and ``loop`` at three corners on the merged line
+       (design of commit 150e18d, extracted): every row met but spacing_mismatch.
    * - G2
      - The fine pump delivers three to four times I_F per ps of error near lock, so beta_F near
        lock is 0.35 to 1.13 and fine bandwidth misses at ss_hot and tt.
@@ -227,6 +242,28 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
        found no band on it, so it was backed out (Design failures, note 74).
      - ``tools/vctlp_pole.py``; the model bench prints the pole. Open on signoff/pending with
        three attempts (doc/attempts/vctlp_pole.md).
+   * - G6
+     - With a corner's fit, a clock that stops for 1 us and returns at another frequency keeps
+       lock in the old band, and a pinned acquisition at band 0 above its range steps to band 1.
+     - high
+     - One window with coarse activity in lock loses lock, since a coarse pulse needs an error
+       above Td; a band step is decided only at the window that completes the run, in the
+       direction that the run held (Design failures, notes 83 and 84).
+     - Bench ``logic``: clock change both ways on every fit, lol 3 to 4 clk_ctl cycles after the
+       return and relock inside the control window, the band 0 pin holds band 0 (commit
+       a73df5b, model); planted ``lol_waits_four_windows.patch`` and
+       ``step_reads_catchers.patch``; tests/rtl/tb_rq_ctl.sv. Bench ``loop`` at tt with the new
+       rule: locked, no coarse pulse in lock, lol stays low (RTL of fe11ddc, schematic).
+   * - G8
+     - Records: the README mixed runs of three netlists, doc/ci_time.md named a branch that does
+       not exist, the reverts dropped failure notes and an attempts file, pending rows held old
+       figures, and .ci/setup did not install patch.
+     - low
+     - Every figure names its bench, corner, commit and netlist; the dropped notes are notes
+       77 to 81 of Design failures and doc/attempts/band_overlap.md; every pending row carries
+       today's figure; .ci/setup installs patch and checks magic and netgen.
+     - The README's results come from one CI run, named there; ``make lock-plot`` makes the
+       lock plot from that run's folder.
    * - G9
      - Every kit device with m= draws the mismatch of one finger.
      - medium
