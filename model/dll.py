@@ -1,23 +1,31 @@
 #------------------------------------------------------------------------------
 # dll.py  sampled z-domain model of the loop
 #------------------------------------------------------------------------------
-"""One update per reference cycle:
+"""One update per reference cycle, on one error e (clk360 against the clk0 edge it is paired
+with, the same for the report and for the pumps):
 
-    e[k+1] = e[k] - G(b, vctl) * (q_F(e[k]) + q_C(e[k])) + offsets
+    e[k+1] = e[k] - G(b, vctl) * (a q[k] + (1 - a) q[k-1]) + offsets
+    q = q_F(e) + q_C(e)
     q_F(e) = I_F(b) * dz(e)                         fine pump, PFD dead zone dz
     q_C(e) = I_C(b) * gate(|e| - Td(thr)) * sign(e)  coarse pump through the lock control
     gate(x) = max(x, 0)
+    a q = (1 - s) q - m / D                          the part of q that the next edges see
 
 These are the ideal laws. A fitted corner holds the charge that the PFDs, the lock control and
-the pumps deliver a cycle against the error, measured in one band, and the model then takes
-q_F and q_C from those curves, scaled to the band by the pumps' currents.
+the pumps deliver a cycle against the error, and its mean time after clk0, measured in one band;
+the model then takes q_F and q_C and their first moments m from those curves, scaled to the band
+by the pumps' currents. s is S0's share of the line (clk0 leaves S0, a stage on vctl, so a charge
+moves the next clk0 edge by s of the line's change) and D the line's delay (the next clk360 edge
+enters the line at clk0's edge and misses the part of the change that lands while it is in
+flight). a is a block figure: about 1 - 0.25 - 580 / 1850 for the coarse charge at tt.
 
 G is the delay change per unit of pump charge with the line on vctl, G = -Kdl(b, vctl) / C(vctl),
-where C counts the loop capacitor, the line's gates and the pumps. The state is carried as vctl,
-so that G follows the measured curve point by point; the p-side half of every stage follows vctlp,
-which lags vctl through the replica's pole, as a second state. clk0 leaves S0, a line stage on
-vctl, so a change of vctl moves the reference edge a cycle before the edge it is paired with. Units are SI. A positive error is
-a line longer than one period, which makes UP charge, raises vctl and shortens the line.
+where C counts the loop capacitor, the line's gates and the pumps, and Kdl is the slope of the
+line's delay at the reference clock. The state is carried as vctl, so that G follows the measured
+curve point by point; the p-side half of every stage follows vctlp, which lags vctl through the
+replica's pole, as a second state. Outside the control window the delay, its slope and the pumps'
+currents are held at their edge values. Units are SI. A positive error is a line longer than one
+period, which makes UP charge, raises vctl and shortens the line.
 """
 import json
 import math
@@ -61,6 +69,10 @@ class Fit:
     ref_share: float = 0.25    # clk0's own delay on vctl (S0) as a share of the line's
     fine_charge: dict = None   # measured q_F: {"band", "err": [s], "charge": [C]}
     coarse_charge: dict = None # measured q_C: {"band", "err": [s], "charge": [code][C]}
+    line_clock: list = None    # Hz, [band][point], the clock at which line_delay was measured
+    line_clock_slope: list = None  # s/Hz, [band][point], the delay's change with that clock
+    i_f_edge: list = None      # A, [band][v_lo, v_hi], fine current at the window's edges
+    i_c_edge: list = None      # A, [band][v_lo, v_hi], the same for the coarse pump
 
     def __post_init__(self):
         self._check()
@@ -164,6 +176,24 @@ class Fit:
         real("ref_share", 0.0, 1.0)
         self._check_law("fine_charge", 1)
         self._check_law("coarse_charge", CODES)
+        if (self.line_clock is None) != (self.line_clock_slope is None):
+            raise FitError("line_clock and line_clock_slope come together or not at all")
+        for name, lo, hi in (("line_clock", 1e6, 1e11), ("line_clock_slope", -1e-15, 1e-15)):
+            table = getattr(self, name)
+            if table is None:
+                continue
+            if not isinstance(table, list) or len(table) != BANDS:
+                raise FitError(f"{name} must hold {BANDS} bands")
+            for b, r in enumerate(table):
+                row(f"{name}[{b}]", n, lo, hi, values=r)
+        for name in ("i_f_edge", "i_c_edge"):
+            edge = getattr(self, name)
+            if edge is None:
+                continue
+            if not isinstance(edge, list) or len(edge) != BANDS:
+                raise FitError(f"{name} must hold {BANDS} bands")
+            for b, r in enumerate(edge):
+                row(f"{name}[{b}]", 2, 1e-9, 1e-2, values=r)
 
     def _check_law(self, name, rows):
         law = getattr(self, name)
@@ -192,25 +222,56 @@ class Fit:
         if any(b <= a for a, b in zip(err, err[1:])):
             raise FitError(f"{name}: errors must increase")
 
+    # ---- the control window ----
+    def held(self, vctl):
+        """vctl held inside the control window and the measured curve: the line's delay and
+        slope are those of the window's edge beyond it, never an extrapolation."""
+        lo = max(self.v_lo, self.vctl_points[0])
+        hi = min(self.v_hi, self.vctl_points[-1])
+        return min(max(vctl, lo), hi)
+
+    def current_scale(self, pump, band, vctl):
+        """The pump's current at vctl over its mid-window value (i_f, i_c), linear from the
+        window's middle to the measured values at its edges and held at them beyond; 1 where
+        the fit holds no edge currents."""
+        edge = self.i_f_edge if pump == "f" else self.i_c_edge
+        if edge is None:
+            return 1.0
+        mid = self.i_f[band] if pump == "f" else self.i_c[band]
+        lo, hi = edge[band]
+        return float(np.interp(vctl, [self.v_lo, (self.v_lo + self.v_hi) / 2, self.v_hi],
+                               [lo / mid, 1.0, hi / mid]))
+
     # ---- the line and the gain ----
-    def delay(self, band, vctl):
-        """Line delay t0 -> t360 (s) at a held vctl, linear between points and past the ends."""
-        x, y = np.asarray(self.vctl_points), np.asarray(self.line_delay[band])
+    def curve(self, band, f=None):
+        """The line's delay (s) at each point: as measured, each at its own clock, or with a
+        clock f the delays at that clock, linear in the clock from the two passes of the line
+        run."""
+        row = np.asarray(self.line_delay[band], dtype=float)
+        if f is None or self.line_clock is None:
+            return row
+        return row + np.asarray(self.line_clock_slope[band]) * (f - np.asarray(self.line_clock[band]))
+
+    def delay(self, band, vctl, f=None):
+        """Line delay t0 -> t360 (s) at a held vctl, linear between points and past the ends;
+        at the clock f where given (section `curve`)."""
+        x, y = np.asarray(self.vctl_points), self.curve(band, f)
         i = int(np.clip(np.searchsorted(x, vctl) - 1, 0, x.size - 2))
         return float(y[i] + (y[i + 1] - y[i]) * (vctl - x[i]) / (x[i + 1] - x[i]))
 
-    def kdl(self, band, vctl):
-        """d(delay)/d(vctl) (s/V), the segments' slopes interpolated at their midpoints."""
-        x, y = np.asarray(self.vctl_points), np.asarray(self.line_delay[band])
+    def kdl(self, band, vctl, f=None):
+        """d(delay)/d(vctl) (s/V), the segments' slopes interpolated at their midpoints; at the
+        clock f where given, as the loop sees it at a clock it does not change."""
+        x, y = np.asarray(self.vctl_points), self.curve(band, f)
         mid = (x[1:] + x[:-1]) / 2
         return float(np.interp(vctl, mid, np.diff(y) / np.diff(x)))
 
     def c(self, vctl):
         return float(np.interp(vctl, self.vctl_points, self.c_vctl))
 
-    def gain(self, band, vctl):
-        """G (s/C): the line's delay change per unit of UP charge on vctl."""
-        return -self.kdl(band, vctl) / self.c(vctl)
+    def gain(self, band, vctl, f=None):
+        """G (s/C): the line's delay change per unit of UP charge on vctl (at the clock f)."""
+        return -self.kdl(band, vctl, f) / self.c(vctl)
 
     def i_f_lock(self, band):
         """The fine pump's charge per unit of error near lock (A): I_F for the ideal law, the
@@ -222,15 +283,16 @@ class Fit:
         q = np.interp([-step, step], law["err"], law["charge"])
         return float((q[1] - q[0]) / (2 * step)) * self.i_f[band] / self.i_f[law["band"]]
 
-    def beta_f(self, band, vctl):
-        return self.gain(band, vctl) * self.i_f_lock(band)
+    def beta_f(self, band, vctl, f=None):
+        return self.gain(band, vctl, f) * self.i_f_lock(band)
 
-    def beta_c(self, band, vctl):
-        return self.gain(band, vctl) * self.i_c[band]
+    def beta_c(self, band, vctl, f=None):
+        return self.gain(band, vctl, f) * self.i_c[band]
 
-    def vctl_for(self, band, delay):
-        """The vctl (V) at which the line's delay is `delay`, or None outside the table."""
-        x, y = np.asarray(self.vctl_points), np.asarray(self.line_delay[band])
+    def vctl_for(self, band, delay, f=None):
+        """The vctl (V) at which the line's delay is `delay` (at the clock f), or None outside
+        the table."""
+        x, y = np.asarray(self.vctl_points), self.curve(band, f)
         for i in range(x.size - 1):
             a, b = y[i], y[i + 1]
             if min(a, b) <= delay <= max(a, b) and a != b:
@@ -241,6 +303,20 @@ class Fit:
 class Loop:
     """The loop around one fitted corner, stepped one reference cycle at a time.
 
+    One error: the error that a cycle reports and the error its PFDs and pumps act on are the
+    same pair of edges, clk360 of one input edge against clk0 of the next. A cycle's charge
+    lands over two cycles. clk0 leaves S0, a stage on vctl, so the charge moves the next clk0
+    edge by S0's share s of the line's change; and the next clk360 edge enters the line at
+    clk0's edge while the charge arrives a mean time t_q after it, so the edge sees only the
+    share (1 - t_q / D) of the change. Of a charge q the first cycle sees q1 = (1 - s) q - m / D,
+    with m the charge's first moment in time after clk0 (q t_q, from the chain run), and the
+    cycle after it the rest:
+
+        e[k+1] = e[k] - G (a q[k] + (1 - a) q[k-1]),   a q = q1
+
+    (a = 1 - s for a law without times). vctl is a state, and vctlp a second state with its own
+    pole, so that the delay follows the measured curve at both.
+
     The PFDs pair each clk360 edge with a clk0 edge when they are released. Released by the
     retime flop `release_s` after clk0's edge (the default), they see first whichever edge
     comes next, so a delay a little below T is seen as feedback leading and one more than
@@ -248,6 +324,10 @@ class Loop:
     the agree bench does, so that clk0 comes first. The pairing holds while the error stays
     within one period. `offset_s` is a lasting phase offset that the loop cancels, so the
     line settles offset_s long of T.
+
+    Outside the control window the delay, the line's slope and the pumps' currents are held
+    at their values at the window's edge (and at the measured curve's ends): vctl may run on
+    to a rail there, but the loop cannot lock outside the window.
     """
 
     def __init__(self, fit, f_ref, vctl=None):
@@ -259,8 +339,9 @@ class Loop:
         self.release_after_fb = False
         self.release_s = 100e-12
         self.pairing = None
-        self._ref_before = None
-        self._unseen = 0.0
+        # the last cycle's charge: the delay before it and the share of it that the next
+        # cycle's edges see (None: no charge in flight)
+        self._landing = None
 
     def set_fref(self, f):
         if not f > 0:
@@ -270,8 +351,21 @@ class Loop:
 
     # ---- line ----
     def delay_s(self, band):
+        """The line's delay t0 -> t360 at the present vctl and vctlp, held at the window's
+        edges."""
         f = self.fit
-        return (1 - f.p_share) * f.delay(band, self.vctl) + f.p_share * f.delay(band, self.vp)
+        return ((1 - f.p_share) * f.delay(band, f.held(self.vctl), self.f_ref)
+                + f.p_share * f.delay(band, f.held(self.vp), self.f_ref))
+
+    def seen_s(self, band):
+        """The line's delay as the next pair of edges sees it: S0 moves clk0 by its share of
+        the last cycle's change, and the next clk360 edge misses the part of the last charge
+        that arrived after it entered the line."""
+        d = self.delay_s(band)
+        if self._landing is None:
+            return d
+        before, missed = self._landing
+        return d - self.fit.ref_share * (d - before) - missed
 
     def _clamp(self):
         self.vctl = min(max(self.vctl, 0.0), self.fit.vdd)
@@ -287,52 +381,58 @@ class Loop:
         i = int(np.clip(np.searchsorted(err, e) - 1, 0, len(err) - 2))
         return charge[i] + (charge[i + 1] - charge[i]) * (e - err[i]) / (err[i + 1] - err[i])
 
-    def _when(self, law, row, e):
-        """Mean time of the charge after clk0's edge (s), 0 where the law has none."""
+    @classmethod
+    def _moment(cls, law, row, e):
+        """First moment of the law's charge in time after clk0's edge (C s) at error e, linear
+        between the measured points; 0 where the law has no times."""
         if law is None or "time" not in law:
             return 0.0
+        charge = law["charge"] if row is None else law["charge"][row]
         times = law["time"] if row is None else law["time"][row]
-        return float(np.interp(e, law["err"], times))
+        return cls._law(law["err"], [q * t for q, t in zip(charge, times)], e)
 
     def _fine_charge(self, e, band):
+        """Fine charge and its moment after clk0, at the pump's current held at the window."""
         f = self.fit
+        held = f.current_scale("f", band, self.vctl)
         if f.fine_charge is not None:
             law = f.fine_charge
-            scale = f.i_f[band] / f.i_f[law["band"]]
-            return scale * self._law(law["err"], law["charge"], e)
+            scale = held * f.i_f[band] / f.i_f[law["band"]]
+            return (scale * self._law(law["err"], law["charge"], e),
+                    scale * self._moment(law, None, e))
         width = max(abs(e) - f.dead_zone, 0.0)
         side = 1 if e > 0 else -1
-        current = f.i_f[band] * (1 + side * f.mismatch_f[band] / 2)
-        return side * current * width + f.q_offset
+        current = held * f.i_f[band] * (1 + side * f.mismatch_f[band] / 2)
+        return side * current * width + held * f.q_offset, 0.0
 
     def _coarse(self, e, band, thr):
         f = self.fit
+        held = f.current_scale("c", band, self.vctl)
         if f.coarse_charge is not None:
             law = f.coarse_charge
-            q = f.i_c[band] / f.i_c[law["band"]] * self._law(law["err"], law["charge"][thr], e)
-            return q, abs(e) > f.td[thr]
+            scale = held * f.i_c[band] / f.i_c[law["band"]]
+            q = scale * self._law(law["err"], law["charge"][thr], e)
+            return q, scale * self._moment(law, thr, e), abs(e) > f.td[thr]
         width = max(abs(e) - f.td[thr], 0.0)
         side = 1 if e > 0 else -1
-        current = f.i_c[band] * (1 + side * f.mismatch_c[band] / 2)
-        return side * current * width, width > 0
+        current = held * f.i_c[band] * (1 + side * f.mismatch_c[band] / 2)
+        return side * current * width, 0.0, width > 0
 
     # ---- one reference cycle ----
     def cycle(self, preset, pfd_en, coarse_en, band, thr):
-        """Advance one reference cycle; return the cycle's error, delay and vctl (at its
-        edges, before the pumps act) and whether the lock control passed an UP or DN pulse
-        to the coarse pump (as the cact catchers see it, coarse_en or not)."""
+        """Advance one reference cycle; return the cycle's error (err_s, clk360 against clk0
+        plus one period), the error its pumps act on (e_pfd_s, against the paired clk0 edge,
+        less offset_s: the same pair of edges), delay and vctl (at its edges, before the pumps
+        act) and whether the lock control passed an UP or DN pulse to the coarse pump (as the
+        cact catchers see it, coarse_en or not)."""
         if band not in range(BANDS) or thr not in range(CODES):
             raise ValueError(f"band {band!r} or threshold code {thr!r} out of range")
         f, T = self.fit, self.T
-        # the clk360 edge of this cycle was in the line while the last charge arrived
-        delay = self.delay_s(band) - self._unseen
-        self._unseen = 0.0
-        # clk0 passes S0 on vctl too: the edge it pairs with left through S0 a cycle earlier
-        ref = f.ref_share * delay
-        shift = 0.0 if self._ref_before is None else self._ref_before - ref
-        self._ref_before = ref
-        out = {"err_s": delay - T + shift, "delay_s": delay, "vctl": self.vctl,
+        seen = self.seen_s(band)
+        out = {"err_s": seen - T, "e_pfd_s": None, "delay_s": seen, "vctl": self.vctl,
                "upc": False, "dnc": False}
+        before = self.delay_s(band)
+        late_v = 0.0              # vctl step of the charge that the next edges miss
 
         if preset:
             self.pairing = None
@@ -342,34 +442,34 @@ class Loop:
             self.vctl += f.i_leak * T / f.c(self.vctl)
         else:
             if self.pairing is None:
-                fb_first = not self.release_after_fb and delay % T > self.release_s
-                self.pairing = math.floor(delay / T) + (1 if fb_first else 0)
-            e = delay - self.pairing * T - self.offset_s
+                fb_first = not self.release_after_fb and seen % T > self.release_s
+                self.pairing = math.floor(seen / T) + (1 if fb_first else 0)
+            e = seen - self.pairing * T - self.offset_s
             while e > T:
                 self.pairing += 1
                 e -= T
             while e < -T:
                 self.pairing -= 1
                 e += T
-            q_f = self._fine_charge(e, band)
-            q_c, passed = self._coarse(e, band, thr)
+            out["e_pfd_s"] = e
+            q_f, m_f = self._fine_charge(e, band)
+            q_c, m_c, passed = self._coarse(e, band, thr)
             out["upc"], out["dnc"] = passed and e > 0, passed and e < 0
             if not coarse_en:
-                q_c = 0.0
+                q_c = m_c = 0.0
             q = q_f + q_c + f.i_leak * T
-            # share of the change the next clk360 edge misses: the part of its flight spent
-            # before the charge arrived
-            late = 0.0
-            if q_f + q_c:
-                when = (q_f * self._when(f.fine_charge, None, e)
-                        + q_c * self._when(f.coarse_charge, thr, e)) / (q_f + q_c)
-                late = min(max(when / delay, 0.0), 1.0)
-            before = self.delay_s(band)
-            self.vctl += q / f.c(self.vctl)
+            c = f.c(self.vctl)
+            late_v = (m_f + m_c) / seen / c
+            self.vctl += q / c
         self._clamp()
         self._follow(T)
-        if pfd_en and not preset:
-            self._unseen = late * (self.delay_s(band) - before)
+        after = self.delay_s(band)
+        missed = 0.0
+        if late_v:
+            vctl, self.vctl = self.vctl, self.vctl - late_v
+            missed = after - self.delay_s(band)
+            self.vctl = vctl
+        self._landing = (before, missed)
         return out
 
     def pause(self, seconds):
@@ -379,7 +479,7 @@ class Loop:
         self.vctl += self.fit.i_leak * seconds / self.fit.c(self.vctl)
         self._clamp()
         self._follow(seconds)
-        self._ref_before = None
+        self._landing = None
 
     # ---- retime readings ----
     def retime(self, band):

@@ -22,9 +22,9 @@ def band_search(fit, f_ref):
             break
     if band < 0:
         return {"band": None, "v_lock": None, "beta_f": math.nan, "in_window": False}
-    v_lock = fit.vctl_for(band, 1.0 / f_ref)
+    v_lock = fit.vctl_for(band, 1.0 / f_ref, f_ref)
     in_window = v_lock is not None and fit.v_lo <= v_lock <= fit.v_hi
-    beta = fit.beta_f(band, v_lock) if v_lock is not None else math.nan
+    beta = fit.beta_f(band, v_lock, f_ref) if v_lock is not None else math.nan
     return {"band": band, "v_lock": v_lock, "beta_f": beta, "in_window": in_window}
 
 
@@ -34,14 +34,15 @@ def frequencies(f_lo=400e6, f_hi=700e6, step=2e6):
 
 def fine_bandwidth(fit, freqs):
     """Largest beta_F f_ref / 2 pi (Hz) over the frequencies and every band that holds lock
-    inside the control window there; returns (bandwidth, band, f_ref, vctl)."""
+    inside the control window there, with the line's slope at that clock; returns (bandwidth,
+    band, f_ref, vctl)."""
     worst = None
     for f in freqs:
         for b in range(BANDS):
-            v = fit.vctl_for(b, 1.0 / f)
+            v = fit.vctl_for(b, 1.0 / f, f)
             if v is None or not fit.v_lo <= v <= fit.v_hi:
                 continue
-            bw = fit.beta_f(b, v) * f / (2 * math.pi)
+            bw = fit.beta_f(b, v, f) * f / (2 * math.pi)
             if worst is None or bw > worst[0]:
                 worst = (bw, b, float(f), v)
     if worst is None:
