@@ -258,7 +258,28 @@ def line_curve(env, instances, netlist):
                 lost.append((b, x))
             row.append(math.nan if d is None else d)
         table.append(row)
-    # where the line lost edges the delay is held at the nearest point that passed them all
+    # the delay's change with the clock, from the two passes where both passed every edge
+    clocks, slopes = [], []
+    for b in range(4):
+        known = {}
+        for i in sparse:
+            d0, d1 = first[f"coarse_{b}_{i}.txt"][0], second[f"lock_{b}_{i}.txt"][0]
+            if d0 is not None and d1 is not None and abs(freq[(b, i)] - LINE_FREQ[b]) > 1e6:
+                known[i] = (d1 - d0) / (freq[(b, i)] - LINE_FREQ[b])
+        xs = sorted(known)
+        row_s = [float(np.interp(i, xs, [known[x] for x in xs])) if xs else 0.0
+                 for i in range(n)]
+        row_f = []
+        for i in range(n):
+            if second[f"lock_{b}_{i}.txt"][0] is None:
+                # the value taken from the first pass, at its clock
+                row_f.append(LINE_FREQ[b])
+            else:
+                row_f.append(freq[(b, i)])
+        clocks.append(row_f)
+        slopes.append(row_s)
+    # where the line lost edges the delay is held at the nearest point that passed them all,
+    # with no change with the clock
     for b, row in enumerate(table):
         good = [i for i, v in enumerate(row) if np.isfinite(v)]
         if len(good) < 3:
@@ -266,6 +287,7 @@ def line_curve(env, instances, netlist):
         for i, v in enumerate(row):
             if not np.isfinite(v):
                 row[i] = row[min(good, key=lambda g: abs(g - i))]
+                slopes[b][i] = 0.0
     (d_lo, vp_lo), (d_hi, vp_hi) = second["probe_0.txt"], second["probe_1.txt"]
     d_p, vp_p = second["probe_2.txt"]
     d_0, vp_0 = second[f"lock_{pb}_{pk}.txt"]
@@ -280,7 +302,7 @@ def line_curve(env, instances, netlist):
         raise rb.BenchError("vctlp follows vctl at no point")
     tau = [x if x is not None else tau[min(known, key=lambda j: abs(j - i))]
            for i, x in enumerate(tau)]
-    return table, lost, p_share, tau
+    return table, lost, p_share, tau, clocks, slopes
 
 
 # ---------------------------------------------------------------- capacitance on vctl
@@ -425,7 +447,7 @@ def pumps(env, instances, netlist):
         if abs(new_mid - mid) < 1e-3:
             break
         mid = new_mid
-    i_f, i_c, mm_f, mm_c = [], [], [], []
+    i_f, i_c, mm_f, mm_c, f_edge, c_edge = [], [], [], [], [], []
     for b in range(4):
         uf, df = (float(np.interp(mid, *fine[(b, s)])) for s in ("up", "dn"))
         uc, dc = (float(np.interp(mid, *coarse[(b, s)])) for s in ("up", "dn"))
@@ -433,10 +455,16 @@ def pumps(env, instances, netlist):
         i_c.append((uc + dc) / 2)
         mm_f.append((uf - df) / ((uf + df) / 2))
         mm_c.append((uc - dc) / ((uc + dc) / 2))
+        # both currents at the window's edges: the model holds them there beyond the window
+        f_edge.append([float(np.mean([np.interp(x, *fine[(b, s)]) for s in ("up", "dn")]))
+                       for x in (v_lo, v_hi)])
+        c_edge.append([float(np.mean([np.interp(x, *coarse[(b, s)]) for s in ("up", "dn")]))
+                       for x in (v_lo, v_hi)])
     idle = rb.read_meas(out, ["i(vf)", "i(vc)"])
     return {"v_lo": v_lo, "v_hi": v_hi, "v_g": v_g, "v_g_from_bias": has_g,
             "i_leak": idle["i(vf)"] + idle["i(vc)"],
-            "i_f": i_f, "i_c": i_c, "mismatch_f": mm_f, "mismatch_c": mm_c}
+            "i_f": i_f, "i_c": i_c, "mismatch_f": mm_f, "mismatch_c": mm_c,
+            "i_f_edge": f_edge, "i_c_edge": c_edge}
 
 
 def _run_around(ok, i):
@@ -614,7 +642,7 @@ def make_fit(env, source):
     pump = pumps(env, instances, netlist)
     print(f"pumps: window {pump['v_lo']:.3f} .. {pump['v_hi']:.3f} V, v_g {pump['v_g']:.3f} V"
           + ("" if pump["v_g_from_bias"] else " (rq_bias has no v_g: preset pulls to v_hi)"))
-    table, lost, p_share, tau = line_curve(env, instances, netlist)
+    table, lost, p_share, tau, clocks, slopes = line_curve(env, instances, netlist)
     points, caps, gains = capacitance(env, instances, netlist, pump["v_lo"], pump["v_hi"],
                                       PUMP_BAND)
     c_vctl = list(np.interp(VCTL_POINTS, points, caps))
@@ -629,7 +657,8 @@ def make_fit(env, source):
               dead_zone=ch["dead_zone"], q_offset=ch["q_offset"], tau_p=tau, p_share=p_share,
               i_leak=pump["i_leak"], tau_preset=11e-9, late_delta=45e-12, inwin_delta=22e-12,
               harm_delay=130e-12, fine_charge=ch["fine_charge"],
-              coarse_charge=ch["coarse_charge"])
+              coarse_charge=ch["coarse_charge"], line_clock=clocks, line_clock_slope=slopes,
+              i_f_edge=pump["i_f_edge"], i_c_edge=pump["i_c_edge"])
     for b, x in lost:
         print(f"line lost edges: band {b} at vctl {x:.2f} V (held at the nearest point)")
     print("capacitance on vctl (pF at V): "
@@ -647,6 +676,16 @@ def describe(fit):
         row = " ".join(f"{d * 1e12:6.0f}" for d in fit.line_delay[b])
         print(f"line delay band {b} (ps at vctl {VCTL_POINTS[0]} .. {VCTL_POINTS[-1]}): {row}")
     print("vctlp pole (MHz): " + " ".join(f"{1 / (2 * math.pi * t) / 1e6:.0f}" for t in fit.tau_p))
+    for b in range(4):
+        print(f"line delay's change with the clock, band {b} (ps/MHz at vctl {VCTL_POINTS[0]} .. "
+              f"{VCTL_POINTS[-1]}): " + " ".join(f"{x * 1e18:.3f}" for x in fit.line_clock_slope[b]))
+    print("pump currents at the window's edges over mid-window, band 1 (fine, coarse): "
+          + ", ".join(f"{e[0] / fit.i_f[1]:.3f} .. {e[1] / fit.i_f[1]:.3f}" for e in [fit.i_f_edge[1]])
+          + ", " + ", ".join(f"{e[0] / fit.i_c[1]:.3f} .. {e[1] / fit.i_c[1]:.3f}"
+                             for e in [fit.i_c_edge[1]]))
+    for name, law in (("fine", fit.fine_charge), ("coarse", fit.coarse_charge)):
+        print(f"charge's share in the first cycle a, 1 - s - t_q / T at 600 MHz, {name}: "
+              + landing(fit, law, 1 / F_LOOP))
     figures = {"i_f_band0_ua": fit.i_f[0] * 1e6, "i_f_band3_ua": fit.i_f[3] * 1e6,
                "i_c_band0_ua": fit.i_c[0] * 1e6, "mismatch_f_pct": max(map(abs, fit.mismatch_f)) * 100,
                "td_code0_ps": fit.td[0] * 1e12, "td_code3_ps": fit.td[3] * 1e12,
@@ -657,12 +696,23 @@ def describe(fit):
         print(f"fit {k} {v:.4g}")
 
 
+def landing(fit, law, delay):
+    """a at each measured error of 100 ps or more, for the law's charge and first moment."""
+    rows = [law["charge"], law["time"]] if law is fit.fine_charge else \
+        [law["charge"][0], law["time"][0]]
+    out = []
+    for e, q, t in zip(law["err"], *rows):
+        if abs(e) >= 100e-12 and abs(q) > 1e-16:
+            out.append(f"{(1 - fit.ref_share - t / delay):.2f} at {e * 1e12:.0f} ps")
+    return ", ".join(out)
+
+
 # ---------------------------------------------------------------- model runs
 
 def fine_bw(fit):
     bw, b, f, v = fine_bandwidth(fit, frequencies())
     print(f"fine bandwidth worst: band {b} at {f / 1e6:.0f} MHz, vctl {v:.3f} V, "
-          f"beta_F {fit.beta_f(b, v):.3f} (fine pump near lock {fit.i_f_lock(b) * 1e6:.0f} uA, "
+          f"beta_F {fit.beta_f(b, v, f):.3f} (fine pump near lock {fit.i_f_lock(b) * 1e6:.0f} uA, "
           f"{fit.i_f[b] * 1e6:.0f} uA at DC)")
     return bw / 1e6
 
@@ -747,7 +797,7 @@ def agree_band(fit):
     found = band_search(fit, F_LOOP)
     order = ([found["band"]] if found["band"] is not None else []) + [0, 1, 2, 3]
     for b in order:
-        v_lock, v_start = fit.vctl_for(b, T), fit.vctl_for(b, 1.125 * T)
+        v_lock, v_start = fit.vctl_for(b, T, F_LOOP), fit.vctl_for(b, 1.125 * T, F_LOOP)
         if v_lock is not None and v_start is not None and \
                 fit.v_lo <= v_start <= v_lock <= fit.v_hi:
             return b, v_lock, v_start
@@ -784,7 +834,7 @@ def agree(env, fit):
     if len(up) == 0 or (len(dn) and dn[0] < up[0]):
         raise rb.BenchError("the coarse pump did not start with UP from 45 degrees long")
     v_rel = float(np.interp(rel[0], t, w["v(xcore.vctl)"]))
-    v_model = fit.vctl_for(band, T + e_tr[0])
+    v_model = fit.vctl_for(band, T + e_tr[0], F_LOOP)
     if v_model is None:
         raise rb.BenchError("the transistor start lies outside the fitted curve")
     e_m = step_response(fit, F_LOOP, band, v_model, len(e_tr), thr=0, release_after_fb=True)
