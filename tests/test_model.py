@@ -5,6 +5,7 @@ import dataclasses
 import json
 import math
 
+import numpy as np
 import pytest
 
 from model import Fit, FitError, Loop, step_response
@@ -231,6 +232,19 @@ def test_fit_json_round_trip(tmp_path):
     lambda d: d.update(line_delay=d["line_delay"][:3]),
     lambda d: d.update(extra=1),
     lambda d: d.update(tau_p="2n"),
+    lambda d: d.pop("ref_share"),
+    lambda d: d.pop("line_clock"),
+    lambda d: d.pop("i_f_edge"),
+    lambda d: d.update(line_clock=[[6e8] * 9] * 4),
+    lambda d: d.update(line_clock=[[6e8] * 9] * 4, line_clock_slope=[[0.0] * 8] * 4),
+    lambda d: d.update(line_clock=[[6e8] * 9] * 4, line_clock_slope=[["x"] * 9] * 4),
+    lambda d: d.update(i_f_edge=[[8e-5, 9e-5]] * 3),
+    lambda d: d.update(i_c_edge=[[3e-4, float("inf")]] * 4),
+    lambda d: d.update(i_c_edge=[[3e-4]] * 4),
+    lambda d: d.update(fine_charge={"band": 1, "err": [-1e-11, 0.0, 1e-11],
+                                    "charge": [-1e-15, 0.0, 1e-15], "time": [3e-10, 3e-10]}),
+    lambda d: d.update(fine_charge={"band": 1, "err": [-1e-11, 0.0, 1e-11],
+                                    "charge": [-1e-15, 0.0, 1e-15], "when": [0, 0, 0]}),
 ])
 def test_garbled_fit_fails(tmp_path, garble):
     data = dataclasses.asdict(Fit.nominal())
@@ -256,3 +270,166 @@ def test_fit_json_writes_numbers_only(tmp_path):
     Fit.nominal().to_json(tmp_path / "fit.json")
     data = json.loads((tmp_path / "fit.json").read_text())
     assert all(math.isfinite(x) for x in data["td"])
+
+
+# ---- one error (review G5) ----
+def test_pumps_act_on_the_reported_error():
+    # S0 a quarter of the line: the first correction of 26 ps shows as 19.5 ps (80.5 ps), and
+    # the pumps act on those 80.5 ps, not on the 74 ps that the line alone would read:
+    # e2 = 80.5 - (0.75 * 16.25 + 0.25 * 26) = 61.8125 ps, with q1 = 8.05 + 8.2 fC
+    loop = loop_at(straight_fit(ref_share=0.25), 100 * PS)
+    errors = []
+    for _ in range(3):
+        out = loop.cycle(False, True, True, 1, 0)
+        assert out["e_pfd_s"] == pytest.approx(out["err_s"], abs=1e-18)
+        errors.append(out["err_s"])
+    assert errors == pytest.approx([100 * PS, 80.5 * PS, 61.8125 * PS], abs=1e-16)
+
+
+def test_offset_and_pairing_leave_one_error():
+    # a lasting offset moves the pumps' zero, not the edges the error is read from
+    loop = loop_at(straight_fit(ref_share=0.25), 100 * PS)
+    loop.offset_s = 30 * PS
+    for _ in range(4):
+        out = loop.cycle(False, True, True, 1, 0)
+        assert out["e_pfd_s"] == pytest.approx(out["err_s"] - 30 * PS, abs=1e-18)
+
+
+def test_idle_pfds_act_on_nothing():
+    out = loop_at(straight_fit(), 100 * PS).cycle(False, False, False, 1, 0)
+    assert out["e_pfd_s"] is None and out["err_s"] == pytest.approx(100 * PS, abs=1e-16)
+
+
+# ---- the two-cycle landing ----
+def fine_only_with_time(t_q, ref_share):
+    """The straight line with a measured fine law of I_F e (100 uA) whose charge arrives t_q
+    after clk0 at every error, and no coarse charge."""
+    errors = [-300e-12, -100e-12, 0.0, 100e-12, 300e-12]
+    fine = {"band": 1, "err": errors, "charge": [100e-6 * x for x in errors],
+            "time": [t_q] * len(errors)}
+    return straight_fit(fine_charge=fine, ref_share=ref_share)
+
+
+def test_charge_lands_over_two_cycles_without_times():
+    # beta_F 0.1, a = 1 - s = 0.75: q0 = 10 fC, e1 = 100 - 7.5, q1 = 9.25 fC,
+    # e2 = 92.5 - (0.75 * 9.25 + 0.25 * 10) = 83.0625 ps
+    errors = step_response(straight_fit(ref_share=0.25), F_REF, 1, 0.85, 3,
+                           coarse_en=False, release_after_fb=True)
+    assert errors == pytest.approx([100 * PS, 92.5 * PS, 83.0625 * PS], abs=1e-16)
+
+
+def landed(t_q, ref_share, first, second, cycles=6):
+    """e[k+1] = e[k] - G (first(a_k) q_k + second(a_{k-1}) q_{k-1}) for the fine law of
+    `fine_only_with_time`, a_k = 1 - s - t_q / D_k with D_k the delay the edges saw, G 1000 s/C."""
+    want, carry = [100 * PS], 0.0
+    for _ in range(cycles - 1):
+        e = want[-1]
+        q = 100e-6 * e
+        a = 1 - ref_share - t_q / (T + e)
+        want.append(e - 1000 * first(a) * q - carry)
+        carry = 1000 * second(a) * q
+    return np.array(want)
+
+
+@pytest.mark.parametrize("t_q, ref_share", [(0.0, 0.0), (400e-12, 0.0), (200e-12, 0.25),
+                                             (900e-12, 0.1)])
+def test_charge_lands_as_a_and_one_minus_a(t_q, ref_share):
+    fit = fine_only_with_time(t_q, ref_share)
+    got = step_response(fit, F_REF, 1, 0.85, 6, coarse_en=False, release_after_fb=True)
+    assert got == pytest.approx(landed(t_q, ref_share, lambda a: a, lambda a: 1 - a),
+                                abs=1e-16)
+    # a swapped a and 1 - a, or a factor of 2 in either share, misses by more than 1 ps (a is
+    # 1, 0.78, 0.64 and 0.40 here)
+    wrong = [(lambda a: 1 - a, lambda a: a), (lambda a: 2 * a, lambda a: 1 - a),
+             (lambda a: a, lambda a: 2 * (1 - a))]
+    for first, second in wrong:
+        other = landed(t_q, ref_share, first, second)
+        if np.allclose(other, got, atol=1e-16):
+            continue                  # a share of zero: the variant is the same law
+        assert np.max(np.abs(other - got)) > 1 * PS
+
+
+def test_roots_stay_real_up_to_beta_044():
+    # z^2 - (1 - a beta) z + (1 - a) beta = 0 with a = 0.75: a real double root at beta 4/9,
+    # so the fine loop alone at beta 0.4 falls without a sign change, and at 0.6 rings
+    for beta, rings in ((0.4, False), (0.6, True)):
+        fit = straight_fit(ref_share=0.25, i_f=[beta * 1e-3] * 4)
+        errors = step_response(fit, F_REF, 1, 0.85, 40, coarse_en=False,
+                               release_after_fb=True)
+        assert bool(min(errors) < -1e-3 * PS) is rings
+
+
+def test_vctlp_lag_adds_to_the_landing():
+    # p side at half the slope with a very slow pole: of the n side's 10 ps, 0.75 shows at
+    # once and the rest a cycle later; the p side's 10 ps stays out
+    fit = straight_fit(p_share=0.5, tau_p=[1e-6] * 5, ref_share=0.25)
+    errors = step_response(fit, F_REF, 1, 0.85, 3, coarse_en=False,
+                           release_after_fb=True)
+    assert errors[1] == pytest.approx(100 * PS - 0.75 * 5 * PS, abs=0.05 * PS)
+    assert errors[2] == pytest.approx(errors[1] - 0.75 * 0.05 * 96.25 * PS - 0.25 * 5 * PS,
+                                      abs=0.05 * PS)
+
+
+# ---- held at the window's edges ----
+def windowed_fit(**changes):
+    """The straight line (0.5 to 1.3 V) with a window of 0.6 to 1.2 V and fine currents of 80
+    and 90 uA at its edges against 100 uA mid-window (coarse: 300 and 350 against 400)."""
+    return straight_fit(v_lo=0.6, v_hi=1.2, v_g=1.0, i_f_edge=[[80e-6, 90e-6]] * 4,
+                        i_c_edge=[[300e-6, 350e-6]] * 4, **changes)
+
+
+@pytest.mark.parametrize("vctl, edge", [(1.25, 1.2), (1.29, 1.2), (1.7, 1.2), (0.55, 0.6),
+                                        (0.1, 0.6), (0.0, 0.6)])
+def test_delay_and_currents_held_beyond_the_window(vctl, edge):
+    fit = windowed_fit()
+    out, at = Loop(fit, F_REF, vctl=vctl), Loop(fit, F_REF, vctl=edge)
+    assert out.delay_s(1) == pytest.approx(at.delay_s(1), abs=1e-18)
+    assert out.delay_s(1) == pytest.approx(fit.delay(1, edge, F_REF), abs=1e-18)
+    for e in (50 * PS, -50 * PS, 150 * PS, -150 * PS):
+        assert out._fine_charge(e, 1)[0] == pytest.approx(at._fine_charge(e, 1)[0], rel=1e-12)
+        assert out._coarse(e, 1, 0)[0] == pytest.approx(at._coarse(e, 1, 0)[0], rel=1e-12)
+    i_edge = 90e-6 if edge > 1 else 80e-6
+    assert out._fine_charge(50 * PS, 1)[0] == pytest.approx(i_edge * 50 * PS, rel=1e-12)
+    c_edge = 350e-6 if edge > 1 else 300e-6
+    assert out._coarse(-150 * PS, 1, 0)[0] == pytest.approx(-c_edge * 90 * PS, rel=1e-12)
+
+
+def test_currents_follow_the_window_inside_it():
+    fit = windowed_fit()
+    assert fit.current_scale("f", 1, 0.9) == pytest.approx(1.0)
+    assert fit.current_scale("f", 1, 1.05) == pytest.approx(0.95)
+    assert fit.current_scale("c", 1, 0.75) == pytest.approx(0.875)
+    assert straight_fit().current_scale("f", 1, 1.7) == 1.0
+
+
+def test_held_at_the_curves_ends_where_the_window_is_wider():
+    # the window reaching past the measured curve holds the delay at the curve's ends
+    fit = straight_fit(v_lo=0.3, v_hi=1.5, v_g=1.0)
+    assert Loop(fit, F_REF, vctl=0.35).delay_s(1) == pytest.approx(fit.delay(1, 0.5), abs=1e-18)
+    assert Loop(fit, F_REF, vctl=1.45).delay_s(1) == pytest.approx(fit.delay(1, 1.3), abs=1e-18)
+
+
+@pytest.mark.parametrize("period", [T * 0.6, T * 1.4])
+def test_no_lock_outside_the_window(period):
+    # a period of 0.6 T needs 1.23 V on the straight line, 1.4 T needs 0.57 V, both inside the
+    # measured curve and outside the window: the loop runs to the window's edge and on, the
+    # error stays that of the edge's delay, and nothing locks there
+    fit = windowed_fit()
+    loop = Loop(fit, 1 / period, vctl=0.9)
+    loop.release_after_fb = period < T
+    for _ in range(400):
+        out = loop.cycle(False, True, True, 1, 0)
+    edge = 1.2 if period < T else 0.6
+    assert abs(out["err_s"]) > 50 * PS
+    assert out["err_s"] == pytest.approx(fit.delay(1, edge, 1 / period) - period, abs=1e-15)
+    assert (loop.vctl > 1.2) if period < T else (loop.vctl < 0.6)
+
+
+# ---- the line at the loop's clock ----
+def test_line_follows_its_clock():
+    # measured at 500 MHz with -0.2 ps/MHz: 20 ps shorter at 600 MHz, unchanged without a clock
+    fit = straight_fit(line_clock=[[500e6] * 5] * 4, line_clock_slope=[[-0.2e-18] * 5] * 4)
+    assert fit.delay(1, 0.9, 600e6) == pytest.approx(T - 20 * PS, abs=1e-16)
+    assert fit.delay(1, 0.9) == pytest.approx(T, abs=1e-16)
+    assert Loop(fit, 600e6, vctl=0.9).delay_s(1) == pytest.approx(T - 20 * PS, abs=1e-16)
+    assert fit.vctl_for(1, T - 20 * PS, 600e6) == pytest.approx(0.9)
