@@ -37,6 +37,12 @@ BANDS = 4
 CODES = 4
 
 
+def line_interp(x, xs, ys):
+    """Linear between points and along the end segments beyond them."""
+    i = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
+    return float(ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i]))
+
+
 class FitError(ValueError):
     """A fit file that is missing, garbled or out of range."""
 
@@ -69,8 +75,7 @@ class Fit:
     ref_share: float = 0.25    # clk0's own delay on vctl (S0) as a share of the line's
     fine_charge: dict = None   # measured q_F: {"band", "err": [s], "charge": [C]}
     coarse_charge: dict = None # measured q_C: {"band", "err": [s], "charge": [code][C]}
-    line_clock: list = None    # Hz, [band][point], the clock at which line_delay was measured
-    line_clock_slope: list = None  # s/Hz, [band][point], the delay's change with that clock
+    line_by_clock: list = None # [band][point]: [[clock (Hz), delay (s)], ...], clocks increasing
     i_f_edge: list = None      # A, [band][v_lo, v_hi], fine current at the window's edges
     i_c_edge: list = None      # A, [band][v_lo, v_hi], the same for the coarse pump
 
@@ -176,16 +181,7 @@ class Fit:
         real("ref_share", 0.0, 1.0)
         self._check_law("fine_charge", 1)
         self._check_law("coarse_charge", CODES)
-        if (self.line_clock is None) != (self.line_clock_slope is None):
-            raise FitError("line_clock and line_clock_slope come together or not at all")
-        for name, lo, hi in (("line_clock", 1e6, 1e11), ("line_clock_slope", -1e-15, 1e-15)):
-            table = getattr(self, name)
-            if table is None:
-                continue
-            if not isinstance(table, list) or len(table) != BANDS:
-                raise FitError(f"{name} must hold {BANDS} bands")
-            for b, r in enumerate(table):
-                row(f"{name}[{b}]", n, lo, hi, values=r)
+        self._check_clocks()
         for name in ("i_f_edge", "i_c_edge"):
             edge = getattr(self, name)
             if edge is None:
@@ -194,6 +190,28 @@ class Fit:
                 raise FitError(f"{name} must hold {BANDS} bands")
             for b, r in enumerate(edge):
                 row(f"{name}[{b}]", 2, 1e-9, 1e-2, values=r)
+
+    def _check_clocks(self):
+        table = self.line_by_clock
+        if table is None:
+            return
+        n = len(self.vctl_points)
+        if not isinstance(table, list) or len(table) != BANDS or any(
+                not isinstance(r, list) or len(r) != n for r in table):
+            raise FitError(f"line_by_clock must hold {BANDS} bands of {n} points")
+        for b, r in enumerate(table):
+            for i, pairs in enumerate(r):
+                ok = isinstance(pairs, list) and len(pairs) >= 1 and all(
+                    isinstance(x, list) and len(x) == 2 and all(
+                        isinstance(v, (int, float)) and not isinstance(v, bool)
+                        and math.isfinite(v) for v in x) for x in pairs)
+                if not ok:
+                    raise FitError(f"line_by_clock[{b}][{i}] must be [clock, delay] pairs")
+                clocks = [x[0] for x in pairs]
+                if any(not 1e6 <= x[0] <= 1e11 or not 1e-12 <= x[1] <= 1e-7 for x in pairs) \
+                        or any(z <= a for a, z in zip(clocks, clocks[1:])):
+                    raise FitError(f"line_by_clock[{b}][{i}]: clocks must increase within "
+                                   "1 MHz .. 100 GHz, delays within 1 ps .. 100 ns")
 
     def _check_law(self, name, rows):
         law = getattr(self, name)
@@ -244,13 +262,20 @@ class Fit:
 
     # ---- the line and the gain ----
     def curve(self, band, f=None):
-        """The line's delay (s) at each point: as measured, each at its own clock, or with a
-        clock f the delays at that clock, linear in the clock from the two passes of the line
-        run."""
+        """The line's delay (s) at each point: as measured, each at the clock at which it is one
+        period, or with a clock f the delay at that clock, linear in the clock between the
+        clocks at which the point was measured and along the end segments beyond them."""
         row = np.asarray(self.line_delay[band], dtype=float)
-        if f is None or self.line_clock is None:
+        if f is None or self.line_by_clock is None:
             return row
-        return row + np.asarray(self.line_clock_slope[band]) * (f - np.asarray(self.line_clock[band]))
+        out = []
+        for pairs in self.line_by_clock[band]:
+            if len(pairs) == 1:
+                out.append(pairs[0][1])
+                continue
+            fs, ds = zip(*pairs)
+            out.append(line_interp(f, fs, ds))
+        return np.asarray(out)
 
     def delay(self, band, vctl, f=None):
         """Line delay t0 -> t360 (s) at a held vctl, linear between points and past the ends;

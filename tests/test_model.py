@@ -233,11 +233,14 @@ def test_fit_json_round_trip(tmp_path):
     lambda d: d.update(extra=1),
     lambda d: d.update(tau_p="2n"),
     lambda d: d.pop("ref_share"),
-    lambda d: d.pop("line_clock"),
+    lambda d: d.pop("line_by_clock"),
     lambda d: d.pop("i_f_edge"),
-    lambda d: d.update(line_clock=[[6e8] * 9] * 4),
-    lambda d: d.update(line_clock=[[6e8] * 9] * 4, line_clock_slope=[[0.0] * 8] * 4),
-    lambda d: d.update(line_clock=[[6e8] * 9] * 4, line_clock_slope=[["x"] * 9] * 4),
+    lambda d: d.update(line_by_clock=[[[[6e8, 1.5e-9]]] * 8] * 4),
+    lambda d: d.update(line_by_clock=[[[[6e8, 1.5e-9]]] * 9] * 3),
+    lambda d: d.update(line_by_clock=[[[[6e8, 1.5e-9], [5e8, 1.6e-9]]] * 9] * 4),
+    lambda d: d.update(line_by_clock=[[[[6e8, "1.5n"]]] * 9] * 4),
+    lambda d: d.update(line_by_clock=[[[[6e8, 1.5e-9, 0.0]]] * 9] * 4),
+    lambda d: d.update(line_by_clock=[[[]] * 9] * 4),
     lambda d: d.update(i_f_edge=[[8e-5, 9e-5]] * 3),
     lambda d: d.update(i_c_edge=[[3e-4, float("inf")]] * 4),
     lambda d: d.update(i_c_edge=[[3e-4]] * 4),
@@ -426,10 +429,33 @@ def test_no_lock_outside_the_window(period):
 
 
 # ---- the line at the loop's clock ----
+def clocked_fit():
+    """The straight line measured at 250 and 500 MHz as well as at its own clock: 40 ps and
+    20 ps longer there than at 600 MHz, where it is the straight line."""
+    fit = straight_fit()
+    by_clock = [[[[250e6, d + 40 * PS], [500e6, d + 20 * PS], [600e6, d]] for d in row]
+                for row in fit.line_delay]
+    return dataclasses.replace(fit, line_by_clock=by_clock)
+
+
 def test_line_follows_its_clock():
-    # measured at 500 MHz with -0.2 ps/MHz: 20 ps shorter at 600 MHz, unchanged without a clock
-    fit = straight_fit(line_clock=[[500e6] * 5] * 4, line_clock_slope=[[-0.2e-18] * 5] * 4)
-    assert fit.delay(1, 0.9, 600e6) == pytest.approx(T - 20 * PS, abs=1e-16)
+    fit = clocked_fit()
+    assert fit.delay(1, 0.9, 600e6) == pytest.approx(T, abs=1e-16)
+    assert fit.delay(1, 0.9, 550e6) == pytest.approx(T + 10 * PS, abs=1e-16)
+    assert fit.delay(1, 0.9, 375e6) == pytest.approx(T + 30 * PS, abs=1e-16)
+    # along the end segments beyond the measured clocks
+    assert fit.delay(1, 0.9, 700e6) == pytest.approx(T - 20 * PS, abs=1e-16)
+    assert fit.delay(1, 0.9, 200e6) == pytest.approx(T + 44 * PS, abs=1e-16)
+    # without a clock the table as measured; the loop at its own clock
     assert fit.delay(1, 0.9) == pytest.approx(T, abs=1e-16)
-    assert Loop(fit, 600e6, vctl=0.9).delay_s(1) == pytest.approx(T - 20 * PS, abs=1e-16)
-    assert fit.vctl_for(1, T - 20 * PS, 600e6) == pytest.approx(0.9)
+    assert Loop(fit, 500e6, vctl=0.9).delay_s(1) == pytest.approx(T + 20 * PS, abs=1e-16)
+    assert fit.vctl_for(1, T + 20 * PS, 500e6) == pytest.approx(0.9)
+    # the slope at a fixed clock: here the same at every clock
+    assert fit.kdl(1, 0.9, 500e6) == pytest.approx(-2e-9)
+
+
+def test_one_clock_holds_the_delay():
+    fit = dataclasses.replace(straight_fit(),
+                              line_by_clock=[[[[6e8, d]] for d in row]
+                                             for row in straight_fit().line_delay])
+    assert fit.delay(1, 0.9, 300e6) == pytest.approx(T, abs=1e-16)
