@@ -220,7 +220,8 @@ def line_curve(env, instances, netlist):
     """The delay at each band and point, clocked at the frequency at which it is one period
     (the line's delay depends on its clock: band 1 at tt runs about 80 ps, 4 %, shorter at
     600 MHz than at 250 MHz); a first pass at a low clock, on every other point, finds those
-    frequencies."""
+    frequencies. The second pass also clocks every point at the loop's own clock F_LOOP, so
+    that the model has each point's delay at two or three clocks (line_by_clock)."""
     n = len(VCTL_POINTS)
     sparse = sorted(set(range(0, n, 2)) | {n - 1})
     runs = [(f"coarse_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, LINE_FREQ[b])
@@ -246,6 +247,8 @@ def line_curve(env, instances, netlist):
     pk = VCTL_POINTS.index(px)
     runs += [(f"probe_{k}.txt", pb, xk, ik, freq[(pb, pk)])
              for k, (xk, ik) in enumerate([(px - 0.05, 0.0), (px + 0.05, 0.0), (px, pi)])]
+    runs += [(f"loop_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, F_LOOP)
+             for b in range(4) for i in range(n)]
     second = line_pass(env, "lock", instances, netlist, runs, 8, 50, 5, ac=True)
     table, lost = [], []
     for b in range(4):
@@ -258,36 +261,48 @@ def line_curve(env, instances, netlist):
                 lost.append((b, x))
             row.append(math.nan if d is None else d)
         table.append(row)
-    # the delay's change with the clock, from the two passes where both passed every edge
-    clocks, slopes = [], []
+    # each point's delay at the clocks at which it passed every edge: the low clock (every
+    # other point; between them the low clock's delay follows from the neighbours' change
+    # with the clock), its lock clock and the loop's clock
+    by_clock = []
     for b in range(4):
-        known = {}
+        slope = {}
         for i in sparse:
             d0, d1 = first[f"coarse_{b}_{i}.txt"][0], second[f"lock_{b}_{i}.txt"][0]
             if d0 is not None and d1 is not None and abs(freq[(b, i)] - LINE_FREQ[b]) > 1e6:
-                known[i] = (d1 - d0) / (freq[(b, i)] - LINE_FREQ[b])
-        xs = sorted(known)
-        row_s = [float(np.interp(i, xs, [known[x] for x in xs])) if xs else 0.0
-                 for i in range(n)]
-        row_f = []
+                slope[i] = (d1 - d0) / (freq[(b, i)] - LINE_FREQ[b])
+        xs = sorted(slope)
+        row = []
         for i in range(n):
-            if second[f"lock_{b}_{i}.txt"][0] is None:
-                # the value taken from the first pass, at its clock
-                row_f.append(LINE_FREQ[b])
-            else:
-                row_f.append(freq[(b, i)])
-        clocks.append(row_f)
-        slopes.append(row_s)
+            pairs = {}
+            d_low = first.get(f"coarse_{b}_{i}.txt", (None,))[0]
+            d_lock = second[f"lock_{b}_{i}.txt"][0]
+            if d_low is None and d_lock is not None and xs and \
+                    abs(freq[(b, i)] - LINE_FREQ[b]) > 1e6:
+                d_low = d_lock + float(np.interp(i, xs, [slope[x] for x in xs])) * (
+                    LINE_FREQ[b] - freq[(b, i)])
+            if d_low is not None:
+                pairs[LINE_FREQ[b]] = d_low
+            d_loop = second[f"loop_{b}_{i}.txt"][0]
+            if d_loop is not None:
+                pairs[F_LOOP] = d_loop
+            if d_lock is not None:
+                for f0 in [f0 for f0 in pairs if abs(f0 - freq[(b, i)]) < 1e6]:
+                    del pairs[f0]
+                pairs[freq[(b, i)]] = d_lock
+            row.append([[f0, pairs[f0]] for f0 in sorted(pairs)])
+        by_clock.append(row)
     # where the line lost edges the delay is held at the nearest point that passed them all,
-    # with no change with the clock
+    # at every clock
     for b, row in enumerate(table):
         good = [i for i, v in enumerate(row) if np.isfinite(v)]
         if len(good) < 3:
             raise rb.BenchError(f"band {b}: the line passes every edge at {len(good)} points")
         for i, v in enumerate(row):
             if not np.isfinite(v):
-                row[i] = row[min(good, key=lambda g: abs(g - i))]
-                slopes[b][i] = 0.0
+                g = min(good, key=lambda g: abs(g - i))
+                row[i] = row[g]
+                by_clock[b][i] = [list(x) for x in by_clock[b][g]]
     (d_lo, vp_lo), (d_hi, vp_hi) = second["probe_0.txt"], second["probe_1.txt"]
     d_p, vp_p = second["probe_2.txt"]
     d_0, vp_0 = second[f"lock_{pb}_{pk}.txt"]
@@ -302,7 +317,7 @@ def line_curve(env, instances, netlist):
         raise rb.BenchError("vctlp follows vctl at no point")
     tau = [x if x is not None else tau[min(known, key=lambda j: abs(j - i))]
            for i, x in enumerate(tau)]
-    return table, lost, p_share, tau, clocks, slopes
+    return table, lost, p_share, tau, by_clock
 
 
 # ---------------------------------------------------------------- capacitance on vctl
@@ -642,7 +657,7 @@ def make_fit(env, source):
     pump = pumps(env, instances, netlist)
     print(f"pumps: window {pump['v_lo']:.3f} .. {pump['v_hi']:.3f} V, v_g {pump['v_g']:.3f} V"
           + ("" if pump["v_g_from_bias"] else " (rq_bias has no v_g: preset pulls to v_hi)"))
-    table, lost, p_share, tau, clocks, slopes = line_curve(env, instances, netlist)
+    table, lost, p_share, tau, by_clock = line_curve(env, instances, netlist)
     points, caps, gains = capacitance(env, instances, netlist, pump["v_lo"], pump["v_hi"],
                                       PUMP_BAND)
     c_vctl = list(np.interp(VCTL_POINTS, points, caps))
@@ -657,7 +672,7 @@ def make_fit(env, source):
               dead_zone=ch["dead_zone"], q_offset=ch["q_offset"], tau_p=tau, p_share=p_share,
               i_leak=pump["i_leak"], tau_preset=11e-9, late_delta=45e-12, inwin_delta=22e-12,
               harm_delay=130e-12, fine_charge=ch["fine_charge"],
-              coarse_charge=ch["coarse_charge"], line_clock=clocks, line_clock_slope=slopes,
+              coarse_charge=ch["coarse_charge"], line_by_clock=by_clock,
               i_f_edge=pump["i_f_edge"], i_c_edge=pump["i_c_edge"])
     for b, x in lost:
         print(f"line lost edges: band {b} at vctl {x:.2f} V (held at the nearest point)")
@@ -677,8 +692,10 @@ def describe(fit):
         print(f"line delay band {b} (ps at vctl {VCTL_POINTS[0]} .. {VCTL_POINTS[-1]}): {row}")
     print("vctlp pole (MHz): " + " ".join(f"{1 / (2 * math.pi * t) / 1e6:.0f}" for t in fit.tau_p))
     for b in range(4):
-        print(f"line delay's change with the clock, band {b} (ps/MHz at vctl {VCTL_POINTS[0]} .. "
-              f"{VCTL_POINTS[-1]}): " + " ".join(f"{x * 1e18:.3f}" for x in fit.line_clock_slope[b]))
+        row = fit.curve(b, F_LOOP)
+        print(f"line delay band {b} at {F_LOOP / 1e6:.0f} MHz (ps at vctl {VCTL_POINTS[0]} .. "
+              f"{VCTL_POINTS[-1]}): " + " ".join(f"{d * 1e12:6.0f}" for d in row)
+              + f", {sum(len(p) for p in fit.line_by_clock[b])} points at their clocks")
     print("pump currents at the window's edges over mid-window, band 1 (fine, coarse): "
           + ", ".join(f"{e[0] / fit.i_f[1]:.3f} .. {e[1] / fit.i_f[1]:.3f}" for e in [fit.i_f_edge[1]])
           + ", " + ", ".join(f"{e[0] / fit.i_c[1]:.3f} .. {e[1] / fit.i_c[1]:.3f}"
