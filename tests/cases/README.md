@@ -47,10 +47,16 @@ logic and never to the project. The table gives the slip and the check that must
 | unreset_thr.patch | thr_q loses its reset value | the reset test, which must count an unknown output |
 | lol_ignores_harmonics.patch | loss of lock no longer reads the harmonic samplers | the bench's 2T case |
 
-## Model fits and the recorded step
+## Model fits and the recorded steps
 
 `fit_tt.json`, `fit_ss_hot.json` and `fit_ff_cold.json` are fits written by the model's bench
 (`signoff sim signoff/redquad.toml agree --corner tt`, and `... model --corner ss_hot,ff_cold`);
-each names its run and commit in its `source` field. `step_tt.json` is the transistor error,
-cycle by cycle, of the same tt agree run, with the command and commit in `generated_by`.
-tests/test_model_step.py and the logic's bench read them.
+each names its run and commit in its `source` field. They carry no line delays by clock and no
+pump currents at the window's edges (those fields are null), so the model takes the line as
+measured at each point's lock clock and the mid-window currents. The logic's bench reads them.
+
+`agree/fit_CORNER.json` and `agree/step_CORNER.json` are the fit and the step record of one agree
+run at each of tt, ss_hot and ff_cold (`signoff sim signoff/redquad.toml agree --corner CORNER`,
+commit 4a33209, schematic): the step record holds the transistor error and the model's error,
+cycle by cycle, with the command and commit in `generated_by`. tests/test_model_step.py reads
+them.
