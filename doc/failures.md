@@ -491,3 +491,40 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     steering switches and the references' dummy switches at 0.84/0.3 (n) and 1.68/0.3 (p), and
     the up sources trimmed to 44.35 um so that the taps' mean duty is 50 % at tt. Section 8 of
     the line bench's notes gives the figures.
+
+## Loop model, third review (model/dll.py, benches/model.py)
+
+77. **The model's pumps acted on another error than the one it reported.** S0's shift of the
+    reference edge entered the reported error only: at tt the model reported 188, 77, -28 and
+    -48 ps and its pumps acted on 188, 40, -51 and -48 ps (third review, G5). Fix: one error,
+    clk360 against the clk0 edge it is paired with, for both; a cycle's charge lands as a q in
+    the next cycle and (1 - a) q in the one after, a q = (1 - s) q - m / D with s S0's share and
+    m the charge's first moment after clk0 from the chain run (doc/model.md, section 1.1).
+78. **The model locked outside the control window.** It extrapolated the line's curve past the
+    window and kept the full pump current there, so that a clock change during acquisition
+    locked at 1.69 V or 0.17 V on the nominal fit (window 0.55 to 1.35 V; G5). Fix: beyond the
+    window the delay, its slope and the pump currents are held at their edge values (the
+    currents as the pump run measures them at the edges); vctl may run to a rail, but no lock
+    point lies outside the window (tests/test_model.py).
+79. **With the two-cycle landing the model's first corrections came out too large.** On the CI
+    run of commit 58b956b's recordings the gap to the transistor step rose from 12.44 to 17.07 %
+    at tt and from 13.49 to 19.71 % at ff_cold (tests/test_model_step.py's measure, model only).
+    Cause: the line's curve was measured at each point's lock clock, about 530 MHz at a 45
+    degree step's start, while the loop runs at 600 MHz, where the line is shorter and flatter:
+    the model started the step 5.7 mV above the transistors' vctl at tt and 8.2 mV at ff_cold.
+    Fix: the model takes the line at the loop's own clock (attempt 5 in
+    doc/attempts/model_agreement.md: 11.6, 5.53 and 18.14 %, agree bench, commit 6d55e7d).
+80. **The line's delay does not follow its clock linearly.** At ff_cold, band 3, 0.8 V the line
+    ran 2201 ps at 150 MHz, 2171 ps at 454 MHz (its lock clock) and 2066 ps at 600 MHz, where a
+    straight line through the first two gives 2157 ps (line passes of the agree bench at
+    ff_cold, commit 4a33209, schematic). The model's line at 600 MHz was therefore about 90 ps
+    long near the start of ff_cold's step, and the agreement stayed at 18.14 %. Fix: the line's second pass
+    also clocks every point at 600 MHz, and the model interpolates each point's delay between
+    the clocks at which it was measured (commit 4a33209).
+81. **At ss_hot the line's 600 MHz runs end before the line has passed its first edges.** In
+    band 0 below 0.8 V the first edges took 3.6 ns from t0 to t90 (0.7 V) and the 8-cycle runs
+    at 600 MHz ended before any edge reached t360, so those points carry only their 400 MHz
+    delay, and at 0.708 V the model's line reads 1875 ps where the loop's ran 1772 ps (agree
+    bench at ss_hot, commit 4a33209, schematic). The agree row is met there (7.493 %), but the
+    model starts its step 21 mV above the transistors. Open: longer runs at 600 MHz where the
+    line is long.
