@@ -2,37 +2,83 @@
 
 ## 1. Model
 
-The loop is modelled as a sampled system with one update per reference cycle (`model/dll.py`).
-Each cycle the PFDs see the error e of clk360 against clk0 (positive when the line is longer than
-one period), the pumps move a charge q onto vctl, and the line's delay follows vctl:
+### 1.1 One error, landing over two cycles
 
-    e[k+1] = e[k] - G(b, vctl) * (q_F(e[k]) + q_C(e[k])) + offsets
+The loop is modelled as a sampled system with one update per reference cycle (`model/dll.py`).
+Each cycle the PFDs see the error e of a clk360 edge against the clk0 edge it is paired with
+(positive when the line is longer than one period), the pumps move a charge q onto vctl, and the
+line's delay follows vctl. The error that a cycle reports and the error its pumps act on are the
+same pair of edges (third review, G5: before, S0's shift entered the reported error only). A
+cycle's charge lands over two cycles:
+
+    e[k+1] = e[k] - G(b, vctl) * (a q[k] + (1 - a) q[k-1]) + offsets
+    q = q_F(e) + q_C(e)
     q_F(e) = I_F(b) * dz(e)
     q_C(e) = I_C(b) * max(|e| - Td(thr), 0) * sign(e)
+    a q = (1 - s) q - m / D
+
+Two timing effects set a. clk0 leaves S0, a line stage on vctl, so a charge moves the next clk0
+edge by S0's share s of the line's change (s = 1/4, `ref_share`): that share of the correction
+shows a cycle late. And the next clk360 edge enters the line at clk0's edge, while the charge
+arrives a mean time t_q after clk0, so that edge misses the share t_q / D of the change, which
+shows on the edge after it. The model takes the charge's first moment m = q t_q (charge times its
+mean time after clk0's edge, from the chain run of section 2) rather than a share of the
+charge, so that a charge that is a difference of an UP and a DN pulse, as near lock, still lands
+at the moment of its parts. a is therefore a block figure at the corner, not a fit to a step;
+1 - s - t_q / T at 600 MHz at the chain run's errors of 100 ps or more reads:
+
+| corner | fine, +100 .. +300 ps | fine, -100 .. -300 ps | coarse, +100 .. +300 ps | coarse, -100 .. -300 ps |
+|---|---|---|---|---|
+| tt | 0.55 .. 0.59 | 0.71 .. 0.75 | 0.36 .. 0.41 | 0.49 .. 0.55 |
+| ss_hot | 0.52 .. 0.55 | 0.69 .. 0.73 | 0.26 .. 0.30 | 0.35 .. 0.47 |
+| ff_cold | 0.57 .. 0.61 | 0.72 .. 0.76 | 0.42 .. 0.47 | 0.55 .. 0.61 |
+
+(agree bench's fits of commit 4a33209, schematic; the model bench prints the same). With a = 0.75
+the fine loop's roots, z^2 - (1 - a beta) z + (1 - a) beta = 0, stay real up to beta 0.44.
+
+### 1.2 Gain, vctlp and the line's clock
 
 G is the delay change per unit of UP charge with the whole line on vctl, G = -Kdl(b, vctl) / C(vctl),
 where Kdl is the slope of the measured delay curve and C counts C_LOOP, the line's gates and the
 pumps. The state is carried as vctl, so G follows the measured curve point by point. The p-side
 devices of every stage see vctlp, which follows vctl through the replica's pole, so the delay is
 
-    delay = (1 - p) * D(b, vctl) + p * D(b, vctlp')
+    delay = (1 - p) * D(b, vctl, f_ref) + p * D(b, vctlp', f_ref)
 
 with vctlp' a second state that relaxes to vctl with the measured time constant and p the p side's
-share of the delay slope. The two laws above hold for ideal pumps. A fitted corner replaces them by
-the charge that PFD_F and CP_F, and PFD_C, LOCKCTL and CP_C, deliver a cycle against the error,
-measured in one band and scaled to the others by the pumps' currents, so that the pumps' real
-dead zone, mismatch and edge charge are in the model. The nominal set of `Fit.nominal()` (hand-typed
-tt figures, for tests) uses the ideal laws.
+share of the delay slope. The line's delay depends on its clock (section 2): each point of the
+curve is measured at the clock at which its delay is one period, at the loop's 600 MHz, and at
+every other point at a low clock, and the model takes D at its own reference clock f_ref, linear
+in the clock between those clocks and along the end segments beyond them. At lock the clocks
+agree; at the start of a 45 degree step at 600 MHz they do not: band 1 at tt, 0.755 V, runs
+1911 ps at its lock clock and 1874 ps at 600 MHz, and band 3 at ff_cold, 0.849 V, 1934 and 1875 ps
+(agree bench's fits, commit 4a33209). Kdl is taken at f_ref too, as the loop sees it.
 
-Two timing effects of the real loop are kept. clk0 leaves S0, a line stage on vctl, so a change of
-vctl moves the reference edge one cycle before the clk360 edge it is paired with (a quarter of the
-line's change). And the clk360 edge of the next cycle enters the line near clk0's edge, while the
-pumps' charge arrives some hundreds of ps later, so it misses the share of the change that its
-flight spends before the charge's mean time; that share shows on the edge after it.
+### 1.3 Pumps
+
+The two laws of section 1.1 hold for ideal pumps. A fitted corner replaces them by the charge
+that PFD_F and CP_F, and PFD_C, LOCKCTL and CP_C, deliver a cycle against the error, and its mean
+time after clk0, measured in one band and scaled to the others by the pumps' currents, so that
+the pumps' real dead zone, mismatch and edge charge are in the model. The nominal set of
+`Fit.nominal()` (hand-typed tt figures, for tests) uses the ideal laws, with a = 1 - s.
+
+### 1.4 Held at the window's edges
+
+Outside the control window [v_lo, v_hi] the model holds the line's delay and its slope at their
+values at the window's edge (and at the measured curve's ends where the window reaches past
+them), and the pumps' currents at those measured at the window's edge (`i_f_edge`, `i_c_edge`,
+the mean of UP and DN from the pump run's DC sweeps), linear from mid-window to the edge inside.
+vctl itself may run on to a rail, but no lock point lies outside the window: before, the model
+extrapolated the line and kept the full pump current, so that a clock change during acquisition
+locked at 1.69 V or 0.17 V on the nominal fit (window 0.55 to 1.35 V; third review, G5). At tt the
+currents at the edges are 0.92 and 1.00 of the mid-window value for the fine pump and 0.96 and
+0.99 for the coarse pump in band 1 (agree bench's fit at tt, commit 4a33209).
+
+### 1.5 Pairing
 
 The PFDs pair each clk360 edge with a clk0 edge when they are released. Released by the retime flop
-on clk0, a delay a little under T is seen as feedback leading; released after clk360's edge, as the
-agree bench does, a long line is seen as feedback lagging. The pairing holds while the error stays
+on clk0, a delay a little under T is seen as feedback leading; released after clk360's edge, as
+the agree bench does, a long line is seen as feedback lagging. The pairing holds while the error stays
 within one period, so a release at the wrong edge settles at 2T in the model as on transistors.
 `Loop.retime()` reads `late`, the harmonic samplers and the lock-window samplers from the present
 delay, for the logic's bench.
@@ -44,115 +90,145 @@ transistor runs of the blocks in rq_core's own wiring:
 
 | run | blocks | fitted |
 |---|---|---|
-| pump | rq_bias, rq_cp_f, rq_cp_c, rq_lf, DC sweeps of vctl | I_F, I_C and their mismatch per band, the control window (both fine currents within 90 % of their mid-window value and 2 % of each other, up to v_hi), v_g, idle leakage into vctl |
-| line, first pass | rq_inbuf, rq_line, tap buffers, rq_div8, vctl held | delay at a low clock, every other point |
-| line, second pass | the same | delay per band and vctl point, each point clocked at the frequency at which its delay is one period; the vctlp pole (ac); the p side's share |
+| pump | rq_bias, rq_cp_f, rq_cp_c, rq_lf, DC sweeps of vctl | I_F, I_C and their mismatch per band, the control window (both fine currents within 90 % of their mid-window value and 2 % of each other, up to v_hi), both pumps' currents at the window's edges, v_g, idle leakage into vctl |
+| line, first pass | rq_inbuf, rq_line, tap buffers, rq_div8, vctl held | delay at a low clock (400, 250, 200, 150 MHz in bands 0 to 3), every other point |
+| line, second pass | the same | delay per band and vctl point, each point clocked at the frequency at which its delay is one period, and again at the loop's 600 MHz; the vctlp pole (ac); the p side's share |
 | charge on vctl | every block on vctl, PFD outputs idle | C(vctl) from six charge steps across the window, and G read directly in band 1 |
 | chain | PFD_F, CP_F, PFD_C, LOCKCTL, CP_C, tap buffers, set edges at 600 MHz, band 1 | fine and coarse charge a cycle against error and its mean time after clk0, Td per code (the least error that moves coarse charge of I_C x 5 ps), PFD dead zone and the offset at zero error |
 
-Each block runs in rq_core's own wiring, taken from the core's instance lines. The line is clocked
-at its own lock frequency (within 150 to 750 MHz) because its delay depends on the clock. In band 1
-at tt the line at vctl 0.835 V ran 1807 ps at 250 MHz and 1726 ps at 600 MHz (design-time runs of
-the line deck, schematic), and the whole loop at 600 MHz read 1747 ps there.
+Each block runs in rq_core's own wiring, taken from the core's instance lines. The line's delay
+depends on its clock, so each point carries its delay at every clock at which it passed every
+edge (`line_by_clock`: the low clock, its lock clock, 600 MHz), and the model takes it at its own
+reference clock, linear in the clock between them and along the end segments beyond. Between the
+first pass's points the low clock's delay follows from the neighbours' change with the clock.
+The change is not linear: at ff_cold, band 3, 0.8 V the line ran 2201 ps at 150 MHz, 2171 ps at
+454 MHz and 2066 ps at 600 MHz (agree bench at ff_cold, commit 4a33209, schematic).
 
-Four figures are design values and are not measured at the corner: `late`'s delta (45 ps), the lock
+Five figures are design values and are not measured at the corner: `late`'s delta (45 ps), the lock
 window's delta_w (22 ps) and the harmonic samplers' delay (130 ps), from the retime block's runs at
-tt, and the preset time constant (11 ns) from rq_bias.
+tt, the preset time constant (11 ns) from rq_bias, and S0's share of the line, s = 1/4 (S0 is one
+of the line's five equal stages on vctl, and t0 to t360 spans four of them).
 
 ## 3. Results
 
-The figures below are model figures, fitted to schematic runs. Each names its run: the bench and
-corner of `signoff sim signoff/redquad.toml` and the commit that the fit records (the netlists are
-those of the work tree at that time).
+The figures below are model figures, fitted to schematic runs, or transistor figures of the agree
+bench's whole loop, schematic. Each names its run: the bench and corner of
+`signoff sim signoff/redquad.toml BENCH --corner CORNER` and the commit that the fit records (the
+netlists are those of the work tree at that commit, unchanged since commit 58b956b). The fits and
+steps of the agree runs are in tests/cases/agree.
 
 ### 3.1 Fitted parameters
 
-The fitted parameters of each corner are listed in the table below (bench `model`, tt at commit
-556b7e2, ss_hot and ff_cold at commit ac09be1).
+The fitted parameters of each corner are listed in the table below (bench `agree`, commit
+4a33209, schematic; the `model` bench's fits of the same commit are the same files, byte for
+byte).
 
 | parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | control window (V) | 0.25 .. 1.476 | 0.30 .. 1.423 | 0.25 .. 1.524 |
 | v_g (V) | 0.902 | 0.860 | 0.933 |
-| C on vctl (pF, 0.4 to 1.5 V) | 1.95 .. 2.61 | 2.18 .. 2.69 | 1.77 .. 2.44 |
+| C on vctl (pF, 0.4 to 1.5 V) | 2.17 .. 2.86 | 2.43 .. 3.00 | 1.98 .. 2.77 |
 | I_F at DC, bands 0 to 3 (uA) | 87, 81, 78, 74 | 89, 85, 81, 77 | 86, 80, 77, 72 |
-| fine pump near lock, band 1 (uA) | 317 | 386 | 253 |
-| I_C at DC, bands 0 to 3 (uA) | 344, 323, 311, 293 | 358, 339, 326, 310 | 342, 317, 304, 284 |
-| coarse charge over error, UP / DN (uA) | 432 / 400 | 558 / 529 | 382 / 342 |
-| Td, codes 0 to 3 (ps) | 91, 111, 111, 113 | 113, 137, 138, 144 | 65, 72, 91, 91 |
-| vctlp pole (MHz, 0.4 to 1.5 V) | 44 .. 193 | 30 .. 136 | 63 .. 259 |
-| p side's share | 0.22 | 0.30 | 0.21 |
-| fine offset at zero error (fC a cycle) | 0.05 | 1.02 | 0.09 |
+| fine pump near lock, band 1 (uA) | 79 | 82 | 79 |
+| I_C at DC, bands 0 to 3 (uA) | 206, 193, 186, 176 | 215, 203, 195, 186 | 205, 189, 182, 170 |
+| coarse charge over error, UP / DN (uA) | 258 / 233 | 330 / 318 | 231 / 205 |
+| fine and coarse current at v_lo and v_hi over mid-window, band 1 | 0.92, 1.00; 0.96, 0.99 | 0.93, 1.00; 0.97, 0.98 | 0.91, 1.01; 0.96, 1.00 |
+| Td, codes 0 to 3 (ps) | 91, 111, 111, 112 | 113, 137, 138, 145 | 68, 72, 91, 91 |
+| vctlp pole (MHz, 0.4 to 1.5 V) | 44 .. 193 | 30 .. 137 | 63 .. 259 |
+| p side's share | 0.21 | 0.28 | 0.22 |
+| fine offset at zero error (fC a cycle) | 0.47 | -0.19 | 0.75 |
 
-The fine pump delivers about four times its DC current near lock: 2.6 fC for a 5 ps error and
-48 fC for 300 ps (chain run at tt), so its charge rises steeply for small errors and at about I_F
-beyond 200 ps. With the DC current beta_F lies between 0.15 and 0.24 over 400 to 700 MHz at tt,
-and with the law's slope near lock between 0.45 and 0.80 (model bench's fit at tt). Through the lock control the coarse pump
-delivers 10 to 65 % more charge per unit of error than its DC current gives.
+The fine pump delivers about its DC current near lock since PFD_F's repair (Design failures,
+note 71). Through the lock control the coarse pump delivers 8 to 63 % more charge per unit of error
+than its DC current gives (the most at ss_hot). The charge's first-cycle share a of section 1.1 is
+listed in the table below (the same runs; 1 - s - t_q / T with t_q the chain run's mean time after
+clk0 at each measured error of 100 ps or more):
+
+| corner | fine, +100 .. +300 ps | fine, -100 .. -300 ps | coarse, +100 .. +300 ps | coarse, -100 .. -300 ps |
+|---|---|---|---|---|
+| tt | 0.55 .. 0.59 | 0.71 .. 0.75 | 0.36 .. 0.41 | 0.49 .. 0.55 |
+| ss_hot | 0.52 .. 0.55 | 0.69 .. 0.73 | 0.26 .. 0.30 | 0.35 .. 0.47 |
+| ff_cold | 0.57 .. 0.61 | 0.72 .. 0.76 | 0.42 .. 0.47 | 0.55 .. 0.61 |
+
+A long line's coarse charge arrives 580 to 650 ps after clk0 at tt, so that less than half of it
+shows in the next cycle; a short line's DN charge starts at clk360's edge, before clk0, and lands
+earlier. Within 20 ps of lock the fine charge's first moment grows by 188, 224 and 165 ps a
+unit of charge at tt, ss_hot and ff_cold, so that a change of the fine charge there lands with a
+of 0.64, 0.62 and 0.65; the charge at zero error arrives later, but it is the same every cycle.
 
 ### 3.2 Bench figures
 
-The figures of the rows are listed in the table below (bench `model`, tt at commit 556b7e2,
-ss_hot and ff_cold at commit ac09be1; bench `agree`, tt at commit ab3f16e).
+The figures of the rows are listed in the table below (bench `model` for cold start and fine
+bandwidth, bench `agree` for the agreement, all at commit 4a33209, schematic).
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | cold_start | cold_start_us | 4 | 1.5 | 1.34 | 1.42 |
-| fine_bandwidth | fine_bw_mhz | 40 | 53.75 | 78.72 | 41.99 |
-| model_agreement | step_mismatch_pct | 20 | 51.2 | not measured | not measured |
+| fine_bandwidth | fine_bw_mhz | 40 | 10.57 | 14.64 | 9.814 |
+| model_agreement | step_mismatch_pct | 20 | 9.274 | 7.493 | 6.854 |
 
 Cold start runs the RTL in cocotb against the model at 400 MHz, band search included
 (`benches/logic_tb/run.py cold_start` with the corner's fit). The fine bandwidth is
-beta_F f_ref / 2 pi with the fine pump's charge per unit of error near lock, over every band that
-holds lock inside the window from 400 to 700 MHz; at tt the worst is band 1 at 588 MHz (vctl 0.80 V,
-beta_F 0.57), at ss_hot band 0 at 596 MHz (beta_F 0.83) and at ff_cold band 2 at 624 MHz
-(beta_F 0.42). With the DC current beta_F would lie near 0.15 to 0.24, so the row is missed by the
-fine pump's charge near lock, not by the line's gain. The agree bench did not finish within its
-30 minutes at ss_hot and ff_cold.
+beta_F f_ref / 2 pi with the fine pump's charge per unit of error near lock and the line's slope
+at f_ref, over every band that holds lock inside the window from 400 to 700 MHz; the worst is
+band 1 at 520 MHz at tt (vctl 0.751 V, beta_F 0.128), band 0 at 600 MHz at ss_hot (0.750 V,
+0.153) and band 2 at 632 MHz at ff_cold (0.850 V, 0.098). The CI run of commit 58b956b gave 1.50,
+1.34 and 1.42 us and 11.35, 14.6 and 11.13 MHz.
 
 ### 3.3 Agreement
 
-At tt the agree bench starts the whole transistor loop 188 ps long (45 degrees at 600 MHz is
-208 ps; vctl is held by a bench switch until a cycle before the release), band 1, and releases the
-PFDs after clk360's edge. The coarse pump fires UP first, as the second review's case 5 asks. The
-errors of the two, cycle by cycle, are listed below (agree bench at tt, commit ab3f16e).
+The agree bench starts the whole transistor loop 45 degrees long at 600 MHz (vctl held by a bench
+switch at the point where the fit's 600 MHz curve gives 1.125 T, until a cycle before the
+release), threshold code 0, and releases the PFDs after clk360's edge; the model starts at the
+vctl at which its curve gives the transistors' first error. The coarse pump fires UP first, as the
+second review's case 5 asks. The errors of the two, cycle by cycle, are listed below (agree bench,
+commit 4a33209, schematic against model).
 
 | cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
-| transistors (ps) | 188 | 123 | -33 | -114 | -89 | -26 | 4 | 17 | 15 |
-| model of the run (ps) | 188 | 29 | -24 | -18 | -9 | -4 | -2 | -1 | -1 |
-| model with charge times (ps) | 188 | 77 | -28 | -49 | -36 | -20 | -7 | 0 | 2 |
+| tt, band 1, transistors (ps) | 219 | 187 | 102 | 33 | 12 | 2 | -3 | -5 | -6 |
+| tt, model (ps) | 219 | 172 | 82 | 31 | 21 | 15 | 11 | 8 | 6 |
+| ss_hot, band 0, transistors (ps) | 105 | 98 | 88 | 76 | 64 | 55 | 48 | 42 | 37 |
+| ss_hot, model (ps) | 105 | 97 | 84 | 72 | 61 | 51 | 43 | 36 | 30 |
+| ff_cold, band 3, transistors (ps) | 217 | 184 | 109 | 45 | 8 | 2 | -4 | -6 | -7 |
+| ff_cold, model (ps) | 217 | 172 | 95 | 42 | 21 | 15 | 11 | 9 | 7 |
 
-The largest gap is 51 % of the step for the run's model and 35 % with the charge's arrival time
-(tests/test_model_step.py on the recorded step, model only). The transistors show most of each
-correction a cycle late, and the second coarse pulse that the late correction leaves makes a 61 %
-overshoot; the model does not yet reproduce that lag. The step test of review F9 (5 %) is a listed
-miss in the test suite.
+The largest gap is 9.27 % of the step at tt (cycle 2), 7.49 % at ss_hot and 6.85 % at ff_cold,
+against 12.44, 6.19 and 13.49 % in the CI run of commit 58b956b before the changes of section 1.
+The transistors correct 15 % of the step in the first cycle at tt and ff_cold and the model 20
+to 22 %, and both most of the rest in the next two. The model still settles the tail more slowly at tt and
+ff_cold (tt: transistors 12 and 2 ps at cycles 4 and 5, model 21 and 15 ps; ff_cold: 8 and 2 against
+21 and 15 ps): after the coarse pulses the transistors' vctl goes on rising by 0.5 to 0.8 mV a cycle
+more than the fine law gives (tt), about the tail that the chain run shows in the zero-error cycle
+after a coarse pulse (1.6 fC of coarse charge and 0.9 fC of fine charge above its offset after the
+300 ps pulse, chain run at tt), which the fit does not carry. At ss_hot the model starts 21 mV above
+the transistors' vctl (0.7288 against 0.7081 V): in band 0 the line deck at 600 MHz has not passed
+its first edges through the line within its 8 cycles below 0.8 V, so those points carry only their
+400 MHz delay, 100 ps longer than the loop's line at 0.708 V (Design failures, note 81). The step
+test of review F9 (5 %) stays a listed miss in the test suite with these figures.
 
-The agree bench in CI's way (`CI=true bash .ci/run` in a fresh clone, commit 910c46a, schematic
-against model) gave 40.0 % at tt, 12.5 % at ss_hot and 30.4 % at ff_cold, where the earlier runs
-at ss_hot and ff_cold had run over the bench's limit on a loaded machine.
+The attempts and their figures are in doc/attempts/model_agreement.md.
 
 ### 3.4 Band search over frequency
 
 `make band-sweep CORNER=...` runs the logic's band search on a corner's fit from 400 to 700 MHz in
 2 MHz steps and fails where beta_F lies outside 0.1 to 0.22 or the lock point outside the window.
-The results are listed in the table below (model, fits of tests/cases).
+On the agree runs' fits (tests/cases/agree, commit 4a33209, `python3 -m model.sweep`):
 
-| corner | fit | bands taken | lock vctl (V) | beta_F near lock | points failing |
-|---|---|---|---|---|---|
-| tt | agree bench, commit ab3f16e | 2 (400 to 476 MHz), 1 (478 to 700 MHz) | 0.72 .. 0.89 | 0.71 .. 1.13 | 151 of 151 |
-| ss_hot | model bench, commit ac09be1 | 0 (490 to 700 MHz), 1 (400 to 488 MHz) | 0.68 .. 0.85 | 0.66 .. 1.13 | 151 of 151 |
-| ff_cold | model bench, commit ac09be1 | 2 (616 to 700 MHz), 3 (400 to 614 MHz) | 0.73 .. 0.92 | 0.35 .. 0.48 | 151 of 151 |
+| corner | bands taken | lock vctl (V) | beta_F near lock | points failing |
+|---|---|---|---|---|
+| tt | 2 (400 to 478 MHz), 1 (480 to 700 MHz) | 0.72 .. 0.89 | 0.09 .. 0.16 | 35 of 151 |
+| ss_hot | 1 (400 to 492 MHz), 0 (494 to 700 MHz) | 0.68 .. 0.85 | 0.12 .. 0.19 | 0 of 151 |
+| ff_cold | 3 (400 to 616 MHz), 2 (618 to 700 MHz) | 0.73 .. 0.92 | 0.08 .. 0.13 | 73 of 151 |
 
-Every lock point at the three corners lies inside the control window, and no frequency gives
-cal_fail; every point fails on beta_F, for the fine pump's
-charge near lock (section 3.1).
+No frequency gives cal_fail and every lock point lies inside the window; the points that fail
+do so on beta_F below 0.1 (the plan's window is now 0.07 to 0.27, third review). The fits of
+tests/cases/fit_*.json, which the logic's bench reads, are older (commit ab3f16e and ac09be1) and
+were not rerun.
 
 ### 3.5 Run time
 
-The model bench took 18 minutes at tt and the agree bench just under 30 minutes (`signoff sim`, one corner
-each, on a machine running about 13 simulations on 8 cores); at ss_hot and ff_cold the agree bench
-ran over its 30-minute limit. The line curve's two passes take about half of each fit. Both are
-well over the budget of about 4 and 12 minutes a corner; measuring the second pass only in the
-band that a bench uses is the next cut.
+The agree bench took 13 to 20 minutes a corner with the third line pass (`signoff sim`, one
+corner each, two at a time, on a machine running other simulations), and the model bench
+6 to 16 minutes (the line's second pass the longest part, about 10 minutes at ff_cold). The 48
+runs at 600 MHz add about 4 minutes to each fit.
