@@ -373,6 +373,8 @@ class Loop:
             raise ValueError(f"reference frequency must be positive, not {f!r}")
         self.f_ref = float(f)
         self.T = 1.0 / self.f_ref
+        # the line's delay follows its clock: a charge still landing was measured at the old one
+        self._landing = None
 
     # ---- line ----
     def delay_s(self, band):

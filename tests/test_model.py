@@ -459,3 +459,14 @@ def test_one_clock_holds_the_delay():
                               line_by_clock=[[[[6e8, d]] for d in row]
                                              for row in straight_fit().line_delay])
     assert fit.delay(1, 0.9, 300e6) == pytest.approx(T, abs=1e-16)
+
+
+def test_new_clock_reads_no_landing_shift():
+    # a clock change between two cycles moves the line's delay by its change with the clock,
+    # and S0's share of that is no correction of the last cycle
+    fit = clocked_fit()
+    loop = Loop(fit, 600e6, vctl=0.9)
+    loop.cycle(False, True, False, 1, 0)
+    loop.set_fref(500e6)
+    out = loop.cycle(False, False, False, 1, 0)
+    assert out["err_s"] == pytest.approx(loop.delay_s(1) - 2e-9, abs=1e-16)
