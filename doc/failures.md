@@ -521,10 +521,14 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     long near the start of ff_cold's step, and the agreement stayed at 18.14 %. Fix: the line's second pass
     also clocks every point at 600 MHz, and the model interpolates each point's delay between
     the clocks at which it was measured (commit 4a33209).
-81. **At ss_hot the line's 600 MHz runs end before the line has passed its first edges.** In
-    band 0 below 0.8 V the first edges took 3.6 ns from t0 to t90 (0.7 V) and the 8-cycle runs
-    at 600 MHz ended before any edge reached t360, so those points carry only their 400 MHz
-    delay, and at 0.708 V the model's line reads 1875 ps where the loop's ran 1772 ps (agree
-    bench at ss_hot, commit 4a33209, schematic). The agree row is met there (7.493 %), but the
-    model starts its step 21 mV above the transistors. Open: longer runs at 600 MHz where the
-    line is long.
+81. **At ss_hot, band 0, 600 MHz, the line swallows its edges below about 0.71 V.** The line
+    deck of the model bench held at 0.7 V passed edges to t270 (peaks of 1.45 V) while t360
+    peaked at 0.62 V and clk360 never rose, also over 20 cycles; at 0.708 V t360 peaked at
+    1.0 V, and at 0.72 V it passed every edge (runs of the bench's line deck on commit
+    4a33209's netlists, ss_hot, schematic). In the whole loop of the agree bench at 0.708 V,
+    45 degrees long, clk360 passed every edge with clk0 at 49.2 % duty and vduty at 0.855 to
+    0.872 V, so the 45 degree start at ss_hot sits at the edge where the line drops pulses. For
+    the model, the points from 0.4 to 0.7 V in band 0 carry only their 400 MHz delay, and the
+    model's line reads 1875 ps at 0.708 V where the loop's ran 1772 ps: the agree row is met
+    (7.493 %), but the model starts its step 21 mV above the transistors. Open: the line's pulse
+    margin at ss_hot in band 0 at 600 MHz (rq_line), and a model curve there.

@@ -194,18 +194,18 @@ commit 4a33209, schematic against model).
 | ff_cold, model (ps) | 217 | 172 | 95 | 42 | 21 | 15 | 11 | 9 | 7 |
 
 The largest gap is 9.27 % of the step at tt (cycle 2), 7.49 % at ss_hot and 6.85 % at ff_cold,
-against 12.44, 6.19 and 13.49 % in the CI run of commit 58b956b before the changes of section 1.
-The transistors correct 15 % of the step in the first cycle at tt and ff_cold and the model 20
-to 22 %, and both most of the rest in the next two. The model still settles the tail more slowly at tt and
+against 12.44, 6.19 and 13.49 % in the CI run of commit 58b956b before the changes of section 1. The
+transistors correct 15 % of the step in the first cycle at tt and ff_cold and the model 20 to 22 %,
+and both most of the rest in the next two. The model still settles the tail more slowly at tt and
 ff_cold (tt: transistors 12 and 2 ps at cycles 4 and 5, model 21 and 15 ps; ff_cold: 8 and 2 against
 21 and 15 ps): after the coarse pulses the transistors' vctl goes on rising by 0.5 to 0.8 mV a cycle
 more than the fine law gives (tt), about the tail that the chain run shows in the zero-error cycle
 after a coarse pulse (1.6 fC of coarse charge and 0.9 fC of fine charge above its offset after the
 300 ps pulse, chain run at tt), which the fit does not carry. At ss_hot the model starts 21 mV above
-the transistors' vctl (0.7288 against 0.7081 V): in band 0 the line deck at 600 MHz has not passed
-its first edges through the line within its 8 cycles below 0.8 V, so those points carry only their
-400 MHz delay, 100 ps longer than the loop's line at 0.708 V (Design failures, note 81). The step
-test of review F9 (5 %) stays a listed miss in the test suite with these figures.
+the transistors' vctl (0.7288 against 0.7081 V): in band 0 the line deck at 600 MHz swallows its
+edges below about 0.71 V, so those points carry only their 400 MHz delay, 100 ps longer than the
+loop's line at 0.708 V (Design failures, note 81). The step test of review F9 (5 %) stays a listed
+miss in the test suite with these figures.
 
 The attempts and their figures are in doc/attempts/model_agreement.md.
 

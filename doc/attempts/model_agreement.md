@@ -63,14 +63,14 @@ period, about 530 MHz at the step's start, where the loop runs at 600 MHz: the m
 step 5.7 mV above the transistors' vctl at tt and 8.2 mV above at ff_cold, on a steeper part of
 its curve.
 
-Attempt 5 takes each point's delay at the loop's clock from the two passes of the line run. At
-tt the model's start now lies 1.4 mV from the transistors' (0.7585 against 0.7571 V), and the
-bench's 45 degree start from the same curve gives a step of 205.5 ps (208 ps asked; 185 ps
-before). ff_cold stays at 18.14 %, met but not the aim: transistors 171, 145, 83, 39 ps, model
-171, 127, 52, 17 ps. A run of the model bench's charge-step deck in band 3 at ff_cold (commit
-58b956b's netlists, 600 MHz) read 2082 ps at 0.784 V where the curve gave 2231 ps: the line's
-delay does not change linearly with its clock (band 3 at 0.8 V: 2201 ps at 150 MHz, 2171 ps at
-454 MHz, and 2062 ps at 600 MHz in a line deck of the bench on the same netlists). C on vctl in band 3 was that of band 1 within 1.3 %.
+Attempt 5 takes each point's delay at the loop's clock from the two passes of the line run. At tt
+the model's start now lies 1.4 mV from the transistors' (0.7585 against 0.7571 V), and the bench's
+45 degree start from the same curve gives a step of 205.5 ps (208 ps asked; 185 ps before). ff_cold
+stays at 18.14 %, met but not the aim: transistors 171, 145, 83, 39 ps, model 171, 127, 52, 17 ps. A
+run of the model bench's charge-step deck in band 3 at ff_cold (commit 58b956b's netlists, 600 MHz)
+read 2082 ps at 0.784 V where the curve gave 2231 ps: the line's delay does not change linearly with
+its clock (band 3 at 0.8 V: 2201 ps at 150 MHz, 2171 ps at 454 MHz, and 2062 ps at 600 MHz in a line
+deck of the bench on the same netlists). C on vctl in band 3 was that of band 1 within 1.3 %.
 
 Two other changes were tried offline on attempt 5's fits and not taken: a monotone cubic in place
 of the line's linear interpolation (12.71, 8.46 and 17.07 %), and a larger p side's share, which a
@@ -78,17 +78,16 @@ probe at tt, band 1, ruled out (0.167 at 0.76 V and 0.194 at 0.78 V against 0.24
 600 MHz).
 
 Attempt 6 measures the line at the loop's own clock. Offline on attempt 5's ff_cold recording it
-gave 6.58 % in place of 18.14 %, and the agree runs at the three corners met the row and its aim
-of 10 %: 9.274 % at tt (transistors 219, 187, 102, 33, 12 ps, model 219, 172, 82, 31, 21 ps),
-7.493 % at ss_hot and 6.854 % at ff_cold (doc/model.md, section 3.3). At tt and ff_cold the
-model's start now lies within 2 mV of the transistors' vctl. At ss_hot it lies 21 mV above, since
-in band 0 the 600 MHz runs below 0.8 V end before the line's first edges have passed it (8
-cycles), so those points carry their 400 MHz delay only, and the bench's start there moved with them
-(a step of 105 ps in place of attempt 5's 126 ps; the model falls faster than the transistors
-from cycle 2 on, 7.8 ps apart at cycle 9). A longer 600 MHz run there is the next step. The remaining gap at tt is the model's slower tail: after the
-coarse pulses the transistors' charge goes on by 0.5 to 0.8 mV a cycle above the fine law, which
-the chain run shows as charge in the zero-error cycle after a coarse pulse and the fit does not
-carry.
+gave 6.58 % in place of 18.14 %, and the agree runs at the three corners met the row and its aim of
+10 %: 9.274 % at tt (transistors 219, 187, 102, 33, 12 ps, model 219, 172, 82, 31, 21 ps), 7.493 %
+at ss_hot and 6.854 % at ff_cold (doc/model.md, section 3.3). At tt and ff_cold the model's start
+now lies within 2 mV of the transistors' vctl. At ss_hot it lies 21 mV above, since in band 0 the
+line deck at 600 MHz swallows its edges below about 0.71 V (Design failures, note 81), so those
+points carry their 400 MHz delay only, and the bench's start there moved with them (a step of 105 ps
+in place of attempt 5's 126 ps; the model falls faster than the transistors from cycle 2 on, 7.8 ps
+apart at cycle 9). The remaining gap at tt is the model's slower tail: after the coarse pulses the
+transistors' charge goes on by 0.5 to 0.8 mV a cycle above the fine law, which the chain run shows
+as charge in the zero-error cycle after a coarse pulse and the fit does not carry.
 
 Best figures: 9.274 % (tt), 7.493 % (ss_hot), 6.854 % (ff_cold), agree bench, commit 4a33209,
 schematic against model. The row is met at every corner within the aim of 10 %; it was not in
