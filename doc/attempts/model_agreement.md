@@ -90,5 +90,5 @@ transistors' charge goes on by 0.5 to 0.8 mV a cycle above the fine law, which t
 as charge in the zero-error cycle after a coarse pulse and the fit does not carry.
 
 Best figures: 9.274 % (tt), 7.493 % (ss_hot), 6.854 % (ff_cold), agree bench, commit 4a33209,
-schematic against model. The row is met at every corner within the aim of 10 %; it was not in
+schematic against model; the agree bench at commit a437de5 repeated all three to the last digit. The row is met at every corner within the aim of 10 %; it was not in
 signoff/pending and is not now. The step test of review F9 (5 %) stays a listed miss.
