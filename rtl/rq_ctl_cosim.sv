@@ -15,17 +15,14 @@ module rq_ctl_cosim (
     output wire [15:0] dout
 );
 
-    // Power-on reset of its own: ivlng starts every input at 0, and an
-    // always block that starts with rstb at 0 sees no negedge.
-    reg por_force = 1'b1;
-    reg por_val   = 1'b1;
+    // Reset comes from the deck alone. A timed event here lets ngspice step back
+    // behind Icarus, which cannot roll back, and the run aborts.
+    wire       rstb_core = din[16];
 
-    initial begin
-        #0.2 por_val   = 1'b0;
-        #0.3 por_force = 1'b0;
-    end
+    // Outputs held at 0 until the first reset, so the bridges never drive unknowns
+    reg        reset_seen = 1'b0;
 
-    wire       rstb_core = por_force ? por_val : din[16];
+    always @(negedge rstb_core) reset_seen <= 1'b1;
 
     wire       preset, pfd_req, coarse_en, dcc_en, clr, locked, lol, cal_fail;
     wire [1:0] band, thr;
@@ -64,6 +61,6 @@ module rq_ctl_cosim (
     wire [15:0] core_out = {preset, pfd_req, coarse_en, band, thr, dcc_en, clr,
                             locked, lol, cal_fail, state};
 
-    assign dout = por_force ? 16'h0000 : core_out;
+    assign dout = reset_seen ? core_out : 16'h0000;
 
 endmodule

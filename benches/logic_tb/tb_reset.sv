@@ -38,9 +38,9 @@ module tb_reset;
                         cal_fail, state, reg_rdata};
 
     //--------------------------------------------------------------------------
-    // Wrapper, every input 0 from time 0 as ivlng drives it
+    // Wrapper, rstb high from time 0 and the other inputs 0, as the decks start it
     //--------------------------------------------------------------------------
-    logic [16:0] din = 17'd0;
+    logic [16:0] din = 17'h10000;
     wire  [15:0] dout;
 
     rq_ctl_cosim wrap (.din(din), .dout(dout));
@@ -48,7 +48,7 @@ module tb_reset;
     //--------------------------------------------------------------------------
     // Counting
     //--------------------------------------------------------------------------
-    int unknowns = 0, samples = 0;
+    int unknowns = 0, samples = 0, pass_errors = 0;
 
     function automatic int count_x32(input logic [31:0] v);
         int n = 0;
@@ -64,6 +64,26 @@ module tb_reset;
             $display("unknown output bits: %0d at %s, t %0.3f ns: %b %b", n, where, $realtime,
                      outs, dout);
         unknowns += n;
+        if (dout !== wrap.core_out) begin
+            if (pass_errors < 20)
+                $display("wrapper output %b against its core's %b at %s, t %0.3f ns", dout,
+                         wrap.core_out, where, $realtime);
+            pass_errors++;
+        end
+    endtask
+
+    // before its first reset the wrapper must hold its outputs at 0
+    task automatic sample_wrapper(input string where);
+        int n;
+        n = count_x32({16'd0, dout});
+        samples++;
+        if (n > 0)
+            $display("unknown output bits: %0d at %s, t %0.3f ns: %b", n, where, $realtime, dout);
+        unknowns += n;
+        if (dout !== 16'h0000) begin
+            $display("wrapper output %b before reset at %s", dout, where);
+            pass_errors++;
+        end
     endtask
 
     // a fixed pseudo-random pattern on the analog inputs
@@ -89,10 +109,10 @@ module tb_reset;
     // Sequence
     //--------------------------------------------------------------------------
     initial begin
-        // reset held, no clock, analog inputs unknown
-        #1 rstb = 1'b0;
+        // the deck's reset: rstb falls near 1 ns, no clock, analog inputs unknown
+        #0.5 sample_wrapper("wrapper before reset");
+        #0.5 rstb = 1'b0; din[16] = 1'b0;
         #1 sample("reset held, no clock");
-        sample("wrapper at power-on");
         #10 sample("reset held, no clock");
 
         // release with known inputs, then run
@@ -111,6 +131,8 @@ module tb_reset;
         rstb = 1'b1; din[16] = 1'b1;
         clocks(200);
 
+        if (pass_errors > 0)
+            $fatal(1, "wrapper outputs wrong in %0d samples", pass_errors);
         $display("RESULT reset_unknowns %0d samples %0d", unknowns, samples);
         $finish;
     end

@@ -8,7 +8,8 @@
 
 * warm start at 600 MHz / 8, en, dcc_en
 vclk  clk_ctl        0 pulse(0 1.8 0 100p 100p 6.567n 13.334n)
-vrstb rstb           0 pwl(0 0 45n 0 45.1n 1.8)
+* rstb starts high and falls at 1 ns: Icarus starts it at 0 and needs a falling edge
+vrstb rstb           0 pwl(0 1.8 1n 1.8 1.1n 0 45n 0 45.1n 1.8)
 vlate late           0 0
 vh0   harm0          0 0
 vh1   harm1          0 1.8
