@@ -38,6 +38,11 @@ LAW_SWING = 0.2                 # the law run ramps vctl this far down from the 
 TD_CODE0 = {"tt": 68e-12, "ss_hot": 87e-12, "ff_cold": 52e-12}
 THR_CODE = 0                    # default threshold code during acquisition: the lowest, Td 68 to
                                 # 71 ps at tt through PFD_C and LOCKCTL (R9 asks for <= 80 ps)
+# power-on reset of the divider and the logic, from the deck since the wrapper holds no timed
+# event; rstb starts high and falls, so the logic sees a falling edge whatever Icarus starts it at
+RESET_FALL = 1e-9
+RESET_RELEASE = 5e-9
+RESET_EDGE = 0.2e-9
 
 # The logic's wrapper ports (rtl/rq_ctl_cosim.sv), in concatenation order (first = MSB).
 LOGIC_IN = ["rstb", "late", "harm0", "harm1", "inwin", "cact_up", "cact_dn", "en", "auto_band",
@@ -183,19 +188,28 @@ def choose_band(pts, window=CTRL_WINDOW):
     return best[1:]
 
 
-def loop_deck(env, band, v_start, vvp, clock=None, cycles=None, overrides=None):
+def reset_source(v):
+    a, b = RESET_FALL, RESET_RELEASE
+    return (f"Vrst rstb 0 PWL(0 {v} {a:.4g} {v} {a + RESET_EDGE:.4g} 0 {b:.4g} 0"
+            f" {b + RESET_EDGE:.4g} {v})")
+
+
+def loop_deck(env, band, v_start, vvp, clock=None, cycles=None, overrides=None, freq=F_REF):
+    """The whole loop with the logic co-simulated, cycles reference cycles at freq; clock
+    replaces the deck's own reference clock at freq."""
     v = env.vdd
+    period = 1.0 / freq
     cfg = {"en": 1, "auto_band": 0, "warm": 1, "coarse_in_lock": 0, "dcc_en_cfg": 1,
            "band_cfg1": band >> 1 & 1, "band_cfg0": band & 1,
            "thr_cfg1": THR_CODE >> 1 & 1, "thr_cfg0": THR_CODE & 1}
     cfg.update(overrides or {})
-    tstop = (cycles or N_CYCLES) * T
-    d = [f"* loop bench: whole loop on transistors, {env.corner}, band {band}",
+    tstop = (cycles or N_CYCLES) * period
+    d = [f"* loop bench: whole loop on transistors, {env.corner}, band {band},"
+         f" {freq / 1e6:.4g} MHz",
          f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
          f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
-         (clock or rb.clock_source("clk", "clk_in", F_REF, 0.5, v)).strip(),
-         # power-on reset of the divider and the logic
-         f"Vrst rstb 0 PWL(0 0 5n 0 5.2n {v})"]
+         (clock or rb.clock_source("clk", "clk_in", freq, 0.5, v)).strip(),
+         reset_source(v)]
     for k, val in cfg.items():
         d.append(f"Vcfg_{k} {k} 0 {v * val}")
     d.append("Xcore vdd 0 clk_in rstb preset pfd_req coarse_en band0 band1 thr0 thr1 dcc_en clr"
@@ -221,7 +235,7 @@ def loop_deck(env, band, v_start, vvp, clock=None, cycles=None, overrides=None):
           # KLU ran a 30-cycle stretch of this deck about 10 % faster than the default solver
           ".options klu",
           ".control", "set num_threads=1",
-          f"tran {T / STEPS_PER_CYCLE:.4g} {tstop:.4g} 0 {T / STEPS_PER_CYCLE:.4g}",
+          f"tran {period / STEPS_PER_CYCLE:.4g} {tstop:.4g} 0 {period / STEPS_PER_CYCLE:.4g}",
           "set wr_singlescale", "set wr_vecnames",
           "wrdata loop.txt v(clk0) v(xcore.clk360) v(clk90) v(xcore.vctl) i(vdd) v(locked) v(lol)"
           " v(xcore.pfd_en) v(xcore.upc) v(xcore.dnc) v(cal_fail) v(preset) v(pfd_req)"
