@@ -3,12 +3,19 @@
 #------------------------------------------------------------------------------
 # make pause CORNER=ss_hot    lane clock stopped 20 ns from lock
 # make loop590                590 MHz at tt in the band the logic's search picks
+# make loop-range             the same from 400 to 700 MHz, three runs at a time
 # Results are printed and kept in build/; run folders sit under /tmp/rq_loop.
 
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: pause loop590
+# 600 MHz is the loop bench's own. Run length in reference cycles: the search and one band
+# step in acquisition fit, with the 48-cycle window after lock.
+RANGE_MHZ    := 400 450 500 550 650 700
+RANGE_CYCLES := 1000
+RANGE_RUNS   := $(addprefix loop-range-,$(RANGE_MHZ))
+
+.PHONY: pause loop590 loop-range $(RANGE_RUNS)
 
 pause:
 	@mkdir -p build
@@ -19,3 +26,16 @@ loop590:
 	@mkdir -p build
 	@$(PYTHON) tools/loop_dev.py --corner tt --all-transistors --freq 590e6 --auto-band \
 	  --dir /tmp/rq_loop/loop590 > build/loop590.txt 2>&1; rc=$$?; cat build/loop590.txt; exit $$rc
+
+# one ngspice a run, so -j3 holds it to three cores
+loop-range:
+	@mkdir -p build
+	@$(MAKE) --no-print-directory -j3 -k $(RANGE_RUNS); rc=$$?; \
+	  $(PYTHON) tools/loop_dev.py --summary $(RANGE_MHZ:%=build/loop_range_%.txt) \
+	  > build/loop_range.txt 2>&1 || rc=1; cat build/loop_range.txt; exit $$rc
+
+$(RANGE_RUNS): loop-range-%:
+	@mkdir -p build
+	@$(PYTHON) tools/loop_dev.py --corner tt --all-transistors --freq $*e6 --auto-band \
+	  --cycles $(RANGE_CYCLES) --dir /tmp/rq_loop/range_$*MHz > build/loop_range_$*.txt 2>&1; \
+	  rc=$$?; cat build/loop_range_$*.txt; exit $$rc

@@ -20,6 +20,12 @@ from tools.corner_header import corners, header  # noqa: E402
 AUTO_RUN_NS = 1250.0
 AUTO_START_V = 1.2
 
+# summary of frequency runs: column, figure and format
+SUMMARY = [("MHz", "freq_mhz", "{:.0f}"), ("band", "band", "{:.0f}"), ("lock", "locked", "{:.0f}"),
+           ("settle", "settle_cycles", "{:.0f}"), ("overshoot %", "overshoot_pct", "{:.2f}"),
+           ("static ps", "static_error_signed_ps", "{:+.2f}"), ("DJ ps", "dj_pp_ps", "{:.2f}"),
+           ("power mW", "power_mw", "{:.2f}"), ("cal_fail", "cal_fail", "{:.0f}")]
+
 
 def split_subckts(text):
     blocks, outside, cur, name = {}, [], [], None
@@ -37,15 +43,15 @@ def split_subckts(text):
     return blocks, "\n".join(outside)
 
 
-def auto_band_run(env, freq, ns):
-    """The whole loop from reset with the logic's own band search, at freq."""
+def auto_band_run(env, freq, cycles):
+    """The whole loop from reset with the logic's own band search, cycles reference cycles
+    at freq."""
     period = 1.0 / freq
-    cycles = math.ceil(ns * 1e-9 / loop.T)
     vvp = loop.compile_rtl(env.dir)
-    clock = rb.clock_source("clk", "clk_in", freq, 0.5, env.vdd)
     deck = env.dir / "loop.cir"
-    deck.write_text(loop.loop_deck(env, 0, AUTO_START_V, vvp, clock=clock, cycles=cycles,
+    deck.write_text(loop.loop_deck(env, 0, AUTO_START_V, vvp, cycles=cycles, freq=freq,
                                    overrides={"auto_band": 1, "warm": 0}))
+    print(f"{freq / 1e6:.0f} MHz, {cycles} cycles ({cycles * period * 1e9:.0f} ns)", flush=True)
     rb.run_ngspice(deck, env.dir / "loop.log", timeout=4 * 3600)
     names = ["v(clk0)", "v(xcore.clk360)", "v(clk90)", "v(xcore.vctl)", "i(vdd)", "v(locked)",
              "v(lol)", "v(xcore.pfd_en)", "v(xcore.upc)", "v(xcore.dnc)", "v(coarse_en)",
@@ -60,6 +66,7 @@ def auto_band_run(env, freq, ns):
     print(f"{freq / 1e6:.0f} MHz, band search picked band {band}; PFDs released "
           f"{len(release)} time(s), last at {t_rel * 1e9:.1f} ns")
     figs = loop.figures(w, env.vdd, t_rel, T=period)
+    figs["freq_mhz"] = freq / 1e6
     figs["band"] = band
     figs["vctl_at_release_v"] = float(w["v(xcore.vctl)"][t.searchsorted(t_rel)])
     figs["vctl_final_v"] = float(w["v(xcore.vctl)"][-1])
@@ -68,12 +75,76 @@ def auto_band_run(env, freq, ns):
         print(f"{k} = {val:.6g}")
 
 
+def revision():
+    """Short hash of HEAD, marked dirty where tracked files differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True)
+    if head.returncode != 0:
+        return "unknown"
+    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD"], cwd=ROOT).returncode != 0
+    return head.stdout.strip() + ("-dirty" if dirty else "")
+
+
+def read_run(text):
+    """Figures, commit and failure of one run's printed output."""
+    figs, commit, failure = {}, None, None
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) == 3 and w[1] == "=":
+            try:
+                figs[w[0]] = float(w[2])
+            except ValueError as exc:
+                raise ValueError(f"garbled figure line: {line!r}") from exc
+        elif line.startswith("commit "):
+            commit = line.split()[1]
+        elif line.startswith("FAILED: "):
+            failure = line[len("FAILED: "):].strip()
+    if commit is None:
+        raise ValueError("no commit line")
+    if not figs and failure is None:
+        failure = "no figures and no failure line"
+    return figs, commit, failure
+
+
+def summary(paths):
+    """A table of the runs, one row a file, and the count of failed runs; a failed run keeps
+    its row with its reason."""
+    head = [c for c, _, _ in SUMMARY] + ["commit"]
+    rows, failed = [], 0
+    for path in paths:
+        figs, commit, failure = read_run(pathlib.Path(path).read_text())
+        if failure is not None:
+            rows.append([pathlib.Path(path).stem, f"failed: {failure}", commit])
+            failed += 1
+            continue
+        missing = [k for _, k, _ in SUMMARY if k not in figs]
+        if missing:
+            raise ValueError(f"{path}: no {', '.join(missing)}")
+        rows.append([fmt.format(figs[k]) for _, k, fmt in SUMMARY] + [commit])
+    width = [max(len(r[i]) for r in [head] + rows if i < len(r)) for i in range(len(head))]
+    lines = []
+    for r in [head] + rows:
+        if len(r) == len(head):
+            lines.append("  ".join(x.rjust(width[i]) for i, x in enumerate(r)))
+        else:
+            lines.append("  ".join(r))
+    return "\n".join(lines), failed
+
+
 def main():
+    if sys.argv[1:2] == ["--summary"]:
+        try:
+            text, failed = summary(sys.argv[2:])
+        except (OSError, ValueError) as exc:
+            sys.exit(f"summary: {exc}")
+        print(text)
+        sys.exit(1 if failed else 0)
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt", choices=list(corners()))
     ap.add_argument("--transistors", nargs="*", default=[])
     ap.add_argument("--all-transistors", action="store_true")
-    ap.add_argument("--cycles", type=int, default=None)
+    ap.add_argument("--cycles", type=int, default=None,
+                    help="run length in reference cycles; with --auto-band it replaces --ns")
     ap.add_argument("--freq", type=float, default=loop.F_REF)
     ap.add_argument("--auto-band", action="store_true",
                     help="cold start with the logic's band search instead of the bench's band")
@@ -100,6 +171,7 @@ def main():
                SIGNOFF_CORNER=a.corner, SIGNOFF_VDD=str(c["vdd"]), SIGNOFF_TEMP=str(c["temp"]),
                SIGNOFF_SEED="")
     print(f"transistor blocks: {sorted(tr) or 'none'}; run folder {run}", flush=True)
+    print(f"commit {revision()}", flush=True)
 
     if a.auto_band or a.freq != loop.F_REF:
         if not a.auto_band:
@@ -108,7 +180,8 @@ def main():
             e = rb.Env(env)
             if tr == set(BLOCKS):
                 rb.check_transistor_cells((run / "cells.spice").read_text())
-            auto_band_run(e, a.freq, a.ns)
+            cycles = a.cycles or math.ceil(a.ns * 1e-9 * a.freq)
+            auto_band_run(e, a.freq, cycles)
         except (rb.BenchError, ValueError) as exc:
             rb.fail(str(exc))
         return
