@@ -1,10 +1,15 @@
 # ------------------------------------------------------------------------------
 # test_bench_loop.py  the loop bench's own measurement and checks
 # ------------------------------------------------------------------------------
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
 from benches import loop, rqbench as rb
+from meas import edges
+from tools import loop_dev
 
 T = loop.T
 
@@ -345,3 +350,206 @@ def test_choose_band_takes_the_window_it_is_given():
         loop.choose_band(pts, (0.55, 1.35))
     band, v_lock, v_start = loop.choose_band(pts, (0.55, 1.43))
     assert band == 1 and v_start == pytest.approx(1.39, abs=1e-6)
+
+
+# ---------------------------------------------------------------- reset from the deck
+
+ROOT = rb.ROOT
+
+
+def verilog_code(text):
+    """Verilog source with its comments and strings removed."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    return re.sub(r'"(\\.|[^"\\])*"', '""', text)
+
+
+def timed_events(text):
+    """Constructs that schedule an event at a time of their own: delays, initial blocks, waits."""
+    code = verilog_code(text)
+    found = [m.group(0) for m in re.finditer(r"#+\s*[\w.(]+", code)]
+    found += [w for w in ("initial", "wait", "fork", "forever") if re.search(rf"\b{w}\b", code)]
+    return found
+
+
+def test_timed_events_found_in_a_wrapper_that_has_them():
+    plain = "module m(input wire a, output wire b);\n  reg r = 1'b0; // a #0.5 here is text\n" \
+            "  always @(negedge a) r <= 1'b1;\n  assign b = r;\nendmodule\n"
+    assert timed_events(plain) == []
+    assert timed_events(plain.replace("r <= 1'b1", "#0.3 r = 1'b1")) == ["#0.3"]
+    assert timed_events(plain.replace("assign b = r;", "initial r = 1'b1;\n  assign b = r;")) \
+        == ["initial"]
+    assert timed_events(plain.replace("r <= 1'b1", "r <= #1 1'b1")) == ["#1"]
+    assert timed_events(plain.replace("// a #0.5 here is text", '/* #2 */ initial $display("#3");'))\
+        == ["initial"]
+
+
+def test_the_cosim_wrapper_holds_no_timed_event():
+    text = (ROOT / "rtl" / "rq_ctl_cosim.sv").read_text()
+    assert "module rq_ctl_cosim" in text
+    assert timed_events(text) == []
+
+
+def test_timed_events_found_in_a_copy_of_the_wrapper_with_its_own_reset():
+    text = (ROOT / "rtl" / "rq_ctl_cosim.sv").read_text()
+    # deliberate test bug, in a copy: the wrapper's earlier power-on reset of its own
+    anchor = "    always @(negedge rstb_core)"
+    bad = text.replace(anchor, "    initial begin\n        #0.2 por_val = 1'b0;\n"
+                               "        #0.3 por_force = 1'b0;\n    end\n\n" + anchor)
+    assert bad != text
+    assert timed_events(bad) == ["#0.2", "#0.3", "initial"]
+
+
+def reset_pwl(deck, name):
+    """(time, level) corners of the deck's PWL source `name` on rstb; raises on a missing,
+    repeated or garbled source."""
+    lines = [l for l in deck.splitlines()
+             if l.split()[:3] and [w.lower() for w in l.split()[:3]] == [name.lower(), "rstb", "0"]]
+    if len(lines) != 1:
+        raise ValueError(f"{len(lines)} sources {name} on rstb")
+    m = re.fullmatch(r"\S+\s+rstb\s+0\s+pwl\(([^()]*)\)\s*", lines[0], flags=re.I)
+    if not m:
+        raise ValueError(f"not a PWL source: {lines[0]!r}")
+    values = [rb_number(x) for x in m.group(1).split()]
+    if len(values) < 4 or len(values) % 2:
+        raise ValueError(f"odd PWL: {lines[0]!r}")
+    t, v = values[0::2], values[1::2]
+    if t[0] != 0 or any(b <= a for a, b in zip(t, t[1:])):
+        raise ValueError(f"PWL times not rising from 0: {lines[0]!r}")
+    return list(zip(t, v))
+
+
+def rb_number(word):
+    m = re.fullmatch(r"([-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?)([a-z]*)", word.lower())
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    if not m or m.group(4) not in scale:
+        raise ValueError(f"not a number: {word!r}")
+    return float(m.group(1)) * scale[m.group(4)]
+
+
+def reset_edges(pwl, vdd):
+    """rstb's level at time 0, and the times of its first fall and of its release after it."""
+    t = np.array([p[0] for p in pwl])
+    v = np.array([p[1] for p in pwl])
+    tt = np.linspace(0, t[-1], 100001)
+    vv = np.interp(tt, t, v)
+    falls = edges.crossings(tt, vv, vdd / 2, rising=False)
+    rises = edges.crossings(tt, vv, vdd / 2, rising=True)
+    if len(falls) != 1 or len(rises) != 1 or rises[0] < falls[0]:
+        raise ValueError(f"rstb is not high, low, then high: {pwl}")
+    return v[0], falls[0], rises[0]
+
+
+class DeckEnv:
+    corner, header, netlist, vdd = "tt", "h.spice", "n.spice", 1.8
+
+
+def test_the_loop_deck_starts_rstb_high_and_pulls_it_low_near_1_ns():
+    deck = loop.loop_deck(DeckEnv(), 1, 1.2, pathlib.Path("/r/rq_ctl_cosim.vvp"))
+    start, fall, release = reset_edges(reset_pwl(deck, "Vrst"), 1.8)
+    assert start == pytest.approx(1.8)
+    assert 0.5e-9 <= fall <= 2e-9
+    assert release - fall >= 2e-9 and release <= 10e-9
+
+
+def test_the_smoke_deck_starts_rstb_high_and_pulls_it_low():
+    deck = (ROOT / "tests" / "cases" / "cosim_smoke.cir").read_text()
+    start, fall, release = reset_edges(reset_pwl(deck, "vrstb"), 1.8)
+    assert start == pytest.approx(1.8)
+    assert 0.5e-9 <= fall <= 2e-9 and release > 30e-9
+
+
+@pytest.mark.parametrize("bad", [
+    "",                                                        # no source
+    "Vrst rstb 0 1.8",                                         # not a PWL
+    "Vrst rstb 0 PWL(0 1.8 1n 1.8 1.2n)",                      # odd count
+    "Vrst rstb 0 PWL(0 1.8 1n 1.8 1.2n 0 5x 0 5.2n 1.8)",      # garbled value
+    "Vrst rstb 0 PWL(0 1.8 1.2n 1.8 1n 0 5n 0 5.2n 1.8)",      # time going back
+    "Vrst rstb 0 PWL(0 1.8 1n 1.8 1.2n 0 5n 0 5.2n 1.8)\nVrst rstb 0 1.8",   # two sources
+])
+def test_reset_parser_fails_on_a_missing_or_garbled_source(bad):
+    with pytest.raises(ValueError):
+        reset_pwl("* deck\n" + bad + "\n.end\n", "Vrst")
+
+
+def test_reset_edges_refuse_a_deck_that_starts_low_or_never_releases():
+    good = "Vrst rstb 0 PWL(0 1.8 1n 1.8 1.2n 0 5n 0 5.2n 1.8)"
+    assert reset_edges(reset_pwl(good, "Vrst"), 1.8)[1:] == pytest.approx((1.1e-9, 5.1e-9),
+                                                                           abs=1e-12)
+    # the old source: low from time 0, so no falling edge
+    with pytest.raises(ValueError):
+        reset_edges(reset_pwl("Vrst rstb 0 PWL(0 0 5n 0 5.2n 1.8)", "Vrst"), 1.8)
+    with pytest.raises(ValueError):
+        reset_edges(reset_pwl("Vrst rstb 0 PWL(0 1.8 1n 1.8 1.2n 0)", "Vrst"), 1.8)
+
+
+def test_the_loop_deck_takes_its_frequency():
+    # 400 MHz: 2.5 ns period, 12.5 ps step (200 a cycle), 100 cycles end at 250 ns
+    deck = loop.loop_deck(DeckEnv(), 0, 1.2, pathlib.Path("x.vvp"), cycles=100, freq=400e6)
+    tran = [l.split() for l in deck.splitlines() if l.startswith("tran ")]
+    assert len(tran) == 1
+    assert float(tran[0][1]) == pytest.approx(12.5e-12)
+    assert float(tran[0][2]) == pytest.approx(250e-9)
+    pulse = [l for l in deck.splitlines() if "PULSE(" in l][0]
+    assert float(pulse.split("PULSE(")[1].split(")")[0].split()[6]) == pytest.approx(2.5e-9)
+    deck = loop.loop_deck(DeckEnv(), 0, 1.2, pathlib.Path("x.vvp"), cycles=100)
+    tran = [l.split() for l in deck.splitlines() if l.startswith("tran ")][0]
+    assert float(tran[2]) == pytest.approx(100 / 600e6, rel=1e-3)
+
+
+# ---------------------------------------------------------------- range summary
+
+RUN_700 = """transistor blocks: [...]; run folder /tmp/rq_loop/range_700MHz
+commit abc1234
+700 MHz, band search picked band 0; PFDs released 1 time(s), last at 500.0 ns
+locked = 1
+settle_cycles = 12
+overshoot_pct = 3.5
+static_error_ps = 4.25
+static_error_signed_ps = -4.25
+dj_pp_ps = 0.31
+power_mw = 6.4
+freq_mhz = 700
+band = 0
+cal_fail = 0
+"""
+
+
+def test_summary_rows_follow_the_files(tmp_path):
+    a, b = tmp_path / "loop_range_700.txt", tmp_path / "loop_range_400.txt"
+    a.write_text(RUN_700)
+    b.write_text(RUN_700.replace("= 700", "= 400").replace("band = 0", "band = 3")
+                 .replace("= -4.25", "= 2.5"))
+    text, failed = loop_dev.summary([a, b])
+    rows = [l.split() for l in text.splitlines()[1:]]
+    assert failed == 0
+    assert rows[0] == ["700", "0", "1", "12", "3.50", "-4.25", "0.31", "6.40", "0", "abc1234"]
+    assert rows[1][:2] == ["400", "3"] and rows[1][5] == "+2.50"
+    text, _ = loop_dev.summary([b, a])
+    assert [l.split()[0] for l in text.splitlines()[1:]] == ["400", "700"]
+
+
+def test_summary_keeps_a_failed_run(tmp_path):
+    a = tmp_path / "loop_range_550.txt"
+    a.write_text("commit abc1234\nFAILED: ngspice: time reversal in Icarus Shim VPI\n")
+    b = tmp_path / "loop_range_450.txt"
+    b.write_text("commit abc1234\nTraceback (most recent call last):\n")
+    text, failed = loop_dev.summary([a, b])
+    assert failed == 2
+    assert "loop_range_550  failed: ngspice: time reversal" in text
+    assert "loop_range_450  failed: no figures" in text
+
+
+@pytest.mark.parametrize("edit", [lambda s: s.replace("commit abc1234\n", ""),
+                                  lambda s: s.replace("dj_pp_ps = 0.31", "dj_pp_ps = nan ps"),
+                                  lambda s: s.replace("power_mw = 6.4\n", "")])
+def test_summary_fails_on_a_garbled_run(tmp_path, edit):
+    a = tmp_path / "loop_range_700.txt"
+    a.write_text(edit(RUN_700))
+    with pytest.raises(ValueError):
+        loop_dev.summary([a])
+
+
+def test_summary_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        loop_dev.summary([tmp_path / "loop_range_500.txt"])
