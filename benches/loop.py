@@ -50,6 +50,11 @@ LOGIC_IN = ["rstb", "late", "harm0", "harm1", "inwin", "cact_up", "cact_dn", "en
             "thr_cfg0", "clk_ctl"]
 LOGIC_OUT = ["preset", "pfd_req", "coarse_en", "band1", "band0", "thr1", "thr0", "dcc_en", "clr",
              "locked", "lol", "cal_fail", "st3", "st2", "st1", "st0"]
+# the loop run's written waves
+LOOP_WAVES = ["v(clk0)", "v(xcore.clk360)", "v(clk90)", "v(xcore.vctl)", "i(vdd)", "v(locked)",
+              "v(lol)", "v(xcore.pfd_en)", "v(xcore.upc)", "v(xcore.dnc)", "v(cal_fail)",
+              "v(preset)", "v(pfd_req)", "v(coarse_en)", "v(st3)", "v(st2)", "v(st1)", "v(st0)",
+              "v(clk_ctl)", "v(cact_up)", "v(cact_dn)", "v(clr)", "v(band1)", "v(band0)"]
 
 
 def line_deck(env):
@@ -234,13 +239,12 @@ def loop_deck(env, band, v_start, vvp, clock=None, cycles=None, overrides=None, 
           ".options xtrtol=7",
           # KLU ran a 30-cycle stretch of this deck about 10 % faster than the default solver
           ".options klu",
+          # only the written waves are kept: every node of a long run holds gigabytes
+          ".save " + " ".join(LOOP_WAVES),
           ".control", "set num_threads=1",
           f"tran {period / STEPS_PER_CYCLE:.4g} {tstop:.4g} 0 {period / STEPS_PER_CYCLE:.4g}",
           "set wr_singlescale", "set wr_vecnames",
-          "wrdata loop.txt v(clk0) v(xcore.clk360) v(clk90) v(xcore.vctl) i(vdd) v(locked) v(lol)"
-          " v(xcore.pfd_en) v(xcore.upc) v(xcore.dnc) v(cal_fail) v(preset) v(pfd_req)"
-          " v(coarse_en) v(st3) v(st2) v(st1) v(st0) v(clk_ctl) v(cact_up) v(cact_dn) v(clr)"
-          " v(band1) v(band0)",
+          "wrdata loop.txt " + " ".join(LOOP_WAVES),
           ".endc", ".end"]
     return "\n".join(d) + "\n"
 
