@@ -9,10 +9,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-# 600 MHz is the loop bench's own. Run length in reference cycles: the search and one band
-# step in acquisition fit, with the 48-cycle window after lock.
+# 600 MHz is the loop bench's own. Run length in reference cycles: at 400 MHz, where the search
+# runs longest, the loop locked at cycle 595, so 750 leaves the 48-cycle window and a margin.
 RANGE_MHZ    := 400 450 500 550 650 700
-RANGE_CYCLES := 1000
+RANGE_CYCLES := 750
 RANGE_RUNS   := $(addprefix loop-range-,$(RANGE_MHZ))
 
 .PHONY: pause loop590 loop-range $(RANGE_RUNS)

@@ -553,3 +553,12 @@ def test_summary_fails_on_a_garbled_run(tmp_path, edit):
 def test_summary_fails_on_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         loop_dev.summary([tmp_path / "loop_range_500.txt"])
+
+
+def test_the_loop_deck_saves_what_it_writes():
+    deck = loop.loop_deck(DeckEnv(), 0, 1.2, pathlib.Path("x.vvp"), cycles=10)
+    save = [l.split()[1:] for l in deck.splitlines() if l.startswith(".save ")]
+    written = [l.split()[2:] for l in deck.splitlines() if l.startswith("wrdata loop.txt ")]
+    assert len(save) == 1 and len(written) == 1
+    assert save[0] == written[0] == loop.LOOP_WAVES
+    assert "v(xcore.clk360)" in save[0] and "i(vdd)" in save[0]
