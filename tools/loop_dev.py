@@ -121,7 +121,8 @@ def summary(paths):
         if missing:
             raise ValueError(f"{path}: no {', '.join(missing)}")
         rows.append([fmt.format(figs[k]) for _, k, fmt in SUMMARY] + [commit])
-    width = [max(len(r[i]) for r in [head] + rows if i < len(r)) for i in range(len(head))]
+    full = [head] + [r for r in rows if len(r) == len(head)]
+    width = [max(len(r[i]) for r in full) for i in range(len(head))]
     lines = []
     for r in [head] + rows:
         if len(r) == len(head):
