@@ -491,3 +491,25 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     steering switches and the references' dummy switches at 0.84/0.3 (n) and 1.68/0.3 (p), and
     the up sources trimmed to 44.35 um so that the taps' mean duty is 50 % at tt. Section 8 of
     the line bench's notes gives the figures.
+
+## Co-simulation across the range (rtl/rq_ctl_cosim.sv, benches/loop.py)
+
+77. **The wrapper's own power-on reset aborted a loop run.** The d_cosim wrapper reset the logic
+    itself from an initial block, with events at 0.2 and 0.5 ns. Icarus ran ahead to each of
+    them, and where ngspice then rejected a step across 0.5 ns it stepped back behind the
+    co-simulator, which cannot roll back: one loop run inside 400 to 700 MHz at tt aborted with
+    "time reversal (5e-10->4.99e-10) in Icarus Shim VPI". Fix: the wrapper holds no timed event
+    and takes rstb from the deck, which starts it high, pulls it low at 1 ns and releases it at
+    5 ns. The wrapper holds its outputs at 0 until rstb first falls, so the bridges never drive
+    the core's unknown registers. The smoke deck and the Icarus reset test start rstb the same
+    way, and a pytest case refuses a delay or an initial block in the wrapper. Note that with
+    ngspice-45 and Icarus 13 the shim hands a deck's level at time 0 to Icarus as an event, so
+    the smoke deck with rstb low from time 0 still reset the logic. The high start does not
+    depend on that. With the fix the loop locked from power-on at each of 400, 450, 500, 550, 650
+    and 700 MHz at tt (whole-loop runs, section 3.3).
+78. **A 1000-cycle loop run held 7.4 GB of the machine's 23 GB near its end.** The 400 MHz run
+    of `make loop-range` (tt, commit dcce0a6, schematic) grew to that in 54 minutes, so three
+    such runs at once could not fit. Cause: ngspice kept every node of the whole IP at every time
+    point. Fix: the loop deck saves only the waves it writes, and a run then holds about 1.1 GB.
+    A 16-cycle run at 400 MHz wrote the same file byte for byte both ways (commits dcce0a6 and
+    0df47de).

@@ -19,7 +19,10 @@ degrees short of lock. It makes three ngspice runs at each corner, one after the
    line runs, in the chosen band.
 3. The loop run starts with vctl set by `.ic` to the point 90 degrees short, the logic in warm
    start with the band forced, and runs for a fixed count of reference cycles at 200 time steps a
-   cycle.
+   cycle. The deck drives the power-on reset of the divider and the logic. rstb starts high, is
+   pulled low at 1 ns and is released at 5 ns, so the logic sees a falling edge. The logic's
+   d_cosim wrapper (`rtl/rq_ctl_cosim.sv`) holds no timed event of its own, because ngspice can
+   step back behind Icarus, which cannot roll back.
 
 The bench prints the figures of the limits and the diagnostics in the table below.
 
@@ -409,3 +412,46 @@ figures are the following.
 The lock point lies in the lower half of band 1's window, on the steep part of its curve, as the
 guard voltage intends. The overshoot, 20.5 %, is the same mechanism as the 600 MHz row's at tt.
 
+
+### 3.3 400 to 700 MHz with the reset from the deck
+
+`make loop-range` runs `tools/loop_dev.py --corner tt --all-transistors --freq F --auto-band` at
+400, 450, 500, 550, 650 and 700 MHz, each in its own folder under /tmp/rq_loop, and prints a table
+of the runs, which it also writes to build/loop_range.txt. Each run is the whole loop on
+transistors from the deck's power-on reset, with the logic's own duty settle, preset, band search
+and acquisition, at 200 time steps a reference cycle, with the design header (schematic). The
+logic's wrapper holds no timed event, and the deck starts rstb high, pulls it low at 1 ns and
+releases it at 5 ns. 600 MHz is left to the loop bench itself.
+
+The 400 MHz run went first, at 1000 cycles, to check lock with the new reset. It locked at cycle
+595, so the target's run length was then cut to 750 cycles. The 450 and 500 MHz runs had already
+started at 1000 cycles. The runs were started one at a time by the target's rules
+(`make loop-range-F`), never more than three at once, and the table was made by the target's
+summary step. The figures are those of the loop bench (section 1) at the run's own frequency.
+
+The table below gives the six runs. The static error is signed, clk360 against clk0.
+
+| MHz | band chosen | locked | settle cycles | overshoot % | static error ps | DJ ps p-p | power mW | cycles run | lock declared | commit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 400 | 2 | 1 | 14 | 16.02 | -4.34 | 0.03 | 5.19 | 1000 | 1487.2 ns (cycle 595) | dcce0a6 |
+| 450 | 2 | 1 | 5 | 0.03 | -6.73 | 0.13 | 5.60 | 1000 | 1322.0 ns (cycle 595) | 0df47de |
+| 500 | 1 | 1 | 19 | 6.98 | -1.22 | 0.03 | 5.41 | 1000 | 1061.9 ns (cycle 531) | 0df47de |
+| 550 | 1 | 1 | 16 | 6.54 | -3.01 | 0.13 | 5.77 | 750 | 965.5 ns (cycle 531) | b6d2aa9 |
+| 650 | 1 | 1 | 8 | 0.02 | -5.81 | 0.11 | 6.45 | 750 | 818.6 ns (cycle 532) | b6d2aa9 |
+| 700 | 1 | 1 | 22 | 0.05 | -7.57 | 0.10 | 6.80 | 750 | 760.2 ns (cycle 532) | 1a5b770 |
+
+Every run locked once and held lock to its end, with no coarse pulse in lock and cal_fail 0, and
+none aborted or printed a time reversal. The search picked band 2 at 400 and 450 MHz and band 1
+from 500 to 700 MHz, and the PFDs were released once in each run. Every figure lies within the
+limits that the loop bench applies at 600 MHz. The largest overshoot, 16.0 %, is at 400 MHz,
+where the error at release was -386 ps. The four commits hold the same circuits, logic and loop
+deck. Commit dcce0a6 still saved every node, which wrote the same waves byte for byte on a 16-cycle
+run (failure note 78), and
+the later commits change only the target, its summary and the tests.
+
+The loop bench at 600 MHz with the same reset
+(`signoff sim signoff/redquad.toml loop --corner tt -j 1`, commit 3543ac8, signoff's corner
+header, schematic) chose band 1 and gave locked 1, settle_cycles 15, overshoot_pct 4.19,
+static_error_ps 4.20 (signed -4.20), dj_pp_ps 0.15 and power_mw 6.11, with lock declared at
+300.1 ns. These are the same, to the digits printed there, as the README's tt row, which was
+made with the wrapper's own reset.
