@@ -1,9 +1,9 @@
 #------------------------------------------------------------------------------
-# loop.mk  whole-loop runs outside CI (schematic)
+# loop.mk  whole-loop runs outside CI
 #------------------------------------------------------------------------------
 # make pause CORNER=ss_hot    lane clock stopped 20 ns from lock
 # make loop590                590 MHz at tt in the band the logic's search picks
-# make loop-range             the same from 400 to 700 MHz, three runs at a time
+# make loop-range             the same from 400 to 700 MHz on the drawn line, three at a time
 # Results are printed and kept in build/; run folders sit under /tmp/rq_loop.
 
 PYTHON ?= python3
@@ -34,8 +34,9 @@ loop-range:
 	  $(PYTHON) tools/loop_dev.py --summary $(RANGE_MHZ:%=build/loop_range_%.txt) \
 	  > build/loop_range.txt 2>&1 || rc=1; cat build/loop_range.txt; exit $$rc
 
-$(RANGE_RUNS): loop-range-%:
+$(RANGE_RUNS): loop-range-%: build/merged/rq_line.spice
 	@mkdir -p build
 	@$(PYTHON) tools/loop_dev.py --corner tt --all-transistors --freq $*e6 --auto-band \
-	  --cycles $(RANGE_CYCLES) --dir /tmp/rq_loop/range_$*MHz > build/loop_range_$*.txt 2>&1; \
+	  --line $< --cycles $(RANGE_CYCLES) --dir /tmp/rq_loop/range_$*MHz \
+	  > build/loop_range_$*.txt 2>&1; \
 	  rc=$$?; cat build/loop_range_$*.txt; exit $$rc

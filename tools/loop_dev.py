@@ -151,6 +151,9 @@ def main():
                     help="cold start with the logic's band search instead of the bench's band")
     ap.add_argument("--ns", type=float, default=AUTO_RUN_NS, help="run length with --auto-band")
     ap.add_argument("--dir", default=None)
+    ap.add_argument("--line", type=pathlib.Path, default=None,
+                    help="rq_line netlist in place of the schematic, such as the merged "
+                         "extraction build/merged/rq_line.spice")
     a = ap.parse_args()
     tr = set(BLOCKS if a.all_transistors else a.transistors)
     unknown = tr - set(BLOCKS)
@@ -161,7 +164,10 @@ def main():
     behav, glue = split_subckts((ROOT / "sim/behav/rq_behav.spice").read_text())
     parts = [glue, behav["bh_half"], behav["bh_stage"]]
     for b in BLOCKS:
-        parts.append((ROOT / "spice" / f"{b}.spice").read_text() if b in tr else behav[b])
+        if b == "rq_line" and a.line and b in tr:
+            parts.append(a.line.read_text())
+        else:
+            parts.append((ROOT / "spice" / f"{b}.spice").read_text() if b in tr else behav[b])
     run = pathlib.Path(a.dir or f"/tmp/rq_loop/dev_{a.corner}_{len(tr)}")
     run.mkdir(parents=True, exist_ok=True)
     (run / "cells.spice").write_text("\n".join(parts) + "\n")
@@ -172,6 +178,8 @@ def main():
                SIGNOFF_CORNER=a.corner, SIGNOFF_VDD=str(c["vdd"]), SIGNOFF_TEMP=str(c["temp"]),
                SIGNOFF_SEED="")
     print(f"transistor blocks: {sorted(tr) or 'none'}; run folder {run}", flush=True)
+    if a.line:
+        print(f"rq_line from {a.line}", flush=True)
     print(f"commit {revision()}", flush=True)
 
     if a.auto_band or a.freq != loop.F_REF:
