@@ -242,6 +242,19 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
        found no band on it, so it was backed out (Design failures, note 74).
      - ``tools/vctlp_pole.py``; the model bench prints the pole. Open on signoff/pending with
        three attempts (doc/attempts/vctlp_pole.md).
+   * - G5
+     - The model's pumps act on another error than the one it reports, and past the window it
+       extrapolates the line with full pump current, so it can lock at 1.69 V or 0.17 V.
+     - high
+     - One error for the report and the pumps; each charge lands over two cycles,
+       e[k+1] = e[k] - G (a q[k] + (1 - a) q[k-1]), with a from S0's share of the line and the
+       charge's mean arrival time in the chain run, not fitted to the step; the delay, its slope
+       and the pump currents held at their edge values outside the window; the line's delay
+       read at the loop's clock (Design failures, notes 85 to 89).
+     - tests/test_model.py (one error, the landing on known charges, held edges, garbled fit
+       fields). Bench ``agree``: 9.274, 7.493 and 6.854 % at tt, ss_hot and ff_cold (commit
+       4a33209, schematic against model). tests/test_model_step.py's 5 % step test stays a
+       listed miss with those figures.
    * - G6
      - With a corner's fit, a clock that stops for 1 us and returns at another frequency keeps
        lock in the old band, and a pinned acquisition at band 0 above its range steps to band 1.
