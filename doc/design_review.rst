@@ -267,6 +267,18 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
        a73df5b, model); planted ``lol_waits_four_windows.patch`` and
        ``step_reads_catchers.patch``; tests/rtl/tb_rq_ctl.sv. Bench ``loop`` at tt with the new
        rule: locked, no coarse pulse in lock, lol stays low (RTL of fe11ddc, schematic).
+   * - G7
+     - The d_cosim wrapper's own power-on reset scheduled Icarus events at 0.2 and 0.5 ns, and
+       a rejected step across one of them aborted the loop bench with a time reversal.
+     - high
+     - The wrapper holds no timed event; its outputs stay at 0 until rstb first falls. The deck
+       starts rstb high, pulls it low at 1 ns and releases it at 5 ns (Design failures, notes
+       90 and 91).
+     - tests/test_bench_loop.py (no timed event in the wrapper, a planted copy with the old
+       reset, the deck's reset source). ``make loop-range`` (Whole-loop runs, section 3.3): the
+       loop from power-on locks at 400, 450, 500, 550, 650 and 700 MHz at tt with no abort,
+       settle 5 to 22 cycles, static error -1.2 to -7.6 ps (commits dcce0a6 to 1a5b770,
+       schematic line).
    * - G8
      - Records: the README mixed runs of three netlists, doc/ci_time.md named a branch that does
        not exist, the reverts dropped failure notes and an attempts file, pending rows held old

@@ -26,68 +26,76 @@ clk_in -> INBUF --pre--> LINE: dummy, S0 --t0--> S1 --t90--> S2 --t180--> S3 --t
 
 ## 2. Results
 
-Every row of the specification is listed below with its figure at each corner. Unless a cell says
-otherwise, the figures come from one `signoff run signoff/redquad.toml` made in CI's way (`CI=true
-bash .ci/run` in a fresh clone at commit 2458e00, with ../shared beside it, eight cores, 31
-minutes). That run ended SIGNOFF OPEN: every failure stands on `signoff/pending`. The CI run of
-commit 58b956b, whose benches share more code but write the same decks, gave every figure to the
-last digit. Schematic means transistor netlists with estimated wire loads, and model means the
-z-domain model fitted in the same run to block simulations at that corner. The delay line is drawn
-and signs off alone (`signoff/rq_line.toml`: DRC, LVS and extraction, area 9027.7 um2, SIGNOFF PASS
-in the same CI run), but these rows still simulate its schematic. A row marked pending stands on
+Every row of the specification is listed below with its figure at each corner. Every figure comes
+from one CI run (`CI=true bash .ci/run` in a fresh clone at commit e05a081, with ../shared beside
+it, eight cores, 38 minutes), which ended SIGNOFF OPEN for `signoff/redquad.toml`, every failure
+standing on `signoff/pending`, and SIGNOFF PASS for `signoff/rq_line.toml`. The delay line is drawn,
+and every row simulates its extraction (capacitance only, Magic's parallel fingers merged by
+`layout/merge_fingers.py`), with the other blocks as transistor schematics with estimated wire
+loads. Such a figure is marked extracted. Model means the z-domain model fitted in the same run to
+block simulations at that corner, on the same netlists. A row marked pending stands on
 `signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench | status |
 |---|---|---|---|---|---|---|
-| band_low (f_low at -40 / 27 / 125 C) | <= 400 MHz | 237 / 206 / 176 | 160 / 142 / 126 | 346 / 294 / 241 | schematic, tune | met |
-| band_high (f_high at -40 / 27 / 125 C) | >= 700 MHz | 1159 / 1155 / 1182 | 816 / 816 / 838 | 1193 / 1193 / 1193 | schematic, tune | met |
-| band_overlap (at -40 / 27 / 125 C) | >= 5 % | 14.1 / 23.2 / 35.8 | 6.7 / 13.8 / 21.0 | 24.8 / 35.4 / 47.1 | schematic, tune | met |
-| lock_tt, lock | 1 | 1 | 1 | 1 | schematic, loop | met |
-| settle | <= 60 cycles | 15 | 45 | 10 | schematic, loop | met |
-| overshoot | <= 20 % | 4.19 | 0.01 | 0.005 | schematic, loop | met |
-| static_error | <= 25 ps | 4.20 | 2.65 | 10.69 | schematic, loop | met |
-| jitter_dj, 90 degree tap (noiseless run, deterministic only) | <= 8 ps p-p | 0.15 | 0.15 | 0.17 | schematic, loop | met |
-| power (tt only) | <= 7 mW | 6.11 | (5.83) | (7.63) | schematic, loop | met |
-| spacing, 700 MHz | <= 5 deg | 1.51 | 1.06 | 2.37 | schematic, line | met |
-| spacing_mismatch, worst of 20 samples at tt | <= 5 deg | 6.94 (sample 2) | | | schematic, line | pending |
-| duty, 400 / 700 MHz | <= 2 % | 0.57 / 0.19 | 0.77 / 0.53 | 0.58 / 0.52 | schematic, line | met |
-| duty_mismatch, worst of 20 samples at tt | <= 2 % | 1.48 (sample 13) | | | schematic, line | met |
+| band_low (f_low at -40 / 27 / 125 C) | <= 400 MHz | 221 / 193 / 166 | 150 / 134 / 120 | 317 / 271 / 224 | extracted, tune | met |
+| band_high (f_high at -40 / 27 / 125 C) | >= 700 MHz | 1062 / 1059 / 1047 | 740 / 755 / 776 | 1193 / 1193 / 1193 | extracted, tune | met |
+| band_overlap (at -40 / 27 / 125 C) | >= 5 % | 24.1 / 34.7 / 49.0 | 15.1 / 24.9 / 35.2 | 36.1 / 48.9 / 64.8 | extracted, tune | met |
+| lock_tt, lock | 1 | 1 | 1 | 1 | extracted, loop | met |
+| settle | <= 60 cycles | 16 | 23 | 14 | extracted, loop | met |
+| overshoot | <= 20 % | 3.94 | 6.59 | 0.005 | extracted, loop | met |
+| static_error | <= 25 ps | 4.92 | 3.97 | 11.29 | extracted, loop | met |
+| jitter_dj, 90 degree tap (noiseless run, deterministic only) | <= 8 ps p-p | 0.16 | 0.15 | 0.17 | extracted, loop | met |
+| power (tt only) | <= 7 mW | 6.47 | | | extracted, loop | met |
+| spacing, 700 MHz | <= 5 deg | 1.09 | 1.59 | 2.16 | extracted, line | met |
+| spacing_mismatch, worst of 20 samples at tt | <= 5 deg | 12.23 (sample 12) | | | extracted, line | pending |
+| duty, 400 / 700 MHz | <= 2 % | 0.58 / 0.18 | 0.60 / 0.42 | 0.55 / 0.40 | extracted, line | met |
+| duty_mismatch, worst of 20 samples at tt | <= 2 % | 1.19 (sample 9) | | | extracted, line | met |
 | cold_start, 400 MHz | <= 4 us | 1.50 | 1.34 | 1.42 | model (RTL in cocotb), model | met |
-| fine_bandwidth, worst band | <= 40 MHz | 11.35 | 14.6 | 11.13 | model, model | met |
-| model_agreement, 45 degree step | <= 20 % | 12.44 | 6.19 | 13.49 | schematic against model, agree | met |
+| fine_bandwidth, worst band | <= 40 MHz | 10.39 | 13.63 | 9.25 | model, model | met |
+| model_agreement, 45 degree step | <= 20 % | 10.95 | 7.84 | 7.79 | extracted against model, agree | met |
 | logic_bench, failures | 0 | 0 | | | model (RTL in cocotb), logic | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus, logic | met |
 | flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | not built | | | OpenROAD flow | pending |
 | rj_estimate (stretch, an estimate) | <= 3 ps rms | not built | | | noise | stretch |
-| spacing_stretch (stretch) | <= 3 deg | 6.94 | | | schematic, line | stretch, missed |
+| spacing_stretch (stretch) | <= 3 deg | 12.23 | | | extracted, line | stretch, missed |
 
-Power at ss_hot and ff_cold is shown in parentheses because the row holds at the typical corner
-alone. The spacing under mismatch misses because the fine loop's static error still spreads
-over tens of picoseconds across the 20 samples, set mostly by PFD_F's evaluate stacks, and the
-interval from clk270 to the next clk0 carries three quarters of it (doc/line_bench.md, section 7;
-doc/attempts/spacing_mismatch.md). The fine pump now delivers about I_F per picosecond of error
-near lock (`make fine-charge`), which met fine_bandwidth and model_agreement, but its charge at
-zero error still reaches about 1.5 fC over the window, which sets the static error. The vctlp
-replica's pole (30 to 44 MHz at the bottom of the window) stays open on signoff/pending. Each
-is recorded with its attempts under `doc/attempts/` and its runs in `doc/`.
+The drawn line's own configuration gave the figures below in the same CI run (DRC in KLayout and
+Magic, LVS and extraction by signoff, linecell on the merged extraction).
+
+| row or check | limit | worst | where | status |
+|---|---|---|---|---|
+| line_alone_high (band 0, top of the window) | >= 700 MHz | 1161 MHz | ss_hot, 125 C | met |
+| line_alone_low (band 3, bottom of the window) | <= 400 MHz | 317.3 MHz | ff_cold, -40 C | met |
+| DRC | no violation | none | rq_line | pass |
+| LVS | match | 185 devices, 11 ports | rq_line | pass |
+| area | | 9342.1 um2 (184.9 x 51.2 um) | rq_line | |
+
+The spacing under mismatch misses because the fine loop's static error spreads from -59.9 to
++22.4 ps over the 20 samples. In the worst, sample 12, CP_F's mismatch alone gives -46.6 ps and
+PFD_F's -20.1 ps (doc/attempts/spacing_mismatch.md). The fine pump's charge at zero error and the
+vctlp replica's pole (25 to 109 MHz at ss_hot on the drawn line) also stay open on
+signoff/pending. Each is recorded with its attempts under `doc/attempts/` and its runs in `doc/`.
 
 ![lock transient](doc/lock_tt.png)
 
-`doc/lock_tt.png` is generated by `doc/plot_lock.py` from the loop bench's run folder at tt of the CI run at commit 2458e00 (schematic).
+`doc/lock_tt.png` is made by `make lock-plot` (`doc/plot_lock.py`) from the loop bench's run
+folder at tt of the CI run at commit e05a081 (extracted).
 
-Design-time runs outside CI are recorded with their commits in `doc/`: the pump ramp, coarse-pump
-enable, dummy-node, loop gain and leakage runs (`make pump-ramp`, `make cpc-enable`,
-`make cpf-follower`, `make fine-charge`, `make pump-gain`, `make r7`; pump and loop filter runs), the
-fine loop's static error under mismatch one block at a time (`make mismatch-blocks`, `make
-mismatch-pfd`; tap spacing and duty cycle), the vctlp replica's pole (`tools/vctlp_pole.py`; delay line
-range), the lock-window and retime runs (`make retime-window`,
-`make r3r6`; retime block runs), the coarse path at zero error (`make r1`), the pause of the lane
-clock (`make pause`; whole-loop runs), the model's band sweep (`make band-sweep`; loop model) and
-the corner crossings (`make crossings`; corner crossings). A figure there was made on the
-netlists of the commit that it names and was not rerun on later netlists unless its record says
-so. doc/commits.md lists the named commits that the history no longer holds. The design-review
-findings and the test or run that answers each are in `doc/design_review.rst`, and each design
-failure met is in `doc/failures.md`.
+Design-time runs outside CI are recorded with their commits in `doc/`: the drawn line's merged
+extraction against Magic's (`make layout`, `make linecell-merge`; delay line: drawn block), the
+loop from power-on at 400 to 700 MHz (`make loop-range`; whole-loop runs), the pump ramp,
+coarse-pump enable, dummy-node, loop gain and leakage runs (`make pump-ramp`, `make cpc-enable`,
+`make cpf-follower`, `make fine-charge`, `make pump-gain`, `make r7`; pump and loop filter runs),
+the fine loop's static error under mismatch one block at a time (`make mismatch-blocks`, `make
+mismatch-pfd`; tap spacing and duty cycle), the vctlp replica's pole (`tools/vctlp_pole.py`; delay
+line range), the lock-window and retime runs (`make retime-window`, `make r3r6`; retime block
+runs), the coarse path at zero error (`make r1`), the pause of the lane clock (`make pause`;
+whole-loop runs), the model's band sweep (`make band-sweep`; loop model) and the corner crossings
+(`make crossings`; corner crossings). A figure there was made on the netlists of the commit that it
+names and was not rerun on later netlists unless its record says so. doc/commits.md lists the
+named commits that the history no longer holds. The design-review findings and the test or run that
+answers each are in `doc/design_review.rst`, and each design failure met is in `doc/failures.md`.
 
 ## 3. Commands
 
@@ -104,11 +112,10 @@ every row of the specification from the project's benches. The last line of `sig
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on
 `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
-The whole of `.ci/run` took 31 minutes at commit 2458e00 on eight cores (pytest 1.0 minute,
-redquad's `signoff run` 29 minutes, rq_line's 1.5 minutes), 184 core-minutes in all. That is just
-over the 180 core-minutes that a two-core machine allows in two hours. The whole-loop runs take
-about 15 minutes a corner and the line bench's 26 runs about 16 minutes, side by side on the eight cores
-(doc/ci_time.md, section 8).
+The whole of `.ci/run` took 38.5 minutes at commit e05a081 on eight cores (pytest 1.2 minutes,
+redquad's `signoff run` 37 minutes, rq_line's 1 minute), 184 core-minutes of user time in all,
+with three design-time loop runs beside it on the same cores. The whole-loop runs take about 20
+minutes a corner and the line bench's 26 runs about 84 core-minutes (doc/ci_time.md, section 9).
 
 ## 4. Layout of the repository
 
@@ -117,7 +124,7 @@ The repository's folders are listed below.
 | path | what |
 |---|---|
 | `spice/` | one leaf block a file (hand-written subcircuits, sizes reasoned beside the devices); `rq_core.spice` joins them |
-| `layout/` | `rq_line.py`, the gdstk script that draws the delay line (GDS under `build/`, never committed) |
+| `layout/` | `rq_line.py`, the gdstk script that draws the delay line, and `merge_fingers.py`, which merges the parallel fingers of its extraction (GDS and netlists under `build/`, never committed) |
 | `rtl/` | the control logic and its d_cosim wrapper |
 | `model/` | the z-domain loop model and its band sweep |
 | `benches/` | command benches for signoff (`tune`, `line`, `loop`, `model`, `agree`, `logic`, `linecell`) and design-time runs |

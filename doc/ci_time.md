@@ -274,3 +274,29 @@ signoff/pending; duty_mismatch was 1.48 % (sample 13) and every other row met.
 The CI runs of commits e579f4b and 58b956b, made the same way, gave every figure of that run to the
 last digit. They took 32 minutes 1 second and 31 minutes 24 seconds (183.7 minutes of user time
 in the second). Both ended SIGNOFF OPEN for redquad and SIGNOFF PASS for rq_line.
+
+## 9. The merged extraction in every row
+
+From commit 150e18d every row simulates the drawn line's extraction with Magic's parallel fingers
+merged into one kit device each (431 devices become 171, every wiring capacitor kept; Delay line:
+drawn block, section 9). The CI run of commit e05a081 (`CI=true bash .ci/run` in a fresh clone,
+eight cores) took 38 minutes 30 seconds and 183 minutes of user time, and ended SIGNOFF OPEN for
+redquad and SIGNOFF PASS for rq_line. Three design-time loop runs of `make loop-range` ran beside
+it on the same cores for the whole run, so its figures of time are upper bounds. The time by
+bench, from each run folder's command.log.cmd to its command.log, is given below.
+
+| bench | runs | minutes a run | minutes in all |
+|---|---|---|---|
+| loop | 3 | 19.6 to 21.9 | 62 |
+| line | 26 | 2.6 to 5.4 | 84 |
+| agree | 3 | 8.6 to 14.7 | 33 |
+| model | 3 | 7.5 to 12.9 | 29 |
+| tune | 9 | 1.6 to 2.8 | 17 |
+| logic | 1 | 0.1 | 0.1 |
+| pytest | 1 | | 1.2 (wall) |
+
+The merged line costs about what the schematic did: the line runs took 84 minutes in all against
+90 at commit d920ffb, and rq_line's own sign-off took one minute. The loop runs took longer than
+the 15 minutes of the schematic runs beside idle cores, with the extra load on the machine. The
+model and agree benches each run one more line pass than before, every point clocked at 600 MHz
+(Loop model, section 2).

@@ -455,3 +455,21 @@ header, schematic) chose band 1 and gave locked 1, settle_cycles 15, overshoot_p
 static_error_ps 4.20 (signed -4.20), dj_pp_ps 0.15 and power_mw 6.11, with lock declared at
 300.1 ns. These are the same, to the digits printed there, as the README's tt row, which was
 made with the wrapper's own reset.
+
+On the drawn line's merged extraction (`make loop-range`, which passes `--line
+build/merged/rq_line.spice` to `tools/loop_dev.py`), the same six runs of 750 cycles gave the
+figures below. The 400 to 500 MHz runs were made on commit 84ce7f0 and the others on commit
+e05a081, which hold the same circuits, logic and decks (both trees held uncommitted record edits
+alone, which the runs print as "dirty"). Three ran at once, beside a CI run.
+
+| MHz | band chosen | locked | settle cycles | overshoot % | static error ps | DJ ps p-p | power mW |
+|---|---|---|---|---|---|---|---|
+| 400 | 2 | 1 | 15 | 13.44 | -4.66 | 0.03 | 5.47 |
+| 450 | 2 | 1 | 9 | 0.03 | -6.69 | 0.13 | 5.92 |
+| 500 | 1 | 1 | 19 | 7.97 | -2.48 | 0.04 | 5.72 |
+| 550 | 1 | 1 | 16 | 5.88 | -3.55 | 0.12 | 6.10 |
+| 650 | 1 | 1 | 12 | 0.02 | -6.33 | 0.10 | 6.85 |
+| 700 | 1 | 1 | 17 | 0.09 | -7.85 | 0.10 | 7.23 |
+
+Every run locked once, held lock to its end with no coarse pulse in lock and cal_fail 0, and none
+aborted. Power at 700 MHz exceeds 7 mW, but the power row is judged at 600 MHz alone.

@@ -291,3 +291,15 @@ schematic. The figures are the following.
 
 Every loop row is met. Power is a row at tt alone, and the figures at ss_hot and ff_cold are given
 for reference.
+
+The line bench ran on the merged netlist at 400 and 700 MHz at the three corners (`signoff sim
+signoff/redquad.toml line --corner ss_hot,ff_cold,tt --samples 0 -j 3`, design of commit 150e18d,
+extracted line). spacing reads 1.09, 1.59 and 2.16 degrees at 700 MHz at tt, ss_hot and ff_cold,
+and duty at most 0.60 % (ss_hot, 400 MHz), so both rows are met. Its 20 mismatch samples at tt give
+a worst duty error of 1.19 % (met) and a worst spacing of 12.23 degrees at sample 12, over the
+5 degree limit (Attempts, spacing_mismatch, section on the extracted line).
+
+The model bench at tt on the same netlists gave fine_bw_mhz 10.97 and cold_start_us 1.5 (design of
+commit 83b723f, model fitted on the extracted line). The agree bench with the model of
+commit 057c0a4 gave step_mismatch_pct 10.95, 7.836 and 7.786 at tt, ss_hot and ff_cold (`signoff
+sim signoff/redquad.toml agree --corner tt,ss_hot,ff_cold -j 3`, extracted line against the model).
