@@ -278,7 +278,8 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
        reset, the deck's reset source). ``make loop-range`` (Whole-loop runs, section 3.3): the
        loop from power-on locks at 400, 450, 500, 550, 650 and 700 MHz at tt with no abort,
        settle 5 to 22 cycles, static error -1.2 to -7.6 ps (commits dcce0a6 to 1a5b770,
-       schematic line).
+       schematic line); on the drawn line all six lock, settle 9 to 19 cycles, static error
+       -2.5 to -7.9 ps (commits 84ce7f0 and e05a081, extracted).
    * - G8
      - Records: the README mixed runs of three netlists, doc/ci_time.md named a branch that does
        not exist, the reverts dropped failure notes and an attempts file, pending rows held old
