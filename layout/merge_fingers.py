@@ -2,15 +2,8 @@
 #------------------------------------------------------------------------------
 # merge_fingers.py  parallel fingers of an extraction as one device
 #------------------------------------------------------------------------------
-"""Merge the parallel fingers of Magic's flat netlist into kit devices with mult=N m=N.
-
-Fingers merge where model, W, L and nets agree, a transistor's drain and source in either order.
-Junction areas and perimeters are averaged over the fingers so that their sums hold, and every
-wiring capacitor is kept as it stands. The kit scales mismatch by 1/sqrt(l w mult), so mult is
-written beside m.
-
-    python3 layout/merge_fingers.py build/extracted/rq_line.spice build/merged/rq_line.spice
-"""
+"""Parallel fingers of Magic's flat netlist as kit devices with mult=N m=N. The kit scales
+mismatch by 1/sqrt(l w mult), so mult is written beside m."""
 import argparse
 import pathlib
 import re

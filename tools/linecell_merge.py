@@ -61,7 +61,7 @@ def compare(magic, merged, tolerance=TOLERANCE):
     return rows, over
 
 
-def run(name, netlist, out):
+def run(netlist, out):
     cmd = ["signoff", "sim", "signoff/rq_line.toml", "linecell", "--corner", "tt", "-j", "1",
            "--out", str(out), "-D", f"line_netlist={netlist}"]
     log = open(out.with_suffix(".log"), "w")
@@ -81,7 +81,7 @@ def main(argv=None):
         if not (ROOT / netlist).is_file():
             print(f"FAILED: missing {netlist} (make layout)", file=sys.stderr)
             return 1
-    procs = {name: run(name, netlist, a.dir / name) for name, netlist in NETLISTS.items()}
+    procs = {name: run(netlist, a.dir / name) for name, netlist in NETLISTS.items()}
     cpu, wall, failed = {}, {}, []
 
     def reap(name):

@@ -159,12 +159,14 @@ def main():
     unknown = tr - set(BLOCKS)
     if unknown:
         sys.exit(f"unknown blocks: {sorted(unknown)}")
+    if a.line and "rq_line" not in tr:
+        sys.exit("--line needs rq_line among the transistor blocks")
 
     # cells: transistor netlists where asked, behavioural stand-ins elsewhere
     behav, glue = split_subckts((ROOT / "sim/behav/rq_behav.spice").read_text())
     parts = [glue, behav["bh_half"], behav["bh_stage"]]
     for b in BLOCKS:
-        if b == "rq_line" and a.line and b in tr:
+        if b == "rq_line" and a.line:
             parts.append(a.line.read_text())
         else:
             parts.append((ROOT / "spice" / f"{b}.spice").read_text() if b in tr else behav[b])

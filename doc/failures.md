@@ -617,3 +617,13 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     point. Fix: the loop deck saves only the waves it writes, and a run then holds about 1.1 GB.
     A 16-cycle run at 400 MHz wrote the same file byte for byte both ways (commits dcce0a6 and
     0df47de).
+
+## Fine loop under mismatch on the drawn line
+
+92. **spacing_mismatch read 12.23 degrees on the extracted line.** With the merged extraction in
+    the line bench, the 20 samples drew other numbers for every device, and sample 12's fine loop
+    locked 59.9 ps off, where no sample of the schematic line had passed 33.5 ps (CI run of commit
+    e05a081, extracted). Cause: by block, CP_F's mismatch alone gives -46.6 ps, its switches, main
+    mirrors and replica adding 10 to 14 ps each, and PFD_F's -20.1 ps (`tools/mismatch_blocks.py
+    --seeds 12`). A current mismatch between the pump's halves acts over the both-on pulse of
+    about 350 ps in lock. Fix: none yet. The row stays pending on its three attempts.
