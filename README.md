@@ -28,7 +28,7 @@ clk_in -> INBUF --pre--> LINE: dummy, S0 --t0--> S1 --t90--> S2 --t180--> S3 --t
 
 Every row of the specification is listed below with its figure at each corner. Every figure comes
 from one CI run (`CI=true bash .ci/run` in a fresh clone at commit e05a081, with ../shared beside
-it, eight cores, 38 minutes), which ended SIGNOFF OPEN for `signoff/redquad.toml`, every failure
+it, eight cores, 38 minutes; the CI run of commit 064e30d gave every figure to the last digit), which ended SIGNOFF OPEN for `signoff/redquad.toml`, every failure
 standing on `signoff/pending`, and SIGNOFF PASS for `signoff/rq_line.toml`. The delay line is drawn,
 and every row simulates its extraction (capacitance only, Magic's parallel fingers merged by
 `layout/merge_fingers.py`), with the other blocks as transistor schematics with estimated wire
@@ -112,10 +112,10 @@ every row of the specification from the project's benches. The last line of `sig
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on
 `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
-The whole of `.ci/run` took 38.5 minutes at commit e05a081 on eight cores (pytest 1.2 minutes,
-redquad's `signoff run` 37 minutes, rq_line's 1 minute), 184 core-minutes of user time in all,
-with three design-time loop runs beside it on the same cores. The whole-loop runs take about 20
-minutes a corner and the line bench's 26 runs about 84 core-minutes (doc/ci_time.md, section 9).
+The whole of `.ci/run` took 29.5 minutes at commit 064e30d on eight cores (pytest 1.1 minutes,
+redquad's `signoff run` 28 minutes, rq_line's half a minute), 162 core-minutes of user time in
+all, with the same figures as the run at commit e05a081. The whole-loop runs take about 11 minutes
+a corner and the line bench's 26 runs 56 core-minutes (doc/ci_time.md, section 9).
 
 ## 4. Layout of the repository
 

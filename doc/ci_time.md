@@ -300,3 +300,9 @@ The merged line costs about what the schematic did: the line runs took 84 minute
 the 15 minutes of the schematic runs beside idle cores, with the extra load on the machine. The
 model and agree benches each run one more line pass than before, every point clocked at 600 MHz
 (Loop model, section 2).
+
+The CI run of commit 064e30d, made the same way on otherwise idle cores, gave every figure of
+that run to the last digit (spec/values.csv equal byte for byte). It took 29 minutes 30 seconds
+and 162 minutes of user time: pytest 1.1 minutes, redquad's spec check 27.8 minutes and rq_line's
+0.5 minutes. By bench, loop took 9.7 to 11.7 minutes a run (32 in all), line 1.9 to 3.8 (56),
+agree 8.1 to 15.0 (32), model 5.6 to 12.2 (25) and tune 1.0 to 1.8 (11).
