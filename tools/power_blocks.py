@@ -109,7 +109,7 @@ def main():
     ap.add_argument("--dir", default="/tmp/rq_power")
     a = ap.parse_args()
 
-    run = pathlib.Path(a.dir)
+    run = pathlib.Path(a.dir).resolve()
     run.mkdir(parents=True, exist_ok=True)
     parts = [a.line.read_text()] + [(ROOT / "spice" / f"{b}.spice").read_text()
                                     for b in BLOCKS if b != "rq_line"]
