@@ -4,6 +4,7 @@
 # make pause CORNER=ss_hot    lane clock stopped 20 ns from lock
 # make loop590                590 MHz at tt in the band the logic's search picks
 # make loop-range             the same from 400 to 700 MHz on the drawn line, three at a time
+# make loop-crossing CORNER=ss_cold  the loop bench's run at a crossing corner, drawn line
 # Results are printed and kept in build/; run folders sit under /tmp/rq_loop.
 
 PYTHON ?= python3
@@ -15,7 +16,7 @@ RANGE_MHZ    := 400 450 500 550 650 700
 RANGE_CYCLES := 750
 RANGE_RUNS   := $(addprefix loop-range-,$(RANGE_MHZ))
 
-.PHONY: pause loop590 loop-range $(RANGE_RUNS)
+.PHONY: pause loop590 loop-range loop-crossing $(RANGE_RUNS)
 
 pause:
 	@mkdir -p build
@@ -40,3 +41,9 @@ $(RANGE_RUNS): loop-range-%: build/merged/rq_line.spice
 	  --line $< --cycles $(RANGE_CYCLES) --dir /tmp/rq_loop/range_$*MHz \
 	  > build/loop_range_$*.txt 2>&1; \
 	  rc=$$?; cat build/loop_range_$*.txt; exit $$rc
+
+loop-crossing: build/merged/rq_line.spice
+	@mkdir -p build
+	@$(PYTHON) tools/loop_dev.py --corner $(CORNER) --all-transistors --line $< \
+	  --dir /tmp/rq_loop/crossing_$(CORNER) > build/loop_crossing_$(CORNER).txt 2>&1; \
+	  rc=$$?; cat build/loop_crossing_$(CORNER).txt; exit $$rc

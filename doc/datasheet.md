@@ -1,0 +1,159 @@
+# redquad-dll datasheet
+
+## 1. Description
+
+redquad-dll is quadrature clock IP for the receive macro of a SKY130 forwarded-clock serial link.
+One instance takes the 400 to 700 MHz lane clock and drives 0, 90, 180 and 270 degree clocks to
+four receive lanes, which sample on both edges of every phase. It runs from 1.8 V +-5 % over -40 to
+125 C.
+
+The loop is a fast-lock delay-locked loop with a dual charge pump. A precharged PFD drives a fine
+pump, and a sequential PFD drives a coarse pump of 2.4 times the fine current through a lock
+control circuit. That circuit passes only the part of an UP or DOWN pulse that outlasts its
+threshold delay, so the coarse pump falls silent near lock and the fine loop alone holds the phase.
+The delay line has four current-starved stages with a 2-bit bank of switched MIM loads, and a
+start-up band search picks the band. A duty-cycle correction loop holds every output at 50 %. The
+control logic is synthesisable SystemVerilog clocked at the lane clock divided by eight.
+
+## 2. Block diagram
+
+The blocks and their signals are shown below. Every analog block is a transistor circuit on the
+SKY130 PDK. The delay line with its five tap buffers is drawn, and the other blocks are schematics
+with estimated wire loads.
+
+```
+clk_in -> INBUF --pre--> LINE: dummy, S0 --t0--> S1 --t90--> S2 --t180--> S3 --t270--> S4 --t360--> dummy
+          duty adj                 |          |           |            |            |     band[1:0]: MIM loads
+          ^ vduty                TAPBUF x5 (in the line)
+                                 clk0       clk90       clk180       clk270       clk360
+  DCD <---+---- clk0..clk270
+  clk0, clk360 -> PFD_F (precharged) -> CP_F (replica-biased) -------------------+
+  clk0, clk360 -> PFD_C (fast flops) -> LOCKCTL(thr) -> CP_C (2.4 x CP_F) -------+--> vctl = C_LOOP
+  INBUF.pre -> DIV8 (TSPC) -> clk_ctl -> LOGIC (SystemVerilog) <- RETIME (late, harm, inwin, cact)
+  LOGIC -> band, thr, coarse_en, preset (to v_g), pfd_req, dcc_en, clr.  BIAS (v_hi, v_g) -> all
+```
+
+## 3. Pins
+
+The pins of the IP (the analog core `rq_core` with the control logic `rq_ctl`) are listed below.
+
+| pin | direction | width | function |
+|---|---|---|---|
+| vdd, vss | supply | 1 each | 1.8 V supply and ground |
+| clk_in | in | 1 | lane clock, 400 to 700 MHz, 45 to 55 % duty |
+| clk0, clk90, clk180, clk270 | out | 1 each | quadrature clocks, each loaded by four 5 fF sampler gates and 60 fF of wire |
+| clk_ctl | out | 1 | clk_in divided by eight, the clock of the host port |
+| rstb | in | 1 | asynchronous reset, active low |
+| strap_ctrl | in | 5 | power-on value of CTRL |
+| strap_band, strap_thr | in | 2 each | power-on values of BAND and THR |
+| reg_addr | in | 2 | register address |
+| reg_wdata | in | 16 | write data |
+| reg_we | in | 1 | write enable, sampled on the rising edge of clk_ctl |
+| reg_rdata | out | 16 | read data of the addressed register |
+| locked, lol, cal_fail | out | 1 each | status, as in STATUS |
+
+## 4. Registers
+
+The registers are listed below. All are in the clk_ctl domain and take the straps on the first
+clk_ctl edge after reset. Their fields are described in the control logic document, section 3.
+
+| address | name | fields |
+|---|---|---|
+| 0 | CTRL | en, auto_band, dcc_en, coarse_in_lock, warm |
+| 1 | BAND | band used when auto_band is 0 or warm is 1 |
+| 2 | THR | lock control threshold code during acquisition |
+| 3 | STATUS | locked, lol (sticky), cal_fail (sticky), band in use, state |
+
+The straps for start-up on its own are CTRL = 00111b (en, auto_band, dcc_en), BAND = 0 and THR = 0.
+
+## 5. Operating conditions
+
+The IP is specified over the conditions below. The corners of the tables in section 6 are the
+typical corner and the two extremes of process, supply, temperature and passives.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.71 | 1.8 | 1.89 | V |
+| junction temperature | -40 | 27 | 125 | C |
+| input frequency | 400 | 600 | 700 | MHz |
+| input duty cycle | 45 | 50 | 55 | % |
+| input edge (benches: 80 ps through 100 ohm) | | 80 | | ps |
+
+| corner | process | vdd | temperature | passives |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.71 V | 125 C | high |
+| ff_cold | ff | 1.89 V | -40 C | low |
+
+The tuning rows (band_low, band_high, band_overlap) are also run at -40, 27 and 125 C at each
+process corner.
+
+## 6. Electrical characteristics
+
+Every row of the specification is listed below with its worst figure at each corner and its
+source. Extracted line means that the delay line is simulated from its layout (capacitance only,
+with Magic's parallel fingers merged) while the other blocks are transistor schematics. Model means
+the z-domain loop model fitted in the same run to block simulations at that corner. A row marked
+pending stands on `signoff/pending` with its reason, and section 11 gives those reasons. Stretch
+rows gate nothing.
+
+<!-- results: generated by tools/datasheet_table.py, do not edit by hand -->
+<!-- end of results -->
+
+The drawn line's own configuration (`signoff/rq_line.toml`) runs DRC in KLayout and Magic, LVS and
+the line alone on its extraction. Its figures are given below from the same CI run.
+
+| row or check | limit | worst | where | status |
+|---|---|---|---|---|
+| line_alone_high (band 0, top of the window) | >= 700 MHz | 1161 MHz | ss_hot, 125 C | met |
+| line_alone_low (band 3, bottom of the window) | <= 400 MHz | 317.3 MHz | ff_cold, -40 C | met |
+| DRC | no violation | none | rq_line | pass |
+| LVS | match | 185 devices, 11 ports | rq_line | pass |
+
+## 7. Power
+
+The supply power in lock at 600 MHz and the typical corner is given below block by block. It was
+measured by `make power-blocks` (`tools/power_blocks.py`), which runs the loop bench's deck with
+each block on its own 0 V ammeter from vdd, on the extracted line, and averages over the last 48
+cycles of lock (commit b86dbf9, whose circuits are those of commit 064e30d). The blocks add up to
+the supply's 6.47 mW, which the loop bench's power row gives as well. Matching dummies count with
+the block whose input they copy. The lane loads of clk0 to clk270 hang on a supply of their own and
+are not counted.
+
+| block | power (mW) |
+|---|---|
+| rq_line (five stages, two dummy stages, five tap buffers, vctlp replica) | 3.486 |
+| rq_cp_c (coarse pump, biased and steered to its dummy in lock) | 0.600 |
+| rq_retime | 0.546 |
+| rq_cp_f | 0.536 |
+| rq_dcd | 0.389 |
+| rq_pfd_f (with two dummy PFDs) | 0.348 |
+| rq_bias | 0.220 |
+| rq_inbuf | 0.147 |
+| rq_pfd_c (with two dummy PFDs) | 0.138 |
+| rq_div8 | 0.042 |
+| clk360 lane-load dummy | 0.017 |
+| rq_lockctl, rq_lf | below 0.001 |
+| analog core | 6.472 |
+
+## 8. Area
+
+The area of the IP is given below. The delay line is drawn and measured. The other analog blocks
+are not drawn yet, so their areas are estimates by `tools/area_estimate.py`, which scales each
+block's device and MIM footprint by the spread of the drawn line (6.27 times its MOS footprint).
+
+| block | area (um2) | source |
+|---|---|---|
+| rq_line | 9342.1 (184.9 x 51.2 um) | drawn (signoff/rq_line.toml) |
+| rq_dcd | 12156 | estimate |
+| rq_cp_f | 8724 | estimate |
+| rq_cp_c | 6706 | estimate |
+| rq_bias | 2921 | estimate |
+| rq_retime | 966 | estimate |
+| rq_lf | 906 | estimate |
+| rq_lockctl | 656 | estimate |
+| rq_pfd_f | 344 | estimate |
+| rq_pfd_c | 209 | estimate |
+| rq_inbuf | 158 | estimate |
+| rq_div8 | 158 | estimate |
+| analog core | 43246 | drawn line plus estimates |
