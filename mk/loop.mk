@@ -4,7 +4,8 @@
 # make pause CORNER=ss_hot    lane clock stopped 20 ns from lock
 # make loop590                590 MHz at tt in the band the logic's search picks
 # make loop-range             the same from 400 to 700 MHz on the drawn line, three at a time
-# make loop-crossing CORNER=ss_cold  the loop bench's run at a crossing corner, drawn line
+# make loop-crossing CORNER=ss_cold  600 MHz from power-on with the band search at a crossing,
+#                             drawn line
 # Results are printed and kept in build/; run folders sit under /tmp/rq_loop.
 
 PYTHON ?= python3
@@ -44,6 +45,7 @@ $(RANGE_RUNS): loop-range-%: build/merged/rq_line.spice
 
 loop-crossing: build/merged/rq_line.spice
 	@mkdir -p build
-	@$(PYTHON) tools/loop_dev.py --corner $(CORNER) --all-transistors --line $< \
-	  --dir /tmp/rq_loop/crossing_$(CORNER) > build/loop_crossing_$(CORNER).txt 2>&1; \
+	@$(PYTHON) tools/loop_dev.py --corner $(CORNER) --all-transistors --line $< --auto-band \
+	  --cycles $(RANGE_CYCLES) --dir /tmp/rq_loop/crossing_$(CORNER) \
+	  > build/loop_crossing_$(CORNER).txt 2>&1; \
 	  rc=$$?; cat build/loop_crossing_$(CORNER).txt; exit $$rc
