@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 PYTHON ?= python3
 CROSS_CORNERS ?= ss_cold ff_hot tt_rc_low tt_rc_high
-CROSS_BENCHES ?= startup r3r6 window r1 pump r7 line duty tune
+CROSS_BENCHES ?= startup r3r6 window r1 pump r7 line duty tune linebench
 CROSS_OUT     ?= build/crossings
 CROSS_RUN     ?= /tmp/rq_crossings
 CROSS_LINE_FREQS ?= $(LINE_FREQS)
@@ -26,6 +26,16 @@ cross_tune    = d=$(CROSS_RUN)/tune_$(1); mkdir -p $$d && \
                 SIGNOFF_HEADER=$$d/header.spice SIGNOFF_NETLIST=$$d/cells.spice SIGNOFF_DIR=$$d \
                 SIGNOFF_CORNER=$(1) SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $$d/header.spice) \
                 SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' $$d/header.spice) $(PYTHON) benches/tune.py
+# the line command bench at 400 and 700 MHz, on the drawn line's merged extraction
+LINEB_CELLS   ?= rq_bias rq_inbuf rq_pfd_f rq_cp_f rq_lf rq_dcd
+cross_linebench = for f in 400e6 700e6; do d=$(CROSS_RUN)/linebench_$(1)_$$f; mkdir -p $$d && \
+                $(PYTHON) tools/corner_header.py $(1) > $$d/header.spice && \
+                cat build/merged/rq_line.spice $(foreach c,$(LINEB_CELLS),spice/$(c).spice) \
+                  > $$d/cells.spice && \
+                SIGNOFF_HEADER=$$d/header.spice SIGNOFF_NETLIST=$$d/cells.spice SIGNOFF_DIR=$$d \
+                SIGNOFF_CORNER=$(1) SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $$d/header.spice) \
+                SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' $$d/header.spice) SIGNOFF_FIN=$$f \
+                SIGNOFF_SEED= $(PYTHON) benches/line.py || exit 1; done
 cross_duty    = $(PYTHON) tools/line_curve.py --corner $(1) --bands 1 --freq 400e6 --vctl 0.9 \
                 --vduty 0:1.8:0.15 --run $(CROSS_RUN)/duty_$(1)
 

@@ -25,7 +25,7 @@ its catcher change), the start-up runs on commit e94b276. The table below lists 
 | block | run | result at the crossings |
 |---|---|---|
 | rq_retime | benches/r3r6_retime.py CORNER -j 1 | every reading that tests/test_r3r6_retime.py expects at all four: late, harmonic samplers, inwin at 0.9 T to 2 T and at +-40 ps, pfd_en, catchers; 452 to 556 uW |
-| rq_retime | benches/retime_window.py CORNER --bisect 6 | inwin 1, 1, 1, 0, 0 at 0, +15, -15, +40, -40 ps at all four; delta_w 18.3 to 27.7 ps, above 25 ps at ss_cold, ff_hot and tt_rc_high (pending) |
+| rq_retime | benches/retime_window.py CORNER --bisect 6 | inwin 1, 1, 1, 0, 0 at 0, +15, -15, +40, -40 ps at all four; delta_w 18.3 to 27.7 ps, above 25 ps at ss_cold, ff_hot and tt_rc_high; with 3.2 um resistors (commit 62bd324) 15.8 to 23.6 ps |
 | rq_bias | benches/startup_check.py CORNER | starts on a 10 ns and a 1 us supply ramp from 0 V at all four, within 90 % of its settled current 53 to 65 ns and 736 to 851 ns from the ramp's start; ibp outputs 8.1 (tt_rc_high) to 12.1 uA (tt_rc_low); v_hi 1.34 to 1.48 V; v_g 0.85 to 0.90 V |
 | rq_div8 | benches/startup_check.py CORNER | held low in reset, then divides by 8 at 400 and 700 MHz with 50.3 to 50.8 % duty at all four |
 
@@ -34,8 +34,10 @@ entries 46 and 47). With MIM loads on its branches, delta_w reached 29.8 ps at f
 16.6 ps at tt_rc_low, and gate loads brought the spread to 18.3 to 27.7 ps. The coarse-activity
 catchers did not clear at ss_cold, and their keepers are now cut while clr is high. delta_w still
 exceeds the 25 ps static-error limit at three crossings, by up to 2.7 ps, so a lasting error of 26
-to 28 ps would still read in window there. That stands on the pending list as
-`crossing_rq_retime_window`. Rerun on commit 39d07ea with eight bisection steps (`benches/retime_window.py
+to 28 ps would still read in window there. It stood on the pending list as
+`crossing_rq_retime_window` until the window resistors were shortened to 3.2 um (commit 62bd324),
+after which delta_w is 15.82 to 23.55 ps over the corners and crossings (Retime block runs,
+section 5). Rerun on commit 39d07ea with eight bisection steps (`benches/retime_window.py
 CORNER`, schematic, rq_retime unchanged since commit 7e66667), delta_w is 24.73 and 25.66 ps at ss_cold,
 24.96 and 26.84 ps at ff_hot and 26.60 and 28.01 ps at tt_rc_high, for clk360 late and early.
 

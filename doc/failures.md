@@ -627,3 +627,13 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     mirrors and replica adding 10 to 14 ps each, and PFD_F's -20.1 ps (`tools/mismatch_blocks.py
     --seeds 12`). A current mismatch between the pump's halves acts over the both-on pulse of
     about 350 ps in lock. Fix: none yet. The row stays pending on its three attempts.
+
+## Lock window at the crossings (spice/rq_retime)
+
+94. **The lock window was wider than the 25 ps static-error limit at three crossings.** With
+    3.8 um window resistors, delta_w read 25.66 ps at ss_cold, 26.84 ps at ff_hot and 28.01 ps at
+    tt_rc_high on the early side, so a lasting error just over 25 ps still read in window there.
+    Cause: delta_w follows res_high_po, whose sheet resistance spreads with the passives' corner,
+    and the nominal 23 ps left too little room for it. Fix: 3.2 um resistors. delta_w is now
+    15.82 to 23.55 ps over the three corners and four crossings, and inwin still reads 1 at
+    +-15 ps and 0 at +-40 ps everywhere (Retime block runs, section 5).

@@ -69,6 +69,27 @@ again, and the harmonic samplers reject that lock. The coarse-activity catchers'
 and held levels against clr) gave the expected readings at all seven corners of section 2, with the
 catch 113 to 230 ps after the pulse.
 
+## 5. Window resistors at 3.2 um
+
+The window resistors XRWS0 and XRWS4 were shortened from 3.8 to 3.2 um, so that delta_w stays
+under the 25 ps static-error limit at every crossing (Design failures, note 94). The table below
+gives `benches/retime_window.py CORNER` (bisect 8, conditions of section 2) on the design of
+commit 62bd324, schematic (run on commit d7e7114 with the same change). inwin read 1 at 0 and +-15 ps and 0 at +-40 ps at
+every corner, and every clean run read 1.
+
+| corner | delta_w, clk360 late | delta_w, clk360 early |
+|---|---|---|
+| tt | 19.10 ps | 20.04 ps |
+| ss_hot | 19.10 ps | 20.27 ps |
+| ff_cold | 16.99 ps | 17.93 ps |
+| ss_cold | 21.45 ps | 22.15 ps |
+| ff_hot | 20.98 ps | 22.62 ps |
+| tt_rc_low | 15.82 ps | 16.52 ps |
+| tt_rc_high | 22.62 ps | 23.55 ps |
+
+The narrowest window, 15.82 ps at tt_rc_low, is wider than the loop's largest static error at
+the three corners, 11.29 ps at ff_cold (loop bench, CI run of commit 064e30d, extracted line).
+
 ## 4. Power
 
 The block draws 548 uW at tt, 600 MHz, line delay T (`power_uw` of the run in section 3,
