@@ -69,6 +69,13 @@ again, and the harmonic samplers reject that lock. The coarse-activity catchers'
 and held levels against clr) gave the expected readings at all seven corners of section 2, with the
 catch 113 to 230 ps after the pulse.
 
+## 4. Power
+
+The block draws 548 uW at tt, 600 MHz, line delay T (`power_uw` of the run in section 3,
+schematic), against 251 uW for the block before the window samplers (commit 847c8ae). The window
+samplers add about 0.3 mW, most of it the four branch loads and the arbiters switching every
+cycle. The block is over its 0.15 mW share of the power budget, and was over it before the change.
+
 ## 5. Window resistors at 3.2 um
 
 The window resistors XRWS0 and XRWS4 were shortened from 3.8 to 3.2 um, so that delta_w stays
@@ -89,10 +96,3 @@ every corner, and every clean run read 1.
 
 The narrowest window, 15.82 ps at tt_rc_low, is wider than the loop's largest static error at
 the three corners, 11.29 ps at ff_cold (loop bench, CI run of commit 064e30d, extracted line).
-
-## 4. Power
-
-The block draws 548 uW at tt, 600 MHz, line delay T (`power_uw` of the run in section 3,
-schematic), against 251 uW for the block before the window samplers (commit 847c8ae). The window
-samplers add about 0.3 mW, most of it the four branch loads and the arbiters switching every
-cycle. The block is over its 0.15 mW share of the power budget, and was over it before the change.
