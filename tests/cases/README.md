@@ -62,3 +62,21 @@ run at each of tt, ss_hot and ff_cold (`signoff sim signoff/redquad.toml agree -
 commit 4a33209, schematic): the step record holds the transistor error and the model's error,
 cycle by cycle, with the command and commit in `generated_by`. tests/test_model_step.py reads
 them.
+
+## Flow reports
+
+The files in `flow/` are the stock flow's own output from a run of `flow/rq_ctl` here (ORFS on
+sky130hd, the configuration of commit 233d0f3), cut down to the lines that `meas/orfs.py` reads.
+tests/test_flow.py reads them and damages copies of them.
+
+| file | from | cut |
+|---|---|---|
+| route.log | 5_2_route.log | the last two router passes, the post-processing and the antenna checks |
+| place_dp.log | 3_5_place_dp.log | legalisation and detailed placement |
+| finish.rpt | 6_finish.rpt | worst slack and the four report_checks sections, each path cut to its header and slack |
+| power_tt.rpt | flow/rq_ctl/power.tcl | none: report_power at typical with the activity of the run in lock |
+| activity.rpt | flow/rq_ctl/power.tcl | none: report_activity_annotation |
+
+`finish_two_corners.rpt` is written here after finish.rpt's layout: one path at each of two
+corners in the whole min and max sections, where the test puts the corner names and slacks, so
+that the worst is picked with either corner worse and in either order.
