@@ -28,3 +28,6 @@ export CORE_MARGIN      = 4
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT    = 100
+
+# Clock tree of small buffers without dummy loads
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load

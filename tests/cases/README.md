@@ -74,8 +74,8 @@ tests/test_flow.py reads them and damages copies of them.
 | route.log | 5_2_route.log | the last two router passes, the post-processing and the antenna checks |
 | place_dp.log | 3_5_place_dp.log | legalisation and detailed placement |
 | finish.rpt | 6_finish.rpt | worst slack and the four report_checks sections, each path cut to its header and slack |
-| power_tt.rpt | flow/rq_ctl/power.tcl | none: report_power at typical with the activity of the run in lock |
-| activity.rpt | flow/rq_ctl/power.tcl | none: report_activity_annotation |
+| power_tt.rpt | the commands of flow/rq_ctl/power.tcl | none: report_power at typical with the activity of the run in lock |
+| activity.rpt | the same run | none: report_activity_annotation |
 
 `finish_two_corners.rpt` is written here after finish.rpt's layout: one path at each of two
 corners in the whole min and max sections, where the test puts the corner names and slacks, so
