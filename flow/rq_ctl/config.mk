@@ -29,5 +29,7 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT    = 100
 
-# Clock tree of small buffers without dummy loads
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
+# Clock tree of clkbuf_4 without dummy loads. The stock tree of clkbuf_16 and balancing loads
+# took half of the logic's power at typical for 70 sinks at 87.5 MHz.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
