@@ -56,7 +56,9 @@ block simulations at that corner, on the same netlists. A row marked pending sta
 | model_agreement, 45 degree step | <= 20 % | 10.95 | 7.84 | 7.79 | extracted against model, agree | met |
 | logic_bench, failures | 0 | 0 | | | model (RTL in cocotb), logic | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus, logic | met |
-| flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | not built | | | OpenROAD flow | pending |
+| flow_violations, setup_slack, hold_slack (slow and fast corners) | 0, >= 0, >= 0 ns | 0, 3.550, 0.120 | | | routed layout, flow (make flow, commit 852d826, not the CI run) | met |
+| logic_power (stretch), in lock | <= 0.5 mW | 0.4025 | | | routed layout, flow (same run) | stretch, met |
+| total_power_mw (goal), power + logic_power | <= 7 mW | 6.87 | | | sum of the two runs above | met |
 | rj_estimate (stretch, an estimate) | <= 3 ps rms | not built | | | noise | stretch |
 | spacing_stretch (stretch) | <= 3 deg | 12.23 | | | extracted, line | stretch, missed |
 

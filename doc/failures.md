@@ -627,3 +627,14 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     mirrors and replica adding 10 to 14 ps each, and PFD_F's -20.1 ps (`tools/mismatch_blocks.py
     --seeds 12`). A current mismatch between the pump's halves acts over the both-on pulse of
     about 350 ps in lock. Fix: none yet. The row stays pending on its three attempts.
+
+## Control logic through the flow (flow/rq_ctl)
+
+93. **The logic's power at typical took total_power_mw over 7 mW.** The first flow bench run gave
+    0.5634 mW in lock, and with the loop's 6.47 mW the total was 7.03 mW (`signoff sim
+    signoff/redquad.toml flow --corner tt`, commit 233d0f3, routed layout). Cause: the stock clock
+    tree drove 70 sinks at 87.5 MHz through nine clkbuf_16 and balanced them with seven dummy
+    loads, 271 uW of the total, while in lock almost no data switches. Fix: the tree is built of
+    clkbuf_4 alone without dummy loads (CTS_ARGS in the flow's configuration). The tree then takes
+    111 uW, the logic 0.4025 mW and the total 6.87 mW, with setup and hold slack at 3.55 and
+    0.12 ns (`make flow`, commit 852d826).
