@@ -121,7 +121,8 @@ def main(argv=None):
         violations, setup, hold = figures(dirs)
         power = typical_power(work, dirs, lock_activity(work, dirs))
     except (FlowError, orfs.ReportError) as exc:
-        print(f"FAILED: {exc}", file=sys.stderr)
+        # a quoted report line may hold "name = number", which signoff would read as a figure
+        print(f"FAILED: {exc}".replace("=", " "), file=sys.stderr)
         sys.exit(1)
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {setup:.3f}")

@@ -199,3 +199,17 @@ def test_bench_refuses_the_source_tree(monkeypatch, capsys):
         module.main(["--work", str(ROOT / "flow")])
     assert exc.value.code == 1
     assert "source tree" in capsys.readouterr().err
+
+
+def test_bench_failure_prints_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("FLOW_HOME", "/nonexistent")
+    module = bench()
+    dirs = run_folder(tmp_path, module)
+    log = dirs["LOG_DIR"] / "5_2_route.log"
+    log.write_text(log.read_text().replace("violations = 0.", "violations = O."))
+    monkeypatch.setattr(module, "place_and_route", lambda work, dirs: None)
+    with pytest.raises(SystemExit) as exc:
+        module.main(["--work", str(tmp_path)])
+    assert exc.value.code == 1
+    err = capsys.readouterr().err
+    assert "unparsed line" in err and "=" not in err
