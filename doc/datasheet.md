@@ -157,3 +157,22 @@ block's device and MIM footprint by the spread of the drawn line (6.27 times its
 | rq_inbuf | 158 | estimate |
 | rq_div8 | 158 | estimate |
 | analog core | 43246 | drawn line plus estimates |
+
+## 9. Control logic
+
+The control logic is taken to a routed layout by the stock OpenROAD flow on sky130hd at clk_ctl =
+700 MHz / 8 (flow bench, `benches/flow.py`), timed at the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) library corners with a 5 % derate. Its power is read at typical on the routed
+netlist with the activity of a gate-level run in lock (Control logic through the OpenROAD flow,
+section 4), at 87.5 MHz, so it is an upper bound for the 600 MHz at which the analog power is
+given. The figures below are those of the results table in section 6. The layout's size is from
+the run of commit 852d826.
+
+| item | value |
+|---|---|
+| cells | 503 (68 flip-flops), 143 tap cells |
+| cell area, core area, die area | 5064, 11419, 13469 um2 |
+| routing, antenna and placement violations | 0 |
+| worst setup slack, slow corner | 3.55 ns |
+| worst hold slack, fast corner | 0.12 ns |
+| power at typical, in lock | 0.40 mW |
