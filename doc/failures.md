@@ -627,3 +627,22 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     mirrors and replica adding 10 to 14 ps each, and PFD_F's -20.1 ps (`tools/mismatch_blocks.py
     --seeds 12`). A current mismatch between the pump's halves acts over the both-on pulse of
     about 350 ps in lock. Fix: none yet. The row stays pending on its three attempts.
+
+## Planted circuit faults (doc/faults.md)
+
+110. **A fine pump at three or four times its current gave the model bench no figure at ss_hot.**
+    With rq_bias's output to CP_F at 8 units in place of 2, the fine pump's halves read 297.6 and
+    308.9 uA at 0.9 V, 3.7 % apart, and the bench found no control window. With 6 units it found
+    one and stopped in the chain run on coarse charge of the wrong sign. At tt the 8-unit slip read
+    43.21 MHz. Cause: CP_F's replica trim cannot hold the halves within 2 % at that current at
+    1.71 V and 125 C, so a slip that scales every band ends the run before fine_bandwidth is
+    printed (model bench runs on the circuits of commit 064e30d). Fix: the planted slip puts the
+    base diode on the band0 node, which leaves band 1, where the bench measures the window and the
+    chain, as designed.
+111. **A duty loop held at mid-supply gave the line bench no figure at 700 MHz.** With rq_dcd's
+    enable inverters swapped, the hold kept vduty at 0.85 to 0.91 V while the loop was enabled. At
+    400 MHz, tt the duty read 5.82 %. At 700 MHz the 55 % input's transient started 155 ps from
+    lock, since the line's delay follows the uncorrected input duty, and the fine loop was still
+    drifting after its 72 cycles (line bench, tt, circuits of commit 064e30d). Fix: the planted
+    slip moves the point at which the duty loop balances, so both inputs settle to the same duty
+    and lock point.

@@ -49,6 +49,17 @@ logic and never to the project. The table gives the slip and the check that must
 | lol_waits_four_windows.patch | coarse activity in lock loses lock only after four bad windows | the bench's clock-change cases on the fitted corners |
 | step_reads_catchers.patch | a band step reads the catchers between windows | the bench's pinned case at band 0 |
 
+## 5. Planted circuit slips
+
+Each patch in `faults/` is a deliberate test bug in one schematic block, named by a `[[fault]]` entry
+of `signoff/redquad.toml`. signoff applies it to a copy of the project and reruns the row that must
+catch it, at every corner of that row. The table gives the slip and that row.
+
+| file | slip | caught by |
+|---|---|---|
+| faults/cpf_diode_on_band_node.patch | the fine pump's base mirror diode has its drain on the band0 switch's node | fine_bandwidth (model bench) |
+| faults/dcd_source_decimal.patch | the duty detector's pump 3 up source is written W = 4.435 for 44.35 um | duty (line bench) |
+
 ## Model fits and the recorded steps
 
 `fit_tt.json`, `fit_ss_hot.json` and `fit_ff_cold.json` are fits written by the model's bench
