@@ -48,7 +48,10 @@ the corner to block runs with the line extracted.
 **Runs.** Clean: the CI run of commit 064e30d. With the slip:
 `signoff sim signoff/redquad.toml model --corner C --samples 0` at each corner, on a copy of the
 project with the patch applied by `patch -p1` (circuits of commit 064e30d, rq_line extracted by
-`make layout`). cold_start is unchanged because the search at 400 MHz takes band 2 at tt, band 1 at
+`make layout`). The same figures came from `signoff run signoff/redquad.toml --only =spec
+--items=fine_bandwidth -j 3` on a clone of commit d3a3fd0 with the patch applied, the run that
+signoff's faults check makes on its copy; 750 s on three cores. It ended with fine_bandwidth
+failed, "3 values from 74.75 to 83.43, 3 outside". cold_start is unchanged because the search at 400 MHz takes band 2 at tt, band 1 at
 ss_hot and band 3 at ff_cold, and its time is set by the logic's wait and vote counters.
 
 **Slips that were not kept.** A fine pump whose current rises in every band gives the model bench
