@@ -16,8 +16,9 @@ alone would be seen by LVS only.
 **Slip.** In `spice/rq_cp_f.spice` the base diode of the input mirror, XMNB, is written with its
 drain on xb0, the node of the band0 switch XSB0, in place of ib
 (`tests/cases/faults/cpf_diode_on_band_node.patch`). The diode then conducts only while band0 is
-high. In band 1 and band 3 the mirror is as designed. In band 0 no device is diode-connected on ib,
-so ib rises until the output of rq_bias leaves saturation. In band 2 only the 0.1 leg XMB1 sets ib.
+high. In band 1 and band 3 it reaches ib through XSB0, and the currents are as designed. In band 0
+no device is diode-connected on ib, so ib rises until the output of rq_bias leaves saturation. In
+band 2 only the 0.1 leg XMB1 sets ib.
 
 **Row.** fine_bandwidth (at most 40 MHz), bench `model`, at tt, ss_hot and ff_cold. The model
 bench finds the control window and measures the PFD and pump chain in band 1, which the slip leaves
