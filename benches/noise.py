@@ -429,7 +429,8 @@ def vctl_group(dev):
 # combination
 # ------------------------------------------------------------------------------
 def combine(resp, noise_pts, f, beta, share, k90v):
-    """Edge-shift PSD of clk90 (s^2/Hz at f) by source: {(group, 'white' or 'coloured'): psd}."""
+    """Edge-shift PSD of clk90 (s^2/Hz at f) by source, {(group, 'white' or 'coloured'): psd},
+    and by device, {device: psd}."""
     T = 1.0 / FIN
     L = nz.loop_error_path(beta, share, f, T)
     G = {}
@@ -440,10 +441,11 @@ def combine(resp, noise_pts, f, beta, share, k90v):
         G[(r["node"], r["phase"])] = nz.fir(r["h90"], f, T) - L * herr
     Gv = nz.loop_vctl_path(beta, k90v, f, T)
 
-    parts = {}
+    parts, devices = {}, {}
 
-    def add(key, psd):
+    def add(key, psd, dev):
         parts[key] = parts.get(key, 0) + psd
+        devices[dev] = devices.get(dev, 0) + psd
 
     flick = {}
     for p, (fn, devs) in noise_pts:
@@ -451,15 +453,15 @@ def combine(resp, noise_pts, f, beta, share, k90v):
         for dev, (white, fl) in devs.items():
             group = vctl_group(dev) if p["node"] == "vctl" else (
                 "vctlp replica" if p["node"] == "vctlp" else GROUP[p["node"]])
-            add((group, "white"), nz.white_psd(white, p["width"], g, T))
+            add((group, "white"), nz.white_psd(white, p["width"], g, T), dev)
             amp = np.sqrt(np.interp(np.log(f), np.log(fn), fl)) * p["width"]
             flick.setdefault((group, p["node"], dev), []).append((amp, g))
-    for (group, _, _), terms in flick.items():
-        add((group, "coloured"), nz.flicker_psd([a for a, _ in terms], [g for _, g in terms]))
-    return parts
+    for (group, _, dev), terms in flick.items():
+        add((group, "coloured"), nz.flicker_psd([a for a, _ in terms], [g for _, g in terms]), dev)
+    return parts, devices
 
 
-def report(parts, f, beta, share, k90v, i_f, lin_ratio, pulse, band, vlock, resp):
+def report(parts, devices, f, beta, share, k90v, i_f, lin_ratio, pulse, band, vlock, resp):
     total = sum(parts.values())
     rj = nz.integrate_rms(f, total, *BAND)
     var = {k: nz.integrate_rms(f, v, *BAND) ** 2 for k, v in parts.items()}
@@ -477,6 +479,9 @@ def report(parts, f, beta, share, k90v, i_f, lin_ratio, pulse, band, vlock, resp
     for k in sorted(var, key=var.get, reverse=True):
         lines.append(f"source {k[0]}, {k[1]}: share_pct {sh[k] * 100:.2f} "
                      f"rms_ps {np.sqrt(var[k]) * 1e12:.4f}")
+    dev_var = {d: nz.integrate_rms(f, v, *BAND) ** 2 for d, v in devices.items()}
+    for d in sorted(dev_var, key=dev_var.get, reverse=True)[:5]:
+        lines.append(f"device {d}: share_pct {dev_var[d] / sum(dev_var.values()) * 100:.2f}")
     L = nz.phase_noise_dbc(total, FIN)
     for fo in (1e6, 1e7, 1e8):
         lines.append(f"phase noise at {fo / 1e6:g} MHz dBc_per_Hz "
@@ -525,7 +530,8 @@ def main():
         t_end = float(w["time"][-1])
         r0 = edges.crossings(w["time"], w["v(clk0)"], env.vdd / 2)
         r360 = edges.crossings(w["time"], w["v(clk360)"], env.vdd / 2)
-        err = phase_error(r0, r360, T)[-LOCK_LAST:]
+        late = t_end - (LOCK_LAST + 2) * T
+        err = phase_error(r0[r0 > late], r360[r360 > late + T / 2], T)[-LOCK_LAST:]
         if np.ptp(err) > LOCK_TOL:
             raise rb.BenchError(f"fine loop not locked: the error moves {np.ptp(err) * 1e12:.2f} ps "
                                 f"over the last {LOCK_LAST} cycles")
@@ -577,9 +583,10 @@ def main():
         beta = -i_f * kerrv              # charge up shortens the line, so kerrv < 0
         share = k90v / kerrv
         f = np.geomspace(BAND[0], BAND[1], 61)
-        parts = combine(resp, noise_pts, f, beta, share, k90v)
+        parts, devices = combine(resp, noise_pts, f, beta, share, k90v)
         write_spectra(env.dir / "phase_noise_by_source.txt", f, parts)
-        for l in report(parts, f, beta, share, k90v, i_f, lin, pulse, band, v_lock, resp):
+        for l in report(parts, devices, f, beta, share, k90v, i_f, lin, pulse, band, v_lock,
+                        resp):
             print(l)
     except (rb.BenchError, ValueError) as e:
         rb.fail(str(e))
