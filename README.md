@@ -57,7 +57,7 @@ block simulations at that corner, on the same netlists. A row marked pending sta
 | logic_bench, failures | 0 | 0 | | | model (RTL in cocotb), logic | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus, logic | met |
 | flow_violations, setup_slack, hold_slack | 0, >= 0, >= 0 | not built | | | OpenROAD flow | pending |
-| rj_estimate (stretch, an estimate) | <= 3 ps rms | not built | | | noise | stretch |
+| rj_estimate (stretch, an estimate) | <= 3 ps rms | 0.41 | 0.99 | 0.44 | estimate on the extracted line, noise (bench runs at commit c089b10, not yet in a CI run; doc/noise.md) | stretch, met |
 | spacing_stretch (stretch) | <= 3 deg | 12.23 | | | extracted, line | stretch, missed |
 
 The drawn line's own configuration gave the figures below in the same CI run (DRC in KLayout and

@@ -627,3 +627,30 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     mirrors and replica adding 10 to 14 ps each, and PFD_F's -20.1 ps (`tools/mismatch_blocks.py
     --seeds 12`). A current mismatch between the pump's halves acts over the both-on pulse of
     about 350 ps in lock. Fix: none yet. The row stays pending on its three attempts.
+
+## Noise bench (benches/noise.py)
+
+Notes 93 to 99 are left free. The notes below are numbered from 100.
+
+100. **The first charge kicks fell in the line's start-up.** The kick run first held vctl at the
+    lock run's final value for three cycles, then let it float with the PFD off, and kicked from
+    cycle 6. The line's edges from the operating point settle over about 12 cycles (clk0 moved
+    from 919 to 964 ps of phase between cycles 5 and 11 at tt), so the interpolated baseline was
+    curved, and the kick on pre read +6.5 ps/fC on clk90 with clk360 moving 12 ps for clk0's 5 ps.
+    The open line also settled 16 ps short of the locked error (-24 against -8.4 ps). Fix: vctl
+    is held at the lock run's last-cycle average, the fine loop is released as in the lock run
+    and runs closed for six cycles, the PFD is turned off half a period after a clk0 edge, once
+    its pulse is over, and the first kick comes at cycle 18. The pre kick then reads -2.6 ps/fC,
+    with clk0 and clk360 moving alike, and the open line sits about 3 ps from the locked error
+    (tt, commit c089b10, extracted line).
+101. **The lock check failed at ss_hot on start-up edges.** The check paired clk0 and clk360
+    over the whole lock run, and at ss_hot a clk360 edge of the first cycles had no clk0 edge
+    within 0.6 T, so the bench exited with an error before any figure. Fix: only the edges of
+    the last ten cycles are paired (commit c089b10).
+102. **Replica noise through a capacitor was folded as white.** The first version read each
+    device's white level at 100 MHz. CP_F's replica sink (XRNS) reaches vctl through the 0.2 pF
+    XCR, so its current into the held vctl rises with frequency, and at 100 MHz it stood as white
+    noise over the whole cycle. Together with note 100, rj read 0.77 ps at tt with the fine
+    pump's white noise at 46 %. Fix: a device's white part is the floor of its spectrum from
+    1 MHz to 1 GHz, and the rest (flicker and such high-pass noise) is taken at each offset
+    without folding. With both fixes rj reads 0.41 ps at tt (commit 923a8d8 and c089b10).
