@@ -59,7 +59,7 @@ block simulations at that corner, on the same netlists. A row marked pending sta
 | flow_violations, setup_slack, hold_slack (slow and fast corners) | 0, >= 0, >= 0 ns | 0, 3.550, 0.120 | | | routed layout, flow (make flow, commit 852d826, not the CI run) | met |
 | logic_power (stretch), in lock | <= 0.5 mW | 0.4025 | | | routed layout, flow (same run) | stretch, met |
 | total_power_mw (goal), power + logic_power | <= 7 mW | 6.87 | | | sum of the two runs above | met |
-| rj_estimate (stretch, an estimate) | <= 3 ps rms | not built | | | noise | stretch |
+| rj_estimate (stretch, an estimate) | <= 3 ps rms | 0.41 | 0.99 | 0.44 | estimate on the extracted line, noise (bench runs at commit c089b10, not yet in a CI run; doc/noise.md) | stretch, met |
 | spacing_stretch (stretch) | <= 3 deg | 12.23 | | | extracted, line | stretch, missed |
 
 The drawn line's own configuration gave the figures below in the same CI run (DRC in KLayout and

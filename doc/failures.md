@@ -651,7 +651,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 
 ## Planted circuit faults (doc/faults.md)
 
-110. **A fine pump at three or four times its current gave the model bench no figure at ss_hot.**
+95. **A fine pump at three or four times its current gave the model bench no figure at ss_hot.**
     With rq_bias's output to CP_F at 8 units in place of 2, the fine pump's halves read 297.6 and
     308.9 uA at 0.9 V, 3.7 % apart, and the bench found no control window. With 6 units it found
     one and stopped in the chain run on coarse charge of the wrong sign. At tt the 8-unit slip read
@@ -660,10 +660,37 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     printed (model bench runs on the circuits of commit 064e30d). Fix: the planted slip puts the
     base diode on the band0 node, which leaves band 1, where the bench measures the window and the
     chain, as designed.
-111. **A duty loop held at mid-supply gave the line bench no figure at 700 MHz.** With rq_dcd's
+96. **A duty loop held at mid-supply gave the line bench no figure at 700 MHz.** With rq_dcd's
     enable inverters swapped, the hold kept vduty at 0.85 to 0.91 V while the loop was enabled. At
     400 MHz, tt the duty read 5.82 %. At 700 MHz the 55 % input's transient started 155 ps from
     lock, since the line's delay follows the uncorrected input duty, and the fine loop was still
     drifting after its 72 cycles (line bench, tt, circuits of commit 064e30d). Fix: the planted
     slip moves the point at which the duty loop balances, so both inputs settle to the same duty
     and lock point.
+
+## Noise bench (benches/noise.py)
+
+Notes 93 to 99 are left free. The notes below are numbered from 100.
+
+97. **The first charge kicks fell in the line's start-up.** The kick run first held vctl at the
+    lock run's final value for three cycles, then let it float with the PFD off, and kicked from
+    cycle 6. The line's edges from the operating point settle over about 12 cycles (clk0 moved
+    from 919 to 964 ps of phase between cycles 5 and 11 at tt), so the interpolated baseline was
+    curved, and the kick on pre read +6.5 ps/fC on clk90 with clk360 moving 12 ps for clk0's 5 ps.
+    The open line also settled 16 ps short of the locked error (-24 against -8.4 ps). Fix: vctl
+    is held at the lock run's last-cycle average, the fine loop is released as in the lock run
+    and runs closed for six cycles, the PFD is turned off half a period after a clk0 edge, once
+    its pulse is over, and the first kick comes at cycle 18. The pre kick then reads -2.6 ps/fC,
+    with clk0 and clk360 moving alike, and the open line sits about 3 ps from the locked error
+    (tt, commit c089b10, extracted line).
+98. **The lock check failed at ss_hot on start-up edges.** The check paired clk0 and clk360
+    over the whole lock run, and at ss_hot a clk360 edge of the first cycles had no clk0 edge
+    within 0.6 T, so the bench exited with an error before any figure. Fix: only the edges of
+    the last ten cycles are paired (commit c089b10).
+99. **Replica noise through a capacitor was folded as white.** The first version read each
+    device's white level at 100 MHz. CP_F's replica sink (XRNS) reaches vctl through the 0.2 pF
+    XCR, so its current into the held vctl rises with frequency, and at 100 MHz it stood as white
+    noise over the whole cycle. Together with note 97, rj read 0.77 ps at tt with the fine
+    pump's white noise at 46 %. Fix: a device's white part is the floor of its spectrum from
+    1 MHz to 1 GHz, and the rest (flicker and such high-pass noise) is taken at each offset
+    without folding. With both fixes rj reads 0.41 ps at tt (commit 923a8d8 and c089b10).
