@@ -16,8 +16,8 @@ XMpb xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.5
 XMnds dsn vduty vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMndb dsn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bypass: L 0.8 left ff_cold at -8.0 %, L 1.2 lost edges at ss_hot
 XMndw yd xb dsn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpdw yd xb dsp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um: the svt switch under dsp is the weak part at ss, -40 C; an lvt 2/0.35 lost band 0's top at ss, 125 C
-XMpds dsp vduty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; lvt L 0.35 tracks the svt 3/0.5 within 1.3x over corners at vdd/2, L 0.5 within 1.7x
+XMpdw yd xb dsp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpds dsp vduty vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; lvt: both sides conduct alike at vduty = vdd/2
 XMpdb dsp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the edge alive with vduty at a rail
 XCd yd vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 9 fF: sets the adjuster's ramp
 
