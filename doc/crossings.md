@@ -83,8 +83,14 @@ results with the sign-off corners' figures from the design failures record (entr
 
 The coarse path stays quiet at zero error at every crossing, so R1 holds. Its Td is largest at
 ss_cold, 95 to 124 ps over the codes against 87 to 112 ps at ss_hot, and further above the 80 ps
-that R9's settling budget assumes. That stands on the pending list as `crossing_ss_cold_rq_lockctl`:
-a lower Td there is the lock control's, and the loop's settling at ss_cold was not run.
+that R9's settling budget assumes. It stood on the pending list as `crossing_ss_cold_rq_lockctl`
+until the loop's settling at ss_cold was run. `make loop-crossing CORNER=ss_cold` starts the
+whole loop on transistors from power-on at 600 MHz with the logic's band search (750 cycles,
+commit 7ea901c, extracted line). The search picked band 0, and the loop locked with settle 18
+cycles, overshoot 18.69 %, static error -3.98 ps and deterministic jitter 0.38 ps, with no
+coarse pulse in lock and no cal_fail. The longer Td therefore leaves settle and overshoot within
+their 60 cycles and 20 %, though overshoot has little margin there. The run predates the
+retime window's 3.2 um resistors (commit 62bd324).
 
 ## 5. Line and input buffer
 
