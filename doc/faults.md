@@ -100,3 +100,30 @@ run that signoff's faults check makes on its copy; 1064 s on one core. It ended 
 mid-supply while the loop is enabled. At 400 MHz, tt the duty read 5.82 %, but at 700 MHz the 55 %
 input's transient started 155 ps from lock and the fine loop had not settled within its 72 cycles,
 so the bench stopped with an error.
+
+## 3. Control logic: band search one band late
+
+**Slip.** In `rtl/rq_ctl.sv`, when the band search finds a majority of `late` reads in a band above
+band 0, it keeps that band in place of stepping back to the band before it
+(`tests/cases/faults/search_one_band_late.patch`). The search then stops on the first band that is
+too slow for the input, and the loop acquires there.
+
+**Row.** logic_bench (no failed check), bench `logic`, one run. The bench's search cases compare the
+band chosen with the search rule at each input frequency.
+
+**Runs.** Clean: 0 failures of 281 checks (CI run of commit 064e30d). With the slip: 90 failures,
+reset test unchanged at 0 unknown outputs (`signoff sim signoff/redquad.toml logic --corner tt` on a
+copy of commit a3f0b3e with the patch applied by `patch -p1`, whose RTL is that of commit 064e30d).
+
+## 4. Drawn line: band-1 switch gates on the band0 line
+
+**Slip.** In `layout/rq_line.py` the gate of every stage's band-1 switch is strapped to the band0
+line (`tests/cases/faults/band1_switch_on_band0.patch`). The GDS is rebuilt by the fault's `build`
+command, `python3 layout/rq_line.py --gds build/gds/rq_line.gds`.
+
+**Check.** lvs of `signoff/rq_line.toml`, whose `[[fault]]` entry names it.
+
+**Runs.** With the slip, `signoff run signoff/rq_line.toml --only lvs` on a copy of commit a3f0b3e
+with the patch applied failed with "in the layout, port band0 also has 14 nfet_01v8 gate; in the
+layout, port band1 lacks 14 nfet_01v8 gate". Clean, LVS matches 185 devices (CI run of commit
+064e30d). `signoff run signoff/rq_line.toml --only faults` on commit 54c6c2f passed the fault in 4 s.
