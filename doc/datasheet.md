@@ -176,3 +176,57 @@ the run of commit 852d826.
 | worst setup slack, slow corner | 3.55 ns |
 | worst hold slack, fast corner | 0.12 ns |
 | power at typical, in lock | 0.40 mW |
+
+## 10. Random jitter (estimate)
+
+Random jitter cannot be simulated here: ngspice has no periodic noise analysis and its devices are
+silent in transient. The noise bench (`benches/noise.py`) therefore estimates it from the locked
+line at 600 MHz. Charge kicks at each node of the line give the 90 degree output's impulse
+sensitivity, `.noise` at 40 bias points of the locked cycle gives each device's noise, and the
+fine loop's measured gain shapes the pump's share. Every figure here is an estimate and is
+labelled so (Noise estimate, sections 1 to 3). The figures below come from the bench runs of
+commit c089b10 (extracted line, other blocks as schematics). The results table of section 6 gives
+the same row from the CI run.
+
+| corner | rj, 1 to 300 MHz (ps rms, estimate) | L(f) at 1 / 10 / 100 MHz (dBc/Hz, estimate) | largest source |
+|---|---|---|---|
+| tt | 0.41 | -131.9 / -139.2 / -145.0 | line stages, white, 38 % |
+| ss_hot | 0.99 | -131.1 / -133.6 / -136.4 | line stages, white, 62 % |
+| ff_cold | 0.44 | -133.4 / -138.0 / -143.9 | line stages, white, 42 % |
+
+## 11. Verification
+
+CI (`.ci/run`) builds the drawn line, runs pytest on every measurement, and runs `signoff run` on
+`signoff/redquad.toml` (every row of section 6 at the three corners, 20 mismatch samples for the
+rows that name them) and on `signoff/rq_line.toml` (DRC, LVS, extraction and the line alone). The
+control logic has its self-checking bench around the fitted model and a reset test in Icarus.
+
+Four planted faults show that the checks catch a designer's slips. Each is a patch that signoff
+applies to a copy of the project, and each must turn its met row into a failed one. They are
+listed below and described in Planted faults, sections 1 to 4.
+
+| fault | slip | caught by |
+|---|---|---|
+| cpf_diode_on_band_node | CP_F's base diode drawn to the band0 switch's node | fine_bandwidth (model), all three corners |
+| dcd_source_decimal | one duty detector source at a tenth of its width | duty (line bench), all three corners |
+| search_one_band_late | band search keeps the first late band | logic_bench |
+| band1_switch_on_band0 | band-1 switch gates strapped to band0 in the drawn line | LVS of rq_line |
+
+## 12. Plots
+
+The plots below are small PNGs, each made by the generator named beside it.
+
+| plot | file | generator | run |
+|---|---|---|---|
+| tuning curves by band at tt, ss_hot, ff_cold | `doc/tuning_curves.png` | `make tune-plot` (`doc/plot_tune.py`) | the loop bench's line runs, CI run of commit 064e30d, extracted line |
+| lock transient at tt | `doc/lock_tt.png` | `make lock-plot` (`doc/plot_lock.py`) | loop bench at tt, CI run of commit e05a081, extracted line |
+| phase noise by source at tt (estimate) | `doc/phase_noise_by_source.png` | `make noise-plot` (`doc/plot_noise.py`) | noise bench at tt, commit c089b10, extracted line |
+| drawn delay line | `doc/rq_line_layout.png` | `make layout-plot` (`layout/rq_line.py`) | commit of the drawn line |
+
+![tuning curves](tuning_curves.png)
+
+![lock transient](lock_tt.png)
+
+![phase noise by source](phase_noise_by_source.png)
+
+![drawn delay line](rq_line_layout.png)
