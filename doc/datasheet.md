@@ -230,3 +230,21 @@ The plots below are small PNGs, each made by the generator named beside it.
 ![phase noise by source](phase_noise_by_source.png)
 
 ![drawn delay line](rq_line_layout.png)
+
+## 13. Unmet rows and open items
+
+One row of the specification is not met, and five items of the design's own checks are open.
+Each stands on `signoff/pending` with its best figure, and each has three recorded attempts under
+`doc/attempts/`. They are listed below.
+
+| item | best figure | limit or target | reason | attempts |
+|---|---|---|---|---|
+| spacing_mismatch | 12.23 deg, tt, sample 12 of 20 | 5 deg | the fine loop's static error under mismatch spreads from -59.9 to +22.4 ps, from CP_F's halves (-46.6 ps alone in sample 12) and PFD_F (-20.1 ps) | spacing_mismatch.md |
+| fine_loop_static_mismatch | -59.9 to +22.4 ps over the samples | within the spacing row | the cause of the row above | spacing_mismatch.md |
+| fine_charge_zero_error | -1.55 to +1.06 fC over 0.4 to 1.2 V | 0.25 fC | the switch pairs' hand-over charge varies with vctl; the static error it gives is within its row (at most 11.3 ps) | fine_charge_zero_error.md |
+| vctlp_pole | 25 to 109 MHz at ss_hot | 200 MHz | 148 fF of wiring on vctlp on the drawn line; a follower loop met it but left the loop without a band at ss_hot | vctlp_pole.md |
+| loop_gain_beta_range | beta_F 0.079 to 0.166 | at least 0.1 | band 2 at ff_cold and band 1 at tt fall below the budgeted 0.1, inside the loop's 0.07 to 0.27 | loop_gain_beta_range.md |
+| rq_inbuf_ss_cold | 55.8 % and 64.8 % duty at 400 and 700 MHz with vduty at mid-supply | near 50 % | at ss, -40 C the duty adjuster is off centre before the duty loop acts; the line bench at ss_cold then loses edges at 700 MHz; two resizings cured it but lost tune rows at 125 C | rq_inbuf_ss_cold.md |
+
+The spacing row's stretch row (3 deg) is missed by the same cause. Every other row of section 6 is
+met.
