@@ -156,8 +156,10 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - Lock-window samplers ``inwin`` in rq_retime, delta_w 20 to 24 ps at the three corners;
        lock needs in-window, 4 windows out of it lose lock.
      - ``make retime-window``: inwin 1, 1, 1, 0, 0 at 0, +15, -15, +40 and -40 ps at every
-       corner and crossing (redquad-dll: retime block runs); delta_w above 25 ps at three
-       crossings (open, signoff/pending). Bench ``logic``: a lasting 40 ps error raises lol.
+       corner and crossing (redquad-dll: retime block runs); with 3.2 um window resistors
+       delta_w is 15.8 to 23.6 ps over the corners and crossings, under the 25 ps limit
+       (``benches/retime_window.py``, commit 62bd324). Bench ``logic``: a lasting 40 ps error
+       raises lol.
    * - F5
      - At ss_hot the line's slow end passes no edge.
      - high
