@@ -27,14 +27,15 @@ clk_in -> INBUF --pre--> LINE: dummy, S0 --t0--> S1 --t90--> S2 --t180--> S3 --t
 ## 2. Results
 
 Every row of the specification is listed below with its figure at each corner. Every figure comes
-from one CI run (`CI=true bash .ci/run` in a fresh clone at commit e05a081, with ../shared beside
-it, eight cores, 38 minutes; the CI run of commit 064e30d gave every figure to the last digit), which ended SIGNOFF OPEN for `signoff/redquad.toml`, every failure
-standing on `signoff/pending`, and SIGNOFF PASS for `signoff/rq_line.toml`. The delay line is drawn,
-and every row simulates its extraction (capacitance only, Magic's parallel fingers merged by
+from one CI run (`CI=true bash .ci/run` in a fresh clone at commit a8251b1, with ../shared beside
+it, eight cores), which ended SIGNOFF OPEN for `signoff/redquad.toml`, every failure standing on
+`signoff/pending`, and SIGNOFF PASS for `signoff/rq_line.toml`. The delay line is drawn, and every
+row simulates its extraction (capacitance only, Magic's parallel fingers merged by
 `layout/merge_fingers.py`), with the other blocks as transistor schematics with estimated wire
 loads. Such a figure is marked extracted. Model means the z-domain model fitted in the same run to
 block simulations at that corner, on the same netlists. A row marked pending stands on
-`signoff/pending` with its reason.
+`signoff/pending` with its reason. The datasheet (`doc/datasheet.md`) gives the same run's figures
+with power by block, area, pins and registers.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench | status |
 |---|---|---|---|---|---|---|
@@ -56,10 +57,10 @@ block simulations at that corner, on the same netlists. A row marked pending sta
 | model_agreement, 45 degree step | <= 20 % | 10.95 | 7.84 | 7.79 | extracted against model, agree | met |
 | logic_bench, failures | 0 | 0 | | | model (RTL in cocotb), logic | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus, logic | met |
-| flow_violations, setup_slack, hold_slack (slow and fast corners) | 0, >= 0, >= 0 ns | 0, 3.550, 0.120 | | | routed layout, flow (make flow, commit 852d826, not the CI run) | met |
-| logic_power (stretch), in lock | <= 0.5 mW | 0.4025 | | | routed layout, flow (same run) | stretch, met |
-| total_power_mw (goal), power + logic_power | <= 7 mW | 6.87 | | | sum of the two runs above | met |
-| rj_estimate (stretch, an estimate) | <= 3 ps rms | 0.41 | 0.99 | 0.44 | estimate on the extracted line, noise (bench runs at commit c089b10, not yet in a CI run; doc/noise.md) | stretch, met |
+| flow_violations, setup_slack, hold_slack (slow and fast corners) | 0, >= 0, >= 0 ns | 0, 3.55, 0.12 | | | routed layout, flow | met |
+| logic_power (stretch), in lock | <= 0.5 mW | 0.4025 | | | routed layout, flow | stretch, met |
+| total_power_mw (goal), power + logic_power | <= 7 mW | 6.87 | | | loop and flow | met |
+| rj_estimate (stretch, an estimate) | <= 3 ps rms | 0.41 | 0.99 | not measured | estimate on the extracted line, noise | stretch, met where measured |
 | spacing_stretch (stretch) | <= 3 deg | 12.23 | | | extracted, line | stretch, missed |
 
 The drawn line's own configuration gave the figures below in the same CI run (DRC in KLayout and
@@ -114,10 +115,10 @@ every row of the specification from the project's benches. The last line of `sig
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on
 `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
-The whole of `.ci/run` took 29.5 minutes at commit 064e30d on eight cores (pytest 1.1 minutes,
-redquad's `signoff run` 28 minutes, rq_line's half a minute), 162 core-minutes of user time in
-all, with the same figures as the run at commit e05a081. The whole-loop runs take about 11 minutes
-a corner and the line bench's 26 runs 56 core-minutes (doc/ci_time.md, section 9).
+The whole of `.ci/run` took 72 minutes at commit a8251b1 on eight cores (pytest 1.4 minutes,
+redquad's spec check 46 minutes and its four planted faults 24 minutes, rq_line's run under a
+minute), 345 core-minutes of user time. That is over the 60 minutes that CI must stay within; the
+causes and the next step are in doc/ci_time.md, section 10.
 
 ## 4. Layout of the repository
 
@@ -128,11 +129,13 @@ The repository's folders are listed below.
 | `spice/` | one leaf block a file (hand-written subcircuits, sizes reasoned beside the devices); `rq_core.spice` joins them |
 | `layout/` | `rq_line.py`, the gdstk script that draws the delay line, and `merge_fingers.py`, which merges the parallel fingers of its extraction (GDS and netlists under `build/`, never committed) |
 | `rtl/` | the control logic and its d_cosim wrapper |
+| `flow/` | the control logic's configuration for the stock OpenROAD flow, its constraints, power script and gate-level testbench in lock |
 | `model/` | the z-domain loop model and its band sweep |
-| `benches/` | command benches for signoff (`tune`, `line`, `loop`, `model`, `agree`, `logic`, `linecell`) and design-time runs |
+| `benches/` | command benches for signoff (`tune`, `line`, `loop`, `model`, `agree`, `logic`, `flow`, `noise`, `linecell`) and design-time runs |
 | `meas/` | measurements (waveform reader, edges, line delay, spacing and duty, loop figures), with tests under `tests/` |
+| `tests/` | pytest tests; `tests/cases/` holds the test inputs written here and the four planted faults' patches (`tests/cases/faults/`, Planted faults) |
 | `signoff/` | `redquad.toml` (kind models) and `rq_line.toml` (the drawn line, kind analog), the locked limits, `pending` |
 | `sim/behav/` | behavioural stand-ins on which the loop was first closed (design-time only) |
 | `tools/` | design-time scripts: corner headers, gm/ID and delay tables, line curves, mixed loop runs, the area estimate |
 | `mk/` | make targets of the design-time runs |
-| `doc/` | design conventions, block documents and run records, design review, failures, attempts |
+| `doc/` | the datasheet (`datasheet.md`), design conventions, block documents and run records, planted faults, design review, failures, attempts |

@@ -306,3 +306,36 @@ that run to the last digit (spec/values.csv equal byte for byte). It took 29 min
 and 162 minutes of user time: pytest 1.1 minutes, redquad's spec check 27.8 minutes and rq_line's
 0.5 minutes. By bench, loop took 9.7 to 11.7 minutes a run (32 in all), line 1.9 to 3.8 (56),
 agree 8.1 to 15.0 (32), model 5.6 to 12.2 (25) and tune 1.0 to 1.8 (11).
+
+## 10. Flow, noise and the four faults
+
+The CI run of commit a8251b1 (`CI=true bash .ci/run` in a fresh clone with an empty HOME, eight
+cores) adds the flow and noise benches and the four planted faults. It took 72 minutes and
+345 minutes of user time, and ended SIGNOFF OPEN for redquad (spacing_mismatch alone open, on
+signoff/pending) and SIGNOFF PASS for rq_line. pytest took 1.4 minutes (500 passed, 3 listed
+misses), redquad's spec check 45.6 minutes and its faults check 24.3 minutes, and rq_line's run
+under a minute. The time by bench, from each run folder's command.log.cmd to its command.log, is
+given below.
+
+| bench | runs | minutes a run | minutes in all |
+|---|---|---|---|
+| loop | 3 | 18.8 to 23.1 | 62 |
+| line | 26 | 3.0 to 6.1 | 94 |
+| agree | 3 | 13.2 to 23.4 | 51 |
+| model | 3 | 8.4 to 18.7 | 38 |
+| tune | 9 | 1.3 to 2.5 | 14 |
+| noise | 3 | up to 6 (ff_cold timed out) | 10 |
+| flow | 1 | 3.0 (two threads) | 3 |
+| logic | 1 | 0.1 | 0.1 |
+| fault cpf_diode_on_band_node (model) | 3 | 8.4 to 15.8 | 34 |
+| fault dcd_source_decimal (line) | 6 | 3.4 to 5.5 | 26 |
+
+The run passes the 60 minutes that CI must stay within, for two reasons. The faults check runs
+after the spec check, and its model rerun at ff_cold alone held the last 12 minutes. Every bench
+also ran about 1.7 times slower than at commit 064e30d (loop 19 to 23 minutes a run against 10 to
+12, line 94 core-minutes against 56) with the same netlists apart from rq_retime's resistors, so
+the machine was slower or more loaded than in that run; the cause was not found. The noise bench
+at ff_cold did not finish within its 6 minutes, so rj_estimate (a stretch row) was not measured
+there. Its time limit was raised to 15 minutes after the run, which was not rerun through CI.
+Cheaper fault reruns (a fault on a row of a shorter bench, or a shorter model bench) are the next
+step to bring CI back within 60 minutes.
