@@ -64,18 +64,10 @@ def test_worst_slack_of_the_flow_run():
     assert orfs.worst_slack(text, "hold")[0] == pytest.approx(0.08)
 
 
+@pytest.mark.parametrize("worse", ["slow", "fast"])
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
-def test_worst_slack_slow_worse(order):
-    values = {"slow": (1.25, 0.05), "fast": (2.50, 0.30)}
-    a, b = order
-    text = two_corners(a, *values[a], b, *values[b])
-    assert orfs.worst_slack(text, "setup")[0] == pytest.approx(1.25)
-    assert orfs.worst_slack(text, "hold")[0] == pytest.approx(0.05)
-
-
-@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
-def test_worst_slack_fast_worse(order):
-    values = {"slow": (2.50, 0.30), "fast": (1.25, 0.05)}
+def test_worst_slack_of_either_corner(order, worse):
+    values = {c: (1.25, 0.05) if c == worse else (2.50, 0.30) for c in ("slow", "fast")}
     a, b = order
     text = two_corners(a, *values[a], b, *values[b])
     assert orfs.worst_slack(text, "setup")[0] == pytest.approx(1.25)
