@@ -35,43 +35,21 @@ def rail(group):
     return "vdd_" + re.sub(r"\W", "_", group)
 
 
-def split_core(text):
-    """rq_core's instance lines (continuations joined) as {name: line}, in order."""
-    body, inside = [], False
-    for line in text.splitlines():
-        low = line.strip().lower()
-        if low.startswith(".subckt rq_core"):
-            inside = True
-        elif inside and low.startswith(".ends"):
-            break
-        elif inside and low.startswith("+"):
-            if body:
-                body[-1] += " " + line.strip()[1:].strip()
-        elif inside and low and not low.startswith("*"):
-            body.append(line.split(";")[0].strip())
-    if not inside:
-        raise ValueError("no .subckt rq_core")
-    return {line.split()[0]: line for line in body}
-
-
 def core_by_block(text):
     """rq_core with each block on its own rail: a 0 V source from vdd to vdd_BLOCK, and the
     instance's vdd node on that rail. Every instance must belong to a block."""
-    lines = split_core(text)
+    head = next((x for x in rb.logical_lines(text) if x.lower().startswith(".subckt rq_core")),
+                None)
+    if head is None:
+        raise ValueError("no .subckt rq_core")
+    lines = {x.split()[0]: x for x in rb.subckt_lines(text)["rq_core"]}
     missing = sorted(n for n in lines if n[0] in "xX" and n not in GROUPS)
     if missing:
         raise ValueError("rq_core instances in no block: " + ", ".join(missing))
     absent = sorted(set(GROUPS) - set(lines))
     if absent:
         raise ValueError("blocks with no rq_core instance: " + ", ".join(absent))
-    head = next(line for line in text.splitlines() if line.lower().startswith(".subckt rq_core"))
-    ports = head.split()[2:]
-    rest = text.splitlines()
-    k = rest.index(head) + 1
-    while k < len(rest) and rest[k].strip().startswith("+"):
-        ports += rest[k].strip()[1:].split()
-        k += 1
-    out = [".subckt rq_core " + " ".join(ports)]
+    out = [head]
     for group in dict.fromkeys(GROUPS.values()):
         out.append(f"Vp_{rail(group)[4:]} vdd {rail(group)} 0")
     for name, line in lines.items():
