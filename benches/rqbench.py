@@ -23,7 +23,7 @@ def fail(msg):
 
 
 class Env:
-    """The corner and files from signoff, or from tools/loop_dev.py at design time."""
+    """The corner and files from signoff, or from runs/loop_dev.py at design time."""
 
     def __init__(self, environ=None):
         e = os.environ if environ is None else environ

@@ -158,7 +158,7 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - ``make retime-window``: inwin 1, 1, 1, 0, 0 at 0, +15, -15, +40 and -40 ps at every
        corner and crossing (redquad-dll: retime block runs); with 3.2 um window resistors
        delta_w is 15.8 to 23.6 ps over the corners and crossings, under the 25 ps limit
-       (``benches/retime_window.py``, commit 62bd324). Bench ``logic``: a lasting 40 ps error
+       (``runs/retime_window.py``, commit 62bd324). Bench ``logic``: a lasting 40 ps error
        raises lol.
    * - F5
      - At ss_hot the line's slow end passes no edge.
@@ -242,7 +242,7 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - medium
      - Not fixed. A follower loop met the pole but slowed the line, and the loop bench at ss_hot
        found no band on it, so it was backed out (Design failures, note 74).
-     - ``tools/vctlp_pole.py``; the model bench prints the pole. Open on signoff/pending with
+     - ``runs/vctlp_pole.py``; the model bench prints the pole. Open on signoff/pending with
        three attempts (doc/attempts/vctlp_pole.md).
    * - G5
      - The model's pumps act on another error than the one it reports, and past the window it
@@ -297,7 +297,7 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - medium
      - ``mult=N m=N`` on every kit device with a multiplier.
      - tests/test_netlist_mult.py over the schematics and the benches' decks. Duty detector
-       offset over seeds 1 to 10 at tt: -0.73 to +0.43 %, sigma 0.42 % (``tools/dcd_offset.py``,
+       offset over seeds 1 to 10 at tt: -0.73 to +0.43 %, sigma 0.42 % (``runs/dcd_offset.py``,
        commit 0cf46ff), against sigma 0.39 % before. With mult the detector's references and
        steering switches took sample 13's clk270 to 2.45 % from 50 %, over the 2 % limit, so the
        p reference is four units and the switches longer (Design failures, note 76): offset

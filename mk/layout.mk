@@ -19,7 +19,7 @@ build/merged/rq_line.spice: build/magic/rq_line.spice layout/merge_fingers.py
 
 # linecell at tt on Magic's netlist and on the merged one, side by side
 linecell-merge: build/merged/rq_line.spice
-	$(PYTHON) tools/linecell_merge.py --out build/linecell_merge.txt
+	$(PYTHON) runs/linecell_merge.py --out build/linecell_merge.txt
 
 # committed plot of the drawn block
 layout-plot: layout/rq_line.py

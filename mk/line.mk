@@ -17,14 +17,14 @@ LINE_RUN ?= /tmp/line_curve
 .PHONY: tables line-curve tune
 
 tables:
-	$(PYTHON) tools/tables.py --corner $(CORNER) --out build/tables --run /tmp/tables
+	$(PYTHON) runs/tables.py --corner $(CORNER) --out build/tables --run /tmp/tables
 
 line-curve:
 	@mkdir -p build
-	@$(PYTHON) tools/line_curve.py --corner $(CORNER) --bands 0,1,2,3 --freq $(LINE_FREQS) \
+	@$(PYTHON) runs/line_curve.py --corner $(CORNER) --bands 0,1,2,3 --freq $(LINE_FREQS) \
 	  --vctl $(LINE_VCTL) --run $(LINE_RUN) > build/line_curve_$(CORNER).txt; rc=$$?; \
 	  cat build/line_curve_$(CORNER).txt; exit $$rc
-	@$(PYTHON) tools/line_curve.py --corner $(CORNER) --bands 1 --freq 400e6 --vctl 0.9 \
+	@$(PYTHON) runs/line_curve.py --corner $(CORNER) --bands 1 --freq 400e6 --vctl 0.9 \
 	  --vduty 0:1.8:0.15 --run $(LINE_RUN) > build/line_duty_$(CORNER).txt; rc=$$?; \
 	  cat build/line_duty_$(CORNER).txt; exit $$rc
 

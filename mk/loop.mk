@@ -21,31 +21,31 @@ RANGE_RUNS   := $(addprefix loop-range-,$(RANGE_MHZ))
 
 pause:
 	@mkdir -p build
-	@$(PYTHON) tools/pause_dev.py --corner $(CORNER) --dir /tmp/rq_loop/pause_$(CORNER) \
+	@$(PYTHON) runs/pause_dev.py --corner $(CORNER) --dir /tmp/rq_loop/pause_$(CORNER) \
 	  > build/pause_$(CORNER).txt 2>&1; rc=$$?; cat build/pause_$(CORNER).txt; exit $$rc
 
 loop590:
 	@mkdir -p build
-	@$(PYTHON) tools/loop_dev.py --corner tt --all-transistors --freq 590e6 --auto-band \
+	@$(PYTHON) runs/loop_dev.py --corner tt --all-transistors --freq 590e6 --auto-band \
 	  --dir /tmp/rq_loop/loop590 > build/loop590.txt 2>&1; rc=$$?; cat build/loop590.txt; exit $$rc
 
 # one ngspice a run, so -j3 holds it to three cores
 loop-range:
 	@mkdir -p build
 	@$(MAKE) --no-print-directory -j3 -k $(RANGE_RUNS); rc=$$?; \
-	  $(PYTHON) tools/loop_dev.py --summary $(RANGE_MHZ:%=build/loop_range_%.txt) \
+	  $(PYTHON) runs/loop_dev.py --summary $(RANGE_MHZ:%=build/loop_range_%.txt) \
 	  > build/loop_range.txt 2>&1 || rc=1; cat build/loop_range.txt; exit $$rc
 
 $(RANGE_RUNS): loop-range-%: build/merged/rq_line.spice
 	@mkdir -p build
-	@$(PYTHON) tools/loop_dev.py --corner tt --all-transistors --freq $*e6 --auto-band \
+	@$(PYTHON) runs/loop_dev.py --corner tt --all-transistors --freq $*e6 --auto-band \
 	  --line $< --cycles $(RANGE_CYCLES) --dir /tmp/rq_loop/range_$*MHz \
 	  > build/loop_range_$*.txt 2>&1; \
 	  rc=$$?; cat build/loop_range_$*.txt; exit $$rc
 
 loop-crossing: build/merged/rq_line.spice
 	@mkdir -p build
-	@$(PYTHON) tools/loop_dev.py --corner $(CORNER) --all-transistors --line $< --auto-band \
+	@$(PYTHON) runs/loop_dev.py --corner $(CORNER) --all-transistors --line $< --auto-band \
 	  --cycles $(RANGE_CYCLES) --dir /tmp/rq_loop/crossing_$(CORNER) \
 	  > build/loop_crossing_$(CORNER).txt 2>&1; \
 	  rc=$$?; cat build/loop_crossing_$(CORNER).txt; exit $$rc

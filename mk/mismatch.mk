@@ -17,14 +17,14 @@ MM_DUTY_SEEDS ?= 13
 .PHONY: mismatch-blocks mismatch-pfd mismatch-duty
 
 mismatch-blocks:
-	$(PYTHON) tools/mismatch_blocks.py --corner tt --freq $(MM_FREQ) --seeds $(MM_SEEDS) \
+	$(PYTHON) runs/mismatch_blocks.py --corner tt --freq $(MM_FREQ) --seeds $(MM_SEEDS) \
 	  --jobs $(MM_JOBS) --run $(MM_RUN)
 
 mismatch-pfd:
-	$(PYTHON) tools/mismatch_blocks.py --corner tt --freq $(MM_FREQ) --seeds $(MM_SEEDS) \
+	$(PYTHON) runs/mismatch_blocks.py --corner tt --freq $(MM_FREQ) --seeds $(MM_SEEDS) \
 	  --jobs $(MM_JOBS) --run $(MM_RUN)_pfd --groups pfd_arm,pfd_eval,pfd_out,pfd_reset,pfd_stack
 
 mismatch-duty:
-	$(PYTHON) tools/mismatch_blocks.py --corner tt --freq $(MM_FREQ) --seeds $(MM_DUTY_SEEDS) \
+	$(PYTHON) runs/mismatch_blocks.py --corner tt --freq $(MM_FREQ) --seeds $(MM_DUTY_SEEDS) \
 	  --jobs $(MM_JOBS) --run $(MM_RUN)_duty \
 	  --groups all,stg_starve,stg_switch,stg_band,stg_dummy,replica,inbuf,dcd_ref,dcd_src,dcd_sw,dcd_inv,dcd_steer

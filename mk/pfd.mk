@@ -10,4 +10,4 @@ r1: $(addprefix r1-,$(R1_CORNERS))
 
 # one corner, e.g. r1-ss_hot
 $(addprefix r1-,$(R1_CORNERS)): r1-%:
-	python3 benches/r1_coarse_quiet.py $*
+	python3 runs/r1_coarse_quiet.py $*

@@ -9,7 +9,7 @@ import pytest
 
 from benches import loop, rqbench as rb
 from meas import edges
-from tools import loop_dev
+from runs import loop_dev
 
 T = loop.T
 

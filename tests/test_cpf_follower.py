@@ -10,7 +10,7 @@ import pytest
 from meas import wave
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("cpf_follower", ROOT / "benches" / "cpf_follower.py")
+spec = importlib.util.spec_from_file_location("cpf_follower", ROOT / "runs" / "cpf_follower.py")
 cpf = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cpf)
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("fine_charge", ROOT / "benches" / "fine_charge.py")
+spec = importlib.util.spec_from_file_location("fine_charge", ROOT / "runs" / "fine_charge.py")
 fc = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(fc)
 

@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-from tools import linecell_merge as lm
+from runs import linecell_merge as lm
 
 CASE = pathlib.Path(__file__).resolve().parent / "cases" / "linecell_values.csv"
 

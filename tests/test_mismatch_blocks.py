@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas import spacing as sp
-from tools import mismatch_blocks as mb
+from runs import mismatch_blocks as mb
 
 T = 1 / 700e6
 VDD = 1.8

@@ -40,7 +40,7 @@ def test_schematics(path):
 
 
 def test_bench_decks():
-    for path in sorted((ROOT / "benches").glob("*.py")):
+    for path in sorted([*(ROOT / "benches").glob("*.py"), *(ROOT / "runs").glob("*.py")]):
         lines = [l.replace('f"', " ").replace('"', " ") for l in path.read_text().splitlines()
                  if "sky130_fd_pr__" in l and " m=" in l]
         assert rb.kit_multiplier_faults("\n".join(lines)) == [], path.name

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import rqbench as rb
-from tools import power_blocks as pb
+from runs import power_blocks as pb
 
 
 def test_every_instance_on_its_block_rail():

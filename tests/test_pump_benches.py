@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def bench(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    spec = importlib.util.spec_from_file_location(name, ROOT / "runs" / f"{name}.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
@@ -21,7 +21,7 @@ ramp = bench("pump_ramp")
 cpc = bench("cpc_enable")
 gain = bench("pump_gain")
 r7 = bench("r7_leakage")
-from benches import pumpdeck  # noqa: E402
+from runs import pumpdeck  # noqa: E402
 
 
 # ---- pump_ramp ----

@@ -1,6 +1,6 @@
 """R1 (design review): the coarse path is quiet at zero error.
 
-The pulse analysis of benches/r1_coarse_quiet.py is checked on waveforms with known answers, and on
+The pulse analysis of runs/r1_coarse_quiet.py is checked on waveforms with known answers, and on
 missing or garbled input; then the bench itself runs at tt (transistors, its four codes side by
 side, about a minute on four cores) and must show no coarse pulse at zero error, a pulse of the
 right sign at +-100 ps for every code, and Td rising with the code in both directions.
@@ -14,7 +14,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "r1_coarse_quiet.py"
+BENCH = ROOT / "runs" / "r1_coarse_quiet.py"
 
 spec = importlib.util.spec_from_file_location("r1_coarse_quiet", BENCH)
 r1 = importlib.util.module_from_spec(spec)

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from benches import r3r6_retime as rt
+from runs import r3r6_retime as rt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 T = 1 / 600e6
@@ -89,7 +89,7 @@ def test_missing_or_failed_measure_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def tt_run():
-    r = subprocess.run([sys.executable, str(ROOT / "benches" / "r3r6_retime.py"), "tt"],
+    r = subprocess.run([sys.executable, str(ROOT / "runs" / "r3r6_retime.py"), "tt"],
                        capture_output=True, text=True, timeout=900)
     assert r.returncode == 0, r.stdout + r.stderr
     vals = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+\d.eE]+)$", r.stdout, re.M)}

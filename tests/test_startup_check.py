@@ -4,7 +4,7 @@
 import pytest
 
 from benches import rqbench as rb
-from benches import startup_check as su
+from runs import startup_check as su
 
 NETLIST = """* banner
 .subckt other a b

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from benches.rqbench import BenchError
-from tools.vctlp_pole import operating_point, peaking, pole
+from runs.vctlp_pole import operating_point, peaking, pole
 
 
 def ac_file(tmp_path, gain, f0, q=None, name="ac.txt"):

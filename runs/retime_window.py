@@ -10,7 +10,7 @@ import sys
 import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from benches import r3r6_retime as rt  # noqa: E402
+from runs import r3r6_retime as rt  # noqa: E402
 
 OFFSETS_PS = (0, 15, -15, 40, -40)
 
@@ -28,7 +28,7 @@ def delta_w(hdr, vdd, T, sign, workdir, steps):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="rq_retime lock-window samplers at fixed offsets")
     ap.add_argument("corner")
-    ap.add_argument("--header", help="model header file instead of tools/corner_header.py CORNER")
+    ap.add_argument("--header", help="model header file instead of runs/corner_header.py CORNER")
     ap.add_argument("--block", help="rq_retime netlist instead of spice/rq_retime.spice")
     ap.add_argument("--freq", type=float, default=600e6)
     ap.add_argument("--bisect", type=int, default=8, metavar="STEPS",

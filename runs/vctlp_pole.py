@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "runs"))
 import corner_header  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from benches import rqbench as rb  # noqa: E402

@@ -22,9 +22,9 @@ cycles each), per code the same, the least errors td_up_codeN_ps and td_dn_codeN
 widths at the listed errors, wrong_sign_pulses (pulses of the wrong sign in every judged cycle),
 and the supply power of each block over the zero-error cycles of code 0.
 
-    python3 benches/r1_coarse_quiet.py tt|ss_hot|ff_cold [-j N]
+    python3 runs/r1_coarse_quiet.py tt|ss_hot|ff_cold [-j N]
 
-The header comes from `python3 tools/corner_header.py CORNER`. With -j N the codes run as N
+The header comes from `python3 runs/corner_header.py CORNER`. With -j N the codes run as N
 ngspice processes side by side (default one at a time).
 The run exits non-zero on any failed simulation or measure (ngspice error, a waveform that does
 not reach the stop time, a measure that did not resolve, or a sweep with no pulse at all).
@@ -264,7 +264,7 @@ def main(argv):
     ap.add_argument("-j", type=int, default=1, help="codes run side by side")
     a = ap.parse_args(argv[1:])
     corner = a.corner
-    hdr = subprocess.run([sys.executable, str(ROOT / "tools/corner_header.py"), corner],
+    hdr = subprocess.run([sys.executable, str(ROOT / "runs/corner_header.py"), corner],
                          capture_output=True, text=True)
     if hdr.returncode != 0:
         sys.exit(hdr.stderr.strip() or "corner header failed")

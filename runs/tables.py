@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Sizing tables for the delay line and its neighbours, swept in ngspice on the kit's models.
 
-    python3 tools/tables.py [--corner tt] [--out build/tables] [--run /tmp/tables]
+    python3 runs/tables.py [--corner tt] [--out build/tables] [--run /tmp/tables]
 
 Writes, under --out (build/tables by default; not committed):
   gmid_<dev>_L<l>_<corner>.csv  vgs_v, id_per_um_a (A per um of W), gm_id_per_v; one file per
@@ -24,7 +24,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "runs"))
 import corner_header  # noqa: E402
 
 DEVICES = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"]

@@ -33,7 +33,7 @@ class BenchError(Exception):
 def header_text(corner, header):
     if header:
         return pathlib.Path(header).read_text()
-    r = subprocess.run([sys.executable, str(ROOT / "tools" / "corner_header.py"), corner],
+    r = subprocess.run([sys.executable, str(ROOT / "runs" / "corner_header.py"), corner],
                        capture_output=True, text=True)
     if r.returncode != 0:
         raise BenchError(f"corner_header.py {corner} failed: {r.stderr.strip()}")
@@ -341,7 +341,7 @@ def thresholds(hdr, vdd, T, workdir):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="rq_retime samplers, pfd_en and catchers")
     ap.add_argument("corner")
-    ap.add_argument("--header", help="model header file instead of tools/corner_header.py CORNER")
+    ap.add_argument("--header", help="model header file instead of runs/corner_header.py CORNER")
     ap.add_argument("--block", help="rq_retime netlist instead of spice/rq_retime.spice")
     ap.add_argument("--freq", type=float, default=600e6)
     ap.add_argument("--thresholds", action="store_true")

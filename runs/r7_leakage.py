@@ -10,7 +10,7 @@ block on vctl is there, fed from rq_bias: rq_lf with its preset port on the guar
 the core, rq_cp_f and rq_cp_c. The current through the source is the leakage, held against I_F
 in band 3, the smallest fine current, read from the fine pump's sink in the same run.
 
-    python3 benches/r7_leakage.py CORNER [--run-dir DIR]
+    python3 runs/r7_leakage.py CORNER [--run-dir DIR]
 
 Design-time bench, schematic. Prints `leak_pct_of_if` and `leak_na` at the worst point, and
 `leak_limit_pct`; exits non-zero when ngspice fails, a value is missing or garbled, or the
@@ -32,8 +32,8 @@ BAND = 3
 
 
 sys.path.insert(0, str(ROOT))
-from benches import pumpdeck  # noqa: E402
-from tools.corner_header import header, vdd_of  # noqa: E402
+from runs import pumpdeck  # noqa: E402
+from runs.corner_header import header, vdd_of  # noqa: E402
 
 
 def deck(corner, wrfile):

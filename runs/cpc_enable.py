@@ -12,7 +12,7 @@ against I_C (the sink device's mean current over the same cycle) times the pulse
 half supply. An edge of en is held to the charge it moves onto vctl, as phase through the
 line's gain G (delay per unit of charge on vctl).
 
-    python3 benches/cpc_enable.py CORNER [--bands 0,1,2,3] [--vctl 0.9] [--run-dir DIR]
+    python3 runs/cpc_enable.py CORNER [--bands 0,1,2,3] [--vctl 0.9] [--run-dir DIR]
 
 Design-time bench, schematic. Exits non-zero when ngspice fails, a waveform is garbled, or a
 budget is missed (a pulse below 90 % of I_C x width, an edge over 1 ps).
@@ -25,7 +25,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import pumpdeck  # noqa: E402
+from runs import pumpdeck  # noqa: E402
 from meas import edges, integral, wave  # noqa: E402
 
 F_REF = 600e6

@@ -25,7 +25,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import line, rqbench as rb  # noqa: E402
 from meas import edges, loop as lm, spacing as sp, wave  # noqa: E402
-from tools.corner_header import SPICEINIT, corners, header  # noqa: E402
+from runs.corner_header import SPICEINIT, corners, header  # noqa: E402
 
 NOMINAL_SUFFIX = "__nom"
 KIT_MODELS = ("continuous/models_fet.spice", "continuous/models_capacitors.spice",

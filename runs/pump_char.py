@@ -11,7 +11,7 @@ I_F at mid-window, the control window (the vctl range where both fine currents s
 within 90 % of their value at mid-window), the worst up/down mismatch over that window and
 over the nominal window of the contract, and the coarse/fine current ratio.
 
-    python3 benches/pump_char.py CORNER [--run-dir DIR]
+    python3 runs/pump_char.py CORNER [--run-dir DIR]
 
 Prints a table and `name = number` lines. Exits non-zero when ngspice fails or a figure
 cannot be computed.
@@ -26,8 +26,8 @@ STEP = 0.01
 
 
 sys.path.insert(0, str(ROOT))
-from benches import pumpdeck  # noqa: E402
-from tools.corner_header import header, vdd_of  # noqa: E402
+from runs import pumpdeck  # noqa: E402
+from runs.corner_header import header, vdd_of  # noqa: E402
 
 
 def deck(corner, band, wrfile):

@@ -10,7 +10,7 @@ mismatch of a cycle is the source device's mean current against the sink device'
 cycle, signed (+ when up is stronger). A ramp passes when every cycle from the tenth after the
 ramp's end is within 1 %.
 
-    python3 benches/pump_ramp.py CORNER [--bands 0,1,2,3] [--run-dir DIR]
+    python3 runs/pump_ramp.py CORNER [--bands 0,1,2,3] [--run-dir DIR]
 
 Design-time bench, schematic. Exits non-zero when ngspice fails, a waveform is garbled, or a
 ramp misses its budget.
@@ -23,7 +23,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import pumpdeck  # noqa: E402
+from runs import pumpdeck  # noqa: E402
 from meas import integral, wave  # noqa: E402
 
 F_REF = 600e6

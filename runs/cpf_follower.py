@@ -13,7 +13,7 @@ peak but not judged: it comes from the skew of the two switch pairs and lasts ab
 short for a follower on the dummy node's 0.3 pF to act. CP_F's mean supply current over the ten
 cycles is printed too.
 
-    python3 benches/cpf_follower.py CORNER [--bands 0,3] [--vctl 0.4,0.6,0.8,1.2] [--run-dir DIR]
+    python3 runs/cpf_follower.py CORNER [--bands 0,3] [--vctl 0.4,0.6,0.8,1.2] [--run-dir DIR]
 
 Design-time bench, schematic. Exits non-zero when ngspice fails, a waveform is garbled, or the
 dummy node leaves vctl by more than 5 mV at any point.
@@ -26,7 +26,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import pumpdeck  # noqa: E402
+from runs import pumpdeck  # noqa: E402
 from meas import integral, wave  # noqa: E402
 
 F_REF = 600e6

@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import loop, rqbench as rb  # noqa: E402
 from meas import edges, loop as lm, wave  # noqa: E402
-from tools.corner_header import corners, header  # noqa: E402
+from runs.corner_header import corners, header  # noqa: E402
 
 PAUSE_NS = 20.0
 

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "runs"))
 import corner_header  # noqa: E402
 
 EDGE = 75e-12             # a tap buffer's edge on 80 fF

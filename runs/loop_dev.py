@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from benches import loop, rqbench as rb  # noqa: E402
 from benches.rqbench import BLOCKS  # noqa: E402
 from meas import edges, wave  # noqa: E402
-from tools.corner_header import corners, header  # noqa: E402
+from runs.corner_header import corners, header  # noqa: E402
 
 # a cold start with the band search: duty settle, preset, search, acquisition, lock and window
 AUTO_RUN_NS = 1250.0

@@ -6,7 +6,7 @@ import pathlib
 import re
 import subprocess
 
-from tools.corner_header import header, vdd_of
+from runs.corner_header import header, vdd_of
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"

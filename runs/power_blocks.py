@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from benches import loop, rqbench as rb  # noqa: E402
 from benches.rqbench import BLOCKS  # noqa: E402
 from meas import edges, loop as lm, wave  # noqa: E402
-from tools.corner_header import corners, header  # noqa: E402
+from runs.corner_header import corners, header  # noqa: E402
 
 # rq_core instances by the block that they belong to; matching dummies count with the block
 # whose input they copy

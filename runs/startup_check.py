@@ -10,7 +10,7 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import rqbench as rb  # noqa: E402
-from tools.corner_header import header, vdd_of  # noqa: E402
+from runs.corner_header import header, vdd_of  # noqa: E402
 
 BIAS = ROOT / "spice" / "rq_bias.spice"
 RAMPS = {"fast": 10e-9, "slow": 1e-6}      # supply ramps from 0 V

@@ -12,7 +12,7 @@ G of a step is the change of delay over the charge moved, and beta = G x I for e
 the pump's own sink current in the same run. The search is then played from 400 to 700 MHz on
 these curves, and beta is read at each lock point.
 
-    python3 benches/pump_gain.py CORNER [--bands 0,1,2,3] [--run-dir DIR]
+    python3 runs/pump_gain.py CORNER [--bands 0,1,2,3] [--run-dir DIR]
 
 Design-time bench, schematic. A plateau where a tap drops or adds an edge ends the band's
 table, and a band with fewer than two whole plateaus counts as slower than every period.
@@ -26,10 +26,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import pumpdeck  # noqa: E402
+from runs import pumpdeck  # noqa: E402
 from meas import wave  # noqa: E402
 from meas.linedelay import line_delay  # noqa: E402
-from tools.corner_header import header, vdd_of  # noqa: E402
+from runs.corner_header import header, vdd_of  # noqa: E402
 
 F_CLK = {0: 480e6, 1: 400e6, 2: 400e6, 3: 400e6}     # a stage passes every edge down to the lock points
 V_START = 1.00

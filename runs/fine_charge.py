@@ -11,7 +11,7 @@ per error from -30 to +30 ps in 2 ps steps and at +-100 and +-300 ps. The zero-e
 vctl at 0.4 to 1.2 V. I_F is the mean of the up and down currents with the switches held on, in
 a DC run of a second pump at the same vctl and band. Charge counts positive into vctl.
 
-    python3 benches/fine_charge.py CORNER [--band 1] [--vctl 0.9] [--run-dir DIR]
+    python3 runs/fine_charge.py CORNER [--band 1] [--vctl 0.9] [--run-dir DIR]
 
 Design-time bench, schematic. Exits non-zero, with a FAILED line, where the slope within
 +-20 ps lies outside 0.8 to 1.3 I_F or the charge at zero error exceeds 0.25 fC, and when
@@ -26,9 +26,9 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import pumpdeck  # noqa: E402
+from runs import pumpdeck  # noqa: E402
 from meas import edges, integral, wave  # noqa: E402
-from tools.corner_header import header, vdd_of  # noqa: E402
+from runs.corner_header import header, vdd_of  # noqa: E402
 
 # ---- conditions ----
 F_REF = 600e6

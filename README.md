@@ -91,7 +91,7 @@ loop from power-on at 400 to 700 MHz (`make loop-range`; whole-loop runs), the p
 coarse-pump enable, dummy-node, loop gain and leakage runs (`make pump-ramp`, `make cpc-enable`,
 `make cpf-follower`, `make fine-charge`, `make pump-gain`, `make r7`; pump and loop filter runs),
 the fine loop's static error under mismatch one block at a time (`make mismatch-blocks`, `make
-mismatch-pfd`; tap spacing and duty cycle), the vctlp replica's pole (`tools/vctlp_pole.py`; delay
+mismatch-pfd`; tap spacing and duty cycle), the vctlp replica's pole (`runs/vctlp_pole.py`; delay
 line range), the lock-window and retime runs (`make retime-window`, `make r3r6`; retime block
 runs), the coarse path at zero error (`make r1`), the pause of the lane clock (`make pause`;
 whole-loop runs), the model's band sweep (`make band-sweep`; loop model) and the corner crossings

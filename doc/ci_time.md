@@ -119,7 +119,7 @@ comparison cannot move a gap that falls in its first 10 cycles.
 
 ### 4.4 R1 run
 
-The coarse-path run at tt (`python3 benches/r1_coarse_quiet.py tt`, schematic) gives the same
+The coarse-path run at tt (`python3 runs/r1_coarse_quiet.py tt`, schematic) gives the same
 least errors at both time steps, in the table below: at 2 ps on commit 602d0f8, at 5 ps on
 commit 269d341. It passes no coarse pulse at zero error and none of the wrong sign at either
 step, and the widths at +-100 ps agree within 0.2 ps.

@@ -4,7 +4,7 @@
 
 The three sign-off corners put process, supply, temperature and passives at the same extreme. The
 specification's ranges also allow them to cross, so each block's shortest design-time run was
-repeated once at the four crossings in the table below, outside CI. tools/corner_header.py writes
+repeated once at the four crossings in the table below, outside CI. runs/corner_header.py writes
 their model headers beside the locked corners.
 
 | crossing | process | vdd | temp | res, cap |
@@ -24,10 +24,10 @@ its catcher change), the start-up runs on commit e94b276. The table below lists 
 
 | block | run | result at the crossings |
 |---|---|---|
-| rq_retime | benches/r3r6_retime.py CORNER -j 1 | every reading that tests/test_r3r6_retime.py expects at all four: late, harmonic samplers, inwin at 0.9 T to 2 T and at +-40 ps, pfd_en, catchers; 452 to 556 uW |
-| rq_retime | benches/retime_window.py CORNER --bisect 6 | inwin 1, 1, 1, 0, 0 at 0, +15, -15, +40, -40 ps at all four; delta_w 18.3 to 27.7 ps, above 25 ps at ss_cold, ff_hot and tt_rc_high; with 3.2 um resistors (commit 62bd324) 15.8 to 23.6 ps |
-| rq_bias | benches/startup_check.py CORNER | starts on a 10 ns and a 1 us supply ramp from 0 V at all four, within 90 % of its settled current 53 to 65 ns and 736 to 851 ns from the ramp's start; ibp outputs 8.1 (tt_rc_high) to 12.1 uA (tt_rc_low); v_hi 1.34 to 1.48 V; v_g 0.85 to 0.90 V |
-| rq_div8 | benches/startup_check.py CORNER | held low in reset, then divides by 8 at 400 and 700 MHz with 50.3 to 50.8 % duty at all four |
+| rq_retime | runs/r3r6_retime.py CORNER -j 1 | every reading that tests/test_r3r6_retime.py expects at all four: late, harmonic samplers, inwin at 0.9 T to 2 T and at +-40 ps, pfd_en, catchers; 452 to 556 uW |
+| rq_retime | runs/retime_window.py CORNER --bisect 6 | inwin 1, 1, 1, 0, 0 at 0, +15, -15, +40, -40 ps at all four; delta_w 18.3 to 27.7 ps, above 25 ps at ss_cold, ff_hot and tt_rc_high; with 3.2 um resistors (commit 62bd324) 15.8 to 23.6 ps |
+| rq_bias | runs/startup_check.py CORNER | starts on a 10 ns and a 1 us supply ramp from 0 V at all four, within 90 % of its settled current 53 to 65 ns and 736 to 851 ns from the ramp's start; ibp outputs 8.1 (tt_rc_high) to 12.1 uA (tt_rc_low); v_hi 1.34 to 1.48 V; v_g 0.85 to 0.90 V |
+| rq_div8 | runs/startup_check.py CORNER | held low in reset, then divides by 8 at 400 and 700 MHz with 50.3 to 50.8 % duty at all four |
 
 Two faults of the retime block were found at the crossings and mended (the design failures record,
 entries 46 and 47). With MIM loads on its branches, delta_w reached 29.8 ps at ff_hot and fell to
@@ -37,14 +37,14 @@ exceeds the 25 ps static-error limit at three crossings, by up to 2.7 ps, so a l
 to 28 ps would still read in window there. It stood on the pending list as
 `crossing_rq_retime_window` until the window resistors were shortened to 3.2 um (commit 62bd324),
 after which delta_w is 15.82 to 23.55 ps over the corners and crossings (Retime block runs,
-section 5). Rerun on commit 39d07ea with eight bisection steps (`benches/retime_window.py
+section 5). Rerun on commit 39d07ea with eight bisection steps (`runs/retime_window.py
 CORNER`, schematic, rq_retime unchanged since commit 7e66667), delta_w is 24.73 and 25.66 ps at ss_cold,
 24.96 and 26.84 ps at ff_hot and 26.60 and 28.01 ps at tt_rc_high, for clk360 late and early.
 
 ## 3. Pumps and leakage
 
-The pump runs were made on commit 41cbab0. `benches/pump_char.py CORNER` sweeps vctl with the
-switches held on, both pumps fed from rq_bias, and `benches/r7_leakage.py CORNER` holds vctl with
+The pump runs were made on commit 41cbab0. `runs/pump_char.py CORNER` sweeps vctl with the
+switches held on, both pumps fed from rq_bias, and `runs/r7_leakage.py CORNER` holds vctl with
 the pumps idle. The table below gives band 0's fine current at mid-window, the control window
 (both fine currents within 90 % of mid-window and up/down within 2 %), the worst mismatch over the
 nominal 0.55 to 1.35 V window over the bands, and the leakage into vctl as a share of I_F.
@@ -68,7 +68,7 @@ run was made at the crossings (section 6).
 
 ## 4. Coarse path
 
-`benches/r1_coarse_quiet.py CORNER` (commit 41cbab0) drives PFD_C and LOCKCTL with two 600 MHz
+`runs/r1_coarse_quiet.py CORNER` (commit 41cbab0) drives PFD_C and LOCKCTL with two 600 MHz
 clocks through 100 ohm, counts UPC and DNC pulses over 20 cycles at zero error for each threshold
 code, checks the sign of every pulse, and sweeps the error up to find Td. The table below gives the
 results with the sign-off corners' figures from the design failures record (entry 24).
@@ -110,7 +110,7 @@ Every range row holds at every crossing, the least margin being f_high at ss_col
 1.16, the same as ss_hot at -40 C in the line's range record. At ff_hot and tt_rc_high `late` still
 read 0 at the top of the bench's scan, so f_high there is a floor (ff_hot's 1188 MHz too).
 
-`tools/line_curve.py` (bands 0 to 3 on clocks of 900, 600, 400 and 300 MHz, vctl 0.5 to 1.4 V,
+`runs/line_curve.py` (bands 0 to 3 on clocks of 900, 600, 400 and 300 MHz, vctl 0.5 to 1.4 V,
 commit 50687a5) gave the curves at each crossing. Points at the slow end of a band lose edges
 where the band is too slow for its fixed clock, as at the sign-off corners, and the tune bench
 judges the range on clocks of each point's own frequency. At ss_cold, with vduty at mid-supply,
@@ -119,7 +119,7 @@ fault that stands on the pending list as `rq_inbuf_ss_cold`, seen there at ss, -
 passives high. The tune bench sets vduty for 50 % first, so its figures are not affected.
 
 The duty adjuster's range was run at 400 MHz in band 1 at vctl 0.9 V, vduty swept from 0 to
-1.8 V (`tools/line_curve.py --vduty`, commit 50687a5). The table below gives clk0's duty at the
+1.8 V (`runs/line_curve.py --vduty`, commit 50687a5). The table below gives clk0's duty at the
 ends of the sweep and near mid-supply, against INBUF's budget of at least +-8 % of range.
 
 | corner | vduty 0 V | vduty 0.9 V | vduty 1.8 V |

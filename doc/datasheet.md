@@ -142,7 +142,7 @@ the line alone on its extraction. Its figures are given below from the same CI r
 ## 7. Power
 
 The supply power in lock at 600 MHz and the typical corner is given below block by block. It was
-measured by `make power-blocks` (`tools/power_blocks.py`), which runs the loop bench's deck with
+measured by `make power-blocks` (`runs/power_blocks.py`), which runs the loop bench's deck with
 each block on its own 0 V ammeter from vdd, on the extracted line, and averages over the last 48
 cycles of lock (commit b86dbf9, whose circuits are those of commit 064e30d). The blocks add up to
 the supply's 6.47 mW, which the loop bench's power row gives as well. Matching dummies count with

@@ -80,7 +80,7 @@ deck's `a` line is in concatenation order, first item the most significant bit.
 - Every deck sets `set num_threads=1`; one ngspice process a run, in its own run folder outside the
   repository (design-time runs under /tmp); no more than one ngspice process at a time a worker,
   since eight cores are shared. Fixed seeds; limits by count, not by seconds.
-- Headers for design-time decks come from `python3 tools/corner_header.py CORNER`; sign-off benches
+- Headers for design-time decks come from `python3 runs/corner_header.py CORNER`; sign-off benches
   include $SIGNOFF_HEADER and $SIGNOFF_NETLIST instead. `signoff` itself is run only for the project's
   configuration, never edited.
 - A failed ngspice `meas` keeps its old value: check every measure; a script exits non-zero when a

@@ -2,7 +2,7 @@
 
 Each failure met while building redquad-dll, with its cause and fix. Newest last.
 
-## Loop bench and behavioural loop (tools/loop_dev.py, benches/loop.py)
+## Loop bench and behavioural loop (runs/loop_dev.py, benches/loop.py)
 
 1. **Line delays jumped by whole periods in the line run.** Cause: the delay was measured from the
    sixth clk0 edge to the sixth clk360 edge; where the line swallowed its first edges (a slow stage
@@ -32,7 +32,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
    Fix: they pass through `set` with `$&`.
 8. **Up/down mismatch of 5 % over 0.55 to 1.35 V with long channels alone.** Fix: a replica branch
    and an error amplifier that trims the pfet bias until the replica node equals vctl (0.34 % at tt;
-   benches/pump_char.py, schematic).
+   runs/pump_char.py, schematic).
 
 ## Co-simulation
 
@@ -45,7 +45,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     repeated time point keeps its later row; time that goes back is still refused
     (tests/cases/time_repeated.txt, time_backwards.txt).
 11. **With the transistor fine pump behind the behavioural PFD, the loop wandered 270 ps past lock
-    and never locked** (tools/loop_dev.py, tt, transistor pumps with behavioural PFDs; a design-time
+    and never locked** (runs/loop_dev.py, tt, transistor pumps with behavioural PFDs; a design-time
     run, not a figure of the IP). Cause: the behavioural PFD (XSPICE flops with a gated reset) left UP and DN
     high together for about 1 ns every other cycle; against ideal behavioural pumps that cancelled,
     but the transistor pump's up and down currents differ by up to 20 % while vctl moves fast, so the
@@ -65,7 +65,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     a 1/2 replica (pole 65 to 170 MHz over the window; design-time AC runs at tt, schematic,
     not kept in the project).
 16. **Tap buffers first sized 0.84/2/3/8 um gave 131 ps edges on 80 fF.** Fix: 2.5/5/6.5/20 um
-    (74 to 76 ps at tt; tools/line_curve.py, schematic).
+    (74 to 76 ps at tt; runs/line_curve.py, schematic).
 17. **The line-curve script paired edges by count and broke when the first pulse was swallowed.**
     Fix: edges paired stage by stage, with a guard against ambiguity near 0 and T.
 18. **The duty adjuster's bypass at L = 0.8 um left ff_cold at -8.0 % range; at L = 1.2 um band 1
@@ -78,7 +78,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 20. **The bias block stopped ngspice at ss_hot.** Cause: the kit's ss pfet model bin for
     L = 20 um fails its own parameter check (Pclm < 0), and the start-up pull-up was one pfet of
     L = 20 um. Fix: two pfets of L = 10 um in series. The fault was hidden at first because the
-    design-time header script (tools/corner_header.py) loaded the typical FET parameters at every
+    design-time header script (runs/corner_header.py) loaded the typical FET parameters at every
     corner; it now loads each corner's own parameter files, as signoff's header does.
 
 ## Whole loop on transistors
@@ -173,7 +173,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 
 34. **With the drawn row's wiring estimated, band 0 at the window top reached about 705 MHz at
     ss_hot.** Cause: 8 fF of wire on each stage node on top of the 8.4 fF fixed MIM load
-    (tools/line_curve.py at ss_hot, design-time copies of the line, schematic). Fix: the fixed
+    (runs/line_curve.py at ss_hot, design-time copies of the line, schematic). Fix: the fixed
     MIM was removed, since the wiring takes its place, and the starving devices grew to 14/0.85 and
     24/0.85 with 3/6 switches (doc/line_range.md).
 35. **The guard voltage at half the gain peak cost most of the fast end.** Cause: a weaker bypass
@@ -198,7 +198,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     1/delay. A one-step correction of vduty toward 50 % was tried and dropped: at ss, -40 C the
     adjuster's gain is about six times that at tt, and the step took clk0 to about 30 % duty.
 39. **At ss, -40 C INBUF passes no edge above about 800 MHz with vduty at mid-supply, and none at
-    400 MHz with vduty above about 1.0 V** (tools/line_curve.py with the ss_hot header at -40 C,
+    400 MHz with vduty above about 1.0 V** (runs/line_curve.py with the ss_hot header at -40 C,
     schematic). Cause: the duty adjuster's p side (lvt starving pfet, 1/0.5 svt bypass) is too
     weak there. A 3/0.5 bypass cured it at ss, -40 C but left ff, -40 C with -6.6 %/+5.2 % of
     duty range at 400 MHz and lost edges at ss, 125 C with vduty low. Fix: not made. Two
@@ -247,7 +247,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 46. **The window's delta_w spread from 16.6 to 29.8 ps over the corner crossings.** Cause: each
     branch was loaded by a MIM, whose capacitance follows the passives' corner as the resistor
     does, so R C moved by about 40 % each way, while the branch drivers make up only for the
-    transistors' spread (benches/retime_window.py at ss_cold, ff_hot and tt_rc_low, netlist of
+    transistors' spread (runs/retime_window.py at ss_cold, ff_hot and tt_rc_low, netlist of
     commit e6bbec6, schematic). Fix: each branch is loaded by the gates of two 0.84/1.68 um
     inverters instead, so only the resistor follows the passives: 18.3 to 27.7 ps over all seven
     corners, 20.2 to 23.9 ps at the three sign-off corners (commit 7e66667). It is still above
@@ -255,10 +255,10 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 47. **The coarse-activity catchers did not clear at ss, -40 C.** Cause: the keeper nfet that holds
     a caught node low fought the clear pfet, and the node settled below the output inverter's high
     trip point, so cact_up stayed set after clr and cact_dn read 1 while clr was high
-    (benches/r3r6_retime.py at ss_cold, commit c465af2, schematic). Fix: the keeper nfet returns
+    (runs/r3r6_retime.py at ss_cold, commit c465af2, schematic). Fix: the keeper nfet returns
     through the set path's enable, which clr turns off, so the clear meets no fight. The catchers'
     case then read as expected at all seven corners (commit 7e66667).
-## Line bench and duty loop (benches/line.py, spice/rq_dcd, tools/dcd_offset.py)
+## Line bench and duty loop (benches/line.py, spice/rq_dcd, runs/dcd_offset.py)
 
 48. **The band sweep found no lock point at ss_hot.** Cause: each vctl point started the line from
     its DC state; at ss_hot, 700 MHz, the first pulses narrowed and were swallowed below about
@@ -278,7 +278,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 51. **The duty detector's offset under mismatch was about 1.2 % duty, one sigma.** Cause: its
     mirror references (n 2/1 and 3/1, p 8.6/0.42) and pump sources were small, in moderate
     inversion; with the mismatch of those seven devices switched off, the spread fell to about
-    0.2 % (a design-time copy of tools/dcd_offset.py, tt, seeds 1 to 11, schematic; the line bench
+    0.2 % (a design-time copy of runs/dcd_offset.py, tt, seeds 1 to 11, schematic; the line bench
     at tt, seed 1, read a mean tap duty of 50.9 %). Nine times the area on sources and references
     moved the offset to -3.7 % and left the spread at 1 %: a larger source dumped more charge
     from its drain each time its switch stopped and restarted it. Fix: every source is steered to
@@ -293,7 +293,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     runs ngspice with its own .spiceinit (SPICE_USERINIT_DIR), which sets ngbehavior=hsa; a deck
     run without it read the same seed differently: at tt, seed 2 (line bench, commit 794ef91),
     the fine loop drifted to 80 ps under signoff, with the up source of that fine pump at about
-    half the sink's current, but locked at +12 ps without hsa. Fix: tools/dcd_offset.py writes
+    half the sink's current, but locked at +12 ps without hsa. Fix: runs/dcd_offset.py writes
     the same settings into its run folder. The same seed settles at +11 ps with the fine pump of
     commit 24a2a19 (line bench, commit dcbdd1d).
 
@@ -443,7 +443,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
 
 72. **vctlp followed vctl through a 30 to 180 MHz pole.** Cause: the diode-connected MPr drove
     the gates of all 14 MPs, about 2 pF, through its own 1/gm, and its current is least at the
-    bottom of the window (30 MHz at ss_hot, 44 MHz at tt, `tools/vctlp_pole.py`, commit 0cf46ff). A
+    bottom of the window (30 MHz at ss_hot, 44 MHz at tt, `runs/vctlp_pole.py`, commit 0cf46ff). A
     five-times replica reached about 150 MHz at ss_hot for 3.3 mA at tt, and a unity-gain OTA
     with 0.54 mA of tail current about 106 MHz (design-time decks), both over the power left. Fix: MF, an lvt source follower
     whose gate is MPr's drain, drives vctlp, and MC keeps MNr's drain near vctlp. The loop
@@ -470,7 +470,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     On the PFD_F of commit 0cf46ff, stacks at 1.89/0.15 and arm pfets at 0.84/0.15 cut the
     sigma of the fine loop's static error with PFD_F's mismatch alone from 13.8 to 4.7 ps. With
     the same sizes on the PFD_F of commit 5d06096 it read 11.4 ps (tt, 700 MHz, seeds 1 to 10,
-    `tools/mismatch_blocks.py --groups pfd`, schematic). Cause: the repair of note 71 lowered the
+    `runs/mismatch_blocks.py --groups pfd`, schematic). Cause: the repair of note 71 lowered the
     fine pump's gain near lock from about 3.8 to 1.0 I_F, so a given charge error from mismatch
     moves the lock point about 3.5 times as far. With XMdon narrowed to 1.26 um, which brings the
     offset from -21.8 to -5.8 ps, it read 7.05 ps. Fix, in part: both are in the design, and
@@ -624,7 +624,7 @@ Each failure met while building redquad-dll, with its cause and fix. Newest last
     the line bench, the 20 samples drew other numbers for every device, and sample 12's fine loop
     locked 59.9 ps off, where no sample of the schematic line had passed 33.5 ps (CI run of commit
     e05a081, extracted). Cause: by block, CP_F's mismatch alone gives -46.6 ps, its switches, main
-    mirrors and replica adding 10 to 14 ps each, and PFD_F's -20.1 ps (`tools/mismatch_blocks.py
+    mirrors and replica adding 10 to 14 ps each, and PFD_F's -20.1 ps (`runs/mismatch_blocks.py
     --seeds 12`). A current mismatch between the pump's halves acts over the both-on pulse of
     about 350 ps in lock. Fix: none yet. The row stays pending on its three attempts.
 

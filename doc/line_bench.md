@@ -168,7 +168,7 @@ length. The p reference and the n mirror that feeds it are four units each, 300 
 by the pair's threshold difference, and that charge lands on vduty.
 
 The offset is the duty at which the detector's output current is zero, with four ideal 50 % clocks
-at 700 MHz and vduty held at mid-supply (`python3 tools/dcd_offset.py --corner C --seeds S`,
+at 700 MHz and vduty held at mid-supply (`python3 runs/dcd_offset.py --corner C --seeds S`,
 schematic). The table below gives it, in % duty, for the detector of commit f1f4989, with mult written beside
 every m (commit 0cf46ff), and for the present one (commit 90f4635). The present detector is
 within the budget of 0.5 % at every corner without mismatch; under mismatch the worst of ten seeds
@@ -198,7 +198,7 @@ of it; that is not measured.
 The fine loop's static error under mismatch is set by PFD_F, and inside PFD_F by the two
 evaluate stacks. The runs in this section draw the kit's mismatch in one group of devices at a
 time, with every other device nominal, and read the static error of the line bench's lock
-transient (`tools/mismatch_blocks.py`, `make mismatch-blocks` and `make mismatch-pfd`). The
+transient (`runs/mismatch_blocks.py`, `make mismatch-blocks` and `make mismatch-pfd`). The
 groups of the first table were run as `make mismatch-blocks`, PFD_F's parts as `make mismatch-pfd`,
 and the trials below with `--groups pfd --cell rq_pfd_f=FILE`, all with seeds 1 to 10 and two
 ngspice runs at once.
@@ -314,7 +314,7 @@ buffers' first inverter matched better. That has not been run.
 
 Trial A's sizes were then run on the repaired PFD_F of commit 55138c4 (skewed switch drivers and
 delayed reset, Design failures, note 71), over the same seeds with one ngspice run at a time
-(`tools/mismatch_blocks.py --corner tt --freq 700e6 --seeds 1-10 --jobs 1 --groups pfd`, cells
+(`runs/mismatch_blocks.py --corner tt --freq 700e6 --seeds 1-10 --jobs 1 --groups pfd`, cells
 of commit 55138c4 with the four stack nfets and four arm pfets resized, schematic). The results
 are given in the table below.
 
@@ -332,7 +332,7 @@ line bench runs in CI.
 
 ## 8. Duty under mismatch, block by block
 
-`tools/mismatch_blocks.py` writes signoff's `.spiceinit` (`ngbehavior=hsa`) into every run
+`runs/mismatch_blocks.py` writes signoff's `.spiceinit` (`ngbehavior=hsa`) into every run
 folder, so its seed k draws what the line bench's sample k draws: with every device drawn (group
 all), seed 13 gives clk270 at 48.520 %, as sample 13 of the line bench does. `make mismatch-duty`
 runs sample 13's draws in one part at a time, at tt, 700 MHz, the 45 % input. The parts are listed

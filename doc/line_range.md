@@ -103,7 +103,7 @@ for band 0, 386 to 761 MHz for band 1, 250 to 487 MHz for band 2 and 206 to 399 
 At ss_hot, 125 C they are 409 to 889, 249 to 517, 155 to 318 and 125 to 256 MHz. Late's
 threshold, read from band 0's scan, is 50 ps at tt and 64 ps at ss_hot, 125 C.
 
-The gain at v_g was checked against its peak with `python3 tools/line_curve.py` in band 0
+The gain at v_g was checked against its peak with `python3 runs/line_curve.py` in band 0
 (schematic, commit b7db7b3, a 500 MHz clock at tt and 400 MHz at ss_hot). At tt the peak is
 3.23 ns/V at 0.75 V and the gain at v_g (0.902 V) is about 1.9 ns/V, 0.59 of the peak. At ss_hot
 the peak is 5.02 ns/V at 0.70 V and the gain at v_g (0.860 V) is about 2.8 ns/V, 0.55 of the
@@ -179,7 +179,7 @@ the wider MPr matches better than before. The replica's mismatch was not simulat
 bottom of the window vctlp now sits higher than before (at tt, 0.766 V against 0.704 V at vctl
 0.9 V, and 0.486 V against 0.353 V at 1.4 V), so the p side carries less of the delay slope.
 
-The pole, from `tools/vctlp_pole.py` (the line held at DC with `pre` low and band 0, an ac
+The pole, from `runs/vctlp_pole.py` (the line held at DC with `pre` low and band 0, an ac
 analysis from vctl to vctlp at 0.3 to 1.4 V in steps of 0.1 V), is given in the following table.
 A point counts where vctlp follows vctl with a DC gain of at least 0.05, the rule of the model
 bench. Before is commit 0cf46ff and after is commit 2f542cf, both schematic.
@@ -217,7 +217,7 @@ Every row is met at every corner and temperature. The least overlap is 5.687 % a
 and the least f_high 763.2 MHz at the same point, 1.09 times 700 MHz, against 1.15 before.
 
 The line's delay at tt, 27 C before and after is given in the following table
-(`tools/line_curve.py --corner tt --bands 0,3 --freq 900e6,300e6 --vctl 0.5:1.4:0.1`, schematic,
+(`runs/line_curve.py --corner tt --bands 0,3 --freq 900e6,300e6 --vctl 0.5:1.4:0.1`, schematic,
 commit 0cf46ff before and commit 2f542cf after). The line's supply includes the replica.
 
 | band, clock | vctl (V) | delay before (ps) | delay after (ps) | Kdl before / after (ps/V) | line supply before / after (mW) |

@@ -67,7 +67,7 @@ bench still finds no band there; the line's resize is to move it up the window.
 
 ### 2.2 New logic and fine pump, first line
 
-`python3 tools/loop_dev.py --all-transistors` at tt, ss_hot and ff_cold on commit 794ef91: the full
+`python3 runs/loop_dev.py --all-transistors` at tt, ss_hot and ff_cold on commit 794ef91: the full
 logic (inwin held high, since rq_core did not yet bring it out), the fine pump with its faster
 replica, the first coarse pump and the first line; the design-time corner header, 280 cycles.
 Schematic. The tt and ff_cold runs gave the figures in the table below.
@@ -116,7 +116,7 @@ reaches 1250 ps inside it, would give the loop rows at ss_hot margin.
 
 ### 2.4 ss_hot on the resized line
 
-`python3 tools/loop_dev.py --corner ss_hot --all-transistors` on commit f55a64e (the resized line,
+`python3 runs/loop_dev.py --corner ss_hot --all-transistors` on commit f55a64e (the resized line,
 the coarse pump kept biased, the pumps' first band scaling), design header, 280 cycles, schematic.
 The bench took band 0, lock at 0.72 V and start at 0.85 V.
 
@@ -262,7 +262,7 @@ tt fell by 0.23 mW, the coarse pump's idle current. vctl still falls faster than
 first five cycles (1.28 times at tt), because at code 0 LOCKCTL passes about the whole pulse
 (doc/attempts/overshoot.md, attempt 3).
 
-`benches/cpc_enable.py` on the same netlist at tt, ss_hot and ff_cold, schematic (review F7, F3):
+`runs/cpc_enable.py` on the same netlist at tt, ss_hot and ff_cold, schematic (review F7, F3):
 the least share of I_C x width over the four bands is 104.7, 96.4 and 109.0 % from the first
 pulse, and each edge of `en` moves at most 0.05, 0.07 and 0.04 ps.
 
@@ -364,7 +364,7 @@ cold_start_us 1.34 (model).
 
 ### 3.1 Pause of the lane clock
 
-`make pause CORNER=tt` (`tools/pause_dev.py --corner tt --pause-at 200 --cycles 560`, commit
+`make pause CORNER=tt` (`runs/pause_dev.py --corner tt --pause-at 200 --cycles 560`, commit
 c2ebecf) and `make pause CORNER=ss_hot` (520 cycles, commit bb14b8b), design header, schematic: the
 whole loop on transistors starts at the lock point of band 1 (0.827 V at tt, 0.944 V at ss_hot),
 the logic in warm start; the clock stops from 333.3 to 353.3 ns and then runs again. What happened
@@ -390,7 +390,7 @@ the whole search from preset. At both corners the loop locked again at its old p
 
 ### 3.2 590 MHz with the logic's band search
 
-`make loop590` (`tools/loop_dev.py --corner tt --all-transistors --freq 590e6 --auto-band`) ran on
+`make loop590` (`runs/loop_dev.py --corner tt --all-transistors --freq 590e6 --auto-band`) ran on
 commit bb14b8b, design header, schematic: the whole loop on transistors from power-on reset, with
 the logic's own duty settle, preset to the guard voltage, band search and acquisition. The search
 picked band 1 at 590 MHz, where the review's first loop had locked in band 2 near its top. The
@@ -415,7 +415,7 @@ guard voltage intends. The overshoot, 20.5 %, is the same mechanism as the 600 M
 
 ### 3.3 400 to 700 MHz with the reset from the deck
 
-`make loop-range` runs `tools/loop_dev.py --corner tt --all-transistors --freq F --auto-band` at
+`make loop-range` runs `runs/loop_dev.py --corner tt --all-transistors --freq F --auto-band` at
 400, 450, 500, 550, 650 and 700 MHz, each in its own folder under /tmp/rq_loop, and prints a table
 of the runs, which it also writes to build/loop_range.txt. Each run is the whole loop on
 transistors from the deck's power-on reset, with the logic's own duty settle, preset, band search
@@ -457,7 +457,7 @@ static_error_ps 4.20 (signed -4.20), dj_pp_ps 0.15 and power_mw 6.11, with lock 
 made with the wrapper's own reset.
 
 On the drawn line's merged extraction (`make loop-range`, which passes `--line
-build/merged/rq_line.spice` to `tools/loop_dev.py`), the same six runs of 750 cycles gave the
+build/merged/rq_line.spice` to `runs/loop_dev.py`), the same six runs of 750 cycles gave the
 figures below. The 400 to 500 MHz runs were made on commit 84ce7f0 and the others on commit
 e05a081, which hold the same circuits, logic and decks (both trees held uncommitted record edits
 alone, which the runs print as "dirty"). Three ran at once, beside a CI run.

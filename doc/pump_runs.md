@@ -32,7 +32,7 @@ within 90 % of their mid-window value and up and down agree within 2 %.
 
 ## 2. Fine pump matching after a fast vctl move (review F2)
 
-`make pump-ramp` (benches/pump_ramp.py) gives each ramp its own bias, PFD_F and CP_F, with vctl
+`make pump-ramp` (runs/pump_ramp.py) gives each ramp its own bias, PFD_F and CP_F, with vctl
 held by a source. The PFD's two inputs share one 600 MHz clock, so the pump switches as in lock.
 vctl ramps 0.5 V in 15 ns: from 1.35 V to 0.85 V (the window's top), from 1.0 V to 0.5 V (below
 the window) and from 0.5 V back to 1.0 V. The mismatch of a cycle is the mean source current
@@ -57,7 +57,7 @@ case now is the return from 0.5 V at ss_hot, where the follower of the dummy nod
 
 ## 3. Coarse pump enable (review F3, F7)
 
-`make cpc-enable` (benches/cpc_enable.py) holds vctl at 0.9 V, raises `en`, and from the next
+`make cpc-enable` (runs/cpc_enable.py) holds vctl at 0.9 V, raises `en`, and from the next
 cycle fires twelve 200 ps DN pulses at 600 MHz into CP_C. A pulse's charge is held against I_C
 (the sink's mean current over the same cycle) times the pulse's width at half supply. After the
 train `en` falls and rises again with no pulse, and the charge that each edge moves onto vctl is
@@ -84,7 +84,7 @@ budget: 98.0 to 98.3 % on the first pulse and 92.6 % at the least, band 3 by the
 
 ## 4. Loop gain on the whole capacitance (review F9)
 
-`make pump-gain` (benches/pump_gain.py) lets vctl float on C_LOOP with the line, S0 and both
+`make pump-gain` (runs/pump_gain.py) lets vctl float on C_LOOP with the line, S0 and both
 pumps attached, the taps buffered and loaded as in the core, and the input clocked at 480 MHz in
 band 0 and 400 MHz above it. From 1.0 V a bench current source takes 200 fC off vctl in seven
 steps, and the line delay is read stage by stage between steps (meas/linedelay.py). G is the
@@ -130,7 +130,7 @@ narrowed, and the currents became those of section 1: 90 uA at band 0, then 1/1.
 
 ## 5. Leakage into vctl (review R7)
 
-`make r7` (benches/r7_leakage.py) holds vctl with a source and sweeps it from 0.40 V to v_hi at
+`make r7` (runs/r7_leakage.py) holds vctl with a source and sweeps it from 0.40 V to v_hi at
 ss_hot (125 C), with the fine pump idle, the coarse pump idle and disabled, and rq_lf with preset
 low and its preset port on the guard voltage, as in the core. The worst leakage is 0.30 nA at
 1.42 V, 0.0004 % of I_F in band 3 (73.9 uA), against the 0.18 % limit: met. With the earlier
@@ -138,7 +138,7 @@ pfet preset switch, whose n-well sat on the guard voltage, it was 9.6 uA at the 
 
 ## 6. Dummy node against vctl (review G3)
 
-`make cpf-follower` (benches/cpf_follower.py) gives each vctl point its own bias, PFD_F and CP_F,
+`make cpf-follower` (runs/cpf_follower.py) gives each vctl point its own bias, PFD_F and CP_F,
 with vctl held by a source at 0.4, 0.6, 0.8 and 1.2 V and CP_F on its own supply source. The
 PFD's two inputs share one 600 MHz clock, so the pump switches as in lock at zero error. After
 two cycles, dmy - vctl is read at each of the next ten clock edges, where every switch still
@@ -178,7 +178,7 @@ On commit 3c7b290, with PFD_F's skewed drivers and delayed reset (Design failure
 | tt | 3 | +0.50 | +0.36 | +1.84 | -0.65 |
 
 The ends of the window lie outside the points held to 5 mV. The table below gives the same
-bench there in band 0 (`benches/cpf_follower.py CORNER --bands 0 --vctl 0.3,1.35,1.5`), before
+bench there in band 0 (`runs/cpf_follower.py CORNER --bands 0 --vctl 0.3,1.35,1.5`), before
 (export of commit 92bd1a0) and after (commit 9ab802f). Above about 1.3 V at ss_hot the nfet
 half's mirror runs short of headroom on 1.71 V, and dmy falls below vctl.
 
@@ -210,7 +210,7 @@ below gives the worst mismatch from the tenth cycle after each ramp on, over the
 
 ## 7. Fine pump charge near lock (review G2)
 
-`make fine-charge` (benches/fine_charge.py) runs bias, PFD_F and CP_F with vctl held by a source,
+`make fine-charge` (runs/fine_charge.py) runs bias, PFD_F and CP_F with vctl held by a source,
 one ngspice process a corner, in band 1 as the model bench. ref and fb come from two tap buffers
 driven through 100 ohm by set edges at 600 MHz, each into a lane load. The error sweep holds vctl
 at 0.9 V: four warm cycles at zero error, then one cycle per error from -30 to +30 ps in 2 ps
@@ -263,7 +263,7 @@ XSDD is back on and the dn pulse delivers more charge. Only the fall of dn moves
 pair still hands over with both on. Other knobs (driver skews of up and upb, XLDN, XLDNB and the
 switch sizes) were not tried.
 
-The bench and its conditions are those of section 7 (`benches/fine_charge.py`, band 1, the
+The bench and its conditions are those of section 7 (`runs/fine_charge.py`, band 1, the
 corner's own ngspice process). The results are given in the table below, all from the schematic.
 Before is commit 5d06096 (section 7). Stacks only is the design of commit 55138c4 with the stack
 and arm sizes above (`make fine-charge`, ff_cold stopped after 0.8 V and its 0.9 V point read from

@@ -20,7 +20,7 @@ dummy for the sample clock's branch, so the two compared paths are loaded alike.
 
 The table below gives inwin with clk360 moved against clk0 by a fixed offset (positive: clk360
 late), and delta_w bisected on each side, at the three corners and at the four crossings
-(redquad-dll: corner crossings, section 1). Run: `benches/retime_window.py CORNER --bisect 6`, the
+(redquad-dll: corner crossings, section 1). Run: `runs/retime_window.py CORNER --bisect 6`, the
 script that `make retime-window` runs with 8 steps (600 MHz, 50 % duty, line delay T, clock edges
 of 80 ps through 100 ohm, 80 fF on each tap, 6 steps over 0 to 60 ps, so 0.9 ps), schematic, with
 the netlist of commit 7e66667 less its catcher change, which does not touch the window. inwin held
@@ -53,7 +53,7 @@ corners and 16.6 to 29.8 ps at ss_cold, ff_hot and tt_rc_low (commit e6bbec6).
 
 ## 3. R3, R6 and the catchers
 
-`benches/r3r6_retime.py tt -j 1` (commit 7e66667, schematic) gave every reading that
+`runs/r3r6_retime.py tt -j 1` (commit 7e66667, schematic) gave every reading that
 tests/test_r3r6_retime.py expects. It also reads inwin in every case, as listed in the table
 below, at 45, 50 and 55 % duty alike.
 
@@ -80,7 +80,7 @@ cycle. The block is over its 0.15 mW share of the power budget, and was over it 
 
 The window resistors XRWS0 and XRWS4 were shortened from 3.8 to 3.2 um, so that delta_w stays
 under the 25 ps static-error limit at every crossing (Design failures, note 94). The table below
-gives `benches/retime_window.py CORNER` (bisect 8, conditions of section 2) on the design of
+gives `runs/retime_window.py CORNER` (bisect 8, conditions of section 2) on the design of
 commit 62bd324, schematic (run on commit d7e7114 with the same change). inwin read 1 at 0 and +-15 ps and 0 at +-40 ps at
 every corner, and every clean run read 1.
 

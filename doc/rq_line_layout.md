@@ -85,7 +85,7 @@ schematic's former estimates were 8 fF on each inner node and each output. The b
 ## 5. Extracted speed
 
 The line's delay from clk0 to clk360, before the widening of section 6, was measured at tt, 27 C
-with the deck of `tools/line_curve.py` (INBUF driving the line through 100 ohm with 80 ps edges,
+with the deck of `runs/line_curve.py` (INBUF driving the line through 100 ohm with 80 ps edges,
 80 fF on each clock output), once with `spice/rq_line.spice` and its former wire estimates and once
 with `build/extracted/rq_line.spice`, both of commit 07fe23b. The results are the following.
 
@@ -252,7 +252,7 @@ hold, and every wiring capacitor is kept. The merged netlist holds 171 devices (
 `signoff/redquad.toml`, so every bench of both configurations simulates it. signoff takes it after
 its own LVS match and its check that it holds at least half of Magic's capacitance.
 
-`make linecell-merge` (`tools/linecell_merge.py`) runs linecell at tt and at its three
+`make linecell-merge` (`runs/linecell_merge.py`) runs linecell at tt and at its three
 temperatures on both netlists side by side and fails where f_high or f_low differ by more than
 0.5 %. Its results on commit 150e18d are given in the table below (extracted).
 

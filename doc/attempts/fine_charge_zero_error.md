@@ -1,7 +1,7 @@
 # fine_charge_zero_error
 
 The fine pump's charge at zero error must stay within 0.25 fC from 0.4 to 1.2 V, with the slope
-near lock within 0.8 to 1.3 I_F (`make fine-charge`, benches/fine_charge.py, band 1, vctl held,
+near lock within 0.8 to 1.3 I_F (`make fine-charge`, runs/fine_charge.py, band 1, vctl held,
 600 MHz, schematic). The slope is met. The charge at zero error is not. Its effect on the loop is
 a static error, and the loop's static error meets its own 25 ps limit at every corner (4.92, 3.97
 and 11.29 ps at tt, ss_hot and ff_cold, loop bench, CI run of commit 064e30d, extracted line).

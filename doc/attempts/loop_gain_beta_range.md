@@ -50,7 +50,7 @@ rq_cp_f's band scaling by 0.004 (schematic). No new attempt was made on the curr
 
 ## On the drawn line
 
-`make pump-gain` now runs on the merged extraction of the drawn line (`benches/pump_gain.py
+`make pump-gain` now runs on the merged extraction of the drawn line (`runs/pump_gain.py
 --line build/merged/rq_line.spice`), as every row simulates it. On the design of commit 150e18d
 beta_F runs from 0.083 to 0.158 at tt, 0.095 to 0.166 at ss_hot and 0.079 to 0.135 at ff_cold
 over the lock points it places, and the sum stays at most 0.57 (extracted). The least values lie

@@ -7,7 +7,7 @@ is the corner that misses.
 
 ## Attempt 1: the resized line with the first pump scaling
 
-Commit f55a64e (`tools/loop_dev.py --corner ss_hot --all-transistors`, design header, 280
+Commit f55a64e (`runs/loop_dev.py --corner ss_hot --all-transistors`, design header, 280
 cycles). The bench took band 0, lock at 0.72 V, start at 0.85 V. Figure: 42.6 %. Failed: the lock
 point lies at the steep foot of band 0 (about -4.2 ns/V), where the fine gain was about 0.21 and
 the coarse gain about 0.83 a cycle with I_F 119 uA, I_C 476 uA and 2.43 pF on vctl. vctl fell

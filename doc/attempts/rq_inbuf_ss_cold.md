@@ -20,7 +20,7 @@ vdd/2, no pair tracks better than 1.9 times, because vdd itself moves by 0.18 V 
 
 ## Attempt 1: a 3/0.5 bypass on the p side
 
-The p side's svt bypass (gate at vss) widened from 1/0.5 to 3/0.5 (tools/line_curve.py with the
+The p side's svt bypass (gate at vss) widened from 1/0.5 to 3/0.5 (runs/line_curve.py with the
 ss_hot header at -40 C, commit 50687a5, schematic; Design failures, note 39). It cured ss, -40 C,
 but left ff, -40 C with -6.6 %/+5.2 % of duty range at 400 MHz, and the chain lost edges at ss,
 125 C with vduty low. Failed: the bypass sets the p side's current wherever vduty is high, so a
@@ -32,7 +32,7 @@ The starving pfet became lvt 2.6/0.35 and the p switch above yd an lvt 2/0.35 (i
 2/0.15), commit deec11f, schematic INBUF. The line bench at ss_cold passed at 400 and 700 MHz
 (spacing 0.46 and 0.63 deg, duty 0.39 and 1.37 %; band 1 reached 1449 ps at 0.95 V in the 700 MHz
 sweep; `make cross-linebench-ss_cold`, extracted line). clk0 at vduty = vdd/2 ran at 47.2 to
-51.6 % at 400 MHz and 45.4 to 55.7 % at 700 MHz over the corners and crossings (tools/line_curve.py
+51.6 % at 400 MHz and 45.4 to 55.7 % at 700 MHz over the corners and crossings (runs/line_curve.py
 --vduty, band 1, vctl 0.9 V). The tune bench met its rows at tt and ff_cold (band_low 317.4 MHz
 at ff_cold, -40 C) and at ss_hot at -40 and 27 C (band_high 752.9 MHz, overlap 15.08 %, at -40 C),
 but at ss_hot, 125 C it failed: band 0 lost edges at v_g
@@ -60,7 +60,7 @@ from 2 to 3 um (commit 9c7275c, schematic INBUF). The runs below were made on th
 | `signoff sim ... line --samples 0` | tt, ss_hot, ff_cold | spacing 1.07, 1.52 and 2.18 deg, duty at most 0.58 %, met |
 
 The tune and line runs used the extracted line. The table below gives clk0's duty at 400 MHz from
-tools/line_curve.py --vduty (band 1, vctl 0.9 V, schematic line), against the same runs on the
+runs/line_curve.py --vduty (band 1, vctl 0.9 V, schematic line), against the same runs on the
 adjuster before (commit 03f1199, whose INBUF is that of 9fe8196).
 
 | corner | vduty 0 V | vdd/2 | 0.9 V | 1.8 V | vdd/2 before | 0.9 V before |
@@ -81,7 +81,7 @@ Failed: at tt, 125 C the tune bench's lock passes for band 0 at v_g ran from 106
 2 at ss, 125 C (vduty for 50 % at 400 MHz was 0.939 V there). The adjuster's duty at band 0's top
 still moves with the p side's sizes, and the line's delay at its top moves with that duty. The
 netlist went back to the adjuster of commit 9fe8196 (commit 0f314a8), since a tune row met before
-would fail. The 700 MHz duty sweeps of tools/line_curve.py were not completed on this commit.
+would fail. The 700 MHz duty sweeps of runs/line_curve.py were not completed on this commit.
 
 ## Not tried
 

@@ -8,7 +8,7 @@ takes about three quarters of it. PFD_F's evaluate stacks set that spread (Tap s
 cycle, section 7).
 
 The attempts below were judged first by the static error of the line bench's lock transient with
-mismatch in PFD_F alone (`tools/mismatch_blocks.py --groups pfd`, seeds 1 to 10, tt, 700 MHz,
+mismatch in PFD_F alone (`runs/mismatch_blocks.py --groups pfd`, seeds 1 to 10, tt, 700 MHz,
 schematic), which is cheaper than the line bench and tracks group all within 3 ps.
 
 ## Attempt 1: wider evaluate stacks on the first PFD_F
@@ -59,7 +59,7 @@ every device, since the netlist's devices and their order changed. The line benc
 degrees at sample 12, 6.30 at sample 16 and 5.83 at sample 1, the other 17 samples within 3.22
 degrees (`signoff sim signoff/redquad.toml line --corner tt,ss_hot,ff_cold -j 3`, its tt samples,
 design of commit 150e18d, extracted line). The fine loop's static error spreads from -59.9 to
-+22.4 ps, sigma about 17 ps. Sample 12 was rerun one block at a time (`tools/mismatch_blocks.py
++22.4 ps, sigma about 17 ps. Sample 12 was rerun one block at a time (`runs/mismatch_blocks.py
 --seeds 12 --cell rq_line=build/merged/rq_line.spice`), which reproduces it exactly (-59.9 ps,
 12.23 degrees). With no mismatch the error is -8.1 ps. CP_F alone gives -46.6 ps, PFD_F alone
 -20.1 ps and the line's devices -8.2 ps. Within CP_F the steering switches add -14.3 ps, the main

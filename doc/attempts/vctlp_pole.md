@@ -4,7 +4,7 @@ The line's p side follows vctl through the vctlp replica, whose pole should stay
 over the control window at every corner, so that a correction does not land cycles late. The
 diode replica (MPr at 0.7 of MPs driving the gates of all 14 MPs, about 2 pF) gives 44 to
 171 MHz at tt, 30 to 123 MHz at ss_hot and 63 to 222 MHz at ff_cold, least at the bottom of the
-window (`tools/vctlp_pole.py`, commit 0cf46ff, schematic).
+window (`runs/vctlp_pole.py`, commit 0cf46ff, schematic).
 
 ## Attempt 1: a five-times replica
 
