@@ -11,8 +11,8 @@ export TMPDIR ?= /tmp
 setup:
 	bash .ci/setup
 
-# whole loop on transistors, tt
-loop:
+# whole loop on transistors, tt, on the drawn line's merged extraction
+loop: build/merged/rq_line.spice
 	signoff sim signoff/redquad.toml loop --corner tt
 
 pytest:

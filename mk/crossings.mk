@@ -52,6 +52,9 @@ crossings: $(CROSS_RUNS)
 cross_bench  = $(word 1,$(subst -, ,$*))
 cross_corner = $(patsubst $(cross_bench)-%,%,$*)
 
+# the line bench runs on the drawn line
+$(filter cross-linebench-%,$(CROSS_RUNS)): build/merged/rq_line.spice
+
 $(CROSS_RUNS): cross-%:
 	@mkdir -p $(CROSS_OUT)
 	@rc=0; $(call cross_$(cross_bench),$(cross_corner)) > $(CROSS_OUT)/$@.txt 2>&1 || rc=$$?; \

@@ -28,5 +28,5 @@ line-curve:
 	  --vduty 0:1.8:0.15 --run $(LINE_RUN) > build/line_duty_$(CORNER).txt; rc=$$?; \
 	  cat build/line_duty_$(CORNER).txt; exit $$rc
 
-tune:
+tune: build/merged/rq_line.spice
 	signoff sim signoff/redquad.toml tune --corner $(CORNER) --out build/tune_$(CORNER)

@@ -15,7 +15,7 @@ band-sweep:
 	@$(PYTHON) -m model.sweep $(FIT) > build/model/band_sweep_$(CORNER).txt; rc=$$?; \
 	  cat build/model/band_sweep_$(CORNER).txt; exit $$rc
 
-model-fit:
+model-fit: build/merged/rq_line.spice
 	@mkdir -p build/model
 	signoff sim signoff/redquad.toml model --corner $(CORNER)
 	@fit=$$(ls -t $$(find build/signoff -path '*model*' -name fit.json) | head -1); \
