@@ -163,7 +163,7 @@ def main():
         sys.exit("--line needs rq_line among the transistor blocks")
 
     # cells: transistor netlists where asked, behavioural stand-ins elsewhere
-    behav, glue = split_subckts((ROOT / "sim/behav/rq_behav.spice").read_text())
+    behav, glue = split_subckts((ROOT / "runs/rq_behav.spice").read_text())
     parts = [glue, behav["bh_half"], behav["bh_stage"]]
     for b in BLOCKS:
         if b == "rq_line" and a.line:
