@@ -139,6 +139,6 @@ The repository's folders are listed below.
 | `tests/` | pytest tests; `tests/cases/` holds the test inputs written here and the four planted faults' patches (`tests/cases/faults/`, Planted faults) |
 | `signoff/` | `redquad.toml` (kind models) and `rq_line.toml` (the drawn line, kind analog), the locked limits, `pending` |
 | `runs/` | design-time runs outside sign-off, each behind its make target: pump, loop filter, retime and start-up runs, mixed loop runs with behavioural stand-ins, mismatch by block, power by block, line curves, gm/ID and delay tables, corner headers |
-| `tools/` | document generators: the results tables of this README and the datasheet, the area estimate |
+| `tools/` | document generators: the results tables of this README and the datasheet, the area estimate, the minutes by bench of a run |
 | `mk/` | make targets of the design-time runs, one file a group |
 | `doc/` | the datasheet (`datasheet.md`), design conventions, block documents and run records, planted faults, design review, failures, attempts |
