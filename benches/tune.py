@@ -6,6 +6,7 @@
 import math
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -48,6 +49,7 @@ SCAN_FROM, SCAN_TO = 0.88, 1.25  # shares of the lock frequency at v_g, at most 
 SCAN_CYCLES, SCAN_SETTLE = 40, 12e-9  # the latch needs a few decisions before it reads right
 LATE_LOW, LATE_HIGH = 0.2, 0.8   # late half a cycle after clk0, as a share of vdd
 LATE_SETTLED = 3                 # readings of 1 that bracket late's threshold
+SCAN_HOLD = LATE_SETTLED + 3     # periods the scan runs on once late has risen
 
 
 class TuneError(rb.BenchError):
@@ -171,8 +173,10 @@ def bias_deck(env, text):
     return "\n".join(d) + "\n"
 
 
-def duty_deck(env):
-    """INBUF and line with its lane loads at DUTY_F, vduty stepped about mid-supply."""
+def duty_deck(env, steps=None):
+    """INBUF and line with its lane loads at DUTY_F, vduty stepped about mid-supply. Without
+    steps the deck walks DUTY_STEPS from mid-supply towards 50 % and stops at the first pair that
+    brackets it; with steps it runs those indices of DUTY_STEPS."""
     v = env.vdd
     T = 1.0 / DUTY_F
     d = [f"* tune bench, vduty, {env.corner}",
@@ -186,10 +190,32 @@ def duty_deck(env):
          *[rb.lane_load(c).strip() for c in CLOCKS],
          ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
          "set wr_vecnames"]
-    for k, dv in enumerate(DUTY_STEPS):
-        d += [f"alter vvduty dc = {v / 2 + dv:.4f}",
-              f"tran {T / STEPS:.4g} {DUTY_CYCLES * T:.6g} 0 {T / STEPS:.4g}",
-              f"wrdata duty_{k}.txt v(clk0)", "destroy all"]
+
+    def point(k):
+        return [f"alter vvduty dc = {v / 2 + DUTY_STEPS[k]:.4f}",
+                f"tran {T / STEPS:.4g} {DUTY_CYCLES * T:.6g} 0 {T / STEPS:.4g}",
+                f"wrdata duty_{k}.txt v(clk0)", f"let high = v(clk0) gt {v / 2:.4g}",
+                f"meas tran duty avg high from={DUTY_SETTLE * T:.6g} to={DUTY_CYCLES * T:.6g}",
+                f"let duty{k} = duty"]
+
+    # a duty at or above 50 % sends the walk down, one below it up; the python reading decides
+    def walk(k, way):
+        d = point(k)
+        down = way <= 0 and k > 0
+        up = way >= 0 and k + 1 < len(DUTY_STEPS)
+        if down and up:
+            d += [f"if duty{k} ge 0.5", *walk(k - 1, -1), "else", *walk(k + 1, 1), "end"]
+        elif down:
+            d += [f"if duty{k} ge 0.5", *walk(k - 1, -1), "end"]
+        elif up:
+            d += [f"if duty{k} lt 0.5", *walk(k + 1, 1), "end"]
+        return d
+
+    if steps is None:
+        d += walk(DUTY_STEPS.index(0.0), 0)
+    else:
+        for k in steps:
+            d += point(k) + ["destroy all"]
     d += ["echo TUNE_DONE", ".endc", ".end"]
     return "\n".join(d) + "\n"
 
@@ -215,8 +241,9 @@ def vduty_at_half(points):
                                 for x, d in points))
 
 
-def line_deck(env, text, segments, name, step, vduty, late=False):
-    """One transient over the segments; with late, rq_retime reads the taps."""
+def line_deck(env, text, segments, name, step, vduty, late=False, stop=None):
+    """One transient over the segments; with late, rq_retime reads the taps. stop = (t_from,
+    hold) ends the run hold after late first rises past LATE_HIGH from t_from on."""
     t_end = lay_out(segments)
     d = [f"* tune bench, {name}, {env.corner}",
          f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}"]
@@ -229,9 +256,20 @@ def line_deck(env, text, segments, name, step, vduty, late=False):
                       "pfd_req": "0"})
         d.append(instance("Xrt", "rq_retime", retime, nodes))
         vectors.append("v(late)")
+    tran = f"tran {step:.4g} {t_end:.6g} 0 {step:.4g}"
+    control = [tran]
+    if stop:
+        # The first stop is on a voltage and sets no breakpoint, so the run up to the second
+        # stop is exactly the first part of the whole transient.
+        t_from, hold = stop
+        d.append(f"Blate late_gate 0 V = time > {t_from:.6g} ? v(late) : 0")
+        control = [f"stop when v(late_gate) > {LATE_HIGH * env.vdd:.4g}", tran,
+                   "let t_rise = time[length(time) - 1]", f"if t_rise lt {t_end:.6g}",
+                   "delete all", f"let t_stop = t_rise + {hold:.6g}", "stop when time > t_stop",
+                   "resume", "end"]
     d += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
-          "set wr_vecnames", f"tran {step:.4g} {t_end:.6g} 0 {step:.4g}",
-          f"wrdata {name}.txt " + " ".join(vectors), "echo TUNE_DONE", ".endc", ".end"]
+          "set wr_vecnames", *control]
+    d += [f"wrdata {name}.txt " + " ".join(vectors), "echo TUNE_DONE", ".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
@@ -283,16 +321,19 @@ def interpolate_delay(curve, x):
     raise TuneError(f"vctl {x:.3f} V lies outside the first pass's points {xs}")
 
 
-def passing(w, seg, vdd):
-    """Cycles of a segment, from its settling on, through which every tap passed every edge."""
-    n = 0
+def passing(w, seg, vdd, t_end=None):
+    """Cycles of a segment, from its settling on, through which every tap passed every edge, and
+    the cycles that end by t_end (all of them without t_end)."""
+    n = held = 0
     for k in range(seg.settle + 1, len(seg.periods)):
         part = Segment(seg.band, seg.vctl, seg.periods[:k + 1], seg.settle)
         part.start = seg.start
-        if not segment_delay(w, part, vdd).complete:
+        if t_end is not None and part.end > t_end:
             break
-        n = k + 1 - seg.settle
-    return n
+        if n == held and segment_delay(w, part, vdd).complete:
+            n = k + 1 - seg.settle
+        held = k + 1 - seg.settle
+    return n, held
 
 
 def clk0_duty(w, segments, vdd):
@@ -360,6 +401,18 @@ def f_high(readings, lost=False, ceiling=False):
     return fs[first - 1]
 
 
+def check_held(readings):
+    """A scan that stopped early must hold LATE_SETTLED readings past late's first reading other
+    than 0 and its mixed readings."""
+    states = [s for _, s in readings]
+    first = next((i for i, s in enumerate(states) if s != "0"), None)
+    one = None if first is None else next(
+        (i for i in range(first, len(states)) if states[i] != "mixed"), None)
+    if one is None or len(states) < one + LATE_SETTLED:
+        raise TuneError(f"late scan stopped after {len(states)} readings, before late held 1 "
+                        f"for {LATE_SETTLED} cycles")
+
+
 def band_range(curve):
     """(lowest, highest) lock frequency of a band, curve = {vctl: lock frequency or None}."""
     fs = [f for f in curve.values() if f is not None]
@@ -393,13 +446,88 @@ def overlap_pct(curves, tops):
 
 # ---- run ---------------------------------------------------------------------
 
-def simulate(env, deck_text, name, extra=()):
+# rb.run_ngspice's errors. A met stop prints its own two lines after its notice: doAnalyses with
+# a status that need not read "pause requested", and the interrupted analysis.
+FATAL = (r"fatal|simulation interrupted|timestep too small|doAnalyses|no such vector|"
+         r"could not find|unknown (subckt|model|device)|singular matrix|aborted|"
+         r"mismatched XSPICE/co-simulator|cannot open|can't open|^\s*error|measure .* failed|"
+         r"meas .* failed")
+STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b")
+STOP_LINES = (re.compile(r"^doAnalyses: "), re.compile(r"^(tran )?simulation interrupted\s*$"))
+
+
+def check_stopped_log(text, deck="deck"):
+    """Raise on the errors of an ngspice log whose run may end on stops: every line that
+    rb.run_ngspice takes for an error, less the two that follow each stop's notice."""
+    lines = text.splitlines()
+    own = set()
+    for i, line in enumerate(lines):
+        if STOP_MET.match(line):
+            after = [j for j in range(i + 1, len(lines)) if lines[j].strip()][:len(STOP_LINES)]
+            if len(after) < len(STOP_LINES) or not all(
+                    pattern.match(lines[j]) for pattern, j in zip(STOP_LINES, after)):
+                raise TuneError(f"ngspice log of {deck}: a stop without its pause lines")
+            own.update(after)
+    errors = [l for i, l in enumerate(lines) if i not in own and re.search(FATAL, l, re.I)]
+    if errors:
+        raise TuneError(f"ngspice failed on {deck}: " + " | ".join(errors[:5]))
+
+
+def run_stopped(deck, log, timeout=1800):
+    try:
+        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise TuneError(f"ngspice timed out after {timeout} s on {deck.name}") from e
+    text = p.stdout + p.stderr
+    log.write_text(text)
+    if p.returncode != 0:
+        raise TuneError(f"ngspice failed on {deck.name} (exit {p.returncode})")
+    check_stopped_log(text, deck.name)
+    return text
+
+
+def simulate(env, deck_text, name, extra=(), stops=False):
     deck = env.dir / f"{name}.cir"
     deck.write_text(deck_text)
-    log = rb.run_ngspice(deck, env.dir / f"{name}.log")
+    run = run_stopped if stops else rb.run_ngspice
+    log = run(deck, env.dir / f"{name}.log")
     if "TUNE_DONE" not in log:
         raise TuneError(f"{name} did not finish")
     return load(env.dir / f"{name}.txt", extra)
+
+
+def duty_points(env):
+    """[(vduty, duty or None)] of the duty runs in the run folder, rising in vduty."""
+    points = []
+    for k, dv in enumerate(DUTY_STEPS):
+        path = env.dir / f"duty_{k}.txt"
+        if path.exists():
+            w = load(path, clocks=["clk0"])
+            points.append((env.vdd / 2 + dv, duty_of(w, DUTY_F, DUTY_SETTLE, env.vdd)))
+    return points
+
+
+def find_vduty(env):
+    """vduty at 50 % from the walk, or from every step of DUTY_STEPS where the points that the
+    walk ran bracket nothing."""
+    for path in env.dir.glob("duty_*.txt"):
+        path.unlink()
+    runs = [("duty", None)]
+    while runs:
+        name, steps = runs.pop()
+        deck = env.dir / f"{name}.cir"
+        deck.write_text(duty_deck(env, steps))
+        if "TUNE_DONE" not in rb.run_ngspice(deck, env.dir / f"{name}.log"):
+            raise TuneError("vduty run did not finish")
+        try:
+            return vduty_at_half(duty_points(env))
+        except TuneError:
+            rest = [k for k in range(len(DUTY_STEPS))
+                    if not (env.dir / f"duty_{k}.txt").exists()]
+            if steps is not None or not rest:
+                raise
+            runs.append(("duty_rest", rest))
 
 
 def run(env):
@@ -415,15 +543,7 @@ def run(env):
     xs = [V_LO, v_g]
 
     # vduty
-    deck = env.dir / "duty.cir"
-    deck.write_text(duty_deck(env))
-    if "TUNE_DONE" not in rb.run_ngspice(deck, env.dir / "duty.log"):
-        raise TuneError("vduty run did not finish")
-    points = []
-    for k, dv in enumerate(DUTY_STEPS):
-        w = load(env.dir / f"duty_{k}.txt", clocks=["clk0"])
-        points.append((env.vdd / 2 + dv, duty_of(w, DUTY_F, DUTY_SETTLE, env.vdd)))
-    vduty = vduty_at_half(points)
+    vduty = find_vduty(env)
     print(f"{note} vduty {vduty:.3f} V brings clk0 to 50 % at {DUTY_F / 1e6:.0f} MHz")
 
     # first pass, slow clocks
@@ -493,11 +613,18 @@ def run(env):
     scan = [1.0 / lo] * settle + [1.0 / (lo + (hi - lo) * k / (SCAN_CYCLES - 1))
                                   for k in range(SCAN_CYCLES)]
     late_seg = Segment(0, v_g, scan, settle)
-    deck = line_deck(env, text, [late_seg], "scan", min(scan) / STEPS, vduty, late=True)
-    w = simulate(env, deck, "scan", ["v(late)"])
-    passed = passing(w, late_seg, env.vdd)
-    lost = passed < SCAN_CYCLES
+    deck = line_deck(env, text, [late_seg], "scan", min(scan) / STEPS, vduty, late=True,
+                     stop=(late_seg.t_settle, SCAN_HOLD * max(scan)))
+    w = simulate(env, deck, "scan", ["v(late)"], stops=True)
+    stopped = w["time"][-1] < late_seg.end * (1 - 1e-9)
+    # a stopped run's last cycle must leave late's reading, half a period on, inside the data
+    passed, held = passing(w, late_seg, env.vdd, w["time"][-1] - max(scan) if stopped else None)
+    lost = passed < held
     readings = late_readings(w, late_seg, env.vdd, passed)
+    if stopped:
+        print(f"{note} late scan stopped after {held} of {SCAN_CYCLES} cycles")
+        if not lost:
+            check_held(readings)
     if lost:
         print(f"{note} late scan: the chain loses edges above "
               f"{1e-6 / late_seg.periods[late_seg.settle + passed - 1]:.1f} MHz")

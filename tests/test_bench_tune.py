@@ -2,6 +2,7 @@
 # test_bench_tune.py  the tune bench's reading and choice of its figures
 #------------------------------------------------------------------------------
 import math
+import types
 
 import numpy as np
 import pytest
@@ -183,3 +184,106 @@ def test_duty_of_reads_clk0_and_gives_none_without_a_clock(tmp_path):
     assert tune.duty_of(w, 1 / T, 6, 1.8) == pytest.approx(0.48, abs=0.003)
     p.write_text("time v(clk0)\n" + "\n".join(f"{a:.9e} 0" for a in t) + "\n")
     assert tune.duty_of(tune.load(p, clocks=["clk0"]), 1 / T, 6, 1.8) is None
+
+
+def deck_env(tmp_path):
+    return types.SimpleNamespace(vdd=1.8, corner="tt", header=tmp_path / "h.spice",
+                                 netlist=tmp_path / "n.spice", dir=tmp_path)
+
+
+def control(deck):
+    return deck.split(".control\n")[1].split(".endc")[0].splitlines()
+
+
+def test_duty_walk_runs_mid_supply_first_and_turns_by_the_duty(tmp_path):
+    lines = control(tune.duty_deck(deck_env(tmp_path)))
+    walk = [l for l in lines if l.startswith(("wrdata", "if", "else", "end"))]
+    assert walk == ["wrdata duty_2.txt v(clk0)", "if duty2 ge 0.5",
+                    "wrdata duty_1.txt v(clk0)", "if duty1 ge 0.5",
+                    "wrdata duty_0.txt v(clk0)", "end", "else",
+                    "wrdata duty_3.txt v(clk0)", "end"]
+    alters = [l for l in lines if l.startswith("alter")]
+    assert alters[0] == "alter vvduty dc = 0.9000"
+    assert alters[1:] == ["alter vvduty dc = 0.8000", "alter vvduty dc = 0.7000",
+                          "alter vvduty dc = 1.0000"]
+    rest = control(tune.duty_deck(deck_env(tmp_path), [3, 0]))
+    assert [l for l in rest if l.startswith("wrdata")] == ["wrdata duty_3.txt v(clk0)",
+                                                           "wrdata duty_0.txt v(clk0)"]
+    assert not any(l.startswith("if") for l in rest)
+
+
+def test_scan_deck_stops_only_from_the_readings_on(tmp_path):
+    seg = tune.Segment(0, 0.9, [1e-9] * 20, 12)
+    deck = tune.line_deck(deck_env(tmp_path), "", [seg], "lock", 40e-12, 0.9)
+    assert not any(l.startswith("stop") for l in control(deck)) and "Blate" not in deck
+    deck = tune.line_deck(deck_env(tmp_path), ".subckt rq_retime vdd vss clk0 late\n.ends\n",
+                          [seg], "scan", 20e-12, 0.9, late=True, stop=(12.2e-9, 6e-9))
+    assert "Blate late_gate 0 V = time > 1.22e-08 ? v(late) : 0" in deck
+    lines = control(deck)
+    assert lines.index("stop when v(late_gate) > 1.44") < lines.index(
+        next(l for l in lines if l.startswith("tran")))
+    assert "let t_stop = t_rise + 6e-09" in lines and "resume" in lines
+
+
+STOPPED_LOG = """Circuit: * tune bench, scan, tt
+1 : condition met: stop  when v(late_gate) > 1.44
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+Warning: command 'stop' would set breakpoint in the past, ignored!
+2 : condition met: stop  when time > t_stop
+doAnalyses: pause requested
+
+simulation interrupted
+TUNE_DONE
+"""
+
+
+def test_stopped_log_allows_each_stops_own_lines_and_nothing_else():
+    tune.check_stopped_log(STOPPED_LOG)
+    tune.check_stopped_log("Circuit: * x\nTUNE_DONE\n")
+    bad = [STOPPED_LOG + "doAnalyses: Timestep too small\n",
+           STOPPED_LOG.replace("TUNE_DONE", "Error: no such vector late"),
+           STOPPED_LOG.replace("doAnalyses: pause requested\n", ""),
+           "doAnalyses: Too many iterations without convergence\ntran simulation interrupted\n",
+           "1 : condition met: stop  when v(x) > 1\n"]
+    for log in bad:
+        with pytest.raises(tune.TuneError):
+            tune.check_stopped_log(log)
+
+
+def test_stopped_scan_must_hold_late_at_one_for_the_settled_readings():
+    fs = rising([700, 705, 710, 715, 720, 725])
+    tune.check_held(list(zip(fs, ["0", "0", "1", "1", "1"])))
+    tune.check_held(list(zip(fs, ["0", "mixed", "1", "1", "1", "0"])))
+    for states in (["0", "0", "1", "1"], ["0", "mixed", "1", "1"], ["0", "0", "0"],
+                   ["0", "mixed", "mixed"], []):
+        with pytest.raises(tune.TuneError):
+            tune.check_held(list(zip(fs, states)))
+
+
+def write_line(path, periods, vdd=1.8, dt=5e-12, stage=0.15e-9):
+    """Five taps, each a stage later than the one before, clocked at the start of each period."""
+    starts = tune.START + np.concatenate([[0], np.cumsum(periods[:-1])])
+    t = np.arange(0, starts[-1] + periods[-1], dt)
+    taps = []
+    for k in range(5):
+        v = np.zeros_like(t)
+        for a, T in zip(starts, periods):
+            v += vdd * ((t >= a + (k + 1) * stage) & (t < a + (k + 1) * stage + T / 2))
+        taps.append(np.clip(v, 0, vdd))
+    cols = ["time"] + [f"v({c})" for c in tune.CLOCKS]
+    rows = [" ".join(cols)] + [" ".join(f"{x:.9e}" for x in row) for row in zip(t, *taps)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_passing_counts_only_the_cycles_inside_a_stopped_run(tmp_path):
+    periods = [1e-9] * 3 + [1e-9 / (1 + 0.01 * k) for k in range(8)]
+    seg = tune.Segment(0, 0.9, periods, 3)
+    tune.lay_out([seg])
+    write_line(tmp_path / "line.txt", periods)
+    w = tune.load(tmp_path / "line.txt")
+    assert tune.passing(w, seg, 1.8) == (8, 8)
+    t_end = seg.start + sum(periods[:8])
+    assert tune.passing(w, seg, 1.8, t_end + 1e-13) == (5, 5)
+    assert tune.passing(w, seg, 1.8, t_end - 1e-13) == (4, 4)
