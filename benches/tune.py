@@ -25,6 +25,8 @@ EDGE = 80e-12                  # source edges, 0 to 100 %
 START = 0.2e-9                 # first clock edge
 
 SETTLE_TIME = 8e-9             # after a step of vctl or band: vctlp and the bank's nodes
+STEP_UP_SETTLE = 2             # cycles after a step up of one band at one vctl
+SETTLED_TOLERANCE = 0.005      # such a point's read against the cycle before it
 
 # vduty: where the duty loop would hold it, clk0 at 50 % on a 400 MHz clock (band 1, 0.9 V)
 DUTY_F, DUTY_CYCLES, DUTY_SETTLE = 400e6, 8, 4
@@ -46,7 +48,8 @@ BACK_OFF = 0.85                # a v_g point that loses edges is rerun on a cloc
 
 # late scan: band 0 at v_g, the clock rising slowly through late's threshold
 SCAN_FROM, SCAN_TO = 0.88, 1.25  # shares of the lock frequency at v_g, at most F_CEILING
-SCAN_CYCLES, SCAN_SETTLE = 40, 12e-9  # the latch needs a few decisions before it reads right
+SCAN_CYCLES, SCAN_SETTLE = 40, 10e-9  # the latch needs a few decisions before it reads right
+SCAN_QUIET = 2                   # settling cycles before the scan that must read 0
 LATE_LOW, LATE_HIGH = 0.2, 0.8   # late half a cycle after clk0, as a share of vdd
 LATE_SETTLED = 3                 # readings of 1 that bracket late's threshold
 SCAN_HOLD = LATE_SETTLED + 3     # periods the scan runs on once late has risen
@@ -64,6 +67,7 @@ class Segment:
     def __init__(self, band, vctl, periods, settle):
         self.band, self.vctl, self.periods, self.settle = band, vctl, list(periods), settle
         self.start = 0.0
+        self.checked = False
 
     @property
     def end(self):
@@ -74,20 +78,37 @@ class Segment:
         return self.start + sum(self.periods[:self.settle])
 
 
-def settled_segment(band, vctl, T, measure):
-    """Enough periods of T to settle after a step, then `measure` more."""
+def settled_segment(band, vctl, T, measure, after=None):
+    """Enough periods of T to settle after the point `after` (band, vctl), or after the start,
+    then `measure` more."""
+    # The line settles within a cycle of a step up of one band, but takes several nanoseconds
+    # after a step down or a step of vctl, and after the operating point at the start.
+    if after is not None and after == (band - 1, vctl):
+        seg = Segment(band, vctl, [T] * (STEP_UP_SETTLE + measure), STEP_UP_SETTLE)
+        seg.checked = True
+        return seg
     settle = max(2, math.ceil(SETTLE_TIME / T))
     return Segment(band, vctl, [T] * (settle + measure), settle)
 
 
-def schedule(xs, period, measure):
+def chain(points, period, measure, step_up=True):
+    """Segments for the points [(band, vctl)] in that order, each settling after the one before;
+    without step_up every one settles for SETTLE_TIME."""
+    out, after = [], None
+    for b, x in points:
+        out.append(settled_segment(b, x, period(b, x), measure, after if step_up else None))
+        after = (b, x)
+    return out
+
+
+def schedule(xs, period, measure, step_up=True):
     """Every band at every vctl of xs, vctl stepped once a sweep of the bands: the band code
     moves down at xs[0], then up at xs[1]."""
-    out = []
+    points = []
     for i, x in enumerate(xs):
         bands = range(BANDS) if i % 2 else reversed(range(BANDS))
-        out += [settled_segment(b, x, period(b, x), measure) for b in bands]
-    return out
+        points += [(b, x) for b in bands]
+    return chain(points, period, measure, step_up)
 
 
 def lay_out(segments):
@@ -304,6 +325,20 @@ def segment_delay(w, seg, vdd):
         return LineDelay((math.nan,) * 4, math.nan, (0,) * 5, False)
 
 
+def check_settled(w, seg, read, vdd):
+    """A segment on the short settle must read within SETTLED_TOLERANCE of the delay of its last
+    settling cycle."""
+    if not seg.checked or not read.complete:
+        return
+    part = Segment(seg.band, seg.vctl, seg.periods[:seg.settle + 1], seg.settle - 1)
+    part.start = seg.start
+    before = segment_delay(w, part, vdd)
+    if not before.complete or abs(before.total / read.total - 1) > SETTLED_TOLERANCE:
+        raise TuneError(f"band {seg.band} at vctl {seg.vctl:.3f} V: the delay moves from "
+                        f"{before.total * 1e12:.1f} to {read.total * 1e12:.1f} ps after the "
+                        f"{seg.settle}-cycle settle of a band step up, too short a settle")
+
+
 def load(path, extra=(), clocks=CLOCKS):
     try:
         return wave.load(path, [f"v({c})" for c in clocks] + list(extra))
@@ -399,6 +434,16 @@ def f_high(readings, lost=False, ceiling=False):
     if one is None or any(s != "1" for s in states[one:one + LATE_SETTLED]):
         raise TuneError("late scan: late does not settle at 1 above its threshold")
     return fs[first - 1]
+
+
+def check_quiet(w, seg, vdd):
+    """late must read 0 through the last SCAN_QUIET cycles of the scan's settling."""
+    ahead = Segment(seg.band, seg.vctl, seg.periods, seg.settle - SCAN_QUIET)
+    ahead.start = seg.start
+    states = [s for _, s in late_readings(w, ahead, vdd, SCAN_QUIET)]
+    if any(s != "0" for s in states):
+        raise TuneError(f"late scan: late reads {', '.join(states)} in the last {SCAN_QUIET} "
+                        f"of the {seg.settle} settling cycles, too short a settle")
 
 
 def check_held(readings):
@@ -548,7 +593,9 @@ def run(env):
 
     # first pass, slow clocks
     first_clock = lambda b, x: 1.0 / F_FIRST["lo" if x == V_LO else "g"][b]  # noqa: E731
-    first = schedule(xs, first_clock, FIRST_MEASURE)
+    # the first pass's coarse step leaves its delays 0.5 % apart from cycle to cycle, too
+    # coarse for the check of a short settle
+    first = schedule(xs, first_clock, FIRST_MEASURE, step_up=False)
     w = simulate(env, line_deck(env, text, first, "first", FIRST_STEP, vduty), "first")
     print(f"{note} clk0 duty {100 * clk0_duty(w, first, env.vdd):.1f} % on the first pass")
     slow = {}
@@ -558,6 +605,7 @@ def run(env):
             raise TuneError(f"first pass: band {s.band} at vctl {s.vctl:.3f} V loses edges on "
                             f"a {1e-6 / s.periods[0]:.0f} MHz clock, counts "
                             + "/".join(map(str, r.counts)))
+        check_settled(w, s, r, env.vdd)
         slow[(s.band, s.vctl)] = r.total
 
     # lock passes
@@ -566,12 +614,12 @@ def run(env):
     curves = {b: {} for b in range(BANDS)}
     floors, limited = set(), set()
     for n in range(LOCK_PASSES):
-        segs = [settled_segment(b, x, max(clock[(b, x)], 1 / F_CEILING), LOCK_MEASURE)
-                for b, x in todo]
+        segs = chain(todo, lambda b, x: max(clock[(b, x)], 1 / F_CEILING), LOCK_MEASURE)
         w = simulate(env, line_deck(env, text, segs, f"lock{n}", LOCK_STEP, vduty), f"lock{n}")
         todo = []
         for s in segs:
             r = segment_delay(w, s, env.vdd)
+            check_settled(w, s, r, env.vdd)
             T = s.periods[0]
             if not r.complete:
                 print(f"{note} band {s.band} vctl {s.vctl:.3f} V at {1e-6 / T:.1f} MHz lost "
@@ -618,6 +666,7 @@ def run(env):
     w = simulate(env, deck, "scan", ["v(late)"], stops=True)
     stopped = w["time"][-1] < late_seg.end * (1 - 1e-9)
     # a stopped run's last cycle must leave late's reading, half a period on, inside the data
+    check_quiet(w, late_seg, env.vdd)
     passed, held = passing(w, late_seg, env.vdd, w["time"][-1] - max(scan) if stopped else None)
     lost = passed < held
     readings = late_readings(w, late_seg, env.vdd, passed)

@@ -115,6 +115,17 @@ def test_schedule_settles_by_time_and_steps_vctl_once():
     assert end == pytest.approx(tune.START + sum(sum(x.periods) for x in s))
 
 
+def test_a_band_step_up_settles_in_cycles_and_every_other_step_by_time():
+    s = tune.schedule([0.55, 0.9], lambda b, x: 2e-9, 3)
+    assert [x.settle for x in s] == [4, 4, 4, 4, 4, 2, 2, 2]
+    assert [x.checked for x in s] == [False] * 5 + [True] * 3
+    assert len(s[5].periods) == 5
+    s = tune.chain([(2, 0.9), (3, 0.9), (1, 0.9), (2, 0.55)], lambda b, x: 1e-9, 3)
+    assert [x.settle for x in s] == [8, 2, 8, 8]
+    s = tune.schedule([0.55, 0.9], lambda b, x: 2e-9, 3, step_up=False)
+    assert [x.settle for x in s] == [4] * 8 and not any(x.checked for x in s)
+
+
 def test_clock_pwl_puts_each_edge_at_its_period():
     s = [tune.Segment(0, 0.9, [1e-9, 1e-9], 0), tune.Segment(0, 0.9, [2e-9], 0)]
     tune.lay_out(s)
@@ -263,14 +274,16 @@ def test_stopped_scan_must_hold_late_at_one_for_the_settled_readings():
 
 
 def write_line(path, periods, vdd=1.8, dt=5e-12, stage=0.15e-9):
-    """Five taps, each a stage later than the one before, clocked at the start of each period."""
+    """Five taps, each a stage later than the one before, clocked at the start of each period.
+    stage is one delay or one a cycle."""
     starts = tune.START + np.concatenate([[0], np.cumsum(periods[:-1])])
+    stages = np.broadcast_to(stage, len(periods))
     t = np.arange(0, starts[-1] + periods[-1], dt)
     taps = []
     for k in range(5):
         v = np.zeros_like(t)
-        for a, T in zip(starts, periods):
-            v += vdd * ((t >= a + (k + 1) * stage) & (t < a + (k + 1) * stage + T / 2))
+        for a, T, d in zip(starts, periods, stages):
+            v += vdd * ((t >= a + (k + 1) * d) & (t < a + (k + 1) * d + T / 2))
         taps.append(np.clip(v, 0, vdd))
     cols = ["time"] + [f"v({c})" for c in tune.CLOCKS]
     rows = [" ".join(cols)] + [" ".join(f"{x:.9e}" for x in row) for row in zip(t, *taps)]
@@ -287,3 +300,34 @@ def test_passing_counts_only_the_cycles_inside_a_stopped_run(tmp_path):
     t_end = seg.start + sum(periods[:8])
     assert tune.passing(w, seg, 1.8, t_end + 1e-13) == (5, 5)
     assert tune.passing(w, seg, 1.8, t_end - 1e-13) == (4, 4)
+
+
+def test_a_short_settle_that_reads_the_step_fails(tmp_path):
+    periods = [2e-9] * 6
+    seg = tune.chain([(0, 0.9), (1, 0.9)], lambda b, x: 2e-9, 3)[1]
+    seg.start = tune.START
+    assert seg.checked and seg.settle == 2
+    write_line(tmp_path / "even.txt", periods, stage=0.2e-9)
+    w = tune.load(tmp_path / "even.txt")
+    read = tune.segment_delay(w, seg, 1.8)
+    assert read.total == pytest.approx(0.8e-9, rel=0.01)
+    tune.check_settled(w, seg, read, 1.8)
+    for slow in (0.21e-9, 0.19e-9):
+        write_line(tmp_path / "step.txt", periods, stage=[0.2e-9, slow] + [0.2e-9] * 4)
+        w = tune.load(tmp_path / "step.txt")
+        with pytest.raises(tune.TuneError):
+            tune.check_settled(w, seg, tune.segment_delay(w, seg, 1.8), 1.8)
+    seg.checked = False
+    tune.check_settled(w, seg, tune.segment_delay(w, seg, 1.8), 1.8)
+
+
+def test_a_scan_whose_settle_still_reads_late_fails(tmp_path):
+    periods = [1e-9] * 6 + [1e-9 / (1 + 0.01 * k) for k in range(6)]
+    seg = tune.Segment(0, 0.9, periods, 6)
+    tune.lay_out([seg])
+    write_scan(tmp_path / "quiet.txt", periods, late_at=9)
+    tune.check_quiet(tune.load(tmp_path / "quiet.txt", ["v(late)"]), seg, 1.8)
+    for late_at in (4, 5):
+        write_scan(tmp_path / "early.txt", periods, late_at=late_at)
+        with pytest.raises(tune.TuneError):
+            tune.check_quiet(tune.load(tmp_path / "early.txt", ["v(late)"]), seg, 1.8)
