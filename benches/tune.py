@@ -29,7 +29,8 @@ STEP_UP_SETTLE = 2             # cycles after a step up of one band at one vctl
 SETTLED_TOLERANCE = 0.005      # such a point's read against the cycle before it
 
 # vduty: where the duty loop would hold it, clk0 at 50 % on a 400 MHz clock (band 1, 0.9 V)
-DUTY_F, DUTY_CYCLES, DUTY_SETTLE = 400e6, 8, 4
+DUTY_F, DUTY_CYCLES, DUTY_SETTLE = 400e6, 6, 2
+DUTY_SETTLED = 0.005           # the last settling cycle's duty against the read
 DUTY_STEPS = [-0.2, -0.1, 0.0, 0.1]   # volts about mid-supply: 50 % lies at -0.06 to +0.04
 
 # first pass: V_LO and v_g in every band on a clock below the point's slowest lock frequency
@@ -242,13 +243,22 @@ def duty_deck(env, steps=None):
 
 
 def duty_of(w, f, settle, vdd):
-    """Mean duty of clk0 over the settled cycles of a run, or None where it passed no clock."""
+    """Mean duty of clk0 over the settled cycles of a run, or None where it passed no clock. The
+    last settling cycle must come within DUTY_SETTLED of it."""
     t, v = w["time"], w["v(clk0)"]
     r = edges.crossings(t, v, vdd / 2, rising=True)
     fall = edges.crossings(t, v, vdd / 2, rising=False)
-    r = r[r >= settle / f]
-    duty = [(fall[fall > a][0] - a) * f for a in r if np.any(fall > a)]
-    return float(np.mean(duty)) if len(duty) >= 2 else None
+    duty = {a: (fall[fall > a][0] - a) * f for a in r if np.any(fall > a)}
+    read = [d for a, d in duty.items() if a >= settle / f]
+    if len(read) < 2:
+        return None
+    mean = float(np.mean(read))
+    before = [d for a, d in duty.items() if (settle - 1) / f <= a < settle / f]
+    if settle >= 1 and (len(before) != 1 or abs(before[0] - mean) > DUTY_SETTLED):
+        shown = f"{100 * before[0]:.2f} %" if len(before) == 1 else "no cycle"
+        raise TuneError(f"vduty run: clk0's duty is {shown} in the last settling cycle and "
+                        f"{100 * mean:.2f} % after it, too short a settle")
+    return mean
 
 
 def vduty_at_half(points):

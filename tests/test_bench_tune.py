@@ -331,3 +331,20 @@ def test_a_scan_whose_settle_still_reads_late_fails(tmp_path):
         write_scan(tmp_path / "early.txt", periods, late_at=late_at)
         with pytest.raises(tune.TuneError):
             tune.check_quiet(tune.load(tmp_path / "early.txt", ["v(late)"]), seg, 1.8)
+
+
+def test_duty_of_fails_where_the_settle_reads_the_start(tmp_path):
+    T, dt = 2.5e-9, 5e-12
+    t = np.arange(0, 6 * T, dt)
+    p = tmp_path / "duty.txt"
+    for first, ok in ((0.48, True), (0.482, True), (0.46, False), (0.50, False)):
+        duty = np.where(t < 2 * T, first, 0.48)
+        clk = 1.8 * (((t - 0.3e-9) % T) < duty * T) * (t > 0.3e-9)
+        p.write_text("time v(clk0)\n" + "\n".join(f"{a:.9e} {b:.4f}" for a, b in zip(t, clk))
+                     + "\n")
+        w = tune.load(p, clocks=["clk0"])
+        if ok:
+            assert tune.duty_of(w, 1 / T, 2, 1.8) == pytest.approx(0.48, abs=0.003)
+        else:
+            with pytest.raises(tune.TuneError):
+                tune.duty_of(w, 1 / T, 2, 1.8)
