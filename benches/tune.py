@@ -220,7 +220,7 @@ def duty_deck(env, steps=None):
                 f"meas tran duty avg high from={DUTY_SETTLE * T:.6g} to={DUTY_CYCLES * T:.6g}",
                 f"let duty{k} = duty"]
 
-    # a duty at or above 50 % sends the walk down, one below it up; the python reading decides
+    # ngspice's mean of clk0 above mid-supply only steers the walk, and duty_of reads the points
     def walk(k, way):
         d = point(k)
         down = way <= 0 and k > 0
@@ -575,8 +575,9 @@ def find_vduty(env):
         deck.write_text(duty_deck(env, steps))
         if "TUNE_DONE" not in rb.run_ngspice(deck, env.dir / f"{name}.log"):
             raise TuneError("vduty run did not finish")
+        points = duty_points(env)
         try:
-            return vduty_at_half(duty_points(env))
+            return vduty_at_half(points)
         except TuneError:
             rest = [k for k in range(len(DUTY_STEPS))
                     if not (env.dir / f"duty_{k}.txt").exists()]
