@@ -2,6 +2,7 @@
 # test_bench_tune.py  the tune bench's reading and choice of its figures
 #------------------------------------------------------------------------------
 import math
+import re
 import types
 
 import numpy as np
@@ -348,3 +349,49 @@ def test_duty_of_fails_where_the_settle_reads_the_start(tmp_path):
         else:
             with pytest.raises(tune.TuneError):
                 tune.duty_of(w, 1 / T, 2, 1.8)
+
+
+def write_duty(path, duty, T=2.5e-9, dt=5e-12):
+    t = np.arange(0, tune.DUTY_CYCLES * T, dt)
+    clk = 1.8 * (((t - 0.3e-9) % T) < duty * T) * (t > 0.3e-9)
+    path.write_text("time v(clk0)\n" + "\n".join(f"{a:.9e} {b:.4f}" for a, b in zip(t, clk))
+                    + "\n")
+
+
+def fake_ngspice(duties, walked, decks):
+    """A stand-in for rb.run_ngspice that writes clk0 at the given duty for each step the deck
+    runs: the walk's steps as listed, or the steps that a deck of given steps names."""
+    def run(deck, log):
+        text = deck.read_text()
+        decks.append(deck.name)
+        steps = walked if "if duty" in text else [
+            int(k) for k in re.findall(r"^wrdata duty_(\d)\.txt", text, re.M)]
+        for k in steps:
+            write_duty(deck.parent / f"duty_{k}.txt", duties[k])
+        return "TUNE_DONE\n"
+    return run
+
+
+def test_find_vduty_takes_the_walks_pair_and_runs_the_rest_where_it_brackets_nothing(
+        tmp_path, monkeypatch):
+    env = deck_env(tmp_path)
+    decks = []
+    monkeypatch.setattr(tune.rb, "run_ngspice",
+                        fake_ngspice([0.40, 0.46, 0.52, 0.58], [2, 1], decks))
+    assert tune.find_vduty(env) == pytest.approx(0.8 + 0.1 * 4 / 6, abs=0.003)
+    assert decks == ["duty.cir"]
+
+    # the walk went down from a duty that its own mean put above 50 %
+    decks.clear()
+    monkeypatch.setattr(tune.rb, "run_ngspice",
+                        fake_ngspice([0.40, 0.46, 0.49, 0.55], [2, 1], decks))
+    assert tune.find_vduty(env) == pytest.approx(0.9 + 0.1 * 1 / 6, abs=0.003)
+    assert decks == ["duty.cir", "duty_rest.cir"]
+    assert "wrdata duty_0.txt" in (tmp_path / "duty_rest.cir").read_text()
+
+    decks.clear()
+    monkeypatch.setattr(tune.rb, "run_ngspice",
+                        fake_ngspice([0.30, 0.34, 0.38, 0.42], [2, 3], decks))
+    with pytest.raises(tune.TuneError):
+        tune.find_vduty(env)
+    assert decks == ["duty.cir", "duty_rest.cir"]
