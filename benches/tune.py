@@ -29,7 +29,7 @@ STEP_UP_SETTLE = 2             # cycles after a step up of one band at one vctl
 SETTLED_TOLERANCE = 0.005      # such a point's read against the cycle before it
 
 # vduty: where the duty loop would hold it, clk0 at 50 % on a 400 MHz clock (band 1, 0.9 V)
-DUTY_F, DUTY_CYCLES, DUTY_SETTLE = 400e6, 6, 2
+DUTY_F, DUTY_CYCLES, DUTY_SETTLE = 400e6, 8, 4
 DUTY_SETTLED = 0.005           # the last settling cycle's duty against the read
 DUTY_STEPS = [-0.2, -0.1, 0.0, 0.1]   # volts about mid-supply: 50 % lies at -0.06 to +0.04
 
@@ -54,6 +54,7 @@ SCAN_QUIET = 2                   # settling cycles before the scan that must rea
 LATE_LOW, LATE_HIGH = 0.2, 0.8   # late half a cycle after clk0, as a share of vdd
 LATE_SETTLED = 3                 # readings of 1 that bracket late's threshold
 SCAN_HOLD = LATE_SETTLED + 3     # periods the scan runs on once late has risen
+SCAN_TOP = 10                    # top grid points read where band 0 locks above the ceiling
 
 
 class TuneError(rb.BenchError):
@@ -586,6 +587,42 @@ def find_vduty(env):
             runs.append(("duty_rest", rest))
 
 
+def scan_segment(f0, v_g, skip=0):
+    """The scan's segment from grid point `skip` on, settling at that point's clock, and the
+    scan's top clock."""
+    lo, hi = f0 * SCAN_FROM, min(f0 * SCAN_TO, F_CEILING)
+    grid = [lo + (hi - lo) * k / (SCAN_CYCLES - 1) for k in range(SCAN_CYCLES)]
+    settle = math.ceil(SCAN_SETTLE * grid[skip])
+    return Segment(0, v_g, [1.0 / grid[skip]] * settle + [1.0 / f for f in grid[skip:]],
+                   settle), hi
+
+
+def late_scan(env, text, v_g, vduty, f0, skip, note):
+    """The scan's transient from its grid point `skip` on, and its readings: (skip and whether
+    the run stopped, readings, lost, segment, cycles passed, top clock)."""
+    late_seg, hi = scan_segment(f0, v_g, skip)
+    scan = late_seg.periods
+    settle = late_seg.settle
+    deck = line_deck(env, text, [late_seg], "scan", min(scan) / STEPS, vduty, late=True,
+                     stop=(late_seg.t_settle, SCAN_HOLD * max(scan)))
+    w = simulate(env, deck, "scan", ["v(late)"], stops=True)
+    stopped = w["time"][-1] < late_seg.end - min(scan) / 2
+    check_quiet(w, late_seg, env.vdd)
+
+    # a stopped run's last cycle must leave late's reading, half a period on, inside the data
+    passed, held = passing(w, late_seg, env.vdd, w["time"][-1] - max(scan) if stopped else None)
+    lost = passed < held
+    readings = late_readings(w, late_seg, env.vdd, passed)
+    if stopped:
+        print(f"{note} late scan stopped after {held} of {len(scan) - settle} cycles")
+        if not lost and not skip:
+            check_held(readings)
+    if lost:
+        print(f"{note} late scan: the chain loses edges above "
+              f"{1e-6 / late_seg.periods[late_seg.settle + passed - 1]:.1f} MHz")
+    return (skip, stopped), readings, lost, late_seg, passed, hi
+
+
 def run(env):
     text = env.netlist.read_text()
     rb.check_transistor_cells(text, CELLS)
@@ -667,27 +704,16 @@ def run(env):
 
     # late scan, band 0 at v_g
     f0 = curves[0][v_g]
-    lo, hi = f0 * SCAN_FROM, min(f0 * SCAN_TO, F_CEILING)
-    settle = math.ceil(SCAN_SETTLE * lo)
-    scan = [1.0 / lo] * settle + [1.0 / (lo + (hi - lo) * k / (SCAN_CYCLES - 1))
-                                  for k in range(SCAN_CYCLES)]
-    late_seg = Segment(0, v_g, scan, settle)
-    deck = line_deck(env, text, [late_seg], "scan", min(scan) / STEPS, vduty, late=True,
-                     stop=(late_seg.t_settle, SCAN_HOLD * max(scan)))
-    w = simulate(env, deck, "scan", ["v(late)"], stops=True)
-    stopped = w["time"][-1] < late_seg.end * (1 - 1e-9)
-    # a stopped run's last cycle must leave late's reading, half a period on, inside the data
-    check_quiet(w, late_seg, env.vdd)
-    passed, held = passing(w, late_seg, env.vdd, w["time"][-1] - max(scan) if stopped else None)
-    lost = passed < held
-    readings = late_readings(w, late_seg, env.vdd, passed)
-    if stopped:
-        print(f"{note} late scan stopped after {held} of {SCAN_CYCLES} cycles")
-        if not lost:
-            check_held(readings)
-    if lost:
-        print(f"{note} late scan: the chain loses edges above "
-              f"{1e-6 / late_seg.periods[late_seg.settle + passed - 1]:.1f} MHz")
+    # Above the ceiling late's margin is least at the scan's top clock, so where the top cycles
+    # read 0 every lower one does.
+    top = (0, v_g) in floors and f0 >= F_CEILING * (1 - 1e-9)
+    scan = late_scan(env, text, v_g, vduty, f0, SCAN_CYCLES - SCAN_TOP if top else 0, note)
+    (skip, stopped), readings = scan[:2]
+    if skip and (stopped or not readings or any(s != "0" for _, s in readings)):
+        print(f"{note} late scan: late does not read 0 through the top {SCAN_TOP} cycles, "
+              "so the whole scan is run")
+        scan = late_scan(env, text, v_g, vduty, f0, 0, note)
+    _, readings, lost, late_seg, passed, hi = scan
     print(f"{note} late scan, band 0 at v_g: " + ", ".join(
         f"{s} from {f / 1e6:.1f} MHz" for i, (f, s) in enumerate(readings)
         if i == 0 or s != readings[i - 1][1]))

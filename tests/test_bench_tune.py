@@ -395,3 +395,17 @@ def test_find_vduty_takes_the_walks_pair_and_runs_the_rest_where_it_brackets_not
     with pytest.raises(tune.TuneError):
         tune.find_vduty(env)
     assert decks == ["duty.cir", "duty_rest.cir"]
+
+
+def test_the_top_of_the_scan_reads_the_grid_of_the_whole_scan():
+    whole, hi = tune.scan_segment(1.2e9, 0.9)
+    top, hi_top = tune.scan_segment(1.2e9, 0.9, tune.SCAN_CYCLES - tune.SCAN_TOP)
+    assert hi == hi_top == tune.F_CEILING
+    assert whole.settle == math.ceil(tune.SCAN_SETTLE * 1.2e9 * tune.SCAN_FROM)
+    assert len(whole.periods) == whole.settle + tune.SCAN_CYCLES
+    assert len(top.periods) == top.settle + tune.SCAN_TOP
+    assert top.periods[top.settle:] == pytest.approx(whole.periods[-tune.SCAN_TOP:])
+    assert top.periods[:top.settle] == pytest.approx([whole.periods[-tune.SCAN_TOP]] * top.settle)
+    # readings take the clock two periods back: the last one is the same in both
+    assert 1 / top.periods[-3] == pytest.approx(1 / whole.periods[-3])
+    assert 1 / whole.periods[-1] == pytest.approx(tune.F_CEILING)
