@@ -25,7 +25,7 @@ EDGE = 80e-12                  # source edges, 0 to 100 %
 START = 0.2e-9                 # first clock edge
 
 SETTLE_TIME = 8e-9             # after a step of vctl or band: vctlp and the bank's nodes
-STEP_UP_SETTLE = 2             # cycles after a step up of one band at one vctl
+STEP_UP_TIME = 4e-9            # after a step up of one band at one vctl, at least two cycles
 SETTLED_TOLERANCE = 0.005      # such a point's read against the cycle before it
 
 # vduty: where the duty loop would hold it, clk0 at 50 % on a 400 MHz clock (band 1, 0.9 V)
@@ -83,10 +83,12 @@ class Segment:
 def settled_segment(band, vctl, T, measure, after=None):
     """Enough periods of T to settle after the point `after` (band, vctl), or after the start,
     then `measure` more."""
-    # The line settles within a cycle of a step up of one band, but takes several nanoseconds
-    # after a step down or a step of vctl, and after the operating point at the start.
+    # The line settles within about 4 ns of a step up of one band (band 1 at v_g at ff_cold,
+    # 125 C is the slowest), but takes 8 ns or more after a step down or a step of vctl, and
+    # after the operating point at the start.
     if after is not None and after == (band - 1, vctl):
-        seg = Segment(band, vctl, [T] * (STEP_UP_SETTLE + measure), STEP_UP_SETTLE)
+        settle = max(2, math.ceil(STEP_UP_TIME / T))
+        seg = Segment(band, vctl, [T] * (settle + measure), settle)
         seg.checked = True
         return seg
     settle = max(2, math.ceil(SETTLE_TIME / T))

@@ -122,7 +122,9 @@ def test_a_band_step_up_settles_in_cycles_and_every_other_step_by_time():
     assert [x.checked for x in s] == [False] * 5 + [True] * 3
     assert len(s[5].periods) == 5
     s = tune.chain([(2, 0.9), (3, 0.9), (1, 0.9), (2, 0.55)], lambda b, x: 1e-9, 3)
-    assert [x.settle for x in s] == [8, 2, 8, 8]
+    assert [x.settle for x in s] == [8, 4, 8, 8]
+    s = tune.chain([(0, 0.9), (1, 0.9)], lambda b, x: 3e-9, 3)
+    assert [x.settle for x in s] == [3, 2]
     s = tune.schedule([0.55, 0.9], lambda b, x: 2e-9, 3, step_up=False)
     assert [x.settle for x in s] == [4] * 8 and not any(x.checked for x in s)
 
