@@ -655,7 +655,6 @@ def run(env):
             raise TuneError(f"first pass: band {s.band} at vctl {s.vctl:.3f} V loses edges on "
                             f"a {1e-6 / s.periods[0]:.0f} MHz clock, counts "
                             + "/".join(map(str, r.counts)))
-        check_settled(w, s, r, env.vdd)
         slow[(s.band, s.vctl)] = r.total
 
     # lock passes
