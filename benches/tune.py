@@ -6,6 +6,7 @@
 import math
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -24,9 +25,12 @@ EDGE = 80e-12                  # source edges, 0 to 100 %
 START = 0.2e-9                 # first clock edge
 
 SETTLE_TIME = 8e-9             # after a step of vctl or band: vctlp and the bank's nodes
+STEP_UP_TIME = 4e-9            # after a step up of one band at one vctl, at least two cycles
+SETTLED_TOLERANCE = 0.005      # such a point's read against the cycle before it
 
 # vduty: where the duty loop would hold it, clk0 at 50 % on a 400 MHz clock (band 1, 0.9 V)
 DUTY_F, DUTY_CYCLES, DUTY_SETTLE = 400e6, 8, 4
+DUTY_SETTLED = 0.005           # the last settling cycle's duty against the read
 DUTY_STEPS = [-0.2, -0.1, 0.0, 0.1]   # volts about mid-supply: 50 % lies at -0.06 to +0.04
 
 # first pass: V_LO and v_g in every band on a clock below the point's slowest lock frequency
@@ -45,9 +49,12 @@ BACK_OFF = 0.85                # a v_g point that loses edges is rerun on a cloc
 
 # late scan: band 0 at v_g, the clock rising slowly through late's threshold
 SCAN_FROM, SCAN_TO = 0.88, 1.25  # shares of the lock frequency at v_g, at most F_CEILING
-SCAN_CYCLES, SCAN_SETTLE = 40, 12e-9  # the latch needs a few decisions before it reads right
+SCAN_CYCLES, SCAN_SETTLE = 40, 10e-9  # the latch needs a few decisions before it reads right
+SCAN_QUIET = 2                   # settling cycles before the scan that must read 0
 LATE_LOW, LATE_HIGH = 0.2, 0.8   # late half a cycle after clk0, as a share of vdd
 LATE_SETTLED = 3                 # readings of 1 that bracket late's threshold
+SCAN_HOLD = LATE_SETTLED + 3     # periods the scan runs on once late has risen
+SCAN_TOP = 10                    # top grid points read where band 0 locks above the ceiling
 
 
 class TuneError(rb.BenchError):
@@ -62,6 +69,7 @@ class Segment:
     def __init__(self, band, vctl, periods, settle):
         self.band, self.vctl, self.periods, self.settle = band, vctl, list(periods), settle
         self.start = 0.0
+        self.checked = False
 
     @property
     def end(self):
@@ -72,20 +80,39 @@ class Segment:
         return self.start + sum(self.periods[:self.settle])
 
 
-def settled_segment(band, vctl, T, measure):
-    """Enough periods of T to settle after a step, then `measure` more."""
+def settled_segment(band, vctl, T, measure, after=None):
+    """Enough periods of T to settle after the point `after` (band, vctl), or after the start,
+    then `measure` more."""
+    # The line settles within about 4 ns of a step up of one band (band 1 at v_g at ff_cold,
+    # 125 C is the slowest), but takes 8 ns or more after a step down or a step of vctl, and
+    # after the operating point at the start.
+    if after is not None and after == (band - 1, vctl):
+        settle = max(2, math.ceil(STEP_UP_TIME / T))
+        seg = Segment(band, vctl, [T] * (settle + measure), settle)
+        seg.checked = True
+        return seg
     settle = max(2, math.ceil(SETTLE_TIME / T))
     return Segment(band, vctl, [T] * (settle + measure), settle)
 
 
-def schedule(xs, period, measure):
+def chain(points, period, measure, step_up=True):
+    """Segments for the points [(band, vctl)] in that order, each settling after the one before;
+    without step_up every one settles for SETTLE_TIME."""
+    out, after = [], None
+    for b, x in points:
+        out.append(settled_segment(b, x, period(b, x), measure, after if step_up else None))
+        after = (b, x)
+    return out
+
+
+def schedule(xs, period, measure, step_up=True):
     """Every band at every vctl of xs, vctl stepped once a sweep of the bands: the band code
     moves down at xs[0], then up at xs[1]."""
-    out = []
+    points = []
     for i, x in enumerate(xs):
         bands = range(BANDS) if i % 2 else reversed(range(BANDS))
-        out += [settled_segment(b, x, period(b, x), measure) for b in bands]
-    return out
+        points += [(b, x) for b in bands]
+    return chain(points, period, measure, step_up)
 
 
 def lay_out(segments):
@@ -171,8 +198,10 @@ def bias_deck(env, text):
     return "\n".join(d) + "\n"
 
 
-def duty_deck(env):
-    """INBUF and line with its lane loads at DUTY_F, vduty stepped about mid-supply."""
+def duty_deck(env, steps=None):
+    """INBUF and line with its lane loads at DUTY_F, vduty stepped about mid-supply. Without
+    steps the deck walks DUTY_STEPS from mid-supply towards 50 % and stops at the first pair that
+    brackets it; with steps it runs those indices of DUTY_STEPS."""
     v = env.vdd
     T = 1.0 / DUTY_F
     d = [f"* tune bench, vduty, {env.corner}",
@@ -186,22 +215,53 @@ def duty_deck(env):
          *[rb.lane_load(c).strip() for c in CLOCKS],
          ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
          "set wr_vecnames"]
-    for k, dv in enumerate(DUTY_STEPS):
-        d += [f"alter vvduty dc = {v / 2 + dv:.4f}",
-              f"tran {T / STEPS:.4g} {DUTY_CYCLES * T:.6g} 0 {T / STEPS:.4g}",
-              f"wrdata duty_{k}.txt v(clk0)", "destroy all"]
+
+    def point(k):
+        return [f"alter vvduty dc = {v / 2 + DUTY_STEPS[k]:.4f}",
+                f"tran {T / STEPS:.4g} {DUTY_CYCLES * T:.6g} 0 {T / STEPS:.4g}",
+                f"wrdata duty_{k}.txt v(clk0)", f"let high = v(clk0) gt {v / 2:.4g}",
+                f"meas tran duty avg high from={DUTY_SETTLE * T:.6g} to={DUTY_CYCLES * T:.6g}",
+                f"let duty{k} = duty"]
+
+    # ngspice's mean of clk0 above mid-supply only steers the walk, and duty_of reads the points
+    def walk(k, way):
+        d = point(k)
+        down = way <= 0 and k > 0
+        up = way >= 0 and k + 1 < len(DUTY_STEPS)
+        if down and up:
+            d += [f"if duty{k} ge 0.5", *walk(k - 1, -1), "else", *walk(k + 1, 1), "end"]
+        elif down:
+            d += [f"if duty{k} ge 0.5", *walk(k - 1, -1), "end"]
+        elif up:
+            d += [f"if duty{k} lt 0.5", *walk(k + 1, 1), "end"]
+        return d
+
+    if steps is None:
+        d += walk(DUTY_STEPS.index(0.0), 0)
+    else:
+        for k in steps:
+            d += point(k) + ["destroy all"]
     d += ["echo TUNE_DONE", ".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
 def duty_of(w, f, settle, vdd):
-    """Mean duty of clk0 over the settled cycles of a run, or None where it passed no clock."""
+    """Mean duty of clk0 over the settled cycles of a run, or None where it passed no clock. The
+    last settling cycle must come within DUTY_SETTLED of it."""
     t, v = w["time"], w["v(clk0)"]
     r = edges.crossings(t, v, vdd / 2, rising=True)
     fall = edges.crossings(t, v, vdd / 2, rising=False)
-    r = r[r >= settle / f]
-    duty = [(fall[fall > a][0] - a) * f for a in r if np.any(fall > a)]
-    return float(np.mean(duty)) if len(duty) >= 2 else None
+    duty = {a: (fall[fall > a][0] - a) * f for a in r if np.any(fall > a)}
+    read = [d for a, d in duty.items() if a >= settle / f]
+    if len(read) < 2:
+        return None
+    mean = float(np.mean(read))
+    before = [d for a, d in duty.items() if (settle - 1) / f <= a < settle / f]
+    if settle >= 1 and (len(before) != 1 or abs(before[0] - mean) > DUTY_SETTLED):
+        shown = f"{100 * before[0]:.2f} %" if len(before) == 1 else "no cycle"
+        raise TuneError(f"vduty run: clk0's duty is {shown} in the last settling cycle and "
+                        f"{100 * mean:.2f} % after it, too short a settle")
+    return mean
 
 
 def vduty_at_half(points):
@@ -215,8 +275,9 @@ def vduty_at_half(points):
                                 for x, d in points))
 
 
-def line_deck(env, text, segments, name, step, vduty, late=False):
-    """One transient over the segments; with late, rq_retime reads the taps."""
+def line_deck(env, text, segments, name, step, vduty, late=False, stop=None):
+    """One transient over the segments; with late, rq_retime reads the taps. stop = (t_from,
+    hold) ends the run hold after late first rises past LATE_HIGH from t_from on."""
     t_end = lay_out(segments)
     d = [f"* tune bench, {name}, {env.corner}",
          f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}"]
@@ -229,9 +290,20 @@ def line_deck(env, text, segments, name, step, vduty, late=False):
                       "pfd_req": "0"})
         d.append(instance("Xrt", "rq_retime", retime, nodes))
         vectors.append("v(late)")
+    tran = f"tran {step:.4g} {t_end:.6g} 0 {step:.4g}"
+    control = [tran]
+    if stop:
+        # The first stop is on a voltage and sets no breakpoint, so the run up to the second
+        # stop is exactly the first part of the whole transient.
+        t_from, hold = stop
+        d.append(f"Blate late_gate 0 V = time > {t_from:.6g} ? v(late) : 0")
+        control = [f"stop when v(late_gate) > {LATE_HIGH * env.vdd:.4g}", tran,
+                   "let t_rise = time[length(time) - 1]", f"if t_rise lt {t_end:.6g}",
+                   "delete all", f"let t_stop = t_rise + {hold:.6g}", "stop when time > t_stop",
+                   "resume", "end"]
     d += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
-          "set wr_vecnames", f"tran {step:.4g} {t_end:.6g} 0 {step:.4g}",
-          f"wrdata {name}.txt " + " ".join(vectors), "echo TUNE_DONE", ".endc", ".end"]
+          "set wr_vecnames", *control]
+    d += [f"wrdata {name}.txt " + " ".join(vectors), "echo TUNE_DONE", ".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
@@ -266,6 +338,20 @@ def segment_delay(w, seg, vdd):
         return LineDelay((math.nan,) * 4, math.nan, (0,) * 5, False)
 
 
+def check_settled(w, seg, read, vdd):
+    """A segment on the short settle must read within SETTLED_TOLERANCE of the delay of its last
+    settling cycle."""
+    if not seg.checked or not read.complete:
+        return
+    part = Segment(seg.band, seg.vctl, seg.periods[:seg.settle + 1], seg.settle - 1)
+    part.start = seg.start
+    before = segment_delay(w, part, vdd)
+    if not before.complete or abs(before.total / read.total - 1) > SETTLED_TOLERANCE:
+        raise TuneError(f"band {seg.band} at vctl {seg.vctl:.3f} V: the delay moves from "
+                        f"{before.total * 1e12:.1f} to {read.total * 1e12:.1f} ps after the "
+                        f"{seg.settle}-cycle settle of a band step up, too short a settle")
+
+
 def load(path, extra=(), clocks=CLOCKS):
     try:
         return wave.load(path, [f"v({c})" for c in clocks] + list(extra))
@@ -283,16 +369,19 @@ def interpolate_delay(curve, x):
     raise TuneError(f"vctl {x:.3f} V lies outside the first pass's points {xs}")
 
 
-def passing(w, seg, vdd):
-    """Cycles of a segment, from its settling on, through which every tap passed every edge."""
-    n = 0
+def passing(w, seg, vdd, t_end=None):
+    """Cycles of a segment, from its settling on, through which every tap passed every edge, and
+    the cycles that end by t_end (all of them without t_end)."""
+    n = held = 0
     for k in range(seg.settle + 1, len(seg.periods)):
         part = Segment(seg.band, seg.vctl, seg.periods[:k + 1], seg.settle)
         part.start = seg.start
-        if not segment_delay(w, part, vdd).complete:
+        if t_end is not None and part.end > t_end:
             break
-        n = k + 1 - seg.settle
-    return n
+        if n == held and segment_delay(w, part, vdd).complete:
+            n = k + 1 - seg.settle
+        held = k + 1 - seg.settle
+    return n, held
 
 
 def clk0_duty(w, segments, vdd):
@@ -360,6 +449,28 @@ def f_high(readings, lost=False, ceiling=False):
     return fs[first - 1]
 
 
+def check_quiet(w, seg, vdd):
+    """late must read 0 through the last SCAN_QUIET cycles of the scan's settling."""
+    ahead = Segment(seg.band, seg.vctl, seg.periods, seg.settle - SCAN_QUIET)
+    ahead.start = seg.start
+    states = [s for _, s in late_readings(w, ahead, vdd, SCAN_QUIET)]
+    if any(s != "0" for s in states):
+        raise TuneError(f"late scan: late reads {', '.join(states)} in the last {SCAN_QUIET} "
+                        f"of the {seg.settle} settling cycles, too short a settle")
+
+
+def check_held(readings):
+    """A scan that stopped early must hold LATE_SETTLED readings past late's first reading other
+    than 0 and its mixed readings."""
+    states = [s for _, s in readings]
+    first = next((i for i, s in enumerate(states) if s != "0"), None)
+    one = None if first is None else next(
+        (i for i in range(first, len(states)) if states[i] != "mixed"), None)
+    if one is None or len(states) < one + LATE_SETTLED:
+        raise TuneError(f"late scan stopped after {len(states)} readings, before late held 1 "
+                        f"for {LATE_SETTLED} cycles")
+
+
 def band_range(curve):
     """(lowest, highest) lock frequency of a band, curve = {vctl: lock frequency or None}."""
     fs = [f for f in curve.values() if f is not None]
@@ -393,13 +504,125 @@ def overlap_pct(curves, tops):
 
 # ---- run ---------------------------------------------------------------------
 
-def simulate(env, deck_text, name, extra=()):
+# rb.run_ngspice's errors. A met stop prints its own two lines after its notice: doAnalyses with
+# a status that need not read "pause requested", and the interrupted analysis.
+FATAL = (r"fatal|simulation interrupted|timestep too small|doAnalyses|no such vector|"
+         r"could not find|unknown (subckt|model|device)|singular matrix|aborted|"
+         r"mismatched XSPICE/co-simulator|cannot open|can't open|^\s*error|measure .* failed|"
+         r"meas .* failed")
+STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b")
+STOP_LINES = (re.compile(r"^doAnalyses: "), re.compile(r"^(tran )?simulation interrupted\s*$"))
+
+
+def check_stopped_log(text, deck="deck"):
+    """Raise on the errors of an ngspice log whose run may end on stops: every line that
+    rb.run_ngspice takes for an error, less the two that follow each stop's notice."""
+    lines = text.splitlines()
+    own = set()
+    for i, line in enumerate(lines):
+        if STOP_MET.match(line):
+            after = [j for j in range(i + 1, len(lines)) if lines[j].strip()][:len(STOP_LINES)]
+            if len(after) < len(STOP_LINES) or not all(
+                    pattern.match(lines[j]) for pattern, j in zip(STOP_LINES, after)):
+                raise TuneError(f"ngspice log of {deck}: a stop without its pause lines")
+            own.update(after)
+    errors = [l for i, l in enumerate(lines) if i not in own and re.search(FATAL, l, re.I)]
+    if errors:
+        raise TuneError(f"ngspice failed on {deck}: " + " | ".join(errors[:5]))
+
+
+def run_stopped(deck, log, timeout=1800):
+    try:
+        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise TuneError(f"ngspice timed out after {timeout} s on {deck.name}") from e
+    text = p.stdout + p.stderr
+    log.write_text(text)
+    if p.returncode != 0:
+        raise TuneError(f"ngspice failed on {deck.name} (exit {p.returncode})")
+    check_stopped_log(text, deck.name)
+    return text
+
+
+def simulate(env, deck_text, name, extra=(), stops=False):
     deck = env.dir / f"{name}.cir"
     deck.write_text(deck_text)
-    log = rb.run_ngspice(deck, env.dir / f"{name}.log")
+    run = run_stopped if stops else rb.run_ngspice
+    log = run(deck, env.dir / f"{name}.log")
     if "TUNE_DONE" not in log:
         raise TuneError(f"{name} did not finish")
     return load(env.dir / f"{name}.txt", extra)
+
+
+def duty_points(env):
+    """[(vduty, duty or None)] of the duty runs in the run folder, rising in vduty."""
+    points = []
+    for k, dv in enumerate(DUTY_STEPS):
+        path = env.dir / f"duty_{k}.txt"
+        if path.exists():
+            w = load(path, clocks=["clk0"])
+            points.append((env.vdd / 2 + dv, duty_of(w, DUTY_F, DUTY_SETTLE, env.vdd)))
+    return points
+
+
+def find_vduty(env):
+    """vduty at 50 % from the walk, or from every step of DUTY_STEPS where the points that the
+    walk ran bracket nothing."""
+    for path in env.dir.glob("duty_*.txt"):
+        path.unlink()
+    runs = [("duty", None)]
+    while runs:
+        name, steps = runs.pop()
+        deck = env.dir / f"{name}.cir"
+        deck.write_text(duty_deck(env, steps))
+        if "TUNE_DONE" not in rb.run_ngspice(deck, env.dir / f"{name}.log"):
+            raise TuneError("vduty run did not finish")
+        points = duty_points(env)
+        try:
+            return vduty_at_half(points)
+        except TuneError:
+            rest = [k for k in range(len(DUTY_STEPS))
+                    if not (env.dir / f"duty_{k}.txt").exists()]
+            if steps is not None or not rest:
+                raise
+            runs.append(("duty_rest", rest))
+
+
+def scan_segment(f0, v_g, skip=0):
+    """The scan's segment from grid point `skip` on, settling at that point's clock, and the
+    scan's top clock."""
+    lo, hi = f0 * SCAN_FROM, min(f0 * SCAN_TO, F_CEILING)
+    grid = [lo + (hi - lo) * k / (SCAN_CYCLES - 1) for k in range(SCAN_CYCLES)]
+    settle = math.ceil(SCAN_SETTLE * grid[skip])
+    return Segment(0, v_g, [1.0 / grid[skip]] * settle + [1.0 / f for f in grid[skip:]],
+                   settle), hi
+
+
+def late_scan(env, text, v_g, vduty, f0, skip, note):
+    """The scan's transient from its grid point `skip` on, and its readings: (skip and whether
+    the run stopped, readings, lost, segment, cycles passed, top clock)."""
+    late_seg, hi = scan_segment(f0, v_g, skip)
+    scan = late_seg.periods
+    settle = late_seg.settle
+    deck = line_deck(env, text, [late_seg], "scan", min(scan) / STEPS, vduty, late=True,
+                     stop=(late_seg.t_settle, SCAN_HOLD * max(scan)))
+    w = simulate(env, deck, "scan", ["v(late)"], stops=True)
+    stopped = w["time"][-1] < late_seg.end - min(scan) / 2
+    check_quiet(w, late_seg, env.vdd)
+
+    # a stopped run's last cycle must leave late's reading, half a period on, inside the data
+    passed, held = passing(w, late_seg, env.vdd, w["time"][-1] - max(scan) if stopped else None)
+    lost = passed < held
+    readings = late_readings(w, late_seg, env.vdd, passed)
+    if stopped:
+        print(f"{note} late scan stopped after {held} of {len(scan) - settle} cycles")
+        if not lost and not skip:
+            check_held(readings)
+    if lost:
+        print(f"{note} late scan: the chain loses edges above "
+              f"{1e-6 / late_seg.periods[late_seg.settle + passed - 1]:.1f} MHz")
+    return (skip, stopped), readings, lost, late_seg, passed, hi
 
 
 def run(env):
@@ -415,20 +638,14 @@ def run(env):
     xs = [V_LO, v_g]
 
     # vduty
-    deck = env.dir / "duty.cir"
-    deck.write_text(duty_deck(env))
-    if "TUNE_DONE" not in rb.run_ngspice(deck, env.dir / "duty.log"):
-        raise TuneError("vduty run did not finish")
-    points = []
-    for k, dv in enumerate(DUTY_STEPS):
-        w = load(env.dir / f"duty_{k}.txt", clocks=["clk0"])
-        points.append((env.vdd / 2 + dv, duty_of(w, DUTY_F, DUTY_SETTLE, env.vdd)))
-    vduty = vduty_at_half(points)
+    vduty = find_vduty(env)
     print(f"{note} vduty {vduty:.3f} V brings clk0 to 50 % at {DUTY_F / 1e6:.0f} MHz")
 
     # first pass, slow clocks
     first_clock = lambda b, x: 1.0 / F_FIRST["lo" if x == V_LO else "g"][b]  # noqa: E731
-    first = schedule(xs, first_clock, FIRST_MEASURE)
+    # the first pass's coarse step leaves its delays 0.5 % apart from cycle to cycle, too
+    # coarse for the check of a short settle
+    first = schedule(xs, first_clock, FIRST_MEASURE, step_up=False)
     w = simulate(env, line_deck(env, text, first, "first", FIRST_STEP, vduty), "first")
     print(f"{note} clk0 duty {100 * clk0_duty(w, first, env.vdd):.1f} % on the first pass")
     slow = {}
@@ -446,12 +663,12 @@ def run(env):
     curves = {b: {} for b in range(BANDS)}
     floors, limited = set(), set()
     for n in range(LOCK_PASSES):
-        segs = [settled_segment(b, x, max(clock[(b, x)], 1 / F_CEILING), LOCK_MEASURE)
-                for b, x in todo]
+        segs = chain(todo, lambda b, x: max(clock[(b, x)], 1 / F_CEILING), LOCK_MEASURE)
         w = simulate(env, line_deck(env, text, segs, f"lock{n}", LOCK_STEP, vduty), f"lock{n}")
         todo = []
         for s in segs:
             r = segment_delay(w, s, env.vdd)
+            check_settled(w, s, r, env.vdd)
             T = s.periods[0]
             if not r.complete:
                 print(f"{note} band {s.band} vctl {s.vctl:.3f} V at {1e-6 / T:.1f} MHz lost "
@@ -488,19 +705,16 @@ def run(env):
 
     # late scan, band 0 at v_g
     f0 = curves[0][v_g]
-    lo, hi = f0 * SCAN_FROM, min(f0 * SCAN_TO, F_CEILING)
-    settle = math.ceil(SCAN_SETTLE * lo)
-    scan = [1.0 / lo] * settle + [1.0 / (lo + (hi - lo) * k / (SCAN_CYCLES - 1))
-                                  for k in range(SCAN_CYCLES)]
-    late_seg = Segment(0, v_g, scan, settle)
-    deck = line_deck(env, text, [late_seg], "scan", min(scan) / STEPS, vduty, late=True)
-    w = simulate(env, deck, "scan", ["v(late)"])
-    passed = passing(w, late_seg, env.vdd)
-    lost = passed < SCAN_CYCLES
-    readings = late_readings(w, late_seg, env.vdd, passed)
-    if lost:
-        print(f"{note} late scan: the chain loses edges above "
-              f"{1e-6 / late_seg.periods[late_seg.settle + passed - 1]:.1f} MHz")
+    # Above the ceiling late's margin is least at the scan's top clock, so where the top cycles
+    # read 0 every lower one does.
+    top = (0, v_g) in floors and f0 >= F_CEILING * (1 - 1e-9)
+    scan = late_scan(env, text, v_g, vduty, f0, SCAN_CYCLES - SCAN_TOP if top else 0, note)
+    (skip, stopped), readings = scan[:2]
+    if skip and (stopped or not readings or any(s != "0" for _, s in readings)):
+        print(f"{note} late scan: late does not read 0 through the top {SCAN_TOP} cycles, "
+              "so the whole scan is run")
+        scan = late_scan(env, text, v_g, vduty, f0, 0, note)
+    _, readings, lost, late_seg, passed, hi = scan
     print(f"{note} late scan, band 0 at v_g: " + ", ".join(
         f"{s} from {f / 1e6:.1f} MHz" for i, (f, s) in enumerate(readings)
         if i == 0 or s != readings[i - 1][1]))
