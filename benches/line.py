@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -41,6 +42,14 @@ CYCLES_FAST = 96                # from 700 MHz: the fine loop's error falls abou
 CYCLES_NEXT = 72                # of the second, which starts from the first one's final vctl: as
                                 # the duty loop corrects the input, the line's delay moves (22 ps
                                 # at ff_cold, 400 MHz) and the fine loop settles again by cycle 22
+CAP_FIRST = 200                 # the bench's own transients stop once settled, at most after these,
+CAP_NEXT = 120                  # since at ss_hot, 700 MHz the fine loop still drifts by 0.1 ps a
+                                # cycle at cycle 96
+CHECK_FIRST = 28                # cycle of the first settling check, then one every CHECK_EVERY
+CHECK_EVERY = 4
+DRIFT_PS = 0.2e-12              # settled: over the last WINDOW cycles the line's delay moved by
+DRIFT_VDUTY = 0.2e-3            # less than this (vctl through the sweep's gain) and vduty by less
+                                # than 0.2 mV (0.02 % of duty at tt, 700 MHz)
 WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
 
 
@@ -113,10 +122,47 @@ def dcc_time(fin):
     return 0.2e-9 + DCC_CYCLES / fin
 
 
-def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NEXT):
+def check_time(fin, clk0_phase, cycle):
+    """Half a period after clk0's rising edge of a cycle, away from the PFD's pulses, where
+    vctl and vduty are read for the settling checks."""
+    return 0.2e-9 + clk0_phase + (cycle + 0.5) / fin
+
+
+def settling_stops(fin, clk0_phase, cycles, drift):
+    """Control lines that pause the transient at each check and end it at the first at which
+    vctl and vduty moved by less than drift = (volts, volts) over the last WINDOW cycles."""
+    T = 1.0 / fin
+    first = check_time(fin, clk0_phase, CHECK_FIRST)
+    d = [f"let t_check = {first:.9g}", f"let t_cap = {cycles * T:.9g}", "let settled = 0",
+         "stop when time > $&t_check"]
+    loop = ["while settled = 0",
+            f"  let t_back = t_check - {WINDOW * T:.9g}",
+            "  meas tran vctl_back find v(vctl) at=$&t_back",
+            "  meas tran vctl_now find v(vctl) at=$&t_check",
+            "  meas tran vduty_back find v(vduty) at=$&t_back",
+            "  meas tran vduty_now find v(vduty) at=$&t_check",
+            f"  let settled = (abs(vctl_now - vctl_back) lt {drift[0]:.6g}) * "
+            f"(abs(vduty_now - vduty_back) lt {drift[1]:.6g})",
+            "  if settled = 0",
+            "    delete all",
+            f"    let t_check = t_check + {CHECK_EVERY * T:.9g}",
+            "    if t_check gt t_cap",
+            "      resume",
+            "      break",
+            "    end",
+            "    stop when time > $&t_check",
+            "    resume",
+            "  end",
+            "end",
+            "delete all"]
+    return d, loop
+
+
+def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NEXT, drift=None):
     """Two transients in one process, a 45 % and a 55 % input, each with the duty loop from its
     reset state. vctl is held until the fine PFD is released: at v_start in the first, and at
-    the first one's final vctl in the second, since both lock to the same point."""
+    the first one's final vctl in the second, since both lock to the same point. With drift,
+    each transient ends once settled (settling_stops), and cycles and cycles_next are caps."""
     v, T = env.vdd, 1.0 / fin
     t_en = release_time(fin, clk0_phase)
     t_dcc = dcc_time(fin)
@@ -129,15 +175,20 @@ def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NE
           f"Vhc hold_c 0 PWL(0 {v} {t_en:.6g} {v} {t_en + 10e-12:.6g} 0)",
           "Shold vctl vhold hold_c 0 sw_hold ; ideal hold of vctl until release",
           f".model sw_hold sw vt={v / 2} vh=0.1 ron=10 roff=1e14",
-          ".options method=trap",
+          ".options method=trap klu ; KLU: the same waveforms as Sparse 1.3 in half the time",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "save " + " ".join(WAVES)]
     for k, duty in enumerate(DUTIES):
         pw = duty * T - 80e-12
         n = cycles if k == 0 else cycles_next
-        d += [f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {pw:.6g} {T:.6g} ]",
-              f"tran {step:.4g} {n * T:.6g} 0 {step:.4g}",
-              f"wrdata lock_{k}.txt " + " ".join(WAVES),
+        d.append(f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {pw:.6g} {T:.6g} ]")
+        if drift is None:
+            d += [f"tran {step:.4g} {n * T:.6g} 0 {step:.4g}"]
+        else:
+            head, loop = settling_stops(fin, clk0_phase, n, drift)
+            d += head + [f"tran {step:.4g} {n * T:.6g} 0 {step:.4g}"] + loop
+            d.append(f"echo line_bench_stop {k} $&t_check $&settled")
+        d += [f"wrdata lock_{k}.txt " + " ".join(WAVES),
               f"echo line_bench_done {k}",
               "let vctl_end = v(vctl)[length(v(vctl)) - 1]", 'set vctl_end = "$&vctl_end"',
               "destroy all", "alter vhold dc = $vctl_end"]
@@ -217,6 +268,17 @@ def vctl_for(curve, target):
     return None
 
 
+def delay_gain(curve, target):
+    """|d delay / d vctl| (s/V) where the delay crosses target, from vctl_for's interpolation."""
+    xs = sorted(curve)
+    t = np.log(target)
+    for a, b in zip(xs, xs[1:]):
+        da, db = np.log(curve[a]), np.log(curve[b])
+        if (da - t) * (db - t) <= 0 and da != db:
+            return float(target * abs(db - da) / (b - a))
+    raise rb.BenchError(f"no sweep step brackets a delay of {target * 1e12:.1f} ps")
+
+
 def choose_band(pts, T, window=CTRL_WINDOW):
     """The band whose lock point lies nearest the middle of the control window."""
     lo, hi = window
@@ -280,6 +342,32 @@ def analyse(w, fin, vdd, t_first, t_dcc=0.0):
             "vctl": float(w["v(vctl)"][-1]), "vduty": float(w["v(vduty)"][-1])}
 
 
+def check_stop(w, fin, t_check, drift):
+    """Raise unless vctl and vduty moved by less than drift over the WINDOW cycles before
+    t_check, read from the waveforms as the deck read them, for a transient that ended there."""
+    T = 1.0 / fin
+    t = w["time"]
+    if not (t[0] <= t_check - WINDOW * T and t_check <= t[-1] <= t_check + T):
+        raise rb.BenchError(f"transient ends at {t[-1]:.6g} s, not just after its check at "
+                            f"{t_check:.6g} s")
+    for name, tol in zip(("v(vctl)", "v(vduty)"), drift):
+        moved = abs(np.interp(t_check, t, w[name]) - np.interp(t_check - WINDOW * T, t, w[name]))
+        if not moved < tol:
+            raise rb.BenchError(f"stopped as settled, but {name} moved {moved * 1e3:.4f} mV over "
+                                f"the last {WINDOW} cycles, not less than {tol * 1e3:.4f} mV")
+
+
+def stops(out, n):
+    """{transient: (check time, settled)} from the deck's line_bench_stop lines."""
+    found = {}
+    for k, t_check, settled in re.findall(r"^line_bench_stop (\d+) (\S+) (\S+)\s*$", out, re.M):
+        found[int(k)] = (float(t_check), float(settled) != 0)
+    if sorted(found) != list(range(n)):
+        raise rb.BenchError(f"the deck reported the stop of transients {sorted(found)}, "
+                            f"not of all {n}")
+    return found
+
+
 def report(results, fin, band, v_start):
     """The figures (name = number) and the diagnostics (no equals sign) of both inputs."""
     spacing = sp.worst_abs(v for r in results for v in r["spacing"].values())
@@ -296,6 +384,9 @@ def report(results, fin, band, v_start):
         lines.append(f"{tag} settle_cycles duty {r['duty_settle']} fine_loop {r['lock_settle']} "
                      f"of {r['cycles']}")
         lines.append(f"{tag} vctl_v {r['vctl']:.4f} vduty_v {r['vduty']:.4f}")
+        if "stop" in r:
+            lines.append(f"{tag} stopped at cycle {r['stop'][0]} of {r['stop'][1]}, "
+                         + ("settled" if r["stop"][2] else "at its cap"))
     lines.append(f"band {band} vctl_start_v {v_start:.4f} fin_mhz {fin / 1e6:g}")
     return lines
 
@@ -320,17 +411,29 @@ def main():
         near = min((x for (b, x) in phases if b == band), key=lambda x: abs(x - v_start))
         clk0_phase = phases[(band, near)]
 
-        n = cycles or (CYCLES_FAST if fin >= 700e6 else CYCLES)
+        # fixed lengths with RQ_LINE_CYCLES, else each transient until settled
         deck = env.dir / "lock.cir"
-        deck.write_text(lock_deck(env, fin, band, v_start, clk0_phase, n))
-        out = rb.run_ngspice(deck, env.dir / "lock.log")
+        if cycles:
+            caps, drift = (cycles, CYCLES_NEXT), None
+        else:
+            curve = {x: d for (b, x), d in pts.items() if b == band}
+            caps, drift = (CAP_FIRST, CAP_NEXT), (DRIFT_PS / delay_gain(curve, T), DRIFT_VDUTY)
+            print(f"settled when over {WINDOW} cycles vctl moves under {drift[0] * 1e3:.4f} mV "
+                  f"and vduty under {drift[1] * 1e3:.2f} mV")
+        deck.write_text(lock_deck(env, fin, band, v_start, clk0_phase, caps[0], caps[1], drift))
+        out = rb.run_ngspice(deck, env.dir / "lock.log", stops=drift is not None)
         if out.count("line_bench_done") != len(DUTIES):
             raise rb.BenchError("ngspice did not finish both transients")
+        ends = stops(out, len(DUTIES)) if drift else {}
         t_first = release_time(fin, clk0_phase) + T
         results = []
         for k in range(len(DUTIES)):
             w = wave.load(env.dir / f"lock_{k}.txt", WAVES)
+            if k in ends and ends[k][1]:
+                check_stop(w, fin, ends[k][0], drift)
             results.append(analyse(w, fin, env.vdd, t_first, dcc_time(fin)))
+            if k in ends:
+                results[-1]["stop"] = (int(round(w["time"][-1] / T)), caps[k], ends[k][1])
         for r in results:
             if r["duty_settle"] > DCD_BUDGET:
                 raise rb.BenchError(f"duty loop took {r['duty_settle']} cycles, "

@@ -190,11 +190,12 @@ def lane_load(node, vdd_node="vdd_lane"):
             f"Cw_lane_{node} {node} 0 60f ; est. lane wire, 60 fF\n")
 
 
-def run_ngspice(deck, log, timeout=1800, check_measures=True):
+def run_ngspice(deck, log, timeout=1800, check_measures=True, stops=False):
     """Run one ngspice in batch mode and return its output; raise BenchError on any error.
 
     With check_measures False a failed `meas` is left to the caller, for sweeps where some points
-    have no edge."""
+    have no edge. With stops True a transient may pause at its own `stop when` points: each pause
+    that follows a met stop condition is not an error, and any other still is."""
     try:
         p = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
                            text=True, timeout=timeout)
@@ -206,12 +207,37 @@ def run_ngspice(deck, log, timeout=1800, check_measures=True):
              r"could not find|unknown (subckt|model|device)|singular matrix|aborted|"
              r"mismatched XSPICE/co-simulator|cannot open|can't open")
     measure = r"^\s*error|measure .* failed|meas .* failed"
-    errs = [l for l in text.splitlines()
+    lines = text.splitlines()
+    if stops:
+        lines = paused_lines(lines)
+    errs = [l for l in lines
             if re.search(fatal, l, re.I) or (check_measures and re.search(measure, l, re.I))]
     if p.returncode != 0 or errs:
         raise BenchError(f"ngspice failed on {deck.name} (exit {p.returncode}): "
                          + " | ".join(errs[:5]))
     return text
+
+
+_STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when ")
+_PAUSE = re.compile(r"^\s*(doAnalyses: (pause requested|Too many iterations without convergence)|"
+                    r"(tran )?simulation interrupted)\s*$")
+
+
+def paused_lines(lines):
+    """The lines without those that ngspice prints at each pause of a met stop condition (a pause
+    that lands on a step still iterating reports the iteration limit), so a pause or an iteration
+    limit with no stop condition met before it is kept."""
+    out, met = [], 0
+    for line in lines:
+        if _STOP_MET.match(line):
+            met += 1
+            continue
+        if _PAUSE.match(line) and met > 0:
+            if "interrupted" in line:
+                met -= 1
+            continue
+        out.append(line)
+    return out
 
 
 def read_meas(text, names):

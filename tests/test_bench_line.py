@@ -80,6 +80,22 @@ def test_analyse_reads_spacing_duty_and_static_error():
     assert r["duty"]["clk270"] == pytest.approx(0.52, abs=1e-4)
 
 
+def settling(n):
+    """Waves of n cycles whose fine loop error falls from +22 ps to -8 ps, halving each cycle."""
+    w = waves([0, 90, 180, 270, 360], [0.5] * 5, n=n)
+    k = np.arange(n - 2)
+    w["v(clk360)"] = clock(w["time"], 0.3e-9 + T + k * T - 8e-12 + 30e-12 * 0.5 ** k, 0.5)
+    return w
+
+
+def test_analyse_refuses_a_fine_loop_settling_inside_the_window():
+    r = line.analyse(settling(23), FIN, VDD, t_first=2 * T)
+    assert r["lock_settle"] == 3 and r["static_error"] == pytest.approx(-7.8e-12, abs=0.1e-12)
+    # one cycle shorter, and the window reaches back to a cycle more than 2 ps off
+    with pytest.raises(rb.BenchError, match="fine loop not settled"):
+        line.analyse(settling(22), FIN, VDD, t_first=2 * T)
+
+
 def test_analyse_refuses_a_duty_still_moving():
     w = waves([0, 90, 180, 270, 360], [0.5] * 5)
     t = w["time"]
@@ -128,6 +144,88 @@ def test_lock_deck_runs_both_inputs_and_keeps_mismatch(tmp_path):
     assert first.index("set vctl_end") < first.index("destroy all") < first.index(
         "alter vhold dc = $vctl_end")
     assert "mc_mm_switch" not in deck.lower() and ".lib" not in deck.lower()
+
+
+def test_lock_deck_stops_each_transient_once_settled(tmp_path):
+    env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
+                                netlist=tmp_path / "c.spice")
+    env.netlist.write_text("".join((rb.ROOT / "spice" / f"{c}.spice").read_text()
+                                   for c in ("rq_pfd_f", "rq_dcd")))
+    deck = line.lock_deck(env, FIN, 1, 1.0, 0.3e-9, 200, 120, drift=(2e-5, 2e-4))
+    first, second = deck.split("\ntran ")[1:3]
+    assert float(first.split()[1]) == pytest.approx(200 * T, rel=1e-5)
+    assert float(second.split()[1]) == pytest.approx(120 * T, rel=1e-5)
+    t0 = line.check_time(FIN, 0.3e-9, line.CHECK_FIRST)
+    assert t0 == pytest.approx(0.2e-9 + 0.3e-9 + (line.CHECK_FIRST + 0.5) * T)
+    assert deck.count(f"let t_check = {t0:.9g}") == 2
+    assert deck.count("stop when time > $&t_check") == 4
+    assert "abs(vctl_now - vctl_back) lt 2e-05" in deck
+    assert "abs(vduty_now - vduty_back) lt 0.0002" in deck
+    assert f"let t_back = t_check - {line.WINDOW * T:.9g}" in deck
+    # each transient reports where it stopped before its waves are written
+    assert first.index("echo line_bench_stop 0") < first.index("wrdata lock_0.txt")
+    assert second.index("echo line_bench_stop 1") < second.index("wrdata lock_1.txt")
+    assert "klu" in deck.split(".control")[0]
+    # without drift the lengths are fixed
+    assert "stop when" not in line.lock_deck(env, FIN, 1, 1.0, 0.3e-9, 48)
+
+
+def stopped(cycles, vctl_slope):
+    t = np.arange(0, cycles * T, T / 50)
+    return {"time": t, "v(vctl)": 0.9 + vctl_slope * t / T, "v(vduty)": np.full_like(t, 0.9)}
+
+
+def test_check_stop_reads_the_drift_as_the_deck_did():
+    t_check = 39.5 * T
+    line.check_stop(stopped(40, 1e-6), FIN, t_check, (2e-5, 2e-4))       # 16 uV over 16 cycles
+    with pytest.raises(rb.BenchError, match="vctl"):
+        line.check_stop(stopped(40, 2e-6), FIN, t_check, (2e-5, 2e-4))   # 32 uV
+    w = stopped(40, 0)
+    w["v(vduty)"] = 0.9 - 1e-4 * w["time"] / T                            # 1.6 mV
+    with pytest.raises(rb.BenchError, match="vduty"):
+        line.check_stop(w, FIN, t_check, (2e-5, 2e-4))
+    # waves that run on past the check, or begin inside the window, are not that transient's
+    with pytest.raises(rb.BenchError, match="not just after"):
+        line.check_stop(stopped(44, 0), FIN, t_check, (2e-5, 2e-4))
+    with pytest.raises(rb.BenchError, match="not just after"):
+        line.check_stop(stopped(40, 0), FIN, 12.5 * T, (2e-5, 2e-4))
+
+
+def test_stops_reads_every_transient_or_fails():
+    out = "x\nline_bench_stop 0 4.5E-08 1\nline_bench_done 0\nline_bench_stop 1 1.7E-07 0\n"
+    assert line.stops(out, 2) == {0: (4.5e-8, True), 1: (1.7e-7, False)}
+    with pytest.raises(rb.BenchError):
+        line.stops(out.replace("line_bench_stop 1", "line_bench_stop 3"), 2)
+    with pytest.raises(rb.BenchError):
+        line.stops("line_bench_stop 0 4.5E-08 1\n", 2)
+
+
+def test_delay_gain_is_the_slope_of_the_interpolation():
+    c = {0.85: 2000e-12, 0.95: 1000e-12}
+    g = line.delay_gain(c, 1000e-12 * np.sqrt(2))
+    dv = 1e-6
+    v = line.vctl_for(c, 1000e-12 * np.sqrt(2))
+    slope = (np.exp(np.interp(v - dv, [0.85, 0.95], np.log([2000e-12, 1000e-12])))
+             - np.exp(np.interp(v + dv, [0.85, 0.95], np.log([2000e-12, 1000e-12])))) / (2 * dv)
+    assert g == pytest.approx(slope, rel=1e-4)
+    with pytest.raises(rb.BenchError):
+        line.delay_gain(c, 3000e-12)
+
+
+def test_pauses_pass_only_after_a_met_stop():
+    paused = ["1 : condition met: stop  when time > 2.5e-08", "doAnalyses: pause requested",
+              "tran simulation interrupted", "x = 1",
+              "2 : condition met: stop  when time > 4.5e-08", "doAnalyses: pause requested",
+              "simulation interrupted"]
+    assert rb.paused_lines(paused) == ["x = 1"]
+    lone = paused + ["doAnalyses: pause requested", "simulation interrupted"]
+    assert rb.paused_lines(lone) == ["x = 1", "doAnalyses: pause requested",
+                                     "simulation interrupted"]
+    # a pause on a step still iterating reports the limit; alone, the limit is an error
+    limit = "doAnalyses: Too many iterations without convergence"
+    assert rb.paused_lines([paused[0], limit, "tran simulation interrupted"]) == []
+    assert rb.paused_lines([limit, "tran simulation interrupted"]) == [
+        limit, "tran simulation interrupted"]
 
 
 def test_reset_then_release_order():
