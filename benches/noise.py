@@ -104,7 +104,7 @@ def lock_deck(env, band, v_start, clk0_phase, names):
     d = [f"* noise bench: lock, {env.corner}, {FIN / 1e6:g} MHz, band {band}"]
     d += base_netlist(env, band, f"Vpfd pfd_en 0 PWL(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {v})")
     d += hold(v, v_start, t_en)
-    d += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+    d += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
           "set wr_vecnames", "save " + " ".join(waves),
           f"tran {STEP_MAX:.4g} {LOCK_CYCLES * T:.6g} 0 {STEP_MAX:.4g}",
           "wrdata lock.txt " + " ".join(waves), "echo noise_lock_done", ".endc", ".end"]
@@ -140,7 +140,7 @@ def kick_deck(env, band, v_lock, clk0_phase, kicks, t_stop, names):
             pts += [(t0 - 1e-12, 0.0), (t0, i), (t0 + KICK_WIDTH, i), (t0 + KICK_WIDTH + 1e-12, 0.0)]
         body = " ".join(f"{t:.9g} {i:.6g}" for t, i in pts)
         d.append(f"Ik_{n} 0 {names[n]} PWL({body})")
-    d += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+    d += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
           "set wr_vecnames", "save " + " ".join(waves),
           f"tran {STEP_MAX:.4g} {t_stop:.6g} 0 {STEP_MAX:.4g}",
           "wrdata kicks.txt " + " ".join(waves), "echo noise_kicks_done", ".endc", ".end"]
