@@ -123,24 +123,38 @@ def dcc_time(fin):
 
 
 def check_time(fin, clk0_phase, cycle):
-    """Half a period after clk0's rising edge of a cycle, away from the PFD's pulses, where
-    vctl and vduty are read for the settling checks."""
+    """Half a period after clk0's rising edge of a cycle, where a settling check ends."""
     return 0.2e-9 + clk0_phase + (cycle + 0.5) / fin
+
+
+def check_times(fin, clk0_phase, cycles):
+    """Every check time of a transient of cycles, summed as the deck sums them."""
+    T = 1.0 / fin
+    t, step, cap = (float(f"{x:.9g}") for x in (check_time(fin, clk0_phase, CHECK_FIRST),
+                                                CHECK_EVERY * T, cycles * T))
+    out = []
+    while t <= cap:
+        out.append(t)
+        t = t + step
+    return out
 
 
 def settling_stops(fin, clk0_phase, cycles, drift):
     """Control lines that pause the transient at each check and end it at the first at which
-    vctl and vduty moved by less than drift = (volts, volts) over the last WINDOW cycles."""
+    the cycle means of vctl and vduty moved by less than drift = (volts, volts) over the last
+    WINDOW cycles. Cycle means, since the line's edges put millivolts of ripple on both."""
     T = 1.0 / fin
     first = check_time(fin, clk0_phase, CHECK_FIRST)
     d = [f"let t_check = {first:.9g}", f"let t_cap = {cycles * T:.9g}", "let settled = 0",
          "stop when time > $&t_check"]
     loop = ["while settled = 0",
+            f"  let t_now = t_check - {T:.9g}",
             f"  let t_back = t_check - {WINDOW * T:.9g}",
-            "  meas tran vctl_back find v(vctl) at=$&t_back",
-            "  meas tran vctl_now find v(vctl) at=$&t_check",
-            "  meas tran vduty_back find v(vduty) at=$&t_back",
-            "  meas tran vduty_now find v(vduty) at=$&t_check",
+            f"  let t_first = t_back - {T:.9g}",
+            "  meas tran vctl_back avg v(vctl) from=$&t_first to=$&t_back",
+            "  meas tran vctl_now avg v(vctl) from=$&t_now to=$&t_check",
+            "  meas tran vduty_back avg v(vduty) from=$&t_first to=$&t_back",
+            "  meas tran vduty_now avg v(vduty) from=$&t_now to=$&t_check",
             f"  let settled = (abs(vctl_now - vctl_back) lt {drift[0]:.6g}) * "
             f"(abs(vduty_now - vduty_back) lt {drift[1]:.6g})",
             "  if settled = 0",
@@ -342,26 +356,44 @@ def analyse(w, fin, vdd, t_first, t_dcc=0.0):
             "vctl": float(w["v(vctl)"][-1]), "vduty": float(w["v(vduty)"][-1])}
 
 
-def check_stop(w, fin, t_check, drift):
-    """Raise unless vctl and vduty moved by less than drift over the WINDOW cycles before
-    t_check, read from the waveforms as the deck read them, for a transient that ended there."""
+def cycle_mean(t, x, a, b):
+    """Time mean of x from a to b, with x linear between the samples."""
+    inside = (t > a) & (t < b)
+    ts = np.concatenate([[a], t[inside], [b]])
+    xs = np.concatenate([[np.interp(a, t, x)], x[inside], [np.interp(b, t, x)]])
+    return float(np.sum((xs[1:] + xs[:-1]) / 2 * np.diff(ts)) / (b - a))
+
+
+def check_stop(w, fin, t_check, drift, slack=1.1):
+    """Raise unless the cycle means of vctl and vduty moved by less than drift (times slack, for
+    ngspice's own averaging) over the WINDOW cycles before t_check, read from the waveforms, for
+    a transient that the deck ended there as settled."""
     T = 1.0 / fin
     t = w["time"]
-    if not (t[0] <= t_check - WINDOW * T and t_check <= t[-1] <= t_check + T):
+    if not (t[0] <= t_check - (WINDOW + 1) * T and t_check <= t[-1] <= t_check + T):
         raise rb.BenchError(f"transient ends at {t[-1]:.6g} s, not just after its check at "
                             f"{t_check:.6g} s")
     for name, tol in zip(("v(vctl)", "v(vduty)"), drift):
-        moved = abs(np.interp(t_check, t, w[name]) - np.interp(t_check - WINDOW * T, t, w[name]))
-        if not moved < tol:
-            raise rb.BenchError(f"stopped as settled, but {name} moved {moved * 1e3:.4f} mV over "
-                                f"the last {WINDOW} cycles, not less than {tol * 1e3:.4f} mV")
+        now = cycle_mean(t, w[name], t_check - T, t_check)
+        back = cycle_mean(t, w[name], t_check - (WINDOW + 1) * T, t_check - WINDOW * T)
+        if not abs(now - back) < tol * slack:
+            raise rb.BenchError(f"stopped as settled, but {name} moved {abs(now - back) * 1e3:.4f}"
+                                f" mV over the last {WINDOW} cycles, not less than "
+                                f"{tol * 1e3:.4f} mV")
 
 
-def stops(out, n):
-    """{transient: (check time, settled)} from the deck's line_bench_stop lines."""
+def stops(out, n, times):
+    """{transient: (check time, settled)} from the deck's line_bench_stop lines; ngspice prints
+    six digits, so each time is taken as the nearest of that transient's check times."""
     found = {}
     for k, t_check, settled in re.findall(r"^line_bench_stop (\d+) (\S+) (\S+)\s*$", out, re.M):
-        found[int(k)] = (float(t_check), float(settled) != 0)
+        k, t_check, settled = int(k), float(t_check), float(settled) != 0
+        if k < n and settled:
+            near = min(times[k], key=lambda x: abs(x - t_check))
+            if abs(near - t_check) > 1e-5 * near:
+                raise rb.BenchError(f"transient {k} stopped at {t_check:.6g} s, not at a check")
+            t_check = near
+        found[k] = (t_check, settled)
     if sorted(found) != list(range(n)):
         raise rb.BenchError(f"the deck reported the stop of transients {sorted(found)}, "
                             f"not of all {n}")
@@ -424,7 +456,9 @@ def main():
         out = rb.run_ngspice(deck, env.dir / "lock.log", stops=drift is not None)
         if out.count("line_bench_done") != len(DUTIES):
             raise rb.BenchError("ngspice did not finish both transients")
-        ends = stops(out, len(DUTIES)) if drift else {}
+        ends = {}
+        if drift:
+            ends = stops(out, len(DUTIES), [check_times(fin, clk0_phase, c) for c in caps])
         t_first = release_time(fin, clk0_phase) + T
         results = []
         for k in range(len(DUTIES)):

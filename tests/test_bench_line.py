@@ -162,6 +162,11 @@ def test_lock_deck_stops_each_transient_once_settled(tmp_path):
     assert "abs(vctl_now - vctl_back) lt 2e-05" in deck
     assert "abs(vduty_now - vduty_back) lt 0.0002" in deck
     assert f"let t_back = t_check - {line.WINDOW * T:.9g}" in deck
+    assert "meas tran vctl_now avg v(vctl) from=$&t_now to=$&t_check" in deck
+    assert "meas tran vduty_back avg v(vduty) from=$&t_first to=$&t_back" in deck
+    times = line.check_times(FIN, 0.3e-9, 200)
+    assert times[0] == pytest.approx(t0) and times[1] - times[0] == pytest.approx(4 * T)
+    assert times[-1] <= 200 * T < times[-1] + 4 * T
     # each transient reports where it stopped before its waves are written
     assert first.index("echo line_bench_stop 0") < first.index("wrdata lock_0.txt")
     assert second.index("echo line_bench_stop 1") < second.index("wrdata lock_1.txt")
@@ -192,12 +197,22 @@ def test_check_stop_reads_the_drift_as_the_deck_did():
 
 
 def test_stops_reads_every_transient_or_fails():
+    times = [[4.1e-8, 4.5000004e-8, 4.9e-8], [4.1e-8, 4.5e-8]]
     out = "x\nline_bench_stop 0 4.5E-08 1\nline_bench_done 0\nline_bench_stop 1 1.7E-07 0\n"
-    assert line.stops(out, 2) == {0: (4.5e-8, True), 1: (1.7e-7, False)}
+    assert line.stops(out, 2, times) == {0: (4.5000004e-8, True), 1: (1.7e-7, False)}
+    with pytest.raises(rb.BenchError, match="not at a check"):
+        line.stops(out.replace("4.5E-08 1", "4.7E-08 1"), 2, times)
     with pytest.raises(rb.BenchError):
-        line.stops(out.replace("line_bench_stop 1", "line_bench_stop 3"), 2)
+        line.stops(out.replace("line_bench_stop 1", "line_bench_stop 3"), 2, times)
     with pytest.raises(rb.BenchError):
-        line.stops("line_bench_stop 0 4.5E-08 1\n", 2)
+        line.stops("line_bench_stop 0 4.5E-08 1\n", 2, times)
+
+
+def test_cycle_mean_removes_a_cycle_of_ripple():
+    t = np.linspace(0, 10 * T, 10001)
+    x = 1.0 + 1e-3 * np.sin(2 * np.pi * t / T) + 1e-6 * t / T
+    assert line.cycle_mean(t, x, 3 * T, 4 * T) == pytest.approx(1.0 + 3.5e-6, abs=1e-9)
+    assert line.cycle_mean(t, x, 3.2 * T, 4.2 * T) == pytest.approx(1.0 + 3.7e-6, abs=1e-9)
 
 
 def test_delay_gain_is_the_slope_of_the_interpolation():
