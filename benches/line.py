@@ -48,8 +48,8 @@ CAP_NEXT = 120                  # since at ss_hot, 700 MHz the fine loop still d
 CHECK_FIRST = 28                # cycle of the first settling check, then one every CHECK_EVERY
 CHECK_EVERY = 4
 DRIFT_PS = 0.2e-12              # settled: over the last WINDOW cycles the line's delay moved by
-DRIFT_VDUTY = 0.2e-3            # less than this (vctl through the sweep's gain) and vduty by less
-                                # than 0.2 mV (0.02 % of duty at tt, 700 MHz)
+DRIFT_DUTY = 0.01e-2            # less than this (vctl through the sweep's gain) and the four lane
+                                # taps' mean duty by less than 0.01 %
 WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
 
 
@@ -139,10 +139,11 @@ def check_times(fin, clk0_phase, cycles):
     return out
 
 
-def settling_stops(fin, clk0_phase, cycles, drift):
-    """Control lines that pause the transient at each check and end it at the first at which
-    the cycle means of vctl and vduty moved by less than drift = (volts, volts) over the last
-    WINDOW cycles. Cycle means, since the line's edges put millivolts of ripple on both."""
+def settling_stops(fin, clk0_phase, cycles, drift, vdd):
+    """Control lines that pause the transient at each check and end it at the first at which,
+    over the last WINDOW cycles, the cycle mean of vctl moved by less than drift[0] (volts) and
+    the four lane taps' mean duty, their cycle mean over vdd, by less than drift[1]. Cycle
+    means, since the line's edges put millivolts of ripple on vctl."""
     T = 1.0 / fin
     first = check_time(fin, clk0_phase, CHECK_FIRST)
     d = [f"let t_check = {first:.9g}", f"let t_cap = {cycles * T:.9g}", "let settled = 0",
@@ -152,11 +153,14 @@ def settling_stops(fin, clk0_phase, cycles, drift):
             f"  let t_back = t_check - {WINDOW * T:.9g}",
             f"  let t_first = t_back - {T:.9g}",
             "  meas tran vctl_back avg v(vctl) from=$&t_first to=$&t_back",
-            "  meas tran vctl_now avg v(vctl) from=$&t_now to=$&t_check",
-            "  meas tran vduty_back avg v(vduty) from=$&t_first to=$&t_back",
-            "  meas tran vduty_now avg v(vduty) from=$&t_now to=$&t_check",
-            f"  let settled = (abs(vctl_now - vctl_back) lt {drift[0]:.6g}) * "
-            f"(abs(vduty_now - vduty_back) lt {drift[1]:.6g})",
+            "  meas tran vctl_now avg v(vctl) from=$&t_now to=$&t_check"]
+    for n in sp.TAPS[:4]:
+        loop += [f"  meas tran {n}_back avg v({n}) from=$&t_first to=$&t_back",
+                 f"  meas tran {n}_now avg v({n}) from=$&t_now to=$&t_check"]
+    moved = " + ".join(f"{n}_now - {n}_back" for n in sp.TAPS[:4])
+    loop += [f"  let duty_moved = abs({moved}) / {4 * vdd:.6g}",
+             f"  let settled = (abs(vctl_now - vctl_back) lt {drift[0]:.6g}) * "
+             f"(duty_moved lt {drift[1]:.6g})",
             "  if settled = 0",
             "    delete all",
             f"    let t_check = t_check + {CHECK_EVERY * T:.9g}",
@@ -199,7 +203,7 @@ def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NE
         if drift is None:
             d += [f"tran {step:.4g} {n * T:.6g} 0 {step:.4g}"]
         else:
-            head, loop = settling_stops(fin, clk0_phase, n, drift)
+            head, loop = settling_stops(fin, clk0_phase, n, drift, v)
             d += head + [f"tran {step:.4g} {n * T:.6g} 0 {step:.4g}"] + loop
             d.append(f"echo line_bench_stop {k} $&t_check $&settled")
         d += [f"wrdata lock_{k}.txt " + " ".join(WAVES),
@@ -364,22 +368,30 @@ def cycle_mean(t, x, a, b):
     return float(np.sum((xs[1:] + xs[:-1]) / 2 * np.diff(ts)) / (b - a))
 
 
-def check_stop(w, fin, t_check, drift, slack=1.1):
-    """Raise unless the cycle means of vctl and vduty moved by less than drift (times slack, for
-    ngspice's own averaging) over the WINDOW cycles before t_check, read from the waveforms, for
-    a transient that the deck ended there as settled."""
+def check_stop(w, fin, vdd, t_check, drift, slack=1.1):
+    """Raise unless vctl and the lane taps' mean duty moved by less than drift (times slack, for
+    ngspice's own averaging) over the WINDOW cycles before t_check, read from the waveforms as
+    settling_stops reads them, for a transient that the deck ended there as settled."""
     T = 1.0 / fin
     t = w["time"]
     if not (t[0] <= t_check - (WINDOW + 1) * T and t_check <= t[-1] <= t_check + T):
         raise rb.BenchError(f"transient ends at {t[-1]:.6g} s, not just after its check at "
                             f"{t_check:.6g} s")
-    for name, tol in zip(("v(vctl)", "v(vduty)"), drift):
-        now = cycle_mean(t, w[name], t_check - T, t_check)
-        back = cycle_mean(t, w[name], t_check - (WINDOW + 1) * T, t_check - WINDOW * T)
-        if not abs(now - back) < tol * slack:
-            raise rb.BenchError(f"stopped as settled, but {name} moved {abs(now - back) * 1e3:.4f}"
-                                f" mV over the last {WINDOW} cycles, not less than "
-                                f"{tol * 1e3:.4f} mV")
+
+    def moved(names, scale):
+        now = sum(cycle_mean(t, w[n], t_check - T, t_check) for n in names)
+        back = sum(cycle_mean(t, w[n], t_check - (WINDOW + 1) * T, t_check - WINDOW * T)
+                   for n in names)
+        return abs(now - back) / scale
+
+    dv = moved(["v(vctl)"], 1.0)
+    if not dv < drift[0] * slack:
+        raise rb.BenchError(f"stopped as settled, but vctl moved {dv * 1e3:.4f} mV over the last "
+                            f"{WINDOW} cycles, not less than {drift[0] * 1e3:.4f} mV")
+    dd = moved([f"v({n})" for n in sp.TAPS[:4]], 4 * vdd)
+    if not dd < drift[1] * slack:
+        raise rb.BenchError(f"stopped as settled, but the taps' duty moved {dd * 100:.4f} % over "
+                            f"the last {WINDOW} cycles, not less than {drift[1] * 100:.4f} %")
 
 
 def stops(out, n, times):
@@ -449,9 +461,9 @@ def main():
             caps, drift = (cycles, CYCLES_NEXT), None
         else:
             curve = {x: d for (b, x), d in pts.items() if b == band}
-            caps, drift = (CAP_FIRST, CAP_NEXT), (DRIFT_PS / delay_gain(curve, T), DRIFT_VDUTY)
+            caps, drift = (CAP_FIRST, CAP_NEXT), (DRIFT_PS / delay_gain(curve, T), DRIFT_DUTY)
             print(f"settled when over {WINDOW} cycles vctl moves under {drift[0] * 1e3:.4f} mV "
-                  f"and vduty under {drift[1] * 1e3:.2f} mV")
+                  f"and the taps' duty under {drift[1] * 100:.3f} %")
         deck.write_text(lock_deck(env, fin, band, v_start, clk0_phase, caps[0], caps[1], drift))
         out = rb.run_ngspice(deck, env.dir / "lock.log", stops=drift is not None)
         if out.count("line_bench_done") != len(DUTIES):
@@ -464,7 +476,7 @@ def main():
         for k in range(len(DUTIES)):
             w = wave.load(env.dir / f"lock_{k}.txt", WAVES)
             if k in ends and ends[k][1]:
-                check_stop(w, fin, ends[k][0], drift)
+                check_stop(w, fin, env.vdd, ends[k][0], drift)
             results.append(analyse(w, fin, env.vdd, t_first, dcc_time(fin)))
             if k in ends:
                 results[-1]["stop"] = (int(round(w["time"][-1] / T)), caps[k], ends[k][1])

@@ -159,11 +159,12 @@ def test_lock_deck_stops_each_transient_once_settled(tmp_path):
     assert t0 == pytest.approx(0.2e-9 + 0.3e-9 + (line.CHECK_FIRST + 0.5) * T)
     assert deck.count(f"let t_check = {t0:.9g}") == 2
     assert deck.count("stop when time > $&t_check") == 4
-    assert "abs(vctl_now - vctl_back) lt 2e-05" in deck
-    assert "abs(vduty_now - vduty_back) lt 0.0002" in deck
+    assert "abs(vctl_now - vctl_back) lt 2e-05" in deck and "duty_moved lt 0.0002" in deck
+    assert ("let duty_moved = abs(clk0_now - clk0_back + clk90_now - clk90_back + clk180_now - "
+            "clk180_back + clk270_now - clk270_back) / 7.2") in deck
     assert f"let t_back = t_check - {line.WINDOW * T:.9g}" in deck
     assert "meas tran vctl_now avg v(vctl) from=$&t_now to=$&t_check" in deck
-    assert "meas tran vduty_back avg v(vduty) from=$&t_first to=$&t_back" in deck
+    assert "meas tran clk270_back avg v(clk270) from=$&t_first to=$&t_back" in deck
     times = line.check_times(FIN, 0.3e-9, 200)
     assert times[0] == pytest.approx(t0) and times[1] - times[0] == pytest.approx(4 * T)
     assert times[-1] <= 200 * T < times[-1] + 4 * T
@@ -175,25 +176,32 @@ def test_lock_deck_stops_each_transient_once_settled(tmp_path):
     assert "stop when" not in line.lock_deck(env, FIN, 1, 1.0, 0.3e-9, 48)
 
 
-def stopped(cycles, vctl_slope):
-    t = np.arange(0, cycles * T, T / 50)
-    return {"time": t, "v(vctl)": 0.9 + vctl_slope * t / T, "v(vduty)": np.full_like(t, 0.9)}
+def stopped(cycles, vctl_slope, duty_slope=0.0):
+    """vctl ramping by vctl_slope a cycle, and four taps whose duty ramps by duty_slope a cycle."""
+    n = cycles + 2
+    w = waves([0, 90, 180, 270, 360], [0.5] * 5, n=n)
+    t = w["time"]
+    w["v(vctl)"] = 0.9 + vctl_slope * t / T
+    for deg, name in zip((0, 90, 180, 270), ("clk0", "clk90", "clk180", "clk270")):
+        w[f"v({name})"] = sum(clock(t, np.array([0.3e-9 + deg / 360 * T + k * T]),
+                                    0.5 + duty_slope * k) for k in range(n - 2))
+    keep = t <= cycles * T
+    return {k: v[keep] for k, v in w.items()}
 
 
 def test_check_stop_reads_the_drift_as_the_deck_did():
     t_check = 39.5 * T
-    line.check_stop(stopped(40, 1e-6), FIN, t_check, (2e-5, 2e-4))       # 16 uV over 16 cycles
+    tol = (2e-5, 1e-4)
+    line.check_stop(stopped(40, 1e-6, 5e-6), FIN, VDD, t_check, tol)  # 16 uV, 0.008 % in 16
     with pytest.raises(rb.BenchError, match="vctl"):
-        line.check_stop(stopped(40, 2e-6), FIN, t_check, (2e-5, 2e-4))   # 32 uV
-    w = stopped(40, 0)
-    w["v(vduty)"] = 0.9 - 1e-4 * w["time"] / T                            # 1.6 mV
-    with pytest.raises(rb.BenchError, match="vduty"):
-        line.check_stop(w, FIN, t_check, (2e-5, 2e-4))
+        line.check_stop(stopped(40, 2e-6), FIN, VDD, t_check, tol)    # 32 uV
+    with pytest.raises(rb.BenchError, match="duty"):
+        line.check_stop(stopped(40, 0, 1e-5), FIN, VDD, t_check, tol)  # 0.016 %
     # waves that run on past the check, or begin inside the window, are not that transient's
     with pytest.raises(rb.BenchError, match="not just after"):
-        line.check_stop(stopped(44, 0), FIN, t_check, (2e-5, 2e-4))
+        line.check_stop(stopped(44, 0), FIN, VDD, t_check, tol)
     with pytest.raises(rb.BenchError, match="not just after"):
-        line.check_stop(stopped(40, 0), FIN, 12.5 * T, (2e-5, 2e-4))
+        line.check_stop(stopped(40, 0), FIN, VDD, 12.5 * T, tol)
 
 
 def test_stops_reads_every_transient_or_fails():
