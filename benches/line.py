@@ -35,16 +35,11 @@ DUTY_TOL = 0.1e-2               # duty within 0.1 % of its final value counts as
 PHASE_TOL = 2e-12               # and the loop's error within 2 ps: at ff_cold, 400 MHz it moves
                                 # by about 1.3 ps from cycle to cycle
 DCD_BUDGET = 400                # cycles the duty loop may take to settle
-CYCLES = 72                     # of the first lock transient below 700 MHz: at ff_cold, 400 MHz
-                                # the fine loop drifts for 48 cycles before it stays within 2 ps
-CYCLES_FAST = 96                # from 700 MHz: the fine loop's error falls about 7 % a cycle near
-                                # lock, and a sample's lock point lies up to 36 ps from the start
-CYCLES_NEXT = 72                # of the second, which starts from the first one's final vctl: as
-                                # the duty loop corrects the input, the line's delay moves (22 ps
-                                # at ff_cold, 400 MHz) and the fine loop settles again by cycle 22
-CAP_FIRST = 200                 # the bench's own transients stop once settled, at most after these,
-CAP_NEXT = 120                  # since at ss_hot, 700 MHz the fine loop still drifts by 0.1 ps a
-                                # cycle at cycle 96
+CYCLES = 72                     # fixed lengths, for RQ_LINE_CYCLES and design-time runs: the
+CYCLES_FAST = 96                # first lock transient below 700 MHz and from 700 MHz, and the
+CYCLES_NEXT = 72                # second, which starts from the first one's final vctl
+CAP_FIRST = 200                 # the bench's own transients end once settled, at most after these:
+CAP_NEXT = 120                  # ss_hot at 700 MHz settles at cycles 189 and 109
 CHECK_FIRST = 28                # cycle of the first settling check, then one every CHECK_EVERY
 CHECK_EVERY = 4
 DRIFT_PS = 0.2e-12              # settled: over the last WINDOW cycles the line's delay moved by
