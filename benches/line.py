@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -34,13 +35,16 @@ DUTY_TOL = 0.1e-2               # duty within 0.1 % of its final value counts as
 PHASE_TOL = 2e-12               # and the loop's error within 2 ps: at ff_cold, 400 MHz it moves
                                 # by about 1.3 ps from cycle to cycle
 DCD_BUDGET = 400                # cycles the duty loop may take to settle
-CYCLES = 72                     # of the first lock transient below 700 MHz: at ff_cold, 400 MHz
-                                # the fine loop drifts for 48 cycles before it stays within 2 ps
-CYCLES_FAST = 96                # from 700 MHz: the fine loop's error falls about 7 % a cycle near
-                                # lock, and a sample's lock point lies up to 36 ps from the start
-CYCLES_NEXT = 72                # of the second, which starts from the first one's final vctl: as
-                                # the duty loop corrects the input, the line's delay moves (22 ps
-                                # at ff_cold, 400 MHz) and the fine loop settles again by cycle 22
+CYCLES = 72                     # fixed lengths, for RQ_LINE_CYCLES and design-time runs: the
+CYCLES_FAST = 96                # first lock transient below 700 MHz and from 700 MHz, and the
+CYCLES_NEXT = 72                # second, which starts from the first one's final vctl
+CAP_FIRST = 200                 # the bench's own transients end once settled, at most after these:
+CAP_NEXT = 120                  # ss_hot at 700 MHz settles at cycles 189 and 109
+CHECK_FIRST = 28                # cycle of the first settling check, then one every CHECK_EVERY
+CHECK_EVERY = 4
+DRIFT_PS = 0.2e-12              # settled: over the last WINDOW cycles the line's delay moved by
+DRIFT_DUTY = 0.01e-2            # less than this (vctl through the sweep's gain) and the four lane
+                                # taps' mean duty by less than 0.01 %
 WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
 
 
@@ -113,10 +117,65 @@ def dcc_time(fin):
     return 0.2e-9 + DCC_CYCLES / fin
 
 
-def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NEXT):
+def check_time(fin, clk0_phase, cycle):
+    """Half a period after clk0's rising edge of a cycle, where a settling check ends."""
+    return 0.2e-9 + clk0_phase + (cycle + 0.5) / fin
+
+
+def check_times(fin, clk0_phase, cycles):
+    """Every check time of a transient of cycles, summed as the deck sums them."""
+    T = 1.0 / fin
+    t, step, cap = (float(f"{x:.9g}") for x in (check_time(fin, clk0_phase, CHECK_FIRST),
+                                                CHECK_EVERY * T, cycles * T))
+    out = []
+    while t <= cap:
+        out.append(t)
+        t = t + step
+    return out
+
+
+def settling_stops(fin, clk0_phase, cycles, drift, vdd):
+    """Control lines that pause the transient at each check and end it at the first at which,
+    over the last WINDOW cycles, the cycle mean of vctl moved by less than drift[0] (volts) and
+    the four lane taps' mean duty, their cycle mean over vdd, by less than drift[1]. Cycle
+    means, since the line's edges put millivolts of ripple on vctl."""
+    T = 1.0 / fin
+    first = check_time(fin, clk0_phase, CHECK_FIRST)
+    d = [f"let t_check = {first:.9g}", f"let t_cap = {cycles * T:.9g}", "let settled = 0",
+         "stop when time > $&t_check"]
+    loop = ["while settled = 0",
+            f"  let t_now = t_check - {T:.9g}",
+            f"  let t_back = t_check - {WINDOW * T:.9g}",
+            f"  let t_first = t_back - {T:.9g}",
+            "  meas tran vctl_back avg v(vctl) from=$&t_first to=$&t_back",
+            "  meas tran vctl_now avg v(vctl) from=$&t_now to=$&t_check"]
+    for n in sp.TAPS[:4]:
+        loop += [f"  meas tran {n}_back avg v({n}) from=$&t_first to=$&t_back",
+                 f"  meas tran {n}_now avg v({n}) from=$&t_now to=$&t_check"]
+    moved = " + ".join(f"{n}_now - {n}_back" for n in sp.TAPS[:4])
+    loop += [f"  let duty_moved = abs({moved}) / {4 * vdd:.6g}",
+             f"  let settled = (abs(vctl_now - vctl_back) lt {drift[0]:.6g}) * "
+             f"(duty_moved lt {drift[1]:.6g})",
+            "  if settled = 0",
+            "    delete all",
+            f"    let t_check = t_check + {CHECK_EVERY * T:.9g}",
+            "    if t_check gt t_cap",
+            "      resume",
+            "      break",
+            "    end",
+            "    stop when time > $&t_check",
+            "    resume",
+            "  end",
+            "end",
+            "delete all"]
+    return d, loop
+
+
+def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NEXT, drift=None):
     """Two transients in one process, a 45 % and a 55 % input, each with the duty loop from its
     reset state. vctl is held until the fine PFD is released: at v_start in the first, and at
-    the first one's final vctl in the second, since both lock to the same point."""
+    the first one's final vctl in the second, since both lock to the same point. With drift,
+    each transient ends once settled (settling_stops), and cycles and cycles_next are caps."""
     v, T = env.vdd, 1.0 / fin
     t_en = release_time(fin, clk0_phase)
     t_dcc = dcc_time(fin)
@@ -129,15 +188,20 @@ def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NE
           f"Vhc hold_c 0 PWL(0 {v} {t_en:.6g} {v} {t_en + 10e-12:.6g} 0)",
           "Shold vctl vhold hold_c 0 sw_hold ; ideal hold of vctl until release",
           f".model sw_hold sw vt={v / 2} vh=0.1 ron=10 roff=1e14",
-          ".options method=trap",
+          ".options method=trap klu ; KLU: the same waveforms as Sparse 1.3 in half the time",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "save " + " ".join(WAVES)]
     for k, duty in enumerate(DUTIES):
         pw = duty * T - 80e-12
         n = cycles if k == 0 else cycles_next
-        d += [f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {pw:.6g} {T:.6g} ]",
-              f"tran {step:.4g} {n * T:.6g} 0 {step:.4g}",
-              f"wrdata lock_{k}.txt " + " ".join(WAVES),
+        d.append(f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {pw:.6g} {T:.6g} ]")
+        if drift is None:
+            d += [f"tran {step:.4g} {n * T:.6g} 0 {step:.4g}"]
+        else:
+            head, loop = settling_stops(fin, clk0_phase, n, drift, v)
+            d += head + [f"tran {step:.4g} {n * T:.6g} 0 {step:.4g}"] + loop
+            d.append(f"echo line_bench_stop {k} $&t_check $&settled")
+        d += [f"wrdata lock_{k}.txt " + " ".join(WAVES),
               f"echo line_bench_done {k}",
               "let vctl_end = v(vctl)[length(v(vctl)) - 1]", 'set vctl_end = "$&vctl_end"',
               "destroy all", "alter vhold dc = $vctl_end"]
@@ -217,6 +281,17 @@ def vctl_for(curve, target):
     return None
 
 
+def delay_gain(curve, target):
+    """|d delay / d vctl| (s/V) where the delay crosses target, from vctl_for's interpolation."""
+    xs = sorted(curve)
+    t = np.log(target)
+    for a, b in zip(xs, xs[1:]):
+        da, db = np.log(curve[a]), np.log(curve[b])
+        if (da - t) * (db - t) <= 0 and da != db:
+            return float(target * abs(db - da) / (b - a))
+    raise rb.BenchError(f"no sweep step brackets a delay of {target * 1e12:.1f} ps")
+
+
 def choose_band(pts, T, window=CTRL_WINDOW):
     """The band whose lock point lies nearest the middle of the control window."""
     lo, hi = window
@@ -280,6 +355,58 @@ def analyse(w, fin, vdd, t_first, t_dcc=0.0):
             "vctl": float(w["v(vctl)"][-1]), "vduty": float(w["v(vduty)"][-1])}
 
 
+def cycle_mean(t, x, a, b):
+    """Time mean of x from a to b, with x linear between the samples."""
+    inside = (t > a) & (t < b)
+    ts = np.concatenate([[a], t[inside], [b]])
+    xs = np.concatenate([[np.interp(a, t, x)], x[inside], [np.interp(b, t, x)]])
+    return float(np.sum((xs[1:] + xs[:-1]) / 2 * np.diff(ts)) / (b - a))
+
+
+def check_stop(w, fin, vdd, t_check, drift, slack=1.1):
+    """Raise unless vctl and the lane taps' mean duty moved by less than drift (times slack, for
+    ngspice's own averaging) over the WINDOW cycles before t_check, read from the waveforms as
+    settling_stops reads them, for a transient that the deck ended there as settled."""
+    T = 1.0 / fin
+    t = w["time"]
+    if not (t[0] <= t_check - (WINDOW + 1) * T and t_check <= t[-1] <= t_check + T):
+        raise rb.BenchError(f"transient ends at {t[-1]:.6g} s, not just after its check at "
+                            f"{t_check:.6g} s")
+
+    def moved(names, scale):
+        now = sum(cycle_mean(t, w[n], t_check - T, t_check) for n in names)
+        back = sum(cycle_mean(t, w[n], t_check - (WINDOW + 1) * T, t_check - WINDOW * T)
+                   for n in names)
+        return abs(now - back) / scale
+
+    dv = moved(["v(vctl)"], 1.0)
+    if not dv < drift[0] * slack:
+        raise rb.BenchError(f"stopped as settled, but vctl moved {dv * 1e3:.4f} mV over the last "
+                            f"{WINDOW} cycles, not less than {drift[0] * 1e3:.4f} mV")
+    dd = moved([f"v({n})" for n in sp.TAPS[:4]], 4 * vdd)
+    if not dd < drift[1] * slack:
+        raise rb.BenchError(f"stopped as settled, but the taps' duty moved {dd * 100:.4f} % over "
+                            f"the last {WINDOW} cycles, not less than {drift[1] * 100:.4f} %")
+
+
+def stops(out, n, times):
+    """{transient: (check time, settled)} from the deck's line_bench_stop lines; ngspice prints
+    six digits, so each time is taken as the nearest of that transient's check times."""
+    found = {}
+    for k, t_check, settled in re.findall(r"^line_bench_stop (\d+) (\S+) (\S+)\s*$", out, re.M):
+        k, t_check, settled = int(k), float(t_check), float(settled) != 0
+        if k < n and settled:
+            near = min(times[k], key=lambda x: abs(x - t_check))
+            if abs(near - t_check) > 1e-5 * near:
+                raise rb.BenchError(f"transient {k} stopped at {t_check:.6g} s, not at a check")
+            t_check = near
+        found[k] = (t_check, settled)
+    if sorted(found) != list(range(n)):
+        raise rb.BenchError(f"the deck reported the stop of transients {sorted(found)}, "
+                            f"not of all {n}")
+    return found
+
+
 def report(results, fin, band, v_start):
     """The figures (name = number) and the diagnostics (no equals sign) of both inputs."""
     spacing = sp.worst_abs(v for r in results for v in r["spacing"].values())
@@ -296,6 +423,9 @@ def report(results, fin, band, v_start):
         lines.append(f"{tag} settle_cycles duty {r['duty_settle']} fine_loop {r['lock_settle']} "
                      f"of {r['cycles']}")
         lines.append(f"{tag} vctl_v {r['vctl']:.4f} vduty_v {r['vduty']:.4f}")
+        if "stop" in r:
+            lines.append(f"{tag} stopped at cycle {r['stop'][0]} of {r['stop'][1]}, "
+                         + ("settled" if r["stop"][2] else "at its cap"))
     lines.append(f"band {band} vctl_start_v {v_start:.4f} fin_mhz {fin / 1e6:g}")
     return lines
 
@@ -320,17 +450,31 @@ def main():
         near = min((x for (b, x) in phases if b == band), key=lambda x: abs(x - v_start))
         clk0_phase = phases[(band, near)]
 
-        n = cycles or (CYCLES_FAST if fin >= 700e6 else CYCLES)
+        # fixed lengths with RQ_LINE_CYCLES, else each transient until settled
         deck = env.dir / "lock.cir"
-        deck.write_text(lock_deck(env, fin, band, v_start, clk0_phase, n))
-        out = rb.run_ngspice(deck, env.dir / "lock.log")
+        if cycles:
+            caps, drift = (cycles, CYCLES_NEXT), None
+        else:
+            curve = {x: d for (b, x), d in pts.items() if b == band}
+            caps, drift = (CAP_FIRST, CAP_NEXT), (DRIFT_PS / delay_gain(curve, T), DRIFT_DUTY)
+            print(f"settled when over {WINDOW} cycles vctl moves under {drift[0] * 1e3:.4f} mV "
+                  f"and the taps' duty under {drift[1] * 100:.3f} %")
+        deck.write_text(lock_deck(env, fin, band, v_start, clk0_phase, caps[0], caps[1], drift))
+        out = rb.run_ngspice(deck, env.dir / "lock.log", stops=drift is not None)
         if out.count("line_bench_done") != len(DUTIES):
             raise rb.BenchError("ngspice did not finish both transients")
+        ends = {}
+        if drift:
+            ends = stops(out, len(DUTIES), [check_times(fin, clk0_phase, c) for c in caps])
         t_first = release_time(fin, clk0_phase) + T
         results = []
         for k in range(len(DUTIES)):
             w = wave.load(env.dir / f"lock_{k}.txt", WAVES)
+            if k in ends and ends[k][1]:
+                check_stop(w, fin, env.vdd, ends[k][0], drift)
             results.append(analyse(w, fin, env.vdd, t_first, dcc_time(fin)))
+            if k in ends:
+                results[-1]["stop"] = (int(round(w["time"][-1] / T)), caps[k], ends[k][1])
         for r in results:
             if r["duty_settle"] > DCD_BUDGET:
                 raise rb.BenchError(f"duty loop took {r['duty_settle']} cycles, "
