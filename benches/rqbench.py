@@ -194,47 +194,54 @@ def run_ngspice(deck, log, timeout=1800, check_measures=True, stops=False):
     """Run one ngspice in batch mode and return its output; raise BenchError on any error.
 
     With check_measures False a failed `meas` is left to the caller, for sweeps where some points
-    have no edge. With stops True a transient may pause at its own `stop when` points: each pause
-    that follows a met stop condition is not an error, and any other still is."""
+    have no edge. With stops True a transient may pause at its own `stop when` points."""
     try:
         p = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
                            text=True, timeout=timeout)
     except subprocess.TimeoutExpired as e:
         raise BenchError(f"ngspice timed out after {timeout} s on {deck.name}") from e
-    log.write_text(p.stdout + p.stderr)
     text = p.stdout + p.stderr
-    fatal = (r"fatal|simulation interrupted|timestep too small|doAnalyses|no such vector|"
-             r"could not find|unknown (subckt|model|device)|singular matrix|aborted|"
-             r"mismatched XSPICE/co-simulator|cannot open|can't open")
-    measure = r"^\s*error|measure .* failed|meas .* failed"
-    lines = text.splitlines()
-    if stops:
-        lines = paused_lines(lines)
-    errs = [l for l in lines
-            if re.search(fatal, l, re.I) or (check_measures and re.search(measure, l, re.I))]
+    log.write_text(text)
+    errs = log_errors(text, check_measures, stops)
     if p.returncode != 0 or errs:
         raise BenchError(f"ngspice failed on {deck.name} (exit {p.returncode}): "
                          + " | ".join(errs[:5]))
     return text
 
 
+_FATAL = re.compile(r"fatal|simulation interrupted|timestep too small|doAnalyses|no such vector|"
+                    r"could not find|unknown (subckt|model|device)|singular matrix|aborted|"
+                    r"mismatched XSPICE/co-simulator|cannot open|can't open", re.I)
+_MEASURE = re.compile(r"^\s*error|measure .* failed|meas .* failed", re.I)
 _STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when ")
-_PAUSE = re.compile(r"^\s*(doAnalyses: (pause requested|Too many iterations without convergence)|"
-                    r"(tran )?simulation interrupted)\s*$")
+# a pause that lands on a step still iterating reports the iteration limit
+_PAUSE = (re.compile(r"^\s*doAnalyses: (pause requested|Too many iterations without convergence)\s*$"),
+          re.compile(r"^\s*(tran )?simulation interrupted\s*$"))
+
+
+def log_errors(text, check_measures=True, stops=False):
+    """The error lines of an ngspice log. With stops True each met stop condition must be followed
+    by its two pause lines, which are then no error; a pause without a met stop still is."""
+    lines = text.splitlines()
+    if stops:
+        lines = paused_lines(lines)
+    return [l for l in lines
+            if _FATAL.search(l) or (check_measures and _MEASURE.search(l))]
 
 
 def paused_lines(lines):
-    """The lines without those that ngspice prints at each pause of a met stop condition (a pause
-    that lands on a step still iterating reports the iteration limit), so a pause or an iteration
-    limit with no stop condition met before it is kept."""
-    out, met = [], 0
-    for line in lines:
-        if _STOP_MET.match(line):
-            met += 1
+    """The lines less each met stop's notice and the two pause lines after it; a notice without
+    them becomes an error line."""
+    out, skip = [], set()
+    for i, line in enumerate(lines):
+        if i in skip:
             continue
-        if _PAUSE.match(line) and met > 0:
-            if "interrupted" in line:
-                met -= 1
+        if _STOP_MET.match(line):
+            after = [j for j in range(i + 1, len(lines)) if lines[j].strip()][:2]
+            if len(after) == 2 and all(p.match(lines[j]) for p, j in zip(_PAUSE, after)):
+                skip.update(after)
+            else:
+                out.append(f"fatal: a met stop without its pause lines: {line.strip()}")
             continue
         out.append(line)
     return out

@@ -6,7 +6,6 @@
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -504,52 +503,10 @@ def overlap_pct(curves, tops):
 
 # ---- run ---------------------------------------------------------------------
 
-# rb.run_ngspice's errors. A met stop prints its own two lines after its notice: doAnalyses with
-# a status that need not read "pause requested", and the interrupted analysis.
-FATAL = (r"fatal|simulation interrupted|timestep too small|doAnalyses|no such vector|"
-         r"could not find|unknown (subckt|model|device)|singular matrix|aborted|"
-         r"mismatched XSPICE/co-simulator|cannot open|can't open|^\s*error|measure .* failed|"
-         r"meas .* failed")
-STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b")
-STOP_LINES = (re.compile(r"^doAnalyses: "), re.compile(r"^(tran )?simulation interrupted\s*$"))
-
-
-def check_stopped_log(text, deck="deck"):
-    """Raise on the errors of an ngspice log whose run may end on stops: every line that
-    rb.run_ngspice takes for an error, less the two that follow each stop's notice."""
-    lines = text.splitlines()
-    own = set()
-    for i, line in enumerate(lines):
-        if STOP_MET.match(line):
-            after = [j for j in range(i + 1, len(lines)) if lines[j].strip()][:len(STOP_LINES)]
-            if len(after) < len(STOP_LINES) or not all(
-                    pattern.match(lines[j]) for pattern, j in zip(STOP_LINES, after)):
-                raise TuneError(f"ngspice log of {deck}: a stop without its pause lines")
-            own.update(after)
-    errors = [l for i, l in enumerate(lines) if i not in own and re.search(FATAL, l, re.I)]
-    if errors:
-        raise TuneError(f"ngspice failed on {deck}: " + " | ".join(errors[:5]))
-
-
-def run_stopped(deck, log, timeout=1800):
-    try:
-        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise TuneError(f"ngspice timed out after {timeout} s on {deck.name}") from e
-    text = p.stdout + p.stderr
-    log.write_text(text)
-    if p.returncode != 0:
-        raise TuneError(f"ngspice failed on {deck.name} (exit {p.returncode})")
-    check_stopped_log(text, deck.name)
-    return text
-
-
 def simulate(env, deck_text, name, extra=(), stops=False):
     deck = env.dir / f"{name}.cir"
     deck.write_text(deck_text)
-    run = run_stopped if stops else rb.run_ngspice
-    log = run(deck, env.dir / f"{name}.log")
+    log = rb.run_ngspice(deck, env.dir / f"{name}.log", stops=stops)
     if "TUNE_DONE" not in log:
         raise TuneError(f"{name} did not finish")
     return load(env.dir / f"{name}.txt", extra)

@@ -8,7 +8,7 @@ import types
 import numpy as np
 import pytest
 
-from benches import tune
+from benches import rqbench as rb, tune
 
 MHZ = 1e6
 
@@ -254,16 +254,15 @@ TUNE_DONE
 
 
 def test_stopped_log_allows_each_stops_own_lines_and_nothing_else():
-    tune.check_stopped_log(STOPPED_LOG)
-    tune.check_stopped_log("Circuit: * x\nTUNE_DONE\n")
+    assert rb.log_errors(STOPPED_LOG, stops=True) == []
+    assert rb.log_errors("Circuit: * x\nTUNE_DONE\n", stops=True) == []
     bad = [STOPPED_LOG + "doAnalyses: Timestep too small\n",
            STOPPED_LOG.replace("TUNE_DONE", "Error: no such vector late"),
            STOPPED_LOG.replace("doAnalyses: pause requested\n", ""),
            "doAnalyses: Too many iterations without convergence\ntran simulation interrupted\n",
            "1 : condition met: stop  when v(x) > 1\n"]
     for log in bad:
-        with pytest.raises(tune.TuneError):
-            tune.check_stopped_log(log)
+        assert rb.log_errors(log, stops=True), log
 
 
 def test_stopped_scan_must_hold_late_at_one_for_the_settled_readings():
