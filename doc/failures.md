@@ -694,3 +694,31 @@ Notes 93 to 99 are left free. The notes below are numbered from 100.
     pump's white noise at 46 %. Fix: a device's white part is the floor of its spectrum from
     1 MHz to 1 GHz, and the rest (flicker and such high-pass noise) is taken at each offset
     without folding. With both fixes rj reads 0.41 ps at tt (commit 923a8d8 and c089b10).
+
+## Sign-off benches' cost (benches/)
+
+100. **The stopped late scan failed on its own stop.** ngspice reports a met `stop when` with a
+     doAnalyses line whose status need not read "pause requested" (the first stop read "Too many
+     iterations without convergence"), followed by the interrupted analysis, and the benches' log
+     check took both lines for errors. Fix: the log check allows exactly the two lines after each
+     met stop's notice, and a notice without them is an error (tune bench, tt, commit 58899df;
+     one check for every bench from commit d95bfd8).
+101. **A short settle after a band step up read the step at ff_cold, 125 C.** Two cycles suffice
+     at tt and ss_hot, but band 1 at v_g moved from 1050.5 to 1061.2 ps over the next cycle, and
+     the settle check stopped the run. Fix: 4 ns and at least two cycles (commit 0c19adf).
+102. **Shorter vduty runs moved every lock point.** Reading cycles 2 to 5 in place of 4 to 7
+     moved vduty by 2 mV at ff_cold, -40 C and band 0 at 0.55 V by 0.16 %, within the
+     cycle-to-cycle noise of the duty but beyond what the figures allow. Fix: the eight-cycle
+     runs were kept (commit 2e85a62).
+103. **At ss_hot some tune points are still settling when read.** Band 1 at 0.55 V after a step
+     down moves from 4315 to 4303 ps between its two read cycles at 125 C, and band 0 at v_g
+     after the vctl step from 1257 to 1255 ps (1267 ps two cycles earlier). Fix: not made, since
+     a longer settle costs time and moves the figures by less than 0.3 % of the delay. A
+     transient of its own for the v_g sweep would need alter of the PWL sources, and ngspice drops
+     PWL vectors of 800 points or more without a message.
+104. **The line bench read ss_hot at 700 MHz before the fine loop had settled.** After its fixed
+     96 cycles the loop still drifted by 0.1 ps a cycle, and its two inputs read static errors of
+     +3.0 and +6.6 ps, so spacing read 1.59 deg. The 2 ps settling check passed, because the
+     drift over the 16-cycle window was 1.6 ps. Fix: each transient ends only once vctl and the
+     lane duty have stopped moving (commit 9fd9102). It now ends at cycle 189, both inputs read
+     +7.5 ps, and spacing is 1.76 deg.
