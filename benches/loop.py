@@ -16,7 +16,9 @@ from meas.linedelay import LineDelay, LineDelayError, line_delay  # noqa: E402
 
 F_REF = 600e6
 T = 1.0 / F_REF
-STEPS_PER_CYCLE = 200          # jitter-grade time step (notes: 200 a cycle for jitter)
+# 100 steps a cycle: at tt the run at 200 gave every figure within 1.3 % of its limit of
+# this one's (dj_pp_ps 0.1612 against 0.1627 ps) in half the time points
+STEPS_PER_CYCLE = 100
 # release near cycle 28, coarse quiet by cycle 37, the lock detector's 16 clk_ctl cycles of
 # quiet (lock at cycle 180 at all three corners), the 48-cycle window in lock, then a margin of
 # 11 cycles, so a lock one clk_ctl cycle late still passes and a later one fails
@@ -235,7 +237,7 @@ def loop_deck(env, band, v_start, vvp, clock=None, cycles=None, overrides=None, 
           f".ic v(xcore.vctl)={v_start:.4f}",
           # ngspice cuts the transient tolerance trtol from 7 to 1 when XSPICE devices are in a
           # deck; here they are only the logic's bridges, clocked at f_ref / 8, and the step is
-          # held to T/200 by the maximum step anyway, so the default stands
+          # held to T/100 by the maximum step anyway, so the default stands
           ".options xtrtol=7",
           # KLU ran a 30-cycle stretch of this deck about 10 % faster than the default solver
           ".options klu",

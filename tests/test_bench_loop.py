@@ -534,11 +534,11 @@ def test_reset_edges_refuse_a_deck_that_starts_low_or_never_releases():
 
 
 def test_the_loop_deck_takes_its_frequency():
-    # 400 MHz: 2.5 ns period, 12.5 ps step (200 a cycle), 100 cycles end at 250 ns
+    # 400 MHz: 2.5 ns period, 25 ps step (100 a cycle), 100 cycles end at 250 ns
     deck = loop.loop_deck(DeckEnv(), 0, 1.2, pathlib.Path("x.vvp"), cycles=100, freq=400e6)
     tran = [l.split() for l in deck.splitlines() if l.startswith("tran ")]
     assert len(tran) == 1
-    assert float(tran[0][1]) == pytest.approx(12.5e-12)
+    assert float(tran[0][1]) == pytest.approx(25e-12)
     assert float(tran[0][2]) == pytest.approx(250e-9)
     pulse = [l for l in deck.splitlines() if "PULSE(" in l][0]
     assert float(pulse.split("PULSE(")[1].split(")")[0].split()[6]) == pytest.approx(2.5e-9)
