@@ -24,6 +24,7 @@ STEPS_PER_CYCLE = 100
 # 11 cycles, so a lock one clk_ctl cycle late still passes and a later one fails
 N_CYCLES = int(os.environ.get("RQ_LOOP_CYCLES", "240"))   # dev runs may shorten; sign-off never sets it
 WINDOW = 48                     # cycles in lock for static error and jitter (R10)
+SETTLE_TOL = 10e-12             # settled: within this of the window's mean error
 # stepped down in one transient a band; finer at the bottom, where the delay is steep and the
 # slow end starts losing edges at ss_hot
 VCTL_POINTS = [1.4, 1.25, 1.1, 1.0, 0.9, 0.8, 0.75, 0.7, 0.65, 0.55]
@@ -380,7 +381,7 @@ def figures(wav, v, t_first, law=None, T=T):
     held = (len(lock_rise) == 1 and locked_v[-1] > half and not lol
             and lock_rise[0] <= r0[-WINDOW - 1])
     try:
-        settle = lm.settle_cycles(e, tol=10e-12, final_window=WINDOW)
+        settle = lm.settle_cycles(e, tol=SETTLE_TOL, final_window=WINDOW)
     except ValueError:
         settle = None
     out["locked"] = 1 if (held and settle is not None) else 0
@@ -421,6 +422,30 @@ def figures(wav, v, t_first, law=None, T=T):
     return out
 
 
+def check_length(wav, v, t_first, T=T):
+    """Raise BenchError where the run is too short for its window of the last WINDOW cycles:
+    the lock declared only after the window starts (or never), or the phase error not yet
+    settled when it starts."""
+    t = wav["time"]
+    half = v / 2
+    r0 = edges.crossings(t, wav["v(clk0)"], half, rising=True)
+    if len(r0) < WINDOW + 1:
+        raise rb.BenchError(f"{len(r0)} clk0 edges, too few for the {WINDOW}-cycle window")
+    t_win = r0[-WINDOW - 1]
+    lock = edges.crossings(t, wav["v(locked)"], half, rising=True)
+    if len(lock) == 0:
+        raise rb.BenchError(f"lock not declared within {t[-1] / T:.0f} cycles")
+    if lock[0] > t_win:
+        raise rb.BenchError(f"lock declared at cycle {lock[0] / T:.1f}, after the window starts"
+                            f" at cycle {t_win / T:.1f}: the run is too short")
+    r360 = edges.crossings(t, wav["v(xcore.clk360)"], half, rising=True)
+    e = lm.phase_error(r0, r360[r360 > t_first], T)
+    try:
+        lm.settle_cycles(e, tol=SETTLE_TOL, final_window=WINDOW)
+    except lm.NotSettled as exc:
+        raise rb.BenchError(f"the window starts before the loop has settled: {exc}") from exc
+
+
 def main():
     try:
         env = rb.Env()
@@ -450,6 +475,8 @@ def main():
         pfd = edges.crossings(t, wav["v(xcore.pfd_en)"], env.vdd / 2, rising=True)
         if len(pfd) == 0:
             raise rb.BenchError("the PFDs were never released")
+        print(f"loop run: {len(t)} time points, {len(t) * F_REF / t[-1]:.1f} a cycle")
+        check_length(wav, env.vdd, pfd[0])
         figs = figures(wav, env.vdd, pfd[0], law)
         figs["law_i_f_ua"] = i_f * 1e6
         figs["law_i_c_ua"] = i_c * 1e6

@@ -271,6 +271,35 @@ def test_figures_not_locked_when_lock_drops():
 
 
 
+def test_length_check_passes_a_lock_and_a_settled_error_ahead_of_the_window():
+    # 200 cycles, so the window of the last 48 starts near cycle 153
+    w = synthetic_run(lambda k: -T / 4 * 0.97 ** k, lock_at=145 * T)
+    loop.check_length(w, 1.8, 0.5 * T)
+
+
+def test_length_check_fails_a_lock_declared_inside_the_window():
+    w = synthetic_run(lambda k: -T / 4 * 0.97 ** k, lock_at=160 * T)
+    with pytest.raises(rb.BenchError, match="too short"):
+        loop.check_length(w, 1.8, 0.5 * T)
+    with pytest.raises(rb.BenchError, match="not declared"):
+        loop.check_length(synthetic_run(lambda k: -T / 4 * 0.97 ** k), 1.8, 0.5 * T)
+
+
+def test_length_check_fails_a_window_that_starts_before_the_error_settles():
+    # -417 ps decaying by 0.99 a cycle is 19 ps off the window's mean when the window starts; by
+    # 0.97 a cycle it stays within 10 ps of it from cycle 115 on
+    w = synthetic_run(lambda k: -T / 4 * 0.99 ** k, lock_at=100 * T)
+    with pytest.raises(rb.BenchError, match="settled"):
+        loop.check_length(w, 1.8, 0.5 * T)
+    loop.check_length(synthetic_run(lambda k: -T / 4 * 0.97 ** k, lock_at=100 * T), 1.8, 0.5 * T)
+
+
+def test_length_check_fails_a_run_shorter_than_the_window():
+    w = synthetic_run(lambda k: -T / 4 * 0.5 ** k, n=40, lock_at=10 * T)
+    with pytest.raises(rb.BenchError, match="too few"):
+        loop.check_length(w, 1.8, 0.5 * T)
+
+
 def test_clock_pwl_has_the_period_duty_and_pause():
     f, vdd = 600e6, 1.8
     text = rb.clock_pwl("clk", "clk_in", f, 0.5, vdd, 40 / f, gap=(10 / f, 20 / f))
