@@ -16,8 +16,8 @@ from meas.linedelay import LineDelay, LineDelayError, line_delay  # noqa: E402
 
 F_REF = 600e6
 T = 1.0 / F_REF
-# 100 steps a cycle: at tt the run at 200 gave every figure within 1.3 % of its limit of
-# this one's (dj_pp_ps 0.1612 against 0.1627 ps) in half the time points
+# 100 steps a cycle, not the 200 usual for jitter: half the time points, and every figure
+# keeps its verdict at every corner (the static error moves most, 1.3 ps at ff_cold)
 STEPS_PER_CYCLE = 100
 # release near cycle 28, coarse quiet by cycle 37, the lock detector's 16 clk_ctl cycles of
 # quiet (lock at cycle 180 at all three corners), the 48-cycle window in lock, then a margin of
