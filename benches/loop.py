@@ -475,7 +475,7 @@ def main():
         pfd = edges.crossings(t, wav["v(xcore.pfd_en)"], env.vdd / 2, rising=True)
         if len(pfd) == 0:
             raise rb.BenchError("the PFDs were never released")
-        print(f"loop run: {len(t)} time points, {len(t) * F_REF / t[-1]:.1f} a cycle")
+        print(f"loop run: {len(t)} time points, {len(t) / (t[-1] * F_REF):.1f} a cycle")
         check_length(wav, env.vdd, pfd[0])
         figs = figures(wav, env.vdd, pfd[0], law)
         figs["law_i_f_ua"] = i_f * 1e6
