@@ -18,8 +18,8 @@ degrees short of lock. It makes three ngspice runs at each corner, one after the
    by operating points, and the whole capacitance on vctl (C_total) from a 0.2 V ramp while the
    line runs, in the chosen band.
 3. The loop run starts with vctl set by `.ic` to the point 90 degrees short, the logic in warm
-   start with the band forced, and runs for a fixed count of reference cycles at 200 time steps a
-   cycle. The deck drives the power-on reset of the divider and the logic. rstb starts high, is
+   start with the band forced, and runs for a fixed count of reference cycles at a maximum step of
+   T/100 (T/200 until commit 99eaf47, CI's cost, section 11). The deck drives the power-on reset of the divider and the logic. rstb starts high, is
    pulled low at 1 ns and is released at 5 ns, so the logic sees a falling edge. The logic's
    d_cosim wrapper (`rtl/rq_ctl_cosim.sv`) holds no timed event of its own, because ngspice can
    step back behind Icarus, which cannot roll back.
