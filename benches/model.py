@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from benches import rqbench as rb  # noqa: E402
 from meas import edges, loop as lm, wave  # noqa: E402
 from meas.linedelay import LineDelayError, line_delay  # noqa: E402
-from model import Fit, step_response  # noqa: E402
+from model import fit as mf, step_response  # noqa: E402
 from model.sweep import band_search, fine_bandwidth, frequencies  # noqa: E402
 
 # ---- conditions ----
@@ -26,6 +26,8 @@ LINE_FREQ = (400e6, 250e6, 200e6, 150e6)
 F_CLOCK = (150e6, 750e6)           # clock range of the second line pass
 P_PROBE = (1, 0.9, 20e-6)           # band, vctl, current pulled out of vctlp
 F_LOOP = 600e6
+FIRST_PASS = (5, 30, 3)              # cycles, steps a cycle, cycles before the read
+LOCK_PASS = (8, 50, 5)
 C_GUESS = 2.5e-12                    # F, sets the charge steps to walk the window
 INJECT_WIDTH = 2e-9
 PLATEAU = 8                          # cycles a step of the capacitance run
@@ -187,21 +189,14 @@ def read_line(env, name, f, settle):
 
 
 def pole(path):
-    """vctl -> vctlp time constant (s), or None where vctlp does not follow vctl (the n-side
-    starving device off, the bypass carrying the stage)."""
+    """vctl -> vctlp time constant (s) from an ac file, or None where vctlp does not follow."""
     w = np.loadtxt(path, skiprows=1)
     if w.ndim != 2 or w.shape[0] < 10 or not np.all(np.isfinite(w)) or w[0, 1] <= 0:
         raise rb.BenchError(f"{path.name}: no usable ac response")
-    f, m = w[:, 0], w[:, 1]
-    if m[0] < 0.05:
-        return None
-    below = np.flatnonzero(m < m[0] / math.sqrt(2))
-    if below.size == 0:
-        raise rb.BenchError(f"{path.name}: vctlp shows no pole below 10 GHz")
-    k = below[0]
-    f3 = float(np.exp(np.interp(m[0] / math.sqrt(2), [m[k], m[k - 1]],
-                                [np.log(f[k]), np.log(f[k - 1])])))
-    return 1 / (2 * math.pi * f3)
+    try:
+        return mf.pole(w[:, 0], w[:, 1])
+    except mf.FitError as e:
+        raise rb.BenchError(f"{path.name}: {e}") from e
 
 
 def line_pass(env, tag, instances, netlist, runs, cycles, steps, settle, ac=False):
@@ -226,20 +221,10 @@ def line_curve(env, instances, netlist):
     sparse = sorted(set(range(0, n, 2)) | {n - 1})
     runs = [(f"coarse_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, LINE_FREQ[b])
             for b in range(4) for i in sparse]
-    first = line_pass(env, "coarse", instances, netlist, runs, 5, 30, 3)
-    freq = {}
-    for b in range(4):
-        known = [(VCTL_POINTS[i], first[f"coarse_{b}_{i}.txt"][0]) for i in sparse]
-        known = [(x, d) for x, d in known if d is not None]
-        if len(known) < 2:
-            raise rb.BenchError(f"band {b}: the line passes every edge at {len(known)} points")
-        xs, ds = zip(*known)
-        for i, x in enumerate(VCTL_POINTS):
-            if not xs[0] <= x <= xs[-1]:
-                freq[(b, i)] = LINE_FREQ[b]
-                continue
-            d = float(np.exp(np.interp(x, xs, np.log(ds))))
-            freq[(b, i)] = min(max(1 / d, F_CLOCK[0]), F_CLOCK[1])
+    first = line_pass(env, "coarse", instances, netlist, runs, *FIRST_PASS)
+    low = [[first[f"coarse_{b}_{i}.txt"][0] if i in sparse else None for i in range(n)]
+           for b in range(4)]
+    freq = mf.lock_clocks(low, sparse, VCTL_POINTS, LINE_FREQ, F_CLOCK)
     runs = [(f"lock_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, freq[(b, i)])
             for b in range(4) for i in range(n)]
     # the p side's share: three runs at one clock, vctl on either side and vctlp pulled alone
@@ -249,75 +234,15 @@ def line_curve(env, instances, netlist):
              for k, (xk, ik) in enumerate([(px - 0.05, 0.0), (px + 0.05, 0.0), (px, pi)])]
     runs += [(f"loop_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, F_LOOP)
              for b in range(4) for i in range(n)]
-    second = line_pass(env, "lock", instances, netlist, runs, 8, 50, 5, ac=True)
-    table, lost = [], []
-    for b in range(4):
-        row = []
-        for i, x in enumerate(VCTL_POINTS):
-            d = second[f"lock_{b}_{i}.txt"][0]
-            if d is None and f"coarse_{b}_{i}.txt" in first:
-                d = first[f"coarse_{b}_{i}.txt"][0]
-            if d is None:
-                lost.append((b, x))
-            row.append(math.nan if d is None else d)
-        table.append(row)
-    # each point's delay at the clocks at which it passed every edge: the low clock (every
-    # other point; between them the low clock's delay follows from the neighbours' change
-    # with the clock), its lock clock and the loop's clock
-    by_clock = []
-    for b in range(4):
-        slope = {}
-        for i in sparse:
-            d0, d1 = first[f"coarse_{b}_{i}.txt"][0], second[f"lock_{b}_{i}.txt"][0]
-            if d0 is not None and d1 is not None and abs(freq[(b, i)] - LINE_FREQ[b]) > 1e6:
-                slope[i] = (d1 - d0) / (freq[(b, i)] - LINE_FREQ[b])
-        xs = sorted(slope)
-        row = []
-        for i in range(n):
-            pairs = {}
-            d_low = first.get(f"coarse_{b}_{i}.txt", (None,))[0]
-            d_lock = second[f"lock_{b}_{i}.txt"][0]
-            if d_low is None and d_lock is not None and xs and \
-                    abs(freq[(b, i)] - LINE_FREQ[b]) > 1e6:
-                d_low = d_lock + float(np.interp(i, xs, [slope[x] for x in xs])) * (
-                    LINE_FREQ[b] - freq[(b, i)])
-            if d_low is not None:
-                pairs[LINE_FREQ[b]] = d_low
-            d_loop = second[f"loop_{b}_{i}.txt"][0]
-            if d_loop is not None:
-                pairs[F_LOOP] = d_loop
-            if d_lock is not None:
-                for f0 in [f0 for f0 in pairs if abs(f0 - freq[(b, i)]) < 1e6]:
-                    del pairs[f0]
-                pairs[freq[(b, i)]] = d_lock
-            row.append([[f0, pairs[f0]] for f0 in sorted(pairs)])
-        by_clock.append(row)
-    # where the line lost edges the delay is held at the nearest point that passed them all,
-    # at every clock
-    for b, row in enumerate(table):
-        good = [i for i, v in enumerate(row) if np.isfinite(v)]
-        if len(good) < 3:
-            raise rb.BenchError(f"band {b}: the line passes every edge at {len(good)} points")
-        for i, v in enumerate(row):
-            if not np.isfinite(v):
-                g = min(good, key=lambda g: abs(g - i))
-                row[i] = row[g]
-                by_clock[b][i] = [list(x) for x in by_clock[b][g]]
-    (d_lo, vp_lo), (d_hi, vp_hi) = second["probe_0.txt"], second["probe_1.txt"]
-    d_p, vp_p = second["probe_2.txt"]
-    d_0, vp_0 = second[f"lock_{pb}_{pk}.txt"]
-    if None in (d_lo, d_hi, d_p, d_0):
-        raise rb.BenchError("the vctlp probe runs lost edges")
-    p_share = (d_p - d_0) / (vp_p - vp_0) * (vp_hi - vp_lo) / (d_hi - d_lo)
-    if not 0 <= p_share <= 1:
-        raise rb.BenchError(f"p-side share {p_share:.3g} outside 0 .. 1")
-    tau = [pole(env.dir / f"ac_{i}.txt") for i in range(len(VCTL_POINTS))]
-    known = [i for i, x in enumerate(tau) if x is not None]
-    if not known:
-        raise rb.BenchError("vctlp follows vctl at no point")
-    tau = [x if x is not None else tau[min(known, key=lambda j: abs(j - i))]
-           for i, x in enumerate(tau)]
-    return table, lost, p_share, tau, by_clock
+    second = line_pass(env, "lock", instances, netlist, runs, *LOCK_PASS, ac=True)
+    lock = [[second[f"lock_{b}_{i}.txt"][0] for i in range(n)] for b in range(4)]
+    loop = [[second[f"loop_{b}_{i}.txt"][0] for i in range(n)] for b in range(4)]
+    table, lost, by_clock = mf.line_table(low, lock, loop, freq, sparse, VCTL_POINTS, LINE_FREQ,
+                                          F_LOOP)
+    share = mf.p_share(second["probe_0.txt"], second["probe_1.txt"], second["probe_2.txt"],
+                       second[f"lock_{pb}_{pk}.txt"])
+    tau = mf.hold_poles([pole(env.dir / f"ac_{i}.txt") for i in range(n)])
+    return {"table": table, "lost": lost, "p_share": share, "tau": tau, "by_clock": by_clock}
 
 
 # ---------------------------------------------------------------- capacitance on vctl
@@ -366,30 +291,17 @@ def capacitance(env, instances, netlist, v_lo, v_hi, band):
     rb.run_ngspice(deck, env.dir / "cap.log", timeout=1800)
     names = ["v(vctl)", "v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)"]
     w = wave.load(env.dir / "cap.txt", names)
-    t, v = w["time"], w["v(vctl)"]
-    fits, delays = [], []
-    for k in range(steps + 1):
-        a = t0 + k * PLATEAU * T + (INJECT_WIDTH if k else 0) + 2 * T
-        z = t0 + (k + 1) * PLATEAU * T - 0.2 * T
+    t = w["time"]
+    levels = mf.plateaus(t0, steps, T, PLATEAU, INJECT_WIDTH)
+    delays = []
+    for a, z, _ in levels:
         sel = (t >= a) & (t <= z)
-        if sel.sum() < 10:
-            raise rb.BenchError("capacitance run: plateau too short")
-        fits.append(np.polyfit(t[sel], v[sel], 1))
         try:
             ld = line_delay(t[sel], [w[n][sel] for n in names[1:]], env.vdd / 2, a + T)
             delays.append(ld.total if ld.complete else math.nan)
         except LineDelayError:
             delays.append(math.nan)
-    points, caps, gains = [], [], []
-    for k in range(steps):
-        tm = t0 + (k + 1) * PLATEAU * T + INJECT_WIDTH / 2
-        dv = np.polyval(fits[k + 1], tm) - np.polyval(fits[k], tm)
-        if dv <= 0:
-            raise rb.BenchError("capacitance run: vctl did not rise with the injected charge")
-        points.append(float(np.polyval(fits[k], tm) + dv / 2))
-        caps.append(float(charge / dv))
-        gains.append(-(delays[k + 1] - delays[k]) / charge)
-    return points, caps, gains
+    return mf.capacitance(t, w["v(vctl)"], levels, delays, charge)
 
 
 # ---------------------------------------------------------------- pumps
@@ -445,54 +357,10 @@ def pumps(env, instances, netlist):
         for side in ("up", "dn"):
             fine[(b, side)] = read_sweep(env.dir / f"pump_{b}_{side}.txt", "i(vf)")
             coarse[(b, side)] = read_sweep(env.dir / f"pumpc_{b}_{side}.txt", "i(vc)")
-    # control window: both fine currents within 90 % of their value mid-window and within 2 %
-    # of each other, up to v_hi from rq_bias
-    x, up = fine[(PUMP_BAND, "up")]
-    _, dn = fine[(PUMP_BAND, "dn")]
-    mid = (0.55 + v_hi) / 2
-    for _ in range(6):
-        ref_up, ref_dn = np.interp(mid, x, up), np.interp(mid, x, dn)
-        mismatch = np.abs(up - dn) / ((up + dn) / 2)
-        ok = (up >= 0.9 * ref_up) & (dn >= 0.9 * ref_dn) & (mismatch <= 0.02) & (x <= v_hi)
-        run = _run_around(ok, np.searchsorted(x, mid))
-        if run is None:
-            raise rb.BenchError("no control window: the fine pump keeps 90 % nowhere")
-        v_lo = float(x[run[0]])
-        new_mid = (v_lo + v_hi) / 2
-        if abs(new_mid - mid) < 1e-3:
-            break
-        mid = new_mid
-    i_f, i_c, mm_f, mm_c, f_edge, c_edge = [], [], [], [], [], []
-    for b in range(4):
-        uf, df = (float(np.interp(mid, *fine[(b, s)])) for s in ("up", "dn"))
-        uc, dc = (float(np.interp(mid, *coarse[(b, s)])) for s in ("up", "dn"))
-        i_f.append((uf + df) / 2)
-        i_c.append((uc + dc) / 2)
-        mm_f.append((uf - df) / ((uf + df) / 2))
-        mm_c.append((uc - dc) / ((uc + dc) / 2))
-        # both currents at the window's edges: the model holds them there beyond the window
-        f_edge.append([float(np.mean([np.interp(x, *fine[(b, s)]) for s in ("up", "dn")]))
-                       for x in (v_lo, v_hi)])
-        c_edge.append([float(np.mean([np.interp(x, *coarse[(b, s)]) for s in ("up", "dn")]))
-                       for x in (v_lo, v_hi)])
+    pump = mf.pump_window(fine, coarse, v_hi, PUMP_BAND)
     idle = rb.read_meas(out, ["i(vf)", "i(vc)"])
-    return {"v_lo": v_lo, "v_hi": v_hi, "v_g": v_g, "v_g_from_bias": has_g,
-            "i_leak": idle["i(vf)"] + idle["i(vc)"],
-            "i_f": i_f, "i_c": i_c, "mismatch_f": mm_f, "mismatch_c": mm_c,
-            "i_f_edge": f_edge, "i_c_edge": c_edge}
-
-
-def _run_around(ok, i):
-    i = int(np.clip(i, 0, ok.size - 1))
-    if not ok[i]:
-        return None
-    a = i
-    while a > 0 and ok[a - 1]:
-        a -= 1
-    z = i
-    while z < ok.size - 1 and ok[z + 1]:
-        z += 1
-    return a, z
+    pump.update(v_g=v_g, v_g_from_bias=has_g, i_leak=idle["i(vf)"] + idle["i(vc)"])
+    return pump
 
 
 # ---------------------------------------------------------------- PFDs, lock control, pumps
@@ -597,64 +465,13 @@ def chain(env, instances, netlist, vctl, i_f, i_c):
         # the source's current sense: UP (e > 0) must put charge into vctl
         q_f, q_c = -q_f, -q_c
     fine = range(CHAIN_WARM, CHAIN_WARM + len(CHAIN_FINE_PS))
-    zero = [k for k in fine if errs[k] == 0]
-    q_off = float(np.mean(q_f[zero]))
-    dz = []
-    for sign in (1, -1):
-        ks = [k for k in fine if sign * errs[k] >= 10e-12]
-        x = np.abs(e[ks])
-        y = np.abs(q_f[ks] - q_off)
-        slope, icpt = np.polyfit(x, y, 1)
-        dz.append(-icpt / slope)
-    dead_zone = max(0.0, float(np.mean(dz)))
-    # measured charge laws: fine over every error run, coarse per code
-    values = sorted({round(x * 1e12) for x in errs})
-    runs = [[k for k in range(CHAIN_WARM, len(errs)) if round(errs[k] * 1e12) == x]
-            for x in values]
-    fine_q = [float(np.median(q_f[ks])) for ks in runs]
-    fine_e = [float(np.median(e[ks])) for ks in runs]
-    fine_t = [float(np.median(when["i(vf)"][ks])) for ks in runs]
-    coarse_values = sorted({x for x in values if abs(x) >= min(CHAIN_COARSE_PS)} | {0})
-    coarse_q, coarse_t, td, least, slopes = [], [], [], [], {1: [], -1: []}
-    first = CHAIN_WARM + len(CHAIN_FINE_PS)
-    for code in range(4):
-        ks = {round(errs[k] * 1e12): k for k in range(first, len(errs))
-              if codes[k] == code and errs[k]}
-        coarse_q.append([float(q_c[ks[x]]) if x else 0.0 for x in coarse_values])
-        coarse_t.append([float(when["i(vc)"][ks[x]]) if x and abs(q_c[ks[x]]) > i_c * MOVES
-                         else 0.0 for x in coarse_values])
-        per_side = []
-        for sign in (1, -1):
-            side = sorted((k for x, k in ks.items() if sign * x > 0), key=lambda k: abs(errs[k]))
-            if any(-sign * q_c[k] > i_c * MOVES for k in side):
-                raise rb.BenchError(f"code {code}: coarse charge of the wrong sign")
-            moved = [k for k in side if sign * q_c[k] > i_c * MOVES]
-            if len(moved) < 2:
-                raise rb.BenchError(f"code {code}: the coarse pump moved on {len(moved)} errors")
-            j = side.index(moved[0])
-            # the least error that moves coarse charge, between the last run that did not and
-            # the first that did
-            if j:
-                a, z = side[j - 1], side[j]
-                qa, qz = sign * q_c[a], sign * q_c[z]
-                per_side.append(float(abs(e[a]) + (i_c * MOVES - qa) * (abs(e[z]) - abs(e[a]))
-                                      / (qz - qa)))
-            else:
-                per_side.append(float(abs(e[side[0]])))
-            slope, _ = np.polyfit(np.abs(e[moved]), np.abs(q_c[moved]), 1)
-            slopes[sign].append(slope)
-        least += per_side
-        td.append(float(np.mean(per_side)))
-    c_up, c_dn = float(np.mean(slopes[1])), float(np.mean(slopes[-1]))
+    ch = mf.chain_fit(errs, codes, fine, e, q_f, q_c,
+                      {"fine": when["i(vf)"], "coarse": when["i(vc)"]}, i_c, MOVES, PUMP_BAND)
     with open(env.dir / "chain_charge.txt", "w") as fh:
         fh.write("cycle code error_ps q_fine_fC q_coarse_fC\n")
         for k in range(len(errs)):
             fh.write(f"{k} {codes[k]} {e[k] * 1e12:.2f} {q_f[k] * 1e15:.3f} {q_c[k] * 1e15:.3f}\n")
-    return {"q_offset": q_off, "dead_zone": dead_zone, "td": td, "td_sides": least,
-            "i_c_up": c_up, "i_c_dn": c_dn,
-            "fine_charge": {"band": PUMP_BAND, "err": fine_e, "charge": fine_q, "time": fine_t},
-            "coarse_charge": {"band": PUMP_BAND, "err": [x * 1e-12 for x in coarse_values],
-                              "charge": coarse_q, "time": coarse_t}}
+    return ch
 
 
 def _cumulative(t, i):
@@ -670,24 +487,15 @@ def make_fit(env, source):
     pump = pumps(env, instances, netlist)
     print(f"pumps: window {pump['v_lo']:.3f} .. {pump['v_hi']:.3f} V, v_g {pump['v_g']:.3f} V"
           + ("" if pump["v_g_from_bias"] else " (rq_bias has no v_g: preset pulls to v_hi)"))
-    table, lost, p_share, tau, by_clock = line_curve(env, instances, netlist)
+    line = line_curve(env, instances, netlist)
     points, caps, gains = capacitance(env, instances, netlist, pump["v_lo"], pump["v_hi"],
                                       PUMP_BAND)
-    c_vctl = list(np.interp(VCTL_POINTS, points, caps))
     mid = (pump["v_lo"] + pump["v_hi"]) / 2
     ch = chain(env, instances, netlist, mid, pump["i_f"][PUMP_BAND], pump["i_c"][PUMP_BAND])
     print(f"coarse pump through the chain, charge over error: UP {ch['i_c_up'] * 1e6:.0f} uA, "
           f"DN {ch['i_c_dn'] * 1e6:.0f} uA against {pump['i_c'][PUMP_BAND] * 1e6:.0f} uA at DC")
-    fit = Fit(corner=env.corner, source=source, vdd=env.vdd, vctl_points=list(VCTL_POINTS),
-              line_delay=table, c_vctl=c_vctl, v_lo=pump["v_lo"], v_hi=pump["v_hi"],
-              v_g=pump["v_g"], i_f=pump["i_f"], i_c=pump["i_c"],
-              mismatch_f=pump["mismatch_f"], mismatch_c=pump["mismatch_c"], td=ch["td"],
-              dead_zone=ch["dead_zone"], q_offset=ch["q_offset"], tau_p=tau, p_share=p_share,
-              i_leak=pump["i_leak"], tau_preset=11e-9, late_delta=45e-12, inwin_delta=22e-12,
-              harm_delay=130e-12, fine_charge=ch["fine_charge"],
-              coarse_charge=ch["coarse_charge"], line_by_clock=by_clock,
-              i_f_edge=pump["i_f_edge"], i_c_edge=pump["i_c_edge"])
-    for b, x in lost:
+    fit = mf.corner_fit(env.corner, source, env.vdd, VCTL_POINTS, pump, line, (points, caps), ch)
+    for b, x in line["lost"]:
         print(f"line lost edges: band {b} at vctl {x:.2f} V (held at the nearest point)")
     print("capacitance on vctl (pF at V): "
           + ", ".join(f"{c * 1e12:.3f} at {p:.2f}" for p, c in zip(points, caps)))

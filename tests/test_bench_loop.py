@@ -393,15 +393,6 @@ def test_choose_band_takes_the_window_it_is_given():
     assert band == 1 and v_start == pytest.approx(1.39, abs=1e-6)
 
 
-def test_model_chain_takes_the_schematic_tap_buffer_beside_a_flat_line():
-    from benches import model
-    lines = model.tap_buffer(FLAT.replace("rq_line_tap", "rq_other"))
-    assert lines[0].lower().startswith(".subckt rq_line_tap")
-    assert lines[-1].lower().startswith(".ends")
-    assert any("sky130_fd_pr__pfet_01v8" in line for line in lines)
-    assert model.tap_buffer(FLAT) == []
-
-
 # ---------------------------------------------------------------- reset from the deck
 
 ROOT = rb.ROOT

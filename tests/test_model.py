@@ -470,3 +470,136 @@ def test_new_clock_reads_no_landing_shift():
     loop.set_fref(500e6)
     out = loop.cycle(False, False, False, 1, 0)
     assert out["err_s"] == pytest.approx(loop.delay_s(1) - 2e-9, abs=1e-16)
+
+
+# ---------------------------------------------------------------- corner fit
+
+from model import fit as mf  # noqa: E402
+
+
+def test_pole_known_answer_and_no_follow():
+    f = np.logspace(6, 10, 161)
+    m = 0.8 / np.abs(1 + 1j * f / 100e6)
+    assert 1 / (2 * math.pi * mf.pole(f, m)) == pytest.approx(100e6, rel=0.03)
+    m2 = 0.8 / np.abs(1 + 1j * f / 200e6)
+    assert mf.pole(f, m) / mf.pole(f, m2) == pytest.approx(2, rel=0.05)
+    assert mf.pole(f, 0.01 / np.abs(1 + 1j * f / 100e6)) is None
+    with pytest.raises(FitError):
+        mf.pole(f, np.full(f.size, 0.8))
+
+
+def test_poles_held_at_the_nearest_point():
+    assert mf.hold_poles([None, 2e-9, None, None, 4e-9]) == [2e-9, 2e-9, 2e-9, 4e-9, 4e-9]
+    with pytest.raises(FitError):
+        mf.hold_poles([None, None])
+
+
+def test_lock_clock_is_one_over_the_delay_and_limited():
+    points = [0.4, 0.6, 0.8, 1.0]
+    first = [[4e-9, None, 2e-9, 1e-9]]
+    freq = mf.lock_clocks(first, [0, 2, 3], points, (200e6,), (150e6, 750e6))
+    assert freq[(0, 0)] == pytest.approx(250e6)
+    assert freq[(0, 1)] == pytest.approx(1 / math.sqrt(8e-18))
+    assert freq[(0, 3)] == pytest.approx(750e6)
+    with pytest.raises(FitError):
+        mf.lock_clocks([[4e-9, None, None, None]], [0, 2, 3], points, (200e6,), (150e6, 750e6))
+
+
+def test_line_table_holds_lost_points_and_orders_clocks():
+    points = [0.4, 0.6, 0.8, 1.0]
+    sparse = [0, 2, 3]
+    freq = {(0, 0): 250e6, (0, 1): 350e6, (0, 2): 500e6, (0, 3): 600e6}
+    first = [[4.2e-9, None, 2.1e-9, 1.7e-9]]
+    lock = [[4.0e-9, None, 2.0e-9, 1.66e-9]]
+    loop = [[None, None, 1.9e-9, 1.66e-9]]
+    table, lost, by_clock = mf.line_table(first, lock, loop, freq, sparse, points, (200e6,),
+                                          600e6)
+    assert lost == [(0, 0.6)]
+    assert table[0] == [4.0e-9, 4.0e-9, 2.0e-9, 1.66e-9]
+    assert by_clock[0][2] == [[200e6, 2.1e-9], [500e6, 2.0e-9], [600e6, 1.9e-9]]
+    assert by_clock[0][3] == [[200e6, 1.7e-9], [600e6, 1.66e-9]]
+    assert by_clock[0][1] == by_clock[0][0]
+
+
+def test_p_share_from_the_probe_runs():
+    # vctl +-50 mV moves vctlp by 100 mV and the delay by 200 ps; vctlp alone by 20 mV, 10 ps
+    share = mf.p_share((2.1e-9, 0.85), (1.9e-9, 0.95), (1.99e-9, 0.92), (2.0e-9, 0.90))
+    assert share == pytest.approx(0.25)
+    with pytest.raises(FitError):
+        mf.p_share((1.9e-9, 0.85), (2.1e-9, 0.95), (1.99e-9, 0.92), (2.0e-9, 0.90))
+    with pytest.raises(FitError):
+        mf.p_share((None, 0.85), (1.9e-9, 0.95), (1.99e-9, 0.92), (2.0e-9, 0.90))
+
+
+def test_capacitance_from_known_steps():
+    T, q = 1 / 600e6, 0.2e-12
+    levels = mf.plateaus(6 * T, 2, T, 8, 2e-9)
+    t = np.linspace(0, 40 * T, 4001)
+    # 2 pF, then 1 pF: 0.1 V and 0.2 V steps at the injections, a slow droop throughout
+    v = 0.5 - 1e3 * t + 0.1 * (t > levels[0][2]) + 0.2 * (t > levels[1][2])
+    points, caps, gains = mf.capacitance(t, v, levels, [2.0e-9, 1.9e-9, 1.7e-9], q)
+    assert caps == pytest.approx([2e-12, 1e-12], rel=1e-3)
+    assert gains == pytest.approx([0.1e-9 / q, 0.2e-9 / q])
+    assert points[0] == pytest.approx(0.5 - 1e3 * levels[0][2] + 0.05, abs=1e-4)
+    with pytest.raises(FitError):
+        mf.capacitance(t, v[::-1], levels, [0, 0, 0], q)
+
+
+def test_pump_window_and_currents():
+    x = np.arange(0.2, 1.701, 0.05)
+    up = 100e-6 * np.clip((x - 0.2) / 0.3, 0, 1)
+    dn = 100e-6 * np.clip((1.6 - x) / 0.3, 0, 1)
+    fine = {(b, s): (x, i * (1 - 0.1 * b)) for b in range(4) for s, i in (("up", up), ("dn", dn))}
+    coarse = {(b, s): (x, 2.5 * i) for (b, s), (_, i) in fine.items()}
+    pump = mf.pump_window(fine, coarse, 1.25, 1)
+    assert pump["v_lo"] == pytest.approx(0.5, abs=1e-9)
+    assert pump["i_f"] == pytest.approx([100e-6, 90e-6, 80e-6, 70e-6])
+    assert pump["i_c"] == pytest.approx([250e-6, 225e-6, 200e-6, 175e-6])
+    assert pump["mismatch_f"] == pytest.approx([0] * 4, abs=1e-9)
+    with pytest.raises(FitError):
+        mf.pump_window({k: (x, 0 * i + (1e-6 if k[1] == "up" else 2e-6)) for k, (_, i)
+                        in fine.items()}, coarse, 1.25, 1)
+
+
+def chain_run(td_up=58e-12, td_dn=77e-12, i_f=100e-6, i_c=400e-6, dead=3e-12):
+    errs = [0.0] * 2 + [e * PS for e in (0, 0, 10, -10, 20, -20, 40, -40)]
+    codes = [0] * len(errs)
+    for code in range(2):
+        for sign in (1, -1):
+            errs += [0, 0] + [sign * e * PS for e in (60, 80, 100, 150, 200)]
+            codes += [code] * 7
+    e = np.array(errs)
+    q_f = np.sign(e) * i_f * np.maximum(np.abs(e) - dead, 0)
+    td = np.where(e > 0, td_up, td_dn) + 20e-12 * np.array(codes)
+    q_c = np.sign(e) * i_c * np.maximum(np.abs(e) - td, 0)
+    when = {"fine": np.full(e.size, 300e-12), "coarse": np.full(e.size, 600e-12)}
+    return errs, codes, range(2, 10), e, q_f, q_c, when
+
+
+def test_chain_fit_reads_td_dead_zone_and_slopes():
+    errs, codes, fine, e, q_f, q_c, when = chain_run()
+    ch = mf.chain_fit(errs, codes, fine, e, q_f, q_c, when, 400e-6, 5e-12, 1)
+    assert ch["dead_zone"] == pytest.approx(3e-12, abs=1e-15)
+    # Td + 5 ps, where the run below it already carries some coarse charge
+    assert ch["td_sides"] == pytest.approx([63e-12, 82e-12, 83e-12, 102e-12], abs=1e-15)
+    assert ch["td"] == pytest.approx([72.5e-12, 92.5e-12])
+    assert ch["i_c_up"] == pytest.approx(400e-6) and ch["i_c_dn"] == pytest.approx(400e-6)
+    assert ch["q_offset"] == 0
+    assert ch["coarse_charge"]["err"][0] == pytest.approx(-200e-12)
+
+
+def test_chain_fit_fails_on_coarse_charge_of_the_wrong_sign():
+    errs, codes, fine, e, q_f, q_c, when = chain_run()
+    with pytest.raises(FitError):
+        mf.chain_fit(errs, codes, fine, e, q_f, -q_c, when, 400e-6, 5e-12, 1)
+
+
+def test_model_chain_takes_the_schematic_tap_buffer_beside_a_flat_line():
+    from benches import model
+    flat = "* rq_line, extracted by magic\n.subckt rq_line vdd vss t0\n.ends\n" \
+           ".subckt rq_line_tap vdd vss a y\n.ends rq_line_tap\n"
+    lines = model.tap_buffer(flat.replace("rq_line_tap", "rq_other"))
+    assert lines[0].lower().startswith(".subckt rq_line_tap")
+    assert lines[-1].lower().startswith(".ends")
+    assert any("sky130_fd_pr__pfet_01v8" in line for line in lines)
+    assert model.tap_buffer(flat) == []

@@ -86,7 +86,8 @@ delay, for the logic's bench.
 ## 2. Fit
 
 The bench `model` (`benches/model.py`) fits the model at the corner that signoff hands over, from
-transistor runs of the blocks in rq_core's own wiring:
+transistor runs of the blocks in rq_core's own wiring. The bench writes and runs the decks and
+reads their waveforms, and `model/fit.py` turns what they measure into the corner's Fit:
 
 | run | blocks | fitted |
 |---|---|---|
