@@ -26,8 +26,16 @@ LINE_FREQ = (400e6, 250e6, 200e6, 150e6)
 F_CLOCK = (150e6, 750e6)           # clock range of the second line pass
 P_PROBE = (1, 0.9, 20e-6)           # band, vctl, current pulled out of vctlp
 F_LOOP = 600e6
-FIRST_PASS = (5, 30, 3)              # cycles, steps a cycle, cycles before the read
-LOCK_PASS = (8, 50, 5)
+
+# ---- line passes by band: cycles, steps a cycle, cycles before the read ----
+# Band 0 leaves every band capacitor's plate floating, and the plates relax over about ten
+# cycles from the operating point, so band 0 keeps its longer runs.
+FIRST_PASS = {0: (5, 30, 3), 1: (5, 30, 3), 2: (5, 30, 3), 3: (5, 30, 3)}
+LOCK_PASS = {0: (8, 50, 5), 1: (6, 50, 3), 2: (6, 50, 3), 3: (6, 50, 3)}
+READ_CYCLES = 2                      # least cycles after the settling ones
+SETTLED = 0.03                       # read a cycle earlier within 3 %: past the start-up
+LOOP_REACH = 1.75                    # 600 MHz runs only where the delay at the lock clock is
+                                     # within 1.75 periods; beyond, the line swallows edges
 C_GUESS = 2.5e-12                    # F, sets the charge steps to walk the window
 INJECT_WIDTH = 2e-9
 PLATEAU = 8                          # cycles a step of the capacitance run
@@ -37,8 +45,8 @@ CHAIN_FINE_PS = [0, 0, 0, 0, 5, -5, 10, -10, 20, -20, 40, -40]
 CHAIN_COARSE_PS = [60, 80, 100, 120, 150, 200, 300]
 CHAIN_STEP = 10e-12
 MOVES = 5e-12                        # coarse charge of at least I_C x 5 ps moves
-STEP_CYCLES = 30                     # the step settles within 15 cycles; the largest gap falls
-                                     # in the first 10 at every corner
+STEP_CYCLES = 20                     # the largest gap falls within the first 10 at every corner
+STEP_TAIL = 5                        # last cycles compared, where it must not fall
 STEP_WARM = 24
 STEP_SAMPLES = 100
 COLD_START_FREF = 400e6
@@ -146,10 +154,11 @@ def head(env, title, core=None):
 
 # ---------------------------------------------------------------- line curve
 
-def line_deck(env, instances, netlist, runs, cycles, steps, ac=False):
+def line_deck(env, instances, netlist, runs, lengths, ac=False):
     """INBUF, line, tap buffers and the divider's input, vctl held by a source; each run
-    (name, band, vctl, current pulled out of vctlp, clock) a short transient, and with ac the
-    vctl -> vctlp response at every point."""
+    (name, band, vctl, current pulled out of vctlp, clock) a short transient of the band's
+    length (cycles, steps a cycle, cycles before the read), and with ac the vctl -> vctlp
+    response at every point."""
     v = env.vdd
     d = head(env, "model: line curve")
     d += pick(instances, netlist, {"rq_inbuf", "rq_line", "rq_div8"})
@@ -161,6 +170,7 @@ def line_deck(env, instances, netlist, runs, cycles, steps, ac=False):
     taps = "v(clk0) v(clk90) v(clk180) v(clk270) v(clk360) v(xline.vctlp)"
     for name, b, x, ip, f in runs:
         T = 1 / f
+        cycles, steps, _ = lengths[b]
         d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}",
               f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {T / 2 - 80e-12:.6g} {T:.6g} ]",
               f"alter vhold dc={x}", f"alter iprobe dc={ip}",
@@ -176,16 +186,28 @@ def line_deck(env, instances, netlist, runs, cycles, steps, ac=False):
 
 
 def read_line(env, name, f, settle):
+    """The line's delay from the settling cycles on (None where it lost edges) and vctlp's mean;
+    fails where the read a cycle earlier differs by more than SETTLED, since the run is then too
+    short to have left its start-up."""
     T = 1 / f
     names = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(xline.vctlp)"]
     w = wave.load(env.dir / name, names)
-    try:
-        ld = line_delay(w["time"], [w[n] for n in names[:5]], env.vdd / 2, settle * T)
-    except LineDelayError:
-        ld = None
     t = w["time"]
+    reads = []
+    for start in (settle, settle - 1):
+        try:
+            ld = line_delay(t, [w[n] for n in names[:5]], env.vdd / 2, start * T)
+        except LineDelayError:
+            ld = None
+        ok = ld is not None and ld.complete and np.isfinite(ld.total)
+        reads.append(ld.total if ok else None)
+    delay, before = reads
+    if delay is not None and before is not None and abs(before - delay) > SETTLED * delay:
+        raise rb.BenchError(f"{name}: the delay read from cycle {settle} is {delay * 1e12:.0f} ps "
+                            f"and from cycle {settle - 1} {before * 1e12:.0f} ps, so the run is "
+                            "too short to have left its start-up")
     vp = float(np.mean(w["v(xline.vctlp)"][t > settle * T]))
-    return ld, vp
+    return delay, vp
 
 
 def pole(path):
@@ -199,16 +221,15 @@ def pole(path):
         raise rb.BenchError(f"{path.name}: {e}") from e
 
 
-def line_pass(env, tag, instances, netlist, runs, cycles, steps, settle, ac=False):
+def line_pass(env, tag, instances, netlist, runs, lengths, ac=False):
+    for b, (cycles, steps, settle) in lengths.items():
+        if settle < 1 or cycles - settle < READ_CYCLES:
+            raise rb.BenchError(f"{tag} pass, band {b}: {cycles} cycles read from cycle {settle} "
+                                f"leave fewer than {READ_CYCLES} cycles to read")
     deck = env.dir / f"{tag}.cir"
-    deck.write_text(line_deck(env, instances, netlist, runs, cycles, steps, ac))
+    deck.write_text(line_deck(env, instances, netlist, runs, lengths, ac))
     rb.run_ngspice(deck, env.dir / f"{tag}.log", timeout=1800)
-    out = {}
-    for name, b, x, ip, f in runs:
-        ld, vp = read_line(env, name, f, settle)
-        ok = ld is not None and ld.complete and np.isfinite(ld.total)
-        out[name] = (ld.total if ok else None, vp)
-    return out
+    return {name: read_line(env, name, f, lengths[b][2]) for name, b, x, ip, f in runs}
 
 
 def line_curve(env, instances, netlist):
@@ -221,7 +242,7 @@ def line_curve(env, instances, netlist):
     sparse = sorted(set(range(0, n, 2)) | {n - 1})
     runs = [(f"coarse_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, LINE_FREQ[b])
             for b in range(4) for i in sparse]
-    first = line_pass(env, "coarse", instances, netlist, runs, *FIRST_PASS)
+    first = line_pass(env, "coarse", instances, netlist, runs, FIRST_PASS)
     low = [[first[f"coarse_{b}_{i}.txt"][0] if i in sparse else None for i in range(n)]
            for b in range(4)]
     freq = mf.lock_clocks(low, sparse, VCTL_POINTS, LINE_FREQ, F_CLOCK)
@@ -233,10 +254,10 @@ def line_curve(env, instances, netlist):
     runs += [(f"probe_{k}.txt", pb, xk, ik, freq[(pb, pk)])
              for k, (xk, ik) in enumerate([(px - 0.05, 0.0), (px + 0.05, 0.0), (px, pi)])]
     runs += [(f"loop_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, F_LOOP)
-             for b in range(4) for i in range(n)]
-    second = line_pass(env, "lock", instances, netlist, runs, *LOCK_PASS, ac=True)
+             for b in range(4) for i in range(n) if freq[(b, i)] * LOOP_REACH >= F_LOOP]
+    second = line_pass(env, "lock", instances, netlist, runs, LOCK_PASS, ac=True)
     lock = [[second[f"lock_{b}_{i}.txt"][0] for i in range(n)] for b in range(4)]
-    loop = [[second[f"loop_{b}_{i}.txt"][0] for i in range(n)] for b in range(4)]
+    loop = [[second.get(f"loop_{b}_{i}.txt", (None,))[0] for i in range(n)] for b in range(4)]
     table, lost, by_clock = mf.line_table(low, lock, loop, freq, sparse, VCTL_POINTS, LINE_FREQ,
                                           F_LOOP)
     share = mf.p_share(second["probe_0.txt"], second["probe_1.txt"], second["probe_2.txt"],
@@ -325,9 +346,9 @@ def pump_deck(env, instances, netlist):
                   f"wrdata pump_{b}_{side}.txt i(vf)"]
             n += 1
         d += [f"alter vf dc=0.9", f"alter vup dc={v}", f"alter vdn dc=0", f"alter vupc dc={v}",
-              f"alter vdnc dc=0", "dc vc 0.2 1.7 0.05", f"wrdata pumpc_{b}_up.txt i(vc)",
+              f"alter vdnc dc=0", "dc vc 0.2 1.7 0.1", f"wrdata pumpc_{b}_up.txt i(vc)",
               f"alter vup dc=0", f"alter vdn dc={v}", f"alter vupc dc=0", f"alter vdnc dc={v}",
-              "dc vc 0.2 1.7 0.05", f"wrdata pumpc_{b}_dn.txt i(vc)"]
+              "dc vc 0.2 1.7 0.1", f"wrdata pumpc_{b}_dn.txt i(vc)"]
     d += ["alter vf dc=0.9", "alter vc dc=0.9", "alter vup dc=0", f"alter vupb dc={v}",
           "alter vdn dc=0", f"alter vdnb dc={v}", "alter vupc dc=0", "alter vdnc dc=0",
           "alter vb0 dc=0", "alter vb1 dc=0",
@@ -340,7 +361,7 @@ def pump_deck(env, instances, netlist):
 
 def read_sweep(path, name):
     w = np.loadtxt(path, skiprows=1)
-    if w.ndim != 2 or w.shape[0] < 20 or not np.all(np.isfinite(w)):
+    if w.ndim != 2 or w.shape[0] < 12 or not np.all(np.isfinite(w)):
         raise rb.BenchError(f"{path.name}: garbled sweep")
     return w[:, 0], np.abs(w[:, 1])
 
@@ -642,6 +663,17 @@ def agree_band(fit):
     raise rb.BenchError("no band holds both the lock point and the 45 degree start in the window")
 
 
+def step_mismatch(e_tr, e_m):
+    """Largest gap between the transistor and model errors as a percentage of the step; fails
+    where it falls in the last STEP_TAIL cycles, since the comparison may then end too soon."""
+    gap = np.abs(np.asarray(e_tr) - np.asarray(e_m))
+    worst = int(np.argmax(gap))
+    if worst >= len(gap) - STEP_TAIL:
+        raise rb.BenchError(f"the largest gap falls at cycle {worst} of {len(gap)}: the step run is "
+                            "too short for the comparison")
+    return float(gap[worst] / abs(e_tr[0]) * 100)
+
+
 def agree(env, fit):
     T = 1 / F_LOOP
     netlist = env.netlist.read_text()
@@ -676,8 +708,7 @@ def agree(env, fit):
     if v_model is None:
         raise rb.BenchError("the transistor start lies outside the fitted curve")
     e_m = step_response(fit, F_LOOP, band, v_model, len(e_tr), thr=0, release_after_fb=True)
-    gap = np.abs(e_tr - e_m)
-    mismatch = float(gap.max() / abs(e_tr[0]) * 100)
+    mismatch = step_mismatch(e_tr, e_m)
     print(f"agree: vctl at release {v_rel:.4f} V (model start {v_model:.4f} V), "
           f"{len(up)} coarse UP and {len(dn)} DN pulses")
     print("agree: transistor error (ps): " + " ".join(f"{x * 1e12:.1f}" for x in e_tr))

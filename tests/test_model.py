@@ -603,3 +603,84 @@ def test_model_chain_takes_the_schematic_tap_buffer_beside_a_flat_line():
     assert lines[-1].lower().startswith(".ends")
     assert any("sky130_fd_pr__pfet_01v8" in line for line in lines)
     assert model.tap_buffer(flat) == []
+
+
+# ---------------------------------------------------------------- shortened runs
+
+def line_wave(path, period, delays, cycles, step=5e-12):
+    """Taps of a line whose t0 -> t360 delay is delays[k] for the edge entering in cycle k."""
+    t = np.arange(0, cycles * period, step)
+    cols = []
+    for tap in range(5):
+        v = np.zeros_like(t)
+        for k in range(cycles):
+            rise = 0.3e-9 + k * period + tap * delays[min(k, len(delays) - 1)] / 4
+            v += 1.8 * (np.clip((t - rise) / 40e-12, 0, 1) - np.clip((t - rise - period / 2) / 40e-12, 0, 1))
+        cols.append(v)
+    cols.append(np.full_like(t, 0.9))
+    names = "time v(clk0) v(clk90) v(clk180) v(clk270) v(clk360) v(xline.vctlp)"
+    np.savetxt(path, np.column_stack([t] + cols), header=names, comments="")
+
+
+def line_env(tmp_path):
+    return type("E", (), {"dir": tmp_path, "vdd": 1.8})()
+
+
+def test_settled_line_reads_its_delay(tmp_path):
+    from benches import model
+    T = 2e-9
+    line_wave(tmp_path / "run.txt", T, [1.5e-9], 8)
+    delay, vp = model.read_line(line_env(tmp_path), "run.txt", 1 / T, 5)
+    assert delay == pytest.approx(1.5e-9, abs=1e-12)
+    assert vp == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("first", [1.8e-9, 1.2e-9])
+def test_line_read_in_its_start_up_fails(tmp_path, first):
+    from benches import model
+    from benches.rqbench import BenchError
+    T = 2e-9
+    # three cycles of start-up, then 1.5 ns: a read from cycle 4 is past it, one from 3 is not
+    line_wave(tmp_path / "run.txt", T, [first] * 3 + [1.5e-9], 8)
+    delay, _ = model.read_line(line_env(tmp_path), "run.txt", 1 / T, 4)
+    assert delay == pytest.approx(1.5e-9, abs=1e-12)
+    with pytest.raises(BenchError, match="too short"):
+        model.read_line(line_env(tmp_path), "run.txt", 1 / T, 3)
+
+
+def test_line_pass_refuses_a_run_that_leaves_too_few_cycles():
+    from benches import model
+    from benches.rqbench import BenchError
+    with pytest.raises(BenchError, match="fewer than"):
+        model.line_pass(None, "lock", None, None, [], {0: (8, 50, 5), 1: (4, 50, 3)})
+    with pytest.raises(BenchError, match="fewer than"):
+        model.line_pass(None, "lock", None, None, [], {0: (6, 50, 0)})
+
+
+def test_every_line_pass_reads_past_its_start_up():
+    from benches import model
+    for lengths in (model.FIRST_PASS, model.LOCK_PASS):
+        assert sorted(lengths) == [0, 1, 2, 3]
+        for cycles, steps, settle in lengths.values():
+            assert settle >= 1 and cycles - settle >= model.READ_CYCLES
+
+
+def test_step_mismatch_is_the_largest_gap_over_the_step():
+    from benches import model
+    e_tr = np.array([200.0, 150, 80, 40, 20, 10, 5, 2, 1, 0, 0, 0]) * PS
+    e_m = np.array([200.0, 140, 60, 35, 20, 12, 6, 2, 1, 0, 0, 0]) * PS
+    assert model.step_mismatch(e_tr, e_m) == pytest.approx(10.0)
+    assert model.step_mismatch(e_m, e_tr) == pytest.approx(10.0)
+
+
+def test_step_mismatch_fails_where_the_largest_gap_is_at_the_end():
+    from benches import model
+    from benches.rqbench import BenchError
+    e_tr = np.array([200.0, 150, 80, 40, 20, 10, 5, 2, 1, 0, 0, 0]) * PS
+    e_m = e_tr.copy()
+    e_m[-model.STEP_TAIL] += 30 * PS
+    with pytest.raises(BenchError, match="too short"):
+        model.step_mismatch(e_tr, e_m)
+    e_m[-model.STEP_TAIL] -= 30 * PS
+    e_m[-model.STEP_TAIL - 1] += 30 * PS
+    assert model.step_mismatch(e_tr, e_m) == pytest.approx(15.0)
