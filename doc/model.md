@@ -105,6 +105,24 @@ first pass's points the low clock's delay follows from the neighbours' change wi
 The change is not linear: at ff_cold, band 3, 0.8 V the line ran 2201 ps at 150 MHz, 2171 ps at
 454 MHz and 2066 ps at 600 MHz (agree bench at ff_cold, commit 4a33209, schematic).
 
+Every line run starts from its operating point with the clock low, and its first cycles are a
+start-up: the first edges take up to three periods to pass the line, and in band 0, where every
+band capacitor's plate floats, the plates relax over about ten cycles. Each run is read from a set
+cycle on, over at least two cycles, as listed in the table below, and the bench fails where the
+delay read a cycle earlier differs by more than 3 %, since the run has then not left its start-up.
+
+| run | cycles | steps a cycle | read from cycle |
+|---|---|---|---|
+| line, first pass | 5 | 30 | 3 |
+| line, second pass, band 0 | 8 | 50 | 5 |
+| line, second pass, bands 1 to 3 | 6 | 50 | 3 |
+
+The second pass clocks a point at 600 MHz only where its delay at its lock clock is within 1.75
+periods of 600 MHz, since at tt every run beyond 1.6 periods lost edges (model bench, commit
+8920758, merged extraction). The coarse pump is swept in steps of
+0.1 V and the fine pump in steps of 0.05 V, which sets v_lo. The agree bench compares the two steps
+over 20 cycles and fails where the largest gap falls in the last five.
+
 Five figures are design values and are not measured at the corner: `late`'s delta (45 ps), the lock
 window's delta_w (22 ps) and the harmonic samplers' delay (130 ps), from the retime block's runs at
 tt, the preset time constant (11 ns) from rq_bias, and S0's share of the line, s = 1/4 (S0 is one
@@ -229,7 +247,22 @@ were not rerun.
 
 ### 3.5 Run time
 
-The agree bench took 13 to 20 minutes a corner with the third line pass (`signoff sim`, one
-corner each, two at a time, on a machine running other simulations), and the model bench
-6 to 16 minutes (the line's second pass the longest part, about 10 minutes at ff_cold). The 48
-runs at 600 MHz add about 4 minutes to each fit.
+The user time of each deck at tt is given in the table below, in seconds (`signoff sim`, one
+corner, two runs at a time on the eight-core machine beside other work, merged extraction). The
+runs before the shortening of section 2 are of commit 8920758 and those after it of commit
+f6ece30.
+
+| deck | model, before | model, after | agree, before | agree, after |
+|---|---|---|---|---|
+| pump | 33.7 | 22.1 | 30.9 | 22.6 |
+| line, first pass | 52.6 | 51.8 | 52.8 | 50.5 |
+| line, second pass | 198.5 | 163.0 | 197.9 | 164.6 |
+| charge on vctl | 18.4 | 18.7 | 18.0 | 19.1 |
+| chain | 43.3 | 43.1 | 45.9 | 41.5 |
+| agree step | | | 157.3 | 153.0 |
+| whole run | 352 | 305 | 507 | 455 |
+
+At ff_cold the fit costs about twice as much (model bench 710 s of user time after the change):
+every operating point of the line decks there takes about 0.9 s, since dynamic gmin stepping
+fails and true gmin stepping follows (28 operating points alone took 25.5 s). rq_div8's flops sit
+at 0.37 V at those operating points, and a nodeset at a logic state did not change that.
