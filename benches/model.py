@@ -27,11 +27,13 @@ F_CLOCK = (150e6, 750e6)           # clock range of the second line pass
 P_PROBE = (1, 0.9, 20e-6)           # band, vctl, current pulled out of vctlp
 F_LOOP = 600e6
 
-# ---- line passes by band: cycles, steps a cycle, cycles before the read ----
+# ---- line runs: cycles, steps a cycle, cycles before the read ----
 # Band 0 leaves every band capacitor's plate floating, and the plates relax over about ten
-# cycles from the operating point, so band 0 keeps its longer runs.
-FIRST_PASS = {0: (5, 30, 3), 1: (5, 30, 3), 2: (5, 30, 3), 3: (5, 30, 3)}
+# cycles from the operating point, so band 0 keeps its longer runs; so do the runs at 600 MHz,
+# whose longest delays settle as slowly at ff_cold.
+FIRST_PASS = (5, 30, 3)
 LOCK_PASS = {0: (8, 50, 5), 1: (6, 50, 3), 2: (6, 50, 3), 3: (6, 50, 3)}
+LOOP_PASS = (8, 50, 5)
 READ_CYCLES = 2                      # least cycles after the settling ones
 SETTLED = 0.03                       # read a cycle earlier within 3 %: past the start-up
 LOOP_REACH = 1.75                    # 600 MHz runs only where the delay at the lock clock is
@@ -154,11 +156,10 @@ def head(env, title, core=None):
 
 # ---------------------------------------------------------------- line curve
 
-def line_deck(env, instances, netlist, runs, lengths, ac=False):
+def line_deck(env, instances, netlist, runs, ac=False):
     """INBUF, line, tap buffers and the divider's input, vctl held by a source; each run
-    (name, band, vctl, current pulled out of vctlp, clock) a short transient of the band's
-    length (cycles, steps a cycle, cycles before the read), and with ac the vctl -> vctlp
-    response at every point."""
+    (name, band, vctl, current pulled out of vctlp, clock, (cycles, steps a cycle, cycles before
+    the read)) a short transient, and with ac the vctl -> vctlp response at every point."""
     v = env.vdd
     d = head(env, "model: line curve")
     d += pick(instances, netlist, {"rq_inbuf", "rq_line", "rq_div8"})
@@ -168,9 +169,8 @@ def line_deck(env, instances, netlist, runs, lengths, ac=False):
           "Vhold vctl 0 0.9 ac 1", "Iprobe xline.vctlp 0 0",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     taps = "v(clk0) v(clk90) v(clk180) v(clk270) v(clk360) v(xline.vctlp)"
-    for name, b, x, ip, f in runs:
+    for name, b, x, ip, f, (cycles, steps, _) in runs:
         T = 1 / f
-        cycles, steps, _ = lengths[b]
         d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}",
               f"alter @vclk[pulse] = [ 0 {v} 0.2n 80p 80p {T / 2 - 80e-12:.6g} {T:.6g} ]",
               f"alter vhold dc={x}", f"alter iprobe dc={ip}",
@@ -221,15 +221,15 @@ def pole(path):
         raise rb.BenchError(f"{path.name}: {e}") from e
 
 
-def line_pass(env, tag, instances, netlist, runs, lengths, ac=False):
-    for b, (cycles, steps, settle) in lengths.items():
+def line_pass(env, tag, instances, netlist, runs, ac=False):
+    for name, *_, (cycles, steps, settle) in runs:
         if settle < 1 or cycles - settle < READ_CYCLES:
-            raise rb.BenchError(f"{tag} pass, band {b}: {cycles} cycles read from cycle {settle} "
-                                f"leave fewer than {READ_CYCLES} cycles to read")
+            raise rb.BenchError(f"{name}: {cycles} cycles read from cycle {settle} leave fewer "
+                                f"than {READ_CYCLES} cycles to read")
     deck = env.dir / f"{tag}.cir"
-    deck.write_text(line_deck(env, instances, netlist, runs, lengths, ac))
+    deck.write_text(line_deck(env, instances, netlist, runs, ac))
     rb.run_ngspice(deck, env.dir / f"{tag}.log", timeout=1800)
-    return {name: read_line(env, name, f, lengths[b][2]) for name, b, x, ip, f in runs}
+    return {name: read_line(env, name, f, length[2]) for name, b, x, ip, f, length in runs}
 
 
 def line_curve(env, instances, netlist):
@@ -240,22 +240,22 @@ def line_curve(env, instances, netlist):
     that the model has each point's delay at two or three clocks (line_by_clock)."""
     n = len(VCTL_POINTS)
     sparse = sorted(set(range(0, n, 2)) | {n - 1})
-    runs = [(f"coarse_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, LINE_FREQ[b])
+    runs = [(f"coarse_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, LINE_FREQ[b], FIRST_PASS)
             for b in range(4) for i in sparse]
-    first = line_pass(env, "coarse", instances, netlist, runs, FIRST_PASS)
+    first = line_pass(env, "coarse", instances, netlist, runs)
     low = [[first[f"coarse_{b}_{i}.txt"][0] if i in sparse else None for i in range(n)]
            for b in range(4)]
     freq = mf.lock_clocks(low, sparse, VCTL_POINTS, LINE_FREQ, F_CLOCK)
-    runs = [(f"lock_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, freq[(b, i)])
+    runs = [(f"lock_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, freq[(b, i)], LOCK_PASS[b])
             for b in range(4) for i in range(n)]
     # the p side's share: three runs at one clock, vctl on either side and vctlp pulled alone
     pb, px, pi = P_PROBE
     pk = VCTL_POINTS.index(px)
-    runs += [(f"probe_{k}.txt", pb, xk, ik, freq[(pb, pk)])
+    runs += [(f"probe_{k}.txt", pb, xk, ik, freq[(pb, pk)], LOCK_PASS[pb])
              for k, (xk, ik) in enumerate([(px - 0.05, 0.0), (px + 0.05, 0.0), (px, pi)])]
-    runs += [(f"loop_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, F_LOOP)
+    runs += [(f"loop_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, F_LOOP, LOOP_PASS)
              for b in range(4) for i in range(n) if freq[(b, i)] * LOOP_REACH >= F_LOOP]
-    second = line_pass(env, "lock", instances, netlist, runs, LOCK_PASS, ac=True)
+    second = line_pass(env, "lock", instances, netlist, runs, ac=True)
     lock = [[second[f"lock_{b}_{i}.txt"][0] for i in range(n)] for b in range(4)]
     loop = [[second.get(f"loop_{b}_{i}.txt", (None,))[0] for i in range(n)] for b in range(4)]
     table, lost, by_clock = mf.line_table(low, lock, loop, freq, sparse, VCTL_POINTS, LINE_FREQ,

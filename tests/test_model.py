@@ -651,18 +651,18 @@ def test_line_read_in_its_start_up_fails(tmp_path, first):
 def test_line_pass_refuses_a_run_that_leaves_too_few_cycles():
     from benches import model
     from benches.rqbench import BenchError
+    runs = [("a.txt", 0, 0.9, 0.0, 600e6, (8, 50, 5)), ("b.txt", 1, 0.9, 0.0, 600e6, (4, 50, 3))]
+    with pytest.raises(BenchError, match="b.txt.*fewer than"):
+        model.line_pass(None, "lock", None, None, runs)
     with pytest.raises(BenchError, match="fewer than"):
-        model.line_pass(None, "lock", None, None, [], {0: (8, 50, 5), 1: (4, 50, 3)})
-    with pytest.raises(BenchError, match="fewer than"):
-        model.line_pass(None, "lock", None, None, [], {0: (6, 50, 0)})
+        model.line_pass(None, "lock", None, None, [("c.txt", 0, 0.9, 0.0, 600e6, (6, 50, 0))])
 
 
 def test_every_line_pass_reads_past_its_start_up():
     from benches import model
-    for lengths in (model.FIRST_PASS, model.LOCK_PASS):
-        assert sorted(lengths) == [0, 1, 2, 3]
-        for cycles, steps, settle in lengths.values():
-            assert settle >= 1 and cycles - settle >= model.READ_CYCLES
+    assert sorted(model.LOCK_PASS) == [0, 1, 2, 3]
+    for cycles, steps, settle in [model.FIRST_PASS, model.LOOP_PASS, *model.LOCK_PASS.values()]:
+        assert settle >= 1 and cycles - settle >= model.READ_CYCLES
 
 
 def test_step_mismatch_is_the_largest_gap_over_the_step():
