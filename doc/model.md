@@ -115,13 +115,19 @@ delay read a cycle earlier differs by more than 3 %, since the run has then not 
 |---|---|---|---|
 | line, first pass | 5 | 30 | 3 |
 | line, second pass, band 0 | 8 | 50 | 5 |
-| line, second pass, bands 1 to 3 | 6 | 50 | 3 |
+| line, second pass, bands 1 to 3 at the lock clock | 6 | 50 | 3 |
+| line, second pass at 600 MHz | 8 | 50 | 5 |
+
+The runs at 600 MHz keep their length because at ff_cold those whose delay nears 1.5 periods
+settle as slowly as band 0 (band 2 at 0.7 V read 2224 ps from the fifth cycle and 2254 ps from the
+third, and at 0.6 V lost its edges when read from the third; model bench at ff_cold, commits
+8920758 and f6ece30, merged extraction).
 
 The second pass clocks a point at 600 MHz only where its delay at its lock clock is within 1.75
 periods of 600 MHz, since at tt every run beyond 1.6 periods lost edges (model bench, commit
-8920758, merged extraction). The coarse pump is swept in steps of
-0.1 V and the fine pump in steps of 0.05 V, which sets v_lo. The agree bench compares the two steps
-over 20 cycles and fails where the largest gap falls in the last five.
+8920758, merged extraction). The coarse pump is swept in steps of 0.1 V and the fine pump in steps
+of 0.05 V, which sets v_lo. The agree bench compares the two steps over 20 cycles and fails where
+the largest gap falls in the last five.
 
 Five figures are design values and are not measured at the corner: `late`'s delta (45 ps), the lock
 window's delta_w (22 ps) and the harmonic samplers' delay (130 ps), from the retime block's runs at
@@ -249,20 +255,23 @@ were not rerun.
 
 The user time of each deck at tt is given in the table below, in seconds (`signoff sim`, one
 corner, two runs at a time on the eight-core machine beside other work, merged extraction). The
-runs before the shortening of section 2 are of commit 8920758 and those after it of commit
-f6ece30.
+runs before the shortening of section 2 are of commit 8920758 (load average 2 to 18) and those
+after it of commit d5a1a6f (load average 3 to 5).
 
 | deck | model, before | model, after | agree, before | agree, after |
 |---|---|---|---|---|
-| pump | 33.7 | 22.1 | 30.9 | 22.6 |
-| line, first pass | 52.6 | 51.8 | 52.8 | 50.5 |
-| line, second pass | 198.5 | 163.0 | 197.9 | 164.6 |
-| charge on vctl | 18.4 | 18.7 | 18.0 | 19.1 |
-| chain | 43.3 | 43.1 | 45.9 | 41.5 |
-| agree step | | | 157.3 | 153.0 |
-| whole run | 352 | 305 | 507 | 455 |
+| pump | 33.7 | 21.4 | 30.9 | 20.6 |
+| line, first pass | 52.6 | 51.8 | 52.8 | 47.8 |
+| line, second pass | 198.5 | 151.9 | 197.9 | 162.0 |
+| charge on vctl | 18.4 | 18.1 | 18.0 | 17.2 |
+| chain | 43.3 | 41.5 | 45.9 | 41.7 |
+| agree step | | | 157.3 | 114.4 |
+| whole run | 352 | 290 | 507 | 408 |
 
-At ff_cold the fit costs about twice as much (model bench 710 s of user time after the change):
-every operating point of the line decks there takes about 0.9 s, since dynamic gmin stepping
-fails and true gmin stepping follows (28 operating points alone took 25.5 s). rq_div8's flops sit
-at 0.37 V at those operating points, and a nodeset at a logic state did not change that.
+The same runs at ff_cold took 773 and 661 s (model) and 891 and 796 s (agree). The agree step's
+user time follows the machine's load more than its length: at ff_cold it took 117.0 s over 56
+cycles and 116.8 s over 46. The second line pass writes 19 % fewer time points at tt (45015
+against 55899) and 13 % fewer at ff_cold, where its user time fell from 479 to 418 s. At ff_cold every operating point of the line decks takes about 0.9 s,
+since dynamic gmin stepping fails and true gmin stepping follows (28 operating points alone took
+25.5 s). rq_div8's flops sit at 0.37 V at those operating points, and a nodeset at a logic state did
+not change that.
