@@ -86,7 +86,8 @@ delay, for the logic's bench.
 ## 2. Fit
 
 The bench `model` (`benches/model.py`) fits the model at the corner that signoff hands over, from
-transistor runs of the blocks in rq_core's own wiring:
+transistor runs of the blocks in rq_core's own wiring. The bench writes and runs the decks and
+reads their waveforms, and `model/fit.py` turns what they measure into the corner's Fit:
 
 | run | blocks | fitted |
 |---|---|---|
@@ -103,6 +104,30 @@ reference clock, linear in the clock between them and along the end segments bey
 first pass's points the low clock's delay follows from the neighbours' change with the clock.
 The change is not linear: at ff_cold, band 3, 0.8 V the line ran 2201 ps at 150 MHz, 2171 ps at
 454 MHz and 2066 ps at 600 MHz (agree bench at ff_cold, commit 4a33209, schematic).
+
+Every line run starts from its operating point with the clock low, and its first cycles are a
+start-up: the first edges take up to three periods to pass the line, and in band 0, where every
+band capacitor's plate floats, the plates relax over about ten cycles. Each run is read from a set
+cycle on, over at least two cycles, as listed in the table below, and the bench fails where the
+delay read a cycle earlier differs by more than 3 %, since the run has then not left its start-up.
+
+| run | cycles | steps a cycle | read from cycle |
+|---|---|---|---|
+| line, first pass | 5 | 30 | 3 |
+| line, second pass, band 0 | 8 | 50 | 5 |
+| line, second pass, bands 1 to 3 at the lock clock | 6 | 50 | 3 |
+| line, second pass at 600 MHz | 8 | 50 | 5 |
+
+The runs at 600 MHz keep their length because at ff_cold those whose delay nears 1.5 periods
+settle as slowly as band 0 (band 2 at 0.7 V read 2224 ps from the fifth cycle and 2254 ps from the
+third, and at 0.6 V lost its edges when read from the third; model bench at ff_cold, commits
+8920758 and f6ece30, merged extraction).
+
+The second pass clocks a point at 600 MHz only where its delay at its lock clock is within 1.75
+periods of 600 MHz, since at tt every run beyond 1.6 periods lost edges (model bench, commit
+8920758, merged extraction). The coarse pump is swept in steps of 0.1 V and the fine pump in steps
+of 0.05 V, which sets v_lo. The agree bench compares the two steps over 20 cycles and fails where
+the largest gap falls in the last five.
 
 Five figures are design values and are not measured at the corner: `late`'s delta (45 ps), the lock
 window's delta_w (22 ps) and the harmonic samplers' delay (130 ps), from the retime block's runs at
@@ -228,7 +253,25 @@ were not rerun.
 
 ### 3.5 Run time
 
-The agree bench took 13 to 20 minutes a corner with the third line pass (`signoff sim`, one
-corner each, two at a time, on a machine running other simulations), and the model bench
-6 to 16 minutes (the line's second pass the longest part, about 10 minutes at ff_cold). The 48
-runs at 600 MHz add about 4 minutes to each fit.
+The user time of each deck at tt is given in the table below, in seconds (`signoff sim`, one
+corner, two runs at a time on the eight-core machine beside other work, merged extraction). The
+runs before the shortening of section 2 are of commit 8920758 (load average 2 to 18) and those
+after it of commit d5a1a6f (load average 3 to 5).
+
+| deck | model, before | model, after | agree, before | agree, after |
+|---|---|---|---|---|
+| pump | 33.7 | 21.4 | 30.9 | 20.6 |
+| line, first pass | 52.6 | 51.8 | 52.8 | 47.8 |
+| line, second pass | 198.5 | 151.9 | 197.9 | 162.0 |
+| charge on vctl | 18.4 | 18.1 | 18.0 | 17.2 |
+| chain | 43.3 | 41.5 | 45.9 | 41.7 |
+| agree step | | | 157.3 | 114.4 |
+| whole run | 352 | 290 | 507 | 408 |
+
+The same runs at ff_cold took 773 and 661 s (model) and 891 and 796 s (agree). The agree step's
+user time follows the machine's load more than its length: at ff_cold it took 117.0 s over 56
+cycles and 116.8 s over 46. The second line pass writes 19 % fewer time points at tt (45015
+against 55899) and 13 % fewer at ff_cold, where its user time fell from 479 to 418 s. At ff_cold every operating point of the line decks takes about 0.9 s,
+since dynamic gmin stepping fails and true gmin stepping follows (28 operating points alone took
+25.5 s). rq_div8's flops sit at 0.37 V at those operating points, and a nodeset at a logic state did
+not change that.
