@@ -3,9 +3,11 @@
 ## 1. Budget
 
 `.ci/run` runs pytest and then `signoff run` on every configuration. It must end within 120
-minutes on a machine that may have only two cores, so the whole of CI is held under about 180
-core-minutes. The time comes out of shorter runs and fewer wasted cycles. No row, corner,
-temperature, frequency or mismatch sample is left out, and every figure keeps its definition.
+minutes on a machine that may have only two cores, so the whole of CI is held to at most 150
+core-minutes of user time, aiming at 110 (75 minutes on two cores, about 25 on eight). The time
+comes out of shorter runs and fewer wasted cycles. No row, corner, temperature, frequency or
+mismatch sample is left out, and every figure keeps its definition. Sections 2 to 10 record the
+earlier runs, when the budget was 180 core-minutes. Section 11 gives the runs on two cores.
 
 ## 2. Time by bench
 
