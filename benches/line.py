@@ -209,9 +209,10 @@ def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NE
     return "\n".join(d) + "\n"
 
 
-def sweep_deck(env, fin):
+def sweep_deck(env, fin, cut=False):
     """The line's delay against vctl in every band: input buffer, line and loaded tap buffers,
-    vctl and vduty from sources."""
+    vctl and vduty from sources. With cut, each band's transient ends after the first step whose
+    delay passes one period (sweep_cut), since the slower steps cannot move the lock point."""
     v, T = env.vdd, 1.0 / fin
     d = [f"* line bench: line delay against vctl, {env.corner}, {fin / 1e6:g} MHz",
          f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
@@ -234,12 +235,47 @@ def sweep_deck(env, fin):
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "save " + " ".join(WAVES[:5])]
     for b in range(4):
-        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}",
-              f"tran {T / SWEEP_STEPS:.4g} {len(SWEEP_VCTL) * seg:.6g} 0 {T / SWEEP_STEPS:.4g}",
-              f"wrdata sweep_{b}.txt " + " ".join(WAVES[:5]),
-              "destroy all"]
+        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}"]
+        head, loop = sweep_cut(fin, v) if cut else ([], [])
+        d += head
+        d.append(f"tran {T / SWEEP_STEPS:.4g} {len(SWEEP_VCTL) * seg:.6g} 0 {T / SWEEP_STEPS:.4g}")
+        d += loop
+        d += [f"wrdata sweep_{b}.txt " + " ".join(WAVES[:5]), "destroy all"]
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
+
+
+def sweep_cut(fin, vdd):
+    """Control lines that pause a band's sweep at the end of each step but the last, and end it
+    where the step's settled cycles carry one input edge from clk0 to clk360 in more than one
+    period. Each tap's edge is the first after the last tap's, so every stage is read as under
+    one period, as line_delay pairs them. A measure that fails leaves its -1 in place, and the
+    sweep goes on."""
+    T = 1.0 / fin
+    seg = SWEEP_CYCLES * T
+    taps = WAVES[:5]
+    head = [f"let t_step = {seg:.9g}", "let past = 0", "stop when time > $&t_step"]
+    loop = ["while past = 0",
+            f"  let t_read = t_step - {(SWEEP_CYCLES - SWEEP_SETTLE) * T:.9g}"]
+    loop += [f"  let e{k} = -1" for k in range(len(taps))]
+    loop.append(f"  meas tran e0 when {taps[0]}={vdd / 2:.6g} rise=1 td=$&t_read")
+    for k in range(1, len(taps)):
+        loop.append(f"  meas tran e{k} when {taps[k]}={vdd / 2:.6g} rise=1 td=$&e{k - 1}")
+    order = " * ".join(f"(e{k} gt e{k - 1})" for k in range(1, len(taps)))
+    loop += [f"  let past = (e0 gt t_read) * {order} * (e4 lt t_step) * (e4 - e0 gt {T:.9g})",
+             "  if past = 0",
+             "    delete all",
+             f"    let t_step = t_step + {seg:.9g}",
+             f"    if t_step gt {(len(SWEEP_VCTL) - 0.5) * seg:.9g}",
+             "      resume",
+             "      break",
+             "    end",
+             "    stop when time > $&t_step",
+             "    resume",
+             "  end",
+             "end",
+             "delete all"]
+    return head, loop
 
 
 # ------------------------------------------------------------------------------
@@ -247,7 +283,8 @@ def sweep_deck(env, fin):
 # ------------------------------------------------------------------------------
 def sweep_delays(folder, fin, vdd):
     """{(band, vctl): delay} of every sweep step in which every tap passed every edge, and
-    {(band, vctl): phase} of clk0's rising edges after the input's, within one period."""
+    {(band, vctl): phase} of clk0's rising edges after the input's, within one period. A band's
+    sweep may end early only just after a step whose delay passed one period."""
     T = 1.0 / fin
     seg = SWEEP_CYCLES * T
     pts, phases = {}, {}
@@ -267,6 +304,14 @@ def sweep_delays(folder, fin, vdd):
                 r0 = edges.crossings(t[inside], w["v(clk0)"][inside], vdd / 2)
                 r0 = r0[r0 > k * seg + SWEEP_SETTLE * T]
                 phases[(b, x)] = float(np.median((r0 - 0.2e-9) % T))
+
+        # a band cut short must end on a step whose delay passed one period
+        steps = int(np.floor(t[-1] / seg * (1 + 1e-9)))
+        if steps < len(SWEEP_VCTL):
+            x = SWEEP_VCTL[steps - 1] if steps >= 1 else None
+            if x is None or pts.get((b, x), 0.0) <= T:
+                raise rb.BenchError(f"sweep of band {b} ends after {steps} of "
+                                    f"{len(SWEEP_VCTL)} steps, on no delay past one period")
     return pts, phases
 
 
@@ -439,8 +484,8 @@ def main():
         cycles = int(os.environ.get("RQ_LINE_CYCLES", "0")) or None
 
         deck = env.dir / "sweep.cir"
-        deck.write_text(sweep_deck(env, fin))
-        rb.run_ngspice(deck, env.dir / "sweep.log", check_measures=False)
+        deck.write_text(sweep_deck(env, fin, cut=True))
+        rb.run_ngspice(deck, env.dir / "sweep.log", check_measures=False, stops=True)
         pts, phases = sweep_delays(env.dir, fin, env.vdd)
         for b in range(4):
             row = " ".join(f"{pts[(b, x)] * 1e12:.0f}" if (b, x) in pts else "lost"

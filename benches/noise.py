@@ -514,8 +514,8 @@ def main():
 
         # band and start point, as the line bench finds them
         deck = env.dir / "sweep.cir"
-        deck.write_text(line.sweep_deck(env, FIN))
-        rb.run_ngspice(deck, env.dir / "sweep.log", check_measures=False)
+        deck.write_text(line.sweep_deck(env, FIN, cut=True))
+        rb.run_ngspice(deck, env.dir / "sweep.log", check_measures=False, stops=True)
         pts, phases = line.sweep_delays(env.dir, FIN, env.vdd)
         band, v_start = line.choose_band(pts, T)
         near = min((x for (b, x) in phases if b == band), key=lambda x: abs(x - v_start))

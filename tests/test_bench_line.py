@@ -51,6 +51,59 @@ def test_sweep_fails_on_a_missing_or_garbled_file(tmp_path):
         line.sweep_delays(tmp_path, FIN, VDD)
 
 
+def sweep_file(path, delays):
+    """One band's sweep waves with the line's delay at each step in delays, four equal stages;
+    the file ends with the last step given."""
+    seg = line.SWEEP_CYCLES * T
+    t = np.arange(0, len(delays) * seg + T / 2, T / 100)
+    clk0 = 0.3e-9 + np.arange(len(delays) * line.SWEEP_CYCLES + 1) * T
+    step = np.minimum((clk0 // seg).astype(int), len(delays) - 1)
+    stage = np.asarray(delays)[step] / 4
+    cols = [t] + [clock(t, clk0 + k * stage, 0.5) for k in range(5)]
+    np.savetxt(path, np.column_stack(cols), header=" ".join(["time"] + line.WAVES[:5]),
+               comments="")
+
+
+def test_sweep_cut_short_after_a_delay_past_one_period(tmp_path):
+    delays = [0.6 * T, 0.7 * T, 0.8 * T, 0.9 * T, 1.1 * T]
+    for b in range(4):
+        sweep_file(tmp_path / f"sweep_{b}.txt", delays)
+    pts, phases = line.sweep_delays(tmp_path, FIN, VDD)
+    curve = {x: d for (b, x), d in pts.items() if b == 2}
+    assert sorted(curve) == sorted(line.SWEEP_VCTL[:5])
+    assert curve[line.SWEEP_VCTL[4]] == pytest.approx(1.1 * T, rel=1e-3)
+    assert curve[line.SWEEP_VCTL[0]] == pytest.approx(0.6 * T, rel=1e-3)
+    assert line.choose_band(pts, T, window=(0.55, 1.35))[1] == pytest.approx(
+        line.vctl_for(curve, T))
+
+
+def test_sweep_cut_short_before_one_period_fails(tmp_path):
+    for b in range(4):
+        sweep_file(tmp_path / f"sweep_{b}.txt", [0.6 * T, 1.2 * T])
+    sweep_file(tmp_path / "sweep_1.txt", [0.6 * T, 0.8 * T, 0.9 * T])
+    with pytest.raises(rb.BenchError, match="band 1 ends after 3 of 8 steps"):
+        line.sweep_delays(tmp_path, FIN, VDD)
+
+
+def test_sweep_deck_cuts_each_band_only_when_asked(tmp_path):
+    env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
+                                netlist=tmp_path / "c.spice")
+    assert "stop when" not in line.sweep_deck(env, FIN)
+    deck = line.sweep_deck(env, FIN, cut=True)
+    seg = line.SWEEP_CYCLES * T
+    assert deck.count("\ntran ") == 4 and deck.count(f"let t_step = {seg:.9g}") == 4
+    band = deck.split("\ntran ")[1]
+    t_read = (line.SWEEP_CYCLES - line.SWEEP_SETTLE) * T
+    assert f"let t_read = t_step - {t_read:.9g}" in band
+    assert "meas tran e0 when v(clk0)=0.9 rise=1 td=$&t_read" in band
+    assert "meas tran e4 when v(clk360)=0.9 rise=1 td=$&e3" in band
+    assert f"(e4 lt t_step) * (e4 - e0 gt {T:.9g})" in band
+    # no pause after the last step, and the old stop is deleted before each new one
+    assert f"if t_step gt {7.5 * seg:.9g}" in band
+    assert band.index("delete all") < band.index("let t_step = t_step")
+    assert band.index("wrdata sweep_0.txt") > band.rindex("delete all")
+
+
 # ---- figures from waveforms ----
 def clock(t, rises, duty):
     """0 / 1.8 V clock with 60 ps linear edges whose mid-points lie at rises and rises + duty T."""
