@@ -250,7 +250,9 @@ def sweep_cut(fin, vdd):
     where the step's settled cycles carry one input edge from clk0 to clk360 in more than one
     period. Each tap's edge is the first after the last tap's, so every stage is read as under
     one period, as line_delay pairs them. A measure that fails leaves its -1 in place, and the
-    sweep goes on."""
+    sweep goes on. Note that a pause restarts the time step: at ff_cold, 700 MHz the steps after
+    one moved by up to 0.4 %, while the band taken kept its lock point and clk0 phase within
+    1e-9 of their values."""
     T = 1.0 / fin
     seg = SWEEP_CYCLES * T
     taps = WAVES[:5]
