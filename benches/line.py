@@ -308,13 +308,18 @@ def sweep_delays(folder, fin, vdd):
                 phases[(b, x)] = float(np.median((r0 - 0.2e-9) % T))
 
         # a band cut short must end on a step whose delay passed one period
-        steps = int(np.floor(t[-1] / seg * (1 + 1e-9)))
+        steps = steps_run(t[-1], fin)
         if steps < len(SWEEP_VCTL):
             x = SWEEP_VCTL[steps - 1] if steps >= 1 else None
             if x is None or pts.get((b, x), 0.0) <= T:
                 raise rb.BenchError(f"sweep of band {b} ends after {steps} of "
                                     f"{len(SWEEP_VCTL)} steps, on no delay past one period")
     return pts, phases
+
+
+def steps_run(t_end, fin):
+    """Sweep steps that a band's transient ending at t_end ran in full."""
+    return min(int(np.floor(t_end / (SWEEP_CYCLES / fin) * (1 + 1e-9))), len(SWEEP_VCTL))
 
 
 def vctl_for(curve, target):
@@ -490,8 +495,9 @@ def main():
         rb.run_ngspice(deck, env.dir / "sweep.log", check_measures=False, stops=True)
         pts, phases = sweep_delays(env.dir, fin, env.vdd)
         for b in range(4):
-            row = " ".join(f"{pts[(b, x)] * 1e12:.0f}" if (b, x) in pts else "lost"
-                           for x in SWEEP_VCTL)
+            ran = steps_run(wave.load(env.dir / f"sweep_{b}.txt", ["time"])["time"][-1], fin)
+            row = " ".join(f"{pts[(b, x)] * 1e12:.0f}" if (b, x) in pts else
+                           "lost" if k < ran else "cut" for k, x in enumerate(SWEEP_VCTL))
             print(f"sweep band {b} delay_ps at vctl {SWEEP_VCTL}: {row}")
         band, v_start = choose_band(pts, T)
         near = min((x for (b, x) in phases if b == band), key=lambda x: abs(x - v_start))

@@ -77,6 +77,14 @@ def test_sweep_cut_short_after_a_delay_past_one_period(tmp_path):
         line.vctl_for(curve, T))
 
 
+def test_steps_run_counts_whole_steps_only():
+    seg = line.SWEEP_CYCLES * T
+    assert line.steps_run(3 * seg + 1e-12, FIN) == 3
+    assert line.steps_run(3 * seg - 1e-12, FIN) == 2
+    assert line.steps_run(len(line.SWEEP_VCTL) * seg, FIN) == len(line.SWEEP_VCTL)
+    assert line.steps_run(len(line.SWEEP_VCTL) * seg * 1.01, FIN) == len(line.SWEEP_VCTL)
+
+
 def test_sweep_cut_short_before_one_period_fails(tmp_path):
     for b in range(4):
         sweep_file(tmp_path / f"sweep_{b}.txt", [0.6 * T, 1.2 * T])
