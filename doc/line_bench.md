@@ -21,8 +21,10 @@ and then rises.
 A run at one corner, frequency and mismatch sample takes two ngspice processes.
 
 1. The line's delay against vctl is measured in each band, with vctl stepped down from 1.35 to
-   0.55 V in one transient a band, stage by stage (`meas/linedelay.py`). The band whose lock
-   point lies nearest the middle of the control window is taken, and vctl starts there.
+   0.55 V in one transient a band, stage by stage (`meas/linedelay.py`). Each band's transient
+   ends after the first step whose delay passes one period, since the slower steps cannot move
+   its lock point. The band whose lock point lies nearest the middle of the control window is
+   taken, and vctl starts there.
 2. One transient for each input duty, in one process, so that both see the same mismatch
    sample, each with the duty loop from its reset state. vctl is held by an ideal switch until
    PFD_F is released, a quarter period after the ninth clk0 edge, while clk0 and clk360 are both
@@ -32,8 +34,12 @@ A run at one corner, frequency and mismatch sample takes two ngspice processes.
    to the same point; with the 55 % input released from the start point as well, its first
    comparisons kicked vctl by about 34 mV and the fine loop took some 60 cycles to come back.
 
-The first transient runs 96 cycles from 700 MHz and 72 below (where the fine loop at ff_cold
-drifts longest), the second 72. The second still needs them: until the duty loop has corrected
+Each transient ends once it has settled. From cycle 28, and every four cycles after, the deck
+compares the cycle means of vctl and of the four lane taps' duty with those 16 cycles earlier,
+and ends the transient once vctl has moved by less than 0.2 ps of line delay (through the
+sweep's gain) and the mean duty by less than 0.01 %. The first transient runs at most 200 cycles
+and the second 120. The bench reads each stop again from the waveforms and fails where they
+disagree. The second transient still needs its own settling: until the duty loop has corrected
 the input, the line's delay depends on the input duty (at ff_cold, 400 MHz the 55 % input starts
 about 22 ps off the first transient's lock point, overshoots by 3 ps at cycle 13, and stays
 within 2 ps of its final value from about cycle 22). Each
