@@ -341,3 +341,188 @@ at ff_cold did not finish within its 6 minutes, so rj_estimate (a stretch row) w
 there. Its time limit was raised to 15 minutes after the run, which was not rerun through CI.
 Cheaper fault reruns (a fault on a row of a shorter bench, or a shorter model bench) are the next
 step to bring CI back within 60 minutes.
+
+## 11. Two cores
+
+### 11.1 The plan and the recount
+
+A CI run may land on a machine with two cores, where it must still end within 120 minutes. The
+run of commit 1e38903 (`.ci/run` in a fresh clone, eight cores) took 55.5 minutes and 272
+core-minutes of user time, at least 136 minutes on two cores. Its benches' shares, from each run
+folder's command.log.cmd to its command.log, were loop 51, line 73, agree 38, model 29, tune 15,
+noise 12, flow 6 and the three faults' reruns about 45 core-minutes. pytest took 3.6 core-minutes
+when rerun alone (216 s of user time at commit 1e38903) and the drawn line's configuration 3.3
+(200 s), which the shares above leave out. The benches were made cheaper one at a time, as the
+sections below give. `tools/run_times.py` prints the minutes by bench and fault of a run's
+folders, and section 11.7 gives them for the runs of this section.
+
+A shortened run was judged against the old bench on the same netlists, whose figures are those of
+the CI run of commit a8251b1 (the datasheet's results of that run). The old bench was rerun on
+each corner it was compared at and gave those figures again. Times in sections 11.2 to 11.6 are
+user time from `time` on the shared eight-core machine at a load of 3 to 8, so they compare only
+runs made side by side.
+
+### 11.2 Loop
+
+From commit 99eaf47 the loop transient runs with a maximum step of T/100 where it had T/200, and
+from commit 474010f the bench fails where lock is declared only after the 48-cycle window starts,
+or where the phase error has not settled within 10 ps of the window's mean by then. The circuit,
+the 600 MHz clock, the 90 degree start, the 240 cycles, the line sweep and the law run are
+unchanged.
+
+At tt the old bench spent about 705 of its 764 user-seconds in the loop transient, 49 s in the
+line sweep and 10 s in the law run. Of the transient's 212.8 time points a cycle, 191.9 were steps
+at the T/200 maximum and about 21 were shortened at the edges by the truncation error. The ways
+tried at tt are compared in the table below (ngspice alone on copies of the deck).
+
+| run | points a cycle in the window | transient user time (s) | settle_cycles | static_error_ps | dj_pp_ps |
+|---|---|---|---|---|---|
+| T/200 throughout | 212.8 | 705 | 16 | 4.918 | 0.1612 |
+| T/100 throughout | 113.0 | 368 | 16 | 4.609 | 0.1627 |
+| T/50 throughout | 72.9 | 309 | 15 | 4.258 | 5.479 |
+| T/50, PWL breakpoints every T/110 in the window | 502.5 | 471 | 16 | 4.997 | 1.853 |
+| no step limit, then T/200 from cycle 188 (stop and resume) | 212.8 | 377 | 16 | 5.033 | 1.504 |
+
+A step held at T/200 in the window alone does not pay. Each breakpoint of a PWL source drops the
+integration to first order and cuts the next step to a tenth of the gap. A resumed run can take
+only tstep or no step limit. Any change of step also moves the loop's lock point by about 0.7 ps,
+which the window reads as jitter while the fine loop settles again, so a switch would have to lead
+the window by about 25 cycles. A tighter truncation tolerance at T/100 (xtrtol=1, at ff_cold) took
+631 s against 490 s and gave 0.340 ps of jitter. Reading two settled cycles of each line-sweep
+step where three are read moves the start voltage by 1.5 mV, so the sweep is unchanged.
+
+The user time of each run is given below (minutes, the two runs of a row side by side but at
+ss_hot).
+
+| corner | commit 8920758 | commit 474010f |
+|---|---|---|
+| tt | 10.87 | 7.38 |
+| ss_hot | 9.42 | 7.72 |
+| ff_cold | 15.35 | 10.66 |
+
+The figures are given in the table below, old bench / new bench (extracted line).
+
+| corner | settle_cycles | overshoot_pct | static_error_ps | dj_pp_ps | power_mw |
+|---|---|---|---|---|---|
+| tt | 16 / 16 | 3.942 / 4.007 | 4.918 / 4.609 | 0.1611 / 0.1627 | 6.472 / 6.477 |
+| ss_hot | 23 / 23 | 6.584 / 6.702 | 3.967 / 4.365 | 0.1533 / 0.3142 | |
+| ff_cold | 14 / 16 | 0.004592 / 0.00706 | 11.29 / 10.03 | 0.1729 / 0.1789 | |
+
+Three figures move by more than 2 % of their limits, each with the step. dj_pp_ps at ss_hot moves
+by 0.16 ps (2.0 % of 8 ps), from a pattern of about 0.04 ps on every fourth rising edge of clk90.
+static_error_ps at ff_cold moves by 1.26 ps (5.0 %), because the simulated lock point moved (vctl
+0.19 mV lower; a cubic fit of the crossings reads 10.19 ps, so the interpolation is not the
+cause). settle_cycles at ff_cold moves by two cycles (3.3 %), following that move of the final
+value. Every figure keeps its verdict, lock is declared at cycle 180 at every corner, and no
+coarse pulse comes in lock.
+
+### 11.3 Line and noise
+
+From commit 9c3c842 the lock deck uses KLU, which gives the Sparse 1.3 waveforms to 1e-10 at tt,
+700 MHz in about half the time, and each lock transient ends once settled (Line bench, section
+2): from cycle 28, every four cycles, the deck compares the cycle means of vctl and of the lane
+taps' duty with those 16 cycles earlier, and stops once vctl has moved by less than 0.2 ps of line
+delay and the duty by less than 0.01 %, within caps of 200 and 120 cycles. The bench reads each
+stop again from the waveforms and fails where they disagree, and its settling counts must still
+end before the 16-cycle window. From commit f26fd93 each band's sweep ends after the first step
+whose delay passes one period, and a band that ends early must end on such a step, read again
+from the waveforms. The band and start are those of the whole sweep at every corner (equal to the
+last bit at ss_hot, 700 MHz and at all three corners at 600 MHz, within 2e-11 V at tt, 700 MHz).
+The noise bench takes the same sweep and KLU in its lock and kick transients.
+
+The ways measured and refused are these. A step of 15 ps, 20 ps or T/100 in the lock deck moves a
+spacing by more than 0.1 degree at some corner, and at ff_cold the fine loop's error in lock then
+moves in a four-cycle pattern of 3.2 to 4.5 ps against 0.7 ps at 10 ps, beyond the 2 ps that the
+settling check allows. KLU in the sweep moved ff_cold's start by 36 uV and clk0's phase by 1.2 ps.
+The operating point at ff_cold costs 0.57 s with its gmin stepping, so the 40 to 60 s of ff_cold's
+sweep are the transient's own.
+
+The user time of the runs is given below (seconds; old bench of commit 8920758 and new of commit
+9fd9102, then commit 6091df1 for the sweep's cut).
+
+| run | old | new |
+|---|---|---|
+| tt, 400 and 700 MHz | 324 | 263 |
+| ss_hot, 400 and 700 MHz | 285 | 324 |
+| ff_cold, 400 and 700 MHz | 424 | 396 |
+| one mismatch sample at tt, 700 MHz | 121 to 149 | 77 to 141 |
+| tt, 700 MHz, side by side, before and after the sweep's cut | 79.0 | 69.2 |
+| noise, tt / ss_hot / ff_cold | 199 / 208 / 236 | 171 / 174 / 196 |
+
+At commit 6091df1 the 26 runs took 39.1 core-minutes at a load of 3 to 5 (`--corner tt --samples
+20 -j 3` 28.6, ss_hot 5.2, ff_cold 5.3). The figures are given in the table below.
+
+| run | spacing_error_deg, old / new | duty_error_pct, old / new |
+|---|---|---|
+| tt, 400 / 700 MHz | 0.6926 / 0.6910, 1.0891 / 1.0747 | 0.5838 / 0.5845, 0.1787 / 0.1762 |
+| ss_hot, 400 / 700 MHz | 0.7100 / 0.7064, 1.5919 / 1.7608 | 0.5951 / 0.5954, 0.4167 / 0.4204 |
+| ff_cold, 400 / 700 MHz | 0.3859 / 0.3861, 2.1569 / 2.1705 | 0.5533 / 0.5527, 0.4003 / 0.3976 |
+| worst of 20 samples | 12.2297 / 12.2443 (sample 12) | 1.1904 (9) / 1.1908 (1) |
+
+The old bench was run on all 20 samples, and no sample moves by more than 0.6 % of its limit. The
+spacing at ss_hot, 700 MHz moves by 3.4 % of its limit, because the old run read the fine loop
+before it had settled (Design failures, note 104): both inputs now read a static error of
++7.5 ps, against +3.0 and +6.6 ps. rj_rms_ps is unchanged at every corner (0.4071 at tt).
+
+### 11.4 Model and agree
+
+From commit f0b7347 the fit lives in `model/fit.py` beside the equations, and benches/model.py
+measures, fits through it, runs the model and prints. From commit d5a1a6f the fit's runs are cut
+where the figures hold (Loop model, section 3.5): the second line pass runs 6 cycles read from
+the third in bands 1 to 3 at their lock clocks (8 from the fifth before), a point is clocked at
+600 MHz only where its delay at its lock clock is within 1.75 periods, the coarse pump is swept in
+steps of 0.1 V, and the agree bench compares its step over 20 cycles (30 before; the largest gap
+falls at cycle 2, 9 and 7 at tt, ss_hot and ff_cold). Band 0 and the runs at 600 MHz keep 8 cycles
+read from the fifth, since band 0's band-capacitor plates float and relax for about ten cycles
+after the start-up. The bench fails where a line run's delay read a cycle earlier differs by more
+than 3 %, and where the agree step's largest gap falls in the last five cycles compared.
+
+Measured and refused: 25 steps a cycle in the line pass moved delays by up to 39 ps, a 20 ps
+chain step moved Td by 8 ps, and a 12-cycle warm-up of the agree step moved step_mismatch_pct at
+tt from 10.95 to 11.22 %.
+
+The user time of each run is given below (minutes, two runs at a time).
+
+| run | tt, before / after | ss_hot, after | ff_cold, before / after |
+|---|---|---|---|
+| model | 5.87 / 4.84 | 6.40 | 12.88 / 11.01 |
+| agree | 8.44 / 6.80 | 7.45 | 14.85 / 13.27 |
+| model, fault cpf_diode_on_band_node | 4.46 (after) | | |
+
+The figures are given in the table below (old / new).
+
+| row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold_start_us | 1.50 / 1.50 | 1.34 / 1.34 | 1.42 / 1.42 |
+| fine_bw_mhz | 10.39 / 10.33 | 13.63 / 13.63 | 9.253 / 9.255 |
+| step_mismatch_pct | 10.95 / 10.49 | 7.835 / 7.861 | 7.786 / 7.764 |
+| fine_bw_mhz, fault cpf_diode_on_band_node | 74.75 / 74.75 | | |
+
+step_mismatch_pct at tt moves by 2.3 % of its limit: band 1's point at 0.7 V reads 4 ps shorter
+from the third cycle, so its 600 MHz delay (carried from its other clocks) is 6 ps shorter and the
+45 degree start lies 0.6 mV lower.
+
+### 11.5 Tune
+
+Each tune run simulates INBUF, the line and the tap buffers in five decks: the bias point, the
+vduty search, the first pass on slow clocks, the lock passes and the late scan. At commit 8920758
+a run at tt, 27 C took 58 s of user time, of which the late scan took 25 s, the lock passes 17 s,
+the first pass 12 s and the vduty search 8 s. The changes are listed in the table below.
+
+| deck | change | work cut (time points) | why the figures hold |
+|---|---|---|---|
+| vduty search | the steps are walked from mid-supply, and the walk stops at the first pair that brackets 50 % | two of four transients | the walk's pair is the one the bench took from all four steps, and the other steps are run where the reading brackets nothing |
+| late scan | the run ends six periods after late first reads high | 30 to 46 % of the scan at tt and ss_hot | readings past late's third 1 are not judged, and the run up to the stop is exactly that of the whole transient |
+| late scan at ff_cold | only the top ten grid points, where band 0 locks above 1.2 GHz | 60 % of the scan | late's margin is least at the top clock, and the whole scan is run where the top reads anything but 0 |
+| lock passes | 4 ns of settling, and at least two cycles, after a band step up | 6 to 11 % | such a step settles within a cycle, or within 4 ns for band 1 at v_g at ff_cold, 125 C |
+
+Every shortened deck keeps a check. A point read after a band step up must come within 0.5 % of
+its last settling cycle. late must read 0 in the last two settling cycles of the scan, and a
+stopped scan must hold three readings past late's first. The duty of a vduty run's last settling
+cycle must come within 0.5 points of its read.
+
+The nine runs took 488 s of user time against 676 s at commit 8920758 (tt 163 against 194 s,
+ss_hot 141 against 214 s, ff_cold 185 against 269 s). band_low and band_high are as before to the
+printed digit at every corner and temperature, and band_overlap moves by at most 0.07 points
+(ss_hot, 125 C, 35.2 to 35.13 %), 1.4 % of its limit, because band 1 at v_g is read 4 ns after
+its step, where its delay is still 0.06 % longer.
