@@ -265,9 +265,9 @@ The plots below are small PNGs, each made by the generator named beside it.
 
 ## 13. Unmet rows and open items
 
-One row of the specification is not met, and five items of the design's own checks are open.
-Each stands on `signoff/pending` with its best figure, and each has three recorded attempts under
-`doc/attempts/`. They are listed below.
+One row of the specification is not met, two rows are not measured yet, and five items of the
+design's own checks are open. Each stands on `signoff/pending` with its best figure, and each
+unmet item has three recorded attempts under `doc/attempts/`. They are listed below.
 
 | item | best figure | limit or target | reason | attempts |
 |---|---|---|---|---|
@@ -277,6 +277,9 @@ Each stands on `signoff/pending` with its best figure, and each has three record
 | vctlp_pole | 25 to 109 MHz at ss_hot | 200 MHz | 148 fF of wiring on vctlp on the drawn line; a follower loop met it but left the loop without a band at ss_hot | vctlp_pole.md |
 | loop_gain_beta_range | beta_F 0.079 to 0.166 | at least 0.1 | band 2 at ff_cold and band 1 at tt fall below the budgeted 0.1, inside the loop's 0.07 to 0.27 | loop_gain_beta_range.md |
 | rq_inbuf_ss_cold | 55.8 % and 64.8 % duty at 400 and 700 MHz with vduty at mid-supply | near 50 % | at ss, -40 C the duty adjuster is off centre before the duty loop acts; the line bench at ss_cold then loses edges at 700 MHz; two resizings cured it but lost tune rows at 125 C | rq_inbuf_ss_cold.md |
+| lock_window, lock_window_mismatch | not measured | in_window = 1 at every corner at 400 and 700 MHz, and on the 20 samples | the line bench's deck holds no rq_retime yet, so the lock-window samplers are not read at the fine loop's lock point | none yet |
 
 The spacing row's stretch row (3 deg) is missed by the same cause. Every other row of section 6 is
-met.
+met. Three findings of the design review are open as well, each on `signoff/pending`: the lock
+window read once a clk_ctl window under supply ripple (supply_ripple_lock), the control window's
+top under mismatch (v_hi_under_mismatch) and records of the plan (plan_records).
