@@ -232,12 +232,9 @@ def line_pass(env, tag, instances, netlist, runs, ac=False):
     return {name: read_line(env, name, f, length[2]) for name, b, x, ip, f, length in runs}
 
 
-def line_curve(env, instances, netlist):
-    """The delay at each band and point, clocked at the frequency at which it is one period
-    (the line's delay depends on its clock: band 1 at tt runs about 80 ps, 4 %, shorter at
-    600 MHz than at 250 MHz); a first pass at a low clock, on every other point, finds those
-    frequencies. The second pass also clocks every point at the loop's own clock F_LOOP, so
-    that the model has each point's delay at two or three clocks (line_by_clock)."""
+def first_pass(env, instances, netlist):
+    """Delays at the band's low clock on every other point, and from them each point's lock
+    clock."""
     n = len(VCTL_POINTS)
     sparse = sorted(set(range(0, n, 2)) | {n - 1})
     runs = [(f"coarse_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, LINE_FREQ[b], FIRST_PASS)
@@ -245,25 +242,57 @@ def line_curve(env, instances, netlist):
     first = line_pass(env, "coarse", instances, netlist, runs)
     low = [[first[f"coarse_{b}_{i}.txt"][0] if i in sparse else None for i in range(n)]
            for b in range(4)]
-    freq = mf.lock_clocks(low, sparse, VCTL_POINTS, LINE_FREQ, F_CLOCK)
-    runs = [(f"lock_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, freq[(b, i)], LOCK_PASS[b])
-            for b in range(4) for i in range(n)]
-    # the p side's share: three runs at one clock, vctl on either side and vctlp pulled alone
+    return low, sparse, mf.lock_clocks(low, sparse, VCTL_POINTS, LINE_FREQ, F_CLOCK)
+
+
+def lock_runs(freq, points):
+    """Runs at each point's lock clock, points {band: [point index]}."""
+    return [(f"lock_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, freq[(b, i)], LOCK_PASS[b])
+            for b in sorted(points) for i in points[b]]
+
+
+def loop_runs(freq, points):
+    return [(f"loop_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, F_LOOP, LOOP_PASS)
+            for b in sorted(points) for i in points[b] if freq[(b, i)] * LOOP_REACH >= F_LOOP]
+
+
+def probe_runs(freq):
+    """The p side's share: three runs at one clock, vctl on either side and vctlp pulled alone."""
     pb, px, pi = P_PROBE
     pk = VCTL_POINTS.index(px)
-    runs += [(f"probe_{k}.txt", pb, xk, ik, freq[(pb, pk)], LOCK_PASS[pb])
-             for k, (xk, ik) in enumerate([(px - 0.05, 0.0), (px + 0.05, 0.0), (px, pi)])]
-    runs += [(f"loop_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, F_LOOP, LOOP_PASS)
-             for b in range(4) for i in range(n) if freq[(b, i)] * LOOP_REACH >= F_LOOP]
-    second = line_pass(env, "lock", instances, netlist, runs, ac=True)
-    lock = [[second[f"lock_{b}_{i}.txt"][0] for i in range(n)] for b in range(4)]
-    loop = [[second.get(f"loop_{b}_{i}.txt", (None,))[0] for i in range(n)] for b in range(4)]
-    table, lost, by_clock = mf.line_table(low, lock, loop, freq, sparse, VCTL_POINTS, LINE_FREQ,
-                                          F_LOOP)
-    share = mf.p_share(second["probe_0.txt"], second["probe_1.txt"], second["probe_2.txt"],
-                       second[f"lock_{pb}_{pk}.txt"])
+    return [(f"probe_{k}.txt", pb, xk, ik, freq[(pb, pk)], LOCK_PASS[pb])
+            for k, (xk, ik) in enumerate([(px - 0.05, 0.0), (px + 0.05, 0.0), (px, pi)])]
+
+
+def line_fit(env, low, sparse, freq, reads, measured=None):
+    """Table, lost points, p share and poles from the second pass's reads; measured[b] lists
+    the points of band b that the table may take (every point where None or not given)."""
+    n = len(VCTL_POINTS)
+    lock = [[reads.get(f"lock_{b}_{i}.txt", (None,))[0] for i in range(n)] for b in range(4)]
+    loop = [[reads.get(f"loop_{b}_{i}.txt", (None,))[0] for i in range(n)] for b in range(4)]
+    args = (low, lock, loop, freq, sparse, VCTL_POINTS, LINE_FREQ, F_LOOP)
+    if measured is None:
+        table, lost, by_clock = mf.line_table(*args)
+    else:
+        table, lost, by_clock = mf.partial_table(*args, measured)
+    pb, px, _ = P_PROBE
+    share = mf.p_share(reads["probe_0.txt"], reads["probe_1.txt"], reads["probe_2.txt"],
+                       reads[f"lock_{pb}_{VCTL_POINTS.index(px)}.txt"])
     tau = mf.hold_poles([pole(env.dir / f"ac_{i}.txt") for i in range(n)])
     return {"table": table, "lost": lost, "p_share": share, "tau": tau, "by_clock": by_clock}
+
+
+def line_curve(env, instances, netlist):
+    """The delay at each band and point, clocked at the frequency at which it is one period
+    (the line's delay depends on its clock: band 1 at tt runs about 80 ps, 4 %, shorter at
+    600 MHz than at 250 MHz); a first pass at a low clock, on every other point, finds those
+    frequencies. The second pass also clocks every point at the loop's own clock F_LOOP, so
+    that the model has each point's delay at two or three clocks (line_by_clock)."""
+    low, sparse, freq = first_pass(env, instances, netlist)
+    every = {b: list(range(len(VCTL_POINTS))) for b in range(4)}
+    runs = lock_runs(freq, every) + probe_runs(freq) + loop_runs(freq, every)
+    second = line_pass(env, "lock", instances, netlist, runs, ac=True)
+    return line_fit(env, low, sparse, freq, second)
 
 
 # ---------------------------------------------------------------- capacitance on vctl
@@ -501,21 +530,20 @@ def _cumulative(t, i):
 
 # ---------------------------------------------------------------- fit
 
-def make_fit(env, source):
-    netlist = env.netlist.read_text()
-    core_text = rb.CORE.read_text()
-    instances = core_instances(core_text)
+def block_fits(env, instances, netlist):
     pump = pumps(env, instances, netlist)
     print(f"pumps: window {pump['v_lo']:.3f} .. {pump['v_hi']:.3f} V, v_g {pump['v_g']:.3f} V"
           + ("" if pump["v_g_from_bias"] else " (rq_bias has no v_g: preset pulls to v_hi)"))
-    line = line_curve(env, instances, netlist)
-    points, caps, gains = capacitance(env, instances, netlist, pump["v_lo"], pump["v_hi"],
-                                      PUMP_BAND)
+    cap = capacitance(env, instances, netlist, pump["v_lo"], pump["v_hi"], PUMP_BAND)
     mid = (pump["v_lo"] + pump["v_hi"]) / 2
     ch = chain(env, instances, netlist, mid, pump["i_f"][PUMP_BAND], pump["i_c"][PUMP_BAND])
     print(f"coarse pump through the chain, charge over error: UP {ch['i_c_up'] * 1e6:.0f} uA, "
           f"DN {ch['i_c_dn'] * 1e6:.0f} uA against {pump['i_c'][PUMP_BAND] * 1e6:.0f} uA at DC")
-    fit = mf.corner_fit(env.corner, source, env.vdd, VCTL_POINTS, pump, line, (points, caps), ch)
+    return pump, cap, ch
+
+
+def report_fit(fit, line, cap, ch):
+    points, caps, gains = cap
     for b, x in line["lost"]:
         print(f"line lost edges: band {b} at vctl {x:.2f} V (held at the nearest point)")
     print("capacitance on vctl (pF at V): "
@@ -525,15 +553,66 @@ def make_fit(env, source):
                       for p, g in zip(points, gains)))
     print("Td, least error that moves coarse charge (ps, up and dn for codes 0 to 3): "
           + " ".join(f"{x * 1e12:.0f}" for x in ch["td_sides"]))
+
+
+def make_fit(env, source):
+    netlist = env.netlist.read_text()
+    instances = core_instances(rb.CORE.read_text())
+    pump, cap, ch = block_fits(env, instances, netlist)
+    line = line_curve(env, instances, netlist)
+    fit = mf.corner_fit(env.corner, source, env.vdd, VCTL_POINTS, pump, line, cap[:2], ch)
+    report_fit(fit, line, cap, ch)
     return fit
 
 
-def describe(fit):
-    for b in range(4):
+def agree_fit(env, source):
+    """The fit that the step reads: every band at the points around v_g, where the band search
+    reads the line at 600 MHz, then the band it takes at every point. The other bands' table
+    rows hold those points' delays elsewhere, which neither the search nor the step reads.
+    Returns the fit, its band and the bands run at every point."""
+    netlist = env.netlist.read_text()
+    instances = core_instances(rb.CORE.read_text())
+    pump, cap, ch = block_fits(env, instances, netlist)
+    low, sparse, freq = first_pass(env, instances, netlist)
+    n = len(VCTL_POINTS)
+    hold = min(max(pump["v_g"], max(pump["v_lo"], VCTL_POINTS[0])),
+               min(pump["v_hi"], VCTL_POINTS[-1]))
+    near = mf.search_points(VCTL_POINTS, sparse, hold)
+    measured = [list(near) for _ in range(4)]
+    pb, px, _ = P_PROBE
+    pk = VCTL_POINTS.index(px)
+    search = {b: list(near) for b in range(4)}
+    centre = {} if pk in near else {pb: [pk]}
+    runs = lock_runs(freq, search) + lock_runs(freq, centre) + probe_runs(freq) \
+        + loop_runs(freq, search)
+    reads = line_pass(env, "lock", instances, netlist, runs, ac=True)
+    line = line_fit(env, low, sparse, freq, reads, measured)
+    fit = mf.corner_fit(env.corner, source, env.vdd, VCTL_POINTS, pump, line, cap[:2], ch)
+    band = band_search(fit, F_LOOP)["band"]
+    print(f"agree: band search at {hold:.3f} V reads points "
+          + ", ".join(f"{VCTL_POINTS[i]:.2f}" for i in near) + f" V, takes band {band}")
+    if band is None:
+        raise rb.BenchError("the band search finds no band at 600 MHz, and the fit around v_g "
+                            "cannot choose the step's band")
+
+    rest = {band: [i for i in range(n) if i not in near and not (band == pb and i == pk)]}
+    lock_only = {band: [i for i in range(n) if i not in near]}
+    reads.update(line_pass(env, "lock_band", instances, netlist,
+                           lock_runs(freq, rest) + loop_runs(freq, lock_only)))
+    measured[band] = None
+    line = line_fit(env, low, sparse, freq, reads, measured)
+    fit = mf.corner_fit(env.corner, source, env.vdd, VCTL_POINTS, pump, line, cap[:2], ch)
+    if band_search(fit, F_LOOP)["band"] != band:
+        raise rb.BenchError("the band search takes another band once its band is run at every "
+                            "point")
+    report_fit(fit, line, cap, ch)
+    return fit, band
+def describe(fit, bands=range(4)):
+    for b in bands:
         row = " ".join(f"{d * 1e12:6.0f}" for d in fit.line_delay[b])
         print(f"line delay band {b} (ps at vctl {VCTL_POINTS[0]} .. {VCTL_POINTS[-1]}): {row}")
     print("vctlp pole (MHz): " + " ".join(f"{1 / (2 * math.pi * t) / 1e6:.0f}" for t in fit.tau_p))
-    for b in range(4):
+    for b in bands:
         row = fit.curve(b, F_LOOP)
         print(f"line delay band {b} at {F_LOOP / 1e6:.0f} MHz (ps at vctl {VCTL_POINTS[0]} .. "
               f"{VCTL_POINTS[-1]}): " + " ".join(f"{d * 1e12:6.0f}" for d in row)
@@ -651,11 +730,17 @@ def agree_deck(env, core_path, core_text, band, v_start):
     return "\n".join(d) + "\n"
 
 
-def agree_band(fit):
+def agree_band(fit, run=range(4)):
+    """The band found at 600 MHz, or else the first that holds both the lock point and the
+    45 degree start; run lists the bands run at every point, and a band outside it fails, since
+    its curve was not run."""
     T = 1 / F_LOOP
     found = band_search(fit, F_LOOP)
     order = ([found["band"]] if found["band"] is not None else []) + [0, 1, 2, 3]
     for b in order:
+        if b not in run:
+            raise rb.BenchError(f"band {b} holds no curve beyond the band search's points, so "
+                                "the fit cannot choose the step's band")
         v_lock, v_start = fit.vctl_for(b, T, F_LOOP), fit.vctl_for(b, 1.125 * T, F_LOOP)
         if v_lock is not None and v_start is not None and \
                 fit.v_lo <= v_start <= v_lock <= fit.v_hi:
@@ -674,11 +759,11 @@ def step_mismatch(e_tr, e_m):
     return float(gap[worst] / abs(e_tr[0]) * 100)
 
 
-def agree(env, fit):
+def agree(env, fit, run):
     T = 1 / F_LOOP
     netlist = env.netlist.read_text()
     core_text = rb.CORE.read_text()
-    band, v_lock, v_start = agree_band(fit)
+    band, v_lock, v_start = agree_band(fit, run)
     print(f"agree: band {band}, lock {v_lock:.3f} V, start {v_start:.3f} V (45 degrees long)")
     core_path = env.dir / "core_agree.spice"
     core_path.write_text(agree_core(core_text, netlist))
@@ -738,13 +823,17 @@ def main():
         text = env.netlist.read_text()
         rb.check_transistor_cells(text)
         view = rb.views(text).get("rq_line", "missing")
-        fit = make_fit(env, f"benches/model.py at {env.corner}, commit {revision()} (line {view})")
+        source = f"benches/model.py at {env.corner}, commit {revision()} (line {view})"
+        if args.agree:
+            fit, band = agree_fit(env, source + ", band search and the step's band only")
+            fit.to_json(env.dir / "fit.json")
+            describe(fit, [band])
+            print(f"step_mismatch_pct = {agree(env, fit, [band]):.4g}")
+            return
+        fit = make_fit(env, source)
         fit_path = env.dir / "fit.json"
         fit.to_json(fit_path)
         describe(fit)
-        if args.agree:
-            print(f"step_mismatch_pct = {agree(env, fit):.4g}")
-            return
         print(f"fine_bw_mhz = {fine_bw(fit):.4g}")
         print(f"cold_start_us = {cold_start(env, fit_path):.4g}")
     except (rb.BenchError, ValueError, OSError) as e:

@@ -97,6 +97,63 @@ def line_table(first, lock, loop, freq, sparse, points, low_clock, loop_clock):
     return table, lost, by_clock
 
 
+def search_points(points, sparse, v_hold):
+    """The points whose delays set the line's delay at v_hold: the pair around it (as
+    Fit.delay takes it) and, for each of them off the first pass, the first pass's points either
+    side, whose change with the clock sets its delay at the low clock (line_table)."""
+    n = len(points)
+    i = int(np.clip(np.searchsorted(points, v_hold) - 1, 0, n - 2))
+    need = {i, i + 1}
+    for k in (i, i + 1):
+        if k not in sparse:
+            below = [s for s in sparse if s < k]
+            above = [s for s in sparse if s > k]
+            if not below or not above:
+                raise FitError(f"point {k} has no first-pass point on either side")
+            need |= {below[-1], above[0]}
+    # line_table holds a band of fewer than three points as failed
+    while len(need) < 3:
+        need.add(min(set(range(n)) - need, key=lambda k: abs(k - i)))
+    return sorted(need)
+
+
+def partial_table(first, lock, loop, freq, sparse, points, low_clock, loop_clock, measured):
+    """line_table over the points run (measured[b], every point where None). Each point run must
+    read exactly as it would in a table of every point, so a point that lost edges at every
+    clock run, or one off the first pass whose first-pass neighbours give no change with the
+    clock, fails."""
+    n = len(points)
+    for b, keep in enumerate(measured):
+        if keep is None:
+            continue
+        for i in keep:
+            if lock[b][i] is None and (i not in sparse or first[b][i] is None):
+                raise FitError(f"band {b}: point {points[i]:.2f} V lost edges, so its delay in a "
+                               "table of every point depends on points not run")
+            if i in sparse:
+                continue
+            for s in ([x for x in sparse if x < i][-1:] + [x for x in sparse if x > i][:1]):
+                if s not in keep or first[b][s] is None or lock[b][s] is None or \
+                        abs(freq[(b, s)] - low_clock[b]) <= 1e6:
+                    raise FitError(f"band {b}: point {points[i]:.2f} V takes its low-clock delay "
+                                   "from first-pass points not run or without a change with "
+                                   "the clock")
+    lock = [row if measured[b] is None else
+            [d if i in measured[b] else None for i, d in enumerate(row)]
+            for b, row in enumerate(lock)]
+    loop = [row if measured[b] is None else
+            [d if i in measured[b] else None for i, d in enumerate(row)]
+            for b, row in enumerate(loop)]
+    first = [row if measured[b] is None else
+             [d if i in measured[b] else None for i, d in enumerate(row)]
+             for b, row in enumerate(first)]
+    table, lost, by_clock = line_table(first, lock, loop, freq, sparse, points, low_clock,
+                                       loop_clock)
+    lost = [(b, x) for b, x in lost
+            if measured[b] is None or points.index(x) in measured[b]]
+    return table, lost, by_clock
+
+
 def p_share(low, high, pulled, centre):
     """The p side's share of the delay slope from (delay, vctlp) at vctl either side of the
     centre point, with vctlp pulled alone at the centre, and at the centre itself."""
