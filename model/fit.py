@@ -113,7 +113,7 @@ def search_points(points, sparse, v_hold):
             need |= {below[-1], above[0]}
     # line_table holds a band of fewer than three points as failed
     while len(need) < 3:
-        need.add(min(set(range(n)) - need, key=lambda k: abs(k - i)))
+        need.add(min(set(sparse) - need, key=lambda k: abs(k - i)))
     return sorted(need)
 
 

@@ -521,6 +521,79 @@ def test_line_table_holds_lost_points_and_orders_clocks():
     assert by_clock[0][1] == by_clock[0][0]
 
 
+POINTS_12 = [round(0.4 + 0.1 * i, 2) for i in range(12)]
+SPARSE_12 = [0, 2, 4, 6, 8, 10, 11]
+
+
+@pytest.mark.parametrize("v_hold, need", [(0.85, [4, 5, 6]), (0.95, [4, 5, 6]),
+                                          (0.8, [2, 3, 4]), (1.45, [8, 10, 11]),
+                                          (0.3, [0, 1, 2]), (1.7, [8, 10, 11])])
+def test_search_points_hold_the_pair_and_its_first_pass_neighbours(v_hold, need):
+    assert mf.search_points(POINTS_12, SPARSE_12, v_hold) == need
+
+
+def twelve_point_runs():
+    """A falling curve at four clocks per band, with its low clock on the first pass only."""
+    n = len(POINTS_12)
+    low_clock = (400e6, 250e6, 200e6, 150e6)
+    freq = {(b, i): 300e6 + 40e6 * i + 10e6 * b for b in range(4) for i in range(n)}
+    first = [[(3.0 - 0.15 * i - 0.3 * b) * 1e-9 * (1 + 0.01 * i * i) if i in SPARSE_12 else None
+              for i in range(n)] for b in range(4)]
+    lock = [[(2.9 - 0.16 * i - 0.3 * b) * 1e-9 for i in range(n)] for b in range(4)]
+    loop = [[(2.8 - 0.16 * i - 0.3 * b) * 1e-9 if i > 3 else None for i in range(n)]
+            for b in range(4)]
+    return first, lock, loop, freq, low_clock
+
+
+def test_partial_table_reads_its_points_as_the_whole_table_does():
+    first, lock, loop, freq, low_clock = twelve_point_runs()
+    args = (first, lock, loop, freq, SPARSE_12, POINTS_12, low_clock, 600e6)
+    table, lost, by_clock = mf.line_table(*args)
+    measured = [[4, 5, 6], None, [4, 5, 6], [2, 3, 4]]
+    part, part_lost, part_by_clock = mf.partial_table(*args, measured)
+    assert lost == part_lost == []
+    for b, keep in enumerate(measured):
+        for i in range(len(POINTS_12)) if keep is None else keep:
+            assert part[b][i] == table[b][i]
+            assert part_by_clock[b][i] == by_clock[b][i]
+    # the points not run take a run point's delays, never the first pass's alone
+    assert part[0][0] == table[0][4] and part[0][11] == table[0][6]
+    assert by_clock[1][5][0][1] != by_clock[1][4][0][1]
+
+
+def test_partial_table_fails_where_a_point_depends_on_points_not_run():
+    first, lock, loop, freq, low_clock = twelve_point_runs()
+    args = (first, lock, loop, freq, SPARSE_12, POINTS_12, low_clock, 600e6)
+    with pytest.raises(FitError, match="first-pass points not run"):
+        mf.partial_table(*args, [[4, 5, 8], None, None, None])
+    lock[0][5] = None
+    with pytest.raises(FitError, match="lost edges"):
+        mf.partial_table(*args, [[4, 5, 6], None, None, None])
+    # a first-pass point that lost edges at its lock clock keeps its low-clock delay
+    lock[0][5] = 2e-9
+    lock[2][4] = None
+    table, lost, _ = mf.partial_table(*args, [None, None, [2, 4, 6], None])
+    assert table[2][4] == first[2][4] and lost == []
+    first[2][4] = None
+    with pytest.raises(FitError, match="lost edges"):
+        mf.partial_table(*args, [None, None, [2, 4, 6], None])
+
+
+def test_agree_band_takes_only_a_band_run_at_every_point():
+    from benches import model
+    from benches.rqbench import BenchError
+    fit = Fit.nominal()
+    band, v_lock, v_start = model.agree_band(fit, [1])
+    assert band == 1 and v_start < v_lock
+    assert model.agree_band(fit, [0, 1, 2, 3]) == (band, v_lock, v_start)
+    with pytest.raises(BenchError, match="cannot choose"):
+        model.agree_band(fit, [0, 2, 3])
+    # the start outside the window: the next band tried was not run
+    narrow = dataclasses.replace(fit, v_lo=v_start + 0.01)
+    with pytest.raises(BenchError, match="band 0 holds no curve"):
+        model.agree_band(narrow, [1])
+
+
 def test_p_share_from_the_probe_runs():
     # vctl +-50 mV moves vctlp by 100 mV and the delay by 200 ps; vctlp alone by 20 mV, 10 ps
     share = mf.p_share((2.1e-9, 0.85), (1.9e-9, 0.95), (1.99e-9, 0.92), (2.0e-9, 0.90))
