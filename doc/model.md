@@ -129,6 +129,17 @@ periods of 600 MHz, since at tt every run beyond 1.6 periods lost edges (model b
 of 0.05 V, which sets v_lo. The agree bench compares the two steps over 20 cycles and fails where
 the largest gap falls in the last five.
 
+The agree bench runs only the part of the second pass that its figure reads. The band search
+presets vctl to v_g and reads every band's delay at 600 MHz there, which takes the two points
+around v_g and, for a point off the first pass, the first-pass points on either side, whose change
+with the clock sets its delay at the low clock (0.8, 0.9 and 1.0 V at tt). Those points are run in
+every band, beside the probe runs and the ac response at every point, and the band found is then
+run at every point. The step reads that band's curve alone, so the other bands' rows hold the
+delays of the points run and are not read. The bench fails where a point that it needs lost its
+edges, where the band search takes another band once its band is run in full, and where the band
+found does not hold both the lock point and the 45 degree start, since the next band tried was not
+run.
+
 Five figures are design values and are not measured at the corner: `late`'s delta (45 ps), the lock
 window's delta_w (22 ps) and the harmonic samplers' delay (130 ps), from the retime block's runs at
 tt, the preset time constant (11 ns) from rq_bias, and S0's share of the line, s = 1/4 (S0 is one
