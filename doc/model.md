@@ -286,3 +286,30 @@ against 55899) and 13 % fewer at ff_cold, where its user time fell from 479 to 4
 since dynamic gmin stepping fails and true gmin stepping follows (28 operating points alone took
 25.5 s). rq_div8's flops sit at 0.37 V at those operating points, and a nodeset at a logic state did
 not change that.
+
+The agree bench's second pass around v_g and in its own band (section 2) runs 43 transients at tt
+in place of 89, in two decks. The time of each of its decks (wall time from the deck to its log,
+one thread) and the whole run's user time are given in the table below, in seconds (`signoff sim`,
+one corner, up to three runs at a time beside other work, load average 2 to 5, commit 8e5ed3b at
+tt and 959e83e at ss_hot and ff_cold, merged extraction).
+
+| deck | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pump | 25 | 17 | 31 |
+| line, first pass | 49 | 70 | 142 |
+| line, second pass around v_g | 47 | 86 | 149 |
+| line, second pass in the band found | 26 | 54 | 72 |
+| charge on vctl | 18 | 16 | 37 |
+| chain | 39 | 41 | 43 |
+| agree step | 93 | 131 | 202 |
+| whole run | 298 | 416 | 676 |
+
+The band, lock point, start and step_mismatch_pct are those of the model bench's fit of every
+point at tt and ff_cold, to the last digit, and the band's curve at 600 MHz is the same to the
+femtosecond.
+
+A second pass of one transient a band, with vctl stepped from point to point, does not pay. After
+a step vctlp follows vctl through its pole of 36 to 175 MHz, where the operating point of a run of
+its own sets it at once. In band 1 at tt and 600 MHz, six cycles a point, the delay read from the
+fourth cycle after the step was still 8 ps long at 0.9 V and 1.8 ps at 1.1 V, and it came within
+1 ps only from 1.2 V up (a test deck beside the model bench, commit 9e52353, merged extraction).
