@@ -304,9 +304,9 @@ tt and 959e83e at ss_hot and ff_cold, merged extraction).
 | agree step | 93 | 131 | 202 |
 | whole run | 298 | 416 | 676 |
 
-The band, lock point, start and step_mismatch_pct are those of the model bench's fit of every
-point at tt and ff_cold, to the last digit, and the band's curve at 600 MHz is the same to the
-femtosecond.
+At every corner the band, lock point, start and step_mismatch_pct are those of the model bench's
+fit of every point, to the last digit (band 1, 0 and 3 at tt, ss_hot and ff_cold), and the band's
+curve at 600 MHz, the vctlp poles, C(vctl) and the p side's share are the same numbers.
 
 A second pass of one transient a band, with vctl stepped from point to point, does not pay. After
 a step vctlp follows vctl through its pole of 36 to 175 MHz, where the operating point of a run of
