@@ -313,3 +313,10 @@ a step vctlp follows vctl through its pole of 36 to 175 MHz, where the operating
 its own sets it at once. In band 1 at tt and 600 MHz, six cycles a point, the delay read from the
 fourth cycle after the step was still 8 ps long at 0.9 V and 1.8 ps at 1.1 V, and it came within
 1 ps only from 1.2 V up (a test deck beside the model bench, commit 9e52353, merged extraction).
+
+Source stepping from the start (`.options gminsteps=0`) takes 0.14 s an operating point of the
+line decks at ff_cold, against 1.1 s for true gmin stepping, but it finds a slightly different
+operating point. The first pass then read up to 9 ps differently (band 3 at 0.6 V) and band 0's
+second pass up to 2 ps, since each run is read after a start-up that still carries its operating
+point at that level, so the decks keep ngspice's own steps (model bench at ff_cold, a trial
+commit on top of ee9638b, merged extraction).
