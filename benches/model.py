@@ -232,16 +232,20 @@ def line_pass(env, tag, instances, netlist, runs, ac=False):
     return {name: read_line(env, name, f, length[2]) for name, b, x, ip, f, length in runs}
 
 
-def first_pass(env, instances, netlist):
-    """Delays at the band's low clock on every other point, and from them each point's lock
-    clock."""
+def first_pass(env, instances, netlist, points=None, tag="coarse", known=None):
+    """Delays at the band's low clock on every other point (or at points {band: [index]} of
+    them, added to known), and from them each point's lock clock."""
     n = len(VCTL_POINTS)
     sparse = sorted(set(range(0, n, 2)) | {n - 1})
+    if points is None:
+        points = {b: sparse for b in range(4)}
     runs = [(f"coarse_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, LINE_FREQ[b], FIRST_PASS)
-            for b in range(4) for i in sparse]
-    first = line_pass(env, "coarse", instances, netlist, runs)
-    low = [[first[f"coarse_{b}_{i}.txt"][0] if i in sparse else None for i in range(n)]
-           for b in range(4)]
+            for b in sorted(points) for i in points[b]]
+    first = line_pass(env, tag, instances, netlist, runs)
+    low = known or [[None] * n for _ in range(4)]
+    for b in points:
+        for i in points[b]:
+            low[b][i] = first[f"coarse_{b}_{i}.txt"][0]
     return low, sparse, mf.lock_clocks(low, sparse, VCTL_POINTS, LINE_FREQ, F_CLOCK)
 
 
@@ -573,8 +577,8 @@ def agree_fit(env, source):
     netlist = env.netlist.read_text()
     instances = core_instances(rb.CORE.read_text())
     pump, cap, ch = block_fits(env, instances, netlist)
-    low, sparse, freq = first_pass(env, instances, netlist)
     n = len(VCTL_POINTS)
+    sparse = sorted(set(range(0, n, 2)) | {n - 1})
     hold = min(max(pump["v_g"], max(pump["v_lo"], VCTL_POINTS[0])),
                min(pump["v_hi"], VCTL_POINTS[-1]))
     near = mf.search_points(VCTL_POINTS, sparse, hold)
@@ -582,6 +586,9 @@ def agree_fit(env, source):
     pb, px, _ = P_PROBE
     pk = VCTL_POINTS.index(px)
     search = {b: list(near) for b in range(4)}
+    clocked = {b: mf.clock_points(sparse, near + ([pk] if b == pb else [])) for b in range(4)}
+    low, _, freq = first_pass(env, instances, netlist, clocked)
+    mf.check_clock_points(low, clocked)
     centre = {} if pk in near else {pb: [pk]}
     runs = lock_runs(freq, search) + lock_runs(freq, centre) + probe_runs(freq) \
         + loop_runs(freq, search)
@@ -595,6 +602,9 @@ def agree_fit(env, source):
         raise rb.BenchError("the band search finds no band at 600 MHz, and the fit around v_g "
                             "cannot choose the step's band")
 
+    low, _, freq = first_pass(env, instances, netlist,
+                              {band: [i for i in sparse if i not in clocked[band]]},
+                              "coarse_band", low)
     rest = {band: [i for i in range(n) if i not in near and not (band == pb and i == pk)]}
     lock_only = {band: [i for i in range(n) if i not in near]}
     reads.update(line_pass(env, "lock_band", instances, netlist,

@@ -36,6 +36,32 @@ def lock_clocks(first, sparse, points, low_clock, clock_range):
     return freq
 
 
+def clock_points(sparse, need):
+    """The first-pass points from which lock_clocks takes the lock clocks of the points need:
+    each point on the first pass itself, and the first-pass points either side of any other."""
+    out = set()
+    for k in need:
+        if k in sparse:
+            out.add(k)
+            continue
+        below = [s for s in sparse if s < k]
+        above = [s for s in sparse if s > k]
+        if not below or not above:
+            raise FitError(f"point {k} has no first-pass point on either side")
+        out |= {below[-1], above[0]}
+    return sorted(out)
+
+
+def check_clock_points(first, points):
+    """A first-pass point that lost edges makes lock_clocks reach for points further out, which
+    were not run, so it fails."""
+    for b, keep in points.items():
+        lost = [i for i in keep if first[b][i] is None]
+        if lost:
+            raise FitError(f"band {b}: the first pass lost edges at points {lost}, so the lock "
+                           "clocks depend on points not run")
+
+
 def line_table(first, lock, loop, freq, sparse, points, low_clock, loop_clock):
     """The delay table [band][point] at each point's lock clock, the points lost, and each
     point's delay at every clock at which it passed every edge (line_by_clock).

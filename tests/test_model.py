@@ -532,6 +532,24 @@ def test_search_points_hold_the_pair_and_its_first_pass_neighbours(v_hold, need)
     assert mf.search_points(POINTS_12, SPARSE_12, v_hold) == need
 
 
+@pytest.mark.parametrize("need, points", [([4, 5, 6], [4, 6]), ([2, 3, 4], [2, 4]),
+                                           ([8, 10, 11], [8, 10, 11]), ([9], [8, 10])])
+def test_clock_points_are_the_first_pass_points_around(need, points):
+    assert mf.clock_points(SPARSE_12, need) == points
+
+
+def test_lock_clocks_from_the_clock_points_alone_match_every_point():
+    first, *_ = twelve_point_runs()
+    freq = mf.lock_clocks(first, SPARSE_12, POINTS_12, (400e6,) * 4, (150e6, 750e6))
+    some = [[d if i in (4, 6) else None for i, d in enumerate(row)] for row in first]
+    part = mf.lock_clocks(some, SPARSE_12, POINTS_12, (400e6,) * 4, (150e6, 750e6))
+    assert all(part[(b, i)] == freq[(b, i)] for b in range(4) for i in (4, 5, 6))
+    mf.check_clock_points(some, {b: [4, 6] for b in range(4)})
+    some[2][6] = None
+    with pytest.raises(FitError, match="band 2.*lost edges"):
+        mf.check_clock_points(some, {b: [4, 6] for b in range(4)})
+
+
 def twelve_point_runs():
     """A falling curve at four clocks per band, with its low clock on the first pass only."""
     n = len(POINTS_12)
