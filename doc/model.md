@@ -129,16 +129,17 @@ periods of 600 MHz, since at tt every run beyond 1.6 periods lost edges (model b
 of 0.05 V, which sets v_lo. The agree bench compares the two steps over 20 cycles and fails where
 the largest gap falls in the last five.
 
-The agree bench runs only the part of the second pass that its figure reads. The band search
+The agree bench runs only the part of both line passes that its figure reads. The band search
 presets vctl to v_g and reads every band's delay at 600 MHz there, which takes the two points
 around v_g and, for a point off the first pass, the first-pass points on either side, whose change
-with the clock sets its delay at the low clock (0.8, 0.9 and 1.0 V at tt). Those points are run in
-every band, beside the probe runs and the ac response at every point, and the band found is then
-run at every point. The step reads that band's curve alone, so the other bands' rows hold the
-delays of the points run and are not read. The bench fails where a point that it needs lost its
-edges, where the band search takes another band once its band is run in full, and where the band
-found does not hold both the lock point and the 45 degree start, since the next band tried was not
-run.
+with the clock sets its delay at the low clock (0.8, 0.9 and 1.0 V at every corner). The first pass
+runs the first-pass points that set those points' lock clocks and the probe's, the second pass runs
+those points in every band beside the probe runs and the ac response at every point, and the band
+found is then run at every point in both passes. The step reads that band's curve alone, so the
+other bands' rows hold the delays of the points run and are not read. The bench fails where a point
+that it needs lost its edges in either pass, where the band search takes another band once its band
+is run in full, and where the band found does not hold both the lock point and the 45 degree start,
+since the next band tried was not run.
 
 Five figures are design values and are not measured at the corner: `late`'s delta (45 ps), the lock
 window's delta_w (22 ps) and the harmonic samplers' delay (130 ps), from the retime block's runs at
@@ -287,22 +288,27 @@ since dynamic gmin stepping fails and true gmin stepping follows (28 operating p
 25.5 s). rq_div8's flops sit at 0.37 V at those operating points, and a nodeset at a logic state did
 not change that.
 
-The agree bench's second pass around v_g and in its own band (section 2) runs 43 transients at tt
-in place of 89, in two decks. The time of each of its decks (wall time from the deck to its log,
-one thread) and the whole run's user time are given in the table below, in seconds (`signoff sim`,
-one corner, up to three runs at a time beside other work, load average 2 to 5, commit 8e5ed3b at
-tt and 959e83e at ss_hot and ff_cold, merged extraction).
+The agree bench's passes around v_g and in its own band (section 2) run 13 first-pass and 43
+second-pass transients at tt in place of 28 and 89, in four decks. The time of each of its decks
+(wall time from the deck to its log, one thread) and the whole run's user time are given in the
+table below, in seconds (`signoff sim`, one corner, three runs at a time beside other work, load
+average 2 to 4, commit 6f7f10c, merged extraction).
 
 | deck | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pump | 25 | 17 | 31 |
-| line, first pass | 49 | 70 | 142 |
-| line, second pass around v_g | 47 | 86 | 149 |
-| line, second pass in the band found | 26 | 54 | 72 |
-| charge on vctl | 18 | 16 | 37 |
-| chain | 39 | 41 | 43 |
-| agree step | 93 | 131 | 202 |
-| whole run | 298 | 416 | 676 |
+| pump | 27 | 21 | 34 |
+| line, first pass around v_g | 15 | 24 | 41 |
+| line, second pass around v_g | 48 | 68 | 139 |
+| line, first pass in the band found | 10 | 12 | 26 |
+| line, second pass in the band found | 30 | 54 | 66 |
+| charge on vctl | 23 | 16 | 51 |
+| chain | 44 | 49 | 44 |
+| agree step | 122 | 103 | 136 |
+| whole run | 321 | 347 | 540 |
+
+The whole run took 6.8, 7.5 and 13.3 minutes of user time before (commit d5a1a6f) and 5.4, 5.8
+and 9.0 minutes after. The agree step's deck is the same as before, and it took 93 s at tt in a
+run at a load average of 2, so the tt run's time follows the load more than the cut.
 
 At every corner the band, lock point, start and step_mismatch_pct are those of the model bench's
 fit of every point, to the last digit (band 1, 0 and 3 at tt, ss_hot and ff_cold), and the band's
