@@ -307,8 +307,8 @@ average 2 to 4, commit 6f7f10c, merged extraction).
 | whole run | 321 | 347 | 540 |
 
 The whole run took 6.8, 7.5 and 13.3 minutes of user time before (commit d5a1a6f) and 5.4, 5.8
-and 9.0 minutes after. The agree step's deck is the same as before, and it took 93 s at tt in a
-run at a load average of 2, so the tt run's time follows the load more than the cut.
+and 9.0 minutes after. The agree step's deck is the same as before, and it took 93 s at tt in the
+run of commit 8e5ed3b, so the tt run's time follows the load more than the cut.
 
 At every corner the band, lock point, start and step_mismatch_pct are those of the model bench's
 fit of every point, to the last digit (band 1, 0 and 3 at tt, ss_hot and ff_cold), and the band's
