@@ -573,7 +573,7 @@ def agree_fit(env, source):
     """The fit that the step reads: every band at the points around v_g, where the band search
     reads the line at 600 MHz, then the band it takes at every point. The other bands' table
     rows hold those points' delays elsewhere, which neither the search nor the step reads.
-    Returns the fit, its band and the bands run at every point."""
+    Returns the fit and its band."""
     netlist = env.netlist.read_text()
     instances = core_instances(rb.CORE.read_text())
     pump, cap, ch = block_fits(env, instances, netlist)
@@ -617,6 +617,8 @@ def agree_fit(env, source):
                             "point")
     report_fit(fit, line, cap, ch)
     return fit, band
+
+
 def describe(fit, bands=range(4)):
     for b in bands:
         row = " ".join(f"{d * 1e12:6.0f}" for d in fit.line_delay[b])
