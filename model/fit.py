@@ -36,6 +36,32 @@ def lock_clocks(first, sparse, points, low_clock, clock_range):
     return freq
 
 
+def clock_points(sparse, need):
+    """The first-pass points from which lock_clocks takes the lock clocks of the points need:
+    each point on the first pass itself, and the first-pass points either side of any other."""
+    out = set()
+    for k in need:
+        if k in sparse:
+            out.add(k)
+            continue
+        below = [s for s in sparse if s < k]
+        above = [s for s in sparse if s > k]
+        if not below or not above:
+            raise FitError(f"point {k} has no first-pass point on either side")
+        out |= {below[-1], above[0]}
+    return sorted(out)
+
+
+def check_clock_points(first, points):
+    """A first-pass point that lost edges makes lock_clocks reach for points further out, which
+    were not run, so it fails."""
+    for b, keep in points.items():
+        lost = [i for i in keep if first[b][i] is None]
+        if lost:
+            raise FitError(f"band {b}: the first pass lost edges at points {lost}, so the lock "
+                           "clocks depend on points not run")
+
+
 def line_table(first, lock, loop, freq, sparse, points, low_clock, loop_clock):
     """The delay table [band][point] at each point's lock clock, the points lost, and each
     point's delay at every clock at which it passed every edge (line_by_clock).
@@ -94,6 +120,63 @@ def line_table(first, lock, loop, freq, sparse, points, low_clock, loop_clock):
                 g = min(good, key=lambda g: abs(g - i))
                 row[i] = row[g]
                 by_clock[b][i] = [list(x) for x in by_clock[b][g]]
+    return table, lost, by_clock
+
+
+def search_points(points, sparse, v_hold):
+    """The points whose delays set the line's delay at v_hold: the pair around it (as
+    Fit.delay takes it) and, for each of them off the first pass, the first pass's points either
+    side, whose change with the clock sets its delay at the low clock (line_table)."""
+    n = len(points)
+    i = int(np.clip(np.searchsorted(points, v_hold) - 1, 0, n - 2))
+    need = {i, i + 1}
+    for k in (i, i + 1):
+        if k not in sparse:
+            below = [s for s in sparse if s < k]
+            above = [s for s in sparse if s > k]
+            if not below or not above:
+                raise FitError(f"point {k} has no first-pass point on either side")
+            need |= {below[-1], above[0]}
+    # line_table holds a band of fewer than three points as failed
+    while len(need) < 3:
+        need.add(min(set(sparse) - need, key=lambda k: abs(k - i)))
+    return sorted(need)
+
+
+def partial_table(first, lock, loop, freq, sparse, points, low_clock, loop_clock, measured):
+    """line_table over the points run (measured[b], every point where None). Each point run must
+    read exactly as it would in a table of every point, so a point that lost edges at every
+    clock run, or one off the first pass whose first-pass neighbours give no change with the
+    clock, fails."""
+    n = len(points)
+    for b, keep in enumerate(measured):
+        if keep is None:
+            continue
+        for i in keep:
+            if lock[b][i] is None and (i not in sparse or first[b][i] is None):
+                raise FitError(f"band {b}: point {points[i]:.2f} V lost edges, so its delay in a "
+                               "table of every point depends on points not run")
+            if i in sparse:
+                continue
+            for s in ([x for x in sparse if x < i][-1:] + [x for x in sparse if x > i][:1]):
+                if s not in keep or first[b][s] is None or lock[b][s] is None or \
+                        abs(freq[(b, s)] - low_clock[b]) <= 1e6:
+                    raise FitError(f"band {b}: point {points[i]:.2f} V takes its low-clock delay "
+                                   "from first-pass points not run or without a change with "
+                                   "the clock")
+    lock = [row if measured[b] is None else
+            [d if i in measured[b] else None for i, d in enumerate(row)]
+            for b, row in enumerate(lock)]
+    loop = [row if measured[b] is None else
+            [d if i in measured[b] else None for i, d in enumerate(row)]
+            for b, row in enumerate(loop)]
+    first = [row if measured[b] is None else
+             [d if i in measured[b] else None for i, d in enumerate(row)]
+             for b, row in enumerate(first)]
+    table, lost, by_clock = line_table(first, lock, loop, freq, sparse, points, low_clock,
+                                       loop_clock)
+    lost = [(b, x) for b, x in lost
+            if measured[b] is None or points.index(x) in measured[b]]
     return table, lost, by_clock
 
 
