@@ -24,7 +24,8 @@ def bench_of(rel):
 
 
 def run_minutes(root):
-    """{group: [(where, minutes)]}, each run timed from its command.log.cmd to its command.log."""
+    """{group: [(where, minutes)]}, each run timed from its command.log.cmd to its command.log's
+    last write, so the folders must be those of a finished run."""
     root = pathlib.Path(root)
     cmds = sorted(root.rglob("command.log.cmd"))
     if not cmds:
@@ -33,7 +34,7 @@ def run_minutes(root):
     for cmd in cmds:
         log = cmd.with_name("command.log")
         if not log.exists():
-            raise ValueError(f"{cmd.parent}: no command.log, the run did not end")
+            raise ValueError(f"{cmd.parent}: no command.log")
         minutes = (log.stat().st_mtime - cmd.stat().st_mtime) / 60
         if minutes < 0:
             raise ValueError(f"{cmd.parent}: command.log older than its command")
