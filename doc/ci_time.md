@@ -502,6 +502,24 @@ step_mismatch_pct at tt moves by 2.3 % of its limit: band 1's point at 0.7 V rea
 from the third cycle, so its 600 MHz delay (carried from its other clocks) is 6 ps shorter and the
 45 degree start lies 0.6 mV lower.
 
+From commit 6f7f10c the agree bench runs only the part of the line passes that step_mismatch_pct
+reads. Both passes first run every band at the points around v_g, where the band search reads the
+line at 600 MHz, and then the band found at every point: at tt 13 first-pass and 43 second-pass
+transients, in place of 28 and 89. The bench fails where a point it needs lost its edges, where
+the band search changes once the band is run in full, or where the band found cannot hold both the
+lock point and the start. The band, lock point, start and step_mismatch_pct are those of the fit
+of every point at every corner, to the last digit (bands 1, 0 and 3; v_lock 0.821499, 0.770042
+and 0.911662 V). A run took 6.8, 7.5 and 13.3 minutes of user time at tt, ss_hot and ff_cold
+before and 5.4, 5.8 and 9.0 after (three runs at a time).
+
+Two more ways were measured for the model bench and refused. A second pass of one transient a
+band, with vctl stepped and the clock following each point, read band 1 at 0.9 V 8.3 ps long four
+cycles after its step, since vctlp follows a step through the replica's pole of 36 to 175 MHz,
+where a run's own operating point sets it at once. `.options gminsteps=0` brings an operating
+point at ff_cold from 1.1 to 0.14 s but finds another operating point, and the first pass's reads
+moved by up to 9.2 ps. The model bench is therefore unchanged at about 4.9, 7.5 and 11.7 minutes
+a run, and so are the planted fault's three reruns of it.
+
 ### 11.5 Tune
 
 Each tune run simulates INBUF, the line and the tap buffers in five decks: the bias point, the
