@@ -3,7 +3,9 @@
 # model.py  loop model fitted at the corner, benches model and agree
 #------------------------------------------------------------------------------
 import argparse
+import concurrent.futures as cf
 import json
+import os
 import math
 import pathlib
 import re
@@ -36,6 +38,9 @@ LOCK_PASS = {0: (8, 50, 5), 1: (6, 50, 3), 2: (6, 50, 3), 3: (6, 50, 3)}
 LOOP_PASS = (8, 50, 5)
 READ_CYCLES = 2                      # least cycles after the settling ones
 SETTLED = 0.03                       # read a cycle earlier within 3 %: past the start-up
+# a line pass is split into this many decks at most, run side by side: each transient starts
+# from its own operating point after every source is set again, so the split moves no read
+PASS_DECKS = 4
 LOOP_REACH = 1.75                    # 600 MHz runs only where the delay at the lock clock is
                                      # within 1.75 periods; beyond, the line swallows edges
 C_GUESS = 2.5e-12                    # F, sets the charge steps to walk the window
@@ -226,10 +231,32 @@ def line_pass(env, tag, instances, netlist, runs, ac=False):
         if settle < 1 or cycles - settle < READ_CYCLES:
             raise rb.BenchError(f"{name}: {cycles} cycles read from cycle {settle} leave fewer "
                                 f"than {READ_CYCLES} cycles to read")
-    deck = env.dir / f"{tag}.cir"
-    deck.write_text(line_deck(env, instances, netlist, runs, ac))
-    rb.run_ngspice(deck, env.dir / f"{tag}.log", timeout=1800)
+    decks = []
+    for k, part in enumerate(split_runs(runs, pass_decks())):
+        deck = env.dir / (f"{tag}.cir" if k == 0 else f"{tag}_{k}.cir")
+        deck.write_text(line_deck(env, instances, netlist, part, ac and k == 0))
+        decks.append(deck)
+    with cf.ThreadPoolExecutor(len(decks)) as pool:
+        for f in [pool.submit(rb.run_ngspice, d, d.with_suffix(".log"), 1800) for d in decks]:
+            f.result()
     return {name: read_line(env, name, f, length[2]) for name, b, x, ip, f, length in runs}
+
+
+def pass_decks():
+    """Decks a line pass is split into: one a core this process may use, at most PASS_DECKS."""
+    return max(1, min(PASS_DECKS, len(os.sched_getaffinity(0))))
+
+
+def split_runs(runs, n):
+    """runs in n contiguous parts of nearly equal length, in their order; none empty."""
+    n = max(1, min(n, len(runs)))
+    size, extra = divmod(len(runs), n)
+    parts, start = [], 0
+    for k in range(n):
+        end = start + size + (1 if k < extra else 0)
+        parts.append(runs[start:end])
+        start = end
+    return parts
 
 
 def first_pass(env, instances, netlist, points=None, tag="coarse", known=None):

@@ -775,3 +775,14 @@ def test_step_mismatch_fails_where_the_largest_gap_is_at_the_end():
     e_m[-model.STEP_TAIL] -= 30 * PS
     e_m[-model.STEP_TAIL - 1] += 30 * PS
     assert model.step_mismatch(e_tr, e_m) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("n", [1, 3, 4, 7])
+def test_split_runs_keeps_every_run_in_order(n):
+    from benches import model as model_bench
+    runs = list(range(10))
+    parts = model_bench.split_runs(runs, n)
+    assert [r for p in parts for r in p] == runs
+    assert len(parts) == min(n, 10) and all(parts)
+    assert max(map(len, parts)) - min(map(len, parts)) <= 1
+    assert model_bench.split_runs([5], 4) == [[5]]
