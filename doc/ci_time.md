@@ -544,3 +544,49 @@ ss_hot 141 against 214 s, ff_cold 185 against 269 s). band_low and band_high are
 printed digit at every corner and temperature, and band_overlap moves by at most 0.07 points
 (ss_hot, 125 C, 35.2 to 35.13 %), 1.4 % of its limit, because band 1 at v_g is read 4 ns after
 its step, where its delay is still 0.06 % longer.
+
+### 11.6 Faults and the model bench's wall time
+
+The three planted faults of `signoff/redquad.toml` are each aimed at the one bench that reads
+their slip. The fine pump's base diode on the band node (cpf_diode_on_band_node) moves only the
+pump currents of bands 0 and 2, which only the model bench reads across every band, so it stays on
+fine_bandwidth and reruns the model bench at every corner. The duty detector's source
+(dcd_source_decimal) stays on the line bench's duty row (six runs), and the band search's slip
+(search_one_band_late) on the logic bench. The faults run side by side after the spec check, so
+on eight cores the model bench at ff_cold, a single ngspice process of about 11 minutes, held the
+end of both. From commit 4684b0b each line pass of the model and agree benches is split into up
+to four decks run side by side, one a core that the process may use. Each transient of a pass
+starts from its own operating point after every source has been set again, so the split moves
+no read: the model bench at tt gave the fit of the CI run of commit 9f6370c field for field
+(fine_bw_mhz 10.33, cold_start_us 1.5) in 2.9 minutes of wall time and 5.6 of user time.
+
+### 11.7 The CI runs
+
+`.ci/run` was run in a fresh clone of commit 9f6370c with ../shared beside it, an empty HOME and
+CI=true, on the eight-core machine with nothing else running (`time`). It took 38.1 minutes of
+wall time, 163.4 minutes of user time and 1.9 of system time, and ended SIGNOFF OPEN for redquad
+(spacing_mismatch, lock_window and lock_window_mismatch failing, each on signoff/pending) and
+SIGNOFF PASS for rq_line. pytest passed 566 tests with 3 listed misses in 1.3 minutes, redquad's
+spec check took 18.9 minutes and its faults check 17.0 (all three caught). The minutes by bench,
+from `tools/run_times.py` on the run's folders, are given in the table below.
+
+| bench | runs | minutes a run | minutes in all |
+|---|---|---|---|
+| line | 26 | 1.1 to 3.1 | 39.2 |
+| loop | 3 | 6.8 to 8.4 | 22.2 |
+| model | 3 | 4.7 to 11.0 | 21.6 |
+| agree | 3 | 4.6 to 7.8 | 17.3 |
+| tune | 9 | 0.7 to 1.3 | 8.5 |
+| noise | 3 | 2.4 to 3.1 | 8.1 |
+| flow | 1 | 2.1 | 2.1 |
+| logic | 1 | 0.1 | 0.1 |
+| fault cpf_diode_on_band_node (model) | 3 | 4.9 to 12.0 | 23.2 |
+| fault dcd_source_decimal (line) | 6 | 1.4 to 3.7 | 14.1 |
+| fault search_one_band_late (logic) | 1 | 0.3 | 0.3 |
+| rq_line: linecell | 9 | 0.2 to 0.6 | 4.3 |
+
+The benches add up to 161 minutes, with pytest's 3.6 core-minutes the run's 165. Against the
+review's 272 the run takes 107 core-minutes less with every row, corner, sample and fault kept,
+and every figure of the results is that of the runs of sections 11.2 to 11.5. It is still 15 over
+the 150 that the budget allows (ci_time_over_150 on signoff/pending). The model bench and its
+fault's reruns (45 core-minutes) and the line bench with its fault's (53) hold most of it.
