@@ -12,8 +12,9 @@ redquad-dll design review
 Each finding of the design reviews is listed below with its failing case, its severity, the fix
 (or the reason for none) and the test or run that would fail if the fault came back. R1 to R10 are
 the findings on the plan, S1 to S5 the cases of the second reading of the plan, F1 to F10 the
-findings on the first loop on transistors, and G1 to G9 those on the logic, the model and the
-drawn line. Severity is high where a binding row or lock itself
+findings on the first loop on transistors, G1 to G9 those on the logic, the model and the
+drawn line, and H2 the first of the findings on the whole IP as built (H1 and H3 to H7 stand on
+``signoff/pending`` until built). Severity is high where a binding row or lock itself
 fails, medium where a budget is exceeded with the row still met, and low for records.
 
 The table below lists every finding. A run named as ``make X`` is a design-time target whose
@@ -304,3 +305,18 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
        -0.33 to +0.51 %, sigma 0.28 % over the same seeds, and duty_mismatch 1.48 % at worst
        over 20 samples (``line`` at tt, commit 90f4635, schematic).
 
+   * - H2
+     - CI would not end in time on a machine with two cores: the run of commit 1e38903 took
+       272 core-minutes of user time (55.5 minutes on eight cores), at least 136 minutes on two.
+     - high
+     - Every bench made cheaper with its rows, corners, samples and faults kept: the loop
+       transient at T/100, the line bench's lock transients stopped once settled and its sweep
+       cut after one period, the tune bench's vduty walk and stopped late scan, the model fit
+       moved into ``model/fit.py`` with shorter reads, the agree bench's fit reduced to what its
+       step reads, the model bench's line passes split across cores; each shortened run keeps a
+       check that fails where it is too short (CI's cost, section 11). Still 15 core-minutes over
+       the 150 of the budget, on ``signoff/pending`` as ci_time_over_150.
+     - ``.ci/run`` in a fresh clone of commit 9f6370c on eight cores: 38.1 minutes, 165
+       core-minutes, SIGNOFF OPEN with only pending rows failing, every fault caught; pinned to
+       two cores (``taskset -c 0,1``) at commit 4684b0b, CI's cost, section 11.7.
+       ``tools/run_times.py`` gives the minutes by bench (tests/test_run_times.py).
