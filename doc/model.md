@@ -265,6 +265,12 @@ were not rerun.
 
 ### 3.5 Run time
 
+Each line pass is split into up to four decks run side by side, one a core that the bench may
+use (commit 4684b0b). Every transient of a pass sets each source again and starts from its own
+operating point, so the split gives the same reads: the model bench at tt gave the fit of the CI
+run of commit 9f6370c field for field in 2.9 minutes of wall time. The split shortens the wall
+time only; the user times below are those of one deck a pass.
+
 The user time of each deck at tt is given in the table below, in seconds (`signoff sim`, one
 corner, two runs at a time on the eight-core machine beside other work, merged extraction). The
 runs before the shortening of section 2 are of commit 8920758 (load average 2 to 18) and those
