@@ -590,3 +590,22 @@ review's 272 the run takes 107 core-minutes less with every row, corner, sample 
 and every figure of the results is that of the runs of sections 11.2 to 11.5. It is still 15 over
 the 150 that the budget allows (ci_time_over_150 on signoff/pending). The model bench and its
 fault's reruns (45 core-minutes) and the line bench with its fault's (53) hold most of it.
+
+At commit 38422d7 (the split line passes, otherwise as 9f6370c) `.ci/run` was run again in a
+fresh clone, pinned to cores 2 to 7 (`taskset -c 2-7`) beside the two-core run below on cores 0
+and 1. It took 41.3 minutes of wall time, 215.0 minutes of user time and 2.6 of system time, and
+ended as the run of commit 9f6370c: SIGNOFF OPEN for redquad with the same three pending rows,
+SIGNOFF PASS for rq_line, every fault caught, and spec/values.csv equal byte for byte. Its
+faults check took 594 s where it had taken 1019 s, since the model bench at ff_cold no longer
+held its end (the fault's three model runs took 4.0 to 5.1 minutes of wall time each, against
+4.9 to 12.0). Every bench's user time rose in that run by a quarter to a half against the run
+alone on eight cores (loop 33.5 against 22.2 minutes, line 51.2 against 39.2), with both runs
+holding every core; so the user time of a run made beside another is not the run's own cost,
+and the figure of this section stays that of the run alone, 165 core-minutes.
+
+`make setup loop` in a fresh clone of commit 38422d7 (empty HOME, cores 2 to 7) built the drawn
+line's merged extraction and ran the loop bench at tt to its figures in 9.2 minutes: locked 1,
+settle_cycles 16, overshoot_pct 4.007, static_error_ps 4.609, dj_pp_ps 0.1627, power_mw 6.477.
+
+The run pinned to two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 4684b0b,
+empty HOME) started at 02:39 UTC. pytest passed 570 tests with 3 listed misses in 2.3 minutes.
