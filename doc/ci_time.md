@@ -609,3 +609,8 @@ settle_cycles 16, overshoot_pct 4.007, static_error_ps 4.609, dj_pp_ps 0.1627, p
 
 The run pinned to two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 4684b0b,
 empty HOME) started at 02:39 UTC. pytest passed 570 tests with 3 listed misses in 2.3 minutes.
+At 03:59 UTC, 80 minutes in, 47 of the spec check's 49 bench runs had ended (the noise bench at
+ss_hot and ff_cold was running) and the faults check, about 37 core-minutes in the run alone on
+eight cores, had not started, so the run would take about 100 minutes on two cores, over the 80
+that it is held to (an estimate, since the run did not end within the session). Its wall and
+user time are therefore not recorded here.
