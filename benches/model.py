@@ -259,11 +259,17 @@ def split_runs(runs, n):
     return parts
 
 
+def sparse_points():
+    """The first pass's points: every other one, and the last."""
+    n = len(VCTL_POINTS)
+    return sorted(set(range(0, n, 2)) | {n - 1})
+
+
 def first_pass(env, instances, netlist, points=None, tag="coarse", known=None):
     """Delays at the band's low clock on every other point (or at points {band: [index]} of
     them, added to known), and from them each point's lock clock."""
     n = len(VCTL_POINTS)
-    sparse = sorted(set(range(0, n, 2)) | {n - 1})
+    sparse = sparse_points()
     if points is None:
         points = {b: sparse for b in range(4)}
     runs = [(f"coarse_{b}_{i}.txt", b, VCTL_POINTS[i], 0.0, LINE_FREQ[b], FIRST_PASS)
@@ -605,7 +611,7 @@ def agree_fit(env, source):
     instances = core_instances(rb.CORE.read_text())
     pump, cap, ch = block_fits(env, instances, netlist)
     n = len(VCTL_POINTS)
-    sparse = sorted(set(range(0, n, 2)) | {n - 1})
+    sparse = sparse_points()
     hold = min(max(pump["v_g"], max(pump["v_lo"], VCTL_POINTS[0])),
                min(pump["v_hi"], VCTL_POINTS[-1]))
     near = mf.search_points(VCTL_POINTS, sparse, hold)
