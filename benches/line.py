@@ -174,8 +174,9 @@ def settling_stops(fin, clk0_phase, cycles, drift, vdd):
 def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NEXT, drift=None):
     """Two transients in one process, a 45 % and a 55 % input, each with the duty loop from its
     reset state. vctl is held until the fine PFD is released: at v_start in the first, and at
-    the first one's final vctl in the second, since both lock to the same point. With drift,
-    each transient ends once settled (settling_stops), and cycles and cycles_next are caps."""
+    the first one's mean vctl over its last period in the second, since both lock to the same
+    point. With drift, each transient ends once settled (settling_stops), and cycles and
+    cycles_next are caps."""
     v, T = env.vdd, 1.0 / fin
     t_en = release_time(fin, clk0_phase)
     t_dcc = dcc_time(fin)
@@ -203,7 +204,11 @@ def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NE
             d.append(f"echo line_bench_stop {k} $&t_check $&settled")
         d += [f"wrdata lock_{k}.txt " + " ".join(WAVES),
               f"echo line_bench_done {k}",
-              "let vctl_end = v(vctl)[length(v(vctl)) - 1]", 'set vctl_end = "$&vctl_end"',
+              # the next start is vctl's mean over the last period: its last point carries the
+              # edges' millivolt of ripple, which the next fine loop would take 40 cycles to undo
+              "let t_end = time[length(time) - 1]", f"let t_from = t_end - {T:.9g}",
+              "let vctl_end = -1", "meas tran vctl_end avg v(vctl) from=$&t_from to=$&t_end",
+              'set vctl_end = "$&vctl_end"', f"echo line_bench_hold {k} $&vctl_end",
               "destroy all", "alter vhold dc = $vctl_end"]
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
@@ -212,7 +217,10 @@ def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NE
 def sweep_deck(env, fin, cut=False):
     """The line's delay against vctl in every band: input buffer, line and loaded tap buffers,
     vctl and vduty from sources. With cut, each band's transient ends after the first step whose
-    delay passes one period (sweep_cut), since the slower steps cannot move the lock point."""
+    delay passes one period (sweep_cut), since the slower steps cannot move the lock point, and
+    the bands run from the slowest down, the sweep ending after the first band whose lock point
+    lies at or below mid-window (band_stops): a faster band locks lower still, further from the
+    middle that choose_band takes the band nearest to."""
     v, T = env.vdd, 1.0 / fin
     d = [f"* line bench: line delay against vctl, {env.corner}, {fin / 1e6:g} MHz",
          f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
@@ -234,15 +242,57 @@ def sweep_deck(env, fin, cut=False):
     d += [".options method=trap",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "save " + " ".join(WAVES[:5])]
-    for b in range(4):
-        d += [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}"]
+    if cut:
+        d.append("set skip = 0")
+    for b in (3, 2, 1, 0) if cut else range(4):
+        band = [f"alter vb0 dc={v if b & 1 else 0}", f"alter vb1 dc={v if b & 2 else 0}"]
         head, loop = sweep_cut(fin, v) if cut else ([], [])
-        d += head
-        d.append(f"tran {T / SWEEP_STEPS:.4g} {len(SWEEP_VCTL) * seg:.6g} 0 {T / SWEEP_STEPS:.4g}")
-        d += loop
-        d += [f"wrdata sweep_{b}.txt " + " ".join(WAVES[:5]), "destroy all"]
+        band += head
+        band.append(f"tran {T / SWEEP_STEPS:.4g} {len(SWEEP_VCTL) * seg:.6g} 0 "
+                    f"{T / SWEEP_STEPS:.4g}")
+        band += loop
+        band.append(f"wrdata sweep_{b}.txt " + " ".join(WAVES[:5]))
+        if cut:
+            # cut at a step past mid-window's: the band locks at or below it, and the faster
+            # bands go; a band that never passed one period (or lost its edges) ran every step
+            band += [f"let below = past * (t_step gt {(stop_steps() - 0.5) * seg:.9g})",
+                     'set skip = "$&below"', f"echo line_sweep_ran {b} $skip"]
+            band = ["if $skip = 0"] + ["  " + x for x in band] + ["  destroy all", "end"]
+        else:
+            band.append("destroy all")
+        d += band
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
+
+
+def stop_steps():
+    """Least steps run by a band cut at a step past one period whose lock point lies at or below
+    mid-window: its last step below one period is mid-window's step or a lower one, so its lock
+    point lies between that step and the next, which passed one period."""
+    mid = (CTRL_WINDOW[0] + CTRL_WINDOW[1]) / 2
+    i_mid = next(i for i, x in enumerate(SWEEP_VCTL) if x <= mid + 1e-9)
+    return i_mid + 2
+
+
+def band_stops(folder, fin):
+    """The bands that a cut sweep ran, from band 3 down without a gap, checked against the stop
+    rule from each band's own run: a band cut after stop_steps steps or more (and so before its
+    last) locks at or below mid-window, and must be the last band run; the last band run, if not
+    band 0, must be such a band. A band not run has no file."""
+    ran = [b for b in range(4) if (folder / f"sweep_{b}.txt").exists()]
+    if not ran or ran != list(range(ran[0], 4)):
+        raise rb.BenchError(f"the sweep ran bands {ran}, not band 3 down without a gap")
+    for b in ran:
+        steps = steps_run(wave.load(folder / f"sweep_{b}.txt", ["time"])["time"][-1], fin)
+        below = stop_steps() <= steps < len(SWEEP_VCTL)
+        if b > ran[0] and below:
+            raise rb.BenchError(f"band {b}'s sweep ran {steps} steps, so its lock point lies at "
+                                "or below mid-window, yet a faster band was run after it")
+        if b == ran[0] and b > 0 and not below:
+            raise rb.BenchError(f"the sweep ended after band {b}, whose {steps} steps put no "
+                                "lock point at or below mid-window, so a faster band may lie "
+                                "nearer")
+    return ran
 
 
 def sweep_cut(fin, vdd):
@@ -283,14 +333,15 @@ def sweep_cut(fin, vdd):
 # ------------------------------------------------------------------------------
 # band and start point
 # ------------------------------------------------------------------------------
-def sweep_delays(folder, fin, vdd):
+def sweep_delays(folder, fin, vdd, bands=range(4)):
     """{(band, vctl): delay} of every sweep step in which every tap passed every edge, and
-    {(band, vctl): phase} of clk0's rising edges after the input's, within one period. A band's
-    sweep may end early only just after a step whose delay passed one period."""
+    {(band, vctl): phase} of clk0's rising edges after the input's, within one period, in the
+    bands given. A band's sweep may end early only just after a step whose delay passed one
+    period."""
     T = 1.0 / fin
     seg = SWEEP_CYCLES * T
     pts, phases = {}, {}
-    for b in range(4):
+    for b in bands:
         w = wave.load(folder / f"sweep_{b}.txt", WAVES[:5])
         t = w["time"]
         for k, x in enumerate(SWEEP_VCTL):
@@ -315,6 +366,16 @@ def sweep_delays(folder, fin, vdd):
                 raise rb.BenchError(f"sweep of band {b} ends after {steps} of "
                                     f"{len(SWEEP_VCTL)} steps, on no delay past one period")
     return pts, phases
+
+
+def check_band_order(pts):
+    """Fails unless each band is slower than the one below it at every step both read, on which
+    the sweep's stop after a band locking at or below mid-window rests."""
+    for (b, x), d in pts.items():
+        faster = pts.get((b - 1, x))
+        if faster is not None and not faster < d:
+            raise rb.BenchError(f"band {b} reads {d * 1e12:.0f} ps at vctl {x} V, not slower "
+                                f"than band {b - 1}'s {faster * 1e12:.0f} ps")
 
 
 def steps_run(t_end, fin):
@@ -459,6 +520,47 @@ def stops(out, n, times):
     return found
 
 
+def hold_levels(out, n, vdd):
+    """{transient: vctl mean over its last period} from the deck's line_bench_hold lines, each
+    the start of the next transient; fails where one is missing or outside the supply, such as
+    a measure that failed and left its -1."""
+    found = {int(k): float(v) for k, v in
+             re.findall(r"^line_bench_hold (\d+) (\S+)\s*$", out, re.M)}
+    if sorted(found) != list(range(n)):
+        raise rb.BenchError(f"the deck reported the final vctl of transients {sorted(found)}, "
+                            f"not of all {n}")
+    for k, x in found.items():
+        if not 0.0 < x < vdd:
+            raise rb.BenchError(f"transient {k} ended with a mean vctl of {x:g} V, outside the "
+                                "supply, so the next one would start from no settled point")
+    return found
+
+
+def sweep_run(env, fin):
+    """The cut sweep (sweep_deck) run and read: delays, clk0 phases and the bands run."""
+    deck = env.dir / "sweep.cir"
+    deck.write_text(sweep_deck(env, fin, cut=True))
+    rb.run_ngspice(deck, env.dir / "sweep.log", check_measures=False, stops=True)
+    bands = band_stops(env.dir, fin)
+    pts, phases = sweep_delays(env.dir, fin, env.vdd, bands)
+    check_band_order(pts)
+    return pts, phases, bands
+
+
+def print_sweep(folder, fin, pts, bands):
+    """Each band's sweep as read: a delay, lost (no clean edges), cut (after the step past one
+    period) or, for a band not run, why."""
+    for b in range(4):
+        if b not in bands:
+            print(f"sweep band {b}: not run, since band {bands[0]} locks at or below "
+                  "mid-window and a faster band locks lower")
+            continue
+        ran = steps_run(wave.load(folder / f"sweep_{b}.txt", ["time"])["time"][-1], fin)
+        row = " ".join(f"{pts[(b, x)] * 1e12:.0f}" if (b, x) in pts else
+                       "lost" if k < ran else "cut" for k, x in enumerate(SWEEP_VCTL))
+        print(f"sweep band {b} delay_ps at vctl {SWEEP_VCTL}: {row}")
+
+
 def report(results, fin, band, v_start):
     """The figures (name = number) and the diagnostics (no equals sign) of both inputs."""
     spacing = sp.worst_abs(v for r in results for v in r["spacing"].values())
@@ -490,15 +592,8 @@ def main():
         T = 1.0 / fin
         cycles = int(os.environ.get("RQ_LINE_CYCLES", "0")) or None
 
-        deck = env.dir / "sweep.cir"
-        deck.write_text(sweep_deck(env, fin, cut=True))
-        rb.run_ngspice(deck, env.dir / "sweep.log", check_measures=False, stops=True)
-        pts, phases = sweep_delays(env.dir, fin, env.vdd)
-        for b in range(4):
-            ran = steps_run(wave.load(env.dir / f"sweep_{b}.txt", ["time"])["time"][-1], fin)
-            row = " ".join(f"{pts[(b, x)] * 1e12:.0f}" if (b, x) in pts else
-                           "lost" if k < ran else "cut" for k, x in enumerate(SWEEP_VCTL))
-            print(f"sweep band {b} delay_ps at vctl {SWEEP_VCTL}: {row}")
+        pts, phases, bands = sweep_run(env, fin)
+        print_sweep(env.dir, fin, pts, bands)
         band, v_start = choose_band(pts, T)
         near = min((x for (b, x) in phases if b == band), key=lambda x: abs(x - v_start))
         clk0_phase = phases[(band, near)]
@@ -516,6 +611,8 @@ def main():
         out = rb.run_ngspice(deck, env.dir / "lock.log", stops=drift is not None)
         if out.count("line_bench_done") != len(DUTIES):
             raise rb.BenchError("ngspice did not finish both transients")
+        held = hold_levels(out, len(DUTIES), env.vdd)
+        print(f"in {DUTIES[0] * 100:.0f} % final vctl_v {held[0]:.5f}, the start of the next")
         ends = {}
         if drift:
             ends = stops(out, len(DUTIES), [check_times(fin, clk0_phase, c) for c in caps])

@@ -513,10 +513,7 @@ def main():
         T = 1.0 / FIN
 
         # band and start point, as the line bench finds them
-        deck = env.dir / "sweep.cir"
-        deck.write_text(line.sweep_deck(env, FIN, cut=True))
-        rb.run_ngspice(deck, env.dir / "sweep.log", check_measures=False, stops=True)
-        pts, phases = line.sweep_delays(env.dir, FIN, env.vdd)
+        pts, phases, _ = line.sweep_run(env, FIN)
         band, v_start = line.choose_band(pts, T)
         near = min((x for (b, x) in phases if b == band), key=lambda x: abs(x - v_start))
 

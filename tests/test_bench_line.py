@@ -99,8 +99,9 @@ def test_sweep_deck_cuts_each_band_only_when_asked(tmp_path):
     assert "stop when" not in line.sweep_deck(env, FIN)
     deck = line.sweep_deck(env, FIN, cut=True)
     seg = line.SWEEP_CYCLES * T
-    assert deck.count("\ntran ") == 4 and deck.count(f"let t_step = {seg:.9g}") == 4
-    band = deck.split("\ntran ")[1]
+    assert len(re.findall(r"^\s*tran ", deck, re.M)) == 4
+    assert deck.count(f"let t_step = {seg:.9g}") == 4
+    band = re.split(r"\n\s*tran ", deck)[1]
     t_read = (line.SWEEP_CYCLES - line.SWEEP_SETTLE) * T
     assert f"let t_read = t_step - {t_read:.9g}" in band
     assert "meas tran e0 when v(clk0)=0.9 rise=1 td=$&t_read" in band
@@ -109,7 +110,76 @@ def test_sweep_deck_cuts_each_band_only_when_asked(tmp_path):
     # no pause after the last step, and the old stop is deleted before each new one
     assert f"if t_step gt {7.5 * seg:.9g}" in band
     assert band.index("delete all") < band.index("let t_step = t_step")
-    assert band.index("wrdata sweep_0.txt") > band.rindex("delete all")
+    assert band.index("wrdata sweep_3.txt") > band.rindex("delete all")
+
+
+def test_sweep_deck_runs_the_slowest_band_first_and_stops_below_mid_window(tmp_path):
+    env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
+                                netlist=tmp_path / "c.spice")
+    deck = line.sweep_deck(env, FIN, cut=True)
+    order = [int(b) for b in re.findall(r"wrdata sweep_(\d)\.txt", deck)]
+    assert order == [3, 2, 1, 0]
+    assert deck.count("if $skip = 0") == 4 and deck.index("set skip = 0") < deck.index("if $skip")
+    # mid-window (0.95 V) is the fourth step: a band that ran a fifth locks at or below it
+    assert line.SWEEP_VCTL[3] == pytest.approx(0.95) and line.stop_steps() == 5
+    seg = line.SWEEP_CYCLES * T
+    assert deck.count(f"let below = past * (t_step gt {4.5 * seg:.9g})") == 4
+    # the full sweep, for design-time runs, keeps every band in order and no stop
+    full = line.sweep_deck(env, FIN)
+    assert [int(b) for b in re.findall(r"wrdata sweep_(\d)\.txt", full)] == [0, 1, 2, 3]
+    assert "skip" not in full
+
+
+def test_band_stops_follows_the_rule_from_each_band_run(tmp_path):
+    # band 3 passes one period at its second step, band 2 at its fourth (lock above 0.95 V),
+    # band 1 at its sixth (lock between 0.85 and 0.75 V): band 0 is not run
+    sweep_file(tmp_path / "sweep_3.txt", [0.9 * T, 1.1 * T])
+    sweep_file(tmp_path / "sweep_2.txt", [0.6 * T, 0.7 * T, 0.9 * T, 1.1 * T])
+    sweep_file(tmp_path / "sweep_1.txt", [0.4 * T, 0.5 * T, 0.6 * T, 0.7 * T, 0.9 * T, 1.1 * T])
+    assert line.band_stops(tmp_path, FIN) == [1, 2, 3]
+    pts, _ = line.sweep_delays(tmp_path, FIN, VDD, [1, 2, 3])
+    assert {b for b, _ in pts} == {1, 2, 3}
+    # a faster band run after one that locks at or below mid-window
+    sweep_file(tmp_path / "sweep_0.txt", [0.3 * T, 0.4 * T])
+    with pytest.raises(rb.BenchError, match="yet a faster band"):
+        line.band_stops(tmp_path, FIN)
+    (tmp_path / "sweep_0.txt").unlink()
+    # a stop after a band that locks above mid-window
+    (tmp_path / "sweep_1.txt").unlink()
+    with pytest.raises(rb.BenchError, match="no lock point at or below"):
+        line.band_stops(tmp_path, FIN)
+    # a band that ran every step (never past one period, or its edges lost) stops nothing
+    sweep_file(tmp_path / "sweep_1.txt", [2.5 * T] * len(line.SWEEP_VCTL))
+    with pytest.raises(rb.BenchError, match="no lock point at or below"):
+        line.band_stops(tmp_path, FIN)
+    (tmp_path / "sweep_1.txt").unlink()
+    # a gap, and no band at all
+    sweep_file(tmp_path / "sweep_0.txt", [0.3 * T] * len(line.SWEEP_VCTL))
+    with pytest.raises(rb.BenchError, match="without a gap"):
+        line.band_stops(tmp_path, FIN)
+    for b in (0, 2, 3):
+        (tmp_path / f"sweep_{b}.txt").unlink()
+    with pytest.raises(rb.BenchError, match="without a gap"):
+        line.band_stops(tmp_path, FIN)
+
+
+def test_band_stops_takes_band_0_after_every_band_locking_high(tmp_path):
+    for b in (3, 2):
+        sweep_file(tmp_path / f"sweep_{b}.txt", [0.9 * T, 1.1 * T])
+    sweep_file(tmp_path / "sweep_1.txt", [0.5 * T] * len(line.SWEEP_VCTL))
+    sweep_file(tmp_path / "sweep_0.txt", [0.5 * T, 0.6 * T, 1.1 * T])
+    assert line.band_stops(tmp_path, FIN) == [0, 1, 2, 3]
+
+
+def test_check_band_order_in_both_orders():
+    pts = {(0, 0.95): 1.0e-9, (1, 0.95): 1.4e-9, (1, 1.2): 1.1e-9, (2, 1.2): 1.5e-9}
+    line.check_band_order(pts)
+    pts[(0, 0.95)], pts[(1, 0.95)] = 1.4e-9, 1.0e-9
+    with pytest.raises(rb.BenchError, match="band 1 reads 1000 ps"):
+        line.check_band_order(pts)
+    pts = {(2, 1.2): 1.1e-9, (3, 1.2): 1.1e-9}
+    with pytest.raises(rb.BenchError, match="not slower"):
+        line.check_band_order(pts)
 
 
 # ---- figures from waveforms ----
