@@ -24,15 +24,25 @@ A run at one corner, frequency and mismatch sample takes two ngspice processes.
    0.55 V in one transient a band, stage by stage (`meas/linedelay.py`). Each band's transient
    ends after the first step whose delay passes one period, since the slower steps cannot move
    its lock point. The band whose lock point lies nearest the middle of the control window is
-   taken, and vctl starts there.
+   taken, and vctl starts there. The bands run from the slowest, band 3, down, and the sweep
+   ends after the first band that passes one period at the fifth step (0.85 V) or a later one:
+   that band locks at or below mid-window (0.95 V), and a faster band locks lower still, so it
+   cannot lie nearer the middle. The bench reads the stop again from each band's waveforms,
+   fails where a band was run after one that locks at or below mid-window or the sweep stopped
+   after one that does not, and fails unless each band run is slower than the one below it at
+   every step both read, the order on which the stop rests. A band that never passes one
+   period, or loses its edges (band 3 at ss_hot, 700 MHz), stops nothing.
 2. One transient for each input duty, in one process, so that both see the same mismatch
    sample, each with the duty loop from its reset state. vctl is held by an ideal switch until
    PFD_F is released, a quarter period after the ninth clk0 edge, while clk0 and clk360 are both
    high, so that each half of the PFD arms on its own clock. By then the line's edges from the
    operating point have settled (they do within six cycles). The first transient holds vctl at
-   the start point of step 1, the second at the first one's final vctl, since both inputs lock
-   to the same point; with the 55 % input released from the start point as well, its first
-   comparisons kicked vctl by about 34 mV and the fine loop took some 60 cycles to come back.
+   the start point of step 1, the second at the first one's mean vctl over its last period,
+   since both inputs lock to the same point; with the 55 % input released from the start point
+   as well, its first comparisons kicked vctl by about 34 mV and the fine loop took some 60
+   cycles to come back. The last time point alone carries about a millivolt of the edges'
+   ripple (1.2 mV at tt, 700 MHz, sample 5), which the fine loop then took about 40 cycles to
+   undo. The bench fails where the deck reports no mean, or one outside the supply.
 
 Each transient ends once it has settled. From cycle 28, and every four cycles after, the deck
 compares the cycle means of vctl and of the four lane taps' duty with those 16 cycles earlier,
