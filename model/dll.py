@@ -35,6 +35,9 @@ import numpy as np
 
 BANDS = 4
 CODES = 4
+# a point not run holds the first pass's estimate of its delay, and vctl_for passes over it only
+# where the estimate lies more than 25 % beyond the delay sought
+ESTIMATE_SPREAD = 0.25
 
 
 def line_interp(x, xs, ys):
@@ -45,6 +48,14 @@ def line_interp(x, xs, ys):
 
 class FitError(ValueError):
     """A fit file that is missing, garbled or out of range."""
+
+
+class UnrunPoint(FitError):
+    """A read of a line point at which the fit's second pass did not run."""
+
+    def __init__(self, band, points):
+        self.band, self.points = band, sorted(points)
+        super().__init__(f"line point not run: band {band}, points {self.points}")
 
 
 @dataclass
@@ -78,6 +89,7 @@ class Fit:
     line_by_clock: list = None # [band][point]: [[clock (Hz), delay (s)], ...], clocks increasing
     i_f_edge: list = None      # A, [band][v_lo, v_hi], fine current at the window's edges
     i_c_edge: list = None      # A, [band][v_lo, v_hi], the same for the coarse pump
+    line_run: list = None      # [band][point]: false where the line was not run (an estimate)
 
     def __post_init__(self):
         self._check()
@@ -182,6 +194,7 @@ class Fit:
         self._check_law("fine_charge", 1)
         self._check_law("coarse_charge", CODES)
         self._check_clocks()
+        self._check_run()
         for name in ("i_f_edge", "i_c_edge"):
             edge = getattr(self, name)
             if edge is None:
@@ -212,6 +225,16 @@ class Fit:
                         or any(z <= a for a, z in zip(clocks, clocks[1:])):
                     raise FitError(f"line_by_clock[{b}][{i}]: clocks must increase within "
                                    "1 MHz .. 100 GHz, delays within 1 ps .. 100 ns")
+
+    def _check_run(self):
+        run = self.line_run
+        if run is None:
+            return
+        n = len(self.vctl_points)
+        if not isinstance(run, list) or len(run) != BANDS or any(
+                not isinstance(r, list) or len(r) != n or
+                not all(isinstance(x, bool) for x in r) for r in run):
+            raise FitError(f"line_run must hold {BANDS} bands of {n} true or false")
 
     def _check_law(self, name, rows):
         law = getattr(self, name)
@@ -282,6 +305,7 @@ class Fit:
         at the clock f where given (section `curve`)."""
         x, y = np.asarray(self.vctl_points), self.curve(band, f)
         i = int(np.clip(np.searchsorted(x, vctl) - 1, 0, x.size - 2))
+        self.read(band, [i, i + 1])
         return float(y[i] + (y[i + 1] - y[i]) * (vctl - x[i]) / (x[i + 1] - x[i]))
 
     def kdl(self, band, vctl, f=None):
@@ -289,6 +313,14 @@ class Fit:
         clock f where given, as the loop sees it at a clock it does not change."""
         x, y = np.asarray(self.vctl_points), self.curve(band, f)
         mid = (x[1:] + x[:-1]) / 2
+        if vctl <= mid[0]:
+            segments = [0]
+        elif vctl >= mid[-1]:
+            segments = [mid.size - 1]
+        else:
+            j = int(np.searchsorted(mid, vctl, side="right")) - 1
+            segments = [j, j + 1]
+        self.read(band, [k for j in segments for k in (j, j + 1)])
         return float(np.interp(vctl, mid, np.diff(y) / np.diff(x)))
 
     def c(self, vctl):
@@ -320,9 +352,39 @@ class Fit:
         x, y = np.asarray(self.vctl_points), self.curve(band, f)
         for i in range(x.size - 1):
             a, b = y[i], y[i + 1]
+            if not self.is_run(band, i) or not self.is_run(band, i + 1):
+                if self._passes(band, i, delay, y):
+                    continue
+                self.read(band, [i, i + 1])
             if min(a, b) <= delay <= max(a, b) and a != b:
                 return float(x[i] + (delay - a) * (x[i + 1] - x[i]) / (b - a))
         return None
+
+    # ---- points run ----
+    def is_run(self, band, i):
+        return self.line_run is None or self.line_run[band][i]
+
+    def read(self, band, points):
+        """Fails on a read of a point that was not run, since it holds an estimate."""
+        missing = {i for i in points if not self.is_run(band, i)}
+        if missing:
+            raise UnrunPoint(band, missing)
+
+    def _passes(self, band, i, delay, y):
+        """Whether segment i cannot bracket delay: both ends lie on the same side of it, an
+        end not run only where its estimate lies more than ESTIMATE_SPREAD beyond it."""
+        sides = set()
+        for k in (i, i + 1):
+            d = y[k]
+            if self.is_run(band, k):
+                sides.add(0 if d == delay else (1 if d > delay else -1))
+            elif d * (1 - ESTIMATE_SPREAD) > delay:
+                sides.add(1)
+            elif d * (1 + ESTIMATE_SPREAD) < delay:
+                sides.add(-1)
+            else:
+                sides.add(0)
+        return len(sides) == 1 and 0 not in sides
 
 
 class Loop:
