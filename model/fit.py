@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from model.dll import Fit, FitError
+from model.dll import ESTIMATE_SPREAD, Fit, FitError
 
 # ---- design values, not measured at the corner ----
 TAU_PRESET = 11e-9
@@ -143,27 +143,35 @@ def search_points(points, sparse, v_hold):
     return sorted(need)
 
 
-def partial_table(first, lock, loop, freq, sparse, points, low_clock, loop_clock, measured):
+def partial_table(first, lock, loop, freq, sparse, points, low_clock, loop_clock, measured,
+                  hold_lost=False):
     """line_table over the points run (measured[b], every point where None). Each point run must
     read exactly as it would in a table of every point, so a point that lost edges at every
     clock run, or one off the first pass whose first-pass neighbours give no change with the
-    clock, fails."""
+    clock, fails. With hold_lost, a point that lost edges is held at the nearest point that
+    passed them, as line_table holds it, where every point as near as that one was run."""
     n = len(points)
     for b, keep in enumerate(measured):
         if keep is None:
             continue
         for i in keep:
             if lock[b][i] is None and (i not in sparse or first[b][i] is None):
-                raise FitError(f"band {b}: point {points[i]:.2f} V lost edges, so its delay in a "
-                               "table of every point depends on points not run")
+                if not hold_lost or not _held_within(b, i, first, lock, sparse, keep, n):
+                    raise FitError(f"band {b}: point {points[i]:.2f} V lost edges, so its delay "
+                                   "in a table of every point depends on points not run")
+                continue
             if i in sparse:
                 continue
-            for s in ([x for x in sparse if x < i][-1:] + [x for x in sparse if x > i][:1]):
-                if s not in keep or first[b][s] is None or lock[b][s] is None or \
-                        abs(freq[(b, s)] - low_clock[b]) <= 1e6:
-                    raise FitError(f"band {b}: point {points[i]:.2f} V takes its low-clock delay "
-                                   "from first-pass points not run or without a change with "
-                                   "the clock")
+            # the first-pass points whose change with the clock line_table takes on either
+            # side, and every first-pass point passed over on the way, must have been run
+            for side in ([x for x in sparse if x < i][::-1], [x for x in sparse if x > i]):
+                for s in side:
+                    if s not in keep:
+                        raise FitError(f"band {b}: point {points[i]:.2f} V takes its low-clock "
+                                       "delay from first-pass points not run")
+                    if first[b][s] is not None and lock[b][s] is not None and \
+                            abs(freq[(b, s)] - low_clock[b]) > 1e6:
+                        break
     lock = [row if measured[b] is None else
             [d if i in measured[b] else None for i, d in enumerate(row)]
             for b, row in enumerate(lock)]
@@ -178,6 +186,105 @@ def partial_table(first, lock, loop, freq, sparse, points, low_clock, loop_clock
     lost = [(b, x) for b, x in lost
             if measured[b] is None or points.index(x) in measured[b]]
     return table, lost, by_clock
+
+
+def _held_within(b, i, first, lock, sparse, keep, n):
+    """Whether the nearest point to i that passed every edge is one of keep, with every point
+    as near as it in keep, so that no point not run could be nearer."""
+    def good(k):
+        return lock[b][k] is not None or (k in sparse and first[b][k] is not None)
+
+    for reach in range(1, n):
+        near = [k for k in (i - reach, i + reach) if 0 <= k < n]
+        if not near:
+            return False
+        if any(k not in keep for k in near):
+            return False
+        if any(good(k) for k in near):
+            return True
+    return False
+
+
+def estimates(first, sparse, points):
+    """Each point's delay estimated from the first pass (first[b][i] at the sparse points, None
+    where the line lost edges), log-linear between the points that passed every edge as
+    lock_clocks takes it, and the first pass itself at its points; None beyond them."""
+    out = []
+    for row in first:
+        known = [(points[i], row[i]) for i in sparse if row[i] is not None]
+        xs = [x for x, _ in known]
+        logs = [math.log(d) for _, d in known]
+        row_out = []
+        for i, x in enumerate(points):
+            if i in sparse and row[i] is not None:
+                row_out.append(row[i])
+            elif len(known) >= 2 and xs[0] <= x <= xs[-1]:
+                row_out.append(float(math.exp(np.interp(x, xs, logs))))
+            else:
+                row_out.append(None)
+        out.append(row_out)
+    return out
+
+
+def figure_points(estimate, delays, spread=ESTIMATE_SPREAD):
+    """The points {band: [index]} that a figure reading the line at delays (shortest, longest)
+    needs run: every point whose estimate lies within spread of them, or that has none, and its
+    neighbours, which end the segments that bracket a delay at the range's edges. Any other
+    point lies beyond every delay read, whatever its delay within spread of its estimate."""
+    lo, hi = delays
+    out = {}
+    for b, row in enumerate(estimate):
+        near = [i for i, d in enumerate(row)
+                if d is None or lo / (1 + spread) <= d <= hi / (1 - spread)]
+        out[b] = sorted({k for i in near for k in (i - 1, i, i + 1) if 0 <= k < len(row)})
+    return out
+
+
+def with_neighbours(sparse, need):
+    """need {band: [index]} and, for each point off the first pass, the first-pass points
+    either side, whose change with the clock sets its delay at the low clock (line_table)."""
+    return {b: sorted(set(keep) | set(clock_points(sparse, keep))) for b, keep in need.items()}
+
+
+def estimate_misses(fit, estimate, freqs, lost=(), spread=ESTIMATE_SPREAD):
+    """(band, point, clock, share) wherever a point run lies on the other side of a delay read
+    (one period at a clock of freqs) from where its estimate puts it, as vctl_for takes a point
+    not run, with the share by which it misses, worst first. Points without an estimate and
+    those lost ((band, vctl) as line_table lists them), which hold another point's delay, are
+    not judged."""
+    out = []
+    lost = {(b, round(x, 6)) for b, x in lost}
+    for b in range(len(estimate)):
+        for f in freqs:
+            row = fit.curve(b, f)
+            for i, d in enumerate(estimate[b]):
+                if not fit.is_run(b, i) or d is None or \
+                        (b, round(fit.vctl_points[i], 6)) in lost:
+                    continue
+                share = row[i] * f - 1
+                if (d * (1 - spread) * f > 1 and share <= 0) or \
+                        (d * (1 + spread) * f < 1 and share >= 0):
+                    out.append((b, i, float(f), abs(float(share))))
+    return sorted(out, key=lambda x: -x[3])
+
+
+def run_table(first, lock, loop, freq, sparse, points, low_clock, loop_clock, measured,
+              estimate):
+    """partial_table with each point not run holding its first pass's estimate at the low clock,
+    and the points run as [band][point] true or false, for the fit's line_run."""
+    table, lost, by_clock = partial_table(first, lock, loop, freq, sparse, points, low_clock,
+                                          loop_clock, measured, hold_lost=True)
+    run = [[keep is None or i in keep for i in range(len(points))] for keep in measured]
+    for b, row in enumerate(run):
+        for i, was_run in enumerate(row):
+            if was_run:
+                continue
+            if estimate[b][i] is None:
+                raise FitError(f"band {b}: point {points[i]:.2f} V has no first-pass estimate "
+                               "and was not run")
+            table[b][i] = estimate[b][i]
+            by_clock[b][i] = [[low_clock[b], estimate[b][i]]]
+    return table, lost, by_clock, run
 
 
 def p_share(low, high, pulled, centre):
@@ -383,4 +490,4 @@ def corner_fit(corner, source, vdd, points, pump, line, cap, chain):
                tau_preset=TAU_PRESET, late_delta=LATE_DELTA, inwin_delta=INWIN_DELTA,
                harm_delay=HARM_DELAY, fine_charge=chain["fine_charge"],
                coarse_charge=chain["coarse_charge"], line_by_clock=line["by_clock"],
-               i_f_edge=pump["i_f_edge"], i_c_edge=pump["i_c_edge"])
+               i_f_edge=pump["i_f_edge"], i_c_edge=pump["i_c_edge"], line_run=line.get("run"))
