@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from benches import rqbench as rb  # noqa: E402
 from meas import edges, loop as lm, wave  # noqa: E402
 from meas.linedelay import LineDelayError, line_delay  # noqa: E402
-from model import fit as mf, step_response  # noqa: E402
+from model import UnrunPoint, fit as mf, step_response  # noqa: E402
 from model.sweep import band_search, fine_bandwidth, frequencies  # noqa: E402
 
 # ---- conditions ----
@@ -301,22 +301,27 @@ def probe_runs(freq):
             for k, (xk, ik) in enumerate([(px - 0.05, 0.0), (px + 0.05, 0.0), (px, pi)])]
 
 
-def line_fit(env, low, sparse, freq, reads, measured=None):
+def line_fit(env, low, sparse, freq, reads, measured=None, estimate=None):
     """Table, lost points, p share and poles from the second pass's reads; measured[b] lists
-    the points of band b that the table may take (every point where None or not given)."""
+    the points of band b that the table may take (every point where None or not given). With
+    the first pass's estimates, a point not run holds its estimate and is marked not run."""
     n = len(VCTL_POINTS)
     lock = [[reads.get(f"lock_{b}_{i}.txt", (None,))[0] for i in range(n)] for b in range(4)]
     loop = [[reads.get(f"loop_{b}_{i}.txt", (None,))[0] for i in range(n)] for b in range(4)]
     args = (low, lock, loop, freq, sparse, VCTL_POINTS, LINE_FREQ, F_LOOP)
+    run = None
     if measured is None:
         table, lost, by_clock = mf.line_table(*args)
+    elif estimate is not None:
+        table, lost, by_clock, run = mf.run_table(*args, measured, estimate)
     else:
         table, lost, by_clock = mf.partial_table(*args, measured)
     pb, px, _ = P_PROBE
     share = mf.p_share(reads["probe_0.txt"], reads["probe_1.txt"], reads["probe_2.txt"],
                        reads[f"lock_{pb}_{VCTL_POINTS.index(px)}.txt"])
     tau = mf.hold_poles([pole(env.dir / f"ac_{i}.txt") for i in range(n)])
-    return {"table": table, "lost": lost, "p_share": share, "tau": tau, "by_clock": by_clock}
+    return {"table": table, "lost": lost, "p_share": share, "tau": tau, "by_clock": by_clock,
+            "run": run}
 
 
 def line_curve(env, instances, netlist):
@@ -585,14 +590,21 @@ def report_fit(fit, line, cap, ch):
         print(f"line lost edges: band {b} at vctl {x:.2f} V (held at the nearest point)")
     print("capacitance on vctl (pF at V): "
           + ", ".join(f"{c * 1e12:.3f} at {p:.2f}" for p, c in zip(points, caps)))
+
+    def fitted(p):
+        try:
+            return f"{fit.gain(PUMP_BAND, p) * 1e-3:.3f}"
+        except UnrunPoint:
+            return "-"
+
     print(f"gain G in band {PUMP_BAND}, measured by the charge steps against the fit (ps/fC at V): "
-          + ", ".join(f"{g * 1e-3:.3f}/{fit.gain(PUMP_BAND, p) * 1e-3:.3f} at {p:.2f}"
-                      for p, g in zip(points, gains)))
+          + ", ".join(f"{g * 1e-3:.3f}/{fitted(p)} at {p:.2f}" for p, g in zip(points, gains)))
     print("Td, least error that moves coarse charge (ps, up and dn for codes 0 to 3): "
           + " ".join(f"{x * 1e12:.0f}" for x in ch["td_sides"]))
 
 
 def make_fit(env, source):
+    """The fit of every point in both line passes."""
     netlist = env.netlist.read_text()
     instances = core_instances(rb.CORE.read_text())
     pump, cap, ch = block_fits(env, instances, netlist)
@@ -600,6 +612,122 @@ def make_fit(env, source):
     fit = mf.corner_fit(env.corner, source, env.vdd, VCTL_POINTS, pump, line, cap[:2], ch)
     report_fit(fit, line, cap, ch)
     return fit
+
+
+class FigureRuns:
+    """The second line pass run only at the points that the model bench's figures read: the
+    first pass runs every sparse point and sets every lock clock, and each call of add runs the
+    lock-clock and 600 MHz transients of the points asked for, with their first-pass
+    neighbours. A point not run holds its first pass's estimate, which the fit refuses to read
+    (UnrunPoint)."""
+
+    def __init__(self, env, source):
+        self.env, self.source = env, source
+        self.netlist = env.netlist.read_text()
+        self.instances = core_instances(rb.CORE.read_text())
+        self.pump, self.cap, self.chain = block_fits(env, self.instances, self.netlist)
+        self.low, self.sparse, self.freq = first_pass(env, self.instances, self.netlist)
+        self.estimate = mf.estimates(self.low, self.sparse, VCTL_POINTS)
+        self.run = {b: set() for b in range(4)}
+        self.reads = {}
+        self.passes = 0
+
+    def add(self, need):
+        """Runs the points need {band: [index]} not yet run; False where none is new."""
+        need = mf.with_neighbours(self.sparse, {b: sorted(need.get(b, ())) for b in range(4)})
+        new = {b: [i for i in need[b] if i not in self.run[b]] for b in range(4)}
+        new = {b: keep for b, keep in new.items() if keep}
+        if not new:
+            return False
+        runs = lock_runs(self.freq, new) + loop_runs(self.freq, new)
+        first = self.passes == 0
+        if first:
+            runs += probe_runs(self.freq)
+        tag = "lock" if first else f"lock_add{self.passes}"
+        self.reads.update(line_pass(self.env, tag, self.instances, self.netlist, runs,
+                                    ac=first))
+        self.passes += 1
+        for b, keep in new.items():
+            self.run[b] |= set(keep)
+        return True
+
+    def add_every_point(self):
+        return self.add({b: range(len(VCTL_POINTS)) for b in range(4)})
+
+    def fit(self):
+        n = len(VCTL_POINTS)
+        measured = [None if len(self.run[b]) == n else sorted(self.run[b]) for b in range(4)]
+        line = line_fit(self.env, self.low, self.sparse, self.freq, self.reads, measured,
+                        self.estimate)
+        fit = mf.corner_fit(self.env.corner, self.source, self.env.vdd, VCTL_POINTS, self.pump,
+                            line, self.cap[:2], self.chain)
+        return fit, line
+
+
+def first_needs(runs):
+    """The points that fine_bandwidth and the cold start read, from the first pass: the points
+    near the delays that fine_bandwidth reads at its clocks (mf.figure_points), the band
+    search's points at v_g in every band, the probe's point, and band 0 from the window's bottom
+    to v_g, where the preset pulls vctl before the search."""
+    pump = runs.pump
+    freqs = frequencies()
+    need = mf.figure_points(runs.estimate, (1 / freqs.max(), 1 / freqs.min()))
+    lo = max(pump["v_lo"], VCTL_POINTS[0])
+    hold = min(max(pump["v_g"], lo), min(pump["v_hi"], VCTL_POINTS[-1]))
+    near = mf.search_points(VCTL_POINTS, runs.sparse, hold)
+    need = {b: set(need[b]) | set(near) for b in range(4)}
+    pb, px, _ = P_PROBE
+    need[pb].add(VCTL_POINTS.index(px))
+    n = len(VCTL_POINTS)
+    bottom = int(np.clip(np.searchsorted(VCTL_POINTS, lo) - 1, 0, n - 2))
+    top = int(np.clip(np.searchsorted(VCTL_POINTS, hold) - 1, 0, n - 2)) + 1
+    need[0] |= set(range(bottom, top + 1))
+    return need
+
+
+def figure_fit(env, source):
+    """The fit over the points that fine_bandwidth and the cold start read, and both figures.
+    The cold start's band at COLD_START_FREF is run at every point. Where a figure reads a
+    point not run, that point is run and both figures are computed again; where the first
+    pass's estimate puts a point run on the wrong side of a delay read, every point is run,
+    since the points not run are judged by that estimate."""
+    runs = FigureRuns(env, source)
+    runs.add(first_needs(runs))
+    n = len(VCTL_POINTS)
+    for _ in range(4 * n + 2):
+        fit, line = runs.fit()
+        every = all(len(runs.run[b]) == n for b in range(4))
+        misses = [] if every else mf.estimate_misses(fit, runs.estimate, frequencies(),
+                                                     line["lost"])
+        if misses:
+            b, i, f, share = misses[0]
+            print(f"line estimate misplaced: band {b} at {VCTL_POINTS[i]:.2f} V lies "
+                  f"{share * 100:.1f} % across one period at {f / 1e6:.0f} MHz from its "
+                  "estimate's side, so every point is run")
+            runs.add_every_point()
+            continue
+        try:
+            band = band_search(fit, COLD_START_FREF)["band"]
+            if band is not None and runs.add({band: range(n)}):
+                continue
+            bw = fine_bw(fit)
+            fit_path = env.dir / "fit.json"
+            fit.to_json(fit_path)
+            start = cold_start(env, fit_path)
+        except UnrunPoint as e:
+            print(f"line read where not run: band {e.band} at "
+                  + " ".join(f"{VCTL_POINTS[i]:.2f}" for i in e.points) + " V, run and read again")
+            if not runs.add({e.band: e.points}):
+                raise rb.BenchError(f"{e}, though it was run") from e
+            continue
+        report_fit(fit, line, runs.cap, runs.chain)
+        for b in range(4):
+            rest = [VCTL_POINTS[i] for i in range(n) if i not in runs.run[b]]
+            if rest:
+                print(f"line not run: band {b} at " + " ".join(f"{x:.2f}" for x in rest)
+                      + " V (no figure reads them)")
+        return fit, bw, start
+    raise rb.BenchError("the figures kept reading points not run")
 
 
 def agree_fit(env, source):
@@ -653,15 +781,20 @@ def agree_fit(env, source):
 
 
 def describe(fit, bands=range(4)):
+    def ps(b, row):
+        return " ".join(f"{d * 1e12:6.0f}" if fit.is_run(b, i) else f"{'-':>6}"
+                        for i, d in enumerate(row))
+
     for b in bands:
-        row = " ".join(f"{d * 1e12:6.0f}" for d in fit.line_delay[b])
+        row = ps(b, fit.line_delay[b])
         print(f"line delay band {b} (ps at vctl {VCTL_POINTS[0]} .. {VCTL_POINTS[-1]}): {row}")
     print("vctlp pole (MHz): " + " ".join(f"{1 / (2 * math.pi * t) / 1e6:.0f}" for t in fit.tau_p))
     for b in bands:
         row = fit.curve(b, F_LOOP)
         print(f"line delay band {b} at {F_LOOP / 1e6:.0f} MHz (ps at vctl {VCTL_POINTS[0]} .. "
-              f"{VCTL_POINTS[-1]}): " + " ".join(f"{d * 1e12:6.0f}" for d in row)
-              + f", {sum(len(p) for p in fit.line_by_clock[b])} points at their clocks")
+              f"{VCTL_POINTS[-1]}): " + ps(b, row)
+              + f", {sum(len(p) for i, p in enumerate(fit.line_by_clock[b]) if fit.is_run(b, i))}"
+              " points at their clocks")
     print("pump currents at the window's edges over mid-window, band 1 (fine, coarse): "
           + ", ".join(f"{e[0] / fit.i_f[1]:.3f} .. {e[1] / fit.i_f[1]:.3f}" for e in [fit.i_f_edge[1]])
           + ", " + ", ".join(f"{e[0] / fit.i_c[1]:.3f} .. {e[1] / fit.i_c[1]:.3f}"
@@ -700,6 +833,12 @@ def fine_bw(fit):
     return bw / 1e6
 
 
+def unrun_read(text):
+    """The first UnrunPoint that a log names, or None."""
+    m = re.search(r"line point not run: band ([0-3]), points \[([0-9]+(?:, [0-9]+)*)\]", text)
+    return None if m is None else UnrunPoint(int(m.group(1)), map(int, m.group(2).split(", ")))
+
+
 def cold_start(env, fit_path):
     run = ROOT / "benches" / "logic_tb" / "run.py"
     if not run.is_file():
@@ -711,6 +850,10 @@ def cold_start(env, fit_path):
                        cwd=ROOT, capture_output=True, text=True, timeout=1200)
     (env.dir / "cold_start.log").write_text(p.stdout + p.stderr)
     m = re.findall(r"^\s*cold_start_us\s*=\s*([-+0-9.eE]+)\s*$", p.stdout, re.M)
+    log = work / "cocotb.log"
+    unrun = unrun_read(log.read_text()) if p.returncode != 0 and log.is_file() else None
+    if unrun is not None:
+        raise unrun
     if p.returncode != 0 or len(m) != 1:
         raise rb.BenchError(f"cold start run failed (exit {p.returncode}): "
                             + (p.stdout + p.stderr).strip()[-300:])
@@ -862,6 +1005,8 @@ def revision():
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--agree", action="store_true")
+    ap.add_argument("--every-point", action="store_true",
+                    help="model bench: run the second line pass at every point")
     args = ap.parse_args()
     try:
         env = rb.Env()
@@ -875,12 +1020,18 @@ def main():
             describe(fit, [band])
             print(f"step_mismatch_pct = {agree(env, fit, [band]):.4g}")
             return
-        fit = make_fit(env, source)
-        fit_path = env.dir / "fit.json"
-        fit.to_json(fit_path)
+        if args.every_point:
+            fit = make_fit(env, source)
+            fit_path = env.dir / "fit.json"
+            fit.to_json(fit_path)
+            describe(fit)
+            print(f"fine_bw_mhz = {fine_bw(fit):.4g}")
+            print(f"cold_start_us = {cold_start(env, fit_path):.4g}")
+            return
+        fit, bw, start = figure_fit(env, source + ", the points that its figures read")
         describe(fit)
-        print(f"fine_bw_mhz = {fine_bw(fit):.4g}")
-        print(f"cold_start_us = {cold_start(env, fit_path):.4g}")
+        print(f"fine_bw_mhz = {bw:.4g}")
+        print(f"cold_start_us = {start:.4g}")
     except (rb.BenchError, ValueError, OSError) as e:
         rb.fail(str(e))
 
