@@ -54,6 +54,17 @@ def test_figure_points_take_the_read_delays_and_their_neighbours():
     assert {8, 9, 10} <= set(mf.figure_points(est, READ)[2])
 
 
+def test_first_needs_add_the_search_the_probe_and_the_preset_path():
+    import types
+    from benches import model
+    runs = types.SimpleNamespace(pump={"v_lo": 0.3, "v_hi": 1.4, "v_g": 0.9}, sparse=SPARSE,
+                                 estimate=mf.estimates(halving_first_pass(), SPARSE, POINTS))
+    need = model.first_needs(runs)
+    # the search at 0.9 V reads 0.8 .. 1.0 V in every band, the probe band 1 at 0.9 V, and the
+    # preset band 0 from 0.4 V (the window's bottom held at the curve's end) to 1.0 V
+    assert need == {0: set(range(7)), 1: set(range(7)), 2: {0, 1, 2, 4, 5, 6}, 3: {4, 5, 6}}
+
+
 def test_with_neighbours_adds_the_first_pass_points_either_side():
     need = mf.with_neighbours(SPARSE, {0: [5], 1: [4, 6], 2: [], 3: [9, 11]})
     assert need == {0: [4, 5, 6], 1: [4, 6], 2: [], 3: [8, 9, 10, 11]}
