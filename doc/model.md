@@ -141,6 +141,28 @@ that it needs lost its edges in either pass, where the band search takes another
 is run in full, and where the band found does not hold both the lock point and the 45 degree start,
 since the next band tried was not run.
 
+The model bench, in turn, runs the second pass only at the points that its two figures read. The
+first pass runs every first-pass point in every band and sets every lock clock, and it gives each
+point an estimate of its delay, the first pass's own at its points and log-linear between them.
+The second pass then runs, in every band, each point whose estimate lies within 25 % of the
+delays that fine_bandwidth reads (one period from 400 to 700 MHz, 1.43 to 2.5 ns) and the
+neighbours of those points, the band search's points at v_g, band 0 from the window's bottom to
+v_g, where the preset pulls vctl ahead of the search, and the probe's point. The band that the
+search takes at 400 MHz, where the cold start runs, is then run at every point. Every point run
+off the first pass also runs the first-pass points around it, and the ac response is run at
+every point. A point not run holds its estimate, and the fit marks it (`line_run`).
+
+The fit refuses to read a point not run. The line's delay and slope fail on it, and the search
+for the vctl of a delay passes over a segment with such an end only where the estimate lies more
+than 25 % beyond the delay sought on the same side as the segment's other end. Where either
+figure, or the cold start's RTL run, reads a point not run, the bench runs that point and
+computes both figures again. Where a point run lies on the other side of a delay read from where
+its estimate puts it, at any clock from 400 to 700 MHz, the estimate is not trusted and every
+point is run. A point run that lost its edges is held at the nearest point that passed them only
+where every point as near was run, as the table of every point holds it, and otherwise the bench
+fails. The points left out are printed (`line not run: ...`) and shown as `-` in the tables.
+`python3 benches/model.py --every-point` runs every point in both passes.
+
 Five figures are design values and are not measured at the corner: `late`'s delta (45 ps), the lock
 window's delta_w (22 ps) and the harmonic samplers' delay (130 ps), from the retime block's runs at
 tt, the preset time constant (11 ns) from rq_bias, and S0's share of the line, s = 1/4 (S0 is one
