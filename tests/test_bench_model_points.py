@@ -87,6 +87,37 @@ def test_run_table_holds_estimates_at_the_points_not_run():
         mf.run_table(*args, measured, est)
 
 
+def test_run_table_holds_a_lost_point_only_where_its_neighbour_is_certain():
+    from test_model import twelve_point_runs
+    first, lock, loop, freq, low_clock = twelve_point_runs()
+    args = (first, lock, loop, freq, SPARSE, POINTS, low_clock, 600e6)
+    est = mf.estimates(first, SPARSE, POINTS)
+    # band 0 loses its edges at 0.4 and 0.5 V: both are held at 0.6 V in the table of every point
+    first[0][0] = lock[0][0] = lock[0][1] = None
+    loop[0][0] = loop[0][1] = None
+    full, full_lost, full_by_clock = mf.line_table(*args)
+    table, lost, by_clock, _ = mf.run_table(*args, [[0, 1, 2, 3, 4], None, None, None], est)
+    assert table[0][:3] == full[0][:3] == [full[0][2]] * 3
+    assert by_clock[0][1] == full_by_clock[0][1]
+    assert lost == full_lost == [(0, 0.4), (0, 0.5)]
+    # 0.5 V is held at 0.6 V only where 0.4 V was run and shown lost as well
+    with pytest.raises(FitError, match="lost edges"):
+        mf.run_table(*args, [[1, 2, 3, 4], None, None, None], est)
+
+
+def test_off_pass_point_takes_its_clock_change_past_a_first_pass_point_without_one():
+    from test_model import twelve_point_runs
+    first, lock, loop, freq, low_clock = twelve_point_runs()
+    args = (first, lock, loop, freq, SPARSE, POINTS, low_clock, 600e6)
+    # 0.6 V's lock clock is its low clock, so 0.7 V takes its change with the clock from 0.4 V
+    freq[(1, 2)] = low_clock[1]
+    full, _, full_by_clock = mf.line_table(*args)
+    part, _, part_by_clock = mf.partial_table(*args, [None, [0, 2, 3, 4], None, None])
+    assert part_by_clock[1][3] == full_by_clock[1][3]
+    with pytest.raises(FitError, match="first-pass points not run"):
+        mf.partial_table(*args, [None, [2, 3, 4], None, None])
+
+
 # ---- reads of points not run ----
 def run_fit(run, **changes):
     """The nominal fit with line_run set from {band: [index run]}."""
