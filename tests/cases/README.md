@@ -66,14 +66,15 @@ catch it, at every corner of that row. The table gives the slip and that row.
 (`signoff sim signoff/redquad.toml agree --corner tt`, and `... model --corner ss_hot,ff_cold`);
 each names its run and commit in its `source` field. They carry no line delays by clock and no
 pump currents at the window's edges (those fields are null), so the model takes the line as
-measured at each point's lock clock and the mid-window currents. Their `line_run` is null, since
-every point was run. The logic's bench reads them.
+measured at each point's lock clock and the mid-window currents. The logic's bench reads them.
 
 `agree/fit_CORNER.json` and `agree/step_CORNER.json` are the fit and the step record of one agree
 run at each of tt, ss_hot and ff_cold (`signoff sim signoff/redquad.toml agree --corner CORNER`,
 commit 4a33209, schematic): the step record holds the transistor error and the model's error,
 cycle by cycle, with the command and commit in `generated_by`. tests/test_model_step.py reads
 them.
+
+Every fit here has a null `line_run`, since each was made with every line point run.
 
 ## Flow reports
 
