@@ -342,6 +342,24 @@ At every corner the band, lock point, start and step_mismatch_pct are those of t
 fit of every point, to the last digit (band 1, 0 and 3 at tt, ss_hot and ff_cold), and the band's
 curve at 600 MHz, the vctlp poles, C(vctl) and the p side's share are the same numbers.
 
+The model bench's second pass over the points that its figures read (section 2) runs the
+transients counted in the table below, against those of every point (model bench, commits
+ee8c788 and a5a73dd, merged extraction). No figure read a point not run, and no point run lay on
+the other side of a delay read from its estimate, at any corner.
+
+| corner | lock clock, every point / read | 600 MHz, every point / read | probe |
+|---|---|---|---|
+| tt | 48 / 36 | 38 / 30 | 3 |
+| ss_hot | 48 / 35 | 31 / 26 | 3 |
+| ff_cold | 48 / 35 | 45 / 32 | 3 |
+
+The fit is that of every point, field for field, at every point run, and so are fine_bw_mhz and
+cold_start_us: 10.33 MHz and 1.5 us at tt, 13.63 MHz and 1.34 us at ss_hot, 9.255 MHz and
+1.42 us at ff_cold, and 74.75 MHz and 1.5 us at tt with the planted fault cpf_diode_on_band_node.
+Run side by side, each pinned to two cores (`taskset`, load average 1 to 7), the bench of every
+point and the new one took 320 and 298 s of user time at tt and 773 and 630 s at ff_cold. At
+ff_cold the second pass's decks took 484 s against 335 s.
+
 A second pass of one transient a band, with vctl stepped from point to point, does not pay. After
 a step vctlp follows vctl through its pole of 36 to 175 MHz, where the operating point of a run of
 its own sets it at once. In band 1 at tt and 600 MHz, six cycles a point, the delay read from the
