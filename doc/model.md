@@ -344,7 +344,7 @@ curve at 600 MHz, the vctlp poles, C(vctl) and the p side's share are the same n
 
 The model bench's second pass over the points that its figures read (section 2) runs the
 transients counted in the table below, against those of every point (model bench, commits
-ee8c788 and a5a73dd, merged extraction). No figure read a point not run, and no point run lay on
+ee8c788 and be5a385, merged extraction). No figure read a point not run, and no point run lay on
 the other side of a delay read from its estimate, at any corner.
 
 | corner | lock clock, every point / read | 600 MHz, every point / read | probe |
