@@ -74,6 +74,8 @@ commit 4a33209, schematic): the step record holds the transistor error and the m
 cycle by cycle, with the command and commit in `generated_by`. tests/test_model_step.py reads
 them.
 
+Every fit here has a null `line_run`, since each was made with every line point run.
+
 ## Flow reports
 
 The files in `flow/` are the stock flow's own output from a run of `flow/rq_ctl` here (ORFS on
