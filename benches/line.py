@@ -42,6 +42,7 @@ CAP_FIRST = 200                 # the bench's own transients end once settled, a
 CAP_NEXT = 120                  # ss_hot at 700 MHz settles at cycles 189 and 109
 CHECK_FIRST = 28                # cycle of the first settling check, then one every CHECK_EVERY
 CHECK_EVERY = 4
+CHECK_AT = 0.625                # share of a period after clk0's rising edge where a check ends
 DRIFT_PS = 0.2e-12              # settled: over the last WINDOW cycles the line's delay moved by
 DRIFT_DUTY = 0.01e-2            # less than this (vctl through the sweep's gain) and the four lane
                                 # taps' mean duty by less than 0.01 %
@@ -118,8 +119,14 @@ def dcc_time(fin):
 
 
 def check_time(fin, clk0_phase, cycle):
-    """Half a period after clk0's rising edge of a cycle, where a settling check ends."""
-    return 0.2e-9 + clk0_phase + (cycle + 0.5) / fin
+    """Five eighths of a period after clk0's rising edge of a cycle, where a settling check ends:
+    an eighth of a period from every lane tap's edge (in lock a quarter period apart), so that
+    no cycle mean that the deck takes, or that check_stop takes again from the waveforms, ends
+    on an edge. At half a period, clk0's fall and clk180's rise lay on the windows' ends, where a
+    tap's mean depends on how the edge falls between time points: in one run (tt, 700 MHz,
+    sample 15) the taps' duty move read 0.0110 % with the ends interpolated and 0.0075 % from
+    the points inside alone, and the deck stopped under 0.01 % where its re-read did not."""
+    return 0.2e-9 + clk0_phase + (cycle + CHECK_AT) / fin
 
 
 def check_times(fin, clk0_phase, cycles):

@@ -1020,7 +1020,9 @@ def main():
             describe(fit, [band])
             print(f"step_mismatch_pct = {agree(env, fit, [band]):.4g}")
             return
-        if args.every_point:
+        # design-time fits of every point (make model-fit) set RQ_MODEL_EVERY_POINT=1, since
+        # signoff sim passes no options; sign-off never sets it
+        if args.every_point or os.environ.get("RQ_MODEL_EVERY_POINT") == "1":
             fit = make_fit(env, source)
             fit_path = env.dir / "fit.json"
             fit.to_json(fit_path)

@@ -287,7 +287,10 @@ def test_lock_deck_stops_each_transient_once_settled(tmp_path):
     assert float(first.split()[1]) == pytest.approx(200 * T, rel=1e-5)
     assert float(second.split()[1]) == pytest.approx(120 * T, rel=1e-5)
     t0 = line.check_time(FIN, 0.3e-9, line.CHECK_FIRST)
-    assert t0 == pytest.approx(0.2e-9 + 0.3e-9 + (line.CHECK_FIRST + 0.5) * T)
+    assert t0 == pytest.approx(0.2e-9 + 0.3e-9 + (line.CHECK_FIRST + 0.625) * T)
+    # an eighth of a period from each lane tap's edges, a quarter period apart after clk0's rise
+    after = (t0 - 0.5e-9) % T
+    assert min(abs(after - k * T / 4) for k in range(5)) == pytest.approx(T / 8)
     assert deck.count(f"let t_check = {t0:.9g}") == 2
     assert deck.count("stop when time > $&t_check") == 4
     assert "abs(vctl_now - vctl_back) lt 2e-05" in deck and "duty_moved lt 0.0002" in deck
