@@ -722,3 +722,16 @@ Notes 93 to 99 are left free. The notes below are numbered from 100.
      drift over the 16-cycle window was 1.6 ps. Fix: each transient ends only once vctl and the
      lane duty have stopped moving (commit 9fd9102). It now ends at cycle 189, both inputs read
      +7.5 ps, and spacing is 1.76 deg.
+105. **The second lock transient started from vctl's last time point.** The line bench holds the
+     55 % input's vctl at the 45 % input's final vctl until PFD_F is released, and took the last
+     time point, which carries about a millivolt of the edges' ripple (1.2 mV at tt, 700 MHz,
+     sample 5); the fine loop took some 40 cycles to undo it. Fix: the start is vctl's mean over
+     the first transient's last period, and the bench fails where the deck reports none (commit
+     08d7904). Over the 20 mismatch samples the second transients ran 996 cycles against 1084.
+106. **The settling check's windows ended on lane taps' edges.** Each check compared cycle means
+     over windows ending half a period after clk0's rising edge, where clk0 falls and clk180
+     rises, so a tap's mean depended on how its edge fell between time points. With the start of
+     note 105, tt, 700 MHz, sample 15 stopped its second transient as settled while the bench's
+     own read of the waveforms gave a duty move of 0.0110 % against 0.01 % (0.0075 % from the
+     points inside the windows alone), and the run failed. Fix: the checks end five eighths of a
+     period after clk0's rise, an eighth of a period from every tap's edge.
