@@ -18,11 +18,13 @@ from meas.linedelay import line_delay  # noqa: E402
 CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_pfd_f", "rq_cp_f", "rq_lf", "rq_dcd"]
 DUTIES = (0.45, 0.55)
 STEPS = 100                     # time steps a cycle at least,
-STEP_MAX = 10e-12               # and no step over 10 ps: at 50 a cycle, ff_cold's fast edges
-                                # gave edge times a few ps off from cycle to cycle, and at 15 ps
-                                # the 55 % input at ff_cold, 400 MHz still read the fine loop's
-                                # error jumping by up to 3.5 ps a cycle with vctl steady within
-                                # 0.1 mV; at 10 ps it reads within 0.4 ps of a 5 ps run
+STEP_MAX = {"ff_cold": 10e-12}  # and no step over 10 ps at ff_cold: at 50 a cycle, its fast
+                                # edges gave edge times a few ps off from cycle to cycle, and at
+                                # 15 ps the 55 % input at 400 MHz still read the fine loop's error
+                                # jumping by up to 3.5 ps a cycle with vctl steady within 0.1 mV;
+                                # at 10 ps it reads within 0.4 ps of a 5 ps run
+STEP_MAX_OTHER = 14.3e-12       # elsewhere a hundredth of 700 MHz's period: at tt the figures
+                                # read within 0.1 degree and 0.01 % of the 10 ps runs
 SWEEP_VCTL = (1.35, 1.2, 1.05, 0.95, 0.85, 0.75, 0.65, 0.55)
 SWEEP_CYCLES = 5                # at each vctl step; the line keeps running from step to step
 SWEEP_SETTLE = 3                # cycles before a step's stage delays are read
@@ -106,6 +108,11 @@ def netlist(env, fin, band, duty):
     return d
 
 
+def step_max(corner):
+    """The lock transients' longest time step at the corner (STEP_MAX)."""
+    return STEP_MAX.get(corner, STEP_MAX_OTHER)
+
+
 def release_time(fin, clk0_phase):
     """A quarter period after a clk0 rising edge, while clk0 and clk360 are both high, so
     each half of the PFD arms on its own clock's fall and the next edges are paired."""
@@ -187,7 +194,7 @@ def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NE
     v, T = env.vdd, 1.0 / fin
     t_en = release_time(fin, clk0_phase)
     t_dcc = dcc_time(fin)
-    step = min(T / STEPS, STEP_MAX)
+    step = min(T / STEPS, step_max(env.corner))
     d = [f"* line bench: lock, {env.corner}, {fin / 1e6:g} MHz, band {band}"]
     d += netlist(env, fin, band, DUTIES[0])
     d += [f"Vpfd pfd_en 0 PWL(0 0 {t_en:.6g} 0 {t_en + 50e-12:.6g} {v})",

@@ -277,6 +277,23 @@ def test_lock_deck_runs_both_inputs_and_keeps_mismatch(tmp_path):
     assert "mc_mm_switch" not in deck.lower() and ".lib" not in deck.lower()
 
 
+def test_lock_step_is_10_ps_at_ff_cold_and_a_hundredth_of_700_mhz_elsewhere(tmp_path):
+    assert line.step_max("ff_cold") == pytest.approx(10e-12)
+    assert line.step_max("tt") == line.step_max("ss_hot") == pytest.approx(14.3e-12)
+    steps = {}
+    for corner, fin in (("tt", 700e6), ("tt", 400e6), ("ff_cold", 700e6), ("ss_hot", 400e6)):
+        env = types.SimpleNamespace(vdd=VDD, corner=corner, header=tmp_path / "h.spice",
+                                    netlist=tmp_path / "c.spice")
+        env.netlist.write_text("".join((rb.ROOT / "spice" / f"{c}.spice").read_text()
+                                       for c in ("rq_pfd_f", "rq_dcd")))
+        deck = line.lock_deck(env, fin, 1, 1.0, 0.3e-9, 48)
+        steps[(corner, fin)] = [float(m) for m in re.findall(r"^tran (\S+) ", deck, re.M)]
+    assert steps[("tt", 700e6)] == pytest.approx([1 / 700e6 / 100] * 2, rel=1e-3)
+    assert steps[("tt", 400e6)] == pytest.approx([14.3e-12] * 2, rel=1e-3)
+    assert steps[("ss_hot", 400e6)] == pytest.approx([14.3e-12] * 2, rel=1e-3)
+    assert steps[("ff_cold", 700e6)] == pytest.approx([10e-12] * 2, rel=1e-3)
+
+
 def test_lock_deck_stops_each_transient_once_settled(tmp_path):
     env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
                                 netlist=tmp_path / "c.spice")
