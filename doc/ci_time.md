@@ -614,3 +614,62 @@ ss_hot and ff_cold was running) and the faults check, about 37 core-minutes in t
 eight cores, had not started, so the run would take about 100 minutes on two cores, over the 80
 that it is held to (an estimate, since the run did not end within the session). Its wall and
 user time are therefore not recorded here.
+
+### 11.8 The model bench's line points
+
+From commit be5a385 the model bench runs its second line pass only at the points that
+fine_bw_mhz and cold_start_us read (Loop model, section 2). The first pass is unchanged and gives
+each point an estimate of its delay. Every point whose estimate lies within 25 % of 1.43 to
+2.5 ns is run, with its neighbours, and so are the band search's points, band 0 from the
+window's bottom to v_g, and the probe's point; the band that the search takes at 400 MHz is run
+at every point. A point not run holds its estimate and is marked in the fit, which refuses to
+read it. Where a figure or the cold start's RTL run reads such a point, the bench runs it and
+computes again, and where a point run lies on the other side of a delay read from its estimate,
+every point is run. At tt, ss_hot and ff_cold the pass runs 36, 35 and 35 lock-clock transients
+of 48, and 30, 26 and 32 at 600 MHz of 38, 31 and 45. The 25 % margin is checked on the points
+run (the worst estimate was 16.7 % off at tt, at long delays far from those read), not proved
+for the points not run, and a point not run that would have lost its edges in the fit of every
+point is not checked. Design-time fits of every point (`make model-fit`) set
+RQ_MODEL_EVERY_POINT=1; sign-off never sets it.
+
+The fit is that of every point, field for field, at every point run. The figures are given in
+the table below (old bench of commit ee8c788 / new, merged extraction).
+
+| row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fine_bw_mhz | 10.33 / 10.33 | 13.63 / 13.63 | 9.255 / 9.255 |
+| cold_start_us | 1.5 / 1.5 | 1.34 / 1.34 | 1.42 / 1.42 |
+| fine_bw_mhz, fault cpf_diode_on_band_node | 74.75 / 74.75 | | |
+
+The agree bench is unchanged (step_mismatch_pct 10.49 at tt). Run side by side, each pinned to
+two cores at a load average of 1 to 7, the old and new benches took 320 and 298 s of user time
+at tt and 773 and 630 s at ff_cold; at ff_cold the second pass's decks took 484 s before and
+335 s after. ss_hot was not run as a pair.
+
+### 11.9 The line sweep's stop, the second transient's start and the lock step
+
+Four changes to the line bench, each with its check (Line bench, section 2):
+
+| change | commit | work cut | check |
+|---|---|---|---|
+| the sweep runs band 3 first and ends after the first band cut at 0.85 V or lower, which locks at or below mid-window | 08d7904 | time points of the sweeps at tt, 22 runs: 105 433 to 55 315 | the stop is read again from each band's waves; each band run must be slower than the one below it |
+| the second transient starts at the first one's mean vctl over its last period, not its last time point | 08d7904 | second transients over the 20 samples: 1084 to 996 cycles | the deck's mean must be reported and lie within the supply |
+| the settling checks end five eighths of a period after clk0's rise, not half | 5c046e9 | none (a fix: Design failures, note 106) | as before, the deck's stop read again from the waves |
+| lock transients at 14.3 ps at tt and ss_hot, 10 ps at ff_cold | fd89537 | lock time points at tt, 22 runs: 421 320 to 304 985 | the settling and stop checks as before |
+
+The band and start are those of the old bench in every one of the 26 runs (22 at tt, two at
+each other corner). The sweep's points fell at ff_cold from 13 006 to 2 579 at 400 MHz and from
+8 251 to 3 114 at 700 MHz, and at ss_hot from 6 249 to 3 689 at 400 MHz; at ss_hot, 700 MHz band 3
+loses its edges at every step, so the sweep runs every band as before. The noise bench takes the
+same sweep (rj_rms_ps 0.4071 at tt, band 2 at 1.0210 V, unchanged).
+
+The figures moved as follows. The second transient's start and the check's place move spacings
+by at most 0.026 degree and duties by at most 0.002 % at tt (22 runs) and by at most 0.006 degree
+at ss_hot and ff_cold. The 14.3 ps step moves them further, against the same runs at 10 ps: at
+tt, 700 MHz spacing by -0.038 degree, over the samples by -0.074 to +0.206 degree (sample 20,
+2.49 to 2.70, 4.1 % of the limit; sample 11 +0.179, 3.6 %; sample 8 +0.146, 2.9 %), at ss_hot,
+700 MHz by +0.060 and at 400 MHz by +0.027 degree, and every duty by at most 0.012 %. These are
+the coarser step's own numerical error: in the five tt runs compared first (400 and 700 MHz,
+samples 1 to 3) the 45 % and 55 % inputs' static errors, which lock to the same point, agree
+within 0.3 ps at 10 ps and differ by up to 1.2 ps at 14.3 ps. spacing_mismatch stays at sample 12
+(12.30 against 12.24 degree); every other row keeps its verdict.

@@ -53,12 +53,15 @@ disagree. The second transient still needs its own settling: until the duty loop
 the input, the line's delay depends on the input duty (at ff_cold, 400 MHz the 55 % input starts
 about 22 ps off the first transient's lock point, overshoots by 3 ps at cycle 13, and stays
 within 2 ps of its final value from about cycle 22). Each
-runs with a step of at most 10 ps and at most a hundredth of a period, so 14.3 ps at 700 MHz. At
-15 ps, the 55 % input at ff_cold, 400 MHz read the fine loop's error jumping by up to 3.5 ps from
-cycle to cycle while vctl stayed within 0.1 mV, and the run failed its settling check; at 10 ps
-that transient reads within 0.4 ps of the same transient at 5 ps, and smoothly (lock deck of
-`signoff sim signoff/redquad.toml line --corner ff_cold --at fin=400e6` run alone with each
-step, schematic). The figures are read over the last 16 cycles. The run fails unless every lane
+runs with a step of at most a hundredth of a period, and at most 10 ps at ff_cold and 14.3 ps
+(a hundredth of 700 MHz's period) at tt and ss_hot. At 15 ps, the 55 % input at ff_cold, 400 MHz
+read the fine loop's error jumping by up to 3.5 ps from cycle to cycle while vctl stayed within
+0.1 mV, and the run failed its settling check; at 10 ps that transient reads within 0.4 ps of
+the same transient at 5 ps, and smoothly (lock deck of `signoff sim signoff/redquad.toml line
+--corner ff_cold --at fin=400e6` run alone with each step, schematic). At tt and ss_hot the
+14.3 ps step takes 28 % fewer time points than 10 ps and moves a spacing by up to 0.21 degree
+(tt, 700 MHz, sample 20; doc/ci_time.md, section 11.9), the step's own numerical error, and each
+duty by at most 0.012 %. The figures are read over the last 16 cycles. The run fails unless every lane
 tap's duty has stayed within 0.1 % of its final value, and the fine loop's error within 2 ps of its final value,
 before those 16 cycles, and unless the duty loop settled within its budget of 400 cycles.
 
@@ -201,13 +204,8 @@ cycles of dcc_en rising at every corner and sample, against its budget of 400.
 
 ## 6. Run time
 
-A run takes two ngspice processes on one core: the sweep, about a fifth of the time, and the two
-transients. On this machine, with all eight cores busy (load average about 12), a run took 126 to
-577 s, median 411 s, with the mismatch run's three at a time. That is about 180 core-minutes for the
-26 runs that the rows need in CI (three corners at 400 and 700 MHz, and 20 mismatch samples at tt
-and 700 MHz), the whole of CI's allowance. The runs made while the machine was less busy took 126 to
-230 s (the ss_hot and ff_cold runs at 700 MHz in section 4), so a quiet core should need about half
-of it; that is not measured.
+The runs' cost, corner by corner and against the bench before each change, is recorded in
+doc/ci_time.md, sections 11.3 and 11.9, and the CI runs' minutes by bench in section 11.10.
 
 ## 7. Static error under mismatch, block by block
 
