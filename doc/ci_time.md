@@ -673,3 +673,9 @@ the coarser step's own numerical error: in the five tt runs compared first (400 
 samples 1 to 3) the 45 % and 55 % inputs' static errors, which lock to the same point, agree
 within 0.3 ps at 10 ps and differ by up to 1.2 ps at 14.3 ps. spacing_mismatch stays at sample 12
 (12.30 against 12.24 degree); every other row keeps its verdict.
+
+Measured and refused at the same time: the agree bench's step at 50 points a cycle in place of 100
+(the step is read cycle by cycle, not for jitter) moved step_mismatch_pct at tt from 10.49 to
+13.77 %; and a settling stop at 1.5 times the drift of section 11.3, replayed on the waveforms of
+the CI run of commit 9f6370c, ended transients about four cycles sooner and moved spacing at
+ss_hot, 700 MHz by -0.044 degree.
