@@ -128,11 +128,7 @@ def dcc_time(fin):
 def check_time(fin, clk0_phase, cycle):
     """Five eighths of a period after clk0's rising edge of a cycle, where a settling check ends:
     an eighth of a period from every lane tap's edge (in lock a quarter period apart), so that
-    no cycle mean that the deck takes, or that check_stop takes again from the waveforms, ends
-    on an edge. At half a period, clk0's fall and clk180's rise lay on the windows' ends, where a
-    tap's mean depends on how the edge falls between time points: in one run (tt, 700 MHz,
-    sample 15) the taps' duty move read 0.0110 % with the ends interpolated and 0.0075 % from
-    the points inside alone, and the deck stopped under 0.01 % where its re-read did not."""
+    no cycle mean that the deck takes, or that check_stop takes again, ends on an edge."""
     return 0.2e-9 + clk0_phase + (cycle + CHECK_AT) / fin
 
 
@@ -152,7 +148,11 @@ def settling_stops(fin, clk0_phase, cycles, drift, vdd):
     """Control lines that pause the transient at each check and end it at the first at which,
     over the last WINDOW cycles, the cycle mean of vctl moved by less than drift[0] (volts) and
     the four lane taps' mean duty, their cycle mean over vdd, by less than drift[1]. Cycle
-    means, since the line's edges put millivolts of ripple on vctl."""
+    means, since the line's edges put millivolts of ripple on vctl: each an integral over one
+    period, which ngspice interpolates at both ends, where its avg measure ends at the first
+    time point past its window (to=3.024n for a window to 2.33n, on a run of 1 ns steps) and
+    misread a tap's cycle mean by up to 0.23 % of the supply (ff_cold, 400 MHz). A measure that fails reads 0 (a window past
+    the run's end, for one), and a stop needs every one above 0."""
     T = 1.0 / fin
     first = check_time(fin, clk0_phase, CHECK_FIRST)
     d = [f"let t_check = {first:.9g}", f"let t_cap = {cycles * T:.9g}", "let settled = 0",
@@ -161,14 +161,16 @@ def settling_stops(fin, clk0_phase, cycles, drift, vdd):
             f"  let t_now = t_check - {T:.9g}",
             f"  let t_back = t_check - {WINDOW * T:.9g}",
             f"  let t_first = t_back - {T:.9g}",
-            "  meas tran vctl_back avg v(vctl) from=$&t_first to=$&t_back",
-            "  meas tran vctl_now avg v(vctl) from=$&t_now to=$&t_check"]
+            "  meas tran vctl_back integ v(vctl) from=$&t_first to=$&t_back",
+            "  meas tran vctl_now integ v(vctl) from=$&t_now to=$&t_check"]
     for n in sp.TAPS[:4]:
-        loop += [f"  meas tran {n}_back avg v({n}) from=$&t_first to=$&t_back",
-                 f"  meas tran {n}_now avg v({n}) from=$&t_now to=$&t_check"]
+        loop += [f"  meas tran {n}_back integ v({n}) from=$&t_first to=$&t_back",
+                 f"  meas tran {n}_now integ v({n}) from=$&t_now to=$&t_check"]
     moved = " + ".join(f"{n}_now - {n}_back" for n in sp.TAPS[:4])
-    loop += [f"  let duty_moved = abs({moved}) / {4 * vdd:.6g}",
-             f"  let settled = (abs(vctl_now - vctl_back) lt {drift[0]:.6g}) * "
+    loop += [f"  let duty_moved = abs({moved}) / {4 * vdd * T:.9g}",
+             "  let read = " + " * ".join(f"({n}_{w} gt 0)" for n in ["vctl"] + list(sp.TAPS[:4])
+                                         for w in ("back", "now")),
+             f"  let settled = read * (abs(vctl_now - vctl_back) / {T:.9g} lt {drift[0]:.6g}) * "
              f"(duty_moved lt {drift[1]:.6g})",
             "  if settled = 0",
             "    delete all",
@@ -221,7 +223,8 @@ def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NE
               # the next start is vctl's mean over the last period: its last point carries the
               # edges' millivolt of ripple, which the next fine loop would take 40 cycles to undo
               "let t_end = time[length(time) - 1]", f"let t_from = t_end - {T:.9g}",
-              "let vctl_end = -1", "meas tran vctl_end avg v(vctl) from=$&t_from to=$&t_end",
+              "let vctl_int = -1", "meas tran vctl_int integ v(vctl) from=$&t_from to=$&t_end",
+              f"let vctl_end = vctl_int / {T:.9g}",
               'set vctl_end = "$&vctl_end"', f"echo line_bench_hold {k} $&vctl_end",
               "destroy all", "alter vhold dc = $vctl_end"]
     d += [".endc", ".end"]

@@ -242,9 +242,19 @@ def line_pass(env, tag, instances, netlist, runs, ac=False):
     return {name: read_line(env, name, f, length[2]) for name, b, x, ip, f, length in runs}
 
 
-def pass_decks():
-    """Decks a line pass is split into: one a core this process may use, at most PASS_DECKS."""
-    return max(1, min(PASS_DECKS, len(os.sched_getaffinity(0))))
+def pass_decks(loadavg="/proc/loadavg"):
+    """Decks a line pass is split into: one a core that this process may use and that no other
+    task is running on as the pass starts, at least one and at most PASS_DECKS. More decks than
+    idle cores only share the cores and cost user time (a copy of the charge-on-vctl deck took
+    9 % more user time run sixteen at a time on eight cores than eight at a time). Where the
+    running tasks cannot be read, one deck. The split moves no read, so neither does this."""
+    cores = len(os.sched_getaffinity(0))
+    try:
+        running = int(pathlib.Path(loadavg).read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return 1
+    idle = cores - max(running - 1, 0)       # the running count holds this process too
+    return max(1, min(PASS_DECKS, idle))
 
 
 def split_runs(runs, n):

@@ -310,12 +310,21 @@ def test_lock_deck_stops_each_transient_once_settled(tmp_path):
     assert min(abs(after - k * T / 4) for k in range(5)) == pytest.approx(T / 8)
     assert deck.count(f"let t_check = {t0:.9g}") == 2
     assert deck.count("stop when time > $&t_check") == 4
-    assert "abs(vctl_now - vctl_back) lt 2e-05" in deck and "duty_moved lt 0.0002" in deck
+    # cycle means as integrals over one period, each of which must have read
+    assert f"abs(vctl_now - vctl_back) / {T:.9g} lt 2e-05" in deck
+    assert "duty_moved lt 0.0002" in deck
     assert ("let duty_moved = abs(clk0_now - clk0_back + clk90_now - clk90_back + clk180_now - "
-            "clk180_back + clk270_now - clk270_back) / 7.2") in deck
+            f"clk180_back + clk270_now - clk270_back) / {7.2 * T:.9g}") in deck
     assert f"let t_back = t_check - {line.WINDOW * T:.9g}" in deck
-    assert "meas tran vctl_now avg v(vctl) from=$&t_now to=$&t_check" in deck
-    assert "meas tran clk270_back avg v(clk270) from=$&t_first to=$&t_back" in deck
+    assert "meas tran vctl_now integ v(vctl) from=$&t_now to=$&t_check" in deck
+    assert "meas tran clk270_back integ v(clk270) from=$&t_first to=$&t_back" in deck
+    assert " avg " not in deck
+    read = re.search(r"let read = (.*)", deck).group(1)
+    assert read.count(" gt 0)") == 10 and "(clk180_now gt 0)" in read
+    assert "let settled = read * " in deck
+    # the next start: vctl's integral over the last period, over the period
+    assert "meas tran vctl_int integ v(vctl) from=$&t_from to=$&t_end" in deck
+    assert f"let vctl_end = vctl_int / {T:.9g}" in deck
     times = line.check_times(FIN, 0.3e-9, 200)
     assert times[0] == pytest.approx(t0) and times[1] - times[0] == pytest.approx(4 * T)
     assert times[-1] <= 200 * T < times[-1] + 4 * T

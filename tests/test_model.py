@@ -786,3 +786,25 @@ def test_split_runs_keeps_every_run_in_order(n):
     assert len(parts) == min(n, 10) and all(parts)
     assert max(map(len, parts)) - min(map(len, parts)) <= 1
     assert model_bench.split_runs([5], 4) == [[5]]
+
+
+def test_pass_decks_takes_the_idle_cores_at_most_four(tmp_path, monkeypatch):
+    from benches import model as model_bench
+    monkeypatch.setattr(model_bench.os, "sched_getaffinity", lambda pid: set(range(8)))
+    f = tmp_path / "loadavg"
+    # this process alone running: four decks; seven others: one; five others: three
+    for running, want in ((1, 4), (8, 1), (6, 3), (12, 1), (4, 4)):
+        f.write_text(f"7.79 4.98 5.76 {running}/175 7457\n")
+        assert model_bench.pass_decks(f) == want
+    monkeypatch.setattr(model_bench.os, "sched_getaffinity", lambda pid: {0, 1})
+    f.write_text("1.0 1.0 1.0 1/100 1\n")
+    assert model_bench.pass_decks(f) == 2
+    f.write_text("1.0 1.0 1.0 2/100 1\n")
+    assert model_bench.pass_decks(f) == 1
+
+
+def test_pass_decks_is_one_where_the_running_tasks_cannot_be_read(tmp_path):
+    from benches import model as model_bench
+    assert model_bench.pass_decks(tmp_path / "missing") == 1
+    (tmp_path / "garbled").write_text("0.1 0.2\n")
+    assert model_bench.pass_decks(tmp_path / "garbled") == 1
