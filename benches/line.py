@@ -128,7 +128,11 @@ def dcc_time(fin):
 def check_time(fin, clk0_phase, cycle):
     """Five eighths of a period after clk0's rising edge of a cycle, where a settling check ends:
     an eighth of a period from every lane tap's edge (in lock a quarter period apart), so that
-    no cycle mean that the deck takes, or that check_stop takes again, ends on an edge."""
+    no cycle mean that the deck takes, or that check_stop takes again from the waveforms, ends
+    on an edge. At half a period, clk0's fall and clk180's rise lay on the windows' ends, where a
+    tap's mean depends on how the edge falls between time points: in one run (tt, 700 MHz,
+    sample 15) the taps' duty move read 0.0110 % with the ends interpolated and 0.0075 % from
+    the points inside alone, and the deck stopped under 0.01 % where its re-read did not."""
     return 0.2e-9 + clk0_phase + (cycle + CHECK_AT) / fin
 
 
@@ -148,11 +152,7 @@ def settling_stops(fin, clk0_phase, cycles, drift, vdd):
     """Control lines that pause the transient at each check and end it at the first at which,
     over the last WINDOW cycles, the cycle mean of vctl moved by less than drift[0] (volts) and
     the four lane taps' mean duty, their cycle mean over vdd, by less than drift[1]. Cycle
-    means, since the line's edges put millivolts of ripple on vctl: each an integral over one
-    period, which ngspice interpolates at both ends, where its avg measure ends at the first
-    time point past its window (to=3.024n for a window to 2.33n, on a run of 1 ns steps) and
-    misread a tap's cycle mean by up to 0.23 % of the supply (ff_cold, 400 MHz). A measure that fails reads 0 (a window past
-    the run's end, for one), and a stop needs every one above 0."""
+    means, since the line's edges put millivolts of ripple on vctl."""
     T = 1.0 / fin
     first = check_time(fin, clk0_phase, CHECK_FIRST)
     d = [f"let t_check = {first:.9g}", f"let t_cap = {cycles * T:.9g}", "let settled = 0",
@@ -161,16 +161,14 @@ def settling_stops(fin, clk0_phase, cycles, drift, vdd):
             f"  let t_now = t_check - {T:.9g}",
             f"  let t_back = t_check - {WINDOW * T:.9g}",
             f"  let t_first = t_back - {T:.9g}",
-            "  meas tran vctl_back integ v(vctl) from=$&t_first to=$&t_back",
-            "  meas tran vctl_now integ v(vctl) from=$&t_now to=$&t_check"]
+            "  meas tran vctl_back avg v(vctl) from=$&t_first to=$&t_back",
+            "  meas tran vctl_now avg v(vctl) from=$&t_now to=$&t_check"]
     for n in sp.TAPS[:4]:
-        loop += [f"  meas tran {n}_back integ v({n}) from=$&t_first to=$&t_back",
-                 f"  meas tran {n}_now integ v({n}) from=$&t_now to=$&t_check"]
+        loop += [f"  meas tran {n}_back avg v({n}) from=$&t_first to=$&t_back",
+                 f"  meas tran {n}_now avg v({n}) from=$&t_now to=$&t_check"]
     moved = " + ".join(f"{n}_now - {n}_back" for n in sp.TAPS[:4])
-    loop += [f"  let duty_moved = abs({moved}) / {4 * vdd * T:.9g}",
-             "  let read = " + " * ".join(f"({n}_{w} gt 0)" for n in ["vctl"] + list(sp.TAPS[:4])
-                                         for w in ("back", "now")),
-             f"  let settled = read * (abs(vctl_now - vctl_back) / {T:.9g} lt {drift[0]:.6g}) * "
+    loop += [f"  let duty_moved = abs({moved}) / {4 * vdd:.6g}",
+             f"  let settled = (abs(vctl_now - vctl_back) lt {drift[0]:.6g}) * "
              f"(duty_moved lt {drift[1]:.6g})",
             "  if settled = 0",
             "    delete all",
@@ -223,8 +221,7 @@ def lock_deck(env, fin, band, v_start, clk0_phase, cycles, cycles_next=CYCLES_NE
               # the next start is vctl's mean over the last period: its last point carries the
               # edges' millivolt of ripple, which the next fine loop would take 40 cycles to undo
               "let t_end = time[length(time) - 1]", f"let t_from = t_end - {T:.9g}",
-              "let vctl_int = -1", "meas tran vctl_int integ v(vctl) from=$&t_from to=$&t_end",
-              f"let vctl_end = vctl_int / {T:.9g}",
+              "let vctl_end = -1", "meas tran vctl_end avg v(vctl) from=$&t_from to=$&t_end",
               'set vctl_end = "$&vctl_end"', f"echo line_bench_hold {k} $&vctl_end",
               "destroy all", "alter vhold dc = $vctl_end"]
     d += [".endc", ".end"]
@@ -493,6 +490,10 @@ def cycle_mean(t, x, a, b):
     return float(np.sum((xs[1:] + xs[:-1]) / 2 * np.diff(ts)) / (b - a))
 
 
+class StopError(rb.BenchError):
+    """A transient that the deck ended as settled, which its waveforms show was not."""
+
+
 def check_stop(w, fin, vdd, t_check, drift, slack=1.1):
     """Raise unless vctl and the lane taps' mean duty moved by less than drift (times slack, for
     ngspice's own averaging) over the WINDOW cycles before t_check, read from the waveforms as
@@ -511,12 +512,12 @@ def check_stop(w, fin, vdd, t_check, drift, slack=1.1):
 
     dv = moved(["v(vctl)"], 1.0)
     if not dv < drift[0] * slack:
-        raise rb.BenchError(f"stopped as settled, but vctl moved {dv * 1e3:.4f} mV over the last "
-                            f"{WINDOW} cycles, not less than {drift[0] * 1e3:.4f} mV")
+        raise StopError(f"stopped as settled, but vctl moved {dv * 1e3:.4f} mV over the last "
+                        f"{WINDOW} cycles, not less than {drift[0] * 1e3:.4f} mV")
     dd = moved([f"v({n})" for n in sp.TAPS[:4]], 4 * vdd)
     if not dd < drift[1] * slack:
-        raise rb.BenchError(f"stopped as settled, but the taps' duty moved {dd * 100:.4f} % over "
-                            f"the last {WINDOW} cycles, not less than {drift[1] * 100:.4f} %")
+        raise StopError(f"stopped as settled, but the taps' duty moved {dd * 100:.4f} % over "
+                        f"the last {WINDOW} cycles, not less than {drift[1] * 100:.4f} %")
 
 
 def stops(out, n, times):
@@ -535,6 +536,32 @@ def stops(out, n, times):
         raise rb.BenchError(f"the deck reported the stop of transients {sorted(found)}, "
                             f"not of all {n}")
     return found
+
+
+def lock_run(env, fin, band, v_start, clk0_phase, caps, drift):
+    """Both lock transients (lock_deck) run and analysed, each ended once settled where drift
+    is given, else run to its cap; a stop that the waveforms do not bear out raises StopError."""
+    T = 1.0 / fin
+    deck = env.dir / "lock.cir"
+    deck.write_text(lock_deck(env, fin, band, v_start, clk0_phase, caps[0], caps[1], drift))
+    out = rb.run_ngspice(deck, env.dir / "lock.log", stops=drift is not None)
+    if out.count("line_bench_done") != len(DUTIES):
+        raise rb.BenchError("ngspice did not finish both transients")
+    held = hold_levels(out, len(DUTIES), env.vdd)
+    print(f"in {DUTIES[0] * 100:.0f} % final vctl_v {held[0]:.5f}, the start of the next")
+    ends = {}
+    if drift:
+        ends = stops(out, len(DUTIES), [check_times(fin, clk0_phase, c) for c in caps])
+    t_first = release_time(fin, clk0_phase) + T
+    results = []
+    for k in range(len(DUTIES)):
+        w = wave.load(env.dir / f"lock_{k}.txt", WAVES)
+        if k in ends and ends[k][1]:
+            check_stop(w, fin, env.vdd, ends[k][0], drift)
+        results.append(analyse(w, fin, env.vdd, t_first, dcc_time(fin)))
+        if k in ends:
+            results[-1]["stop"] = (int(round(w["time"][-1] / T)), caps[k], ends[k][1])
+    return results
 
 
 def hold_levels(out, n, vdd):
@@ -616,7 +643,6 @@ def main():
         clk0_phase = phases[(band, near)]
 
         # fixed lengths with RQ_LINE_CYCLES, else each transient until settled
-        deck = env.dir / "lock.cir"
         if cycles:
             caps, drift = (cycles, CYCLES_NEXT), None
         else:
@@ -624,24 +650,14 @@ def main():
             caps, drift = (CAP_FIRST, CAP_NEXT), (DRIFT_PS / delay_gain(curve, T), DRIFT_DUTY)
             print(f"settled when over {WINDOW} cycles vctl moves under {drift[0] * 1e3:.4f} mV "
                   f"and the taps' duty under {drift[1] * 100:.3f} %")
-        deck.write_text(lock_deck(env, fin, band, v_start, clk0_phase, caps[0], caps[1], drift))
-        out = rb.run_ngspice(deck, env.dir / "lock.log", stops=drift is not None)
-        if out.count("line_bench_done") != len(DUTIES):
-            raise rb.BenchError("ngspice did not finish both transients")
-        held = hold_levels(out, len(DUTIES), env.vdd)
-        print(f"in {DUTIES[0] * 100:.0f} % final vctl_v {held[0]:.5f}, the start of the next")
-        ends = {}
-        if drift:
-            ends = stops(out, len(DUTIES), [check_times(fin, clk0_phase, c) for c in caps])
-        t_first = release_time(fin, clk0_phase) + T
-        results = []
-        for k in range(len(DUTIES)):
-            w = wave.load(env.dir / f"lock_{k}.txt", WAVES)
-            if k in ends and ends[k][1]:
-                check_stop(w, fin, env.vdd, ends[k][0], drift)
-            results.append(analyse(w, fin, env.vdd, t_first, dcc_time(fin)))
-            if k in ends:
-                results[-1]["stop"] = (int(round(w["time"][-1] / T)), caps[k], ends[k][1])
+        try:
+            results = lock_run(env, fin, band, v_start, clk0_phase, caps, drift)
+        except StopError as e:
+            # the deck's cycle means come from ngspice's avg measure, which can misread a
+            # settled run: its stop must hold in the waveforms, or the run goes to its caps
+            print(f"stop not borne out by the waveforms ({e}); the lock transients run again "
+                  f"to {caps[0]} and {caps[1]} cycles")
+            results = lock_run(env, fin, band, v_start, clk0_phase, caps, None)
         for r in results:
             if r["duty_settle"] > DCD_BUDGET:
                 raise rb.BenchError(f"duty loop took {r['duty_settle']} cycles, "

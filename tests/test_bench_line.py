@@ -310,21 +310,12 @@ def test_lock_deck_stops_each_transient_once_settled(tmp_path):
     assert min(abs(after - k * T / 4) for k in range(5)) == pytest.approx(T / 8)
     assert deck.count(f"let t_check = {t0:.9g}") == 2
     assert deck.count("stop when time > $&t_check") == 4
-    # cycle means as integrals over one period, each of which must have read
-    assert f"abs(vctl_now - vctl_back) / {T:.9g} lt 2e-05" in deck
-    assert "duty_moved lt 0.0002" in deck
+    assert "abs(vctl_now - vctl_back) lt 2e-05" in deck and "duty_moved lt 0.0002" in deck
     assert ("let duty_moved = abs(clk0_now - clk0_back + clk90_now - clk90_back + clk180_now - "
-            f"clk180_back + clk270_now - clk270_back) / {7.2 * T:.9g}") in deck
+            "clk180_back + clk270_now - clk270_back) / 7.2") in deck
     assert f"let t_back = t_check - {line.WINDOW * T:.9g}" in deck
-    assert "meas tran vctl_now integ v(vctl) from=$&t_now to=$&t_check" in deck
-    assert "meas tran clk270_back integ v(clk270) from=$&t_first to=$&t_back" in deck
-    assert " avg " not in deck
-    read = re.search(r"let read = (.*)", deck).group(1)
-    assert read.count(" gt 0)") == 10 and "(clk180_now gt 0)" in read
-    assert "let settled = read * " in deck
-    # the next start: vctl's integral over the last period, over the period
-    assert "meas tran vctl_int integ v(vctl) from=$&t_from to=$&t_end" in deck
-    assert f"let vctl_end = vctl_int / {T:.9g}" in deck
+    assert "meas tran vctl_now avg v(vctl) from=$&t_now to=$&t_check" in deck
+    assert "meas tran clk270_back avg v(clk270) from=$&t_first to=$&t_back" in deck
     times = line.check_times(FIN, 0.3e-9, 200)
     assert times[0] == pytest.approx(t0) and times[1] - times[0] == pytest.approx(4 * T)
     assert times[-1] <= 200 * T < times[-1] + 4 * T
@@ -353,15 +344,17 @@ def test_check_stop_reads_the_drift_as_the_deck_did():
     t_check = 39.5 * T
     tol = (2e-5, 1e-4)
     line.check_stop(stopped(40, 1e-6, 5e-6), FIN, VDD, t_check, tol)  # 16 uV, 0.008 % in 16
-    with pytest.raises(rb.BenchError, match="vctl"):
+    # a stop that the waves do not bear out is a StopError, on which the bench runs to its caps
+    with pytest.raises(line.StopError, match="vctl"):
         line.check_stop(stopped(40, 2e-6), FIN, VDD, t_check, tol)    # 32 uV
-    with pytest.raises(rb.BenchError, match="duty"):
+    with pytest.raises(line.StopError, match="duty"):
         line.check_stop(stopped(40, 0, 1e-5), FIN, VDD, t_check, tol)  # 0.016 %
-    # waves that run on past the check, or begin inside the window, are not that transient's
-    with pytest.raises(rb.BenchError, match="not just after"):
-        line.check_stop(stopped(44, 0), FIN, VDD, t_check, tol)
-    with pytest.raises(rb.BenchError, match="not just after"):
-        line.check_stop(stopped(40, 0), FIN, VDD, 12.5 * T, tol)
+    # waves that run on past the check, or begin inside the window, are not that transient's:
+    # an error, and no rerun
+    for w, tc in ((stopped(44, 0), t_check), (stopped(40, 0), 12.5 * T)):
+        with pytest.raises(rb.BenchError, match="not just after") as e:
+            line.check_stop(w, FIN, VDD, tc, tol)
+        assert not isinstance(e.value, line.StopError)
 
 
 def test_stops_reads_every_transient_or_fails():

@@ -728,13 +728,16 @@ Notes 93 to 99 are left free. The notes below are numbered from 100.
      sample 5); the fine loop took some 40 cycles to undo it. Fix: the start is vctl's mean over
      the first transient's last period, and the bench fails where the deck reports none (commit
      08d7904). Over the 20 mismatch samples the second transients ran 996 cycles against 1084.
-106. **The settling check read ngspice's avg measure.** The deck took each cycle mean of vctl
+106. **The settling check read ngspice's avg measure.** The deck takes each cycle mean of vctl
      and of the lane taps with `meas avg`, which ends at the first time point past its window
      (to=3.024n for a window ending at 2.33n, on a run of 1 ns steps) and misread a tap's mean
      by 0.14 to 0.23 % of the supply at ff_cold, 400 MHz, against the 0.01 % of duty that a stop
-     allows. The bench's own read of the waveforms then disagreed with the deck's stop: at tt,
-     700 MHz, sample 15 (0.0110 % against 0.01 %), and in the duty fault's rerun at ff_cold,
-     400 MHz (0.0148 %), where the crash left the fault uncaught in the CI run of commit 0d7b69d.
-     Fix: each mean is `meas integ` over one period, which interpolates at both ends, over the
-     period, a stop needs every measure to have read, and the checks end five eighths of a period
-     after clk0's rise, an eighth of a period from every tap's edge.
+     allows. The bench's own read of the waveforms then refused the deck's stop: at tt, 700 MHz,
+     sample 15 (0.0110 % against 0.01 %, checks ending on clk0's fall and clk180's rise), and,
+     with the checks moved an eighth of a period from every edge (commit 5c046e9), in the duty
+     fault's rerun at ff_cold, 400 MHz (0.0148 %), where the failed run left the fault uncaught
+     in the CI run of commit 0d7b69d. `meas integ` over one period was tried and refused: over
+     vctl's edge ripple it differed from the waveforms by up to 6e-14 V s, as much as the 0.07 mV
+     that a stop allows, and three of five runs at tt failed. Fix: a stop that the waveforms do
+     not bear out is run again to the transients' caps of 200 and 120 cycles, and the figures
+     are read from that run.

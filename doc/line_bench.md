@@ -48,8 +48,11 @@ Each transient ends once it has settled. From cycle 28, and every four cycles af
 compares the cycle means of vctl and of the four lane taps' duty with those 16 cycles earlier,
 and ends the transient once vctl has moved by less than 0.2 ps of line delay (through the
 sweep's gain) and the mean duty by less than 0.01 %. The first transient runs at most 200 cycles
-and the second 120. The bench reads each stop again from the waveforms and fails where they
-disagree. The second transient still needs its own settling: until the duty loop has corrected
+and the second 120. The checks end five eighths of a period after a clk0 rising edge, an
+eighth of a period from every lane tap's edge. The bench reads each stop again from the
+waveforms, and where they do not bear it out (the deck's means come from ngspice's avg measure,
+which runs past its window) it runs both transients again to their caps and reads the figures
+there (Design failures, note 106). The second transient still needs its own settling: until the duty loop has corrected
 the input, the line's delay depends on the input duty (at ff_cold, 400 MHz the 55 % input starts
 about 22 ps off the first transient's lock point, overshoots by 3 ps at cycle 13, and stays
 within 2 ps of its final value from about cycle 22). Each
