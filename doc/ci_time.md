@@ -641,6 +641,11 @@ the table below (old bench of commit ee8c788 / new, merged extraction).
 | cold_start_us | 1.5 / 1.5 | 1.34 / 1.34 | 1.42 / 1.42 |
 | fine_bw_mhz, fault cpf_diode_on_band_node | 74.75 / 74.75 | | |
 
+From commit 748cd8c a line pass is split only over the cores that no other task is running on
+as it starts (the running count of /proc/loadavg), at most four and at least one. Sixteen copies
+of the charge-on-vctl deck on eight cores took 24.4 s of user time each against 22.4 s for eight,
+so decks beyond the idle cores cost user time; the split moves no read.
+
 The agree bench is unchanged (step_mismatch_pct 10.49 at tt). Run side by side, each pinned to
 two cores at a load average of 1 to 7, the old and new benches took 320 and 298 s of user time
 at tt and 773 and 630 s at ff_cold; at ff_cold the second pass's decks took 484 s before and
@@ -654,7 +659,8 @@ Four changes to the line bench, each with its check (Line bench, section 2):
 |---|---|---|---|
 | the sweep runs band 3 first and ends after the first band cut at 0.85 V or lower, which locks at or below mid-window | 08d7904 | time points of the sweeps at tt, 22 runs: 105 433 to 55 315 | the stop is read again from each band's waves; each band run must be slower than the one below it |
 | the second transient starts at the first one's mean vctl over its last period, not its last time point | 08d7904 | second transients over the 20 samples: 1084 to 996 cycles | the deck's mean must be reported and lie within the supply |
-| the settling checks end five eighths of a period after clk0's rise, not half | 5c046e9 | none (a fix: Design failures, note 106) | as before, the deck's stop read again from the waves |
+| the settling checks end five eighths of a period after clk0's rise, not half | 5c046e9 | none (Design failures, note 106) | as before, the deck's stop read again from the waves |
+| a stop that the waves do not bear out runs both transients again to their caps | 0601585 | none: a run that failed before now costs its caps | the stop read again from the waves, as before |
 | lock transients at 14.3 ps at tt and ss_hot, 10 ps at ff_cold | fd89537 | lock time points at tt, 22 runs: 421 320 to 304 985 | the settling and stop checks as before |
 
 The band and start are those of the old bench in every one of the 26 runs (22 at tt, two at
@@ -679,3 +685,46 @@ Measured and refused at the same time: the agree bench's step at 50 points a cyc
 13.77 %; and a settling stop at 1.5 times the drift of section 11.3, replayed on the waveforms of
 the CI run of commit 9f6370c, ended transients about four cycles sooner and moved spacing at
 ss_hot, 700 MHz by -0.044 degree.
+
+### 11.10 The CI runs after sections 11.8 and 11.9
+
+`.ci/run` was run in a fresh clone of commit 0d7b69d (sections 11.8 and 11.9 with the settling
+stop as in section 11.3) with ../shared beside it, an empty HOME and CI=true, alone on the
+eight-core machine. It took 26.3 minutes of wall time, 163.9 of user time and 2.3 of system time,
+and ended SIGNOFF FAIL: the duty fault's rerun at ff_cold, 400 MHz failed on its own stop check
+(Design failures, note 106), so that fault was not caught. The spec check took 1053 s and ended
+as before (OPEN, the three pending rows).
+
+At commit 0601585 (the stop that the waves do not bear out run again to its caps) it was run the
+same way. It took 28.9 minutes of wall time, 162.1 minutes of user time and 2.2 of system time,
+164.3 core-minutes, and ended SIGNOFF OPEN for redquad (spacing_mismatch, lock_window and
+lock_window_mismatch failing, each on signoff/pending), every fault caught, and SIGNOFF PASS for
+rq_line. pytest passed 596 tests with 3 listed misses in 69 s, the spec check took 1059 s and the
+faults check 570 s, in which the duty fault's run at ff_cold, 400 MHz ran to its caps (6.8
+minutes). The minutes of each run folder (`tools/run_times.py`, wall time with every core busy,
+so not each bench's user time) are given in the table below, beside the run of commit 9f6370c.
+
+| bench | runs | minutes in all, 9f6370c | minutes in all, 0601585 |
+|---|---|---|---|
+| line | 26 | 39.2 | 32.8 |
+| loop | 3 | 22.2 | 26.7 |
+| model | 3 | 21.6 | 20.8 |
+| agree | 3 | 17.3 | 20.7 |
+| tune | 9 | 8.5 | 8.4 |
+| noise | 3 | 8.1 | 8.9 |
+| flow | 1 | 2.1 | 2.5 |
+| logic | 1 | 0.1 | 0.1 |
+| fault cpf_diode_on_band_node (model) | 3 | 23.2 | 9.8 |
+| fault dcd_source_decimal (line) | 6 | 14.1 | 15.4 |
+| fault search_one_band_late (logic) | 1 | 0.3 | 0.4 |
+| rq_line: linecell | 9 | 4.3 | 2.4 |
+
+The eight-core run now ends within its 30 minutes, but the whole run's user time did not fall:
+164.3 core-minutes against 165. The cuts of sections 11.8 and 11.9 were measured side by side at
+a load of 1 to 7, where they remove about a fifth of the line bench's and the model bench's work;
+with every core busy each process runs slower (the same deck took 22.4 s of user time eight at a
+time and 19.6 s five at a time on eight cores), the model and agree runs' split passes (four
+decks each at commit 0d7b69d, idle cores only from commit 748cd8c) add processes, and the
+unchanged loop and agree runs' folders took 20 to 30 % longer than in the run of commit 9f6370c.
+How much of the difference each cause holds was not measured. The run is 14 core-minutes over the
+150 that CI is held to (ci_time_over_150 on signoff/pending).
