@@ -310,13 +310,16 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
        272 core-minutes of user time (55.5 minutes on eight cores), at least 136 minutes on two.
      - high
      - Every bench made cheaper with its rows, corners, samples and faults kept: the loop
-       transient at T/100, the line bench's lock transients stopped once settled and its sweep
-       cut after one period, the tune bench's vduty walk and stopped late scan, the model fit
-       moved into ``model/fit.py`` with shorter reads, the agree bench's fit reduced to what its
-       step reads, the model bench's line passes split across cores; each shortened run keeps a
-       check that fails where it is too short (CI's cost, section 11). Still 15 core-minutes over
-       the 150 of the budget, on ``signoff/pending`` as ci_time_over_150.
-     - ``.ci/run`` in a fresh clone of commit 9f6370c on eight cores: 38.1 minutes, 165
-       core-minutes, SIGNOFF OPEN with only pending rows failing, every fault caught; pinned to
-       two cores (``taskset -c 0,1``) at commit 4684b0b, CI's cost, section 11.7.
-       ``tools/run_times.py`` gives the minutes by bench (tests/test_run_times.py).
+       transient at T/100, the line bench's lock transients stopped once settled, its sweep cut
+       after one period and ended after the first band locking at or below mid-window, its lock
+       step 14.3 ps outside ff_cold, the tune bench's vduty walk and stopped late scan, the model
+       fit moved into ``model/fit.py`` with shorter reads, the model bench's second line pass
+       only at the points its figures read, the agree bench's fit reduced to what its step reads,
+       line passes split over idle cores; each shortened run keeps a check that fails where it is
+       too short (CI's cost, section 11). On eight busy cores still 14 core-minutes over the 150
+       of the budget, on ``signoff/pending`` as ci_time_over_150.
+     - ``.ci/run`` in fresh clones of commit 0601585: on eight cores 28.9 minutes and 164.3
+       core-minutes, pinned to two cores (``taskset -c 0,1``) 76.3 minutes and 146.7
+       core-minutes, both SIGNOFF OPEN with only pending rows failing and every fault caught
+       (CI's cost, section 11.10). ``tools/run_times.py`` gives the minutes by bench
+       (tests/test_run_times.py).

@@ -130,9 +130,9 @@ every row of the specification from the project's benches. The last line of `sig
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on
 `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
-The whole of `.ci/run` took 38 minutes at commit 9f6370c on eight cores and 165 core-minutes of
-user and system time, over the 150 that CI is held to so that a machine with two cores ends
-within its 120 minutes. The time by bench, the run pinned to two cores and the next saving are in
+The whole of `.ci/run` took 28.9 minutes at commit 0601585 on eight cores and 164.3 core-minutes
+of user and system time, over the 150 that CI is held to; pinned to two cores it took 76.3
+minutes and 146.7 core-minutes, within the 120 minutes of such a machine. The time by bench is in
 doc/ci_time.md, section 11, and the overrun stands on `signoff/pending` as ci_time_over_150.
 
 ## 4. Layout of the repository

@@ -726,5 +726,14 @@ with every core busy each process runs slower (the same deck took 22.4 s of user
 time and 19.6 s five at a time on eight cores), the model and agree runs' split passes (four
 decks each at commit 0d7b69d, idle cores only from commit 748cd8c) add processes, and the
 unchanged loop and agree runs' folders took 20 to 30 % longer than in the run of commit 9f6370c.
-How much of the difference each cause holds was not measured. The run is 14 core-minutes over the
-150 that CI is held to (ci_time_over_150 on signoff/pending).
+How much of the difference each cause holds was not measured.
+
+The same commit was then run pinned to two cores (`taskset -c 0,1 bash .ci/run` in another fresh
+clone, empty HOME, CI=true, nothing else running). It took 76.3 minutes of wall time, within the
+80 that it is held to, 144.8 minutes of user time and 1.9 of system time, 146.7 core-minutes,
+and ended as the eight-core run: SIGNOFF OPEN for redquad with the same three pending rows, every
+fault caught (faults check 1159 s, spec check 3170 s), SIGNOFF PASS for rq_line, pytest 596
+passed with 3 listed misses, and spec/values.csv equal byte for byte to the eight-core run's. So
+the run holds within 150 core-minutes where its processes do not share busy cores, and goes
+14 core-minutes over on eight busy cores; the aim of 110 is not met (ci_time_over_150 on
+signoff/pending).
