@@ -128,11 +128,8 @@ def dcc_time(fin):
 def check_time(fin, clk0_phase, cycle):
     """Five eighths of a period after clk0's rising edge of a cycle, where a settling check ends:
     an eighth of a period from every lane tap's edge (in lock a quarter period apart), so that
-    no cycle mean that the deck takes, or that check_stop takes again from the waveforms, ends
-    on an edge. At half a period, clk0's fall and clk180's rise lay on the windows' ends, where a
-    tap's mean depends on how the edge falls between time points: in one run (tt, 700 MHz,
-    sample 15) the taps' duty move read 0.0110 % with the ends interpolated and 0.0075 % from
-    the points inside alone, and the deck stopped under 0.01 % where its re-read did not."""
+    no cycle mean ends on an edge. The deck's means come from ngspice's avg measure, which runs
+    past its window (Design failures, note 106); lock_run judges each stop again."""
     return 0.2e-9 + clk0_phase + (cycle + CHECK_AT) / fin
 
 
