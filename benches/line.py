@@ -12,10 +12,10 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import rqbench as rb  # noqa: E402
 from benches.loop import CTRL_WINDOW  # noqa: E402
-from meas import edges, loop as lm, spacing as sp, wave  # noqa: E402
+from meas import edges, loop as lm, spacing as sp, wave, window  # noqa: E402
 from meas.linedelay import line_delay  # noqa: E402
 
-CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_pfd_f", "rq_cp_f", "rq_lf", "rq_dcd"]
+CELLS = ["rq_bias", "rq_inbuf", "rq_line", "rq_pfd_f", "rq_cp_f", "rq_lf", "rq_dcd", "rq_retime"]
 DUTIES = (0.45, 0.55)
 STEPS = 100                     # time steps a cycle at least,
 STEP_MAX = {"ff_cold": 10e-12}  # and no step over 10 ps at ff_cold: at 50 a cycle, its fast
@@ -49,6 +49,13 @@ DRIFT_PS = 0.2e-12              # settled: over the last WINDOW cycles the line'
 DRIFT_DUTY = 0.01e-2            # less than this (vctl through the sweep's gain) and the four lane
                                 # taps' mean duty by less than 0.01 %
 WAVES = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)", "v(clk360)", "v(vctl)", "v(vduty)"]
+INWIN_LOW, INWIN_HIGH = 0.2, 0.8   # inwin read as a logic level: below or above these shares of vdd
+REPLAY_FLAT = 0.002                # replayed taps: samples within 0.2 % of a rail between two such
+                                   # samples are dropped (replay_points)
+REPLAY_LEAD = 3                    # replayed cycles before the first inwin read: the arbiters and
+                                   # the flop start from no state, and each read holds the cycle before
+INWIN_READS = 8                    # inwin read at the last 8 clk0 edges of the settled window: the
+                                   # replay of rq_retime costs about 1.1 s of user time a cycle at tt
 
 
 # ------------------------------------------------------------------------------
@@ -73,8 +80,9 @@ def input_gates(text, cell, port):
     return gates
 
 
-def netlist(env, fin, band, duty):
-    """The blocks of the bench, with each tap loaded as in rq_core."""
+def netlist(env, fin, band, duty, retime_load=True):
+    """The blocks of the bench, with each tap loaded as in rq_core; with retime_load, rq_retime's
+    input gates too (the block itself reads the taps afterwards, in retime_deck)."""
     v = env.vdd
     d = [f".include {env.header}", f".include {env.netlist}", f".include {rb.CORE}",
          f"Vdd vdd 0 {v}", f"Vlane vdd_lane 0 {v}",
@@ -105,6 +113,12 @@ def netlist(env, fin, band, duty):
     dcd = input_gates(cells, "rq_dcd", "c0")
     d += ["Xdcd vdd 0 clk0 clk90 clk180 clk270 dcc_en vduty ib_dcd rq_dcd",
           f"XDd_n nc_dd clk360 0 0 {dcd['n']}", f"XDd_p nc_dd clk360 vdd vdd {dcd['p']}"]
+
+    # rq_retime's input on each tap: one small inverter's gates
+    for tap in sp.TAPS if retime_load else ():
+        g = input_gates(cells, "rq_retime", tap)
+        d += [f"XRi_n_{tap} nc_ri_{tap} {tap} 0 0 {g['n']}",
+              f"XRi_p_{tap} nc_ri_{tap} {tap} vdd vdd {g['p']}"]
     return d
 
 
@@ -479,6 +493,80 @@ def analyse(w, fin, vdd, t_first, t_dcc=0.0):
             "vctl": float(w["v(vctl)"][-1]), "vduty": float(w["v(vduty)"][-1])}
 
 
+# ------------------------------------------------------------------------------
+# lock window: rq_retime on the locked taps
+# ------------------------------------------------------------------------------
+def replay_start(rises_clk0, fin):
+    """Where the replay of the taps begins: a quarter period before the clk0 edge REPLAY_LEAD
+    cycles ahead of the last INWIN_READS + 1, so every read has a settled cycle before it (the
+    fine loop settled within PHASE_TOL over the last WINDOW cycles, WINDOW > INWIN_READS)."""
+    n = INWIN_READS + 1 + REPLAY_LEAD
+    if len(rises_clk0) < n:
+        raise rb.BenchError(f"{len(rises_clk0)} clk0 edges, fewer than the {n} that the lock "
+                            "window's replay needs")
+    return float(rises_clk0[-n] - 0.25 / fin)
+
+
+def replay_points(x, vdd, flat=REPLAY_FLAT):
+    """Indices of the samples of x that a replay keeps: every sample but those inside a run at a
+    rail, within flat * vdd of it, whose neighbours are at the same rail. Each PWL point is a
+    breakpoint, and the rails' points cost the replay most of its time steps, while the kept
+    ends of each run hold the same straight line."""
+    x = np.asarray(x, dtype=float)
+    rail = np.where(np.abs(x) < flat * vdd, 0, np.where(np.abs(x - vdd) < flat * vdd, 1, -1))
+    drop = np.zeros(x.size, dtype=bool)
+    drop[1:-1] = (rail[1:-1] >= 0) & (rail[:-2] == rail[1:-1]) & (rail[2:] == rail[1:-1])
+    return np.flatnonzero(~drop)
+
+
+def retime_deck(env, fin, w, t_from, name):
+    """rq_retime with its real inputs: the five taps of a settled lock transient from t_from to
+    its end, replayed as sources on every time point that the lock run wrote; pfd_req high, the
+    coarse pump's requests and clr low, as in lock. The taps were loaded by rq_retime's input
+    gates in the lock run, so the replay drives what the block saw there."""
+    v = env.vdd
+    t = w["time"]
+    keep = t >= t_from
+    if keep.sum() < 10 or t_from <= t[0]:
+        raise rb.BenchError(f"the lock transient holds no replay from {t_from:.6g} s")
+    ts = t[keep] - t_from
+    d = [f"* line bench: lock window on the taps of {name}, {env.corner}, {fin / 1e6:g} MHz",
+         f".include {env.header}", f".include {env.netlist}", f"Vdd vdd 0 {v}",
+         f"Vreq pfd_req 0 {v}"]
+    for tap in sp.TAPS:
+        x = w[f"v({tap})"][keep]
+        i = replay_points(x, v)
+        pts = " ".join(f"{a:.6e} {b:.5f}" for a, b in zip(ts[i], x[i]))
+        d.append(f"V{tap} {tap} 0 PWL({pts})")
+    d += ["Xrt vdd 0 " + " ".join(sp.TAPS) + " 0 0 0 pfd_req pfd_en late harm0 harm1 inwin "
+          "cact_up cact_dn rq_retime",
+          ".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
+          "set wr_vecnames", "save v(clk0) v(inwin)",
+          f"tran {min(1 / fin / STEPS, step_max(env.corner)):.4g} {ts[-1]:.6g}",
+          f"wrdata {name}.txt v(clk0) v(inwin)", f"echo line_bench_window_done {name}",
+          ".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def window_reads(env, fin, w, k):
+    """inwin of rq_retime on transient k's taps at the last INWIN_READS clk0 edges, each holding
+    the decision of the settled cycle before it (meas.window)."""
+    rises = edges.crossings(w["time"], w["v(clk0)"], env.vdd / 2, rising=True)
+    name = f"window_{k}"
+    deck = env.dir / f"{name}.cir"
+    deck.write_text(retime_deck(env, fin, w, replay_start(rises, fin), name))
+    out = rb.run_ngspice(deck, env.dir / f"{name}.log")
+    if f"line_bench_window_done {name}" not in out:
+        raise rb.BenchError(f"ngspice did not finish the lock window's replay {name}")
+    r = wave.load(env.dir / f"{name}.txt", ["v(clk0)", "v(inwin)"])
+    r0 = edges.crossings(r["time"], r["v(clk0)"], env.vdd / 2, rising=True)
+    if len(r0) < INWIN_READS + REPLAY_LEAD:
+        raise rb.BenchError(f"the replay {name} holds {len(r0)} clk0 edges, fewer than "
+                            f"{INWIN_READS + REPLAY_LEAD}")
+    return window.reads(r["time"], r["v(inwin)"], r0[-INWIN_READS:], env.vdd, INWIN_LOW,
+                        INWIN_HIGH)
+
+
 def cycle_mean(t, x, a, b):
     """Time mean of x from a to b, with x linear between the samples."""
     inside = (t > a) & (t < b)
@@ -556,6 +644,7 @@ def lock_run(env, fin, band, v_start, clk0_phase, caps, drift):
         if k in ends and ends[k][1]:
             check_stop(w, fin, env.vdd, ends[k][0], drift)
         results.append(analyse(w, fin, env.vdd, t_first, dcc_time(fin)))
+        results[-1]["inwin"] = window_reads(env, fin, w, k)
         if k in ends:
             results[-1]["stop"] = (int(round(w["time"][-1] / T)), caps[k], ends[k][1])
     return results
@@ -606,7 +695,11 @@ def report(results, fin, band, v_start):
     """The figures (name = number) and the diagnostics (no equals sign) of both inputs."""
     spacing = sp.worst_abs(v for r in results for v in r["spacing"].values())
     duty = sp.duty_error_pct(r["duty"][n] for r in results for n in sp.TAPS[:4])
+    if any("inwin" not in r for r in results):
+        raise rb.BenchError("a lock transient has no inwin reads")
+    inside = window.in_window(r["inwin"] for r in results)
     lines = [f"spacing_error_deg = {spacing:.4f}", f"duty_error_pct = {duty:.4f}",
+             f"in_window = {inside}",
              f"worst spacing_error_ps {spacing / 360 / fin * 1e12:.3f}"]
     for duty_in, r in zip(DUTIES, results):
         tag = f"in {duty_in * 100:.0f} %"
@@ -618,6 +711,8 @@ def report(results, fin, band, v_start):
         lines.append(f"{tag} settle_cycles duty {r['duty_settle']} fine_loop {r['lock_settle']} "
                      f"of {r['cycles']}")
         lines.append(f"{tag} vctl_v {r['vctl']:.4f} vduty_v {r['vduty']:.4f}")
+        lines.append(f"{tag} inwin_reads {int(np.sum(r['inwin']))} in window of "
+                     f"{len(r['inwin'])} at the last clk0 edges")
         if "stop" in r:
             lines.append(f"{tag} stopped at cycle {r['stop'][0]} of {r['stop'][1]}, "
                          + ("settled" if r["stop"][2] else "at its cap"))

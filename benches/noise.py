@@ -91,7 +91,7 @@ def spice_nodes(netlist_text):
 # decks
 # ------------------------------------------------------------------------------
 def base_netlist(env, band, pfd_en):
-    d = line.netlist(env, FIN, band, 0.5)
+    d = line.netlist(env, FIN, band, 0.5, retime_load=False)  # the noise bench holds no rq_retime
     d += [pfd_en, "Vdcc dcc_en 0 0 ; duty loop held: vduty mid"]
     return d
 

@@ -243,12 +243,23 @@ def test_analyse_refuses_a_duty_still_moving():
 def test_report_prints_two_figures_from_the_worst_of_both_inputs():
     a = {"spacing": {"clk0-clk90": 0.5, "clk270-clk0": -1.5}, "static_error": 1e-12,
          "duty": {"clk0": 0.49, "clk90": 0.5, "clk180": 0.5, "clk270": 0.5, "clk360": 0.5},
-         "duty_settle": 9, "lock_settle": 11, "cycles": 48, "vctl": 1.0, "vduty": 0.9}
+         "duty_settle": 9, "lock_settle": 11, "cycles": 48, "vctl": 1.0, "vduty": 0.9,
+         "inwin": np.ones(16, dtype=int)}
     b = dict(a, spacing={"clk0-clk90": -0.7}, duty=dict(a["duty"], clk180=0.515))
     for order in ([a, b], [b, a]):
         lines = line.report(order, FIN, 1, 1.02)
         figures = [s for s in lines if "=" in s]
-        assert figures == ["spacing_error_deg = 1.5000", "duty_error_pct = 1.5000"]
+        assert figures == ["spacing_error_deg = 1.5000", "duty_error_pct = 1.5000",
+                           "in_window = 1"]
+    # one read out of window in either input takes the figure to 0
+    out = dict(b, inwin=np.array([1] * 15 + [0]))
+    for order in ([a, out], [out, a]):
+        assert "in_window = 0" in line.report(order, FIN, 1, 1.02)
+        assert "in 55 % inwin_reads 15 in window of 16 at the last clk0 edges" in \
+            line.report([a, out], FIN, 1, 1.02)
+    # a transient without reads is refused, never read as in window
+    with pytest.raises(rb.BenchError, match="no inwin"):
+        line.report([a, {k: v for k, v in b.items() if k != "inwin"}], FIN, 1, 1.02)
     # clk360 drives no lane: its duty is printed, not judged
     c = dict(a, duty=dict(a["duty"], clk360=0.4))
     assert "duty_error_pct = 1.0000" in line.report([c], FIN, 1, 1.02)
@@ -259,7 +270,7 @@ def test_lock_deck_runs_both_inputs_and_keeps_mismatch(tmp_path):
     env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
                                 netlist=tmp_path / "c.spice")
     env.netlist.write_text("".join((rb.ROOT / "spice" / f"{c}.spice").read_text()
-                                   for c in ("rq_pfd_f", "rq_dcd")))
+                                   for c in ("rq_pfd_f", "rq_dcd", "rq_retime")))
     deck = line.lock_deck(env, FIN, 1, 1.0, 0.3e-9, 48)
     assert deck.count("\ntran ") == 2
     pws = [float(m) for m in re.findall(r"alter @vclk\[pulse\] = \[ 0 1.8 0.2n 80p 80p (\S+)",
@@ -275,6 +286,55 @@ def test_lock_deck_runs_both_inputs_and_keeps_mismatch(tmp_path):
     assert first.index("set vctl_end") < first.index("destroy all") < first.index(
         "alter vhold dc = $vctl_end")
     assert "mc_mm_switch" not in deck.lower() and ".lib" not in deck.lower()
+    # every tap carries rq_retime's input gates; the block itself is not in the lock deck
+    for tap in ("clk0", "clk90", "clk180", "clk270", "clk360"):
+        assert re.search(rf"^XRi_n_{tap} nc_ri_{tap} {tap} 0 0 sky130_fd_pr__nfet_01v8 w=0.42",
+                         deck, re.M)
+        assert re.search(rf"^XRi_p_{tap} nc_ri_{tap} {tap} vdd vdd sky130_fd_pr__pfet_01v8 "
+                         "w=0.84", deck, re.M)
+    assert "rq_retime" not in deck
+
+
+def test_retime_deck_replays_the_taps_from_its_start(tmp_path):
+    env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
+                                netlist=tmp_path / "c.spice")
+    t = np.linspace(0, 30 * T, 3001)
+    w = {"time": t}
+    for k, tap in enumerate(("clk0", "clk90", "clk180", "clk270", "clk360")):
+        w[f"v({tap})"] = VDD * (np.sin(2 * np.pi * (t / T - k / 4)) > 0)
+    t_from = 10 * T
+    deck = line.retime_deck(env, FIN, w, t_from, "window_0")
+    xrt = next(s for s in deck.splitlines() if s.startswith("Xrt "))
+    assert xrt.split()[3:8] == ["clk0", "clk90", "clk180", "clk270", "clk360"]
+    assert xrt.split()[8:12] == ["0", "0", "0", "pfd_req"] and xrt.split()[16] == "inwin"
+    src = next(s for s in deck.splitlines() if s.startswith("Vclk90 "))
+    pts = [float(x) for x in src[src.index("PWL(") + 4:-1].split()]
+    times, vals = pts[0::2], pts[1::2]
+    keep = t >= t_from
+    assert times[0] == pytest.approx(0.0, abs=1e-15)      # shifted to the replay's start
+    assert times[-1] == pytest.approx(t[-1] - t_from, rel=1e-5)
+    # the replay, linear between its points, is the lock run's tap at every written time point
+    assert np.interp(t[keep] - t_from, times, vals) == pytest.approx(w["v(clk90)"][keep],
+                                                                      abs=1e-3)
+    assert len(times) < keep.sum() / 4                     # the rails' runs are not replayed
+    with pytest.raises(rb.BenchError, match="no replay"):
+        line.retime_deck(env, FIN, w, t[-1] + T, "window_0")
+
+
+def test_replay_start_leaves_settled_cycles_before_every_read():
+    rises = np.arange(40) * T + 0.3e-9
+    t0 = line.replay_start(rises, FIN)
+    first_read = rises[-line.INWIN_READS]
+    assert first_read - t0 == pytest.approx((line.REPLAY_LEAD + 1.25) * T)
+    assert line.INWIN_READS < line.WINDOW          # every read lies inside the settled window
+    with pytest.raises(rb.BenchError, match="fewer than"):
+        line.replay_start(rises[:line.INWIN_READS + line.REPLAY_LEAD], FIN)
+
+
+def test_replay_points_drop_only_rail_runs():
+    x = np.array([0, 0, 0, 0.9, 1.8, 1.8, 1.8, 1.8, 0.9, 0, 0])
+    assert line.replay_points(x, 1.8).tolist() == [0, 2, 3, 4, 7, 8, 9, 10]
+    assert line.replay_points(np.full(5, 0.9), 1.8).tolist() == [0, 1, 2, 3, 4]
 
 
 def test_lock_step_is_10_ps_at_ff_cold_and_a_hundredth_of_700_mhz_elsewhere(tmp_path):
@@ -285,7 +345,7 @@ def test_lock_step_is_10_ps_at_ff_cold_and_a_hundredth_of_700_mhz_elsewhere(tmp_
         env = types.SimpleNamespace(vdd=VDD, corner=corner, header=tmp_path / "h.spice",
                                     netlist=tmp_path / "c.spice")
         env.netlist.write_text("".join((rb.ROOT / "spice" / f"{c}.spice").read_text()
-                                       for c in ("rq_pfd_f", "rq_dcd")))
+                                       for c in ("rq_pfd_f", "rq_dcd", "rq_retime")))
         deck = line.lock_deck(env, fin, 1, 1.0, 0.3e-9, 48)
         steps[(corner, fin)] = [float(m) for m in re.findall(r"^tran (\S+) ", deck, re.M)]
     assert steps[("tt", 700e6)] == pytest.approx([1 / 700e6 / 100] * 2, rel=1e-3)
@@ -298,7 +358,7 @@ def test_lock_deck_stops_each_transient_once_settled(tmp_path):
     env = types.SimpleNamespace(vdd=VDD, corner="tt", header=tmp_path / "h.spice",
                                 netlist=tmp_path / "c.spice")
     env.netlist.write_text("".join((rb.ROOT / "spice" / f"{c}.spice").read_text()
-                                   for c in ("rq_pfd_f", "rq_dcd")))
+                                   for c in ("rq_pfd_f", "rq_dcd", "rq_retime")))
     deck = line.lock_deck(env, FIN, 1, 1.0, 0.3e-9, 200, 120, drift=(2e-5, 2e-4))
     first, second = deck.split("\ntran ")[1:3]
     assert float(first.split()[1]) == pytest.approx(200 * T, rel=1e-5)

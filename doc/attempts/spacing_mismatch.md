@@ -68,3 +68,23 @@ dummy-node follower add nothing measurable. No one group sets it, and the groups
 to within 2.2 ps of CP_F's whole figure. Any current mismatch between the up and down halves acts
 over the both-on pulse of about 350 ps in lock (Design failures, note 71). Only seed 12 was run by
 block, and no new attempt was made on the sizes.
+
+## Attempt 4: PFD_F's both-on pulse cut to about 125 ps (a trial, not carried to sign-off)
+
+PFD_F's reset delay (four 0.42/0.3 devices) was taken out, with the arm stacks' disarm nfets at
+1.68 um, the precharge pfets at 3.0 um and the dn pull-down at 3.36 um for the balance, so that
+each half of CP_F is on for 91 and 125 ps in lock at tt, 700 MHz in place of 351 and 401 ps
+(`make both-on` on branch commits e3d72a4 and a6a902b, kept off the main line, extracted line,
+no mismatch). With mismatch everywhere, seeds 1, 12 and 16 of runs/mismatch_blocks.py read
++1.35, -5.33 and -14.54 ps in place of +22.71, -60.07 and -37.27 ps, worst spacing 3.19 degrees
+in place of 12.27, and PFD_F alone spread 5.21 ps one sigma over 12 seeds in place of 12.28
+(tt, 700 MHz, extracted line). It failed on the fine pump's charge per ps near lock: 1.65 I_F
+against 0.8 to 1.3 (runs/fine_charge.py tt, band 1, schematic), since the charge that the
+hand-over moves between psr, nsk and vctl still grows through the first 190 ps of a pulse, so
+the slope rests on the pulse's length. The loop bench, the line bench's 20 samples and the
+other corners were not run on it. A chain run of PFD_F and CP_F with mismatch at two both-on
+widths (438 and 554 ps, a load on a copy of PFD_F's reset delay; runs/chain_mismatch.py on a
+branch, without its tests yet, so not on the main line) split CP_F's share over 20 samples at
+tt into a current mismatch of 1.96 % and a charge offset of 0.296 fC one sigma (2.01 % and
+0.651 fC with PFD_F's mismatch too), against 1 % and 0.12 fC. So both a short pulse and matched
+halves are needed: the short pulse first needs the hand-over's charge cut at its source in CP_F.
