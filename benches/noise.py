@@ -31,7 +31,7 @@ from benches import line, rqbench as rb  # noqa: E402
 from meas import edges, noise as nz, wave  # noqa: E402
 from meas.loop import phase_error  # noqa: E402
 
-CELLS = line.CELLS
+CELLS = [c for c in line.CELLS if c != "rq_retime"]  # the line bench's blocks; it alone replays rq_retime
 FIN = 600e6
 LOCK_CYCLES = 48                # at 600 MHz the fine loop is within 1 ps by about cycle 30
 LOCK_TOL = 1e-12                # error spread over the last cycles of the lock run

@@ -13,8 +13,8 @@ Each finding of the design reviews is listed below with its failing case, its se
 (or the reason for none) and the test or run that would fail if the fault came back. R1 to R10 are
 the findings on the plan, S1 to S5 the cases of the second reading of the plan, F1 to F10 the
 findings on the first loop on transistors, G1 to G9 those on the logic, the model and the
-drawn line, and H2 the first of the findings on the whole IP as built (H1 and H3 to H7 stand on
-``signoff/pending`` until built). Severity is high where a binding row or lock itself
+drawn line, and H1, H2, H5 and H7 the findings on the whole IP as built taken up so far (H1 and
+H7 in part, H3, H4 and H6 stand on ``signoff/pending`` until built). Severity is high where a binding row or lock itself
 fails, medium where a budget is exceeded with the row still met, and low for records.
 
 The table below lists every finding. A run named as ``make X`` is a design-time target whose
@@ -323,3 +323,38 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
        core-minutes, both SIGNOFF OPEN with only pending rows failing and every fault caught
        (CI's cost, section 11.10). ``tools/run_times.py`` gives the minutes by bench
        (tests/test_run_times.py).
+
+   * - H1
+     - The fine loop's static error under mismatch is the pump's current and charge mismatch held
+       over a both-on pulse of about 400 ps: -59.9 to +22.4 ps over the line bench's 20 samples
+       at tt, 700 MHz, spacing_mismatch 12.30 degrees at sample 12.
+     - high
+     - Not built. A trial without PFD_F's reset delay cut the pulse to 125 ps and the three
+       worst seeds to +1.35, -5.33 and -14.54 ps, but raised the fine pump's slope to
+       1.65 I_F (Design failures, note 107); a chain run split CP_F's halves into 1.96 % of
+       current and 0.296 fC of charge one sigma against 1 % and 0.12 fC. Both are on branches
+       pfd and cpf, off the main line (``signoff/pending``: pfd_f_both_on, cp_f_halves_mismatch).
+     - ``signoff sim ... line`` at tt on 20 samples (spacing_mismatch, on ``signoff/pending``);
+       doc/attempts/spacing_mismatch.md, attempt 4.
+
+   * - H5
+     - A part with a large static error never declares lock, and no bench read the lock-window
+       samplers at the lock point.
+     - high
+     - The line bench reads in_window from rq_retime's transistor samplers on the locked taps of
+       both inputs (doc/line_bench.md, section 9). lock_window is met at the three corners at
+       400 and 700 MHz; lock_window_mismatch is not, and the ladder under the window (delta_w 20
+       to 25 ps, the samplers' offset within 3 ps) is not built: delta_w spans 15.8 to 23.6 ps
+       and the samplers' own offset is 7.9 ps one sigma (Design failures, note 108).
+     - ``signoff sim ... line`` (lock_window, lock_window_mismatch); tests/test_meas_window.py
+       and tests/test_bench_line.py; CI run of commit 36fd26d (CI's cost, section 12).
+
+   * - H7
+     - The control window's top, v_hi, collapses under mismatch (0.18 to 1.56 V over eight loop
+       samples at tt), so five of eight parts find no band.
+     - high
+     - Not on the main line: an 80 % replica load on 32 um2 pfets holds v_hi within 1.48 to
+       1.54 V at tt over 20 bias samples (branch bias), with the rows not yet run on it
+       (``signoff/pending``: v_hi_under_mismatch).
+     - The bias run over 20 samples (runs/bias_mismatch.py on branch bias); the loop bench on
+       mismatch samples is not built.

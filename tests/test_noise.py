@@ -220,3 +220,12 @@ def test_shifts_around_removes_a_drift():
     e[6] = np.nan
     with pytest.raises(rb.BenchError):
         nb.shifts_around(e, 5, 1, 1, 1)
+
+
+def test_noise_bench_checks_the_cells_it_simulates():
+    # the noise bench's configuration holds no rq_retime: checking for it fails every run
+    import tomllib
+    from benches import noise as nb
+    conf = tomllib.loads((nb.rb.ROOT / "signoff" / "redquad.toml").read_text())
+    cells = next(b["cell"] for b in conf["bench"] if b["name"] == "noise")
+    assert set(nb.CELLS) <= set(cells) and "rq_retime" not in nb.CELLS

@@ -737,3 +737,37 @@ passed with 3 listed misses, and spec/values.csv equal byte for byte to the eigh
 the run holds within 150 core-minutes where its processes do not share busy cores, and goes
 14 core-minutes over on eight busy cores; the aim of 110 is not met (ci_time_over_150 on
 signoff/pending).
+
+## 12. The lock window in the line bench
+
+`.ci/run` was run in a fresh clone of commit 36fd26d (the line bench's in_window, doc/line_bench.md
+section 9) with ../shared beside it, an empty HOME and CI=true, alone on the eight-core machine.
+It took 37.9 minutes of wall time, 197.8 minutes of user time and 2.6 of system time, 200.4
+core-minutes: over the 150 that CI is held to by 50, and over the 164.3 of commit 0601585
+(section 11.10) by 36. It was not run pinned to two cores; at 200 core-minutes such a run would take
+at least 100 minutes, inside CI's 120 but not inside the 80 of section 11. The verdicts: SIGNOFF
+OPEN for redquad with spacing_mismatch (12.28 degrees at sample 12) and lock_window_mismatch
+(in_window 0 at 6 of 20 samples) failing, both on signoff/pending; lock_window met at all six points;
+every fault caught (faults check 819 s); SIGNOFF PASS for rq_line; pytest 603 passed with 3 listed
+misses. The stretch row rj_estimate was not measured: the noise bench checked its netlist for
+rq_retime, which its configuration does not hold, and failed at every corner (mended in the next
+commit; its three runs are missing from the times below, about 9 minutes).
+
+| bench | runs | minutes in all, 0601585 | minutes in all, 36fd26d |
+|---|---|---|---|
+| line | 26 | 32.8 | 50.5 |
+| loop | 3 | 26.7 | 31.6 |
+| agree | 3 | 20.7 | 22.3 |
+| model | 3 | 20.8 | 19.2 |
+| tune | 9 | 8.4 | 12.7 |
+| noise | 3 | 8.9 | 0.0 (failed at once) |
+| flow | 1 | 2.5 | 2.9 |
+| fault dcd_source_decimal (line) | 6 | 15.4 | 21.8 |
+| fault cpf_diode_on_band_node (model) | 3 | 9.8 | 12.4 |
+
+(`tools/run_times.py`, wall minutes of each run folder with every core busy.) The line bench's
+runs grew by about half: each now replays rq_retime twice, 25 to 36 s of one run measured alone
+(doc/line_bench.md section 9), about 6 s of each replay loading the kit's models, and every other
+bench ran slower beside them. The lock window must be read more cheaply: both replays in one
+ngspice process, or the lock deck's own transient carrying only the window samplers' cone of
+rq_retime. Neither was built or measured.

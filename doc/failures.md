@@ -741,3 +741,19 @@ Notes 93 to 99 are left free. The notes below are numbered from 100.
      that a stop allows, and three of five runs at tt failed. Fix: a stop that the waveforms do
      not bear out is run again to the transients' caps of 200 and 120 cycles, and the figures
      are read from that run.
+
+107. **A short PFD_F pulse left the fine pump's slope on the pulse's length.** With PFD_F's reset
+     delay taken out, each half of CP_F is on for about 125 ps in lock at tt, 700 MHz in place
+     of about 400 ps, and the mismatch samples' static error fell (doc/attempts/spacing_mismatch.md,
+     attempt 4), but the fine pump's charge per ps near lock rose to 1.65 I_F against 0.8 to 1.3
+     (runs/fine_charge.py tt, band 1, schematic; a trial kept off the main line). Cause: the
+     charge that the switch hand-over moves between psr, nsk and vctl keeps growing through the
+     first 190 ps of a pulse. Fix, not made yet: cut that charge at its source in CP_F (the
+     drivers' skews and the switch pairs), then shorten the pulse.
+108. **The lock-window samplers' own offset is 8 ps one sigma.** Over 20 mismatch samples of
+     rq_retime at tt_rc_low its window's centre reads -21.6 to +11.3 ps and its width 11.3 to
+     46.9 ps (runs/retime_offset.py, schematic, a run kept off the main line), against 3 ps at
+     3 sigma; at two samples the whole window lies below zero, so a part locked with no static
+     error would read out of window. Cause: minimum-area inverters and arbiters in both window
+     branches. Fix, not made yet: the branches and arbiters sized for matching, priced against a
+     block already at 548 uW.

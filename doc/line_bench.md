@@ -403,3 +403,26 @@ now about a third of that (0.40 %), and the stages' share is unchanged: it is cl
 detector corrects the taps' mean and the stages set each tap's departure from it. Sample 13's
 worst tap is 1.48 % from 50 % (the mismatch run of section 4's last paragraph).
 
+
+## 9. The lock window at the lock point
+
+The figure in_window (rows lock_window and lock_window_mismatch) comes from rq_retime's
+transistor lock-window samplers. The lock deck loads each of the five taps with rq_retime's input
+gates, as rq_core does, and each settled lock transient's taps are then replayed into rq_retime
+(`retime_deck`): every time point that the lock run wrote, less the runs at a rail, from a quarter
+period before the clk0 edge three cycles ahead of the reads to the transient's end; pfd_req high,
+the coarse pump's requests and clr low, as in lock. inwin is read at the last eight clk0 edges
+(meas/window.py), each holding the flop's decision of the cycle before, inside the sixteen cycles
+over which the fine loop has settled within 2 ps. in_window is 1 only where every read of both
+inputs is in window; a read between the logic levels (20 and 80 % of vdd) fails the run.
+
+rq_retime sits in its own deck because in the lock deck it cost more than the lock run itself:
+the line bench at tt, 700 MHz took 127 s of user time with the block in both lock transients
+against 73 s without it (one run alone on the eight-core machine, commit 439b4a3 and its change,
+extracted line). Each replay costs about 1.1 s a cycle at tt, and about 6 s to load the kit's models,
+so the reads are eight cycles. The six points without mismatch (tt, ss_hot and ff_cold at 400 and
+700 MHz, `signoff sim signoff/redquad.toml line --corner C --samples 0 --at fin=F`, commit
+36fd26d, extracted line) read in_window 1 for both inputs, with the replays taking 25 to 36 s of
+the run. The spacings moved by at most 0.035 degrees (tt, 700 MHz: 1.0155 against 1.0239; ss_hot
+1.8111 against 1.8147; ff_cold 2.1669 against 2.1701), 0.7 % of the limit, with the taps'
+added input gates.

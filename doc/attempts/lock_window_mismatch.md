@@ -8,10 +8,11 @@ delta_w of zero, less the samplers' own offset.
 
 ## Attempt 1: the design as built
 
-The line bench's figure with rq_retime on the taps first ran in the CI run that doc/ci_time.md
-section 12 names. Before it, the same samples' static errors (CI run of commit 0601585, extracted
-line) put samples 12 and 16 at -59.9 and -37.8 ps, beyond delta_w at every corner (15.8 to 23.6
-ps, doc/retime_runs.md section 5), and sample 1 at +22.4 ps. What sets it: the fine pump's current
+In the CI run of commit 36fd26d (doc/ci_time.md, section 12, extracted line) in_window reads 0
+for both inputs at 6 of the 20 samples: samples 1, 12, 16 and 18 lock at +22.6, -60.2, -37.3 and
+-15.2 ps, beyond or near delta_w (15.8 to 23.6 ps over corners and crossings, doc/retime_runs.md
+section 5), and samples 7 and 11 at only -6.7 and +8.2 to +10.1 ps, which the samplers' own offset
+(below) takes out of window. The other 14 read in window at every read. What sets it: the fine pump's current
 and charge mismatch held over a both-on pulse of about 400 ps, and PFD_F's path mismatch
 (doc/attempts/spacing_mismatch.md, section on the extracted line).
 
