@@ -509,9 +509,9 @@ def replay_start(rises_clk0, fin):
 
 def replay_points(x, vdd, flat=REPLAY_FLAT):
     """Indices of the samples of x that a replay keeps: every sample but those inside a run at a
-    rail, within flat * vdd of it, whose neighbours are at the same rail. Each PWL point is a
-    breakpoint, and the rails' points cost the replay most of its time steps, while the kept
-    ends of each run hold the same straight line."""
+    rail, within flat * vdd of it, whose neighbours are at the same rail; the kept ends of each
+    run hold it. This halves the deck; the replay's time goes to rq_retime's own edges (at tt,
+    700 MHz, 23 s of user time against 25 s with every point)."""
     x = np.asarray(x, dtype=float)
     rail = np.where(np.abs(x) < flat * vdd, 0, np.where(np.abs(x - vdd) < flat * vdd, 1, -1))
     drop = np.zeros(x.size, dtype=bool)
@@ -521,8 +521,8 @@ def replay_points(x, vdd, flat=REPLAY_FLAT):
 
 def retime_deck(env, fin, w, t_from, name):
     """rq_retime with its real inputs: the five taps of a settled lock transient from t_from to
-    its end, replayed as sources on every time point that the lock run wrote; pfd_req high, the
-    coarse pump's requests and clr low, as in lock. The taps were loaded by rq_retime's input
+    its end, replayed as sources on the time points that the lock run wrote (replay_points);
+    pfd_req high, the coarse pump's requests and clr low, as in lock. The taps were loaded by rq_retime's input
     gates in the lock run, so the replay drives what the block saw there."""
     v = env.vdd
     t = w["time"]

@@ -1,15 +1,14 @@
 # ------------------------------------------------------------------------------
 # window.py  the lock-window samplers' output, read once a cycle
 # ------------------------------------------------------------------------------
-"""rq_retime's inwin is set by a flop on a delayed clk0 edge and held for the rest of the cycle.
-It is read here at clk0's rising edges, the furthest point from the flop's own update that a
-cycle of clk0 offers without knowing the flop's delay: each read holds the decision of the
-cycle before."""
 import numpy as np
 
 
 def reads(t, inwin, clk0_rises, vdd, low=0.2, high=0.8):
     """inwin at each time of clk0_rises as 1 (above high * vdd) or 0 (below low * vdd).
+
+    rq_retime's flop sets inwin on a delayed clk0 edge, so a read at a clk0 rising edge holds
+    the decision of the cycle before, away from the flop's own update.
 
     Raises ValueError where a read falls between the two levels (a flop caught switching, or an
     output that never reached a level), where a read lies outside the waveform's time span, or

@@ -1,4 +1,6 @@
-# Tests of meas/window.py: rq_retime's inwin read at clk0's rising edges.
+# ------------------------------------------------------------------------------
+# test_meas_window.py  lock-window reads at clk0's edges
+# ------------------------------------------------------------------------------
 import numpy as np
 import pytest
 

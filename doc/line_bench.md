@@ -409,7 +409,7 @@ worst tap is 1.48 % from 50 % (the mismatch run of section 4's last paragraph).
 The figure in_window (rows lock_window and lock_window_mismatch) comes from rq_retime's
 transistor lock-window samplers. The lock deck loads each of the five taps with rq_retime's input
 gates, as rq_core does, and each settled lock transient's taps are then replayed into rq_retime
-(`retime_deck`): every time point that the lock run wrote, less the runs at a rail, from a quarter
+(`retime_deck`): every time point that the lock run wrote, less the runs at a rail (which halves the deck but not its time), from a quarter
 period before the clk0 edge three cycles ahead of the reads to the transient's end; pfd_req high,
 the coarse pump's requests and clr low, as in lock. inwin is read at the last eight clk0 edges
 (meas/window.py), each holding the flop's decision of the cycle before, inside the sixteen cycles
