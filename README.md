@@ -4,11 +4,12 @@ redquad-dll is quadrature clock IP for the receive macro of a SKY130 forwarded-c
 One instance takes the 400 to 700 MHz lane clock and drives 0, 90, 180 and 270 degree clocks to four
 receive lanes, which sample on both edges of every phase, at 1.8 V +-5 % from -40 to 125 C. It is a
 fast-lock delay-locked loop with a dual charge pump. A precharged PFD drives a fine pump, and a
-sequential PFD drives a larger coarse pump (2.4 times the fine current) through a lock control circuit that passes
-only the part of an UP or DOWN pulse outlasting its threshold delay, so the coarse pump falls silent
-near lock. A duty-cycle correction loop sits beside it. The analog blocks are hand-written SPICE on
-the SKY130 kit. The control logic is synthesisable SystemVerilog, co-simulated in ngspice with
-d_cosim, and a z-domain Python model fitted per corner carries cold start and the logic's bench.
+sequential PFD drives a larger coarse pump (2.4 times the fine current) through a lock control
+circuit that passes an UP or DOWN pulse only once it is wider than the threshold Td set by THR,
+nearly whole at code 0, so the coarse pump falls silent near lock. A duty-cycle correction loop
+sits beside it. The analog blocks are hand-written SPICE on the SKY130 kit. The control logic is
+synthesisable SystemVerilog, co-simulated in ngspice with d_cosim, and a z-domain Python model
+fitted per corner carries cold start and the logic's bench.
 
 ## 1. Block diagram
 

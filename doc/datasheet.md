@@ -9,8 +9,9 @@ four receive lanes, which sample on both edges of every phase. It runs from 1.8 
 
 The loop is a fast-lock delay-locked loop with a dual charge pump. A precharged PFD drives a fine
 pump, and a sequential PFD drives a coarse pump of 2.4 times the fine current through a lock
-control circuit. That circuit passes only the part of an UP or DOWN pulse that outlasts its
-threshold delay, so the coarse pump falls silent near lock and the fine loop alone holds the phase.
+control circuit. That circuit passes an UP or DOWN pulse only once it is wider than the threshold
+Td set by THR, nearly whole at code 0, so the coarse pump falls silent near lock and the fine loop
+alone holds the phase.
 The delay line has four current-starved stages with a 2-bit bank of switched MIM loads, and a
 start-up band search picks the band. A duty-cycle correction loop holds every output at 50 %. The
 control logic is synthesisable SystemVerilog clocked at the lane clock divided by eight.
@@ -273,9 +274,10 @@ The plots below are small PNGs, each made by the generator named beside it.
 
 ## 13. Unmet rows and open items
 
-One row of the specification is not met, two rows are not measured yet, and five items of the
-design's own checks are open. Each stands on `signoff/pending` with its best figure, and each
-unmet item has three recorded attempts under `doc/attempts/`. They are listed below.
+Two rows of the specification are not met (spacing_mismatch and lock_window_mismatch), and five
+items of the design's own checks are open. Each stands on `signoff/pending` with its best figure.
+Every unmet item has three recorded attempts under `doc/attempts/`, except lock_window_mismatch,
+which has two. They are listed below.
 
 | item | best figure | limit or target | reason | attempts |
 |---|---|---|---|---|
@@ -285,7 +287,7 @@ unmet item has three recorded attempts under `doc/attempts/`. They are listed be
 | vctlp_pole | 25 to 109 MHz at ss_hot | 200 MHz | 148 fF of wiring on vctlp on the drawn line; a follower loop met it but left the loop without a band at ss_hot | vctlp_pole.md |
 | loop_gain_beta_range | beta_F 0.079 to 0.166 | at least 0.1 | band 2 at ff_cold and band 1 at tt fall below the budgeted 0.1, inside the loop's 0.07 to 0.27 | loop_gain_beta_range.md |
 | rq_inbuf_ss_cold | 55.8 % and 64.8 % duty at 400 and 700 MHz with vduty at mid-supply | near 50 % | at ss, -40 C the duty adjuster is off centre before the duty loop acts; the line bench at ss_cold then loses edges at 700 MHz; two resizings cured it but lost tune rows at 125 C | rq_inbuf_ss_cold.md |
-| lock_window, lock_window_mismatch | not measured | in_window = 1 at every corner at 400 and 700 MHz, and on the 20 samples | the line bench's deck holds no rq_retime yet, so the lock-window samplers are not read at the fine loop's lock point | none yet |
+| lock_window_mismatch | in_window 0 at 6 of the 20 samples, tt, 700 MHz (line bench, CI run of commit 36fd26d, extracted line) | in_window = 1 on every sample | samples 1, 12, 16 and 18 lock 15 to 60 ps off zero, samples 7 and 11 read out of window through the window samplers' own offset, and those parts never declare lock | lock_window_mismatch.md (two) |
 
 The spacing row's stretch row (3 deg) is missed by the same cause. Every other row of section 6 is
 met. Three findings of the design review are open as well, each on `signoff/pending`: the lock
