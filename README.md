@@ -152,7 +152,7 @@ The repository's folders are listed below.
 | `benches/` | the command benches of the sign-off configurations (`tune`, `line`, `loop`, `model`, `agree`, `logic`, `flow`, `noise`, `linecell`) and their shared environment (`rqbench.py`, `logic_tb/`) |
 | `meas/` | measurements (waveform reader, edges, line delay, spacing and duty, loop figures), with tests under `tests/` |
 | `tests/` | pytest tests; `tests/cases/` holds the test inputs written here and the four planted faults' patches (`tests/cases/faults/`, Planted faults) |
-| `signoff/` | `redquad.toml` (kind models) and `rq_line.toml` (the drawn line, kind analog), the locked limits, `pending` |
+| `signoff/` | `redquad.toml` (kind models), `rq_line.toml` (the drawn line, kind analog), `rq_pfd_f.toml` and `rq_cp_f.toml` (the fine PFD and pump alone, kind analog, not drawn yet), the locked limits, `pending` |
 | `runs/` | design-time runs outside sign-off, each behind its make target: pump, loop filter, retime and start-up runs, mixed loop runs with behavioural stand-ins, mismatch by block, power by block, line curves, gm/ID and delay tables, corner headers |
 | `tools/` | document generators: the results tables of this README and the datasheet, the area estimate, the minutes by bench of a run |
 | `mk/` | make targets of the design-time runs, one file a group |
