@@ -771,3 +771,32 @@ runs grew by about half: each now replays rq_retime twice, 25 to 36 s of one run
 bench ran slower beside them. The lock window must be read more cheaply: both replays in one
 ngspice process, or the lock deck's own transient carrying only the window samplers' cone of
 rq_retime. Neither was built or measured.
+
+## 13. With the fine PFD and pump configurations
+
+`.ci/run` was run in a fresh clone of commit 25974df (the configurations `signoff/rq_pfd_f.toml`
+and `signoff/rq_cp_f.toml`, whose cells are not drawn, so each run ends in about a second) with
+../shared beside it, an empty HOME and CI=true, alone on the eight-core machine. It took 33.3
+minutes of wall time, 182.5 minutes of user time and 2.4 of system time, 184.9 core-minutes: over
+the 150 that CI is held to by 35, and under the 200.4 of commit 36fd26d (section 12), although
+this run holds the noise bench's three runs that section 12 lacked. No circuit, bench or limit
+differs from commit 36fd26d, and what made this run cheaper was not measured. The verdicts:
+SIGNOFF OPEN for redquad with spacing_mismatch (12.28 degrees at sample 12) and
+lock_window_mismatch (in_window 0 at 6 of 20 samples) failing, both on signoff/pending; every
+fault caught (faults check 696 s); SIGNOFF OPEN for rq_pfd_f and rq_cp_f, whose rows have no bench
+yet; SIGNOFF PASS for rq_line; pytest 604 passed with 3 listed misses. It was not run pinned to
+two cores.
+
+| bench | runs | minutes in all, 36fd26d | minutes in all, 25974df |
+|---|---|---|---|
+| line | 26 | 50.5 | 45.8 |
+| loop | 3 | 31.6 | 27.3 |
+| agree | 3 | 22.3 | 20.6 |
+| model | 3 | 19.2 | 21.9 |
+| tune | 9 | 12.7 | 9.0 |
+| noise | 3 | 0.0 (failed at once) | 8.9 |
+| flow | 1 | 2.9 | 2.6 |
+| fault dcd_source_decimal (line) | 6 | 21.8 | 18.8 |
+| fault cpf_diode_on_band_node (model) | 3 | 12.4 | 9.6 |
+
+(`tools/run_times.py`, wall minutes of each run folder with every core busy.)
