@@ -332,8 +332,9 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
      - Not built. A trial without PFD_F's reset delay cut the pulse to 125 ps and the three
        worst seeds to +1.35, -5.33 and -14.54 ps, but raised the fine pump's slope to
        1.65 I_F (Design failures, note 107); a chain run split CP_F's halves into 1.96 % of
-       current and 0.296 fC of charge one sigma against 1 % and 0.12 fC. Both are on branches
-       pfd and cpf, off the main line (``signoff/pending``: pfd_f_both_on, cp_f_halves_mismatch).
+       current and 0.296 fC of charge one sigma against 1 % and 0.12 fC. Both were made on branches
+       pfd and cpf, which the repository does not keep (``signoff/pending``:
+       rq_pfd_f:spec:pfd_f_both_on, pfd_f_paths_mismatch, cp_f_halves_mismatch).
      - ``signoff sim ... line`` at tt on 20 samples (spacing_mismatch, on ``signoff/pending``);
        doc/attempts/spacing_mismatch.md, attempt 4.
 
@@ -354,7 +355,7 @@ a sign-off bench that CI runs; a pytest file runs in CI. Figures are schematic u
        samples at tt), so five of eight parts find no band.
      - high
      - Not on the main line: an 80 % replica load on 32 um2 pfets holds v_hi within 1.48 to
-       1.54 V at tt over 20 bias samples (branch bias), with the rows not yet run on it
+       1.54 V at tt over 20 bias samples (branch bias, not kept), with the rows not yet run on it
        (``signoff/pending``: v_hi_under_mismatch).
-     - The bias run over 20 samples (runs/bias_mismatch.py on branch bias); the loop bench on
+     - The bias run over 20 samples (runs/bias_mismatch.py on branch bias, not kept); the loop bench on
        mismatch samples is not built.

@@ -289,7 +289,7 @@ since neither cell is drawn), and five items of the design's own checks are open
 | loop_gain_beta_range | beta_F 0.079 to 0.166 | at least 0.1 | band 2 at ff_cold and band 1 at tt fall below the budgeted 0.1, inside the loop's 0.07 to 0.27 | loop_gain_beta_range.md |
 | rq_inbuf_ss_cold | 55.8 % and 64.8 % duty at 400 and 700 MHz with vduty at mid-supply | near 50 % | at ss, -40 C the duty adjuster is off centre before the duty loop acts; the line bench at ss_cold then loses edges at 700 MHz; two resizings cured it but lost tune rows at 125 C | rq_inbuf_ss_cold.md |
 | lock_window_mismatch | in_window 0 at 6 of the 20 samples, tt, 700 MHz (line bench, CI run of commit 36fd26d, extracted line) | in_window = 1 on every sample | samples 1, 12, 16 and 18 lock 15 to 60 ps off zero, samples 7 and 11 read out of window through the window samplers' own offset, and those parts never declare lock | lock_window_mismatch.md (two) |
-| pfd_f_both_on | not measured alone; 351 and 401 ps (up and dn halves) in the loop at tt, 700 MHz (runs/both_on.py, commit e3d72a4, off the main line, extracted line) | 150 ps, PFD_F drawn and alone | rq_pfd_f is not drawn and its bench (pfdcell) is not built | none yet |
+| pfd_f_both_on | not measured alone; 351 and 401 ps (up and dn halves) in the loop at tt, 700 MHz (runs/both_on.py, commit e3d72a4 of a branch not kept, extracted line, not rerun since) | 150 ps, PFD_F drawn and alone | rq_pfd_f is not drawn and its bench (pfdcell) is not built | none yet |
 | cp_f_match | not measured | 2 % over the control window in every band at -40, 27 and 125 C, CP_F drawn and alone | rq_cp_f is not drawn and its bench (cpfcell) is not built | none yet |
 
 The spacing row's stretch row (3 deg) is missed by the same cause. Every other row of section 6 is
