@@ -800,3 +800,25 @@ two cores.
 | fault cpf_diode_on_band_node (model) | 3 | 12.4 | 9.6 |
 
 (`tools/run_times.py`, wall minutes of each run folder with every core busy.)
+
+### 13.1 Time-outs
+
+Each bench's time-out (`minutes` in `signoff/redquad.toml`) is held at five times or more of its
+user time at its slowest corner on a near-idle host, since hosts differ in speed by 2.5 times.
+The runs below were made with `signoff sim signoff/redquad.toml BENCH` in a fresh clone of commit
+25974df, at most five at once on the eight-core machine. The line bench under the planted fault
+dcd_source_decimal (patched into a copy) is included, since its lock transients run to their caps
+and a fault runs under the bench's time-out. The loop, line, model and agree time-outs were raised
+to the values below. The logic bench (0.1 minute with every core busy, section 13) and linecell
+(31 s for its whole spec check) were not rerun.
+
+| bench | run | user minutes | time-out before | time-out |
+|---|---|---|---|---|
+| loop | ff_cold | 9.1 | 40 | 50 |
+| model | ff_cold | 9.3 | 30 | 50 |
+| agree | ff_cold | 8.2 | 35 | 45 |
+| line | ff_cold, 400 MHz, under dcd_source_decimal | 7.8 | 20 | 40 |
+| line | ff_cold, 400 MHz | 3.0 | 20 | 40 |
+| noise | tt | 2.6 | 15 | 15 |
+| flow | one run | 2.8 | 15 | 15 |
+| tune | ff_cold, -40 C | 1.5 | 10 | 10 |
