@@ -822,3 +822,8 @@ to the values below. The logic bench (0.1 minute with every core busy, section 1
 | noise | tt | 2.6 | 15 | 15 |
 | flow | one run | 2.8 | 15 | 15 |
 | tune | ff_cold, -40 C | 1.5 | 10 | 10 |
+
+`.ci/run` was run again, the same way, in a fresh clone of commit f46f582 (the raised time-outs,
+the fine-path pending rows and their comments). It took 34.1 minutes of wall time, 179.6 minutes of
+user time and 2.5 of system time, 182.1 core-minutes, 32 over the 150, with the same verdicts
+(faults check 793 s) and pytest 604 passed with 3 listed misses.
